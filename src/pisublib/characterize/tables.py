@@ -1,0 +1,62 @@
+"""Sweep results -> Liberty tables and pin capacitances (pisublib.liberty.data, SI)."""
+from __future__ import annotations
+
+import numpy as np
+
+from pisublib.characterize.arcs import Arc
+from pisublib.characterize.grid import Grid
+from pisublib.characterize.sweep import PointResult
+from pisublib.liberty.data import ArcData, TableData
+
+DELAY_KIND = {"rise": "cell_rise", "fall": "cell_fall"}
+TRANSITION_KIND = {"rise": "rise_transition", "fall": "fall_transition"}
+
+
+class TableError(ValueError):
+    """Sweep results that do not fill a table."""
+
+
+def _matrix(points: tuple[PointResult, ...], grid: Grid, what: str) -> list[list[float]]:
+    n1, n2 = len(grid.slews), len(grid.loads)
+    if len(points) != n1 * n2:
+        raise TableError(f"{len(points)} points for a {n1}x{n2} table")
+    values = np.array([getattr(p, what) for p in points], dtype=float).reshape(n1, n2)
+    for k, p in enumerate(points):
+        i, j = divmod(k, n2)
+        if not (np.isclose(p.slew, grid.slews[i]) and np.isclose(p.load, grid.loads[j])):
+            raise TableError(f"point {k} is at ({p.slew:g}, {p.load:g}), not on the grid")
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{what} has a value that is not finite")
+    return values.tolist()
+
+
+def arc_tables(arc: Arc, by_edge: dict[str, tuple[PointResult, ...]], grid: Grid) -> ArcData:
+    """by_edge: input edge -> its 49 points. Tables are named by the output edge."""
+    data = ArcData(related_pin=arc.pin, timing_sense=arc.sense)
+    for in_edge, points in sorted(by_edge.items()):
+        out_edge = arc.output_edge(in_edge)
+        if any(p.out_edge != out_edge for p in points):
+            raise TableError(f"{arc.label}: input {in_edge} did not always give output {out_edge}")
+        for kind, what in ((DELAY_KIND[out_edge], "delay"), (TRANSITION_KIND[out_edge], "transition")):
+            data.tables[kind] = TableData(grid.template, list(grid.slews), list(grid.loads),
+                                          _matrix(points, grid, what))
+    return data
+
+
+def pin_capacitance(points_rise: tuple[PointResult, ...], points_fall: tuple[PointResult, ...],
+                    vdd: float) -> tuple[float, float]:
+    """(rise_capacitance, fall_capacitance): mean input charge over the grid divided by the supply.
+
+    ngspice's i(vin) is positive into the source's + terminal, so a rising input
+    draws negative charge and a falling one positive.
+    """
+    rise = -np.mean([p.input_charge for p in points_rise]) / vdd
+    fall = np.mean([p.input_charge for p in points_fall]) / vdd
+    if not (rise > 0 and fall > 0):
+        raise TableError(f"input charge has the wrong sign: rise {rise:g} F, fall {fall:g} F")
+    return float(rise), float(fall)
+
+
+def greatest(a: float, b: float) -> float:
+    """capacitance is written as the greater of rise_capacitance and fall_capacitance."""
+    return a if a >= b else b

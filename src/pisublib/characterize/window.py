@@ -1,0 +1,38 @@
+"""How long each transient runs: a probe at the slowest grid point sets the tail.
+
+The probe runs the arc at the largest input transition and load with a first
+tail guessed from the supply (sub-threshold current falls about tenfold per
+0.28 V below 1.2 V); sweep_arc's fixed retries stretch it fourfold at a time.
+Every point's tail is then the probe's settle time scaled by its load, with a
+threefold margin; a point that still does not settle is retried by sweep_arc.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from pisublib.characterize import measure
+from pisublib.characterize.arcs import Arc
+from pisublib.characterize.corner import Corner
+from pisublib.characterize.sweep import Point, PointResult, sweep_arc
+from pisublib.kit.netlist import Subckt
+
+MARGIN = 3.0
+FIRST_GUESS_AT_1P2V = 0.5e-9
+
+
+def first_tail_guess(vdd: float) -> float:
+    return FIRST_GUESS_AT_1P2V * math.exp(max(0.0, 1.2 - vdd) / 0.12)
+
+
+def probe(subckt: Subckt, arc: Arc, in_edge: str, slew: float, load: float, corner: Corner,
+          netlist: Path, th: measure.Thresholds, run_dir: Path) -> PointResult:
+    point = Point(slew, load, first_tail_guess(corner.vdd))
+    return sweep_arc(subckt, arc, in_edge, [point], corner, netlist, th, run_dir)[0]
+
+
+def grid_points(slews: list[float], loads: list[float], settle: float) -> list[Point]:
+    """settle: the probe's delay plus two transitions at the largest load."""
+    cmax = max(loads)
+    c0 = 0.1 * cmax
+    return [Point(s, c, MARGIN * settle * (c + c0) / (cmax + c0)) for s in slews for c in loads]

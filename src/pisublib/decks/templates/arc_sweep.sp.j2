@@ -1,0 +1,34 @@
+* pisublib arc sweep: {{ cell }} pin {{ pin }} {{ in_edge }} -> {{ output }} {{ out_edge }}, {{ points|length }} points
+* supply {{ vdd }} V, corner {{ corner }}, {{ temperature }} C
+.lib {{ corner_lib }} {{ corner }}
+.include {{ netlist }}
+.temp {{ temperature }}
+.param vdd={{ vdd }} td={{ points[0].td }} tfull={{ points[0].tfull }} cl={{ points[0].load }}
+vdd vdd 0 {vdd}
+vss vss 0 0
+{% for name, level in side %}
+vside_{{ name }} side_{{ name }} 0 {{ level }}
+{% endfor %}
+{% if in_edge == "rise" %}
+vin in 0 pwl(0 0 {td} 0 {td+tfull} {vdd})
+{% else %}
+vin in 0 pwl(0 {vdd} {td} {vdd} {td+tfull} 0)
+{% endif %}
+xdut {{ connections|join(" ") }} {{ cell }}
+cload out 0 {cl}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+{% for p in points %}
+alterparam td={{ p.td }}
+alterparam tfull={{ p.tfull }}
+alterparam cl={{ p.load }}
+reset
+tran {{ p.tstep }} {{ p.tstop }} 0 {{ p.tmax }}
+wrdata {{ p.data }} v(in) v(out) i(vin)
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,69 @@
+"""What pisublib reads from the kit's shipped Liberty: its header and its function strings.
+
+Thresholds, slew derate, units and the delay template's index grids are read
+here and matched in the written libraries; no table values are taken.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from pisublib.characterize.measure import Thresholds
+from pisublib.kit import paths
+from pisublib.liberty.library import Library, TableTemplate, select_cell
+from pisublib.liberty.reader import read_library
+
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+)
+
+
+class HeaderError(RuntimeError):
+    """The shipped header lacks a value pisublib must match."""
+
+
+@lru_cache(maxsize=4)
+def shipped_library(path: Path | None = None) -> Library:
+    return read_library(path or paths.shipped_liberty("typ_1p20V_25C"))
+
+
+def thresholds(lib: Library) -> Thresholds:
+    missing = [k for k in THRESHOLD_KEYS if k not in lib.thresholds]
+    if missing or lib.slew_derate_from_library is None:
+        raise HeaderError(f"{lib.source}: header lacks {missing or ['slew_derate_from_library']}")
+    t = {k: lib.thresholds[k] / 100.0 for k in THRESHOLD_KEYS}
+    return Thresholds(t["input_threshold_pct_rise"], t["input_threshold_pct_fall"],
+                      t["output_threshold_pct_rise"], t["output_threshold_pct_fall"],
+                      t["slew_lower_threshold_pct_rise"], t["slew_upper_threshold_pct_rise"],
+                      t["slew_lower_threshold_pct_fall"], t["slew_upper_threshold_pct_fall"],
+                      lib.slew_derate_from_library)
+
+
+def delay_template(lib: Library, name: str = DELAY_TEMPLATE) -> TableTemplate:
+    if name not in lib.templates:
+        raise HeaderError(f"{lib.source}: no lu_table_template {name}; valid: {', '.join(lib.templates)}")
+    return lib.templates[name]
+
+
+@dataclass(frozen=True)
+class CellView:
+    """A cell as the kit's views give it: ports from the netlist, function from the Liberty."""
+    name: str
+    output: str
+    inputs: tuple[str, ...]
+    function: str
+
+
+def cell_view(lib: Library, name: str) -> CellView:
+    cell = select_cell(lib, name)
+    outputs = [p for p in cell.pins.values() if p.direction == "output"]
+    if len(outputs) != 1 or not outputs[0].function:
+        raise HeaderError(f"{lib.source}: cell {name} has no single output with a function")
+    inputs = tuple(p.name for p in cell.pins.values() if p.direction == "input")
+    return CellView(name, outputs[0].name, inputs, outputs[0].function)

@@ -1,0 +1,64 @@
+"""Plain data that characterisation hands to the Liberty builder.
+
+Every number is SI (seconds, farads, volts, square micrometres for area);
+the builder converts to the library's units once, on output.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class TableData:
+    """One NLDM table: values[i][j] at index_1[i] (input transition) and index_2[j] (load)."""
+    template: str
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+
+@dataclass
+class ArcData:
+    """One Liberty timing() group."""
+    related_pin: str
+    timing_sense: str            # positive_unate | negative_unate | non_unate
+    timing_type: str = "combinational"
+    tables: dict[str, TableData] = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition
+
+
+@dataclass
+class PinData:
+    name: str
+    direction: str               # input | output
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    max_transition: float | None = None
+    function: str | None = None
+    max_capacitance: float | None = None
+    arcs: list[ArcData] = field(default_factory=list)
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float | None
+    pins: list[PinData]
+    comment: str | None = None
+
+
+@dataclass
+class OperatingPoint:
+    """The corner a library describes."""
+    name: str
+    process: float
+    temperature: float
+    voltage: float
+
+
+@dataclass
+class LibraryData:
+    name: str
+    corner: OperatingPoint
+    cells: list[CellData]
+    comment: str | None = None

@@ -1,0 +1,302 @@
+"""Entry types: each Liberty entry type of a written library against an independent ngspice run.
+
+- rise_capacitance, fall_capacitance: a deck of its own (pin_cap_rc.sp.j2) drives each input
+  pin from an ideal step through a series resistor R, side inputs at their non-controlling
+  values, output loaded with a small capacitor, and measures the pin node's 10 % and 90 %
+  crossings with ngspice's .meas. The time constant fitted from them gives
+  C = (t90 - t10) / (R ln 9). The characterisation instead integrates the input source's
+  charge over its transient sweeps; this run integrates nothing. A plain capacitor in the
+  same deck, driven the same way, checks the method itself.
+- capacitance: written as the greater of rise_capacitance and fall_capacitance; checked
+  against the written pair (its two terms are each checked against the run above).
+- timing_sense: for each timing group and each input edge, the output edge seen in the
+  same RC run must be the one the written timing_sense gives.
+- function: each output pin's function against a DC truth-table run of the transistor
+  netlist (pisublib.characterize.truth.simulated_truth) at the library's supply.
+
+One item per (cell, pin, entry type, edge). A missing entry, an unparsed ngspice line or a
+run that could not be made fails its items.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from pisublib.characterize.arcs import Arc, ArcError, arcs_from_function
+from pisublib.characterize.corner import Corner
+from pisublib.characterize.truth import TruthError, simulated_truth
+from pisublib.decks.render import render, spice_number
+from pisublib.kit import paths
+from pisublib.kit.functions import FunctionError, truth_table
+from pisublib.kit.netlist import read_subckt
+from pisublib.liberty.library import Cell, Library
+from pisublib.liberty.model import LibertyError
+from pisublib.liberty.reader import read_library
+from pisublib.sim.ngspice import SimError, run_deck
+from pisublib.verify.gates import Verdict, judge
+
+GATE = "entry types"
+TOLERANCE = 0.30            # relative to the measured value: catches a factor of 2 both ways (+100 %, -50 %)
+CONSISTENCY = 1e-6          # capacitance against max(rise, fall) as written (the text carries 10 digits)
+MOS_CORNER = "mos_tt"
+OUTPUT_LOAD = 1e-15         # F on each cell's output in the RC run
+CAP_FLOOR = 1e-15           # F: R is chosen so that R x CAP_FLOOR is RC_OVER_SWITCHING switching times
+RC_OVER_SWITCHING = 100.0
+REFERENCE_CAP = 4e-15       # F: a plain capacitor in the same deck checks the RC method
+REFERENCE_LIMIT = 0.01      # the plain capacitor must measure within 1 %
+WINDOW_TAUS = 10.0          # transient window in time constants of the largest written capacitance
+EDGE_FRACTION = 1e-4        # the step's own edge, as a fraction of R x CAP_FLOOR
+RETRIES = 3
+WINDOW_GROWTH = 4.0
+MAX_STEPS = 2000
+EDGES = ("rise", "fall")
+LOGIC_MARGIN = 0.1          # an output level counts as 0 below 10 % and as 1 above 90 % of the supply
+
+
+class EntryError(RuntimeError):
+    """An entry-type run that could not be made or read; the message names what and where."""
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One input pin of one cell in the RC deck."""
+    index: int
+    arc: Arc
+    connections: tuple[str, ...]
+
+    @property
+    def node(self) -> str:
+        return f"in{self.index}"
+
+
+@dataclass(frozen=True)
+class RcMeasure:
+    t10: float
+    t50: float
+    t90: float
+    vin_end: float
+    vout_start: float
+    vout_end: float
+
+
+@dataclass(frozen=True)
+class EntryItem:
+    library: str
+    cell: str
+    pin: str
+    entry: str               # rise_capacitance | fall_capacitance | capacitance | timing_sense | function
+    edge: str                # rise | fall | max | -
+    passed: bool
+    score: float             # relative error / tolerance for values; 0 or inf for names; NaN: no run
+    written: str = ""
+    measured: str = ""
+
+    @property
+    def key(self) -> str:
+        return f"{self.library} {self.cell}/{self.pin} {self.entry} {self.edge}"
+
+    @property
+    def label(self) -> str:
+        return f"{self.key} (written {self.written or 'none'}, measured {self.measured or 'none'})"
+
+
+# ---------------------------------------------------------------- comparisons
+
+def relative_error(measured: float, written: float) -> float:
+    if not (math.isfinite(measured) and measured > 0 and math.isfinite(written)):
+        return math.nan
+    return abs(written - measured) / measured
+
+
+def within_tolerance(measured: float, written: float, tolerance: float = TOLERANCE) -> bool:
+    """The written value lies within tolerance of the measured one (relative to the measured)."""
+    err = relative_error(measured, written)
+    return not math.isnan(err) and err <= tolerance
+
+
+def capacitance_item(lib: str, cell: str, pin: str, entry: str, edge: str, written: float | None,
+                     measured: float | None, note: str = "") -> EntryItem:
+    if written is None:
+        return EntryItem(lib, cell, pin, entry, edge, False, math.nan, "", note or _fmt(measured))
+    if measured is None:
+        return EntryItem(lib, cell, pin, entry, edge, False, math.nan, _fmt(written), note or "no run")
+    err = relative_error(measured, written)
+    return EntryItem(lib, cell, pin, entry, edge, within_tolerance(measured, written),
+                     err / TOLERANCE, _fmt(written), f"{_fmt(measured)}, error {err:.1%}")
+
+
+def greatest_item(lib: str, cell: str, pin: str, capacitance: float | None, rise: float | None,
+                  fall: float | None) -> EntryItem:
+    """capacitance must be written as the greater of the written rise and fall capacitances."""
+    if capacitance is None or rise is None or fall is None:
+        return EntryItem(lib, cell, pin, "capacitance", "max", False, math.nan, _fmt(capacitance),
+                         f"rise {_fmt(rise)}, fall {_fmt(fall)}")
+    greater = max(rise, fall)
+    err = abs(capacitance - greater) / greater if greater > 0 else math.nan
+    passed = not math.isnan(err) and err <= CONSISTENCY
+    return EntryItem(lib, cell, pin, "capacitance", "max", passed, err / CONSISTENCY,
+                     _fmt(capacitance), f"max(rise {_fmt(rise)}, fall {_fmt(fall)}) = {_fmt(greater)}")
+
+
+def sense_from_edges(in_edge: str, out_edge: str) -> str:
+    return "positive_unate" if in_edge == out_edge else "negative_unate"
+
+
+def _fmt(value: float | None) -> str:
+    return "none" if value is None else f"{value:.5g}"
+
+
+# ---------------------------------------------------------------- the RC deck
+
+def probes_for(lib: Library, netlist: Path) -> tuple[list[Probe], dict[tuple[str, str], str]]:
+    """Input pins that can run, and (cell, pin) -> reason for those that cannot."""
+    probes, failed = [], {}
+    for cell in lib.cells.values():
+        try:
+            arcs = cell_arcs(cell)
+            sub = read_subckt(netlist, cell.name)
+        except (EntryError, ArcError, FunctionError, paths.KitError) as exc:
+            for pin in input_pins(cell):
+                failed[(cell.name, pin)] = str(exc)
+            continue
+        for arc in arcs:
+            k = len(probes)
+            side = dict(arc.side)
+            conn = []
+            for port in sub.ports:
+                if port == arc.pin:
+                    conn.append(f"in{k}")
+                elif port == arc.output:
+                    conn.append(f"out{k}")
+                elif port in ("VDD", "VSS"):
+                    conn.append(port.lower())
+                elif port in side:
+                    conn.append("vdd" if side[port] else "vss")
+                else:
+                    failed[(cell.name, arc.pin)] = f"port {port} of {cell.name} has no connection"
+                    break
+            else:
+                probes.append(Probe(k, arc, tuple(conn)))
+    return probes, failed
+
+
+def input_pins(cell: Cell) -> list[str]:
+    return [p.name for p in cell.pins.values() if p.direction == "input"]
+
+
+def cell_arcs(cell: Cell) -> list[Arc]:
+    outputs = [p for p in cell.pins.values() if p.direction == "output"]
+    if len(outputs) != 1:
+        raise EntryError(f"cell {cell.name} has {len(outputs)} output pins; the RC run takes one")
+    out = outputs[0]
+    if not out.function:
+        raise EntryError(f"cell {cell.name} pin {out.name} has no function to set side inputs")
+    return arcs_from_function(cell.name, out.function, input_pins(cell), out.name)
+
+
+def switching_time(lib: Library) -> float:
+    """The greatest output transition at the library's first grid point, over all timing groups."""
+    times = [t.values[0, 0] for cell in lib.cells.values() for pin in cell.pins.values()
+             for timing in pin.timings for kind, t in timing.tables.items()
+             if kind in ("rise_transition", "fall_transition")]
+    times = [x for x in times if math.isfinite(x) and x > 0]
+    if not times:
+        raise EntryError(f"{lib.source}: no transition table to set the RC run's resistor from")
+    return max(times)
+
+
+def largest_written_cap(lib: Library) -> float:
+    caps = [c for cell in lib.cells.values() for p in cell.pins.values()
+            for c in (p.capacitance, p.rise_capacitance, p.fall_capacitance)
+            if c is not None and math.isfinite(c) and c > 0]
+    return max(caps + [REFERENCE_CAP, CAP_FLOOR])
+
+
+def render_rc(probes: list[Probe], corner: Corner, netlist: Path, resistance: float,
+              tstop: float) -> str:
+    tau_floor = resistance * CAP_FLOOR
+    vdd = corner.vdd
+    edges = [dict(name=name, v0=spice_number(a), v1=spice_number(b),
+                  l10=spice_number(a + 0.1 * (b - a)), l50=spice_number(a + 0.5 * (b - a)),
+                  l90=spice_number(a + 0.9 * (b - a)))
+             for name, a, b in (("rise", 0.0, vdd), ("fall", vdd, 0.0))]
+    nodes = [dict(node="ref", out="ref")] + [dict(node=p.node, out=f"out{p.index}") for p in probes]
+    rows = [dict(index=p.index, cell=p.arc.cell, connections=p.connections) for p in probes]
+    return render("pin_cap_rc.sp.j2", vdd=spice_number(vdd), corner=corner.mos,
+                  temperature=corner.temperature, corner_lib=corner.corner_lib(), netlist=str(netlist),
+                  td=spice_number(step_time(tau_floor)), edge_time=spice_number(EDGE_FRACTION * tau_floor),
+                  resistance=spice_number(resistance), reference_cap=spice_number(REFERENCE_CAP),
+                  load=spice_number(OUTPUT_LOAD), probes=rows, nodes=nodes, edges=edges,
+                  tstep=spice_number(tstop / MAX_STEPS), tstop=spice_number(tstop),
+                  tmax=spice_number(tstop / MAX_STEPS))
+
+
+def step_time(tau_floor: float) -> float:
+    """When the step starts: after a short quiet time."""
+    return 0.01 * tau_floor
+
+
+_LINE = re.compile(r"^PINCAP (rise|fall) (\S+) (.*)$", re.M)
+
+
+def parse_rc(stdout: str, nodes: list[str]) -> dict[tuple[str, str], RcMeasure]:
+    """(edge, node) -> crossings; every edge and node must print one line of six numbers."""
+    found: dict[tuple[str, str], RcMeasure] = {}
+    for edge, node, rest in _LINE.findall(stdout):
+        words = rest.split()
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            raise EntryError(f"RC run {edge} {node}: unparsed line {rest!r}") from None
+        if len(values) != 6 or not all(math.isfinite(v) for v in values):
+            raise EntryError(f"RC run {edge} {node}: unparsed line {rest!r}")
+        if (edge, node) in found:
+            raise EntryError(f"RC run printed {edge} {node} twice")
+        found[(edge, node)] = RcMeasure(*values)
+    missing = [f"{e} {n}" for e in EDGES for n in nodes if (e, n) not in found]
+    if missing:
+        raise EntryError(f"RC run printed no line for {', '.join(missing)}")
+    return found
+
+
+def fitted_capacitance(m: RcMeasure, resistance: float, td: float) -> float:
+    """C from the 10 % and 90 % crossings: t90 - t10 = R C ln 9 for a linear capacitor."""
+    if not td < m.t10 < m.t50 < m.t90:
+        raise EntryError(f"crossings out of order: step {td:.4g}, 10 % {m.t10:.4g}, "
+                         f"50 % {m.t50:.4g}, 90 % {m.t90:.4g}")
+    return (m.t90 - m.t10) / (resistance * math.log(9.0))
+
+
+def run_rc(probes: list[Probe], corner: Corner, netlist: Path, resistance: float, window: float,
+           run_dir: Path) -> dict[tuple[str, str], RcMeasure]:
+    """One ngspice process for every pin and both edges; the window grows a fixed number of times."""
+    nodes = ["ref"] + [p.node for p in probes]
+    last = ""
+    for attempt in range(RETRIES + 1):
+        deck = render_rc(probes, corner, netlist, resistance, window)
+        try:
+            result = run_deck(deck, run_dir, name=f"pin_cap_try{attempt}.sp")
+            found = parse_rc(result.stdout, nodes)
+            if all(_settled(m, corner.vdd, e) for (e, _), m in found.items()):
+                return found
+            last = "an input node had not settled by the window's end"
+        except (SimError, EntryError) as exc:
+            last = str(exc)
+        window *= WINDOW_GROWTH
+    raise EntryError(f"RC run in {run_dir} failed after {RETRIES} retries: {last}")
+
+
+def _settled(m: RcMeasure, vdd: float, edge: str) -> bool:
+    target = vdd if edge == "rise" else 0.0
+    return abs(m.vin_end - target) <= 0.01 * vdd
+
+
+def output_edge(m: RcMeasure, vdd: float) -> str:
+    lo, hi = LOGIC_MARGIN * vdd, (1 - LOGIC_MARGIN) * vdd
+    if m.vout_start <= lo and m.vout_end >= hi:
+        return "rise"
+    if m.vout_start >= hi and m.vout_end <= lo:
+        return "fall"
+    raise EntryError(f"output went {m.vout_start:.4g} V -> {m.vout_end:.4g} V, not rail to rail")

@@ -1,0 +1,97 @@
+"""Runs every check on the libraries the main job wrote; each returns a GateResult.
+
+A check that raises (a missing tool or file, an unparsed line, a crash) is a
+failing result naming the error, never a pass.
+"""
+from __future__ import annotations
+
+import json
+import traceback
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from pisublib.flow import DEFAULT_CELLS
+from pisublib.kit import paths
+from pisublib.liberty.lint import lint
+from pisublib.liberty.reader import read_library
+from pisublib.verify import kit_median, layout, unseen
+
+LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
+
+
+@dataclass
+class GateResult:
+    gate: str
+    subject: str
+    passed: bool
+    summary: str
+    figures: dict = field(default_factory=dict)
+
+
+def library_paths(build: Path) -> dict[str, Path]:
+    found = {label: build / "lib" / f"{name}.lib" for label, name in LIBRARIES.items()}
+    missing = [str(p) for p in found.values() if not p.is_file()]
+    if missing:
+        raise FileNotFoundError(f"written libraries missing (run `make libs`): {', '.join(missing)}")
+    return found
+
+
+def guarded(gate: str, subject: str, body: Callable[[], GateResult]) -> GateResult:
+    try:
+        return body()
+    except Exception as exc:  # a check that cannot run fails, naming why
+        return GateResult(gate, subject, False, f"could not run: {type(exc).__name__}: {exc}",
+                          dict(traceback=traceback.format_exc(limit=4)))
+
+
+def lint_check(label: str, lib: Path) -> GateResult:
+    problems = lint(lib)
+    return GateResult("lint", label, not problems, "; ".join(problems) or "no problems", {})
+
+
+def unseen_check(label: str, lib: Path, work: Path, jobs: int) -> GateResult:
+    verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs)
+    gated = [r for r in rows if r.gated]
+    listed = unseen.first_interval_misses(rows)
+    worst_listed = max((r.relative_error for r in listed), default=0.0)
+    figures = dict(points=len(gated), worst_relative=max(r.relative_error for r in gated),
+                   worst_of_allowed=verdict.worst_value, worst_at=getattr(verdict.worst, "label", None),
+                   first_interval_rows=len(rows) - len(gated), first_interval_misses=len(listed),
+                   first_interval_worst_relative=worst_listed,
+                   misses=[dict(label=r.label, relative_error=r.relative_error) for r in listed])
+    return GateResult("unseen points", label, verdict.passed, verdict.summary(), figures)
+
+
+def kit_median_check(lib: Path) -> GateResult:
+    from pisublib.kit.header import shipped_library
+
+    rows = kit_median.kit_median_rows(read_library(lib), shipped_library())
+    verdict = kit_median.judge_kit_median(rows)
+    medians = {k.kind: k.median for k in kit_median.kind_medians(rows)}
+    return GateResult("kit median", "1p20V", verdict.passed, verdict.summary(), dict(medians=medians))
+
+
+def layout_check(work: Path) -> GateResult:
+    verdicts = layout.check_layouts(list(DEFAULT_CELLS), work / "layout", paths.stdcell_spice())
+    bad = [f"{v.cell}: {v.reason}" for v in verdicts if not v.ok]
+    return GateResult("layout vs netlist", "kit GDS", not bad, "; ".join(bad) or
+                      f"{len(verdicts)} cells match", dict(cells=[v.cell for v in verdicts]))
+
+
+def run_checks(build: Path, jobs: int) -> list[GateResult]:
+    work = build / "runs" / "checks"
+    libs = library_paths(build)
+    results = []
+    for label, lib in libs.items():
+        results.append(guarded("lint", label, lambda: lint_check(label, lib)))
+        results.append(guarded("unseen points", label, lambda: unseen_check(label, lib, work, jobs)))
+    results.append(guarded("kit median", "1p20V", lambda: kit_median_check(libs["1p20V"])))
+    results.append(guarded("layout vs netlist", "kit GDS", lambda: layout_check(work)))
+    return results
+
+
+def write_results(results: list[GateResult], out: Path) -> Path:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps([asdict(r) for r in results], indent=1, default=str))
+    return out

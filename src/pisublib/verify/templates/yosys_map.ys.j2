@@ -1,0 +1,14 @@
+# Maps {{ top }} with the cells of {{ liberty }} through ABC and writes the mapped netlist.
+read_liberty -lib {{ liberty | ys }}
+read_verilog {{ rtl | ys }}
+synth -flatten -top {{ top }}
+abc -genlib {{ genlib | ys }} -script {{ abc_script }}
+opt_clean -purge
+# every cell left must be one of the library's: no generic cell, no other cell
+select -assert-min 1 t:*
+select -assert-none t:*{% for cell in cells %} t:{{ cell }} %d{% endfor %}
+
+stat
+write_verilog -noattr -noexpr {{ mapped_verilog | ys }}
+write_json {{ mapped_json | ys }}
+log {{ done_marker }}

@@ -1,0 +1,378 @@
+"""Timed-path gate: OpenSTA arrival against an ngspice transistor-level run of the same netlist.
+
+Paths (see designs/): `chain` (a -> y through seven cells, en held at 1) and
+`adder_carry` (cin -> cout of the Yosys-mapped adder with a=1111, b=0000).
+For each written library (one supply), both paths and both input edges:
+
+* the SDC (templates/sta_constraints.tcl.j2) sets the input transition, the
+  output load and the case values, in the library's units;
+* OpenSTA reports the arrival and edge at the output for a rising and a
+  falling input;
+* ngspice runs the same netlist of kit subcircuits (corner from cornerMOSlv,
+  supply at the library's nom_voltage, .temp at its nom_temperature) with a
+  linear input ramp whose slew_lower..slew_upper time equals the SDC's
+  transition times slew_derate_from_library, the same load capacitor and DC
+  sources at the case values, and measures input-threshold to
+  output-threshold delay for both input edges in one process.
+
+The gate (judge_timed_paths) fails when |sta - spice| / spice exceeds the
+specification's 10% over whole timed paths for any path, supply or edge, when
+an expected row is missing or repeated, when a value is not a finite positive
+number, and when OpenSTA and ngspice disagree on the output edge.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pisublib.decks.render import spice_number
+from pisublib.kit import paths
+from pisublib.sim.ngspice import run_deck
+from pisublib.verify import netlist_spice, sta, yosys
+
+TIMED_PATH_LIMIT = 0.10          # the specification's limit over whole timed paths
+SUPPLIES = ("1p20V", "0p30V")
+EDGES = ("rise", "fall")
+CORNER = "mos_tt"
+OUTPUT_LOAD = 10e-15             # farads, both supplies
+NOMINAL_TRANSITION = 0.1e-9      # seconds, at 1.20 V
+# The ngspice window: each input edge is held for the larger of these multiples
+# of the full ramp and of OpenSTA's slowest arrival on the path.
+HOLD_PER_RAMP = 10
+HOLD_PER_ARRIVAL = 4
+# Largest time step: the smaller of ramp / 50 and arrival / 100.  Measured on the
+# chain at 1.20 V (ramp 0.167 ns, arrival 0.25-0.30 ns): a step of ramp / 2 moved
+# the delay by 10%, a step of 2 ps by under 0.1% against 0.5 ps.
+STEPS_PER_RAMP = 50
+STEPS_PER_ARRIVAL = 100
+
+
+class TimedPathError(RuntimeError):
+    """A timed path could not be set up, run or read; the message names the path and supply."""
+
+
+@dataclass(frozen=True)
+class PathSpec:
+    name: str
+    top: str
+    input_port: str
+    output_port: str
+    case_values: tuple[tuple[str, int], ...]
+
+
+CHAIN = PathSpec("chain", "chain", "a", "y", (("en", 1),))
+ADDER_CARRY = PathSpec("adder_carry", "adder", "cin", "cout",
+                       tuple((f"a[{i}]", 1) for i in range(4)) + tuple((f"b[{i}]", 0) for i in range(4)))
+PATHS = (CHAIN, ADDER_CARRY)
+
+
+@dataclass(frozen=True)
+class LibertyFacts:
+    """The header values the gate needs, converted to SI (fractions for thresholds)."""
+    nom_voltage: float
+    nom_temperature: float
+    time_unit: float
+    time_unit_name: str
+    cap_unit: float
+    cap_unit_name: str
+    input_threshold: dict[str, float]
+    output_threshold: dict[str, float]
+    slew_lower: dict[str, float]
+    slew_upper: dict[str, float]
+    slew_derate: float
+    transition_index: tuple[float, ...]      # index_1 of the delay template, seconds
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    input_transition: float     # seconds, in the library's slew convention
+    load: float                 # farads
+
+
+@dataclass(frozen=True)
+class TimedPathRow:
+    path: str
+    supply: str
+    input_edge: str
+    sta_arrival: float | None
+    spice_arrival: float | None
+    sta_output_edge: str = ""
+    spice_output_edge: str = ""
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return (self.path, self.supply, self.input_edge)
+
+
+@dataclass
+class Verdict:
+    passed: bool
+    limit: float
+    worst_key: tuple[str, str, str] | None
+    worst_error: float | None
+    errors: dict[tuple[str, str, str], float] = field(default_factory=dict)
+    failures: list[str] = field(default_factory=list)
+
+
+# ---------------------------------------------------------------- Liberty header
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _simple(header: str, name: str, where: Path) -> str:
+    found = re.search(rf"\b{name}\s*:\s*\"?([^;\"]+)\"?\s*;", header)
+    if found is None:
+        raise TimedPathError(f"{where}: library attribute {name} missing")
+    return found.group(1).strip()
+
+
+def _unit(text: str, base: str, where: Path) -> tuple[float, str]:
+    found = re.fullmatch(rf"\s*([0-9.]+)\s*,?\s*([fpnum]?){base}\s*", text, re.I)
+    if found is None:
+        raise TimedPathError(f"{where}: unit {text!r} not read")
+    prefix = found.group(2).lower()
+    return float(found.group(1)) * _SCALE[prefix], prefix + base
+
+
+def read_liberty_facts(lib_path: Path) -> LibertyFacts:
+    """Reads the library-level attributes before the first cell (a scan, until the Liberty reader lands)."""
+    lib_path = Path(lib_path)
+    text = re.sub(r"/\*.*?\*/", " ", lib_path.read_text(), flags=re.S)
+    first_cell = re.search(r"\bcell\s*\(", text)
+    header = text[:first_cell.start()] if first_cell else text
+    pct = {kind: {e: float(_simple(header, f"{kind}_{e}", lib_path)) / 100 for e in EDGES}
+           for kind in ("input_threshold_pct", "output_threshold_pct",
+                        "slew_lower_threshold_pct", "slew_upper_threshold_pct")}
+    time_unit, time_name = _unit(_simple(header, "time_unit", lib_path), "s", lib_path)
+    cap = re.search(r"\bcapacitive_load_unit\s*\(([^)]*)\)", header)
+    if cap is None:
+        raise TimedPathError(f"{lib_path}: capacitive_load_unit missing")
+    cap_unit, cap_name = _unit(cap.group(1), "f", lib_path)
+    return LibertyFacts(
+        nom_voltage=float(_simple(header, "nom_voltage", lib_path)),
+        nom_temperature=float(_simple(header, "nom_temperature", lib_path)),
+        time_unit=time_unit, time_unit_name=time_name, cap_unit=cap_unit, cap_unit_name=cap_name[:-1] + "F",
+        input_threshold=pct["input_threshold_pct"], output_threshold=pct["output_threshold_pct"],
+        slew_lower=pct["slew_lower_threshold_pct"], slew_upper=pct["slew_upper_threshold_pct"],
+        slew_derate=float(_simple(header, "slew_derate_from_library", lib_path)),
+        transition_index=tuple(v * time_unit for v in _delay_index_1(text, lib_path)))
+
+
+def _delay_index_1(text: str, where: Path) -> list[float]:
+    used = re.search(r"\bcell_rise\s*\(\s*\"?(\w+)\"?\s*\)", text)
+    if used is None:
+        raise TimedPathError(f"{where}: no cell_rise table")
+    template = re.search(rf"\blu_table_template\s*\(\s*\"?{used.group(1)}\"?\s*\)\s*\{{([^}}]*)\}}", text)
+    if template is None:
+        raise TimedPathError(f"{where}: lu_table_template {used.group(1)} missing")
+    index = re.search(r"\bindex_1\s*\(\s*\"([^\"]*)\"", template.group(1))
+    if index is None:
+        raise TimedPathError(f"{where}: template {used.group(1)} has no index_1")
+    return [float(v) for v in index.group(1).split(",")]
+
+
+def supply_volts(label: str) -> float:
+    found = re.fullmatch(r"(\d+)p(\d+)V", label)
+    if found is None:
+        raise TimedPathError(f"supply label {label!r} is not of the form 1p20V")
+    return float(f"{found.group(1)}.{found.group(2)}")
+
+
+def stimulus_for(supply_label: str, facts: LibertyFacts) -> Stimulus:
+    """1.20 V: 0.1 ns and 10 fF; 0.30 V: the middle value of the delay template's index_1, 10 fF."""
+    if abs(supply_volts(supply_label) - facts.nom_voltage) > 1e-9:
+        raise TimedPathError(f"supply {supply_label} does not match the library's nom_voltage "
+                             f"{facts.nom_voltage}")
+    if supply_label == "1p20V":
+        return Stimulus(input_transition=NOMINAL_TRANSITION, load=OUTPUT_LOAD)
+    if supply_label == "0p30V":
+        index = facts.transition_index
+        return Stimulus(input_transition=index[len(index) // 2], load=OUTPUT_LOAD)
+    raise TimedPathError(f"no timed-path stimulus defined for supply {supply_label}")
+
+
+def full_ramp(stimulus: Stimulus, facts: LibertyFacts, edge: str) -> float:
+    """0-100% time of the linear ramp whose slew_lower..slew_upper time is transition x derate."""
+    threshold_time = stimulus.input_transition * facts.slew_derate
+    return threshold_time / (facts.slew_upper[edge] - facts.slew_lower[edge])
+
+
+# ---------------------------------------------------------------- SDC and deck
+
+def _lib_number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def write_sdc(spec: PathSpec, supply_label: str, stimulus: Stimulus, facts: LibertyFacts, out: Path) -> Path:
+    out.write_text(sta.render_template(
+        "sta_constraints.tcl.j2", path_name=spec.name, supply_label=supply_label,
+        time_unit=facts.time_unit_name, cap_unit=facts.cap_unit_name,
+        input_transition=_lib_number(stimulus.input_transition / facts.time_unit),
+        load=_lib_number(stimulus.load / facts.cap_unit), input_port=spec.input_port,
+        output_port=spec.output_port, case_values=spec.case_values))
+    return out
+
+
+def _measures(facts: LibertyFacts, vdd: float, times: dict[str, float], out_edges: dict[str, str],
+              in_node: str, out_node: str) -> list[str]:
+    lines = []
+    for edge in EDGES:
+        out_edge = out_edges[edge]
+        vin = facts.input_threshold[edge] * vdd
+        vout = facts.output_threshold[out_edge] * vdd
+        start = spice_number(times[f"t_{edge}_start"])
+        lines.append(f"d_{edge} TRIG v({in_node}) VAL={spice_number(vin)} TD={start} {edge.upper()}=1 "
+                     f"TARG v({out_node}) VAL={spice_number(vout)} TD={start} {out_edge.upper()}=1")
+    for name, at in (("v_start", "t_rise_start"), ("v_after_rise", "t_fall_start"), ("v_after_fall", "t_last_sample")):
+        lines.append(f"{name} FIND v({out_node}) AT={spice_number(times[at])}")
+    return lines
+
+
+def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str, stimulus: Stimulus,
+               facts: LibertyFacts, sta_reports: dict[str, sta.PathReport]) -> str:
+    """The ngspice deck of one path at one supply; the window scales with the ramp and STA's arrival."""
+    inputs = set(netlist.inputs())
+    cased = {port for port, _ in spec.case_values}
+    undriven = inputs - cased - {spec.input_port}
+    if undriven or not cased <= inputs or spec.input_port not in inputs:
+        raise TimedPathError(f"{spec.name}: inputs {sorted(inputs)} do not match the toggled input "
+                             f"{spec.input_port} and the case values {sorted(cased)}")
+    vdd = facts.nom_voltage
+    ramp = {e: full_ramp(stimulus, facts, e) for e in EDGES}
+    slowest = max(r.arrival for r in sta_reports.values())
+    hold = max(HOLD_PER_RAMP * max(ramp.values()), HOLD_PER_ARRIVAL * slowest)
+    times = {"t_rise_start": ramp["rise"]}
+    times["t_rise_end"] = times["t_rise_start"] + ramp["rise"]
+    times["t_fall_start"] = times["t_rise_end"] + hold
+    times["t_fall_end"] = times["t_fall_start"] + ramp["fall"]
+    times["t_stop"] = times["t_fall_end"] + hold
+    times["t_last_sample"] = times["t_fall_end"] + 0.9 * hold
+    out_edges = {e: sta_reports[e].end_edge for e in EDGES}
+    step = min(min(ramp.values()) / STEPS_PER_RAMP, slowest / STEPS_PER_ARRIVAL)
+    dc = [{"name": f"case_{netlist_spice.spice_node(p)}", "node": netlist.node(p), "level": spice_number(v * vdd)}
+          for p, v in spec.case_values]
+    instances = netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(paths.stdcell_spice()))
+    in_node, out_node = netlist.node(spec.input_port), netlist.node(spec.output_port)
+    return sta.render_template(
+        "path_deck.sp.j2", path_name=spec.name, supply_label=supply_label, input_port=spec.input_port,
+        output_port=spec.output_port, full_ramp=spice_number(ramp["rise"]),
+        slew_low_pct=round(facts.slew_lower["rise"] * 100, 6), slew_high_pct=round(facts.slew_upper["rise"] * 100, 6),
+        threshold_time=spice_number(stimulus.input_transition * facts.slew_derate),
+        load=spice_number(stimulus.load), corner_lib=paths.corner_mos_lv(), corner=CORNER,
+        stdcell_spice=paths.stdcell_spice(), temperature=facts.nom_temperature, vdd=spice_number(vdd),
+        dc_sources=dc, in_node=in_node, out_node=out_node,
+        instances=instances, t_step=spice_number(step), t_stop=spice_number(times["t_stop"]),
+        t_max_step=spice_number(step),
+        measures=_measures(facts, vdd, times, out_edges, in_node, out_node),
+        **{k: spice_number(v) for k, v in times.items() if k != "t_stop"})
+
+
+# ---------------------------------------------------------------- results
+
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", re.M)
+
+
+def parse_measures(stdout: str, names: list[str], where: Path) -> dict[str, float]:
+    found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(stdout)}
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise TimedPathError(f"ngspice gave no value for {', '.join(missing)} in {where}")
+    return {n: found[n] for n in names}
+
+
+def spice_output_edges(levels: dict[str, float], vdd: float, where: Path) -> dict[str, str]:
+    """The output edge ngspice shows after each input edge; less than half a swing raises."""
+    steps = {"rise": levels["v_after_rise"] - levels["v_start"],
+             "fall": levels["v_after_fall"] - levels["v_after_rise"]}
+    edges = {}
+    for edge, step in steps.items():
+        if abs(step) < 0.5 * vdd:
+            raise TimedPathError(f"{where}: output moved {step:.4g} V after the input {edge}, "
+                                 f"less than half the {vdd} V swing")
+        edges[edge] = "rise" if step > 0 else "fall"
+    return edges
+
+
+def _netlists(lib_path: Path, work: Path) -> dict[str, tuple[Path, Path]]:
+    """Verilog for OpenSTA and JSON for the deck, per path top."""
+    mapping = yosys.map_adder(lib_path, work / "adder")
+    if not mapping.equivalence.passed:
+        raise TimedPathError(f"mapped adder of {lib_path} is not proved equal to its RTL: "
+                             f"{mapping.equivalence.summary()}")
+    chain_v = sta.design_path("chain.v")
+    chain_json = yosys.structural_json(lib_path, chain_v, "chain", work / "chain_json")
+    return {"chain": (chain_v, chain_json), "adder": (mapping.netlist, mapping.json)}
+
+
+def run_path(spec: PathSpec, lib_path: Path, supply_label: str, facts: LibertyFacts,
+             netlist_v: Path, netlist_json: Path, run_dir: Path) -> list[TimedPathRow]:
+    """STA arrivals and ngspice delays of one path at one supply, both input edges."""
+    stimulus = stimulus_for(supply_label, facts)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sdc = write_sdc(spec, supply_label, stimulus, facts, run_dir / f"{spec.name}.sdc")
+    reports = sta.sta_path_arrivals(lib_path, netlist_v, spec.top, sdc, spec.input_port, spec.output_port,
+                                    run_dir / "sta")
+    netlist = netlist_spice.read_yosys_json(netlist_json, spec.top)
+    deck = spice_deck(spec, netlist, supply_label, stimulus, facts, reports)
+    result = run_deck(deck, run_dir / "spice", f"{spec.name}.sp")
+    names = [f"d_{e}" for e in EDGES] + ["v_start", "v_after_rise", "v_after_fall"]
+    values = parse_measures(result.stdout, names, result.deck)
+    spice_edges = spice_output_edges(values, facts.nom_voltage, result.deck)
+    return [TimedPathRow(path=spec.name, supply=supply_label, input_edge=e, sta_arrival=reports[e].arrival,
+                         spice_arrival=values[f"d_{e}"], sta_output_edge=reports[e].end_edge,
+                         spice_output_edge=spice_edges[e]) for e in EDGES]
+
+
+def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path) -> list[TimedPathRow]:
+    """Rows for every path and input edge of one library (one supply); run folders under work_dir."""
+    lib_path, work = Path(lib_path).resolve(), Path(work_dir).resolve()
+    if not lib_path.is_file():
+        raise TimedPathError(f"Liberty file missing: {lib_path}")
+    facts = read_liberty_facts(lib_path)
+    netlists = _netlists(lib_path, work)
+    rows = []
+    for spec in PATHS:
+        netlist_v, netlist_json = netlists[spec.top]
+        rows += run_path(spec, lib_path, supply_label, facts, netlist_v, netlist_json, work / spec.name)
+    return rows
+
+
+# ---------------------------------------------------------------- gate
+
+def expected_keys(supplies=SUPPLIES, paths_=PATHS) -> set[tuple[str, str, str]]:
+    return {(p.name, s, e) for p in paths_ for s in supplies for e in EDGES}
+
+
+def _usable(value) -> bool:
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def judge_timed_paths(rows: list[TimedPathRow], limit: float = TIMED_PATH_LIMIT,
+                      expected: set[tuple[str, str, str]] | None = None) -> Verdict:
+    """Fails on any |sta - spice| / spice above limit, a missing, repeated or garbled row, or an edge mismatch."""
+    expected = expected_keys() if expected is None else set(expected)
+    failures: list[str] = []
+    errors: dict[tuple[str, str, str], float] = {}
+    seen: set[tuple[str, str, str]] = set()
+    for row in rows:
+        key = row.key
+        if key in seen:
+            failures.append(f"{'/'.join(key)}: repeated row")
+        seen.add(key)
+        if not (_usable(row.sta_arrival) and _usable(row.spice_arrival)):
+            failures.append(f"{'/'.join(key)}: unusable values sta={row.sta_arrival} spice={row.spice_arrival}")
+            continue
+        if row.sta_output_edge != row.spice_output_edge:
+            failures.append(f"{'/'.join(key)}: output edge {row.sta_output_edge or '?'} in OpenSTA, "
+                            f"{row.spice_output_edge or '?'} in ngspice")
+        error = abs(row.sta_arrival - row.spice_arrival) / row.spice_arrival
+        errors[key] = error
+        if error > limit:
+            failures.append(f"{'/'.join(key)}: error {error:.2%} above {limit:.0%} "
+                            f"(sta {row.sta_arrival:.4e} s, spice {row.spice_arrival:.4e} s)")
+    failures += [f"{'/'.join(k)}: row missing" for k in sorted(expected - seen)]
+    worst = max(errors, key=errors.get) if errors else None
+    return Verdict(passed=not failures and bool(errors), limit=limit, worst_key=worst,
+                   worst_error=errors[worst] if worst else None, errors=errors, failures=failures)

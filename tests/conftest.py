@@ -1,0 +1,29 @@
+"""Shared fixtures: the libraries the main job writes (made by `make libs` when missing)."""
+from __future__ import annotations
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("PISUBLIB_BUILD", ROOT / "build"))
+LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
+
+
+@pytest.fixture(scope="session")
+def build_dir() -> Path:
+    return BUILD
+
+
+@pytest.fixture(scope="session")
+def written_libraries() -> dict[str, Path]:
+    """supply label -> merged Liberty written by the main job; a missing file is made, never skipped."""
+    paths = {label: BUILD / "lib" / f"{name}.lib" for label, name in LIBRARIES.items()}
+    if not all(p.is_file() for p in paths.values()):
+        subprocess.run(["make", "libs", f"BUILD={BUILD}"], cwd=ROOT, check=True)
+    for label, p in paths.items():
+        if not p.is_file() or p.stat().st_size == 0:
+            raise FileNotFoundError(f"the main job wrote no library for {label}: {p}")
+    return paths

@@ -1,0 +1,322 @@
+"""Kit-median gate: the written 1.20 V library against the shipped typical corner, and its verdict.
+
+The real gate runs on the library the main job wrote; the synthetic cases are
+small Library objects built here: the pooled median just past the
+specification's 25 % limit on each side (ours above and below the kit), a
+single table type failing while the rest pass, removed, garbled and
+mis-gridded input, and the median on unequal inputs in both orders.
+"""
+from __future__ import annotations
+
+import copy
+import math
+import re
+
+import numpy as np
+import pytest
+
+from pisublib.kit.paths import shipped_liberty
+from pisublib.liberty.library import Cell, Library, Pin, Table, Timing, Units
+from pisublib.liberty.reader import read_library
+from pisublib.verify import gates
+from pisublib.verify.kit_median import (KIT_MEDIAN_LIMIT, TABLE_KINDS, describe, judge_kit_median,
+                                        kind_medians, kit_median_rows)
+
+SLEWS = np.array([18.6, 96.6, 174, 329.4, 640.8, 1263, 2507.4]) * 1e-12
+LOADS = np.array([1, 23.4, 39, 64.8, 108, 180, 300]) * 1e-15
+UNITS = Units(1e-9, 1e-12, 1.0, 1e-6, 1e-12, 1e3)
+# (cell, inputs, function); three timing groups in all, so each type pools 3 x 49 points
+CELLS = (("c_inv", ("A",), "!A"), ("c_nand", ("A", "B"), "!(A*B)"))
+
+
+# ---------------------------------------------------------------- synthetic libraries
+
+def kit_values(kind: str, arc: int) -> np.ndarray:
+    """A table whose corners all differ, distinct per type and arc (seconds)."""
+    i, j = np.meshgrid(np.arange(7), np.arange(7), indexing="ij")
+    return (10 + 3 * TABLE_KINDS.index(kind) + arc + 7 * i + 2.3 * j + 0.4 * i * j) * 1e-12
+
+
+def make_table(kind: str, values: np.ndarray, slews=SLEWS, loads=LOADS) -> Table:
+    return Table(kind, "T7x7", "input_net_transition", "total_output_net_capacitance",
+                 np.array(slews, dtype=float), np.array(loads, dtype=float), np.array(values, dtype=float))
+
+
+def make_library(name: str, tables) -> Library:
+    """tables(cell, pin, kind, arc_number) -> Table or None (None leaves the table out)."""
+    cells, arc = {}, 0
+    for cell_name, inputs, function in CELLS:
+        cell = Cell(cell_name, 1.0)
+        for pin in inputs:
+            cell.pins[pin] = Pin(pin, "input")
+        out = Pin("Y", "output", function=function)
+        for pin in inputs:
+            t = Timing(pin, "negative_unate", "combinational")
+            for kind in TABLE_KINDS:
+                table = tables(cell_name, pin, kind, arc)
+                if table is not None:
+                    t.tables[kind] = table
+            out.timings.append(t)
+            arc += 1
+        cell.pins["Y"] = out
+        cells[cell_name] = cell
+    return Library(name, f"{name}.lib", UNITS, {}, 1.0, 1.0, 25.0, 1.2, {}, None, {}, cells)
+
+
+def kit_library() -> Library:
+    return make_library("kit", lambda c, p, kind, arc: make_table(kind, kit_values(kind, arc)))
+
+
+def error_pattern(target: float) -> np.ndarray:
+    """49 relative errors: 24 at 0, 24 at 0.9 and one (mid-table) at target; the median is target.
+
+    A gate that took the greatest error would fail at 24.9 %; one that took the least would pass
+    at 25.1 %.
+    """
+    e = np.array([0.0] * 24 + [target] + [0.9] * 24)
+    return np.roll(e, 17).reshape(7, 7)
+
+
+def ours_library(errors: dict[str, float], sign: float = 1.0) -> Library:
+    """Written-library stand-in: kit x (1 + sign x error pattern), with each type's target."""
+    def tables(cell, pin, kind, arc):
+        return make_table(kind, kit_values(kind, arc) * (1 + sign * error_pattern(errors[kind])))
+    return make_library("ours", tables)
+
+
+def verdict_for(ours: Library, kit: Library | None = None) -> gates.Verdict:
+    return judge_kit_median(kit_median_rows(ours, kit or kit_library()))
+
+
+def every(target: float) -> dict[str, float]:
+    return {kind: target for kind in TABLE_KINDS}
+
+
+# ---------------------------------------------------------------- the real gate
+
+@pytest.fixture(scope="module")
+def real_rows(written_libraries):
+    ours = read_library(written_libraries["1p20V"])
+    kit = read_library(shipped_liberty("typ_1p20V_25C"))
+    return ours, kit, kit_median_rows(ours, kit)
+
+
+def test_written_library_meets_kit_median(real_rows):
+    ours, _, rows = real_rows
+    verdict = judge_kit_median(rows)
+    print("\n" + describe(rows, verdict))
+    assert {r.cell for r in rows} == set(ours.cells)
+    assert {r.kind for r in rows} == set(TABLE_KINDS)
+    assert all(r.problem is None and len(r.errors) == 49 for r in rows), \
+        [f"{r.label}: {r.problem}" for r in rows if r.problem]
+    assert [k.kind for k in kind_medians(rows)] == list(TABLE_KINDS)
+    assert verdict.passed, verdict.summary()
+
+
+def test_limit_is_the_specifications():
+    assert KIT_MEDIAN_LIMIT == 0.25
+
+
+def _text_garbled(path, tmp_path, old_pattern, new, name):
+    text = path.read_text()
+    garbled, count = re.subn(old_pattern, new, text, count=1, flags=re.S)
+    assert count == 1, old_pattern
+    out = tmp_path / name
+    out.write_text(garbled)
+    return read_library(out)
+
+
+def test_written_library_with_a_table_removed_fails(real_rows, written_libraries, tmp_path):
+    _, kit, _ = real_rows
+    ours = _text_garbled(written_libraries["1p20V"], tmp_path,
+                         r"\n( *)rise_transition \(.*?\n\1\}", "", "removed.lib")
+    verdict = judge_kit_median(kit_median_rows(ours, kit))
+    assert not verdict.passed
+    assert any("no rise_transition table in the written library" in f for f in verdict.failures)
+
+
+def test_written_library_with_a_nan_value_fails(real_rows, written_libraries, tmp_path):
+    _, kit, _ = real_rows
+    ours = _text_garbled(written_libraries["1p20V"], tmp_path,
+                         r'(cell_fall \(.*?values \( \\\n\s*")[0-9.eE+-]+', r"\1nan", "nan.lib")
+    verdict = judge_kit_median(kit_median_rows(ours, kit))
+    assert not verdict.passed
+    assert any("a value is not finite" in f for f in verdict.failures)
+    assert any(f.startswith("cell_fall: nan") for f in verdict.failures)
+
+
+def test_written_library_with_a_shifted_grid_fails(real_rows):
+    ours, kit, _ = real_rows
+    ours = copy.deepcopy(ours)
+    cell = next(iter(ours.cells.values()))
+    timing = next(t for p in cell.pins.values() for t in p.timings)
+    timing.tables["cell_rise"].index_2[3] *= 1.01
+    verdict = judge_kit_median(kit_median_rows(ours, kit))
+    assert not verdict.passed
+    assert any("index_2 differs" in f for f in verdict.failures)
+
+
+def test_written_library_with_a_swapped_sense_fails(real_rows):
+    ours, kit, _ = real_rows
+    ours = copy.deepcopy(ours)
+    timing = next(t for p in ours.cells["sg13g2_nand2_1"].pins.values() for t in p.timings)
+    timing.timing_sense = "positive_unate"
+    verdict = judge_kit_median(kit_median_rows(ours, kit))
+    assert not verdict.passed
+    assert any("timing_sense positive_unate differs" in f for f in verdict.failures)
+
+
+def test_written_library_with_an_arc_removed_fails(real_rows):
+    ours, kit, _ = real_rows
+    ours = copy.deepcopy(ours)
+    out = ours.cells["sg13g2_nand2_1"].pins["Y"]
+    out.timings = [t for t in out.timings if t.related_pin != "B"]
+    verdict = judge_kit_median(kit_median_rows(ours, kit))
+    assert not verdict.passed
+    assert any("B->Y" in f and "arc in the kit, not in the written library" in f for f in verdict.failures)
+
+
+# ---------------------------------------------------------------- just past the limit, each side
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["ours_above_kit", "ours_below_kit"])
+@pytest.mark.parametrize("target, passes", [(0.251, False), (0.249, True)])
+def test_median_just_past_the_limit(sign, target, passes):
+    rows = kit_median_rows(ours_library(every(target), sign), kit_library())
+    medians = kind_medians(rows)
+    assert [k.kind for k in medians] == list(TABLE_KINDS)
+    for k in medians:
+        assert k.tables == 3 and k.points == 147
+        assert k.median == pytest.approx(target, rel=1e-9)
+    verdict = judge_kit_median(rows)
+    assert verdict.passed is passes, verdict.summary()
+
+
+@pytest.mark.parametrize("failing", TABLE_KINDS)
+def test_single_table_type_fails_while_the_rest_pass(failing):
+    errors = every(0.10) | {failing: 0.251}
+    verdict = verdict_for(ours_library(errors))
+    assert not verdict.passed
+    assert len(verdict.failures) == 1 and verdict.failures[0].startswith(f"{failing}: 0.251")
+    assert verdict.worst.kind == failing
+    assert verdict_for(ours_library(every(0.10) | {failing: 0.249})).passed
+
+
+def test_exact_copy_passes_with_zero_median():
+    verdict = verdict_for(kit_library())
+    assert verdict.passed and verdict.worst_value == 0.0
+
+
+# ---------------------------------------------------------------- removed, garbled, mis-gridded
+
+def test_removed_table_fails():
+    def tables(cell, pin, kind, arc):
+        if (cell, pin, kind) == ("c_nand", "B", "fall_transition"):
+            return None
+        return make_table(kind, kit_values(kind, arc))
+    verdict = verdict_for(make_library("ours", tables))
+    assert not verdict.passed
+    assert "c_nand B->Y fall_transition: no fall_transition table in the written library" in verdict.failures
+
+
+def test_table_missing_from_the_kit_fails():
+    def tables(cell, pin, kind, arc):
+        if (cell, pin, kind) == ("c_inv", "A", "cell_rise"):
+            return None
+        return make_table(kind, kit_values(kind, arc))
+    verdict = verdict_for(kit_library(), make_library("kit", tables))
+    assert not verdict.passed
+    assert any("no cell_rise table in the kit" in f for f in verdict.failures)
+
+
+def test_garbled_nan_value_fails():
+    ours = kit_library()
+    ours.cells["c_nand"].pins["Y"].timings[0].tables["cell_rise"].values[6, 6] = math.nan
+    verdict = verdict_for(ours)
+    assert not verdict.passed
+    assert "c_nand A->Y cell_rise: a value is not finite" in verdict.failures
+
+
+def test_nan_in_the_kit_fails():
+    kit = kit_library()
+    kit.cells["c_inv"].pins["Y"].timings[0].tables["rise_transition"].values[0, 0] = math.nan
+    verdict = verdict_for(kit_library(), kit)
+    assert not verdict.passed
+
+
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+def test_grid_mismatch_fails(axis):
+    def tables(cell, pin, kind, arc):
+        slews, loads = SLEWS.copy(), LOADS.copy()
+        if (cell, kind) == ("c_inv", "cell_fall"):
+            (slews if axis == "slews" else loads)[6] *= 1.001
+        return make_table(kind, kit_values(kind, arc), slews, loads)
+    verdict = verdict_for(make_library("ours", tables))
+    assert not verdict.passed
+    name = "index_1" if axis == "slews" else "index_2"
+    assert any(f.startswith(f"c_inv A->Y cell_fall: {name} differs") for f in verdict.failures)
+
+
+def test_grid_equal_within_1e9_passes():
+    def tables(cell, pin, kind, arc):
+        return make_table(kind, kit_values(kind, arc), SLEWS * (1 + 1e-12), LOADS)
+    assert verdict_for(make_library("ours", tables)).passed
+
+
+def test_missing_cell_on_either_side_fails():
+    ours = kit_library()
+    ours.cells["nokit_cell"] = copy.deepcopy(ours.cells["c_inv"])
+    ours.cells["nokit_cell"].name = "nokit_cell"
+    verdict = verdict_for(ours)
+    assert not verdict.passed and any("cell not in kit.lib" in f for f in verdict.failures)
+    kit = kit_library()
+    del kit.cells["c_nand"]
+    assert not verdict_for(kit_library(), kit).passed
+
+
+def test_empty_written_library_fails():
+    ours = kit_library()
+    ours.cells.clear()
+    verdict = verdict_for(ours)
+    assert not verdict.passed and "no items to judge" in verdict.failures
+
+
+def test_when_conditions_match_by_truth_table_and_duplicates_fail():
+    ours, kit = kit_library(), kit_library()
+    ours.cells["c_nand"].pins["Y"].timings[1].when = "A"
+    kit.cells["c_nand"].pins["Y"].timings[1].when = "(A & 1)"
+    assert verdict_for(ours, kit).passed
+    kit.cells["c_nand"].pins["Y"].timings[1].when = "!A"
+    assert not verdict_for(ours, kit).passed
+    dup = kit_library()
+    dup.cells["c_inv"].pins["Y"].timings.append(copy.deepcopy(dup.cells["c_inv"].pins["Y"].timings[0]))
+    verdict = verdict_for(dup)
+    assert not verdict.passed and any("appears twice" in f for f in verdict.failures)
+
+
+# ---------------------------------------------------------------- the median itself
+
+@pytest.mark.parametrize("values, expected", [
+    ([1, 5, 3], 3), ([3, 5, 1], 3), ([5, 1, 3], 3),
+    ([1, 10, 2, 4], 3.0), ([10, 4, 2, 1], 3.0),
+])
+def test_median_on_unequal_inputs_in_both_orders(values, expected):
+    assert gates.median(values) == expected
+
+
+def test_median_of_nothing_raises_and_nan_is_nan():
+    with pytest.raises(ValueError):
+        gates.median([])
+    assert math.isnan(gates.median([1.0, math.nan, 2.0]))
+
+
+@pytest.mark.parametrize("order", [(0.10, 0.50, 0.30), (0.30, 0.50, 0.10)])
+def test_pooled_median_over_tables_in_both_orders(order):
+    """Three timing groups whose tables hold uniform errors in the given order: median is 0.30."""
+    def tables(cell, pin, kind, arc):
+        return make_table(kind, kit_values(kind, arc) * (1 + order[arc]))
+    rows = kit_median_rows(make_library("ours", tables), kit_library())
+    for k in kind_medians(rows):
+        assert k.median == pytest.approx(0.30, rel=1e-9)
+    verdict = judge_kit_median(rows)
+    assert not verdict.passed            # 30 % > 25 %, though one table is at 10 %
+    assert sorted(round(r.median, 9) for r in rows if r.kind == "cell_rise") == [0.1, 0.3, 0.5]

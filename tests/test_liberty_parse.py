@@ -1,0 +1,151 @@
+"""Liberty syntax: parse_text / parse_file keep token text, quoting and order; errors name the line."""
+from pathlib import Path
+
+import pytest
+
+from pisublib.kit.paths import shipped_liberty
+from pisublib.liberty.model import Attribute, ComplexAttribute, Define, Group, LibertyError
+from pisublib.liberty.compare import diff_groups
+from pisublib.liberty.parse import parse_file, parse_text
+from pisublib.liberty.write import write_text
+
+SMALL = """/* block
+   comment */
+library (small) {
+  // line comment
+  time_unit : "1ns";
+  delay_model : table_lookup;
+  k_volt : 0.5*VDD;
+  k_spaced : 0.5 * VDD ;
+  define (my_attr, cell, string);
+  wire_load_selection ("sel") {
+    wire_load_from_area (0, 635, 0_1k);
+    wire_load_from_area (1.27008e+06, 3.1752e+06, 500k);
+  }
+  repeated : 1;
+  repeated : 2;
+  cell (c1) {
+    table : "L L : - : L ,\\
+             H - : - : N ";
+    values ( \\
+      "1, 2", \\
+      "3, 4" \\
+    );
+  }
+}
+"""
+
+
+def test_groups_attributes_and_token_text():
+    lib = parse_text(SMALL)
+    assert (lib.kind, lib.args, lib.args_quoted, lib.line) == ("library", ["small"], [False], 3)
+    assert lib.items[0] == Attribute("time_unit", "1ns", True, 5)
+    assert lib.items[1] == Attribute("delay_model", "table_lookup", False, 6)
+    assert lib.items[2].value == "0.5*VDD" and not lib.items[2].quoted
+    assert lib.items[3].value == "0.5 * VDD"
+    assert lib.items[4] == Define("my_attr", "cell", "string", [False, False, False], 9)
+    sel = lib.items[5]
+    assert (sel.kind, sel.args, sel.args_quoted) == ("wire_load_selection", ["sel"], [True])
+    assert sel.items[0] == ComplexAttribute("wire_load_from_area", ["0", "635", "0_1k"],
+                                            [False, False, False], 11)
+    assert sel.items[1].values == ["1.27008e+06", "3.1752e+06", "500k"]
+
+
+def test_repeated_attributes_kept_in_order():
+    lib = parse_text(SMALL)
+    assert [a.value for a in lib.attributes("repeated")] == ["1", "2"]
+    assert lib.attribute("repeated").value == "2"
+
+
+def test_continuations_and_multiline_string():
+    cell = parse_text(SMALL).group("cell", "c1")
+    assert cell.attribute("table").value == "L L : - : L ,\\\n             H - : - : N "
+    assert cell.complex("values").values == ["1, 2", "3, 4"]
+    assert cell.complex("values").quoted == [True, True]
+
+
+def test_shipped_wire_load_from_area_keeps_0_1k():
+    lib = parse_file(shipped_liberty("typ_1p20V_25C"))
+    sel = lib.group("wire_load_selection", "4_metls_routing")
+    first = sel.items[0]
+    assert first.values == ["0", "635", "0_1k"]
+    assert [w.name for w in lib.groups("wire_load")][:3] == ["Zero", "0_1k", "0_5k"]
+
+
+def test_empty_group_args():
+    g = parse_text("library (x) {\n  cell (c) {\n    timing () {\n    }\n  }\n}\n")
+    timing = next(next(g.groups("cell")).groups("timing"))
+    assert timing.args == [] and timing.items == [] and timing.line == 3
+
+
+@pytest.mark.parametrize("text, line, words", [
+    # unbalanced brace: the '}' on line 5 closes the cell, the library (line 1) stays open
+    ("library (x) {\n  a : 1;\n  cell (c) {\n    b : 2;\n}\n", 6, ["end of file", "line 1 is not closed"]),
+    # one brace too many
+    ("library (x) {\n  a : 1;\n}\n}\n", 4, ["'}'"]),
+    # a stray token between attributes
+    ("library (x) {\n  a : 1;\n  stray\n  b : 2;\n}\n", 4, ["b"]),
+    # a stray character
+    ("library (x) {\n  a : 1;\n  b : 2; ;\n}\n", 3, ["';'"]),
+    # a missing semicolon after a complex attribute
+    ("library (x) {\n  a (1, 2)\n  b : 2;\n}\n", 3, ["b"]),
+    # an attribute without a value
+    ("library (x) {\n  a : ;\n}\n", 2, ["';'"]),
+])
+def test_garbled_text_names_line(text, line, words):
+    with pytest.raises(LibertyError) as err:
+        parse_text(text, "garbled.lib")
+    message = str(err.value)
+    assert message.startswith(f"garbled.lib:{line}:"), message
+    for word in words:
+        assert word in message, message
+
+
+def test_unclosed_group_names_the_open_group_line():
+    text = "library (x) {\n  cell (c) {\n    pin (A) {\n      d : 1;\n    }\n  }\n"
+    with pytest.raises(LibertyError, match=r"garbled.lib:7: .*line 1 is not closed"):
+        parse_text(text, "garbled.lib")
+
+
+def test_garbled_shipped_file_names_line(tmp_path):
+    lines = shipped_liberty("typ_1p20V_25C").read_text().splitlines(keepends=True)
+    stray_at = 5000
+    lines.insert(stray_at, "  @@stray_token@@\n")          # becomes file line 5001
+    path = tmp_path / "garbled.lib"
+    path.write_text("".join(lines))
+    with pytest.raises(LibertyError) as err:
+        parse_file(path)
+    # the stray word is read as a name; the parser fails on the token after it, on line 5002
+    assert f"{path}:5002:" in str(err.value)
+
+
+def test_dropped_closing_brace_in_shipped_file(tmp_path):
+    text = shipped_liberty("typ_1p20V_25C").read_text()
+    assert text.rstrip().endswith("}")
+    path = tmp_path / "cut.lib"
+    path.write_text(text.rstrip()[:-1])
+    with pytest.raises(LibertyError, match="unexpected end of file.*line 19 is not closed"):
+        parse_file(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="cannot read"):
+        parse_file(tmp_path / "nokit.lib")
+
+
+def test_top_level_is_a_group():
+    assert isinstance(parse_text("library (x) {\n}\n"), Group)
+    with pytest.raises(LibertyError):
+        parse_text("a : 1;\n")
+    with pytest.raises(LibertyError):
+        parse_text("")
+
+
+def test_small_text_round_trip_keeps_every_form():
+    first = parse_text(SMALL)
+    text = write_text(first)
+    assert diff_groups(first, parse_text(text)) == []
+    for piece in ("k_volt : 0.5*VDD;", "k_spaced : 0.5 * VDD;", "define (my_attr, cell, string);",
+                  "wire_load_from_area (0, 635, 0_1k);", 'wire_load_selection ("sel") {',
+                  'table : "L L : - : L ,\\\n             H - : - : N ";'):
+        assert piece in text, piece

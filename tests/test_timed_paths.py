@@ -1,0 +1,250 @@
+"""Timed-path gate: the verdict's limits, rows and worst value; the SDC against its stimulus; the gate itself."""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from pisublib.verify import netlist_spice, sta, yosys
+from pisublib.verify import timed_paths as tp
+
+SPICE = 1.0e-9
+LIMIT = tp.TIMED_PATH_LIMIT
+NUDGE = 1e-6
+
+
+def out_edge(path: str, input_edge: str) -> str:
+    # chain: seven inverting stages; adder carry: non-inverting
+    if path == "chain":
+        return "fall" if input_edge == "rise" else "rise"
+    return input_edge
+
+
+def row(path="chain", supply="1p20V", edge="rise", sta_value=SPICE, spice_value=SPICE, **kw):
+    kw.setdefault("sta_output_edge", out_edge(path, edge))
+    kw.setdefault("spice_output_edge", out_edge(path, edge))
+    return tp.TimedPathRow(path=path, supply=supply, input_edge=edge, sta_arrival=sta_value,
+                           spice_arrival=spice_value, **kw)
+
+
+def full_rows(override=None) -> list[tp.TimedPathRow]:
+    """One row per expected key, all exact, except `override` {key: sta value}."""
+    override = override or {}
+    return [row(p, s, e, sta_value=override.get((p, s, e), SPICE)) for p, s, e in sorted(tp.expected_keys())]
+
+
+# ---------------------------------------------------------------- verdict limits
+
+@pytest.mark.parametrize("edge", tp.EDGES)
+@pytest.mark.parametrize("side", [+1, -1], ids=["sta_too_high", "sta_too_low"])
+def test_just_past_the_limit_fails(edge, side):
+    key = ("adder_carry", "0p30V", edge)
+    verdict = tp.judge_timed_paths(full_rows({key: SPICE * (1 + side * LIMIT * (1 + NUDGE))}))
+    assert not verdict.passed
+    assert len(verdict.failures) == 1 and "adder_carry/0p30V/" + edge in verdict.failures[0]
+
+
+@pytest.mark.parametrize("edge", tp.EDGES)
+@pytest.mark.parametrize("side", [+1, -1], ids=["sta_high", "sta_low"])
+def test_just_inside_the_limit_passes(edge, side):
+    key = ("chain", "1p20V", edge)
+    verdict = tp.judge_timed_paths(full_rows({key: SPICE * (1 + side * LIMIT * (1 - NUDGE))}))
+    assert verdict.passed, verdict.failures
+    assert verdict.worst_key == key
+
+
+@pytest.mark.parametrize("key", sorted(tp.expected_keys()), ids="/".join)
+@pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
+def test_a_single_failing_item_fails_while_the_rest_pass(key, side):
+    verdict = tp.judge_timed_paths(full_rows({key: SPICE * (1 + side * 1.5 * LIMIT)}))
+    assert not verdict.passed
+    assert verdict.failures == [f for f in verdict.failures if "/".join(key) + ":" in f]
+    assert len(verdict.failures) == 1
+    assert verdict.worst_key == key
+
+
+def test_all_exact_rows_pass():
+    verdict = tp.judge_timed_paths(full_rows())
+    assert verdict.passed and verdict.worst_error == 0.0
+
+
+# ---------------------------------------------------------------- removed or garbled input
+
+def test_a_removed_row_fails():
+    rows = full_rows()
+    removed = rows.pop(3)
+    verdict = tp.judge_timed_paths(rows)
+    assert not verdict.passed
+    assert verdict.failures == ["/".join(removed.key) + ": row missing"]
+
+
+def test_no_rows_fail():
+    assert not tp.judge_timed_paths([]).passed
+    assert not tp.judge_timed_paths([], expected=set()).passed
+
+
+@pytest.mark.parametrize("field,value", [("sta_arrival", math.nan), ("spice_arrival", math.nan),
+                                         ("spice_arrival", None), ("sta_arrival", None),
+                                         ("spice_arrival", 0.0), ("sta_arrival", -1e-10),
+                                         ("spice_arrival", math.inf)])
+def test_a_garbled_value_fails(field, value):
+    rows = full_rows()
+    values = dict(sta_value=rows[0].sta_arrival, spice_value=rows[0].spice_arrival)
+    values["sta_value" if field == "sta_arrival" else "spice_value"] = value
+    rows[0] = row(*rows[0].key, **values)
+    verdict = tp.judge_timed_paths(rows)
+    assert not verdict.passed and len(verdict.failures) == 1
+
+
+def test_a_repeated_row_fails():
+    rows = full_rows()
+    verdict = tp.judge_timed_paths(rows + [rows[0]])
+    assert not verdict.passed
+
+
+@pytest.mark.parametrize("which", ["sta_output_edge", "spice_output_edge"])
+def test_an_output_edge_mismatch_fails(which):
+    rows = full_rows()
+    first = rows[0]
+    swapped = "rise" if getattr(first, which) == "fall" else "fall"
+    rows[0] = row(*first.key, **{which: swapped})
+    verdict = tp.judge_timed_paths(rows)
+    assert not verdict.passed and "output edge" in verdict.failures[0]
+
+
+# ---------------------------------------------------------------- worst value
+
+@pytest.mark.parametrize("order", [0, 1], ids=["small_first", "large_first"])
+def test_the_worst_error_is_the_greatest(order):
+    small, large = ("chain", "1p20V", "rise"), ("adder_carry", "0p30V", "fall")
+    values = {small: SPICE * 1.02, large: SPICE * 0.95}
+    rows = full_rows(values)
+    if order:
+        rows.reverse()
+    verdict = tp.judge_timed_paths(rows)
+    assert verdict.passed
+    assert verdict.worst_key == large
+    assert verdict.worst_error == pytest.approx(0.05)
+
+
+# ---------------------------------------------------------------- SDC against stimulus
+
+def _sdc_values(text: str) -> dict:
+    transition = re.search(r"^set_input_transition (\S+) \[get_ports \{([^}]+)\}\]$", text, re.M)
+    load = re.search(r"^set_load (\S+) \[get_ports \{([^}]+)\}\]$", text, re.M)
+    cases = {m.group(2): int(m.group(1)) for m in
+             re.finditer(r"^set_case_analysis (\S+) \[get_ports \{([^}]+)\}\]$", text, re.M)}
+    units = re.search(r"^set_units -time (\w+) -capacitance (\w+)$", text, re.M)
+    return {"transition": float(transition.group(1)), "input": transition.group(2),
+            "load": float(load.group(1)), "output": load.group(2), "cases": cases,
+            "units": (units.group(1), units.group(2))}
+
+
+def _deck_values(deck: str) -> dict:
+    pwl = re.search(r"^Vstim (\S+) 0 PWL\(([^)]*)\)$", deck, re.M)
+    numbers = [float(v) for v in pwl.group(2).split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    load = re.search(r"^Cload (\S+) 0 (\S+)$", deck, re.M)
+    dc = {m.group(1): float(m.group(2)) for m in re.finditer(r"^V\S+ (\S+) 0 DC (\S+)$", deck, re.M)}
+    vdd = float(re.search(r"^Vvdd vdd 0 (\S+)$", deck, re.M).group(1))
+    return {"input": pwl.group(1), "points": points, "load_node": load.group(1),
+            "load": float(load.group(2)), "dc": dc, "vdd": vdd}
+
+
+def _crossing(points, level, rising):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError(f"the PWL never crosses {level}")
+
+
+@pytest.fixture(scope="module")
+def adder_netlists(written_libraries, tmp_path_factory):
+    out = {}
+    for label, lib in written_libraries.items():
+        work = tmp_path_factory.mktemp(f"adder_{label}")
+        mapping = yosys.map_adder(lib, work)
+        chain_json = yosys.structural_json(lib, sta.design_path("chain.v"), "chain", work / "chain")
+        out[label] = {"adder": mapping.json, "chain": chain_json}
+    return out
+
+
+@pytest.mark.parametrize("supply", tp.SUPPLIES)
+@pytest.mark.parametrize("spec", tp.PATHS, ids=lambda s: s.name)
+def test_sdc_matches_the_spice_stimulus(supply, spec, written_libraries, adder_netlists, tmp_path):
+    lib = written_libraries[supply]
+    facts = tp.read_liberty_facts(lib)
+    stimulus = tp.stimulus_for(supply, facts)
+    sdc = _sdc_values(tp.write_sdc(spec, supply, stimulus, facts, tmp_path / "c.sdc").read_text())
+    netlist = netlist_spice.read_yosys_json(adder_netlists[supply][spec.top], spec.top)
+    reports = {e: sta.PathReport(spec.input_port, spec.output_port, e, out_edge(spec.name, e), 1e-9)
+               for e in tp.EDGES}
+    deck = _deck_values(tp.spice_deck(spec, netlist, supply, stimulus, facts, reports))
+    # supply, units
+    assert deck["vdd"] == pytest.approx(tp.supply_volts(supply), rel=1e-9)
+    assert sdc["units"] == (facts.time_unit_name, facts.cap_unit_name)
+    # the ramp's slew_lower..slew_upper time equals set_input_transition x slew derate, both edges
+    assert sdc["input"] == spec.input_port and deck["input"] == netlist.node(spec.input_port)
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        lower = _crossing(deck["points"], facts.slew_lower[edge] * deck["vdd"], rising)
+        upper = _crossing(deck["points"], facts.slew_upper[edge] * deck["vdd"], rising)
+        assert abs(upper - lower) == pytest.approx(sdc["transition"] * facts.time_unit * facts.slew_derate, rel=1e-6)
+    # the load capacitor equals set_load
+    assert sdc["output"] == spec.output_port and deck["load_node"] == netlist.node(spec.output_port)
+    assert deck["load"] == pytest.approx(sdc["load"] * facts.cap_unit, rel=1e-6)
+    # the DC levels equal the case values, and every other input is the toggled one
+    assert set(sdc["cases"]) == {p for p, _ in spec.case_values}
+    for port, value in sdc["cases"].items():
+        assert deck["dc"][netlist.node(port)] == pytest.approx(value * deck["vdd"], abs=1e-12)
+    assert set(netlist.inputs()) == set(sdc["cases"]) | {spec.input_port}
+
+
+def test_stimulus_per_supply_follows_the_library(written_libraries):
+    nominal = tp.stimulus_for("1p20V", tp.read_liberty_facts(written_libraries["1p20V"]))
+    assert (nominal.input_transition, nominal.load) == (0.1e-9, 10e-15)
+    facts = tp.read_liberty_facts(written_libraries["0p30V"])
+    low = tp.stimulus_for("0p30V", facts)
+    assert low.input_transition == facts.transition_index[len(facts.transition_index) // 2]
+    assert low.load == 10e-15
+
+
+def test_a_supply_label_that_is_not_the_library_voltage_fails(written_libraries):
+    facts = tp.read_liberty_facts(written_libraries["1p20V"])
+    with pytest.raises(tp.TimedPathError, match="nom_voltage"):
+        tp.stimulus_for("0p30V", facts)
+
+
+def test_a_library_without_thresholds_fails(written_libraries, tmp_path):
+    text = written_libraries["1p20V"].read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(re.sub(r"^\s*slew_upper_threshold_pct_rise\s*:.*$", "", text, flags=re.M))
+    with pytest.raises(tp.TimedPathError, match="slew_upper_threshold_pct_rise"):
+        tp.read_liberty_facts(garbled)
+
+
+def test_an_unmeasured_value_fails(tmp_path):
+    with pytest.raises(tp.TimedPathError, match="d_fall"):
+        tp.parse_measures("d_rise = 1.0e-10 targ= 2e-10 trig= 1e-10\n", ["d_rise", "d_fall"], tmp_path)
+
+
+def test_an_output_that_does_not_switch_fails(tmp_path):
+    levels = {"v_start": 1.2, "v_after_rise": 0.9, "v_after_fall": 1.2}
+    with pytest.raises(tp.TimedPathError, match="half"):
+        tp.spice_output_edges(levels, 1.2, tmp_path)
+
+
+# ---------------------------------------------------------------- the gate
+
+@pytest.mark.slow
+def test_timed_paths_gate(written_libraries, build_dir):
+    rows = []
+    for supply, lib in written_libraries.items():
+        rows += tp.run_timed_paths(lib, supply, build_dir / "tests" / "timed_paths" / supply)
+    verdict = tp.judge_timed_paths(rows, expected=tp.expected_keys(tuple(written_libraries)))
+    report = "\n".join(f"{r.path} {r.supply} {r.input_edge}: sta {r.sta_arrival:.4e} s spice "
+                       f"{r.spice_arrival:.4e} s error {verdict.errors.get(r.key, math.nan):.2%}" for r in rows)
+    assert verdict.passed, "\n".join(verdict.failures) + "\n" + report
+    assert set(written_libraries) == set(tp.SUPPLIES)
