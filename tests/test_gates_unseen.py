@@ -132,6 +132,14 @@ def test_missing_arcs_picks_the_worst_row_per_arc_in_both_orders():
         assert picked[("c", "B", "rise")] is other
 
 
+def test_missing_arcs_takes_a_nan_row_as_the_worst_in_both_orders():
+    """As gates.worst does: a NaN error outranks any finite one, whichever comes first."""
+    bad = row(1e-9, 1.30e-9, slew=2e-10)
+    garbled = row(1e-9, math.nan, slew=3e-10)
+    for rows in ([bad, garbled], [garbled, bad]):
+        assert missing_arcs(rows)[("c", "A", "rise")] is garbled
+
+
 def test_missing_arcs_keeps_input_edges_apart():
     r_rise = row(1e-9, 1.2e-9, in_edge="rise")
     r_fall = row(1e-9, 1.1e-9, in_edge="fall")

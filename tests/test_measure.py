@@ -43,7 +43,7 @@ def test_crossing_takes_the_first_after_the_given_time():
     v = np.where((t > 1e-9) & (t < 2e-9), 1.0, 0.0) + np.where(t > 3e-9, 1.0, 0.0)
     first = crossing(t, v, 0.5, "rise")
     second = crossing(t, v, 0.5, "rise", after=2e-9)
-    assert first < 1.1e-9 and 3e-9 <= second < 3.1e-9
+    assert 0.99e-9 < first < 1.02e-9 and 2.98e-9 < second < 3.02e-9
 
 
 @pytest.mark.parametrize("edge, level", [("rise", 1.3), ("fall", -0.1), ("fall", 0.6)])
@@ -146,8 +146,8 @@ def test_greater_ratio_wins_whichever_edge_holds_it(low, nominal, expected):
 
 
 def test_greater_ratio_is_per_edge_not_of_the_greatest_values():
-    # the greatest low value (rise 100) over the greatest nominal value (fall 10) would give 10;
-    # the per-edge ratios are 100/20 = 5 and 50/10 = 5.. make them differ: rise 5, fall 8
+    # per-edge ratios: rise 100/20 = 5, fall 80/10 = 8; the least ratio (5) and the greatest
+    # value over the greatest value (100/20 = 5) both differ from the answer
     assert greater_ratio({"rise": 100.0, "fall": 80.0}, {"rise": 20.0, "fall": 10.0}) == 8.0
 
 

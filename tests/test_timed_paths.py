@@ -248,3 +248,18 @@ def test_timed_paths_gate(written_libraries, build_dir):
                        f"{r.spice_arrival:.4e} s error {verdict.errors.get(r.key, math.nan):.2%}" for r in rows)
     assert verdict.passed, "\n".join(verdict.failures) + "\n" + report
     assert set(written_libraries) == set(tp.SUPPLIES)
+
+
+@pytest.mark.slow
+def test_a_time_unit_off_by_1000_fails_the_gate_by_its_error(written_libraries, tmp_path):
+    """A copy of the 1.20 V library whose time_unit reads 1ps (a deliberate test fault): the
+    gate must fail on the measured error, not on a tool or simulator error."""
+    text = written_libraries["1p20V"].read_text()
+    assert text.count('time_unit : "1ns";') == 1
+    faulty = tmp_path / "unit_off.lib"
+    faulty.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+    rows = tp.run_timed_paths(faulty, "1p20V", tmp_path / "run")
+    verdict = tp.judge_timed_paths(rows, expected=tp.expected_keys(("1p20V",)))
+    assert not verdict.passed
+    assert len(verdict.failures) == len(tp.expected_keys(("1p20V",)))
+    assert all("above" in f for f in verdict.failures)

@@ -5,27 +5,13 @@ MeasureError; none returns a stand-in for a crossing that did not happen.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 import numpy as np
+
+from pisublib.kit.header import Thresholds  # noqa: F401  (re-exported: measurements take it)
 
 
 class MeasureError(ValueError):
     """A waveform does not hold the crossing or the settled edge asked for."""
-
-
-@dataclass(frozen=True)
-class Thresholds:
-    """Fractions of the supply (Liberty's *_pct_* / 100)."""
-    input_rise: float
-    input_fall: float
-    output_rise: float
-    output_fall: float
-    slew_lower_rise: float
-    slew_upper_rise: float
-    slew_lower_fall: float
-    slew_upper_fall: float
-    slew_derate: float
 
 
 def crossing(t: np.ndarray, v: np.ndarray, level: float, edge: str, after: float = -np.inf) -> float:

@@ -80,7 +80,7 @@ def render_sweep(subckt: Subckt, arc: Arc, in_edge: str, points: list[Point], co
     return render("arc_sweep.sp.j2", cell=arc.cell, pin=arc.pin, output=arc.output,
                   in_edge=in_edge, out_edge=arc.output_edge(in_edge), vdd=spice_number(corner.vdd),
                   corner=corner.mos, temperature=corner.temperature, corner_lib=corner.corner_lib(),
-                  netlist=str(netlist), side=side, connections=connections(subckt, arc),
+                  netlist=str(Path(netlist).resolve()), side=side, connections=connections(subckt, arc),
                   points=_deck_points(points, in_edge, th))
 
 

@@ -28,7 +28,7 @@ def render_truth(subckt: Subckt, output: str, corner: Corner, netlist: Path) -> 
     conn = [("out" if p == output else p.lower() if p in ("VDD", "VSS") else f"in_{p}") for p in subckt.ports]
     deck = render("dc_truth.sp.j2", cell=subckt.name, vdd=spice_number(corner.vdd), inputs=inputs,
                   corner=corner.mos, corner_lib=corner.corner_lib(), temperature=corner.temperature,
-                  netlist=str(netlist), connections=conn, vectors=rows, output_node="out")
+                  netlist=str(Path(netlist).resolve()), connections=conn, vectors=rows, output_node="out")
     return deck, vectors
 
 

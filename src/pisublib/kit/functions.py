@@ -21,7 +21,8 @@ def _tokens(text: str) -> list[str]:
 
 
 class _Parser:
-    """Precedence: ^ lowest? Liberty: + and | (or) < ^ < * & and space (and) < ! and ' ."""
+    """Precedence, loosest first, as OpenSTA's function grammar: + and | (or), then * & and
+    juxtaposition (and), then ^ (xor), then ! and ' (not)."""
 
     def __init__(self, text: str):
         self.text, self.toks, self.pos = text, _tokens(text), 0
@@ -43,25 +44,25 @@ class _Parser:
         return node
 
     def or_expr(self):
-        node = self.xor_expr()
+        node = self.and_expr()
         while self.peek() in ("+", "|"):
             self.take()
-            node = ("or", node, self.xor_expr())
-        return node
-
-    def xor_expr(self):
-        node = self.and_expr()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.and_expr())
+            node = ("or", node, self.and_expr())
         return node
 
     def and_expr(self):
-        node = self.unary()
+        node = self.xor_expr()
         while self.peek() in ("*", "&") or (self.peek() not in (None, "+", "|", "^", ")", "'")):
             if self.peek() in ("*", "&"):
                 self.take()
-            node = ("and", node, self.unary())
+            node = ("and", node, self.xor_expr())
+        return node
+
+    def xor_expr(self):
+        node = self.unary()
+        while self.peek() == "^":
+            self.take()
+            node = ("xor", node, self.unary())
         return node
 
     def unary(self):

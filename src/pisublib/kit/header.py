@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from pisublib.characterize.measure import Thresholds
 from pisublib.kit import paths
 from pisublib.liberty.library import Library, TableTemplate, select_cell
 from pisublib.liberty.reader import read_library
@@ -22,6 +21,20 @@ THRESHOLD_KEYS = (
     "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
     "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
 )
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Fractions of the supply (Liberty's *_pct_* / 100)."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_derate: float
 
 
 class HeaderError(RuntimeError):

@@ -5,12 +5,16 @@
   values, output loaded with a small capacitor, and measures the pin node's 10 % and 90 %
   crossings with ngspice's .meas. The time constant fitted from them gives
   C = (t90 - t10) / (R ln 9). The characterisation instead integrates the input source's
-  charge over its transient sweeps; this run integrates nothing. A plain capacitor in the
-  same deck, driven the same way, checks the method itself.
+  charge over its transient sweeps; this run integrates nothing. The fit spans 10 % to 90 %
+  of the swing on both edges; a 50 % crossing alone would weigh only the lower half (rising
+  input) or the upper half (falling input) of the pin's charge-voltage curve. R is set so
+  that R x 1 fF is 100 times the library's slowest output transition at its first grid
+  point. A plain capacitor in the same deck, driven the same way, checks the method itself.
 - capacitance: written as the greater of rise_capacitance and fall_capacitance; checked
   against the written pair (its two terms are each checked against the run above).
 - timing_sense: for each timing group and each input edge, the output edge seen in the
-  same RC run must be the one the written timing_sense gives.
+  same RC run (side inputs from arcs_from_function on the written function) must be the
+  one the written timing_sense gives.
 - function: each output pin's function against a DC truth-table run of the transistor
   netlist (pisublib.characterize.truth.simulated_truth) at the library's supply.
 
@@ -32,7 +36,6 @@ from pisublib.kit import paths
 from pisublib.kit.functions import FunctionError, truth_table
 from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Cell, Library
-from pisublib.liberty.model import LibertyError
 from pisublib.liberty.reader import read_library
 from pisublib.sim.ngspice import SimError, run_deck
 from pisublib.verify.gates import Verdict, judge
@@ -92,6 +95,8 @@ class EntryItem:
     score: float             # relative error / tolerance for values; 0 or inf for names; NaN: no run
     written: str = ""
     measured: str = ""
+    against: str = "measured"    # what the written value is held against
+
 
     @property
     def key(self) -> str:
@@ -99,7 +104,7 @@ class EntryItem:
 
     @property
     def label(self) -> str:
-        return f"{self.key} (written {self.written or 'none'}, measured {self.measured or 'none'})"
+        return f"{self.key} (written {self.written or 'none'}, {self.against} {self.measured or 'none'})"
 
 
 # ---------------------------------------------------------------- comparisons
@@ -132,12 +137,13 @@ def greatest_item(lib: str, cell: str, pin: str, capacitance: float | None, rise
     """capacitance must be written as the greater of the written rise and fall capacitances."""
     if capacitance is None or rise is None or fall is None:
         return EntryItem(lib, cell, pin, "capacitance", "max", False, math.nan, _fmt(capacitance),
-                         f"rise {_fmt(rise)}, fall {_fmt(fall)}")
+                         f"rise {_fmt(rise)}, fall {_fmt(fall)}", "written pair")
     greater = max(rise, fall)
     err = abs(capacitance - greater) / greater if greater > 0 else math.nan
     passed = not math.isnan(err) and err <= CONSISTENCY
     return EntryItem(lib, cell, pin, "capacitance", "max", passed, err / CONSISTENCY,
-                     _fmt(capacitance), f"max(rise {_fmt(rise)}, fall {_fmt(fall)}) = {_fmt(greater)}")
+                     _fmt(capacitance), f"max(rise {_fmt(rise)}, fall {_fmt(fall)}) = {_fmt(greater)}",
+                     "written pair")
 
 
 def sense_from_edges(in_edge: str, out_edge: str) -> str:
@@ -162,24 +168,29 @@ def probes_for(lib: Library, netlist: Path) -> tuple[list[Probe], dict[tuple[str
                 failed[(cell.name, pin)] = str(exc)
             continue
         for arc in arcs:
-            k = len(probes)
-            side = dict(arc.side)
-            conn = []
-            for port in sub.ports:
-                if port == arc.pin:
-                    conn.append(f"in{k}")
-                elif port == arc.output:
-                    conn.append(f"out{k}")
-                elif port in ("VDD", "VSS"):
-                    conn.append(port.lower())
-                elif port in side:
-                    conn.append("vdd" if side[port] else "vss")
-                else:
-                    failed[(cell.name, arc.pin)] = f"port {port} of {cell.name} has no connection"
-                    break
-            else:
-                probes.append(Probe(k, arc, tuple(conn)))
+            try:
+                probes.append(Probe(len(probes), arc, probe_connections(sub.ports, arc, len(probes))))
+            except EntryError as exc:
+                failed[(cell.name, arc.pin)] = str(exc)
     return probes, failed
+
+
+def probe_connections(ports: tuple[str, ...], arc: Arc, k: int) -> tuple[str, ...]:
+    """The pin on in<k>, the output on out<k>, side inputs tied to their non-controlling rail."""
+    side = dict(arc.side)
+    conn = []
+    for port in ports:
+        if port == arc.pin:
+            conn.append(f"in{k}")
+        elif port == arc.output:
+            conn.append(f"out{k}")
+        elif port in ("VDD", "VSS"):
+            conn.append(port.lower())
+        elif port in side:
+            conn.append("vdd" if side[port] else "vss")
+        else:
+            raise EntryError(f"port {port} of {arc.cell} has no connection for pin {arc.pin}")
+    return tuple(conn)
 
 
 def input_pins(cell: Cell) -> list[str]:
@@ -300,3 +311,145 @@ def output_edge(m: RcMeasure, vdd: float) -> str:
     if m.vout_start >= hi and m.vout_end <= lo:
         return "fall"
     raise EntryError(f"output went {m.vout_start:.4g} V -> {m.vout_end:.4g} V, not rail to rail")
+
+
+# ---------------------------------------------------------------- items
+
+@dataclass(frozen=True)
+class RcResult:
+    """What the RC run gave: (cell, pin) -> edge -> (capacitance, output edge), or why not."""
+    resistance: float
+    values: dict[tuple[str, str], dict[str, tuple[float, str]]]
+    reference: dict[str, float]
+    failed: dict[tuple[str, str], str]
+
+
+def measure_pins(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> RcResult:
+    probes, failed = probes_for(lib, netlist)
+    resistance = RC_OVER_SWITCHING * switching_time(lib) / CAP_FLOOR
+    window = WINDOW_TAUS * resistance * largest_written_cap(lib)
+    td = step_time(resistance * CAP_FLOOR)
+    found = run_rc(probes, corner, netlist, resistance, window, run_dir)
+    reference = {e: fitted_capacitance(found[(e, "ref")], resistance, td) for e in EDGES}
+    values: dict[tuple[str, str], dict[str, tuple[float, str]]] = {}
+    for p in probes:
+        key = (p.arc.cell, p.arc.pin)
+        try:
+            values[key] = {e: (fitted_capacitance(found[(e, p.node)], resistance, td),
+                               output_edge(found[(e, p.node)], corner.vdd)) for e in EDGES}
+        except EntryError as exc:
+            failed[key] = f"pin {p.arc.pin}: {exc}"
+    return RcResult(resistance, values, reference, failed)
+
+
+def reference_items(lib: str, rc: RcResult) -> list[EntryItem]:
+    items = []
+    for e in EDGES:
+        err = relative_error(REFERENCE_CAP, rc.reference[e])
+        items.append(EntryItem(lib, "reference", "C", "rc_method", e,
+                               not math.isnan(err) and err <= REFERENCE_LIMIT, err / REFERENCE_LIMIT,
+                               _fmt(REFERENCE_CAP), f"{_fmt(rc.reference[e])}, error {err:.2%}",
+                               "RC fit"))
+    return items
+
+
+def pin_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
+    """rise_capacitance, fall_capacitance and capacitance of every input pin."""
+    items = []
+    for cell in lib.cells.values():
+        for name in input_pins(cell):
+            pin = cell.pins[name]
+            got = rc.values.get((cell.name, name)) if rc else None
+            note = why if rc is None else rc.failed.get((cell.name, name), "")
+            for entry, edge, written in (("rise_capacitance", "rise", pin.rise_capacitance),
+                                         ("fall_capacitance", "fall", pin.fall_capacitance)):
+                measured = got[edge][0] if got else None
+                items.append(capacitance_item(lib.name, cell.name, name, entry, edge, written, measured, note))
+            items.append(greatest_item(lib.name, cell.name, name, pin.capacitance,
+                                       pin.rise_capacitance, pin.fall_capacitance))
+    return items
+
+
+def sense_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
+    """Each input pin of each output's function needs a timing group whose sense the run shows."""
+    items = []
+    for cell in lib.cells.values():
+        inputs = input_pins(cell)
+        for out in (p for p in cell.pins.values() if p.direction == "output"):
+            groups = {t.related_pin: t for t in out.timings}
+            for related in sorted(set(inputs) | set(groups)):
+                timing = groups.get(related)
+                written = timing.timing_sense if timing else None
+                got = rc.values.get((cell.name, related)) if rc else None
+                note = why if rc is None else rc.failed.get((cell.name, related), "no RC run of this pin")
+                for e in EDGES:
+                    measured = sense_from_edges(e, got[e][1]) if got else None
+                    passed = written is not None and written == measured
+                    items.append(EntryItem(lib.name, cell.name, f"{related}->{out.name}", "timing_sense", e,
+                                           passed, 0.0 if passed else math.inf, written or "",
+                                           measured or note))
+    return items
+
+
+def function_items(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> list[EntryItem]:
+    items = []
+    for cell in lib.cells.values():
+        for out in (p for p in cell.pins.values() if p.direction == "output"):
+            items.append(function_item(lib.name, cell, out.name, out.function, corner, netlist,
+                                       run_dir / f"truth_{cell.name}_{out.name}"))
+    return items
+
+
+def function_item(lib: str, cell: Cell, output: str, function: str | None, corner: Corner,
+                  netlist: Path, run_dir: Path) -> EntryItem:
+    if not function:
+        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, "", "no function written")
+    try:
+        sub = read_subckt(netlist, cell.name)
+        inputs = [p for p in sub.signal_ports if p != output]
+        expected = truth_table(function, inputs)
+        simulated = simulated_truth(sub, output, corner, netlist, run_dir)
+    except (paths.KitError, FunctionError, TruthError, SimError) as exc:
+        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function, str(exc))
+    wrong = [vec for vec in simulated if expected.get(vec) != simulated[vec]]
+    shown = ", ".join("".join("1" if b else "0" for b in vec) for vec in wrong)
+    measured = f"DC run agrees on all {len(simulated)} vectors of {inputs}" if not wrong else \
+        f"DC run differs at {inputs} = {shown}"
+    return EntryItem(lib, cell.name, output, "function", "-", not wrong, 0.0 if not wrong else math.inf,
+                     function, measured)
+
+
+# ---------------------------------------------------------------- the gate
+
+def entry_items(lib: Library, work_dir: Path, netlist: Path) -> list[EntryItem]:
+    if lib.nom_voltage is None or lib.nom_temperature is None:
+        raise EntryError(f"{lib.source}: nom_voltage and nom_temperature are needed for the runs")
+    corner = Corner(lib.nom_voltage, MOS_CORNER, lib.nom_temperature)
+    run_dir = Path(work_dir) / lib.name
+    rc, why = None, ""
+    try:
+        rc = measure_pins(lib, corner, netlist, run_dir / "pin_cap")
+    except (EntryError, SimError, paths.KitError) as exc:
+        why = f"RC run failed: {exc}"
+    items = reference_items(lib.name, rc) if rc else \
+        [EntryItem(lib.name, "reference", "C", "rc_method", e, False, math.nan, "", why) for e in EDGES]
+    items += pin_items(lib, rc, why) + sense_items(lib, rc, why)
+    return items + function_items(lib, corner, netlist, run_dir)
+
+
+def judge_items(items: list[EntryItem]) -> Verdict:
+    return judge(f"{GATE} ({TOLERANCE:.0%} on capacitances)", items, lambda i: i.passed,
+                 lambda i: i.score, lambda i: i.label)
+
+
+def check_entry_types(lib_path: Path, work_dir: Path, netlist: Path | None = None) -> Verdict:
+    """Every entry type of the written library at lib_path against independent ngspice runs."""
+    try:
+        lib = read_library(Path(lib_path))
+        net = (Path(netlist) if netlist is not None else paths.stdcell_spice()).resolve()
+        if not net.is_file():
+            raise EntryError(f"SPICE netlist missing: {net}")
+        items = entry_items(lib, Path(work_dir), net)
+    except (OSError, ValueError, EntryError, paths.KitError) as exc:   # LibertyError and ArcError are ValueErrors
+        return Verdict(GATE, False, [f"{lib_path}: {exc}"])
+    return judge_items(items)

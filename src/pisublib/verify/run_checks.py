@@ -15,7 +15,7 @@ from pisublib.flow import DEFAULT_CELLS
 from pisublib.kit import paths
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
-from pisublib.verify import kit_median, layout, unseen
+from pisublib.verify import entry_types, kit_median, layout, sta, timed_paths, unseen, yosys
 
 LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
 
@@ -72,6 +72,43 @@ def kit_median_check(lib: Path) -> GateResult:
     return GateResult("kit median", "1p20V", verdict.passed, verdict.summary(), dict(medians=medians))
 
 
+def entry_types_check(label: str, lib: Path, work: Path) -> GateResult:
+    verdict = entry_types.check_entry_types(lib, work / "entry_types" / label)
+    return GateResult("entry types", label, verdict.passed, verdict.summary(), {})
+
+
+def sta_reads_check(label: str, lib: Path, work: Path) -> GateResult:
+    result = sta.check_sta_reads(lib, work / "sta_reads" / label)
+    return GateResult("OpenSTA reads Liberty and SDF", label, True,
+                      f"read, linked, reported {len(result.before_sdf)} paths, wrote and read back {result.sdf.name} "
+                      "with no warning or error", {})
+
+
+def yosys_check(label: str, lib: Path, work: Path) -> GateResult:
+    mapping = yosys.map_adder(lib, work / "yosys" / label)
+    cells = ", ".join(f"{n} {c}" for c, n in sorted(mapping.cells.items()))
+    return GateResult("Yosys maps the adder, proved equal to the RTL", label, mapping.equivalence.passed,
+                      f"{cells}; {mapping.equivalence.summary()}", dict(cells=mapping.cells))
+
+
+def timed_paths_check(libs: dict[str, Path], work: Path) -> GateResult:
+    rows = [row for label, lib in libs.items()
+            for row in timed_paths.run_timed_paths(lib, label, work / "timed_paths" / label)]
+    verdict = timed_paths.judge_timed_paths(rows)
+    table = "\n".join(f"| {r.path} | {r.supply} | {r.input_edge} | {r.sta_output_edge} | {r.sta_arrival:.5g} | "
+                      f"{r.spice_arrival:.5g} | {verdict.errors.get(r.key, float('nan')) * 100:+.2f} % |"
+                      for r in rows if r.sta_arrival is not None and r.spice_arrival is not None)
+    text = ("Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; "
+            "limit 10 %.\n\n| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
+            "|---|---|---|---|---|---|---|\n" + table)
+    summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key}"
+               if verdict.worst_error is not None else "no error computed")
+    if verdict.failures:
+        summary += "; failing: " + "; ".join(verdict.failures)
+    return GateResult("timed paths", "both supplies", verdict.passed, summary,
+                      dict(section_title="Timed paths", section_text=text))
+
+
 def layout_check(work: Path) -> GateResult:
     verdicts = layout.check_layouts(list(DEFAULT_CELLS), work / "layout", paths.stdcell_spice())
     bad = [f"{v.cell}: {v.reason}" for v in verdicts if not v.ok]
@@ -86,6 +123,11 @@ def run_checks(build: Path, jobs: int) -> list[GateResult]:
     for label, lib in libs.items():
         results.append(guarded("lint", label, lambda: lint_check(label, lib)))
         results.append(guarded("unseen points", label, lambda: unseen_check(label, lib, work, jobs)))
+        results.append(guarded("entry types", label, lambda: entry_types_check(label, lib, work)))
+        results.append(guarded("OpenSTA reads Liberty and SDF", label, lambda: sta_reads_check(label, lib, work)))
+        results.append(guarded("Yosys maps the adder, proved equal to the RTL", label,
+                               lambda: yosys_check(label, lib, work)))
+    results.append(guarded("timed paths", "both supplies", lambda: timed_paths_check(libs, work)))
     results.append(guarded("kit median", "1p20V", lambda: kit_median_check(libs["1p20V"])))
     results.append(guarded("layout vs netlist", "kit GDS", lambda: layout_check(work)))
     return results

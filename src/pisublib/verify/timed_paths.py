@@ -38,15 +38,20 @@ EDGES = ("rise", "fall")
 CORNER = "mos_tt"
 OUTPUT_LOAD = 10e-15             # farads, both supplies
 NOMINAL_TRANSITION = 0.1e-9      # seconds, at 1.20 V
-# The ngspice window: each input edge is held for the larger of these multiples
-# of the full ramp and of OpenSTA's slowest arrival on the path.
+# The ngspice window: each input edge is held for the larger of HOLD_PER_RAMP
+# full ramps and HOLD_PER_ARRIVAL times OpenSTA's slowest arrival on the path,
+# the latter capped at MAX_HOLD_PER_RAMP ramps (a count bound for a library whose
+# arrivals are far off; its delays then miss the gate, or its measures fail).
 HOLD_PER_RAMP = 10
 HOLD_PER_ARRIVAL = 4
-# Largest time step: the smaller of ramp / 50 and arrival / 100.  Measured on the
-# chain at 1.20 V (ramp 0.167 ns, arrival 0.25-0.30 ns): a step of ramp / 2 moved
-# the delay by 10%, a step of 2 ps by under 0.1% against 0.5 ps.
+MAX_HOLD_PER_RAMP = 1000
+# Largest time step: ramp / 50, or arrival / 100 where smaller, never below
+# ramp / 200.  Measured on the chain at 1.20 V (ramp 0.167 ns, arrival 0.25-0.30
+# ns): a step of ramp / 2 moved the delay by 10%, a step of 2 ps by under 0.1%
+# against 0.5 ps.
 STEPS_PER_RAMP = 50
 STEPS_PER_ARRIVAL = 100
+MAX_STEPS_PER_RAMP = 200
 
 
 class TimedPathError(RuntimeError):
@@ -242,7 +247,8 @@ def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str
     vdd = facts.nom_voltage
     ramp = {e: full_ramp(stimulus, facts, e) for e in EDGES}
     slowest = max(r.arrival for r in sta_reports.values())
-    hold = max(HOLD_PER_RAMP * max(ramp.values()), HOLD_PER_ARRIVAL * slowest)
+    longest, shortest = max(ramp.values()), min(ramp.values())
+    hold = max(HOLD_PER_RAMP * longest, min(HOLD_PER_ARRIVAL * slowest, MAX_HOLD_PER_RAMP * longest))
     times = {"t_rise_start": ramp["rise"]}
     times["t_rise_end"] = times["t_rise_start"] + ramp["rise"]
     times["t_fall_start"] = times["t_rise_end"] + hold
@@ -250,7 +256,7 @@ def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str
     times["t_stop"] = times["t_fall_end"] + hold
     times["t_last_sample"] = times["t_fall_end"] + 0.9 * hold
     out_edges = {e: sta_reports[e].end_edge for e in EDGES}
-    step = min(min(ramp.values()) / STEPS_PER_RAMP, slowest / STEPS_PER_ARRIVAL)
+    step = min(shortest / STEPS_PER_RAMP, max(slowest / STEPS_PER_ARRIVAL, shortest / MAX_STEPS_PER_RAMP))
     dc = [{"name": f"case_{netlist_spice.spice_node(p)}", "node": netlist.node(p), "level": spice_number(v * vdd)}
           for p, v in spec.case_values]
     instances = netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(paths.stdcell_spice()))

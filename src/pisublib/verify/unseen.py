@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import math
 import re
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,8 +23,10 @@ from pisublib.characterize.measure import Thresholds, ramp_full_time
 from pisublib.characterize.sweep import connections
 from pisublib.characterize.window import first_tail_guess
 from pisublib.decks.render import render, spice_number
+from pisublib.kit import header, paths
 from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Library, Timing
+from pisublib.liberty.reader import read_library
 from pisublib.sim.ngspice import SimError, run_deck
 from pisublib.verify.gates import Verdict, judge
 
@@ -135,7 +138,7 @@ def render_check(arc: Arc, in_edge: str, points: list[CheckPoint], tail: float, 
     side = [(name, spice_number(corner.vdd if level else 0.0)) for name, level in arc.side]
     return render("check_point.sp.j2", cell=arc.cell, pin=arc.pin, in_edge=in_edge,
                   vdd=spice_number(corner.vdd), corner=corner.mos, temperature=corner.temperature,
-                  corner_lib=corner.corner_lib(), netlist=str(netlist), side=side,
+                  corner_lib=corner.corner_lib(), netlist=str(Path(netlist).resolve()), side=side,
                   connections=connections(sub, arc), points=rows,
                   in_level=spice_number(in_frac * corner.vdd), out_levels=_out_levels(corner.vdd, th))
 
@@ -252,8 +255,6 @@ def library_corner(lib: Library, mos: str) -> Corner:
 
 def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path,
                        jobs: int) -> list[Comparison]:
-    from concurrent.futures import ProcessPoolExecutor
-
     corner = library_corner(lib, mos)
     args = [(c, corner, netlist, th, work_dir / lib.name / f"{c.arc.cell}_{c.arc.pin}_{c.in_edge}")
             for c in arc_checks(lib)]
@@ -283,17 +284,21 @@ def missing_arcs(rows: list[Comparison]) -> dict[tuple[str, str, str], Compariso
     for r in rows:
         if r.gated and not r.passed:
             key = (r.cell, r.pin, r.in_edge)
-            if key not in worst or r.error / r.allowed > worst[key].error / worst[key].allowed:
+            if key not in worst or _worse(r.error / r.allowed, worst[key].error / worst[key].allowed):
                 worst[key] = r
     return worst
+
+
+def _worse(new: float, old: float) -> bool:
+    """NaN counts as the worst score, as in gates.worst."""
+    if math.isnan(old):
+        return False
+    return math.isnan(new) or new > old
 
 
 def check_library(lib_path: Path, work_dir: Path, jobs: int, mos: str = "mos_tt",
                   netlist: Path | None = None) -> tuple[Verdict, list[Comparison]]:
     """The gate on one written library file: direct runs of the kit netlist (or a given copy)."""
-    from pisublib.kit import header, paths
-    from pisublib.liberty.reader import read_library
-
     lib = read_library(lib_path)
     rows = unseen_comparisons(lib, mos, netlist or paths.stdcell_spice(),
                               header.thresholds(lib), work_dir, jobs)

@@ -1,0 +1,135 @@
+"""Characterisation pieces: decks, DC truth parsing, tables, leaving arcs out, split output."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from pisublib.characterize.arcs import Arc, arcs_from_function
+from pisublib.characterize.corner import Corner
+from pisublib.characterize.measure import Thresholds
+from pisublib.characterize.sweep import Point, PointResult, connections, render_sweep
+from pisublib.characterize.tables import TableError, arc_tables, pin_capacitance
+from pisublib.characterize.grid import Grid
+from pisublib.characterize.truth import TruthError, parse_levels
+from pisublib.kit import paths
+from pisublib.kit.netlist import read_subckt
+from pisublib.kit.paths import KitError
+from pisublib.liberty.compare import diff_groups
+from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint, PinData, TableData
+from pisublib.liberty.parse import parse_file, parse_text
+from pisublib.liberty.write import merge_split, write_text
+from pisublib.verify.leave_out import without_arcs
+
+TH = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+NAND = arcs_from_function("sg13g2_nand2_1", "!(A*B)", ["A", "B"], "Y")
+
+
+def test_unknown_kit_is_an_error_naming_it():
+    with pytest.raises(KitError, match="nokit"):
+        paths.kit_dir("nokit")
+
+
+def test_corner_rejects_a_section_cornerMOSlv_lacks():
+    with pytest.raises(ValueError, match="mos_xx"):
+        Corner(1.2, "mos_xx")
+    assert Corner(0.3).label == "0p30V"
+    assert Corner(1.2).liberty_name == "sg13g2_pisublib_tt_1p20V_25C"
+
+
+def test_sweep_deck_connects_pins_in_the_kit_port_order_and_sets_the_corner():
+    sub = read_subckt(paths.stdcell_spice(), "sg13g2_nand2_1")
+    assert connections(sub, NAND[0]) == ["out", "in", "side_B", "vdd", "vss"]
+    deck = render_sweep(sub, NAND[0], "rise", [Point(1e-10, 1e-15, 1e-9), Point(2e-10, 2e-15, 1e-9)],
+                        Corner(1.2), paths.stdcell_spice(), TH)
+    assert "cornerMOSlv.lib mos_tt" in deck and ".temp 25" in deck
+    assert deck.count("tran ") == 2 and deck.count("wrdata point_") == 2
+    assert "vside_B side_B 0 1.200000000e+00" in deck
+    # a linear ramp whose 20-80 % time is the slew: full time = slew / 0.6
+    assert "alterparam tfull=1.666666667e-10" in deck
+
+
+def test_truth_levels_parse_and_garbled_output_fails():
+    out = "TRUTH 0 1.2\nTRUTH 1 1.19\nTRUTH 2 0.01\n"
+    assert parse_levels(out, 3, 1.2) == [True, True, False]
+    with pytest.raises(TruthError, match="expected 0..3"):
+        parse_levels(out, 4, 1.2)
+    with pytest.raises(TruthError, match="neither logic level"):
+        parse_levels("TRUTH 0 0.6\n", 1, 1.2)
+    with pytest.raises(TruthError):
+        parse_levels("", 1, 1.2)
+
+
+def _points(n1, n2, edge, scale=1.0):
+    return tuple(PointResult(float(i + 1), float(j + 1), scale * (i + 1) * (j + 2), 2.0 * (i + j + 1), edge,
+                             -1e-15 if edge == "fall" else 1e-15)
+                 for i in range(n1) for j in range(n2))
+
+
+def test_tables_named_by_the_output_edge_of_a_negative_unate_arc():
+    grid = Grid("T", (1.0, 2.0), (1.0, 2.0, 3.0))
+    data = arc_tables(NAND[0], {"rise": _points(2, 3, "fall"), "fall": _points(2, 3, "rise", 3.0)}, grid)
+    assert set(data.tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert data.tables["cell_fall"].values[1][2] == 2 * 4          # input rise -> output fall
+    assert data.tables["cell_rise"].values[1][2] == 3.0 * 2 * 4    # input fall -> output rise
+    with pytest.raises(TableError, match="did not always give"):
+        arc_tables(NAND[0], {"rise": _points(2, 3, "rise")}, grid)
+    with pytest.raises(TableError, match="points for a"):
+        arc_tables(NAND[0], {"rise": _points(2, 2, "fall")}, grid)
+
+
+def test_pin_capacitance_signs_and_a_wrong_sign_fails():
+    rise_pts = tuple(PointResult(1, 1, 1, 1, "fall", -2.4e-15) for _ in range(3))
+    fall_pts = tuple(PointResult(1, 1, 1, 1, "rise", 3.6e-15) for _ in range(3))
+    rise, fall = pin_capacitance(rise_pts, fall_pts, 1.2)
+    assert math.isclose(rise, 2e-15) and math.isclose(fall, 3e-15)
+    with pytest.raises(TableError, match="wrong sign"):
+        pin_capacitance(fall_pts, fall_pts, 1.2)
+
+
+def _small_library() -> LibraryData:
+    table = TableData("T", [1e-11, 2e-11], [1e-15, 2e-15], [[1e-11, 2e-11], [3e-11, 4e-11]])
+    arcs = [ArcData(p, "negative_unate", tables={k: table for k in
+                                                   ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})
+            for p in ("A", "B")]
+    pins = [PinData("A", "input", 1e-15, 1e-15, 1e-15, 2e-11), PinData("B", "input", 1e-15, 1e-15, 1e-15, 2e-11),
+            PinData("Y", "output", function="!(A*B)", max_capacitance=2e-15, arcs=arcs)]
+    return LibraryData("x", OperatingPoint("x", 1, 25, 1.2), [CellData("sg13g2_nand2_1", 7.0, pins)])
+
+
+def test_leaving_out_one_output_edge_keeps_the_other_and_the_input_is_unchanged():
+    data = _small_library()
+    kept = without_arcs(data, {("sg13g2_nand2_1", "A", "fall")})
+    y = kept.cells[0].pins[2]
+    assert set(y.arcs[0].tables) == {"cell_rise", "rise_transition"}
+    assert len(y.arcs[1].tables) == 4
+    assert len(data.cells[0].pins[2].arcs[0].tables) == 4
+    gone = without_arcs(data, {("sg13g2_nand2_1", "A", "fall"), ("sg13g2_nand2_1", "A", "rise")})
+    assert [a.related_pin for a in gone.cells[0].pins[2].arcs] == ["B"]
+
+
+@pytest.mark.slow
+def test_written_libraries_round_trip_and_merge_equals_the_split_files(written_libraries, build_dir):
+    for label, lib in written_libraries.items():
+        tree = parse_file(lib)
+        again = parse_text(write_text(tree), source=f"rewritten {label}")
+        assert diff_groups(tree, again) == []
+        split = build_dir / "lib" / lib.stem
+        assert merge_split(split) == lib.read_text()
+        names = sorted(p.name for p in split.glob("*.lib"))
+        assert names[0] == "00_header.lib" and names[-1] == "99_footer.lib" and len(names) == 4
+
+
+@pytest.mark.slow
+def test_a_short_window_is_retried_longer_and_a_dead_arc_fails_naming_cell_arc_and_point(tmp_path):
+    from pisublib.characterize.sweep import CharacterisationError, sweep_arc
+
+    net = paths.stdcell_spice()
+    sub = read_subckt(net, "sg13g2_nand2_1")
+    res = sweep_arc(sub, NAND[0], "rise", [Point(2.5e-9, 3e-13, 50e-12)], Corner(1.2), net, TH, tmp_path / "a")
+    assert res[0].out_edge == "fall" and 1e-9 < res[0].delay < 4e-9
+    assert (tmp_path / "a" / "sweep_try2.sp").is_file()          # it took retries
+    dead = Arc("sg13g2_nand2_1", "A", "Y", (("B", False),), "negative_unate")   # B low holds Y high
+    with pytest.raises(CharacterisationError, match=r"sg13g2_nand2_1/A->Y input rise .*transition 1e-10"):
+        sweep_arc(sub, dead, "rise", [Point(1e-10, 1e-15, 1e-9)], Corner(1.2), net, TH, tmp_path / "b")

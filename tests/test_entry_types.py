@@ -1,0 +1,303 @@
+"""Entry-types gate: each Liberty entry type of the written libraries against independent ngspice runs.
+
+Planted faults are text edits of a copy of a written library in tmp_path; each must fail
+on its own item(s) while every other item passes. The ngspice tests run the gate (one RC
+deck and one DC truth deck a cell) on both written libraries.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from pisublib.kit import paths
+from pisublib.verify import entry_types as et
+from pisublib.verify.entry_types import (CONSISTENCY, REFERENCE_CAP, REFERENCE_LIMIT, TOLERANCE,
+                                         EntryError, RcResult, capacitance_item, check_entry_types,
+                                         greatest_item, parse_rc, reference_items, within_tolerance)
+
+SUPPLIES = ["1p20V", "0p30V"]
+NAND2 = "sg13g2_nand2_1"
+NUMBER = r"[-+0-9.eE]+"
+
+
+# ---------------------------------------------------------------- helpers
+
+def failing_keys(verdict) -> set[str]:
+    return {text.split(" (written")[0] for text in verdict.failures}
+
+
+def key(lib: Path, cell: str, pin: str, entry: str, edge: str) -> str:
+    return f"{lib.stem} {cell}/{pin} {entry} {edge}"
+
+
+def pin_span(text: str, cell: str, pin: str) -> tuple[int, int]:
+    """Start and end of pin (pin) { ... } inside cell (cell) in the Liberty text."""
+    start = text.index(f"cell ({cell})")
+    begin = text.index(f"pin ({pin})", start)
+    depth, k = 0, text.index("{", begin)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return begin, k + 1
+        k += 1
+
+
+def pin_attr(text: str, cell: str, pin: str, name: str) -> float:
+    a, b = pin_span(text, cell, pin)
+    found = re.search(rf"\b{name} : ({NUMBER});", text[a:b])
+    if not found:
+        raise ValueError(f"{cell}/{pin} has no {name}")
+    return float(found.group(1))
+
+
+def set_pin_attr(text: str, cell: str, pin: str, name: str, value: float | None) -> str:
+    """The text with one attribute of one pin set to value (None: the line removed)."""
+    a, b = pin_span(text, cell, pin)
+    block, n = re.subn(rf"\n\s*{name} : {NUMBER};" if value is None else rf"\b{name} : {NUMBER};",
+                       "" if value is None else f"{name} : {value:.10g};", text[a:b])
+    if n != 1:
+        raise ValueError(f"{cell}/{pin} has {n} {name} attributes")
+    return text[:a] + block + text[b:]
+
+
+def planted(src: Path, tmp_path: Path, text: str) -> Path:
+    out = tmp_path / src.name
+    out.write_text(text)
+    return out
+
+
+def with_rise_scaled(text: str, cell: str, pin: str, factor: float) -> str:
+    """rise_capacitance times factor, and capacitance rewritten as the greater, as the writer would."""
+    rise = pin_attr(text, cell, pin, "rise_capacitance") * factor
+    fall = pin_attr(text, cell, pin, "fall_capacitance")
+    text = set_pin_attr(text, cell, pin, "rise_capacitance", rise)
+    return set_pin_attr(text, cell, pin, "capacitance", max(rise, fall))
+
+
+# ---------------------------------------------------------------- comparisons (no ngspice)
+
+def test_tolerance_catches_a_factor_of_two_both_ways():
+    assert TOLERANCE < 0.5
+    assert not within_tolerance(1.0, 2.0)
+    assert not within_tolerance(1.0, 0.5)
+
+
+@pytest.mark.parametrize("written, inside", [
+    (1.0 * (1 + TOLERANCE + 0.001), False), (1.0 * (1 - TOLERANCE - 0.001), False),
+    (1.0 * (1 + TOLERANCE - 0.001), True), (1.0 * (1 - TOLERANCE + 0.001), True), (1.0, True)])
+def test_capacitance_just_past_tolerance(written, inside):
+    assert within_tolerance(1.0, written) is inside
+    item = capacitance_item("lib", "c", "A", "rise_capacitance", "rise", written * 1e-15, 1e-15)
+    assert item.passed is inside
+
+
+def test_capacitance_missing_or_unmeasured_fails():
+    assert not capacitance_item("lib", "c", "A", "rise_capacitance", "rise", None, 1e-15).passed
+    assert not capacitance_item("lib", "c", "A", "rise_capacitance", "rise", 1e-15, None).passed
+    assert not capacitance_item("lib", "c", "A", "rise_capacitance", "rise", 1e-15, math.nan).passed
+
+
+def test_swapped_rise_and_fall_fail_where_they_differ():
+    """Measured rise 1 fF, fall 2 fF: written in place passes, written swapped fails both."""
+    rise, fall = 1e-15, 2e-15
+    for w_rise, w_fall, ok in ((rise, fall, True), (fall, rise, False)):
+        assert capacitance_item("l", "c", "A", "rise_capacitance", "rise", w_rise, rise).passed is ok
+        assert capacitance_item("l", "c", "A", "fall_capacitance", "fall", w_fall, fall).passed is ok
+
+
+@pytest.mark.parametrize("rise, fall", [(1e-15, 2e-15), (2e-15, 1e-15)])
+def test_capacitance_is_the_greater_in_both_orders(rise, fall):
+    assert greatest_item("l", "c", "A", max(rise, fall), rise, fall).passed
+    assert not greatest_item("l", "c", "A", min(rise, fall), rise, fall).passed
+
+
+@pytest.mark.parametrize("factor, inside", [(1 + CONSISTENCY * 1.5, False), (1 - CONSISTENCY * 1.5, False),
+                                            (1 + CONSISTENCY * 0.5, True), (1 - CONSISTENCY * 0.5, True)])
+def test_capacitance_consistency_just_past_its_limit(factor, inside):
+    assert greatest_item("l", "c", "A", 2e-15 * factor, 1e-15, 2e-15).passed is inside
+
+
+def test_greatest_item_missing_term_fails():
+    assert not greatest_item("l", "c", "A", None, 1e-15, 2e-15).passed
+    assert not greatest_item("l", "c", "A", 2e-15, None, 2e-15).passed
+
+
+@pytest.mark.parametrize("factor, inside", [(1 + REFERENCE_LIMIT + 0.001, False),
+                                            (1 - REFERENCE_LIMIT - 0.001, False),
+                                            (1 + REFERENCE_LIMIT - 0.001, True),
+                                            (1 - REFERENCE_LIMIT + 0.001, True)])
+def test_reference_capacitor_just_past_its_limit(factor, inside):
+    good = REFERENCE_CAP
+    for edge in et.EDGES:
+        fits = {e: (REFERENCE_CAP * factor if e == edge else good) for e in et.EDGES}
+        items = reference_items("l", RcResult(1.0, {}, fits, {}))
+        assert [i.passed for i in items] == [inside if i.edge == edge else True for i in items]
+
+
+def test_sense_from_edges():
+    assert et.sense_from_edges("rise", "fall") == "negative_unate"
+    assert et.sense_from_edges("fall", "rise") == "negative_unate"
+    assert et.sense_from_edges("rise", "rise") == "positive_unate"
+    assert et.sense_from_edges("fall", "fall") == "positive_unate"
+
+
+def _line(edge, node, *values):
+    return f"PINCAP {edge} {node} " + " ".join(str(v) for v in values)
+
+
+def test_parse_rc_reads_every_line():
+    text = "\n".join(_line(e, n, 1e-9, 2e-9, 3e-9, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0"))
+    found = parse_rc(text, ["ref", "in0"])
+    assert found[("fall", "in0")].t90 == 3e-9
+
+
+@pytest.mark.parametrize("text", [
+    _line("rise", "ref", 1e-9, 2e-9, 3e-9, 1.2, 0, 1.2),                         # lines missing
+    "\n".join(_line(e, n, "1e-9", "failed", 3e-9, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0")),
+    "\n".join(_line(e, n, 1e-9, 2e-9, 3e-9, 1.2, 0) for e in et.EDGES for n in ("ref", "in0")),
+    "\n".join(_line(e, n, 1e-9, "nan", 3e-9, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0")),
+    "",
+])
+def test_parse_rc_unparsed_output_fails(text):
+    with pytest.raises(EntryError):
+        parse_rc(text, ["ref", "in0"])
+
+
+def test_crossings_out_of_order_fail():
+    with pytest.raises(EntryError):
+        et.fitted_capacitance(et.RcMeasure(3e-9, 2e-9, 1e-9, 1.2, 0, 1.2), 1e6, 0.0)
+
+
+def test_output_not_rail_to_rail_fails():
+    with pytest.raises(EntryError):
+        et.output_edge(et.RcMeasure(1e-9, 2e-9, 3e-9, 1.2, 0.6, 0.6), 1.2)
+
+
+# ---------------------------------------------------------------- the gate on the written libraries
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_written_library_passes(written_libraries, tmp_path, supply):
+    verdict = check_entry_types(written_libraries[supply], tmp_path)
+    assert verdict.passed, verdict.summary()
+
+
+def _only_these_fail(lib: Path, tmp_path: Path, expected: set[str]) -> None:
+    verdict = check_entry_types(lib, tmp_path / "runs")
+    assert not verdict.passed
+    assert failing_keys(verdict) == expected, verdict.failures
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_rise_capacitance_scaled_fails_on_that_pin(written_libraries, tmp_path, supply, factor):
+    src = written_libraries[supply]
+    lib = planted(src, tmp_path, with_rise_scaled(src.read_text(), NAND2, "B", factor))
+    _only_these_fail(lib, tmp_path, {key(src, NAND2, "B", "rise_capacitance", "rise")})
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(written_libraries, tmp_path, supply):
+    """Doubling rise_capacitance but leaving capacitance: capacitance is no longer the greater."""
+    src = written_libraries[supply]
+    text = src.read_text()
+    text = set_pin_attr(text, NAND2, "A", "rise_capacitance", 2 * pin_attr(text, NAND2, "A", "rise_capacitance"))
+    _only_these_fail(planted(src, tmp_path, text), tmp_path,
+                     {key(src, NAND2, "A", "rise_capacitance", "rise"), key(src, NAND2, "A", "capacitance", "max")})
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_capacitance_written_as_min_fails(written_libraries, tmp_path, supply):
+    src = written_libraries[supply]
+    text = src.read_text()
+    rise, fall = (pin_attr(text, NAND2, "B", n) for n in ("rise_capacitance", "fall_capacitance"))
+    assert abs(rise - fall) > CONSISTENCY * max(rise, fall), "the planted pin needs unequal rise and fall"
+    text = set_pin_attr(text, NAND2, "B", "capacitance", min(rise, fall))
+    _only_these_fail(planted(src, tmp_path, text), tmp_path, {key(src, NAND2, "B", "capacitance", "max")})
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply):
+    src = written_libraries[supply]
+    text = set_pin_attr(src.read_text(), NAND2, "A", "rise_capacitance", None)
+    _only_these_fail(planted(src, tmp_path, text), tmp_path,
+                     {key(src, NAND2, "A", "rise_capacitance", "rise"), key(src, NAND2, "A", "capacitance", "max")})
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, supply):
+    src = written_libraries[supply]
+    text = src.read_text()
+    start = text.index(f"cell ({NAND2})")
+    group = text.index('related_pin : "B";', start)
+    at = text.index("timing_sense : negative_unate;", group)
+    assert at < text.index("cell_rise", group), "timing_sense of the B group not found before its tables"
+    text = text[:at] + "timing_sense : positive_unate;" + text[at + len("timing_sense : negative_unate;"):]
+    _only_these_fail(planted(src, tmp_path, text), tmp_path,
+                     {key(src, NAND2, "B->Y", "timing_sense", e) for e in ("rise", "fall")})
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_function_changed_fails(written_libraries, tmp_path, supply):
+    src = written_libraries[supply]
+    text = src.read_text()
+    start = text.index(f"cell ({NAND2})")
+    at = text.index('function : "!(A*B)";', start)
+    text = text[:at] + 'function : "(A*B)";' + text[at + len('function : "!(A*B)";'):]
+    _only_these_fail(planted(src, tmp_path, text), tmp_path, {key(src, NAND2, "Y", "function", "-")})
+
+
+# ---------------------------------------------------------------- removed or garbled input
+
+def test_missing_library_fails(tmp_path):
+    verdict = check_entry_types(tmp_path / "no_such.lib", tmp_path / "runs")
+    assert not verdict.passed and verdict.failures
+
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+def test_truncated_library_fails(written_libraries, tmp_path, supply):
+    src = written_libraries[supply]
+    text = src.read_text()
+    lib = planted(src, tmp_path, text[: len(text) // 2])
+    verdict = check_entry_types(lib, tmp_path / "runs")
+    assert not verdict.passed and verdict.failures
+
+
+def test_missing_netlist_fails(written_libraries, tmp_path):
+    verdict = check_entry_types(written_libraries["1p20V"], tmp_path / "runs", tmp_path / "none.spice")
+    assert not verdict.passed
+
+
+def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path):
+    """A netlist copy without sg13g2_nand2_1: its items fail, the inverter's pass."""
+    src = written_libraries["1p20V"]
+    text = paths.stdcell_spice().read_text()
+    a = text.index(f".subckt {NAND2} ")
+    b = text.index(".ends", a) + len(".ends")
+    netlist = tmp_path / "cut.spice"
+    netlist.write_text(text[:a] + text[b:])
+    verdict = check_entry_types(src, tmp_path / "runs", netlist)
+    assert not verdict.passed
+    failing = failing_keys(verdict)
+    expected = {key(src, NAND2, pin, f"{edge}_capacitance", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
+    expected |= {key(src, NAND2, f"{pin}->Y", "timing_sense", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
+    expected |= {key(src, NAND2, "Y", "function", "-")}
+    assert failing == expected, verdict.failures
+
+
+def test_garbled_netlist_fails(written_libraries, tmp_path):
+    """A netlist copy whose sg13g2_inv_1 subcircuit has a line ngspice cannot read."""
+    text = paths.stdcell_spice().read_text()
+    a = text.index(".subckt sg13g2_inv_1 ")
+    line_end = text.index("\n", a)
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(text[:line_end + 1] + "XN9 Y A VSS VSS no_such_model w=1u l=130n\n" + text[line_end + 1:])
+    src = written_libraries["1p20V"]
+    verdict = check_entry_types(src, tmp_path / "runs", netlist)
+    assert not verdict.passed
+    failing = failing_keys(verdict)
+    assert key(src, "sg13g2_inv_1", "Y", "function", "-") in failing
+    assert key(src, NAND2, "Y", "function", "-") not in failing
+    assert key(src, "sg13g2_inv_1", "A", "rise_capacitance", "rise") in failing

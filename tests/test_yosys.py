@@ -1,0 +1,144 @@
+"""Yosys maps the 4-bit adder with each written library; the equivalence proofs catch a wrong mapping."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from pisublib.kit import paths
+from pisublib.verify import netlist_spice, yosys
+
+WRONG_NAND = '"(A*B)"'
+
+
+def wrong_nand_copy(lib: Path, out: Path) -> Path:
+    """A copy of lib in which sg13g2_nand2_1's function reads as AND: a deliberate test fault."""
+    text = lib.read_text()
+    start = text.index("cell (sg13g2_nand2_1)")
+    head, cell = text[:start], text[start:]
+    marker = 'function : "'
+    at = cell.index(marker)
+    end = cell.index('"', at + len(marker))
+    out.write_text(head + cell[:at] + "function : " + WRONG_NAND + cell[end + 1:])
+    assert out.read_text().count(WRONG_NAND) == 1
+    return out
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("supply", ["1p20V", "0p30V"])
+def test_adder_maps_and_is_proved_equal(supply, written_libraries, tmp_path):
+    mapping = yosys.map_adder(written_libraries[supply], tmp_path)
+    assert mapping.equivalence.passed, mapping.equivalence.summary()
+    assert [p.cell_models for p in mapping.equivalence.proofs] == ["liberty", "kit Verilog"]
+    names = {c.name for c in yosys.liberty_cells(written_libraries[supply].read_text())}
+    assert set(mapping.cells) <= names and sum(mapping.cells.values()) > 0
+    assert not any(cell.startswith("$") for cell in mapping.cells)
+    assert mapping.netlist.is_file() and mapping.json.is_file()
+
+
+@pytest.mark.slow
+def test_a_wrong_cell_function_fails_the_kit_proof(written_libraries, tmp_path):
+    wrong = wrong_nand_copy(written_libraries["1p20V"], tmp_path / "wrong.lib")
+    mapping = yosys.map_adder(wrong, tmp_path / "run")
+    assert not mapping.equivalence.passed
+    kit = [p for p in mapping.equivalence.proofs if p.cell_models == "kit Verilog"]
+    assert kit and not kit[0].passed
+
+
+@pytest.mark.slow
+def test_a_mapping_against_other_cell_functions_fails_the_liberty_proof(written_libraries, tmp_path):
+    lib = written_libraries["1p20V"]
+    mapping = yosys.map_adder(lib, tmp_path / "good")
+    wrong = wrong_nand_copy(lib, tmp_path / "wrong.lib")
+    proof = yosys.prove_equivalent(yosys.design_path("adder.v"), "adder", mapping.netlist, wrong, True,
+                                   tmp_path / "proof")
+    assert not proof.passed
+
+
+@pytest.mark.slow
+def test_a_netlist_with_a_swapped_output_fails_the_proof(written_libraries, tmp_path):
+    lib = written_libraries["1p20V"]
+    mapping = yosys.map_adder(lib, tmp_path / "good")
+    text = mapping.netlist.read_text()
+    swapped = tmp_path / "swapped.v"
+    swapped.write_text(text.replace(".Y(s[0])", ".Y(s_tmp0)").replace(".Y(s[1])", ".Y(s[0])")
+                       .replace(".Y(s_tmp0)", ".Y(s[1])"))
+    assert swapped.read_text() != text
+    proof = yosys.prove_equivalent(yosys.design_path("adder.v"), "adder", swapped,
+                                   yosys.kit_cell_models(sorted(mapping.cells), tmp_path / "kit.v"), False,
+                                   tmp_path / "proof")
+    assert not proof.passed
+
+
+def test_a_missing_library_fails(tmp_path):
+    with pytest.raises(yosys.YosysError, match="missing"):
+        yosys.map_adder(tmp_path / "absent.lib", tmp_path)
+
+
+def test_a_library_without_cells_fails(tmp_path):
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (empty) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(yosys.YosysError, match="no cell"):
+        yosys.map_adder(empty, tmp_path / "run")
+
+
+def test_an_unbalanced_library_fails(tmp_path):
+    with pytest.raises(yosys.YosysError, match="unbalanced"):
+        yosys.liberty_cells("library (x) {\n cell (a) {\n area : 1;\n", "x.lib")
+
+
+def test_liberty_cells_reads_functions_and_areas():
+    text = """library (t) { /* c */
+      cell (nd) { area : 2.5; pin (A) { direction : input; } pin (B) { direction : "input"; }
+        pin (Y) { direction : "output"; function : "!(A&B)"; timing () { related_pin : "A"; } } }
+      cell (fill) { area : 1; }
+    }"""
+    cells = yosys.liberty_cells(text)
+    assert [(c.name, c.area, c.inputs, c.output, c.function) for c in cells] == \
+        [("nd", 2.5, ("A", "B"), "Y", "!(A&B)")]
+    assert cells[0].expression == "!(A*B)"
+
+
+def test_a_function_joined_by_a_space_is_refused():
+    with pytest.raises(yosys.YosysError, match="space"):
+        yosys.genlib_expression("A B", "x")
+
+
+def test_an_unknown_yosys_warning_fails(tmp_path):
+    (tmp_path / "top.v").write_text("module top(output x); assign x = y; endmodule\n")
+    with pytest.raises(yosys.YosysError, match="implicitly declared"):
+        yosys.run_yosys("read_verilog top.v\nlog " + yosys.DONE_MARKER + "\n", tmp_path, "warn")
+
+
+# ---------------------------------------------------------------- netlist to SPICE
+
+def test_instances_follow_the_kit_port_order(tmp_path):
+    netlist_json = tmp_path / "n.json"
+    netlist_json.write_text(json.dumps({"modules": {"t": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [3]}},
+        "cells": {"u1": {"type": "sg13g2_nand2_1", "connections": {"Y": [3], "B": [2], "A": ["1"]}}}}}}))
+    netlist = netlist_spice.read_yosys_json(netlist_json, "t")
+    ports = netlist_spice.subckt_ports(paths.stdcell_spice())
+    assert ports["sg13g2_nand2_1"] == ["Y", "A", "B", "VDD", "VSS"]
+    assert netlist_spice.instance_lines(netlist, ports) == ["Xu1 y vdd a vdd vss sg13g2_nand2_1"]
+
+
+def test_an_unconnected_cell_pin_fails(tmp_path):
+    netlist_json = tmp_path / "n.json"
+    netlist_json.write_text(json.dumps({"modules": {"t": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [3]}},
+        "cells": {"u1": {"type": "sg13g2_nand2_1", "connections": {"Y": [3], "A": [2]}}}}}}))
+    netlist = netlist_spice.read_yosys_json(netlist_json, "t")
+    with pytest.raises(netlist_spice.NetlistError, match="pin B"):
+        netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(paths.stdcell_spice()))
+
+
+def test_a_cell_without_a_kit_subcircuit_fails(tmp_path):
+    netlist_json = tmp_path / "n.json"
+    netlist_json.write_text(json.dumps({"modules": {"t": {
+        "ports": {"a": {"direction": "input", "bits": [2]}},
+        "cells": {"u1": {"type": "nokit_inv", "connections": {"A": [2]}}}}}}))
+    netlist = netlist_spice.read_yosys_json(netlist_json, "t")
+    with pytest.raises(netlist_spice.NetlistError, match="no kit subcircuit"):
+        netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(paths.stdcell_spice()))
