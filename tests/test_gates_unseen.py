@@ -184,7 +184,11 @@ def test_off_grid_out_of_range_raises(interval, fraction):
 
 
 def test_check_points_cover_the_last_interval_of_both_axes_off_grid():
-    points = check_points(AXIS_1, AXIS_2)
+    every = check_points(AXIS_1, AXIS_2)
+    nodes = [p for p in every if p.on_grid]
+    assert len(nodes) == len(unseen.ON_GRID_NODES)
+    assert all(p.slew in AXIS_1 and p.load in AXIS_2 and not p.gated for p in nodes)
+    points = [p for p in every if not p.on_grid]
     assert len(points) == len(unseen.CHECK_POSITIONS)
     for p in points:
         assert AXIS_1[0] < p.slew < AXIS_1[-1] and p.slew not in AXIS_1

@@ -15,7 +15,8 @@ import pytest
 from pisublib.kit import paths
 from pisublib.verify import layout
 from pisublib.verify.layout import (LayoutError, check_cell_layout, check_layouts,
-                                    judge_netgen_report, tcl_word)
+                                    judge_netgen_report)
+from pisublib.verify.tool_scripts import WordError, tcl_word
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -75,9 +76,17 @@ def test_scale_device_param_changes_one_instance_only():
 
 def test_tcl_word_refuses_braces_and_backslashes():
     assert tcl_word("/a b/c.gds") == "{/a b/c.gds}"
-    for bad in ("a{b", "a}b", "a\\b", "a\nb"):
-        with pytest.raises(LayoutError):
+    for bad in ("a{b", "a}b", "a\\b", "a\nb", "a\rb", ""):
+        with pytest.raises(WordError):
             tcl_word(bad)
+
+
+def test_a_gds_path_tcl_cannot_carry_fails_the_cell(tmp_path):
+    gds = tmp_path / "a{b.gds"
+    gds.write_bytes(b"")
+    verdict = check_cell_layout("sg13g2_inv_1", tmp_path / "work", gds=gds)
+    assert not verdict.ok
+    assert "layout_extract.tcl.j2" in verdict.reason and "a{b.gds" in verdict.reason
 
 
 # ---------------------------------------------------------------- real runs

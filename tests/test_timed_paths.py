@@ -82,7 +82,10 @@ def test_a_removed_row_fails():
 
 def test_no_rows_fail():
     assert not tp.judge_timed_paths([]).passed
-    assert not tp.judge_timed_paths([], expected=set()).passed
+    verdict = tp.judge_timed_paths([], expected=set())
+    assert not verdict.passed
+    assert verdict.worst_key is None and verdict.worst_error is None and verdict.errors == {}
+    assert verdict.summary().startswith("timed paths: FAIL")
 
 
 @pytest.mark.parametrize("field,value", [("sta_arrival", math.nan), ("spice_arrival", math.nan),
@@ -223,6 +226,47 @@ def test_a_library_without_thresholds_fails(written_libraries, tmp_path):
     garbled.write_text(re.sub(r"^\s*slew_upper_threshold_pct_rise\s*:.*$", "", text, flags=re.M))
     with pytest.raises(tp.TimedPathError, match="slew_upper_threshold_pct_rise"):
         tp.read_liberty_facts(garbled)
+
+
+@pytest.mark.parametrize("name", ["nom_voltage", "nom_temperature", "slew_derate_from_library",
+                                  "input_threshold_pct_fall", "output_threshold_pct_rise"])
+def test_a_library_without_a_header_value_fails_naming_it(name, written_libraries, tmp_path):
+    text = written_libraries["1p20V"].read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(re.sub(rf"^\s*{name}\s*:.*$", "", text, count=1, flags=re.M))
+    assert garbled.read_text() != text
+    with pytest.raises(tp.TimedPathError, match=name):
+        tp.read_liberty_facts(garbled)
+
+
+def test_a_truncated_library_fails(written_libraries, tmp_path):
+    text = written_libraries["1p20V"].read_text()
+    truncated = tmp_path / "truncated.lib"
+    truncated.write_text(text[:text.index("\n", len(text) // 2) + 1])
+    with pytest.raises(tp.TimedPathError, match="end of file"):
+        tp.read_liberty_facts(truncated)
+
+
+def test_a_library_without_delay_tables_fails(written_libraries, tmp_path):
+    text = written_libraries["1p20V"].read_text()
+    no_cells = tmp_path / "no_cells.lib"
+    no_cells.write_text(text[:text.index("  cell (")] + "}\n")
+    with pytest.raises(tp.TimedPathError, match="no cell_rise table"):
+        tp.read_liberty_facts(no_cells)
+
+
+@pytest.mark.parametrize("unit,scale,time_name,cap_name",
+                         [('"1ns"', "(1, pf)", "1ns", "1pF"), ('"10ps"', "(1, ff)", "10ps", "1fF")])
+def test_the_sdc_units_are_the_library_units(unit, scale, time_name, cap_name, written_libraries, tmp_path):
+    text = written_libraries["1p20V"].read_text()
+    assert text.count('time_unit : "1ns";') == 1 and text.count("capacitive_load_unit (1, pf);") == 1
+    lib = tmp_path / "units.lib"
+    lib.write_text(text.replace('time_unit : "1ns";', f"time_unit : {unit};")
+                   .replace("capacitive_load_unit (1, pf);", f"capacitive_load_unit {scale};"))
+    facts = tp.read_liberty_facts(lib)
+    assert (facts.time_unit_name, facts.cap_unit_name) == (time_name, cap_name)
+    assert facts.time_unit == pytest.approx(1e-9 if time_name == "1ns" else 1e-11, rel=1e-12)
+    assert facts.cap_unit == pytest.approx(1e-12 if cap_name == "1pF" else 1e-15, rel=1e-12)
 
 
 def test_an_unmeasured_value_fails(tmp_path):

@@ -31,7 +31,7 @@ def test_adder_maps_and_is_proved_equal(supply, written_libraries, tmp_path):
     mapping = yosys.map_adder(written_libraries[supply], tmp_path)
     assert mapping.equivalence.passed, mapping.equivalence.summary()
     assert [p.cell_models for p in mapping.equivalence.proofs] == ["liberty", "kit Verilog"]
-    names = {c.name for c in yosys.liberty_cells(written_libraries[supply].read_text())}
+    names = {c.name for c in yosys.library_cells(written_libraries[supply])}
     assert set(mapping.cells) <= names and sum(mapping.cells.values()) > 0
     assert not any(cell.startswith("$") for cell in mapping.cells)
     assert mapping.netlist.is_file() and mapping.json.is_file()
@@ -76,28 +76,57 @@ def test_a_missing_library_fails(tmp_path):
         yosys.map_adder(tmp_path / "absent.lib", tmp_path)
 
 
+HEADER = """library (t) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+"""
+
+
 def test_a_library_without_cells_fails(tmp_path):
     empty = tmp_path / "empty.lib"
-    empty.write_text("library (empty) {\n  time_unit : \"1ns\";\n}\n")
+    empty.write_text(HEADER + "}\n")
     with pytest.raises(yosys.YosysError, match="no cell"):
         yosys.map_adder(empty, tmp_path / "run")
 
 
+def test_a_library_without_its_units_fails_naming_the_unit(tmp_path):
+    bare = tmp_path / "bare.lib"
+    bare.write_text("library (empty) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(yosys.YosysError, match="voltage_unit"):
+        yosys.map_adder(bare, tmp_path / "run")
+
+
 def test_an_unbalanced_library_fails(tmp_path):
-    with pytest.raises(yosys.YosysError, match="unbalanced"):
-        yosys.liberty_cells("library (x) {\n cell (a) {\n area : 1;\n", "x.lib")
+    lib = tmp_path / "x.lib"
+    lib.write_text(HEADER + " cell (a) {\n area : 1;\n")
+    with pytest.raises(yosys.YosysError, match="not closed"):
+        yosys.library_cells(lib)
 
 
-def test_liberty_cells_reads_functions_and_areas():
-    text = """library (t) { /* c */
+def test_library_cells_reads_functions_and_areas(tmp_path):
+    lib = tmp_path / "t.lib"
+    lib.write_text(HEADER + """ /* c */
       cell (nd) { area : 2.5; pin (A) { direction : input; } pin (B) { direction : "input"; }
         pin (Y) { direction : "output"; function : "!(A&B)"; timing () { related_pin : "A"; } } }
       cell (fill) { area : 1; }
-    }"""
-    cells = yosys.liberty_cells(text)
+    }""")
+    cells = yosys.library_cells(lib)
     assert [(c.name, c.area, c.inputs, c.output, c.function) for c in cells] == \
         [("nd", 2.5, ("A", "B"), "Y", "!(A&B)")]
     assert cells[0].expression == "!(A*B)"
+
+
+def test_a_cell_without_an_area_fails(tmp_path):
+    lib = tmp_path / "t.lib"
+    lib.write_text(HEADER + """
+      cell (iv) { pin (A) { direction : input; } pin (Y) { direction : output; function : "!A"; } }
+    }""")
+    with pytest.raises(yosys.YosysError, match="iv has no area"):
+        yosys.library_cells(lib)
 
 
 def test_a_function_joined_by_a_space_is_refused():

@@ -26,7 +26,7 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 
 ## Unseen points
 {% for r in unseen %}
-- {{ r.subject }}: {{ r.figures.points }} gated comparisons, worst error {{ "%.2f" % (r.figures.worst_relative * 100) }} % ({{ "%.2f" % r.figures.worst_of_allowed }} of the bound, at {{ r.figures.worst_at }}); first load interval: {{ r.figures.first_interval_misses }} of {{ r.figures.first_interval_rows }} comparisons miss, worst {{ "%.1f" % (r.figures.first_interval_worst_relative * 100) }} % (listed on the unmet list, not gated).
+- {{ r.subject }}: {{ r.figures.points }} gated comparisons, worst error {{ "%.2f" % (r.figures.worst_relative * 100) }} % ({{ "%.2f" % r.figures.worst_of_allowed }} of the bound, at {{ r.figures.worst_at }}); first load interval: {{ r.figures.first_interval_misses }} of {{ r.figures.first_interval_rows }} comparisons miss, worst {{ "%.1f" % (r.figures.first_interval_worst_relative * 100) }} % (listed on the unmet list, not gated). At {{ r.figures.on_grid_rows }} grid nodes the same decks agree with the table within {{ "%.3f" % (r.figures.on_grid_worst_relative * 100) }} % ({{ "%.3g" % (r.figures.on_grid_worst_abs * 1e12) }} ps at most), so the off-grid errors are the grid's bilinear interpolation.
 {% endfor %}
 
 ## Pin capacitance (written, from the transient sweeps' input charge)

@@ -24,12 +24,10 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
 
-import jinja2
-
 from pisublib.kit import paths
+from pisublib.verify.tool_scripts import render
 
 MAGIC_DONE = "PISUBLIB-MAGIC-DONE"
 MAGIC_ERROR = "PISUBLIB-MAGIC-ERROR:"
@@ -53,30 +51,6 @@ class LayoutVerdict:
     ok: bool
     reason: str
     report_path: Path | None
-
-
-# ---------------------------------------------------------------- templates
-
-def tcl_word(value: object) -> str:
-    """A value as one braced Tcl word; text that braces cannot carry is refused."""
-    text = str(value)
-    if any(ch in text for ch in "{}\\\n\r"):
-        raise LayoutError(f"cannot pass {text!r} to Tcl: it holds a brace, backslash or newline")
-    return "{" + text + "}"
-
-
-@lru_cache(maxsize=1)
-def _env() -> jinja2.Environment:
-    env = jinja2.Environment(
-        loader=jinja2.PackageLoader("pisublib.verify", "templates"),
-        undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-        trim_blocks=True, lstrip_blocks=True)
-    env.filters["tcl_word"] = tcl_word
-    return env
-
-
-def render_tcl(template: str, **values) -> str:
-    return _env().get_template(template).render(**values)
 
 
 # ---------------------------------------------------------------- tools
@@ -184,9 +158,9 @@ def extract_layout(cell: str, gds: Path, run_dir: Path) -> Path:
     magic = tool_binary("magic")
     netlist = run_dir / "layout.spice"
     script = run_dir / "extract.tcl"
-    script.write_text(render_tcl("layout_extract.tcl.j2", cell=cell, gds=gds.resolve(),
-                                 run_dir=run_dir.resolve(), netlist=netlist.resolve(),
-                                 done_marker=MAGIC_DONE, error_marker=MAGIC_ERROR))
+    script.write_text(render("layout_extract.tcl.j2", LayoutError, cell=cell, gds=gds.resolve(),
+                             run_dir=run_dir.resolve(), netlist=netlist.resolve(),
+                             done_marker=MAGIC_DONE, error_marker=MAGIC_ERROR))
     run_tool([magic, "-dnull", "-noconsole", "-rcfile", str(paths.magicrc()), script.name],
              run_dir, "magic.log", MAGIC_DONE, MAGIC_ERROR)
     check_layout_netlist(netlist, cell)
@@ -198,11 +172,11 @@ def compare_netlists(cell: str, layout_netlist: Path, schematic: Path, run_dir: 
     netgen = tool_binary("netgen")
     report = run_dir / "lvs.report"
     script = run_dir / "lvs.tcl"
-    script.write_text(render_tcl("layout_lvs.tcl.j2", cell=cell,
-                                 layout_netlist=layout_netlist.resolve(),
-                                 schematic=schematic.resolve(), setup=paths.netgen_setup(),
-                                 report=report.resolve(),
-                                 done_marker=NETGEN_DONE, error_marker=NETGEN_ERROR))
+    script.write_text(render("layout_lvs.tcl.j2", LayoutError, cell=cell,
+                             layout_netlist=layout_netlist.resolve(),
+                             schematic=schematic.resolve(), setup=paths.netgen_setup(),
+                             report=report.resolve(),
+                             done_marker=NETGEN_DONE, error_marker=NETGEN_ERROR))
     run_tool([netgen, "-batch", "source", script.name], run_dir, "netgen.log",
              NETGEN_DONE, NETGEN_ERROR)
     if not report.is_file():

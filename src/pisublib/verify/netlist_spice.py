@@ -13,6 +13,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from pisublib.kit.netlist import read_subckts
+
 SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
 _NODE_CHARS = re.compile(r"[^A-Za-z0-9_]")
 
@@ -44,18 +46,8 @@ class Netlist:
 
 
 def subckt_ports(spice_path: Path) -> dict[str, list[str]]:
-    """Port order of every .subckt in a SPICE netlist, continuation lines joined."""
-    lines: list[str] = []
-    for raw in Path(spice_path).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports = {}
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            ports[words[1]] = [w for w in words[2:] if "=" not in w]
+    """Port order of every .subckt in a SPICE netlist, read by pisublib.kit.netlist."""
+    ports = {name: list(subckt.ports) for name, subckt in read_subckts(spice_path).items()}
     if not ports:
         raise NetlistError(f"no .subckt found in {spice_path}")
     return ports

@@ -55,9 +55,12 @@ def unseen_check(label: str, lib: Path, work: Path, jobs: int) -> GateResult:
     gated = [r for r in rows if r.gated]
     listed = unseen.first_interval_misses(rows)
     worst_listed = max((r.relative_error for r in listed), default=0.0)
+    nodes = unseen.on_grid_rows(rows)
     figures = dict(points=len(gated), worst_relative=max(r.relative_error for r in gated),
                    worst_of_allowed=verdict.worst_value, worst_at=getattr(verdict.worst, "label", None),
-                   first_interval_rows=len(rows) - len(gated), first_interval_misses=len(listed),
+                   on_grid_rows=len(nodes), on_grid_worst_relative=max(r.relative_error for r in nodes),
+                   on_grid_worst_abs=max(r.error for r in nodes),
+                   first_interval_rows=len(rows) - len(gated) - len(nodes), first_interval_misses=len(listed),
                    first_interval_worst_relative=worst_listed,
                    misses=[dict(label=r.label, relative_error=r.relative_error) for r in listed])
     return GateResult("unseen points", label, verdict.passed, verdict.summary(), figures)

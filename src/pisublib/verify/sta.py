@@ -13,10 +13,9 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
 
-import jinja2
+from pisublib.verify.tool_scripts import render
 
 DONE_MARKER = "PISUBLIB-STA-DONE"
 SECTION = "PISUBLIB-SECTION"
@@ -65,30 +64,7 @@ class StaReadResult:
     after_sdf: dict[str, PathReport]
 
 
-# ---------------------------------------------------------------- templates
-
-def tcl_word(value: object) -> str:
-    """A braced Tcl word; refuses text that braces cannot quote."""
-    text = str(value)
-    if any(ch in text for ch in "{}\\\n") or not text:
-        raise StaError(f"cannot quote {text!r} as a Tcl word")
-    return "{" + text + "}"
-
-
-@lru_cache(maxsize=1)
-def _env() -> jinja2.Environment:
-    env = jinja2.Environment(
-        loader=jinja2.PackageLoader("pisublib.verify", "templates"),
-        undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-        trim_blocks=True, lstrip_blocks=True)
-    env.filters["tcl"] = tcl_word
-    return env
-
-
-def render_template(name: str, **values) -> str:
-    """Renders one of verify/templates (Tcl, SDC, Yosys, SPICE) with StrictUndefined."""
-    return _env().get_template(name).render(**values)
-
+# ---------------------------------------------------------------- designs
 
 def design_path(name: str) -> Path:
     path = _DESIGNS / name
@@ -222,10 +198,10 @@ def check_sta_reads(lib_path: Path, work_dir: Path, netlist: Path | None = None,
         raise StaError(f"Liberty file missing: {lib_path}")
     run_dir = Path(work_dir)
     sdf = run_dir / f"{top}.sdf"
-    script = render_template(
-        "sta_reads.tcl.j2", libraries=[lib_path.resolve()], netlist=(netlist or design_path("chain.v")).resolve(),
-        top=top, input_port=input_port, output_port=output_port, edges=EDGES,
-        digits=REPORT_DIGITS, sdf=sdf.resolve(), done_marker=DONE_MARKER)
+    script = render(
+        "sta_reads.tcl.j2", StaError, libraries=[lib_path.resolve()],
+        netlist=(netlist or design_path("chain.v")).resolve(), top=top, input_port=input_port,
+        output_port=output_port, edges=EDGES, digits=REPORT_DIGITS, sdf=sdf.resolve(), done_marker=DONE_MARKER)
     sections = ["units"] + [f"{w}_sdf_{e}" for w in ("before", "after") for e in EDGES]
     run = run_sta(script, run_dir, sections, name="reads.tcl")
     if not sdf.is_file() or sdf.stat().st_size == 0:
@@ -243,8 +219,8 @@ def check_sta_reads(lib_path: Path, work_dir: Path, netlist: Path | None = None,
 def sta_path_arrivals(lib_path: Path, netlist: Path, top: str, sdc: Path, input_port: str,
                       output_port: str, run_dir: Path) -> dict[str, PathReport]:
     """Arrival at output_port for a rising and a falling input_port under the SDC."""
-    script = render_template(
-        "sta_paths.tcl.j2", library=Path(lib_path).resolve(), netlist=Path(netlist).resolve(), top=top,
+    script = render(
+        "sta_paths.tcl.j2", StaError, library=Path(lib_path).resolve(), netlist=Path(netlist).resolve(), top=top,
         sdc=Path(sdc).resolve(), input_port=input_port, output_port=output_port, edges=EDGES,
         digits=REPORT_DIGITS, done_marker=DONE_MARKER)
     run = run_sta(script, Path(run_dir), ["units"] + [f"path_{e}" for e in EDGES], name="paths.tcl")

@@ -27,10 +27,17 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pisublib import units
+from pisublib.decks.render import render as render_deck
 from pisublib.decks.render import spice_number
 from pisublib.kit import paths
+from pisublib.liberty.library import Library
+from pisublib.liberty.model import LibertyError
+from pisublib.liberty.reader import TIME_VARIABLES, read_library
 from pisublib.sim.ngspice import run_deck
 from pisublib.verify import netlist_spice, sta, yosys
+from pisublib.verify.gates import Verdict, worst
+from pisublib.verify.tool_scripts import render as render_script
 
 TIMED_PATH_LIMIT = 0.10          # the specification's limit over whole timed paths
 SUPPLIES = ("1p20V", "0p30V")
@@ -75,7 +82,7 @@ PATHS = (CHAIN, ADDER_CARRY)
 
 @dataclass(frozen=True)
 class LibertyFacts:
-    """The header values the gate needs, converted to SI (fractions for thresholds)."""
+    """The header values the gate needs, from the Liberty reader, in SI (fractions for thresholds)."""
     nom_voltage: float
     nom_temperature: float
     time_unit: float
@@ -112,70 +119,75 @@ class TimedPathRow:
 
 
 @dataclass
-class Verdict:
-    passed: bool
-    limit: float
-    worst_key: tuple[str, str, str] | None
-    worst_error: float | None
+class TimedPathVerdict(Verdict):
+    """The gate's Verdict, with the relative error of every row judged, keyed by (path, supply, edge)."""
+    limit: float = TIMED_PATH_LIMIT
     errors: dict[tuple[str, str, str], float] = field(default_factory=dict)
-    failures: list[str] = field(default_factory=list)
+
+    @property
+    def worst_key(self) -> tuple[str, str, str] | None:
+        return self.worst
+
+    @property
+    def worst_error(self) -> float | None:
+        return None if self.worst is None else self.worst_value
 
 
 # ---------------------------------------------------------------- Liberty header
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def _simple(header: str, name: str, where: Path) -> str:
-    found = re.search(rf"\b{name}\s*:\s*\"?([^;\"]+)\"?\s*;", header)
-    if found is None:
-        raise TimedPathError(f"{where}: library attribute {name} missing")
-    return found.group(1).strip()
-
-
-def _unit(text: str, base: str, where: Path) -> tuple[float, str]:
-    found = re.fullmatch(rf"\s*([0-9.]+)\s*,?\s*([fpnum]?){base}\s*", text, re.I)
-    if found is None:
-        raise TimedPathError(f"{where}: unit {text!r} not read")
-    prefix = found.group(2).lower()
-    return float(found.group(1)) * _SCALE[prefix], prefix + base
-
-
 def read_liberty_facts(lib_path: Path) -> LibertyFacts:
-    """Reads the library-level attributes before the first cell (a scan, until the Liberty reader lands)."""
-    lib_path = Path(lib_path)
-    text = re.sub(r"/\*.*?\*/", " ", lib_path.read_text(), flags=re.S)
-    first_cell = re.search(r"\bcell\s*\(", text)
-    header = text[:first_cell.start()] if first_cell else text
-    pct = {kind: {e: float(_simple(header, f"{kind}_{e}", lib_path)) / 100 for e in EDGES}
-           for kind in ("input_threshold_pct", "output_threshold_pct",
-                        "slew_lower_threshold_pct", "slew_upper_threshold_pct")}
-    time_unit, time_name = _unit(_simple(header, "time_unit", lib_path), "s", lib_path)
-    cap = re.search(r"\bcapacitive_load_unit\s*\(([^)]*)\)", header)
-    if cap is None:
-        raise TimedPathError(f"{lib_path}: capacitive_load_unit missing")
-    cap_unit, cap_name = _unit(cap.group(1), "f", lib_path)
+    """The header values the gate needs, read by the Liberty reader; an unreadable library raises."""
+    try:
+        library = read_library(lib_path)
+    except LibertyError as exc:
+        raise TimedPathError(f"Liberty not read: {exc}") from exc
+    return liberty_facts(library)
+
+
+def _required(library: Library, name: str, value: float | None) -> float:
+    if value is None:
+        raise TimedPathError(f"{library.source}: library attribute {name} missing")
+    return value
+
+
+def _threshold_fractions(library: Library, kind: str) -> dict[str, float]:
+    """{edge: fraction of the supply} of <kind>_rise and <kind>_fall, e.g. kind input_threshold_pct."""
+    return {e: _required(library, f"{kind}_{e}", library.thresholds.get(f"{kind}_{e}")) / 100 for e in EDGES}
+
+
+def liberty_facts(library: Library) -> LibertyFacts:
+    """Thresholds (as fractions), nominal supply and temperature, slew derate, units and the delay index."""
+    fraction = {kind: _threshold_fractions(library, kind)
+                for kind in ("input_threshold_pct", "output_threshold_pct",
+                             "slew_lower_threshold_pct", "slew_upper_threshold_pct")}
+    try:
+        time_name = units.format_unit(library.units.time, "time")
+        cap_scale, cap_prefix = units.format_capacitive_load_unit(library.units.capacitance)
+    except units.UnitError as exc:
+        raise TimedPathError(f"{library.source}: library units not written as SDC units: {exc}") from exc
     return LibertyFacts(
-        nom_voltage=float(_simple(header, "nom_voltage", lib_path)),
-        nom_temperature=float(_simple(header, "nom_temperature", lib_path)),
-        time_unit=time_unit, time_unit_name=time_name, cap_unit=cap_unit, cap_unit_name=cap_name[:-1] + "F",
-        input_threshold=pct["input_threshold_pct"], output_threshold=pct["output_threshold_pct"],
-        slew_lower=pct["slew_lower_threshold_pct"], slew_upper=pct["slew_upper_threshold_pct"],
-        slew_derate=float(_simple(header, "slew_derate_from_library", lib_path)),
-        transition_index=tuple(v * time_unit for v in _delay_index_1(text, lib_path)))
+        nom_voltage=_required(library, "nom_voltage", library.nom_voltage),
+        nom_temperature=_required(library, "nom_temperature", library.nom_temperature),
+        time_unit=library.units.time, time_unit_name=time_name,
+        cap_unit=library.units.capacitance, cap_unit_name=cap_scale + cap_prefix[:-1] + "F",
+        input_threshold=fraction["input_threshold_pct"], output_threshold=fraction["output_threshold_pct"],
+        slew_lower=fraction["slew_lower_threshold_pct"], slew_upper=fraction["slew_upper_threshold_pct"],
+        slew_derate=_required(library, "slew_derate_from_library", library.slew_derate_from_library),
+        transition_index=delay_transition_index(library))
 
 
-def _delay_index_1(text: str, where: Path) -> list[float]:
-    used = re.search(r"\bcell_rise\s*\(\s*\"?(\w+)\"?\s*\)", text)
-    if used is None:
-        raise TimedPathError(f"{where}: no cell_rise table")
-    template = re.search(rf"\blu_table_template\s*\(\s*\"?{used.group(1)}\"?\s*\)\s*\{{([^}}]*)\}}", text)
-    if template is None:
-        raise TimedPathError(f"{where}: lu_table_template {used.group(1)} missing")
-    index = re.search(r"\bindex_1\s*\(\s*\"([^\"]*)\"", template.group(1))
-    if index is None:
-        raise TimedPathError(f"{where}: template {used.group(1)} has no index_1")
-    return [float(v) for v in index.group(1).split(",")]
+def delay_transition_index(library: Library) -> tuple[float, ...]:
+    """index_1 (seconds) of the template of the library's first cell_rise table."""
+    tables = (timing.tables["cell_rise"] for cell in library.cells.values() for pin in cell.pins.values()
+              for timing in pin.timings if "cell_rise" in timing.tables)
+    table = next(tables, None)
+    if table is None:
+        raise TimedPathError(f"{library.source}: no cell_rise table")
+    template = library.templates[table.template]
+    if template.variable_1 not in TIME_VARIABLES or len(template.index_1) == 0:
+        raise TimedPathError(f"{library.source}:{template.line}: lu_table_template {template.name} has no "
+                             f"index_1 of input transitions (variable_1 {template.variable_1})")
+    return tuple(float(v) for v in template.index_1)
 
 
 def supply_volts(label: str) -> float:
@@ -211,8 +223,8 @@ def _lib_number(value: float) -> str:
 
 
 def write_sdc(spec: PathSpec, supply_label: str, stimulus: Stimulus, facts: LibertyFacts, out: Path) -> Path:
-    out.write_text(sta.render_template(
-        "sta_constraints.tcl.j2", path_name=spec.name, supply_label=supply_label,
+    out.write_text(render_script(
+        "sta_constraints.tcl.j2", TimedPathError, path_name=spec.name, supply_label=supply_label,
         time_unit=facts.time_unit_name, cap_unit=facts.cap_unit_name,
         input_transition=_lib_number(stimulus.input_transition / facts.time_unit),
         load=_lib_number(stimulus.load / facts.cap_unit), input_port=spec.input_port,
@@ -261,8 +273,8 @@ def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str
           for p, v in spec.case_values]
     instances = netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(paths.stdcell_spice()))
     in_node, out_node = netlist.node(spec.input_port), netlist.node(spec.output_port)
-    return sta.render_template(
-        "path_deck.sp.j2", path_name=spec.name, supply_label=supply_label, input_port=spec.input_port,
+    return render_deck(
+        "timed_path.sp.j2", path_name=spec.name, supply_label=supply_label, input_port=spec.input_port,
         output_port=spec.output_port, full_ramp=spice_number(ramp["rise"]),
         slew_low_pct=round(facts.slew_lower["rise"] * 100, 6), slew_high_pct=round(facts.slew_upper["rise"] * 100, 6),
         threshold_time=spice_number(stimulus.input_transition * facts.slew_derate),
@@ -356,7 +368,7 @@ def _usable(value) -> bool:
 
 
 def judge_timed_paths(rows: list[TimedPathRow], limit: float = TIMED_PATH_LIMIT,
-                      expected: set[tuple[str, str, str]] | None = None) -> Verdict:
+                      expected: set[tuple[str, str, str]] | None = None) -> TimedPathVerdict:
     """Fails on any |sta - spice| / spice above limit, a missing, repeated or garbled row, or an edge mismatch."""
     expected = expected_keys() if expected is None else set(expected)
     failures: list[str] = []
@@ -379,6 +391,7 @@ def judge_timed_paths(rows: list[TimedPathRow], limit: float = TIMED_PATH_LIMIT,
             failures.append(f"{'/'.join(key)}: error {error:.2%} above {limit:.0%} "
                             f"(sta {row.sta_arrival:.4e} s, spice {row.spice_arrival:.4e} s)")
     failures += [f"{'/'.join(k)}: row missing" for k in sorted(expected - seen)]
-    worst = max(errors, key=errors.get) if errors else None
-    return Verdict(passed=not failures and bool(errors), limit=limit, worst_key=worst,
-                   worst_error=errors[worst] if worst else None, errors=errors, failures=failures)
+    key, error = worst(list(errors), errors.get)
+    return TimedPathVerdict(gate="timed paths", passed=not failures and bool(errors), failures=failures,
+                            worst=key, worst_value=math.nan if key is None else error, limit=limit,
+                            errors=errors)

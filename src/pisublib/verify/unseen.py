@@ -41,6 +41,9 @@ GATED_POSITIONS = ((2, 0.5, 3, 0.5), (3, 0.3, 1, 0.6), (0, 0.5, 1, 0.5), (1, 0.5
 # and supply on the unmet list; they are not part of the gate's verdict.
 FIRST_LOAD_INTERVAL_POSITIONS = ((0, 0.5, 0, 0.5), (-1, 0.5, 0, 0.5))
 CHECK_POSITIONS = GATED_POSITIONS + FIRST_LOAD_INTERVAL_POSITIONS
+# Grid nodes (slew index, load index), run in the same decks: the table's own points, so not
+# unseen and not gated; their agreement shows how much of an off-grid error is interpolation.
+ON_GRID_NODES = ((0, 0), (3, 3), (-1, 0), (-1, -1))
 RETRIES = 3
 WINDOW_GROWTH = 4.0
 TAIL_SCALE = 8.0
@@ -56,6 +59,7 @@ class CheckPoint:
     slew: float
     load: float
     gated: bool = True
+    on_grid: bool = False
 
 
 @dataclass(frozen=True)
@@ -79,6 +83,7 @@ class Comparison:
     predicted_edge: str
     measured_edge: str
     gated: bool = True
+    on_grid: bool = False
 
     @property
     def error(self) -> float:
@@ -110,9 +115,10 @@ def off_grid(axis: list[float], interval: int, fraction: float) -> float:
 
 
 def check_points(index_1: list[float], index_2: list[float]) -> list[CheckPoint]:
-    return [CheckPoint(off_grid(index_1, i, fi), off_grid(index_2, j, fj),
-                       (i, fi, j, fj) in GATED_POSITIONS)
-            for i, fi, j, fj in CHECK_POSITIONS]
+    points = [CheckPoint(off_grid(index_1, i, fi), off_grid(index_2, j, fj),
+                         (i, fi, j, fj) in GATED_POSITIONS)
+              for i, fi, j, fj in CHECK_POSITIONS]
+    return points + [CheckPoint(index_1[i], index_2[j], gated=False, on_grid=True) for i, j in ON_GRID_NODES]
 
 
 def _out_levels(vdd: float, th: Thresholds) -> list[tuple[str, str]]:
@@ -229,7 +235,7 @@ def compare(check: ArcCheck, points: list[CheckPoint], measured: list[Measured])
         for p, m in zip(points, measured):
             rows.append(Comparison(check.library, check.arc.cell, check.arc.pin, check.in_edge, quantity,
                                    p.slew, p.load, table.interpolate(p.slew, p.load),
-                                   getattr(m, quantity), out_edge, m.out_edge, p.gated))
+                                   getattr(m, quantity), out_edge, m.out_edge, p.gated, p.on_grid))
     return rows
 
 
@@ -275,7 +281,12 @@ def judge_unseen(rows: list[Comparison], expected: list[str] | None = None) -> V
 
 def first_interval_misses(rows: list[Comparison]) -> list[Comparison]:
     """Rows at the first-load-interval positions that miss the bound: listed, not gated."""
-    return [r for r in rows if not r.gated and not r.passed]
+    return [r for r in rows if not r.gated and not r.on_grid and not r.passed]
+
+
+def on_grid_rows(rows: list[Comparison]) -> list[Comparison]:
+    """Direct runs at grid nodes: the characterisation's own points, measured again by .meas."""
+    return [r for r in rows if r.on_grid]
 
 
 def missing_arcs(rows: list[Comparison]) -> dict[tuple[str, str, str], Comparison]:

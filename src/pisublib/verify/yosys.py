@@ -25,13 +25,13 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
-import jinja2
-
 from pisublib.kit import paths
+from pisublib.liberty.model import LibertyError
+from pisublib.liberty.reader import read_library
 from pisublib.verify.sta import design_path
+from pisublib.verify.tool_scripts import render
 
 DONE_MARKER = "PISUBLIB-YOSYS-DONE"
 ABC_SCRIPT = "+strash;dc2;map"
@@ -44,7 +44,6 @@ _HARMLESS_WARNINGS = (
     # the library has no buffer; the classic mapper needs none
     re.compile(r"ABC: Warnings: genlib library reader cannot detect the buffer gate"),
 )
-_WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class YosysError(RuntimeError):
@@ -101,86 +100,28 @@ class AdderMapping:
     equivalence: EquivalenceVerdict
 
 
-# ---------------------------------------------------------------- templates
-
-def ys_word(value: object) -> str:
-    text = str(value)
-    if not text or re.search(r'[\s"]', text):
-        raise YosysError(f"cannot pass {text!r} as one Yosys word")
-    return text
-
-
-@lru_cache(maxsize=1)
-def _env() -> jinja2.Environment:
-    env = jinja2.Environment(
-        loader=jinja2.PackageLoader("pisublib.verify", "templates"),
-        undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-        trim_blocks=True, lstrip_blocks=True)
-    env.filters["ys"] = ys_word
-    return env
-
-
-def render(name: str, **values) -> str:
-    return _env().get_template(name).render(**values)
-
-
 # ---------------------------------------------------------------- Liberty cells
 
-def liberty_cells(text: str, source: str = "Liberty") -> list[LibertyCell]:
-    """Cells with one output that has a function: name, area, input pins, output pin, function.
+def library_cells(lib_path: Path) -> list[LibertyCell]:
+    """Cells of lib_path, read by the Liberty reader, that have one output with a function.
 
-    A small scan of groups and simple attributes, enough for genlib; it stands
-    until the project's Liberty reader is in place.
+    An unreadable library, or such a cell without an area, raises YosysError.
     """
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    stack: list[tuple[str, str, dict]] = []
-    cells: list[LibertyCell] = []
-    chunk = ""
-    for token in re.finditer(r'"(?:[^"\\]|\\.)*"|[{}]|[^{}"]+', text):
-        piece = token.group(0)
-        if piece == "{":
-            header = re.search(r"(\w+)\s*\(([^()]*)\)\s*$", chunk.split(";")[-1])
-            if header is None:
-                raise YosysError(f"{source}: unreadable group header near {chunk.strip()[-60:]!r}")
-            _attributes(chunk, stack)
-            stack.append((header.group(1), header.group(2).strip().strip('"'), {"pins": []}))
-            chunk = ""
-        elif piece == "}":
-            _attributes(chunk, stack)
-            chunk = ""
-            if not stack:
-                raise YosysError(f"{source}: unbalanced braces")
-            kind, name, attrs = stack.pop()
-            if kind == "pin" and stack:
-                stack[-1][2]["pins"].append((name, attrs))
-            elif kind == "cell":
-                cell = _cell(name, attrs, source)
-                if cell is not None:
-                    cells.append(cell)
-        else:
-            chunk += piece
-    if stack:
-        raise YosysError(f"{source}: unbalanced braces at end of file")
+    try:
+        library = read_library(lib_path)
+    except LibertyError as exc:
+        raise YosysError(f"Liberty not read: {exc}") from exc
+    cells = []
+    for cell in library.cells.values():
+        outputs = [p for p in cell.pins.values() if p.direction == "output" and p.function is not None]
+        if len(outputs) != 1:
+            continue
+        if cell.area is None:
+            raise YosysError(f"{lib_path}:{cell.line}: cell {cell.name} has no area")
+        inputs = tuple(p.name for p in cell.pins.values() if p.direction == "input")
+        cells.append(LibertyCell(name=cell.name, area=cell.area, inputs=inputs,
+                                 output=outputs[0].name, function=outputs[0].function))
     return cells
-
-
-def _attributes(chunk: str, stack: list) -> None:
-    if not stack:
-        return
-    for name, value in re.findall(r'(\w+)\s*:\s*("(?:[^"\\]|\\.)*"|[^;"{}]*?)\s*;', chunk):
-        stack[-1][2][name] = value.strip().strip('"')
-
-
-def _cell(name: str, attrs: dict, source: str) -> LibertyCell | None:
-    pins = attrs["pins"]
-    outputs = [(p, a["function"]) for p, a in pins if a.get("direction") == "output" and "function" in a]
-    if len(outputs) != 1:
-        return None
-    if "area" not in attrs:
-        raise YosysError(f"{source}: cell {name} has no area")
-    inputs = tuple(p for p, a in pins if a.get("direction") == "input")
-    return LibertyCell(name=name, area=float(attrs["area"]), inputs=inputs,
-                       output=outputs[0][0], function=outputs[0][1])
 
 
 def genlib_expression(function: str, cell: str) -> str:
@@ -245,10 +186,10 @@ def _first_error(text: str) -> str:
 # ---------------------------------------------------------------- mapping and proofs
 
 def write_genlib(lib_path: Path, out: Path) -> list[LibertyCell]:
-    cells = liberty_cells(lib_path.read_text(), str(lib_path))
+    cells = library_cells(lib_path)
     if not cells:
         raise YosysError(f"{lib_path} has no cell with one output function")
-    out.write_text(render("yosys_cells.genlib.j2", source=lib_path.name, cells=cells))
+    out.write_text(render("yosys_cells.genlib.j2", YosysError, source=lib_path.name, cells=cells))
     return cells
 
 
@@ -257,9 +198,9 @@ def map_design(lib_path: Path, rtl: Path, top: str, run_dir: Path) -> tuple[Path
     run_dir.mkdir(parents=True, exist_ok=True)
     cells = write_genlib(lib_path, run_dir / "cells.genlib")
     mapped_v, mapped_json = run_dir / f"{top}_mapped.v", run_dir / f"{top}_mapped.json"
-    script = render("yosys_map.ys.j2", liberty=lib_path, rtl=rtl, top=top, genlib=run_dir / "cells.genlib",
-                    abc_script=ABC_SCRIPT, cells=[c.name for c in cells], mapped_verilog=mapped_v.name,
-                    mapped_json=mapped_json.name, done_marker=DONE_MARKER)
+    script = render("yosys_map.ys.j2", YosysError, liberty=lib_path, rtl=rtl, top=top,
+                    genlib=run_dir / "cells.genlib", abc_script=ABC_SCRIPT, cells=[c.name for c in cells],
+                    mapped_verilog=mapped_v.name, mapped_json=mapped_json.name, done_marker=DONE_MARKER)
     run_yosys(script, run_dir, "map")
     counts = cell_counts(mapped_json, top)
     return mapped_v, mapped_json, counts
@@ -280,8 +221,9 @@ def prove_equivalent(rtl: Path, top: str, mapped_v: Path, cell_models: Path, lib
                      run_dir: Path) -> Proof:
     """SAT proof of miter(rtl, mapped_v); a model found is a failed proof, anything else undecided raises."""
     label = "liberty" if liberty_models else "kit Verilog"
-    script = render("yosys_equiv.ys.j2", rtl=rtl, top=top, mapped_verilog=mapped_v, cell_models=cell_models,
-                    cell_models_liberty=liberty_models, cell_models_source=label, done_marker=DONE_MARKER)
+    script = render("yosys_equiv.ys.j2", YosysError, rtl=rtl, top=top, mapped_verilog=mapped_v,
+                    cell_models=cell_models, cell_models_liberty=liberty_models, cell_models_source=label,
+                    done_marker=DONE_MARKER)
     run, code = run_yosys(script, run_dir, "equiv", allow_failure=True)
     if code == 0 and _PROOF_PASSED in run.log:
         return Proof(cell_models=label, passed=True, detail="no counterexample", run_dir=run_dir)
@@ -307,9 +249,9 @@ def map_adder(lib_path: Path, work_dir: Path) -> AdderMapping:
 def structural_json(lib_path: Path, netlist: Path, top: str, run_dir: Path) -> Path:
     """A structural netlist over the library's cells, written by Yosys as JSON."""
     lib_path = Path(lib_path).resolve()
-    cells = liberty_cells(lib_path.read_text(), str(lib_path))
+    cells = library_cells(lib_path)
     out = Path(run_dir).resolve() / f"{top}.json"
-    script = render("yosys_structural.ys.j2", liberty=lib_path, netlist=Path(netlist).resolve(), top=top,
-                    cells=[c.name for c in cells], json=out.name, done_marker=DONE_MARKER)
+    script = render("yosys_structural.ys.j2", YosysError, liberty=lib_path, netlist=Path(netlist).resolve(),
+                    top=top, cells=[c.name for c in cells], json=out.name, done_marker=DONE_MARKER)
     run_yosys(script, Path(run_dir).resolve(), "structural")
     return out

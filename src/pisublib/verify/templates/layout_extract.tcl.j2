@@ -2,10 +2,10 @@
 # standard-cell GDS, extracts one cell and writes its netlist with ext2spice
 # in LVS style (devices as the kit's sg13_lv_nmos/sg13_lv_pmos with w and l).
 # Any Tcl error exits 2; the last line printed on success is the done marker.
-set cell {{ cell | tcl_word }}
-set gds_file {{ gds | tcl_word }}
-set run_dir {{ run_dir | tcl_word }}
-set netlist {{ netlist | tcl_word }}
+set cell {{ cell | tcl }}
+set gds_file {{ gds | tcl }}
+set run_dir {{ run_dir | tcl }}
+set netlist {{ netlist | tcl }}
 
 if {[catch {
     gds read $gds_file

@@ -3,11 +3,11 @@
 # set-up (which compares w and l of sg13_lv_nmos/sg13_lv_pmos within its
 # tolerance). Any Tcl error exits 2; the last line printed on success is the
 # done marker.
-set cell {{ cell | tcl_word }}
-set layout_netlist {{ layout_netlist | tcl_word }}
-set schematic {{ schematic | tcl_word }}
-set setup_file {{ setup | tcl_word }}
-set report {{ report | tcl_word }}
+set cell {{ cell | tcl }}
+set layout_netlist {{ layout_netlist | tcl }}
+set schematic {{ schematic | tcl }}
+set setup_file {{ setup | tcl }}
+set report {{ report | tcl }}
 
 if {[catch {
     lvs [list $layout_netlist $cell] [list $schematic $cell] $setup_file $report
