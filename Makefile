@@ -5,7 +5,7 @@ JOBS   ?= $(shell nproc)
 LIBS   := sg13g2_pisublib_tt_1p20V_25C sg13g2_pisublib_tt_0p30V_25C
 MERGED := $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib)
 
-.PHONY: all setup characterise libs checks report test clean
+.PHONY: all setup characterise libs checks report samples test clean
 
 all: report
 
@@ -35,7 +35,12 @@ checks: libs
 	$(PYTHON) -m pisublib.cli check --build $(BUILD) --jobs $(JOBS)
 
 report: checks
-	$(PYTHON) -m pisublib.cli report --build $(BUILD)
+	$(PYTHON) -m pisublib.cli report --build $(BUILD) --out $(BUILD)/reports/spine.md --command-line "make"
+
+# the committed outputs: small Liberty samples and the short report of the last `make`
+samples: report
+	cp $(MERGED) samples/
+	cp $(BUILD)/reports/spine.md reports/spine.md
 
 # the README's test command: the gates on the written libraries, then the test suite
 test: checks

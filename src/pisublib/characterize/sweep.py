@@ -32,7 +32,8 @@ class CharacterisationError(RuntimeError):
 class Point:
     slew: float
     load: float
-    tail: float          # time allowed after the input ramp ends
+    tail: float                    # time allowed after the input ramp ends
+    max_step: float | None = None  # largest time step; None: the window over MAX_STEPS
 
 
 @dataclass(frozen=True)
@@ -68,9 +69,10 @@ def _deck_points(points: list[Point], in_edge: str, th: measure.Thresholds) -> l
         tfull = measure.ramp_full_time(p.slew, in_edge, th)
         td = 0.05 * tfull + 1e-12
         tstop = td + tfull + p.tail
+        tmax = tstop / MAX_STEPS if p.max_step is None else min(p.max_step, tstop / MAX_STEPS)
         rows.append(dict(td=spice_number(td), tfull=spice_number(tfull), load=spice_number(p.load),
                          tstop=spice_number(tstop), tstep=spice_number(tstop / 1000),
-                         tmax=spice_number(tstop / MAX_STEPS), data=f"point_{i:03d}.dat"))
+                         tmax=spice_number(tmax), data=f"point_{i:03d}.dat"))
     return rows
 
 

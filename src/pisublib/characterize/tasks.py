@@ -31,14 +31,18 @@ class SweepResult:
 
 
 def run_task(task: SweepTask) -> SweepResult:
-    """Probe the slowest point for the window, then sweep the whole grid in one ngspice process."""
+    """Probe the slowest point for the window, sweep the grid in one ngspice process, then sweep
+    it again with each point's window and step set from the first pass."""
     sub = read_subckt(task.netlist, task.arc.cell)
     probe = window.probe(sub, task.arc, task.in_edge, task.grid.slews[-1], task.grid.loads[-1],
                          task.corner, task.netlist, task.thresholds, task.run_dir / "probe")
     points = window.grid_points(list(task.grid.slews), list(task.grid.loads),
                                 probe.delay + 2 * probe.transition)
-    results = sweep_arc(sub, task.arc, task.in_edge, points, task.corner, task.netlist,
-                        task.thresholds, task.run_dir / "sweep")
+    first = sweep_arc(sub, task.arc, task.in_edge, points, task.corner, task.netlist,
+                      task.thresholds, task.run_dir / "sweep")
+    second = [window.refined(p, r, task.in_edge, task.thresholds) for p, r in zip(points, first)]
+    results = sweep_arc(sub, task.arc, task.in_edge, second, task.corner, task.netlist,
+                        task.thresholds, task.run_dir / "refine")
     return SweepResult(task, tuple(results))
 
 

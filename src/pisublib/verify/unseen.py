@@ -48,6 +48,7 @@ RETRIES = 3
 WINDOW_GROWTH = 4.0
 TAIL_SCALE = 8.0
 MAX_STEPS = 400
+STEPS_PER_EDGE = 40
 
 
 class CheckError(RuntimeError):
@@ -128,18 +129,38 @@ def _out_levels(vdd: float, th: Thresholds) -> list[tuple[str, str]]:
     return [(name, spice_number(frac * vdd)) for name, frac in levels.items()]
 
 
-def render_check(arc: Arc, in_edge: str, points: list[CheckPoint], tail: float, corner: Corner,
+@dataclass(frozen=True)
+class Window:
+    """A direct run's tail after the input ramp ends, and its largest step (None: tail-based)."""
+    tail: float
+    max_step: float | None = None
+
+
+def first_windows(points: list[CheckPoint], tail: float) -> list[Window]:
+    """First pass: one tail for the supply, scaled by each point's load."""
+    cmax = max(p.load for p in points)
+    return [Window(tail * (p.load + 0.1 * cmax) / (1.1 * cmax)) for p in points]
+
+
+def second_window(p: CheckPoint, m: Measured, in_edge: str, th: Thresholds) -> Window:
+    """Second pass: the point's own output edge, measured in the first, covered twice over."""
+    tfull = ramp_full_time(p.slew, in_edge, th)
+    out_full = ramp_full_time(m.transition, m.out_edge, th)
+    tail = max(0.5 * tfull + m.delay + out_full - tfull, 0.0) + 2.0 * out_full
+    return Window(tail, m.transition / STEPS_PER_EDGE)
+
+
+def render_check(arc: Arc, in_edge: str, points: list[CheckPoint], windows: list[Window], corner: Corner,
                  netlist: Path, th: Thresholds) -> str:
     sub = read_subckt(netlist, arc.cell)
-    cmax = max(p.load for p in points)
     rows = []
-    for p in points:
+    for p, w in zip(points, windows):
         tfull = ramp_full_time(p.slew, in_edge, th)
         td = 0.05 * tfull + 1e-12
-        tstop = td + tfull + tail * (p.load + 0.1 * cmax) / (1.1 * cmax)
+        tstop = td + tfull + w.tail
+        tmax = tstop / MAX_STEPS if w.max_step is None else min(w.max_step, tstop / MAX_STEPS)
         rows.append(dict(td=spice_number(td), tfull=spice_number(tfull), load=spice_number(p.load),
-                         tstop=spice_number(tstop), tstep=spice_number(tstop / 1000),
-                         tmax=spice_number(tstop / MAX_STEPS)))
+                         tstop=spice_number(tstop), tstep=spice_number(tstop / 1000), tmax=spice_number(tmax)))
     in_frac = th.input_rise if in_edge == "rise" else th.input_fall
     side = [(name, spice_number(corner.vdd if level else 0.0)) for name, level in arc.side]
     return render("check_point.sp.j2", cell=arc.cell, pin=arc.pin, in_edge=in_edge,
@@ -171,21 +192,30 @@ def parse_check(stdout: str, count: int, vdd: float, th: Thresholds) -> list[Mea
     return out
 
 
-def measure_points(arc: Arc, in_edge: str, points: list[CheckPoint], corner: Corner, netlist: Path,
-                   th: Thresholds, run_dir: Path) -> list[Measured]:
-    """One ngspice process for all points; the window grows fourfold, a fixed number of times."""
-    tail = TAIL_SCALE * first_tail_guess(corner.vdd)
+def _run_pass(arc: Arc, in_edge: str, points: list[CheckPoint], windows: list[Window], corner: Corner,
+              netlist: Path, th: Thresholds, run_dir: Path, name: str) -> list[Measured]:
+    """One ngspice process for all points; every tail grows fourfold, a fixed number of times."""
     last = ""
     for attempt in range(RETRIES + 1):
-        deck = render_check(arc, in_edge, points, tail, corner, netlist, th)
+        deck = render_check(arc, in_edge, points, windows, corner, netlist, th)
         try:
-            result = run_deck(deck, run_dir, name=f"check_try{attempt}.sp")
+            result = run_deck(deck, run_dir, name=f"{name}_try{attempt}.sp")
             return parse_check(result.stdout, len(points), corner.vdd, th)
         except (SimError, CheckError) as exc:
             last = str(exc)
-            tail *= WINDOW_GROWTH
-    raise CheckError(f"{arc.label} input {in_edge} at {corner.label}: direct run failed after "
+            windows = [Window(w.tail * WINDOW_GROWTH, w.max_step) for w in windows]
+    raise CheckError(f"{arc.label} input {in_edge} at {corner.label}: direct run ({name}) failed after "
                      f"{RETRIES} retries: {last}")
+
+
+def measure_points(arc: Arc, in_edge: str, points: list[CheckPoint], corner: Corner, netlist: Path,
+                   th: Thresholds, run_dir: Path) -> list[Measured]:
+    """Two passes, neither taking anything from the library under test: the first, with a tail
+    guessed from the supply, sets each point's window and step for the second, which is kept."""
+    first = _run_pass(arc, in_edge, points, first_windows(points, TAIL_SCALE * first_tail_guess(corner.vdd)),
+                      corner, netlist, th, run_dir, "check")
+    second = [second_window(p, m, in_edge, th) for p, m in zip(points, first)]
+    return _run_pass(arc, in_edge, points, second, corner, netlist, th, run_dir, "check_refine")
 
 
 @dataclass(frozen=True)
