@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from pisublib.liberty.reader import read_library
+from pisublib.unmet import measured_misses
 from pisublib.verify.run_checks import LIBRARIES
 
 
@@ -42,4 +43,4 @@ def render_report(build: Path, command: str) -> str:
              for r in results if "section_text" in r.get("figures", {})]
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
                               results=results, libraries=library_facts(build), medians=medians,
-                              unseen=unseen, extra_sections=extra)
+                              unseen=unseen, extra_sections=extra, misses=measured_misses(build))

@@ -41,3 +41,9 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 {{ section.text }}
 
 {% endfor %}
+## Measured misses of this run (each stands on the unmet list)
+{% for row in misses %}
+{{ row }}
+{% else %}
+(none)
+{% endfor %}

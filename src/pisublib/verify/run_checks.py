@@ -99,10 +99,10 @@ def timed_paths_check(libs: dict[str, Path], work: Path) -> GateResult:
             for row in timed_paths.run_timed_paths(lib, label, work / "timed_paths" / label)]
     verdict = timed_paths.judge_timed_paths(rows)
     table = "\n".join(f"| {r.path} | {r.supply} | {r.input_edge} | {r.sta_output_edge} | {r.sta_arrival:.5g} | "
-                      f"{r.spice_arrival:.5g} | {verdict.errors.get(r.key, float('nan')) * 100:+.2f} % |"
+                      f"{r.spice_arrival:.5g} | {(r.sta_arrival - r.spice_arrival) / r.spice_arrival * 100:+.2f} % |"
                       for r in rows if r.sta_arrival is not None and r.spice_arrival is not None)
     text = ("Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; "
-            "limit 10 %.\n\n| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
+            "limit 10 %; error = (OpenSTA - ngspice) / ngspice.\n\n| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
             "|---|---|---|---|---|---|---|\n" + table)
     summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key}"
                if verdict.worst_error is not None else "no error computed")

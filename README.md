@@ -40,6 +40,10 @@ Thresholds, slew derate, units and the delay template's grids are read from the 
 index is the shipped one times one factor, derived from a measured run of sg13g2_inv_1 and written
 into the library's comment and the report.
 
+Yosys maps the 4-bit adder with `abc -genlib` from a genlib written from the library's own
+functions (ABC refuses a Liberty file of fewer than three cell classes); the mapped netlist is
+proved equal to the RTL twice, with the Liberty functions and with the kit's Verilog models.
+
 ## Packages
 Python 3.11 with lark (the Liberty grammar), jinja2 (deck, Tcl, Yosys and Liberty templates),
 numpy, and pytest for the tests; `make setup` installs them into `.venv` from PyPI.

@@ -25,6 +25,9 @@ it holds a row.
   (their gate, 25 %, runs).
 - Corners other than cornerMOSlv mos_tt at 25 C: not characterised.
 - SPEF: pisublib writes none yet, so OpenSTA reads none.
+- Yosys maps with `abc -genlib` (a genlib written from the library's own functions and areas) and
+  not with `abc -liberty`: ABC refuses a Liberty file of fewer than three cell classes ("Library
+  with only 2 cell classes cannot be used"), and the spine has two cells.
 - internal_power, leakage_power and the *_capacitance_range attributes: not characterised.
 - Later releases: per-arc sigma tables, the thick-oxide devices and temperature scaling.
 
@@ -35,5 +38,7 @@ it holds a row.
   sampled table on this grid misses the specification's 5 % bound there for every arc at both
   supplies (delay is concave in load at slow inputs), so leaving the arcs out would leave no
   timing arc at all. Each such miss is listed below by library, cell, pin, edge and point with
-  its error. The gate runs on the other eight positions, which include the last interval of both
-  axes.
+  its error; the committed report (reports/spine.md) lists those of its run. The gate runs on
+  the other eight positions, which include the last interval of both axes. At the grid nodes the
+  same direct-run decks agree with the tables within about 0.01 %, so these misses are the grid's
+  interpolation, not the characterisation.
