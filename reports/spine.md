@@ -1,6 +1,6 @@
 # pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
 
-Made by `make` on 2026-12-17 at commit 9df3fbc; every figure below comes from that run's
+Made by `make` on 2026-12-17 at commit e68c0a3; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -43,16 +43,54 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 - sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/B: rise 3.101 fF, fall 3.052 fF
 
 ## Timed paths
-Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; limit 10 %.
+Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; limit 10 %; error = (OpenSTA - ngspice) / ngspice.
 
 | path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |
 |---|---|---|---|---|---|---|
-| chain | 1p20V | rise | fall | 2.3885e-10 | 2.4756e-10 | +3.52 % |
-| chain | 1p20V | fall | rise | 3.0143e-10 | 3.0487e-10 | +1.13 % |
-| adder_carry | 1p20V | rise | rise | 5.2382e-10 | 5.3351e-10 | +1.82 % |
-| adder_carry | 1p20V | fall | fall | 5.2822e-10 | 5.3443e-10 | +1.16 % |
-| chain | 0p30V | rise | fall | 1.1849e-06 | 1.2496e-06 | +5.18 % |
-| chain | 0p30V | fall | rise | 1.3132e-06 | 1.3429e-06 | +2.21 % |
-| adder_carry | 0p30V | rise | rise | 2.4247e-06 | 2.4951e-06 | +2.82 % |
-| adder_carry | 0p30V | fall | fall | 2.158e-06 | 2.1996e-06 | +1.89 % |
+| chain | 1p20V | rise | fall | 2.3885e-10 | 2.4756e-10 | -3.52 % |
+| chain | 1p20V | fall | rise | 3.0143e-10 | 3.0487e-10 | -1.13 % |
+| adder_carry | 1p20V | rise | rise | 5.2382e-10 | 5.3351e-10 | -1.82 % |
+| adder_carry | 1p20V | fall | fall | 5.2822e-10 | 5.3443e-10 | -1.16 % |
+| chain | 0p30V | rise | fall | 1.1849e-06 | 1.2496e-06 | -5.18 % |
+| chain | 0p30V | fall | rise | 1.3132e-06 | 1.3429e-06 | -2.21 % |
+| adder_carry | 0p30V | rise | rise | 2.4247e-06 | 2.4951e-06 | -2.82 % |
+| adder_carry | 0p30V | fall | fall | 2.158e-06 | 2.1996e-06 | -1.89 % |
 
+## Measured misses of this run (each stands on the unmet list)
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input rise (output fall) delay at (7541 ns, 12.2 fF): error 10.9 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (230.4 ns, 12.2 fF): error 10.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (7541 ns, 12.2 fF): error 12.7 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (230.4 ns, 12.2 fF): error 10.6 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (7541 ns, 12.2 fF): error 26.2 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (230.4 ns, 12.2 fF): error 19.7 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (7541 ns, 12.2 fF): error 12.9 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input rise (output fall) delay at (7541 ns, 12.2 fF): error 9.0 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input rise (output fall) transition at (7541 ns, 12.2 fF): error 10.1 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) delay at (230.4 ns, 12.2 fF): error 8.5 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) delay at (7541 ns, 12.2 fF): error 23.1 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (230.4 ns, 12.2 fF): error 19.9 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (7541 ns, 12.2 fF): error 11.1 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input rise (output fall) delay at (7541 ns, 12.2 fF): error 8.8 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input rise (output fall) transition at (7541 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) delay at (230.4 ns, 12.2 fF): error 7.0 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) delay at (7541 ns, 12.2 fF): error 20.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (230.4 ns, 12.2 fF): error 17.9 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (7541 ns, 12.2 fF): error 11.4 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) delay at (0.0576 ns, 12.2 fF): error 6.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) delay at (1.885 ns, 12.2 fF): error 13.1 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (0.0576 ns, 12.2 fF): error 8.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (1.885 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (0.0576 ns, 12.2 fF): error 5.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (1.885 ns, 12.2 fF): error 14.1 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (0.0576 ns, 12.2 fF): error 7.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (1.885 ns, 12.2 fF): error 9.9 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input rise (output fall) delay at (1.885 ns, 12.2 fF): error 10.3 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input rise (output fall) transition at (1.885 ns, 12.2 fF): error 8.7 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input fall (output rise) delay at (1.885 ns, 12.2 fF): error 13.2 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (0.0576 ns, 12.2 fF): error 7.1 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (1.885 ns, 12.2 fF): error 8.7 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input rise (output fall) delay at (1.885 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input rise (output fall) transition at (1.885 ns, 12.2 fF): error 7.4 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input fall (output rise) delay at (1.885 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (0.0576 ns, 12.2 fF): error 5.7 % (bound 5.0 %), first load interval, listed and not gated
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (1.885 ns, 12.2 fF): error 9.1 % (bound 5.0 %), first load interval, listed and not gated
