@@ -57,3 +57,16 @@ def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
 
 def test_unmet_list_without_its_file_says_so(tmp_path):
     assert "UNMET.md is missing" in unmet.render(tmp_path / "UNMET.md", tmp_path)
+
+
+def _row(rel: float, measured: float = 1e-9):
+    from pisublib.verify.unseen import Comparison
+    return Comparison("L", "c", "A", "rise", "delay", 1e-10, 1e-15, measured * (1 + rel), measured, "fall", "fall")
+
+
+def test_reported_greatest_error_in_both_orders():
+    small, large = _row(0.01), _row(0.03, measured=1e-12)
+    for rows in ([small, large], [large, small]):
+        assert run_checks.greatest_error(rows) == pytest.approx(0.03)
+        assert run_checks.greatest_error(rows, relative=False) == pytest.approx(0.01e-9)
+    assert run_checks.greatest_error([]) == 0.0

@@ -6,6 +6,7 @@ failing result naming the error, never a pass.
 from __future__ import annotations
 
 import json
+import math
 import traceback
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -15,6 +16,7 @@ from pisublib.flow import DEFAULT_CELLS
 from pisublib.kit import paths
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
+from pisublib.verify.gates import worst
 from pisublib.verify import entry_types, kit_median, layout, sta, timed_paths, unseen, yosys
 
 LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
@@ -50,18 +52,23 @@ def lint_check(label: str, lib: Path) -> GateResult:
     return GateResult("lint", label, not problems, "; ".join(problems) or "no problems", {})
 
 
+def greatest_error(rows: list[unseen.Comparison], relative: bool = True) -> float:
+    """The greatest relative (or absolute) error of the rows; 0 for no rows, NaN if any is NaN."""
+    _, value = worst(rows, (lambda r: r.relative_error) if relative else (lambda r: r.error))
+    return max(value, 0.0) if not math.isnan(value) else value
+
+
 def unseen_check(label: str, lib: Path, work: Path, jobs: int) -> GateResult:
     verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs)
     gated = [r for r in rows if r.gated]
     listed = unseen.first_interval_misses(rows)
-    worst_listed = max((r.relative_error for r in listed), default=0.0)
     nodes = unseen.on_grid_rows(rows)
-    figures = dict(points=len(gated), worst_relative=max(r.relative_error for r in gated),
+    figures = dict(points=len(gated), worst_relative=greatest_error(gated),
                    worst_of_allowed=verdict.worst_value, worst_at=getattr(verdict.worst, "label", None),
-                   on_grid_rows=len(nodes), on_grid_worst_relative=max(r.relative_error for r in nodes),
-                   on_grid_worst_abs=max(r.error for r in nodes),
+                   on_grid_rows=len(nodes), on_grid_worst_relative=greatest_error(nodes),
+                   on_grid_worst_abs=greatest_error(nodes, relative=False),
                    first_interval_rows=len(rows) - len(gated) - len(nodes), first_interval_misses=len(listed),
-                   first_interval_worst_relative=worst_listed,
+                   first_interval_worst_relative=greatest_error(listed),
                    misses=[dict(label=r.label, relative_error=r.relative_error) for r in listed])
     return GateResult("unseen points", label, verdict.passed, verdict.summary(), figures)
 
