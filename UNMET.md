@@ -24,7 +24,8 @@ it holds a row.
 - Kit median for extracted netlists (10 %): not built; only plain netlists are characterised
   (their gate, 25 %, runs).
 - Corners other than cornerMOSlv mos_tt at 25 C: not characterised.
-- SPEF: pisublib writes none yet, so OpenSTA reads none.
+- SPEF: pisublib writes none yet, so OpenSTA reads none; with no parasitic corners there are no
+  corner-RC pairs to compare with the specification's values yet (SDC, derates and limits are compared).
 - Yosys maps with `abc -genlib` (a genlib written from the library's own functions and areas) and
   not with `abc -liberty`: ABC refuses a Liberty file of fewer than three cell classes ("Library
   with only 2 cell classes cannot be used"), and the spine has two cells.
