@@ -1,8 +1,10 @@
 """Entry-types gate: each Liberty entry type of the written libraries against independent ngspice runs.
 
-Planted faults are text edits of a copy of a written library in tmp_path; each must fail
-on its own item(s) while every other item passes. The ngspice tests run the gate (one RC
-deck and one DC truth deck a cell) on both written libraries.
+Planted faults are deliberate test bugs: text edits that a test makes to a copy of a written
+library (or of the kit netlist) in tmp_path, never to the product. Each copy's first line is a
+comment saying it is a deliberate test bug and what was changed. Each fault must fail on its
+own item(s) while every other item passes. The ngspice tests run the gate (one RC deck and one
+DC truth deck a cell) on both written libraries.
 """
 from __future__ import annotations
 
@@ -10,9 +12,11 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pisublib.kit import paths
+from pisublib.liberty.library import Cell, Library, Pin, Table, Timing, Units
 from pisublib.verify import entry_types as et
 from pisublib.verify.entry_types import (CONSISTENCY, REFERENCE_CAP, REFERENCE_LIMIT, TOLERANCE,
                                          EntryError, RcResult, capacitance_item, check_entry_types,
@@ -63,9 +67,19 @@ def set_pin_attr(text: str, cell: str, pin: str, name: str, value: float | None)
     return text[:a] + block + text[b:]
 
 
-def planted(src: Path, tmp_path: Path, text: str) -> Path:
+def planted(src: Path, tmp_path: Path, text: str, what: str) -> Path:
+    """Writes a copy of src holding text, a deliberate test bug; its first line is a Liberty comment saying so."""
     out = tmp_path / src.name
-    out.write_text(text)
+    out.write_text(f"/* Deliberate test bug: a copy of {src.name} that tests/test_entry_types.py changed: "
+                   f"{what}. */\n" + text)
+    return out
+
+
+def planted_netlist(out: Path, text: str, what: str) -> Path:
+    """Writes a copy of the kit netlist holding text, a deliberate test bug; its first line is a SPICE comment
+    saying so."""
+    out.write_text(f"* Deliberate test bug: a copy of the kit netlist that tests/test_entry_types.py changed: "
+                   f"{what}.\n" + text)
     return out
 
 
@@ -176,6 +190,111 @@ def test_output_not_rail_to_rail_fails():
         et.output_edge(et.RcMeasure(1e-9, 2e-9, 3e-9, 1.2, 0.6, 0.6), 1.2)
 
 
+# ---------------------------------------------------------------- items built from a library in memory
+
+def _table(kind: str, first: float) -> Table:
+    """A 2 x 2 table whose corners all differ, its first value `first`."""
+    values = np.array([[first, first * 3.0], [first * 2.0, first * 5.0]])
+    return Table(kind, "t", "input_net_transition", "total_output_net_capacitance",
+                 np.array([1e-11, 1e-9]), np.array([1e-15, 1e-13]), values)
+
+
+def _library(cells: list[Cell]) -> Library:
+    units = Units(time=1e-9, capacitance=1e-12, voltage=1.0, current=1e-6, leakage_power=1e-12, resistance=1e3)
+    return Library("mem", "mem.lib", units, {}, 1.0, 1.0, 25.0, 1.2, {}, None, {}, {c.name: c for c in cells})
+
+
+def _inverter(name: str, rise_first: float, fall_first: float, senses=("negative_unate",)) -> Cell:
+    timings = [Timing("A", sense, "combinational",
+                      tables={"rise_transition": _table("rise_transition", rise_first),
+                              "fall_transition": _table("fall_transition", fall_first)}) for sense in senses]
+    return Cell(name, 1.0, {"A": Pin("A", "input", capacitance=1e-15, rise_capacitance=1e-15, fall_capacitance=1e-15),
+                            "Y": Pin("Y", "output", function="!A", timings=timings)})
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["greater_first", "greater_last"])
+def test_switching_time_is_the_greatest_first_transition(order):
+    """First values 30 ps, 10 ps, 20 ps and 50 ps on two cells: the greatest, 50 ps, in either order."""
+    cells = [_inverter("a", 30e-12, 10e-12), _inverter("b", 20e-12, 50e-12)]
+    if order:
+        cells.reverse()
+    assert et.switching_time(_library(cells)) == 50e-12
+
+
+@pytest.mark.parametrize("bad", [math.nan, 0.0, -1e-12, math.inf])
+def test_a_garbled_first_transition_fails_naming_it(bad):
+    lib = _library([_inverter("a", 30e-12, 10e-12), _inverter("b", 20e-12, bad)])
+    with pytest.raises(EntryError, match=r"b/Y \(A\) fall_transition"):
+        et.switching_time(lib)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["greater_first", "greater_last"])
+def test_the_rc_window_follows_the_largest_written_capacitance(order):
+    """Written pin capacitances 3 fF and 9 fF: the window is set from 9 fF, in either order."""
+    cells = [_inverter("a", 1e-11, 1e-11), _inverter("b", 1e-11, 1e-11)]
+    for cell, cap in zip(cells, (3e-15, 9e-15)):
+        pin = cell.pins["A"]
+        pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = cap
+    if order:
+        cells.reverse()
+    assert et.largest_written_cap(_library(cells)) == 9e-15
+
+
+def test_a_library_without_transition_tables_fails():
+    cell = _inverter("a", 1e-11, 1e-11)
+    cell.pins["Y"].timings = []
+    with pytest.raises(EntryError, match="no transition table"):
+        et.switching_time(_library([cell]))
+
+
+def _rc_inverter(name: str) -> RcResult:
+    """An RC result in which input A of `name` gives a falling output on a rising input, and back."""
+    return RcResult(1.0, {(name, "A"): {"rise": (1e-15, "fall"), "fall": (1e-15, "rise")}}, {}, {})
+
+
+@pytest.mark.parametrize("senses", [("negative_unate", "positive_unate"), ("positive_unate", "negative_unate"),
+                                    ("negative_unate", None)], ids=["wrong_last", "wrong_first", "none_last"])
+def test_every_timing_group_of_a_pin_is_judged(senses):
+    """Two timing groups on pin A, one of them wrong: the pin's sense items fail, whichever group comes first."""
+    lib = _library([_inverter("a", 1e-11, 1e-11, senses)])
+    items = et.sense_items(lib, _rc_inverter("a"), "")
+    assert [(i.pin, i.edge, i.passed) for i in items] == [("A->Y", "rise", False), ("A->Y", "fall", False)]
+    assert "and" in items[0].written
+
+
+def test_one_timing_group_with_the_run_sense_passes():
+    items = et.sense_items(_library([_inverter("a", 1e-11, 1e-11)]), _rc_inverter("a"), "")
+    assert [i.passed for i in items] == [True, True]
+
+
+def test_a_cell_without_an_output_pin_fails_its_function_item(tmp_path):
+    lib = _library([Cell("fill", 1.0, {})])
+    items = et.function_items(lib, et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    assert [(i.cell, i.entry, i.passed, i.measured) for i in items] == \
+        [("fill", "function", False, "no output pin written")]
+
+
+def test_a_dc_run_with_fewer_vectors_than_the_function_fails(tmp_path, monkeypatch):
+    """The DC run replaced, in this test, by one that returns one vector of the four."""
+    monkeypatch.setattr(et, "simulated_truth", lambda *args: {(False, False): True})
+    cell = Cell(NAND2, 1.0, {"A": Pin("A", "input"), "B": Pin("B", "input"),
+                             "Y": Pin("Y", "output", function="!(A*B)")})
+    item = et.function_item("l", cell, "Y", "!(A*B)", et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    assert not item.passed and "1 vectors, the function 4" in item.measured
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["small_first", "large_first"])
+def test_the_reported_worst_item_is_the_greatest_score(order):
+    """Scores 0.2 and 0.7 (both passing): the verdict reports the 0.7 item, in either order."""
+    items = [capacitance_item("l", "c", "A", "rise_capacitance", "rise", 1.06e-15, 1e-15),
+             capacitance_item("l", "c", "B", "rise_capacitance", "rise", 0.79e-15, 1e-15)]
+    if order:
+        items.reverse()
+    verdict = et.judge_items(items)
+    assert verdict.passed
+    assert verdict.worst.pin == "B" and verdict.worst_value == pytest.approx(0.21 / TOLERANCE)
+
+
 # ---------------------------------------------------------------- the gate on the written libraries
 
 @pytest.mark.parametrize("supply", SUPPLIES)
@@ -193,41 +312,48 @@ def _only_these_fail(lib: Path, tmp_path: Path, expected: set[str]) -> None:
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_rise_capacitance_scaled_fails_on_that_pin(written_libraries, tmp_path, supply, factor):
+    """Deliberate test bug: nand2 pin B's rise_capacitance scaled by factor (capacitance rewritten as the greater)."""
     src = written_libraries[supply]
-    lib = planted(src, tmp_path, with_rise_scaled(src.read_text(), NAND2, "B", factor))
+    lib = planted(src, tmp_path, with_rise_scaled(src.read_text(), NAND2, "B", factor),
+                  f"{NAND2} pin B rise_capacitance times {factor}, capacitance rewritten as the greater")
     _only_these_fail(lib, tmp_path, {key(src, NAND2, "B", "rise_capacitance", "rise")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(written_libraries, tmp_path, supply):
-    """Doubling rise_capacitance but leaving capacitance: capacitance is no longer the greater."""
+    """Deliberate test bug: rise_capacitance doubled, capacitance left as written, so it is no longer the greater."""
     src = written_libraries[supply]
     text = src.read_text()
     text = set_pin_attr(text, NAND2, "A", "rise_capacitance", 2 * pin_attr(text, NAND2, "A", "rise_capacitance"))
-    _only_these_fail(planted(src, tmp_path, text), tmp_path,
+    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} pin A rise_capacitance doubled, capacitance kept"),
+                     tmp_path,
                      {key(src, NAND2, "A", "rise_capacitance", "rise"), key(src, NAND2, "A", "capacitance", "max")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 def test_capacitance_written_as_min_fails(written_libraries, tmp_path, supply):
+    """Deliberate test bug: capacitance written as the lesser of rise_capacitance and fall_capacitance."""
     src = written_libraries[supply]
     text = src.read_text()
     rise, fall = (pin_attr(text, NAND2, "B", n) for n in ("rise_capacitance", "fall_capacitance"))
     assert abs(rise - fall) > CONSISTENCY * max(rise, fall), "the planted pin needs unequal rise and fall"
     text = set_pin_attr(text, NAND2, "B", "capacitance", min(rise, fall))
-    _only_these_fail(planted(src, tmp_path, text), tmp_path, {key(src, NAND2, "B", "capacitance", "max")})
+    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} pin B capacitance written as the lesser"), tmp_path,
+                     {key(src, NAND2, "B", "capacitance", "max")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply):
+    """Deliberate test bug: the rise_capacitance line of nand2 pin A removed."""
     src = written_libraries[supply]
     text = set_pin_attr(src.read_text(), NAND2, "A", "rise_capacitance", None)
-    _only_these_fail(planted(src, tmp_path, text), tmp_path,
+    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} pin A rise_capacitance removed"), tmp_path,
                      {key(src, NAND2, "A", "rise_capacitance", "rise"), key(src, NAND2, "A", "capacitance", "max")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, supply):
+    """Deliberate test bug: the timing_sense of nand2's B -> Y group written as positive_unate."""
     src = written_libraries[supply]
     text = src.read_text()
     start = text.index(f"cell ({NAND2})")
@@ -235,18 +361,20 @@ def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, sup
     at = text.index("timing_sense : negative_unate;", group)
     assert at < text.index("cell_rise", group), "timing_sense of the B group not found before its tables"
     text = text[:at] + "timing_sense : positive_unate;" + text[at + len("timing_sense : negative_unate;"):]
-    _only_these_fail(planted(src, tmp_path, text), tmp_path,
-                     {key(src, NAND2, "B->Y", "timing_sense", e) for e in ("rise", "fall")})
+    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} B -> Y timing_sense written as positive_unate"),
+                     tmp_path, {key(src, NAND2, "B->Y", "timing_sense", e) for e in ("rise", "fall")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 def test_function_changed_fails(written_libraries, tmp_path, supply):
+    """Deliberate test bug: nand2's function written as (A*B), an AND."""
     src = written_libraries[supply]
     text = src.read_text()
     start = text.index(f"cell ({NAND2})")
     at = text.index('function : "!(A*B)";', start)
     text = text[:at] + 'function : "(A*B)";' + text[at + len('function : "!(A*B)";'):]
-    _only_these_fail(planted(src, tmp_path, text), tmp_path, {key(src, NAND2, "Y", "function", "-")})
+    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} function written as (A*B)"), tmp_path,
+                     {key(src, NAND2, "Y", "function", "-")})
 
 
 # ---------------------------------------------------------------- removed or garbled input
@@ -258,9 +386,10 @@ def test_missing_library_fails(tmp_path):
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 def test_truncated_library_fails(written_libraries, tmp_path, supply):
+    """Deliberate test bug: the library copy cut at half its length."""
     src = written_libraries[supply]
     text = src.read_text()
-    lib = planted(src, tmp_path, text[: len(text) // 2])
+    lib = planted(src, tmp_path, text[: len(text) // 2], "cut at half its length")
     verdict = check_entry_types(lib, tmp_path / "runs")
     assert not verdict.passed and verdict.failures
 
@@ -271,13 +400,12 @@ def test_missing_netlist_fails(written_libraries, tmp_path):
 
 
 def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path):
-    """A netlist copy without sg13g2_nand2_1: its items fail, the inverter's pass."""
+    """Deliberate test bug: a kit netlist copy without sg13g2_nand2_1; its items fail, the inverter's pass."""
     src = written_libraries["1p20V"]
     text = paths.stdcell_spice().read_text()
     a = text.index(f".subckt {NAND2} ")
     b = text.index(".ends", a) + len(".ends")
-    netlist = tmp_path / "cut.spice"
-    netlist.write_text(text[:a] + text[b:])
+    netlist = planted_netlist(tmp_path / "cut.spice", text[:a] + text[b:], f"subcircuit {NAND2} removed")
     verdict = check_entry_types(src, tmp_path / "runs", netlist)
     assert not verdict.passed
     failing = failing_keys(verdict)
@@ -288,12 +416,14 @@ def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path):
 
 
 def test_garbled_netlist_fails(written_libraries, tmp_path):
-    """A netlist copy whose sg13g2_inv_1 subcircuit has a line ngspice cannot read."""
+    """Deliberate test bug: a kit netlist copy whose sg13g2_inv_1 subcircuit has a line ngspice cannot read."""
     text = paths.stdcell_spice().read_text()
     a = text.index(".subckt sg13g2_inv_1 ")
     line_end = text.index("\n", a)
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(text[:line_end + 1] + "XN9 Y A VSS VSS no_such_model w=1u l=130n\n" + text[line_end + 1:])
+    netlist = planted_netlist(
+        tmp_path / "garbled.spice",
+        text[:line_end + 1] + "XN9 Y A VSS VSS no_such_model w=1u l=130n\n" + text[line_end + 1:],
+        "sg13g2_inv_1 holds an instance of a model no_such_model that the kit does not have")
     src = written_libraries["1p20V"]
     verdict = check_entry_types(src, tmp_path / "runs", netlist)
     assert not verdict.passed

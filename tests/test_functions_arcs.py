@@ -9,7 +9,8 @@ import pytest
 
 from pisublib.characterize.arcs import Arc, ArcError, arcs_from_function
 from pisublib.kit.functions import FunctionError, evaluate, parse_function, pins_of, truth_table
-from pisublib.kit.netlist import read_subckt, with_length_scaled
+from pisublib.kit.netlist import read_subckt
+from planted import netlist_with_length_scaled
 from pisublib.kit.paths import KitError, stdcell_spice
 
 # ---------------------------------------------------------------- functions
@@ -162,9 +163,9 @@ def test_unknown_cell_raises():
         read_subckt(stdcell_spice(), "sg13g2_nokit_1")
 
 
-def test_with_length_scaled_doubles_one_device(tmp_path):
+def test_planted_length_fault_doubles_one_device_and_says_so(tmp_path):
     src = stdcell_spice()
-    out = with_length_scaled(src, "sg13g2_nand2_1", "XN0", 2.0, tmp_path / "nand2_long.spice")
+    out = netlist_with_length_scaled(src, "sg13g2_nand2_1", "XN0", 2.0, tmp_path / "nand2_long.spice")
     before = {t.name: t for t in read_subckt(src, "sg13g2_nand2_1").transistors}
     after = {t.name: t for t in read_subckt(out, "sg13g2_nand2_1").transistors}
     assert length(after["XN0"].params["l"]) == pytest.approx(260e-9, rel=1e-9)
@@ -174,10 +175,11 @@ def test_with_length_scaled_doubles_one_device(tmp_path):
     assert {k: v for k, v in after["XN0"].params.items() if k != "l"} == \
            {k: v for k, v in before["XN0"].params.items() if k != "l"}
     assert read_subckt(out, "sg13g2_nor2_1") == read_subckt(src, "sg13g2_nor2_1")
+    assert out.read_text().startswith("* DELIBERATE TEST BUG")
 
 
-def test_with_length_scaled_unknown_device_or_cell_raises(tmp_path):
-    with pytest.raises(KitError):
-        with_length_scaled(stdcell_spice(), "sg13g2_nand2_1", "XN9", 2.0, tmp_path / "a.spice")
-    with pytest.raises(KitError):
-        with_length_scaled(stdcell_spice(), "sg13g2_nokit_1", "XN0", 2.0, tmp_path / "b.spice")
+def test_planted_length_fault_on_an_unknown_device_or_cell_raises(tmp_path):
+    with pytest.raises(LookupError):
+        netlist_with_length_scaled(stdcell_spice(), "sg13g2_nand2_1", "XN9", 2.0, tmp_path / "a.spice")
+    with pytest.raises(LookupError):
+        netlist_with_length_scaled(stdcell_spice(), "sg13g2_nokit_1", "XN0", 2.0, tmp_path / "b.spice")

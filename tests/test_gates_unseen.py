@@ -2,9 +2,11 @@
 
 Every case here is built in the test: Comparison rows just past the bound on
 each side and for each term, a wrong output edge, one failing row among many,
-empty and NaN input, the rows left out of the verdict, the worst-row pickers
-on unequal inputs in both orders, the off-grid check points and the parser of
-the direct runs' output on garbled text.
+empty and NaN input, the arcs the gate expects (each in the library or left
+out, never both nor neither), the rows below a declared floor, the worst-row
+pickers on unequal inputs in both orders, the off-grid check points on a
+refined grid with and without a floor, and the parser of the direct runs'
+output on unequal and garbled text.
 """
 from __future__ import annotations
 
@@ -13,11 +15,21 @@ import math
 import pytest
 
 from pisublib.characterize.measure import Thresholds
-from pisublib.verify import gates, unseen
-from pisublib.verify.unseen import (CheckError, Comparison, check_points, first_interval_misses,
-                                    judge_unseen, missing_arcs, off_grid, parse_check)
+from pisublib.characterize.grid import Grid
+from pisublib.characterize.refine import training_points
+from pisublib.verify import gates, positions, unseen
+from pisublib.verify.unseen import (CheckError, Comparison, check_points, judge_unseen, missing_arcs,
+                                    outside_misses, parse_check)
 
 TH = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+ARC = ("c", "A", "rise")
+
+
+def judge(rows, expected=None, left_out=frozenset()):
+    """The gate with every arc of the rows expected, unless told otherwise."""
+    if expected is None:
+        expected = {(r.cell, r.pin, r.in_edge) for r in rows}
+    return judge_unseen(rows, expected, left_out)
 
 
 def row(measured: float, predicted: float, *, cell="c", pin="A", in_edge="rise", quantity="delay",
@@ -36,7 +48,7 @@ def test_relative_term_on_a_large_value(factor, passes):
     r = row(1e-9, 1e-9 * factor)
     assert r.allowed == pytest.approx(5e-11)
     assert r.passed is passes
-    assert judge_unseen([r]).passed is passes
+    assert judge([r]).passed is passes
 
 
 @pytest.mark.parametrize("error, passes", [
@@ -47,7 +59,7 @@ def test_absolute_term_on_a_small_value(error, passes):
     r = row(10e-12, 10e-12 + error)
     assert r.allowed == pytest.approx(2e-12)
     assert r.passed is passes
-    assert judge_unseen([r]).passed is passes
+    assert judge([r]).passed is passes
 
 
 def test_the_larger_term_wins_on_either_side_of_40ps():
@@ -66,22 +78,22 @@ def test_limits_are_the_specifications():
 def test_wrong_output_edge_fails_with_equal_values():
     r = row(1e-10, 1e-10, predicted_edge="rise", measured_edge="fall")
     assert r.error == 0 and not r.passed
-    assert not judge_unseen([r]).passed
+    assert not judge([r]).passed
 
 
 def test_single_failing_row_among_many_fails():
     good = [row(1e-9 * (1 + k / 10), 1e-9 * (1 + k / 10) * 1.01, pin=f"P{k}") for k in range(12)]
-    assert judge_unseen(good).passed
+    assert judge(good).passed
     bad = row(3e-10, 3e-10 * 1.0501, pin="BAD")
     for rows in (good[:5] + [bad] + good[5:], [bad] + good, good + [bad]):
-        verdict = judge_unseen(rows)
+        verdict = judge(rows)
         assert not verdict.passed
         assert len(verdict.failures) == 1 and "BAD" in verdict.failures[0]
         assert verdict.worst is bad
 
 
 def test_empty_list_fails():
-    verdict = judge_unseen([])
+    verdict = judge([])
     assert not verdict.passed and "no items to judge" in verdict.failures
 
 
@@ -89,33 +101,65 @@ def test_empty_list_fails():
 def test_nan_fails(predicted, measured):
     r = row(measured, predicted)
     assert not r.passed
-    verdict = judge_unseen([row(1e-10, 1e-10), r])
+    verdict = judge([row(1e-10, 1e-10), r])
     assert not verdict.passed
     assert verdict.worst is r and math.isnan(verdict.worst_value)
 
 
-def test_expected_label_missing_fails():
-    r = row(1e-10, 1e-10)
-    assert not judge_unseen([r], expected=[r.label, "lib c B input rise delay"]).passed
-    assert judge_unseen([r], expected=[r.label]).passed
+# ---------------------------------------------------------------- the arcs the gate expects
+
+def test_every_expected_arc_present_and_passing_passes():
+    rows = [row(1e-9, 1e-9), row(1e-9, 1e-9, pin="B")]
+    assert judge_unseen(rows, {("c", "A", "rise"), ("c", "B", "rise")}).passed
 
 
-# ---------------------------------------------------------------- rows outside the verdict
+def test_an_expected_arc_neither_in_the_library_nor_left_out_fails():
+    verdict = judge_unseen([row(1e-9, 1e-9)], {("c", "A", "rise"), ("c", "A", "fall")})
+    assert not verdict.passed
+    assert verdict.failures == ["c A input fall: neither in the library nor on the left-out list"]
 
-def test_ungated_rows_do_not_decide_but_are_listed():
+
+def test_a_left_out_arc_absent_from_the_library_passes():
+    verdict = judge_unseen([row(1e-9, 1e-9)], {("c", "A", "rise"), ("c", "A", "fall")}, {("c", "A", "fall")})
+    assert verdict.passed, verdict.failures
+
+
+def test_a_left_out_arc_that_the_library_still_holds_fails():
+    verdict = judge_unseen([row(1e-9, 1e-9)], {ARC}, {ARC})
+    assert not verdict.passed and "on the left-out list, yet the library holds it" in verdict.failures[0]
+
+
+def test_an_arc_the_job_did_not_characterise_fails():
+    verdict = judge_unseen([row(1e-9, 1e-9), row(1e-9, 1e-9, pin="Z")], {ARC})
+    assert not verdict.passed and verdict.failures == [
+        "c Z input rise: in the library, but not an arc the job characterised"]
+
+
+def test_one_arc_of_one_library_missing_among_many_fails_naming_it():
+    rows = [row(1e-9, 1e-9, cell=f"cell{k}", pin=p, in_edge=e) for k in range(3) for p in "AB" for e in ("rise", "fall")]
+    expected = {(r.cell, r.pin, r.in_edge) for r in rows}
+    assert judge_unseen(rows, expected).passed
+    gone = [r for r in rows if (r.cell, r.pin, r.in_edge) != ("cell1", "B", "fall")]
+    verdict = judge_unseen(gone, expected)
+    assert not verdict.passed and verdict.failures == ["cell1 B input fall: neither in the library nor on the left-out list"]
+
+
+# ---------------------------------------------------------------- rows below a declared floor
+
+def test_rows_below_the_floor_do_not_decide_but_are_listed():
     gated_ok = row(1e-9, 1e-9)
-    ungated_miss = row(1e-9, 1.2e-9, gated=False, pin="B")
-    ungated_ok = row(1e-9, 1.01e-9, gated=False, pin="C")
-    rows = [ungated_miss, gated_ok, ungated_ok]
-    assert judge_unseen(rows).passed
-    assert first_interval_misses(rows) == [ungated_miss]
+    below_miss = row(1e-9, 1.2e-9, gated=False)
+    below_ok = row(1e-9, 1.01e-9, gated=False)
+    rows = [below_miss, gated_ok, below_ok]
+    assert judge(rows).passed
+    assert outside_misses(rows) == [below_miss]
     assert missing_arcs(rows) == {}
-    assert not judge_unseen([ungated_ok, ungated_miss]).passed        # nothing gated: no items
+    assert not judge([below_ok, below_miss]).passed        # nothing gated: no items
 
 
-def test_ungated_wrong_edge_is_listed():
+def test_a_wrong_edge_below_the_floor_is_listed():
     r = row(1e-9, 1e-9, gated=False, predicted_edge="rise", measured_edge="fall")
-    assert first_interval_misses([r]) == [r]
+    assert outside_misses([r]) == [r]
 
 
 # ---------------------------------------------------------------- worst pickers, both orders
@@ -160,68 +204,86 @@ def test_gates_worst_treats_nan_as_worst(values):
 
 def test_judge_unseen_worst_in_both_orders():
     small, big = row(1e-9, 1.01e-9, pin="S"), row(1e-9, 1.04e-9, pin="G")
-    assert judge_unseen([small, big]).worst is big
-    assert judge_unseen([big, small]).worst is big
+    assert judge([small, big]).worst is big
+    assert judge([big, small]).worst is big
 
 
 # ---------------------------------------------------------------- check points
 
-AXIS_1 = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
-AXIS_2 = [10.0, 13.0, 20.0, 35.0, 60.0, 110.0, 200.0]
+# A refined, non-uniform grid: 9 slews (8 intervals), 11 loads (10 intervals), shipped-like values
+# with inserted ones, and a declared floor at the third load.
+REFINED = Grid("T", (1.86e-11, 4.239e-11, 9.66e-11, 1.74e-10, 3.294e-10, 6.408e-10, 1.263e-9, 1.8e-9, 2.5074e-9),
+               (1e-15, 2.199e-15, 4.837e-15, 1.064e-14, 2.34e-14, 3.9e-14, 6.48e-14, 1.08e-13, 1.8e-13, 2.4e-13, 3e-13))
+S, L = list(REFINED.slews), list(REFINED.loads)
 
 
-def test_off_grid_positions():
-    assert off_grid([0.0, 1.0, 3.0, 7.0], 0, 0.5) == 0.5
-    assert off_grid([0.0, 1.0, 3.0, 7.0], 2, 0.25) == 4.0
-    assert off_grid([0.0, 1.0, 3.0, 7.0], -1, 0.25) == 4.0               # -1 is the last interval
-    assert off_grid([0.0, 1.0, 3.0, 7.0], -3, 0.5) == 0.5
+def _intervals(axis, value):
+    return [k for k in range(len(axis) - 1) if axis[k] < value < axis[k + 1]]
 
 
-@pytest.mark.parametrize("interval, fraction", [(3, 0.5), (-4, 0.5), (1, 0.0), (1, 1.0), (1, 1.5)])
-def test_off_grid_out_of_range_raises(interval, fraction):
-    with pytest.raises(CheckError):
-        off_grid([0.0, 1.0, 3.0, 7.0], interval, fraction)
-
-
-def test_check_points_cover_the_last_interval_of_both_axes_off_grid():
-    every = check_points(AXIS_1, AXIS_2)
-    nodes = [p for p in every if p.on_grid]
-    assert len(nodes) == len(unseen.ON_GRID_NODES)
-    assert all(p.slew in AXIS_1 and p.load in AXIS_2 and not p.gated for p in nodes)
-    points = [p for p in every if not p.on_grid]
-    assert len(points) == len(unseen.CHECK_POSITIONS)
+def test_gate_points_cover_every_interval_and_the_four_corner_cells_off_every_grid_line():
+    points = check_points(S, L, extras=False)
+    assert len(points) >= 16 and all(p.gated and not p.on_grid for p in points)
     for p in points:
-        assert AXIS_1[0] < p.slew < AXIS_1[-1] and p.slew not in AXIS_1
-        assert AXIS_2[0] < p.load < AXIS_2[-1] and p.load not in AXIS_2
-    gated = [p for p in points if p.gated]
-    assert len(gated) == len(unseen.GATED_POSITIONS)
-    assert any(p.slew > AXIS_1[-2] for p in gated)
-    assert any(p.load > AXIS_2[-2] for p in gated)
-    assert any(p.slew > AXIS_1[-2] and p.load > AXIS_2[-2] for p in gated)
-    assert (48.0, 155.0, True) in [(p.slew, p.load, p.gated) for p in points]    # (-1, .5, -1, .5)
-    # the first load interval is run but not gated
-    assert {p.gated for p in points if p.load < AXIS_2[1]} == {False}
+        assert p.slew not in S and p.load not in L
+        assert len(_intervals(S, p.slew)) == 1 and len(_intervals(L, p.load)) == 1
+    cells = {(_intervals(S, p.slew)[0], _intervals(L, p.load)[0]) for p in points}
+    assert {i for i, _ in cells} == set(range(len(S) - 1))
+    assert {j for _, j in cells} == set(range(len(L) - 1))
+    assert {(0, 0), (0, len(L) - 2), (len(S) - 2, 0), (len(S) - 2, len(L) - 2)} <= cells
 
 
-def test_check_points_on_a_short_axis_raise():
-    with pytest.raises(CheckError):
-        check_points([1.0, 2.0, 3.0], AXIS_2)
+def test_gate_and_leave_out_points_are_disjoint_and_never_a_training_point():
+    gate = {(p.slew, p.load) for p in check_points(S, L, extras=False)}
+    leave = {(p.slew, p.load) for p in check_points(S, L, plan=positions.LEAVE_OUT, extras=False)}
+    assert gate and leave and not gate & leave
+    assert not set(positions.GATE.fractions) & set(positions.LEAVE_OUT.fractions)
+    training = {tp.slew_load for tp in training_points(REFINED)}
+    assert not (gate | leave) & training
+
+
+def test_a_floor_moves_the_gate_above_it_and_runs_the_rest_ungated():
+    floor = L[2]
+    every = check_points(S, L, floor)
+    gated = [p for p in every if p.gated]
+    below = [p for p in every if not p.gated and not p.on_grid]
+    nodes = [p for p in every if p.on_grid]
+    assert len(gated) >= 16 and all(p.load > floor for p in gated)
+    assert {_intervals(L, p.load)[0] for p in gated} == set(range(2, len(L) - 1))
+    assert below and all(p.load < floor for p in below)
+    assert {_intervals(L, p.load)[0] for p in below} == {0, 1}
+    assert len(nodes) == len(unseen.ON_GRID_NODES) and all(p.slew in S and p.load in L for p in nodes)
+
+
+def test_a_floor_that_is_not_an_index_value_is_an_error():
+    with pytest.raises(CheckError, match="min_capacitance .* is not a value of the load index"):
+        check_points(S, L, 3e-15)
+
+
+def test_check_points_on_a_grid_too_small_for_the_list_raise():
+    with pytest.raises(CheckError, match="fewer than 16"):
+        check_points([1.0, 2.0, 3.0], L[:4])
 
 
 # ---------------------------------------------------------------- parsing the direct runs
 
-def check_line(k, tin=1e-10, mid=2.5e-10, lo_r=2.0e-10, hi_r=3.2e-10, lo_f=3.1e-10, hi_f=2.1e-10,
-               v0=0.0, v1=1.2):
-    return f"CHECK {k} {tin} {mid} {mid} {lo_r} {hi_r} {lo_f} {hi_f} {v0} {v1}"
+# Unequal thresholds: input 45/55 %, output 40/60 %, slews 10-90 % rising and 30-70 % falling.
+TH_UNEQUAL = Thresholds(0.45, 0.55, 0.4, 0.6, 0.1, 0.9, 0.3, 0.7, 1.0)
 
 
-def test_parse_check_reads_rise_and_fall():
+def check_line(k, tin=1e-10, mid_r=2.5e-10, mid_f=3.5e-10, lo_r=2.0e-10, hi_r=3.2e-10, lo_f=4.1e-10,
+               hi_f=3.4e-10, v0=0.0, v1=1.2):
+    return f"CHECK {k} {tin} {mid_r} {mid_f} {lo_r} {hi_r} {lo_f} {hi_f} {v0} {v1}"
+
+
+def test_parse_check_reads_rise_and_fall_from_their_own_fields():
     out = "noise\n" + check_line(0) + "\nmore noise\n" + check_line(1, v0=1.19, v1=0.01) + "\n"
     m = parse_check(out, 2, 1.2, TH)
     assert m[0].out_edge == "rise" and m[1].out_edge == "fall"
-    assert m[0].delay == pytest.approx(1.5e-10) and m[1].delay == pytest.approx(1.5e-10)
+    assert m[0].delay == pytest.approx(1.5e-10)               # mid_r - tin
+    assert m[1].delay == pytest.approx(2.5e-10)               # mid_f - tin
     assert m[0].transition == pytest.approx(1.2e-10)          # hi_r - lo_r
-    assert m[1].transition == pytest.approx(1.0e-10)          # lo_f - hi_f
+    assert m[1].transition == pytest.approx(0.7e-10)          # lo_f - hi_f
 
 
 def test_parse_check_applies_slew_derate():
@@ -229,9 +291,16 @@ def test_parse_check_applies_slew_derate():
     assert parse_check(check_line(0), 1, 1.2, th)[0].transition == pytest.approx(0.6e-10)
 
 
+def test_deck_levels_follow_unequal_thresholds():
+    levels = dict(unseen._out_levels(1.0, TH_UNEQUAL))
+    assert {k: float(v) for k, v in levels.items()} == {
+        "t_mid_rise": 0.4, "t_mid_fall": 0.6, "t_lo_rise": 0.1, "t_hi_rise": 0.9, "t_lo_fall": 0.3, "t_hi_fall": 0.7}
+
+
 @pytest.mark.parametrize("text, count", [
     (check_line(0), 2),                                                  # point line missing
     (check_line(0) + "\n" + check_line(2), 2),                           # wrong point number
+    (check_line(0) + "\n" + check_line(0, tin=2e-10), 1),                # a point printed twice
     ("", 1),                                                             # no output at all
     (check_line(0).replace(" 2.5e-10 ", " $&t_mid_rise ", 1), 1),         # non-numeric field
     (check_line(0).rsplit(" ", 1)[0], 1),                                # a field short

@@ -1,20 +1,21 @@
 """The written libraries' headers against the shipped typical header, and the limits in code.
 
-Read with the project's reader: thresholds, slew derate, units and the
-1.20 V index grids must equal the shipped typical corner's; at 0.30 V the
-load index equals the shipped one and the input-transition index is the
-shipped one times a single factor, the factor the library's comment states.
-The limits in code must be the specification's.
+Read with the project's reader: thresholds, slew derate, units and pin
+limits must equal the shipped typical corner's. Every index value of the
+shipped delay template is in the written template, float for float (at 0.30 V
+the input transitions times the one factor the library's comment states), with
+values inserted between them; every table uses the one template, named by its
+size and supply. The limits in code must be the specification's.
 """
 from __future__ import annotations
 
 import inspect
+import math
 import re
 
 import numpy as np
 import pytest
 
-from pisublib.characterize.grid import greater_ratio, round_up_2sig
 from pisublib.kit import header
 from pisublib.kit.paths import shipped_liberty
 from pisublib.liberty.lint import lint
@@ -22,6 +23,9 @@ from pisublib.liberty.reader import read_library
 from pisublib.verify import kit_median, timed_paths, unseen
 
 SUPPLIES = {"1p20V": 1.2, "0p30V": 0.3}
+# The shipped typical corner's delay template and pin limits, as its text gives them (ns, pF).
+SHIPPED_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+SHIPPED_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 
 @pytest.fixture(scope="module")
@@ -77,17 +81,30 @@ def test_operating_point(written, label):
     assert (oc.voltage, oc.temperature, oc.process) == (supply, 25, 1)
 
 
-def test_1p20V_grids_equal_the_shipped_template(written, shipped):
-    lib = written["1p20V"]
-    ours, kit = _only_template(lib), header.delay_template(shipped)
-    assert (ours.name, ours.variable_1, ours.variable_2) == (kit.name, kit.variable_1, kit.variable_2)
-    np.testing.assert_allclose(ours.index_1, kit.index_1, rtol=1e-12, atol=0)
-    np.testing.assert_allclose(ours.index_2, kit.index_2, rtol=1e-12, atol=0)
-    tables = _tables(lib)
-    assert tables
-    for cell, pin, kind, table in tables:
-        np.testing.assert_allclose(table.index_1, kit.index_1, rtol=1e-12, atol=0, err_msg=f"{cell} {pin} {kind}")
-        np.testing.assert_allclose(table.index_2, kit.index_2, rtol=1e-12, atol=0, err_msg=f"{cell} {pin} {kind}")
+def test_the_numbers_written_here_are_the_shipped_headers(shipped):
+    kit = header.delay_template(shipped)
+    assert list(kit.index_1) == [v * 1e-9 for v in SHIPPED_SLEWS_NS]
+    assert list(kit.index_2) == [v * 1e-12 for v in SHIPPED_LOADS_PF]
+
+
+def _one_template(lib, label):
+    ours = _only_template(lib)
+    assert ours.name == f"TIMING_DELAY_{len(ours.index_1)}x{len(ours.index_2)}_{label}"
+    for cell, pin, kind, table in _tables(lib):
+        assert table.template == ours.name, (cell, pin, kind)
+        np.testing.assert_array_equal(table.index_1, ours.index_1, err_msg=f"{cell} {pin} {kind}")
+        np.testing.assert_array_equal(table.index_2, ours.index_2, err_msg=f"{cell} {pin} {kind}")
+    assert list(ours.index_1) == sorted(set(ours.index_1)) and list(ours.index_2) == sorted(set(ours.index_2))
+    return ours
+
+
+def test_1p20V_template_holds_every_shipped_index_value_float_for_float(written, shipped):
+    ours, kit = _one_template(written["1p20V"], "1p20V"), header.delay_template(shipped)
+    assert (ours.variable_1, ours.variable_2) == (kit.variable_1, kit.variable_2)
+    assert set(kit.index_1) <= set(ours.index_1), sorted(set(kit.index_1) - set(ours.index_1))
+    assert set(kit.index_2) <= set(ours.index_2), sorted(set(kit.index_2) - set(ours.index_2))
+    assert (ours.index_1[0], ours.index_1[-1]) == (kit.index_1[0], kit.index_1[-1])
+    assert (ours.index_2[0], ours.index_2[-1]) == (kit.index_2[0], kit.index_2[-1])
 
 
 def _stated_factor(lib) -> float:
@@ -97,32 +114,67 @@ def _stated_factor(lib) -> float:
     return float(m.group(1))
 
 
-def test_0p30V_grid_is_the_shipped_grid_times_one_stated_factor(written, shipped):
+def test_0p30V_template_holds_the_shipped_grid_times_one_stated_factor(written, shipped):
     lib = written["0p30V"]
-    ours, kit = _only_template(lib), header.delay_template(shipped)
-    assert (ours.variable_1, ours.variable_2) == (kit.variable_1, kit.variable_2)
-    np.testing.assert_allclose(ours.index_2, kit.index_2, rtol=1e-12, atol=0)
-    ratios = ours.index_1 / kit.index_1
-    assert len(ratios) == 7
-    np.testing.assert_allclose(ratios, ratios[0], rtol=1e-9)           # one factor for all 7
+    ours, kit = _one_template(lib, "0p30V"), header.delay_template(shipped)
+    assert set(kit.index_2) <= set(ours.index_2)
     factor = _stated_factor(lib)
-    assert ratios[0] == pytest.approx(factor, rel=1e-9)
     assert factor > 1
-    for cell, pin, kind, table in _tables(lib):
-        np.testing.assert_allclose(table.index_1, ours.index_1, rtol=1e-12, atol=0, err_msg=f"{cell} {pin} {kind}")
-        np.testing.assert_allclose(table.index_2, ours.index_2, rtol=1e-12, atol=0, err_msg=f"{cell} {pin} {kind}")
+    for value in kit.index_1:
+        assert any(math.isclose(v, value * factor, rel_tol=1e-9) for v in ours.index_1), value * factor
+    assert ours.index_1[0] == pytest.approx(kit.index_1[0] * factor, rel=1e-9)
+    assert ours.index_1[-1] == pytest.approx(kit.index_1[-1] * factor, rel=1e-9)
+
+
+def _round_up_two_digits(x: float) -> float:
+    """Written here, not taken from the product: 0.01234 -> 0.013, 3951 -> 4000."""
+    step = 10.0 ** (math.floor(math.log10(x)) - 1)
+    return math.ceil(round(x / step, 9)) * step
+
+
+def test_round_up_written_here_on_numbers_written_here():
+    assert _round_up_two_digits(3951.0) == 4000.0
+    assert _round_up_two_digits(3900.0) == 3900.0
+    assert _round_up_two_digits(0.01234) == pytest.approx(0.013)
 
 
 def test_0p30V_stated_factor_follows_from_the_stated_transitions(written):
-    """The comment's measured transitions give its factor: the greater per-edge ratio, rounded up."""
+    """The comment's measured transitions give its factor: the greater per-edge ratio, rounded up
+    (the arithmetic written in this test)."""
     text = _comment(written["0p30V"])
     found = re.findall(r"(rise|fall) ([0-9.eE+-]+) ns at ([0-9.]+) V", text)
     by_vdd: dict[float, dict[str, float]] = {}
     for edge, value, vdd in found:
         by_vdd.setdefault(float(vdd), {})[edge] = float(value)
     assert set(by_vdd) == {0.3, 1.2} and all(set(v) == {"rise", "fall"} for v in by_vdd.values()), found
-    assert _stated_factor(written["0p30V"]) == pytest.approx(
-        round_up_2sig(greater_ratio(by_vdd[0.3], by_vdd[1.2])), rel=1e-9)
+    ratio = max(by_vdd[0.3]["rise"] / by_vdd[1.2]["rise"], by_vdd[0.3]["fall"] / by_vdd[1.2]["fall"])
+    assert _stated_factor(written["0p30V"]) == pytest.approx(_round_up_two_digits(ratio), rel=1e-9)
+
+
+# ---------------------------------------------------------------- pin limits
+
+def _pins(lib, direction):
+    return [(cell.name, p) for cell in lib.cells.values() for p in cell.pins.values() if p.direction == direction]
+
+
+def test_1p20V_pin_limits_equal_the_shipped_ones(written, shipped):
+    lib = written["1p20V"]
+    for cell, pin in _pins(lib, "output"):
+        kit = shipped.cells[cell].pins[pin.name]
+        assert (pin.min_capacitance, pin.max_capacitance) == (kit.min_capacitance, kit.max_capacitance) \
+            == (SHIPPED_LOADS_PF[0] * 1e-12, SHIPPED_LOADS_PF[-1] * 1e-12), (cell, pin.name)
+    for cell, pin in _pins(lib, "input"):
+        assert pin.max_transition == SHIPPED_SLEWS_NS[-1] * 1e-9, (cell, pin.name)
+
+
+def test_0p30V_pin_limits_are_the_grid_ends_and_a_declared_floor(written):
+    lib = written["0p30V"]
+    tpl = _only_template(lib)
+    for cell, pin in _pins(lib, "output"):
+        assert pin.max_capacitance == tpl.index_2[-1]
+        assert pin.min_capacitance in set(tpl.index_2) and pin.min_capacitance < tpl.index_2[-1], (cell, pin.name)
+    for cell, pin in _pins(lib, "input"):
+        assert pin.max_transition == tpl.index_1[-1], (cell, pin.name)
 
 
 # ---------------------------------------------------------------- limits

@@ -1,10 +1,13 @@
 """Kit-median gate: the written 1.20 V library against the shipped typical corner, and its verdict.
 
 The real gate runs on the library the main job wrote; the synthetic cases are
-small Library objects built here: the pooled median just past the
-specification's 25 % limit on each side (ours above and below the kit), a
-single table type failing while the rest pass, removed, garbled and
-mis-gridded input, and the median on unequal inputs in both orders.
+small Library objects built here: the median just past the specification's
+25 % limit on each side (ours above and below the kit), for every table at
+once and for a single table while the rest pass (its type's pooled median then
+passes), a single table type failing while the rest pass, written tables that
+hold more index values than the shipped ones (compared at the shipped nodes
+only) or miss a shipped value, removed, garbled and mis-gridded input, an
+unreadable `when`, and the median on unequal inputs in both orders.
 """
 from __future__ import annotations
 
@@ -146,14 +149,18 @@ def test_written_library_with_a_nan_value_fails(real_rows, written_libraries, tm
 
 
 def test_written_library_with_a_shifted_grid_fails(real_rows):
+    """A shipped index value moved by 1 % in one written table: that table lacks a shipped node."""
     ours, kit, _ = real_rows
     ours = copy.deepcopy(ours)
     cell = next(iter(ours.cells.values()))
     timing = next(t for p in cell.pins.values() for t in p.timings)
-    timing.tables["cell_rise"].index_2[3] *= 1.01
+    table = timing.tables["cell_rise"]
+    shipped_value = float(kit.templates["TIMING_DELAY_7x7ds1"].index_2[3])
+    (k,) = [k for k, v in enumerate(table.index_2) if v == shipped_value]
+    table.index_2[k] *= 1.01
     verdict = judge_kit_median(kit_median_rows(ours, kit))
     assert not verdict.passed
-    assert any("index_2 differs" in f for f in verdict.failures)
+    assert any("index_2" in f and "cell_rise" in f for f in verdict.failures), verdict.failures
 
 
 def test_written_library_with_a_swapped_sense_fails(real_rows):
@@ -196,9 +203,111 @@ def test_single_table_type_fails_while_the_rest_pass(failing):
     errors = every(0.10) | {failing: 0.251}
     verdict = verdict_for(ours_library(errors))
     assert not verdict.passed
-    assert len(verdict.failures) == 1 and verdict.failures[0].startswith(f"{failing}: 0.251")
+    # the type's pooled median, then each of its three tables' own medians; nothing of another type
+    assert len(verdict.failures) == 4 and verdict.failures[0].startswith(f"{failing}: 0.251")
+    assert sorted(verdict.failures[1:]) == sorted(
+        f"{arc} {failing}: 0.251" for arc in ("c_inv A->Y", "c_nand A->Y", "c_nand B->Y"))
     assert verdict.worst.kind == failing
     assert verdict_for(ours_library(every(0.10) | {failing: 0.249})).passed
+
+
+def single_table_library(target: float, sign: float, where=("c_nand", "B", "cell_fall")) -> Library:
+    """Every table at the 10 % pattern except the one at `where`, at `target`."""
+    def tables(cell, pin, kind, arc):
+        error = target if (cell, pin, kind) == where else 0.10
+        return make_table(kind, kit_values(kind, arc) * (1 + sign * error_pattern(error)))
+    return make_library("ours", tables)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["ours_above_kit", "ours_below_kit"])
+@pytest.mark.parametrize("where", [("c_inv", "A", "rise_transition"), ("c_nand", "B", "cell_fall")])
+def test_single_table_just_past_the_limit_fails_while_its_type_passes(sign, where):
+    rows = kit_median_rows(single_table_library(0.251, sign, where), kit_library())
+    # pooled over the type, the one table hides: 72 nodes at 0, 72 at 0.9, and 0.10, 0.10, 0.251
+    pooled = {k.kind: k.median for k in kind_medians(rows)}
+    assert pooled[where[2]] == pytest.approx(0.10, rel=1e-9)
+    verdict = judge_kit_median(rows)
+    assert not verdict.passed
+    assert verdict.failures == [f"{where[0]} {where[1]}->Y {where[2]}: 0.251"]
+    assert verdict.worst.label == f"{where[0]} {where[1]}->Y {where[2]}"
+    assert verdict.worst_value == pytest.approx(0.251, rel=1e-9)
+    assert judge_kit_median(kit_median_rows(single_table_library(0.249, sign, where), kit_library())).passed
+
+
+def test_one_table_off_by_a_factor_of_two_fails():
+    def tables(cell, pin, kind, arc):
+        factor = 2.0 if (cell, pin, kind) == ("c_inv", "A", "cell_rise") else 1.0
+        return make_table(kind, kit_values(kind, arc) * factor)
+    verdict = verdict_for(make_library("ours", tables))
+    assert not verdict.passed
+    assert verdict.failures == ["c_inv A->Y cell_rise: 1"]
+
+
+# ---------------------------------------------------------------- written tables with more index values
+
+# inserted values lie strictly between shipped ones: one before the second shipped slew, two in the
+# first load interval, one in the last
+EXTRA_SLEWS = np.array([50.0]) * 1e-12
+EXTRA_LOADS = np.array([2.8, 8.2, 200.0]) * 1e-15
+
+
+def refined(values: np.ndarray, slews=SLEWS, loads=LOADS, inserted: float = 1e3):
+    """A written table on the shipped index values plus EXTRA_*: the shipped values at the shipped
+    nodes, `inserted` x the mean value at every inserted node (so an inserted node that entered the
+    comparison would fail it)."""
+    all_slews = np.sort(np.concatenate([slews, EXTRA_SLEWS]))
+    all_loads = np.sort(np.concatenate([loads, EXTRA_LOADS]))
+    out = np.full((len(all_slews), len(all_loads)), inserted * float(np.mean(values)))
+    rows = [int(np.flatnonzero(all_slews == v)[0]) for v in slews]
+    cols = [int(np.flatnonzero(all_loads == v)[0]) for v in loads]
+    out[np.ix_(rows, cols)] = values
+    return all_slews, all_loads, out
+
+
+@pytest.mark.parametrize("target, passes", [(0.251, False), (0.249, True)])
+def test_written_table_with_extra_rows_and_columns_is_compared_at_the_shipped_nodes(target, passes):
+    def tables(cell, pin, kind, arc):
+        slews, loads, values = refined(kit_values(kind, arc) * (1 + error_pattern(target)))
+        return make_table(kind, values, slews, loads)
+    ours = make_library("ours", tables)
+    table = ours.cells["c_inv"].pins["Y"].timings[0].tables["cell_rise"]
+    assert table.values.shape == (8, 10)
+    rows = kit_median_rows(ours, kit_library())
+    assert all(r.problem is None and len(r.errors) == 49 for r in rows)
+    for r in rows:
+        assert r.median == pytest.approx(target, rel=1e-9)
+        assert sorted(r.errors) == pytest.approx(sorted(error_pattern(target).ravel()), abs=1e-12)
+    assert judge_kit_median(rows).passed is passes
+
+
+def test_written_index_within_1e9_of_the_shipped_values_is_matched():
+    def tables(cell, pin, kind, arc):
+        slews, loads, values = refined(kit_values(kind, arc))
+        return make_table(kind, values, slews * (1 + 1e-12), loads * (1 - 1e-12))
+    verdict = verdict_for(make_library("ours", tables))
+    assert verdict.passed and verdict.worst_value == 0.0
+
+
+@pytest.mark.parametrize("axis, dropped", [("index_1", 0), ("index_1", 6), ("index_2", 3)])
+def test_written_table_missing_a_shipped_value_fails_naming_it(axis, dropped):
+    def tables(cell, pin, kind, arc):
+        slews, loads, values = refined(kit_values(kind, arc))
+        if (cell, pin, kind) == ("c_nand", "A", "fall_transition"):
+            if axis == "index_1":
+                position = int(np.flatnonzero(slews == SLEWS[dropped])[0])
+                slews = slews.copy()
+                slews[position] *= 1.001
+            else:
+                keep = loads != LOADS[dropped]
+                loads, values = loads[keep], values[:, keep]
+        return make_table(kind, values, slews, loads)
+    verdict = verdict_for(make_library("ours", tables))
+    assert not verdict.passed
+    shipped = (SLEWS if axis == "index_1" else LOADS)[dropped]
+    expected = f"c_nand A->Y fall_transition: {axis} differs: the shipped value {shipped:.9g} is not in"
+    assert [f for f in verdict.failures if "differs" in f] == [
+        f for f in verdict.failures if f.startswith(expected)]
+    assert len([f for f in verdict.failures if f.startswith(expected)]) == 1
 
 
 def test_exact_copy_passes_with_zero_median():
@@ -280,6 +389,20 @@ def test_empty_written_library_fails():
     assert not verdict.passed and "no items to judge" in verdict.failures
 
 
+@pytest.mark.parametrize("side", ["ours", "kit"])
+@pytest.mark.parametrize("when", ["A + (B", "A &&& B", "nokit_pin"])
+def test_unreadable_when_fails_naming_it(side, when):
+    ours, kit = kit_library(), kit_library()
+    target = ours if side == "ours" else kit
+    target.cells["c_nand"].pins["Y"].timings[1].when = when
+    verdict = verdict_for(ours, kit)
+    assert not verdict.passed
+    named = [f for f in verdict.failures if f"when condition {when!r} cannot be read" in f]
+    assert named and all("c_nand B->Y" in f for f in named)
+    if side == "kit":
+        assert all(": kit: c_nand B->Y: when condition" in f for f in named)
+
+
 def test_when_conditions_match_by_truth_table_and_duplicates_fail():
     ours, kit = kit_library(), kit_library()
     ours.cells["c_nand"].pins["Y"].timings[1].when = "A"
@@ -320,3 +443,9 @@ def test_pooled_median_over_tables_in_both_orders(order):
     verdict = judge_kit_median(rows)
     assert not verdict.passed            # 30 % > 25 %, though one table is at 10 %
     assert sorted(round(r.median, 9) for r in rows if r.kind == "cell_rise") == [0.1, 0.3, 0.5]
+    # the worst is the 50 % table whichever order the tables come in
+    assert verdict.worst_value == pytest.approx(0.5, rel=1e-9)
+    assert verdict.worst.label.startswith(["c_inv A->Y", "c_nand A->Y", "c_nand B->Y"][order.index(0.50)])
+    failing_tables = sorted(f.rsplit(":", 1)[0] for f in verdict.failures if "->" in f)
+    assert failing_tables == sorted(f"{arc} {kind}" for kind in TABLE_KINDS for arc, error in
+                                    zip(("c_inv A->Y", "c_nand A->Y", "c_nand B->Y"), order) if error > 0.25)

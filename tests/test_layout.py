@@ -1,24 +1,43 @@
 """Layout check: Magic extraction of the kit's GDS and netgen LVS against a netlist.
 
 The slow tests run Magic and netgen on sg13g2_inv_1 and sg13g2_nand2_1. Faulted
-netlists are copies of the kit's netlist written in each test's tmp_path.
+netlists are copies of the kit's netlist written in each test's tmp_path; every
+file a test writes as a fault (netlist, GDS, Liberty) says in its first lines
+that it is a deliberate test bug. The gate on the written libraries
+(run_checks.layout_check) runs on a build folder made in tmp_path: copies of
+the written libraries and results records naming the netlist characterised.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
 
 from pisublib.kit import paths
-from pisublib.verify import layout
+from pisublib.liberty.reader import read_library
+from pisublib.verify import layout, run_checks
 from pisublib.verify.layout import (LayoutError, check_cell_layout, check_layouts,
-                                    judge_netgen_report)
+                                    characterised_netlist, judge_netgen_report)
 from pisublib.verify.tool_scripts import WordError, tcl_word
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+CASES = Path(__file__).parent / "cases"
+LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
+
+
+def bug_note(what: str) -> list[str]:
+    """The first lines of every faulted file a test here writes (without comment markers)."""
+    return ["DELIBERATE TEST BUG: written by pisublib tests/test_layout.py as a faulted input;",
+            f"it is not a file of the kit or of the main job. Fault: {what}."]
+
+
+def spice_bug_header(what: str) -> str:
+    return "".join(f"* {line}\n" for line in bug_note(what))
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -55,7 +74,7 @@ def faulted_netlist(tmp_path: Path, cell: str, device: str, param: str, factor: 
     if text == kit_text:
         raise ValueError("the faulted netlist equals the kit's")
     target = tmp_path / "faulted.spice"
-    target.write_text(text)
+    target.write_text(spice_bug_header(f"{param} of {device} in {cell} multiplied by {factor}") + text)
     return target
 
 
@@ -81,9 +100,16 @@ def test_tcl_word_refuses_braces_and_backslashes():
             tcl_word(bad)
 
 
+def test_faulted_netlist_says_so_in_its_first_lines(tmp_path):
+    target = faulted_netlist(tmp_path, "sg13g2_inv_1", "XN0", "l", 2.0)
+    first = target.read_text().splitlines()[:2]
+    assert first[0].startswith("* DELIBERATE TEST BUG: written by pisublib tests/test_layout.py")
+    assert "l of XN0 in sg13g2_inv_1 multiplied by 2.0" in first[1]
+
+
 def test_a_gds_path_tcl_cannot_carry_fails_the_cell(tmp_path):
     gds = tmp_path / "a{b.gds"
-    gds.write_bytes(b"")
+    gds.write_bytes("\n".join(bug_note("a GDS path with a brace, and no GDS stream")).encode() + b"\n")
     verdict = check_cell_layout("sg13g2_inv_1", tmp_path / "work", gds=gds)
     assert not verdict.ok
     assert "layout_extract.tcl.j2" in verdict.reason and "a{b.gds" in verdict.reason
@@ -117,6 +143,31 @@ def test_doubled_length_fails_that_cell_only(tmp_path, faulty, device):
 
 
 @pytest.mark.slow
+@pytest.mark.parametrize("factor, ok", [(1.011, False), (1.009, True), (0.989, False), (0.991, True)])
+@pytest.mark.parametrize("cell, device", [("sg13g2_inv_1", "XN0"), ("sg13g2_nand2_1", "XP1")])
+def test_width_either_side_of_the_kit_tolerance(tmp_path, cell, device, factor, ok):
+    """The kit's netgen set-up allows 1% on w: 1.1% off fails, 0.9% off passes, both ways."""
+    schematic = faulted_netlist(tmp_path, cell, device, "w", factor)
+    verdict = check_cell_layout(cell, tmp_path / "runs", schematic)
+    assert verdict.ok is ok, verdict.reason
+    if not ok:
+        assert "property mismatch" in verdict.reason and "cutoff=1%" in verdict.reason
+        assert re.search(r"\bw circuit1: ", verdict.reason), verdict.reason
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("faulty, device", [("sg13g2_inv_1", "XP0"), ("sg13g2_nand2_1", "XN0")])
+def test_width_just_past_the_tolerance_fails_that_cell_only(tmp_path, faulty, device):
+    schematic = faulted_netlist(tmp_path, faulty, device, "w", 1.011)
+    verdicts = by_cell(check_layouts(CELLS, tmp_path / "runs", schematic))
+    bad = verdicts.pop(faulty)
+    assert not bad.ok
+    assert re.search(r"\bw circuit1: ", bad.reason), bad.reason
+    for other in verdicts.values():
+        assert other.ok, other.reason
+
+
+@pytest.mark.slow
 def test_doubled_width_fails(tmp_path):
     schematic = faulted_netlist(tmp_path, "sg13g2_nand2_1", "XP0", "w", 2.0)
     verdict = check_cell_layout("sg13g2_nand2_1", tmp_path / "runs", schematic)
@@ -141,7 +192,8 @@ def test_renamed_supply_pin_fails_naming_the_pins(tmp_path):
     start = text.index(".subckt sg13g2_inv_1 ")
     end = text.index(".ends", start)
     target = tmp_path / "renamed.spice"
-    target.write_text(text[:start] + text[start:end].replace("VDD", "VPWR") + text[end:])
+    target.write_text(spice_bug_header("supply pin VDD of sg13g2_inv_1 renamed VPWR")
+                      + text[:start] + text[start:end].replace("VDD", "VPWR") + text[end:])
     verdicts = by_cell(check_layouts(CELLS, tmp_path / "runs", target))
     assert not verdicts["sg13g2_inv_1"].ok
     assert "pin names differ" in verdicts["sg13g2_inv_1"].reason
@@ -164,7 +216,8 @@ def test_missing_gds_fails_and_leaves_no_stale_report(tmp_path):
 @pytest.mark.slow
 def test_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"this is not a GDS stream\n" * 20)
+    garbled.write_bytes("\n".join(bug_note("garbled GDS")).encode() + b"\n"
+                        + b"this is not a GDS stream\n" * 20)
     verdict = check_cell_layout("sg13g2_inv_1", tmp_path / "runs", gds=garbled)
     assert not verdict.ok
     assert "sg13g2_inv_1" in verdict.reason and "magic" in verdict.reason
@@ -184,7 +237,8 @@ def test_cell_absent_from_gds_fails_naming_the_cell(tmp_path):
     end = text.index(".ends", start) + len(".ends")
     extra = text[start:end].replace("sg13g2_inv_1", "pisublib_absent_1")
     target = tmp_path / "extra.spice"
-    target.write_text(text + "\n" + extra + "\n")
+    target.write_text(spice_bug_header("a copy of sg13g2_inv_1 named pisublib_absent_1, a cell the GDS"
+                                       " does not hold") + text + "\n" + extra + "\n")
     verdict = check_cell_layout("pisublib_absent_1", tmp_path / "runs", target)
     assert not verdict.ok
     assert "cell pisublib_absent_1 is not in GDS" in verdict.reason
@@ -287,9 +341,135 @@ def test_report_parser_fails_for_another_cell(inv_report):
 
 def test_layout_netlist_without_lengths_fails(tmp_path):
     netlist = tmp_path / "layout.spice"
-    netlist.write_text(".subckt c Y A VSS VDD\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u\n.ends\n")
+    netlist.write_text(spice_bug_header("a layout netlist device without l")
+                       + ".subckt c Y A VSS VDD\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u\n.ends\n")
     with pytest.raises(LayoutError, match="without w and l"):
         layout.check_layout_netlist(netlist, "c")
-    netlist.write_text(".subckt c Y A VSS VDD\n.ends\n")
+    netlist.write_text(spice_bug_header("a layout netlist with no device") + ".subckt c Y A VSS VDD\n.ends\n")
     with pytest.raises(LayoutError, match="holds no transistor"):
         layout.check_layout_netlist(netlist, "c")
+
+
+# ---------------------------------------------------------------- the outer time guard
+
+def test_a_run_that_reaches_the_time_guard_fails_naming_the_tool(tmp_path, monkeypatch):
+    """The guard against a hung tool: reaching it raises, naming the tool and the run folder."""
+    monkeypatch.setattr(layout, "TOOL_TIMEOUT_S", 0.5)
+    argv = [sys.executable, "-c", "import time; time.sleep(60)"]
+    with pytest.raises(LayoutError, match=rf"{re.escape(Path(sys.executable).name)} did not finish within"
+                                          rf" 0.5 s in {re.escape(str(tmp_path))}"):
+        layout.run_tool(argv, tmp_path, "hung.log", "DONE", "ERROR:")
+
+
+# ---------------------------------------------------------------- the gate on the written libraries
+
+def write_record(build: Path, library: str, **fields) -> Path:
+    """A results record of the kind the main job writes, holding only what the layout gate reads."""
+    record = build / "results" / f"{library}.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps({"library": library, **fields}))
+    return record
+
+
+@pytest.mark.parametrize("fields, expected", [
+    ({}, 'has no "netlist"'),
+    ({"netlist": ""}, 'has no "netlist"'),
+    ({"netlist": 3}, 'has no "netlist"'),
+    ({"netlist": "spice/sg13g2_stdcell.spice"}, "is not an absolute path"),
+])
+def test_record_without_a_usable_netlist_fails_naming_it(tmp_path, fields, expected):
+    record = write_record(tmp_path, "case_lint", **fields)
+    with pytest.raises(LayoutError, match=re.escape(str(record))) as caught:
+        characterised_netlist(record, "case_lint")
+    assert expected in str(caught.value)
+
+
+def test_missing_garbled_or_foreign_record_fails_naming_it(tmp_path):
+    record = tmp_path / "results" / "case_lint.json"
+    with pytest.raises(LayoutError, match=f"results record of case_lint missing: {re.escape(str(record))}"):
+        characterised_netlist(record, "case_lint")
+    record.parent.mkdir(parents=True)
+    record.write_text('{"library": "case_lint", "netlist": ')
+    with pytest.raises(LayoutError, match=f"{re.escape(str(record))} is not JSON"):
+        characterised_netlist(record, "case_lint")
+    write_record(tmp_path, "case_lint", netlist=str(paths.stdcell_spice()))
+    with pytest.raises(LayoutError, match=f"{re.escape(str(record))} is not that of nokit_lib"):
+        characterised_netlist(record, "nokit_lib")
+    assert characterised_netlist(record, "case_lint") == paths.stdcell_spice()
+
+
+def test_layout_gate_without_a_netlist_in_the_record_fails_naming_the_record(tmp_path):
+    lib = CASES / "liberty_lint_clean.lib"
+    record = write_record(tmp_path / "build", "case_lint", vdd=1.2)
+    result = run_checks.guarded("layout vs netlist", "kit GDS",
+                                lambda: run_checks.layout_check({"x": lib}, tmp_path / "build", tmp_path / "work"))
+    assert not result.passed
+    assert str(record) in result.summary and 'has no "netlist"' in result.summary
+    record.unlink()
+    result = run_checks.guarded("layout vs netlist", "kit GDS",
+                                lambda: run_checks.layout_check({"x": lib}, tmp_path / "build", tmp_path / "work"))
+    assert not result.passed and f"missing: {record}" in result.summary
+
+
+def test_layout_gate_on_an_unreadable_library_fails_naming_it(tmp_path):
+    lib = tmp_path / "garbled.lib"
+    lib.write_text("/* " + " ".join(bug_note("garbled Liberty")) + " */\nlibrary (x) {\n  cell (c\n")
+    with pytest.raises(LayoutError, match=f"written library {re.escape(str(lib))} cannot be read"):
+        layout.check_written_libraries({"x": lib}, tmp_path, tmp_path / "work")
+    with pytest.raises(LayoutError, match="no written library"):
+        layout.check_written_libraries({}, tmp_path, tmp_path / "work")
+
+
+@pytest.fixture
+def layout_build(tmp_path, written_libraries) -> tuple[dict[str, Path], Path]:
+    """A build folder: copies of the written libraries and records naming the kit's netlist."""
+    build = tmp_path / "build"
+    (build / "lib").mkdir(parents=True)
+    libs = {}
+    for label, lib in written_libraries.items():
+        libs[label] = Path(shutil.copy(lib, build / "lib" / lib.name))
+        write_record(build, read_library(lib).name, netlist=str(paths.stdcell_spice()))
+    return libs, build
+
+
+def _cells(lib: Path) -> list[str]:
+    return list(read_library(lib).cells)
+
+
+@pytest.mark.slow
+def test_layout_gate_checks_the_cells_each_written_library_holds(layout_build, tmp_path):
+    libs, build = layout_build
+    result = run_checks.layout_check(libs, build, tmp_path / "work")
+    assert result.passed, result.summary
+    assert result.figures["cells"] == {label: _cells(lib) for label, lib in libs.items()}
+    for label, lib in libs.items():
+        for cell in _cells(lib):
+            assert (tmp_path / "work" / "layout" / label / cell / "lvs.report").is_file()
+
+
+@pytest.mark.slow
+def test_layout_gate_takes_its_cells_from_the_library(layout_build, tmp_path):
+    libs, build = layout_build
+    text = libs["1p20V"].read_text()
+    assert text.count("cell (sg13g2_nand2_1)") == 1
+    libs["1p20V"].write_text("/* " + " ".join(bug_note("cell sg13g2_nand2_1 renamed sg13g2_nor2_1")) + " */\n"
+                             + text.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_nor2_1)"))
+    verdicts = layout.check_written_libraries(libs, build, tmp_path / "work")
+    assert [v.cell for v in verdicts["1p20V"]] == ["sg13g2_inv_1", "sg13g2_nor2_1"]
+    assert [v.cell for v in verdicts["0p30V"]] == _cells(libs["0p30V"])
+    assert all(v.ok for found in verdicts.values() for v in found)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("faulty_label", ["1p20V", "0p30V"])
+def test_layout_gate_uses_the_netlist_characterised_single_failure(layout_build, tmp_path, faulty_label):
+    """The record of one library names a netlist whose sg13g2_inv_1 has a doubled length: that
+    library's sg13g2_inv_1 fails, every other cell of both libraries passes."""
+    libs, build = layout_build
+    faulted = faulted_netlist(tmp_path, "sg13g2_inv_1", "XN0", "l", 2.0)
+    write_record(build, read_library(libs[faulty_label]).name, netlist=str(faulted))
+    result = run_checks.layout_check(libs, build, tmp_path / "work")
+    assert not result.passed
+    failing = [part.split(":", 1)[0] for part in result.summary.split("; ")]
+    assert failing == [f"{faulty_label} sg13g2_inv_1"], result.summary
+    assert "property mismatch" in result.summary

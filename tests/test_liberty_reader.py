@@ -125,9 +125,9 @@ def _bilinear(i, j, f1, f2):
     # on the grid, every corner
     (1.0, 10.0, 1.0, None), (4.0, 10.0, 5.0, None), (1.0, 70.0, 9.5, None), (4.0, 70.0, 23.0, None),
     (2.0, 50.0, 11.0, None),
-    # inside, last interval of both axes: f1 = (3-2)/2 = 0.5, f2 = (60-50)/20 = 0.5
-    # 0.25*11 + 0.25*17 + 0.25*12 + 0.25*23 = 15.75
-    (3.0, 60.0, 15.75, (1, 2, 0.5, 0.5)),
+    # inside, last interval of both axes at unequal fractions: f1 = (3.5-2)/2 = 0.75,
+    # f2 = (66-50)/20 = 0.8: 0.05*11 + 0.15*17 + 0.2*12 + 0.6*23 = 0.55 + 2.55 + 2.4 + 13.8 = 19.3
+    (3.5, 66.0, 19.3, (1, 2, 0.75, 0.8)),
     # inside, first interval: f1 = 0.25, f2 = 0.5: 0.375*1 + 0.125*2 + 0.375*3 + 0.125*7 = 2.625
     (1.25, 15.0, 2.625, (0, 0, 0.25, 0.5)),
     # above the grid in both axes, extrapolated from the last intervals: f1 = (5-2)/2 = 1.5,
@@ -161,3 +161,53 @@ def test_interpolate_shipped_table_at_grid_points(typical):
     for i in (0, 3, 6):
         for j in (0, 4, 6):
             assert table.interpolate(table.index_1[i], table.index_2[j]) == pytest.approx(table.values[i, j], rel=1e-12)
+
+
+# A refined, non-uniform 9 x 10 table: irregular spacing on both axes, and values from a formula
+# that is not bilinear (squares and cubes of the node numbers), so no two entries are equal.
+NU1 = [0.02, 0.05, 0.11, 0.2, 0.37, 0.61, 1.3, 2.2, 4.05]
+NU2 = [1.0, 2.5, 4.8, 9.0, 16.0, 23.4, 39.0, 71.0, 130.0, 300.0]
+NUV = [[5.0 + 3.1 * i + 0.7 * j + 0.13 * i * i + 0.029 * j ** 3 + 0.011 * i * j * j
+        for j in range(len(NU2))] for i in range(len(NU1))]
+
+
+def _non_uniform_table():
+    return Table("cell_fall", "t9x10", "input_net_transition", "total_output_net_capacitance",
+                 np.array(NU1), np.array(NU2), np.array(NUV), 0)
+
+
+def test_non_uniform_table_is_what_the_interpolation_tests_need():
+    flat = [v for row in NUV for v in row]
+    assert len(flat) == 90 and len(set(flat)) == 90
+    steps1 = [b - a for a, b in zip(NU1, NU1[1:])]
+    steps2 = [b - a for a, b in zip(NU2, NU2[1:])]
+    assert len(set(steps1)) == len(steps1) and len(set(steps2)) == len(steps2)
+    # not bilinear: a bilinear table has zero second differences along each axis
+    assert NUV[2][5] - 2 * NUV[3][5] + NUV[4][5] != 0
+    assert NUV[4][2] - 2 * NUV[4][3] + NUV[4][4] != 0
+
+
+@pytest.mark.parametrize("x1, x2, i, j", [
+    (0.029, 2.05, 0, 0),       # first interval of both axes: f1 = 0.3, f2 = 0.7
+    (0.038, 155.5, 0, 8),      # first of index_1, last of index_2: f1 = 0.6, f2 = 0.15
+    (3.7725, 1.525, 7, 0),     # last of index_1, first of index_2: f1 = 0.85, f2 = 0.35
+    (2.57, 283.0, 7, 8),       # last interval of both axes: f1 = 0.2, f2 = 0.9
+    (0.478, 24.96, 4, 5),      # inside: f1 = 0.45, f2 = 0.1
+])
+def test_interpolate_non_uniform_table_off_grid(x1, x2, i, j):
+    assert NU1[i] < x1 < NU1[i + 1] and NU2[j] < x2 < NU2[j + 1]
+    f1 = (x1 - NU1[i]) / (NU1[i + 1] - NU1[i])
+    f2 = (x2 - NU2[j]) / (NU2[j + 1] - NU2[j])
+    assert abs(f1 - f2) > 0.05 and abs(f1 - 0.5) > 0.04 and abs(f2 - 0.5) > 0.04
+    expected = ((1 - f1) * (1 - f2) * NUV[i][j] + f1 * (1 - f2) * NUV[i + 1][j]
+                + (1 - f1) * f2 * NUV[i][j + 1] + f1 * f2 * NUV[i + 1][j + 1])
+    corners = {NUV[i][j], NUV[i + 1][j], NUV[i][j + 1], NUV[i + 1][j + 1]}
+    assert len(corners) == 4
+    assert _non_uniform_table().interpolate(x1, x2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolate_non_uniform_table_on_its_nodes():
+    table = _non_uniform_table()
+    for i in (0, 3, 7, 8):
+        for j in (0, 4, 8, 9):
+            assert table.interpolate(NU1[i], NU2[j]) == pytest.approx(NUV[i][j], rel=1e-12)

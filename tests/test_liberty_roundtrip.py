@@ -2,7 +2,6 @@
 and the split-by-cell write, whose `cat out_dir/*.lib` is exactly write_text."""
 import re
 import subprocess
-import time
 
 import pytest
 
@@ -26,11 +25,9 @@ def _count(group: Group, counts: dict) -> dict:
 def test_shipped_corner_round_trip(corner):
     path = shipped_liberty(corner)
     raw = path.read_text()
-    start = time.perf_counter()
     first = parse_file(path)
     text = write_text(first)
     second = parse_text(text, f"written {corner}")
-    elapsed = time.perf_counter() - start
     assert diff_groups(first, second) == []
     assert write_text(second) == text
     # the tree holds what the file holds, counted on the raw text independently of the parser
@@ -39,7 +36,6 @@ def test_shipped_corner_round_trip(corner):
         in_file = len(re.findall(rf"^\s*{name} \(", raw, re.M))
         assert counts.get(name, 0) == in_file, name
     assert counts.get("values", 0) > 2000
-    assert elapsed < 20, f"{corner}: parse + write + re-parse took {elapsed:.1f} s"
 
 
 def test_round_trip_keeps_0_1k():

@@ -1,8 +1,10 @@
-"""Liberty unit strings <-> SI factors; an unknown unit is an error, never a default."""
+"""Liberty unit strings <-> SI factors; an unknown unit, or one without its number, is an error,
+never a default."""
 from pathlib import Path
 
 import pytest
 
+from pisublib.kit.paths import SHIPPED_CORNERS, shipped_liberty, stdcell_dir
 from pisublib.liberty.model import LibertyError
 from pisublib.liberty.parse import parse_text
 from pisublib.liberty.reader import read_library
@@ -40,6 +42,31 @@ def test_capacitive_load_unit(scale, unit, factor):
 def test_unknown_unit_fails(text, quantity):
     with pytest.raises(UnitError):
         parse_unit(text, quantity)
+
+
+@pytest.mark.parametrize("text, quantity", [
+    ("ns", "time"), ("s", "time"), ("V", "voltage"), ("mV", "voltage"), ("uA", "current"),
+    ("pW", "power"), ("kohm", "resistance"), (" ns ", "time"),
+])
+def test_unit_without_a_number_fails(text, quantity):
+    with pytest.raises(UnitError, match="has no number"):
+        parse_unit(text, quantity)
+
+
+def test_reader_fails_on_a_unit_without_a_number_naming_line():
+    with pytest.raises(LibertyError, match=r"case.lib:6: time_unit: unit 'ns' has no number"):
+        read_library_text(_header_with('  time_unit : "ns";\n'))
+
+
+def test_every_shipped_liberty_file_reads_with_numbered_units():
+    """Every Liberty file the kit ships under sg13g2_stdcell/lib reads; each writes its units with
+    a number (the values below are the ones those files carry)."""
+    shipped = sorted((stdcell_dir() / "lib").glob("*.lib"))
+    assert [p.name for p in shipped] == sorted(shipped_liberty(c).name for c in SHIPPED_CORNERS)
+    for path in shipped:
+        units = read_library(path).units
+        assert (units.time, units.capacitance, units.voltage) == (1e-9, 1e-12, 1.0), path
+        assert (units.current, units.leakage_power, units.resistance) == (1e-6, 1e-12, 1e3), path
 
 
 def test_unknown_capacitive_unit_fails():

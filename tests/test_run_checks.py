@@ -2,8 +2,6 @@
 from __future__ import annotations
 
 import json
-import shutil
-from pathlib import Path
 
 import pytest
 
@@ -28,35 +26,78 @@ def test_garbled_and_removed_library_fail_lint_and_unseen(written_libraries, tmp
     text = written_libraries["1p20V"].read_text()
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text[: len(text) // 2])
+    # the job's records are present and valid, so the failure comes from the library alone
+    (tmp_path / "results").mkdir()
+    arcs = [["sg13g2_inv_1", "A", "rise"], ["sg13g2_inv_1", "A", "fall"]]
+    for name in ("garbled", "removed"):
+        (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": []}))
     for gate, body in (("lint", lambda p: run_checks.lint_check("x", p)),
-                       ("unseen", lambda p: run_checks.unseen_check("x", p, tmp_path / "w", 1)),
+                       ("unseen", lambda p: run_checks.unseen_check("x", p, tmp_path, tmp_path / "w", 1)),
                        ("entry", lambda p: run_checks.entry_types_check("x", p, tmp_path / "e"))):
         for path in (garbled, tmp_path / "removed.lib"):
             result = run_checks.guarded(gate, "x", lambda: body(path))
             assert not result.passed, f"{gate} passed on {path.name}"
 
 
-def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
-    (tmp_path / "results").mkdir()
-    miss = dict(library="L", cell="sg13g2_inv_1", pin="A", in_edge="rise", out_edge="fall", quantity="delay",
-                slew=1e-9, load=1.2e-14, predicted=1.0, measured=1.2, relative_error=1 / 6, allowed=0.06)
-    (tmp_path / "results" / "L.json").write_text(json.dumps({"misses": {"left_out": [miss], "first_interval": []}}))
-    (tmp_path / "results" / "M.json").write_text(json.dumps({}))
-    (tmp_path / "reports").mkdir()
-    (tmp_path / "reports" / "checks.json").write_text(json.dumps(
-        [dict(gate="kit median", subject="1p20V", passed=False, summary="median 26 %", figures={})]))
+LIBS = run_checks.LIBRARIES
+
+
+def _build(tmp_path, records=None, checks=None):
+    """A build folder with a record per library and a checks.json; None writes the default."""
+    (tmp_path / "results").mkdir(exist_ok=True)
+    miss = dict(library=LIBS["1p20V"], cell="sg13g2_inv_1", pin="A", in_edge="rise", out_edge="fall",
+                quantity="delay", slew=1e-9, load=1.2e-14, predicted=1.0, measured=1.2, relative_error=1 / 6,
+                allowed=0.06)
+    records = records if records is not None else {LIBS["1p20V"]: {"left_out": [miss]}, LIBS["0p30V"]: {"left_out": []}}
+    for name, record in records.items():
+        (tmp_path / "results" / f"{name}.json").write_text(json.dumps(record))
+    (tmp_path / "reports").mkdir(exist_ok=True)
+    checks = checks if checks is not None else [
+        dict(gate="kit median", subject="1p20V", passed=False, summary="median 26 %", figures={}),
+        dict(gate="unseen points", subject="0p30V", passed=True, summary="PASS",
+             figures=dict(listed_misses=["x at (1 ns, 1 fF): error 9.0 % (bound 5.0 %), below the declared min_capacitance"]))]
+    (tmp_path / "reports" / "checks.json").write_text(json.dumps(checks))
     md = tmp_path / "UNMET.md"
     md.write_text("# Unmet\n- a row\n")
-    text = unmet.render(md, tmp_path)
+    return md
+
+
+def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
+    text = unmet.render(_build(tmp_path), tmp_path)
     assert "- a row" in text
     assert "sg13g2_inv_1 pin A input rise (output fall) delay" in text and "16.7 %" in text
     assert "left out of the written library" in text
-    assert "M.json: no direct-run check recorded" in text
     assert "check kit median (1p20V) failed: median 26 %" in text
+    assert "below the declared min_capacitance" in text
 
 
-def test_unmet_list_without_its_file_says_so(tmp_path):
-    assert "UNMET.md is missing" in unmet.render(tmp_path / "UNMET.md", tmp_path)
+@pytest.mark.parametrize("garble", ["no UNMET.md", "no record", "record without left_out", "record not JSON",
+                                    "no checks.json", "empty checks.json"])
+def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
+    md = _build(tmp_path)
+    if garble == "no UNMET.md":
+        md.unlink()
+    elif garble == "no record":
+        (tmp_path / "results" / f"{LIBS['0p30V']}.json").unlink()
+    elif garble == "record without left_out":
+        (tmp_path / "results" / f"{LIBS['0p30V']}.json").write_text("{}")
+    elif garble == "record not JSON":
+        (tmp_path / "results" / f"{LIBS['0p30V']}.json").write_text("{")
+    elif garble == "no checks.json":
+        (tmp_path / "reports" / "checks.json").unlink()
+    else:
+        (tmp_path / "reports" / "checks.json").write_text("[]")
+    with pytest.raises(unmet.UnmetError):
+        unmet.render(md, tmp_path)
+
+
+def test_the_unmet_command_exits_non_zero_when_it_cannot_make_the_list(tmp_path, capsys):
+    from pisublib import cli
+
+    assert cli.main(["unmet", "--build", str(tmp_path), "--unmet", str(tmp_path / "UNMET.md")]) == 1
+    assert "cannot make the unmet list" in capsys.readouterr().err
+    md = _build(tmp_path)
+    assert cli.main(["unmet", "--build", str(tmp_path), "--unmet", str(md)]) == 0
 
 
 def _row(rel: float, measured: float = 1e-9):
@@ -69,4 +110,51 @@ def test_reported_greatest_error_in_both_orders():
     for rows in ([small, large], [large, small]):
         assert run_checks.greatest_error(rows) == pytest.approx(0.03)
         assert run_checks.greatest_error(rows, relative=False) == pytest.approx(0.01e-9)
-    assert run_checks.greatest_error([]) == 0.0
+
+
+def test_greatest_error_of_no_rows_is_an_error_never_a_zero():
+    with pytest.raises(ValueError, match="no rows"):
+        run_checks.greatest_error([])
+
+
+@pytest.mark.parametrize("record", [None, {"arcs": []}, {"left_out": []}])
+def test_the_gate_without_the_jobs_record_fails(tmp_path, record):
+    (tmp_path / "results").mkdir()
+    lib = tmp_path / "L.lib"
+    if record is not None:
+        (tmp_path / "results" / "L.json").write_text(json.dumps(record))
+    with pytest.raises((FileNotFoundError, KeyError)):
+        run_checks.job_record(tmp_path, lib)
+
+
+def test_one_arc_missing_at_one_supply_fails_that_supply_alone(tmp_path, monkeypatch):
+    """The gate runs per written library: a single arc's single row just past the bound at 0.30 V
+    fails the 0.30 V verdict, while 1.20 V (every row inside) passes."""
+    from pisublib.verify import unseen
+    from pisublib.verify.unseen import Comparison
+
+    arcs = [["c", "A", "rise"], ["c", "A", "fall"], ["c", "B", "rise"], ["c", "B", "fall"]]
+    (tmp_path / "results").mkdir()
+    libs = {}
+    for label, name in LIBS.items():
+        (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": []}))
+        libs[label] = tmp_path / f"{name}.lib"
+
+    def rows_for(lib_path):
+        rows = [Comparison(lib_path.stem, c, p, e, "delay", 1e-10, 1e-14, 1.01e-9, 1e-9, "fall", "fall")
+                for c, p, e in arcs]
+        if "0p30V" in lib_path.stem:
+            rows[2] = Comparison(lib_path.stem, "c", "B", "rise", "delay", 1e-10, 1e-14, 1.0501e-9, 1e-9,
+                                 "fall", "fall")
+        node = Comparison(lib_path.stem, "c", "A", "rise", "delay", 1e-10, 1e-15, 1e-9, 1e-9, "fall", "fall",
+                          gated=False, on_grid=True)
+        return rows + [node]
+
+    def fake_check(lib_path, work, jobs, expected=None, left_out=frozenset()):
+        rows = rows_for(lib_path)
+        return unseen.judge_unseen(rows, expected, left_out), rows
+    monkeypatch.setattr(unseen, "check_library", fake_check)
+    results = {label: run_checks.unseen_check(label, lib, tmp_path, tmp_path / "w", 1) for label, lib in libs.items()}
+    assert results["1p20V"].passed
+    assert not results["0p30V"].passed
+    assert "c B input rise delay" in results["0p30V"].summary and "1 failing" in results["0p30V"].summary

@@ -6,18 +6,24 @@ be the written one.
 """
 from __future__ import annotations
 
+import math
 import re
 
 import pytest
 
 from pisublib.characterize.arcs import arcs_from_function
 from pisublib.characterize.corner import Corner
-from pisublib.characterize.grid import greater_ratio, round_up_2sig
 from pisublib.kit import header, paths
 from pisublib.liberty.reader import read_library
 from pisublib.verify.unseen import CheckPoint, measure_points
 
 TOLERANCE = 0.05   # a factor of 2 or a swapped edge is far outside this
+
+
+def _round_up_two_digits(x: float) -> float:
+    """Written here, not taken from the product: 3951 -> 4000."""
+    step = 10.0 ** (math.floor(math.log10(x)) - 1)
+    return math.ceil(round(x / step, 9)) * step
 
 
 def _comment(lib_path) -> str:
@@ -47,9 +53,9 @@ def test_written_transitions_and_factor_match_direct_runs(written_libraries, tmp
             measured[(vdd, m.out_edge)] = m.transition
     for key, value in measured.items():
         assert abs(written[key] - value) <= TOLERANCE * value, (key, written[key], value)
-    low = {e: measured[(0.3, e)] for e in ("rise", "fall")}
-    nominal = {e: measured[(1.2, e)] for e in ("rise", "fall")}
-    assert round_up_2sig(greater_ratio(low, nominal)) == factor
+    ratio = max(measured[(0.3, e)] / measured[(1.2, e)] for e in ("rise", "fall"))
+    assert _round_up_two_digits(ratio) == pytest.approx(factor, rel=1e-12)
     lib = read_library(written_libraries["0p30V"])
-    index = [float(x) for x in lib.templates["TIMING_DELAY_7x7_0p30V"].index_1]
-    assert index == pytest.approx([float(x) * factor for x in tpl.index_1], rel=1e-9)
+    (template,) = [t for t in lib.templates.values() if t.variable_1 == "input_net_transition"]
+    for value in tpl.index_1:
+        assert any(math.isclose(float(x), float(value) * factor, rel_tol=1e-9) for x in template.index_1)

@@ -280,6 +280,78 @@ def test_an_output_that_does_not_switch_fails(tmp_path):
         tp.spice_output_edges(levels, 1.2, tmp_path)
 
 
+def test_a_measure_printed_twice_fails(tmp_path):
+    text = "d_rise = 1.0e-10 targ= 2e-10 trig= 1e-10\nd_fall = 2.0e-10\nd_rise = 3.0e-10\n"
+    with pytest.raises(tp.TimedPathError, match=r"d_rise \(2 times\)"):
+        tp.parse_measures(text, ["d_rise", "d_fall"], tmp_path)
+
+
+def test_a_failed_measure_fails_naming_it(tmp_path):
+    with pytest.raises(tp.TimedPathError, match="d_fall"):
+        tp.parse_measures("d_rise = 1.0e-10\nd_fall = failed\n", ["d_rise", "d_fall"], tmp_path)
+
+
+def test_the_measures_are_read_by_name(tmp_path):
+    text = "d_rise              =  2.475597e-10 targ=  4.975597e-10 trig=  2.500000e-10\nv_start = 1.2\n" \
+           "d_fall              =  3.048737e-10 targ=  2.388207e-09 trig=  2.083333e-09\n"
+    assert tp.parse_measures(text, ["d_fall", "d_rise"], tmp_path) == {"d_fall": 3.048737e-10, "d_rise": 2.475597e-10}
+
+
+# ---------------------------------------------------------------- the half-swing rule
+
+HALF = 0.5
+
+
+def levels_for(vdd: float, rise_step: float, fall_step: float, start: float | None = None) -> dict[str, float]:
+    """Output levels whose move after the input rise is rise_step and after the input fall is fall_step."""
+    start = (vdd if rise_step < 0 else 0.0) if start is None else start
+    return {"v_start": start, "v_after_rise": start + rise_step, "v_after_fall": start + rise_step + fall_step}
+
+
+@pytest.mark.parametrize("vdd", [1.2, 0.3])
+@pytest.mark.parametrize("sign", [+1, -1], ids=["output_rises_first", "output_falls_first"])
+@pytest.mark.parametrize("term", tp.EDGES, ids=["move_after_input_rise", "move_after_input_fall"])
+def test_a_move_just_under_half_the_swing_fails_naming_that_input_edge(vdd, sign, term, tmp_path):
+    """One move just under half the supply, the other a full swing: the error names the short one alone."""
+    short, full = sign * HALF * vdd * (1 - NUDGE), sign * vdd
+    steps = (short, -full) if term == "rise" else (full, -short)
+    with pytest.raises(tp.TimedPathError, match="half") as caught:
+        tp.spice_output_edges(levels_for(vdd, *steps), vdd, tmp_path)
+    assert f"after the input {term}," in str(caught.value)
+    other = "fall" if term == "rise" else "rise"
+    assert f"after the input {other}" not in str(caught.value)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 0.3])
+@pytest.mark.parametrize("sign", [+1, -1], ids=["output_rises_first", "output_falls_first"])
+@pytest.mark.parametrize("term", tp.EDGES, ids=["move_after_input_rise", "move_after_input_fall"])
+def test_a_move_just_over_half_the_swing_passes(vdd, sign, term, tmp_path):
+    near, full = sign * HALF * vdd * (1 + NUDGE), sign * vdd
+    steps = (near, -full) if term == "rise" else (full, -near)
+    edges = tp.spice_output_edges(levels_for(vdd, *steps), vdd, tmp_path)
+    first, second = ("rise", "fall") if sign > 0 else ("fall", "rise")
+    assert edges == {"rise": first, "fall": second}
+
+
+@pytest.mark.parametrize("vdd", [1.2, 0.3])
+def test_both_moves_just_under_half_the_swing_fail_naming_both(vdd, tmp_path):
+    step = HALF * vdd * (1 - NUDGE)
+    with pytest.raises(tp.TimedPathError) as caught:
+        tp.spice_output_edges(levels_for(vdd, step, -step), vdd, tmp_path)
+    assert "after the input rise" in str(caught.value) and "after the input fall" in str(caught.value)
+
+
+@pytest.mark.parametrize("levels,vdd", [
+    ({"v_start": 0.0, "v_after_rise": 1.2}, 1.2),
+    ({"v_start": 0.0, "v_after_rise": 1.2, "v_after_fall": math.nan}, 1.2),
+    ({"v_start": None, "v_after_rise": 1.2, "v_after_fall": 0.0}, 1.2),
+    ({"v_start": 0.0, "v_after_rise": 1.2, "v_after_fall": 0.0}, 0.0),
+    ({"v_start": 0.0, "v_after_rise": 1.2, "v_after_fall": 0.0}, math.nan)])
+def test_missing_or_garbled_levels_fail(levels, vdd, tmp_path):
+    with pytest.raises(tp.TimedPathError, match="not usable"):
+        tp.spice_output_edges(levels, vdd, tmp_path)
+
+
 # ---------------------------------------------------------------- the gate
 
 @pytest.mark.slow
@@ -296,14 +368,82 @@ def test_timed_paths_gate(written_libraries, build_dir):
 
 @pytest.mark.slow
 def test_a_time_unit_off_by_1000_fails_the_gate_by_its_error(written_libraries, tmp_path):
-    """A copy of the 1.20 V library whose time_unit reads 1ps (a deliberate test fault): the
-    gate must fail on the measured error, not on a tool or simulator error."""
+    """Deliberate test bug: a copy of the 1.20 V library whose time_unit reads 1ps; its first line
+    says so. The gate must fail on the measured error, not on a tool or simulator error."""
     text = written_libraries["1p20V"].read_text()
     assert text.count('time_unit : "1ns";') == 1
     faulty = tmp_path / "unit_off.lib"
-    faulty.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+    faulty.write_text("/* Deliberate test bug: a copy of a written library that tests/test_timed_paths.py "
+                      "changed: time_unit 1ps in place of 1ns. */\n"
+                      + text.replace('time_unit : "1ns";', 'time_unit : "1ps";'))
     rows = tp.run_timed_paths(faulty, "1p20V", tmp_path / "run")
     verdict = tp.judge_timed_paths(rows, expected=tp.expected_keys(("1p20V",)))
     assert not verdict.passed
     assert len(verdict.failures) == len(tp.expected_keys(("1p20V",)))
     assert all("above" in f for f in verdict.failures)
+
+
+# ---------------------------------------------------------------- the deck window: greatest arrival and ramp
+
+def _facts(lower=(0.2, 0.1), upper=(0.8, 0.9)) -> tp.LibertyFacts:
+    """1.20 V facts with unequal slew thresholds on the two edges: rise 0.1 ns x 1 / 0.6, fall / 0.8."""
+    half = {"rise": 0.5, "fall": 0.5}
+    return tp.LibertyFacts(
+        nom_voltage=1.2, nom_temperature=25.0, time_unit=1e-9, time_unit_name="1ns", cap_unit=1e-12,
+        cap_unit_name="1pF", input_threshold=half, output_threshold=half,
+        slew_lower=dict(zip(tp.EDGES, lower)), slew_upper=dict(zip(tp.EDGES, upper)), slew_derate=1.0,
+        transition_index=(0.01e-9, 0.1e-9, 1e-9))
+
+
+def _chain_netlist() -> netlist_spice.Netlist:
+    return netlist_spice.Netlist(
+        top="chain", ports={"a": ("input", "a"), "en": ("input", "en"), "y": ("output", "y")},
+        instances=(netlist_spice.Instance("u1", "sg13g2_nand2_1", {"A": "a", "B": "en", "Y": "y"}),))
+
+
+def _window(arrivals: dict[str, float], facts: tp.LibertyFacts) -> tuple[float, float]:
+    """t_stop and the largest time step of the chain deck for OpenSTA arrivals {input edge: s}."""
+    reports = {e: sta.PathReport("a", "y", e, out_edge("chain", e), arrivals[e]) for e in tp.EDGES}
+    stimulus = tp.Stimulus(input_transition=0.1e-9, load=10e-15)
+    deck = tp.spice_deck(tp.CHAIN, _chain_netlist(), "1p20V", stimulus, facts, reports)
+    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    return float(tran.group(2)), float(tran.group(3))
+
+
+RAMP = {"rise": 0.1e-9 / 0.6, "fall": 0.1e-9 / 0.8}     # 0-100 % ramps of _facts()
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["rise_slower", "fall_slower"])
+def test_the_hold_follows_the_slowest_arrival(order):
+    """Arrivals 3 ns and 1 ns: each input edge is held 4 x 3 ns = 12 ns, whichever edge is slower."""
+    arrivals = dict(zip(tp.EDGES, (3e-9, 1e-9) if order == 0 else (1e-9, 3e-9)))
+    t_stop, _ = _window(arrivals, _facts())
+    hold = 12e-9
+    assert t_stop == pytest.approx(2 * RAMP["rise"] + hold + RAMP["fall"] + hold, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["rise_slower", "fall_slower"])
+def test_the_time_step_follows_the_slowest_arrival(order):
+    """Arrivals 0.1 ns and 0.05 ns: step = min(0.125 ns / 50, max(0.1 ns / 100, 0.125 ns / 200)) = 1 ps."""
+    arrivals = dict(zip(tp.EDGES, (0.1e-9, 0.05e-9) if order == 0 else (0.05e-9, 0.1e-9)))
+    _, step = _window(arrivals, _facts())
+    assert step == pytest.approx(1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("thresholds", [((0.2, 0.1), (0.8, 0.9)), ((0.1, 0.2), (0.9, 0.8))],
+                         ids=["rise_ramp_longer", "fall_ramp_longer"])
+def test_the_hold_follows_the_longest_ramp(thresholds):
+    """Fast arrivals (0.1 ns): each edge is held 10 x the longer ramp, 10 x 0.1 ns / 0.6."""
+    facts = _facts(*thresholds)
+    ramps = {e: 0.1e-9 / (facts.slew_upper[e] - facts.slew_lower[e]) for e in tp.EDGES}
+    t_stop, _ = _window({"rise": 0.1e-9, "fall": 0.1e-9}, facts)
+    hold = 10 * 0.1e-9 / 0.6
+    assert t_stop == pytest.approx(2 * ramps["rise"] + hold + ramps["fall"] + hold, rel=1e-9)
+
+
+@pytest.mark.parametrize("thresholds", [((0.2, 0.1), (0.8, 0.9)), ((0.1, 0.2), (0.9, 0.8))],
+                         ids=["rise_ramp_longer", "fall_ramp_longer"])
+def test_the_time_step_follows_the_shortest_ramp(thresholds):
+    """Slow arrivals (3 ns): step = min(0.125 ns / 50, max(30 ps, 0.125 ns / 200)) = 2.5 ps."""
+    _, step = _window({"rise": 3e-9, "fall": 3e-9}, _facts(*thresholds))
+    assert step == pytest.approx(0.1e-9 / 0.8 / 50, rel=1e-9)

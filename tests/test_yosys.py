@@ -12,15 +12,21 @@ from pisublib.verify import netlist_spice, yosys
 WRONG_NAND = '"(A*B)"'
 
 
+PLANTED_HEADER = ("/* Deliberate test bug: a copy of a written library that tests/test_yosys.py changed: "
+                  "the function of sg13g2_nand2_1 reads (A*B), an AND. */\n")
+
+
 def wrong_nand_copy(lib: Path, out: Path) -> Path:
-    """A copy of lib in which sg13g2_nand2_1's function reads as AND: a deliberate test fault."""
+    """Deliberate test bug: a copy of lib in which sg13g2_nand2_1's function reads as AND.
+
+    The copy's first line is a Liberty comment saying so."""
     text = lib.read_text()
     start = text.index("cell (sg13g2_nand2_1)")
     head, cell = text[:start], text[start:]
     marker = 'function : "'
     at = cell.index(marker)
     end = cell.index('"', at + len(marker))
-    out.write_text(head + cell[:at] + "function : " + WRONG_NAND + cell[end + 1:])
+    out.write_text(PLANTED_HEADER + head + cell[:at] + "function : " + WRONG_NAND + cell[end + 1:])
     assert out.read_text().count(WRONG_NAND) == 1
     return out
 
@@ -39,11 +45,16 @@ def test_adder_maps_and_is_proved_equal(supply, written_libraries, tmp_path):
 
 @pytest.mark.slow
 def test_a_wrong_cell_function_fails_the_kit_proof(written_libraries, tmp_path):
+    """The mapping follows the wrong Liberty function, so the proof against the Liberty's own
+    functions passes and only the proof against the kit's Verilog models fails."""
     wrong = wrong_nand_copy(written_libraries["1p20V"], tmp_path / "wrong.lib")
     mapping = yosys.map_adder(wrong, tmp_path / "run")
     assert not mapping.equivalence.passed
-    kit = [p for p in mapping.equivalence.proofs if p.cell_models == "kit Verilog"]
-    assert kit and not kit[0].passed
+    proofs = {p.cell_models: p for p in mapping.equivalence.proofs}
+    assert list(proofs) == ["liberty", "kit Verilog"]
+    assert proofs["liberty"].passed, proofs["liberty"].detail
+    assert not proofs["kit Verilog"].passed and proofs["kit Verilog"].detail == "counterexample found"
+    assert "sg13g2_nand2_1" in mapping.cells
 
 
 @pytest.mark.slow
@@ -58,13 +69,17 @@ def test_a_mapping_against_other_cell_functions_fails_the_liberty_proof(written_
 
 @pytest.mark.slow
 def test_a_netlist_with_a_swapped_output_fails_the_proof(written_libraries, tmp_path):
+    """Deliberate test bug: the drivers of two sum bits swapped in a copy of the mapped netlist."""
     lib = written_libraries["1p20V"]
     mapping = yosys.map_adder(lib, tmp_path / "good")
     text = mapping.netlist.read_text()
     swapped = tmp_path / "swapped.v"
-    swapped.write_text(text.replace(".Y(s[0])", ".Y(s_tmp0)").replace(".Y(s[1])", ".Y(s[0])")
+    swapped.write_text("// Deliberate test bug: the mapped adder with the drivers of s[0] and s[1] swapped "
+                       "by tests/test_yosys.py.\n"
+                       + text.replace(".Y(s[0])", ".Y(s_tmp0)").replace(".Y(s[1])", ".Y(s[0])")
                        .replace(".Y(s_tmp0)", ".Y(s[1])"))
-    assert swapped.read_text() != text
+    assert swapped.read_text().count(".Y(s[0])") == 1 and swapped.read_text().count(".Y(s[1])") == 1
+    assert swapped.read_text().split("\n", 1)[1] != text
     proof = yosys.prove_equivalent(yosys.design_path("adder.v"), "adder", swapped,
                                    yosys.kit_cell_models(sorted(mapping.cells), tmp_path / "kit.v"), False,
                                    tmp_path / "proof")
@@ -112,12 +127,51 @@ def test_library_cells_reads_functions_and_areas(tmp_path):
     lib.write_text(HEADER + """ /* c */
       cell (nd) { area : 2.5; pin (A) { direction : input; } pin (B) { direction : "input"; }
         pin (Y) { direction : "output"; function : "!(A&B)"; timing () { related_pin : "A"; } } }
-      cell (fill) { area : 1; }
     }""")
     cells = yosys.library_cells(lib)
     assert [(c.name, c.area, c.inputs, c.output, c.function) for c in cells] == \
         [("nd", 2.5, ("A", "B"), "Y", "!(A&B)")]
     assert cells[0].expression == "!(A*B)"
+
+
+def test_a_cell_without_an_output_function_fails_naming_it(tmp_path):
+    """A cell with no pin at all (a filler): refused by name, never left out of the genlib."""
+    lib = tmp_path / "t.lib"
+    lib.write_text(HEADER + """
+      cell (nd) { area : 2.5; pin (A) { direction : input; } pin (B) { direction : input; }
+        pin (Y) { direction : output; function : "!(A&B)"; } }
+      cell (fill) { area : 1; }
+    }""")
+    with pytest.raises(yosys.YosysError, match=r"cell fill has 0 output pin\(s\) \(none\), 0 with a function"):
+        yosys.library_cells(lib)
+    with pytest.raises(yosys.YosysError, match="cell fill"):
+        yosys.write_genlib(lib, tmp_path / "cells.genlib")
+    assert not (tmp_path / "cells.genlib").exists()
+    with pytest.raises(yosys.YosysError, match="cell fill"):
+        yosys.map_adder(lib, tmp_path / "run")
+
+
+@pytest.mark.parametrize("cell,pattern", [
+    ('cell (nofn) { area : 1; pin (A) { direction : input; } pin (Y) { direction : output; } }',
+     r"cell nofn has 1 output pin\(s\) \(Y\), 0 with a function"),
+    ('cell (two) { area : 1; pin (A) { direction : input; } pin (Y) { direction : output; function : "!A"; }'
+     ' pin (Z) { direction : output; function : "A"; } }',
+     r"cell two has 2 output pin\(s\) \(Y, Z\), 2 with a function"),
+    ('cell (half) { area : 1; pin (A) { direction : input; } pin (Y) { direction : output; function : "!A"; }'
+     ' pin (Z) { direction : output; } }',
+     r"cell half has 2 output pin\(s\) \(Y, Z\), 1 with a function"),
+    ('cell (nodir) { area : 1; pin (A) { capacitance : 0.001; } pin (Y) { direction : output; function : "!A"; } }',
+     r"cell nodir has pin\(s\) that are neither input nor output: A \(no direction\)"),
+    ('cell (stray) { area : 1; pin (A) { direction : input; } pin (Y) { direction : output; function : "!(A&B)"; } }',
+     r"cell stray function '!\(A&B\)' names B, not among its input pins A"),
+], ids=["no_function", "two_functions", "two_outputs_one_function", "no_direction", "unknown_pin"])
+def test_a_cell_the_genlib_cannot_hold_fails_naming_it(tmp_path, cell, pattern):
+    lib = tmp_path / "t.lib"
+    lib.write_text(HEADER + """
+      cell (iv) { area : 1; pin (A) { direction : input; } pin (Y) { direction : output; function : "!A"; } }
+      """ + cell + "\n}")
+    with pytest.raises(yosys.YosysError, match=pattern):
+        yosys.library_cells(lib)
 
 
 def test_a_cell_without_an_area_fails(tmp_path):
@@ -132,6 +186,26 @@ def test_a_cell_without_an_area_fails(tmp_path):
 def test_a_function_joined_by_a_space_is_refused():
     with pytest.raises(yosys.YosysError, match="space"):
         yosys.genlib_expression("A B", "x")
+
+
+@pytest.mark.parametrize("text,reason", [
+    (None, "No such file"), ("{", "unreadable"), ('{"modules": {}}', "KeyError"),
+    ('{"modules": {"adder": {}}}', "KeyError"), ('{"modules": {"adder": {"cells": {}}}}', "no cell"),
+    ('{"modules": {"adder": {"cells": {"u1": {"connections": {}}}}}}', "KeyError"),
+    ('{"modules": {"adder": {"cells": []}}}', "AttributeError")])
+def test_a_missing_or_garbled_mapped_netlist_fails(tmp_path, text, reason):
+    mapped = tmp_path / "adder_mapped.json"
+    if text is not None:
+        mapped.write_text(text)
+    with pytest.raises(yosys.YosysError, match=reason):
+        yosys.cell_counts(mapped, "adder")
+
+
+def test_cell_counts_of_a_mapped_netlist(tmp_path):
+    mapped = tmp_path / "adder_mapped.json"
+    mapped.write_text(json.dumps({"modules": {"adder": {"cells": {
+        "u1": {"type": "sg13g2_inv_1"}, "u2": {"type": "sg13g2_nand2_1"}, "u3": {"type": "sg13g2_inv_1"}}}}}))
+    assert yosys.cell_counts(mapped, "adder") == {"sg13g2_inv_1": 2, "sg13g2_nand2_1": 1}
 
 
 def test_an_unknown_yosys_warning_fails(tmp_path):

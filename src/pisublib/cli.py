@@ -40,9 +40,13 @@ def _report(args) -> int:
 
 
 def _unmet(args) -> int:
-    from pisublib.unmet import render
+    from pisublib.unmet import UnmetError, render
 
-    print(render(Path(args.unmet), Path(args.build)))
+    try:
+        print(render(Path(args.unmet), Path(args.build)))
+    except (UnmetError, KeyError, TypeError) as exc:
+        print(f"pisublib unmet: cannot make the unmet list: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 

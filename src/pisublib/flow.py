@@ -1,19 +1,25 @@
 """The main job: characterise the cell set at each supply and write split Liberty.
 
-kit views -> DC truth check -> arcs -> sweep decks -> ngspice -> measurements
--> tables -> Liberty (split by cell; make merges) and a JSON record of every
-measured point under build/results/.
+kit views -> DC truth check -> arcs -> load floor (domain probe) -> index-grid
+refinement -> final sweep -> tables -> candidate Liberty -> leave-out check
+(direct runs at the leave-out list's positions; arcs that miss are left out)
+-> Liberty split by cell (make merges) and a JSON record of the run under
+build/results/. The unseen-points gate runs later (pisublib check), at other
+positions, on the written library.
 """
 from __future__ import annotations
 
 import json
 import os
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 from pisublib.characterize.corner import Corner
+from pisublib.characterize.domain import Domain, measure_domain, with_floors
 from pisublib.characterize.grid import Grid, SlewFactor, derive_slew_factor, scaled_grid
 from pisublib.characterize.library import CellPlan, characterise, plan_cell
+from pisublib.characterize.record import corner_record
+from pisublib.characterize.refine import Refinement, refine_grid
 from pisublib.characterize.tasks import SweepResult
 from pisublib.kit import header, paths
 from pisublib.kit.lef import cell_area
@@ -21,7 +27,7 @@ from pisublib.liberty.build import build_library
 from pisublib.liberty.data import LibraryData
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import write_file, write_split
-from pisublib.verify import unseen
+from pisublib.verify import positions, unseen
 from pisublib.verify.leave_out import without_arcs
 
 DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
@@ -37,7 +43,20 @@ class JobConfig:
     temperature: float = 25.0
     build: Path = Path("build")
     jobs: int = max(1, os.cpu_count() or 1)
-    netlist: Path | None = None        # a copy of the kit netlist (planted faults); default the kit's
+    netlist: Path | None = None        # the netlist to characterise; default the kit's
+
+
+@dataclass
+class CornerRun:
+    """Everything one supply's characterisation made, before the leave-out check."""
+    corner: Corner
+    netlist: Path
+    data: LibraryData
+    results: list[SweepResult]
+    base: Grid
+    domain: Domain
+    refinement: Refinement
+    factor: SlewFactor | None
 
 
 def base_grid() -> Grid:
@@ -57,36 +76,33 @@ def grid_for(corner: Corner, cfg: JobConfig, netlist: Path) -> tuple[Grid, SlewF
     return scaled_grid(base, factor, f"TIMING_DELAY_7x7_{corner.label}"), factor
 
 
-def library_comment(corner: Corner, factor: SlewFactor | None) -> str:
+def library_comment(corner: Corner, factor: SlewFactor | None, base: Grid) -> str:
     text = (f"pisublib: characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
-            f"{corner.temperature:g} C, plain (not extracted) kit netlists")
+            f"{corner.temperature:g} C, plain (not extracted) kit netlists; the index grid holds every "
+            f"value of the shipped {header.DELAY_TEMPLATE} grid{' (its input transitions scaled)' if factor else ''} "
+            "and values inserted where a measured interpolation error needed them; "
+            "min_capacitance on an output is the load below which its delays change sign (measured)")
     if factor is not None:
         text += "; " + factor.describe()
     return text
 
 
-def run_corner(cfg: JobConfig, vdd: float) -> tuple[LibraryData, list[SweepResult], Grid, SlewFactor | None]:
+def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     netlist = cfg.netlist or paths.stdcell_spice()
     corner = Corner(vdd, cfg.mos, cfg.temperature)
     lib = header.shipped_library()
-    grid, factor = grid_for(corner, cfg, netlist)
+    th = header.thresholds(lib)
+    base, factor = grid_for(corner, cfg, netlist)
     run_dir = cfg.build / "runs" / corner.label
     plans: list[CellPlan] = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c),
                                        corner, netlist, run_dir) for c in cfg.cells]
-    data, results = characterise(plans, corner, grid, netlist, header.thresholds(lib), run_dir,
-                                 cfg.jobs, library_comment(corner, factor))
-    return data, results, grid, factor
-
-
-def results_record(data: LibraryData, results: list[SweepResult], grid: Grid,
-                   factor: SlewFactor | None) -> dict:
-    sweeps = [dict(cell=r.task.arc.cell, pin=r.task.arc.pin, output=r.task.arc.output,
-                   sense=r.task.arc.sense, side=dict(r.task.arc.side), in_edge=r.task.in_edge,
-                   points=[asdict(p) for p in r.points]) for r in results]
-    slew = None if factor is None else dict(factor=factor.factor, text=factor.describe(),
-                                            transitions={f"{v:g}V {e}": t for (v, e), t in factor.transitions.items()})
-    return dict(library=data.name, vdd=data.corner.voltage, grid=asdict(grid), slew_factor=slew,
-                sweeps=sweeps)
+    arcs = [a for p in plans for a in p.arcs]
+    domain = measure_domain(arcs, corner, base, netlist, th, run_dir / "domain", cfg.jobs)
+    refinement = refine_grid(arcs, corner, with_floors(base, domain.floors), netlist, th, run_dir / "refine",
+                             cfg.jobs, domain.floors)
+    data, results = characterise(plans, corner, refinement.grid, netlist, th, run_dir / "final", cfg.jobs,
+                                 library_comment(corner, factor, base), domain.floors)
+    return CornerRun(corner, netlist, data, results, base, domain, refinement, factor)
 
 
 def write_library(data: LibraryData, path: Path) -> Path:
@@ -94,18 +110,18 @@ def write_library(data: LibraryData, path: Path) -> Path:
     return write_file(build_library(data, header.shipped_library()), path)
 
 
-def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, dict]:
-    """Direct runs at off-grid points of the candidate; arcs that miss the gated points are left out."""
+def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, list[dict]]:
+    """Direct runs of the kit netlist at the leave-out list's positions on the candidate library;
+    each arc (cell, pin, input edge) with a miss is left out. Returns the kept data and the misses."""
     candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib")
     lib = read_library(candidate)
     rows = unseen.unseen_comparisons(lib, cfg.mos, paths.stdcell_spice(),
                                      header.thresholds(header.shipped_library()),
-                                     cfg.build / "runs" / "candidate_check", cfg.jobs)
+                                     cfg.build / "runs" / "leave_out_check", cfg.jobs,
+                                     plan=positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
     left_out = {(cell, pin, r.predicted_edge) for (cell, pin, _), r in missed.items()}
-    record = dict(left_out=[miss_record(r) for r in missed.values()],
-                  first_interval=[miss_record(r) for r in unseen.first_interval_misses(rows)])
-    return without_arcs(data, left_out), record
+    return without_arcs(data, left_out), [miss_record(r) for r in missed.values()]
 
 
 def miss_record(r: unseen.Comparison) -> dict:
@@ -127,8 +143,8 @@ def write_outputs(cfg: JobConfig, data: LibraryData, record: dict) -> Path:
 def run_job(cfg: JobConfig) -> list[Path]:
     written = []
     for vdd in cfg.supplies:
-        data, results, grid, factor = run_corner(cfg, vdd)
-        record = results_record(data, results, grid, factor)
-        data, record["misses"] = check_candidate(cfg, data)
-        written.append(write_outputs(cfg, data, record))
+        run = run_corner(cfg, vdd)
+        kept, left_out = check_candidate(cfg, run.data)
+        written.append(write_outputs(cfg, kept, corner_record(run, left_out, paths.stdcell_spice())))
     return written
+

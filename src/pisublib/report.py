@@ -1,4 +1,10 @@
-"""The short report of a build: each figure with the run that made it."""
+"""The short report of a build: each figure with the run that made it.
+
+Every figure is read from the build's own records (build/results/*.json, the
+main job's) and checks (build/reports/checks.json). A figure the report needs
+and cannot find is an error naming it (ReportError), never a blank or a
+stand-in.
+"""
 from __future__ import annotations
 
 import datetime
@@ -8,9 +14,21 @@ from pathlib import Path
 
 import jinja2
 
+from pisublib.flow import NOMINAL_VDD
+from pisublib.kit import header
 from pisublib.liberty.reader import read_library
 from pisublib.unmet import measured_misses
 from pisublib.verify.run_checks import LIBRARIES
+
+UNSEEN_FIGURES = ("points", "tables", "per_table_min", "per_table_max", "worst_relative", "worst_of_allowed",
+                  "worst_at", "first_interval_points", "first_interval_worst_relative", "on_grid_nodes",
+                  "on_grid_rows", "on_grid_worst_relative", "on_grid_worst_abs", "outside_rows", "outside_misses",
+                  "outside_worst_relative")
+RECORD_KEYS = ("vdd", "base_grid", "grid", "slew_factor", "domain", "refinement", "costs", "left_out")
+
+
+class ReportError(RuntimeError):
+    """A figure the report needs is missing from the build's records."""
 
 
 def _template() -> jinja2.Template:
@@ -21,26 +39,78 @@ def _template() -> jinja2.Template:
 
 def commit() -> str:
     out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return out.stdout.strip() if out.returncode == 0 else "(not a git checkout)"
+    if out.returncode != 0:
+        raise ReportError(f"git rev-parse failed: {out.stderr.strip()}: the report names the commit it was made at")
+    return out.stdout.strip()
+
+
+def _json(path: Path):
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    return json.loads(path.read_text())
+
+
+def _require(mapping: dict, keys, where: str) -> None:
+    missing = [k for k in keys if k not in mapping]
+    if missing:
+        raise ReportError(f"{where}: no {', '.join(missing)}")
 
 
 def library_facts(build: Path) -> list[dict]:
+    shipped = header.shipped_library()
+    shipped_loads = [float(c) for c in header.delay_template(shipped).index_2]
     facts = []
     for name in LIBRARIES.values():
-        record = json.loads((build / "results" / f"{name}.json").read_text())
+        record = _json(build / "results" / f"{name}.json")
+        _require(record, RECORD_KEYS, f"record of {name}")
+        if record["slew_factor"] is None and abs(record["vdd"] - NOMINAL_VDD) > 1e-9:
+            raise ReportError(f"record of {name}: no slew factor at {record['vdd']} V")
         lib = read_library(build / "lib" / f"{name}.lib")
         pins = [dict(cell=c.name, pin=p.name, rise=p.rise_capacitance, fall=p.fall_capacitance)
                 for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"]
-        facts.append(dict(library=name, slew_factor=record.get("slew_factor"), pins=pins))
+        floors = [dict(cell=c.name, pin=p.name, value=p.min_capacitance)
+                  for c in lib.cells.values() for p in c.pins.values() if p.direction == "output"]
+        facts.append(dict(library=name, record=record, pins=pins, floors=floors,
+                          probes=_floor_reasons(record), shipped_loads=shipped_loads))
     return facts
 
 
+def _floor_reasons(record: dict) -> list[dict]:
+    """For each declared floor: the probe delays just below and at it, per arc of the cell."""
+    reasons = []
+    for cell, floor in record["domain"]["floors"].items():
+        for p in record["domain"]["probes"]:
+            if p["cell"] != cell:
+                continue
+            k = p["loads"].index(floor)
+            reasons.append(dict(cell=cell, pin=p["pin"], in_edge=p["in_edge"], slew=p["slew"],
+                                below=(p["loads"][k - 1], p["delays"][k - 1]) if k else None,
+                                at=(floor, p["delays"][k])))
+    return reasons
+
+
+def unseen_results(results: list[dict]) -> list[dict]:
+    found = [r for r in results if r["gate"] == "unseen points"]
+    if sorted(r["subject"] for r in found) != sorted(LIBRARIES):
+        raise ReportError(f"unseen-points results for {[r['subject'] for r in found]}, expected {list(LIBRARIES)}")
+    for r in found:
+        _require(r["figures"], UNSEEN_FIGURES, f"unseen points ({r['subject']}): {r['summary']}")
+    return found
+
+
+def kit_median_figures(results: list[dict]) -> dict:
+    found = [r for r in results if r["gate"] == "kit median"]
+    if len(found) != 1:
+        raise ReportError(f"{len(found)} kit-median results, expected 1")
+    _require(found[0]["figures"], ("medians",), f"kit median: {found[0]['summary']}")
+    return found[0]["figures"]
+
+
 def render_report(build: Path, command: str) -> str:
-    results = json.loads((build / "reports" / "checks.json").read_text())
-    medians = next((r["figures"].get("medians", {}) for r in results if r["gate"] == "kit median"), {})
-    unseen = [r for r in results if r["gate"] == "unseen points" and "points" in r["figures"]]
+    results = _json(build / "reports" / "checks.json")
     extra = [dict(title=r["figures"]["section_title"], text=r["figures"]["section_text"])
              for r in results if "section_text" in r.get("figures", {})]
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
-                              results=results, libraries=library_facts(build), medians=medians,
-                              unseen=unseen, extra_sections=extra, misses=measured_misses(build))
+                              results=results, libraries=library_facts(build),
+                              kit_median=kit_median_figures(results), unseen=unseen_results(results),
+                              extra_sections=extra, misses=measured_misses(build))

@@ -2,7 +2,8 @@
 
 ``parse_unit("1ns", "time")`` -> 1e-9; ``format_unit(1e-9, "time")`` -> "1ns".
 ``capacitive_load_unit (1,pf)`` goes through parse_capacitive_load_unit and
-format_capacitive_load_unit. An unknown unit string is an error, never a default.
+format_capacitive_load_unit. An unknown unit string, or one without its number
+("ns" for "1ns"), is an error, never a default.
 """
 from __future__ import annotations
 
@@ -53,7 +54,10 @@ def parse_unit(text: str, quantity: str) -> float:
     match = _UNIT_RE.fullmatch(text)
     if not match:
         raise UnitError(f"unknown unit {text!r}: expected a number and a unit such as 1n{symbol}")
-    scale = float(match.group(1)) if match.group(1) else 1.0
+    if match.group(1) is None:
+        raise UnitError(f"unit {text!r} has no number: Liberty writes a number before the unit,"
+                        f" such as 1n{symbol}")
+    scale = float(match.group(1))
     if scale <= 0:
         raise UnitError(f"unit {text!r}: scale must be positive")
     return scale * _prefix_factor(match.group(2), symbol, text)

@@ -1,34 +1,58 @@
 """The list of unmet figures: UNMET.md's rows plus the misses this build measured.
 
 UNMET.md holds what the specification asks for and is not built yet; the
-measured misses come from the run's own results (build/results, and
-build/reports/checks.json), by library, cell, arc and supply, with their errors.
+measured misses come from the run's own records (build/results: the arcs the
+leave-out check left out) and its checks (build/reports/checks.json: every
+failed check and every miss a check lists, such as points below a declared
+min_capacitance), by library, cell, arc and supply, with their errors.
+A missing or garbled input is an error (UnmetError), never an empty list.
 """
 from __future__ import annotations
 
 import json
 from pathlib import Path
 
+from pisublib.verify.run_checks import LIBRARIES
+
+
+class UnmetError(RuntimeError):
+    """An input of the unmet list that is missing or cannot be read."""
+
+
+def _read_json(path: Path):
+    if not path.is_file():
+        raise UnmetError(f"{path} is missing: run `make` (or `make checks`) first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise UnmetError(f"{path}: not JSON ({exc})") from exc
+
+
+def left_out_rows(build: Path) -> list[str]:
+    rows = []
+    for name in LIBRARIES.values():
+        path = build / "results" / f"{name}.json"
+        record = _read_json(path)
+        if "left_out" not in record:
+            raise UnmetError(f"{path}: no left_out list (the leave-out check did not run)")
+        rows += [_row(m, "left out of the written library") for m in record["left_out"]]
+    return rows
+
+
+def check_rows(build: Path) -> list[str]:
+    results = _read_json(build / "reports" / "checks.json")
+    if not isinstance(results, list) or not results:
+        raise UnmetError(f"{build / 'reports' / 'checks.json'}: no check results")
+    rows = []
+    for r in results:
+        if not r["passed"]:
+            rows.append(f"- check {r['gate']} ({r['subject']}) failed: {r['summary']}")
+        rows += [f"- {r['gate']} ({r['subject']}): {extra}" for extra in r.get("figures", {}).get("listed_misses", [])]
+    return rows
+
 
 def measured_misses(build: Path) -> list[str]:
-    rows = []
-    for path in sorted((build / "results").glob("*.json")):
-        misses = json.loads(path.read_text()).get("misses")
-        if misses is None:
-            rows.append(f"- {path.name}: no direct-run check recorded (the candidate check did not run)")
-            continue
-        for m in misses["left_out"]:
-            rows.append(_row(m, "left out of the written library"))
-        for m in misses["first_interval"]:
-            rows.append(_row(m, "first load interval, listed and not gated"))
-    checks = build / "reports" / "checks.json"
-    if checks.is_file():
-        for r in json.loads(checks.read_text()):
-            if not r["passed"]:
-                rows.append(f"- check {r['gate']} ({r['subject']}) failed: {r['summary']}")
-            for extra in r.get("figures", {}).get("listed_misses", []):
-                rows.append(f"- {r['gate']} ({r['subject']}): {extra}")
-    return rows
+    return left_out_rows(build) + check_rows(build)
 
 
 def _row(m: dict, why: str) -> str:
@@ -38,8 +62,9 @@ def _row(m: dict, why: str) -> str:
 
 
 def render(unmet_md: Path, build: Path) -> str:
-    text = unmet_md.read_text() if unmet_md.is_file() else "UNMET.md is missing\n"
+    if not unmet_md.is_file():
+        raise UnmetError(f"{unmet_md} is missing")
     rows = measured_misses(build)
-    text += "\n## Measured misses of this build\n\n"
+    text = unmet_md.read_text() + "\n## Measured misses of this build\n\n"
     text += "\n".join(rows) + "\n" if rows else "(none recorded by this build)\n"
     return text

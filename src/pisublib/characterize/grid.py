@@ -20,6 +20,11 @@ from pisublib.characterize import window
 from pisublib.kit.netlist import read_subckt
 
 REFERENCE_CELL = "sg13g2_inv_1"
+SIGNIFICANT_DIGITS = 4          # of an index value that pisublib inserts
+
+
+class GridError(ValueError):
+    """An index interval that cannot be split."""
 
 
 @dataclass(frozen=True)
@@ -45,6 +50,18 @@ class SlewFactor:
                 f"{REFERENCE_CELL} output transitions at {self.vdd:g} V and {self.nominal_vdd:g} V "
                 f"driving {self.load * 1e12:g} pF from a {self.input_transition * 1e9:g} ns input "
                 f"({parts}), rounded up to two significant digits")
+
+
+def geometric_midpoint(lo: float, hi: float) -> float:
+    """sqrt(lo * hi) rounded to SIGNIFICANT_DIGITS; strictly inside (lo, hi) or an error."""
+    if not 0 < lo < hi:
+        raise GridError(f"interval ({lo!r}, {hi!r}) is not increasing and positive")
+    exact = math.sqrt(lo * hi)
+    digits = SIGNIFICANT_DIGITS - 1 - math.floor(math.log10(exact))
+    mid = round(exact, digits)
+    if not lo < mid < hi:
+        raise GridError(f"interval ({lo!r}, {hi!r}) is too narrow to split at {SIGNIFICANT_DIGITS} digits")
+    return mid
 
 
 def round_up_2sig(x: float) -> float:

@@ -9,7 +9,7 @@ from pisublib.characterize.arcs import Arc, arcs_from_function
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.tables import arc_tables, greatest, pin_capacitance
-from pisublib.characterize.tasks import SweepResult, SweepTask, run_tasks
+from pisublib.characterize.tasks import SweepResult, SweepTask, grid_points, run_tasks
 from pisublib.characterize.truth import check_function
 from pisublib.kit.header import CellView
 from pisublib.kit.netlist import read_subckt
@@ -35,13 +35,15 @@ def plan_cell(view: CellView, area: float, corner: Corner, netlist: Path, run_di
 
 def sweep_tasks(plans: list[CellPlan], corner: Corner, grid: Grid, netlist: Path,
                 th: measure.Thresholds, run_dir: Path) -> list[SweepTask]:
-    return [SweepTask(arc, edge, corner, grid, netlist, th,
+    return [SweepTask(arc, edge, corner, grid_points(grid), netlist, th,
                       run_dir / plan.view.name / f"{arc.pin}_{edge}")
             for plan in plans for arc in plan.arcs for edge in EDGES]
 
 
 def cell_data(plan: CellPlan, results: dict[tuple[str, str], SweepResult], corner: Corner,
-              grid: Grid) -> CellData:
+              grid: Grid, floor: float | None = None) -> CellData:
+    """floor: the output's load floor (characterize.domain), when it has one; otherwise the output's
+    min_capacitance is the grid's first load, as the shipped library writes it."""
     pins, arcs = [], []
     for arc in plan.arcs:
         by_edge = {e: results[(arc.pin, e)].points for e in EDGES}
@@ -50,18 +52,19 @@ def cell_data(plan: CellPlan, results: dict[tuple[str, str], SweepResult], corne
                             fall_capacitance=fall, max_transition=grid.slews[-1]))
         arcs.append(arc_tables(arc, by_edge, grid))
     pins.append(PinData(plan.view.output, "output", function=plan.view.function,
-                        max_capacitance=grid.loads[-1], arcs=arcs))
+                        max_capacitance=grid.loads[-1],
+                        min_capacitance=grid.loads[0] if floor is None else floor, arcs=arcs))
     return CellData(plan.view.name, plan.area, pins)
 
 
 def characterise(plans: list[CellPlan], corner: Corner, grid: Grid, netlist: Path,
-                 th: measure.Thresholds, run_dir: Path, jobs: int,
-                 comment: str | None = None) -> tuple[LibraryData, list[SweepResult]]:
+                 th: measure.Thresholds, run_dir: Path, jobs: int, comment: str | None = None,
+                 floors: dict[str, float] | None = None) -> tuple[LibraryData, list[SweepResult]]:
     tasks = sweep_tasks(plans, corner, grid, netlist, th, run_dir)
     results = run_tasks(tasks, jobs)
     cells = []
     for plan in plans:
         mine = {(r.task.arc.pin, r.task.in_edge): r for r in results if r.task.arc.cell == plan.view.name}
-        cells.append(cell_data(plan, mine, corner, grid))
+        cells.append(cell_data(plan, mine, corner, grid, (floors or {}).get(plan.view.name)))
     point = OperatingPoint(corner.liberty_name, 1.0, corner.temperature, corner.vdd)
     return LibraryData(corner.liberty_name, point, cells, comment), results

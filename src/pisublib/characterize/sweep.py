@@ -7,6 +7,7 @@ then the sweep fails naming the cell, arc and point.
 """
 from __future__ import annotations
 
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +45,24 @@ class PointResult:
     transition: float
     out_edge: str
     input_charge: float  # charge the input source delivered, C (sign as ngspice gives i(vin))
+
+
+@dataclass
+class Cost:
+    """What a set of ngspice runs took: transient analyses run (retries included) and the CPU
+    seconds of the ngspice processes (user + system, from the worker's child-process usage)."""
+    transients: int = 0
+    cpu_seconds: float = 0.0
+
+    def add(self, other: "Cost") -> "Cost":
+        self.transients += other.transients
+        self.cpu_seconds += other.cpu_seconds
+        return self
+
+
+def _child_cpu_seconds() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def connections(subckt: Subckt, arc: Arc) -> list[str]:
@@ -109,14 +128,19 @@ def measure_point(path: Path, point: Point, arc: Arc, in_edge: str, vdd: float,
 
 
 def sweep_arc(subckt: Subckt, arc: Arc, in_edge: str, points: list[Point], corner: Corner,
-              netlist: Path, th: measure.Thresholds, run_dir: Path) -> list[PointResult]:
+              netlist: Path, th: measure.Thresholds, run_dir: Path,
+              cost: Cost | None = None) -> list[PointResult]:
+    """All points in one ngspice process; cost, when given, counts the transients and CPU seconds."""
+    cost = cost if cost is not None else Cost()
     results: dict[int, PointResult] = {}
     pending = dict(enumerate(points))
     errors: dict[int, str] = {}
     for attempt in range(RETRIES + 1):
         order = sorted(pending)
         deck = render_sweep(subckt, arc, in_edge, [pending[i] for i in order], corner, netlist, th)
+        started = _child_cpu_seconds()
         run_deck(deck, run_dir, name=f"sweep_try{attempt}.sp")
+        cost.add(Cost(len(order), _child_cpu_seconds() - started))
         for k, i in enumerate(order):
             try:
                 results[i] = measure_point(run_dir / f"point_{k:03d}.dat", pending[i], arc, in_edge,

@@ -20,7 +20,7 @@ from pathlib import Path
 from pisublib.characterize import measure
 from pisublib.characterize.arcs import Arc
 from pisublib.characterize.corner import Corner
-from pisublib.characterize.sweep import Point, PointResult, sweep_arc
+from pisublib.characterize.sweep import Cost, Point, PointResult, sweep_arc
 from pisublib.kit.netlist import Subckt
 
 MARGIN = 3.0
@@ -33,16 +33,17 @@ def first_tail_guess(vdd: float) -> float:
 
 
 def probe(subckt: Subckt, arc: Arc, in_edge: str, slew: float, load: float, corner: Corner,
-          netlist: Path, th: measure.Thresholds, run_dir: Path) -> PointResult:
+          netlist: Path, th: measure.Thresholds, run_dir: Path, cost: Cost | None = None) -> PointResult:
     point = Point(slew, load, first_tail_guess(corner.vdd))
-    return sweep_arc(subckt, arc, in_edge, [point], corner, netlist, th, run_dir)[0]
+    return sweep_arc(subckt, arc, in_edge, [point], corner, netlist, th, run_dir, cost)[0]
 
 
-def grid_points(slews: list[float], loads: list[float], settle: float) -> list[Point]:
-    """settle: the probe's delay plus two transitions at the largest load."""
-    cmax = max(loads)
+def first_pass_points(points: list[tuple[float, float]], settle: float) -> list[Point]:
+    """(input transition, load) pairs with the first pass's tails; settle: the probe's delay plus
+    two transitions at the largest load."""
+    cmax = max(c for _, c in points)
     c0 = 0.1 * cmax
-    return [Point(s, c, MARGIN * settle * (c + c0) / (cmax + c0)) for s in slews for c in loads]
+    return [Point(s, c, MARGIN * settle * (c + c0) / (cmax + c0)) for s, c in points]
 
 
 def refined(point: Point, first: PointResult, in_edge: str, th: measure.Thresholds) -> Point:

@@ -1,11 +1,10 @@
 """The kit's standard-cell SPICE netlist: subcircuit ports and transistors.
 
-A copy of the netlist with one device changed (a planted fault) is read by the
-same code, so every function takes the netlist path.
+Every function takes the netlist path: a netlist that the user names (the
+characterise command's --netlist) is read by the same code as the kit's.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,19 +73,3 @@ def read_subckt(netlist: Path, cell: str) -> Subckt:
         raise KitError(f"cell {cell!r} not in {netlist}")
     return cells[cell]
 
-
-def with_length_scaled(netlist: Path, cell: str, device: str, factor: float, out: Path) -> Path:
-    """Write a copy of the netlist where one transistor's l= is multiplied by factor."""
-    text = Path(netlist).read_text()
-    block = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", text, re.M | re.S | re.I)
-    if block is None:
-        raise KitError(f"cell {cell!r} not in {netlist}")
-    dev = re.search(rf"^{re.escape(device)} .*?\bl=([0-9.eE+-]+)(n|u)?", block.group(0), re.M)
-    if dev is None:
-        raise KitError(f"device {device!r} with an l= parameter not in {cell}")
-    scale = {"n": 1e-9, "u": 1e-6, None: 1.0}[dev.group(2)]
-    new_l = float(dev.group(1)) * scale * factor
-    start = block.start() + dev.start(1)
-    end = block.start() + dev.end(0)
-    out.write_text(text[:start] + f"{new_l:.6e}" + text[end:])
-    return out

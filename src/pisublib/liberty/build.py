@@ -149,8 +149,9 @@ def _pin_group(pin: PinData, header: Library, cell: str) -> Group:
             items.append(_num(name, value, scale))
     if pin.function is not None:
         items.append(_attr("function", pin.function, True))
-    if pin.max_capacitance is not None:
-        items.append(_num("max_capacitance", pin.max_capacitance, cap))
+    for name, value in (("max_capacitance", pin.max_capacitance), ("min_capacitance", pin.min_capacitance)):
+        if value is not None:
+            items.append(_num(name, value, cap))
     where = f"cell {cell} pin {pin.name}"
     items += [_timing_group(a, header, f"{where} arc from {a.related_pin}") for a in pin.arcs]
     args, quoted = _name_arg(pin.name)

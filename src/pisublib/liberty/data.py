@@ -36,6 +36,7 @@ class PinData:
     max_transition: float | None = None
     function: str | None = None
     max_capacitance: float | None = None
+    min_capacitance: float | None = None   # an output's declared load floor (characterize.domain)
     arcs: list[ArcData] = field(default_factory=list)
 
 

@@ -93,6 +93,7 @@ class Pin:
     fall_capacitance: float | None = None
     max_transition: float | None = None
     max_capacitance: float | None = None
+    min_capacitance: float | None = None
     timings: list[Timing] = field(default_factory=list)
     line: int = 0
 

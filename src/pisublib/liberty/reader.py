@@ -167,6 +167,7 @@ def read_pin(ctx: _Context, group: Group, name: str) -> Pin:
                fall_capacitance=_attr_number(ctx, group, "fall_capacitance", cap),
                max_transition=_attr_number(ctx, group, "max_transition", time),
                max_capacitance=_attr_number(ctx, group, "max_capacitance", cap),
+               min_capacitance=_attr_number(ctx, group, "min_capacitance", cap),
                timings=[read_timing(ctx, t) for t in group.groups("timing")], line=group.line)
 
 

@@ -1,3 +1,6 @@
+{% macro ns(x) %}{{ "%.6g" % (x * 1e9) }}{% endmacro %}
+{% macro ff(x) %}{{ "%.6g" % (x * 1e15) }}{% endmacro %}
+{% macro pct(x) %}{{ "%.2f" % (x * 100) }} %{% endmacro %}
 # pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
 
 Made by `{{ command }}` on {{ date }} at commit {{ commit }}; every figure below comes from that run's
@@ -10,23 +13,87 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 | {{ r.gate }} | {{ r.subject }} | {{ "PASS" if r.passed else "FAIL" }} | {{ r.summary | replace("|", "/") | truncate(300) }} |
 {% endfor %}
 
-## Input-transition index below threshold
+## Index grids
+The specification asks that the index grids match the shipped header's. Each written template holds
+every index value of the shipped TIMING_DELAY_7x7ds1 template exactly (at a supply below the nominal
+one, its input transitions times the stated factor), and more: a refinement pass, run before the
+final sweep, inserts the geometric midpoint of each interval where the interpolation of the nodes
+misses a training point on a grid line by more than half the specification's bound (2.5 % or 1 ps),
+over a fixed number of rounds with a fixed cap of inserted values per axis. Round 1 trains on the
+shipped (or scaled) grid itself; its worst miss, below, is what bilinear interpolation on that grid
+alone gives at those points in this run.
+
 {% for lib in libraries %}
-{% if lib.slew_factor %}
-- {{ lib.library }}: {{ lib.slew_factor.text }}.
+{% set rec = lib.record %}
+### {{ lib.library }} ({{ rec.vdd }} V)
+{% if rec.slew_factor %}
+- Input-transition index: {{ rec.slew_factor.text }}.
 {% else %}
-- {{ lib.library }}: the shipped TIMING_DELAY_7x7ds1 grid, unscaled.
+- Input-transition index: the shipped one (the nominal supply).
 {% endif %}
+- Template {{ rec.grid.template }}, {{ rec.grid.slews | length }} x {{ rec.grid.loads | length }} (* inserted by this run):
+  - index_1 (ns): {% for v in rec.grid.slews %}{{ ns(v) }}{% if v not in rec.base_grid.slews %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}
+
+  - index_2 (fF): {% for v in rec.grid.loads %}{{ ff(v) }}{% if v not in rec.base_grid.loads %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}
+
+{% for i in rec.refinement.inserted %}
+- Round {{ i.round }} inserted {{ ns(i.value) + " ns into index_1" if i.axis == "index_1" else ff(i.value) + " fF into index_2" }}
+  (interval {{ ns(i.lo) if i.axis == "index_1" else ff(i.lo) }} to {{ ns(i.hi) if i.axis == "index_1" else ff(i.hi) }}): {{ i.cause.label }}.
+{% endfor %}
+{% for cell, value in rec.domain.floors.items() %}
+- Inserted {{ ff(value) }} fF into index_2 as the declared load floor of {{ cell }} (below).
+{% endfor %}
+{% if rec.refinement.unresolved %}
+- After the last round, {{ rec.refinement.unresolved | length }} training-point misses remained (rounds or cap spent); the unseen-points gate judges the result.
+{% else %}
+- After the last round no training point missed half the bound.
+{% endif %}
+{% set first = rec.refinement.rounds[0] %}
+- Round 1, on the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid: {% if first.worst %}worst training-point error {{ pct(first.worst.relative_error) }}: {{ first.worst.label }}{% else %}no training point missed half the bound{% endif %}.
+- Rounds: {% for r in rec.refinement.rounds %}round {{ r.round }} on a {{ r.grid[0] }}x{{ r.grid[1] }} grid, {{ r.training_points }} training points an arc and edge, {{ r.misses }} misses{% if not loop.last %}; {% endif %}{% endfor %}.
+- ngspice cost of this run ({{ "points" }} = arc x edge x point; transients include both passes and retries):
+  the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid alone{{ ", with the declared floors," if rec.domain.floors else "" }} (round 1's node sweep) {{ rec.costs.shipped_grid.points }} points, {{ rec.costs.shipped_grid.transients }} transients, {{ "%.1f" % rec.costs.shipped_grid.cpu_seconds }} CPU s;
+  with refinement: domain probe {{ rec.costs.domain_probe.points }} points, {{ "%.1f" % rec.costs.domain_probe.cpu_seconds }} CPU s;
+  refinement rounds {{ rec.costs.refinement.points }} points, {{ "%.1f" % rec.costs.refinement.cpu_seconds }} CPU s;
+  final sweep {{ rec.costs.final_sweep.points }} points, {{ rec.costs.final_sweep.transients }} transients, {{ "%.1f" % rec.costs.final_sweep.cpu_seconds }} CPU s.
+
+{% endfor %}
+## Declared load floors (min_capacitance)
+At a supply below threshold, a slow input and a light load give delays that change sign (the output
+crosses 50 % before the input does), and near that zero line no table meets the relative bound. Each
+output pin carries min_capacitance: the grid's first load where every delay of the cell is positive
+at the largest input transition over the first load interval, or else the smallest probe load from
+which they all are (measured by this run's domain probe). The unseen-points gate covers loads from it
+up; the points below it are run and each miss stands on the unmet list.
+{% for lib in libraries %}
+{% for f in lib.floors %}
+- {{ lib.library }} {{ f.cell }}/{{ f.pin }}: min_capacitance {{ ff(f.value) }} fF.
+{% endfor %}
+{% for p in lib.probes %}
+  - {{ p.cell }} {{ p.pin }} input {{ p.in_edge }} at {{ ns(p.slew) }} ns: {% if p.below %}delay {{ ns(p.below[1]) }} ns at {{ ff(p.below[0]) }} fF, {% endif %}{{ ns(p.at[1]) }} ns at {{ ff(p.at[0]) }} fF.
+{% endfor %}
 {% endfor %}
 
-## Kit median (1.20 V against the shipped typical corner, all 49 points of every table)
-{% for kind, value in medians.items() %}
-- {{ kind }}: median error {{ "%.1f" % (value * 100) }} % (limit 25 %)
+## Kit median (1.20 V against the shipped typical corner at the 49 shipped nodes of every table)
+{% for kind, value in kit_median.medians.items() %}
+- {{ kind }}: median error {{ "%.1f" % (value * 100) }} % over every table of the type (limit 25 %)
 {% endfor %}
+{% if kit_median.table_medians %}
+- Each table's own median is judged against the same limit: {{ kit_median.table_medians | length }} tables, greatest {{ "%.1f" % ((kit_median.table_medians.values() | max) * 100) }} %.
+{% endif %}
 
 ## Unseen points
+Direct runs (an ngspice deck of the check's own, measured by `.meas`) at the gate's fixed positions:
+at least one point in every interval of each axis of the refined grid, the four corner cells among
+them, at fractions that neither the refinement pass nor the leave-out check ran.
 {% for r in unseen %}
-- {{ r.subject }}: {{ r.figures.points }} gated comparisons, worst error {{ "%.2f" % (r.figures.worst_relative * 100) }} % ({{ "%.2f" % r.figures.worst_of_allowed }} of the bound, at {{ r.figures.worst_at }}); first load interval: {{ r.figures.first_interval_misses }} of {{ r.figures.first_interval_rows }} comparisons miss, worst {{ "%.1f" % (r.figures.first_interval_worst_relative * 100) }} % (listed on the unmet list, not gated). At {{ r.figures.on_grid_rows }} grid nodes the same decks agree with the table within {{ "%.3f" % (r.figures.on_grid_worst_relative * 100) }} % ({{ "%.3g" % (r.figures.on_grid_worst_abs * 1e12) }} ps at most), so the off-grid errors are the grid's bilinear interpolation.
+{% set f = r.figures %}
+- {{ r.subject }}: {{ f.points }} gated comparisons over {{ f.tables }} tables ({{ f.per_table_min }} to {{ f.per_table_max }} a table); worst error {{ pct(f.worst_relative) }} ({{ "%.2f" % f.worst_of_allowed }} of the bound, at {{ f.worst_at }}).
+  {% if f.first_interval_points %}Inside the shipped first load interval (1 fF to 23.4 fF): {{ f.first_interval_points }} comparisons, worst {{ pct(f.first_interval_worst_relative) }}.{% else %}No gated point inside 1 fF to 23.4 fF.{% endif %}
+
+  {% if f.outside_rows %}Below the declared floors: {{ f.outside_rows }} comparisons, {{ f.outside_misses }} miss, worst {{ pct(f.outside_worst_relative) }} (each miss on the unmet list).{% else %}No point lies below a declared floor.{% endif %}
+
+  At {{ f.on_grid_nodes }} grid nodes ({{ f.on_grid_rows }} comparisons) the same decks agree with the tables within {{ "%.3f" % (f.on_grid_worst_relative * 100) }} % ({{ "%.3g" % (f.on_grid_worst_abs * 1e12) }} ps at most).
 {% endfor %}
 
 ## Pin capacitance (written, from the transient sweeps' input charge)

@@ -208,14 +208,20 @@ def cell_arcs(cell: Cell) -> list[Arc]:
 
 
 def switching_time(lib: Library) -> float:
-    """The greatest output transition at the library's first grid point, over all timing groups."""
-    times = [t.values[0, 0] for cell in lib.cells.values() for pin in cell.pins.values()
-             for timing in pin.timings for kind, t in timing.tables.items()
-             if kind in ("rise_transition", "fall_transition")]
-    times = [x for x in times if math.isfinite(x) and x > 0]
-    if not times:
+    """The greatest output transition at the library's first grid point, over all timing groups.
+
+    A first value that is not a finite positive time raises, naming its cell, pin and table.
+    """
+    firsts = [(float(timing.tables[kind].values[0, 0]), f"{cell.name}/{pin.name} ({timing.related_pin}) {kind}")
+              for cell in lib.cells.values() for pin in cell.pins.values() for timing in pin.timings
+              for kind in ("rise_transition", "fall_transition") if kind in timing.tables]
+    bad = [f"{where} = {x}" for x, where in firsts if not (math.isfinite(x) and x > 0)]
+    if bad:
+        raise EntryError(f"{lib.source}: transition tables whose first value is not a positive time: "
+                         f"{'; '.join(bad)}")
+    if not firsts:
         raise EntryError(f"{lib.source}: no transition table to set the RC run's resistor from")
-    return max(times)
+    return max(x for x, _ in firsts)
 
 
 def largest_written_cap(lib: Library) -> float:
@@ -376,15 +382,18 @@ def sense_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
     for cell in lib.cells.values():
         inputs = input_pins(cell)
         for out in (p for p in cell.pins.values() if p.direction == "output"):
-            groups = {t.related_pin: t for t in out.timings}
+            groups: dict[str, list[str | None]] = {}
+            for t in out.timings:
+                groups.setdefault(t.related_pin, []).append(t.timing_sense)
             for related in sorted(set(inputs) | set(groups)):
-                timing = groups.get(related)
-                written = timing.timing_sense if timing else None
+                senses = groups.get(related, [])
+                written = " and ".join(x or "no timing_sense" for x in senses) if senses else None
                 got = rc.values.get((cell.name, related)) if rc else None
                 note = why if rc is None else rc.failed.get((cell.name, related), "no RC run of this pin")
                 for e in EDGES:
                     measured = sense_from_edges(e, got[e][1]) if got else None
-                    passed = written is not None and written == measured
+                    # every timing group of this pin (one per `when`, if several) must give the run's sense
+                    passed = bool(senses) and measured is not None and all(x == measured for x in senses)
                     items.append(EntryItem(lib.name, cell.name, f"{related}->{out.name}", "timing_sense", e,
                                            passed, 0.0 if passed else math.inf, written or "",
                                            measured or note))
@@ -394,7 +403,11 @@ def sense_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
 def function_items(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> list[EntryItem]:
     items = []
     for cell in lib.cells.values():
-        for out in (p for p in cell.pins.values() if p.direction == "output"):
+        outputs = [p for p in cell.pins.values() if p.direction == "output"]
+        if not outputs:
+            items.append(EntryItem(lib.name, cell.name, "-", "function", "-", False, math.nan, "",
+                                   "no output pin written"))
+        for out in outputs:
             items.append(function_item(lib.name, cell, out.name, out.function, corner, netlist,
                                        run_dir / f"truth_{cell.name}_{out.name}"))
     return items
@@ -411,7 +424,10 @@ def function_item(lib: str, cell: Cell, output: str, function: str | None, corne
         simulated = simulated_truth(sub, output, corner, netlist, run_dir)
     except (paths.KitError, FunctionError, TruthError, SimError) as exc:
         return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function, str(exc))
-    wrong = [vec for vec in simulated if expected.get(vec) != simulated[vec]]
+    if set(simulated) != set(expected):
+        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function,
+                         f"DC run gave {len(simulated)} vectors, the function {len(expected)}")
+    wrong = [vec for vec in simulated if expected[vec] != simulated[vec]]
     shown = ", ".join("".join("1" if b else "0" for b in vec) for vec in wrong)
     measured = f"DC run agrees on all {len(simulated)} vectors of {inputs}" if not wrong else \
         f"DC run differs at {inputs} = {shown}"

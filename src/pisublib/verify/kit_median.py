@@ -2,22 +2,28 @@
 
 For every cell of the written library, every timing group (keyed by output
 pin, related_pin, timing_type and when) and each of cell_rise, cell_fall,
-rise_transition and fall_transition, the written table is compared point by
-point with the shipped typical corner's table of the same cell, arc and type:
-relative error |ours - kit| / |kit| at every point (49 on the 7x7 template).
+rise_transition and fall_transition, the written table is compared with the
+shipped typical corner's table of the same cell, arc and type at the shipped
+table's nodes (49 on the 7x7 template): relative error |ours - kit| / |kit|
+at every node. The written template may hold more index values than the
+shipped one (every shipped value kept, with values inserted between them);
+the written rows and columns whose index values equal the shipped ones
+(relative 1e-9, in SI) are taken exactly, with no interpolation.
 
-The gate pools the points of all tables of one type (over all cells and arcs)
-and takes their median; each type's median must be at most the
-specification's median limit for plain (not extracted) netlists, 25 %. The
-per-table median is reported as information and not judged.
+Each table's own median over its shipped nodes must be at most the
+specification's median limit for plain (not extracted) netlists, 25 %, so one
+table off by a factor of 2 fails even when the others pass. The median over
+every node of every table of one type (pooled over all cells and arcs) is
+reported per type and held to the same limit.
 
 Nothing is skipped: a cell, timing group, arc (related_pin) or table that is
-in one library and not in the other, two timing groups with the same key,
-index grids that differ (compared in SI, relative 1e-9), timing senses that
-differ, and a value that is not finite each fail the gate. A timing group of
-the kit with a `when` condition that the written library does not carry is
-not required, as long as the written library has an arc from that related_pin
-on that output.
+in one library and not in the other, two timing groups with the same key, a
+shipped index value missing from the written index (or matched by more than
+one written value), timing senses that differ, a value that is not finite and
+a `when` condition that cannot be read each fail the gate, naming what failed.
+A timing group of the kit with a `when` condition that the written library
+does not carry is not required, as long as the written library has an arc
+from that related_pin on that output.
 """
 from __future__ import annotations
 
@@ -28,7 +34,7 @@ import numpy as np
 
 from pisublib.kit.functions import FunctionError, truth_table
 from pisublib.liberty.library import Cell, Library, Table, Timing
-from pisublib.verify.gates import Verdict, judge, median
+from pisublib.verify.gates import Verdict, judge, median, worst
 
 KIT_MEDIAN_LIMIT = 0.25      # the specification: median error at most 25 % for plain netlists
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -38,13 +44,13 @@ GATE = "kit median (plain netlists, 25 %)"
 
 @dataclass(frozen=True)
 class Row:
-    """One table of one timing group: the relative error at each point, or the problem that stops it."""
+    """One table of one timing group: the relative error at each shipped node, or the problem that stops it."""
     cell: str
     output: str
     related_pin: str
     when: str | None
     kind: str
-    errors: tuple[float, ...]          # |ours - kit| / |kit|, row-major over (index_1, index_2)
+    errors: tuple[float, ...]          # |ours - kit| / |kit|, row-major over the shipped (index_1, index_2)
     problem: str | None = None
 
     @property
@@ -54,7 +60,7 @@ class Row:
 
     @property
     def median(self) -> float:
-        """The table's own median error (information, not judged); NaN when the table has a problem."""
+        """The table's own median error over the shipped nodes (judged); NaN when the table has a problem."""
         if self.problem or not self.errors:
             return math.nan
         return median(list(self.errors))
@@ -62,7 +68,7 @@ class Row:
 
 @dataclass(frozen=True)
 class KindMedian:
-    """The judged figure: the median over every point of every table of one type."""
+    """The per-type figure of the report: the median over every node of every table of one type."""
     kind: str
     median: float
     tables: int
@@ -73,44 +79,85 @@ class KindMedian:
         return self.kind
 
 
+class WhenError(ValueError):
+    """A `when` condition that cannot be read as a function of the cell's inputs."""
+
+
 def _when_key(when: str | None, inputs: list[str]) -> object:
     """A when condition by its truth table over the cell's inputs (so 'A&!B' matches 'A * B\\'')."""
     if when is None:
         return None
     try:
         table = truth_table(when, sorted(inputs))
-    except FunctionError:
-        return ("unparsed", " ".join(when.split()))
+    except FunctionError as exc:
+        raise WhenError(f"when condition {when!r} cannot be read: {exc}") from None
     return tuple(sorted(table.items()))
 
 
-def _groups(cell: Cell) -> tuple[dict[tuple, tuple[str, Timing]], list[str]]:
-    """(output, related_pin, timing_type, when key) -> (output, timing); and duplicate keys."""
+@dataclass
+class _Groups:
+    """A cell's timing groups by (output, related_pin, timing_type, when key); its arcs; its problems."""
+    found: dict[tuple, tuple[str, Timing]]
+    arcs: set[tuple[str, str]]
+    problems: list[str]
+
+
+def _groups(cell: Cell) -> _Groups:
     inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
-    found: dict[tuple, tuple[str, Timing]] = {}
-    duplicates = []
+    groups = _Groups({}, set(), [])
     for pin in cell.pins.values():
         for t in pin.timings:
-            key = (pin.name, t.related_pin, t.timing_type, _when_key(t.when, inputs))
-            if key in found:
-                duplicates.append(f"{cell.name} {t.related_pin}->{pin.name} ({t.timing_type}, "
-                                  f"when {t.when}) appears twice")
-            found[key] = (pin.name, t)
-    return found, duplicates
+            groups.arcs.add((pin.name, t.related_pin))
+            try:
+                key = (pin.name, t.related_pin, t.timing_type, _when_key(t.when, inputs))
+            except WhenError as exc:
+                groups.problems.append(f"{cell.name} {t.related_pin}->{pin.name}: {exc}")
+                continue
+            if key in groups.found:
+                groups.problems.append(f"{cell.name} {t.related_pin}->{pin.name} ({t.timing_type}, "
+                                       f"when {t.when}) appears twice")
+            groups.found[key] = (pin.name, t)
+    return groups
 
 
 def _problem_rows(cell: str, output: str, related: str, when: str | None, problem: str) -> list[Row]:
     return [Row(cell, output, related, when, kind, (), problem) for kind in TABLE_KINDS]
 
 
-def _grid_problem(ours: Table, kit: Table) -> str | None:
-    for name in ("index_1", "index_2"):
-        a, b = getattr(ours, name), getattr(kit, name)
-        if a.shape != b.shape or not np.allclose(a, b, rtol=GRID_RTOL, atol=0.0):
-            return f"{name} differs: ours {list(a)}, kit {list(b)}"
-    if ours.values.shape != kit.values.shape:
-        return f"values shape differs: ours {ours.values.shape}, kit {kit.values.shape}"
-    return None
+class NodeError(ValueError):
+    """The written table does not hold the shipped table's nodes."""
+
+
+def shipped_positions(written: np.ndarray, shipped: np.ndarray, name: str) -> list[int]:
+    """Position in the written index of each shipped index value (relative GRID_RTOL, in SI).
+
+    Raises NodeError naming the shipped value when it is missing from the written index, matched by
+    more than one written value, or out of order there."""
+    if len(shipped) == 0 or len(written) == 0:
+        raise NodeError(f"{name} is empty: ours {list(written)}, kit {list(shipped)}")
+    positions = []
+    for value in shipped:
+        hits = np.flatnonzero(np.isclose(written, value, rtol=GRID_RTOL, atol=0.0))
+        if len(hits) == 0:
+            raise NodeError(f"{name} differs: the shipped value {value:.9g} is not in the written "
+                            f"{name} {list(written)}")
+        if len(hits) > 1:
+            raise NodeError(f"{name}: the shipped value {value:.9g} matches {len(hits)} written values")
+        positions.append(int(hits[0]))
+    if positions != sorted(positions):
+        raise NodeError(f"{name}: the shipped values lie out of order in the written {name} {list(written)}")
+    return positions
+
+
+def shipped_node_values(ours: Table, kit: Table) -> np.ndarray:
+    """The written table's values at the shipped table's nodes (no interpolation)."""
+    for table, side in ((ours, "ours"), (kit, "kit")):
+        if table.values.shape != (len(table.index_1), len(table.index_2)):
+            raise NodeError(f"values shape {table.values.shape} of {side} does not match its index sizes "
+                            f"{len(table.index_1)} x {len(table.index_2)}")
+    rows = shipped_positions(ours.index_1, kit.index_1, "index_1")
+    cols = shipped_positions(ours.index_2, kit.index_2, "index_2")
+    return ours.values[np.ix_(rows, cols)]
 
 
 def table_row(cell: str, output: str, timing: Timing, kit_timing: Timing, kind: str) -> Row:
@@ -119,11 +166,13 @@ def table_row(cell: str, output: str, timing: Timing, kit_timing: Timing, kind: 
     if ours is None or kit is None:
         side = "the written library" if ours is None else "the kit"
         return Row(*where, (), f"no {kind} table in {side}")
-    problem = _grid_problem(ours, kit)
-    if problem:
-        return Row(*where, (), problem)
+    try:
+        at_nodes = shipped_node_values(ours, kit)
+    except NodeError as exc:
+        return Row(*where, (), str(exc))
     with np.errstate(divide="ignore", invalid="ignore"):
-        errors = np.abs(ours.values - kit.values) / np.abs(kit.values)
+        errors = np.abs(at_nodes - kit.values) / np.abs(kit.values)
+    problem = None
     if not (np.all(np.isfinite(ours.values)) and np.all(np.isfinite(kit.values))):
         problem = "a value is not finite"
     elif not np.all(np.isfinite(errors)):
@@ -140,19 +189,17 @@ def _timing_rows(cell: str, output: str, timing: Timing, kit_timing: Timing) -> 
 
 
 def cell_rows(cell: Cell, kit_cell: Cell, kit_source: str) -> list[Row]:
-    ours, ours_dup = _groups(cell)
-    kit, kit_dup = _groups(kit_cell)
+    ours, kit = _groups(cell), _groups(kit_cell)
     rows = []
-    for text in ours_dup + [f"kit: {d}" for d in kit_dup]:
+    for text in ours.problems + [f"kit: {d}" for d in kit.problems]:
         rows += _problem_rows(cell.name, "-", "-", None, text)
-    for key, (output, timing) in ours.items():
-        if key not in kit:
+    for key, (output, timing) in ours.found.items():
+        if key not in kit.found:
             rows += _problem_rows(cell.name, output, timing.related_pin, timing.when,
                                   f"no such timing group in {kit_source}")
         else:
-            rows += _timing_rows(cell.name, output, timing, kit[key][1])
-    ours_arcs = {(k[0], k[1]) for k in ours}
-    for output, related in sorted({(k[0], k[1]) for k in kit} - ours_arcs):
+            rows += _timing_rows(cell.name, output, timing, kit.found[key][1])
+    for output, related in sorted(kit.arcs - ours.arcs):
         rows += _problem_rows(cell.name, output, related, None,
                               "arc in the kit, not in the written library")
     return rows
@@ -185,24 +232,29 @@ def kind_medians(rows: list[Row]) -> list[KindMedian]:
 
 
 def judge_kit_median(rows: list[Row], limit: float = KIT_MEDIAN_LIMIT) -> Verdict:
-    """One verdict; its items are the four table types, each of which must be present and pass."""
-    items = kind_medians(rows)
-    verdict = judge(GATE, items, lambda k: k.median <= limit, lambda k: k.median,
+    """One verdict over every table's own median and each table type's pooled median; every type
+    must be present, every table and type within the limit, and no row may carry a problem."""
+    kinds = kind_medians(rows)
+    verdict = judge(GATE, kinds, lambda k: k.median <= limit, lambda k: k.median,
                     lambda k: k.label, expected=TABLE_KINDS)
+    tables = [r for r in rows if not r.problem]
+    if tables:
+        by_table = judge(GATE, tables, lambda r: r.median <= limit, lambda r: r.median, lambda r: r.label)
+        verdict.failures.extend(by_table.failures)
+    verdict.worst, verdict.worst_value = worst([*tables, *kinds], lambda item: item.median)
     problems = [f"{r.label}: {r.problem}" for r in rows if r.problem]
-    if problems:
-        verdict.failures.extend(problems)
-        verdict.passed = False
+    verdict.failures.extend(problems)
+    verdict.passed = not verdict.failures
     return verdict
 
 
 def describe(rows: list[Row], verdict: Verdict) -> str:
-    """Report text: the judged median per table type, then each table's own median."""
-    lines = [verdict.summary(), "median relative error per table type (judged):"]
-    for k in kind_medians(rows):
-        lines.append(f"  {k.kind:16s} {k.median:8.2%} over {k.tables} tables, {k.points} points")
-    lines.append("median relative error per table (information):")
+    """Report text: each table's own median (judged), then the pooled median per table type."""
+    lines = [verdict.summary(), "median relative error per table, over its shipped nodes (judged):"]
     for r in rows:
         text = f"{r.median:8.2%}" if not r.problem else f"problem: {r.problem}"
         lines.append(f"  {r.label:48s} {text}")
+    lines.append("median relative error per table type, pooled over its tables (judged):")
+    for k in kind_medians(rows):
+        lines.append(f"  {k.kind:16s} {k.median:8.2%} over {k.tables} tables, {k.points} points")
     return "\n".join(lines)

@@ -16,9 +16,26 @@ recognise is a failing verdict that says what failed and where.
 
 Each cell runs in a run folder of its own, <work_dir>/<cell>/; nothing from the
 kit is copied: the tools read the kit's files where they lie.
+
+The gate (check_written_libraries) takes its cells from each written library
+(the cells that library holds) and its schematic from the main job's record of
+that library, build/results/<library>.json, key "netlist": the SPICE netlist
+that was characterised. A missing or garbled record, or one without that key,
+fails naming the file.
+
+Bounds: neither tool offers a count limit on these runs. Read for it: Magic
+8.3's `extract help` and `ext2spice help` (their options set styles,
+thresholds and output forms; `extract stepsize` is a tile size, not a count)
+and netgen 1.5's `help` and its Tcl procedure `lvs` (options -list, -json,
+-blackbox and -noflatten=; it calls `run converge`, which runs the comparison
+to convergence, where `iterate` would run one step). Each run therefore has
+only the outer time limit TOOL_TIMEOUT_S, a guard against a hung tool: a run
+that reaches it is a failing verdict naming the tool and the run folder,
+never a pass.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -27,13 +44,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pisublib.kit import paths
+from pisublib.liberty.model import LibertyError
+from pisublib.liberty.reader import read_library
 from pisublib.verify.tool_scripts import render
 
 MAGIC_DONE = "PISUBLIB-MAGIC-DONE"
 MAGIC_ERROR = "PISUBLIB-MAGIC-ERROR:"
 NETGEN_DONE = "PISUBLIB-NETGEN-DONE"
 NETGEN_ERROR = "PISUBLIB-NETGEN-ERROR:"
-# A guard against a hung tool only: a run that reaches it is a failure, never a pass.
+# A guard against a hung tool only (Magic and netgen take no count limit on these runs):
+# a run that reaches it is a failure naming the tool, never a pass.
 TOOL_TIMEOUT_S = 600
 _CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _DASHES = re.compile(r"^-{20,}(\|-+)?$")
@@ -325,3 +345,50 @@ def check_layouts(cells: list[str], work_dir: Path | str, schematic: Path | str 
     if not cells:
         raise LayoutError("no cells given to the layout check")
     return [check_cell_layout(cell, work_dir, schematic, gds=gds) for cell in cells]
+
+
+# ---------------------------------------------------------------- the gate on the written libraries
+
+def characterised_netlist(record: Path, library: str) -> Path:
+    """The SPICE netlist the main job characterised `library` with, from its results record."""
+    if not record.is_file():
+        raise LayoutError(f"results record of {library} missing: {record}")
+    try:
+        data = json.loads(record.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise LayoutError(f"results record {record} is not JSON: {exc}") from None
+    if not isinstance(data, dict) or data.get("library") != library:
+        found = data.get("library") if isinstance(data, dict) else type(data).__name__
+        raise LayoutError(f"results record {record} is not that of {library} (library: {found!r})")
+    netlist = data.get("netlist")
+    if not isinstance(netlist, str) or not netlist.strip():
+        raise LayoutError(f"results record {record} has no \"netlist\" (the SPICE netlist that was"
+                          f" characterised)")
+    if not Path(netlist).is_absolute():
+        raise LayoutError(f"results record {record}: netlist {netlist!r} is not an absolute path")
+    return Path(netlist)
+
+
+def written_cells(lib: Path) -> tuple[str, list[str]]:
+    """(library name, cell names in the order written) of a written Liberty file."""
+    try:
+        library = read_library(lib)
+    except (LibertyError, OSError) as exc:
+        raise LayoutError(f"written library {lib} cannot be read: {exc}") from None
+    if not library.cells:
+        raise LayoutError(f"written library {lib} holds no cell")
+    return library.name, list(library.cells)
+
+
+def check_written_libraries(libs: dict[str, Path], build: Path | str,
+                            work_dir: Path | str) -> dict[str, list[LayoutVerdict]]:
+    """Per library label: one verdict per cell the written library holds, its layout against the
+    netlist the main job characterised (run folders under <work_dir>/<label>/)."""
+    if not libs:
+        raise LayoutError("no written library given to the layout check")
+    verdicts = {}
+    for label, lib in libs.items():
+        library, cells = written_cells(Path(lib))
+        netlist = characterised_netlist(Path(build) / "results" / f"{library}.json", library)
+        verdicts[label] = check_layouts(cells, Path(work_dir) / label, netlist)
+    return verdicts

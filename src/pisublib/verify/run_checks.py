@@ -6,14 +6,11 @@ failing result naming the error, never a pass.
 from __future__ import annotations
 
 import json
-import math
 import traceback
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from pisublib.flow import DEFAULT_CELLS
-from pisublib.kit import paths
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
 from pisublib.verify.gates import worst
@@ -53,23 +50,66 @@ def lint_check(label: str, lib: Path) -> GateResult:
 
 
 def greatest_error(rows: list[unseen.Comparison], relative: bool = True) -> float:
-    """The greatest relative (or absolute) error of the rows; 0 for no rows, NaN if any is NaN."""
+    """The greatest relative (or absolute) error of the rows; NaN if any is NaN; no rows is an error."""
+    if not rows:
+        raise ValueError("greatest error of no rows")
     _, value = worst(rows, (lambda r: r.relative_error) if relative else (lambda r: r.error))
-    return max(value, 0.0) if not math.isnan(value) else value
+    return value
 
 
-def unseen_check(label: str, lib: Path, work: Path, jobs: int) -> GateResult:
-    verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs)
+def job_record(build: Path, lib: Path) -> dict:
+    """The main job's record of the library (build/results/<library>.json)."""
+    path = build / "results" / f"{lib.stem}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"the main job's record of {lib.name} is missing: {path}")
+    record = json.loads(path.read_text())
+    for key in ("arcs", "left_out"):
+        if key not in record:
+            raise KeyError(f"{path}: no {key!r}")
+    return record
+
+
+def _shipped_first_load_interval() -> tuple[float, float]:
+    from pisublib.kit.header import delay_template, shipped_library
+
+    loads = delay_template(shipped_library()).index_2
+    return float(loads[0]), float(loads[1])
+
+
+def _per_table(rows: list[unseen.Comparison]) -> dict[str, int]:
+    counts: dict[str, int] = {}
+    for r in rows:
+        key = f"{r.cell} {r.pin} input {r.in_edge} {r.quantity}"
+        counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> GateResult:
+    """The gate at the gate's positions on the written library; every arc the job characterised
+    is in it and passes, or is on the record's left-out list."""
+    record = job_record(build, lib)
+    expected = {tuple(a) for a in record["arcs"]}
+    left_out = {(m["cell"], m["pin"], m["in_edge"]) for m in record["left_out"]}
+    verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs, expected=expected, left_out=left_out)
     gated = [r for r in rows if r.gated]
-    listed = unseen.first_interval_misses(rows)
     nodes = unseen.on_grid_rows(rows)
-    figures = dict(points=len(gated), worst_relative=greatest_error(gated),
-                   worst_of_allowed=verdict.worst_value, worst_at=getattr(verdict.worst, "label", None),
-                   on_grid_rows=len(nodes), on_grid_worst_relative=greatest_error(nodes),
-                   on_grid_worst_abs=greatest_error(nodes, relative=False),
-                   first_interval_rows=len(rows) - len(gated) - len(nodes), first_interval_misses=len(listed),
-                   first_interval_worst_relative=greatest_error(listed),
-                   misses=[dict(label=r.label, relative_error=r.relative_error) for r in listed])
+    outside = unseen.outside_rows(rows)
+    lo, hi = _shipped_first_load_interval()
+    first = [r for r in gated if lo <= r.load <= hi]
+    per_table = _per_table(gated)
+    figures = dict(points=len(gated), tables=len(per_table), per_table_min=min(per_table.values(), default=0),
+                   per_table_max=max(per_table.values(), default=0), per_table=per_table,
+                   worst_relative=greatest_error(gated), worst_of_allowed=verdict.worst_value,
+                   worst_at=getattr(verdict.worst, "label", None),
+                   first_interval_points=len(first),
+                   first_interval_worst_relative=greatest_error(first) if first else None,
+                   on_grid_nodes=len(unseen.ON_GRID_NODES), on_grid_rows=len(nodes),
+                   on_grid_worst_relative=greatest_error(nodes), on_grid_worst_abs=greatest_error(nodes, relative=False),
+                   outside_rows=len(outside), outside_misses=len(unseen.outside_misses(rows)),
+                   outside_worst_relative=greatest_error(outside) if outside else None,
+                   listed_misses=[f"{r.label}: error {r.relative_error * 100:.1f} % (bound {r.allowed / abs(r.measured) * 100:.1f} %), "
+                                  "below the declared min_capacitance (outside the declared domain)"
+                                  for r in unseen.outside_misses(rows)])
     return GateResult("unseen points", label, verdict.passed, verdict.summary(), figures)
 
 
@@ -79,7 +119,9 @@ def kit_median_check(lib: Path) -> GateResult:
     rows = kit_median.kit_median_rows(read_library(lib), shipped_library())
     verdict = kit_median.judge_kit_median(rows)
     medians = {k.kind: k.median for k in kit_median.kind_medians(rows)}
-    return GateResult("kit median", "1p20V", verdict.passed, verdict.summary(), dict(medians=medians))
+    tables = {r.label: r.median for r in rows if not r.problem}
+    return GateResult("kit median", "1p20V", verdict.passed, verdict.summary(),
+                      dict(medians=medians, table_medians=tables, tables_judged=len(tables)))
 
 
 def entry_types_check(label: str, lib: Path, work: Path) -> GateResult:
@@ -89,9 +131,9 @@ def entry_types_check(label: str, lib: Path, work: Path) -> GateResult:
 
 def sta_reads_check(label: str, lib: Path, work: Path) -> GateResult:
     result = sta.check_sta_reads(lib, work / "sta_reads" / label)
-    return GateResult("OpenSTA reads Liberty and SDF", label, True,
-                      f"read, linked, reported {len(result.before_sdf)} paths, wrote and read back {result.sdf.name} "
-                      "with no warning or error", {})
+    return GateResult("OpenSTA reads Liberty and SDF", label, result.passed, result.summary(),
+                      dict(items=[dict(name=i.name, passed=i.passed, detail=i.detail) for i in result.items],
+                           failures=result.failures))
 
 
 def yosys_check(label: str, lib: Path, work: Path) -> GateResult:
@@ -109,7 +151,7 @@ def timed_paths_check(libs: dict[str, Path], work: Path) -> GateResult:
                       f"{r.spice_arrival:.5g} | {(r.sta_arrival - r.spice_arrival) / r.spice_arrival * 100:+.2f} % |"
                       for r in rows if r.sta_arrival is not None and r.spice_arrival is not None)
     text = ("Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; "
-            "limit 10 %; error = (OpenSTA - ngspice) / ngspice.\n\n| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
+            f"limit {verdict.limit * 100:g} %; error = (OpenSTA - ngspice) / ngspice.\n\n| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
             "|---|---|---|---|---|---|---|\n" + table)
     summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key}"
                if verdict.worst_error is not None else "no error computed")
@@ -119,11 +161,16 @@ def timed_paths_check(libs: dict[str, Path], work: Path) -> GateResult:
                       dict(section_title="Timed paths", section_text=text))
 
 
-def layout_check(work: Path) -> GateResult:
-    verdicts = layout.check_layouts(list(DEFAULT_CELLS), work / "layout", paths.stdcell_spice())
-    bad = [f"{v.cell}: {v.reason}" for v in verdicts if not v.ok]
+def layout_check(libs: dict[str, Path], build: Path, work: Path) -> GateResult:
+    """The kit's GDS of every cell each written library holds, against the netlist the main job
+    characterised (its build/results record's "netlist")."""
+    verdicts = layout.check_written_libraries(libs, build, work / "layout")
+    bad = [f"{label} {v.cell}: {v.reason}" for label, found in verdicts.items() for v in found if not v.ok]
+    cells = {label: [v.cell for v in found] for label, found in verdicts.items()}
+    count = sum(len(found) for found in verdicts.values())
     return GateResult("layout vs netlist", "kit GDS", not bad, "; ".join(bad) or
-                      f"{len(verdicts)} cells match", dict(cells=[v.cell for v in verdicts]))
+                      f"{count} cells of {len(verdicts)} written libraries match the netlist characterised",
+                      dict(cells=cells))
 
 
 def run_checks(build: Path, jobs: int) -> list[GateResult]:
@@ -132,14 +179,14 @@ def run_checks(build: Path, jobs: int) -> list[GateResult]:
     results = []
     for label, lib in libs.items():
         results.append(guarded("lint", label, lambda: lint_check(label, lib)))
-        results.append(guarded("unseen points", label, lambda: unseen_check(label, lib, work, jobs)))
+        results.append(guarded("unseen points", label, lambda: unseen_check(label, lib, build, work, jobs)))
         results.append(guarded("entry types", label, lambda: entry_types_check(label, lib, work)))
         results.append(guarded("OpenSTA reads Liberty and SDF", label, lambda: sta_reads_check(label, lib, work)))
         results.append(guarded("Yosys maps the adder, proved equal to the RTL", label,
                                lambda: yosys_check(label, lib, work)))
     results.append(guarded("timed paths", "both supplies", lambda: timed_paths_check(libs, work)))
     results.append(guarded("kit median", "1p20V", lambda: kit_median_check(libs["1p20V"])))
-    results.append(guarded("layout vs netlist", "kit GDS", lambda: layout_check(work)))
+    results.append(guarded("layout vs netlist", "kit GDS", lambda: layout_check(libs, build, work)))
     return results
 
 

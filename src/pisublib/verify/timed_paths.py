@@ -53,9 +53,9 @@ HOLD_PER_RAMP = 10
 HOLD_PER_ARRIVAL = 4
 MAX_HOLD_PER_RAMP = 1000
 # Largest time step: ramp / 50, or arrival / 100 where smaller, never below
-# ramp / 200.  Measured on the chain at 1.20 V (ramp 0.167 ns, arrival 0.25-0.30
-# ns): a step of ramp / 2 moved the delay by 10%, a step of 2 ps by under 0.1%
-# against 0.5 ps.
+# ramp / 200.  Measured on the chain at 1.20 V (ramp 0.167 ns, delays 0.247 ns
+# rising and 0.305 ns falling input): a step of ramp / 2 moved the delays by
+# 11.3 % and 10.0 %, a step of 2 ps by under 0.02 % against 0.5 ps.
 STEPS_PER_RAMP = 50
 STEPS_PER_ARRIVAL = 100
 MAX_STEPS_PER_RAMP = 200
@@ -293,24 +293,36 @@ _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", re.M)
 
 
 def parse_measures(stdout: str, names: list[str], where: Path) -> dict[str, float]:
-    found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(stdout)}
+    """The value of each named .meas; a name printed without a number, or more than once, fails."""
+    found: dict[str, list[float]] = {}
+    for m in _MEAS.finditer(stdout):
+        found.setdefault(m.group(1).lower(), []).append(float(m.group(2)))
     missing = [n for n in names if n not in found]
     if missing:
         raise TimedPathError(f"ngspice gave no value for {', '.join(missing)} in {where}")
-    return {n: found[n] for n in names}
+    repeated = [f"{n} ({len(found[n])} times)" for n in names if len(found[n]) > 1]
+    if repeated:
+        raise TimedPathError(f"ngspice printed {', '.join(repeated)} in {where}")
+    return {n: found[n][0] for n in names}
 
 
 def spice_output_edges(levels: dict[str, float], vdd: float, where: Path) -> dict[str, str]:
-    """The output edge ngspice shows after each input edge; less than half a swing raises."""
+    """The output edge ngspice shows after each input edge.
+
+    The half-swing rule: the output level sampled after an input edge must differ from
+    the level before it by at least half the supply (0.5 x vdd), up for a rising output,
+    down for a falling one; a smaller move, or a level that is not a finite number, raises.
+    """
+    bad = [f"{name} = {levels.get(name)}" for name in ("v_start", "v_after_rise", "v_after_fall")
+           if not isinstance(levels.get(name), (int, float)) or not math.isfinite(levels[name])]
+    if bad or not (math.isfinite(vdd) and vdd > 0):
+        raise TimedPathError(f"{where}: output levels or supply not usable: {', '.join(bad) or f'vdd {vdd}'}")
     steps = {"rise": levels["v_after_rise"] - levels["v_start"],
              "fall": levels["v_after_fall"] - levels["v_after_rise"]}
-    edges = {}
-    for edge, step in steps.items():
-        if abs(step) < 0.5 * vdd:
-            raise TimedPathError(f"{where}: output moved {step:.4g} V after the input {edge}, "
-                                 f"less than half the {vdd} V swing")
-        edges[edge] = "rise" if step > 0 else "fall"
-    return edges
+    short = [f"{step:.4g} V after the input {edge}" for edge, step in steps.items() if abs(step) < 0.5 * vdd]
+    if short:
+        raise TimedPathError(f"{where}: output moved {' and '.join(short)}, less than half the {vdd} V swing")
+    return {edge: "rise" if step > 0 else "fall" for edge, step in steps.items()}
 
 
 def _netlists(lib_path: Path, work: Path) -> dict[str, tuple[Path, Path]]:

@@ -8,6 +8,14 @@ for that input edge (its timing_sense picks the output edge, hence cell_rise
 or cell_fall and rise_ or fall_transition) is its table interpolated at the
 point. The specification's bound: worst error at most 5 % or 2 ps, whichever
 is larger.
+
+The positions come from a fixed list (verify.positions): the gate's list on
+a written library, the leave-out check's list on a candidate. They cover the
+declared domain of each output: loads from its min_capacitance (when the
+library declares one; it is then an index value) to the last index value.
+Points below a declared floor are run too, with the grid nodes, and reported:
+they are not unseen points of the declared domain, and each miss among them
+stands on the unmet list.
 """
 from __future__ import annotations
 
@@ -28,22 +36,18 @@ from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Library, Timing
 from pisublib.liberty.reader import read_library
 from pisublib.sim.ngspice import SimError, run_deck
+from pisublib.verify import positions as pos
 from pisublib.verify.gates import Verdict, judge
 
 RELATIVE_LIMIT = 0.05      # the specification: 5 %
 ABSOLUTE_LIMIT = 2e-12     # or 2 ps, whichever is larger
-# Off-grid positions: (slew interval, fraction, load interval, fraction); -1 is the last interval.
-GATED_POSITIONS = ((2, 0.5, 3, 0.5), (3, 0.3, 1, 0.6), (0, 0.5, 1, 0.5), (1, 0.5, 1, 0.5),
-                   (4, 0.5, 2, 0.5), (0, 0.5, -1, 0.5), (-1, 0.5, -1, 0.5), (-1, 0.5, 1, 0.5))
-# The shipped template's first load interval (1 fF to 23.4 fF) holds a concave delay-load
-# curve at slow inputs that bilinear interpolation misses by more than the bound (measured:
-# see the report). These points run and are reported, and each miss is listed by cell, arc
-# and supply on the unmet list; they are not part of the gate's verdict.
-FIRST_LOAD_INTERVAL_POSITIONS = ((0, 0.5, 0, 0.5), (-1, 0.5, 0, 0.5))
-CHECK_POSITIONS = GATED_POSITIONS + FIRST_LOAD_INTERVAL_POSITIONS
 # Grid nodes (slew index, load index), run in the same decks: the table's own points, so not
-# unseen and not gated; their agreement shows how much of an off-grid error is interpolation.
+# unseen points and not judged by the gate; they show how closely the direct runs repeat the
+# characterisation at its own points.
 ON_GRID_NODES = ((0, 0), (3, 3), (-1, 0), (-1, -1))
+GATE_NAME = "unseen points (5 % or 2 ps)"
+EDGES = ("rise", "fall")
+ArcKey = tuple[str, str, str]          # (cell, related pin, input edge)
 RETRIES = 3
 WINDOW_GROWTH = 4.0
 TAIL_SCALE = 8.0
@@ -108,18 +112,31 @@ class Comparison:
                 f"at ({self.slew:.4g} s, {self.load:.4g} F)")
 
 
-def off_grid(axis: list[float], interval: int, fraction: float) -> float:
-    i = interval if interval >= 0 else len(axis) - 1 + interval
-    if not 0 <= i < len(axis) - 1 or not 0 < fraction < 1:
-        raise CheckError(f"no interval {interval} at fraction {fraction} on an axis of {len(axis)}")
-    return axis[i] + fraction * (axis[i + 1] - axis[i])
+def floor_index(index_2: list[float], floor: float | None, where: str) -> int:
+    """Position of the declared load floor in the load index (0 when none is declared)."""
+    if floor is None:
+        return 0
+    found = [k for k, c in enumerate(index_2) if math.isclose(c, floor, rel_tol=1e-9)]
+    if not found:
+        raise CheckError(f"{where}: min_capacitance {floor:.6g} F is not a value of the load index "
+                         f"{[f'{c:.6g}' for c in index_2]}")
+    return found[0]
 
 
-def check_points(index_1: list[float], index_2: list[float]) -> list[CheckPoint]:
-    points = [CheckPoint(off_grid(index_1, i, fi), off_grid(index_2, j, fj),
-                         (i, fi, j, fj) in GATED_POSITIONS)
-              for i, fi, j, fj in CHECK_POSITIONS]
-    return points + [CheckPoint(index_1[i], index_2[j], gated=False, on_grid=True) for i, j in ON_GRID_NODES]
+def check_points(index_1: list[float], index_2: list[float], floor: float | None = None,
+                 plan: pos.PositionList = pos.GATE, extras: bool = True, where: str = "table") -> list[CheckPoint]:
+    """The list's positions over the declared domain; with extras, the points below the floor and
+    the grid nodes (neither gated)."""
+    k = floor_index(index_2, floor, where)
+    try:
+        domain = [CheckPoint(s, c) for s, c in pos.points(plan, index_1, index_2[k:])]
+        if not extras:
+            return domain
+        below = [CheckPoint(s, c, gated=False) for s, c in pos.points(pos.OUTSIDE, index_1, index_2[:k + 1])] if k else []
+    except pos.PositionError as exc:
+        raise CheckError(f"{where}: {exc}") from exc
+    nodes = [CheckPoint(index_1[i], index_2[j], gated=False, on_grid=True) for i, j in ON_GRID_NODES]
+    return domain + below + nodes
 
 
 def _out_levels(vdd: float, th: Thresholds) -> list[tuple[str, str]]:
@@ -174,7 +191,11 @@ _CHECK = re.compile(r"^CHECK (\d+) (.+)$", re.M)
 
 
 def parse_check(stdout: str, count: int, vdd: float, th: Thresholds) -> list[Measured]:
-    rows = {int(k): rest.split() for k, rest in _CHECK.findall(stdout)}
+    rows: dict[int, list[str]] = {}
+    for k, rest in _CHECK.findall(stdout):
+        if int(k) in rows:
+            raise CheckError(f"direct run printed point {k} twice")
+        rows[int(k)] = rest.split()
     if sorted(rows) != list(range(count)):
         raise CheckError(f"direct run printed points {sorted(rows)}, expected 0..{count - 1}")
     out = []
@@ -226,6 +247,7 @@ class ArcCheck:
     in_edge: str
     predicted_edge: str
     timing: Timing
+    floor: float | None = None         # the output's min_capacitance, when declared
 
 
 def predicted_edge(timing: Timing, in_edge: str, where: str) -> str:
@@ -236,23 +258,40 @@ def predicted_edge(timing: Timing, in_edge: str, where: str) -> str:
     raise CheckError(f"{where}: timing_sense {timing.timing_sense!r} gives no output edge")
 
 
+def _function_arcs(lib: Library, cell, out) -> dict[str, Arc]:
+    if not out.function:
+        raise CheckError(f"{lib.name} {cell.name}/{out.name}: no function to set side inputs")
+    inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
+    return {a.pin: a for a in arcs_from_function(cell.name, out.function, inputs, out.name)}
+
+
+def _outputs(cell) -> list:
+    return [p for p in cell.pins.values() if p.direction == "output"]
+
+
 def arc_checks(lib: Library) -> list[ArcCheck]:
+    """Every timing group and input edge whose output-edge tables the library holds (an edge with
+    neither table was left out; the gate's expected arcs decide whether that is allowed)."""
     checks = []
     for cell in lib.cells.values():
-        outputs = [p for p in cell.pins.values() if p.direction == "output"]
-        inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
-        for out in outputs:
-            if not out.function:
-                raise CheckError(f"{lib.name} {cell.name}/{out.name}: no function to set side inputs")
-            arcs = {a.pin: a for a in arcs_from_function(cell.name, out.function, inputs, out.name)}
+        for out in _outputs(cell):
+            arcs = _function_arcs(lib, cell, out)
             for timing in out.timings:
                 if timing.related_pin not in arcs:
                     raise CheckError(f"{lib.name} {cell.name}: related_pin {timing.related_pin!r} has no arc")
-                for edge in ("rise", "fall"):
-                    where = f"{lib.name} {cell.name} {timing.related_pin}"
-                    checks.append(ArcCheck(lib.name, arcs[timing.related_pin], edge,
-                                           predicted_edge(timing, edge, where), timing))
+                where = f"{lib.name} {cell.name} {timing.related_pin}"
+                for edge in EDGES:
+                    out_edge = predicted_edge(timing, edge, where)
+                    if {f"cell_{out_edge}", f"{out_edge}_transition"} & set(timing.tables):
+                        checks.append(ArcCheck(lib.name, arcs[timing.related_pin], edge, out_edge, timing,
+                                               out.min_capacitance))
     return checks
+
+
+def library_arcs(lib: Library) -> set[ArcKey]:
+    """(cell, pin, input edge) of every arc that the library's functions give."""
+    return {(cell.name, pin, edge) for cell in lib.cells.values() for out in _outputs(cell)
+            for pin in _function_arcs(lib, cell, out) for edge in EDGES}
 
 
 def compare(check: ArcCheck, points: list[CheckPoint], measured: list[Measured]) -> list[Comparison]:
@@ -269,16 +308,18 @@ def compare(check: ArcCheck, points: list[CheckPoint], measured: list[Measured])
     return rows
 
 
-def _table_points(check: ArcCheck) -> list[CheckPoint]:
+def _table_points(check: ArcCheck, plan: pos.PositionList, extras: bool) -> list[CheckPoint]:
+    where = f"{check.library} {check.arc.cell} {check.arc.pin}"
     table = check.timing.tables.get(f"cell_{check.predicted_edge}")
     if table is None:
-        raise CheckError(f"{check.library} {check.arc.cell} {check.arc.pin}: no cell_{check.predicted_edge} table")
-    return check_points([float(x) for x in table.index_1], [float(x) for x in table.index_2])
+        raise CheckError(f"{where}: no cell_{check.predicted_edge} table")
+    return check_points([float(x) for x in table.index_1], [float(x) for x in table.index_2], check.floor,
+                        plan, extras, where)
 
 
-def run_check(args: tuple[ArcCheck, Corner, Path, Thresholds, Path]) -> list[Comparison]:
-    check, corner, netlist, th, run_dir = args
-    points = _table_points(check)
+def run_check(args: tuple[ArcCheck, Corner, Path, Thresholds, Path, pos.PositionList, bool]) -> list[Comparison]:
+    check, corner, netlist, th, run_dir, plan, extras = args
+    points = _table_points(check, plan, extras)
     measured = measure_points(check.arc, check.in_edge, points, corner, netlist, th, run_dir)
     return compare(check, points, measured)
 
@@ -289,10 +330,12 @@ def library_corner(lib: Library, mos: str) -> Corner:
     return Corner(lib.nom_voltage, mos, lib.nom_temperature)
 
 
-def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path,
-                       jobs: int) -> list[Comparison]:
+def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path, jobs: int,
+                       plan: pos.PositionList = pos.GATE, extras: bool = True) -> list[Comparison]:
+    """Direct runs at the list's positions for every arc check of the library (with extras: also
+    below a declared floor and at grid nodes)."""
     corner = library_corner(lib, mos)
-    args = [(c, corner, netlist, th, work_dir / lib.name / f"{c.arc.cell}_{c.arc.pin}_{c.in_edge}")
+    args = [(c, corner, netlist, th, work_dir / lib.name / f"{c.arc.cell}_{c.arc.pin}_{c.in_edge}", plan, extras)
             for c in arc_checks(lib)]
     if jobs <= 1:
         chunks = [run_check(a) for a in args]
@@ -302,16 +345,43 @@ def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, wo
     return [row for chunk in chunks for row in chunk]
 
 
-def judge_unseen(rows: list[Comparison], expected: list[str] | None = None) -> Verdict:
-    """The gate over the gated positions; a row with a wrong output edge fails too."""
+def arc_label(arc: ArcKey) -> str:
+    return f"{arc[0]} {arc[1]} input {arc[2]}"
+
+
+def arc_problems(present: set[ArcKey], expected: set[ArcKey], left_out: set[ArcKey]) -> list[str]:
+    """Every expected arc is in the library or on the left-out list, never both nor neither."""
+    problems = []
+    for arc in sorted(expected | present | left_out):
+        where = arc_label(arc)
+        if arc not in expected:
+            problems.append(f"{where}: {'in the library' if arc in present else 'left out'}, "
+                            "but not an arc the job characterised")
+        elif arc in present and arc in left_out:
+            problems.append(f"{where}: on the left-out list, yet the library holds it")
+        elif arc not in present and arc not in left_out:
+            problems.append(f"{where}: neither in the library nor on the left-out list")
+    return problems
+
+
+def judge_unseen(rows: list[Comparison], expected: set[ArcKey], left_out: set[ArcKey] = frozenset()) -> Verdict:
+    """The gate over the gated positions (a row with a wrong output edge fails too), and over the
+    arcs: expected holds every arc the job characterised, left_out those it left out."""
     gated = [r for r in rows if r.gated]
-    return judge("unseen points (5 % or 2 ps)", gated, lambda r: r.passed,
-                 lambda r: r.error / r.allowed, lambda r: r.label, expected)
+    verdict = judge(GATE_NAME, gated, lambda r: r.passed, lambda r: r.error / r.allowed, lambda r: r.label)
+    problems = arc_problems({(r.cell, r.pin, r.in_edge) for r in gated}, set(expected), set(left_out))
+    verdict.failures.extend(problems)
+    verdict.passed = verdict.passed and not problems
+    return verdict
 
 
-def first_interval_misses(rows: list[Comparison]) -> list[Comparison]:
-    """Rows at the first-load-interval positions that miss the bound: listed, not gated."""
+def outside_misses(rows: list[Comparison]) -> list[Comparison]:
+    """Rows below a declared load floor that miss the bound: outside the domain, listed."""
     return [r for r in rows if not r.gated and not r.on_grid and not r.passed]
+
+
+def outside_rows(rows: list[Comparison]) -> list[Comparison]:
+    return [r for r in rows if not r.gated and not r.on_grid]
 
 
 def on_grid_rows(rows: list[Comparison]) -> list[Comparison]:
@@ -337,10 +407,12 @@ def _worse(new: float, old: float) -> bool:
     return math.isnan(new) or new > old
 
 
-def check_library(lib_path: Path, work_dir: Path, jobs: int, mos: str = "mos_tt",
-                  netlist: Path | None = None) -> tuple[Verdict, list[Comparison]]:
-    """The gate on one written library file: direct runs of the kit netlist (or a given copy)."""
+def check_library(lib_path: Path, work_dir: Path, jobs: int, mos: str = "mos_tt", netlist: Path | None = None,
+                  expected: set[ArcKey] | None = None,
+                  left_out: set[ArcKey] = frozenset()) -> tuple[Verdict, list[Comparison]]:
+    """The gate on one written library file: direct runs of the kit netlist (or a given copy).
+    expected: the arcs the job characterised (default: every arc of the library's functions)."""
     lib = read_library(lib_path)
     rows = unseen_comparisons(lib, mos, netlist or paths.stdcell_spice(),
                               header.thresholds(lib), work_dir, jobs)
-    return judge_unseen(rows), rows
+    return judge_unseen(rows, library_arcs(lib) if expected is None else expected, left_out), rows

@@ -103,9 +103,11 @@ class AdderMapping:
 # ---------------------------------------------------------------- Liberty cells
 
 def library_cells(lib_path: Path) -> list[LibertyCell]:
-    """Cells of lib_path, read by the Liberty reader, that have one output with a function.
+    """Every cell of lib_path, read by the Liberty reader, each with one output pin and its function.
 
-    An unreadable library, or such a cell without an area, raises YosysError.
+    An unreadable library raises YosysError, and so does each cell that the genlib
+    cannot hold, named: a pin neither input nor output, other than exactly one output
+    pin with a function, a function naming a pin that is not an input, or no area.
     """
     try:
         library = read_library(lib_path)
@@ -113,12 +115,25 @@ def library_cells(lib_path: Path) -> list[LibertyCell]:
         raise YosysError(f"Liberty not read: {exc}") from exc
     cells = []
     for cell in library.cells.values():
-        outputs = [p for p in cell.pins.values() if p.direction == "output" and p.function is not None]
-        if len(outputs) != 1:
-            continue
+        odd = [f"{p.name} ({p.direction or 'no direction'})" for p in cell.pins.values()
+               if p.direction not in ("input", "output")]
+        if odd:
+            raise YosysError(f"{lib_path}:{cell.line}: cell {cell.name} has pin(s) that are neither input nor "
+                             f"output: {', '.join(odd)}")
+        outputs = [p for p in cell.pins.values() if p.direction == "output"]
+        with_function = [p for p in outputs if p.function]
+        if len(outputs) != 1 or len(with_function) != 1:
+            raise YosysError(
+                f"{lib_path}:{cell.line}: cell {cell.name} has {len(outputs)} output pin(s) "
+                f"({', '.join(p.name for p in outputs) or 'none'}), {len(with_function)} with a function; "
+                "the genlib and the proofs take one output pin with its function")
         if cell.area is None:
             raise YosysError(f"{lib_path}:{cell.line}: cell {cell.name} has no area")
         inputs = tuple(p.name for p in cell.pins.values() if p.direction == "input")
+        unknown = sorted(set(re.findall(r"[A-Za-z_]\w*", outputs[0].function)) - set(inputs))
+        if unknown:
+            raise YosysError(f"{lib_path}:{cell.line}: cell {cell.name} function {outputs[0].function!r} names "
+                             f"{', '.join(unknown)}, not among its input pins {', '.join(inputs) or '(none)'}")
         cells.append(LibertyCell(name=cell.name, area=cell.area, inputs=inputs,
                                  output=outputs[0].name, function=outputs[0].function))
     return cells
@@ -188,7 +203,7 @@ def _first_error(text: str) -> str:
 def write_genlib(lib_path: Path, out: Path) -> list[LibertyCell]:
     cells = library_cells(lib_path)
     if not cells:
-        raise YosysError(f"{lib_path} has no cell with one output function")
+        raise YosysError(f"{lib_path} has no cell")
     out.write_text(render("yosys_cells.genlib.j2", YosysError, source=lib_path.name, cells=cells))
     return cells
 
@@ -208,12 +223,16 @@ def map_design(lib_path: Path, rtl: Path, top: str, run_dir: Path) -> tuple[Path
 
 def cell_counts(mapped_json: Path, top: str) -> dict[str, int]:
     try:
-        module = json.loads(mapped_json.read_text())["modules"][top]
-    except (OSError, ValueError, KeyError) as exc:
-        raise YosysError(f"mapped netlist {mapped_json} unreadable for module {top}: {exc}") from exc
+        cells = json.loads(mapped_json.read_text())["modules"][top]["cells"]
+        types = [cell["type"] for cell in cells.values()]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise YosysError(f"mapped netlist {mapped_json} unreadable for module {top}: "
+                         f"{type(exc).__name__}: {exc}") from exc
+    if not types:
+        raise YosysError(f"mapped netlist {mapped_json} has no cell in module {top}")
     counts: dict[str, int] = {}
-    for cell in module["cells"].values():
-        counts[cell["type"]] = counts.get(cell["type"], 0) + 1
+    for name in types:
+        counts[name] = counts.get(name, 0) + 1
     return counts
 
 

@@ -17,6 +17,7 @@ vin in 0 pwl(0 {vdd} {td} {vdd} {td+tfull} 0)
 xdut {{ connections|join(" ") }} {{ cell }}
 cload out 0 {cl}
 .control
+* every transient analysis stops after $pisublib_step_limit time points (pisublib.sim.ngspice.STEP_LIMIT); a run that reaches it fails
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -26,6 +27,7 @@ alterparam td={{ p.td }}
 alterparam tfull={{ p.tfull }}
 alterparam cl={{ p.load }}
 reset
+stop after $pisublib_step_limit
 tran {{ p.tstep }} {{ p.tstop }} 0 {{ p.tmax }}
 wrdata {{ p.data }} v(in) v(out) i(vin)
 destroy all

@@ -18,12 +18,14 @@ vin in 0 pwl(0 {vdd} {td} {vdd} {td+tfull} 0)
 xdut {{ connections|join(" ") }} {{ cell }}
 cload out 0 {cl}
 .control
+* every transient analysis stops after $pisublib_step_limit time points (pisublib.sim.ngspice.STEP_LIMIT); a run that reaches it fails
 set num_threads=1
 {% for p in points %}
 alterparam td={{ p.td }}
 alterparam tfull={{ p.tfull }}
 alterparam cl={{ p.load }}
 reset
+stop after $pisublib_step_limit
 tran {{ p.tstep }} {{ p.tstop }} 0 {{ p.tmax }}
 meas tran tin when v(in)={{ in_level }} cross=1
 {% for name, level in out_levels %}

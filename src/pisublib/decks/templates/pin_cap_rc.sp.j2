@@ -17,11 +17,13 @@ x{{ p.index }} {{ p.connections|join(" ") }} {{ p.cell }}
 cl{{ p.index }} out{{ p.index }} 0 {{ load }}
 {% endfor %}
 .control
+* every transient analysis stops after $pisublib_step_limit time points (pisublib.sim.ngspice.STEP_LIMIT); a run that reaches it fails
 set num_threads=1
 {% for e in edges %}
 alterparam v0={{ e.v0 }}
 alterparam v1={{ e.v1 }}
 reset
+stop after $pisublib_step_limit
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
 {% for n in nodes %}
 meas tran t10 when v({{ n.node }})={{ e.l10 }} cross=1

@@ -22,4 +22,9 @@ Cload {{ out_node }} 0 {{ load }}
 {% for m in measures %}
 .meas tran {{ m }}
 {% endfor %}
+.control
+* the .tran card runs in batch mode after this block; it stops after $pisublib_step_limit time points
+* (pisublib.sim.ngspice.STEP_LIMIT), and a run that reaches it fails
+stop after $pisublib_step_limit
+.endc
 .end

@@ -1,0 +1,97 @@
+"""The JSON record of one supply's characterisation (build/results/<library>.json).
+
+It holds what the report and the checks read back: the netlists, the cells
+and arcs characterised, the shipped (or scaled) grid and the refined one, the
+domain probe and its floors, each refinement round with its insertions and
+the miss that caused each, the ngspice cost of every phase, every measured
+point of the final sweep, and the arcs that the leave-out check left out.
+"""
+from __future__ import annotations
+
+from dataclasses import asdict
+from pathlib import Path
+from typing import TYPE_CHECKING
+
+from pisublib.characterize.refine import Insertion, Miss, Refinement
+from pisublib.characterize.sweep import Cost
+
+if TYPE_CHECKING:
+    from pisublib.flow import CornerRun
+
+
+def cost_record(cost: Cost, points: int) -> dict:
+    return dict(points=points, transients=cost.transients, cpu_seconds=cost.cpu_seconds)
+
+
+def miss_dict(m: Miss) -> dict:
+    slew, load = m.point.slew_load
+    return dict(cell=m.cell, pin=m.pin, in_edge=m.in_edge, quantity=m.quantity, axis=m.point.axis,
+                slew=slew, load=load, predicted=m.predicted, measured=m.measured,
+                relative_error=m.error / abs(m.measured), half_bound=m.allowed, label=m.label)
+
+
+def insertion_dict(i: Insertion) -> dict:
+    return dict(axis=i.axis, value=i.value, lo=i.lo, hi=i.hi, round=i.round, cause=miss_dict(i.cause))
+
+
+def _worst(misses: list[Miss]) -> dict | None:
+    """The miss of greatest relative error (None when the round had none)."""
+    worst = None
+    for m in misses:
+        if worst is None or m.error / abs(m.measured) > worst.error / abs(worst.measured):
+            worst = m
+    return None if worst is None else miss_dict(worst)
+
+
+def refinement_record(ref: Refinement) -> dict:
+    rounds = [dict(round=r.round, grid=[len(r.grid.slews), len(r.grid.loads)], training_points=r.training_points,
+                   nodes=cost_record(r.node_cost, r.node_runs), training=cost_record(r.training_cost, r.training_runs),
+                   misses=len(r.misses), worst=_worst(r.misses), inserted=[insertion_dict(i) for i in r.inserted])
+              for r in ref.rounds]
+    return dict(rounds=rounds, inserted=[insertion_dict(i) for i in ref.inserted],
+                unresolved=[miss_dict(m) for m in ref.unresolved])
+
+
+def _sum(costs: list[Cost]) -> Cost:
+    total = Cost()
+    for c in costs:
+        total.add(c)
+    return total
+
+
+def costs_record(run: "CornerRun") -> dict:
+    """ngspice cost of each phase. 'shipped_grid' is round 1's node sweep: the shipped (or scaled)
+    grid run alone, as a characterisation without refinement would run it."""
+    rounds = run.refinement.rounds
+    final = _sum([r.cost for r in run.results])
+    refine = _sum([r.node_cost for r in rounds] + [r.training_cost for r in rounds])
+    return dict(shipped_grid=cost_record(rounds[0].node_cost, rounds[0].node_runs) if rounds else None,
+                domain_probe=cost_record(run.domain.cost, sum(len(p.loads) for p in run.domain.probes)),
+                refinement=cost_record(refine, sum(r.node_runs + r.training_runs for r in rounds)),
+                final_sweep=cost_record(final, sum(len(r.points) for r in run.results)))
+
+
+def domain_record(run: "CornerRun") -> dict:
+    probes = [dict(cell=p.cell, pin=p.pin, in_edge=p.in_edge, slew=p.slew, loads=list(p.loads),
+                   delays=list(p.delays)) for p in run.domain.probes]
+    return dict(floors=run.domain.floors, probes=probes)
+
+
+def sweeps_record(run: "CornerRun") -> list[dict]:
+    return [dict(cell=r.task.arc.cell, pin=r.task.arc.pin, output=r.task.arc.output, sense=r.task.arc.sense,
+                 side=dict(r.task.arc.side), in_edge=r.task.in_edge, points=[asdict(p) for p in r.points])
+            for r in run.results]
+
+
+def corner_record(run: "CornerRun", left_out: list[dict], reference_netlist: Path) -> dict:
+    factor = run.factor
+    slew = None if factor is None else dict(
+        factor=factor.factor, text=factor.describe(),
+        transitions={f"{v:g}V {e}": t for (v, e), t in factor.transitions.items()})
+    arcs = [[r.task.arc.cell, r.task.arc.pin, r.task.in_edge] for r in run.results]
+    return dict(library=run.data.name, vdd=run.corner.vdd, netlist=str(Path(run.netlist).resolve()),
+                reference_netlist=str(Path(reference_netlist).resolve()),
+                cells=list(dict.fromkeys(c.name for c in run.data.cells)), arcs=arcs,
+                base_grid=asdict(run.base), grid=asdict(run.refinement.grid), slew_factor=slew,
+                domain=domain_record(run), refinement=refinement_record(run.refinement),
+                costs=costs_record(run), sweeps=sweeps_record(run), left_out=left_out)

@@ -1,0 +1,82 @@
+"""Fixed lists of off-grid positions at which direct runs judge a table.
+
+A position is a cell of the grid (slew interval i, load interval j) and a
+fraction along each axis of that cell, so a point lies off every grid line:
+the refinement pass (which runs on grid lines) and the domain probe (on the
+largest input transition) never run one. The cells are chosen from the
+grid's shape alone: the diagonal and the anti-diagonal walked over the
+longer axis (each interval of each axis holds at least one point), the four
+corner cells of the table, and a diagonal shifted by half the load axis
+when that leaves fewer than a list's minimum. Fractions are taken in turn
+from the list's own set.
+
+Two lists run at different points of the job and never share a point: the
+leave-out check (on the candidate library, before it is written; arcs that
+miss are left out) and the unseen-points gate (on the written library).
+Their fraction pairs are disjoint.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+class PositionError(ValueError):
+    """A grid too small for a list, or a position outside its grid."""
+
+
+@dataclass(frozen=True)
+class Position:
+    slew_interval: int
+    slew_fraction: float
+    load_interval: int
+    load_fraction: float
+
+
+@dataclass(frozen=True)
+class PositionList:
+    name: str
+    fractions: tuple[tuple[float, float], ...]     # (slew fraction, load fraction), used in turn
+    minimum: int                                   # points a table at least
+
+
+GATE = PositionList("unseen-points gate", ((0.5, 0.5), (0.3, 0.7), (0.7, 0.3)), 16)
+LEAVE_OUT = PositionList("leave-out check", ((0.4, 0.6), (0.6, 0.4), (0.2, 0.2)), 16)
+OUTSIDE = PositionList("outside the declared domain", ((0.5, 0.5), (0.3, 0.7), (0.7, 0.3)), 1)
+
+
+def grid_cells(n_slew: int, n_load: int, minimum: int) -> list[tuple[int, int]]:
+    """Cells (slew interval, load interval) of a grid with n_slew x n_load intervals."""
+    if n_slew < 1 or n_load < 1:
+        raise PositionError(f"a grid of {n_slew} x {n_load} intervals has no cell")
+    walk = max(n_slew, n_load)
+    cells = [(k % n_slew, k % n_load) for k in range(walk)]
+    cells += [(k % n_slew, (n_load - 1 - k) % n_load) for k in range(walk)]
+    cells += [(0, 0), (0, n_load - 1), (n_slew - 1, 0), (n_slew - 1, n_load - 1)]
+    unique = sorted(set(cells))
+    if len(unique) < minimum:
+        shifted = [(k % n_slew, (k + n_load // 2) % n_load) for k in range(walk)]
+        unique = sorted(set(unique) | set(shifted))
+    if len(unique) < minimum:
+        raise PositionError(f"a grid of {n_slew} x {n_load} intervals gives {len(unique)} cells, "
+                            f"fewer than {minimum}")
+    return unique
+
+
+def positions(plan: PositionList, n_slew: int, n_load: int) -> list[Position]:
+    out = []
+    for k, (i, j) in enumerate(grid_cells(n_slew, n_load, plan.minimum)):
+        slew_fraction, load_fraction = plan.fractions[k % len(plan.fractions)]
+        out.append(Position(i, slew_fraction, j, load_fraction))
+    return out
+
+
+def point_at(axis: list[float], interval: int, fraction: float) -> float:
+    if not 0 <= interval < len(axis) - 1 or not 0 < fraction < 1:
+        raise PositionError(f"no interval {interval} at fraction {fraction} on an axis of {len(axis)}")
+    return axis[interval] + fraction * (axis[interval + 1] - axis[interval])
+
+
+def points(plan: PositionList, slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """(input transition, load) of every position of the list on the grid slews x loads."""
+    return [(point_at(slews, p.slew_interval, p.slew_fraction), point_at(loads, p.load_interval, p.load_fraction))
+            for p in positions(plan, len(slews) - 1, len(loads) - 1)]

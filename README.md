@@ -2,12 +2,15 @@
 
 A Python toolkit for a timing-models course on IHP's open SG13G2 kit (ihp-sg13g2 under
 `$PDK_ROOT`). It characterises standard cells with ngspice, writes Liberty that OpenSTA and Yosys
-read, and checks every written figure against direct transistor-level runs and against the kit's
-shipped tables. What the specification asks for and is not built yet stands in `UNMET.md`.
+read, and checks its delay and transition tables against direct transistor-level runs and (at
+1.20 V) against the kit's shipped tables, its pin capacitances against runs of their own, and its
+timing senses and functions against DC runs. Not compared with an independent simulation:
+max_transition, max_capacitance, min_capacitance (the grid's ends and the measured load floor) and
+area (the kit LEF's). What the specification asks for and is not built yet stands in `UNMET.md`.
 
 Built today: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt at 25 C, at the nominal 1.20 V and
 at 0.30 V (below threshold), with cell_rise, cell_fall, rise_transition, fall_transition, pin
-capacitances, function strings, timing_sense and operating_conditions.
+capacitances, function strings, timing_sense, min_capacitance and operating_conditions.
 
 ## The two commands
 
@@ -26,19 +29,42 @@ cell, a footer) and merges them with `cat` into `build/lib/<library>.lib`; the r
 
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> arcs from the
-function (side inputs non-controlling) -> one ngspice process per arc and input edge, all 49 grid
-points in it (deck template `arc_sweep.sp.j2`, waveforms written with `wrdata` and measured in
-Python) -> tables -> Liberty (lark reader, jinja2 writer) -> a direct-run check at off-grid points
-(deck `check_point.sp.j2`, measured by ngspice `.meas`) -> arcs that miss are left out -> split
-files -> checks.
+function (side inputs non-controlling) -> load floor (domain probe) -> index-grid refinement ->
+final sweep (deck template `arc_sweep.sp.j2`, waveforms written with `wrdata` and measured in
+Python) -> tables -> candidate Liberty (lark reader, jinja2 writer) -> the leave-out check: direct
+runs at fixed off-grid positions (deck `check_point.sp.j2`, measured by ngspice `.meas`), arcs that
+miss are left out -> split files -> checks, among them the unseen-points gate at other fixed
+positions on the written library.
 
-Every ngspice run sets `PDK=ihp-sg13g2`, has the kit's `.spiceinit` beside its deck, loads
-`cornerMOSlv.lib` with the corner's section, and runs one thread.
+Each sweep task is one arc and one input edge at one supply; it runs its points in one ngspice
+process per pass (a probe at the slowest point, a first pass that sets each point's window and
+step, and the kept second pass), and a process pool runs the tasks. Every ngspice run sets
+`PDK=ihp-sg13g2`, has the kit's `.spiceinit` beside its deck, loads `cornerMOSlv.lib` with the
+corner's section, runs one thread, and stops each transient after a fixed count of time points
+(`sim/ngspice.py`, STEP_LIMIT; a run that reaches it fails). The decks read that count from the
+environment variable `pisublib_step_limit`, so a deck kept in a run folder runs again with
+`pisublib_step_limit=100000 PDK=ihp-sg13g2 ngspice -b deck.sp`.
 
-Thresholds, slew derate, units and the delay template's grids are read from the shipped
-`sg13g2_stdcell_typ_1p20V_25C` header. At 0.30 V the load index stays and the input-transition
-index is the shipped one times one factor, derived from a measured run of sg13g2_inv_1 and written
-into the library's comment and the report.
+Thresholds, slew derate, units and the delay template's grid are read from the shipped
+`sg13g2_stdcell_typ_1p20V_25C` header. At 0.30 V the input-transition index is the shipped one
+times one factor, derived from a measured run of sg13g2_inv_1 and written into the library's
+comment and the report.
+
+The specification asks that the grids match the shipped header's. The written grids hold every
+shipped index value, exactly, and more: on the shipped grid alone bilinear interpolation misses the
+specification's 5 % bound between the nodes (each supply's measured figure is in the report, round
+1 of the refinement). Before the final sweep a refinement pass runs every arc at training points on
+the grid lines (the geometric midpoint of each interval of one axis on every value of the other)
+and inserts an interval's geometric midpoint where the interpolation of the nodes misses by more
+than half the bound (2.5 % or 1 ps), for at most 4 rounds and 10 inserted values an axis. One
+template serves a library; its name gives its size and supply (`TIMING_DELAY_9x10_1p20V`).
+
+Below threshold a slow input and a light load give delays that change sign, and no table meets
+the relative bound near that line. Each output pin carries `min_capacitance`: the grid's first load
+(as the shipped library writes it), or at 0.30 V the smallest probe load from which every delay of
+the cell at the largest input transition is positive, measured by a probe over the first load
+interval and inserted into the load index. The unseen-points gate covers each output's loads from
+its min_capacitance up; points below it are run and their misses listed on the unmet list.
 
 Yosys maps the 4-bit adder with `abc -genlib` from a genlib written from the library's own
 functions (ABC refuses a Liberty file of fewer than three cell classes); the mapped netlist is
@@ -50,8 +76,10 @@ numpy, and pytest for the tests; `make setup` installs them into `.venv` from Py
 
 ## Layout
 `src/pisublib/`: `kit/` (the kit's views), `decks/` (deck templates), `sim/` (ngspice runner),
-`characterize/` (arcs, sweeps, measurement, tables), `liberty/` (grammar, reader, builder, writer,
-lint, compare), `verify/` (gates: unseen points, kit median, layout, OpenSTA, Yosys, timed paths),
-`flow.py` (the main job), `cli.py`. Tests in `tests/`, test inputs the project writes in
-`tests/cases/`, files taken from elsewhere in `tests/fixtures/`. Small Liberty samples in
-`samples/`, the short report in `reports/`.
+`characterize/` (arcs, sweeps, measurement, load floor, grid refinement, tables, the run's record),
+`liberty/` (grammar, reader, builder, writer, lint, compare), `verify/` (check positions and gates:
+unseen points, kit median, layout, OpenSTA, Yosys, timed paths), `flow.py` (the main job),
+`cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
+elsewhere would go in `tests/fixtures/` (there are none yet); the planted faults' helpers, which
+write copies that say they are deliberate test bugs, in `tests/planted.py`. Small Liberty samples
+in `samples/`, the short report in `reports/`.

@@ -25,7 +25,13 @@ it holds a row.
   (their gate, 25 %, runs).
 - Corners other than cornerMOSlv mos_tt at 25 C: not characterised.
 - SPEF: pisublib writes none yet, so OpenSTA reads none; with no parasitic corners there are no
-  corner-RC pairs to compare with the specification's values yet (SDC, derates and limits are compared).
+  corner-RC pairs to compare with the specification's values yet. No derate is set anywhere
+  (no set_timing_derate, no ocv tables), so none is compared. What is compared with the shipped
+  typical header, by tests/test_header_limits.py: thresholds, slew_derate_from_library, units,
+  operating conditions (process, voltage, temperature), the delay template's index values and the
+  pins' min_capacitance, max_capacitance and max_transition at 1.20 V; the timed paths' SDC
+  (set_units, set_input_transition, set_load, set_case_analysis) is compared with the ngspice
+  stimulus of the same path, by tests/test_timed_paths.py.
 - Yosys maps with `abc -genlib` (a genlib written from the library's own functions and areas) and
   not with `abc -liberty`: ABC refuses a Liberty file of fewer than three cell classes ("Library
   with only 2 cell classes cannot be used"), and the spine has two cells.
@@ -33,13 +39,22 @@ it holds a row.
 - Later releases: per-arc sigma tables, the thick-oxide devices and temperature scaling.
 
 ## Checks not run in full, with their reason
-- Unseen points in the shipped template's first load interval (1 fF to 23.4 fF): the direct runs
-  at two positions in that interval are made and reported, but are not part of the gate's
-  verdict, and the arcs are not left out of the written library. Bilinear interpolation of a
-  sampled table on this grid misses the specification's 5 % bound there for every arc at both
-  supplies (delay is concave in load at slow inputs), so leaving the arcs out would leave no
-  timing arc at all. Each such miss is listed below by library, cell, pin, edge and point with
-  its error; the committed report (reports/spine.md) lists those of its run. The gate runs on
-  the other eight positions, which include the last interval of both axes. At the grid nodes the
-  same direct-run decks agree with the tables within about 0.01 %, so these misses are the grid's
-  interpolation, not the characterisation.
+- Index grids. The specification asks that the written grids match the shipped header's. Each
+  written template holds every index value of the shipped TIMING_DELAY_7x7ds1 template exactly (at
+  0.30 V its input transitions times the stated factor) and inserted values besides: on the shipped
+  grid alone, bilinear interpolation misses the specification's 5 % bound between the nodes (the
+  report gives round 1's measured worst for each supply), so the tables could not meet the
+  unseen-points bound on that grid.
+- Below a declared load floor. At 0.30 V every cell's output carries min_capacitance at the smallest
+  load from which its delays at the largest input transition are all positive (2.199 fF in the
+  run of reports/spine.md); below it the delays change sign and no table meets the relative bound.
+  The unseen-points gate covers loads from the floor up; the points below it are run, compared and
+  reported, and each miss stands on the measured list that `pisublib unmet` prints after this file
+  ("below the declared min_capacitance"). OpenSTA's `report_check_types -min_capacitance` flags a
+  load below the floor.
+- Magic and netgen runs are bounded by a time guard only (600 s, a failure when reached): neither
+  tool offers a count limit on extraction or comparison.
+- The written libraries' max_transition, max_capacitance, min_capacitance and area are not compared
+  with an independent simulation: the limits are the grid's ends (and the measured floor), the area
+  is the kit LEF's.
+- There is no kit median at 0.30 V: the kit ships no library below 1.08 V.
