@@ -49,7 +49,7 @@ alone gives at those points in this run.
 - After the last round no training point missed half the bound.
 {% endif %}
 {% set first = rec.refinement.rounds[0] %}
-- Round 1, on the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid: {% if first.worst %}worst training-point error {{ pct(first.worst.relative_error) }}: {{ first.worst.label }}{% else %}no training point missed half the bound{% endif %}.
+- Round 1, on the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid{{ " with the declared floors" if rec.domain.floors else "" }}: {% if first.worst %}worst training-point error {{ pct(first.worst.relative_error) }}: {{ first.worst.label }}{% else %}no training point missed half the bound{% endif %}.
 - Rounds: {% for r in rec.refinement.rounds %}round {{ r.round }} on a {{ r.grid[0] }}x{{ r.grid[1] }} grid, {{ r.training_points }} training points an arc and edge, {{ r.misses }} misses{% if not loop.last %}; {% endif %}{% endfor %}.
 - ngspice cost of this run ({{ "points" }} = arc x edge x point; transients include both passes and retries):
   the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid alone{{ ", with the declared floors," if rec.domain.floors else "" }} (round 1's node sweep) {{ rec.costs.shipped_grid.points }} points, {{ rec.costs.shipped_grid.transients }} transients, {{ "%.1f" % rec.costs.shipped_grid.cpu_seconds }} CPU s;
@@ -89,11 +89,11 @@ them, at fractions that neither the refinement pass nor the leave-out check ran.
 {% for r in unseen %}
 {% set f = r.figures %}
 - {{ r.subject }}: {{ f.points }} gated comparisons over {{ f.tables }} tables ({{ f.per_table_min }} to {{ f.per_table_max }} a table); worst error {{ pct(f.worst_relative) }} ({{ "%.2f" % f.worst_of_allowed }} of the bound, at {{ f.worst_at }}).
-  {% if f.first_interval_points %}Inside the shipped first load interval (1 fF to 23.4 fF): {{ f.first_interval_points }} comparisons, worst {{ pct(f.first_interval_worst_relative) }}.{% else %}No gated point inside 1 fF to 23.4 fF.{% endif %}
+  - Inside the shipped first load interval (1 fF to 23.4 fF): {% if f.first_interval_points %}{{ f.first_interval_points }} comparisons, worst {{ pct(f.first_interval_worst_relative) }}.{% else %}no gated point.{% endif %}
 
-  {% if f.outside_rows %}Below the declared floors: {{ f.outside_rows }} comparisons, {{ f.outside_misses }} miss, worst {{ pct(f.outside_worst_relative) }} (each miss on the unmet list).{% else %}No point lies below a declared floor.{% endif %}
+  - Below the declared floors: {% if f.outside_rows %}{{ f.outside_rows }} comparisons, {{ f.outside_misses }} miss, worst {{ pct(f.outside_worst_relative) }} (each miss on the unmet list).{% else %}no point (no floor above the grid's first load).{% endif %}
 
-  At {{ f.on_grid_nodes }} grid nodes ({{ f.on_grid_rows }} comparisons) the same decks agree with the tables within {{ "%.3f" % (f.on_grid_worst_relative * 100) }} % ({{ "%.3g" % (f.on_grid_worst_abs * 1e12) }} ps at most).
+  - At {{ f.on_grid_nodes }} grid nodes ({{ f.on_grid_rows }} comparisons) the same decks agree with the tables within {{ "%.3f" % (f.on_grid_worst_relative * 100) }} % ({{ "%.3g" % (f.on_grid_worst_abs * 1e12) }} ps at most).
 {% endfor %}
 
 ## Pin capacitance (written, from the transient sweeps' input charge)
