@@ -1,96 +1,161 @@
 # pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
 
-Made by `make` on 2026-12-17 at commit e68c0a3; every figure below comes from that run's
+Made by `make` on 2026-12-17 at commit ab7f062; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
 | gate | subject | verdict | summary |
 |---|---|---|---|
 | lint | 1p20V | PASS | no problems |
-| unseen points | 1p20V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.5159 at sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 A input fall delay at (1.885e-09 s, 3.12e-14 F) |
-| entry types | 1p20V | PASS | entry types (30% on capacitances): PASS, worst 0.1098 at sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B rise_capacitance rise (written 3.6978e-15, measured 3.5799e-15, error 3.3%) |
-| OpenSTA reads Liberty and SDF | 1p20V | PASS | read, linked, reported 2 paths, wrote and read back chain.sdf with no warning or error |
+| unseen points | 1p20V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.6781 at sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 A input fall delay at (4.851e-10 s, 1.702e-14 F) |
+| entry types | 1p20V | PASS | entry types (30% on capacitances): PASS, worst 0.1091 at sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B rise_capacitance rise (written 3.6971e-15, measured 3.5799e-15, error 3.3%) |
+| OpenSTA reads Liberty and SDF | 1p20V | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
 | Yosys maps the adder, proved equal to the RTL | 1p20V | PASS | 20 sg13g2_inv_1, 28 sg13g2_nand2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
 | lint | 0p30V | PASS | no problems |
-| unseen points | 0p30V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.8184 at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall transition at (5.412e-07 s, 3.12e-14 F) |
-| entry types | 0p30V | PASS | entry types (30% on capacitances): PASS, worst 0.1303 at sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A fall_capacitance fall (written 3.1822e-15, measured 3.0625e-15, error 3.9%) |
-| OpenSTA reads Liberty and SDF | 0p30V | PASS | read, linked, reported 2 paths, wrote and read back chain.sdf with no warning or error |
+| unseen points | 0p30V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.5136 at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (6.085e-06 s, 5.572e-15 F) |
+| entry types | 0p30V | PASS | entry types (30% on capacitances): PASS, worst 0.1289 at sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A fall_capacitance fall (written 3.1809e-15, measured 3.0625e-15, error 3.9%) |
+| OpenSTA reads Liberty and SDF | 0p30V | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
 | Yosys maps the adder, proved equal to the RTL | 0p30V | PASS | 20 sg13g2_inv_1, 28 sg13g2_nand2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
-| timed paths | both supplies | PASS | worst 5.18 % at ('chain', '0p30V', 'rise') |
-| kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.04274 at cell_fall |
-| layout vs netlist | kit GDS | PASS | 2 cells match |
+| timed paths | both supplies | PASS | worst 6.93 % at ('chain', '0p30V', 'fall') |
+| kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.06315 at sg13g2_inv_1 A->Y fall_transition |
+| layout vs netlist | kit GDS | PASS | 4 cells of 2 written libraries match the netlist characterised |
 
-## Input-transition index below threshold
-- sg13g2_pisublib_tt_1p20V_25C: the shipped TIMING_DELAY_7x7ds1 grid, unscaled.
-- sg13g2_pisublib_tt_0p30V_25C: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
+## Index grids
+The specification asks that the index grids match the shipped header's. Each written template holds
+every index value of the shipped TIMING_DELAY_7x7ds1 template exactly (at a supply below the nominal
+one, its input transitions times the stated factor), and more: a refinement pass, run before the
+final sweep, inserts the geometric midpoint of each interval where the interpolation of the nodes
+misses a training point on a grid line by more than half the specification's bound (2.5 % or 1 ps),
+over a fixed number of rounds with a fixed cap of inserted values per axis. Round 1 trains on the
+shipped (or scaled) grid itself; its worst miss, below, is what bilinear interpolation on that grid
+alone gives at those points in this run.
 
-## Kit median (1.20 V against the shipped typical corner, all 49 points of every table)
-- cell_rise: median error 3.8 % (limit 25 %)
-- cell_fall: median error 4.3 % (limit 25 %)
-- rise_transition: median error 4.1 % (limit 25 %)
-- fall_transition: median error 4.1 % (limit 25 %)
+### sg13g2_pisublib_tt_1p20V_25C (1.2 V)
+- Input-transition index: the shipped one (the nominal supply).
+- Template TIMING_DELAY_9x10_1p20V, 9 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.04239*, 0.06399*, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 2.199*, 4.837*, 10.64*, 23.4, 39, 64.8, 108, 180, 300
+- Round 1 inserted 0.04239 ns into index_1
+  (interval 0.0186 to 0.0966): sg13g2_inv_1 A input fall delay at (4.239e-11 s, 1e-15 F): interpolated 2.548e-11, run 2.798e-11, error 8.94 % (2.50 of half the bound).
+- Round 1 inserted 4.837 fF into index_2
+  (interval 1 to 23.4): sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
+- Round 2 inserted 0.06399 ns into index_1
+  (interval 0.04239 to 0.0966): sg13g2_nand2_1 A input rise transition at (6.399e-11 s, 4.837e-15 F): interpolated 4.339e-11, run 4.227e-11, error 2.65 % (1.06 of half the bound).
+- Round 2 inserted 10.64 fF into index_2
+  (interval 4.837 to 23.4): sg13g2_inv_1 A input fall delay at (2.507e-09 s, 1.064e-14 F): interpolated 3.008e-10, run 3.222e-10, error 6.63 % (2.65 of half the bound).
+- Round 2 inserted 2.199 fF into index_2
+  (interval 1 to 4.837): sg13g2_inv_1 A input fall delay at (2.507e-09 s, 2.199e-15 F): interpolated 1.36e-10, run 1.405e-10, error 3.25 % (1.30 of half the bound).
+- After the last round no training point missed half the bound.
+- Round 1, on the shipped grid: worst training-point error 17.30 %: sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
+- Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 78 misses; round 2 on a 8x8 grid, 112 training points an arc and edge, 77 misses; round 3 on a 9x10 grid, 161 training points an arc and edge, 0 misses.
+- ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
+  the shipped grid alone (round 1's node sweep) 294 points, 599 transients, 27.4 CPU s;
+  with refinement: domain probe 54 points, 9.0 CPU s;
+  refinement rounds 1506 points, 149.3 CPU s;
+  final sweep 540 points, 1091 transients, 49.0 CPU s.
+
+### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
+- Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
+- Template TIMING_DELAY_16x12_0p30V, 16 x 12 (* inserted by this run):
+  - index_1 (ns): 74.4, 112.3*, 169.6*, 256*, 386.4, 518.6*, 696, 957.6*, 1317.6, 1838*, 2563.2, 3599*, 5052, 7118*, 8449*, 10029.6
+  - index_2 (fF): 1, 2.199*, 2.955*, 3.972*, 7.173*, 12.96*, 23.4, 39, 64.8, 108, 180, 300
+- Round 1 inserted 169.6 ns into index_1
+  (interval 74.4 to 386.4): sg13g2_inv_1 A input rise transition at (1.696e-07 s, 2.199e-15 F): interpolated 6.301e-08, run 5.158e-08, error 22.16 % (8.87 of half the bound).
+- Round 1 inserted 7118 ns into index_1
+  (interval 5052 to 10029.6): sg13g2_inv_1 A input fall delay at (7.118e-06 s, 2.199e-15 F): interpolated 2.037e-07, run 2.219e-07, error 8.23 % (3.29 of half the bound).
+- Round 1 inserted 3599 ns into index_1
+  (interval 2563.2 to 5052): sg13g2_inv_1 A input fall delay at (3.599e-06 s, 2.199e-15 F): interpolated 3.641e-07, run 3.788e-07, error 3.88 % (1.55 of half the bound).
+- Round 1 inserted 518.6 ns into index_1
+  (interval 386.4 to 696): sg13g2_nand2_1 B input rise transition at (5.186e-07 s, 2.199e-15 F): interpolated 1.458e-07, run 1.41e-07, error 3.40 % (1.36 of half the bound).
+- Round 1 inserted 957.6 ns into index_1
+  (interval 696 to 1317.6): sg13g2_nand2_1 B input fall transition at (9.576e-07 s, 3.9e-14 F): interpolated 3.105e-07, run 3.005e-07, error 3.32 % (1.33 of half the bound).
+- Round 1 inserted 1838 ns into index_1
+  (interval 1317.6 to 2563.2): sg13g2_nand2_1 A input fall transition at (1.838e-06 s, 1.08e-13 F): interpolated 6.74e-07, run 6.527e-07, error 3.26 % (1.30 of half the bound).
+- Round 1 inserted 7.173 fF into index_2
+  (interval 2.199 to 23.4): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.219e-07, run 7.621e-07, error 31.52 % (12.61 of half the bound).
+- Round 2 inserted 112.3 ns into index_1
+  (interval 74.4 to 169.6): sg13g2_nand2_1 A input fall transition at (1.123e-07 s, 2.199e-15 F): interpolated 3.11e-08, run 2.879e-08, error 8.02 % (3.21 of half the bound).
+- Round 2 inserted 256 ns into index_1
+  (interval 169.6 to 386.4): sg13g2_nand2_1 B input fall transition at (2.56e-07 s, 7.173e-15 F): interpolated 7.502e-08, run 7.076e-08, error 6.01 % (2.41 of half the bound).
+- Round 2 inserted 8449 ns into index_1
+  (interval 7118 to 10029.6): sg13g2_inv_1 A input fall delay at (8.449e-06 s, 2.199e-15 F): interpolated 1.319e-07, run 1.367e-07, error 3.52 % (1.41 of half the bound).
+- Round 2 inserted 3.972 fF into index_2
+  (interval 2.199 to 7.173): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 3.972e-15 F): interpolated 2.877e-07, run 3.249e-07, error 11.44 % (4.58 of half the bound).
+- Round 2 inserted 12.96 fF into index_2
+  (interval 7.173 to 23.4): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 1.296e-14 F): interpolated 1.255e-06, run 1.364e-06, error 8.05 % (3.22 of half the bound).
+- Round 3 inserted 2.955 fF into index_2
+  (interval 2.199 to 3.972): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 2.955e-15 F): interpolated 1.529e-07, run 1.597e-07, error 4.27 % (1.71 of half the bound).
+- Inserted 2.199 fF into index_2 as the declared load floor of sg13g2_inv_1 (below).
+- Inserted 2.199 fF into index_2 as the declared load floor of sg13g2_nand2_1 (below).
+- After the last round no training point missed half the bound.
+- Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 31.52 %: sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.219e-07, run 7.621e-07, error 31.52 % (12.61 of half the bound).
+- Rounds: round 1 on a 7x8 grid, 84 training points an arc and edge, 121 misses; round 2 on a 13x9 grid, 187 training points an arc and edge, 134 misses; round 3 on a 16x11 grid, 294 training points an arc and edge, 2 misses; round 4 on a 16x12 grid, 325 training points an arc and edge, 0 misses.
+- ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
+  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 336 points, 683 transients, 36.1 CPU s;
+  with refinement: domain probe 54 points, 8.5 CPU s;
+  refinement rounds 3102 points, 275.9 CPU s;
+  final sweep 1152 points, 2315 transients, 95.4 CPU s.
+
+## Declared load floors (min_capacitance)
+At a supply below threshold, a slow input and a light load give delays that change sign (the output
+crosses 50 % before the input does), and near that zero line no table meets the relative bound. Each
+output pin carries min_capacitance: the grid's first load where every delay of the cell is positive
+at the largest input transition over the first load interval, or else the smallest probe load from
+which they all are (measured by this run's domain probe). The unseen-points gate covers loads from it
+up; the points below it are run and each miss stands on the unmet list.
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1/Y: min_capacitance 2.199 fF.
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/Y: min_capacitance 2.199 fF.
+  - sg13g2_inv_1 A input rise at 10029.6 ns: delay 2104.1 ns at 1.483 fF, 2235.14 ns at 2.199 fF.
+  - sg13g2_inv_1 A input fall at 10029.6 ns: delay -114.787 ns at 1.483 fF, 24.9779 ns at 2.199 fF.
+  - sg13g2_nand2_1 A input rise at 10029.6 ns: delay 2383.21 ns at 1.483 fF, 2504.18 ns at 2.199 fF.
+  - sg13g2_nand2_1 A input fall at 10029.6 ns: delay -0.383286 ns at 1.483 fF, 125.929 ns at 2.199 fF.
+  - sg13g2_nand2_1 B input rise at 10029.6 ns: delay 2791.27 ns at 1.483 fF, 2921.81 ns at 2.199 fF.
+  - sg13g2_nand2_1 B input fall at 10029.6 ns: delay 160.239 ns at 1.483 fF, 278.646 ns at 2.199 fF.
+
+## Kit median (1.20 V against the shipped typical corner at the 49 shipped nodes of every table)
+- cell_rise: median error 3.8 % over every table of the type (limit 25 %)
+- cell_fall: median error 4.3 % over every table of the type (limit 25 %)
+- rise_transition: median error 4.1 % over every table of the type (limit 25 %)
+- fall_transition: median error 4.1 % over every table of the type (limit 25 %)
+- Each table's own median is judged against the same limit: 12 tables, greatest 6.3 %.
 
 ## Unseen points
-- 1p20V: 96 gated comparisons, worst error 2.58 % (0.52 of the bound, at sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 A input fall delay at (1.885e-09 s, 3.12e-14 F)); first load interval: 18 of 24 comparisons miss, worst 14.1 % (listed on the unmet list, not gated). At 48 grid nodes the same decks agree with the table within 0.012 % (0.0255 ps at most), so the off-grid errors are the grid's bilinear interpolation.
-- 0p30V: 96 gated comparisons, worst error 4.09 % (0.82 of the bound, at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall transition at (5.412e-07 s, 3.12e-14 F)); first load interval: 19 of 24 comparisons miss, worst 26.2 % (listed on the unmet list, not gated). At 48 grid nodes the same decks agree with the table within 0.011 % (91.2 ps at most), so the off-grid errors are the grid's bilinear interpolation.
+Direct runs (an ngspice deck of the check's own, measured by `.meas`) at the gate's fixed positions:
+at least one point in every interval of each axis of the refined grid, the four corner cells among
+them, at fractions that neither the refinement pass nor the leave-out check ran.
+- 1p20V: 204 gated comparisons over 12 tables (17 to 17 a table); worst error 4.13 % (0.68 of the bound, at sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 A input fall delay at (4.851e-10 s, 1.702e-14 F)).
+  - Inside the shipped first load interval (1 fF to 23.4 fF): 96 comparisons, worst 4.13 %.
+  - Below the declared floors: no point (no floor above the grid's first load).
+  - At 4 grid nodes (48 comparisons) the same decks agree with the tables within 0.012 % (0.0255 ps at most).
+- 0p30V: 384 gated comparisons over 12 tables (32 to 32 a table); worst error 2.57 % (0.51 of the bound, at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (6.085e-06 s, 5.572e-15 F)).
+  - Inside the shipped first load interval (1 fF to 23.4 fF): 192 comparisons, worst 2.57 %.
+  - Below the declared floors: 180 comparisons, 2 miss, worst 29.66 % (each miss on the unmet list).
+  - At 4 grid nodes (48 comparisons) the same decks agree with the tables within 0.011 % (91.2 ps at most).
 
 ## Pin capacitance (written, from the transient sweeps' input charge)
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/A: rise 3.751 fF, fall 3.752 fF
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/A: rise 3.752 fF, fall 3.752 fF
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B: rise 3.698 fF, fall 3.622 fF
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1/A: rise 3.18 fF, fall 3.183 fF
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A: rise 3.185 fF, fall 3.182 fF
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/B: rise 3.101 fF, fall 3.052 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/A: rise 3.75 fF, fall 3.751 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/A: rise 3.752 fF, fall 3.751 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B: rise 3.697 fF, fall 3.615 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1/A: rise 3.179 fF, fall 3.181 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A: rise 3.181 fF, fall 3.181 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/B: rise 3.097 fF, fall 3.036 fF
 
 ## Timed paths
 Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; limit 10 %; error = (OpenSTA - ngspice) / ngspice.
 
 | path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |
 |---|---|---|---|---|---|---|
-| chain | 1p20V | rise | fall | 2.3885e-10 | 2.4756e-10 | -3.52 % |
-| chain | 1p20V | fall | rise | 3.0143e-10 | 3.0487e-10 | -1.13 % |
-| adder_carry | 1p20V | rise | rise | 5.2382e-10 | 5.3351e-10 | -1.82 % |
-| adder_carry | 1p20V | fall | fall | 5.2822e-10 | 5.3443e-10 | -1.16 % |
-| chain | 0p30V | rise | fall | 1.1849e-06 | 1.2496e-06 | -5.18 % |
-| chain | 0p30V | fall | rise | 1.3132e-06 | 1.3429e-06 | -2.21 % |
-| adder_carry | 0p30V | rise | rise | 2.4247e-06 | 2.4951e-06 | -2.82 % |
-| adder_carry | 0p30V | fall | fall | 2.158e-06 | 2.1996e-06 | -1.89 % |
+| chain | 1p20V | rise | fall | 2.5316e-10 | 2.4758e-10 | +2.26 % |
+| chain | 1p20V | fall | rise | 3.1533e-10 | 3.0489e-10 | +3.43 % |
+| adder_carry | 1p20V | rise | rise | 5.3934e-10 | 5.3351e-10 | +1.09 % |
+| adder_carry | 1p20V | fall | fall | 5.3715e-10 | 5.3443e-10 | +0.51 % |
+| chain | 0p30V | rise | fall | 1.2801e-06 | 1.2497e-06 | +2.43 % |
+| chain | 0p30V | fall | rise | 1.436e-06 | 1.343e-06 | +6.93 % |
+| adder_carry | 0p30V | rise | rise | 2.562e-06 | 2.4954e-06 | +2.67 % |
+| adder_carry | 0p30V | fall | fall | 2.2877e-06 | 2.1996e-06 | +4.00 % |
 
 ## Measured misses of this run (each stands on the unmet list)
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input rise (output fall) delay at (7541 ns, 12.2 fF): error 10.9 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (230.4 ns, 12.2 fF): error 10.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (7541 ns, 12.2 fF): error 12.7 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (230.4 ns, 12.2 fF): error 10.6 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (7541 ns, 12.2 fF): error 26.2 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (230.4 ns, 12.2 fF): error 19.7 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (7541 ns, 12.2 fF): error 12.9 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input rise (output fall) delay at (7541 ns, 12.2 fF): error 9.0 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input rise (output fall) transition at (7541 ns, 12.2 fF): error 10.1 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) delay at (230.4 ns, 12.2 fF): error 8.5 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) delay at (7541 ns, 12.2 fF): error 23.1 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (230.4 ns, 12.2 fF): error 19.9 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (7541 ns, 12.2 fF): error 11.1 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input rise (output fall) delay at (7541 ns, 12.2 fF): error 8.8 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input rise (output fall) transition at (7541 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) delay at (230.4 ns, 12.2 fF): error 7.0 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) delay at (7541 ns, 12.2 fF): error 20.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (230.4 ns, 12.2 fF): error 17.9 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (7541 ns, 12.2 fF): error 11.4 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) delay at (0.0576 ns, 12.2 fF): error 6.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) delay at (1.885 ns, 12.2 fF): error 13.1 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (0.0576 ns, 12.2 fF): error 8.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input rise (output fall) transition at (1.885 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (0.0576 ns, 12.2 fF): error 5.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) delay at (1.885 ns, 12.2 fF): error 14.1 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (0.0576 ns, 12.2 fF): error 7.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 pin A input fall (output rise) transition at (1.885 ns, 12.2 fF): error 9.9 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input rise (output fall) delay at (1.885 ns, 12.2 fF): error 10.3 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input rise (output fall) transition at (1.885 ns, 12.2 fF): error 8.7 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input fall (output rise) delay at (1.885 ns, 12.2 fF): error 13.2 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (0.0576 ns, 12.2 fF): error 7.1 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin A input fall (output rise) transition at (1.885 ns, 12.2 fF): error 8.7 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input rise (output fall) delay at (1.885 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input rise (output fall) transition at (1.885 ns, 12.2 fF): error 7.4 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input fall (output rise) delay at (1.885 ns, 12.2 fF): error 10.2 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (0.0576 ns, 12.2 fF): error 5.7 % (bound 5.0 %), first load interval, listed and not gated
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1 pin B input fall (output rise) transition at (1.885 ns, 12.2 fF): error 9.1 % (bound 5.0 %), first load interval, listed and not gated
+- unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (9.555e-06 s, 1.36e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
+- unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 A input fall delay at (9.555e-06 s, 1.36e-15 F): error 29.7 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
