@@ -259,3 +259,13 @@ def test_measure_domain_sets_floors_only_above_the_first_load(tmp_path):
     assert all(p.slew == BASE.slews[-1] for p in found.probes)
     grid = domain.with_floors(BASE, found.floors)
     assert found.floors["cell_x"] in grid.loads and set(BASE.loads) < set(grid.loads)
+
+
+def test_a_rounds_reported_worst_miss_is_the_greatest_error_in_either_order():
+    from pisublib.characterize.record import worst_miss
+
+    small, large = _miss("index_2", 1.0, 4.0, 0.03), _miss("index_1", 1.0, 4.0, 0.09)
+    for misses in ([small, large], [large, small]):
+        assert worst_miss(misses)["relative_error"] == pytest.approx(0.09)
+        assert worst_miss(misses)["axis"] == "index_1"
+    assert worst_miss([]) is None

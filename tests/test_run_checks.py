@@ -158,3 +158,18 @@ def test_one_arc_missing_at_one_supply_fails_that_supply_alone(tmp_path, monkeyp
     assert results["1p20V"].passed
     assert not results["0p30V"].passed
     assert "c B input rise delay" in results["0p30V"].summary and "1 failing" in results["0p30V"].summary
+
+
+def test_comparisons_a_table_least_and_greatest_in_both_orders():
+    from pisublib.verify.unseen import Comparison
+
+    def rows(pin, n):
+        return [Comparison("L", "c", pin, "rise", "delay", 1e-10 * (k + 1), 1e-15, 1e-9, 1e-9, "fall", "fall")
+                for k in range(n)]
+    few, many = rows("A", 16), rows("B", 19)
+    for ordered in (few + many, many + few):
+        counts = run_checks.per_table(ordered)
+        assert counts == {"c A input rise delay": 16, "c B input rise delay": 19}
+        assert run_checks.count_range(counts) == (16, 19)
+    with pytest.raises(ValueError):
+        run_checks.count_range({})

@@ -34,7 +34,7 @@ def insertion_dict(i: Insertion) -> dict:
     return dict(axis=i.axis, value=i.value, lo=i.lo, hi=i.hi, round=i.round, cause=miss_dict(i.cause))
 
 
-def _worst(misses: list[Miss]) -> dict | None:
+def worst_miss(misses: list[Miss]) -> dict | None:
     """The miss of greatest relative error (None when the round had none)."""
     worst = None
     for m in misses:
@@ -46,7 +46,7 @@ def _worst(misses: list[Miss]) -> dict | None:
 def refinement_record(ref: Refinement) -> dict:
     rounds = [dict(round=r.round, grid=[len(r.grid.slews), len(r.grid.loads)], training_points=r.training_points,
                    nodes=cost_record(r.node_cost, r.node_runs), training=cost_record(r.training_cost, r.training_runs),
-                   misses=len(r.misses), worst=_worst(r.misses), inserted=[insertion_dict(i) for i in r.inserted])
+                   misses=len(r.misses), worst=worst_miss(r.misses), inserted=[insertion_dict(i) for i in r.inserted])
               for r in ref.rounds]
     return dict(rounds=rounds, inserted=[insertion_dict(i) for i in ref.inserted],
                 unresolved=[miss_dict(m) for m in ref.unresolved])

@@ -76,12 +76,21 @@ def _shipped_first_load_interval() -> tuple[float, float]:
     return float(loads[0]), float(loads[1])
 
 
-def _per_table(rows: list[unseen.Comparison]) -> dict[str, int]:
+def per_table(rows: list[unseen.Comparison]) -> dict[str, int]:
+    """Comparisons a table (cell, pin, input edge, quantity)."""
     counts: dict[str, int] = {}
     for r in rows:
         key = f"{r.cell} {r.pin} input {r.in_edge} {r.quantity}"
         counts[key] = counts.get(key, 0) + 1
     return counts
+
+
+def count_range(counts: dict[str, int]) -> tuple[int, int]:
+    """(least, greatest) comparisons a table; no table is an error."""
+    if not counts:
+        raise ValueError("no table to count comparisons of")
+    values = list(counts.values())
+    return min(values), max(values)
 
 
 def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> GateResult:
@@ -96,9 +105,10 @@ def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> G
     outside = unseen.outside_rows(rows)
     lo, hi = _shipped_first_load_interval()
     first = [r for r in gated if lo <= r.load <= hi]
-    per_table = _per_table(gated)
-    figures = dict(points=len(gated), tables=len(per_table), per_table_min=min(per_table.values(), default=0),
-                   per_table_max=max(per_table.values(), default=0), per_table=per_table,
+    counts = per_table(gated)
+    least, greatest = count_range(counts)
+    figures = dict(points=len(gated), tables=len(counts), per_table_min=least, per_table_max=greatest,
+                   per_table=counts,
                    worst_relative=greatest_error(gated), worst_of_allowed=verdict.worst_value,
                    worst_at=getattr(verdict.worst, "label", None),
                    first_interval_points=len(first),
