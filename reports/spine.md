@@ -1,6 +1,6 @@
 # pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
 
-Made by `make` on 2026-12-17 at commit ab7f062; every figure below comes from that run's
+Made by `make` on 2026-12-17 at commit d582000; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -49,10 +49,10 @@ alone gives at those points in this run.
 - Round 1, on the shipped grid: worst training-point error 17.30 %: sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
 - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 78 misses; round 2 on a 8x8 grid, 112 training points an arc and edge, 77 misses; round 3 on a 9x10 grid, 161 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped grid alone (round 1's node sweep) 294 points, 599 transients, 27.4 CPU s;
-  with refinement: domain probe 54 points, 9.0 CPU s;
-  refinement rounds 1506 points, 149.3 CPU s;
-  final sweep 540 points, 1091 transients, 49.0 CPU s.
+  the shipped grid alone (round 1's node sweep) 294 points, 599 transients, 29.0 CPU s;
+  with refinement: domain probe 54 points, 9.5 CPU s;
+  refinement rounds 1506 points, 153.1 CPU s;
+  final sweep 540 points, 1091 transients, 56.0 CPU s.
 
 ### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
 - Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
@@ -91,10 +91,10 @@ alone gives at those points in this run.
 - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 31.52 %: sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.219e-07, run 7.621e-07, error 31.52 % (12.61 of half the bound).
 - Rounds: round 1 on a 7x8 grid, 84 training points an arc and edge, 121 misses; round 2 on a 13x9 grid, 187 training points an arc and edge, 134 misses; round 3 on a 16x11 grid, 294 training points an arc and edge, 2 misses; round 4 on a 16x12 grid, 325 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 336 points, 683 transients, 36.1 CPU s;
-  with refinement: domain probe 54 points, 8.5 CPU s;
-  refinement rounds 3102 points, 275.9 CPU s;
-  final sweep 1152 points, 2315 transients, 95.4 CPU s.
+  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 336 points, 683 transients, 32.1 CPU s;
+  with refinement: domain probe 54 points, 8.3 CPU s;
+  refinement rounds 3102 points, 296.4 CPU s;
+  final sweep 1152 points, 2315 transients, 110.3 CPU s.
 
 ## Declared load floors (min_capacitance)
 At a supply below threshold, a slow input and a light load give delays that change sign (the output
