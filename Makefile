@@ -5,7 +5,14 @@ JOBS   ?= $(shell nproc)
 LIBS   := sg13g2_pisublib_tt_1p20V_25C sg13g2_pisublib_tt_0p30V_25C
 MERGED := $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib)
 
-.PHONY: all setup characterise libs checks report samples test clean
+.PHONY: all setup characterise libs checks report samples test bench clean
+
+# The split files of folder $(1) (a header, one file a cell, a footer), joined in C-locale name
+# order into $(2), written beside it first so that a failed join leaves no half-written library.
+define join_split
+LC_ALL=C find $(1) -maxdepth 1 -type f -name '*.lib' | LC_ALL=C sort | tr '\n' '\0' | xargs -0 -r cat > $(2).tmp
+mv $(2).tmp $(2)
+endef
 
 all: report
 
@@ -26,8 +33,12 @@ characterise: $(BUILD)/characterised.stamp
 
 # make merges the split files: header, cells in library order, closing brace
 $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
-	cat $(BUILD)/lib/$*/*.lib > $@.tmp
-	mv $@.tmp $@
+	$(call join_split,$(BUILD)/lib/$*,$@)
+
+# `make DIR.lib` merges any split folder DIR, such as the output of subset, merge or edit
+.SECONDEXPANSION:
+%.lib: %/00_header.lib %/99_footer.lib $$(wildcard $$*/*.lib)
+	$(call join_split,$*,$@)
 
 libs: $(MERGED)
 
@@ -38,13 +49,24 @@ report: checks
 	$(PYTHON) -m pisublib.cli report --build $(BUILD) --out $(BUILD)/reports/spine.md --command-line "make"
 
 # the committed outputs: small Liberty samples and the short report of the last `make`
-samples: report
+samples: report bench
+	$(PYTHON) -m pisublib.cli report --build $(BUILD) --out $(BUILD)/reports/spine.md --command-line "make samples"
 	cp $(MERGED) samples/
 	cp $(BUILD)/reports/spine.md reports/spine.md
 
 # the README's test command: the gates on the written libraries, then the test suite
 test: checks
 	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+# the Liberty reading benchmark: the project's reader, liberty-parser and OpenSTA on the six shipped
+# corners, medians and ratios (a figure, not a pass/fail on speed); liberty-parser is an optional
+# benchmark dependency
+.venv/.bench-installed: .venv/.installed pyproject.toml
+	.venv/bin/pip install -q -e '.[bench]'
+	touch $@
+
+bench: .venv/.bench-installed
+	$(PYTHON) bench/liberty_readers.py --out $(BUILD)/reports/bench.json --work $(BUILD)/bench/sta
 
 clean:
 	rm -rf $(BUILD)

@@ -149,3 +149,21 @@ def test_small_text_round_trip_keeps_every_form():
                   "wire_load_from_area (0, 635, 0_1k);", 'wire_load_selection ("sel") {',
                   'table : "L L : - : L ,\\\n             H - : - : N ";'):
         assert piece in text, piece
+
+
+def test_a_simple_attribute_may_end_at_the_line_but_not_mid_line():
+    lib = parse_text("library (x) {\n  a : 1\n  b : \"t\"\n  c : 2;\n}\n")
+    assert [(i.name, i.value, i.semicolon) for i in lib.items] == [
+        ("a", "1", False), ("b", "t", False), ("c", "2", True)]
+    with pytest.raises(LibertyError, match=r"garbled.lib:2: unexpected WORD 'b'.*end of the line"):
+        parse_text('library (x) {\n  a : "1" b : 2;\n}\n', "garbled.lib")
+
+
+def test_bus_bit_names_are_words():
+    lib = parse_text("library (x) {\n  pin (A_ADDR[9:0]) {\n  }\n  pin(Q[3]) {\n  }\n}\n")
+    assert [g.args for g in lib.groups("pin")] == [["A_ADDR[9:0]"], ["Q[3]"]]
+
+
+def test_a_garbled_bus_name_names_its_line():
+    with pytest.raises(LibertyError, match=r"garbled.lib:2: unexpected"):
+        parse_text("library (x) {\n  pin (A_ADDR[9 :0]) {\n  }\n}\n", "garbled.lib")

@@ -92,3 +92,64 @@ def test_split_refuses_item_after_cells(tmp_path):
 def test_merge_of_empty_folder_fails(tmp_path):
     with pytest.raises(LibertyError, match="no split Liberty files"):
         merge_split(tmp_path)
+
+
+def _kit_files():
+    from pisublib.kit.paths import kit_liberty_files
+    return kit_liberty_files()
+
+
+def _independent_counts(raw: str) -> tuple[int, int]:
+    """Groups ('{' outside comments and strings) and simple attributes ('name :' at a line's
+    start), counted on the raw text without the parser."""
+    stripped = re.sub(r'/\*[\s\S]*?\*/|//[^\n]*|"[^"\\]*(?:\\[\s\S][^"\\]*)*"', '""', raw)
+    return stripped.count("{"), len(re.findall(r"^\s*[A-Za-z_]\w*\s*:", stripped, re.M))
+
+
+def _tree_counts(group: Group) -> tuple[int, int]:
+    groups, simple = 1, 0
+    for item in group.items:
+        if isinstance(item, Group):
+            g, s = _tree_counts(item)
+            groups, simple = groups + g, simple + s
+        elif item.node == "attribute":
+            simple += 1
+    return groups, simple
+
+
+def test_kit_liberty_files_are_listed_now():
+    files = _kit_files()
+    folders = {p.parent.parent.name for p in files}
+    assert {"sg13g2_stdcell", "sg13g2_io", "sg13g2_sram"} <= folders
+    assert len(files) >= 97
+
+
+@pytest.mark.parametrize("path", _kit_files(), ids=lambda p: p.name)
+def test_every_kit_liberty_file_round_trips(path):
+    """Parse, write, re-parse, compare every group, attribute and table value exactly."""
+    raw = path.read_text()
+    first = parse_file(path)
+    text = write_text(first)
+    second = parse_text(text, f"written {path.name}")
+    assert diff_groups(first, second) == []
+    assert write_text(second) == text
+    assert _tree_counts(first) == _independent_counts(raw)
+
+
+def test_bus_pin_name_and_attribute_ended_by_the_line_are_given_back_as_read():
+    text = ("library (x) {\n  cell (m) {\n    area : 32400.0\n    is_macro_cell : true;\n"
+            "    bus (A_ADDR) {\n      pin (A_ADDR[9:0]) {\n        direction : input;\n      }\n"
+            "    }\n  }\n}\n")
+    lib = parse_text(text)
+    cell = lib.group("cell", "m")
+    assert [(a.name, a.value, a.semicolon) for a in cell.attributes("area")] == [("area", "32400.0", False)]
+    assert cell.attribute("is_macro_cell").semicolon
+    assert next(cell.group("bus", "A_ADDR").groups("pin")).args == ["A_ADDR[9:0]"]
+    assert write_text(lib) == text
+
+
+def test_kit_io_dummy_keeps_its_area_without_semicolon():
+    from pisublib.kit.paths import kit_dir
+    path = kit_dir() / "libs.ref" / "sg13g2_io" / "lib" / "sg13g2_io_dummy.lib"
+    text = write_text(parse_file(path))
+    assert "    area : 32400.0\n    is_decap_cell : false;\n" in text

@@ -50,6 +50,115 @@ def _unmet(args) -> int:
     return 0
 
 
+SUBSET_HELP = """\
+Keep the header of IN (every non-cell group and attribute, in order) and the named cells, in
+library order, and write them split by cell into OUT (00_header.lib, one file a cell,
+99_footer.lib); `make OUT.lib` merges them. Every template stays, also those only dropped cells
+use. A cell name that IN lacks is an error naming it and the nearest names. IN may be a Liberty
+file or a folder of split files. Nothing is written when the command fails.
+
+example:
+  pisublib subset sg13g2_stdcell_typ_1p20V_25C.lib --cells sg13g2_nand2_1 sg13g2_inv_1 --out build/two
+"""
+
+MERGE_HELP = """\
+Write the union of the cells of libraries made at one operating point, split by cell into OUT.
+The header is the first file's; templates and bus types that only a later file defines are added
+after it. Any operating condition, nom_voltage/nom_process/nom_temperature, unit, threshold, slew
+derate, voltage_map, or template or bus type of the same name that another file holds with
+another value is an error naming it, both files and both values. A cell in more than one file is
+taken from the later file, said on stderr. Nothing is written when the command fails.
+
+example:
+  pisublib merge build/lib/a.lib build/lib/b.lib --out build/ab && make build/ab.lib
+"""
+
+EDIT_HELP = """\
+Apply edits to one library, in the order given on the command line, and write it split by cell.
+PATH is the form the compare module prints: steps kind(args) or a bare name, each with an optional
+#n (n-th match), down to an attribute, e.g. cell(sg13g2_inv_1)/pin(Y)/timing()#1/cell_rise/values;
+a leading library(NAME)/ step is allowed. A path that matches nothing or more than one item is an
+error. --set changes an existing attribute (a complex attribute's value is its argument list, e.g.
+'"0.1, 0.2", "0.3, 0.4"'); a number stays a number and a table must fit its index. --delete
+removes an attribute or a whole group. Nothing is written when the command fails.
+
+example:
+  pisublib edit IN.lib --set 'cell(sg13g2_inv_1)/area=6.0' \\
+      --delete 'cell(sg13g2_inv_1)/pin(A)/max_transition' --rename-library NAME --out DIR
+"""
+
+
+class _EditAction(argparse.Action):
+    """Keeps every edit option, with its operation, in command-line order."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        edits = list(getattr(namespace, "edits", None) or [])
+        edits.append((option_string.lstrip("-"), values))
+        namespace.edits = edits
+
+
+def _run_command(name: str, run) -> int:
+    from pisublib.liberty.model import LibertyError
+    from pisublib.liberty.write import replace_split
+
+    try:
+        result, out = run()
+        paths = replace_split(result.tree, out)
+    except (LibertyError, OSError) as exc:
+        print(f"pisublib {name}: error: {exc}", file=sys.stderr)
+        return 1
+    for notice in result.notices:
+        print(notice, file=sys.stderr)
+    print(f"wrote {len(paths)} files to {out} ({len(paths) - 2} cells); `make {out}.lib` merges them")
+    return 0
+
+
+def _subset(args) -> int:
+    from pisublib.liberty import commands
+
+    return _run_command("subset", lambda: (commands.subset(commands.read_source(args.input), args.cells),
+                                           Path(args.out)))
+
+
+def _merge(args) -> int:
+    from pisublib.liberty import commands
+
+    return _run_command("merge", lambda: (commands.merge([commands.read_source(p) for p in args.inputs]),
+                                          Path(args.out)))
+
+
+def _edit(args) -> int:
+    from pisublib.liberty import commands
+
+    edits = [commands.Edit(op, text) for op, text in (args.edits or [])]
+    return _run_command("edit", lambda: (commands.edit(commands.read_source(args.input), edits),
+                                         Path(args.out)))
+
+
+def _add_commands(sub) -> None:
+    raw = argparse.RawDescriptionHelpFormatter
+    s = sub.add_parser("subset", help="keep the header and the named cells of a library",
+                       description=SUBSET_HELP, formatter_class=raw)
+    s.add_argument("input", metavar="IN.lib")
+    s.add_argument("--cells", nargs="+", required=True)
+    s.add_argument("--out", required=True, metavar="DIR")
+    s.set_defaults(func=_subset)
+    m = sub.add_parser("merge", help="the union of the cells of libraries of one operating point",
+                       description=MERGE_HELP, formatter_class=raw)
+    m.add_argument("inputs", nargs="+", metavar="A.lib")
+    m.add_argument("--out", required=True, metavar="DIR")
+    m.set_defaults(func=_merge)
+    e = sub.add_parser("edit", help="set, delete and rename in one library",
+                       description=EDIT_HELP, formatter_class=raw)
+    e.add_argument("input", metavar="IN.lib")
+    e.add_argument("--set", action=_EditAction, metavar="PATH=VALUE", dest="edits")
+    e.add_argument("--delete", action=_EditAction, metavar="PATH", dest="edits")
+    e.add_argument("--rename-library", action=_EditAction, metavar="NAME", dest="edits")
+    e.add_argument("--rename-cell", action=_EditAction, metavar="OLD=NEW", dest="edits")
+    e.add_argument("--out", required=True, metavar="DIR")
+    e.set_defaults(func=_edit)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="pisublib", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -75,6 +184,7 @@ def parser() -> argparse.ArgumentParser:
     u.add_argument("--build", default="build")
     u.add_argument("--unmet", default="UNMET.md")
     u.set_defaults(func=_unmet)
+    _add_commands(sub)
     return p
 
 

@@ -106,10 +106,23 @@ def kit_median_figures(results: list[dict]) -> dict:
     return found[0]["figures"]
 
 
+def bench_section(build: Path) -> dict:
+    """The Liberty reading benchmark of `make bench` (bench.md, naming its run), or a plain line
+    saying it was not run for this build."""
+    path = build / "reports" / "bench.md"
+    if not path.is_file():
+        return dict(title="Liberty reading speed",
+                    text="`make bench` was not run for this build: no reading-speed figure in this report.")
+    body = path.read_text().split("\n", 1)
+    return dict(title="Liberty reading speed (" + body[0].lstrip("# ").strip() + ")",
+                text=body[1].strip() if len(body) > 1 else "")
+
+
 def render_report(build: Path, command: str) -> str:
     results = _json(build / "reports" / "checks.json")
     extra = [dict(title=r["figures"]["section_title"], text=r["figures"]["section_text"])
              for r in results if "section_text" in r.get("figures", {})]
+    extra.append(bench_section(build))
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
                               results=results, libraries=library_facts(build),
                               kit_median=kit_median_figures(results), unseen=unseen_results(results),

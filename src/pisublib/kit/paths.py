@@ -92,3 +92,11 @@ def magicrc(kit: str = KIT_NAME) -> Path:
 
 def netgen_setup(kit: str = KIT_NAME) -> Path:
     return _existing(kit_dir(kit) / "libs.tech" / "netgen" / f"{KIT_NAME}_setup.tcl", "netgen set-up")
+
+
+def kit_liberty_files(kit: str = KIT_NAME) -> list[Path]:
+    """Every Liberty file the kit ships under libs.ref, listed now, in path order."""
+    found = sorted((kit_dir(kit) / "libs.ref").rglob("*.lib"))
+    if not found:
+        raise KitError(f"no Liberty file under {kit_dir(kit) / 'libs.ref'}")
+    return found

@@ -23,7 +23,7 @@ def _describe(item: Item) -> str:
     return f"{item.node} {item.name} (line {item.line})"
 
 
-def _step_names(items: list[Item]) -> list[str]:
+def step_names(items: list[Item]) -> list[str]:
     """Path elements: label, plus #n for the n-th repeat of the same key."""
     seen: dict = {}
     names = []
@@ -39,6 +39,8 @@ def _diff_leaf(a: Item, b: Item, path: str) -> list[str]:
     if isinstance(a, Attribute):
         if (a.value, a.quoted) != (b.value, b.quoted):
             return [f"{path}: value {_show(a.value, a.quoted)} != {_show(b.value, b.quoted)}"]
+        if a.semicolon != b.semicolon:
+            return [f"{path}: ends {_ending(a)} != {_ending(b)}"]
         return []
     out = []
     if len(a.values) != len(b.values):
@@ -47,6 +49,10 @@ def _diff_leaf(a: Item, b: Item, path: str) -> list[str]:
         if (va, qa) != (vb, qb):
             out.append(f"{path}[{n}]: {_show(va, qa)} != {_show(vb, qb)}")
     return out
+
+
+def _ending(a: Attribute) -> str:
+    return "with ';'" if a.semicolon else "at the line"
 
 
 def _show(text: str, quoted: bool) -> str:
@@ -65,7 +71,7 @@ def _diff_group_body(a: Group, b: Group, path: str) -> list[str]:
         out.append(f"{path}: argument quoting {a.args_quoted} != {b.args_quoted}")
     keys_a, keys_b = [_key(i) for i in a.items], [_key(i) for i in b.items]
     if keys_a == keys_b:
-        for ia, ib, name in zip(a.items, b.items, _step_names(a.items)):
+        for ia, ib, name in zip(a.items, b.items, step_names(a.items)):
             out += _diff_pair(ia, ib, f"{path}/{name}")
         return out
     return out + _diff_unaligned(a.items, b.items, keys_a, keys_b, path)
@@ -74,7 +80,7 @@ def _diff_group_body(a: Group, b: Group, path: str) -> list[str]:
 def _diff_unaligned(items_a, items_b, keys_a, keys_b, path: str) -> list[str]:
     """Align differing item lists; report items only in one side, and moved items."""
     out = []
-    names_a = _step_names(items_a)
+    names_a = step_names(items_a)
     matcher = SequenceMatcher(None, keys_a, keys_b, autojunk=False)
     only_a, only_b = [], []
     for op, a0, a1, b0, b1 in matcher.get_opcodes():
@@ -100,7 +106,7 @@ def _diff_unaligned(items_a, items_b, keys_a, keys_b, path: str) -> list[str]:
 
 def diff_groups(a: Group, b: Group) -> list[str]:
     """Every difference between two trees, each with its path; [] when equal."""
-    path = a.label()
     if (a.kind, a.args) != (b.kind, b.args):
-        return [f"top: group {a.label()} != {b.label()}"]
-    return _diff_group_body(a, b, path)
+        top = [f"top: group {a.label()} != {b.label()}"]
+        return top + (_diff_group_body(a, b, a.label()) if a.kind == b.kind else [])
+    return _diff_group_body(a, b, a.label())

@@ -17,11 +17,12 @@ class LibertyError(ValueError):
 
 @dataclass
 class Attribute:
-    """A simple attribute ``name : value ;``."""
+    """A simple attribute ``name : value ;``; semicolon is False where the line ended it."""
     name: str
     value: str
     quoted: bool = False
     line: int = 0
+    semicolon: bool = True
     node: ClassVar[str] = "attribute"
 
 

@@ -7,7 +7,10 @@ cell into files whose sorted concatenation is exactly ``write_text``:
 """
 from __future__ import annotations
 
+import os
 import re
+import shutil
+import tempfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -102,6 +105,45 @@ def write_split(group: Group, out_dir: str | Path) -> list[Path]:
         (out / name).write_text(text)
         paths.append(out / name)
     return paths
+
+
+def _is_split_file(path: Path) -> bool:
+    return path.name in (HEADER_FILE, FOOTER_FILE) or bool(CELL_FILE_RE.fullmatch(path.name))
+
+
+def replace_split(group: Group, out_dir: str | Path) -> list[Path]:
+    """Write the split library into a new folder beside out_dir, then put it in out_dir's place.
+
+    Nothing is left behind when the write fails; an existing out_dir is replaced only when it
+    holds split Liberty files alone (a folder holding anything else is refused, untouched).
+    """
+    out = Path(out_dir)
+    if out.exists():
+        if not out.is_dir():
+            raise LibertyError(f"{out}: exists and is not a folder")
+        others = sorted(p.name for p in out.iterdir() if not _is_split_file(p))
+        if others:
+            raise LibertyError(f"{out}: holds files other than split Liberty files "
+                               f"({', '.join(others[:5])}); not replaced")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{out.name}.new-", dir=out.parent))
+    old = None
+    try:
+        names = [p.name for p in write_split(group, staging)]
+        if out.exists():
+            old = Path(tempfile.mkdtemp(prefix=f".{out.name}.old-", dir=out.parent))
+            os.replace(out, old / out.name)
+        os.replace(staging, out)
+    except BaseException:
+        if old is not None and (old / out.name).exists() and not out.exists():
+            os.replace(old / out.name, out)
+        shutil.rmtree(staging, ignore_errors=True)
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+        raise
+    if old is not None:
+        shutil.rmtree(old, ignore_errors=True)
+    return [out / name for name in names]
 
 
 def merge_split(out_dir: str | Path) -> str:

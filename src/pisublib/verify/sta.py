@@ -289,6 +289,19 @@ def check_sta_reads(lib_path: Path, work_dir: Path, netlist: Path | None = None,
     return judge_reads(execute_sta(script, run_dir, "reads.tcl"), sdf)
 
 
+def check_liberty_reads(lib_paths: list[Path], work_dir: Path) -> StaOutput:
+    """OpenSTA reads each Liberty file; a non-zero exit, a Warning/Error line or a missing end
+    marker raises StaError naming the script (see check_output)."""
+    missing = [str(p) for p in lib_paths if not Path(p).is_file()]
+    if missing or not lib_paths:
+        raise StaError(f"Liberty file(s) missing: {', '.join(missing) or 'none given'}")
+    script = render("sta_read_liberty.tcl.j2", StaError, libraries=[Path(p).resolve() for p in lib_paths],
+                    done_marker=DONE_MARKER)
+    out = execute_sta(script, Path(work_dir), "read_liberty.tcl")
+    check_output(out.text, out.returncode, out.script)
+    return out
+
+
 def judge_reads(out: StaOutput, sdf: Path) -> StaReadResult:
     """Every item of READ_ITEMS judged on one run's output and the SDF it wrote."""
     items = tool_items(out)

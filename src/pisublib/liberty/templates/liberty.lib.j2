@@ -29,7 +29,7 @@
 {%- if i.node == "group" -%}
 {{ group(i, depth) }}
 {%- elif i.node == "attribute" -%}
-{{ "  " * depth }}{{ i.name }} : {{ quote(i.value, i.quoted) }};
+{{ "  " * depth }}{{ i.name }} : {{ quote(i.value, i.quoted) }}{% if i.semicolon %};{% endif %}
 {% elif i.node == "complex" and i.name == "values" and i.values -%}
 {{ table_values(i, depth) }}
 {%- else -%}

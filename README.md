@@ -27,11 +27,40 @@ cell, a footer) and merges them with `cat` into `build/lib/<library>.lib`; the r
 `build/reports/spine.md`. `.ci/run` runs `make test` and prints the unmet list
 (`.venv/bin/python -m pisublib.cli unmet`).
 
+## Liberty commands
+
+Three commands work on any Liberty file (or folder of split files): the kit's six stdcell
+corners, its IO and SRAM libraries, and the project's own. Each writes its result split by cell
+into `--out DIR` (a header, one file a cell, a footer), through a temporary folder so that a
+failed command writes nothing; `make DIR.lib` joins any such folder into one file. `--help` on
+each says what it does.
+
+```sh
+L=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+.venv/bin/pisublib subset $L --cells sg13g2_nand2_1 sg13g2_inv_1 --out build/two && make build/two.lib
+.venv/bin/pisublib merge build/two build/lib/sg13g2_pisublib_tt_1p20V_25C.lib --out build/merged
+.venv/bin/pisublib edit build/two.lib --set 'cell(sg13g2_inv_1)/area=6.0' \
+    --delete 'cell(sg13g2_inv_1)/pin(A)/max_transition' --rename-library mine --out build/mine
+```
+
+subset keeps the header whole (every template stays, also those only dropped cells use) and the
+named cells in library order. merge refuses libraries whose operating conditions,
+nom_voltage/process/temperature, units, thresholds, slew derate, voltage_map, or templates and bus
+types of one name differ, naming the item, both files and both values; a cell in more than one
+file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
+PATH`, `--rename-library NAME` and `--rename-cell OLD=NEW` in command-line order; PATH is the form
+the compare module prints (`cell(X)/pin(Y)/timing()#2/cell_rise/values`). Each is proved by round
+trip in `tests/test_liberty_commands.py`; the exact round trip of the reader and writer runs on
+every Liberty file under the kit's `libs.ref`, listed at test time (`tests/test_liberty_roundtrip.py`).
+`make bench` times the reader against liberty-parser 0.0.29 (an optional benchmark dependency,
+installed by that target) and OpenSTA on the six shipped corners; `make samples` puts its
+figures, with the run that made them, in `reports/spine.md`.
+
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> arcs from the
 function (side inputs non-controlling) -> load floor (domain probe) -> index-grid refinement ->
 final sweep (deck template `arc_sweep.sp.j2`, waveforms written with `wrdata` and measured in
-Python) -> tables -> candidate Liberty (lark reader, jinja2 writer) -> the leave-out check: direct
+Python) -> tables -> candidate Liberty (tokenizer and recursive-descent reader, jinja2 writer) -> the leave-out check: direct
 runs at fixed off-grid positions (deck `check_point.sp.j2`, measured by ngspice `.meas`), arcs that
 miss are left out -> split files -> checks, among them the unseen-points gate at other fixed
 positions on the written library.
@@ -71,13 +100,13 @@ functions (ABC refuses a Liberty file of fewer than three cell classes); the map
 proved equal to the RTL twice, with the Liberty functions and with the kit's Verilog models.
 
 ## Packages
-Python 3.11 with lark (the Liberty grammar), jinja2 (deck, Tcl, Yosys and Liberty templates),
+Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates),
 numpy, and pytest for the tests; `make setup` installs them into `.venv` from PyPI.
 
 ## Layout
 `src/pisublib/`: `kit/` (the kit's views), `decks/` (deck templates), `sim/` (ngspice runner),
 `characterize/` (arcs, sweeps, measurement, load floor, grid refinement, tables, the run's record),
-`liberty/` (grammar, reader, builder, writer, lint, compare), `verify/` (check positions and gates:
+`liberty/` (parser, reader, builder, writer, lint, compare, the subset, merge and edit commands), `verify/` (check positions and gates:
 unseen points, kit median, layout, OpenSTA, Yosys, timed paths), `flow.py` (the main job),
 `cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
 elsewhere would go in `tests/fixtures/` (there are none yet); the planted faults' helpers, which

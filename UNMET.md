@@ -13,11 +13,8 @@ it holds a row.
 - scale command: series-NMOS node Vx, the PMOS-stack node, tau = C*VDD/I with one fitted K per arc
   class, and the gate "scaled tables meet the direct-run bound at supplies the fit never saw": not built.
 - Vx closed form reported against the simulated stack node: not built.
-- subset, merge and edit commands on libraries: not built (the split write and make's merge of the
-  split files are built).
-- The two deliberate-bug patches (NMOS and PMOS parameter sets swapped inside scale; merge keeping
-  the first file's operating voltage while taking the second file's tables): not built, since scale
-  and merge are not.
+- The deliberate-bug patch of scale (NMOS and PMOS parameter sets swapped inside scale): not
+  built, since scale is not.
 - Variability study (Vth, L, W Gaussian, 3 sigma = 10 %, seeded, 100 decks; model mean and
   sigma/mu against ngspice Monte Carlo as histograms; model sigma within 30 % of ngspice sigma per
   arc): not built.
@@ -57,4 +54,9 @@ it holds a row.
 - The written libraries' max_transition, max_capacitance, min_capacitance and area are not compared
   with an independent simulation: the limits are the grid's ends (and the measured floor), the area
   is the kit LEF's.
+- The project's lint on the kit's own SRAM and IO libraries: it reports problems in the shipped
+  files themselves (tables whose own index sizes differ from their template's, a combinational
+  timing group without timing_sense). Subset and merge outputs of those libraries are round-tripped
+  exactly and read by OpenSTA without a word, but are not linted clean; outputs made from the
+  stdcell corners and from the project's libraries are.
 - There is no kit median at 0.30 V: the kit ships no library below 1.08 V.
