@@ -5,7 +5,7 @@ JOBS   ?= $(shell nproc)
 LIBS   := sg13g2_pisublib_tt_1p20V_25C sg13g2_pisublib_tt_0p30V_25C
 MERGED := $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib)
 
-.PHONY: all setup characterise libs checks report samples test bench clean
+.PHONY: all setup characterise extract libs checks report samples test bench clean
 
 # The split files of folder $(1) (a header, one file a cell, a footer), joined in C-locale name
 # order into $(2), written beside it first so that a failed join leaves no half-written library.
@@ -31,6 +31,14 @@ $(BUILD)/characterised.stamp: .venv/.installed $(shell find src -name '*.py' -o 
 
 characterise: $(BUILD)/characterised.stamp
 
+# the device extractor: ngspice sweeps and fits of sg13_lv_nmos and sg13_lv_pmos at five corners,
+# one parameter file a corner under $(BUILD)/extract/
+$(BUILD)/extracted.stamp: .venv/.installed $(shell find src -name '*.py' -o -name '*.j2')
+	$(PYTHON) -m pisublib.cli extract --out $(BUILD)/extract --work $(BUILD)/extract/runs --jobs $(JOBS)
+	touch $@
+
+extract: $(BUILD)/extracted.stamp
+
 # make merges the split files: header, cells in library order, closing brace
 $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
 	$(call join_split,$(BUILD)/lib/$*,$@)
@@ -42,7 +50,7 @@ $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
 
 libs: $(MERGED)
 
-checks: libs
+checks: libs extract
 	$(PYTHON) -m pisublib.cli check --build $(BUILD) --jobs $(JOBS)
 
 report: checks
@@ -52,6 +60,8 @@ report: checks
 samples: report bench
 	$(PYTHON) -m pisublib.cli report --build $(BUILD) --out $(BUILD)/reports/spine.md --command-line "make samples"
 	cp $(MERGED) samples/
+	mkdir -p samples/extract
+	cp $(BUILD)/extract/subthreshold_*.json samples/extract/
 	cp $(BUILD)/reports/spine.md reports/spine.md
 
 # the README's test command: the gates on the written libraries, then the test suite

@@ -135,7 +135,49 @@ def _edit(args) -> int:
                                          Path(args.out)))
 
 
+def _extract(args) -> int:
+    from pisublib.extract import run
+    from pisublib.extract.devices import DeviceError
+    from pisublib.extract.model import FitError
+    from pisublib.extract.sweeps import SweepError
+    from pisublib.kit.paths import KitError
+
+    try:
+        results = run.extract(args.corner, args.temperature, Path(args.out), Path(args.work), args.jobs,
+                              Path(args.netlist) if args.netlist else None)
+    except (ValueError, DeviceError, FitError, SweepError, KitError) as exc:
+        print(f"pisublib extract: error: {exc}", file=sys.stderr)
+        return 1
+    print(run.table(results))
+    for _, path in results:
+        print(f"wrote {path}")
+    return 0
+
+
+EXTRACT_HELP = """\
+Run ngspice Id-Vg and Id-Vd sweeps of sg13_lv_nmos and sg13_lv_pmos (every size the specification's
+six cells use, and L at 0.9 and 1.1 times 0.13 um at one width a type) in one ngspice session a
+corner, fit I0, m, eta and gamma of the sub-threshold current by least squares on log current
+with Vth0 held at its criterion, and write one parameter file a corner into OUT. A device set
+that misses the 5 % bound at the leave-out check's points is left out of the file and listed.
+
+example:
+  pisublib extract --corner mos_tt mos_ss --out build/extract
+"""
+
+
 def _add_commands(sub) -> None:
+    from pisublib.extract.run import DEFAULT_CORNERS
+
+    x = sub.add_parser("extract", help="sub-threshold device parameters from ngspice sweeps",
+                       description=EXTRACT_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    x.add_argument("--corner", nargs="+", default=list(DEFAULT_CORNERS), help="cornerMOSlv sections")
+    x.add_argument("--temperature", type=float, default=25.0)
+    x.add_argument("--out", default="build/extract", metavar="DIR")
+    x.add_argument("--work", default="build/extract/runs", metavar="DIR", help="run folders of the sweeps")
+    x.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    x.add_argument("--netlist", help="a copy of the kit netlist to read the device sizes from")
+    x.set_defaults(func=_extract)
     raw = argparse.RawDescriptionHelpFormatter
     s = sub.add_parser("subset", help="keep the header and the named cells of a library",
                        description=SUBSET_HELP, formatter_class=raw)

@@ -44,6 +44,15 @@ def guarded(gate: str, subject: str, body: Callable[[], GateResult]) -> GateResu
                           dict(traceback=traceback.format_exc(limit=4)))
 
 
+def guarded_pair(gates: tuple[str, str], subject: str, body) -> list[GateResult]:
+    """Two results made by one run; if the run cannot be made both fail, naming why."""
+    try:
+        return list(body())
+    except Exception as exc:  # a check that cannot run fails, naming why
+        return [GateResult(g, subject, False, f"could not run: {type(exc).__name__}: {exc}",
+                           dict(traceback=traceback.format_exc(limit=4))) for g in gates]
+
+
 def lint_check(label: str, lib: Path) -> GateResult:
     problems = lint(lib)
     return GateResult("lint", label, not problems, "; ".join(problems) or "no problems", {})
@@ -183,6 +192,89 @@ def layout_check(libs: dict[str, Path], build: Path, work: Path) -> GateResult:
                       dict(cells=cells))
 
 
+def device_playback_check(build: Path) -> GateResult:
+    from pisublib.verify import device_playback
+
+    verdict, items, listed = device_playback.playback_gate(build / "extract")
+    title, text = device_playback.report_section(build / "extract", items, listed)
+    return GateResult("device playback", "five corners", verdict.passed, verdict.summary(),
+                      dict(device_playback.figures(items, listed), section_title=title, section_text=text))
+
+
+STACK_DEVICES = {"sg13_lv_nmos": "sg13_lv_nmos W0.74u L0.13u ng1",    # sg13g2_nand2_1's stack
+                 "sg13_lv_pmos": "sg13_lv_pmos W1.12u L0.13u ng1"}    # sg13g2_nor2_1's stack
+
+
+def written_params(build: Path, mos: str, label: str):
+    """The written parameters of one device set from the corner's parameter file."""
+    from pisublib.extract.params_file import file_name, params_of, read_params
+
+    path = build / "extract" / file_name(mos, 25.0)
+    data = read_params(path)
+    found = [e for e in data["devices"] if e["label"] == label]
+    if len(found) != 1:
+        raise LookupError(f"{path}: {len(found)} written parameter sets for {label}")
+    return params_of(found[0], data["vt"], str(path))
+
+
+def stack_nodes_check(build: Path, work: Path) -> GateResult:
+    """Reported, not gated: it fails only when it cannot run."""
+    from pisublib.extract import stack_nodes
+
+    nmos = written_params(build, "mos_tt", STACK_DEVICES["sg13_lv_nmos"])
+    pmos = written_params(build, "mos_tt", STACK_DEVICES["sg13_lv_pmos"])
+    rows = stack_nodes.stack_node_rows(nmos, pmos, work / "stack_nodes", "mos_tt", 25.0)
+    table = stack_nodes.stack_node_table(rows, "mos_tt", 25.0)
+    title, _, body = table.partition("\n")
+    return GateResult("stack nodes (reported, not gated)", "mos_tt", True,
+                      f"{len(rows)} rows: simulated stack nodes and the closed forms of Eqs. (11) and (16)",
+                      dict(section_title=title.lstrip("# ").strip(), section_text=body.strip(),
+                           rows=[r.__dict__ for r in rows],
+                           parameters={k: written_params(build, "mos_tt", v).as_dict()
+                                       for k, v in STACK_DEVICES.items()}))
+
+
+def _entry_device(entry: dict):
+    from pisublib.extract.devices import Device
+
+    return Device(entry["model"], float(entry["w"]), float(entry["l"]), int(entry["ng"]))
+
+
+def parameter_checks(build: Path, work: Path) -> tuple[GateResult, GateResult]:
+    """Each written parameter against the check's own deck, at every corner; and the corners'
+    order of the main sizes' currents at one bias in those decks."""
+    from pisublib.characterize.corner import MOS_CORNERS, Corner
+    from pisublib.extract import param_checks as pc
+    from pisublib.extract.devices import extraction_devices
+    from pisublib.extract.params_file import file_name, params_of, read_params
+    from pisublib.kit.paths import stdcell_spice
+
+    main = [d for d in extraction_devices(stdcell_spice()) if d.label in STACK_DEVICES.values()]
+    rows, values = [], {}
+    for mos in MOS_CORNERS:
+        path = build / "extract" / file_name(mos, 25.0)
+        data = read_params(path)
+        written = [_entry_device(e) for e in data["devices"]]
+        devices = written + [d for d in main if d.key not in {w.key for w in written}]
+        values[mos] = pc.check_devices(devices, Corner(1.2, mos, 25.0), work / "param_checks" / mos)
+        for entry, device in zip(data["devices"], written):
+            rows += pc.compare_params(values[mos][device.key], params_of(entry, data["vt"], str(path)))
+    verdict = pc.judge_param_checks(rows)
+    worst = {name: max((abs(r.difference) / r.tolerance for r in rows if r.parameter == name), default=None)
+             for name in pc.PARAMETERS}
+    params = GateResult("parameter checks", "five corners", verdict.passed, verdict.summary(),
+                        dict(rows=[r.__dict__ for r in rows], worst_share_of_tolerance=worst,
+                             tolerances={r.parameter: (r.tolerance, r.measure) for r in rows}))
+    nmos, pmos = sorted(main, key=lambda d: d.polarity, reverse=True)
+    currents = pc.corner_currents(values, nmos, pmos)
+    problems = pc.corner_order_problems(currents)
+    order = GateResult("corner order", "five corners", not problems,
+                       "; ".join(problems) or "ff above tt above ss for both devices; sf and fs slow and "
+                       "fast on the right device", dict(currents=currents, bias=pc.I0_BIAS,
+                                                        devices=[nmos.label, pmos.label]))
+    return params, order
+
+
 def run_checks(build: Path, jobs: int) -> list[GateResult]:
     work = build / "runs" / "checks"
     libs = library_paths(build)
@@ -197,6 +289,10 @@ def run_checks(build: Path, jobs: int) -> list[GateResult]:
     results.append(guarded("timed paths", "both supplies", lambda: timed_paths_check(libs, work)))
     results.append(guarded("kit median", "1p20V", lambda: kit_median_check(libs["1p20V"])))
     results.append(guarded("layout vs netlist", "kit GDS", lambda: layout_check(libs, build, work)))
+    results.append(guarded("device playback", "five corners", lambda: device_playback_check(build)))
+    results.append(guarded("stack nodes (reported, not gated)", "mos_tt", lambda: stack_nodes_check(build, work)))
+    results += guarded_pair(("parameter checks", "corner order"), "five corners",
+                            lambda: parameter_checks(build, work))
     return results
 
 

@@ -1,0 +1,402 @@
+"""Each fitted sub-threshold parameter set against a run of the check's own, and the order of the
+MOS corners.
+
+The check's deck (device_checks.sp.j2, one ngspice process a corner, every device in it) sweeps
+the gate at biases the fit does not use (magnitudes, PMOS as for the NMOS):
+  swing                    |Vds| 0.20 V, Vsb 0, |Vgs| 0.12 to 0.28 V by 5 mV: m from the slope of
+                           log10 Id on Vgs, S = m Vt ln 10 volts a decade;
+  eta_low, eta_high        |Vds| 0.15 and 0.30 V, Vsb 0, |Vgs| 0.10 to 0.30 V by 1 mV: eta from the
+                           gate-voltage shift at one current over the drain-voltage step;
+  gamma_zero, gamma_biased |Vds| 0.20 V, |Vsb| 0 and 0.10 V, |Vgs| 0.10 to 0.30 V by 1 mV: gamma
+                           from the gate-voltage shift at one current over the body-bias step;
+  threshold                |Vds| 0.05 V, |Vgs| 0 to 1.2 V by 5 mV: Vth0 by the fit's own criterion
+                           (model.vth_max_gm), whose sweep steps 10 mV.
+I0 is recomputed from the current at |Vgs| 0.20 V, |Vds| 0.20 V, Vsb 0 on the swing sweep with the
+fitted m, eta and Vth0.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from pisublib.characterize.corner import MOS_CORNERS, Corner
+from pisublib.decks.render import render, spice_number
+from pisublib.extract.devices import MODELS, Device
+from pisublib.extract.model import FitError, Params, thermal_voltage, vth_max_gm
+from pisublib.sim.ngspice import run_deck
+
+# Tolerances. Each was set after measuring the agreement of the check with a fit of the same
+# devices (fit_params on |Vgs| 0.10-0.30 V by 20 mV, |Vds| 0.06, 0.18 and 0.30 V, |Vsb| 0, 0.05 and
+# 0.10 V, Vth0 by max gm at |Vds| 50 mV and 10 mV steps) at mos_tt, mos_ss, mos_ff, mos_sf and
+# mos_fs, 25 C, for the 13 devices of extraction_devices (the cells' sizes and the length variants).
+# "NMOS set for the PMOS" is the gap between the two types' values at one corner, from those runs,
+# for sg13_lv_nmos W0.74u/L0.13u and sg13_lv_pmos W1.12u/L0.13u.
+#
+# m, relative (fitted / check - 1). Runs: -0.27 to -0.45 %. A factor of 2 gives -50 % or
+# +100 %, a sign error -200 %. The two types' m differ by 4.4 to 12.7 % at mos_tt, ss, ff and sf,
+# which 2 % catches; at mos_fs they differ by 0.3 to 0.5 %, which m cannot tell apart (eta, gamma
+# and Vth0 catch it there).
+M_TOLERANCE = 0.02
+# eta, relative. Runs: +3 % to +23.8 % (the fit spans |Vds| 0.06-0.30 V, where the drain-induced
+# shift grows faster at low |Vds|; the check's step is 0.15 to 0.30 V). A halved eta gives -38 to
+# -48 %, a doubled one +106 % or more, a sign error -203 % or beyond. NMOS set for the PMOS:
+# +86 to +114 %; PMOS set for the NMOS: -35.5 to -44 %. 30 % catches each of these. A denser fit
+# grid (|Vds| by 40 mV, |Vsb| by 25 mV, |Vgs| by 10 mV) gave at most +20.7 % on the same runs.
+ETA_TOLERANCE = 0.30
+# gamma, relative. Runs: +0.4 to +1.6 %. NMOS set for the PMOS: -17 to -19 %; PMOS set for the NMOS:
+# +23 to +26 %. A factor of 2 or a sign error is -50 %, +100 % or -200 %.
+GAMMA_TOLERANCE = 0.05
+# Vth0, difference in V. The criterion at 5 mV and at 10 mV steps agreed within -0.04 to +0.08 mV.
+# NMOS set for the PMOS: 16 mV apart at mos_fs, 64 to 139 mV at the other corners. A factor of 2 moves Vth0 by
+# at least 0.2 V, a sign error by at least 0.8 V.
+VTH0_TOLERANCE = 0.005
+# I0, ln(fitted / check). Runs: -0.024 to +0.0003. A factor of 2 is ln 2 = 0.69.
+I0_TOLERANCE = 0.10
+PARAMETERS = ("m", "eta", "gamma", "vth0", "i0")
+
+# The bias (magnitudes, V) at which the constant currents and the I0 check are taken.
+REFERENCE_VGS = 0.20
+I0_BIAS = dict(vgs=0.20, vds=0.20, vsb=0.0)
+
+
+class ParamCheckError(RuntimeError):
+    """A check sweep that is missing, garbled or cannot give its value."""
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """One dc sweep of the gate at a fixed |Vds| and |Vsb| (magnitudes, V)."""
+    name: str
+    vds: float
+    vsb: float
+    start: float
+    stop: float
+    step: float
+
+    @property
+    def grid(self) -> np.ndarray:
+        count = int(round((self.stop - self.start) / self.step)) + 1
+        return self.start + self.step * np.arange(count)
+
+    @property
+    def data(self) -> str:
+        return f"checks_{self.name}.txt"
+
+
+CHECK_SWEEPS = (
+    Sweep("swing", 0.20, 0.0, 0.12, 0.28, 0.005),
+    Sweep("eta_low", 0.15, 0.0, 0.10, 0.30, 0.001),
+    Sweep("eta_high", 0.30, 0.0, 0.10, 0.30, 0.001),
+    Sweep("gamma_zero", 0.20, 0.0, 0.10, 0.30, 0.001),
+    Sweep("gamma_biased", 0.20, 0.10, 0.10, 0.30, 0.001),
+    Sweep("threshold", 0.05, 0.0, 0.0, 1.2, 0.005),
+)
+
+
+@dataclass(frozen=True)
+class CheckValues:
+    """The independent values of one device at one corner; bias_current is |Id| at I0_BIAS."""
+    device: str
+    corner: str
+    m: float
+    eta: float
+    gamma: float
+    vth0: float
+    bias_current: float
+    vt: float
+
+
+@dataclass(frozen=True)
+class ParamCheckRow:
+    device: str
+    corner: str
+    parameter: str
+    fitted: float
+    check: float
+    difference: float
+    tolerance: float
+    measure: str
+    passed: bool
+
+    @property
+    def label(self) -> str:
+        return f"{self.device} {self.corner} {self.parameter}"
+
+    def describe(self) -> str:
+        return (f"{self.label}: fitted {self.fitted:.5g}, check {self.check:.5g}, {self.measure} "
+                f"{self.difference:+.4g} against tolerance {self.tolerance:.4g}")
+
+
+@dataclass
+class ParamCheckVerdict:
+    passed: bool
+    failures: list[str] = field(default_factory=list)
+    rows: int = 0
+
+    def summary(self) -> str:
+        if self.passed:
+            return f"parameter checks: PASS, {self.rows} rows"
+        return f"parameter checks: FAIL, {len(self.failures)} failing: " + "; ".join(self.failures)
+
+
+# ---- the deck and its data ----
+
+def _deck_device(device: Device) -> dict:
+    side = "n" if device.polarity > 0 else "p"
+    return dict(key=device.key, label=device.label, model=device.model, params=device.instance_params(),
+                drain=f"d{side}", gate=f"g{side}", bulk=f"b{side}")
+
+
+def _deck_sweep(sweep: Sweep) -> dict:
+    return dict(name=sweep.name, vds=spice_number(sweep.vds), vsb=spice_number(sweep.vsb),
+                vbn=spice_number(-sweep.vsb), start=spice_number(sweep.start),
+                stop=spice_number(sweep.stop), step=spice_number(sweep.step), data=sweep.data)
+
+
+def render_checks(devices: list[Device], corner: Corner, sweeps: tuple[Sweep, ...] = CHECK_SWEEPS) -> str:
+    keys = [d.key for d in devices]
+    if not devices or len(set(keys)) != len(keys):
+        raise ParamCheckError(f"the check deck needs distinct devices, not {keys}")
+    return render("device_checks.sp.j2", devices=[_deck_device(d) for d in devices],
+                  sweeps=[_deck_sweep(s) for s in sweeps], corner=corner.mos,
+                  corner_lib=corner.corner_lib(), temperature=corner.temperature)
+
+
+def run_sweeps(devices: list[Device], corner: Corner, run_dir: Path,
+               sweeps: tuple[Sweep, ...] = CHECK_SWEEPS) -> dict[str, dict[str, tuple[np.ndarray, np.ndarray]]]:
+    """One ngspice process for every device and sweep; device key -> sweep name -> (|Vgs|, |Id|)."""
+    run_dir = Path(run_dir)
+    for sweep in sweeps:
+        (run_dir / sweep.data).unlink(missing_ok=True)
+    run_deck(render_checks(devices, corner, sweeps), run_dir, "device_checks.sp")
+    return read_sweeps(run_dir, devices, corner.mos, sweeps)
+
+
+def read_sweeps(run_dir: Path, devices: list[Device], corner: str,
+                sweeps: tuple[Sweep, ...] = CHECK_SWEEPS) -> dict[str, dict[str, tuple[np.ndarray, np.ndarray]]]:
+    out: dict[str, dict] = {d.key: {} for d in devices}
+    for sweep in sweeps:
+        for key, pair in read_sweep(Path(run_dir) / sweep.data, sweep, devices, corner).items():
+            out[key][sweep.name] = pair
+    return out
+
+
+def read_sweep(path: Path, sweep: Sweep, devices: list[Device], corner: str) -> dict:
+    """One wrdata file: its header names the sweep column and each device's drain source."""
+    where = f"corner {corner}, sweep {sweep.name} ({path})"
+    names = ", ".join(d.label for d in devices)
+    if not path.is_file():
+        raise ParamCheckError(f"no sweep file for {names} at {where}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ParamCheckError(f"empty sweep file for {names} at {where}")
+    header = lines[0].split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise ParamCheckError(f"garbled sweep file for {names} at {where}: {exc}") from exc
+    grid = sweep.grid
+    if data.shape != (len(grid), len(header)) or not header or header[0] != "v-sweep":
+        raise ParamCheckError(f"sweep file for {names} at {where} holds {data.shape[0]} rows of "
+                              f"{data.shape[1]} columns under {header[:3]}...; expected {len(grid)} "
+                              f"rows under v-sweep and one column a device")
+    if not np.allclose(data[:, 0], grid, rtol=0, atol=1e-9):
+        raise ParamCheckError(f"the gate voltages of {where} are not the sweep's {sweep.start}..{sweep.stop} V")
+    return {d.key: (grid, _device_column(data, header, d, where)) for d in devices}
+
+
+def _device_column(data: np.ndarray, header: list[str], device: Device, where: str) -> np.ndarray:
+    name = f"i(vd_{device.key})"
+    if header.count(name) != 1:
+        raise ParamCheckError(f"{device.label}: {header.count(name)} columns {name} at {where}, expected one")
+    current = -device.polarity * data[:, header.index(name)]
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise ParamCheckError(f"{device.label}: drain current at {where} is not a positive number at "
+                              f"every point (PMOS and NMOS wiring or a failed point)")
+    return current
+
+
+# ---- the independent values ----
+
+def swing_m(vgs, current, vt: float) -> float:
+    """m from the sub-threshold swing: S = 1 / slope of log10 Id on Vgs, m = S / (Vt ln 10)."""
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    slope = np.polyfit(vgs, np.log10(current), 1)[0]
+    if not slope > 0:
+        raise ParamCheckError(f"the current does not rise with the gate voltage (slope {slope:.4g} dec/V)")
+    return float(1.0 / (slope * vt * math.log(10.0)))
+
+
+def log_current_at(vgs, current, at: float, what: str) -> float:
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    if not vgs[0] <= at <= vgs[-1]:
+        raise ParamCheckError(f"{what}: |Vgs| {at} V lies outside the sweep {vgs[0]:.3f}..{vgs[-1]:.3f} V")
+    return float(np.interp(at, vgs, np.log(current)))
+
+
+def vgs_at_current(vgs, current, log_target: float, what: str) -> float:
+    """The gate voltage at which ln |Id| equals log_target, linear in ln |Id| between points."""
+    log_i = np.log(np.asarray(current, dtype=float))
+    if np.any(np.diff(log_i) <= 0):
+        raise ParamCheckError(f"{what}: the current does not rise at every step of the gate voltage")
+    if not log_i[0] <= log_target <= log_i[-1]:
+        raise ParamCheckError(f"{what}: the current {math.exp(log_target):.4g} A lies outside the sweep's "
+                              f"{math.exp(log_i[0]):.4g}..{math.exp(log_i[-1]):.4g} A")
+    return float(np.interp(log_target, log_i, np.asarray(vgs, dtype=float)))
+
+
+def eta_from_sweeps(low, high, vds_low: float, vds_high: float, m: float, vt: float) -> float:
+    """eta from two Id-Vg sweeps (vgs, current) at |Vds| vds_low < vds_high: at the current of
+    |Vgs| REFERENCE_VGS on the low sweep, Vgs + eta Vds + m Vt ln(1 - exp(-Vds/Vt)) is the same on
+    both, so eta = (Vgs_low - Vgs_high + m Vt (L_low - L_high)) / (vds_high - vds_low)."""
+    target = log_current_at(*low, REFERENCE_VGS, "eta")
+    v_low = vgs_at_current(*low, target, f"eta at |Vds| {vds_low} V")
+    v_high = vgs_at_current(*high, target, f"eta at |Vds| {vds_high} V")
+    tail = m * vt * (math.log1p(-math.exp(-vds_low / vt)) - math.log1p(-math.exp(-vds_high / vt)))
+    return (v_low - v_high + tail) / (vds_high - vds_low)
+
+
+def gamma_from_sweeps(zero, biased, vsb_zero: float, vsb_biased: float) -> float:
+    """gamma from two Id-Vg sweeps at one |Vds| and |Vsb| vsb_zero < vsb_biased: the gate-voltage
+    rise at the current of |Vgs| REFERENCE_VGS on the first, over the body-bias step."""
+    target = log_current_at(*zero, REFERENCE_VGS, "gamma")
+    v_zero = vgs_at_current(*zero, target, f"gamma at |Vsb| {vsb_zero} V")
+    v_biased = vgs_at_current(*biased, target, f"gamma at |Vsb| {vsb_biased} V")
+    return (v_biased - v_zero) / (vsb_biased - vsb_zero)
+
+
+def independent_values(device: str, corner: str, data: dict, vt: float,
+                       sweeps: tuple[Sweep, ...] = CHECK_SWEEPS) -> CheckValues:
+    """data: sweep name -> (|Vgs|, |Id|) of one device, from the check deck (CHECK_SWEEPS)."""
+    by_name = {s.name: s for s in sweeps}
+    missing = [name for name in by_name if name not in data]
+    if missing:
+        raise ParamCheckError(f"{device} at corner {corner}: no sweep {', '.join(missing)}")
+    s = by_name
+    try:
+        m = swing_m(*data["swing"], vt)
+        eta = eta_from_sweeps(data["eta_low"], data["eta_high"], s["eta_low"].vds, s["eta_high"].vds, m, vt)
+        gamma = gamma_from_sweeps(data["gamma_zero"], data["gamma_biased"],
+                                  s["gamma_zero"].vsb, s["gamma_biased"].vsb)
+        vth0 = vth_max_gm(*data["threshold"], s["threshold"].vds)
+        swing = s["swing"]
+        if (swing.vds, swing.vsb) != (I0_BIAS["vds"], I0_BIAS["vsb"]):
+            raise ParamCheckError(f"the swing sweep is not at the I0 bias {I0_BIAS}")
+        bias = math.exp(log_current_at(*data["swing"], I0_BIAS["vgs"], "I0 bias"))
+    except (ParamCheckError, FitError) as exc:
+        raise ParamCheckError(f"{device} at corner {corner}: {exc}") from exc
+    return CheckValues(device, corner, m, eta, gamma, vth0, bias, vt)
+
+
+def check_devices(devices: list[Device], corner: Corner, run_dir: Path) -> dict[str, CheckValues]:
+    """Runs the check deck at one corner: device key -> its independent values."""
+    data = run_sweeps(devices, corner, run_dir)
+    vt = thermal_voltage(corner.temperature)
+    return {d.key: independent_values(d.label, corner.mos, data[d.key], vt) for d in devices}
+
+
+# ---- the comparison and its verdict ----
+
+def i0_check(values: CheckValues, fitted: Params) -> float:
+    """I0 that the fitted m, eta and Vth0 give for the current measured at I0_BIAS."""
+    b = I0_BIAS
+    exponent = (b["vgs"] - fitted.vth0 - fitted.gamma * b["vsb"] + fitted.eta * b["vds"]) / (fitted.m * fitted.vt)
+    return values.bias_current / math.exp(exponent) / -math.expm1(-b["vds"] / fitted.vt)
+
+
+def _relative(fitted: float, check: float) -> float:
+    return fitted / check - 1.0 if check != 0 else math.nan
+
+
+def compare_params(values: CheckValues, fitted: Params) -> list[ParamCheckRow]:
+    """One row a parameter: fitted value, check value, difference, tolerance, passed."""
+    if not math.isclose(fitted.vt, values.vt, rel_tol=1e-6):
+        raise ParamCheckError(f"{values.device} at corner {values.corner}: the fitted parameters hold "
+                              f"Vt {fitted.vt:.6g} V, the check's corner {values.vt:.6g} V")
+    i0 = i0_check(values, fitted)
+    terms = [
+        ("m", fitted.m, values.m, _relative(fitted.m, values.m), M_TOLERANCE, "relative"),
+        ("eta", fitted.eta, values.eta, _relative(fitted.eta, values.eta), ETA_TOLERANCE, "relative"),
+        ("gamma", fitted.gamma, values.gamma, _relative(fitted.gamma, values.gamma), GAMMA_TOLERANCE, "relative"),
+        ("vth0", fitted.vth0, values.vth0, fitted.vth0 - values.vth0, VTH0_TOLERANCE, "V"),
+        ("i0", fitted.i0, i0, math.log(fitted.i0 / i0) if fitted.i0 > 0 and i0 > 0 else math.nan,
+         I0_TOLERANCE, "ln ratio"),
+    ]
+    return [ParamCheckRow(values.device, values.corner, name, float(f), float(c), float(d), tol, unit,
+                          bool(math.isfinite(d) and abs(d) <= tol))
+            for name, f, c, d, tol, unit in terms]
+
+
+def judge_param_checks(rows: list[ParamCheckRow]) -> ParamCheckVerdict:
+    """Passes when there are rows, each device and corner has every parameter once, and each passes."""
+    failures = [] if rows else ["no parameter rows to judge"]
+    seen: dict[tuple[str, str], list[str]] = {}
+    for row in rows:
+        seen.setdefault((row.device, row.corner), []).append(row.parameter)
+        if not row.passed:
+            failures.append(row.describe())
+    for (device, corner), names in seen.items():
+        if sorted(names) != sorted(PARAMETERS):
+            failures.append(f"{device} {corner}: parameters {sorted(names)}, "
+                            f"expected each of {list(PARAMETERS)} once")
+    return ParamCheckVerdict(not failures, failures, len(rows))
+
+
+
+# ---- the order of the corners ----
+
+# cornerMOSlv.lib writes above each section which device it moves: "* Slow n, Fast p" above
+# .LIB mos_sf and "* Fast n, Slow p" above .LIB mos_fs, so the first letter is the NMOS's and the
+# second the PMOS's (read from the kit's file; the runs of the check deck at each corner agree).
+CORNER_SPEEDS = {
+    "mos_ff": {"sg13_lv_nmos": "fast", "sg13_lv_pmos": "fast"},
+    "mos_ss": {"sg13_lv_nmos": "slow", "sg13_lv_pmos": "slow"},
+    "mos_sf": {"sg13_lv_nmos": "slow", "sg13_lv_pmos": "fast"},
+    "mos_fs": {"sg13_lv_nmos": "fast", "sg13_lv_pmos": "slow"},
+}
+
+
+def _valid_current(currents: dict, corner: str, model: str, problems: list[str]) -> float | None:
+    row = currents.get(corner)
+    if row is None:
+        return None
+    value = row.get(model)
+    if value is None:
+        problems.append(f"{corner}: no {model} current")
+        return None
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not (math.isfinite(number) and number > 0):
+        problems.append(f"{corner}: the {model} current {value!r} is not a positive number")
+        return None
+    return number
+
+
+def corner_order_problems(currents: dict[str, dict[str, float]]) -> list[str]:
+    """currents: corner -> device model -> |Id| at one bias. ff above tt above ss for both
+    devices; sf and fs slow or fast on the device CORNER_SPEEDS names. Empty when in order."""
+    problems = [f"no {corner} currents" for corner in MOS_CORNERS if corner not in currents]
+    problems += [f"unknown corner {corner!r}" for corner in currents if corner not in MOS_CORNERS]
+    for model in MODELS:
+        typical = _valid_current(currents, "mos_tt", model, problems)
+        for corner, speeds in CORNER_SPEEDS.items():
+            value = _valid_current(currents, corner, model, problems)
+            if typical is None or value is None:
+                continue
+            fast = speeds[model] == "fast"
+            if (value > typical) != fast or value == typical:
+                problems.append(f"{corner}: the {model} current {value:.4g} A is not "
+                                f"{'above' if fast else 'below'} mos_tt's {typical:.4g} A "
+                                f"({corner} is {speeds[model]} for the {model})")
+    return problems
+
+
+def corner_currents(values: dict[str, dict[str, CheckValues]], nmos: Device, pmos: Device) -> dict:
+    """corner -> device key -> CheckValues, to corner -> model -> |Id| at I0_BIAS for one NMOS and one PMOS."""
+    return {corner: {d.model: by_key[d.key].bias_current for d in (nmos, pmos) if d.key in by_key}
+            for corner, by_key in values.items()}

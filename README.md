@@ -56,6 +56,27 @@ every Liberty file under the kit's `libs.ref`, listed at test time (`tests/test_
 installed by that target) and OpenSTA on the six shipped corners; `make samples` puts its
 figures, with the run that made them, in `reports/spine.md`.
 
+## Device extractor
+
+```sh
+.venv/bin/pisublib extract --corner mos_tt mos_ss mos_ff mos_sf mos_fs --out build/extract
+```
+
+runs, in one ngspice session a corner, Id-Vg sweeps (Vgs by 10 mV, Vds by 20 mV, five source-body
+biases), Id-Vd sweeps and a threshold sweep of every sg13_lv_nmos and sg13_lv_pmos size that the
+specification's six cells use (read from the kit netlist) and of L at 0.9 and 1.1 times 0.13 um; it
+sets Vth0 by maximum-transconductance extrapolation at |Vds| = 50 mV, fits I0, m, eta and gamma of
+the sub-threshold current (the reference paper on sub-threshold delay variability of NMOS and PMOS
+stacks, section 2.1, Eqs. (2) and (7)) by least squares on log current with scipy inside the box
+Vgs 0.10-0.30 V, Vds 0.06-0.30 V, Vsb 0-0.10 V, and writes one parameter file a corner
+(`subthreshold_<corner>_25C.json`: the parameters of every written device set, the box, the
+criterion, the fit and playback figures, the sets left out). `make` runs it for all five corners;
+`make samples` copies the files to `samples/extract/`. A set whose fit misses 5 % at the leave-out
+check's points is left out and listed; the gate (`pisublib check`, "device playback") plays every
+written set back at other bias points the fit never saw. The checks also compare each parameter with
+a deck of their own, check the corners' order, and report the stack-node closed forms (Eqs. (11) and
+(16)) against the simulated nand2 and nor2 stack nodes (reported, not gated).
+
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> arcs from the
 function (side inputs non-controlling) -> load floor (domain probe) -> index-grid refinement ->

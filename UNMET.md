@@ -8,11 +8,8 @@ it holds a row.
 - Cells sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8: not characterised.
   Only sg13g2_inv_1 and sg13g2_nand2_1 are. Non-unate arcs (mux2 select, xor2), which the arc
   derivation rejects today, are not built.
-- Device extractor: ngspice Id-Vg and Id-Vd sweeps of sg13_lv_nmos and sg13_lv_pmos and the fit of
-  I0, slope factor m, Vth0, DIBL coefficient eta and body coefficient gamma: not built.
 - scale command: series-NMOS node Vx, the PMOS-stack node, tau = C*VDD/I with one fitted K per arc
   class, and the gate "scaled tables meet the direct-run bound at supplies the fit never saw": not built.
-- Vx closed form reported against the simulated stack node: not built.
 - The deliberate-bug patch of scale (NMOS and PMOS parameter sets swapped inside scale): not
   built, since scale is not.
 - Variability study (Vth, L, W Gaussian, 3 sigma = 10 %, seeded, 100 decks; model mean and
@@ -36,6 +33,16 @@ it holds a row.
 - Later releases: per-arc sigma tables, the thick-oxide devices and temperature scaling.
 
 ## Checks not run in full, with their reason
+- Device extractor. The fit box is Vgs 0.10-0.30 V, Vds 0.06-0.30 V, Vsb 0-0.10 V (magnitudes): it
+  covers the bias of scale at supplies of 0.20 to 0.30 V (gates at the supply, drains from the
+  supply down to half of it, sources up to the stack node), not supplies above 0.30 V. With the
+  gate up to 0.35 V the fixed form of the paper's Eqs. (2) and (7) missed 5 % at the fast corners in
+  a trial run of this machine (the form bends as the gate nears threshold). Every device set whose
+  fit misses the bound at the leave-out check's points is left out of its parameter file and stands
+  on the measured list that `pisublib unmet` prints ("device playback"); no class figure wider than
+  5 % is declared. The length variant L 0.117 um (0.9 x 0.13 um) lies below the range that the kit's
+  cornerMOSlv.lib states for its model (L = 0.13-10 um); its parameters are fitted on the model card
+  extrapolated.
 - Index grids. The specification asks that the written grids match the shipped header's. Each
   written template holds every index value of the shipped TIMING_DELAY_7x7ds1 template exactly (at
   0.30 V its input transitions times the stated factor) and inserted values besides: on the shipped
