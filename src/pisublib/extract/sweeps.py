@@ -99,13 +99,23 @@ def _read_table(path: Path, devices: list[Device], corner: str) -> dict[str, np.
         try:
             values = [float(w) for w in words]
         except ValueError:
-            raise SweepError(f"sweep {path.name} at {corner}, line {n}: unparsed line {line.strip()!r}") from None
+            raise SweepError(f"sweep {path.name} at {corner}, line {n} ({_bias(words, names)}, every device): "
+                             f"unparsed line {line.strip()!r}") from None
         if len(values) != len(names) or not all(np.isfinite(values)):
-            raise SweepError(f"sweep {path.name} at {corner}, line {n}: {len(values)} values for "
-                             f"{len(names)} columns, or a value that is not finite")
+            raise SweepError(f"sweep {path.name} at {corner}, line {n} ({_bias(words, names)}, every device): "
+                             f"{len(values)} values for {len(names)} columns, or a value that is not finite")
         data.append(values)
     table = np.array(data)
     return {w: table[:, names.index(w)] for w in want}
+
+
+def _bias(words: list[str], names: list[str]) -> str:
+    """The bias a data line stands for, as far as its voltage columns can be read."""
+    shown = []
+    for label, column in (("Vgs", "v(gn)"), ("Vds", "v(dn)"), ("Vbs", "v(bn)")):
+        k = names.index(column)
+        shown.append(f"{label} {words[k] if k < len(words) else '?'} V")
+    return ", ".join(shown)
 
 
 def _device_rows(cols: dict[str, np.ndarray], device: Device, sweep: str, corner: str) -> np.ndarray:
