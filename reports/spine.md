@@ -1,6 +1,6 @@
 # pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
 
-Made by `make` on 2026-12-17 at commit d582000; every figure below comes from that run's
+Made by `make samples` on 2026-12-17 at commit 467c8c6; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -19,6 +19,10 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 | timed paths | both supplies | PASS | worst 6.93 % at ('chain', '0p30V', 'fall') |
 | kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.06315 at sg13g2_inv_1 A->Y fall_transition |
 | layout vs netlist | kit GDS | PASS | 4 cells of 2 written libraries match the netlist characterised |
+| device playback | five corners | PASS | 58 device sets; worst 3.87% (sg13_lv_nmos W0.74u L0.143u ng1 at mos_ff, at Vgs/Vds/Vsb (0.3, 0.29, 0.0)) |
+| stack nodes (reported, not gated) | mos_tt | PASS | 18 rows: simulated stack nodes and the closed forms of Eqs. (11) and (16) |
+| parameter checks | five corners | PASS | parameter checks: PASS, 290 rows |
+| corner order | five corners | PASS | ff above tt above ss for both devices; sf and fs slow and fast on the right device |
 
 ## Index grids
 The specification asks that the index grids match the shipped header's. Each written template holds
@@ -49,10 +53,10 @@ alone gives at those points in this run.
 - Round 1, on the shipped grid: worst training-point error 17.30 %: sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
 - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 78 misses; round 2 on a 8x8 grid, 112 training points an arc and edge, 77 misses; round 3 on a 9x10 grid, 161 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped grid alone (round 1's node sweep) 294 points, 599 transients, 29.0 CPU s;
-  with refinement: domain probe 54 points, 9.5 CPU s;
-  refinement rounds 1506 points, 153.1 CPU s;
-  final sweep 540 points, 1091 transients, 56.0 CPU s.
+  the shipped grid alone (round 1's node sweep) 294 points, 599 transients, 27.0 CPU s;
+  with refinement: domain probe 54 points, 9.8 CPU s;
+  refinement rounds 1506 points, 139.1 CPU s;
+  final sweep 540 points, 1091 transients, 53.0 CPU s.
 
 ### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
 - Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
@@ -91,10 +95,10 @@ alone gives at those points in this run.
 - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 31.52 %: sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.219e-07, run 7.621e-07, error 31.52 % (12.61 of half the bound).
 - Rounds: round 1 on a 7x8 grid, 84 training points an arc and edge, 121 misses; round 2 on a 13x9 grid, 187 training points an arc and edge, 134 misses; round 3 on a 16x11 grid, 294 training points an arc and edge, 2 misses; round 4 on a 16x12 grid, 325 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 336 points, 683 transients, 32.1 CPU s;
-  with refinement: domain probe 54 points, 8.3 CPU s;
-  refinement rounds 3102 points, 296.4 CPU s;
-  final sweep 1152 points, 2315 transients, 110.3 CPU s.
+  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 336 points, 683 transients, 33.7 CPU s;
+  with refinement: domain probe 54 points, 9.8 CPU s;
+  refinement rounds 3102 points, 288.5 CPU s;
+  final sweep 1152 points, 2315 transients, 104.2 CPU s.
 
 ## Declared load floors (min_capacitance)
 At a supply below threshold, a slow input and a light load give delays that change sign (the output
@@ -156,6 +160,114 @@ Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and
 | adder_carry | 0p30V | rise | rise | 2.562e-06 | 2.4954e-06 | +2.67 % |
 | adder_carry | 0p30V | fall | fall | 2.2877e-06 | 2.1996e-06 | +4.00 % |
 
+## Device extractor (sub-threshold parameters, five corners)
+`pisublib extract` at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs, 25 C: ngspice sweeps of every sg13_lv_nmos and
+sg13_lv_pmos size of the specification's six cells and of L at 0.9 and 1.1 times 0.13 um, one ngspice
+session a corner. Model: I = I0 exp((Vgs - Vth0 - gamma Vsb + eta Vds) / (m Vt)) (1 - exp(-Vds / Vt)); magnitudes of voltages and current for the PMOS (the reference paper on sub-threshold delay variability of NMOS and PMOS stacks, section 2.1, Eqs. (2) and (7)). Vth0: maximum-transconductance extrapolation of Id-Vg at |Vds| = 50 mV, Vgs 0 to 1.2 V in 10 mV steps: the tangent at the greatest gm meets zero current at Vgs0; Vth0 = Vgs0 - Vds / 2. Fit: scipy.optimize.least_squares (Levenberg-Marquardt) on ln(Id) of I0, m, eta and gamma, Vth0 held at its criterion. Box (magnitudes):
+Vgs 0.1-0.3 V, Vds 0.06-0.3 V, Vsb 0.0-0.1 V; fit at Vsb 0.0, 0.05, 0.1 V.
+The leave-out check plays each set back at 497-497 points; the gate at 723-723 other points
+(every set), bound 5.00 %.
+
+| corner | sets written | left out | worst at the gate's points | median of the sets' medians |
+|---|---|---|---|---|
+| mos_tt | 13 | 0 | 3.55 % | 0.57 % |
+| mos_ss | 13 | 0 | 3.68 % | 0.48 % |
+| mos_ff | 6 | 7 | 3.87 % | 0.82 % |
+| mos_sf | 13 | 0 | 3.60 % | 0.72 % |
+| mos_fs | 13 | 0 | 3.47 % | 0.49 % |
+
+Parameters of the cells' main sizes (gate playback worst / median):
+
+| corner | device | I0 (A) | m | Vth0 (V) | eta | gamma | gate worst / median |
+|---|---|---|---|---|---|---|---|
+| mos_tt | sg13_lv_nmos W0.74u L0.13u ng1 | 1.127e-05 | 1.421 | 0.553 | 0.0860 | 0.1490 | 3.38 % / 0.64 % |
+| mos_tt | sg13_lv_pmos W1.12u L0.13u ng1 | 2.708e-06 | 1.488 | 0.469 | 0.0462 | 0.1815 | 2.84 % / 0.54 % |
+| mos_ss | sg13_lv_nmos W0.74u L0.13u ng1 | 1.32e-05 | 1.293 | 0.611 | 0.0752 | 0.1447 | 3.63 % / 0.64 % |
+| mos_ss | sg13_lv_pmos W1.12u L0.13u ng1 | 2.161e-06 | 1.390 | 0.534 | 0.0429 | 0.1786 | 2.76 % / 0.47 % |
+| mos_ff | sg13_lv_nmos W0.74u L0.13u ng1 | 8.402e-06 | 1.463 | 0.483 | 0.0880 | 0.1469 | 2.91 % / 0.82 % |
+| mos_sf | sg13_lv_nmos W0.74u L0.13u ng1 | 1.218e-05 | 1.357 | 0.582 | 0.0805 | 0.1470 | 3.53 % / 0.65 % |
+| mos_sf | sg13_lv_pmos W1.12u L0.13u ng1 | 3.26e-06 | 1.535 | 0.444 | 0.0481 | 0.1820 | 3.21 % / 0.75 % |
+| mos_fs | sg13_lv_nmos W0.74u L0.13u ng1 | 9.733e-06 | 1.441 | 0.518 | 0.0870 | 0.1481 | 3.20 % / 0.69 % |
+| mos_fs | sg13_lv_pmos W1.12u L0.13u ng1 | 2.429e-06 | 1.439 | 0.502 | 0.0444 | 0.1802 | 2.83 % / 0.48 % |
+
+I0 against W/L (the paper's Eq. (4): I0 proportional to W/L), sizes at L 0.13 um, greatest deviation
+of I0/(W/L) from its mean over the sizes: mos_tt sg13_lv_nmos 5.52 % (4 sizes); mos_tt sg13_lv_pmos 2.83 % (5 sizes); mos_ss sg13_lv_nmos 5.98 % (4 sizes); mos_ss sg13_lv_pmos 2.73 % (5 sizes); mos_ff sg13_lv_nmos 5.06 % (4 sizes); mos_sf sg13_lv_nmos 5.74 % (4 sizes); mos_sf sg13_lv_pmos 2.84 % (5 sizes); mos_fs sg13_lv_nmos 5.31 % (4 sizes); mos_fs sg13_lv_pmos 2.88 % (5 sizes).
+
+Left out (each on the unmet list):
+- sg13_lv_pmos W0.84u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.01% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_pmos W1u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.99% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_pmos W1.12u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_pmos W3.36u L0.13u ng3 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_pmos W8.96u L0.13u ng8 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_pmos W1.12u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.70% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_pmos W1.12u L0.143u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.31% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+
+## Stack-node closed forms (reported, not gated)
+The specification, paragraph 'How we will know it works': the Vx closed form is reported against the
+simulated stack node and not gated. Simulated: ngspice operating points of the kit netlist's cells at
+cornerMOSlv mos_tt, 25 C, read at the net between the stack's two series transistors.
+Closed forms from the reference paper on sub-threshold delay variability of NMOS and PMOS stacks:
+section 2.1, Eq. (11), for the NMOS stack (node from ground); section 2.2, Eq. (16), for the PMOS
+stack (node from ground, and its distance below VDD). Relative: closed form minus simulation over
+the simulated node voltage.
+
+| VDD (V) | condition | simulated (mV) | closed form (mV) | closed - simulated (mV) | relative | below VDD, simulated / closed form (mV) |
+|---|---|---|---|---|---|---|
+| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 25.8 | 24.6 | -1.2 | -4.7 % | - |
+| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 28.0 | 26.5 | -1.5 | -5.4 % | - |
+| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 30.3 | 28.5 | -1.8 | -6.0 % | - |
+| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 32.7 | 30.5 | -2.2 | -6.7 % | - |
+| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 35.7 | 32.7 | -3.0 | -8.4 % | - |
+| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 191.9 | 74.1 | -117.8 | -61.4 % | - |
+| 0.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 176.3 | 192.7 | +16.5 | +9.3 % | 23.7 / 7.3 |
+| 0.25 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 225.3 | 240.9 | +15.7 | +7.0 % | 24.7 / 9.1 |
+| 0.30 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 274.1 | 289.1 | +15.0 | +5.5 % | 25.9 / 10.9 |
+| 0.35 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 322.3 | 337.3 | +15.0 | +4.7 % | 27.7 / 12.7 |
+| 0.40 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 368.9 | 385.5 | +16.6 | +4.5 % | 31.1 / 14.5 |
+| 1.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 972.0 | 1156.5 | +184.5 | +19.0 % | 228.0 / 43.5 |
+| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 25.2 | none applies | - | - | - |
+| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 27.0 | none applies | - | - | - |
+| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 28.7 | none applies | - | - | - |
+| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 30.3 | none applies | - | - | - |
+| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 31.9 | none applies | - | - | - |
+| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 49.0 | none applies | - | - | - |
+
+## Liberty reading speed (Liberty reading benchmark, 2026-12-17T21:00:01Z, commit 467c8c6)
+Command: `.venv/bin/python bench/liberty_readers.py --out build/reports/bench.json --work build/bench/sta`
+
+Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 3.18 3.53 2.94, at end 2.03 3.17 2.85.
+
+Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is the median of a corner's reads in seconds, the total the sum of those medians. OpenSTA's time is read_liberty alone, measured in Tcl; the Python readers' time runs from the path to the tree, the file read included, each read after an untimed gc.collect().
+
+- `parse_file`: pisublib.liberty.parse.parse_file(path): syntax tree
+- `read_library`: pisublib.liberty.reader.read_library(path): parse + meaning
+- `liberty-parser`: liberty.parser.parse_liberty(text), liberty-parser 0.0.29
+- `OpenSTA`: OpenSTA 3.1.0 read_liberty, one sta process per read, Tcl clock around read_liberty
+
+| corner | MB | parse_file | read_library | liberty-parser | OpenSTA |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.72 | 0.349 | 0.442 | 1.130 | 0.088 |
+| typ_1p50V_25C | 1.72 | 0.295 | 0.297 | 0.753 | 0.091 |
+| slow_1p08V_125C | 1.72 | 0.236 | 0.297 | 0.744 | 0.060 |
+| slow_1p35V_125C | 1.71 | 0.299 | 0.288 | 0.731 | 0.095 |
+| fast_1p32V_m40C | 1.72 | 0.215 | 0.278 | 0.750 | 0.087 |
+| fast_1p65V_m40C | 1.72 | 0.340 | 0.351 | 0.910 | 0.092 |
+| total (6) |  | 1.734 | 1.955 | 5.018 | 0.513 |
+
+- ratio liberty-parser/parse_file (totals): 2.89
+- ratio parse_file/OpenSTA (totals): 3.38
+- ratio liberty-parser/read_library (totals): 2.57
+- ratio read_library/OpenSTA (totals): 3.81
+- round trip of parse_file (parse, write_text, parse_text, compare): kept on 6/6 corners
+- goal (liberty-parser/parse_file >= 2 with the round trip kept): MET in this run (liberty-parser/parse_file = 2.89)
+
 ## Measured misses of this run (each stands on the unmet list)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (9.555e-06 s, 1.36e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 A input fall delay at (9.555e-06 s, 1.36e-15 F): error 29.7 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
+- device playback (five corners): sg13_lv_pmos W0.84u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.01% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.99% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- device playback (five corners): sg13_lv_pmos W3.36u L0.13u ng3 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- device playback (five corners): sg13_lv_pmos W8.96u L0.13u ng8 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.70% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.143u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.31% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
