@@ -232,6 +232,7 @@ def test_edit_followed_by_its_inverse_gives_back_the_input_exactly(tmp_path):
 @pytest.mark.parametrize("edit, words", [
     (Edit("set", "cell(sg13g2_inv_1)/area=six"), ["area holds the number 5.4432", "'six'"]),
     (Edit("set", f'{TABLE}="0.1, 0.2", "0.3, 0.4"'), ["no longer fits its index", "index sizes want 7 x 7"]),
+    (Edit("set", 'lu_table_template(TIMING_DELAY_7x7ds1)/index_1="0.1, 0.2, 0.3"'), ["no longer fits its index", "(and "]),
     (Edit("set", f'{TABLE}="0.1, x, 0.2"'), ["'x' is not a number"]),
     (Edit("set", "capacitive_load_unit=1, pf, 3"), ["holds 2 value(s)"]),
     (Edit("set", "cell(sg13g2_nokit_1)/area=6.0"), ["matches nothing"]),

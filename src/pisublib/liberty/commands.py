@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .compare import step_names
-from .lint import TEMPLATE_KINDS, lint_table
+from .lint import table_problems
 from .model import Attribute, ComplexAttribute, Define, Group, Item, LibertyError
 from .parse import parse_arguments, parse_file, parse_text
 from .tree_path import resolve
@@ -261,25 +261,17 @@ def _set_complex(attr: ComplexAttribute, value: str, path: str) -> None:
     attr.values, attr.quoted = values, quoted
 
 
-def _templates(tree: Group) -> dict[str, Group]:
-    return {g.name: g for g in tree.groups() if g.kind in TEMPLATE_KINDS or g.kind.endswith("_template")}
-
-
 def _apply_set(tree: Group, text: str) -> None:
     path, value = _split_assignment(text, "set")
     parent, index = resolve(tree, path)
     item = parent.items[index]
     if isinstance(item, Attribute):
         _set_simple(item, value, path)
-    elif isinstance(item, ComplexAttribute) and not isinstance(item, Define):
+    elif isinstance(item, ComplexAttribute):
         _set_complex(item, value, path)
-        if parent.complex("values") is not None:
-            problems = lint_table(parent, _templates(tree), path, "--set")
-            if problems:
-                raise LibertyError(f"--set {path}: the table no longer fits its index: {problems[0]}")
     else:
-        raise LibertyError(f"--set {path}: names {getattr(item, 'kind', 'define')} "
-                           f"{getattr(item, 'label', lambda: item.name)()}, not an attribute")
+        what = item.label() if isinstance(item, Group) else f"define ({', '.join(item.values)})"
+        raise LibertyError(f"--set {path}: names {what}, not an attribute")
 
 
 def _apply_delete(tree: Group, path: str) -> None:
@@ -316,11 +308,16 @@ def edit(src: Source, edits: list[Edit]) -> Result:
         raise LibertyError("edit: no --set, --delete, --rename-library or --rename-cell given")
     check_source(src)
     tree = copy.deepcopy(src.tree)
+    before = set(table_problems(src.tree, src.name))
     for e in edits:
         if e.op not in _EDITS:
             raise LibertyError(f"edit: unknown operation {e.op}")
         _EDITS[e.op](tree, e.text)
     check_source(Source(src.name, tree))
+    made = [p for p in table_problems(tree, src.name) if p not in before]
+    if made:
+        raise LibertyError(f"edit: a table no longer fits its index: {made[0]}"
+                           + (f" (and {len(made) - 1} more)" if len(made) > 1 else ""))
     return Result(tree)
 
 

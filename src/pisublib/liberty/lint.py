@@ -161,6 +161,19 @@ def _walk_tables(group: Group, templates: dict, path: str, source: str) -> list[
     return out
 
 
+def table_problems(lib: Group, source: str) -> list[str]:
+    """The shape and index problems alone: every template and every table of every cell."""
+    templates = {g.name: g for kind in TEMPLATE_KINDS for g in lib.groups(kind)}
+    out = []
+    for kind in TEMPLATE_KINDS:
+        for template in lib.groups(kind):
+            out += lint_template(template, f"{lib.label()}/{template.label()}", source)
+    for cell in lib.groups("cell"):
+        out += [p for p in _walk_tables(cell, templates, f"{lib.label()}/{cell.label()}", source)
+                if "timing_sense" not in p]
+    return out
+
+
 def lint(lib_or_group: Library | Group | str | Path, source: str | None = None) -> list[str]:
     """Every problem found, each with source, line and group path; [] when clean.
 
