@@ -4,8 +4,16 @@ BUILD  ?= build
 JOBS   ?= $(shell nproc)
 LIBS   := sg13g2_pisublib_tt_1p20V_25C sg13g2_pisublib_tt_0p30V_25C
 MERGED := $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib)
+# scale: the supplies it writes and the gate judges (src/pisublib/scale_job.py GATE_SUPPLIES; a test
+# holds the two equal), the sample among them, and its inputs
+SCALE_DIR      := $(BUILD)/scale
+SCALE_SUPPLIES := 0.22 0.25 0.28
+SCALE_SAMPLE   := sg13g2_pisublib_tt_0p25V_25C
+SCALED := $(foreach v,$(SCALE_SUPPLIES),$(SCALE_DIR)/lib/sg13g2_pisublib_tt_$(subst .,p,$(v))V_25C.lib)
+NOMINAL := $(BUILD)/lib/sg13g2_pisublib_tt_1p20V_25C.lib
+PARAMS  := $(BUILD)/extract/subthreshold_mos_tt_25C.json
 
-.PHONY: all setup characterise extract libs checks report samples test bench clean
+.PHONY: all setup characterise extract libs references scaled checks report samples test bench clean
 
 # The split files of folder $(1) (a header, one file a cell, a footer), joined in C-locale name
 # order into $(2), written beside it first so that a failed join leaves no half-written library.
@@ -50,7 +58,29 @@ $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
 
 libs: $(MERGED)
 
-checks: libs extract
+# scale's references: ngspice runs of the cell set at two supplies below threshold on one normalised grid
+$(BUILD)/references.stamp: $(BUILD)/characterised.stamp $(BUILD)/extracted.stamp
+	$(PYTHON) -m pisublib.cli references --build $(BUILD) --jobs $(JOBS)
+	touch $@
+
+references: $(BUILD)/references.stamp
+
+# scale's leave-out check: candidates at its own supplies, direct runs; the arcs that miss are left out
+$(SCALE_DIR)/left_out.json: $(BUILD)/references.stamp $(MERGED)
+	$(PYTHON) -m pisublib.cli scale-check --build $(BUILD) --jobs $(JOBS)
+
+# scale at the gate's supplies, split by cell under $(SCALE_DIR)/lib/<library>/
+$(BUILD)/scaled.stamp: $(SCALE_DIR)/left_out.json
+	$(PYTHON) -m pisublib.cli scale $(NOMINAL) --params $(PARAMS) --references $(SCALE_DIR)/references/*.lib \
+	    --supply $(SCALE_SUPPLIES) --left-out $(SCALE_DIR)/left_out.json --out $(SCALE_DIR)/lib
+	touch $@
+
+$(SCALE_DIR)/lib/%.lib: $(BUILD)/scaled.stamp
+	$(call join_split,$(SCALE_DIR)/lib/$*,$@)
+
+scaled: $(SCALED)
+
+checks: libs extract scaled
 	$(PYTHON) -m pisublib.cli check --build $(BUILD) --jobs $(JOBS)
 
 report: checks
@@ -60,6 +90,7 @@ report: checks
 samples: report bench
 	$(PYTHON) -m pisublib.cli report --build $(BUILD) --out $(BUILD)/reports/spine.md --command-line "make samples"
 	cp $(MERGED) samples/
+	cp $(SCALE_DIR)/lib/$(SCALE_SAMPLE).lib samples/
 	mkdir -p samples/extract
 	cp $(BUILD)/extract/subthreshold_*.json samples/extract/
 	cp $(BUILD)/reports/spine.md reports/spine.md

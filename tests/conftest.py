@@ -27,3 +27,18 @@ def written_libraries() -> dict[str, Path]:
         if not p.is_file() or p.stat().st_size == 0:
             raise FileNotFoundError(f"the main job wrote no library for {label}: {p}")
     return paths
+
+
+@pytest.fixture(scope="session")
+def scaled_libraries(written_libraries) -> dict[float, Path]:
+    """gate supply -> the library scale wrote (made by `make scaled` when missing), never skipped."""
+    from pisublib import scale_job
+    from pisublib.characterize.corner import Corner
+
+    paths = {v: scale_job.scale_dir(BUILD) / "lib" / f"{Corner(v).liberty_name}.lib" for v in scale_job.GATE_SUPPLIES}
+    if not all(p.is_file() for p in paths.values()):
+        subprocess.run(["make", "scaled", f"BUILD={BUILD}"], cwd=ROOT, check=True)
+    for v, p in paths.items():
+        if not p.is_file() or p.stat().st_size == 0:
+            raise FileNotFoundError(f"scale wrote no library at {v:g} V: {p}")
+    return paths

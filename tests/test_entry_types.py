@@ -24,6 +24,9 @@ from pisublib.verify.entry_types import (CONSISTENCY, REFERENCE_CAP, REFERENCE_L
 
 SUPPLIES = ["1p20V", "0p30V"]
 NAND2 = "sg13g2_nand2_1"
+NOR2 = "sg13g2_nor2_1"
+# each two-input cell with its written function and that function's output inversion left out
+TWO_INPUT = {NAND2: ("!(A*B)", "(A*B)"), NOR2: ("!(A+B)", "(A+B)")}
 NUMBER = r"[-+0-9.eE]+"
 
 
@@ -310,71 +313,77 @@ def _only_these_fail(lib: Path, tmp_path: Path, expected: set[str]) -> None:
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
+@pytest.mark.parametrize("cell", TWO_INPUT)
 @pytest.mark.parametrize("factor", [0.5, 2.0])
-def test_rise_capacitance_scaled_fails_on_that_pin(written_libraries, tmp_path, supply, factor):
-    """Deliberate test bug: nand2 pin B's rise_capacitance scaled by factor (capacitance rewritten as the greater)."""
+def test_rise_capacitance_scaled_fails_on_that_pin(written_libraries, tmp_path, supply, cell, factor):
+    """Deliberate test bug: pin B's rise_capacitance scaled by factor (capacitance rewritten as the greater)."""
     src = written_libraries[supply]
-    lib = planted(src, tmp_path, with_rise_scaled(src.read_text(), NAND2, "B", factor),
-                  f"{NAND2} pin B rise_capacitance times {factor}, capacitance rewritten as the greater")
-    _only_these_fail(lib, tmp_path, {key(src, NAND2, "B", "rise_capacitance", "rise")})
+    lib = planted(src, tmp_path, with_rise_scaled(src.read_text(), cell, "B", factor),
+                  f"{cell} pin B rise_capacitance times {factor}, capacitance rewritten as the greater")
+    _only_these_fail(lib, tmp_path, {key(src, cell, "B", "rise_capacitance", "rise")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
-def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(written_libraries, tmp_path, supply):
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(written_libraries, tmp_path, supply, cell):
     """Deliberate test bug: rise_capacitance doubled, capacitance left as written, so it is no longer the greater."""
     src = written_libraries[supply]
     text = src.read_text()
-    text = set_pin_attr(text, NAND2, "A", "rise_capacitance", 2 * pin_attr(text, NAND2, "A", "rise_capacitance"))
-    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} pin A rise_capacitance doubled, capacitance kept"),
+    text = set_pin_attr(text, cell, "A", "rise_capacitance", 2 * pin_attr(text, cell, "A", "rise_capacitance"))
+    _only_these_fail(planted(src, tmp_path, text, f"{cell} pin A rise_capacitance doubled, capacitance kept"),
                      tmp_path,
-                     {key(src, NAND2, "A", "rise_capacitance", "rise"), key(src, NAND2, "A", "capacitance", "max")})
+                     {key(src, cell, "A", "rise_capacitance", "rise"), key(src, cell, "A", "capacitance", "max")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
-def test_capacitance_written_as_min_fails(written_libraries, tmp_path, supply):
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_capacitance_written_as_min_fails(written_libraries, tmp_path, supply, cell):
     """Deliberate test bug: capacitance written as the lesser of rise_capacitance and fall_capacitance."""
     src = written_libraries[supply]
     text = src.read_text()
-    rise, fall = (pin_attr(text, NAND2, "B", n) for n in ("rise_capacitance", "fall_capacitance"))
+    rise, fall = (pin_attr(text, cell, "B", n) for n in ("rise_capacitance", "fall_capacitance"))
     assert abs(rise - fall) > CONSISTENCY * max(rise, fall), "the planted pin needs unequal rise and fall"
-    text = set_pin_attr(text, NAND2, "B", "capacitance", min(rise, fall))
-    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} pin B capacitance written as the lesser"), tmp_path,
-                     {key(src, NAND2, "B", "capacitance", "max")})
+    text = set_pin_attr(text, cell, "B", "capacitance", min(rise, fall))
+    _only_these_fail(planted(src, tmp_path, text, f"{cell} pin B capacitance written as the lesser"), tmp_path,
+                     {key(src, cell, "B", "capacitance", "max")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
-def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply):
-    """Deliberate test bug: the rise_capacitance line of nand2 pin A removed."""
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply, cell):
+    """Deliberate test bug: the rise_capacitance line of pin A removed."""
     src = written_libraries[supply]
-    text = set_pin_attr(src.read_text(), NAND2, "A", "rise_capacitance", None)
-    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} pin A rise_capacitance removed"), tmp_path,
-                     {key(src, NAND2, "A", "rise_capacitance", "rise"), key(src, NAND2, "A", "capacitance", "max")})
+    text = set_pin_attr(src.read_text(), cell, "A", "rise_capacitance", None)
+    _only_these_fail(planted(src, tmp_path, text, f"{cell} pin A rise_capacitance removed"), tmp_path,
+                     {key(src, cell, "A", "rise_capacitance", "rise"), key(src, cell, "A", "capacitance", "max")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
-def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, supply):
-    """Deliberate test bug: the timing_sense of nand2's B -> Y group written as positive_unate."""
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, supply, cell):
+    """Deliberate test bug: the timing_sense of the B -> Y group written as positive_unate."""
     src = written_libraries[supply]
     text = src.read_text()
-    start = text.index(f"cell ({NAND2})")
+    start = text.index(f"cell ({cell})")
     group = text.index('related_pin : "B";', start)
     at = text.index("timing_sense : negative_unate;", group)
     assert at < text.index("cell_rise", group), "timing_sense of the B group not found before its tables"
     text = text[:at] + "timing_sense : positive_unate;" + text[at + len("timing_sense : negative_unate;"):]
-    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} B -> Y timing_sense written as positive_unate"),
-                     tmp_path, {key(src, NAND2, "B->Y", "timing_sense", e) for e in ("rise", "fall")})
+    _only_these_fail(planted(src, tmp_path, text, f"{cell} B -> Y timing_sense written as positive_unate"),
+                     tmp_path, {key(src, cell, "B->Y", "timing_sense", e) for e in ("rise", "fall")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
-def test_function_changed_fails(written_libraries, tmp_path, supply):
-    """Deliberate test bug: nand2's function written as (A*B), an AND."""
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_function_changed_fails(written_libraries, tmp_path, supply, cell):
+    """Deliberate test bug: the cell's function written without its output inversion ((A*B), (A+B))."""
     src = written_libraries[supply]
     text = src.read_text()
-    start = text.index(f"cell ({NAND2})")
-    at = text.index('function : "!(A*B)";', start)
-    text = text[:at] + 'function : "(A*B)";' + text[at + len('function : "!(A*B)";'):]
-    _only_these_fail(planted(src, tmp_path, text, f"{NAND2} function written as (A*B)"), tmp_path,
-                     {key(src, NAND2, "Y", "function", "-")})
+    written, wrong = (f'function : "{f}";' for f in TWO_INPUT[cell])
+    at = text.index(written, text.index(f"cell ({cell})"))
+    text = text[:at] + wrong + text[at + len(written):]
+    _only_these_fail(planted(src, tmp_path, text, f"{cell} function written as {TWO_INPUT[cell][1]}"), tmp_path,
+                     {key(src, cell, "Y", "function", "-")})
 
 
 # ---------------------------------------------------------------- removed or garbled input
@@ -399,19 +408,20 @@ def test_missing_netlist_fails(written_libraries, tmp_path):
     assert not verdict.passed
 
 
-def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path):
-    """Deliberate test bug: a kit netlist copy without sg13g2_nand2_1; its items fail, the inverter's pass."""
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path, cell):
+    """Deliberate test bug: a kit netlist copy without the cell; its items fail, the other cells' pass."""
     src = written_libraries["1p20V"]
     text = paths.stdcell_spice().read_text()
-    a = text.index(f".subckt {NAND2} ")
+    a = text.index(f".subckt {cell} ")
     b = text.index(".ends", a) + len(".ends")
-    netlist = planted_netlist(tmp_path / "cut.spice", text[:a] + text[b:], f"subcircuit {NAND2} removed")
+    netlist = planted_netlist(tmp_path / "cut.spice", text[:a] + text[b:], f"subcircuit {cell} removed")
     verdict = check_entry_types(src, tmp_path / "runs", netlist)
     assert not verdict.passed
     failing = failing_keys(verdict)
-    expected = {key(src, NAND2, pin, f"{edge}_capacitance", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
-    expected |= {key(src, NAND2, f"{pin}->Y", "timing_sense", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
-    expected |= {key(src, NAND2, "Y", "function", "-")}
+    expected = {key(src, cell, pin, f"{edge}_capacitance", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
+    expected |= {key(src, cell, f"{pin}->Y", "timing_sense", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
+    expected |= {key(src, cell, "Y", "function", "-")}
     assert failing == expected, verdict.failures
 
 
@@ -429,5 +439,5 @@ def test_garbled_netlist_fails(written_libraries, tmp_path):
     assert not verdict.passed
     failing = failing_keys(verdict)
     assert key(src, "sg13g2_inv_1", "Y", "function", "-") in failing
-    assert key(src, NAND2, "Y", "function", "-") not in failing
+    assert not {key(src, cell, "Y", "function", "-") for cell in TWO_INPUT} & failing
     assert key(src, "sg13g2_inv_1", "A", "rise_capacitance", "rise") in failing

@@ -66,6 +66,84 @@ def test_the_fit_refuses_points_that_do_not_vary_each_bias():
         fit_params(bad[:, 0], bad[:, 1], bad[:, 2], bad[:, 3], 0.4, VT)
 
 
+def _offset_at_middle_vsb(offset: float) -> np.ndarray:
+    """The fit points of KNOWN with ln Id raised by offset at Vsb 0.05 V alone. The form's best
+    fits keep m, eta and gamma and shift ln I0 only: least squares by offset / 3 (worst error
+    2 offset / 3), the least-worst fit by offset / 2 (worst offset / 2), a fit bounded at
+    b between them by offset - b (worst b)."""
+    rows = _grid_rows(KNOWN)
+    fit = rows[pb.point_sets(rows)["fit"]].copy()
+    fit[:, 3] *= np.where(np.isclose(fit[:, 2], 0.05), np.exp(offset), 1.0)
+    return fit
+
+
+def _fit_with(fit: np.ndarray, worst):
+    return fit_params(fit[:, 0], fit[:, 1], fit[:, 2], fit[:, 3], KNOWN.vth0, VT, worst=worst)
+
+
+def _assert_shift_only(got: Params, log_shift: float):
+    assert np.log(got.i0 / KNOWN.i0) == pytest.approx(log_shift, abs=1e-9)
+    for name in ("m", "eta", "gamma"):
+        assert getattr(got, name) == pytest.approx(getattr(KNOWN, name), rel=1e-8), name
+
+
+def test_the_bounded_fit_holds_every_fit_point_at_its_target():
+    fit = _offset_at_middle_vsb(0.08)
+    plain, plain_figures = _fit_with(fit, None)
+    _assert_shift_only(plain, 0.08 / 3)
+    assert plain_figures["worst_log"] == pytest.approx(0.16 / 3, abs=1e-9)
+    bounded, figures = _fit_with(fit, 0.045)
+    _assert_shift_only(bounded, 0.08 - np.log1p(0.045))
+    assert figures["worst_log"] == pytest.approx(np.log1p(0.045), abs=1e-9)
+    assert figures["bound_log"] == pytest.approx(np.log1p(0.045), abs=1e-12)
+    assert figures["least_worst_log"] == pytest.approx(0.04, abs=1e-9)
+    assert figures["rms_log"] > plain_figures["rms_log"]
+    reversed_fit, reversed_figures = _fit_with(fit[::-1], 0.045)          # the points in the other order
+    _assert_shift_only(reversed_fit, 0.08 - np.log1p(0.045))
+    assert reversed_figures["least_worst_log"] == pytest.approx(0.04, abs=1e-9)
+
+
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_a_target_just_inside_or_past_the_least_squares_worst(side):
+    """A target just above the least-squares worst leaves the least-squares fit; just below it
+    bounds the fit at the target."""
+    fit = _offset_at_middle_vsb(0.08)
+    plain_worst = 0.16 / 3
+    target = np.expm1(plain_worst + (1e-6 if side == "inside" else -1e-6))
+    got, figures = _fit_with(fit, target)
+    if side == "inside":
+        _assert_shift_only(got, 0.08 / 3)
+    else:
+        _assert_shift_only(got, 0.08 - np.log1p(target))
+        assert figures["worst_log"] == pytest.approx(np.log1p(target), abs=1e-9)
+
+
+def test_a_target_no_fit_reaches_gives_the_least_worst_fit():
+    fit = _offset_at_middle_vsb(0.08)
+    for target, points in ((0.01, fit), (0.0, fit[::-1])):
+        got, figures = _fit_with(points, target)
+        _assert_shift_only(got, 0.04)
+        assert figures["worst_log"] == pytest.approx(0.04, abs=1e-9)
+        assert figures["bound_log"] == pytest.approx(figures["least_worst_log"]) == pytest.approx(0.04, abs=1e-9)
+
+
+def test_the_extraction_fits_with_the_bound():
+    """fit_device on sweeps of KNOWN bent at Vsb 0.05 V: its fit is bounded at FIT_TARGET."""
+    from pisublib.extract.extraction import fit_device
+
+    rows = _grid_rows(KNOWN)
+    rows[:, 3] *= np.where(np.isclose(rows[:, 2], 0.05), np.exp(0.08), 1.0)
+    vgs = np.arange(0.0, 1.2001, 0.01)
+    vth = np.column_stack([vgs, np.full_like(vgs, 0.05), np.zeros_like(vgs),
+                           2e-4 * 0.02 * np.log1p(np.exp((vgs - 0.45 - 0.025) / 0.02)) + 1e-12])
+    device = Device("sg13_lv_nmos", 0.74e-6, 0.13e-6)
+    got = fit_device(sw.DeviceSweeps(device, "mos_tt", rows, rows[:0], vth), VT)
+    assert got.fit["bound_log"] == pytest.approx(np.log1p(pb.FIT_TARGET))
+    assert got.fit["worst_log"] == pytest.approx(np.log1p(pb.FIT_TARGET), abs=1e-9)
+    # the bent bias lies below the model by the bound: 1 - 1 / (1 + FIT_TARGET) at the check's points
+    assert got.check.worst == pytest.approx(1 - 1 / (1 + pb.FIT_TARGET), rel=1e-6) and got.written
+
+
 def test_threshold_by_maximum_transconductance_extrapolation():
     vgs = np.arange(0.0, 1.2001, 0.01)
     vth_true, vds, k = 0.45, 0.05, 2e-4
@@ -93,6 +171,45 @@ def test_the_point_sets_are_disjoint_and_each_reaches_the_box_edges():
     assert set(np.round(rows[check][:, 2], 4)).isdisjoint({0.075})
     assert set(np.round(rows[gate][:, 2], 4)).isdisjoint({0.025})
     assert set(np.round(rows[fit][:, 2], 4)) == {0.0, 0.05, 0.1}
+
+
+def _idvd_rows(params: Params) -> np.ndarray:
+    vgs = np.arange(sw.IDVD_VGS[0], sw.IDVD_VGS[1] + 1e-9, sw.IDVD_VGS[2])
+    vds = np.arange(sw.IDVD_VDS[0], sw.IDVD_VDS[1] + 1e-9, sw.IDVD_VDS[2])
+    g, d = (a.ravel() for a in np.meshgrid(vgs, vds, indexing="ij"))
+    s = np.zeros_like(g)
+    return np.column_stack([g, d, s, params.current(g, d, s)])
+
+
+def test_midway_id_vd_points_alternate_between_check_and_gate():
+    grid, idvd = _grid_rows(KNOWN), _idvd_rows(KNOWN)
+    rows = np.vstack([grid, idvd])
+    sets = pb.point_sets(rows)
+    fit, check, gate = sets["fit"], sets["check"], sets["gate"]
+    assert not np.any(fit & check) and not np.any(fit & gate) and not np.any(check & gate)
+    j = (rows[:, 1] - sw.BOX_VDS[0]) / sw.VDS_STEP
+    midway = np.abs(j - np.round(j)) > 1e-6
+    drain_steps = int(round((sw.BOX_VDS[1] - sw.BOX_VDS[0]) / sw.VDS_STEP))
+    assert np.all(check[midway] | gate[midway]) and midway.sum() == len(np.unique(idvd[:, 0])) * drain_steps
+    low = sw.BOX_VDS[0] + sw.VDS_STEP / 2
+    for mask, first in ((check, low), (gate, low + sw.VDS_STEP)):
+        picked = rows[mask & midway]
+        assert picked[:, 1].min() == pytest.approx(first) and picked[:, 1].max() >= sw.BOX_VDS[1] - 2 * sw.VDS_STEP
+        assert {sw.BOX_VGS[0], sw.BOX_VGS[1]} <= set(np.round(picked[:, 0], 6))
+    assert int((check & midway).sum()) == int((gate & midway).sum())
+
+
+@pytest.mark.parametrize("vdd", [0.20, 0.25, 0.30])
+def test_the_box_holds_the_biases_scale_evaluates(vdd):
+    """A device on, the lower NMOS of a two-high stack (drain 0.02-0.035 V), the upper PMOS of one
+    (|Vds| 0.012-0.02 V), a switching point (|Vgs| 0.06-0.20 V, |Vds| half the supply, or down to
+    0.01 V with Vsb up to 0.10 V inside a stack); and the biases just past each edge."""
+    inside = [(vdd, vdd, 0.0), (vdd, 0.02, 0.0), (vdd, 0.035, 0.0), (vdd, 0.012, 0.0),
+              (0.06, vdd / 2, 0.0), (0.20, vdd / 2, 0.0), (0.08, 0.01, 0.10), (0.05, 0.01, 0.0)]
+    outside = [(0.0499, vdd / 2, 0.0), (vdd, 0.0099, 0.0), (0.3001, vdd / 2, 0.0), (vdd, 0.3001, 0.0),
+               (vdd, vdd / 2, 0.1001)]
+    assert np.all(sw.in_box(np.array(inside)))
+    assert not np.any(sw.in_box(np.array(outside)))
 
 
 def test_an_id_vd_point_on_a_fit_bias_is_never_played_back():

@@ -95,6 +95,13 @@ def test_nand2_arcs():
     assert arcs[0].output_edge("rise") == "fall" and arcs[0].output_edge("fall") == "rise"
 
 
+def test_nor2_arcs():
+    arcs = arcs_from_function("sg13g2_nor2_1", "!(A+B)", ["A", "B"], "Y")
+    assert arcs == [Arc("sg13g2_nor2_1", "A", "Y", (("B", False),), "negative_unate"),
+                    Arc("sg13g2_nor2_1", "B", "Y", (("A", False),), "negative_unate")]
+    assert arcs[1].output_edge("rise") == "fall" and arcs[1].output_edge("fall") == "rise"
+
+
 def test_and2_is_positive_unate():
     arcs = arcs_from_function("and2", "A*B", ["A", "B"], "X")
     assert [(a.pin, a.sense, a.side) for a in arcs] == [
@@ -146,8 +153,15 @@ def length(text: str) -> float:
     return float(m.group(1)) * SI[m.group(2)]
 
 
-def test_read_nand2():
-    sub = read_subckt(stdcell_spice(), "sg13g2_nand2_1")
+@pytest.mark.parametrize("cell, stacked", [("sg13g2_nand2_1", "sg13_lv_nmos"), ("sg13g2_nor2_1", "sg13_lv_pmos")])
+def test_read_two_input_cell(cell, stacked):
+    """Both two-input cells: four devices of l 0.13 um, two on each input, and one inner node that
+    joins the two devices of the series stack (NMOS in the nand2, PMOS in the nor2)."""
+    sub = read_subckt(stdcell_spice(), cell)
+    inner = {n for t in sub.transistors for n in (t.drain, t.source)} - set(sub.ports)
+    assert len(inner) == 1
+    on_inner = [t.model for t in sub.transistors if inner & {t.drain, t.source}]
+    assert on_inner == [stacked, stacked]
     assert sub.ports == ("Y", "A", "B", "VDD", "VSS")
     assert sub.signal_ports == ("Y", "A", "B")
     assert len(sub.transistors) == 4

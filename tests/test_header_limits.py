@@ -16,6 +16,7 @@ import re
 import numpy as np
 import pytest
 
+from pisublib import flow
 from pisublib.kit import header
 from pisublib.kit.paths import shipped_liberty
 from pisublib.liberty.lint import lint
@@ -55,6 +56,16 @@ def _tables(lib):
     return [(cell.name, t.related_pin, kind, table)
             for cell in lib.cells.values() for pin in cell.pins.values()
             for t in pin.timings for kind, table in t.tables.items()]
+
+
+# ---------------------------------------------------------------- cells
+
+@pytest.mark.parametrize("label", SUPPLIES)
+def test_each_written_library_holds_every_cell_of_the_job(written, label):
+    """The pin-limit and template tests below run over these cells: sg13g2_inv_1, sg13g2_nand2_1
+    and sg13g2_nor2_1, in the job's order."""
+    assert list(written[label].cells) == list(flow.DEFAULT_CELLS)
+    assert "sg13g2_nor2_1" in flow.DEFAULT_CELLS
 
 
 # ---------------------------------------------------------------- header values

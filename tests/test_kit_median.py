@@ -18,6 +18,7 @@ import re
 import numpy as np
 import pytest
 
+from pisublib import flow
 from pisublib.kit.paths import shipped_liberty
 from pisublib.liberty.library import Cell, Library, Pin, Table, Timing, Units
 from pisublib.liberty.reader import read_library
@@ -28,8 +29,9 @@ from pisublib.verify.kit_median import (KIT_MEDIAN_LIMIT, TABLE_KINDS, describe,
 SLEWS = np.array([18.6, 96.6, 174, 329.4, 640.8, 1263, 2507.4]) * 1e-12
 LOADS = np.array([1, 23.4, 39, 64.8, 108, 180, 300]) * 1e-15
 UNITS = Units(1e-9, 1e-12, 1.0, 1e-6, 1e-12, 1e3)
-# (cell, inputs, function); three timing groups in all, so each type pools 3 x 49 points
-CELLS = (("c_inv", ("A",), "!A"), ("c_nand", ("A", "B"), "!(A*B)"))
+# (cell, inputs, function); five timing groups in all, so each type pools 5 x 49 points
+CELLS = (("c_inv", ("A",), "!A"), ("c_nand", ("A", "B"), "!(A*B)"), ("c_nor", ("A", "B"), "!(A+B)"))
+ARCS = ("c_inv A->Y", "c_nand A->Y", "c_nand B->Y", "c_nor A->Y", "c_nor B->Y")     # in CELLS order
 
 
 # ---------------------------------------------------------------- synthetic libraries
@@ -108,7 +110,7 @@ def test_written_library_meets_kit_median(real_rows):
     ours, _, rows = real_rows
     verdict = judge_kit_median(rows)
     print("\n" + describe(rows, verdict))
-    assert {r.cell for r in rows} == set(ours.cells)
+    assert {r.cell for r in rows} == set(ours.cells) == set(flow.DEFAULT_CELLS)
     assert {r.kind for r in rows} == set(TABLE_KINDS)
     assert all(r.problem is None and len(r.errors) == 49 for r in rows), \
         [f"{r.label}: {r.problem}" for r in rows if r.problem]
@@ -163,24 +165,32 @@ def test_written_library_with_a_shifted_grid_fails(real_rows):
     assert any("index_2" in f and "cell_rise" in f for f in verdict.failures), verdict.failures
 
 
-def test_written_library_with_a_swapped_sense_fails(real_rows):
+TWO_INPUT = ("sg13g2_nand2_1", "sg13g2_nor2_1")
+
+
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_written_library_with_a_swapped_sense_fails(real_rows, cell):
     ours, kit, _ = real_rows
     ours = copy.deepcopy(ours)
-    timing = next(t for p in ours.cells["sg13g2_nand2_1"].pins.values() for t in p.timings)
+    timing = next(t for p in ours.cells[cell].pins.values() for t in p.timings)
     timing.timing_sense = "positive_unate"
     verdict = judge_kit_median(kit_median_rows(ours, kit))
     assert not verdict.passed
     assert any("timing_sense positive_unate differs" in f for f in verdict.failures)
+    assert all(f.startswith(cell) for f in verdict.failures if "differs" in f)
 
 
-def test_written_library_with_an_arc_removed_fails(real_rows):
+@pytest.mark.parametrize("cell", TWO_INPUT)
+def test_written_library_with_an_arc_removed_fails(real_rows, cell):
     ours, kit, _ = real_rows
     ours = copy.deepcopy(ours)
-    out = ours.cells["sg13g2_nand2_1"].pins["Y"]
+    out = ours.cells[cell].pins["Y"]
     out.timings = [t for t in out.timings if t.related_pin != "B"]
     verdict = judge_kit_median(kit_median_rows(ours, kit))
     assert not verdict.passed
-    assert any("B->Y" in f and "arc in the kit, not in the written library" in f for f in verdict.failures)
+    named = [f for f in verdict.failures if "->" in f]
+    assert named and all(f.startswith(f"{cell} B->Y") and "arc in the kit, not in the written library" in f
+                         for f in named)
 
 
 # ---------------------------------------------------------------- just past the limit, each side
@@ -192,7 +202,7 @@ def test_median_just_past_the_limit(sign, target, passes):
     medians = kind_medians(rows)
     assert [k.kind for k in medians] == list(TABLE_KINDS)
     for k in medians:
-        assert k.tables == 3 and k.points == 147
+        assert k.tables == 5 and k.points == 245
         assert k.median == pytest.approx(target, rel=1e-9)
     verdict = judge_kit_median(rows)
     assert verdict.passed is passes, verdict.summary()
@@ -203,10 +213,9 @@ def test_single_table_type_fails_while_the_rest_pass(failing):
     errors = every(0.10) | {failing: 0.251}
     verdict = verdict_for(ours_library(errors))
     assert not verdict.passed
-    # the type's pooled median, then each of its three tables' own medians; nothing of another type
-    assert len(verdict.failures) == 4 and verdict.failures[0].startswith(f"{failing}: 0.251")
-    assert sorted(verdict.failures[1:]) == sorted(
-        f"{arc} {failing}: 0.251" for arc in ("c_inv A->Y", "c_nand A->Y", "c_nand B->Y"))
+    # the type's pooled median, then each of its five tables' own medians; nothing of another type
+    assert len(verdict.failures) == 6 and verdict.failures[0].startswith(f"{failing}: 0.251")
+    assert sorted(verdict.failures[1:]) == sorted(f"{arc} {failing}: 0.251" for arc in ARCS)
     assert verdict.worst.kind == failing
     assert verdict_for(ours_library(every(0.10) | {failing: 0.249})).passed
 
@@ -220,10 +229,11 @@ def single_table_library(target: float, sign: float, where=("c_nand", "B", "cell
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["ours_above_kit", "ours_below_kit"])
-@pytest.mark.parametrize("where", [("c_inv", "A", "rise_transition"), ("c_nand", "B", "cell_fall")])
+@pytest.mark.parametrize("where", [("c_inv", "A", "rise_transition"), ("c_nand", "B", "cell_fall"),
+                                   ("c_nor", "A", "cell_rise")])
 def test_single_table_just_past_the_limit_fails_while_its_type_passes(sign, where):
     rows = kit_median_rows(single_table_library(0.251, sign, where), kit_library())
-    # pooled over the type, the one table hides: 72 nodes at 0, 72 at 0.9, and 0.10, 0.10, 0.251
+    # pooled over the type, the one table hides: 120 nodes at 0, 120 at 0.9, four at 0.10 and one at 0.251
     pooled = {k.kind: k.median for k in kind_medians(rows)}
     assert pooled[where[2]] == pytest.approx(0.10, rel=1e-9)
     verdict = judge_kit_median(rows)
@@ -432,9 +442,9 @@ def test_median_of_nothing_raises_and_nan_is_nan():
     assert math.isnan(gates.median([1.0, math.nan, 2.0]))
 
 
-@pytest.mark.parametrize("order", [(0.10, 0.50, 0.30), (0.30, 0.50, 0.10)])
+@pytest.mark.parametrize("order", [(0.10, 0.50, 0.30, 0.20, 0.40), (0.40, 0.20, 0.30, 0.50, 0.10)])
 def test_pooled_median_over_tables_in_both_orders(order):
-    """Three timing groups whose tables hold uniform errors in the given order: median is 0.30."""
+    """Five timing groups whose tables hold uniform errors in the given order: median is 0.30."""
     def tables(cell, pin, kind, arc):
         return make_table(kind, kit_values(kind, arc) * (1 + order[arc]))
     rows = kit_median_rows(make_library("ours", tables), kit_library())
@@ -442,10 +452,10 @@ def test_pooled_median_over_tables_in_both_orders(order):
         assert k.median == pytest.approx(0.30, rel=1e-9)
     verdict = judge_kit_median(rows)
     assert not verdict.passed            # 30 % > 25 %, though one table is at 10 %
-    assert sorted(round(r.median, 9) for r in rows if r.kind == "cell_rise") == [0.1, 0.3, 0.5]
+    assert sorted(round(r.median, 9) for r in rows if r.kind == "cell_rise") == [0.1, 0.2, 0.3, 0.4, 0.5]
     # the worst is the 50 % table whichever order the tables come in
     assert verdict.worst_value == pytest.approx(0.5, rel=1e-9)
-    assert verdict.worst.label.startswith(["c_inv A->Y", "c_nand A->Y", "c_nand B->Y"][order.index(0.50)])
+    assert verdict.worst.label.startswith(ARCS[order.index(0.50)])
     failing_tables = sorted(f.rsplit(":", 1)[0] for f in verdict.failures if "->" in f)
     assert failing_tables == sorted(f"{arc} {kind}" for kind in TABLE_KINDS for arc, error in
-                                    zip(("c_inv A->Y", "c_nand A->Y", "c_nand B->Y"), order) if error > 0.25)
+                                    zip(ARCS, order) if error > 0.25)

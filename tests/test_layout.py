@@ -1,6 +1,6 @@
 """Layout check: Magic extraction of the kit's GDS and netgen LVS against a netlist.
 
-The slow tests run Magic and netgen on sg13g2_inv_1 and sg13g2_nand2_1. Faulted
+The slow tests run Magic and netgen on sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1. Faulted
 netlists are copies of the kit's netlist written in each test's tmp_path; every
 file a test writes as a fault (netlist, GDS, Liberty) says in its first lines
 that it is a deliberate test bug. The gate on the written libraries
@@ -25,7 +25,7 @@ from pisublib.verify.layout import (LayoutError, check_cell_layout, check_layout
                                     characterised_netlist, judge_netgen_report)
 from pisublib.verify.tool_scripts import WordError, tcl_word
 
-CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"]
 CASES = Path(__file__).parent / "cases"
 LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
 
@@ -130,7 +130,8 @@ def test_kit_cells_match_their_layout(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("faulty, device", [("sg13g2_inv_1", "XN0"), ("sg13g2_nand2_1", "XN1")])
+@pytest.mark.parametrize("faulty, device", [("sg13g2_inv_1", "XN0"), ("sg13g2_nand2_1", "XN1"),
+                                            ("sg13g2_nor2_1", "XP1")])
 def test_doubled_length_fails_that_cell_only(tmp_path, faulty, device):
     schematic = faulted_netlist(tmp_path, faulty, device, "l", 2.0)
     verdicts = by_cell(check_layouts(CELLS, tmp_path / "runs", schematic))
@@ -144,7 +145,8 @@ def test_doubled_length_fails_that_cell_only(tmp_path, faulty, device):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("factor, ok", [(1.011, False), (1.009, True), (0.989, False), (0.991, True)])
-@pytest.mark.parametrize("cell, device", [("sg13g2_inv_1", "XN0"), ("sg13g2_nand2_1", "XP1")])
+@pytest.mark.parametrize("cell, device", [("sg13g2_inv_1", "XN0"), ("sg13g2_nand2_1", "XP1"),
+                                          ("sg13g2_nor2_1", "XN1")])
 def test_width_either_side_of_the_kit_tolerance(tmp_path, cell, device, factor, ok):
     """The kit's netgen set-up allows 1% on w: 1.1% off fails, 0.9% off passes, both ways."""
     schematic = faulted_netlist(tmp_path, cell, device, "w", factor)
@@ -156,7 +158,8 @@ def test_width_either_side_of_the_kit_tolerance(tmp_path, cell, device, factor, 
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("faulty, device", [("sg13g2_inv_1", "XP0"), ("sg13g2_nand2_1", "XN0")])
+@pytest.mark.parametrize("faulty, device", [("sg13g2_inv_1", "XP0"), ("sg13g2_nand2_1", "XN0"),
+                                            ("sg13g2_nor2_1", "XP0")])
 def test_width_just_past_the_tolerance_fails_that_cell_only(tmp_path, faulty, device):
     schematic = faulted_netlist(tmp_path, faulty, device, "w", 1.011)
     verdicts = by_cell(check_layouts(CELLS, tmp_path / "runs", schematic))
@@ -168,11 +171,13 @@ def test_width_just_past_the_tolerance_fails_that_cell_only(tmp_path, faulty, de
 
 
 @pytest.mark.slow
-def test_doubled_width_fails(tmp_path):
-    schematic = faulted_netlist(tmp_path, "sg13g2_nand2_1", "XP0", "w", 2.0)
-    verdict = check_cell_layout("sg13g2_nand2_1", tmp_path / "runs", schematic)
+@pytest.mark.parametrize("cell, device, widths", [("sg13g2_nand2_1", "XP0", r"1\.12e-06 circuit2: 2\.24e-06"),
+                                                  ("sg13g2_nor2_1", "XN0", r"7\.4e-07 circuit2: 1\.48e-06")])
+def test_doubled_width_fails(tmp_path, cell, device, widths):
+    schematic = faulted_netlist(tmp_path, cell, device, "w", 2.0)
+    verdict = check_cell_layout(cell, tmp_path / "runs", schematic)
     assert not verdict.ok
-    assert re.search(r"\bw circuit1: 1\.12e-06 circuit2: 2\.24e-06", verdict.reason), verdict.reason
+    assert re.search(rf"\bw circuit1: {widths}", verdict.reason), verdict.reason
 
 
 @pytest.mark.slow
@@ -197,8 +202,10 @@ def test_renamed_supply_pin_fails_naming_the_pins(tmp_path):
     verdicts = by_cell(check_layouts(CELLS, tmp_path / "runs", target))
     assert not verdicts["sg13g2_inv_1"].ok
     assert "pin names differ" in verdicts["sg13g2_inv_1"].reason
-    assert "VDD/VPWR" in verdicts["sg13g2_inv_1"].reason
-    assert verdicts["sg13g2_nand2_1"].ok, verdicts["sg13g2_nand2_1"].reason
+    assert "VDD/VPWR" in verdicts.pop("sg13g2_inv_1").reason
+    assert list(verdicts) == CELLS[1:]
+    for other in verdicts.values():
+        assert other.ok, other.reason
 
 
 @pytest.mark.slow
@@ -334,9 +341,10 @@ def test_report_parser_fails_on_truncated_report(inv_report):
 
 
 @pytest.mark.slow
-def test_report_parser_fails_for_another_cell(inv_report):
-    ok, reason = judge_netgen_report(inv_report, "sg13g2_nand2_1")
-    assert not ok and "sg13g2_nand2_1" in reason
+@pytest.mark.parametrize("other", CELLS[1:])
+def test_report_parser_fails_for_another_cell(inv_report, other):
+    ok, reason = judge_netgen_report(inv_report, other)
+    assert not ok and other in reason
 
 
 def test_layout_netlist_without_lengths_fails(tmp_path):
@@ -451,11 +459,11 @@ def test_layout_gate_checks_the_cells_each_written_library_holds(layout_build, t
 def test_layout_gate_takes_its_cells_from_the_library(layout_build, tmp_path):
     libs, build = layout_build
     text = libs["1p20V"].read_text()
-    assert text.count("cell (sg13g2_nand2_1)") == 1
-    libs["1p20V"].write_text("/* " + " ".join(bug_note("cell sg13g2_nand2_1 renamed sg13g2_nor2_1")) + " */\n"
-                             + text.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_nor2_1)"))
+    assert text.count("cell (sg13g2_nand2_1)") == 1 and "cell (sg13g2_a21oi_1)" not in text
+    libs["1p20V"].write_text("/* " + " ".join(bug_note("cell sg13g2_nand2_1 renamed sg13g2_a21oi_1")) + " */\n"
+                             + text.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_a21oi_1)"))
     verdicts = layout.check_written_libraries(libs, build, tmp_path / "work")
-    assert [v.cell for v in verdicts["1p20V"]] == ["sg13g2_inv_1", "sg13g2_nor2_1"]
+    assert [v.cell for v in verdicts["1p20V"]] == ["sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_nor2_1"]
     assert [v.cell for v in verdicts["0p30V"]] == _cells(libs["0p30V"])
     assert all(v.ok for found in verdicts.values() for v in found)
 

@@ -4,8 +4,9 @@ The fast tests compute currents from the model (pisublib.extract.model.Params) w
 parameters, so a factor of 2, a sign error or eta and gamma taken from each other's sweeps give a
 wrong value; the threshold sweep is a piecewise-linear current whose maximum-transconductance
 tangent meets zero current at a known gate voltage. The slow tests run the check deck at the kit's
-corners; the fitted parameters they compare with come from fit_params on a sweep of this test's
-own (the box |Vgs| 0.10-0.30 V, |Vds| 0.06-0.30 V, |Vsb| 0-0.10 V), rendered with the same template.
+corners; the fitted parameters they compare with come from fit_params (least squares, unbounded)
+on a sweep of this test's own (|Vgs| 0.10-0.30 V, |Vds| 0.06-0.30 V, |Vsb| 0-0.10 V, inside the
+extractor's box), rendered with the same template.
 """
 from __future__ import annotations
 

@@ -106,12 +106,13 @@ def test_doubled_transistor_length_is_caught_through_the_main_jobs_path(tmp_path
     pulls the output down, and its weaker pull-down moves the switching point, so at slow inputs the
     rising output's delay moves too (measured: 72 % on A and 16 % on B input fall at 1.93 ns and
     1.24 fF, against 59 % and 11 % on input rise). Every arc of sg13g2_nand2_1 is left out on value;
-    every arc of sg13g2_inv_1, which the fault does not touch, is written and passes the gate."""
+    every arc of sg13g2_inv_1 and sg13g2_nor2_1, which the fault does not touch, is written and passes
+    the gate."""
     netlist = netlist_with_length_scaled(paths.stdcell_spice(), "sg13g2_nand2_1", "XN0", 2.0,
                                          tmp_path / "faulted.spice")
     assert [t.params["l"] for t in read_subckt(netlist, "sg13g2_nand2_1").transistors if t.name == "XN0"] \
         == ["2.600000e-07"]
-    cfg = flow.JobConfig(cells=("sg13g2_inv_1", "sg13g2_nand2_1"), supplies=(1.2,), build=tmp_path / "build",
+    cfg = flow.JobConfig(cells=flow.DEFAULT_CELLS, supplies=(1.2,), build=tmp_path / "build",
                          jobs=JOBS, netlist=netlist)
     (split,) = flow.run_job(cfg)
     record = json.loads((cfg.build / "results" / f"{split.name}.json").read_text())
@@ -124,5 +125,6 @@ def test_doubled_transistor_length_is_caught_through_the_main_jobs_path(tmp_path
                                          left_out=left_out)
     assert verdict.passed, verdict.summary()
     kept = {(r.cell, r.pin, r.in_edge) for r in rows if r.gated}
-    assert kept == {tuple(a) for a in record["arcs"]} - left_out == {("sg13g2_inv_1", "A", "rise"),
-                                                                      ("sg13g2_inv_1", "A", "fall")}
+    untouched = {("sg13g2_inv_1", "A")} | {("sg13g2_nor2_1", pin) for pin in "AB"}
+    assert kept == {tuple(a) for a in record["arcs"]} - left_out == {
+        (cell, pin, edge) for cell, pin in untouched for edge in ("rise", "fall")}

@@ -60,9 +60,9 @@ def test_opensta_reads_each_written_library(supply, written_libraries, tmp_path)
     assert result.sdf.is_file()
     for edge in sta.EDGES:
         before, after = result.before_sdf[edge], result.after_sdf[edge]
-        # seven inverting stages: the output edge is the opposite of the input edge
+        # eleven inverting stages: the output edge is the opposite of the input edge
         assert before.start_edge == edge and before.end_edge != edge
-        assert before.instances == tuple(f"u{k}" for k in range(1, 8))
+        assert before.instances == tuple(f"u{k}" for k in range(1, 12))
         assert math.isfinite(before.arrival) and before.arrival > 0
         assert after.arrival == pytest.approx(before.arrival, rel=1e-4)
 
@@ -84,14 +84,15 @@ def test_a_truncated_library_fails(written_libraries, tmp_path):
 
 
 @pytest.mark.slow
-def test_a_library_without_the_nand_fails_to_link(written_libraries, tmp_path):
+@pytest.mark.parametrize("cell", ["sg13g2_nand2_1", "sg13g2_nor2_1"])
+def test_a_library_without_a_cell_of_the_chain_fails_to_link(written_libraries, tmp_path, cell):
     text = written_libraries["1p20V"].read_text()
-    start, end = cell_span(text, "sg13g2_nand2_1")
-    no_nand = planted_copy(tmp_path / "no_nand.lib", text[:start] + text[end:], "cell sg13g2_nand2_1 removed")
-    result = sta.check_sta_reads(no_nand, tmp_path / "run")
+    start, end = cell_span(text, cell)
+    short = planted_copy(tmp_path / "short.lib", text[:start] + text[end:], f"cell {cell} removed")
+    result = sta.check_sta_reads(short, tmp_path / "run")
     assert not result.passed
     assert "warning/error lines" in failing_names(result)
-    assert "sg13g2_nand2_1" in next(i.detail for i in result.items if i.name == "warning/error lines")
+    assert cell in next(i.detail for i in result.items if i.name == "warning/error lines")
 
 
 @pytest.mark.slow
@@ -376,6 +377,22 @@ def test_a_verdict_without_one_of_its_items_fails(tmp_path):
 BEFORE = {e: sta.PathReport("a", "y", e, "fall" if e == "rise" else "rise", ARRIVAL[e] * 1e-9) for e in sta.EDGES}
 TOLERANCE = sta.readback_tolerance(1e-9)
 NUDGE = 1e-3
+
+
+def test_the_sdf_carries_more_digits_than_the_report(tmp_path, monkeypatch):
+    """The read script writes the SDF with SDF_DIGITS and reports with REPORT_DIGITS; the rounding of
+    the chain's eleven IOPATH values, half a unit of the SDF's last digit each, stays well inside
+    one unit of the report's last digit."""
+    scripts = []
+    monkeypatch.setattr(sta, "execute_sta", lambda text, run_dir, name: scripts.append(text))
+    monkeypatch.setattr(sta, "judge_reads", lambda out, sdf: None)
+    lib = tmp_path / "any.lib"
+    lib.write_text("library (any) { }\n")
+    sta.check_sta_reads(lib, tmp_path)
+    (script,) = scripts
+    assert f"write_sdf -digits {sta.SDF_DIGITS} " in script
+    assert script.count(f"-digits {sta.REPORT_DIGITS}") == 2 * len(sta.EDGES)
+    assert 11 * 0.5 * 10.0 ** -sta.SDF_DIGITS < 0.01 * 10.0 ** -sta.REPORT_DIGITS
 
 
 def test_the_tolerance_is_two_units_of_the_last_printed_digit():

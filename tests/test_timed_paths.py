@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from pisublib.characterize.arcs import arcs_from_function
+from pisublib.liberty.reader import read_library
 from pisublib.verify import netlist_spice, sta, yosys
 from pisublib.verify import timed_paths as tp
 
@@ -16,7 +18,7 @@ NUDGE = 1e-6
 
 
 def out_edge(path: str, input_edge: str) -> str:
-    # chain: seven inverting stages; adder carry: non-inverting
+    # chain: eleven inverting stages; adder carry: non-inverting
     if path == "chain":
         return "fall" if input_edge == "rise" else "rise"
     return input_edge
@@ -203,6 +205,35 @@ def test_sdc_matches_the_spice_stimulus(supply, spec, written_libraries, adder_n
     for port, value in sdc["cases"].items():
         assert deck["dc"][netlist.node(port)] == pytest.approx(value * deck["vdd"], abs=1e-12)
     assert set(netlist.inputs()) == set(sdc["cases"]) | {spec.input_port}
+
+
+def path_pins(netlist: netlist_spice.Netlist, start: str, end: str) -> list[tuple[netlist_spice.Instance, str]]:
+    """(instance, input pin) of each stage from port start to port end, each node driving one input."""
+    node, stages = netlist.node(start), []
+    while node != netlist.node(end) and len(stages) <= len(netlist.instances):
+        (stage,) = [(inst, pin) for inst in netlist.instances for pin, n in inst.pins.items()
+                    if n == node and pin != "Y"]
+        stages.append(stage)
+        node = stage[0].pins["Y"]
+    assert node == netlist.node(end), f"no path from {start} to {end}"
+    return stages
+
+
+@pytest.mark.parametrize("supply", tp.SUPPLIES)
+def test_the_chain_runs_through_every_input_of_every_written_cell(supply, written_libraries, adder_netlists):
+    """Each input pin of each cell of the written library is on the chain's path once or more, and
+    every side input is held at the value the cell's function needs to pass the path's edge."""
+    lib = read_library(written_libraries[supply])
+    netlist = netlist_spice.read_yosys_json(adder_netlists[supply]["chain"], "chain")
+    stages = path_pins(netlist, tp.CHAIN.input_port, tp.CHAIN.output_port)
+    inputs = {(c.name, p.name) for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"}
+    assert {(inst.cell, pin) for inst, pin in stages} == inputs
+    held = {netlist.node(port): bool(value) for port, value in tp.CHAIN.case_values}
+    for inst, pin in stages:
+        cell = lib.cells[inst.cell]
+        arcs = arcs_from_function(cell.name, cell.pins["Y"].function, [p for c, p in inputs if c == cell.name], "Y")
+        (arc,) = [a for a in arcs if a.pin == pin]
+        assert {side: held[inst.pins[side]] for side, _ in arc.side} == dict(arc.side), inst.name
 
 
 def test_stimulus_per_supply_follows_the_library(written_libraries):
@@ -397,8 +428,10 @@ def _facts(lower=(0.2, 0.1), upper=(0.8, 0.9)) -> tp.LibertyFacts:
 
 def _chain_netlist() -> netlist_spice.Netlist:
     return netlist_spice.Netlist(
-        top="chain", ports={"a": ("input", "a"), "en": ("input", "en"), "y": ("output", "y")},
-        instances=(netlist_spice.Instance("u1", "sg13g2_nand2_1", {"A": "a", "B": "en", "Y": "y"}),))
+        top="chain", ports={"a": ("input", "a"), "en": ("input", "en"), "en_n": ("input", "en_n"),
+                            "y": ("output", "y")},
+        instances=(netlist_spice.Instance("u1", "sg13g2_nand2_1", {"A": "a", "B": "en", "Y": "n1"}),
+                   netlist_spice.Instance("u2", "sg13g2_nor2_1", {"A": "n1", "B": "en_n", "Y": "y"})))
 
 
 def _window(arrivals: dict[str, float], facts: tp.LibertyFacts) -> tuple[float, float]:

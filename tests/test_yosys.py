@@ -9,25 +9,27 @@ import pytest
 from pisublib.kit import paths
 from pisublib.verify import netlist_spice, yosys
 
-WRONG_NAND = '"(A*B)"'
-
+# each two-input cell's function with its output inversion left out
+WRONG_FUNCTIONS = {"sg13g2_nand2_1": ("(A*B)", "an AND"), "sg13g2_nor2_1": ("(A+B)", "an OR")}
 
 PLANTED_HEADER = ("/* Deliberate test bug: a copy of a written library that tests/test_yosys.py changed: "
-                  "the function of sg13g2_nand2_1 reads (A*B), an AND. */\n")
+                  "the function of {cell} reads {function}, {kind}. */\n")
 
 
-def wrong_nand_copy(lib: Path, out: Path) -> Path:
-    """Deliberate test bug: a copy of lib in which sg13g2_nand2_1's function reads as AND.
+def wrong_function_copy(lib: Path, out: Path, cell: str) -> Path:
+    """Deliberate test bug: a copy of lib in which cell's function is WRONG_FUNCTIONS[cell].
 
     The copy's first line is a Liberty comment saying so."""
+    function, kind = WRONG_FUNCTIONS[cell]
     text = lib.read_text()
-    start = text.index("cell (sg13g2_nand2_1)")
-    head, cell = text[:start], text[start:]
+    start = text.index(f"cell ({cell})")
+    head, body = text[:start], text[start:]
     marker = 'function : "'
-    at = cell.index(marker)
-    end = cell.index('"', at + len(marker))
-    out.write_text(PLANTED_HEADER + head + cell[:at] + "function : " + WRONG_NAND + cell[end + 1:])
-    assert out.read_text().count(WRONG_NAND) == 1
+    at = body.index(marker)
+    end = body.index('"', at + len(marker))
+    out.write_text(PLANTED_HEADER.format(cell=cell, function=function, kind=kind)
+                   + head + body[:at] + f'function : "{function}"' + body[end + 1:])
+    assert out.read_text().count(f'"{function}"') == 1
     return out
 
 
@@ -44,24 +46,27 @@ def test_adder_maps_and_is_proved_equal(supply, written_libraries, tmp_path):
 
 
 @pytest.mark.slow
-def test_a_wrong_cell_function_fails_the_kit_proof(written_libraries, tmp_path):
+@pytest.mark.parametrize("cell", sorted(WRONG_FUNCTIONS))
+def test_a_wrong_cell_function_fails_the_kit_proof(written_libraries, tmp_path, cell):
     """The mapping follows the wrong Liberty function, so the proof against the Liberty's own
     functions passes and only the proof against the kit's Verilog models fails."""
-    wrong = wrong_nand_copy(written_libraries["1p20V"], tmp_path / "wrong.lib")
+    wrong = wrong_function_copy(written_libraries["1p20V"], tmp_path / "wrong.lib", cell)
     mapping = yosys.map_adder(wrong, tmp_path / "run")
     assert not mapping.equivalence.passed
     proofs = {p.cell_models: p for p in mapping.equivalence.proofs}
     assert list(proofs) == ["liberty", "kit Verilog"]
     assert proofs["liberty"].passed, proofs["liberty"].detail
     assert not proofs["kit Verilog"].passed and proofs["kit Verilog"].detail == "counterexample found"
-    assert "sg13g2_nand2_1" in mapping.cells
+    assert cell in mapping.cells
 
 
 @pytest.mark.slow
-def test_a_mapping_against_other_cell_functions_fails_the_liberty_proof(written_libraries, tmp_path):
+@pytest.mark.parametrize("cell", sorted(WRONG_FUNCTIONS))
+def test_a_mapping_against_other_cell_functions_fails_the_liberty_proof(written_libraries, tmp_path, cell):
     lib = written_libraries["1p20V"]
     mapping = yosys.map_adder(lib, tmp_path / "good")
-    wrong = wrong_nand_copy(lib, tmp_path / "wrong.lib")
+    assert cell in mapping.cells
+    wrong = wrong_function_copy(lib, tmp_path / "wrong.lib", cell)
     proof = yosys.prove_equivalent(yosys.design_path("adder.v"), "adder", mapping.netlist, wrong, True,
                                    tmp_path / "proof")
     assert not proof.passed

@@ -70,9 +70,17 @@ def library_facts(build: Path) -> list[dict]:
                 for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"]
         floors = [dict(cell=c.name, pin=p.name, value=p.min_capacitance)
                   for c in lib.cells.values() for p in c.pins.values() if p.direction == "output"]
-        facts.append(dict(library=name, record=record, pins=pins, floors=floors,
+        facts.append(dict(library=name, record=record, pins=pins, floors=floors, cells=list(lib.cells),
                           probes=_floor_reasons(record), shipped_loads=shipped_loads))
     return facts
+
+
+def cells_in_words(libraries: list[dict]) -> str:
+    """The cells the written libraries hold, in library order, as words: 'a', 'a and b', 'a, b and c'."""
+    cells = list(dict.fromkeys(cell for lib in libraries for cell in lib["cells"]))
+    if not cells:
+        raise ReportError("the written libraries hold no cell")
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
 def _floor_reasons(record: dict) -> list[dict]:
@@ -123,7 +131,8 @@ def render_report(build: Path, command: str) -> str:
     extra = [dict(title=r["figures"]["section_title"], text=r["figures"]["section_text"])
              for r in results if "section_text" in r.get("figures", {})]
     extra.append(bench_section(build))
+    libraries = library_facts(build)
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
-                              results=results, libraries=library_facts(build),
+                              results=results, libraries=libraries, cells=cells_in_words(libraries),
                               kit_median=kit_median_figures(results), unseen=unseen_results(results),
                               extra_sections=extra, misses=measured_misses(build))

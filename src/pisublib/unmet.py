@@ -2,7 +2,8 @@
 
 UNMET.md holds what the specification asks for and is not built yet; the
 measured misses come from the run's own records (build/results: the arcs the
-leave-out check left out) and its checks (build/reports/checks.json: every
+leave-out check left out; build/scale/left_out.json: the arcs scale's leave-out check left out)
+and its checks (build/reports/checks.json: every
 failed check and every miss a check lists, such as points below a declared
 min_capacitance), by library, cell, arc and supply, with their errors.
 A missing or garbled input is an error (UnmetError), never an empty list.
@@ -51,8 +52,20 @@ def check_rows(build: Path) -> list[str]:
     return rows
 
 
+def scale_left_out_rows(build: Path) -> list[str]:
+    """The arcs and cells scale's leave-out check left out of every scaled library."""
+    path = build / "scale" / "left_out.json"
+    record = _read_json(path)
+    if "misses" not in record or "cells_left_out" not in record:
+        raise UnmetError(f"{path}: no misses or cells_left_out list (scale's leave-out check did not run)")
+    rows = [_row(m, f"scale: left out of every scaled library (leave-out check at {m['vdd']:g} V)")
+            for m in record["misses"]]
+    rows += [f"- scale: cell {c['cell']} left out at {c['vdd']:g} V: {c['reason']}" for c in record["cells_left_out"]]
+    return rows
+
+
 def measured_misses(build: Path) -> list[str]:
-    return left_out_rows(build) + check_rows(build)
+    return left_out_rows(build) + scale_left_out_rows(build) + check_rows(build)
 
 
 def _row(m: dict, why: str) -> str:

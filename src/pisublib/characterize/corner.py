@@ -22,8 +22,10 @@ class Corner:
 
     @property
     def label(self) -> str:
-        """e.g. 1p20V: the supply with two decimals, p for the point."""
-        return f"{self.vdd:.2f}".replace(".", "p") + "V"
+        """e.g. 1p20V: the supply with two decimals (three where a third is not zero: 0p245V),
+        p for the point."""
+        text = f"{self.vdd:.2f}" if abs(round(self.vdd, 2) - self.vdd) < 1e-9 else f"{self.vdd:.3f}"
+        return text.replace(".", "p") + "V"
 
     @property
     def liberty_name(self) -> str:

@@ -40,14 +40,15 @@ class CornerExtraction:
 
 
 def fit_device(sweeps: DeviceSweeps, vt: float) -> DeviceFit:
-    """Vth0 by its criterion on the threshold sweep, then the fit on the fit points."""
+    """Vth0 by its criterion on the threshold sweep, then the bounded fit on the fit points."""
     where = f"{sweeps.device.label} at {sweeps.corner}"
     try:
         vth0 = vth_max_gm(sweeps.vth[:, 0], sweeps.vth[:, 3], VTH_VDS)
         rows = sweeps.box_rows()
         sets = pb.point_sets(rows)
         fit_rows = rows[sets["fit"]]
-        params, figures = fit_params(fit_rows[:, 0], fit_rows[:, 1], fit_rows[:, 2], fit_rows[:, 3], vth0, vt)
+        params, figures = fit_params(fit_rows[:, 0], fit_rows[:, 1], fit_rows[:, 2], fit_rows[:, 3], vth0, vt,
+                                     worst=pb.FIT_TARGET)
         return DeviceFit(sweeps.device, params, figures, pb.playback(params, rows[sets["check"]]),
                          pb.playback(params, rows[sets["gate"]]))
     except (FitError, pb.PlaybackError) as exc:

@@ -2,11 +2,12 @@
 MOS corners.
 
 The check's deck (device_checks.sp.j2, one ngspice process a corner, every device in it) sweeps
-the gate at biases the fit does not use (magnitudes, PMOS as for the NMOS):
+the gate by steps of its own (magnitudes, PMOS as for the NMOS):
   swing                    |Vds| 0.20 V, Vsb 0, |Vgs| 0.12 to 0.28 V by 5 mV: m from the slope of
                            log10 Id on Vgs, S = m Vt ln 10 volts a decade;
-  eta_low, eta_high        |Vds| 0.15 and 0.30 V, Vsb 0, |Vgs| 0.10 to 0.30 V by 1 mV: eta from the
-                           gate-voltage shift at one current over the drain-voltage step;
+  eta_low, eta_high        |Vds| 0.01 and 0.30 V (the fit box's drain range, end to end), Vsb 0,
+                           |Vgs| 0.10 to 0.30 V by 1 mV: eta from the gate-voltage shift at one
+                           current over the drain-voltage step;
   gamma_zero, gamma_biased |Vds| 0.20 V, |Vsb| 0 and 0.10 V, |Vgs| 0.10 to 0.30 V by 1 mV: gamma
                            from the gate-voltage shift at one current over the body-bias step;
   threshold                |Vds| 0.05 V, |Vgs| 0 to 1.2 V by 5 mV: Vth0 by the fit's own criterion
@@ -26,34 +27,41 @@ from pisublib.characterize.corner import MOS_CORNERS, Corner
 from pisublib.decks.render import render, spice_number
 from pisublib.extract.devices import MODELS, Device
 from pisublib.extract.model import FitError, Params, thermal_voltage, vth_max_gm
+from pisublib.extract.sweeps import BOX_VDS
 from pisublib.sim.ngspice import run_deck
 
 # Tolerances. Each was set after measuring the agreement of the check with a fit of the same
-# devices (fit_params on |Vgs| 0.10-0.30 V by 20 mV, |Vds| 0.06, 0.18 and 0.30 V, |Vsb| 0, 0.05 and
-# 0.10 V, Vth0 by max gm at |Vds| 50 mV and 10 mV steps) at mos_tt, mos_ss, mos_ff, mos_sf and
-# mos_fs, 25 C, for the 13 devices of extraction_devices (the cells' sizes and the length variants).
+# devices at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, 25 C, for the 13 devices of
+# extraction_devices (the cells' sizes and the length variants). The figures below are from the
+# extractor's run on the widened box (|Vgs| 0.05-0.30 V, |Vds| 0.01-0.30 V, |Vsb| 0-0.10 V, 5 mV
+# steps, the bounded least squares of model.fit_params), over the 44 written sets of the 65.
 # "NMOS set for the PMOS" is the gap between the two types' values at one corner, from those runs,
-# for sg13_lv_nmos W0.74u/L0.13u and sg13_lv_pmos W1.12u/L0.13u.
+# for sg13_lv_nmos W0.74u/L0.13u and sg13_lv_pmos W1.12u/L0.13u (fitted at every corner, written
+# or not).
 #
-# m, relative (fitted / check - 1). Runs: -0.27 to -0.45 %. A factor of 2 gives -50 % or
-# +100 %, a sign error -200 %. The two types' m differ by 4.4 to 12.7 % at mos_tt, ss, ff and sf,
-# which 2 % catches; at mos_fs they differ by 0.3 to 0.5 %, which m cannot tell apart (eta, gamma
-# and Vth0 catch it there).
+# m, relative (fitted / check - 1). Runs: -0.21 to +0.15 %. A factor of 2 gives -50 % or
+# +100 %, a sign error -200 %. The two types' m differ by 4.5 to 11.7 % at mos_tt, ss, ff and sf,
+# which 2 % catches; at mos_fs they differ by 0.3 %, which m cannot tell apart (eta, gamma and Vth0
+# catch it there).
 M_TOLERANCE = 0.02
-# eta, relative. Runs: +3 % to +23.8 % (the fit spans |Vds| 0.06-0.30 V, where the drain-induced
-# shift grows faster at low |Vds|; the check's step is 0.15 to 0.30 V). A halved eta gives -38 to
-# -48 %, a doubled one +106 % or more, a sign error -203 % or beyond. NMOS set for the PMOS:
-# +86 to +114 %; PMOS set for the NMOS: -35.5 to -44 %. 30 % catches each of these. A denser fit
-# grid (|Vds| by 40 mV, |Vsb| by 25 mV, |Vgs| by 10 mV) gave at most +20.7 % on the same runs.
+# eta, relative. Runs: -3.2 % to +2.9 %. The fit's one eta spans |Vds| 0.01-0.30 V, and the
+# drain-induced shift is steeper at low |Vds| (PMOS most), so the check takes its step over that
+# same span: with the low sweep at 0.15 V, as before the box reached 0.01 V, the fitted eta of six
+# PMOS sets at mos_tt lay +32 to +37 % above the check. A halved eta gives -49 to -52 %, a doubled
+# one +94 % or more, a sign error -197 % or beyond. NMOS set for the PMOS: +37 to +78 %, which 30 %
+# catches; PMOS set for the NMOS: -35 to -45 % at mos_tt, ss and fs, which it catches, and -23 to
+# -24 % at mos_ff and sf, which it does not (m, gamma and Vth0 catch those).
 ETA_TOLERANCE = 0.30
-# gamma, relative. Runs: +0.4 to +1.6 %. NMOS set for the PMOS: -17 to -19 %; PMOS set for the NMOS:
-# +23 to +26 %. A factor of 2 or a sign error is -50 %, +100 % or -200 %.
+# gamma, relative. Runs: +0.4 to +4.8 % (the fit's gamma holds over |Vgs| 0.05-0.30 V, the check's
+# is taken at 0.20 V; the body effect weakens as the gate rises). NMOS set for the PMOS: -13 to
+# -20 %; PMOS set for the NMOS: +24 to +28 %. A factor of 2 or a sign error is -48 % or beyond,
+# +100 % or beyond, or -200 % or beyond.
 GAMMA_TOLERANCE = 0.05
-# Vth0, difference in V. The criterion at 5 mV and at 10 mV steps agreed within -0.04 to +0.08 mV.
+# Vth0, difference in V. The criterion at 5 mV and at 10 mV steps agreed within 0 to +0.1 mV.
 # NMOS set for the PMOS: 16 mV apart at mos_fs, 64 to 139 mV at the other corners. A factor of 2 moves Vth0 by
 # at least 0.2 V, a sign error by at least 0.8 V.
 VTH0_TOLERANCE = 0.005
-# I0, ln(fitted / check). Runs: -0.024 to +0.0003. A factor of 2 is ln 2 = 0.69.
+# I0, ln(fitted / check). Runs: -0.026 to +0.018. A factor of 2 is ln 2 = 0.69.
 I0_TOLERANCE = 0.10
 PARAMETERS = ("m", "eta", "gamma", "vth0", "i0")
 
@@ -88,8 +96,8 @@ class Sweep:
 
 CHECK_SWEEPS = (
     Sweep("swing", 0.20, 0.0, 0.12, 0.28, 0.005),
-    Sweep("eta_low", 0.15, 0.0, 0.10, 0.30, 0.001),
-    Sweep("eta_high", 0.30, 0.0, 0.10, 0.30, 0.001),
+    Sweep("eta_low", BOX_VDS[0], 0.0, 0.10, 0.30, 0.001),
+    Sweep("eta_high", BOX_VDS[1], 0.0, 0.10, 0.30, 0.001),
     Sweep("gamma_zero", 0.20, 0.0, 0.10, 0.30, 0.001),
     Sweep("gamma_biased", 0.20, 0.10, 0.10, 0.30, 0.001),
     Sweep("threshold", 0.05, 0.0, 0.0, 1.2, 0.005),

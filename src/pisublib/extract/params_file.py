@@ -25,8 +25,11 @@ VTH0_CRITERION = (f"maximum-transconductance extrapolation of Id-Vg at |Vds| = {
 NOTES = ("L 0.117 um (0.9 x 0.13 um) lies below the range cornerMOSlv.lib states for its model "
          "(L = 0.13-10 um): its parameters describe the model card extrapolated, as the variability "
          "study uses it.",)
-FIT_METHOD = ("scipy.optimize.least_squares (Levenberg-Marquardt) on ln(Id) of I0, m, eta and gamma, "
-              "Vth0 held at its criterion")
+FIT_METHOD = (f"least squares on ln(Id) of I0, m, eta and gamma (linear in ln I0, 1/(m Vt), gamma/(m Vt), "
+              f"eta/(m Vt)), Vth0 held at its criterion, bounded: every fit point's error within "
+              f"{pb.FIT_TARGET:.1%}, or within the least worst error the form reaches at the fit points "
+              f"(scipy.optimize.linprog, HiGHS) when that is more; a primal active set solves the bounded "
+              f"least squares")
 
 
 class ParamsFileError(ValueError):
@@ -57,10 +60,13 @@ def content(ex: CornerExtraction) -> dict:
                 current_model=CURRENT_MODEL, vth0_criterion=VTH0_CRITERION, fit_method=FIT_METHOD,
                 box=dict(vgs=list(sw.BOX_VGS), vds=list(sw.BOX_VDS), vsb=list(sw.BOX_VSB),
                          vgs_step=sw.VGS_STEP, vds_step=sw.VDS_STEP, sweep_vsb=list(sw.SWEEP_VSB),
-                         fit_vsb=list(pb.FIT_VSB)),
-                points=("fit: even Vgs and Vds grid steps at fit_vsb; check (decides what is written): "
-                        "odd Vgs and odd Vds steps at fit_vsb; playback (the gate's points): every other "
-                        "point of the box's Id-Vg and Id-Vd sweeps"),
+                         fit_vsb=list(pb.FIT_VSB), check_vsb=list(pb.CHECK_VSB), gate_vsb=list(pb.GATE_VSB),
+                         idvd_vgs=list(sw.IDVD_VGS), idvd_vds=list(sw.IDVD_VDS)),
+                fit_target=pb.FIT_TARGET,
+                points=("fit: even Vgs and even Vds grid steps at fit_vsb; check (decides what is written): "
+                        "odd Vgs and even Vds steps at fit_vsb, every point at check_vsb, and the Id-Vd points "
+                        "midway between two grid drain voltages at even midway steps; playback (the gate's "
+                        "points): every other point of the box's Id-Vg and Id-Vd sweeps"),
                 notes=list(NOTES), bound=pb.BOUND, run_dir=str(ex.run_dir),     # made relative to the file by write_params
                 devices=[_device_entry(f) for f in ex.fits if f.written],
                 left_out=[_left_out_entry(f) for f in ex.fits if not f.written],

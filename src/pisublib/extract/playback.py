@@ -5,8 +5,13 @@ The Id-Vg grid inside the box is indexed by i = (Vgs - box start) / Vgs step and
 j = (Vds - box start) / Vds step. The fit takes even i and even j at the fitted source-body
 biases FIT_VSB. The points it does not take are split in two, each half spread over the whole box
 (its edges included): the leave-out check (which parameter sets are written) takes odd i with even
-j at FIT_VSB and every point at CHECK_VSB; the gate takes even i with odd j and odd i with odd j at
-FIT_VSB, every point at GATE_VSB, and the Id-Vd points off the fit grid.
+j at FIT_VSB, every point at CHECK_VSB, and the Id-Vd points midway between two drain voltages of
+the grid whose midway index k = j - 1/2 is even; the gate takes even i with odd j and odd i with
+odd j at FIT_VSB, every point at GATE_VSB, and the other Id-Vd points off the fit grid (odd k
+among them). Through the midway Id-Vd points the check, like the gate, sees the box's lowest gate
+voltage at Vsb 0 with the drain between the grid's two lowest drain voltages, where the form bends
+most for the NMOS at mos_ss; without them one set there passed the check at 4.83 % and missed the
+gate at 5.23 % (a trial on the sweeps of the widened box's run).
 """
 from __future__ import annotations
 
@@ -19,6 +24,14 @@ from .sweeps import BOX_VDS, BOX_VGS, VDS_STEP, VGS_STEP, in_box
 
 BOUND = 0.05                    # the specification's 5 % on points the fit never saw
 CLASS_LIMIT = 2 * BOUND         # a class figure is at most twice the bound
+# The fit holds every fit point's error within this, or within the least worst error the form
+# reaches when that is more (model.fit_params, worst); a tenth of the bound is left for the points
+# between the fit's. Measured on the sweeps of the widened box's run, five corners, 65 device sets:
+# plain least squares leaves 51 sets out; the least-worst (Chebyshev) fit and every target from
+# 4.0 % to 4.9 % leave the same 21 out and pass the gate on the rest; the parameter checks pass
+# on every written set at 4.4 % to 4.7 % and miss gamma on 1 to 8 sets (by 0.03 to 1.1 %) at
+# 4.0 %, 4.2 %, 4.8 %, 4.9 % and the Chebyshev fit.
+FIT_TARGET = 0.9 * BOUND
 FIT_VSB = (0.0, 0.05, 0.10)
 CHECK_VSB = (0.025,)
 GATE_VSB = (0.075,)
@@ -46,10 +59,12 @@ def point_sets(rows: np.ndarray) -> dict[str, np.ndarray]:
     inside = in_box(rows)
     i, on_i = _grid_index(rows[:, 0], BOX_VGS[0], VGS_STEP)
     j, on_j = _grid_index(rows[:, 1], BOX_VDS[0], VDS_STEP)
+    k, midway = _grid_index(rows[:, 1], BOX_VDS[0] + VDS_STEP / 2, VDS_STEP)
     on_grid = on_i & on_j & inside
     fitted = on_grid & _vsb_in(rows, FIT_VSB)
     fit = fitted & (i % 2 == 0) & (j % 2 == 0)
-    check = (fitted & (i % 2 == 1) & (j % 2 == 0)) | (inside & _vsb_in(rows, CHECK_VSB))
+    check = ((fitted & (i % 2 == 1) & (j % 2 == 0)) | (inside & _vsb_in(rows, CHECK_VSB))
+             | (inside & on_i & midway & ~on_j & _vsb_in(rows, FIT_VSB) & (k % 2 == 0)))
     used = {tuple(np.round(r[:3], 6)) for r in rows[fit | check]}
     seen = np.array([tuple(np.round(r[:3], 6)) in used for r in rows], dtype=bool)
     gate = inside & ~fit & ~check & ~seen

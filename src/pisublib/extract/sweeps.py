@@ -17,16 +17,23 @@ from pisublib.sim.ngspice import SimError, run_deck
 
 from .devices import Device
 
-# The fit box (magnitudes, V) and its grid: scale's bias at supplies 0.20-0.30 V (gates at the
-# supply, drains from the supply down to half of it, sources up to the stack node) lies inside.
-BOX_VGS = (0.10, 0.30)
-BOX_VDS = (0.06, 0.30)
+# The fit box (magnitudes, V) and its grid. It holds the biases at which scale evaluates the model
+# at supplies 0.20-0.30 V: a device on (gate and drain at the supply), the lower NMOS of a two-high
+# stack (drain at the stack node, 0.02-0.035 V by the paper's Eq. (11)), the upper PMOS of a
+# two-high stack (|Vds| 0.012-0.02 V by Eq. (16)), and a cell's DC switching point (|Vgs| 0.06-0.20 V,
+# |Vds| about half the supply and, inside a stack, down to 0.01 V, Vsb up to 0.10 V). Both steps
+# are 5 mV, so each range holds an even count of steps (50 and 58) and the fit's even steps reach
+# both edges.
+BOX_VGS = (0.05, 0.30)
+BOX_VDS = (0.01, 0.30)
 BOX_VSB = (0.0, 0.10)
-VGS_STEP = 0.01
-VDS_STEP = 0.02
+VGS_STEP = 0.005
+VDS_STEP = 0.005
 SWEEP_VSB = (0.0, 0.025, 0.05, 0.075, 0.10)
-IDVD_VGS = (0.15, 0.30, 0.05)          # start, stop, step
-IDVD_VDS = (0.06, 0.30, 0.01)
+# Id-Vd at Vsb 0 (start, stop, step): the gate on every tenth Id-Vg step, the drain by half an Id-Vg
+# step, so every other Id-Vd point lies midway between two drain voltages of the Id-Vg grid.
+IDVD_VGS = (BOX_VGS[0], BOX_VGS[1], 0.05)
+IDVD_VDS = (BOX_VDS[0], BOX_VDS[1], VDS_STEP / 2)
 VTH_VDS = 0.05
 VTH_VGS = (0.0, 1.2, 0.01)
 DONE = "PISUBLIB-SWEEPS-DONE"

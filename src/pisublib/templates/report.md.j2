@@ -1,7 +1,7 @@
 {% macro ns(x) %}{{ "%.6g" % (x * 1e9) }}{% endmacro %}
 {% macro ff(x) %}{{ "%.6g" % (x * 1e15) }}{% endmacro %}
 {% macro pct(x) %}{{ "%.2f" % (x * 100) }} %{% endmacro %}
-# pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
+# pisublib spine report: {{ cells }}, cornerMOSlv mos_tt, 25 C
 
 Made by `{{ command }}` on {{ date }} at commit {{ commit }}; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.

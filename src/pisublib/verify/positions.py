@@ -37,10 +37,16 @@ class PositionList:
     name: str
     fractions: tuple[tuple[float, float], ...]     # (slew fraction, load fraction), used in turn
     minimum: int                                   # points a table at least
+    every_cell: bool = False                       # every cell of the grid, not the walk's
 
 
 GATE = PositionList("unseen-points gate", ((0.5, 0.5), (0.3, 0.7), (0.7, 0.3)), 16)
 LEAVE_OUT = PositionList("leave-out check", ((0.4, 0.6), (0.6, 0.4), (0.2, 0.2)), 16)
+# scale's leave-out check runs this list beside LEAVE_OUT (its fractions are neither the gate's nor
+# LEAVE_OUT's): an arc of scale has to meet the bound at twice the leave-out points to be written.
+LEAVE_OUT_SECOND = PositionList("leave-out check, second list", ((0.8, 0.8), (0.15, 0.85), (0.85, 0.15)), 16)
+# and this one, one point in every cell of the grid, at its own supplies
+LEAVE_OUT_EVERY_CELL = PositionList("leave-out check, every cell", ((0.65, 0.35),), 1, every_cell=True)
 OUTSIDE = PositionList("outside the declared domain", ((0.5, 0.5), (0.3, 0.7), (0.7, 0.3)), 1)
 
 
@@ -64,7 +70,9 @@ def grid_cells(n_slew: int, n_load: int, minimum: int) -> list[tuple[int, int]]:
 
 def positions(plan: PositionList, n_slew: int, n_load: int) -> list[Position]:
     out = []
-    for k, (i, j) in enumerate(grid_cells(n_slew, n_load, plan.minimum)):
+    cells = ([(i, j) for i in range(n_slew) for j in range(n_load)] if plan.every_cell
+             else grid_cells(n_slew, n_load, plan.minimum))
+    for k, (i, j) in enumerate(cells):
         slew_fraction, load_fraction = plan.fractions[k % len(plan.fractions)]
         out.append(Position(i, slew_fraction, j, load_fraction))
     return out

@@ -275,6 +275,43 @@ def parameter_checks(build: Path, work: Path) -> tuple[GateResult, GateResult]:
     return params, order
 
 
+def scale_gate_check(build: Path, work: Path, jobs: int) -> GateResult:
+    from pisublib.verify import scale_checks
+
+    passed, summary, figures = scale_checks.scale_gate(build, work, jobs)
+    return GateResult("scale: unseen supplies", "0.22, 0.25, 0.28 V", passed, summary, figures)
+
+
+def scaled_timed_path_check(lib: Path, label: str, work: Path) -> GateResult:
+    rows = timed_paths.run_timed_paths(lib, label, work / "timed_paths" / f"scaled_{label}")
+    verdict = timed_paths.judge_timed_paths(rows, expected={(p.name, label, e) for p in timed_paths.PATHS
+                                                            for e in timed_paths.EDGES})
+    summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key}"
+               if verdict.worst_error is not None else "no error computed")
+    if verdict.failures:
+        summary += "; failing: " + "; ".join(verdict.failures)
+    return GateResult("timed paths (scaled)", label, verdict.passed, summary,
+                      dict(rows=[[r.path, r.supply, r.input_edge, r.sta_arrival, r.spice_arrival] for r in rows]))
+
+
+def scale_results(build: Path, work: Path, jobs: int) -> list[GateResult]:
+    from pisublib import scale_job
+    from pisublib.verify import scale_checks
+
+    results = [guarded("scale: unseen supplies", "0.22, 0.25, 0.28 V", lambda: scale_gate_check(build, work, jobs))]
+    label = f"{scale_job.SAMPLE_SUPPLY:.2f}".replace(".", "p") + "V scaled"
+    try:
+        lib = scale_checks.scaled_paths(build)[scale_job.SAMPLE_SUPPLY]
+    except Exception as exc:  # a check that cannot run fails, naming why
+        return results + [GateResult(g, label, False, f"could not run: {exc}") for g in
+                          ("lint", "OpenSTA reads Liberty and SDF", "Yosys maps the adder, proved equal to the RTL")]
+    results.append(guarded("lint", label, lambda: lint_check(label, lib)))
+    results.append(guarded("OpenSTA reads Liberty and SDF", label, lambda: sta_reads_check(label.replace(" ", "_"), lib, work)))
+    results.append(guarded("Yosys maps the adder, proved equal to the RTL", label,
+                           lambda: yosys_check(label.replace(" ", "_"), lib, work)))
+    return results
+
+
 def run_checks(build: Path, jobs: int) -> list[GateResult]:
     work = build / "runs" / "checks"
     libs = library_paths(build)
@@ -293,6 +330,7 @@ def run_checks(build: Path, jobs: int) -> list[GateResult]:
     results.append(guarded("stack nodes (reported, not gated)", "mos_tt", lambda: stack_nodes_check(build, work)))
     results += guarded_pair(("parameter checks", "corner order"), "five corners",
                             lambda: parameter_checks(build, work))
+    results += scale_results(build, work, jobs)
     return results
 
 

@@ -30,9 +30,14 @@ DONE_MARKER = "PISUBLIB-STA-DONE"
 SECTION = "PISUBLIB-SECTION"
 EDGES = ("rise", "fall")
 REPORT_DIGITS = 6
-# The SDF read-back tolerance, in units of the last printed digit: the read script
-# (templates/sta_reads.tcl.j2) passes -digits REPORT_DIGITS to report_checks and write_sdf.
+# The SDF read-back tolerance, in units of the report's last printed digit: the read script
+# (templates/sta_reads.tcl.j2) passes -digits REPORT_DIGITS to report_checks.
 READBACK_LAST_DIGITS = 2
+# write_sdf carries three digits more than the report, so that the rounding of each IOPATH
+# value (half a unit of its last digit) summed over a path of up to 2000 instances stays
+# within one unit of the report's last digit.  With the report's digits the eleven-cell
+# chain's rounding alone reached the tolerance: the 1.20 V rise path read back 2e-15 s early.
+SDF_DIGITS = REPORT_DIGITS + 3
 READ_SECTIONS = ("units",) + tuple(f"{w}_sdf_{e}" for w in ("before", "after") for e in EDGES)
 READ_ITEMS = (("exit code", "warning/error lines", "end marker")
               + tuple(f"section {name}" for name in READ_SECTIONS)
@@ -285,7 +290,8 @@ def check_sta_reads(lib_path: Path, work_dir: Path, netlist: Path | None = None,
     script = render(
         "sta_reads.tcl.j2", StaError, libraries=[lib_path.resolve()],
         netlist=(netlist or design_path("chain.v")).resolve(), top=top, input_port=input_port,
-        output_port=output_port, edges=EDGES, digits=REPORT_DIGITS, sdf=sdf.resolve(), done_marker=DONE_MARKER)
+        output_port=output_port, edges=EDGES, digits=REPORT_DIGITS, sdf_digits=SDF_DIGITS, sdf=sdf.resolve(),
+        done_marker=DONE_MARKER)
     return judge_reads(execute_sta(script, run_dir, "reads.tcl"), sdf)
 
 

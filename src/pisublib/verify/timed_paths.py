@@ -1,6 +1,7 @@
 """Timed-path gate: OpenSTA arrival against an ngspice transistor-level run of the same netlist.
 
-Paths (see designs/): `chain` (a -> y through seven cells, en held at 1) and
+Paths (see designs/): `chain` (a -> y through eleven cells, both inputs of each
+two-input cell among them; en held at 1, en_n at 0) and
 `adder_carry` (cin -> cout of the Yosys-mapped adder with a=1111, b=0000).
 For each written library (one supply), both paths and both input edges:
 
@@ -53,7 +54,8 @@ HOLD_PER_RAMP = 10
 HOLD_PER_ARRIVAL = 4
 MAX_HOLD_PER_RAMP = 1000
 # Largest time step: ramp / 50, or arrival / 100 where smaller, never below
-# ramp / 200.  Measured on the chain at 1.20 V (ramp 0.167 ns, delays 0.247 ns
+# ramp / 200.  Measured on the seven-cell chain of sg13g2_inv_1 and sg13g2_nand2_1
+# (before sg13g2_nor2_1 joined it) at 1.20 V (ramp 0.167 ns, delays 0.247 ns
 # rising and 0.305 ns falling input): a step of ramp / 2 moved the delays by
 # 11.3 % and 10.0 %, a step of 2 ps by under 0.02 % against 0.5 ps.
 STEPS_PER_RAMP = 50
@@ -74,7 +76,7 @@ class PathSpec:
     case_values: tuple[tuple[str, int], ...]
 
 
-CHAIN = PathSpec("chain", "chain", "a", "y", (("en", 1),))
+CHAIN = PathSpec("chain", "chain", "a", "y", (("en", 1), ("en_n", 0)))
 ADDER_CARRY = PathSpec("adder_carry", "adder", "cin", "cout",
                        tuple((f"a[{i}]", 1) for i in range(4)) + tuple((f"b[{i}]", 0) for i in range(4)))
 PATHS = (CHAIN, ADDER_CARRY)

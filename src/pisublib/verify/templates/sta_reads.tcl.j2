@@ -10,7 +10,7 @@ report_units
 puts "PISUBLIB-SECTION before_sdf_{{ edge }}"
 report_checks -{{ edge }}_from [get_ports {{ input_port | tcl }}] -to [get_ports {{ output_port | tcl }}] -unconstrained -path_delay max -format full -digits {{ digits }}
 {% endfor %}
-write_sdf -digits {{ digits }} {{ sdf | tcl }}
+write_sdf -digits {{ sdf_digits }} {{ sdf | tcl }}
 read_sdf {{ sdf | tcl }}
 {% for edge in edges %}
 puts "PISUBLIB-SECTION after_sdf_{{ edge }}"

@@ -1,0 +1,436 @@
+"""scale: delay and transition tables at a supply below threshold, from the CV/I model.
+
+Two forms, both from the extracted parameters (models.stack) and the project's own libraries:
+
+The specification's form (paragraph 'The scale command'), measured and reported, never written:
+the nominal supply's tables with their values and their input-transition index multiplied by
+rho = K tau(V) / tau(V_nominal), tau = C V / I of the arc's class, one K per arc class and
+quantity (delay, transition), fitted by least squares on the log of the reference libraries'
+values (scipy).
+
+The written form: the references (libraries this project characterised at a few supplies below
+threshold on one normalised grid), each carried to the target supply by the model and combined
+with weights linear in VDD (Lagrange weights over the references). From reference r:
+    delay(V, s, C)      = rho_r (T_r(s / rho_r, C) - a_r s / rho_r) + a_V s
+    transition(V, s, C) = rho_r (R_r(s / rho_r, C) - b_r s / rho_r) + b_V s
+with rho_r = tau(V) / tau(V_r) of the arc's class, and two terms of the DC transfer
+(models.stack.dc_input), which the tau scaling alone does not carry:
+- the switching point: an input ramp of full time t crosses Vm at (Vm / VDD - 1/2) t after its
+  50 % point (rising input; the negative for a falling one), so a = +-(Vm / VDD - 1/2) t / s;
+- the follow term: an input so slow that the output follows the DC transfer gives an output
+  transition of the time the input takes to cross the DC span between the output's slew
+  thresholds, b = |Vin(80 %) - Vin(20 %)| / VDD t / s.
+The parameter sets carry tau's, Vm's and the span's supply dependence between references 0.1 V
+apart.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from pisublib.characterize.arcs import Arc, arcs_from_function
+from pisublib.characterize.corner import Corner
+from pisublib.characterize.grid import Grid
+from pisublib.characterize.measure import ramp_full_time
+from pisublib.extract.params_file import params_of, read_params
+from pisublib.kit.netlist import Subckt, read_subckt
+from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint, PinData, TableData
+from pisublib.liberty.library import Library, Pin, Table, Timing
+from pisublib.liberty.reader import read_library
+from pisublib.verify.leave_out import without_arcs
+
+from . import stack
+
+PROJECT_PREFIX = "pisublib:"
+PROJECT_NAME = re.compile(r"^sg13g2_pisublib_")
+CORNER_IN_COMMENT = re.compile(r"cornerMOSlv (mos_[a-z]+)")
+EDGES = ("rise", "fall")
+QUANTITIES = ("delay", "transition")
+REFERENCE_CELL = "sg13g2_inv_1"      # whose two taus set the input-transition factor
+
+
+class ScaleError(ValueError):
+    """An input scale refuses (a library it did not write, another corner, a supply outside its
+    domain), or a cell or arc it cannot model."""
+
+
+def library_comment(lib: Library) -> str:
+    attr = lib.group.attribute("comment") if lib.group is not None else None
+    return attr.value.strip('"') if attr is not None else ""
+
+
+def project_corner(lib: Library, role: str) -> str:
+    """The cornerMOSlv section of a library this project wrote; anything else is refused."""
+    comment = library_comment(lib)
+    if not PROJECT_NAME.match(lib.name) or not comment.startswith(PROJECT_PREFIX):
+        raise ScaleError(f"{lib.source}: the {role} must be a library this project wrote (name "
+                         f"sg13g2_pisublib_..., comment 'pisublib: ...'); {lib.name!r} is not one. scale never "
+                         "reads the kit's shipped tables")
+    m = CORNER_IN_COMMENT.search(comment)
+    if m is None:
+        raise ScaleError(f"{lib.source}: the comment names no cornerMOSlv section")
+    return m.group(1)
+
+
+def _supply(lib: Library) -> float:
+    if lib.nom_voltage is None or lib.nom_temperature is None:
+        raise ScaleError(f"{lib.source}: no nom_voltage or nom_temperature")
+    return lib.nom_voltage
+
+
+@dataclass(frozen=True)
+class ArcModel:
+    """One timing arc with the driving path of each output edge."""
+    arc: Arc
+    paths: dict                       # output edge -> stack.DrivePath
+
+    def in_edge(self, out_edge: str) -> str:
+        if self.arc.sense == "positive_unate":
+            return out_edge
+        return "fall" if out_edge == "rise" else "rise"
+
+
+@dataclass
+class Model:
+    """The CV/I model of a library's cells at one corner: the parameter sets and the netlist."""
+    sets: stack.DeviceSets
+    netlist: Path
+    vt: float
+    box_vgs: tuple[float, float]
+    _tau: dict = field(default_factory=dict)
+    _vm: dict = field(default_factory=dict)
+    _subckts: dict = field(default_factory=dict)
+    _span: dict = field(default_factory=dict)
+
+    def subckt(self, cell: str) -> Subckt:
+        if cell not in self._subckts:
+            self._subckts[cell] = read_subckt(self.netlist, cell)
+        return self._subckts[cell]
+
+    def arc_model(self, arc: Arc) -> ArcModel:
+        sub, side = self.subckt(arc.cell), dict(arc.side)
+        paths = {}
+        for out_edge in EDGES:
+            in_edge = out_edge if arc.sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
+            paths[out_edge] = stack.drive_path(sub, arc.output, arc.pin, in_edge == "rise", side, out_edge)
+        return ArcModel(arc, paths)
+
+    def tau(self, am: ArcModel, out_edge: str, vdd: float) -> float:
+        key = (am.arc.cell, am.arc.pin, out_edge, vdd)
+        if key not in self._tau:
+            self._tau[key] = stack.tau(am.paths[out_edge], self.sets, vdd)
+        return self._tau[key]
+
+    def switching_fraction(self, arc: Arc, vdd: float) -> float:
+        """Vm / VDD of the arc with its side inputs at their levels."""
+        key = (arc.cell, arc.pin, vdd)
+        if key not in self._vm:
+            vm = stack.switching_point(self.subckt(arc.cell), arc.output, arc.pin, dict(arc.side), self.sets, vdd)
+            self._vm[key] = vm / vdd
+        return self._vm[key]
+
+    def dc_span(self, arc: Arc, vdd: float, th) -> float:
+        """|Vin at the output's upper slew threshold - Vin at its lower one| / VDD, from the DC
+        transfer (the same for both edges: the thresholds are symmetric in the shipped header)."""
+        key = (arc.cell, arc.pin, vdd)
+        if key not in self._span:
+            sub, side = self.subckt(arc.cell), dict(arc.side)
+            lo = stack.dc_input(sub, arc.output, arc.pin, side, self.sets, vdd, th.slew_lower_rise * vdd)
+            hi = stack.dc_input(sub, arc.output, arc.pin, side, self.sets, vdd, th.slew_upper_rise * vdd)
+            self._span[key] = abs(hi - lo) / vdd
+        return self._span[key]
+
+    def follow_term(self, arc: Arc, in_edge: str, vdd: float, slew: float, th) -> float:
+        """The output transition of an input so slow that the output follows the DC transfer: the
+        time the input ramp takes to cross the DC span (s)."""
+        return self.dc_span(arc, vdd, th) * ramp_full_time(slew, in_edge, th) * th.slew_derate
+
+    def ramp_term(self, arc: Arc, in_edge: str, vdd: float, slew: float, th) -> float:
+        """Time from the input's 50 % point to its crossing of the switching point (s)."""
+        offset = self.switching_fraction(arc, vdd) - 0.5
+        return (offset if in_edge == "rise" else -offset) * ramp_full_time(slew, in_edge, th)
+
+    def used_devices(self) -> list[str]:
+        return sorted(self.sets.params)
+
+
+def load_model(params_path: Path, netlist: Path) -> tuple[Model, dict]:
+    data = read_params(params_path)
+    sets = {e["key"]: params_of(e, data["vt"], str(params_path)) for e in data["devices"]}
+    model = Model(stack.DeviceSets(sets, data["corner"]), netlist, float(data["vt"]),
+                  tuple(float(v) for v in data["box"]["vgs"]))
+    return model, data
+
+
+def lagrange_weights(supplies: list[float], vdd: float) -> list[float]:
+    """Weights of the references at vdd: the Lagrange polynomial through the supplies
+    (two references: linear in VDD)."""
+    return [math.prod((vdd - vj) / (vi - vj) for vj in supplies if vj != vi) for vi in supplies]
+
+
+def output_pins(cell) -> list[Pin]:
+    return [p for p in cell.pins.values() if p.direction == "output"]
+
+
+def cell_arcs(cell) -> dict[str, Arc]:
+    out = output_pins(cell)
+    if len(out) != 1 or not out[0].function:
+        raise ScaleError(f"cell {cell.name}: scale needs one output with a function")
+    inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
+    return {a.pin: a for a in arcs_from_function(cell.name, out[0].function, inputs, out[0].name)}
+
+
+def table_kind(quantity: str, out_edge: str) -> str:
+    return f"cell_{out_edge}" if quantity == "delay" else f"{out_edge}_transition"
+
+
+def timing_for(pin: Pin, related: str, where: str) -> Timing:
+    found = [t for t in pin.timings if t.related_pin == related]
+    if len(found) != 1:
+        raise ScaleError(f"{where}: {len(found)} timing groups related to {related}")
+    return found[0]
+
+
+@dataclass(frozen=True)
+class Reference:
+    """A library this project characterised below threshold, read for scale."""
+    vdd: float
+    lib: Library
+
+    def table(self, cell: str, related: str, kind: str) -> Table:
+        c = self.lib.cells.get(cell)
+        if c is None:
+            raise ScaleError(f"{self.lib.source}: no cell {cell}")
+        pin = output_pins(c)[0]
+        table = timing_for(pin, related, f"{self.lib.source} {cell}").tables.get(kind)
+        if table is None:
+            raise ScaleError(f"{self.lib.source}: {cell} {related}: no {kind} table")
+        return table
+
+
+def read_references(paths: list[Path], corner: str) -> list[Reference]:
+    refs = []
+    for p in paths:
+        lib = read_library(p)
+        if project_corner(lib, "reference") != corner:
+            raise ScaleError(f"{p}: a reference of {project_corner(lib, 'reference')}, not {corner}")
+        refs.append(Reference(_supply(lib), lib))
+    refs.sort(key=lambda r: r.vdd)
+    if len(refs) < 2 or len({r.vdd for r in refs}) != len(refs):
+        raise ScaleError(f"scale needs at least two references at distinct supplies; given "
+                         f"{[r.vdd for r in refs]}")
+    cells = [sorted(r.lib.cells) for r in refs]
+    if any(c != cells[0] for c in cells):
+        raise ScaleError(f"the references hold different cells: {cells}")
+    return refs
+
+
+@dataclass(frozen=True)
+class Domain:
+    """The supplies scale writes: inside the references' span, the extractor's box (gate at VDD)
+    and below every used device set's Vth0."""
+    lo: float
+    hi: float
+    reasons: tuple[str, ...]
+
+    def check(self, vdd: float) -> None:
+        if not (self.lo - 1e-12 <= vdd <= self.hi + 1e-12):
+            raise ScaleError(f"supply {vdd:g} V lies outside scale's domain {self.lo:g}-{self.hi:g} V "
+                             f"({'; '.join(self.reasons)})")
+
+
+def scale_domain(model: Model, refs: list[Reference]) -> Domain:
+    vth = min(p.vth0 for p in model.sets.params.values())
+    lo = max(refs[0].vdd, model.box_vgs[0])
+    hi = min(refs[-1].vdd, model.box_vgs[1], vth - 1e-3)
+    reasons = (f"references at {', '.join(f'{r.vdd:g}' for r in refs)} V",
+               f"the extractor's box Vgs {model.box_vgs[0]:g}-{model.box_vgs[1]:g} V",
+               f"below the least extracted Vth0, {vth:.3f} V")
+    return Domain(lo, hi, reasons)
+
+
+def reference_value(model: Model, ref: Reference, am: ArcModel, out_edge: str, quantity: str,
+                    vdd: float, slew: float, load: float, th) -> float:
+    """One reference's prediction at (slew, load) and the target supply (the module's form)."""
+    rho = model.tau(am, out_edge, vdd) / model.tau(am, out_edge, ref.vdd)
+    x = slew / rho
+    value = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge)).interpolate(x, load)
+    in_edge = am.in_edge(out_edge)
+    if quantity == "transition":
+        return (rho * (value - model.follow_term(am.arc, in_edge, ref.vdd, x, th))
+                + model.follow_term(am.arc, in_edge, vdd, slew, th))
+    return (rho * (value - model.ramp_term(am.arc, in_edge, ref.vdd, x, th))
+            + model.ramp_term(am.arc, in_edge, vdd, slew, th))
+
+
+def written_value(model: Model, refs: list[Reference], am: ArcModel, out_edge: str, quantity: str,
+                  vdd: float, slew: float, load: float, th) -> float:
+    weights = lagrange_weights([r.vdd for r in refs], vdd)
+    return sum(w * reference_value(model, r, am, out_edge, quantity, vdd, slew, load, th)
+               for w, r in zip(weights, refs))
+
+
+def slew_factor(model: Model, vdd: float, base_vdd: float) -> float:
+    """The input-transition index at vdd over the one at base_vdd: the geometric mean of the tau
+    ratios of sg13g2_inv_1's falling and rising outputs (the model's, not a run's)."""
+    sub = model.subckt(REFERENCE_CELL)
+    inputs = [p for p in sub.signal_ports if p != "Y"]
+    arc = arcs_from_function(REFERENCE_CELL, "!A", inputs, "Y")[0]
+    am = model.arc_model(arc)
+    ratios = [model.tau(am, e, vdd) / model.tau(am, e, base_vdd) for e in EDGES]
+    return math.sqrt(ratios[0] * ratios[1])
+
+
+@dataclass
+class CellScale:
+    """What scale decided for one cell: the floor's load index, or why the cell was left out."""
+    cell: str
+    floor_index: int | None
+    reason: str = ""
+
+
+def _positive_at(model, refs, ams, vdd, slew, load, th) -> bool:
+    """Every arc's written delay and each reference's own prediction positive at (slew, load)."""
+    for am in ams:
+        for out_edge in EDGES:
+            values = [reference_value(model, r, am, out_edge, "delay", vdd, slew, load, th) for r in refs]
+            weights = lagrange_weights([r.vdd for r in refs], vdd)
+            if min(values) <= 0 or sum(w * v for w, v in zip(weights, values)) <= 0:
+                return False
+    return True
+
+
+def load_floor(model: Model, refs: list[Reference], ams: list[ArcModel], vdd: float, slews, loads,
+               th) -> int | None:
+    """Index of the least load from which, at the largest input transition, every arc's written
+    delay and every reference's prediction of it are positive at that load and all larger ones;
+    None when not even the largest load qualifies."""
+    k = None
+    for j in range(len(loads) - 1, -1, -1):
+        if not _positive_at(model, refs, ams, vdd, slews[-1], loads[j], th):
+            break
+        k = j
+    return k
+
+
+def _interpolated(values: list[float | None], weights: list[float]) -> float | None:
+    if any(v is None for v in values):
+        return None
+    return float(sum(w * v for w, v in zip(weights, values)))
+
+
+def _input_pin(refs: list[Reference], cell: str, pin: str, weights: list[float], max_transition: float) -> PinData:
+    pins = [r.lib.cells[cell].pins[pin] for r in refs]
+    return PinData(pin, "input",
+                   capacitance=_interpolated([p.capacitance for p in pins], weights),
+                   rise_capacitance=_interpolated([p.rise_capacitance for p in pins], weights),
+                   fall_capacitance=_interpolated([p.fall_capacitance for p in pins], weights),
+                   max_transition=max_transition)
+
+
+def _arc_data(model, refs, am: ArcModel, timing: Timing, vdd, grid: Grid, th) -> ArcData:
+    tables = {}
+    for out_edge in EDGES:
+        for quantity in QUANTITIES:
+            values = [[written_value(model, refs, am, out_edge, quantity, vdd, s, c, th) for c in grid.loads]
+                      for s in grid.slews]
+            tables[table_kind(quantity, out_edge)] = TableData(grid.template, list(grid.slews),
+                                                               list(grid.loads), values)
+    return ArcData(timing.related_pin, timing.timing_sense, timing.timing_type, tables)
+
+
+def scaled_cell(model, refs, cell_name: str, vdd: float, grid: Grid, th) -> tuple[CellData | None, CellScale]:
+    top = refs[-1].lib.cells[cell_name]
+    try:
+        arcs = cell_arcs(top)
+        ams = [model.arc_model(a) for a in arcs.values()]
+        floor = load_floor(model, refs, ams, vdd, grid.slews, grid.loads, th)
+    except (stack.ModelError, ScaleError) as exc:
+        return None, CellScale(cell_name, None, str(exc))
+    if floor is None:
+        return None, CellScale(cell_name, None, "no load of the index at which every delay at the "
+                                                "largest input transition is positive")
+    out = output_pins(top)[0]
+    weights = lagrange_weights([r.vdd for r in refs], vdd)
+    pins = [_input_pin(refs, cell_name, a.pin, weights, grid.slews[-1]) for a in arcs.values()]
+    arc_data = [_arc_data(model, refs, am, timing_for(out, am.arc.pin, cell_name), vdd, grid, th) for am in ams]
+    pins.append(PinData(out.name, "output", function=out.function, max_capacitance=grid.loads[-1],
+                        min_capacitance=grid.loads[floor], arcs=arc_data))
+    return CellData(cell_name, top.area, pins), CellScale(cell_name, floor)
+
+
+def written_grid(model: Model, refs: list[Reference], vdd: float, label: str) -> tuple[Grid, float]:
+    """The top reference's grid, its input transitions times the model's factor."""
+    top = refs[-1]
+    tpl = _single_template(top.lib)
+    factor = slew_factor(model, vdd, top.vdd)
+    slews = tuple(float(s) * factor for s in tpl.index_1)
+    loads = tuple(float(c) for c in tpl.index_2)
+    return Grid(f"TIMING_DELAY_{len(slews)}x{len(loads)}_{label}", slews, loads, factor), factor
+
+
+def _single_template(lib: Library):
+    if len(lib.templates) != 1:
+        raise ScaleError(f"{lib.source}: a reference holds one delay template, not {len(lib.templates)}")
+    return next(iter(lib.templates.values()))
+
+
+@dataclass
+class ScaleResult:
+    data: LibraryData
+    cells: list[CellScale]
+    factor: float
+    grid: Grid
+    domain: Domain
+
+    def record(self) -> dict:
+        return dict(library=self.data.name, vdd=self.data.corner.voltage, slew_factor=self.factor,
+                    grid=dict(template=self.grid.template, slews=list(self.grid.slews), loads=list(self.grid.loads)),
+                    domain=dict(lo=self.domain.lo, hi=self.domain.hi, reasons=list(self.domain.reasons)),
+                    cells=[dict(cell=c.cell, floor=None if c.floor_index is None else self.grid.loads[c.floor_index],
+                                left_out=c.floor_index is None, reason=c.reason) for c in self.cells])
+
+
+def check_inputs(nominal: Library, params: dict, refs: list[Reference]) -> str:
+    """The corner every input agrees on; a library the project did not write, another corner or
+    another temperature is refused."""
+    corner = project_corner(nominal, "nominal library")
+    if params["corner"] != corner:
+        raise ScaleError(f"the parameter file is of {params['corner']}, the nominal library of {corner}")
+    temps = {float(params["temperature_c"]), nominal.nom_temperature} | {r.lib.nom_temperature for r in refs}
+    if len(temps) != 1:
+        raise ScaleError(f"the inputs are of different temperatures: {sorted(temps)}")
+    if any(r.vdd >= _supply(nominal) for r in refs):
+        raise ScaleError("every reference must lie below the nominal library's supply")
+    return corner
+
+
+def scaled_comment(refs: list[Reference], params_path: Path, corner: str, vdd: float, factor: float) -> str:
+    supplies = ", ".join(f"{r.vdd:g}" for r in refs)
+    return (f"{PROJECT_PREFIX} scaled by pisublib scale to {vdd:g} V, cornerMOSlv {corner}, from this "
+            f"project's references at {supplies} V (plain kit netlists) and the sub-threshold parameters "
+            f"of {Path(params_path).name}: each reference carried by tau = C VDD / I of the arc's class and "
+            f"by the switching point, weights linear in VDD; input-transition index = the {refs[-1].vdd:g} V "
+            f"reference's times {factor:.6g} (the model's tau ratio of sg13g2_inv_1); min_capacitance on an "
+            "output is the least load from which every delay at the largest input transition is positive")
+
+
+def scale_library(model: Model, params: dict, params_path: Path, nominal: Library, refs: list[Reference],
+                  vdd: float, th, left_out: set[tuple[str, str, str]] = frozenset()) -> ScaleResult:
+    """The written form at vdd; left_out: (cell, related pin, output edge) not written."""
+    corner = check_inputs(nominal, params, refs)
+    domain = scale_domain(model, refs)
+    domain.check(vdd)
+    point = Corner(vdd, corner, nominal.nom_temperature)
+    grid, factor = written_grid(model, refs, vdd, point.label)
+    cells, decisions = [], []
+    for name in refs[-1].lib.cells:
+        data, decision = scaled_cell(model, refs, name, vdd, grid, th)
+        decisions.append(decision)
+        if data is not None:
+            cells.append(data)
+    lib = LibraryData(point.liberty_name, OperatingPoint(point.liberty_name, 1.0, point.temperature, vdd), cells,
+                      scaled_comment(refs, params_path, corner, vdd, factor))
+    return ScaleResult(without_arcs(lib, set(left_out)), decisions, factor, grid, domain)

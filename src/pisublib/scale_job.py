@@ -1,0 +1,153 @@
+"""The scale part of the main job: references, the leave-out check, the written libraries.
+
+references  ngspice runs of the cell set at REFERENCE_SUPPLIES on one normalised grid: the
+            REFERENCE_TOP library's refined grid (build/results), its input transitions times
+            the model's tau factor of each supply (models.scale.slew_factor); written as whole
+            Liberty files under build/scale/references/.
+leave-out   scale at CHECK_SUPPLIES, direct runs at the leave-out lists' positions
+            (verify.positions.LEAVE_OUT and LEAVE_OUT_SECOND, and at EVERY_CELL_SUPPLIES one point
+            in every cell of the grid, LEAVE_OUT_EVERY_CELL); every arc (cell, pin, output edge) with a miss is left
+            out at every supply; build/scale/left_out.json.
+written     scale at GATE_SUPPLIES with those arcs left out, split by cell under
+            build/scale/lib/<library>/ (make joins them), a record beside each.
+The unseen-points gate (pisublib check) judges the written libraries at the gate's positions,
+which neither leave-out list holds. No gate or check supply is a reference.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from pisublib.characterize.corner import Corner
+from pisublib.characterize.grid import Grid
+from pisublib.characterize.library import characterise, plan_cell
+from pisublib.kit import header, paths
+from pisublib.kit.lef import cell_area
+from pisublib.liberty.build import build_library
+from pisublib.liberty.reader import read_library
+from pisublib.liberty.write import replace_split, write_file
+from pisublib.models import scale
+from pisublib.verify import positions, unseen
+
+REFERENCE_SUPPLIES = (0.20, 0.30)
+REFERENCE_TOP = 0.30               # whose refined grid the references share
+# the leave-out check's supplies: the gate's among them (at other positions) and some between
+CHECK_SUPPLIES = (0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28)
+EVERY_CELL_SUPPLIES = (0.23, 0.25, 0.27)      # where the check also runs every cell of the grid
+GATE_SUPPLIES = (0.22, 0.25, 0.28) # written and gated; the committed sample is SAMPLE_SUPPLY
+SAMPLE_SUPPLY = 0.25
+
+
+def scale_dir(build: Path) -> Path:
+    return Path(build) / "scale"
+
+
+def params_file(build: Path, mos: str, temperature: float) -> Path:
+    from pisublib.extract.params_file import file_name
+    return Path(build) / "extract" / file_name(mos, temperature)
+
+
+def reference_paths(build: Path) -> list[Path]:
+    found = sorted((scale_dir(build) / "references").glob("*.lib"))
+    if len(found) != len(REFERENCE_SUPPLIES):
+        raise scale.ScaleError(f"{scale_dir(build) / 'references'}: {len(found)} reference libraries, "
+                               f"expected {len(REFERENCE_SUPPLIES)} (run `pisublib references`)")
+    return found
+
+
+def top_grid(build: Path, mos: str, temperature: float) -> Grid:
+    name = Corner(REFERENCE_TOP, mos, temperature).liberty_name
+    path = Path(build) / "results" / f"{name}.json"
+    try:
+        g = json.loads(path.read_text())["grid"]
+    except (OSError, KeyError, json.JSONDecodeError) as exc:
+        raise scale.ScaleError(f"{path}: no refined grid of the {REFERENCE_TOP:g} V library ({exc})") from None
+    return Grid(g["template"], tuple(g["slews"]), tuple(g["loads"]))
+
+
+def reference_comment(corner: Corner, factor: float) -> str:
+    return (f"pisublib: scale reference, characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
+            f"{corner.temperature:g} C, plain (not extracted) kit netlists; the {REFERENCE_TOP:g} V library's "
+            f"refined grid, its input transitions times {factor:.6g} (the model's tau ratio of sg13g2_inv_1)")
+
+
+def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: float, jobs: int,
+                   netlist: Path | None = None) -> list[Path]:
+    netlist = netlist or paths.stdcell_spice()
+    model, _ = scale.load_model(params_file(build, mos, temperature), netlist)
+    base = top_grid(build, mos, temperature)
+    lib = header.shipped_library()
+    th = header.thresholds(lib)
+    written = []
+    for vdd in REFERENCE_SUPPLIES:
+        corner = Corner(vdd, mos, temperature)
+        factor = scale.slew_factor(model, vdd, REFERENCE_TOP)
+        grid = Grid(f"TIMING_DELAY_{len(base.slews)}x{len(base.loads)}_{corner.label}",
+                    tuple(s * factor for s in base.slews), base.loads, factor)
+        run_dir = scale_dir(build) / "runs" / "references" / corner.label
+        plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner, netlist, run_dir)
+                 for c in cells]
+        data, _ = characterise(plans, corner, grid, netlist, th, run_dir / "final", jobs,
+                               reference_comment(corner, factor))
+        out = scale_dir(build) / "references" / f"{data.name}.lib"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        written.append(write_file(build_library(data, lib), out))
+    return written
+
+
+def load_inputs(build: Path, mos: str, temperature: float, netlist: Path | None = None):
+    """The model, its parameter file's content and path, the nominal library and the references."""
+    netlist = netlist or paths.stdcell_spice()
+    params_path = params_file(build, mos, temperature)
+    model, params = scale.load_model(params_path, netlist)
+    nominal = read_library(Path(build) / "lib" / f"{Corner(1.20, mos, temperature).liberty_name}.lib")
+    refs = scale.read_references(reference_paths(build), params["corner"])
+    return model, params, params_path, nominal, refs
+
+
+def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Path:
+    """Direct runs of scale's candidates at CHECK_SUPPLIES; the arcs that miss, with their worst."""
+    model, params, params_path, nominal, refs = load_inputs(build, mos, temperature)
+    th = header.thresholds(header.shipped_library())
+    misses, cells = [], []
+    for vdd in CHECK_SUPPLIES:
+        result = scale.scale_library(model, params, params_path, nominal, refs, vdd, th)
+        cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor_index is None]
+        cand = write_file(build_library(result.data, header.shipped_library()),
+                          scale_dir(build) / "candidates" / f"{result.data.name}.lib")
+        plans = [positions.LEAVE_OUT, positions.LEAVE_OUT_SECOND]
+        plans += [positions.LEAVE_OUT_EVERY_CELL] if vdd in EVERY_CELL_SUPPLIES else []
+        rows = [r for plan in plans
+                for r in unseen.unseen_comparisons(read_library(cand), mos, paths.stdcell_spice(), th,
+                                                   scale_dir(build) / "runs" / "leave_out_check" / plan.name.replace(" ", "_").replace(",", ""),
+                                                   jobs, plan=plan, extras=False)]
+        misses += [dict(miss_record(r), vdd=vdd) for r in unseen.missing_arcs(rows).values()]
+    out = scale_dir(build) / "left_out.json"
+    out.write_text(json.dumps(dict(check_supplies=list(CHECK_SUPPLIES), misses=misses, cells_left_out=cells),
+                              indent=1))
+    return out
+
+
+def miss_record(r: unseen.Comparison) -> dict:
+    return dict(library=r.library, cell=r.cell, pin=r.pin, in_edge=r.in_edge, out_edge=r.predicted_edge,
+                quantity=r.quantity, slew=r.slew, load=r.load, predicted=r.predicted,
+                measured=r.measured, relative_error=r.relative_error, allowed=r.allowed)
+
+
+def read_left_out(path: Path) -> set[tuple[str, str, str]]:
+    """(cell, related pin, output edge) of every arc the leave-out check left out."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {(m["cell"], m["pin"], m["out_edge"]) for m in data["misses"]}
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
+        raise scale.ScaleError(f"{path}: cannot read the leave-out list ({exc})") from None
+
+
+def write_scaled(result: scale.ScaleResult, out_dir: Path, left_out: set, refs, params_path: Path) -> Path:
+    """Split Liberty under out_dir (through a staging folder) and the record beside it."""
+    group = build_library(result.data, header.shipped_library())
+    replace_split(group, out_dir)
+    record = dict(result.record(), left_out=[list(k) for k in sorted(left_out)],
+                  references=[str(r.lib.source) for r in refs], params=str(params_path))
+    out_dir.with_suffix(".json").write_text(json.dumps(record, indent=1))
+    return out_dir

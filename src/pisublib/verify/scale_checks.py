@@ -1,0 +1,186 @@
+"""The checks of scale's libraries: the unseen-supplies gate and the specification's form measured.
+
+The gate: direct ngspice runs (verify.unseen, the gate's positions: every interval of both axes
+and the four corner cells of every table, from each output's min_capacitance up) on every
+library scale wrote at scale_job.GATE_SUPPLIES, supplies that no reference, no fit and no
+leave-out check ran; the specification's bound, 5 % or 2 ps. Every arc of the references is in
+the written library and passes, or is on the leave-out list.
+
+The specification's form (models.spec_form) is evaluated at the same direct runs, per arc class
+and quantity, and reported: it is not written, so it gates nothing.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from pisublib import scale_job
+from pisublib.characterize.corner import Corner
+from pisublib.kit import header
+from pisublib.liberty.reader import read_library
+from pisublib.models import scale, spec_form
+from pisublib.verify import unseen
+from pisublib.verify.gates import Verdict
+
+EDGES = ("rise", "fall")
+
+
+class ScaleCheckError(RuntimeError):
+    """A scaled library or record that is missing or cannot be read."""
+
+
+def scaled_paths(build: Path) -> dict[float, Path]:
+    """The joined scaled library of every gate supply (make joins build/scale/lib/<library>/)."""
+    out = {}
+    for vdd in scale_job.GATE_SUPPLIES:
+        name = Corner(vdd).liberty_name
+        path = scale_job.scale_dir(build) / "lib" / f"{name}.lib"
+        if not path.is_file():
+            raise ScaleCheckError(f"scaled library missing: {path} (run `make scaled`)")
+        out[vdd] = path
+    return out
+
+
+def left_out_inputs(build: Path, lib_path: Path) -> set[tuple[str, str, str]]:
+    """(cell, pin, input edge) of the arcs the leave-out check left out, from the scaled library's
+    record."""
+    record_path = lib_path.parent / f"{lib_path.stem}.json"
+    try:
+        record = json.loads(record_path.read_text())
+        keys = {tuple(k) for k in record["left_out"]}
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
+        raise ScaleCheckError(f"{record_path}: no leave-out list ({exc})") from None
+    lib = read_library(lib_path)
+    out = set()
+    for cell, pin, out_edge in keys:
+        arc = scale.cell_arcs(lib.cells[cell])[pin] if cell in lib.cells else None
+        if arc is None:
+            raise ScaleCheckError(f"{record_path}: left-out arc of a cell {cell} the library does not hold")
+        in_edge = out_edge if arc.sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
+        out.add((cell, pin, in_edge))
+    return out
+
+
+def expected_arcs(refs: list[scale.Reference]) -> set[tuple[str, str, str]]:
+    """Every arc of the references' cells: what scale writes unless it leaves it out."""
+    return {(c.name, pin, e) for c in refs[-1].lib.cells.values() for pin in scale.cell_arcs(c) for e in EDGES}
+
+
+@dataclass
+class SupplyGate:
+    vdd: float
+    verdict: Verdict
+    rows: list
+
+
+def gate_supply(vdd: float, lib_path: Path, expected, left_out, work: Path, jobs: int) -> SupplyGate:
+    verdict, rows = unseen.check_library(lib_path, work / f"{vdd:g}V", jobs, expected=expected, left_out=left_out)
+    return SupplyGate(vdd, verdict, rows)
+
+
+def judge_supplies(gates: list[SupplyGate]) -> tuple[bool, list[str]]:
+    """Every supply passes; the failing supplies named."""
+    if not gates:
+        return False, ["no supply judged"]
+    failing = [f"{g.vdd:g} V: {g.verdict.summary()[:300]}" for g in gates if not g.verdict.passed]
+    return not failing, failing
+
+
+def class_of(model: scale.Model, lib, row) -> str:
+    arc = scale.cell_arcs(lib.cells[row.cell])[row.pin]
+    return model.arc_model(arc).paths[row.predicted_edge].arc_class.name
+
+
+def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) -> dict[str, dict]:
+    """Worst error of the written form per arc class and quantity over every gated row."""
+    out: dict[str, dict] = {}
+    for g in gates:
+        for r in g.rows:
+            if not r.gated:
+                continue
+            key = f"{class_of(model, libs[g.vdd], r)} {r.quantity}"
+            cur = out.get(key)
+            if cur is None or r.error / r.allowed > cur["of_bound"]:
+                out[key] = dict(of_bound=r.error / r.allowed, relative=r.relative_error, vdd=g.vdd,
+                                at=r.label, predicted=r.predicted, measured=r.measured)
+    return out
+
+
+def spec_form_figures(model, nominal, refs, libs: dict[float, object], gates: list[SupplyGate]) -> dict:
+    """The specification's form at every gated row: per arc class and quantity its K, its worst
+    relative error, and where the worst lies (the input transition's place in the grid)."""
+    fits = spec_form.fit_all(model, nominal, refs)
+    figures: dict[str, dict] = {}
+    for g in gates:
+        lib = libs[g.vdd]
+        for r in g.rows:
+            if not r.gated:
+                continue
+            arc = scale.cell_arcs(lib.cells[r.cell])[r.pin]
+            am = model.arc_model(arc)
+            name = am.paths[r.predicted_edge].arc_class.name
+            fit = fits[(name, r.quantity)]
+            pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, g.vdd, r.slew, r.load, fit.k)
+            err = abs(pred - r.measured) / abs(r.measured) if r.measured else math.inf
+            key = f"{name} {r.quantity}"
+            f = figures.setdefault(key, dict(k=fit.k, fit_points=fit.points, fit_rms_log=fit.rms_log, rows=0,
+                                             worst=-1.0, misses=0))
+            f["rows"] += 1
+            f["misses"] += int(abs(pred - r.measured) > r.allowed)
+            if err > f["worst"]:
+                f.update(worst=err, at=r.label, vdd=g.vdd, predicted=pred, measured=r.measured)
+    return figures
+
+
+def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperature: float = 25.0):
+    """The gate over every gate supply, with the written form's and the specification's form's
+    figures per arc class."""
+    model, params, params_path, nominal, refs = scale_job.load_inputs(build, mos, temperature)
+    paths = scaled_paths(build)
+    expected = expected_arcs(refs)
+    gates, libs = [], {}
+    for vdd, path in paths.items():
+        libs[vdd] = read_library(path)
+        gates.append(gate_supply(vdd, path, expected, left_out_inputs(build, path), work / "scale_gate", jobs))
+    passed, failing = judge_supplies(gates)
+    figures = dict(supplies={f"{g.vdd:g}": dict(points=sum(1 for r in g.rows if r.gated),
+                                                worst_of_bound=g.verdict.worst_value,
+                                                worst_at=getattr(g.verdict.worst, "label", None))
+                             for g in gates},
+                   written_by_class=written_by_class(model, libs, gates),
+                   spec_form=spec_form_figures(model, nominal, refs, libs, gates),
+                   listed_misses=[f"{r.label}: error {r.relative_error * 100:.1f} % (bound "
+                                  f"{r.allowed / abs(r.measured) * 100:.1f} %), below the declared min_capacitance"
+                                  for g in gates for r in unseen.outside_misses(g.rows)])
+    summary = ("; ".join(f"{g.vdd:g} V worst {g.verdict.worst_value:.3f} of the bound" for g in gates)
+               if passed else "; ".join(failing))
+    figures.update(section_title="scale: the written form and the specification's form at unseen supplies",
+                   section_text=section_text(figures, refs, build))
+    return passed, summary, figures
+
+
+def section_text(figures: dict, refs, build: Path) -> str:
+    """The report's section: per arc class and quantity, both forms' figures at the gate's runs."""
+    left = json.loads((scale_job.scale_dir(build) / "left_out.json").read_text())
+    lines = [f"References: {', '.join(f'{r.vdd:g}' for r in refs)} V. Leave-out check at "
+             f"{', '.join(f'{v:g}' for v in left['check_supplies'])} V (two position lists); gate at "
+             f"{', '.join(figures['supplies'])} V (the gate's positions). Error = |model - ngspice| / ngspice at "
+             "the gate's direct runs; bound 5 % or 2 ps.", "",
+             "| arc class | quantity | written form: worst (of the bound) | specification's form: K | "
+             "worst | points past the bound |", "|---|---|---|---|---|---|"]
+    for key, spec in sorted(figures["spec_form"].items()):
+        name, quantity = key.rsplit(" ", 1)
+        w = figures["written_by_class"].get(key)
+        written = f"{w['relative'] * 100:.2f} % ({w['of_bound']:.2f})" if w else "left out"
+        lines.append(f"| {name} | {quantity} | {written} | {spec['k']:.4g} | {spec['worst'] * 100:.1f} % | "
+                     f"{spec['misses']} of {spec['rows']} |")
+    lines += ["", "The specification's form is not written: it scales the 1.20 V tables, whose shape is not "
+              "the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the "
+              "input ramp and change sign at light loads), by one factor a class; its worst lies at "
+              + "; ".join(f"{k}: {v['at']}" for k, v in sorted(figures["spec_form"].items())[:2]) + "."]
+    lines += ["", "Left out by the leave-out check (each on the unmet list with its error):"]
+    lines += [f"- {m['cell']} {m['pin']} input {m['in_edge']} {m['quantity']} at {m['vdd']:g} V: "
+              f"{m['relative_error'] * 100:.2f} %" for m in left["misses"]] or ["- none"]
+    return "\n".join(lines)

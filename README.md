@@ -8,9 +8,10 @@ timing senses and functions against DC runs. Not compared with an independent si
 max_transition, max_capacitance, min_capacitance (the grid's ends and the measured load floor) and
 area (the kit LEF's). What the specification asks for and is not built yet stands in `UNMET.md`.
 
-Built today: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt at 25 C, at the nominal 1.20 V and
-at 0.30 V (below threshold), with cell_rise, cell_fall, rise_transition, fall_transition, pin
-capacitances, function strings, timing_sense, min_capacitance and operating_conditions.
+Built today: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1, cornerMOSlv mos_tt at 25 C, at the
+nominal 1.20 V and at 0.30 V (below threshold), with cell_rise, cell_fall, rise_transition,
+fall_transition, pin capacitances, function strings, timing_sense, min_capacitance and
+operating_conditions; and the same cells rebuilt by `scale` at 0.22, 0.25 and 0.28 V.
 
 ## The two commands
 
@@ -18,7 +19,7 @@ On a fresh machine with the kit and the EDA tools (ngspice, OpenSTA `sta`, Yosys
 on PATH and `PDK_ROOT` set:
 
 ```sh
-make          # set up, characterise both cells at both supplies, write the libraries, run the checks, print the report
+make          # set up, characterise the cells at both supplies, extract, scale, write the libraries, run the checks, print the report
 make test     # set up, write the libraries if needed, run every gate, then the test suite
 ```
 
@@ -62,20 +63,68 @@ figures, with the run that made them, in `reports/spine.md`.
 .venv/bin/pisublib extract --corner mos_tt mos_ss mos_ff mos_sf mos_fs --out build/extract
 ```
 
-runs, in one ngspice session a corner, Id-Vg sweeps (Vgs by 10 mV, Vds by 20 mV, five source-body
+runs, in one ngspice session a corner, Id-Vg sweeps (Vgs and Vds by 5 mV, five source-body
 biases), Id-Vd sweeps and a threshold sweep of every sg13_lv_nmos and sg13_lv_pmos size that the
 specification's six cells use (read from the kit netlist) and of L at 0.9 and 1.1 times 0.13 um; it
 sets Vth0 by maximum-transconductance extrapolation at |Vds| = 50 mV, fits I0, m, eta and gamma of
 the sub-threshold current (the reference paper on sub-threshold delay variability of NMOS and PMOS
-stacks, section 2.1, Eqs. (2) and (7)) by least squares on log current with scipy inside the box
-Vgs 0.10-0.30 V, Vds 0.06-0.30 V, Vsb 0-0.10 V, and writes one parameter file a corner
+stacks, section 2.1, Eqs. (2) and (7)) by least squares on log current, bounded so that every fit
+point lies within 4.5 % (or within the least worst error the form reaches, when that is more),
+inside the box Vgs 0.05-0.30 V, Vds 0.01-0.30 V, Vsb 0-0.10 V (magnitudes). The box holds the biases
+at which scale evaluates the model at supplies of 0.20-0.30 V: a device on, the two-high stacks'
+nodes (Eqs. (11) and (16), |Vds| 0.012-0.035 V) and the cells' switching points (|Vgs| from 0.06 V,
+|Vds| down to 0.01 V inside a stack). It writes one parameter file a corner
 (`subthreshold_<corner>_25C.json`: the parameters of every written device set, the box, the
 criterion, the fit and playback figures, the sets left out). `make` runs it for all five corners;
 `make samples` copies the files to `samples/extract/`. A set whose fit misses 5 % at the leave-out
-check's points is left out and listed; the gate (`pisublib check`, "device playback") plays every
+check's points is left out and listed (in the run whose files are in `samples/extract/`, 21 of the
+65 sets: the NMOS at mos_ss, the PMOS at mos_ff and mos_sf and one NMOS length variant at mos_ff;
+44 are written, gate worst 4.84 %); the gate (`pisublib check`, "device playback") plays every
 written set back at other bias points the fit never saw. The checks also compare each parameter with
 a deck of their own, check the corners' order, and report the stack-node closed forms (Eqs. (11) and
 (16)) against the simulated nand2 and nor2 stack nodes (reported, not gated).
+
+## scale
+
+```sh
+.venv/bin/pisublib scale build/lib/sg13g2_pisublib_tt_1p20V_25C.lib \
+    --params build/extract/subthreshold_mos_tt_25C.json \
+    --references build/scale/references/*.lib --supply 0.25 --out build/scaled
+make build/scaled/sg13g2_pisublib_tt_0p25V_25C.lib
+```
+
+rebuilds delay and transition tables at a supply below threshold from the CV/I model
+(`src/pisublib/models/`): each arc's class is the network that drives its output edge (single,
+one of two parallel, or two series NMOS or PMOS, read from the kit netlist), its current the
+extracted parameter set of the cell's own device size at Vgs = VDD, with the stack node of Eq. (11)
+for NMOS stacks and Eq. (16) for PMOS stacks (the reference paper on sub-threshold delay
+variability of NMOS and PMOS stacks, sections 2.1 and 2.2), tau = C VDD / I. It refuses a library
+this project did not write (the kit's shipped files among them), a parameter file of another
+corner, and a supply outside its domain (the references' span, the extractor's box, below every
+extracted Vth0); nothing is written then.
+
+The written form departs from the specification's words: it carries this project's own
+reference libraries at 0.20 and 0.30 V (`make references`: ngspice runs on the 0.30 V library's
+refined grid, its input transitions times the model's tau factor), not the nominal tables, to the
+supply by tau and by two terms of the cell's DC transfer solved with the extracted model (the
+switching point for delays, the span between the output's slew thresholds for transitions),
+with weights linear in VDD; measured reason: the specification's form (the 1.20 V tables and
+their input-transition index times K tau(V) / tau(1.20 V), one K per arc class fitted on the
+references) misses the bound on most points of every class (the report's scale section gives each
+class's figure at the gate's supplies). The references lie 0.1 V apart so that the parameter sets,
+not the references alone, carry the supply dependence between them: the planted patch that swaps
+the NMOS and PMOS sets (`tests/patches/scale_swaps_nmos_pmos.patch`) fails the direct runs on
+value. The written template is the 0.30 V reference's grid, its input transitions times the
+model's tau ratio of sg13g2_inv_1; min_capacitance on each output is the least load from which
+every delay at the largest input transition is positive, in the written table and in each
+reference's own prediction.
+
+`make` runs scale's leave-out check (`pisublib scale-check`: candidates at 0.22-0.28 V, direct runs
+at two position lists; every arc that misses is left out and listed on the unmet list with its
+error) and writes the libraries at 0.22, 0.25 and 0.28 V under `build/scale/lib/`; `pisublib check`
+judges them with direct runs at the gate's positions (the gate "scale: unseen supplies"), reads the
+0.25 V one with OpenSTA, maps the adder with Yosys on it and times the paths at 0.25 V. The
+0.25 V library is committed in `samples/`.
 
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> arcs from the
@@ -122,14 +171,15 @@ proved equal to the RTL twice, with the Liberty functions and with the kit's Ver
 
 ## Packages
 Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates),
-numpy, and pytest for the tests; `make setup` installs them into `.venv` from PyPI.
+numpy, scipy (the device fit, the DC solves and K of scale), and pytest for the tests; `make setup` installs them into `.venv` from PyPI.
 
 ## Layout
 `src/pisublib/`: `kit/` (the kit's views), `decks/` (deck templates), `sim/` (ngspice runner),
 `characterize/` (arcs, sweeps, measurement, load floor, grid refinement, tables, the run's record),
 `liberty/` (parser, reader, builder, writer, lint, compare, the subset, merge and edit commands), `verify/` (check positions and gates:
 unseen points, kit median, layout, OpenSTA, Yosys, timed paths), `flow.py` (the main job),
-`cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
+`models/` (the CV/I stack model, scale and the specification's form), `scale_job.py` (scale's references,
+leave-out check and written libraries), `cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
 elsewhere would go in `tests/fixtures/` (there are none yet); the planted faults' helpers, which
 write copies that say they are deliberate test bugs, in `tests/planted.py`. Small Liberty samples
 in `samples/`, the short report in `reports/`.
