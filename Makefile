@@ -106,8 +106,9 @@ test: checks
 	.venv/bin/pip install -q -e '.[bench]'
 	touch $@
 
-bench: .venv/.bench-installed
+bench: .venv/.bench-installed scaled
 	$(PYTHON) bench/liberty_readers.py --out $(BUILD)/reports/bench.json --work $(BUILD)/bench/sta
+	$(PYTHON) bench/scale_speed.py --build $(BUILD) --out $(BUILD)/reports/bench_scale.json --work $(BUILD)/bench/scale --jobs $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

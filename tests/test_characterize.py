@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from pisublib import flow
 from pisublib.characterize.arcs import Arc, arcs_from_function
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.measure import Thresholds
@@ -118,7 +119,8 @@ def test_written_libraries_round_trip_and_merge_equals_the_split_files(written_l
         split = build_dir / "lib" / lib.stem
         assert merge_split(split) == lib.read_text()
         names = sorted(p.name for p in split.glob("*.lib"))
-        assert names[0] == "00_header.lib" and names[-1] == "99_footer.lib" and len(names) == 4
+        cells = [f"10_cell_{k:03d}_{cell}.lib" for k, cell in enumerate(flow.DEFAULT_CELLS)]
+        assert names == ["00_header.lib", *cells, "99_footer.lib"]
 
 
 @pytest.mark.slow

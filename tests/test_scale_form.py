@@ -1,6 +1,6 @@
 """scale's written form, the specification's K fit, its refusals and its gate's verdict, on fakes
-(no ngspice): small Table objects, a model whose tau and switching point are fixed numbers, and
-one Liberty header parsed from text.
+(no ngspice): small Table objects, a model whose tau, switching point and DC span are fixed
+numbers, and one Liberty header parsed from text.
 """
 from __future__ import annotations
 
@@ -14,8 +14,8 @@ import pytest
 from pisublib import scale_job
 from pisublib.characterize.arcs import Arc
 from pisublib.extract.model import Params
-from pisublib.kit import header
-from pisublib.liberty.library import Cell, Library, Pin, Table, Timing
+from pisublib.kit import header, paths
+from pisublib.liberty.library import Cell, Library, Pin, Table, TableTemplate, Timing
 from pisublib.liberty.parse import parse_text
 from pisublib.liberty.reader import read_library
 from pisublib.models import scale, spec_form, stack
@@ -44,8 +44,8 @@ class FixedModel(scale.Model):
     given numbers."""
 
     def __init__(self, taus: dict, fractions: dict | None = None, spans: dict | None = None, sets=None,
-                 box_vgs=(0.1, 0.4)):
-        super().__init__(sets=sets, netlist=None, vt=0.0257, box_vgs=box_vgs)
+                 box_vgs=(0.1, 0.4), netlist: Path | None = None):
+        super().__init__(sets=sets, netlist=netlist, vt=0.0257, box_vgs=box_vgs)
         self.taus, self.fractions, self.spans = taus, fractions or {}, spans or {}
 
     def tau(self, am, out_edge, vdd):
@@ -63,13 +63,14 @@ def table(kind: str, slews, loads, values) -> Table:
                  np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), np.asarray(values, dtype=float))
 
 
-def library(vdd: float, tables: dict[str, Table], min_capacitance: float | None = None) -> Library:
+def library(vdd: float, tables: dict[str, Table], min_capacitance: float | None = None,
+            templates: dict | None = None) -> Library:
     timing = Timing("A", "negative_unate", "combinational", tables=tables)
     pins = {"A": Pin("A", "input"),
             "Y": Pin("Y", "output", function="!A", min_capacitance=min_capacitance, timings=[timing])}
     return Library(name=f"sg13g2_pisublib_test_{vdd:g}", source=f"<fake {vdd:g} V>", units=None, thresholds={},
                    slew_derate_from_library=None, nom_process=1.0, nom_temperature=25.0, nom_voltage=vdd,
-                   operating_conditions={}, default_operating_conditions=None, templates={},
+                   operating_conditions={}, default_operating_conditions=None, templates=templates or {},
                    cells={CELL: Cell(CELL, 1.0, pins)})
 
 
@@ -121,6 +122,12 @@ LOAD_INDEX = (1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15)
 SLEW_INDEX = (1e-9, 4e-9, 16e-9)
 
 
+# Vm / VDD by supply for the floor's model: every pair differs, so every reference carries a
+# switching-point correction (a few ns at most at the largest input transition, far below the
+# fake delays, 0.5 s and more in magnitude, of the tests that do not test the correction).
+FLOOR_FRACTIONS = {0.2: 0.41, 0.25: 0.43, 0.27: 0.44, 0.3: 0.46, 0.35: 0.47}
+
+
 def fake_delays(monkeypatch, signs: dict, other_slews: float = -1.0):
     """reference_value returns signs[(pin, out_edge, ref vdd)][load index] at the largest input
     transition (1.0 at every load for a key not given) and other_slews at every other one."""
@@ -133,7 +140,7 @@ def fake_delays(monkeypatch, signs: dict, other_slews: float = -1.0):
 
 
 def floor_of(ams, refs, vdd=0.25) -> int | None:
-    return scale.load_floor(FixedModel({}), refs, ams, vdd, SLEW_INDEX, LOAD_INDEX, TH)
+    return scale.load_floor(FixedModel({}, FLOOR_FRACTIONS), refs, ams, vdd, SLEW_INDEX, LOAD_INDEX, TH)
 
 
 def two_refs() -> list[scale.Reference]:
@@ -195,6 +202,66 @@ def test_floor_needs_the_weighted_delay_positive_as_well(monkeypatch):
     assert floor_of([INV_MODEL], two_refs(), vdd=0.35) == 3
 
 
+def correction(ref_vdd: float, out_edge: str, vdd: float = 0.25) -> float:
+    """The switching-point correction at the largest input transition (16 ns), written out:
+    |Vm/VDD at vdd - Vm/VDD at the reference| times the input ramp's full time, 16 ns / derate 0.5
+    / slew span (0.6 for the rising input of a falling output, 0.4 for the falling input of a
+    rising one)."""
+    span = 0.6 if out_edge == "fall" else 0.4
+    return abs(FLOOR_FRACTIONS[vdd] - FLOOR_FRACTIONS[ref_vdd]) * 16e-9 / 0.5 / span
+
+
+def test_switching_correction_is_the_distance_the_ramp_term_moves():
+    model = FixedModel({}, FLOOR_FRACTIONS)
+    # 0.2 V below and 0.3 V above the target in Vm / VDD: the raw difference changes sign between them
+    written_out = {(0.2, "fall"): 0.02 * 16e-9 / 0.5 / 0.6, (0.3, "fall"): 0.03 * 16e-9 / 0.5 / 0.6,
+                   (0.2, "rise"): 0.02 * 16e-9 / 0.5 / 0.4, (0.3, "rise"): 0.03 * 16e-9 / 0.5 / 0.4}
+    for (ref_vdd, out_edge), expected in written_out.items():
+        got = scale.switching_correction(model, scale.Reference(ref_vdd, None), INV_MODEL, out_edge, 0.25, 16e-9, TH)
+        assert got == pytest.approx(expected, rel=1e-12)
+        assert correction(ref_vdd, out_edge) == pytest.approx(expected, rel=1e-12)
+
+
+def test_floor_needs_each_reference_just_above_its_switching_correction(monkeypatch):
+    # every fake value here is positive and the weights at 0.25 V are 0.5 and 0.5: the weighted
+    # delay is positive, so only the correction term decides
+    model = FixedModel({}, FLOOR_FRACTIONS)
+    for ref_vdd in (0.2, 0.3):
+        for out_edge in scale.EDGES:
+            c = correction(ref_vdd, out_edge)
+            above, below = c * (1 + 1e-6), c * (1 - 1e-6)
+            at = scale.switching_correction(model, scale.Reference(ref_vdd, None), INV_MODEL, out_edge, 0.25,
+                                            SLEW_INDEX[-1], TH)
+            cases = (([above] * 6, 0),
+                     ([below, above, above, above, above, above], 1),
+                     ([above, below, below, above, above, above], 3),
+                     ([above, above, above, above, above, below], None),
+                     ([at] * 6, None))                  # equal to the correction is not above it
+            for pattern, expected in cases:
+                fake_delays(monkeypatch, {("A", out_edge, ref_vdd): pattern})
+                assert floor_of([INV_MODEL], two_refs()) == expected, (ref_vdd, out_edge, pattern)
+                assert floor_of([INV_MODEL], two_refs()[::-1]) == expected, (ref_vdd, out_edge, pattern)
+
+
+def test_floor_compares_each_reference_with_its_own_correction(monkeypatch):
+    # at 0.25 V the 0.2 V reference carries 0.02 and the 0.3 V one 0.03 (times the full ramp time);
+    # at 0.27 V the other way round. Both references predict v = 0.025 full ramp times where the
+    # pattern says so: the one with the smaller correction passes there, the other fails.
+    # Every value is positive and both weights positive: the weighted delay is positive.
+    full_fall, full_rise = 16e-9 / 0.5 / 0.6, 16e-9 / 0.5 / 0.4
+    v_fall, v_rise = 0.025 * full_fall, 0.025 * full_rise
+    assert correction(0.2, "fall") < v_fall < correction(0.3, "fall")
+    assert correction(0.3, "rise", 0.27) < v_rise < correction(0.2, "rise", 0.27)
+    fake_delays(monkeypatch, {("A", "fall", 0.2): [v_fall] * 6,                       # passes everywhere
+                              ("A", "fall", 0.3): [v_fall] * 3 + [1.0] * 3})          # fails at 0..2
+    assert floor_of([INV_MODEL], two_refs()) == 3
+    assert floor_of([INV_MODEL], two_refs()[::-1]) == 3
+    fake_delays(monkeypatch, {("A", "rise", 0.3): [v_rise] * 6,                       # passes everywhere
+                              ("A", "rise", 0.2): [v_rise] * 4 + [1.0] * 2})          # fails at 0..3
+    assert floor_of([INV_MODEL], two_refs(), vdd=0.27) == 4
+    assert floor_of([INV_MODEL], two_refs()[::-1], vdd=0.27) == 4
+
+
 # --- the written form's interpolation -------------------------------------------------------------
 
 # tau by (output edge, supply): rho from 0.3 V to 0.25 V is 2.0 (fall) and 2.5 (rise),
@@ -236,24 +303,31 @@ def test_delay_from_a_reference_in_the_first_interval_of_both_axes():
     assert reference_delay(0.2, "rise", 0.8e-9, 2e-15) == pytest.approx(expected, rel=1e-12)
 
 
+def transition_without_span(ref_vdd: float, out_edge: str, slew: float, load: float, rho: float) -> float:
+    """rho R_r(s / rho, C): the form with the DC span ratio left out, which the tests below must tell apart."""
+    return rho * grid_reference(ref_vdd).table(CELL, "A", f"{out_edge}_transition").interpolate(slew / rho, load)
+
+
 def test_transition_from_a_reference_in_the_last_interval_of_both_axes():
-    # rise output, falling input, from 0.3 V: rho = 2.5, x = 12.5e-9 / 2.5 = 5e-9, load 8 fF;
-    # rise_transition 5.0, 5.9 ns (4 fF), 6.4, 7.7 ns (10 fF)
-    table_ns = bilinear(5.0, 5.9, 6.4, 7.7, 0.5, 2.0 / 3.0)
-    follow_ref = 0.21 * 5e-9 / 0.5 / 0.4 * 0.5          # span x full ramp time of x x derate
-    follow_target = 0.24 * 12.5e-9 / 0.5 / 0.4 * 0.5
-    expected = 2.5 * (table_ns * 1e-9 - follow_ref) + follow_target
-    assert reference_quantity(0.3, "rise", "transition", 12.5e-9, 8e-15) == pytest.approx(expected, rel=1e-12)
+    # rise output from 0.3 V: rho = 2.5, g = span(0.25) / span(0.3) = 0.24 / 0.21 = 8/7;
+    # s = 10.9375 ns is read at s g / rho = 10.9375 * 8/7 / 2.5 = 5 ns (fraction 0.5 of 3..7 ns),
+    # load 8 fF (fraction 2/3 of 4..10 fF); rise_transition 5.0, 5.9 ns (4 fF), 6.4, 7.7 ns (10 fF)
+    expected = 2.5 * bilinear(5.0, 5.9, 6.4, 7.7, 0.5, 2.0 / 3.0) * 1e-9
+    got = reference_quantity(0.3, "rise", "transition", 10.9375e-9, 8e-15)
+    assert got == pytest.approx(expected, rel=1e-12)
+    # read at s / rho = 4.375 ns instead (g ignored), the value is another one
+    assert transition_without_span(0.3, "rise", 10.9375e-9, 8e-15, 2.5) != pytest.approx(expected, rel=1e-2)
 
 
 def test_transition_from_a_reference_in_the_first_interval_of_both_axes():
-    # fall output, rising input, from 0.2 V: rho = 0.5, x = 1.25e-9 / 0.5 = 2.5e-9 (fraction 0.75 of
-    # 1..3 ns), load 3 fF (fraction 2/3 of 1..4 fF); fall_transition 3.1, 3.5 ns (1 fF), 3.7, 4.4 ns (4 fF)
-    table_ns = bilinear(3.1, 3.5, 3.7, 4.4, 0.75, 2.0 / 3.0)
-    follow_ref = 0.27 * 2.5e-9 / 0.5 / 0.6 * 0.5
-    follow_target = 0.24 * 1.25e-9 / 0.5 / 0.6 * 0.5
-    expected = 0.5 * (table_ns * 1e-9 - follow_ref) + follow_target
-    assert reference_quantity(0.2, "fall", "transition", 1.25e-9, 3e-15) == pytest.approx(expected, rel=1e-12)
+    # fall output from 0.2 V: rho = 0.5, g = span(0.25) / span(0.2) = 0.24 / 0.27 = 8/9;
+    # s = 1.40625 ns is read at s g / rho = 1.40625 * 8/9 / 0.5 = 2.5 ns (fraction 0.75 of 1..3 ns),
+    # load 3 fF (fraction 2/3 of 1..4 fF); fall_transition 3.1, 3.5 ns (1 fF), 3.7, 4.4 ns (4 fF)
+    expected = 0.5 * bilinear(3.1, 3.5, 3.7, 4.4, 0.75, 2.0 / 3.0) * 1e-9
+    got = reference_quantity(0.2, "fall", "transition", 1.40625e-9, 3e-15)
+    assert got == pytest.approx(expected, rel=1e-12)
+    # read at s / rho = 2.8125 ns instead (g ignored), the value is another one
+    assert transition_without_span(0.2, "fall", 1.40625e-9, 3e-15, 0.5) != pytest.approx(expected, rel=1e-2)
 
 
 def test_written_value_is_the_weighted_sum_of_the_references():
@@ -279,6 +353,58 @@ def test_at_a_reference_supply_the_reference_table_is_returned():
         for quantity, offset_ns in (("delay", 0.0), ("transition", 1.1)):
             got = scale.written_value(model, refs, INV_MODEL, "fall", quantity, 0.3, slew, load, TH)
             assert got == pytest.approx(expected + offset_ns * 1e-9, rel=1e-12)
+
+
+# --- the written grid -----------------------------------------------------------------------------
+
+GRID_LOADS = (1e-15, 4e-15, 10e-15)
+
+
+def grid_refs(slews) -> list[scale.Reference]:
+    """Two references (0.3 V is the top, whose grid is written) with one template of the given input
+    transitions and the loads GRID_LOADS."""
+    tpl = TableTemplate("T", "input_net_transition", "total_output_net_capacitance",
+                        np.asarray(slews, dtype=float), np.asarray(GRID_LOADS))
+    return [scale.Reference(v, library(v, {}, templates={"T": tpl})) for v in (0.2, 0.3)]
+
+
+def test_written_grid_refuses_references_whose_loads_differ():
+    refs = grid_refs((1e-9 / 1.5, 1e-9, 3e-9, 7e-9, 7e-9 * 1.5))
+    other = TableTemplate("T", "input_net_transition", "total_output_net_capacitance",
+                          refs[0].lib.templates["T"].index_1, np.asarray(GRID_LOADS) * 1.01)
+    refs[0] = scale.Reference(0.2, library(0.2, {}, templates={"T": other}))
+    with pytest.raises(scale.ScaleError, match="load indices differ"):
+        scale.written_grid(grid_model(), refs, 0.25, "X")
+
+
+def grid_model() -> FixedModel:
+    # the kit's netlist gives slew_factor its sg13g2_inv_1 arc; TAUS give the factor from 0.3 V to
+    # 0.25 V: sqrt((2.0 / 1.0) (2.5 / 1.0)) = sqrt(5)
+    return FixedModel(TAUS, netlist=paths.stdcell_spice())
+
+
+def test_written_grid_drops_the_margins_and_multiplies_the_rest_by_the_factor():
+    inner = (1e-9, 3e-9, 7e-9)
+    grid, factor = scale.written_grid(grid_model(), grid_refs((1e-9 / 1.5,) + inner + (7e-9 * 1.5,)), 0.25, "X")
+    assert factor == pytest.approx(math.sqrt(5.0), rel=1e-12)
+    assert grid.slews == pytest.approx([s * math.sqrt(5.0) for s in inner], rel=1e-12)
+    assert grid.loads == GRID_LOADS
+    assert grid.slew_factor == factor
+    assert grid.template == "TIMING_DELAY_3x3_X"
+
+
+def test_written_grid_refuses_a_reference_without_margins():
+    for slews in ((1e-9, 3e-9, 7e-9, 15e-9),                 # ratios 3 and 15/7 at the ends
+                  (1e-9 / 1.5, 1e-9, 1.5e-9)):                # 1.5 at both ends, but only three values
+        with pytest.raises(scale.ScaleError, match="no margin values"):
+            scale.written_grid(grid_model(), grid_refs(slews), 0.25, "X")
+
+
+def test_written_grid_refuses_a_garbled_margin_at_either_end():
+    inner = (1e-9, 3e-9, 7e-9)
+    for slews in ((1e-9 / 1.4,) + inner + (7e-9 * 1.5,), (1e-9 / 1.5,) + inner + (7e-9 * 1.4,)):
+        with pytest.raises(scale.ScaleError, match="no margin values"):
+            scale.written_grid(grid_model(), grid_refs(slews), 0.25, "X")
 
 
 # --- the specification's form: the K fit ----------------------------------------------------------
@@ -428,3 +554,32 @@ def test_leave_out_positions_are_not_the_gates():
     for plan in (positions.LEAVE_OUT, positions.LEAVE_OUT_SECOND):
         assert not gate & set(plan.fractions), plan.name
     assert not set(positions.LEAVE_OUT.fractions) & set(positions.LEAVE_OUT_SECOND.fractions)
+
+
+# --- the written tables: the vector form equals the scalar one ---------------------------------------
+
+def test_reference_table_equals_reference_value_at_every_slew_and_load():
+    """scaled_cell writes reference_table (every load of the reference at once); the floor and these
+    tests use reference_value (one point): both must give the same number, inside the index, in its
+    last interval and outside it (linear extrapolation from the end intervals)."""
+    model = FixedModel(TAUS, FRACTIONS, SPANS)
+    slews = np.array([0.5e-9, 1.7e-9, 4e-9, 6.9e-9, 9e-9, 20e-9])
+    for ref_vdd in (0.2, 0.3):
+        ref = grid_reference(ref_vdd)
+        for out_edge in ("rise", "fall"):
+            for quantity in ("delay", "transition"):
+                table = scale.reference_table(model, ref, INV_MODEL, out_edge, quantity, 0.25, slews, TH)
+                assert table.shape == (len(slews), len(LOADS))
+                for i, s in enumerate(slews):
+                    for j, c in enumerate(LOADS):
+                        one = scale.reference_value(model, ref, INV_MODEL, out_edge, quantity, 0.25, s, c, TH)
+                        assert table[i, j] == pytest.approx(one, rel=1e-12, abs=1e-24), (ref_vdd, out_edge, quantity, s, c)
+
+
+def test_interpolate_slews_extrapolates_from_the_end_intervals():
+    t = table("cell_rise", SLEWS, LOADS, BASE_NS * 1e-9)
+    x = np.array([0.5e-9, 8e-9])
+    got = scale.interpolate_slews(t, x)
+    for k, s in enumerate(x):
+        for j, c in enumerate(LOADS):
+            assert got[k, j] == pytest.approx(t.interpolate(s, c), rel=1e-12)

@@ -126,11 +126,23 @@ def bench_section(build: Path) -> dict:
                 text=body[1].strip() if len(body) > 1 else "")
 
 
+def scale_bench_section(build: Path) -> dict:
+    """scale's speed against characterise (bench/scale_speed.py), or a plain line saying it was
+    not run for this build."""
+    path = build / "reports" / "bench_scale.md"
+    if not path.is_file():
+        return dict(title="scale's speed",
+                    text="`make bench` was not run for this build: no figure of scale's speed in this report.")
+    body = path.read_text().split("\n", 1)
+    return dict(title="scale's speed (" + body[0].lstrip("# ").strip() + ")",
+                text=body[1].strip() if len(body) > 1 else "")
+
+
 def render_report(build: Path, command: str) -> str:
     results = _json(build / "reports" / "checks.json")
     extra = [dict(title=r["figures"]["section_title"], text=r["figures"]["section_text"])
              for r in results if "section_text" in r.get("figures", {})]
-    extra.append(bench_section(build))
+    extra += [bench_section(build), scale_bench_section(build)]
     libraries = library_facts(build)
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
                               results=results, libraries=libraries, cells=cells_in_words(libraries),

@@ -1,8 +1,9 @@
 """The scale part of the main job: references, the leave-out check, the written libraries.
 
 references  ngspice runs of the cell set at REFERENCE_SUPPLIES on one normalised grid: the
-            REFERENCE_TOP library's refined grid (build/results), its input transitions times
-            the model's tau factor of each supply (models.scale.slew_factor); written as whole
+            REFERENCE_TOP library's refined grid (build/results) with one margin input transition
+            at each end (models.scale.MARGIN), its input transitions times the model's tau factor
+            of each supply (models.scale.slew_factor); written as whole
             Liberty files under build/scale/references/.
 leave-out   scale at CHECK_SUPPLIES, direct runs at the leave-out lists' positions
             (verify.positions.LEAVE_OUT and LEAVE_OUT_SECOND, and at EVERY_CELL_SUPPLIES one point
@@ -68,7 +69,8 @@ def top_grid(build: Path, mos: str, temperature: float) -> Grid:
 def reference_comment(corner: Corner, factor: float) -> str:
     return (f"pisublib: scale reference, characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
             f"{corner.temperature:g} C, plain (not extracted) kit netlists; the {REFERENCE_TOP:g} V library's "
-            f"refined grid, its input transitions times {factor:.6g} (the model's tau ratio of sg13g2_inv_1)")
+            f"refined grid with one margin input transition {scale.MARGIN:g} times beyond each end, its input "
+            f"transitions times {factor:.6g} (the model's tau ratio of sg13g2_inv_1)")
 
 
 def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: float, jobs: int,
@@ -78,20 +80,25 @@ def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: f
     base = top_grid(build, mos, temperature)
     lib = header.shipped_library()
     th = header.thresholds(lib)
-    written = []
+    written, costs = [], {}
     for vdd in REFERENCE_SUPPLIES:
         corner = Corner(vdd, mos, temperature)
         factor = scale.slew_factor(model, vdd, REFERENCE_TOP)
-        grid = Grid(f"TIMING_DELAY_{len(base.slews)}x{len(base.loads)}_{corner.label}",
-                    tuple(s * factor for s in base.slews), base.loads, factor)
+        slews = (base.slews[0] / scale.MARGIN,) + tuple(base.slews) + (base.slews[-1] * scale.MARGIN,)
+        grid = Grid(f"TIMING_DELAY_{len(slews)}x{len(base.loads)}_{corner.label}",
+                    tuple(s * factor for s in slews), base.loads, factor)
         run_dir = scale_dir(build) / "runs" / "references" / corner.label
         plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner, netlist, run_dir)
                  for c in cells]
-        data, _ = characterise(plans, corner, grid, netlist, th, run_dir / "final", jobs,
-                               reference_comment(corner, factor))
+        data, results = characterise(plans, corner, grid, netlist, th, run_dir / "final", jobs,
+                                     reference_comment(corner, factor))
+        costs[f"{vdd:g}"] = dict(points=sum(len(r.points) for r in results),
+                                 transients=sum(r.cost.transients for r in results),
+                                 cpu_seconds=sum(r.cost.cpu_seconds for r in results))
         out = scale_dir(build) / "references" / f"{data.name}.lib"
         out.parent.mkdir(parents=True, exist_ok=True)
         written.append(write_file(build_library(data, lib), out))
+    (scale_dir(build) / "references" / "cost.json").write_text(json.dumps(costs, indent=1))
     return written
 
 

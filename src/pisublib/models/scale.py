@@ -12,14 +12,15 @@ The written form: the references (libraries this project characterised at a few 
 threshold on one normalised grid), each carried to the target supply by the model and combined
 with weights linear in VDD (Lagrange weights over the references). From reference r:
     delay(V, s, C)      = rho_r (T_r(s / rho_r, C) - a_r s / rho_r) + a_V s
-    transition(V, s, C) = rho_r (R_r(s / rho_r, C) - b_r s / rho_r) + b_V s
+    transition(V, s, C) = rho_r R_r(s (b_V / b_r) / rho_r, C)
 with rho_r = tau(V) / tau(V_r) of the arc's class, and two terms of the DC transfer
 (models.stack.dc_input), which the tau scaling alone does not carry:
 - the switching point: an input ramp of full time t crosses Vm at (Vm / VDD - 1/2) t after its
   50 % point (rising input; the negative for a falling one), so a = +-(Vm / VDD - 1/2) t / s;
-- the follow term: an input so slow that the output follows the DC transfer gives an output
-  transition of the time the input takes to cross the DC span between the output's slew
-  thresholds, b = |Vin(80 %) - Vin(20 %)| / VDD t / s.
+- the DC span: an input so slow that the output follows the DC transfer gives an output
+  transition of the time the input takes to cross the span between the output's slew thresholds,
+  b s with b = |Vin(80 %) - Vin(20 %)| / VDD t / s; the transition is tau times a function of
+  b s / tau, so the reference is read at the input transition that has the same ratio.
 The parameter sets carry tau's, Vm's and the span's supply dependence between references 0.1 V
 apart.
 """
@@ -29,6 +30,8 @@ import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from pisublib.characterize.arcs import Arc, arcs_from_function
 from pisublib.characterize.corner import Corner
@@ -142,11 +145,6 @@ class Model:
             self._span[key] = abs(hi - lo) / vdd
         return self._span[key]
 
-    def follow_term(self, arc: Arc, in_edge: str, vdd: float, slew: float, th) -> float:
-        """The output transition of an input so slow that the output follows the DC transfer: the
-        time the input ramp takes to cross the DC span (s)."""
-        return self.dc_span(arc, vdd, th) * ramp_full_time(slew, in_edge, th) * th.slew_derate
-
     def ramp_term(self, arc: Arc, in_edge: str, vdd: float, slew: float, th) -> float:
         """Time from the input's 50 % point to its crossing of the switching point (s)."""
         offset = self.switching_fraction(arc, vdd) - 0.5
@@ -255,14 +253,47 @@ def reference_value(model: Model, ref: Reference, am: ArcModel, out_edge: str, q
                     vdd: float, slew: float, load: float, th) -> float:
     """One reference's prediction at (slew, load) and the target supply (the module's form)."""
     rho = model.tau(am, out_edge, vdd) / model.tau(am, out_edge, ref.vdd)
-    x = slew / rho
-    value = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge)).interpolate(x, load)
+    table = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge))
     in_edge = am.in_edge(out_edge)
     if quantity == "transition":
-        return (rho * (value - model.follow_term(am.arc, in_edge, ref.vdd, x, th))
-                + model.follow_term(am.arc, in_edge, vdd, slew, th))
-    return (rho * (value - model.ramp_term(am.arc, in_edge, ref.vdd, x, th))
+        span = model.dc_span(am.arc, vdd, th) / model.dc_span(am.arc, ref.vdd, th)
+        return rho * table.interpolate(slew * span / rho, load)
+    x = slew / rho
+    return (rho * (table.interpolate(x, load) - model.ramp_term(am.arc, in_edge, ref.vdd, x, th))
             + model.ramp_term(am.arc, in_edge, vdd, slew, th))
+
+
+def interpolate_slews(table: Table, x: np.ndarray) -> np.ndarray:
+    """The table at input transitions x (one row each) and every load of its index: linear in the
+    input transition inside the index and from the end intervals outside (as Table.interpolate)."""
+    index = np.asarray(table.index_1, dtype=float)
+    i = np.clip(np.searchsorted(index, x, side="right") - 1, 0, len(index) - 2)
+    f = (x - index[i]) / (index[i + 1] - index[i])
+    values = np.asarray(table.values, dtype=float)
+    return (1 - f)[:, None] * values[i] + f[:, None] * values[i + 1]
+
+
+def reference_table(model: Model, ref: Reference, am: ArcModel, out_edge: str, quantity: str, vdd: float,
+                    slews: np.ndarray, th) -> np.ndarray:
+    """reference_value at every (slew, load of the reference's index): the written grid's loads
+    are the reference's, so only the input transition is interpolated."""
+    rho = model.tau(am, out_edge, vdd) / model.tau(am, out_edge, ref.vdd)
+    table = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge))
+    in_edge = am.in_edge(out_edge)
+    if quantity == "transition":
+        span = model.dc_span(am.arc, vdd, th) / model.dc_span(am.arc, ref.vdd, th)
+        return rho * interpolate_slews(table, slews * span / rho)
+    x = slews / rho
+    ramp_ref = np.array([model.ramp_term(am.arc, in_edge, ref.vdd, v, th) for v in x])
+    ramp_now = np.array([model.ramp_term(am.arc, in_edge, vdd, v, th) for v in slews])
+    return rho * (interpolate_slews(table, x) - ramp_ref[:, None]) + ramp_now[:, None]
+
+
+def switching_correction(model: Model, ref: Reference, am: ArcModel, out_edge: str, vdd: float, slew: float,
+                         th) -> float:
+    """How far the switching-point term moves a reference's delay at this supply (s, >= 0)."""
+    in_edge = am.in_edge(out_edge)
+    return abs(model.ramp_term(am.arc, in_edge, vdd, slew, th) - model.ramp_term(am.arc, in_edge, ref.vdd, slew, th))
 
 
 def written_value(model: Model, refs: list[Reference], am: ArcModel, out_edge: str, quantity: str,
@@ -292,12 +323,14 @@ class CellScale:
 
 
 def _positive_at(model, refs, ams, vdd, slew, load, th) -> bool:
-    """Every arc's written delay and each reference's own prediction positive at (slew, load)."""
+    """Every arc's written delay positive at (slew, load), and each reference's own prediction
+    larger than the switching-point correction it carries there."""
+    weights = lagrange_weights([r.vdd for r in refs], vdd)
     for am in ams:
         for out_edge in EDGES:
             values = [reference_value(model, r, am, out_edge, "delay", vdd, slew, load, th) for r in refs]
-            weights = lagrange_weights([r.vdd for r in refs], vdd)
-            if min(values) <= 0 or sum(w * v for w, v in zip(weights, values)) <= 0:
+            moved = [switching_correction(model, r, am, out_edge, vdd, slew, th) for r in refs]
+            if any(v <= m for v, m in zip(values, moved)) or sum(w * v for w, v in zip(weights, values)) <= 0:
                 return False
     return True
 
@@ -305,8 +338,9 @@ def _positive_at(model, refs, ams, vdd, slew, load, th) -> bool:
 def load_floor(model: Model, refs: list[Reference], ams: list[ArcModel], vdd: float, slews, loads,
                th) -> int | None:
     """Index of the least load from which, at the largest input transition, every arc's written
-    delay and every reference's prediction of it are positive at that load and all larger ones;
-    None when not even the largest load qualifies."""
+    delay is positive and every reference's prediction of it exceeds the switching-point
+    correction it carries, at that load and all larger ones; None when not even the largest load
+    qualifies."""
     k = None
     for j in range(len(loads) - 1, -1, -1):
         if not _positive_at(model, refs, ams, vdd, slews[-1], loads[j], th):
@@ -331,13 +365,17 @@ def _input_pin(refs: list[Reference], cell: str, pin: str, weights: list[float],
 
 
 def _arc_data(model, refs, am: ArcModel, timing: Timing, vdd, grid: Grid, th) -> ArcData:
+    """Every table of the arc on the grid: the references' tables (their loads are the grid's)
+    weighted as written_value weights them."""
+    weights = lagrange_weights([r.vdd for r in refs], vdd)
+    slews = np.asarray(grid.slews, dtype=float)
     tables = {}
     for out_edge in EDGES:
         for quantity in QUANTITIES:
-            values = [[written_value(model, refs, am, out_edge, quantity, vdd, s, c, th) for c in grid.loads]
-                      for s in grid.slews]
+            values = sum(w * reference_table(model, r, am, out_edge, quantity, vdd, slews, th)
+                         for w, r in zip(weights, refs))
             tables[table_kind(quantity, out_edge)] = TableData(grid.template, list(grid.slews),
-                                                               list(grid.loads), values)
+                                                               list(grid.loads), values.tolist())
     return ArcData(timing.related_pin, timing.timing_sense, timing.timing_type, tables)
 
 
@@ -361,13 +399,30 @@ def scaled_cell(model, refs, cell_name: str, vdd: float, grid: Grid, th) -> tupl
     return CellData(cell_name, top.area, pins), CellScale(cell_name, floor)
 
 
+MARGIN = 1.5          # a reference's first and last input transitions lie this far beyond the grid
+
+
+def _same_loads(refs: list[Reference], loads: tuple[float, ...]) -> None:
+    for r in refs:
+        if [float(c) for c in _single_template(r.lib).index_2] != list(loads):
+            raise ScaleError(f"{r.lib.source}: the references' load indices differ; scale reads every "
+                             "reference at the written grid's loads")
+
+
 def written_grid(model: Model, refs: list[Reference], vdd: float, label: str) -> tuple[Grid, float]:
-    """The top reference's grid, its input transitions times the model's factor."""
+    """The top reference's grid without its two margin input transitions (one at each end, MARGIN
+    beyond, so that a reference is read inside its grid when the model moves the input
+    transition), the rest times the model's factor."""
     top = refs[-1]
     tpl = _single_template(top.lib)
+    index = [float(s) for s in tpl.index_1]
+    if len(index) < 4 or abs(index[1] / index[0] - MARGIN) > 1e-3 or abs(index[-1] / index[-2] - MARGIN) > 1e-3:
+        raise ScaleError(f"{top.lib.source}: the reference's input-transition index has no margin values "
+                         f"({MARGIN:g} times beyond each end)")
     factor = slew_factor(model, vdd, top.vdd)
-    slews = tuple(float(s) * factor for s in tpl.index_1)
+    slews = tuple(s * factor for s in index[1:-1])
     loads = tuple(float(c) for c in tpl.index_2)
+    _same_loads(refs, loads)
     return Grid(f"TIMING_DELAY_{len(slews)}x{len(loads)}_{label}", slews, loads, factor), factor
 
 
@@ -414,7 +469,8 @@ def scaled_comment(refs: list[Reference], params_path: Path, corner: str, vdd: f
             f"of {Path(params_path).name}: each reference carried by tau = C VDD / I of the arc's class and "
             f"by the switching point, weights linear in VDD; input-transition index = the {refs[-1].vdd:g} V "
             f"reference's times {factor:.6g} (the model's tau ratio of sg13g2_inv_1); min_capacitance on an "
-            "output is the least load from which every delay at the largest input transition is positive")
+            "output is the least load from which every delay at the largest input transition is positive and "
+            "larger than the switching-point correction each reference carries")
 
 
 def scale_library(model: Model, params: dict, params_path: Path, nominal: Library, refs: list[Reference],

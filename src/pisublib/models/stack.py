@@ -20,7 +20,8 @@ Kirchhoff's current law.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
@@ -123,9 +124,13 @@ class DeviceSets:
     """The parameter sets of one parameter file, by device key."""
     params: dict[str, Params]
     corner: str
+    _keys: dict = field(default_factory=dict, compare=False, repr=False)
 
     def of(self, t: Transistor) -> Params:
-        key = device_of(t).key
+        size = (t.model, t.params.get("w"), t.params.get("l"), t.params.get("ng"))
+        if size not in self._keys:
+            self._keys[size] = device_of(t).key
+        key = self._keys[size]
         if key not in self.params:
             raise ModelError(f"transistor {t.name} ({device_of(t).label}) has no parameter set at "
                              f"{self.corner} (left out of the parameter file or never extracted)")
@@ -149,6 +154,13 @@ def tau(path: DrivePath, sets: DeviceSets, vdd: float, load: float = 1.0) -> flo
     return load * vdd / drive_current(path, sets, vdd)
 
 
+def device_current(p: Params, vgs: float, vds: float, vsb: float) -> float:
+    """Params.current (Eqs. (2) and (7)) for one bias, in scalar arithmetic (the DC solves call it
+    many thousand times)."""
+    return (p.i0 * math.exp((vgs - p.vth0 - p.gamma * vsb + p.eta * vds) / (p.m * p.vt))
+            * -math.expm1(-vds / p.vt))
+
+
 def channel_current(t: Transistor, p: Params, v: dict[str, float], vdd: float) -> float:
     """Current from drain to source (A, signed; it flows from the higher terminal to the lower)."""
     vd, vg, vs, vb = v[t.drain], v[t.gate], v[t.source], v[t.bulk]
@@ -156,8 +168,8 @@ def channel_current(t: Transistor, p: Params, v: dict[str, float], vdd: float) -
     if hi == lo:
         return 0.0
     if t.model == NMOS:       # the lower terminal is the source
-        return sign * float(p.current(vg - lo, hi - lo, lo - vb))
-    return sign * float(p.current(hi - vg, hi - lo, vb - hi))     # PMOS: the upper one
+        return sign * device_current(p, vg - lo, hi - lo, lo - vb)
+    return sign * device_current(p, hi - vg, hi - lo, vb - hi)     # PMOS: the upper one
 
 
 def _current_into(node: str, sub: Subckt, sets: DeviceSets, v: dict[str, float], vdd: float) -> float:
@@ -186,7 +198,7 @@ def solve_nodes(sub: Subckt, sets: DeviceSets, fixed: dict[str, float], vdd: flo
         for n in nodes:
             def f(x, n=n):
                 return _current_into(n, sub, sets, {**v, n: x}, vdd)
-            new = float(brentq(f, 0.0, vdd, xtol=1e-15, maxiter=400))
+            new = float(brentq(f, 0.0, vdd, xtol=1e-14, maxiter=400))
             moved, v[n] = max(moved, abs(new - v[n])), new
         if moved < NODE_TOLERANCE:
             return v

@@ -148,8 +148,8 @@ def entry_types_check(label: str, lib: Path, work: Path) -> GateResult:
     return GateResult("entry types", label, verdict.passed, verdict.summary(), {})
 
 
-def sta_reads_check(label: str, lib: Path, work: Path) -> GateResult:
-    result = sta.check_sta_reads(lib, work / "sta_reads" / label)
+def sta_reads_check(label: str, lib: Path, work: Path, design: str = "chain") -> GateResult:
+    result = sta.check_sta_reads(lib, work / "sta_reads" / label, sta.design_path(f"{design}.v"), top=design)
     return GateResult("OpenSTA reads Liberty and SDF", label, result.passed, result.summary(),
                       dict(items=[dict(name=i.name, passed=i.passed, detail=i.detail) for i in result.items],
                            failures=result.failures))
@@ -283,15 +283,31 @@ def scale_gate_check(build: Path, work: Path, jobs: int) -> GateResult:
 
 
 def scaled_timed_path_check(lib: Path, label: str, work: Path) -> GateResult:
-    rows = timed_paths.run_timed_paths(lib, label, work / "timed_paths" / f"scaled_{label}")
-    verdict = timed_paths.judge_timed_paths(rows, expected={(p.name, label, e) for p in timed_paths.PATHS
+    """The timed-path gate at one of scale's supplies, over every path whose cells the library holds
+    whole; each other path is listed with the arcs it lacks (left out by scale); none run fails."""
+    library = read_library(lib)
+    run, skipped = timed_paths.timeable_paths(library, timed_paths.SCALED_PATHS)
+    if not run:
+        return GateResult("timed paths (scaled)", label, False, "no path can be timed: " + "; ".join(skipped),
+                          dict(listed_misses=skipped))
+    rows = timed_paths.run_timed_paths(lib, label, work / "timed_paths" / f"scaled_{label}", tuple(run))
+    verdict = timed_paths.judge_timed_paths(rows, expected={(p.name, label, e) for p in run
                                                             for e in timed_paths.EDGES})
-    summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key}"
-               if verdict.worst_error is not None else "no error computed")
+    summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key} over "
+               f"{', '.join(p.name for p in run)}" if verdict.worst_error is not None else "no error computed")
     if verdict.failures:
         summary += "; failing: " + "; ".join(verdict.failures)
     return GateResult("timed paths (scaled)", label, verdict.passed, summary,
-                      dict(rows=[[r.path, r.supply, r.input_edge, r.sta_arrival, r.spice_arrival] for r in rows]))
+                      dict(rows=[[r.path, r.supply, r.input_edge, r.sta_arrival, r.spice_arrival] for r in rows],
+                           listed_misses=skipped))
+
+
+def scaled_sta_design(lib: Path) -> str:
+    """The chain OpenSTA reads with a scaled library: the full chain when its cells are whole, else
+    the chain of sg13g2_inv_1 and sg13g2_nand2_1."""
+    library = read_library(lib)
+    run, _ = timed_paths.timeable_paths(library, (timed_paths.CHAIN, timed_paths.CHAIN_INV_NAND2))
+    return run[0].top if run else timed_paths.CHAIN.top
 
 
 def scale_results(build: Path, work: Path, jobs: int) -> list[GateResult]:
@@ -304,11 +320,15 @@ def scale_results(build: Path, work: Path, jobs: int) -> list[GateResult]:
         lib = scale_checks.scaled_paths(build)[scale_job.SAMPLE_SUPPLY]
     except Exception as exc:  # a check that cannot run fails, naming why
         return results + [GateResult(g, label, False, f"could not run: {exc}") for g in
-                          ("lint", "OpenSTA reads Liberty and SDF", "Yosys maps the adder, proved equal to the RTL")]
+                          ("lint", "OpenSTA reads Liberty and SDF", "Yosys maps the adder, proved equal to the RTL",
+                           "timed paths (scaled)")]
     results.append(guarded("lint", label, lambda: lint_check(label, lib)))
-    results.append(guarded("OpenSTA reads Liberty and SDF", label, lambda: sta_reads_check(label.replace(" ", "_"), lib, work)))
+    results.append(guarded("OpenSTA reads Liberty and SDF", label,
+                           lambda: sta_reads_check(label.replace(" ", "_"), lib, work, scaled_sta_design(lib))))
     results.append(guarded("Yosys maps the adder, proved equal to the RTL", label,
                            lambda: yosys_check(label.replace(" ", "_"), lib, work)))
+    results.append(guarded("timed paths (scaled)", label,
+                           lambda: scaled_timed_path_check(lib, label.split()[0], work)))
     return results
 
 

@@ -79,7 +79,10 @@ class PathSpec:
 CHAIN = PathSpec("chain", "chain", "a", "y", (("en", 1), ("en_n", 0)))
 ADDER_CARRY = PathSpec("adder_carry", "adder", "cin", "cout",
                        tuple((f"a[{i}]", 1) for i in range(4)) + tuple((f"b[{i}]", 0) for i in range(4)))
+CHAIN_INV_NAND2 = PathSpec("chain_inv_nand2", "chain_inv_nand2", "a", "y", (("en", 1),))
 PATHS = (CHAIN, ADDER_CARRY)
+# scale's libraries: every path whose cells the library holds whole, CHAIN_INV_NAND2 among them
+SCALED_PATHS = (CHAIN, ADDER_CARRY, CHAIN_INV_NAND2)
 
 
 @dataclass(frozen=True)
@@ -97,12 +100,15 @@ class LibertyFacts:
     slew_upper: dict[str, float]
     slew_derate: float
     transition_index: tuple[float, ...]      # index_1 of the delay template, seconds
+    greatest_min_capacitance: float = 0.0    # of the outputs, F (0 when none is declared)
+    least_input_capacitance: float = 0.0     # of the input pins, F
 
 
 @dataclass(frozen=True)
 class Stimulus:
     input_transition: float     # seconds, in the library's slew convention
     load: float                 # farads
+    net_load: float = 0.0       # farads on every net of the design, in OpenSTA and in ngspice
 
 
 @dataclass(frozen=True)
@@ -175,7 +181,11 @@ def liberty_facts(library: Library) -> LibertyFacts:
         input_threshold=fraction["input_threshold_pct"], output_threshold=fraction["output_threshold_pct"],
         slew_lower=fraction["slew_lower_threshold_pct"], slew_upper=fraction["slew_upper_threshold_pct"],
         slew_derate=_required(library, "slew_derate_from_library", library.slew_derate_from_library),
-        transition_index=delay_transition_index(library))
+        transition_index=delay_transition_index(library),
+        greatest_min_capacitance=max((p.min_capacitance for c in library.cells.values() for p in c.pins.values()
+                                      if p.direction == "output" and p.min_capacitance is not None), default=0.0),
+        least_input_capacitance=min((p.capacitance for c in library.cells.values() for p in c.pins.values()
+                                     if p.direction == "input" and p.capacitance is not None), default=0.0))
 
 
 def delay_transition_index(library: Library) -> tuple[float, ...]:
@@ -200,16 +210,20 @@ def supply_volts(label: str) -> float:
 
 
 def stimulus_for(supply_label: str, facts: LibertyFacts) -> Stimulus:
-    """1.20 V: 0.1 ns and 10 fF; 0.30 V: the middle value of the delay template's index_1, 10 fF."""
+    """1.20 V: 0.1 ns and 10 fF. Below it: the middle value of the delay template's index_1 and
+    10 fF, and where the library declares a load floor (min_capacitance) above its least input
+    pin capacitance (scale's libraries), that floor on every net and at least it on the output,
+    so that no stage runs below the library's declared domain."""
     if abs(supply_volts(supply_label) - facts.nom_voltage) > 1e-9:
         raise TimedPathError(f"supply {supply_label} does not match the library's nom_voltage "
                              f"{facts.nom_voltage}")
     if supply_label == "1p20V":
         return Stimulus(input_transition=NOMINAL_TRANSITION, load=OUTPUT_LOAD)
-    if supply_label == "0p30V":
-        index = facts.transition_index
-        return Stimulus(input_transition=index[len(index) // 2], load=OUTPUT_LOAD)
-    raise TimedPathError(f"no timed-path stimulus defined for supply {supply_label}")
+    index = facts.transition_index
+    floor = facts.greatest_min_capacitance
+    if floor > facts.least_input_capacitance:
+        return Stimulus(input_transition=index[len(index) // 2], load=max(OUTPUT_LOAD, floor), net_load=floor)
+    return Stimulus(input_transition=index[len(index) // 2], load=OUTPUT_LOAD)
 
 
 def full_ramp(stimulus: Stimulus, facts: LibertyFacts, edge: str) -> float:
@@ -229,7 +243,8 @@ def write_sdc(spec: PathSpec, supply_label: str, stimulus: Stimulus, facts: Libe
         "sta_constraints.tcl.j2", TimedPathError, path_name=spec.name, supply_label=supply_label,
         time_unit=facts.time_unit_name, cap_unit=facts.cap_unit_name,
         input_transition=_lib_number(stimulus.input_transition / facts.time_unit),
-        load=_lib_number(stimulus.load / facts.cap_unit), input_port=spec.input_port,
+        load=_lib_number(stimulus.load / facts.cap_unit), net_load=_lib_number(stimulus.net_load / facts.cap_unit),
+        input_port=spec.input_port,
         output_port=spec.output_port, case_values=spec.case_values))
     return out
 
@@ -247,6 +262,12 @@ def _measures(facts: LibertyFacts, vdd: float, times: dict[str, float], out_edge
     for name, at in (("v_start", "t_rise_start"), ("v_after_rise", "t_fall_start"), ("v_after_fall", "t_last_sample")):
         lines.append(f"{name} FIND v({out_node}) AT={spice_number(times[at])}")
     return lines
+
+
+def net_nodes(netlist: netlist_spice.Netlist) -> list[str]:
+    """Every SPICE node of the design's nets (the supplies are no net)."""
+    nodes = {n for inst in netlist.instances for n in inst.pins.values()} | {n for _, n in netlist.ports.values()}
+    return sorted(nodes - set(netlist_spice.SUPPLY_PINS.values()) - {"0"})
 
 
 def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str, stimulus: Stimulus,
@@ -280,7 +301,8 @@ def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str
         output_port=spec.output_port, full_ramp=spice_number(ramp["rise"]),
         slew_low_pct=round(facts.slew_lower["rise"] * 100, 6), slew_high_pct=round(facts.slew_upper["rise"] * 100, 6),
         threshold_time=spice_number(stimulus.input_transition * facts.slew_derate),
-        load=spice_number(stimulus.load), corner_lib=paths.corner_mos_lv(), corner=CORNER,
+        load=spice_number(stimulus.load), net_load=spice_number(stimulus.net_load),
+        net_nodes=net_nodes(netlist) if stimulus.net_load > 0 else [], corner_lib=paths.corner_mos_lv(), corner=CORNER,
         stdcell_spice=paths.stdcell_spice(), temperature=facts.nom_temperature, vdd=spice_number(vdd),
         dc_sources=dc, in_node=in_node, out_node=out_node,
         instances=instances, t_step=spice_number(step), t_stop=spice_number(times["t_stop"]),
@@ -327,15 +349,19 @@ def spice_output_edges(levels: dict[str, float], vdd: float, where: Path) -> dic
     return {edge: "rise" if step > 0 else "fall" for edge, step in steps.items()}
 
 
-def _netlists(lib_path: Path, work: Path) -> dict[str, tuple[Path, Path]]:
+def _netlists(lib_path: Path, work: Path, tops: set[str]) -> dict[str, tuple[Path, Path]]:
     """Verilog for OpenSTA and JSON for the deck, per path top."""
-    mapping = yosys.map_adder(lib_path, work / "adder")
-    if not mapping.equivalence.passed:
-        raise TimedPathError(f"mapped adder of {lib_path} is not proved equal to its RTL: "
-                             f"{mapping.equivalence.summary()}")
-    chain_v = sta.design_path("chain.v")
-    chain_json = yosys.structural_json(lib_path, chain_v, "chain", work / "chain_json")
-    return {"chain": (chain_v, chain_json), "adder": (mapping.netlist, mapping.json)}
+    out = {}
+    if "adder" in tops:
+        mapping = yosys.map_adder(lib_path, work / "adder")
+        if not mapping.equivalence.passed:
+            raise TimedPathError(f"mapped adder of {lib_path} is not proved equal to its RTL: "
+                                 f"{mapping.equivalence.summary()}")
+        out["adder"] = (mapping.netlist, mapping.json)
+    for top in sorted(tops - {"adder"}):
+        design = sta.design_path(f"{top}.v")
+        out[top] = (design, yosys.structural_json(lib_path, design, top, work / f"{top}_json"))
+    return out
 
 
 def run_path(spec: PathSpec, lib_path: Path, supply_label: str, facts: LibertyFacts,
@@ -357,18 +383,58 @@ def run_path(spec: PathSpec, lib_path: Path, supply_label: str, facts: LibertyFa
                          spice_output_edge=spice_edges[e]) for e in EDGES]
 
 
-def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path) -> list[TimedPathRow]:
+def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path,
+                    paths_: tuple[PathSpec, ...] = PATHS) -> list[TimedPathRow]:
     """Rows for every path and input edge of one library (one supply); run folders under work_dir."""
     lib_path, work = Path(lib_path).resolve(), Path(work_dir).resolve()
     if not lib_path.is_file():
         raise TimedPathError(f"Liberty file missing: {lib_path}")
     facts = read_liberty_facts(lib_path)
-    netlists = _netlists(lib_path, work)
+    netlists = _netlists(lib_path, work, {spec.top for spec in paths_})
     rows = []
-    for spec in PATHS:
+    for spec in paths_:
         netlist_v, netlist_json = netlists[spec.top]
         rows += run_path(spec, lib_path, supply_label, facts, netlist_v, netlist_json, work / spec.name)
     return rows
+
+
+# ---------------------------------------------------------------- which paths a library can time
+
+def incomplete_cells(library: Library) -> dict[str, list[str]]:
+    """cell -> the (related pin, table) pairs it lacks: every input needs cell_rise, cell_fall,
+    rise_transition and fall_transition on the output (scale leaves arcs out)."""
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    out = {}
+    for cell in library.cells.values():
+        inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
+        have = {(t.related_pin, k) for p in cell.pins.values() if p.direction == "output"
+                for t in p.timings for k in t.tables}
+        missing = [f"{pin} {k}" for pin in inputs for k in kinds if (pin, k) not in have]
+        if missing:
+            out[cell.name] = missing
+    return out
+
+
+def path_cells(spec: PathSpec, library: Library) -> set[str]:
+    """The cells a path may run through: the design's instances, or, for the adder that Yosys maps
+    with the library, every cell of the library."""
+    if spec.top == "adder":
+        return set(library.cells)
+    return set(re.findall(r"^\s*(sg13g2_\w+)\s", sta.design_path(f"{spec.top}.v").read_text(), re.M))
+
+
+def timeable_paths(library: Library, paths_: tuple[PathSpec, ...]) -> tuple[list[PathSpec], list[str]]:
+    """The paths whose cells the library holds whole, and a line for each of the others."""
+    missing = incomplete_cells(library)
+    run, skipped = [], []
+    for spec in paths_:
+        lacking = sorted(path_cells(spec, library) & set(missing))
+        if lacking:
+            skipped.append(f"timed path {spec.name} at {library.nom_voltage:g} V not run: "
+                           + "; ".join(f"{c} lacks {', '.join(missing[c])}" for c in lacking))
+        else:
+            run.append(spec)
+    return run, skipped
 
 
 # ---------------------------------------------------------------- gate

@@ -6,10 +6,11 @@ ABC's `read_lib` (behind `abc -liberty`) refuses a library of fewer than three
 cell classes ("Library with only 2 cell classes cannot be used."), which ruled
 it out while the libraries held two cells.  With sg13g2_nor2_1 they hold three,
 and Yosys 0.69 was run on the adder with `abc -liberty` on both written
-libraries: ABC reads them, its default script then stops in `&nf` (ABC failed
-with status B; the libraries have no buffer), and with `-script
-+strash;dc2;map` it maps the adder onto the three cells.  The genlib route
-stays.  After mapping, every cell left must be one of the library's.
+libraries: ABC reads them; its default script then crashes in `&nf` (exit 139,
+"ABC failed with status B"), after ABC's warning that the library has no
+buffer; with `-script +strash;dc2;map` it maps the adder onto the three cells.
+The genlib route stays.  After mapping, every cell left must be one of the
+library's.
 
 Equivalence: two SAT proofs of miter(RTL, mapped netlist), one with the cells'
 functions read from the Liberty (`read_liberty` without -lib) and one with the

@@ -11,6 +11,9 @@ V{{ source.name }} {{ source.node }} 0 DC {{ source.level }}
 {% endfor %}
 Vstim {{ in_node }} 0 PWL(0 0 {{ t_rise_start }} 0 {{ t_rise_end }} {{ vdd }} {{ t_fall_start }} {{ vdd }} {{ t_fall_end }} 0)
 Cload {{ out_node }} 0 {{ load }}
+{% for node in net_nodes %}
+Cnet_{{ loop.index }} {{ node }} 0 {{ net_load }}
+{% endfor %}
 
 {% for line in instances %}
 {{ line }}
