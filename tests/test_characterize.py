@@ -4,14 +4,15 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pisublib import flow
 from pisublib.characterize.arcs import Arc, arcs_from_function
 from pisublib.characterize.corner import Corner
-from pisublib.characterize.measure import Thresholds
-from pisublib.characterize.sweep import Point, PointResult, connections, render_sweep
-from pisublib.characterize.tables import TableError, arc_tables, pin_capacitance
+from pisublib.characterize.measure import MeasureError, Thresholds
+from pisublib.characterize.sweep import Point, PointResult, connections, measure_point, render_sweep
+from pisublib.characterize.tables import TableError, arc_tables, greatest, pin_capacitance
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.truth import TruthError, parse_levels
 from pisublib.kit import paths
@@ -80,13 +81,59 @@ def test_tables_named_by_the_output_edge_of_a_negative_unate_arc():
         arc_tables(NAND[0], {"rise": _points(2, 2, "fall")}, grid)
 
 
-def test_pin_capacitance_signs_and_a_wrong_sign_fails():
-    rise_pts = tuple(PointResult(1, 1, 1, 1, "fall", -2.4e-15) for _ in range(3))
-    fall_pts = tuple(PointResult(1, 1, 1, 1, "rise", 3.6e-15) for _ in range(3))
-    rise, fall = pin_capacitance(rise_pts, fall_pts, 1.2)
-    assert math.isclose(rise, 2e-15) and math.isclose(fall, 3e-15)
-    with pytest.raises(TableError, match="wrong sign"):
-        pin_capacitance(fall_pts, fall_pts, 1.2)
+def _cap_points(out_edge: str, *caps: float) -> tuple[PointResult, ...]:
+    return tuple(PointResult(1, 1, 1, 1, out_edge, c) for c in caps)
+
+
+def test_pin_capacitance_is_the_mean_of_the_points():
+    rise, fall = pin_capacitance(_cap_points("fall", 1e-15, 2e-15, 3e-15), _cap_points("rise", 3e-15, 4e-15), 1.2)
+    assert math.isclose(rise, 2e-15) and math.isclose(fall, 3.5e-15)
+
+
+@pytest.mark.parametrize("rise_caps, fall_caps", [((-2e-15, -2e-15), (3e-15,)), ((2e-15,), (-3e-15,)),
+                                                  ((0.0,), (3e-15,)), ((math.nan, 2e-15), (3e-15,))])
+def test_pin_capacitance_not_positive_or_garbled_fails(rise_caps, fall_caps):
+    with pytest.raises(TableError, match="not positive"):
+        pin_capacitance(_cap_points("fall", *rise_caps), _cap_points("rise", *fall_caps), 1.2)
+
+
+def test_pin_capacitance_without_points_fails():
+    with pytest.raises(TableError, match="0 rising"):
+        pin_capacitance((), _cap_points("rise", 3e-15), 1.2)
+
+
+@pytest.mark.parametrize("rise_c, fall_c", [(2e-15, 3e-15), (3e-15, 2e-15)], ids=["fall_greater", "rise_greater"])
+def test_pin_capacitance_keeps_each_edge_and_capacitance_is_the_greater(rise_c, fall_c):
+    rise, fall = pin_capacitance(_cap_points("fall", rise_c), _cap_points("rise", fall_c), 1.2)
+    assert (rise, fall) == (rise_c, fall_c)
+    assert greatest(rise, fall) == 3e-15
+
+
+def _wrdata(path: Path, t, vin, vout, iin) -> Path:
+    """A file laid out as the sweep deck's wrdata writes it (one header line, then t, v(in), v(out), i(vin))."""
+    np.savetxt(path, np.column_stack([t, vin, vout, iin]), header="time v(in) v(out) i(vin)", comments="")
+    return path
+
+
+@pytest.mark.parametrize("in_edge", ["rise", "fall"])
+def test_a_point_measures_the_pin_as_minus_the_source_current(tmp_path, in_edge):
+    """A 2 fF pin on a ramp; ngspice's i(vin) is minus the current into the pin. Charge that comes
+    after the input's 50 % crossing (a current pulse while the output switches) is not counted."""
+    vdd, cap = 1.2, 2e-15
+    t = np.linspace(0.0, 4e-9, 401)
+    up = vdd * np.clip((t - 1e-9) / 1e-9, 0.0, 1.0) ** 2                    # 50 % at 1.707 ns
+    vin = up if in_edge == "rise" else vdd - up
+    into_pin = cap * np.gradient(vin, t, edge_order=2)
+    late = np.where((t > 1.9e-9) & (t < 2.1e-9), 1e-6, 0.0) * (1 if in_edge == "rise" else -1)
+    vout = vdd - vdd * np.clip((t - 1.5e-9) / 1e-9, 0, 1) if in_edge == "rise" else \
+        vdd * np.clip((t - 1.5e-9) / 1e-9, 0, 1)
+    path = _wrdata(tmp_path / "point_000.dat", t, vin, vout, -(into_pin + late))
+    got = measure_point(path, Point(1e-9, 1e-15, 1e-9), NAND[0], in_edge, vdd, TH)
+    assert got.input_capacitance == pytest.approx(cap, rel=1e-3)
+    stuck = np.minimum(vin, 0.4 * vdd) if in_edge == "rise" else np.maximum(vin, 0.6 * vdd)
+    with pytest.raises(MeasureError):
+        measure_point(_wrdata(tmp_path / "point_001.dat", t, stuck, vout, -into_pin),
+                      Point(1e-9, 1e-15, 1e-9), NAND[0], in_edge, vdd, TH)
 
 
 def _small_library() -> LibraryData:

@@ -166,16 +166,17 @@ def _line(edge, node, *values):
 
 
 def test_parse_rc_reads_every_line():
-    text = "\n".join(_line(e, n, 1e-9, 2e-9, 3e-9, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0"))
+    text = "\n".join(_line(e, n, 3e-9, 1.2e-15, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0"))
     found = parse_rc(text, ["ref", "in0"])
-    assert found[("fall", "in0")].t90 == 3e-9
+    assert found[("fall", "in0")] == et.RcMeasure(3e-9, 1.2e-15, 1.2, 0.0, 1.2)
 
 
 @pytest.mark.parametrize("text", [
-    _line("rise", "ref", 1e-9, 2e-9, 3e-9, 1.2, 0, 1.2),                         # lines missing
-    "\n".join(_line(e, n, "1e-9", "failed", 3e-9, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0")),
-    "\n".join(_line(e, n, 1e-9, 2e-9, 3e-9, 1.2, 0) for e in et.EDGES for n in ("ref", "in0")),
-    "\n".join(_line(e, n, 1e-9, "nan", 3e-9, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0")),
+    _line("rise", "ref", 3e-9, 1.2e-15, 1.2, 0, 1.2),                             # lines missing
+    "\n".join(_line(e, n, "3e-9", "failed", 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0")),
+    "\n".join(_line(e, n, 3e-9, 1.2e-15, 1.2, 0) for e in et.EDGES for n in ("ref", "in0")),
+    "\n".join(_line(e, n, 3e-9, 1.2e-15, 1.2, 0, 1.2, 1.2) for e in et.EDGES for n in ("ref", "in0")),
+    "\n".join(_line(e, n, 3e-9, "nan", 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0")),
     "",
 ])
 def test_parse_rc_unparsed_output_fails(text):
@@ -183,14 +184,53 @@ def test_parse_rc_unparsed_output_fails(text):
         parse_rc(text, ["ref", "in0"])
 
 
-def test_crossings_out_of_order_fail():
-    with pytest.raises(EntryError):
-        et.fitted_capacitance(et.RcMeasure(3e-9, 2e-9, 1e-9, 1.2, 0, 1.2), 1e6, 0.0)
+@pytest.mark.parametrize("edge, charge", [("rise", 0.3 * 1.2 * 2e-15), ("fall", -0.4 * 1.2 * 2e-15)])
+def test_the_charge_to_the_threshold_over_the_voltage_covered(edge, charge):
+    """A 2 fF node, thresholds 30 % rising and 60 % falling: the charge C x (0.3 VDD) rising and
+    C x (-0.4 VDD) falling gives 2 fF on each edge."""
+    fraction = {"rise": 0.3, "fall": 0.6}[edge]
+    m = et.RcMeasure(3e-9, charge, 1.2, 0.0, 1.2)
+    assert et.threshold_capacitance(m, 1.2, edge, fraction, 1e-9) == pytest.approx(2e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", et.EDGES)
+def test_charge_of_the_wrong_sign_fails(edge):
+    charge = -1e-15 if edge == "rise" else 1e-15
+    with pytest.raises(EntryError, match="not positive"):
+        et.threshold_capacitance(et.RcMeasure(3e-9, charge, 1.2, 0.0, 1.2), 1.2, edge, 0.5, 1e-9)
+
+
+def test_a_crossing_before_the_step_fails():
+    with pytest.raises(EntryError, match="not after the step"):
+        et.threshold_capacitance(et.RcMeasure(0.5e-9, 1e-15, 1.2, 0.0, 1.2), 1.2, "rise", 0.5, 1e-9)
 
 
 def test_output_not_rail_to_rail_fails():
     with pytest.raises(EntryError):
-        et.output_edge(et.RcMeasure(1e-9, 2e-9, 3e-9, 1.2, 0.6, 0.6), 1.2)
+        et.output_edge(et.RcMeasure(3e-9, 1e-15, 1.2, 0.6, 0.6), 1.2)
+
+
+def _with_thresholds(**pct) -> Library:
+    lib = _library([_inverter("a", 1e-11, 1e-11)])
+    lib.thresholds = dict(pct)
+    return lib
+
+
+def test_each_edge_of_the_rc_run_takes_the_written_input_threshold():
+    """Written 30 % rising and 60 % falling: the deck measures at 0.36 V and 0.72 V of 1.2 V."""
+    lib = _with_thresholds(input_threshold_pct_rise=30.0, input_threshold_pct_fall=60.0)
+    assert et.input_thresholds(lib) == {"rise": 0.3, "fall": 0.6}
+    deck = et.render_rc([], et.Corner(1.2), paths.stdcell_spice(), 1e6, 1e-8, et.input_thresholds(lib), 1e-15)
+    assert "when v(ref)=3.600000000e-01 rise=1" in deck and "when v(ref)=7.200000000e-01 fall=1" in deck
+
+
+@pytest.mark.parametrize("pct", [{"input_threshold_pct_rise": 50.0},
+                                 {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 0.0},
+                                 {"input_threshold_pct_rise": 100.0, "input_threshold_pct_fall": 50.0},
+                                 {"input_threshold_pct_rise": math.nan, "input_threshold_pct_fall": 50.0}])
+def test_a_missing_or_garbled_input_threshold_fails(pct):
+    with pytest.raises(EntryError, match="input_threshold_pct"):
+        et.input_thresholds(_with_thresholds(**pct))
 
 
 # ---------------------------------------------------------------- items built from a library in memory
@@ -215,20 +255,65 @@ def _inverter(name: str, rise_first: float, fall_first: float, senses=("negative
                             "Y": Pin("Y", "output", function="!A", timings=timings)})
 
 
-@pytest.mark.parametrize("order", [0, 1], ids=["greater_first", "greater_last"])
-def test_switching_time_is_the_greatest_first_transition(order):
-    """First values 30 ps, 10 ps, 20 ps and 50 ps on two cells: the greatest, 50 ps, in either order."""
-    cells = [_inverter("a", 30e-12, 10e-12), _inverter("b", 20e-12, 50e-12)]
+def _indexed(name: str, transitions: list[float], loads: list[float]) -> Cell:
+    """An inverter whose tables are indexed by these input transitions and loads."""
+    cell = _inverter(name, 1e-11, 1e-11)
+    for timing in cell.pins["Y"].timings:
+        for kind, t in list(timing.tables.items()):
+            values = np.ones((len(transitions), len(loads)))
+            timing.tables[kind] = Table(kind, "t", t.variable_1, t.variable_2, np.array(transitions),
+                                        np.array(loads), values)
+    return cell
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["narrow_first", "narrow_last"])
+def test_the_rc_run_is_made_at_the_middle_of_the_least_and_greatest_index(order):
+    """Transitions 20-80 ps and 10-90 ps, loads 2-8 fF and 1-16 fF on two cells: the middles are
+    sqrt(10 x 90) ps and sqrt(1 x 16) fF, whichever cell comes first."""
+    cells = [_indexed("a", [20e-12, 80e-12], [2e-15, 8e-15]), _indexed("b", [10e-12, 30e-12, 90e-12], [1e-15, 16e-15])]
     if order:
         cells.reverse()
-    assert et.switching_time(_library(cells)) == 50e-12
+    middle = et.middle_condition(_library(cells))
+    assert middle["transition"] == pytest.approx(30e-12, rel=1e-12)
+    assert middle["load"] == pytest.approx(4e-15, rel=1e-12)
+
+
+def test_the_index_variables_are_read_by_name():
+    """A table whose first variable is the load: its index_1 counts as loads."""
+    cell = _indexed("a", [10e-12, 90e-12], [1e-15, 16e-15])
+    for timing in cell.pins["Y"].timings:
+        for kind, t in list(timing.tables.items()):
+            timing.tables[kind] = Table(kind, "t", t.variable_2, t.variable_1, t.index_2, t.index_1, t.values.T)
+    assert et.middle_condition(_library([cell])) == pytest.approx({"transition": 30e-12, "load": 4e-15}, rel=1e-12)
 
 
 @pytest.mark.parametrize("bad", [math.nan, 0.0, -1e-12, math.inf])
-def test_a_garbled_first_transition_fails_naming_it(bad):
-    lib = _library([_inverter("a", 30e-12, 10e-12), _inverter("b", 20e-12, bad)])
-    with pytest.raises(EntryError, match=r"b/Y \(A\) fall_transition"):
-        et.switching_time(lib)
+def test_a_garbled_index_value_fails_naming_it(bad):
+    lib = _library([_indexed("a", [10e-12, 90e-12], [1e-15, 16e-15]), _indexed("b", [10e-12, bad], [1e-15, 16e-15])])
+    with pytest.raises(EntryError, match=r"b/Y \(A\) \w+_transition input_net_transition"):
+        et.middle_condition(lib)
+
+
+def test_a_library_without_timing_tables_fails():
+    cell = _inverter("a", 1e-11, 1e-11)
+    cell.pins["Y"].timings = []
+    with pytest.raises(EntryError, match="no timing table"):
+        et.middle_condition(_library([cell]))
+
+
+@pytest.mark.parametrize("lower, upper, derate, span", [(0.2, 0.8, 1.0, math.log(4.0)), (0.1, 0.9, 0.5, math.log(9.0))])
+def test_the_reference_capacitor_edge_has_the_transition_asked(lower, upper, derate, span):
+    th = et.measure.Thresholds(0.5, 0.5, 0.5, 0.5, lower, upper, lower, upper, derate)
+    r = et.rc_resistance(1e-9, th)
+    assert derate * r * REFERENCE_CAP * span == pytest.approx(1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("lower, upper, derate", [(0.8, 0.2, 1.0), (0.2, 0.8, 0.0), (0.2, 1.0, 1.0),
+                                                   (math.nan, 0.8, 1.0)])
+def test_garbled_slew_thresholds_fail(lower, upper, derate):
+    th = et.measure.Thresholds(0.5, 0.5, 0.5, 0.5, lower, upper, lower, upper, derate)
+    with pytest.raises(EntryError, match="give no RC edge"):
+        et.rc_resistance(1e-9, th)
 
 
 @pytest.mark.parametrize("order", [0, 1], ids=["greater_first", "greater_last"])
@@ -241,13 +326,6 @@ def test_the_rc_window_follows_the_largest_written_capacitance(order):
     if order:
         cells.reverse()
     assert et.largest_written_cap(_library(cells)) == 9e-15
-
-
-def test_a_library_without_transition_tables_fails():
-    cell = _inverter("a", 1e-11, 1e-11)
-    cell.pins["Y"].timings = []
-    with pytest.raises(EntryError, match="no transition table"):
-        et.switching_time(_library([cell]))
 
 
 def _rc_inverter(name: str) -> RcResult:
@@ -401,6 +479,22 @@ def test_truncated_library_fails(written_libraries, tmp_path, supply):
     lib = planted(src, tmp_path, text[: len(text) // 2], "cut at half its length")
     verdict = check_entry_types(lib, tmp_path / "runs")
     assert not verdict.passed and verdict.failures
+
+
+def test_a_library_without_its_input_threshold_fails_every_rc_item(written_libraries, tmp_path):
+    """Deliberate test bug: input_threshold_pct_rise removed; the RC run has no threshold to measure at."""
+    src = written_libraries["0p30V"]
+    text, n = re.subn(r"\n\s*input_threshold_pct_rise : [^;]*;", "", src.read_text(), count=1)
+    assert n == 1
+    verdict = check_entry_types(planted(src, tmp_path, text, "input_threshold_pct_rise removed"), tmp_path / "runs")
+    assert not verdict.passed
+    failing = failing_keys(verdict)
+    written = et.read_library(src)
+    expected = {key(src, cell.name, pin, f"{edge}_capacitance", edge) for cell in written.cells.values()
+                for pin in et.input_pins(cell) for edge in ("rise", "fall")}
+    expected |= {f"{src.stem} reference/C rc_method {edge}" for edge in ("rise", "fall")}
+    assert expected <= failing, verdict.failures
+    assert {k.split()[2] for k in failing} == {"rise_capacitance", "fall_capacitance", "rc_method", "timing_sense"}
 
 
 def test_missing_netlist_fails(written_libraries, tmp_path):

@@ -1,12 +1,14 @@
-"""characterize.measure on synthetic ramps; grid.round_up_2sig and greater_ratio; tables.greatest."""
+"""characterize.measure on synthetic ramps and capacitors; grid.round_up_2sig and greater_ratio;
+tables.greatest."""
 from __future__ import annotations
 
 import numpy as np
 import pytest
 
 from pisublib.characterize.grid import greater_ratio, round_up_2sig
-from pisublib.characterize.measure import (MeasureError, Thresholds, crossing, delay, edge_direction,
-                                           ramp_full_time, transition)
+from pisublib.characterize.measure import (MeasureError, Thresholds, charge_at_crossing, crossing, delay,
+                                           edge_direction, input_fraction, ramp_full_time,
+                                           threshold_capacitance, threshold_swing, transition)
 from pisublib.characterize.tables import greatest
 
 VDD = 1.2
@@ -116,6 +118,111 @@ def test_ramp_full_time_is_the_inverse_of_transition(edge, derate):
     assert tfull == pytest.approx(slew / derate / span, rel=1e-12)
     t, v = ramp(1e-9, tfull, edge)
     assert transition(t, v, VDD, edge, th) == pytest.approx(slew, rel=1e-9)
+
+
+# ---------------------------------------------------------------- charge-to-threshold capacitance
+
+C = 2.0e-15
+
+
+def driven_capacitor(edge: str, t_end: float = 1e-9, n: int = 97):
+    """A linear capacitor C driven by v = VDD (t / t_end)^2 (rising) or VDD minus that (falling):
+    the current into it, C dv/dt, is linear in t, so trapezoids integrate it exactly."""
+    t = np.linspace(0.0, t_end, n)
+    up = VDD * (t / t_end) ** 2
+    i = C * VDD * 2 * t / t_end ** 2
+    return (t, up, i) if edge == "rise" else (t, VDD - up, -i)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("fraction", [0.5, 0.3, 0.7])
+def test_a_linear_capacitor_gives_its_capacitance(edge, fraction):
+    t, v, i = driven_capacitor(edge)
+    assert threshold_capacitance(t, v, i, VDD, edge, fraction) == pytest.approx(C, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_at_crossing_is_the_charge_at_that_instant(edge):
+    """The charge of a linear capacitor at the 50 % crossing is C times the voltage covered."""
+    t, v, i = driven_capacitor(edge)
+    covered = 0.5 * VDD if edge == "rise" else -0.5 * VDD
+    assert charge_at_crossing(t, v, i, 0.5 * VDD, edge) == pytest.approx(C * covered, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_that_comes_after_the_crossing_is_not_counted(edge):
+    """C plus a late current (charge 3 C VDD) that starts after the 50 % crossing, as a gate's
+    Miller charge does when its output switches: the measured value is C, while the whole
+    record's charge over the supply is 4 C."""
+    t, v, i = driven_capacitor(edge)
+    at = crossing(t, v, 0.5 * VDD, edge)
+    late = (t > at + 0.1e-9) & (t < at + 0.3e-9)
+    extra = np.where(late, 1.0, 0.0)
+    extra *= 3 * C * VDD / np.trapezoid(extra, t)
+    i_total = i + (extra if edge == "rise" else -extra)
+    whole = abs(np.trapezoid(i_total, t)) / VDD
+    measured = threshold_capacitance(t, v, i_total, VDD, edge, 0.5)
+    assert measured == pytest.approx(C, rel=1e-12)
+    assert whole == pytest.approx(4 * C, rel=1e-9) and measured < whole
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_charge_that_comes_before_the_crossing_is_counted(edge):
+    """The same late current moved before the crossing: measured (C VDD/2 + 3 C VDD) / (VDD/2) = 7 C."""
+    t, v, i = driven_capacitor(edge)
+    at = crossing(t, v, 0.5 * VDD, edge)
+    early = (t > at - 0.3e-9) & (t < at - 0.1e-9)
+    extra = np.where(early, 1.0, 0.0)
+    extra *= 3 * C * VDD / np.trapezoid(extra, t)
+    i_total = i + (extra if edge == "rise" else -extra)
+    assert threshold_capacitance(t, v, i_total, VDD, edge, 0.5) == pytest.approx(7 * C, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_the_charge_is_taken_to_the_first_crossing(edge):
+    """An input that crosses 50 %, turns back and crosses again: the charge up to the first crossing."""
+    t = np.linspace(0.0, 4e-9, 401)
+    up = VDD * np.interp(t, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0, 0.6, 0.3, 1.0, 1.0])
+    v = up if edge == "rise" else VDD - up
+    i = C * np.gradient(v, t)
+    first = threshold_capacitance(t, v, i, VDD, edge, 0.5)
+    assert first == pytest.approx(C, rel=2e-2)
+    late = np.where(t > crossing(t, v, 0.5 * VDD, edge) + 0.05e-9, 10 * i, i)
+    assert threshold_capacitance(t, v, late, VDD, edge, 0.5) == pytest.approx(first, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_waveform_that_never_crosses_the_threshold_raises(edge):
+    t, v, i = driven_capacitor(edge)
+    stuck = np.minimum(v, 0.45 * VDD) if edge == "rise" else np.maximum(v, 0.55 * VDD)
+    with pytest.raises(MeasureError, match="no .* crossing"):
+        threshold_capacitance(t, stuck, i, VDD, edge, 0.5)
+
+
+def test_the_swing_is_measured_from_the_rail_the_edge_starts_at():
+    assert threshold_swing(VDD, "rise", 0.3) == pytest.approx(0.3 * VDD, rel=1e-12)
+    assert threshold_swing(VDD, "fall", 0.3) == pytest.approx(-0.7 * VDD, rel=1e-12)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.5, 1.5, float("nan")])
+def test_a_threshold_outside_the_supply_raises(fraction):
+    with pytest.raises(MeasureError, match="threshold fraction"):
+        threshold_swing(VDD, "rise", fraction)
+
+
+def test_a_bad_edge_name_raises():
+    with pytest.raises(MeasureError):
+        threshold_swing(VDD, "up", 0.5)
+    with pytest.raises(MeasureError):
+        input_fraction(TH, "up")
+
+
+def test_each_edge_takes_its_own_input_threshold():
+    th = Thresholds(0.3, 0.6, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    assert (input_fraction(th, "rise"), input_fraction(th, "fall")) == (0.3, 0.6)
+    for edge in ("rise", "fall"):
+        t, v, i = driven_capacitor(edge)
+        assert threshold_capacitance(t, v, i, VDD, edge, input_fraction(th, edge)) == pytest.approx(C, rel=1e-12)
 
 
 # ---------------------------------------------------------------- grid and tables helpers

@@ -28,7 +28,7 @@ from pisublib.liberty.data import LibraryData
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import write_file, write_split
 from pisublib.verify import positions, unseen
-from pisublib.verify.leave_out import without_arcs
+from pisublib.liberty.data import without_arcs
 
 DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1")
 NOMINAL_VDD = 1.20

@@ -44,7 +44,8 @@ class PointResult:
     delay: float
     transition: float
     out_edge: str
-    input_charge: float  # charge the input source delivered, C (sign as ngspice gives i(vin))
+    input_capacitance: float  # F: the input pin's charge-to-threshold capacitance at this point
+                              # (measure.threshold_capacitance; input_threshold_pct of the edge)
 
 
 @dataclass
@@ -116,6 +117,12 @@ def read_wrdata(path: Path) -> tuple[np.ndarray, ...]:
 
 def measure_point(path: Path, point: Point, arc: Arc, in_edge: str, vdd: float,
                   th: measure.Thresholds) -> PointResult:
+    """Delay, output transition and input capacitance of one point from its wrdata record.
+
+    ngspice's i(vin) is positive into the input source's + terminal, so the current into the
+    pin is -i(vin); the input capacitance is the charge it carried until v(in) crossed the
+    edge's input threshold, over the voltage covered (measure.threshold_capacitance).
+    """
     t, vin, vout, iin = read_wrdata(path)
     out_edge = measure.edge_direction(vout, vdd)
     if out_edge != arc.output_edge(in_edge):
@@ -124,7 +131,8 @@ def measure_point(path: Path, point: Point, arc: Arc, in_edge: str, vdd: float,
     return PointResult(point.slew, point.load,
                        measure.delay(t, vin, vout, vdd, in_edge, out_edge, th),
                        measure.transition(t, vout, vdd, out_edge, th), out_edge,
-                       measure.charge(t, iin))
+                       measure.threshold_capacitance(t, vin, -iin, vdd, in_edge,
+                                                     measure.input_fraction(th, in_edge)))
 
 
 def sweep_arc(subckt: Subckt, arc: Arc, in_edge: str, points: list[Point], corner: Corner,

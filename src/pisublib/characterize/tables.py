@@ -45,16 +45,21 @@ def arc_tables(arc: Arc, by_edge: dict[str, tuple[PointResult, ...]], grid: Grid
 
 def pin_capacitance(points_rise: tuple[PointResult, ...], points_fall: tuple[PointResult, ...],
                     vdd: float) -> tuple[float, float]:
-    """(rise_capacitance, fall_capacitance): mean input charge over the grid divided by the supply.
-
-    ngspice's i(vin) is positive into the source's + terminal, so a rising input
-    draws negative charge and a falling one positive.
+    """(rise_capacitance, fall_capacitance) of an input pin at supply vdd: the mean over the
+    grid of each point's charge-to-threshold capacitance (PointResult.input_capacitance: the
+    charge into the pin until the input crossed its input_threshold_pct, over the voltage it
+    covered; measure.threshold_capacitance). A mean that is not positive raises: the current
+    into the pin is -i(vin), ngspice's i(vin) being positive into the source's + terminal.
     """
-    rise = -np.mean([p.input_charge for p in points_rise]) / vdd
-    fall = np.mean([p.input_charge for p in points_fall]) / vdd
+    if not (points_rise and points_fall):
+        raise TableError(f"input capacitance at {vdd:g} V: {len(points_rise)} rising and "
+                         f"{len(points_fall)} falling points")
+    rise = float(np.mean([p.input_capacitance for p in points_rise]))
+    fall = float(np.mean([p.input_capacitance for p in points_fall]))
     if not (rise > 0 and fall > 0):
-        raise TableError(f"input charge has the wrong sign: rise {rise:g} F, fall {fall:g} F")
-    return float(rise), float(fall)
+        raise TableError(f"input capacitance at {vdd:g} V is not positive (wrong sign of the input "
+                         f"current?): rise {rise:g} F, fall {fall:g} F")
+    return rise, fall
 
 
 def greatest(a: float, b: float) -> float:

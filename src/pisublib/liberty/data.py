@@ -5,6 +5,7 @@ the builder converts to the library's units once, on output.
 """
 from __future__ import annotations
 
+import copy
 from dataclasses import dataclass, field
 
 
@@ -63,3 +64,23 @@ class LibraryData:
     corner: OperatingPoint
     cells: list[CellData]
     comment: str | None = None
+
+
+# Leaving arcs out of a library (the leave-out checks of characterise and scale): an arc here is one
+# timing group's output edge; its delay and transition tables go, a timing group left with no
+# table goes, a cell keeps its pins and function.
+OUTPUT_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def without_arcs(data: LibraryData, misses: set[tuple[str, str, str]]) -> LibraryData:
+    """misses: (cell, related pin, output edge). Returns a copy; data is not changed."""
+    kept = copy.deepcopy(data)
+    for cell in kept.cells:
+        for pin in cell.pins:
+            for arc in pin.arcs:
+                for edge, kinds in OUTPUT_TABLES.items():
+                    if (cell.name, arc.related_pin, edge) in misses:
+                        for kind in kinds:
+                            arc.tables.pop(kind, None)
+            pin.arcs = [a for a in pin.arcs if a.tables]
+    return kept

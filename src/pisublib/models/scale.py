@@ -42,7 +42,7 @@ from pisublib.kit.netlist import Subckt, read_subckt
 from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint, PinData, TableData
 from pisublib.liberty.library import Library, Pin, Table, Timing
 from pisublib.liberty.reader import read_library
-from pisublib.verify.leave_out import without_arcs
+from pisublib.liberty.data import without_arcs
 
 from . import stack
 

@@ -1,15 +1,22 @@
 """Entry types: each Liberty entry type of a written library against an independent ngspice run.
 
-- rise_capacitance, fall_capacitance: a deck of its own (pin_cap_rc.sp.j2) drives each input
-  pin from an ideal step through a series resistor R, side inputs at their non-controlling
-  values, output loaded with a small capacitor, and measures the pin node's 10 % and 90 %
-  crossings with ngspice's .meas. The time constant fitted from them gives
-  C = (t90 - t10) / (R ln 9). The characterisation instead integrates the input source's
-  charge over its transient sweeps; this run integrates nothing. The fit spans 10 % to 90 %
-  of the swing on both edges; a 50 % crossing alone would weigh only the lower half (rising
-  input) or the upper half (falling input) of the pin's charge-voltage curve. R is set so
-  that R x 1 fF is 100 times the library's slowest output transition at its first grid
-  point. A plain capacitor in the same deck, driven the same way, checks the method itself.
+- rise_capacitance, fall_capacitance: the library writes each as a charge-to-threshold
+  capacitance (the charge into the pin until the input crosses input_threshold_pct_rise or
+  _fall, over the voltage it covered from the rail: threshold x VDD rising, (1 - threshold) x
+  VDD falling), the mean over its ramp-driven sweep grid, integrated in Python. A deck of its
+  own (pin_cap_rc.sp.j2) measures the same quantity another way: it drives each input pin
+  from an ideal step through a series resistor R, side inputs at their non-controlling
+  values, and ngspice's .meas gives the time the pin node crosses the written library's
+  input threshold and the charge through R ((v(step) - v(pin)) / R, integrated from 0 s) up
+  to it; C = that charge over the voltage covered. That charge depends on how far the
+  output has switched when the input crosses its threshold, so on the input's rate and the
+  output's load (sg13g2_nand2_1 pin A, falling input, 0.30 V: 1.99 fF to 3.24 fF over the
+  sweep grid; 3.99 fF from an RC step a hundred times slower than the library's slowest
+  first-point output transition, into 1 fF). The run is therefore made at the grid's middle:
+  R gives the plain capacitor below an edge of the geometric middle of the written
+  input-transition index (by the written slew thresholds and derate), and each output
+  carries the geometric middle of the written load index. The plain capacitor, driven the
+  same way, checks the method itself (a linear capacitor gives its C on both edges).
 - capacitance: written as the greater of rise_capacitance and fall_capacitance; checked
   against the written pair (its two terms are each checked against the run above).
 - timing_sense: for each timing group and each input edge, the output edge seen in the
@@ -28,11 +35,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from pisublib.characterize import measure
 from pisublib.characterize.arcs import Arc, ArcError, arcs_from_function
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.truth import TruthError, simulated_truth
 from pisublib.decks.render import render, spice_number
-from pisublib.kit import paths
+from pisublib.kit import header, paths
 from pisublib.kit.functions import FunctionError, truth_table
 from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Cell, Library
@@ -44,10 +52,9 @@ GATE = "entry types"
 TOLERANCE = 0.30            # relative to the measured value: catches a factor of 2 both ways (+100 %, -50 %)
 CONSISTENCY = 1e-6          # capacitance against max(rise, fall) as written (the text carries 10 digits)
 MOS_CORNER = "mos_tt"
-OUTPUT_LOAD = 1e-15         # F on each cell's output in the RC run
-CAP_FLOOR = 1e-15           # F: R is chosen so that R x CAP_FLOOR is RC_OVER_SWITCHING switching times
-RC_OVER_SWITCHING = 100.0
-REFERENCE_CAP = 4e-15       # F: a plain capacitor in the same deck checks the RC method
+CAP_FLOOR = 1e-15           # F: R x CAP_FLOOR sets the step's delay and edge
+REFERENCE_CAP = 4e-15       # F: a plain capacitor in the same deck checks the RC method; R gives it the
+                            # middle written input transition
 REFERENCE_LIMIT = 0.01      # the plain capacitor must measure within 1 %
 WINDOW_TAUS = 10.0          # transient window in time constants of the largest written capacitance
 EDGE_FRACTION = 1e-4        # the step's own edge, as a fraction of R x CAP_FLOOR
@@ -76,9 +83,9 @@ class Probe:
 
 @dataclass(frozen=True)
 class RcMeasure:
-    t10: float
-    t50: float
-    t90: float
+    """One pin node on one edge of the RC run, as ngspice's .meas printed it."""
+    t_threshold: float      # s: the node's first crossing of the input threshold on this edge
+    charge: float           # C: into the node through its resistor from 0 s until t_threshold
     vin_end: float
     vout_start: float
     vout_end: float
@@ -207,21 +214,42 @@ def cell_arcs(cell: Cell) -> list[Arc]:
     return arcs_from_function(cell.name, out.function, input_pins(cell), out.name)
 
 
-def switching_time(lib: Library) -> float:
-    """The greatest output transition at the library's first grid point, over all timing groups.
+INDEX_QUANTITIES = {"input_net_transition": "transition", "total_output_net_capacitance": "load"}
 
-    A first value that is not a finite positive time raises, naming its cell, pin and table.
+
+def middle_condition(lib: Library) -> dict[str, float]:
+    """transition and load -> the geometric middle of the least and greatest value of that index
+    over every written timing table (input_net_transition, total_output_net_capacitance).
+
+    A value that is not a finite positive number raises, naming its cell, pin and table.
     """
-    firsts = [(float(timing.tables[kind].values[0, 0]), f"{cell.name}/{pin.name} ({timing.related_pin}) {kind}")
-              for cell in lib.cells.values() for pin in cell.pins.values() for timing in pin.timings
-              for kind in ("rise_transition", "fall_transition") if kind in timing.tables]
-    bad = [f"{where} = {x}" for x, where in firsts if not (math.isfinite(x) and x > 0)]
-    if bad:
-        raise EntryError(f"{lib.source}: transition tables whose first value is not a positive time: "
-                         f"{'; '.join(bad)}")
-    if not firsts:
-        raise EntryError(f"{lib.source}: no transition table to set the RC run's resistor from")
-    return max(x for x, _ in firsts)
+    found: dict[str, list[float]] = {q: [] for q in INDEX_QUANTITIES.values()}
+    for cell in lib.cells.values():
+        for pin in cell.pins.values():
+            for timing in pin.timings:
+                for kind, table in timing.tables.items():
+                    for variable, index in ((table.variable_1, table.index_1), (table.variable_2, table.index_2)):
+                        if variable not in INDEX_QUANTITIES:
+                            continue
+                        bad = [float(x) for x in index if not (math.isfinite(x) and x > 0)]
+                        if bad:
+                            raise EntryError(f"{lib.source}: {cell.name}/{pin.name} ({timing.related_pin}) "
+                                             f"{kind} {variable} holds {bad[0]}, not a positive value")
+                        found[INDEX_QUANTITIES[variable]].extend(float(x) for x in index)
+    missing = [q for q, values in found.items() if not values]
+    if missing:
+        raise EntryError(f"{lib.source}: no timing table indexed by {' or '.join(missing)} to set the RC run from")
+    return {q: math.sqrt(min(values) * max(values)) for q, values in found.items()}
+
+
+def rc_resistance(transition: float, th: measure.Thresholds) -> float:
+    """R such that REFERENCE_CAP driven through R from a step has the Liberty transition given:
+    a rising RC edge goes from the lower to the upper slew threshold in R C ln((1 - lower) / (1 - upper)),
+    times slew_derate_from_library."""
+    lower, upper = th.slew_lower_rise, th.slew_upper_rise
+    if not (0.0 <= lower < upper < 1.0 and th.slew_derate > 0):
+        raise EntryError(f"slew thresholds {lower:g}-{upper:g} and derate {th.slew_derate:g} give no RC edge")
+    return transition / (th.slew_derate * math.log((1.0 - lower) / (1.0 - upper)) * REFERENCE_CAP)
 
 
 def largest_written_cap(lib: Library) -> float:
@@ -231,13 +259,27 @@ def largest_written_cap(lib: Library) -> float:
     return max(caps + [REFERENCE_CAP, CAP_FLOOR])
 
 
+def input_thresholds(lib: Library) -> dict[str, float]:
+    """edge -> the written input_threshold_pct_rise / _fall as a fraction of the supply.
+
+    A missing value, or one not strictly between 0 and 100 %, raises naming it.
+    """
+    found = {}
+    for edge in EDGES:
+        name = f"input_threshold_pct_{edge}"
+        pct = lib.thresholds.get(name)
+        if pct is None or not (math.isfinite(pct) and 0.0 < pct < 100.0):
+            raise EntryError(f"{lib.source}: {name} is {pct!r}, not a percentage between 0 and 100")
+        found[edge] = pct / 100.0
+    return found
+
+
 def render_rc(probes: list[Probe], corner: Corner, netlist: Path, resistance: float,
-              tstop: float) -> str:
+              tstop: float, thresholds: dict[str, float], load: float) -> str:
     tau_floor = resistance * CAP_FLOOR
     vdd = corner.vdd
     edges = [dict(name=name, v0=spice_number(a), v1=spice_number(b),
-                  l10=spice_number(a + 0.1 * (b - a)), l50=spice_number(a + 0.5 * (b - a)),
-                  l90=spice_number(a + 0.9 * (b - a)))
+                  level=spice_number(thresholds[name] * vdd))
              for name, a, b in (("rise", 0.0, vdd), ("fall", vdd, 0.0))]
     nodes = [dict(node="ref", out="ref")] + [dict(node=p.node, out=f"out{p.index}") for p in probes]
     rows = [dict(index=p.index, cell=p.arc.cell, connections=p.connections) for p in probes]
@@ -245,7 +287,7 @@ def render_rc(probes: list[Probe], corner: Corner, netlist: Path, resistance: fl
                   temperature=corner.temperature, corner_lib=corner.corner_lib(), netlist=str(netlist),
                   td=spice_number(step_time(tau_floor)), edge_time=spice_number(EDGE_FRACTION * tau_floor),
                   resistance=spice_number(resistance), reference_cap=spice_number(REFERENCE_CAP),
-                  load=spice_number(OUTPUT_LOAD), probes=rows, nodes=nodes, edges=edges,
+                  load=spice_number(load), probes=rows, nodes=nodes, edges=edges,
                   tstep=spice_number(tstop / MAX_STEPS), tstop=spice_number(tstop),
                   tmax=spice_number(tstop / MAX_STEPS))
 
@@ -259,7 +301,7 @@ _LINE = re.compile(r"^PINCAP (rise|fall) (\S+) (.*)$", re.M)
 
 
 def parse_rc(stdout: str, nodes: list[str]) -> dict[tuple[str, str], RcMeasure]:
-    """(edge, node) -> crossings; every edge and node must print one line of six numbers."""
+    """(edge, node) -> what .meas gave; every edge and node must print one line of five numbers."""
     found: dict[tuple[str, str], RcMeasure] = {}
     for edge, node, rest in _LINE.findall(stdout):
         words = rest.split()
@@ -267,7 +309,7 @@ def parse_rc(stdout: str, nodes: list[str]) -> dict[tuple[str, str], RcMeasure]:
             values = [float(w) for w in words]
         except ValueError:
             raise EntryError(f"RC run {edge} {node}: unparsed line {rest!r}") from None
-        if len(values) != 6 or not all(math.isfinite(v) for v in values):
+        if len(values) != 5 or not all(math.isfinite(v) for v in values):
             raise EntryError(f"RC run {edge} {node}: unparsed line {rest!r}")
         if (edge, node) in found:
             raise EntryError(f"RC run printed {edge} {node} twice")
@@ -278,21 +320,31 @@ def parse_rc(stdout: str, nodes: list[str]) -> dict[tuple[str, str], RcMeasure]:
     return found
 
 
-def fitted_capacitance(m: RcMeasure, resistance: float, td: float) -> float:
-    """C from the 10 % and 90 % crossings: t90 - t10 = R C ln 9 for a linear capacitor."""
-    if not td < m.t10 < m.t50 < m.t90:
-        raise EntryError(f"crossings out of order: step {td:.4g}, 10 % {m.t10:.4g}, "
-                         f"50 % {m.t50:.4g}, 90 % {m.t90:.4g}")
-    return (m.t90 - m.t10) / (resistance * math.log(9.0))
+def threshold_capacitance(m: RcMeasure, vdd: float, edge: str, fraction: float, td: float) -> float:
+    """C = the charge into the node until it crossed the threshold, over the voltage it covered
+    from the rail (measure.threshold_swing: fraction x vdd rising, (fraction - 1) x vdd falling).
+
+    A crossing before the step, or a C that is not a finite positive value (charge of the
+    wrong sign), raises.
+    """
+    if not m.t_threshold > td:
+        raise EntryError(f"threshold crossed at {m.t_threshold:.4g} s, not after the step at {td:.4g} s")
+    try:
+        c = m.charge / measure.threshold_swing(vdd, edge, fraction)
+    except measure.MeasureError as exc:
+        raise EntryError(str(exc)) from None
+    if not (math.isfinite(c) and c > 0):
+        raise EntryError(f"{edge}: charge {m.charge:.4g} C to the threshold gives C = {c:.4g} F, not positive")
+    return c
 
 
 def run_rc(probes: list[Probe], corner: Corner, netlist: Path, resistance: float, window: float,
-           run_dir: Path) -> dict[tuple[str, str], RcMeasure]:
+           run_dir: Path, thresholds: dict[str, float], load: float) -> dict[tuple[str, str], RcMeasure]:
     """One ngspice process for every pin and both edges; the window grows a fixed number of times."""
     nodes = ["ref"] + [p.node for p in probes]
     last = ""
     for attempt in range(RETRIES + 1):
-        deck = render_rc(probes, corner, netlist, resistance, window)
+        deck = render_rc(probes, corner, netlist, resistance, window, thresholds, load)
         try:
             result = run_deck(deck, run_dir, name=f"pin_cap_try{attempt}.sp")
             found = parse_rc(result.stdout, nodes)
@@ -331,18 +383,27 @@ class RcResult:
 
 
 def measure_pins(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> RcResult:
+    thresholds = input_thresholds(lib)
+    middle = middle_condition(lib)
+    try:
+        resistance = rc_resistance(middle["transition"], header.thresholds(lib))
+    except header.HeaderError as exc:
+        raise EntryError(str(exc)) from None
     probes, failed = probes_for(lib, netlist)
-    resistance = RC_OVER_SWITCHING * switching_time(lib) / CAP_FLOOR
     window = WINDOW_TAUS * resistance * largest_written_cap(lib)
     td = step_time(resistance * CAP_FLOOR)
-    found = run_rc(probes, corner, netlist, resistance, window, run_dir)
-    reference = {e: fitted_capacitance(found[(e, "ref")], resistance, td) for e in EDGES}
+    found = run_rc(probes, corner, netlist, resistance, window, run_dir, thresholds, middle["load"])
+
+    def capacitance(e: str, node: str) -> float:
+        return threshold_capacitance(found[(e, node)], corner.vdd, e, thresholds[e], td)
+
+    reference = {e: capacitance(e, "ref") for e in EDGES}
     values: dict[tuple[str, str], dict[str, tuple[float, str]]] = {}
     for p in probes:
         key = (p.arc.cell, p.arc.pin)
         try:
-            values[key] = {e: (fitted_capacitance(found[(e, p.node)], resistance, td),
-                               output_edge(found[(e, p.node)], corner.vdd)) for e in EDGES}
+            values[key] = {e: (capacitance(e, p.node), output_edge(found[(e, p.node)], corner.vdd))
+                           for e in EDGES}
         except EntryError as exc:
             failed[key] = f"pin {p.arc.pin}: {exc}"
     return RcResult(resistance, values, reference, failed)
@@ -355,7 +416,7 @@ def reference_items(lib: str, rc: RcResult) -> list[EntryItem]:
         items.append(EntryItem(lib, "reference", "C", "rc_method", e,
                                not math.isnan(err) and err <= REFERENCE_LIMIT, err / REFERENCE_LIMIT,
                                _fmt(REFERENCE_CAP), f"{_fmt(rc.reference[e])}, error {err:.2%}",
-                               "RC fit"))
+                               "RC run"))
     return items
 
 

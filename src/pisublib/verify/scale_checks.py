@@ -110,27 +110,34 @@ def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) 
 
 def spec_form_figures(model, nominal, refs, libs: dict[float, object], gates: list[SupplyGate]) -> dict:
     """The specification's form at every gated row: per arc class and quantity its K, its worst
-    relative error, and where the worst lies (the input transition's place in the grid)."""
+    relative error, and where the worst lies."""
     fits = spec_form.fit_all(model, nominal, refs)
-    figures: dict[str, dict] = {}
+    items = []
     for g in gates:
         lib = libs[g.vdd]
         for r in g.rows:
             if not r.gated:
                 continue
-            arc = scale.cell_arcs(lib.cells[r.cell])[r.pin]
-            am = model.arc_model(arc)
+            am = model.arc_model(scale.cell_arcs(lib.cells[r.cell])[r.pin])
             name = am.paths[r.predicted_edge].arc_class.name
             fit = fits[(name, r.quantity)]
             pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, g.vdd, r.slew, r.load, fit.k)
-            err = abs(pred - r.measured) / abs(r.measured) if r.measured else math.inf
-            key = f"{name} {r.quantity}"
-            f = figures.setdefault(key, dict(k=fit.k, fit_points=fit.points, fit_rms_log=fit.rms_log, rows=0,
-                                             worst=-1.0, misses=0))
-            f["rows"] += 1
-            f["misses"] += int(abs(pred - r.measured) > r.allowed)
-            if err > f["worst"]:
-                f.update(worst=err, at=r.label, vdd=g.vdd, predicted=pred, measured=r.measured)
+            items.append((f"{name} {r.quantity}", fit, pred, r, g.vdd))
+    return class_figures(items)
+
+
+def class_figures(items) -> dict[str, dict]:
+    """items: (class and quantity, KFit, prediction, direct-run row, supply). Per key: K, the rows,
+    how many miss the bound, and the greatest relative error with where it lies."""
+    figures: dict[str, dict] = {}
+    for key, fit, pred, r, vdd in items:
+        err = abs(pred - r.measured) / abs(r.measured) if r.measured else math.inf
+        f = figures.setdefault(key, dict(k=fit.k, fit_points=fit.points, fit_rms_log=fit.rms_log, rows=0,
+                                         worst=-1.0, misses=0))
+        f["rows"] += 1
+        f["misses"] += int(abs(pred - r.measured) > r.allowed)
+        if err > f["worst"]:
+            f.update(worst=err, at=r.label, vdd=vdd, predicted=pred, measured=r.measured)
     return figures
 
 

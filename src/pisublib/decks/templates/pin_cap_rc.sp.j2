@@ -1,6 +1,7 @@
 * pisublib entry-type check: input pin capacitance by RC charging, {{ probes|length }} pins and a reference capacitor
 * every pin is driven from one ideal step through its own series resistor {{ resistance }} ohm;
-* the pin node's 10 %, 50 % and 90 % crossings are measured with ngspice .meas (no charge is integrated)
+* ngspice .meas gives the time the pin node crosses the library's input threshold and the charge
+* through its resistor ((v(step) - v(pin)) / R, integrated from 0 s) up to that time
 * supply {{ vdd }} V, corner {{ corner }}, {{ temperature }} C
 .lib {{ corner_lib }} {{ corner }}
 .include {{ netlist }}
@@ -26,13 +27,13 @@ reset
 stop after $pisublib_step_limit
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
 {% for n in nodes %}
-meas tran t10 when v({{ n.node }})={{ e.l10 }} cross=1
-meas tran t50 when v({{ n.node }})={{ e.l50 }} cross=1
-meas tran t90 when v({{ n.node }})={{ e.l90 }} cross=1
+meas tran tth when v({{ n.node }})={{ e.level }} {{ e.name }}=1
+let ipin = (v(step) - v({{ n.node }})) / {{ resistance }}
+meas tran qth integ ipin from=0 to=$&tth
 let vin_end = v({{ n.node }})[length(v({{ n.node }})) - 1]
 let vout_start = v({{ n.out }})[0]
 let vout_end = v({{ n.out }})[length(v({{ n.out }})) - 1]
-echo "PINCAP {{ e.name }} {{ n.node }} $&t10 $&t50 $&t90 $&vin_end $&vout_start $&vout_end"
+echo "PINCAP {{ e.name }} {{ n.node }} $&tth $&qth $&vin_end $&vout_start $&vout_end"
 {% endfor %}
 destroy all
 {% endfor %}

@@ -123,8 +123,11 @@ reference's own prediction.
 at two position lists; every arc that misses is left out and listed on the unmet list with its
 error) and writes the libraries at 0.22, 0.25 and 0.28 V under `build/scale/lib/`; `pisublib check`
 judges them with direct runs at the gate's positions (the gate "scale: unseen supplies"), reads the
-0.25 V one with OpenSTA, maps the adder with Yosys on it and times the paths at 0.25 V. The
-0.25 V library is committed in `samples/`.
+0.25 V one with OpenSTA, maps the adder with Yosys on it and times the paths at 0.25 V: every
+path whose cells the library holds whole (the chain and the adder carry path when no arc of their
+cells is left out, and a seven-cell chain of sg13g2_inv_1 and sg13g2_nand2_1), each stage loaded to
+at least the library's min_capacitance; a path through a cell with an arc left out is not run and
+is listed. The 0.25 V library is committed in `samples/`.
 
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> arcs from the
@@ -166,7 +169,8 @@ interval and inserted into the load index. The unseen-points gate covers each ou
 its min_capacitance up; points below it are run and their misses listed on the unmet list.
 
 Yosys maps the 4-bit adder with `abc -genlib` from a genlib written from the library's own
-functions (ABC refuses a Liberty file of fewer than three cell classes); the mapped netlist is
+functions (with three cells ABC reads the Liberty files, but its default script exits 139 after
+warning that the library has no buffer; the route to `abc -liberty` is a later issue's); the mapped netlist is
 proved equal to the RTL twice, with the Liberty functions and with the kit's Verilog models.
 
 ## Packages

@@ -26,8 +26,12 @@ it holds a row.
   (set_units, set_input_transition, set_load, set_case_analysis) is compared with the ngspice
   stimulus of the same path, by tests/test_timed_paths.py.
 - Yosys maps with `abc -genlib` (a genlib written from the library's own functions and areas) and
-  not with `abc -liberty`: ABC refuses a Liberty file of fewer than three cell classes ("Library
-  with only 2 cell classes cannot be used"), and the spine has two cells.
+  not with `abc -liberty`: with three cells ABC reads the Liberty files, but its default script
+  exits 139 after warning that the library has no buffer (a trial of this machine); the switch is
+  a later issue's.
+- Timed paths through a cell of which scale left an arc out are not run at scale's supply (each
+  such path is listed below with the arcs it lacks); the chain of sg13g2_inv_1 and sg13g2_nand2_1
+  is timed there.
 - internal_power, leakage_power and the *_capacitance_range attributes: not characterised.
 - Later releases: per-arc sigma tables, the thick-oxide devices and temperature scaling.
 
