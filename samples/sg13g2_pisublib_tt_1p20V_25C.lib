@@ -35,9 +35,9 @@ library (sg13g2_pisublib_tt_1p20V_25C) {
     area : 5.4432;
     pin (A) {
       direction : "input";
-      capacitance : 0.003751349906;
-      rise_capacitance : 0.003750039187;
-      fall_capacitance : 0.003751349906;
+      capacitance : 0.002806912483;
+      rise_capacitance : 0.002806912483;
+      fall_capacitance : 0.002707751071;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -116,16 +116,16 @@ library (sg13g2_pisublib_tt_1p20V_25C) {
     area : 7.2576;
     pin (A) {
       direction : "input";
-      capacitance : 0.003751666591;
-      rise_capacitance : 0.003751666591;
-      fall_capacitance : 0.003751351196;
+      capacitance : 0.002776326524;
+      rise_capacitance : 0.002776326524;
+      fall_capacitance : 0.002695801355;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : "input";
-      capacitance : 0.003697071225;
-      rise_capacitance : 0.003697071225;
-      fall_capacitance : 0.003615460894;
+      capacitance : 0.002893072475;
+      rise_capacitance : 0.002893072475;
+      fall_capacitance : 0.002696353983;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -260,6 +260,159 @@ library (sg13g2_pisublib_tt_1p20V_25C) {
             "0.09254158496, 0.1022554637, 0.1207814789, 0.1541311112, 0.2141747351, 0.2800760299, 0.394210772, 0.6073475557, 0.9880054567, 1.637181753", \
             "0.1492074686, 0.1627980438, 0.1885886023, 0.2337482893, 0.3093149519, 0.3849158647, 0.4965900699, 0.6786722457, 1.020018996, 1.640085377", \
             "0.2361054764, 0.2555780803, 0.2928885706, 0.3581926105, 0.4639925961, 0.5632897274, 0.6981136078, 0.8927451836, 1.191458991, 1.734751193" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_nor2_1) {
+    area : 7.2576;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002804452833;
+      rise_capacitance : 0.002793795371;
+      fall_capacitance : 0.002804452833;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.00278134588;
+      rise_capacitance : 0.00278134588;
+      fall_capacitance : 0.002638388965;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A+B)";
+      max_capacitance : 0.3;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.04383912815, 0.05110214464, 0.0667672642, 0.1005958968, 0.1741494057, 0.2636921168, 0.4115140835, 0.6590513495, 1.07176676, 1.75956245", \
+            "0.05275004791, 0.05994148551, 0.0755763826, 0.1095185841, 0.1833184197, 0.273058826, 0.4211371036, 0.6689267727, 1.081069942, 1.76809121", \
+            "0.0601662831, 0.06732484094, 0.08288815524, 0.1167966026, 0.1906664121, 0.2804947398, 0.4286835402, 0.6764617184, 1.088985095, 1.77592973", \
+            "0.06925538723, 0.07748840533, 0.09345855173, 0.1273007379, 0.2011850708, 0.2910809695, 0.4393508959, 0.6872313134, 1.100039756, 1.787934065", \
+            "0.08437596363, 0.09468033331, 0.1145458362, 0.1516419224, 0.2255334329, 0.3154892973, 0.4638746848, 0.711902459, 1.12483859, 1.81265334", \
+            "0.1030158381, 0.1172814516, 0.143861301, 0.1909866335, 0.2740256964, 0.3642022495, 0.512713848, 0.7608899735, 1.174025696, 1.862048929", \
+            "0.123669793, 0.1439240359, 0.1812578266, 0.2455949392, 0.3524271783, 0.458160266, 0.6107061703, 0.8591463058, 1.272482107, 1.960751009", \
+            "0.1504607177, 0.1779555226, 0.2289862238, 0.3173462723, 0.4621272972, 0.5999836252, 0.7882106884, 1.055719494, 1.469693204, 2.158182834", \
+            "0.1867786999, 0.223646445, 0.2923891282, 0.4120792286, 0.609175025, 0.7959089276, 1.045121053, 1.384723503, 1.857173169, 2.553868025" \
+          );
+        }
+        rise_transition (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02887418371, 0.03850302571, 0.05966633353, 0.1061650217, 0.2083556472, 0.3332720742, 0.5398606888, 0.8857633105, 1.462267304, 2.42311748", \
+            "0.02894593822, 0.03852981189, 0.05966918689, 0.1061648954, 0.2083644251, 0.3332854244, 0.5398690911, 0.8857835427, 1.462250104, 2.423142436", \
+            "0.03034081881, 0.0392559242, 0.05973929909, 0.10617057, 0.20836496, 0.3332793321, 0.5398731784, 0.8857780965, 1.462290104, 2.423098575", \
+            "0.03473401979, 0.04288298196, 0.06197267533, 0.1063150589, 0.2083564783, 0.333284028, 0.539874955, 0.8857822146, 1.462259517, 2.423119375", \
+            "0.04551402492, 0.0544417301, 0.07267547282, 0.1127321988, 0.209215393, 0.3332871554, 0.5398755508, 0.8857765086, 1.46228994, 2.423153441", \
+            "0.06592733376, 0.07602119702, 0.09634121627, 0.1367945745, 0.2230141873, 0.3384713194, 0.5398980639, 0.8857703714, 1.462284444, 2.42307876", \
+            "0.103220274, 0.1151892352, 0.1390566019, 0.1848388481, 0.2728550763, 0.374832192, 0.5586725498, 0.8886674762, 1.462312309, 2.423164425", \
+            "0.1630569229, 0.1783716763, 0.2087293184, 0.265563376, 0.368626647, 0.4784782945, 0.6463443378, 0.941688253, 1.477800635, 2.423176995", \
+            "0.2528112976, 0.2734662982, 0.3147160211, 0.3908865417, 0.5234881521, 0.6569746432, 0.8488308844, 1.138324787, 1.612395414, 2.480491802" \
+          );
+        }
+        cell_fall (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02327338796, 0.02627734917, 0.03258415642, 0.04587288798, 0.07432347583, 0.1087448437, 0.1654332569, 0.2601274988, 0.4177203859, 0.6803367846", \
+            "0.03379995786, 0.03684860057, 0.04312834253, 0.05648319437, 0.08501287606, 0.1194778716, 0.1762122878, 0.2709814342, 0.4287164294, 0.6913481245", \
+            "0.04181791436, 0.0457351488, 0.05288511378, 0.06622607912, 0.09478842393, 0.129276561, 0.1860330682, 0.2808262208, 0.4386123166, 0.7013724714", \
+            "0.05158693098, 0.05658292726, 0.06571583753, 0.0810555201, 0.1096143241, 0.1441141309, 0.2008861407, 0.2957019815, 0.4535178194, 0.7163565076", \
+            "0.06903360092, 0.07609914989, 0.08909141882, 0.1109537969, 0.1449913755, 0.1794822519, 0.2362359754, 0.3310505122, 0.488891503, 0.7517907343", \
+            "0.09320279743, 0.1033731889, 0.1222785658, 0.1544181249, 0.2045000532, 0.2491084069, 0.3075139516, 0.4022162077, 0.5599970011, 0.8228889535", \
+            "0.1250360007, 0.1395826368, 0.1669317186, 0.2142541041, 0.2891477149, 0.3560326571, 0.4397777887, 0.545406838, 0.702883845, 0.9655492974", \
+            "0.1654051142, 0.1858670469, 0.2247394954, 0.2930987575, 0.4037984212, 0.5044007004, 0.6310806657, 0.7898213304, 0.9866417022, 1.251507956", \
+            "0.2150520324, 0.2433732445, 0.2976568691, 0.3943079971, 0.5539876238, 0.702260793, 0.8923289796, 1.133149612, 1.431535388, 1.798887737" \
+          );
+        }
+        fall_transition (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01404669988, 0.01771126165, 0.02562765944, 0.04290379746, 0.08084182123, 0.1272064905, 0.2038546748, 0.332165602, 0.545962482, 0.9022463838", \
+            "0.01659835112, 0.01945918886, 0.02633378596, 0.04291551368, 0.08084518968, 0.1272074756, 0.2038570745, 0.3321624833, 0.5459607812, 0.9022301972", \
+            "0.02129937036, 0.02371748296, 0.02940724533, 0.04412986436, 0.08086081636, 0.1272093912, 0.2038607557, 0.3321595672, 0.5459568565, 0.9022220867", \
+            "0.02791743936, 0.03094630438, 0.0365129656, 0.04874513255, 0.08187729612, 0.1272233013, 0.2038549954, 0.3321670902, 0.5459717442, 0.9022467686", \
+            "0.04153276759, 0.0457974067, 0.05342106589, 0.06620883476, 0.09226773005, 0.1313205004, 0.2039778026, 0.3321738783, 0.5459731198, 0.9022556319", \
+            "0.06387770326, 0.07030891657, 0.08162909882, 0.09992235915, 0.1282239653, 0.1577657586, 0.2175766054, 0.3340825753, 0.5459759045, 0.902250223", \
+            "0.09933133129, 0.1092604916, 0.1267495101, 0.1547274096, 0.1962873641, 0.2329732368, 0.2809925385, 0.3722885317, 0.5564960725, 0.9022638304", \
+            "0.1551707073, 0.1704197968, 0.1974416507, 0.2409739568, 0.3052930191, 0.3604159043, 0.4285839451, 0.5157291124, 0.6537083532, 0.9419157669", \
+            "0.2451423648, 0.26814105, 0.3092147644, 0.3760319587, 0.4760098975, 0.5620288578, 0.6667329079, 0.7955260299, 0.9559124837, 1.175102493" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03514412798, 0.04265665678, 0.05869404909, 0.09291921544, 0.1667644928, 0.256419134, 0.4043047104, 0.6517754872, 1.064517326, 1.752319887", \
+            "0.04308656637, 0.05034388252, 0.06617309487, 0.1004617097, 0.1746405773, 0.2645619752, 0.4127445823, 0.6603692115, 1.072648925, 1.759875431", \
+            "0.05069764213, 0.0581626638, 0.07374568175, 0.1078560467, 0.1820688724, 0.2721041913, 0.4204258278, 0.6682288122, 1.080695134, 1.767837152", \
+            "0.05892308636, 0.06855990518, 0.08573043614, 0.11951475, 0.1935759507, 0.2836538632, 0.4320843541, 0.6800484475, 1.092759313, 1.77992087", \
+            "0.07303806503, 0.08590104563, 0.1091814783, 0.1482784288, 0.2217482833, 0.3116369275, 0.4600692615, 0.7081544866, 1.121103756, 1.808766556", \
+            "0.09193182552, 0.1091537662, 0.1408250225, 0.1945273853, 0.280034657, 0.3692770641, 0.5172310162, 0.7651281422, 1.178116702, 1.866010259", \
+            "0.1169781583, 0.1397613598, 0.1821599473, 0.255754554, 0.3746387684, 0.4843861722, 0.6341065373, 0.8809504784, 1.293294211, 1.980941118", \
+            "0.1496614222, 0.1797840328, 0.2360030826, 0.3346628142, 0.4982807653, 0.6518535413, 0.8520316397, 1.116170777, 1.526445184, 2.212478393", \
+            "0.1914706611, 0.2312535701, 0.3057660693, 0.4369750068, 0.6568798458, 0.8678627187, 1.147994256, 1.517081638, 1.99667643, 2.68125964" \
+          );
+        }
+        rise_transition (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0288411655, 0.03849232285, 0.05966282513, 0.1061679679, 0.208360204, 0.3332789289, 0.5398666419, 0.8857850232, 1.462298053, 2.423139141", \
+            "0.03007231581, 0.03868290188, 0.05965440897, 0.106167448, 0.2083628069, 0.3332753599, 0.5398593091, 0.8857578749, 1.462285975, 2.423104181", \
+            "0.03466228345, 0.0421170319, 0.06059242687, 0.1061658742, 0.208362287, 0.3332794679, 0.5398647732, 0.8857752216, 1.462249856, 2.423140851", \
+            "0.04352267494, 0.04962803821, 0.06566279934, 0.1070540871, 0.2083597285, 0.333277814, 0.5398651371, 0.8857627857, 1.462277527, 2.423061006", \
+            "0.05707448915, 0.06657245152, 0.08389789177, 0.1182954839, 0.209735435, 0.3332836971, 0.539855595, 0.8857866734, 1.462273495, 2.423146604", \
+            "0.07876598222, 0.09144263704, 0.1145192115, 0.1542574196, 0.2309622762, 0.3403006985, 0.539881435, 0.8857916926, 1.462255124, 2.423106002", \
+            "0.1125909012, 0.1294948255, 0.1608198704, 0.2144614513, 0.3015736292, 0.3929555096, 0.564912175, 0.887946223, 1.462293926, 2.423088851", \
+            "0.167358192, 0.1896972934, 0.2313615238, 0.3043124329, 0.4234991915, 0.5348364155, 0.6875196175, 0.9604986196, 1.478576293, 2.423187192", \
+            "0.2595237782, 0.2889870266, 0.3442369879, 0.4414148807, 0.603907526, 0.758065819, 0.9604493187, 1.232014266, 1.66468389, 2.491069592" \
+          );
+        }
+        cell_fall (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02011253823, 0.0230608884, 0.02925351304, 0.04233996802, 0.07053524511, 0.1047925483, 0.1613378019, 0.2559175802, 0.4134383623, 0.6759771106", \
+            "0.02953010117, 0.03325377546, 0.03969432109, 0.05289020357, 0.08124049356, 0.1155860369, 0.1722071912, 0.26687617, 0.4245357082, 0.6871110897", \
+            "0.03577889885, 0.0405861785, 0.04888771261, 0.06256026295, 0.09096775584, 0.1253609375, 0.1820244616, 0.2767365063, 0.4344506322, 0.6971609897", \
+            "0.04317828696, 0.04937408416, 0.06010206877, 0.0770795643, 0.105713965, 0.1401417365, 0.1968470243, 0.2915993508, 0.4493585656, 0.7121529235", \
+            "0.0559255915, 0.06474765278, 0.08014926643, 0.104602764, 0.140800528, 0.1753777745, 0.2321016645, 0.3268898096, 0.4846992556, 0.747575854", \
+            "0.07283402776, 0.08553171287, 0.1079619472, 0.1440673915, 0.1976918693, 0.2440655238, 0.3032144812, 0.3979313605, 0.5557188882, 0.8186205441", \
+            "0.0937884066, 0.1119510161, 0.1444037879, 0.1975526083, 0.2779375782, 0.3477382469, 0.433741849, 0.5409343086, 0.6984555522, 0.9611773615", \
+            "0.1175279777, 0.1431440834, 0.1894098368, 0.2664249921, 0.3854424822, 0.4906682918, 0.6210707439, 0.7826626067, 0.9815185392, 1.246946304", \
+            "0.1404717735, 0.1760061612, 0.2409260383, 0.3505782451, 0.5233472543, 0.6791009847, 0.8753686583, 1.121066179, 1.423040484, 1.792920513" \
+          );
+        }
+        fall_transition (TIMING_DELAY_9x10_1p20V) {
+          index_1 ("0.0186, 0.04239, 0.06399, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.002199, 0.004837, 0.01064, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.009882354828, 0.01343446692, 0.02126331928, 0.03848609615, 0.07635946132, 0.1226634973, 0.1992391678, 0.327464789, 0.5411650208, 0.8973558212", \
+            "0.01431552148, 0.01649643588, 0.02258255529, 0.03849193871, 0.07635926024, 0.1226610431, 0.1992399565, 0.3274587613, 0.5411639288, 0.8973566567", \
+            "0.01907025873, 0.02165187678, 0.02653024155, 0.04021108777, 0.0763588127, 0.1226622523, 0.1992416234, 0.3274575265, 0.5411640979, 0.8973277405", \
+            "0.02545320182, 0.02866964029, 0.03442688137, 0.04560149904, 0.07767180936, 0.1226650364, 0.1992424484, 0.3274663428, 0.5411770663, 0.8973557671", \
+            "0.03843509202, 0.04306174521, 0.05107206883, 0.06410918545, 0.08899474719, 0.1272446806, 0.1993623942, 0.3274707226, 0.5411769563, 0.8973309899", \
+            "0.05966533069, 0.06665859573, 0.07866651206, 0.09753526679, 0.1261124216, 0.1548821711, 0.213688398, 0.3295276631, 0.5411751886, 0.8973559634", \
+            "0.09404125218, 0.1046420726, 0.1229636989, 0.1517474055, 0.1938935505, 0.2307404016, 0.2785571175, 0.3686684546, 0.5520226939, 0.8973651102", \
+            "0.1501894681, 0.1660796562, 0.1938661681, 0.237924718, 0.3026625998, 0.3580198881, 0.4263164324, 0.5135193202, 0.6504028651, 0.9375203755", \
+            "0.2444512118, 0.2677046579, 0.3090441424, 0.3757941847, 0.475024785, 0.5605255238, 0.6648689987, 0.793426543, 0.953714619, 1.172189273" \
           );
         }
       }

@@ -6,6 +6,8 @@ bug and what was changed; nothing in src/ knows of these helpers.
 from __future__ import annotations
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 LIBERTY_BANNER = "/* DELIBERATE TEST BUG (a copy made by the tests): {what} */\n"
@@ -35,3 +37,17 @@ def netlist_with_length_scaled(netlist: Path, cell: str, device: str, factor: fl
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(banner + text[:start] + f"{new_l:.6e}" + text[end:])
     return out
+
+
+def patched_copy(patch: Path, src_pisublib: Path, root: Path) -> Path:
+    """A copy of the package src_pisublib under root/src with a deliberate-test-bug patch applied
+    (`patch -p1` from root); the folder to put on PYTHONPATH. A patch that does not apply cleanly
+    raises."""
+    shutil.copytree(src_pisublib, root / "src" / "pisublib", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i", str(patch)],
+                          cwd=root, capture_output=True, text=True)
+    rejects = sorted(str(p) for p in root.rglob("*.rej"))
+    if done.returncode != 0 or rejects:
+        raise RuntimeError(f"{patch.name} does not apply to a copy of src/ (exit {done.returncode}, rejects "
+                           f"{rejects}):\n{done.stdout}{done.stderr}")
+    return root / "src"

@@ -12,7 +12,6 @@ to the unpatched merge are refused, naming nom_voltage and both values, and noth
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +25,8 @@ from pisublib.liberty.parse import parse_file
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import merge_split
 from pisublib.verify import unseen
+
+from planted import patched_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "patches" / "merge_keeps_first_voltage.patch"
@@ -43,16 +44,7 @@ def _files(tree: Path) -> dict[Path, bytes]:
 @pytest.fixture(scope="module")
 def patched_src(tmp_path_factory) -> Path:
     """A copy of src/pisublib with the planted patch applied; the folder to put on PYTHONPATH."""
-    root = tmp_path_factory.mktemp("patched")
-    shutil.copytree(ROOT / "src" / "pisublib", root / "src" / "pisublib",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i", str(PATCH)],
-                          cwd=root, capture_output=True, text=True)
-    rejects = sorted(str(p) for p in root.rglob("*.rej"))
-    assert done.returncode == 0 and not rejects, \
-        f"{PATCH.name} does not apply to a copy of src/ (exit {done.returncode}, rejects {rejects}):\n" \
-        f"{done.stdout}{done.stderr}"
-    return root / "src"
+    return patched_copy(PATCH, ROOT / "src" / "pisublib", tmp_path_factory.mktemp("patched"))
 
 
 def _patched_env(patched_src: Path) -> dict[str, str]:

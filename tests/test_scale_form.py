@@ -583,3 +583,10 @@ def test_interpolate_slews_extrapolates_from_the_end_intervals():
     for k, s in enumerate(x):
         for j, c in enumerate(LOADS):
             assert got[k, j] == pytest.approx(t.interpolate(s, c), rel=1e-12)
+
+
+def test_dc_span_refuses_slew_thresholds_that_differ_between_edges():
+    model = scale.Model(sets=None, netlist=None, vt=0.0257, box_vgs=(0.05, 0.3))
+    arc = INV_MODEL.arc
+    with pytest.raises(scale.ScaleError, match="same slew thresholds"):
+        model.dc_span(arc, 0.25, TH)          # TH: 20-80 % rising, 30-70 % falling

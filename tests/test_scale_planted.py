@@ -12,7 +12,6 @@ raises and fails the test.
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +24,8 @@ from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import merge_split
 from pisublib.verify import unseen
 
+from planted import patched_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "patches" / "scale_swaps_nmos_pmos.patch"
 JOBS = max(1, min(6, os.cpu_count() or 1))
@@ -33,14 +34,8 @@ SUPPLY = scale_job.SAMPLE_SUPPLY
 
 @pytest.fixture(scope="module")
 def patched_src(tmp_path_factory) -> Path:
-    root = tmp_path_factory.mktemp("patched_scale")
-    shutil.copytree(ROOT / "src" / "pisublib", root / "src" / "pisublib",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i", str(PATCH)],
-                          cwd=root, capture_output=True, text=True)
-    rejects = sorted(str(p) for p in root.rglob("*.rej"))
-    assert done.returncode == 0 and not rejects, f"{PATCH.name} does not apply: {done.stdout}{done.stderr}"
-    return root / "src"
+    """A copy of src/pisublib with the planted patch applied; the folder to put on PYTHONPATH."""
+    return patched_copy(PATCH, ROOT / "src" / "pisublib", tmp_path_factory.mktemp("patched_scale"))
 
 
 def test_the_patch_says_it_is_a_deliberate_test_bug_and_changes_one_file(patched_src):

@@ -114,28 +114,24 @@ def kit_median_figures(results: list[dict]) -> dict:
     return found[0]["figures"]
 
 
-def bench_section(build: Path) -> dict:
-    """The Liberty reading benchmark of `make bench` (bench.md, naming its run), or a plain line
-    saying it was not run for this build."""
-    path = build / "reports" / "bench.md"
+def _bench_file_section(build: Path, name: str, title: str, what: str) -> dict:
+    """A benchmark's short rendering (its first line names the run), or a plain line saying it was
+    not run for this build."""
+    path = build / "reports" / name
     if not path.is_file():
-        return dict(title="Liberty reading speed",
-                    text="`make bench` was not run for this build: no reading-speed figure in this report.")
+        return dict(title=title, text=f"`make bench` was not run for this build: no {what} in this report.")
     body = path.read_text().split("\n", 1)
-    return dict(title="Liberty reading speed (" + body[0].lstrip("# ").strip() + ")",
-                text=body[1].strip() if len(body) > 1 else "")
+    return dict(title=f"{title} (" + body[0].lstrip("# ").strip() + ")", text=body[1].strip() if len(body) > 1 else "")
+
+
+def bench_section(build: Path) -> dict:
+    """The Liberty reading benchmark of `make bench` (bench.md)."""
+    return _bench_file_section(build, "bench.md", "Liberty reading speed", "reading-speed figure")
 
 
 def scale_bench_section(build: Path) -> dict:
-    """scale's speed against characterise (bench/scale_speed.py), or a plain line saying it was
-    not run for this build."""
-    path = build / "reports" / "bench_scale.md"
-    if not path.is_file():
-        return dict(title="scale's speed",
-                    text="`make bench` was not run for this build: no figure of scale's speed in this report.")
-    body = path.read_text().split("\n", 1)
-    return dict(title="scale's speed (" + body[0].lstrip("# ").strip() + ")",
-                text=body[1].strip() if len(body) > 1 else "")
+    """scale's speed against characterise (bench/scale_speed.py, bench_scale.md)."""
+    return _bench_file_section(build, "bench_scale.md", "scale's speed", "figure of scale's speed")
 
 
 def render_report(build: Path, command: str) -> str:

@@ -8,7 +8,8 @@ references  ngspice runs of the cell set at REFERENCE_SUPPLIES on one normalised
 leave-out   scale at CHECK_SUPPLIES, direct runs at the leave-out lists' positions
             (verify.positions.LEAVE_OUT and LEAVE_OUT_SECOND, and at EVERY_CELL_SUPPLIES one point
             in every cell of the grid, LEAVE_OUT_EVERY_CELL); every arc (cell, pin, output edge) with a miss is left
-            out at every supply; build/scale/left_out.json.
+            out at every supply; build/scale/left_out.json, and every row of the check (the
+            specification's form is measured on them) in build/scale/leave_out_rows.json.
 written     scale at GATE_SUPPLIES with those arcs left out, split by cell under
             build/scale/lib/<library>/ (make joins them), a record beside each.
 The unseen-points gate (pisublib check) judges the written libraries at the gate's positions,
@@ -116,7 +117,7 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
     """Direct runs of scale's candidates at CHECK_SUPPLIES; the arcs that miss, with their worst."""
     model, params, params_path, nominal, refs = load_inputs(build, mos, temperature)
     th = header.thresholds(header.shipped_library())
-    misses, cells = [], []
+    misses, cells, checked = [], [], []
     for vdd in CHECK_SUPPLIES:
         result = scale.scale_library(model, params, params_path, nominal, refs, vdd, th)
         cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor_index is None]
@@ -129,6 +130,8 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
                                                    scale_dir(build) / "runs" / "leave_out_check" / plan.name.replace(" ", "_").replace(",", ""),
                                                    jobs, plan=plan, extras=False)]
         misses += [dict(miss_record(r), vdd=vdd) for r in unseen.missing_arcs(rows).values()]
+        checked += [dict(miss_record(r), vdd=vdd) for r in rows]
+    (scale_dir(build) / "leave_out_rows.json").write_text(json.dumps(checked))
     out = scale_dir(build) / "left_out.json"
     out.write_text(json.dumps(dict(check_supplies=list(CHECK_SUPPLIES), misses=misses, cells_left_out=cells),
                               indent=1))

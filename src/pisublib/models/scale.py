@@ -90,9 +90,14 @@ class ArcModel:
     paths: dict                       # output edge -> stack.DrivePath
 
     def in_edge(self, out_edge: str) -> str:
-        if self.arc.sense == "positive_unate":
-            return out_edge
-        return "fall" if out_edge == "rise" else "rise"
+        return input_edge(self.arc.sense, out_edge)
+
+
+def input_edge(sense: str, out_edge: str) -> str:
+    """The input edge that gives out_edge on an arc of this timing sense."""
+    if sense == "positive_unate":
+        return out_edge
+    return "fall" if out_edge == "rise" else "rise"
 
 
 @dataclass
@@ -116,8 +121,8 @@ class Model:
         sub, side = self.subckt(arc.cell), dict(arc.side)
         paths = {}
         for out_edge in EDGES:
-            in_edge = out_edge if arc.sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
-            paths[out_edge] = stack.drive_path(sub, arc.output, arc.pin, in_edge == "rise", side, out_edge)
+            rising_input = input_edge(arc.sense, out_edge) == "rise"
+            paths[out_edge] = stack.drive_path(sub, arc.output, arc.pin, rising_input, side, out_edge)
         return ArcModel(arc, paths)
 
     def tau(self, am: ArcModel, out_edge: str, vdd: float) -> float:
@@ -138,6 +143,10 @@ class Model:
         """|Vin at the output's upper slew threshold - Vin at its lower one| / VDD, from the DC
         transfer (the same for both edges: the thresholds are symmetric in the shipped header)."""
         key = (arc.cell, arc.pin, vdd)
+        if (th.slew_lower_rise, th.slew_upper_rise) != (th.slew_lower_fall, th.slew_upper_fall):
+            raise ScaleError("the DC span needs the same slew thresholds for both edges; the header gives "
+                             f"rise {th.slew_lower_rise:g}-{th.slew_upper_rise:g}, "
+                             f"fall {th.slew_lower_fall:g}-{th.slew_upper_fall:g}")
         if key not in self._span:
             sub, side = self.subckt(arc.cell), dict(arc.side)
             lo = stack.dc_input(sub, arc.output, arc.pin, side, self.sets, vdd, th.slew_lower_rise * vdd)
@@ -149,9 +158,6 @@ class Model:
         """Time from the input's 50 % point to its crossing of the switching point (s)."""
         offset = self.switching_fraction(arc, vdd) - 0.5
         return (offset if in_edge == "rise" else -offset) * ramp_full_time(slew, in_edge, th)
-
-    def used_devices(self) -> list[str]:
-        return sorted(self.sets.params)
 
 
 def load_model(params_path: Path, netlist: Path) -> tuple[Model, dict]:

@@ -18,7 +18,6 @@ from pathlib import Path
 
 from pisublib import scale_job
 from pisublib.characterize.corner import Corner
-from pisublib.kit import header
 from pisublib.liberty.reader import read_library
 from pisublib.models import scale, spec_form
 from pisublib.verify import unseen
@@ -58,8 +57,7 @@ def left_out_inputs(build: Path, lib_path: Path) -> set[tuple[str, str, str]]:
         arc = scale.cell_arcs(lib.cells[cell])[pin] if cell in lib.cells else None
         if arc is None:
             raise ScaleCheckError(f"{record_path}: left-out arc of a cell {cell} the library does not hold")
-        in_edge = out_edge if arc.sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
-        out.add((cell, pin, in_edge))
+        out.add((cell, pin, scale.input_edge(arc.sense, out_edge)))
     return out
 
 
@@ -108,22 +106,40 @@ def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) 
     return out
 
 
-def spec_form_figures(model, nominal, refs, libs: dict[float, object], gates: list[SupplyGate]) -> dict:
-    """The specification's form at every gated row: per arc class and quantity its K, its worst
-    relative error, and where the worst lies."""
+def leave_out_rows(build: Path) -> list[tuple[float, unseen.Comparison]]:
+    """(supply, row) of every direct run of scale's leave-out check (every arc, at its supplies)."""
+    path = scale_job.scale_dir(build) / "leave_out_rows.json"
+    try:
+        records = json.loads(path.read_text())
+        rows = [(float(m["vdd"]), unseen.Comparison(m["library"], m["cell"], m["pin"], m["in_edge"], m["quantity"],
+                                                    m["slew"], m["load"], m["predicted"], m["measured"],
+                                                    m["out_edge"], m["out_edge"])) for m in records]
+    except (OSError, KeyError, TypeError, ValueError) as exc:
+        raise ScaleCheckError(f"{path}: cannot read the leave-out check's rows ({exc})") from None
+    if not rows:
+        raise ScaleCheckError(f"{path}: no row")
+    return rows
+
+
+def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Comparison]]) -> dict:
+    """The specification's form at direct runs of every arc (the leave-out check's, at supplies no
+    reference used): per arc class and quantity its K, its worst relative error, where it lies, and
+    the written form's worst at the same rows."""
     fits = spec_form.fit_all(model, nominal, refs)
-    items = []
-    for g in gates:
-        lib = libs[g.vdd]
-        for r in g.rows:
-            if not r.gated:
-                continue
-            am = model.arc_model(scale.cell_arcs(lib.cells[r.cell])[r.pin])
-            name = am.paths[r.predicted_edge].arc_class.name
-            fit = fits[(name, r.quantity)]
-            pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, g.vdd, r.slew, r.load, fit.k)
-            items.append((f"{name} {r.quantity}", fit, pred, r, g.vdd))
-    return class_figures(items)
+    arcs = {c.name: scale.cell_arcs(c) for c in refs[-1].lib.cells.values()}
+    items, written = [], {}
+    for vdd, r in rows:
+        am = model.arc_model(arcs[r.cell][r.pin])
+        name = am.paths[r.predicted_edge].arc_class.name
+        fit = fits[(name, r.quantity)]
+        pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, vdd, r.slew, r.load, fit.k)
+        key = f"{name} {r.quantity}"
+        items.append((key, fit, pred, r, vdd))
+        written[key] = max(written.get(key, 0.0), r.relative_error)
+    figures = class_figures(items)
+    for key, f in figures.items():
+        f["written_worst"] = written[key]
+    return figures
 
 
 def class_figures(items) -> dict[str, dict]:
@@ -157,7 +173,7 @@ def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperat
                                                 worst_at=getattr(g.verdict.worst, "label", None))
                              for g in gates},
                    written_by_class=written_by_class(model, libs, gates),
-                   spec_form=spec_form_figures(model, nominal, refs, libs, gates),
+                   spec_form=spec_form_figures(model, nominal, refs, leave_out_rows(build)),
                    listed_misses=[f"{r.label}: error {r.relative_error * 100:.1f} % (bound "
                                   f"{r.allowed / abs(r.measured) * 100:.1f} %), below the declared min_capacitance"
                                   for g in gates for r in unseen.outside_misses(g.rows)])
@@ -172,21 +188,31 @@ def section_text(figures: dict, refs, build: Path) -> str:
     """The report's section: per arc class and quantity, both forms' figures at the gate's runs."""
     left = json.loads((scale_job.scale_dir(build) / "left_out.json").read_text())
     lines = [f"References: {', '.join(f'{r.vdd:g}' for r in refs)} V. Leave-out check at "
-             f"{', '.join(f'{v:g}' for v in left['check_supplies'])} V (two position lists); gate at "
-             f"{', '.join(figures['supplies'])} V (the gate's positions). Error = |model - ngspice| / ngspice at "
-             "the gate's direct runs; bound 5 % or 2 ps.", "",
-             "| arc class | quantity | written form: worst (of the bound) | specification's form: K | "
-             "worst | points past the bound |", "|---|---|---|---|---|---|"]
+             f"{', '.join(f'{v:g}' for v in left['check_supplies'])} V (its position lists, every arc); gate at "
+             f"{', '.join(figures['supplies'])} V (the gate's positions, the written arcs). Error = "
+             "|model - ngspice| / ngspice; bound 5 % or 2 ps.", "",
+             "| arc class | quantity | written form, gate: worst (of the bound) | written form, leave-out check: "
+             "worst | specification's form, leave-out check: K | worst | points past the bound |",
+             "|---|---|---|---|---|---|---|"]
     for key, spec in sorted(figures["spec_form"].items()):
         name, quantity = key.rsplit(" ", 1)
         w = figures["written_by_class"].get(key)
         written = f"{w['relative'] * 100:.2f} % ({w['of_bound']:.2f})" if w else "left out"
-        lines.append(f"| {name} | {quantity} | {written} | {spec['k']:.4g} | {spec['worst'] * 100:.1f} % | "
-                     f"{spec['misses']} of {spec['rows']} |")
+        lines.append(f"| {name} | {quantity} | {written} | {spec['written_worst'] * 100:.2f} % | {spec['k']:.4g} | "
+                     f"{spec['worst'] * 100:.1f} % | {spec['misses']} of {spec['rows']} |")
     lines += ["", "The specification's form is not written: it scales the 1.20 V tables, whose shape is not "
               "the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the "
               "input ramp and change sign at light loads), by one factor a class; its worst lies at "
               + "; ".join(f"{k}: {v['at']}" for k, v in sorted(figures["spec_form"].items())[:2]) + "."]
+    left_classes = sorted(k for k in figures["spec_form"] if k not in figures["written_by_class"])
+    for key in left_classes:
+        lines += ["", f"{key}: the written form's worst at the leave-out check is "
+                  f"{figures['spec_form'][key]['written_worst'] * 100:.2f} %; the class's arcs are left out (an arc "
+                  "goes when any of its delay or transition points misses the bound)."
+                  + (" Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the "
+                     "reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), "
+                     "which the stack-node section of this report shows well off the simulated node."
+                     if key.startswith("two series PMOS") else "")]
     lines += ["", "Left out by the leave-out check (each on the unmet list with its error):"]
     lines += [f"- {m['cell']} {m['pin']} input {m['in_edge']} {m['quantity']} at {m['vdd']:g} V: "
               f"{m['relative_error'] * 100:.2f} %" for m in left["misses"]] or ["- none"]

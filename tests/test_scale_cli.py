@@ -1,0 +1,68 @@
+"""`pisublib scale` refuses what it must refuse, naming why, and then writes nothing.
+
+Inputs are the job's own (nominal library, parameter file, references, made by `make scaled`
+when missing); each case changes one of them: the kit's shipped library as NOMINAL, a parameter
+file of another corner, a supply just outside the domain on either side, a garbled parameter
+file, a missing reference.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from pisublib import cli, scale_job
+from pisublib.characterize.corner import Corner
+from pisublib.kit import paths
+
+
+def _args(build: Path, out: Path, nominal: Path | None = None, params: Path | None = None,
+          supply: float = scale_job.SAMPLE_SUPPLY, refs: list[Path] | None = None) -> list[str]:
+    return ["scale", str(nominal or build / "lib" / f"{Corner(1.20).liberty_name}.lib"),
+            "--params", str(params or scale_job.params_file(build, "mos_tt", 25.0)),
+            "--references", *[str(p) for p in (refs or scale_job.reference_paths(build))],
+            "--supply", str(supply), "--out", str(out)]
+
+
+def _refused(argv: list[str], out: Path, capsys, words: str) -> None:
+    assert cli.main(argv) == 1
+    err = capsys.readouterr().err
+    assert "pisublib scale: error" in err and words in err, err
+    assert not out.exists(), f"{out} was written"
+
+
+def test_the_unchanged_inputs_are_written(scaled_libraries, build_dir, tmp_path, capsys):
+    out = tmp_path / "out"
+    assert cli.main(_args(build_dir, out)) == 0
+    name = Corner(scale_job.SAMPLE_SUPPLY).liberty_name
+    assert (out / name / "00_header.lib").is_file() and (out / f"{name}.json").is_file()
+
+
+def test_the_shipped_library_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    shipped = paths.shipped_liberty("typ_1p20V_25C")
+    _refused(_args(build_dir, tmp_path / "out", nominal=shipped), tmp_path / "out", capsys, "never reads the kit")
+
+
+def test_a_parameter_file_of_another_corner_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    data = json.loads(scale_job.params_file(build_dir, "mos_tt", 25.0).read_text())
+    data["corner"] = "mos_ff"
+    other = tmp_path / "subthreshold_mos_ff_25C.json"
+    other.write_text(json.dumps(data))
+    _refused(_args(build_dir, tmp_path / "out", params=other), tmp_path / "out", capsys, "mos_ff")
+
+
+@pytest.mark.parametrize("supply", [min(scale_job.REFERENCE_SUPPLIES) - 0.001, max(scale_job.REFERENCE_SUPPLIES) + 0.001])
+def test_a_supply_just_outside_the_domain_is_refused(scaled_libraries, build_dir, tmp_path, capsys, supply):
+    _refused(_args(build_dir, tmp_path / "out", supply=supply), tmp_path / "out", capsys, "outside scale's domain")
+
+
+def test_a_garbled_parameter_file_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(scale_job.params_file(build_dir, "mos_tt", 25.0).read_text()[:-200])
+    _refused(_args(build_dir, tmp_path / "out", params=garbled), tmp_path / "out", capsys, "cannot read")
+
+
+def test_one_reference_alone_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    one = scale_job.reference_paths(build_dir)[:1]
+    _refused(_args(build_dir, tmp_path / "out", refs=one), tmp_path / "out", capsys, "at least two references")

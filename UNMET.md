@@ -9,14 +9,13 @@ it holds a row.
   scaled. Only sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 are. Non-unate arcs (mux2 select,
   xor2), which the arc derivation rejects today, are not built; scale models single-stage cells
   only (a two-stage cell's inner stage is refused).
-- scale's timing in `make bench` (the whole library against `characterise` at the same supply,
-  and the references' one-off cost in CPU seconds): not built.
 - Variability study (Vth, L, W Gaussian, 3 sigma = 10 %, seeded, 100 decks; model mean and
   sigma/mu against ngspice Monte Carlo as histograms; model sigma within 30 % of ngspice sigma per
   arc): not built.
 - Kit median for extracted netlists (10 %): not built; only plain netlists are characterised
   (their gate, 25 %, runs).
-- Corners other than cornerMOSlv mos_tt at 25 C: not characterised.
+- Corners other than cornerMOSlv mos_tt at 25 C: not characterised, and not scaled (scale refuses a
+  parameter file of another corner than its nominal library's).
 - SPEF: pisublib writes none yet, so OpenSTA reads none; with no parasitic corners there are no
   corner-RC pairs to compare with the specification's values yet. No derate is set anywhere
   (no set_timing_derate, no ocv tables), so none is compared. What is compared with the shipped

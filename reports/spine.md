@@ -1,6 +1,6 @@
-# pisublib spine report: sg13g2_inv_1 and sg13g2_nand2_1, cornerMOSlv mos_tt, 25 C
+# pisublib spine report: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1, cornerMOSlv mos_tt, 25 C
 
-Made by `make samples` on 2026-12-17 at commit 467c8c6; every figure below comes from that run's
+Made by `make samples` on 2026-12-17 at commit ac89a80; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -8,21 +8,26 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 |---|---|---|---|
 | lint | 1p20V | PASS | no problems |
 | unseen points | 1p20V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.6781 at sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 A input fall delay at (4.851e-10 s, 1.702e-14 F) |
-| entry types | 1p20V | PASS | entry types (30% on capacitances): PASS, worst 0.1091 at sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B rise_capacitance rise (written 3.6971e-15, measured 3.5799e-15, error 3.3%) |
+| entry types | 1p20V | PASS | entry types (30% on capacitances): PASS, worst 0.1678 at sg13g2_pisublib_tt_1p20V_25C sg13g2_nor2_1/A fall_capacitance fall (written 2.8045e-15, measured 2.67e-15, error 5.0%) |
 | OpenSTA reads Liberty and SDF | 1p20V | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
-| Yosys maps the adder, proved equal to the RTL | 1p20V | PASS | 20 sg13g2_inv_1, 28 sg13g2_nand2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| Yosys maps the adder, proved equal to the RTL | 1p20V | PASS | 13 sg13g2_inv_1, 12 sg13g2_nand2_1, 26 sg13g2_nor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
 | lint | 0p30V | PASS | no problems |
 | unseen points | 0p30V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.5136 at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (6.085e-06 s, 5.572e-15 F) |
-| entry types | 0p30V | PASS | entry types (30% on capacitances): PASS, worst 0.1289 at sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A fall_capacitance fall (written 3.1809e-15, measured 3.0625e-15, error 3.9%) |
+| entry types | 0p30V | PASS | entry types (30% on capacitances): PASS, worst 0.366 at sg13g2_pisublib_tt_0p30V_25C sg13g2_nor2_1/A fall_capacitance fall (written 2.3846e-15, measured 2.1487e-15, error 11.0%) |
 | OpenSTA reads Liberty and SDF | 0p30V | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
-| Yosys maps the adder, proved equal to the RTL | 0p30V | PASS | 20 sg13g2_inv_1, 28 sg13g2_nand2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
-| timed paths | both supplies | PASS | worst 6.93 % at ('chain', '0p30V', 'fall') |
-| kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.06315 at sg13g2_inv_1 A->Y fall_transition |
-| layout vs netlist | kit GDS | PASS | 4 cells of 2 written libraries match the netlist characterised |
-| device playback | five corners | PASS | 58 device sets; worst 3.87% (sg13_lv_nmos W0.74u L0.143u ng1 at mos_ff, at Vgs/Vds/Vsb (0.3, 0.29, 0.0)) |
+| Yosys maps the adder, proved equal to the RTL | 0p30V | PASS | 13 sg13g2_inv_1, 12 sg13g2_nand2_1, 26 sg13g2_nor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| timed paths | both supplies | PASS | worst 9.38 % at ('chain', '1p20V', 'fall') |
+| kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.06839 at sg13g2_nor2_1 B->Y fall_transition |
+| layout vs netlist | kit GDS | PASS | 6 cells of 2 written libraries match the netlist characterised |
+| device playback | five corners | PASS | 44 device sets; worst 4.84% (sg13_lv_pmos W0.84u L0.13u ng1 at mos_tt, at Vgs/Vds/Vsb (0.11, 0.3, 0.075)) |
 | stack nodes (reported, not gated) | mos_tt | PASS | 18 rows: simulated stack nodes and the closed forms of Eqs. (11) and (16) |
-| parameter checks | five corners | PASS | parameter checks: PASS, 290 rows |
+| parameter checks | five corners | PASS | parameter checks: PASS, 220 rows |
 | corner order | five corners | PASS | ff above tt above ss for both devices; sf and fs slow and fast on the right device |
+| scale: unseen supplies | 0.22, 0.25, 0.28 V | PASS | 0.22 V worst 0.925 of the bound; 0.25 V worst 0.951 of the bound; 0.28 V worst 0.649 of the bound |
+| lint | 0p25V scaled | PASS | no problems |
+| OpenSTA reads Liberty and SDF | 0p25V_scaled | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain_inv_nand2.sdf written and annotating the path, read back on 2 edges) |
+| Yosys maps the adder, proved equal to the RTL | 0p25V_scaled | PASS | 13 sg13g2_inv_1, 12 sg13g2_nand2_1, 26 sg13g2_nor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| timed paths (scaled) | 0p25V | PASS | worst 7.13 % at ('chain_inv_nand2', '0p25V', 'rise') over chain_inv_nand2 |
 
 ## Index grids
 The specification asks that the index grids match the shipped header's. Each written template holds
@@ -40,7 +45,7 @@ alone gives at those points in this run.
   - index_1 (ns): 0.0186, 0.04239*, 0.06399*, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
   - index_2 (fF): 1, 2.199*, 4.837*, 10.64*, 23.4, 39, 64.8, 108, 180, 300
 - Round 1 inserted 0.04239 ns into index_1
-  (interval 0.0186 to 0.0966): sg13g2_inv_1 A input fall delay at (4.239e-11 s, 1e-15 F): interpolated 2.548e-11, run 2.798e-11, error 8.94 % (2.50 of half the bound).
+  (interval 0.0186 to 0.0966): sg13g2_nor2_1 B input fall transition at (4.239e-11 s, 1e-15 F): interpolated 3.332e-11, run 3.007e-11, error 10.80 % (3.25 of half the bound).
 - Round 1 inserted 4.837 fF into index_2
   (interval 1 to 23.4): sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
 - Round 2 inserted 0.06399 ns into index_1
@@ -51,20 +56,20 @@ alone gives at those points in this run.
   (interval 1 to 4.837): sg13g2_inv_1 A input fall delay at (2.507e-09 s, 2.199e-15 F): interpolated 1.36e-10, run 1.405e-10, error 3.25 % (1.30 of half the bound).
 - After the last round no training point missed half the bound.
 - Round 1, on the shipped grid: worst training-point error 17.30 %: sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
-- Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 78 misses; round 2 on a 8x8 grid, 112 training points an arc and edge, 77 misses; round 3 on a 9x10 grid, 161 training points an arc and edge, 0 misses.
+- Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 126 misses; round 2 on a 8x8 grid, 112 training points an arc and edge, 115 misses; round 3 on a 9x10 grid, 161 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped grid alone (round 1's node sweep) 294 points, 599 transients, 27.0 CPU s;
-  with refinement: domain probe 54 points, 9.8 CPU s;
-  refinement rounds 1506 points, 139.1 CPU s;
-  final sweep 540 points, 1091 transients, 53.0 CPU s.
+  the shipped grid alone (round 1's node sweep) 490 points, 999 transients, 64.5 CPU s;
+  with refinement: domain probe 90 points, 21.9 CPU s;
+  refinement rounds 2510 points, 323.9 CPU s;
+  final sweep 900 points, 1819 transients, 108.9 CPU s.
 
 ### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
 - Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
-- Template TIMING_DELAY_16x12_0p30V, 16 x 12 (* inserted by this run):
+- Template TIMING_DELAY_16x13_0p30V, 16 x 13 (* inserted by this run):
   - index_1 (ns): 74.4, 112.3*, 169.6*, 256*, 386.4, 518.6*, 696, 957.6*, 1317.6, 1838*, 2563.2, 3599*, 5052, 7118*, 8449*, 10029.6
-  - index_2 (fF): 1, 2.199*, 2.955*, 3.972*, 7.173*, 12.96*, 23.4, 39, 64.8, 108, 180, 300
+  - index_2 (fF): 1, 1.483*, 2.199*, 2.955*, 3.972*, 7.173*, 12.96*, 23.4, 39, 64.8, 108, 180, 300
 - Round 1 inserted 169.6 ns into index_1
-  (interval 74.4 to 386.4): sg13g2_inv_1 A input rise transition at (1.696e-07 s, 2.199e-15 F): interpolated 6.301e-08, run 5.158e-08, error 22.16 % (8.87 of half the bound).
+  (interval 74.4 to 386.4): sg13g2_nor2_1 B input rise transition at (1.696e-07 s, 1.483e-15 F): interpolated 6.323e-08, run 5.17e-08, error 22.30 % (8.92 of half the bound).
 - Round 1 inserted 7118 ns into index_1
   (interval 5052 to 10029.6): sg13g2_inv_1 A input fall delay at (7.118e-06 s, 2.199e-15 F): interpolated 2.037e-07, run 2.219e-07, error 8.23 % (3.29 of half the bound).
 - Round 1 inserted 3599 ns into index_1
@@ -80,7 +85,7 @@ alone gives at those points in this run.
 - Round 2 inserted 112.3 ns into index_1
   (interval 74.4 to 169.6): sg13g2_nand2_1 A input fall transition at (1.123e-07 s, 2.199e-15 F): interpolated 3.11e-08, run 2.879e-08, error 8.02 % (3.21 of half the bound).
 - Round 2 inserted 256 ns into index_1
-  (interval 169.6 to 386.4): sg13g2_nand2_1 B input fall transition at (2.56e-07 s, 7.173e-15 F): interpolated 7.502e-08, run 7.076e-08, error 6.01 % (2.41 of half the bound).
+  (interval 169.6 to 386.4): sg13g2_nor2_1 A input fall transition at (2.56e-07 s, 2.199e-15 F): interpolated 5.995e-08, run 5.609e-08, error 6.88 % (2.75 of half the bound).
 - Round 2 inserted 8449 ns into index_1
   (interval 7118 to 10029.6): sg13g2_inv_1 A input fall delay at (8.449e-06 s, 2.199e-15 F): interpolated 1.319e-07, run 1.367e-07, error 3.52 % (1.41 of half the bound).
 - Round 2 inserted 3.972 fF into index_2
@@ -91,14 +96,15 @@ alone gives at those points in this run.
   (interval 2.199 to 3.972): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 2.955e-15 F): interpolated 1.529e-07, run 1.597e-07, error 4.27 % (1.71 of half the bound).
 - Inserted 2.199 fF into index_2 as the declared load floor of sg13g2_inv_1 (below).
 - Inserted 2.199 fF into index_2 as the declared load floor of sg13g2_nand2_1 (below).
+- Inserted 1.483 fF into index_2 as the declared load floor of sg13g2_nor2_1 (below).
 - After the last round no training point missed half the bound.
 - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 31.52 %: sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.219e-07, run 7.621e-07, error 31.52 % (12.61 of half the bound).
-- Rounds: round 1 on a 7x8 grid, 84 training points an arc and edge, 121 misses; round 2 on a 13x9 grid, 187 training points an arc and edge, 134 misses; round 3 on a 16x11 grid, 294 training points an arc and edge, 2 misses; round 4 on a 16x12 grid, 325 training points an arc and edge, 0 misses.
+- Rounds: round 1 on a 7x9 grid, 97 training points an arc and edge, 212 misses; round 2 on a 13x10 grid, 212 training points an arc and edge, 218 misses; round 3 on a 16x12 grid, 325 training points an arc and edge, 2 misses; round 4 on a 16x13 grid, 356 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 336 points, 683 transients, 33.7 CPU s;
-  with refinement: domain probe 54 points, 9.8 CPU s;
-  refinement rounds 3102 points, 288.5 CPU s;
-  final sweep 1152 points, 2315 transients, 104.2 CPU s.
+  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 630 points, 1279 transients, 71.4 CPU s;
+  with refinement: domain probe 90 points, 16.4 CPU s;
+  refinement rounds 5454 points, 590.9 CPU s;
+  final sweep 2080 points, 4179 transients, 215.7 CPU s.
 
 ## Declared load floors (min_capacitance)
 At a supply below threshold, a slow input and a light load give delays that change sign (the output
@@ -109,98 +115,120 @@ which they all are (measured by this run's domain probe). The unseen-points gate
 up; the points below it are run and each miss stands on the unmet list.
 - sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/Y: min_capacitance 1 fF.
 - sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nor2_1/Y: min_capacitance 1 fF.
 - sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1/Y: min_capacitance 2.199 fF.
 - sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/Y: min_capacitance 2.199 fF.
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nor2_1/Y: min_capacitance 1.483 fF.
   - sg13g2_inv_1 A input rise at 10029.6 ns: delay 2104.1 ns at 1.483 fF, 2235.14 ns at 2.199 fF.
   - sg13g2_inv_1 A input fall at 10029.6 ns: delay -114.787 ns at 1.483 fF, 24.9779 ns at 2.199 fF.
   - sg13g2_nand2_1 A input rise at 10029.6 ns: delay 2383.21 ns at 1.483 fF, 2504.18 ns at 2.199 fF.
   - sg13g2_nand2_1 A input fall at 10029.6 ns: delay -0.383286 ns at 1.483 fF, 125.929 ns at 2.199 fF.
   - sg13g2_nand2_1 B input rise at 10029.6 ns: delay 2791.27 ns at 1.483 fF, 2921.81 ns at 2.199 fF.
   - sg13g2_nand2_1 B input fall at 10029.6 ns: delay 160.239 ns at 1.483 fF, 278.646 ns at 2.199 fF.
+  - sg13g2_nor2_1 A input rise at 10029.6 ns: delay 2384.77 ns at 1 fF, 2460.58 ns at 1.483 fF.
+  - sg13g2_nor2_1 A input fall at 10029.6 ns: delay 200.498 ns at 1 fF, 294.678 ns at 1.483 fF.
+  - sg13g2_nor2_1 B input rise at 10029.6 ns: delay 2130.71 ns at 1 fF, 2217.95 ns at 1.483 fF.
+  - sg13g2_nor2_1 B input fall at 10029.6 ns: delay -28.0177 ns at 1 fF, 65.46 ns at 1.483 fF.
 
 ## Kit median (1.20 V against the shipped typical corner at the 49 shipped nodes of every table)
-- cell_rise: median error 3.8 % over every table of the type (limit 25 %)
-- cell_fall: median error 4.3 % over every table of the type (limit 25 %)
-- rise_transition: median error 4.1 % over every table of the type (limit 25 %)
-- fall_transition: median error 4.1 % over every table of the type (limit 25 %)
-- Each table's own median is judged against the same limit: 12 tables, greatest 6.3 %.
+- cell_rise: median error 3.1 % over every table of the type (limit 25 %)
+- cell_fall: median error 4.5 % over every table of the type (limit 25 %)
+- rise_transition: median error 3.3 % over every table of the type (limit 25 %)
+- fall_transition: median error 4.7 % over every table of the type (limit 25 %)
+- Each table's own median is judged against the same limit: 20 tables, greatest 6.8 %.
 
 ## Unseen points
 Direct runs (an ngspice deck of the check's own, measured by `.meas`) at the gate's fixed positions:
 at least one point in every interval of each axis of the refined grid, the four corner cells among
 them, at fractions that neither the refinement pass nor the leave-out check ran.
-- 1p20V: 204 gated comparisons over 12 tables (17 to 17 a table); worst error 4.13 % (0.68 of the bound, at sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 A input fall delay at (4.851e-10 s, 1.702e-14 F)).
-  - Inside the shipped first load interval (1 fF to 23.4 fF): 96 comparisons, worst 4.13 %.
+- 1p20V: 340 gated comparisons over 20 tables (17 to 17 a table); worst error 4.89 % (0.68 of the bound, at sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1 A input fall delay at (4.851e-10 s, 1.702e-14 F)).
+  - Inside the shipped first load interval (1 fF to 23.4 fF): 160 comparisons, worst 4.89 %.
   - Below the declared floors: no point (no floor above the grid's first load).
-  - At 4 grid nodes (48 comparisons) the same decks agree with the tables within 0.012 % (0.0255 ps at most).
-- 0p30V: 384 gated comparisons over 12 tables (32 to 32 a table); worst error 2.57 % (0.51 of the bound, at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (6.085e-06 s, 5.572e-15 F)).
-  - Inside the shipped first load interval (1 fF to 23.4 fF): 192 comparisons, worst 2.57 %.
-  - Below the declared floors: 180 comparisons, 2 miss, worst 29.66 % (each miss on the unmet list).
-  - At 4 grid nodes (48 comparisons) the same decks agree with the tables within 0.011 % (91.2 ps at most).
+  - At 4 grid nodes (80 comparisons) the same decks agree with the tables within 0.013 % (0.0338 ps at most).
+- 0p30V: 632 gated comparisons over 20 tables (31 to 32 a table); worst error 2.57 % (0.51 of the bound, at sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (6.085e-06 s, 5.572e-15 F)).
+  - Inside the shipped first load interval (1 fF to 23.4 fF): 320 comparisons, worst 2.57 %.
+  - Below the declared floors: 480 comparisons, 2 miss, worst 6.67 % (each miss on the unmet list).
+  - At 4 grid nodes (80 comparisons) the same decks agree with the tables within 0.020 % (91.2 ps at most).
 
 ## Pin capacitance (written, from the transient sweeps' input charge)
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/A: rise 3.75 fF, fall 3.751 fF
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/A: rise 3.752 fF, fall 3.751 fF
-- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B: rise 3.697 fF, fall 3.615 fF
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1/A: rise 3.179 fF, fall 3.181 fF
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A: rise 3.181 fF, fall 3.181 fF
-- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/B: rise 3.097 fF, fall 3.036 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/A: rise 2.807 fF, fall 2.708 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/A: rise 2.776 fF, fall 2.696 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nand2_1/B: rise 2.893 fF, fall 2.696 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nor2_1/A: rise 2.794 fF, fall 2.804 fF
+- sg13g2_pisublib_tt_1p20V_25C sg13g2_nor2_1/B: rise 2.781 fF, fall 2.638 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1/A: rise 2.207 fF, fall 2.311 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/A: rise 2.201 fF, fall 2.298 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1/B: rise 2.27 fF, fall 2.279 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nor2_1/A: rise 2.207 fF, fall 2.385 fF
+- sg13g2_pisublib_tt_0p30V_25C sg13g2_nor2_1/B: rise 2.205 fF, fall 2.289 fF
 
 ## Timed paths
 Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; limit 10 %; error = (OpenSTA - ngspice) / ngspice.
 
 | path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |
 |---|---|---|---|---|---|---|
-| chain | 1p20V | rise | fall | 2.5316e-10 | 2.4758e-10 | +2.26 % |
-| chain | 1p20V | fall | rise | 3.1533e-10 | 3.0489e-10 | +3.43 % |
-| adder_carry | 1p20V | rise | rise | 5.3934e-10 | 5.3351e-10 | +1.09 % |
-| adder_carry | 1p20V | fall | fall | 5.3715e-10 | 5.3443e-10 | +0.51 % |
-| chain | 0p30V | rise | fall | 1.2801e-06 | 1.2497e-06 | +2.43 % |
-| chain | 0p30V | fall | rise | 1.436e-06 | 1.343e-06 | +6.93 % |
-| adder_carry | 0p30V | rise | rise | 2.562e-06 | 2.4954e-06 | +2.67 % |
-| adder_carry | 0p30V | fall | fall | 2.2877e-06 | 2.1996e-06 | +4.00 % |
+| chain | 1p20V | rise | fall | 3.9069e-10 | 4.3033e-10 | -9.21 % |
+| chain | 1p20V | fall | rise | 3.8213e-10 | 4.2168e-10 | -9.38 % |
+| adder_carry | 1p20V | rise | rise | 4.0616e-10 | 4.307e-10 | -5.70 % |
+| adder_carry | 1p20V | fall | fall | 4.1442e-10 | 4.4091e-10 | -6.01 % |
+| chain | 0p30V | rise | fall | 1.4819e-06 | 1.6203e-06 | -8.54 % |
+| chain | 0p30V | fall | rise | 1.5263e-06 | 1.6569e-06 | -7.88 % |
+| adder_carry | 0p30V | rise | rise | 1.9131e-06 | 2.046e-06 | -6.50 % |
+| adder_carry | 0p30V | fall | fall | 1.8842e-06 | 1.9075e-06 | -1.22 % |
 
 ## Device extractor (sub-threshold parameters, five corners)
 `pisublib extract` at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs, 25 C: ngspice sweeps of every sg13_lv_nmos and
 sg13_lv_pmos size of the specification's six cells and of L at 0.9 and 1.1 times 0.13 um, one ngspice
-session a corner. Model: I = I0 exp((Vgs - Vth0 - gamma Vsb + eta Vds) / (m Vt)) (1 - exp(-Vds / Vt)); magnitudes of voltages and current for the PMOS (the reference paper on sub-threshold delay variability of NMOS and PMOS stacks, section 2.1, Eqs. (2) and (7)). Vth0: maximum-transconductance extrapolation of Id-Vg at |Vds| = 50 mV, Vgs 0 to 1.2 V in 10 mV steps: the tangent at the greatest gm meets zero current at Vgs0; Vth0 = Vgs0 - Vds / 2. Fit: scipy.optimize.least_squares (Levenberg-Marquardt) on ln(Id) of I0, m, eta and gamma, Vth0 held at its criterion. Box (magnitudes):
-Vgs 0.1-0.3 V, Vds 0.06-0.3 V, Vsb 0.0-0.1 V; fit at Vsb 0.0, 0.05, 0.1 V.
-The leave-out check plays each set back at 497-497 points; the gate at 723-723 other points
+session a corner. Model: I = I0 exp((Vgs - Vth0 - gamma Vsb + eta Vds) / (m Vt)) (1 - exp(-Vds / Vt)); magnitudes of voltages and current for the PMOS (the reference paper on sub-threshold delay variability of NMOS and PMOS stacks, section 2.1, Eqs. (2) and (7)). Vth0: maximum-transconductance extrapolation of Id-Vg at |Vds| = 50 mV, Vgs 0 to 1.2 V in 10 mV steps: the tangent at the greatest gm meets zero current at Vgs0; Vth0 = Vgs0 - Vds / 2. Fit: least squares on ln(Id) of I0, m, eta and gamma (linear in ln I0, 1/(m Vt), gamma/(m Vt), eta/(m Vt)), Vth0 held at its criterion, bounded: every fit point's error within 4.5%, or within the least worst error the form reaches at the fit points (scipy.optimize.linprog, HiGHS) when that is more; a primal active set solves the bounded least squares. Box (magnitudes):
+Vgs 0.05-0.3 V, Vds 0.01-0.3 V, Vsb 0.0-0.1 V; fit at Vsb 0.0, 0.05, 0.1 V.
+The leave-out check plays each set back at 5433-5433 points; the gate at 7794-7794 other points
 (every set), bound 5.00 %.
 
 | corner | sets written | left out | worst at the gate's points | median of the sets' medians |
 |---|---|---|---|---|
-| mos_tt | 13 | 0 | 3.55 % | 0.57 % |
-| mos_ss | 13 | 0 | 3.68 % | 0.48 % |
-| mos_ff | 6 | 7 | 3.87 % | 0.82 % |
-| mos_sf | 13 | 0 | 3.60 % | 0.72 % |
-| mos_fs | 13 | 0 | 3.47 % | 0.49 % |
+| mos_tt | 13 | 0 | 4.84 % | 1.25 % |
+| mos_ss | 7 | 6 | 4.29 % | 0.69 % |
+| mos_ff | 5 | 8 | 4.38 % | 1.31 % |
+| mos_sf | 6 | 7 | 4.33 % | 1.94 % |
+| mos_fs | 13 | 0 | 4.43 % | 0.86 % |
 
 Parameters of the cells' main sizes (gate playback worst / median):
 
 | corner | device | I0 (A) | m | Vth0 (V) | eta | gamma | gate worst / median |
 |---|---|---|---|---|---|---|---|
-| mos_tt | sg13_lv_nmos W0.74u L0.13u ng1 | 1.127e-05 | 1.421 | 0.553 | 0.0860 | 0.1490 | 3.38 % / 0.64 % |
-| mos_tt | sg13_lv_pmos W1.12u L0.13u ng1 | 2.708e-06 | 1.488 | 0.469 | 0.0462 | 0.1815 | 2.84 % / 0.54 % |
-| mos_ss | sg13_lv_nmos W0.74u L0.13u ng1 | 1.32e-05 | 1.293 | 0.611 | 0.0752 | 0.1447 | 3.63 % / 0.64 % |
-| mos_ss | sg13_lv_pmos W1.12u L0.13u ng1 | 2.161e-06 | 1.390 | 0.534 | 0.0429 | 0.1786 | 2.76 % / 0.47 % |
-| mos_ff | sg13_lv_nmos W0.74u L0.13u ng1 | 8.402e-06 | 1.463 | 0.483 | 0.0880 | 0.1469 | 2.91 % / 0.82 % |
-| mos_sf | sg13_lv_nmos W0.74u L0.13u ng1 | 1.218e-05 | 1.357 | 0.582 | 0.0805 | 0.1470 | 3.53 % / 0.65 % |
-| mos_sf | sg13_lv_pmos W1.12u L0.13u ng1 | 3.26e-06 | 1.535 | 0.444 | 0.0481 | 0.1820 | 3.21 % / 0.75 % |
-| mos_fs | sg13_lv_nmos W0.74u L0.13u ng1 | 9.733e-06 | 1.441 | 0.518 | 0.0870 | 0.1481 | 3.20 % / 0.69 % |
-| mos_fs | sg13_lv_pmos W1.12u L0.13u ng1 | 2.429e-06 | 1.439 | 0.502 | 0.0444 | 0.1802 | 2.83 % / 0.48 % |
+| mos_tt | sg13_lv_nmos W0.74u L0.13u ng1 | 1.105e-05 | 1.426 | 0.553 | 0.0856 | 0.1535 | 4.36 % / 1.20 % |
+| mos_tt | sg13_lv_pmos W1.12u L0.13u ng1 | 2.558e-06 | 1.494 | 0.469 | 0.0544 | 0.1853 | 4.57 % / 1.30 % |
+| mos_ss | sg13_lv_pmos W1.12u L0.13u ng1 | 2.11e-06 | 1.393 | 0.534 | 0.0445 | 0.1827 | 4.17 % / 0.69 % |
+| mos_ff | sg13_lv_nmos W0.74u L0.13u ng1 | 8.077e-06 | 1.469 | 0.483 | 0.0880 | 0.1462 | 4.32 % / 1.31 % |
+| mos_sf | sg13_lv_nmos W0.74u L0.13u ng1 | 1.206e-05 | 1.362 | 0.582 | 0.0780 | 0.1512 | 4.30 % / 1.94 % |
+| mos_fs | sg13_lv_nmos W0.74u L0.13u ng1 | 9.531e-06 | 1.446 | 0.518 | 0.0875 | 0.1531 | 4.30 % / 0.94 % |
+| mos_fs | sg13_lv_pmos W1.12u L0.13u ng1 | 2.362e-06 | 1.442 | 0.502 | 0.0478 | 0.1850 | 4.28 % / 0.76 % |
 
 I0 against W/L (the paper's Eq. (4): I0 proportional to W/L), sizes at L 0.13 um, greatest deviation
-of I0/(W/L) from its mean over the sizes: mos_tt sg13_lv_nmos 5.52 % (4 sizes); mos_tt sg13_lv_pmos 2.83 % (5 sizes); mos_ss sg13_lv_nmos 5.98 % (4 sizes); mos_ss sg13_lv_pmos 2.73 % (5 sizes); mos_ff sg13_lv_nmos 5.06 % (4 sizes); mos_sf sg13_lv_nmos 5.74 % (4 sizes); mos_sf sg13_lv_pmos 2.84 % (5 sizes); mos_fs sg13_lv_nmos 5.31 % (4 sizes); mos_fs sg13_lv_pmos 2.88 % (5 sizes).
+of I0/(W/L) from its mean over the sizes: mos_tt sg13_lv_nmos 5.38 % (4 sizes); mos_tt sg13_lv_pmos 2.56 % (5 sizes); mos_ss sg13_lv_pmos 2.57 % (5 sizes); mos_ff sg13_lv_nmos 4.75 % (4 sizes); mos_sf sg13_lv_nmos 5.55 % (4 sizes); mos_fs sg13_lv_nmos 5.20 % (4 sizes); mos_fs sg13_lv_pmos 2.71 % (5 sizes).
 
 Left out (each on the unmet list):
-- sg13_lv_pmos W0.84u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.01% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- sg13_lv_pmos W1u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.99% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- sg13_lv_pmos W1.12u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- sg13_lv_pmos W3.36u L0.13u ng3 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- sg13_lv_pmos W8.96u L0.13u ng8 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- sg13_lv_pmos W1.12u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.70% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- sg13_lv_pmos W1.12u L0.143u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.31% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13_lv_nmos W0.55u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.42% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- sg13_lv_nmos W0.74u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- sg13_lv_nmos W2.22u L0.13u ng3 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- sg13_lv_nmos W5.92u L0.13u ng8 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- sg13_lv_nmos W0.74u L0.117u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.23% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- sg13_lv_nmos W0.74u L0.143u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.52% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- sg13_lv_pmos W0.84u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.82% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.69% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1.12u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.61% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W3.36u L0.13u ng3 at mos_ff, 25 C: left out of the parameter file, worst error 8.61% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W8.96u L0.13u ng8 at mos_ff, 25 C: left out of the parameter file, worst error 8.61% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_nmos W0.74u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.03% (bound 5%) at Vgs/Vds/Vsb (0.115, 0.01, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1.12u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.57% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1.12u L0.143u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.72% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W0.84u L0.13u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 6.12% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.01, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1u L0.13u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.95% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1.12u L0.13u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W3.36u L0.13u ng3 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W8.96u L0.13u ng8 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1.12u L0.117u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.89% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.01, 0.1) V over 5433 leave-out check points
+- sg13_lv_pmos W1.12u L0.143u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.79% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
 
 ## Stack-node closed forms (reported, not gated)
 The specification, paragraph 'How we will know it works': the Vx closed form is reported against the
@@ -213,18 +241,18 @@ the simulated node voltage.
 
 | VDD (V) | condition | simulated (mV) | closed form (mV) | closed - simulated (mV) | relative | below VDD, simulated / closed form (mV) |
 |---|---|---|---|---|---|---|
-| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 25.8 | 24.6 | -1.2 | -4.7 % | - |
-| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 28.0 | 26.5 | -1.5 | -5.4 % | - |
-| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 30.3 | 28.5 | -1.8 | -6.0 % | - |
-| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 32.7 | 30.5 | -2.2 | -6.7 % | - |
-| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 35.7 | 32.7 | -3.0 | -8.4 % | - |
-| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 191.9 | 74.1 | -117.8 | -61.4 % | - |
-| 0.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 176.3 | 192.7 | +16.5 | +9.3 % | 23.7 / 7.3 |
-| 0.25 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 225.3 | 240.9 | +15.7 | +7.0 % | 24.7 / 9.1 |
-| 0.30 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 274.1 | 289.1 | +15.0 | +5.5 % | 25.9 / 10.9 |
-| 0.35 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 322.3 | 337.3 | +15.0 | +4.7 % | 27.7 / 12.7 |
-| 0.40 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 368.9 | 385.5 | +16.6 | +4.5 % | 31.1 / 14.5 |
-| 1.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 972.0 | 1156.5 | +184.5 | +19.0 % | 228.0 / 43.5 |
+| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 25.8 | 24.5 | -1.3 | -5.0 % | - |
+| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 28.0 | 26.4 | -1.6 | -5.7 % | - |
+| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 30.3 | 28.4 | -1.9 | -6.3 % | - |
+| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 32.7 | 30.4 | -2.3 | -7.1 % | - |
+| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 35.7 | 32.5 | -3.1 | -8.8 % | - |
+| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 191.9 | 73.6 | -118.4 | -61.7 % | - |
+| 0.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 176.3 | 191.6 | +15.3 | +8.7 % | 23.7 / 8.4 |
+| 0.25 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 225.3 | 239.5 | +14.2 | +6.3 % | 24.7 / 10.5 |
+| 0.30 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 274.1 | 287.4 | +13.3 | +4.9 % | 25.9 / 12.6 |
+| 0.35 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 322.3 | 335.3 | +13.0 | +4.0 % | 27.7 / 14.7 |
+| 0.40 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 368.9 | 383.2 | +14.3 | +3.9 % | 31.1 / 16.8 |
+| 1.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 972.0 | 1149.6 | +177.6 | +18.3 % | 228.0 / 50.4 |
 | 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 25.2 | none applies | - | - | - |
 | 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 27.0 | none applies | - | - | - |
 | 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 28.7 | none applies | - | - | - |
@@ -232,10 +260,36 @@ the simulated node voltage.
 | 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 31.9 | none applies | - | - | - |
 | 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 49.0 | none applies | - | - | - |
 
-## Liberty reading speed (Liberty reading benchmark, 2026-12-17T21:00:01Z, commit 467c8c6)
+## scale: the written form and the specification's form at unseen supplies
+References: 0.2, 0.3 V. Leave-out check at 0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28 V (two position lists); gate at 0.22, 0.25, 0.28 V (the gate's positions). Error = |model - ngspice| / ngspice at the gate's direct runs; bound 5 % or 2 ps.
+
+| arc class | quantity | written form: worst (of the bound) | specification's form: K | worst | points past the bound |
+|---|---|---|---|---|---|
+| one of two parallel NMOS | delay | 2.55 % (0.51) | 5.857e-08 | 58.0 % | 171 of 192 |
+| one of two parallel NMOS | transition | 4.71 % (0.94) | 4.272e-08 | 17.0 % | 161 of 192 |
+| one of two parallel PMOS | delay | 4.62 % (0.92) | 1.138e-07 | 49.9 % | 157 of 192 |
+| one of two parallel PMOS | transition | 4.71 % (0.94) | 1.046e-07 | 34.4 % | 180 of 192 |
+| single NMOS | delay | 2.51 % (0.50) | 6.117e-08 | 64.0 % | 87 of 96 |
+| single NMOS | transition | 4.76 % (0.95) | 4.377e-08 | 17.9 % | 90 of 96 |
+| single PMOS | delay | 4.23 % (0.85) | 1.172e-07 | 35.4 % | 78 of 96 |
+| single PMOS | transition | 4.47 % (0.89) | 1.051e-07 | 33.9 % | 91 of 96 |
+| two series NMOS | delay | 1.81 % (0.36) | 3.551e-07 | 31.8 % | 174 of 192 |
+| two series NMOS | transition | 3.66 % (0.73) | 2.942e-07 | 14.1 % | 174 of 192 |
+
+The specification's form is not written: it scales the 1.20 V tables, whose shape is not the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the input ramp and change sign at light loads), by one factor a class; its worst lies at one of two parallel NMOS delay: sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A input rise delay at (6.176e-07 s, 2.64e-13 F); one of two parallel NMOS transition: sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B input rise transition at (6.425e-05 s, 5.706e-14 F).
+
+Left out by the leave-out check (each on the unmet list with its error):
+- sg13g2_nor2_1 A input fall delay at 0.23 V: 5.06 %
+- sg13g2_nor2_1 B input fall delay at 0.23 V: 5.09 %
+- sg13g2_nor2_1 A input fall delay at 0.245 V: 5.12 %
+- sg13g2_nor2_1 B input fall delay at 0.245 V: 5.17 %
+- sg13g2_nor2_1 A input fall delay at 0.25 V: 5.06 %
+- sg13g2_nor2_1 B input fall delay at 0.25 V: 5.06 %
+
+## Liberty reading speed (Liberty reading benchmark, 2026-12-17T23:50:24Z, commit ac89a80+dirty)
 Command: `.venv/bin/python bench/liberty_readers.py --out build/reports/bench.json --work build/bench/sta`
 
-Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 3.18 3.53 2.94, at end 2.03 3.17 2.85.
+Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 3.51 4.37 4.12, at end 2.00 3.80 3.94.
 
 Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is the median of a corner's reads in seconds, the total the sum of those medians. OpenSTA's time is read_liberty alone, measured in Tcl; the Python readers' time runs from the path to the tree, the file read included, each read after an untimed gc.collect().
 
@@ -246,28 +300,97 @@ Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is t
 
 | corner | MB | parse_file | read_library | liberty-parser | OpenSTA |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.72 | 0.349 | 0.442 | 1.130 | 0.088 |
-| typ_1p50V_25C | 1.72 | 0.295 | 0.297 | 0.753 | 0.091 |
-| slow_1p08V_125C | 1.72 | 0.236 | 0.297 | 0.744 | 0.060 |
-| slow_1p35V_125C | 1.71 | 0.299 | 0.288 | 0.731 | 0.095 |
-| fast_1p32V_m40C | 1.72 | 0.215 | 0.278 | 0.750 | 0.087 |
-| fast_1p65V_m40C | 1.72 | 0.340 | 0.351 | 0.910 | 0.092 |
-| total (6) |  | 1.734 | 1.955 | 5.018 | 0.513 |
+| typ_1p20V_25C | 1.72 | 0.286 | 0.393 | 1.251 | 0.121 |
+| typ_1p50V_25C | 1.72 | 0.401 | 0.539 | 1.570 | 0.158 |
+| slow_1p08V_125C | 1.72 | 0.287 | 0.392 | 1.272 | 0.093 |
+| slow_1p35V_125C | 1.71 | 0.282 | 0.397 | 1.276 | 0.096 |
+| fast_1p32V_m40C | 1.72 | 0.315 | 0.392 | 1.291 | 0.094 |
+| fast_1p65V_m40C | 1.72 | 0.275 | 0.375 | 1.239 | 0.091 |
+| total (6) |  | 1.847 | 2.488 | 7.898 | 0.652 |
 
-- ratio liberty-parser/parse_file (totals): 2.89
-- ratio parse_file/OpenSTA (totals): 3.38
-- ratio liberty-parser/read_library (totals): 2.57
-- ratio read_library/OpenSTA (totals): 3.81
+- ratio liberty-parser/parse_file (totals): 4.28
+- ratio parse_file/OpenSTA (totals): 2.83
+- ratio liberty-parser/read_library (totals): 3.17
+- ratio read_library/OpenSTA (totals): 3.82
 - round trip of parse_file (parse, write_text, parse_text, compare): kept on 6/6 corners
-- goal (liberty-parser/parse_file >= 2 with the round trip kept): MET in this run (liberty-parser/parse_file = 2.89)
+- goal (liberty-parser/parse_file >= 2 with the round trip kept): MET in this run (liberty-parser/parse_file = 4.28)
+
+## scale's speed (run of 2026-12-17 23:51 UTC, supply 0.25 V, 3 cells)
+- scale: 0.129 CPU s (median of 5; wall 0.129 s), reading its inputs included
+- characterise at the same supply on the same grid: 207.4 ngspice CPU s (2080 points; wall 34.8 s on 8 workers)
+- characterise over scale: 1611 (goal at least 1000)
+- the references, once: 0.2 V 219.7 CPU s (2340 points), 0.3 V 226.5 CPU s (2340 points)
 
 ## Measured misses of this run (each stands on the unmet list)
-- unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (9.555e-06 s, 1.36e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
-- unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_nand2_1 A input fall delay at (9.555e-06 s, 1.36e-15 F): error 29.7 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
-- device playback (five corners): sg13_lv_pmos W0.84u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.01% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- device playback (five corners): sg13_lv_pmos W1u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.99% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- device playback (five corners): sg13_lv_pmos W1.12u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- device playback (five corners): sg13_lv_pmos W3.36u L0.13u ng3 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- device playback (five corners): sg13_lv_pmos W8.96u L0.13u ng8 at mos_ff, 25 C: left out of the parameter file, worst error 5.98% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- device playback (five corners): sg13_lv_pmos W1.12u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.70% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
-- device playback (five corners): sg13_lv_pmos W1.12u L0.143u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 6.31% (bound 5%) at Vgs/Vds/Vsb (0.3, 0.06, 0.025) V over 497 leave-out check points
+- sg13g2_pisublib_tt_0p23V_25C sg13g2_nor2_1 pin A input fall (output rise) delay at (2.571e+04 ns, 79.92 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
+- sg13g2_pisublib_tt_0p23V_25C sg13g2_nor2_1 pin B input fall (output rise) delay at (2.53e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
+- sg13g2_pisublib_tt_0p245V_25C sg13g2_nor2_1 pin A input fall (output rise) delay at (1.756e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
+- sg13g2_pisublib_tt_0p245V_25C sg13g2_nor2_1 pin B input fall (output rise) delay at (1.756e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
+- sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 pin A input fall (output rise) delay at (1.578e+04 ns, 79.92 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
+- sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 pin B input fall (output rise) delay at (1.553e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
+- unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (8.05e-06 s, 1.145e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
+- unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A input fall delay at (9.555e-06 s, 1.698e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
+- device playback (five corners): sg13_lv_nmos W0.55u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.42% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_nmos W0.74u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_nmos W2.22u L0.13u ng3 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_nmos W5.92u L0.13u ng8 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_nmos W0.74u L0.117u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.23% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_nmos W0.74u L0.143u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.52% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W0.84u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.82% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.69% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.13u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.61% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W3.36u L0.13u ng3 at mos_ff, 25 C: left out of the parameter file, worst error 8.61% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W8.96u L0.13u ng8 at mos_ff, 25 C: left out of the parameter file, worst error 8.61% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_nmos W0.74u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 5.03% (bound 5%) at Vgs/Vds/Vsb (0.115, 0.01, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.117u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.57% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.143u ng1 at mos_ff, 25 C: left out of the parameter file, worst error 8.72% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W0.84u L0.13u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 6.12% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.01, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1u L0.13u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.95% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.13u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W3.36u L0.13u ng3 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W8.96u L0.13u ng8 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.117u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.89% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.01, 0.1) V over 5433 leave-out check points
+- device playback (five corners): sg13_lv_pmos W1.12u L0.143u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.79% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (8.71e-06 s, 1.145e-15 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (1.061e-05 s, 1.338e-15 F): error 11.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (1.585e-05 s, 1.841e-15 F): error 19.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (2.368e-05 s, 2.426e-15 F): error 7.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (2.905e-05 s, 3.667e-15 F): error 7.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (3.324e-05 s, 4.932e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (4.084e-05 s, 6.213e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A input fall delay at (5.605e-05 s, 1.007e-14 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A input fall delay at (1.585e-05 s, 1.841e-15 F): error 10.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B input fall delay at (6.653e-05 s, 1.818e-14 F): error 15.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (7.645e-06 s, 1.841e-15 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (1.142e-05 s, 2.426e-15 F): error 17.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (1.402e-05 s, 3.667e-15 F): error 13.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (1.604e-05 s, 4.932e-15 F): error 7.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (2.114e-05 s, 3.463e-15 F): error 27.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (1.97e-05 s, 6.213e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (2.797e-05 s, 2.426e-15 F): error 8.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (2.704e-05 s, 1.007e-14 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (3.1e-05 s, 1.338e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A input fall delay at (3.32e-05 s, 1.698e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (1.142e-05 s, 2.426e-15 F): error 10.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (1.402e-05 s, 3.667e-15 F): error 9.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (1.604e-05 s, 4.932e-15 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (2.114e-05 s, 3.463e-15 F): error 21.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (1.97e-05 s, 6.213e-15 F): error 7.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (2.797e-05 s, 2.426e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A input fall delay at (2.704e-05 s, 1.007e-14 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B input fall delay at (2.114e-05 s, 3.463e-15 F): error 68.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B input fall delay at (2.797e-05 s, 2.426e-15 F): error 8.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B input fall delay at (3.1e-05 s, 1.338e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B input fall delay at (3.32e-05 s, 1.698e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A input fall delay at (1.005e-05 s, 3.463e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A input fall delay at (1.33e-05 s, 2.426e-15 F): error 46.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A input fall delay at (1.474e-05 s, 1.338e-15 F): error 7.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A input fall delay at (1.579e-05 s, 1.698e-15 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A input fall delay at (1.33e-05 s, 2.426e-15 F): error 262.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A input fall delay at (1.474e-05 s, 1.338e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A input fall delay at (1.579e-05 s, 1.698e-15 F): error 9.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B input fall delay at (1.33e-05 s, 2.426e-15 F): error 15.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B input fall delay at (1.474e-05 s, 1.338e-15 F): error 20.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B input fall delay at (1.579e-05 s, 1.698e-15 F): error 19.8 % (bound 5.0 %), below the declared min_capacitance
+- timed paths (scaled) (0p25V): timed path chain at 0.25 V not run: sg13g2_nor2_1 lacks A cell_rise, A rise_transition, B cell_rise, B rise_transition
+- timed paths (scaled) (0p25V): timed path adder_carry at 0.25 V not run: sg13g2_nor2_1 lacks A cell_rise, A rise_transition, B cell_rise, B rise_transition
