@@ -127,7 +127,7 @@ def test_timed_path_deck_past_the_limit_fails_naming_the_deck(tmp_path):
     times = dict(t_rise_start=ramp, t_rise_end=2 * ramp, t_fall_start=t_stop / 2, t_fall_end=t_stop / 2 + ramp)
     deck = render("timed_path.sp.j2", path_name="nokit_inv", supply_label="1p20V", input_port="a",
                   output_port="y", full_ramp=spice_number(ramp), slew_low_pct=20.0, slew_high_pct=80.0,
-                  threshold_time=spice_number(0.6 * ramp), load=spice_number(10e-15),
+                  threshold_time=spice_number(0.6 * ramp), load=spice_number(10e-15), net_load="0", net_nodes=[],
                   corner_lib=paths.corner_mos_lv(), corner="mos_tt", stdcell_spice=paths.stdcell_spice(),
                   temperature=25.0, vdd=spice_number(VDD), dc_sources=[], in_node="a", out_node="y",
                   instances=["Xu0 y a vdd vss sg13g2_inv_1"], t_step=spice_number(t_stop / STEPS_PAST),

@@ -57,6 +57,12 @@ def _build(tmp_path, records=None, checks=None):
         dict(gate="unseen points", subject="0p30V", passed=True, summary="PASS",
              figures=dict(listed_misses=["x at (1 ns, 1 fF): error 9.0 % (bound 5.0 %), below the declared min_capacitance"]))]
     (tmp_path / "reports" / "checks.json").write_text(json.dumps(checks))
+    (tmp_path / "scale").mkdir(exist_ok=True)
+    scaled_miss = dict(miss, library="sg13g2_pisublib_tt_0p25V_25C", cell="sg13g2_nor2_1", in_edge="fall",
+                       out_edge="rise", relative_error=0.0512, measured=1.0, allowed=0.05, vdd=0.25)
+    (tmp_path / "scale" / "left_out.json").write_text(json.dumps(dict(
+        check_supplies=[0.25], misses=[scaled_miss],
+        cells_left_out=[dict(cell="sg13g2_buf_8", reason="a two-stage cell", vdd=0.25)])))
     md = tmp_path / "UNMET.md"
     md.write_text("# Unmet\n- a row\n")
     return md
@@ -69,10 +75,14 @@ def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
     assert "left out of the written library" in text
     assert "check kit median (1p20V) failed: median 26 %" in text
     assert "below the declared min_capacitance" in text
+    assert "sg13g2_nor2_1 pin A input fall (output rise) delay" in text and "5.1 %" in text
+    assert "scale: left out of every scaled library (leave-out check at 0.25 V)" in text
+    assert "scale: cell sg13g2_buf_8 left out at 0.25 V: a two-stage cell" in text
 
 
 @pytest.mark.parametrize("garble", ["no UNMET.md", "no record", "record without left_out", "record not JSON",
-                                    "no checks.json", "empty checks.json"])
+                                    "no checks.json", "empty checks.json", "no scale list", "scale list not JSON",
+                                    "scale list without misses"])
 def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
     md = _build(tmp_path)
     if garble == "no UNMET.md":
@@ -85,6 +95,12 @@ def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
         (tmp_path / "results" / f"{LIBS['0p30V']}.json").write_text("{")
     elif garble == "no checks.json":
         (tmp_path / "reports" / "checks.json").unlink()
+    elif garble == "no scale list":
+        (tmp_path / "scale" / "left_out.json").unlink()
+    elif garble == "scale list not JSON":
+        (tmp_path / "scale" / "left_out.json").write_text("{")
+    elif garble == "scale list without misses":
+        (tmp_path / "scale" / "left_out.json").write_text(json.dumps(dict(cells_left_out=[])))
     else:
         (tmp_path / "reports" / "checks.json").write_text("[]")
     with pytest.raises(unmet.UnmetError):

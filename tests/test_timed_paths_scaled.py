@@ -1,0 +1,106 @@
+"""Timed paths on a library with a high load floor or with arcs left out (scale's), without tools.
+
+The stimulus below the nominal supply loads every net to the library's greatest min_capacitance
+when that floor exceeds its least input pin capacitance (just past it on either side); a path
+through a cell that lacks a table is not run and is named with what it lacks; the deck puts the
+net load on every net node and on no supply.
+"""
+from __future__ import annotations
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from pisublib.liberty.library import Cell, Library, Pin, Table, Timing
+from pisublib.verify import netlist_spice
+from pisublib.verify import timed_paths as tp
+
+
+def facts(floor: float, least_input: float, vdd: float = 0.25) -> tp.LibertyFacts:
+    half = {"rise": 0.5, "fall": 0.5}
+    return tp.LibertyFacts(nom_voltage=vdd, nom_temperature=25.0, time_unit=1e-9, time_unit_name="1ns",
+                           cap_unit=1e-12, cap_unit_name="1pF", input_threshold=half, output_threshold=half,
+                           slew_lower={"rise": 0.2, "fall": 0.2}, slew_upper={"rise": 0.8, "fall": 0.8},
+                           slew_derate=1.0, transition_index=(1e-7, 1e-6, 1e-5),
+                           greatest_min_capacitance=floor, least_input_capacitance=least_input)
+
+
+@pytest.mark.parametrize("floor, net_load", [(3.01e-15, 3.01e-15), (2.99e-15, 0.0)])
+def test_nets_are_loaded_to_the_floor_only_when_it_exceeds_the_least_pin(floor, net_load):
+    s = tp.stimulus_for("0p25V", facts(floor, 3e-15))
+    assert s.net_load == net_load
+    assert s.load == max(tp.OUTPUT_LOAD, net_load)
+    assert s.input_transition == 1e-6
+
+
+def test_a_floor_above_the_output_load_raises_the_output_load():
+    s = tp.stimulus_for("0p25V", facts(39e-15, 3e-15))
+    assert (s.load, s.net_load) == (39e-15, 39e-15)
+
+
+def test_the_nominal_supply_keeps_its_stimulus():
+    s = tp.stimulus_for("1p20V", dataclasses.replace(facts(39e-15, 3e-15), nom_voltage=1.2))
+    assert (s.input_transition, s.load, s.net_load) == (tp.NOMINAL_TRANSITION, tp.OUTPUT_LOAD, 0.0)
+
+
+def _table(kind: str) -> Table:
+    return Table(kind, "T", "input_net_transition", "total_output_net_capacitance",
+                 np.array([1e-9, 2e-9]), np.array([1e-15, 2e-15]), np.ones((2, 2)))
+
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _library(missing: dict[str, tuple[str, ...]]) -> Library:
+    cells = {}
+    for name, inputs in (("sg13g2_inv_1", ("A",)), ("sg13g2_nand2_1", ("A", "B")), ("sg13g2_nor2_1", ("A", "B"))):
+        timings = [Timing(p, "negative_unate", "combinational",
+                          tables={k: _table(k) for k in KINDS if (p, k) not in missing.get(name, ())})
+                   for p in inputs]
+        pins = {p: Pin(p, "input", capacitance=3e-15) for p in inputs}
+        pins["Y"] = Pin("Y", "output", function="!A", min_capacitance=1e-15, timings=timings)
+        cells[name] = Cell(name, 1.0, pins)
+    return Library("sg13g2_pisublib_tt_0p25V_25C", "<fake>", None, {}, 1.0, 1.0, 25.0, 0.25, {}, None, {}, cells)
+
+
+def test_a_cell_missing_one_table_is_incomplete_and_named():
+    lib = _library({"sg13g2_nor2_1": (("A", "cell_rise"),)})
+    assert tp.incomplete_cells(lib) == {"sg13g2_nor2_1": ["A cell_rise"]}
+    assert tp.incomplete_cells(_library({})) == {}
+
+
+def test_paths_through_an_incomplete_cell_are_not_run_and_are_listed():
+    lib = _library({"sg13g2_nor2_1": (("B", "rise_transition"),)})
+    run, skipped = tp.timeable_paths(lib, tp.SCALED_PATHS)
+    assert [p.name for p in run] == ["chain_inv_nand2"]
+    assert len(skipped) == 2 and all("sg13g2_nor2_1 lacks B rise_transition" in s for s in skipped)
+    run, skipped = tp.timeable_paths(_library({}), tp.SCALED_PATHS)
+    assert [p.name for p in run] == [p.name for p in tp.SCALED_PATHS] and skipped == []
+
+
+def test_the_inv_nand2_chain_uses_no_nor2_and_the_adder_may_use_every_cell():
+    lib = _library({})
+    assert tp.path_cells(tp.CHAIN_INV_NAND2, lib) == {"sg13g2_inv_1", "sg13g2_nand2_1"}
+    assert "sg13g2_nor2_1" in tp.path_cells(tp.CHAIN, lib)
+    assert tp.path_cells(tp.ADDER_CARRY, lib) == set(lib.cells)
+
+
+def test_the_net_load_goes_on_every_net_node_and_on_no_supply():
+    netlist = netlist_spice.Netlist(
+        top="chain_inv_nand2", ports={"a": ("input", "a"), "en": ("input", "en"), "y": ("output", "y")},
+        instances=(netlist_spice.Instance("u1", "sg13g2_inv_1", {"A": "a", "Y": "n1"}),
+                   netlist_spice.Instance("u2", "sg13g2_nand2_1", {"A": "n1", "B": "en", "Y": "y"})))
+    nodes = tp.net_nodes(netlist)
+    assert nodes == ["a", "en", "n1", "y"]
+    assert not {"vdd", "vss", "0"} & set(nodes)
+
+
+@pytest.mark.parametrize("net_load, line", [(39e-15, "set_load 0.039 [get_nets *]"), (0.0, None)])
+def test_the_sdc_carries_the_net_load_in_the_librarys_unit(tmp_path, net_load, line):
+    stimulus = tp.Stimulus(input_transition=1e-6, load=max(tp.OUTPUT_LOAD, net_load), net_load=net_load)
+    text = tp.write_sdc(tp.CHAIN_INV_NAND2, "0p25V", stimulus, facts(net_load, 3e-15), tmp_path / "x.sdc").read_text()
+    if line is None:
+        assert "get_nets" not in text
+    else:
+        assert line in text

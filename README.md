@@ -54,7 +54,8 @@ the compare module prints (`cell(X)/pin(Y)/timing()#2/cell_rise/values`). Each i
 trip in `tests/test_liberty_commands.py`; the exact round trip of the reader and writer runs on
 every Liberty file under the kit's `libs.ref`, listed at test time (`tests/test_liberty_roundtrip.py`).
 `make bench` times the reader against liberty-parser 0.0.29 (an optional benchmark dependency,
-installed by that target) and OpenSTA on the six shipped corners; `make samples` puts its
+installed by that target) and OpenSTA on the six shipped corners, and `scale` for the whole library
+at 0.25 V against `characterise` at the same supply on the same grid (bench/scale_speed.py); `make samples` puts its
 figures, with the run that made them, in `reports/spine.md`.
 
 ## Device extractor
@@ -119,8 +120,9 @@ model's tau ratio of sg13g2_inv_1; min_capacitance on each output is the least l
 every delay at the largest input transition is positive, in the written table and in each
 reference's own prediction.
 
-`make` runs scale's leave-out check (`pisublib scale-check`: candidates at 0.22-0.28 V, direct runs
-at two position lists; every arc that misses is left out and listed on the unmet list with its
+`make` runs scale's leave-out check (`pisublib scale-check`: candidates at seven supplies from 0.22
+to 0.28 V, direct runs at two position lists, and at 0.23, 0.25 and 0.27 V also at one point in
+every cell of the grid; every arc that misses is left out and listed on the unmet list with its
 error) and writes the libraries at 0.22, 0.25 and 0.28 V under `build/scale/lib/`; `pisublib check`
 judges them with direct runs at the gate's positions (the gate "scale: unseen supplies"), reads the
 0.25 V one with OpenSTA, maps the adder with Yosys on it and times the paths at 0.25 V: every
