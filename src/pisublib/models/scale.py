@@ -472,8 +472,8 @@ def scaled_comment(refs: list[Reference], params_path: Path, corner: str, vdd: f
     supplies = ", ".join(f"{r.vdd:g}" for r in refs)
     return (f"{PROJECT_PREFIX} scaled by pisublib scale to {vdd:g} V, cornerMOSlv {corner}, from this "
             f"project's references at {supplies} V (plain kit netlists) and the sub-threshold parameters "
-            f"of {Path(params_path).name}: each reference carried by tau = C VDD / I of the arc's class and "
-            f"by the switching point, weights linear in VDD; input-transition index = the {refs[-1].vdd:g} V "
+            f"of {Path(params_path).name}: each reference carried by tau = C VDD / I of the arc's class, "
+            f"the switching point (delays) and the DC span (transitions), weights linear in VDD; input-transition index = the {refs[-1].vdd:g} V "
             f"reference's times {factor:.6g} (the model's tau ratio of sg13g2_inv_1); min_capacitance on an "
             "output is the least load from which every delay at the largest input transition is positive and "
             "larger than the switching-point correction each reference carries")

@@ -200,10 +200,12 @@ def section_text(figures: dict, refs, build: Path) -> str:
         written = f"{w['relative'] * 100:.2f} % ({w['of_bound']:.2f})" if w else "left out"
         lines.append(f"| {name} | {quantity} | {written} | {spec['written_worst'] * 100:.2f} % | {spec['k']:.4g} | "
                      f"{spec['worst'] * 100:.1f} % | {spec['misses']} of {spec['rows']} |")
+    worst_key = max(figures["spec_form"], key=lambda k: figures["spec_form"][k]["worst"])
+    worst = figures["spec_form"][worst_key]
     lines += ["", "The specification's form is not written: it scales the 1.20 V tables, whose shape is not "
               "the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the "
-              "input ramp and change sign at light loads), by one factor a class; its worst lies at "
-              + "; ".join(f"{k}: {v['at']}" for k, v in sorted(figures["spec_form"].items())[:2]) + "."]
+              "input ramp and change sign at light loads), by one factor a class; its greatest error, "
+              f"{worst['worst'] * 100:.1f} % ({worst_key}), lies at {worst['at']}."]
     left_classes = sorted(k for k in figures["spec_form"] if k not in figures["written_by_class"])
     for key in left_classes:
         lines += ["", f"{key}: the written form's worst at the leave-out check is "

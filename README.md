@@ -117,8 +117,9 @@ not the references alone, carry the supply dependence between them: the planted 
 the NMOS and PMOS sets (`tests/patches/scale_swaps_nmos_pmos.patch`) fails the direct runs on
 value. The written template is the 0.30 V reference's grid, its input transitions times the
 model's tau ratio of sg13g2_inv_1; min_capacitance on each output is the least load from which
-every delay at the largest input transition is positive, in the written table and in each
-reference's own prediction.
+every delay at the largest input transition is positive in the written table and, in each
+reference's own prediction, larger than the switching-point correction that reference carries
+(where the correction outweighs the delay, the relative bound cannot be held).
 
 `make` runs scale's leave-out check (`pisublib scale-check`: candidates at seven supplies from 0.22
 to 0.28 V, direct runs at two position lists, and at 0.23, 0.25 and 0.27 V also at one point in
