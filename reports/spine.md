@@ -1,6 +1,6 @@
 # pisublib spine report: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1, cornerMOSlv mos_tt, 25 C
 
-Made by `make samples` on 2026-12-18 at commit 38adeb1; every figure below comes from that run's
+Made by `make samples` on 2026-12-18 at commit b65c477; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -58,10 +58,10 @@ alone gives at those points in this run.
 - Round 1, on the shipped grid: worst training-point error 17.30 %: sg13g2_inv_1 A input fall delay at (2.507e-09 s, 4.837e-15 F): interpolated 1.72e-10, run 2.08e-10, error 17.30 % (6.92 of half the bound).
 - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 126 misses; round 2 on a 8x8 grid, 112 training points an arc and edge, 115 misses; round 3 on a 9x10 grid, 161 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped grid alone (round 1's node sweep) 490 points, 999 transients, 53.4 CPU s;
-  with refinement: domain probe 90 points, 17.7 CPU s;
-  refinement rounds 2510 points, 275.5 CPU s;
-  final sweep 900 points, 1819 transients, 86.6 CPU s.
+  the shipped grid alone (round 1's node sweep) 490 points, 999 transients, 52.6 CPU s;
+  with refinement: domain probe 90 points, 17.0 CPU s;
+  refinement rounds 2510 points, 297.7 CPU s;
+  final sweep 900 points, 1819 transients, 94.8 CPU s.
 
 ### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
 - Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
@@ -101,10 +101,10 @@ alone gives at those points in this run.
 - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 31.52 %: sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.219e-07, run 7.621e-07, error 31.52 % (12.61 of half the bound).
 - Rounds: round 1 on a 7x9 grid, 97 training points an arc and edge, 212 misses; round 2 on a 13x10 grid, 212 training points an arc and edge, 218 misses; round 3 on a 16x12 grid, 325 training points an arc and edge, 2 misses; round 4 on a 16x13 grid, 356 training points an arc and edge, 0 misses.
 - ngspice cost of this run (points = arc x edge x point; transients include both passes and retries):
-  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 630 points, 1279 transients, 54.4 CPU s;
-  with refinement: domain probe 90 points, 12.5 CPU s;
-  refinement rounds 5454 points, 482.2 CPU s;
-  final sweep 2080 points, 4179 transients, 180.7 CPU s.
+  the shipped (scaled) grid alone, with the declared floors, (round 1's node sweep) 630 points, 1279 transients, 63.6 CPU s;
+  with refinement: domain probe 90 points, 14.4 CPU s;
+  refinement rounds 5454 points, 544.4 CPU s;
+  final sweep 2080 points, 4179 transients, 182.6 CPU s.
 
 ## Declared load floors (min_capacitance)
 At a supply below threshold, a slow input and a light load give delays that change sign (the output
@@ -278,7 +278,7 @@ References: 0.2, 0.3 V. Leave-out check at 0.22, 0.23, 0.245, 0.25, 0.255, 0.27,
 | two series PMOS | delay | left out | 5.17 % | 1.479e-07 | 65.4 % | 886 of 1256 |
 | two series PMOS | transition | left out | 5.00 % | 1.427e-07 | 34.5 % | 1197 of 1256 |
 
-The specification's form is not written: it scales the 1.20 V tables, whose shape is not the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the input ramp and change sign at light loads), by one factor a class; its worst lies at one of two parallel NMOS delay: sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A input rise delay at (5.767e-07 s, 2.82e-13 F); one of two parallel NMOS transition: sg13g2_pisublib_tt_0p23V_25C sg13g2_nor2_1 B input rise transition at (5.362e-05 s, 4.803e-14 F).
+The specification's form is not written: it scales the 1.20 V tables, whose shape is not the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the input ramp and change sign at light loads), by one factor a class; its greatest error, 73.4 % (one of two parallel PMOS delay), lies at sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B input fall delay at (6.767e-05 s, 4.932e-14 F).
 
 two series PMOS delay: the written form's worst at the leave-out check is 5.17 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound). Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), which the stack-node section of this report shows well off the simulated node.
 
@@ -292,10 +292,10 @@ Left out by the leave-out check (each on the unmet list with its error):
 - sg13g2_nor2_1 A input fall delay at 0.25 V: 5.06 %
 - sg13g2_nor2_1 B input fall delay at 0.25 V: 5.06 %
 
-## Liberty reading speed (Liberty reading benchmark, 2026-12-18T00:18:10Z, commit 38adeb1)
+## Liberty reading speed (Liberty reading benchmark, 2026-12-18T00:55:19Z, commit b65c477)
 Command: `.venv/bin/python bench/liberty_readers.py --out build/reports/bench.json --work build/bench/sta`
 
-Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 4.79 4.72 3.96, at end 2.86 4.22 3.83.
+Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 4.39 4.53 3.83, at end 2.60 4.03 3.69.
 
 Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is the median of a corner's reads in seconds, the total the sum of those medians. OpenSTA's time is read_liberty alone, measured in Tcl; the Python readers' time runs from the path to the tree, the file read included, each read after an untimed gc.collect().
 
@@ -306,26 +306,26 @@ Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is t
 
 | corner | MB | parse_file | read_library | liberty-parser | OpenSTA |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.72 | 0.284 | 0.389 | 1.251 | 0.095 |
-| typ_1p50V_25C | 1.72 | 0.282 | 0.383 | 1.232 | 0.097 |
-| slow_1p08V_125C | 1.72 | 0.269 | 0.374 | 1.221 | 0.089 |
-| slow_1p35V_125C | 1.71 | 0.278 | 0.379 | 1.221 | 0.089 |
-| fast_1p32V_m40C | 1.72 | 0.275 | 0.380 | 1.223 | 0.090 |
-| fast_1p65V_m40C | 1.72 | 0.276 | 0.383 | 1.250 | 0.090 |
-| total (6) |  | 1.664 | 2.287 | 7.398 | 0.551 |
+| typ_1p20V_25C | 1.72 | 0.273 | 0.377 | 1.240 | 0.089 |
+| typ_1p50V_25C | 1.72 | 0.280 | 0.386 | 1.243 | 0.093 |
+| slow_1p08V_125C | 1.72 | 0.275 | 0.381 | 1.234 | 0.091 |
+| slow_1p35V_125C | 1.71 | 0.285 | 0.389 | 1.249 | 0.090 |
+| fast_1p32V_m40C | 1.72 | 0.281 | 0.383 | 1.253 | 0.091 |
+| fast_1p65V_m40C | 1.72 | 0.279 | 0.387 | 1.248 | 0.091 |
+| total (6) |  | 1.672 | 2.303 | 7.467 | 0.545 |
 
-- ratio liberty-parser/parse_file (totals): 4.44
-- ratio parse_file/OpenSTA (totals): 3.02
+- ratio liberty-parser/parse_file (totals): 4.47
+- ratio parse_file/OpenSTA (totals): 3.06
 - ratio liberty-parser/read_library (totals): 3.24
-- ratio read_library/OpenSTA (totals): 4.15
+- ratio read_library/OpenSTA (totals): 4.22
 - round trip of parse_file (parse, write_text, parse_text, compare): kept on 6/6 corners
-- goal (liberty-parser/parse_file >= 2 with the round trip kept): MET in this run (liberty-parser/parse_file = 4.44)
+- goal (liberty-parser/parse_file >= 2 with the round trip kept): MET in this run (liberty-parser/parse_file = 4.47)
 
-## scale's speed (run of 2026-12-18 00:19 UTC, supply 0.25 V, 3 cells)
-- scale: 0.165 CPU s (median of 5; wall 0.165 s), reading its inputs included
-- characterise at the same supply on the same grid: 188.8 ngspice CPU s (2080 points; wall 34.28 s on 8 workers)
-- characterise over scale: 1146 (goal at least 1000)
-- the references, once: 0.2 V 200 CPU s (2340 points), 0.3 V 217.9 CPU s (2340 points)
+## scale's speed (run of 2026-12-18 00:56 UTC, supply 0.25 V, 3 cells)
+- scale: 0.128 CPU s (median of 5; wall 0.128 s), reading its inputs included
+- characterise at the same supply on the same grid: 194.1 ngspice CPU s (2080 points; wall 35.48 s on 8 workers)
+- characterise over scale: 1517 (goal at least 1000)
+- the references, once: 0.2 V 229.2 CPU s (2340 points), 0.3 V 191.6 CPU s (2340 points)
 
 ## Measured misses of this run (each stands on the unmet list)
 - sg13g2_pisublib_tt_0p23V_25C sg13g2_nor2_1 pin A input fall (output rise) delay at (2.571e+04 ns, 79.92 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
