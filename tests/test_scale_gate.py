@@ -100,3 +100,29 @@ def test_class_figures_take_the_greatest_error_in_either_order():
         f = scale_checks.class_figures(order)["single NMOS delay"]
         assert f["worst"] == pytest.approx(0.3) and f["vdd"] == 0.25
         assert f["rows"] == 2 and f["misses"] == 1 and f["k"] == 2.0
+
+
+# --- removed or garbled inputs of the gate fail, never pass ---------------------------------------
+
+def test_a_missing_scaled_library_fails(tmp_path):
+    with pytest.raises(scale_checks.ScaleCheckError, match="scaled library missing"):
+        scale_checks.scaled_paths(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "{", "[]", '[{"vdd": 0.25}]'])
+def test_missing_or_garbled_leave_out_rows_fail(tmp_path, text):
+    (tmp_path / "scale").mkdir()
+    if text is not None:
+        (tmp_path / "scale" / "leave_out_rows.json").write_text(text)
+    with pytest.raises(scale_checks.ScaleCheckError):
+        scale_checks.leave_out_rows(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"slew_factor": 1.0}'])
+def test_a_missing_or_garbled_record_of_a_scaled_library_fails(tmp_path, text):
+    lib = tmp_path / "sg13g2_pisublib_tt_0p25V_25C.lib"
+    lib.write_text("library (x) { }\n")
+    if text is not None:
+        lib.with_suffix(".json").write_text(text)
+    with pytest.raises(scale_checks.ScaleCheckError, match="no leave-out list"):
+        scale_checks.left_out_inputs(tmp_path, lib)

@@ -17,17 +17,9 @@ import numpy as np
 import pytest
 
 from pisublib.kit import header
-from pisublib.kit.paths import shipped_liberty
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
-
-SHIPPED_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-SHIPPED_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-
-
-@pytest.fixture(scope="module")
-def shipped():
-    return read_library(shipped_liberty("typ_1p20V_25C"))
+from test_header_limits import SHIPPED_LOADS_PF, SHIPPED_SLEWS_NS, shipped  # noqa: F401 (a fixture)
 
 
 @pytest.fixture(scope="module")

@@ -104,3 +104,13 @@ def test_the_sdc_carries_the_net_load_in_the_librarys_unit(tmp_path, net_load, l
         assert "get_nets" not in text
     else:
         assert line in text
+
+
+def test_the_scaled_timed_path_check_fails_when_no_path_can_be_run(monkeypatch, tmp_path):
+    from pisublib.verify import run_checks
+
+    broken = _library({"sg13g2_inv_1": (("A", "cell_fall"),), "sg13g2_nor2_1": (("A", "cell_rise"),)})
+    monkeypatch.setattr(run_checks, "read_library", lambda path: broken)
+    result = run_checks.scaled_timed_path_check(tmp_path / "x.lib", "0p25V", tmp_path)
+    assert not result.passed and "no path can be timed" in result.summary
+    assert len(result.figures["listed_misses"]) == len(tp.SCALED_PATHS)

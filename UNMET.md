@@ -31,6 +31,9 @@ it holds a row.
 - Timed paths through a cell of which scale left an arc out are not run at scale's supply (each
   such path is listed below with the arcs it lacks); the chain of sg13g2_inv_1 and sg13g2_nand2_1
   is timed there.
+- The Liberty reader: a hand-written tokenizer and recursive-descent parser, not lark or
+  liberty-parser as the specification names (lark is not a project dependency; liberty-parser is
+  only the benchmark's). The move to a lark reader is issue 13's.
 - internal_power, leakage_power and the *_capacitance_range attributes: not characterised.
 - Later releases: per-arc sigma tables, the thick-oxide devices and temperature scaling.
 
