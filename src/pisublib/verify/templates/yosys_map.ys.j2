@@ -1,8 +1,9 @@
-# Maps {{ top }} with the cells of {{ liberty }} through ABC and writes the mapped netlist.
+# Maps {{ top }} with the cells of {{ source | ys }} through ABC (abc -liberty, ABC's default script)
+# and writes the mapped netlist.  {{ liberty }} is a copy of it named by a hash of its bytes.
 read_liberty -lib {{ liberty | ys }}
 read_verilog {{ rtl | ys }}
 synth -flatten -top {{ top }}
-abc -genlib {{ genlib | ys }} -script {{ abc_script }}
+abc -liberty {{ liberty | ys }}
 opt_clean -purge
 # every cell left must be one of the library's: no generic cell, no other cell
 select -assert-min 1 t:*
