@@ -171,10 +171,16 @@ the cell at the largest input transition is positive, measured by a probe over t
 interval and inserted into the load index. The unseen-points gate covers each output's loads from
 its min_capacitance up; points below it are run and their misses listed on the unmet list.
 
-Yosys maps the 4-bit adder with `abc -genlib` from a genlib written from the library's own
-functions (with three cells ABC reads the Liberty files, but its default script exits 139 after
-warning that the library has no buffer; the route to `abc -liberty` is a later issue's); the mapped netlist is
-proved equal to the RTL twice, with the Liberty functions and with the kit's Verilog models.
+Yosys maps the 4-bit adder with `abc -liberty` on each written library and ABC's default script
+(no -script, no -D; ABC gets a copy of the library named by a hash of its bytes, as Yosys 0.69
+keeps ABC's form of a Liberty file by path and whole-second mtime); every cell left must be one
+of the library's. That script ends on signal 11 in ABC's `&nf` on a library without a buffer or
+an inverter cell (measured on this machine's Yosys 0.69, on the three-cell libraries among
+others), so such a library is refused by name before Yosys runs; the genlib route is gone. The
+mapped netlist is proved equal to the RTL twice, with the Liberty functions and with the kit's
+Verilog models (the kit's sg13g2_mux2_1 model uses the primitive ihp_mux2, which Yosys does not
+read; it is written as a module from its table). `src/pisublib/verify/yosys.py` lists what was
+run.
 
 ## Packages
 Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates),

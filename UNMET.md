@@ -24,10 +24,10 @@ it holds a row.
   pins' min_capacitance, max_capacitance and max_transition at 1.20 V; the timed paths' SDC
   (set_units, set_input_transition, set_load, set_case_analysis) is compared with the ngspice
   stimulus of the same path, by tests/test_timed_paths.py.
-- Yosys maps with `abc -genlib` (a genlib written from the library's own functions and areas) and
-  not with `abc -liberty`: with three cells ABC reads the Liberty files, but its default script
-  exits 139 after warning that the library has no buffer (a trial of this machine); the switch is
-  a later issue's.
+- Yosys maps with `abc -liberty` and ABC's default script only a library that holds a buffer cell
+  and an inverter cell: without one that script ends on signal 11 (measured on Yosys 0.69), so
+  such a library is refused by name and not mapped; the three-cell libraries (no sg13g2_buf_8)
+  are among them.
 - Timed paths through a cell of which scale left an arc out are not run at scale's supply (each
   such path is listed below with the arcs it lacks); the chain of sg13g2_inv_1 and sg13g2_nand2_1
   is timed there.
