@@ -8,7 +8,11 @@ from pathlib import Path
 import pytest
 
 from pisublib.characterize.arcs import arcs_from_function
+from pisublib.kit import paths
+from pisublib.kit.functions import evaluate, parse_function
+from pisublib.liberty import commands
 from pisublib.liberty.reader import read_library
+from pisublib.liberty.write import write_file
 from pisublib.verify import netlist_spice, sta, yosys
 from pisublib.verify import timed_paths as tp
 
@@ -18,7 +22,7 @@ NUDGE = 1e-6
 
 
 def out_edge(path: str, input_edge: str) -> str:
-    # chain: eleven inverting stages; adder carry: non-inverting
+    # chain: eleven inverting stages; when_chain (eight of fourteen inverting) and adder carry: non-inverting
     if path == "chain":
         return "fall" if input_edge == "rise" else "rise"
     return input_edge
@@ -39,13 +43,14 @@ def full_rows(override=None) -> list[tp.TimedPathRow]:
 
 # ---------------------------------------------------------------- verdict limits
 
+@pytest.mark.parametrize("path,supply", [("adder_carry", "0p30V"), ("when_chain", "1p20V"), ("when_chain", "0p30V")])
 @pytest.mark.parametrize("edge", tp.EDGES)
 @pytest.mark.parametrize("side", [+1, -1], ids=["sta_too_high", "sta_too_low"])
-def test_just_past_the_limit_fails(edge, side):
-    key = ("adder_carry", "0p30V", edge)
+def test_just_past_the_limit_fails(path, supply, edge, side):
+    key = (path, supply, edge)
     verdict = tp.judge_timed_paths(full_rows({key: SPICE * (1 + side * LIMIT * (1 + NUDGE))}))
     assert not verdict.passed
-    assert len(verdict.failures) == 1 and "adder_carry/0p30V/" + edge in verdict.failures[0]
+    assert len(verdict.failures) == 1 and "/".join(key) + ":" in verdict.failures[0]
 
 
 @pytest.mark.parametrize("edge", tp.EDGES)
@@ -65,6 +70,28 @@ def test_a_single_failing_item_fails_while_the_rest_pass(key, side):
     assert verdict.failures == [f for f in verdict.failures if "/".join(key) + ":" in f]
     assert len(verdict.failures) == 1
     assert verdict.worst_key == key
+
+
+def test_the_when_chain_is_judged_at_both_supplies_on_both_edges():
+    assert {k for k in tp.expected_keys() if k[0] == "when_chain"} == {
+        ("when_chain", s, e) for s in ("1p20V", "0p30V") for e in ("rise", "fall")}
+    assert tp.SUPPLIES == ("1p20V", "0p30V") and tp.WHEN_CHAIN in tp.PATHS and tp.WHEN_CHAIN in tp.SCALED_PATHS
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
+def test_the_when_chain_alone_failing_fails_the_gate(side):
+    """Every other path exact; when_chain at 0.30 V on the falling input 15 % off."""
+    key = ("when_chain", "0p30V", "fall")
+    verdict = tp.judge_timed_paths(full_rows({key: SPICE * (1 + side * 1.5 * LIMIT)}))
+    assert not verdict.passed and len(verdict.failures) == 1 and verdict.failures[0].startswith("when_chain/0p30V/fall:")
+    assert verdict.worst_key == key
+
+
+@pytest.mark.parametrize("which", ["rise", "fall"])
+def test_a_missing_when_chain_row_fails(which):
+    rows = [r for r in full_rows() if r.key != ("when_chain", "1p20V", which)]
+    verdict = tp.judge_timed_paths(rows)
+    assert not verdict.passed and verdict.failures == [f"when_chain/1p20V/{which}: row missing"]
 
 
 def test_all_exact_rows_pass():
@@ -121,9 +148,10 @@ def test_an_output_edge_mismatch_fails(which):
 
 # ---------------------------------------------------------------- worst value
 
+@pytest.mark.parametrize("large_path", ["adder_carry", "when_chain"])
 @pytest.mark.parametrize("order", [0, 1], ids=["small_first", "large_first"])
-def test_the_worst_error_is_the_greatest(order):
-    small, large = ("chain", "1p20V", "rise"), ("adder_carry", "0p30V", "fall")
+def test_the_worst_error_is_the_greatest(order, large_path):
+    small, large = ("chain", "1p20V", "rise"), (large_path, "0p30V", "fall")
     values = {small: SPICE * 1.02, large: SPICE * 0.95}
     rows = full_rows(values)
     if order:
@@ -142,7 +170,9 @@ def _sdc_values(text: str) -> dict:
     cases = {m.group(2): int(m.group(1)) for m in
              re.finditer(r"^set_case_analysis (\S+) \[get_ports \{([^}]+)\}\]$", text, re.M)}
     units = re.search(r"^set_units -time (\w+) -capacitance (\w+)$", text, re.M)
+    nets = re.findall(r"^set_load (\S+) \[get_nets \*\]$", text, re.M)
     return {"transition": float(transition.group(1)), "input": transition.group(2),
+            "net_load": float(nets[0]) if nets else 0.0,
             "load": float(load.group(1)), "output": load.group(2), "cases": cases,
             "units": (units.group(1), units.group(2))}
 
@@ -154,7 +184,8 @@ def _deck_values(deck: str) -> dict:
     load = re.search(r"^Cload (\S+) 0 (\S+)$", deck, re.M)
     dc = {m.group(1): float(m.group(2)) for m in re.finditer(r"^V\S+ (\S+) 0 DC (\S+)$", deck, re.M)}
     vdd = float(re.search(r"^Vvdd vdd 0 (\S+)$", deck, re.M).group(1))
-    return {"input": pwl.group(1), "points": points, "load_node": load.group(1),
+    net_caps = {m.group(1): float(m.group(2)) for m in re.finditer(r"^Cnet_\d+ (\S+) 0 (\S+)$", deck, re.M)}
+    return {"input": pwl.group(1), "points": points, "load_node": load.group(1), "net_caps": net_caps,
             "load": float(load.group(2)), "dc": dc, "vdd": vdd}
 
 
@@ -172,8 +203,19 @@ def adder_netlists(written_libraries, tmp_path_factory):
         work = tmp_path_factory.mktemp(f"adder_{label}")
         mapping = yosys.map_adder(lib, work)
         chain_json = yosys.structural_json(lib, sta.design_path("chain.v"), "chain", work / "chain")
-        out[label] = {"adder": mapping.json, "chain": chain_json}
+        out[label] = {"adder": mapping.json, "chain": chain_json, "when_chain": when_chain_json(work)}
     return out
+
+
+def when_chain_json(work: Path) -> Path:
+    """The when_chain netlist, read by Yosys over the cell interfaces of the kit's shipped typical
+    corner (its four cells, subset into work; no table of it is used), so that the SDC and the deck
+    are compared whether or not the written library holds the cells yet."""
+    work.mkdir(parents=True, exist_ok=True)
+    interfaces = write_file(commands.subset(commands.read_source(paths.shipped_liberty()), list(NEW_CELLS)).tree,
+                            work / "when_chain_cells.lib")
+    design = sta.design_path("when_chain.v")
+    return yosys.structural_json(interfaces, design, "when_chain", work / "when_chain")
 
 
 @pytest.mark.parametrize("supply", tp.SUPPLIES)
@@ -205,35 +247,101 @@ def test_sdc_matches_the_spice_stimulus(supply, spec, written_libraries, adder_n
     for port, value in sdc["cases"].items():
         assert deck["dc"][netlist.node(port)] == pytest.approx(value * deck["vdd"], abs=1e-12)
     assert set(netlist.inputs()) == set(sdc["cases"]) | {spec.input_port}
+    # the net load (set_load on every net) is a capacitor of the same value on every net node
+    assert set(deck["net_caps"]) == (set(tp.net_nodes(netlist)) if sdc["net_load"] else set())
+    for node, value in deck["net_caps"].items():
+        assert value == pytest.approx(sdc["net_load"] * facts.cap_unit, rel=1e-6), node
+    assert stimulus.net_load == pytest.approx(sdc["net_load"] * facts.cap_unit, rel=1e-6)
 
 
 def path_pins(netlist: netlist_spice.Netlist, start: str, end: str) -> list[tuple[netlist_spice.Instance, str]]:
-    """(instance, input pin) of each stage from port start to port end, each node driving one input."""
+    """(instance, input pin) of each stage from port start to port end, each node driving one input
+    (the cells' outputs are named Y or X)."""
     node, stages = netlist.node(start), []
     while node != netlist.node(end) and len(stages) <= len(netlist.instances):
         (stage,) = [(inst, pin) for inst in netlist.instances for pin, n in inst.pins.items()
-                    if n == node and pin != "Y"]
+                    if n == node and pin not in ("X", "Y")]
         stages.append(stage)
-        node = stage[0].pins["Y"]
+        (node,) = [n for pin, n in stage[0].pins.items() if pin in ("X", "Y")]
     assert node == netlist.node(end), f"no path from {start} to {end}"
     return stages
 
 
 @pytest.mark.parametrize("supply", tp.SUPPLIES)
-def test_the_chain_runs_through_every_input_of_every_written_cell(supply, written_libraries, adder_netlists):
-    """Each input pin of each cell of the written library is on the chain's path once or more, and
-    every side input is held at the value the cell's function needs to pass the path's edge."""
+def test_the_chain_runs_through_every_input_of_its_cells(supply, written_libraries, adder_netlists):
+    """Each input pin of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 is on the chain's path once
+    or more, and every side input is held at the value the cell's function needs to pass the path's edge."""
     lib = read_library(written_libraries[supply])
     netlist = netlist_spice.read_yosys_json(adder_netlists[supply]["chain"], "chain")
     stages = path_pins(netlist, tp.CHAIN.input_port, tp.CHAIN.output_port)
-    inputs = {(c.name, p.name) for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"}
-    assert {(inst.cell, pin) for inst, pin in stages} == inputs
+    inputs = {(c.name, p.name) for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"
+              if c.name in ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1")}
+    assert {(inst.cell, pin) for inst, pin in stages} == inputs and len(inputs) == 5
     held = {netlist.node(port): bool(value) for port, value in tp.CHAIN.case_values}
     for inst, pin in stages:
         cell = lib.cells[inst.cell]
         arcs = arcs_from_function(cell.name, cell.pins["Y"].function, [p for c, p in inputs if c == cell.name], "Y")
         (arc,) = [a for a in arcs if a.pin == pin]
         assert {side: held[inst.pins[side]] for side, _ in arc.side} == dict(arc.side), inst.name
+
+
+@pytest.mark.parametrize("supply", tp.SUPPLIES)
+def test_every_input_of_every_written_cell_is_on_a_timed_design_path(supply, written_libraries):
+    """The chain and the when_chain (those of the two whose cells the library holds) run through every
+    input pin of every cell the library holds."""
+    lib = read_library(written_libraries[supply])
+    designs = [spec for spec in (tp.CHAIN, tp.WHEN_CHAIN) if tp.path_cells(spec, lib) <= set(lib.cells)]
+    assert tp.CHAIN in designs
+    on_path = {(s.cell, s.pin) for spec in designs for s in tp.path_stages(spec, lib)}
+    inputs = {(c.name, p.name) for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"}
+    assert inputs <= on_path, sorted(inputs - on_path)
+
+
+NEW_CELLS = ("sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_buf_8")
+
+
+@pytest.fixture(scope="module")
+def shipped_typical():
+    """The kit's shipped typical corner: its functions and `when` strings (no table of it is used)."""
+    return read_library(paths.shipped_liberty())
+
+
+def test_the_when_chain_takes_every_input_and_when_group_of_the_new_cells(shipped_typical):
+    """Every input of the four new cells is a stage of the when_chain, and every `when` group of the
+    shipped typical corner on their pins is the group OpenSTA times one stage through (each held state
+    makes the pin switch the output with that group's sense); the unconditioned groups are timed by none."""
+    lib = shipped_typical
+    stages = tp.path_stages(tp.WHEN_CHAIN, lib)
+    inputs = {(c, p.name) for c in NEW_CELLS for p in lib.cells[c].pins.values() if p.direction == "input"}
+    assert {(s.cell, s.pin) for s in stages} == inputs
+    taken = []
+    for stage in stages:
+        cell = lib.cells[stage.cell]
+        (out,) = [p for p in cell.pins.values() if p.direction == "output"]
+        tree, side = parse_function(out.function), dict(stage.side)
+        low, high = (evaluate(tree, {**side, stage.pin: v}) for v in (False, True))
+        assert low != high, f"{stage.instance}: {stage.pin} does not switch {out.name} at {stage.state}"
+        (group,) = tp.timed_groups(cell, stage)
+        assert group.timing_sense == ("positive_unate" if high else "negative_unate"), stage.instance
+        taken.append((stage.cell, stage.pin, group.when))
+    groups = [(c, t.related_pin, t.when) for c in NEW_CELLS for p in lib.cells[c].pins.values() for t in p.timings
+              if t.when]
+    assert len(groups) == 9 and sorted(groups) == sorted(g for g in taken if g[2])
+    negative = sum(1 for s in stages if tp.timed_groups(lib.cells[s.cell], s)[0].timing_sense == "negative_unate")
+    assert out_edge("when_chain", "rise") == ("fall" if negative % 2 else "rise")
+
+
+def test_the_when_chain_stages_are_the_netlist_yosys_reads(shipped_typical, tmp_path):
+    """path_stages reads the design's Verilog with a regular expression: the same instances and pins,
+    in order, as the path through the netlist Yosys writes."""
+    netlist = netlist_spice.read_yosys_json(when_chain_json(tmp_path), "when_chain")
+    through_yosys = [(inst.name, inst.cell, pin) for inst, pin in path_pins(netlist, "a", "y")]
+    stages = tp.path_stages(tp.WHEN_CHAIN, shipped_typical)
+    assert [(s.instance, s.cell, s.pin) for s in stages] == through_yosys
+    held = {netlist.node(port): bool(value) for port, value in tp.WHEN_CHAIN.case_values}
+    by_name = {inst.name: inst for inst in netlist.instances}
+    for stage in stages:
+        assert {p: held[by_name[stage.instance].pins[p]] for p, _ in stage.side} == dict(stage.side)
 
 
 def test_stimulus_per_supply_follows_the_library(written_libraries):
@@ -480,3 +588,84 @@ def test_the_time_step_follows_the_shortest_ramp(thresholds):
     """Slow arrivals (3 ns): step = min(0.125 ns / 50, max(30 ps, 0.125 ns / 200)) = 2.5 ps."""
     _, step = _window({"rise": 3e-9, "fall": 3e-9}, _facts(*thresholds))
     assert step == pytest.approx(0.1e-9 / 0.8 / 50, rel=1e-9)
+
+
+# ---------------------------------------------------------------- OpenSTA's choice among when groups
+
+def _group(sense: str, when: str | None, delay: float) -> str:
+    """One timing group of S whose delay tables hold `delay` ns everywhere."""
+    cond = f'        when : "{when}";\n' if when else ""
+    tables = "".join(f'        {kind} (T2) {{ index_1 ("0.01, 1"); index_2 ("0.001, 0.1"); '
+                     f'values ("{value}, {value}", "{value}, {value}"); }}\n'
+                     for kind, value in (("cell_rise", delay), ("rise_transition", 0.01),
+                                         ("cell_fall", delay), ("fall_transition", 0.01)))
+    return (f'      timing () {{\n        related_pin : "S";\n        timing_sense : {sense};\n'
+            f'        timing_type : combinational;\n{cond}{tables}      }}\n')
+
+
+def made_up_mux(groups: list[tuple[str, str | None, float]]) -> str:
+    """A library this test writes (no kit table): one cell of the mux2's pins and function."""
+    header = "".join(f"  {name} : {value};\n" for name, value in (
+        ("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
+        ("current_unit", '"1uA"'), ("pulling_resistance_unit", '"1kohm"'), ("leakage_power_unit", '"1pW"'),
+        ("nom_voltage", 1.2), ("nom_temperature", 25), ("nom_process", 1), ("slew_derate_from_library", 1),
+        *((f"{kind}_threshold_pct_{edge}", pct) for kind, pct in (("input", 50), ("output", 50),
+                                                                   ("slew_lower", 20), ("slew_upper", 80))
+          for edge in ("rise", "fall"))))
+    pins = "".join(f"    pin ({p}) {{ direction : input; capacitance : 0.002; }}\n" for p in ("A0", "A1", "S"))
+    return ("library (made_up_when) {\n" + header + "  capacitive_load_unit (1, pf);\n"
+            "  lu_table_template (T2) {\n    variable_1 : input_net_transition;\n"
+            "    variable_2 : total_output_net_capacitance;\n"
+            '    index_1 ("0.01, 1");\n    index_2 ("0.001, 0.1");\n  }\n'
+            "  cell (sg13g2_mux2_1) {\n    area : 1;\n" + pins +
+            '    pin (X) {\n      direction : output;\n      function : "(!S*A0)+(S*A1)";\n'
+            + "".join(_group(*g) for g in groups) + "    }\n  }\n}\n")
+
+
+POSITIVE = ("positive_unate", "(!A0 * A1)", 1.0)
+NEGATIVE = ("negative_unate", "(A0 * !A1)", 2.0)
+
+
+@pytest.mark.parametrize("default", [4.0, 0.5], ids=["unconditioned_greatest", "unconditioned_least"])
+@pytest.mark.parametrize("cases,expected", [
+    ({"A0": 1, "A1": 0}, "negative"), ({"A0": 0, "A1": 1}, "positive"), ({"A0": 1}, "greater_of_negative"),
+    ({}, "greatest")])
+def test_opensta_times_the_when_group_that_holds(default, cases, expected, tmp_path):
+    """OpenSTA's arrival through S: the `when` group that holds alone, whether the unconditioned group's
+    delay is the greatest or the least; the greatest of the groups not disabled where no `when` holds.
+    With every side input held, timed_groups names the group OpenSTA took."""
+    lib = tmp_path / "made_up.lib"
+    lib.write_text(made_up_mux([POSITIVE, ("non_unate", None, default), NEGATIVE]))
+    want = {"negative": 2.0, "positive": 1.0, "greater_of_negative": max(2.0, default),
+            "greatest": max(1.0, 2.0, default)}[expected]
+    arrivals = _one_mux_arrivals(lib, cases, tmp_path)
+    assert arrivals == {e: pytest.approx(want * 1e-9, rel=1e-6) for e in tp.EDGES}
+    if len(cases) == 2:
+        cell = read_library(lib).cells["sg13g2_mux2_1"]
+        stage = tp.Stage("u1", "sg13g2_mux2_1", "S", tuple(sorted((p, bool(v)) for p, v in cases.items())))
+        (group,) = tp.timed_groups(cell, stage)
+        assert group.tables["cell_rise"].values.max() == pytest.approx(want * 1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("default", [4.0, 0.5], ids=["unconditioned_greatest", "unconditioned_least"])
+def test_a_missing_when_group_falls_to_the_unconditioned_one(default, tmp_path):
+    """(A0 * !A1) left out: with A0=1 A1=0 OpenSTA times S through the unconditioned group, and
+    timed_groups says so."""
+    lib = tmp_path / "made_up.lib"
+    lib.write_text(made_up_mux([POSITIVE, ("non_unate", None, default)]))
+    arrivals = _one_mux_arrivals(lib, {"A0": 1, "A1": 0}, tmp_path)
+    assert arrivals == {e: pytest.approx(default * 1e-9, rel=1e-6) for e in tp.EDGES}
+    cell = read_library(lib).cells["sg13g2_mux2_1"]
+    (group,) = tp.timed_groups(cell, tp.Stage("u1", "sg13g2_mux2_1", "S", (("A0", True), ("A1", False))))
+    assert group.when is None
+
+
+def _one_mux_arrivals(lib: Path, cases: dict[str, int], work: Path) -> dict[str, float]:
+    design = work / "one_mux.v"
+    design.write_text("module one_mux (s, a0, a1, x);\n  input s, a0, a1;\n  output x;\n"
+                      "  sg13g2_mux2_1 u1 (.X(x), .A0(a0), .A1(a1), .S(s));\nendmodule\n")
+    sdc = work / "one_mux.sdc"
+    sdc.write_text("set_input_transition 0.1 [get_ports s]\nset_load 0.01 [get_ports x]\n"
+                   + "".join(f"set_case_analysis {v} [get_ports {p.lower()}]\n" for p, v in cases.items()))
+    reports = sta.sta_path_arrivals(lib, design, "one_mux", sdc, "s", "x", work / "sta")
+    return {e: reports[e].arrival for e in tp.EDGES}

@@ -1,25 +1,47 @@
 """Timed-path gate: OpenSTA arrival against an ngspice transistor-level run of the same netlist.
 
-Paths (see designs/): `chain` (a -> y through eleven cells, both inputs of each
-two-input cell among them; en held at 1, en_n at 0) and
-`adder_carry` (cin -> cout of the Yosys-mapped adder with a=1111, b=0000).
-For each written library (one supply), both paths and both input edges:
+Paths (see designs/): `chain` (a -> y through eleven cells, both inputs of each two-input cell
+among them; en held at 1, en_n at 0), `adder_carry` (cin -> cout of the Yosys-mapped adder with
+a=1111, b=0000) and `when_chain` (a -> y through fourteen cells, every input of sg13g2_mux2_1,
+sg13g2_xor2_1, sg13g2_a21oi_1 and sg13g2_buf_8: mux2 S in both its when states, xor2 A and B each
+in both, a21oi B1 in its three; hi held at 1, lo at 0). For each written library (one supply),
+every path and both input edges:
 
-* the SDC (templates/sta_constraints.tcl.j2) sets the input transition, the
-  output load and the case values, in the library's units;
-* OpenSTA reports the arrival and edge at the output for a rising and a
-  falling input;
-* ngspice runs the same netlist of kit subcircuits (corner from cornerMOSlv,
-  supply at the library's nom_voltage, .temp at its nom_temperature) with a
-  linear input ramp whose slew_lower..slew_upper time equals the SDC's
-  transition times slew_derate_from_library, the same load capacitor and DC
-  sources at the case values, and measures input-threshold to
+* the SDC (templates/sta_constraints.tcl.j2) sets the input transition, the output load and the
+  case values, in the library's units;
+* OpenSTA reports the arrival and edge at the output for a rising and a falling input;
+* ngspice runs the same netlist of kit subcircuits (corner from cornerMOSlv, supply at the
+  library's nom_voltage, .temp at its nom_temperature) with a linear input ramp whose
+  slew_lower..slew_upper time equals the SDC's transition times slew_derate_from_library, the same
+  load capacitor and DC sources at the case values, and measures input-threshold to
   output-threshold delay for both input edges in one process.
 
-The gate (judge_timed_paths) fails when |sta - spice| / spice exceeds the
-specification's 10% over whole timed paths for any path, supply or edge, when
-an expected row is missing or repeated, when a value is not a finite positive
-number, and when OpenSTA and ngspice disagree on the output edge.
+The gate (judge_timed_paths) fails when |sta - spice| / spice exceeds the specification's 10% over
+whole timed paths for any path, supply or edge, when an expected row is missing or repeated, when a
+value is not a finite positive number, and when OpenSTA and ngspice disagree on the output edge.
+
+Which timing group OpenSTA (3.1.0) times a stage through, measured on a stand-in library (not
+committed, not an output): `pisublib subset` of the kit's shipped typical corner with the seven
+cells, in copies of which the cell_rise and cell_fall tables of each group of mux2 S, xor2 A and B
+and a21oi B1 were multiplied by a factor of its own (the unconditioned group's the greatest in one
+copy, the least in the other), so that each arrival of a one-cell design names its group. With
+every side input held by set_case_analysis, OpenSTA takes the group whose `when` holds, and that
+alone, in both copies: mux2 S with A0=1 A1=0 the negative_unate `(A0 * !A1)`, with A0=0 A1=1 the
+positive_unate `(!A0 * A1)`; xor2 A with B=0 the positive_unate `!B`, with B=1 the negative_unate
+`B` (B alike with A); a21oi B1 with (A1, A2) = (1, 0), (0, 1), (0, 0) each its own group. The
+unconditioned group (non_unate; a21oi B1's negative_unate) is timed only where no `when` of the pin
+holds: with no case value OpenSTA takes the greatest arrival over every group of the pin; with A0=1
+alone on mux2 it drops `(!A0 * A1)` (its `when` is 0) and takes the greater of `(A0 * !A1)` and the
+unconditioned group. OpenSTA's source states the rule in Sim::isDisabledCond: a group whose `when`
+is 0 is disabled, an unconditioned group is disabled when a `when` of the same pins is 1. Hence
+this gate, whose side inputs are all held, checks the `when` groups of the states its designs hold
+and does not reach the unconditioned groups' tables; a path through a state whose `when` group is
+missing would be timed through the unconditioned one, so timeable_paths does not run it.
+On the stand-in at 1.20 V (the kit's tables, not this project's) `when_chain` gave OpenSTA 4.4 %
+above ngspice for the rising input and 5.1 % for the falling one (stage by stage, in a copy of the
+deck with a measure at every net: -10 % to +21 %). In the stand-in the unconditioned group is a
+copy of one `when` group's tables: mux2 S `(!A0 * A1)`, up to 30 % under the other; xor2 A `B`,
+xor2 B `A`, up to 52 % under; a21oi B1 `(A1 * !A2)`, the greatest of its three.
 """
 from __future__ import annotations
 
@@ -32,7 +54,8 @@ from pisublib import units
 from pisublib.decks.render import render as render_deck
 from pisublib.decks.render import spice_number
 from pisublib.kit import paths
-from pisublib.liberty.library import Library
+from pisublib.kit.functions import FunctionError, evaluate, parse_function
+from pisublib.liberty.library import Cell, Library, Timing
 from pisublib.liberty.model import LibertyError
 from pisublib.liberty.reader import TIME_VARIABLES, read_library
 from pisublib.sim.ngspice import run_deck
@@ -80,9 +103,24 @@ CHAIN = PathSpec("chain", "chain", "a", "y", (("en", 1), ("en_n", 0)))
 ADDER_CARRY = PathSpec("adder_carry", "adder", "cin", "cout",
                        tuple((f"a[{i}]", 1) for i in range(4)) + tuple((f"b[{i}]", 0) for i in range(4)))
 CHAIN_INV_NAND2 = PathSpec("chain_inv_nand2", "chain_inv_nand2", "a", "y", (("en", 1),))
-PATHS = (CHAIN, ADDER_CARRY)
+WHEN_CHAIN = PathSpec("when_chain", "when_chain", "a", "y", (("hi", 1), ("lo", 0)))
+PATHS = (CHAIN, ADDER_CARRY, WHEN_CHAIN)
 # scale's libraries: every path whose cells the library holds whole, CHAIN_INV_NAND2 among them
-SCALED_PATHS = (CHAIN, ADDER_CARRY, CHAIN_INV_NAND2)
+SCALED_PATHS = (CHAIN, ADDER_CARRY, CHAIN_INV_NAND2, WHEN_CHAIN)
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One cell of a design's path: the input pin the path enters and the levels its other inputs hold."""
+    instance: str
+    cell: str
+    pin: str
+    side: tuple[tuple[str, bool], ...]
+
+    @property
+    def state(self) -> str:
+        return " ".join(f"{p}={int(v)}" for p, v in self.side) or "no side input"
 
 
 @dataclass(frozen=True)
@@ -358,7 +396,11 @@ def _netlists(lib_path: Path, work: Path, tops: set[str]) -> dict[str, tuple[Pat
             raise TimedPathError(f"mapped adder of {lib_path} is not proved equal to its RTL: "
                                  f"{mapping.equivalence.summary()}")
         out["adder"] = (mapping.netlist, mapping.json)
+    held = set(read_library(lib_path).cells) if tops - {"adder"} else set()
     for top in sorted(tops - {"adder"}):
+        lacking = sorted({cell for cell, _, _ in design_instances(top)} - held)
+        if lacking:
+            raise TimedPathError(f"{lib_path} holds no {', '.join(lacking)}: design {top}.v cannot be timed")
         design = sta.design_path(f"{top}.v")
         out[top] = (design, yosys.structural_json(lib_path, design, top, work / f"{top}_json"))
     return out
@@ -400,16 +442,20 @@ def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path,
 
 # ---------------------------------------------------------------- which paths a library can time
 
+def _when_label(timing: Timing) -> str:
+    return f" when {timing.when}" if timing.when else ""
+
+
 def incomplete_cells(library: Library) -> dict[str, list[str]]:
-    """cell -> the (related pin, table) pairs it lacks: every input needs cell_rise, cell_fall,
-    rise_transition and fall_transition on the output (scale leaves arcs out)."""
-    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    """cell -> what it lacks: every input needs a timing group on the output, and every timing group
+    cell_rise, cell_fall, rise_transition and fall_transition (scale leaves arcs out)."""
     out = {}
     for cell in library.cells.values():
         inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
-        have = {(t.related_pin, k) for p in cell.pins.values() if p.direction == "output"
-                for t in p.timings for k in t.tables}
-        missing = [f"{pin} {k}" for pin in inputs for k in kinds if (pin, k) not in have]
+        groups = [t for p in cell.pins.values() if p.direction == "output" for t in p.timings]
+        missing = [f"{pin} {k}" for pin in inputs if not any(t.related_pin == pin for t in groups)
+                   for k in TABLE_KINDS]
+        missing += [f"{t.related_pin}{_when_label(t)} {k}" for t in groups for k in TABLE_KINDS if k not in t.tables]
         if missing:
             out[cell.name] = missing
     return out
@@ -420,7 +466,77 @@ def path_cells(spec: PathSpec, library: Library) -> set[str]:
     with the library, every cell of the library."""
     if spec.top == "adder":
         return set(library.cells)
-    return set(re.findall(r"^\s*(sg13g2_\w+)\s", sta.design_path(f"{spec.top}.v").read_text(), re.M))
+    return {cell for cell, _, _ in design_instances(spec.top)}
+
+
+_INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", re.M)
+_CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
+
+
+def design_instances(top: str) -> list[tuple[str, str, dict[str, str]]]:
+    """(cell, instance, {pin: net}) of each instance of designs/<top>.v, in file order."""
+    text = sta.design_path(f"{top}.v").read_text()
+    return [(m.group(1), m.group(2), dict(_CONNECTION.findall(m.group(3)))) for m in _INSTANCE.finditer(text)]
+
+
+def _direction(library: Library, cell: str, pin: str) -> str | None:
+    found = library.cells[cell].pins.get(pin) if cell in library.cells else None
+    if found is None:
+        raise TimedPathError(f"{library.source}: no pin {cell}/{pin}")
+    return found.direction
+
+
+def path_stages(spec: PathSpec, library: Library) -> list[Stage]:
+    """The stages of a design's path from input_port to output_port (each net of the path feeds one
+    input), each side input held by a case value; pin directions are read from the library."""
+    held = {port: bool(value) for port, value in spec.case_values}
+    instances = design_instances(spec.top)
+    net, stages = spec.input_port, []
+    while net != spec.output_port:
+        fed = [(cell, name, pin, pins) for cell, name, pins in instances for pin, n in pins.items()
+               if n == net and _direction(library, cell, pin) == "input"]
+        if len(fed) != 1 or len(stages) > len(instances):
+            raise TimedPathError(f"{spec.name}: net {net} feeds {len(fed)} cell inputs, not one path stage")
+        cell, name, pin, pins = fed[0]
+        sides = [p for p in pins if p != pin and _direction(library, cell, p) == "input"]
+        unheld = [f"{p} ({pins[p]})" for p in sides if pins[p] not in held]
+        if unheld:
+            raise TimedPathError(f"{spec.name}: {name} side input(s) {', '.join(unheld)} held by no case value")
+        stages.append(Stage(name, cell, pin, tuple(sorted((p, held[pins[p]]) for p in sides))))
+        outputs = [n for p, n in pins.items() if _direction(library, cell, p) == "output"]
+        if len(outputs) != 1:
+            raise TimedPathError(f"{spec.name}: {name} ({cell}) drives {len(outputs)} nets, not one")
+        net = outputs[0]
+    return stages
+
+
+def timed_groups(cell: Cell, stage: Stage) -> list[Timing]:
+    """The timing groups OpenSTA times the stage through, every side input held (measured, see the
+    module docstring): those of the pin whose `when` holds, or else its unconditioned ones."""
+    groups = [t for p in cell.pins.values() if p.direction == "output" for t in p.timings if t.related_pin == stage.pin]
+    holding = []
+    for t in (t for t in groups if t.when):
+        try:
+            if evaluate(parse_function(t.when), dict(stage.side)):
+                holding.append(t)
+        except FunctionError as exc:
+            raise TimedPathError(f"{cell.name}/{stage.pin} when {t.when!r} not decided by {stage.state}: "
+                                 f"{exc}") from exc
+    return holding or [t for t in groups if not t.when]
+
+
+def stage_misses(spec: PathSpec, library: Library) -> list[str]:
+    """A line for each stage of a design's path whose held state has no timing group of its own: no
+    group of the pin at all, or `when` groups on the pin but none that holds (OpenSTA would time the
+    stage through the unconditioned group)."""
+    misses = []
+    for stage in path_stages(spec, library):
+        cell = library.cells[stage.cell]
+        conditioned = any(t.when for p in cell.pins.values() for t in p.timings if t.related_pin == stage.pin)
+        groups = timed_groups(cell, stage)
+        if not groups or (conditioned and not any(t.when for t in groups)):
+            misses.append(f"{stage.instance} {stage.cell} {stage.pin} has no timing group for {stage.state}")
+    return misses
 
 
 def timeable_paths(library: Library, paths_: tuple[PathSpec, ...]) -> tuple[list[PathSpec], list[str]]:
@@ -428,10 +544,13 @@ def timeable_paths(library: Library, paths_: tuple[PathSpec, ...]) -> tuple[list
     missing = incomplete_cells(library)
     run, skipped = [], []
     for spec in paths_:
-        lacking = sorted(path_cells(spec, library) & set(missing))
-        if lacking:
-            skipped.append(f"timed path {spec.name} at {library.nom_voltage:g} V not run: "
-                           + "; ".join(f"{c} lacks {', '.join(missing[c])}" for c in lacking))
+        cells = path_cells(spec, library)
+        reasons = [f"{c} not in the library" for c in sorted(cells - set(library.cells))]
+        reasons += [f"{c} lacks {', '.join(missing[c])}" for c in sorted(cells & set(missing))]
+        if not reasons and spec.top != "adder":
+            reasons = stage_misses(spec, library)
+        if reasons:
+            skipped.append(f"timed path {spec.name} at {library.nom_voltage:g} V not run: " + "; ".join(reasons))
         else:
             run.append(spec)
     return run, skipped
