@@ -1,7 +1,7 @@
 """Benchmark of scale (issue 11): the whole library at one supply, against `characterise` there.
 
 In one run, side by side:
-  scale         models.scale.scale_library on the job's inputs (nominal library, parameter file,
+  scale         models.scaled_library.scale_library on the job's inputs (nominal library, parameter file,
                 references), REPEATS times with a fresh model each time (no cached tau or DC
                 solve); this process's CPU seconds (time.process_time) and wall seconds, median.
   characterise  characterize.library.characterise of the same cells at the same supply on the
@@ -37,7 +37,7 @@ def time_scale(build: Path, vdd: float) -> tuple[list[float], list[float], objec
         c0, w0 = time.process_time(), time.perf_counter()
         model, params, params_path, nominal, refs = scale_job.load_inputs(build, "mos_tt", 25.0)
         th = header.thresholds(header.shipped_library())
-        result = scale_job.scale.scale_library(model, params, params_path, nominal, refs, vdd, th)
+        result = scale_job.scaled_library.scale_library(model, params, params_path, nominal, refs, vdd, th)
         cpu.append(time.process_time() - c0)
         wall.append(time.perf_counter() - w0)
     return cpu, wall, result

@@ -148,13 +148,16 @@ def _small_library() -> LibraryData:
 
 def test_leaving_out_one_output_edge_keeps_the_other_and_the_input_is_unchanged():
     data = _small_library()
-    kept = without_arcs(data, {("sg13g2_nand2_1", "A", "fall")})
+    kept = without_arcs(data, {("sg13g2_nand2_1", "A", "", "fall")})
     y = kept.cells[0].pins[2]
     assert set(y.arcs[0].tables) == {"cell_rise", "rise_transition"}
     assert len(y.arcs[1].tables) == 4
     assert len(data.cells[0].pins[2].arcs[0].tables) == 4
-    gone = without_arcs(data, {("sg13g2_nand2_1", "A", "fall"), ("sg13g2_nand2_1", "A", "rise")})
+    gone = without_arcs(data, {("sg13g2_nand2_1", "A", "", "fall"), ("sg13g2_nand2_1", "A", "", "rise")})
     assert [a.related_pin for a in gone.cells[0].pins[2].arcs] == ["B"]
+    # a miss named with a `when` is another group's: the unconditioned groups keep every table
+    other = without_arcs(data, {("sg13g2_nand2_1", "A", "B", "fall")})
+    assert [len(a.tables) for a in other.cells[0].pins[2].arcs] == [4, 4]
 
 
 @pytest.mark.slow
@@ -171,7 +174,7 @@ def test_written_libraries_round_trip_and_merge_equals_the_split_files(written_l
 
 
 @pytest.mark.slow
-def test_a_short_window_is_retried_longer_and_a_dead_arc_fails_naming_cell_arc_and_point(tmp_path):
+def test_a_short_window_is_retried_longer_and_a_dead_arc_fails_naming_cell_arc_state_and_point(tmp_path):
     from pisublib.characterize.sweep import CharacterisationError, sweep_arc
 
     net = paths.stdcell_spice()
@@ -180,5 +183,5 @@ def test_a_short_window_is_retried_longer_and_a_dead_arc_fails_naming_cell_arc_a
     assert res[0].out_edge == "fall" and 1e-9 < res[0].delay < 4e-9
     assert (tmp_path / "a" / "sweep_try2.sp").is_file()          # it took retries
     dead = Arc("sg13g2_nand2_1", "A", "Y", (("B", False),), "negative_unate")   # B low holds Y high
-    with pytest.raises(CharacterisationError, match=r"sg13g2_nand2_1/A->Y input rise .*transition 1e-10"):
+    with pytest.raises(CharacterisationError, match=r"sg13g2_nand2_1/A->Y \(!B\) input rise .*transition 1e-10"):
         sweep_arc(sub, dead, "rise", [Point(1e-10, 1e-15, 1e-9)], Corner(1.2), net, TH, tmp_path / "b")

@@ -8,6 +8,7 @@ DC truth deck a cell) on both written libraries.
 """
 from __future__ import annotations
 
+import itertools
 import math
 import re
 from pathlib import Path
@@ -19,7 +20,7 @@ from pisublib.kit import paths
 from pisublib.liberty.library import Cell, Library, Pin, Table, Timing, Units
 from pisublib.verify import entry_types as et
 from pisublib.verify.entry_types import (CONSISTENCY, REFERENCE_CAP, REFERENCE_LIMIT, TOLERANCE,
-                                         EntryError, RcResult, capacitance_item, check_entry_types,
+                                         EntryError, RcResult, RcRun, capacitance_item, check_entry_types,
                                          greatest_item, parse_rc, reference_items, within_tolerance)
 
 SUPPLIES = ["1p20V", "0p30V"]
@@ -150,8 +151,19 @@ def test_reference_capacitor_just_past_its_limit(factor, inside):
     good = REFERENCE_CAP
     for edge in et.EDGES:
         fits = {e: (REFERENCE_CAP * factor if e == edge else good) for e in et.EDGES}
-        items = reference_items("l", RcResult(1.0, {}, fits, {}))
+        items = reference_items("l", RcResult([RcRun(("c",), 1.0, 1e-15, fits)], {}, {}))
         assert [i.passed for i in items] == [inside if i.edge == edge else True for i in items]
+
+
+@pytest.mark.parametrize("bad_run", [0, 1, 2])
+def test_one_rc_run_whose_reference_capacitor_misses_fails_alone(bad_run):
+    """Three RC runs (one a middle condition); one of them measures its plain capacitor 1.1 % off:
+    that run's item fails, the other runs' pass."""
+    runs = [RcRun((f"c{k}",), 1.0, 1e-15, {e: REFERENCE_CAP * (1.011 if k == bad_run and e == "fall" else 1.0)
+                                           for e in et.EDGES}) for k in range(3)]
+    items = reference_items("l", RcResult(runs, {}, {}))
+    assert len(items) == 6
+    assert [(i.cell, i.edge) for i in items if not i.passed] == [(f"reference (run {bad_run})", "fall")]
 
 
 def test_sense_from_edges():
@@ -329,18 +341,24 @@ def test_the_rc_window_follows_the_largest_written_capacitance(order):
 
 
 def _rc_inverter(name: str) -> RcResult:
-    """An RC result in which input A of `name` gives a falling output on a rising input, and back."""
-    return RcResult(1.0, {(name, "A"): {"rise": (1e-15, "fall"), "fall": (1e-15, "rise")}}, {}, {})
+    """An RC result in which input A of `name` (its one state, condition '1') gives a falling output
+    on a rising input, and back."""
+    return RcResult([], {(name, "A", "1"): {"rise": (1e-15, "fall"), "fall": (1e-15, "rise")}}, {})
 
 
 @pytest.mark.parametrize("senses", [("negative_unate", "positive_unate"), ("positive_unate", "negative_unate"),
                                     ("negative_unate", None)], ids=["wrong_last", "wrong_first", "none_last"])
 def test_every_timing_group_of_a_pin_is_judged(senses):
-    """Two timing groups on pin A, one of them wrong: the pin's sense items fail, whichever group comes first."""
+    """Two timing groups on pin A, one of them wrong: that group's sense items fail and the other's
+    pass, whichever group comes first."""
     lib = _library([_inverter("a", 1e-11, 1e-11, senses)])
     items = et.sense_items(lib, _rc_inverter("a"), "")
-    assert [(i.pin, i.edge, i.passed) for i in items] == [("A->Y", "rise", False), ("A->Y", "fall", False)]
-    assert "and" in items[0].written
+    expected = [("A->Y", e, sense == "negative_unate", sense or "")
+                for sense in senses for e in ("rise", "fall")]
+    assert [(i.pin, i.edge, i.passed, i.written) for i in items] == expected
+    if None in senses:
+        assert all("timing_sense ''" in i.measured for i in items if not i.passed)
+    assert not et.judge_items(items).passed
 
 
 def test_one_timing_group_with_the_run_sense_passes():
@@ -348,11 +366,240 @@ def test_one_timing_group_with_the_run_sense_passes():
     assert [i.passed for i in items] == [True, True]
 
 
+def test_an_input_pin_without_a_timing_group_fails():
+    cell = _inverter("a", 1e-11, 1e-11)
+    cell.pins["B"] = Pin("B", "input", capacitance=1e-15, rise_capacitance=1e-15, fall_capacitance=1e-15)
+    cell.pins["Y"].function = "!(A*B)"
+    rc = RcResult([], {("a", "A", "B"): {"rise": (1e-15, "fall"), "fall": (1e-15, "rise")},
+                       ("a", "B", "A"): {"rise": (1e-15, "fall"), "fall": (1e-15, "rise")}}, {})
+    items = et.sense_items(_library([cell]), rc, "")
+    assert [(i.pin, i.edge, i.passed) for i in items] == [("A->Y", "rise", True), ("A->Y", "fall", True),
+                                                           ("B->Y", "-", False)]
+
+
+# ---------------------------------------------------------------- states and when-groups (no ngspice)
+
+XOR = "sg13g2_xor2_1"
+# pin -> its states' conditions (other input low, then high) and the sense each gives
+XOR_STATES = {"A": (("!B", "positive_unate"), ("B", "negative_unate")),
+              "B": (("!A", "positive_unate"), ("A", "negative_unate"))}
+XOR_GROUPS = (("positive_unate", "!{}"), ("negative_unate", "{}"), ("non_unate", None))
+
+
+def _xor(groups=XOR_GROUPS, caps=(1e-15, 1e-15)) -> Cell:
+    """The kit's xor2 as the shipped corner writes it: per input, a when-group for the other input
+    low (positive_unate), one for it high (negative_unate) and an unconditioned non_unate group."""
+    other = {"A": "B", "B": "A"}
+    timings = [Timing(pin, sense, "combinational", when=when.format(other[pin]) if when else None,
+                      tables={k: _table(k, 1e-11) for k in ("cell_rise", "rise_transition", "cell_fall",
+                                                             "fall_transition")})
+               for pin in "AB" for sense, when in groups]
+    pins = {p: Pin(p, "input", capacitance=max(caps), rise_capacitance=caps[0], fall_capacitance=caps[1])
+            for p in "AB"}
+    return Cell(XOR, 1.0, {**pins, "X": Pin("X", "output", function="(A^B)", timings=timings)})
+
+
+def _xor_rc(skip=(), flip=()) -> RcResult:
+    """Each state's output edges by its sense (a state in flip shows the other sense; one in skip
+    has no run)."""
+    values = {}
+    for pin, states in XOR_STATES.items():
+        for cond, sense in states:
+            if (pin, cond) in skip:
+                continue
+            positive = (sense == "positive_unate") != ((pin, cond) in flip)
+            values[(XOR, pin, cond)] = {e: (1e-15, e if positive else {"rise": "fall", "fall": "rise"}[e])
+                                        for e in et.EDGES}
+    return RcResult([], values, {})
+
+
+def _xor_truth(order=("A", "B")) -> tuple[list[str], dict]:
+    table = {vec: dict(zip(order, vec))["A"] != dict(zip(order, vec))["B"]
+             for vec in itertools.product((False, True), repeat=2)}
+    return list(order), table
+
+
+def _sense_table(items) -> dict[tuple[str, str], bool]:
+    return {(i.pin, i.edge): i.passed for i in items}
+
+
+def test_cell_states_are_every_sensitising_state_of_every_pin():
+    states = et.cell_states(_xor())
+    assert [(a.pin, a.condition, a.sense) for a in states] == [
+        (pin, cond, sense) for pin, found in XOR_STATES.items() for cond, sense in found]
+
+
+def test_a_cell_with_no_function_or_two_outputs_has_no_states():
+    cell = _xor()
+    cell.pins["X"].function = None
+    with pytest.raises(EntryError, match="no function"):
+        et.cell_states(cell)
+    two = _xor()
+    two.pins["Z"] = Pin("Z", "output", function="A")
+    with pytest.raises(EntryError, match="2 output pins"):
+        et.cell_states(two)
+
+
+def test_each_state_is_probed_on_its_own_with_its_side_levels():
+    probes, failed = et.probes_for(_library([_xor()]), paths.stdcell_spice())
+    assert not failed
+    assert [(p.arc.pin, p.arc.condition) for p in probes] == [(pin, c) for pin, found in XOR_STATES.items()
+                                                               for c, _ in found]
+    ports = et.read_subckt(paths.stdcell_spice(), XOR).ports
+    for p in probes:
+        conn = dict(zip(ports, p.connections))
+        side, level = p.arc.side[0]
+        assert conn[p.arc.pin] == p.node and conn["X"] == f"out{p.index}"
+        assert conn[side] == ("vdd" if level else "vss")
+
+
+def test_xor_groups_pass_on_the_rc_run_of_their_states():
+    items = et.sense_items(_library([_xor()]), _xor_rc(), "")
+    assert _sense_table(items) == {(f"{p}->X{w}", e): True for p, o in (("A", "B"), ("B", "A"))
+                                   for w in (f" when !{o}", f" when {o}", "") for e in et.EDGES}
+    assert {i.written for i in items} == {"positive_unate", "negative_unate", "non_unate"}
+
+
+def test_a_non_unate_group_written_positive_unate_fails_that_group_alone():
+    """Deliberate fault in memory: pin A's unconditioned group written positive_unate."""
+    groups = [("positive_unate", "!{}"), ("negative_unate", "{}"), ("positive_unate", None)]
+    items = et.sense_items(_library([_xor(groups)]), _xor_rc(), "")
+    failed = {k for k, ok in _sense_table(items).items() if not ok}
+    assert failed == {(f"{p}->X", e) for p in "AB" for e in et.EDGES}
+    shown = [i.measured for i in items if i.pin == "A->X"][0]
+    assert "!B: positive_unate" in shown and "B: negative_unate" in shown
+
+
+def test_a_when_group_written_with_the_other_sense_fails_alone():
+    groups = [("positive_unate", "!{}"), ("positive_unate", "{}"), ("non_unate", None)]
+    items = et.sense_items(_library([_xor(groups)]), _xor_rc(), "")
+    assert {k for k, ok in _sense_table(items).items() if not ok} == {
+        ("A->X when B", e) for e in et.EDGES} | {("B->X when A", e) for e in et.EDGES}
+
+
+def test_a_non_unate_group_whose_states_show_one_sense_fails():
+    """The RC run shows pin A positive in both states: the non_unate group and the `when B` group
+    fail, the `when !B` group and pin B's groups pass."""
+    items = et.sense_items(_library([_xor()]), _xor_rc(flip={("A", "B")}), "")
+    assert {k for k, ok in _sense_table(items).items() if not ok} == {
+        ("A->X", e) for e in et.EDGES} | {("A->X when B", e) for e in et.EDGES}
+
+
+def test_a_unate_pin_written_non_unate_fails():
+    cell = _inverter("a", 1e-11, 1e-11, ("non_unate",))
+    items = et.sense_items(_library([cell]), _rc_inverter("a"), "")
+    assert [i.passed for i in items] == [False, False]
+
+
+def test_a_state_without_its_rc_run_fails_the_groups_that_stand_for_it():
+    items = et.sense_items(_library([_xor()]), _xor_rc(skip={("B", "A")}), "")
+    assert {k for k, ok in _sense_table(items).items() if not ok} == {
+        ("B->X", e) for e in et.EDGES} | {("B->X when A", e) for e in et.EDGES}
+    assert "A: no RC run of this state" in [i.measured for i in items if i.pin == "B->X"][0]
+
+
+@pytest.mark.parametrize("when", ["(A * !A)", "A", "C"], ids=["admits_none", "names_the_pin", "names_no_pin"])
+def test_a_when_that_admits_no_state_or_names_no_side_input_fails(when):
+    cell = _xor()
+    bad = cell.pins["X"].timings[0]                   # pin A, when !B
+    bad.when = when
+    items = et.sense_items(_library([cell]), _xor_rc(), "")
+    assert {k for k, ok in _sense_table(items).items() if not ok} == {(f"A->X when {when}", e) for e in et.EDGES}
+
+
+def test_no_rc_run_fails_every_sense_item_naming_why():
+    items = et.sense_items(_library([_xor()]), None, "RC run failed: boom")
+    assert items and not any(i.passed for i in items)
+    assert all("RC run failed: boom" in i.measured for i in items)
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_dc_sense_of_each_state_in_the_runs_input_order(order):
+    inputs, truth = _xor_truth(order)
+    for arc in et.cell_states(_xor()):
+        assert et.dc_sense(truth, inputs, arc) == arc.sense
+    items = et.dc_sense_items(_library([_xor()]), {XOR: (inputs, truth)})
+    assert len(items) == 6 and all(i.passed for i in items) and {i.edge for i in items} == {"-"}
+
+
+def test_dc_sense_of_a_pin_that_does_not_switch_the_output_raises():
+    inputs, truth = _xor_truth()
+    stuck = {vec: False for vec in truth}
+    with pytest.raises(EntryError, match="output 0 with the pin at 0 and at 1"):
+        et.dc_sense(stuck, inputs, et.cell_states(_xor())[0])
+
+
+def test_dc_sense_items_fail_a_wrong_sense_and_a_missing_run():
+    groups = [("positive_unate", "!{}"), ("negative_unate", "{}"), ("positive_unate", None)]
+    items = et.dc_sense_items(_library([_xor(groups)]), {XOR: _xor_truth()})
+    assert {i.pin for i in items if not i.passed} == {"A->X", "B->X"}
+    for truths in ({}, {XOR: "DC run failed: boom"}):
+        items = et.dc_sense_items(_library([_xor()]), truths)
+        assert items and not any(i.passed for i in items)
+    inputs, truth = _xor_truth()
+    items = et.dc_sense_items(_library([_xor()]), {XOR: (inputs, {vec: False for vec in truth})})
+    assert items and not any(i.passed for i in items)
+
+
+# ---------------------------------------------------------------- the greatest of a pin's states
+
+@pytest.mark.parametrize("order", [0, 1], ids=["first_state_first", "second_state_first"])
+def test_greatest_state_takes_the_greater_on_each_edge_in_either_order(order):
+    """State !B: rise 1 fF, fall 3 fF; state B: rise 2 fF, fall 1.5 fF. The greatest is 2 fF rising
+    (from B) and 3 fF falling (from !B), whichever state comes first."""
+    states = [("!B", {"rise": (1e-15, "rise"), "fall": (3e-15, "fall")}),
+              ("B", {"rise": (2e-15, "fall"), "fall": (1.5e-15, "rise")})]
+    if order:
+        states.reverse()
+    assert et.greatest_state(dict(states), "rise") == 2e-15
+    assert et.greatest_state(dict(states), "fall") == 3e-15
+    assert et.greatest_state({}, "rise") is None
+
+    def rc(a_states):
+        return RcResult([], {(XOR, "A", c): v for c, v in a_states} |
+                        {(XOR, "B", c): {e: (1e-15, e) for e in et.EDGES} for c in ("!A", "A")}, {})
+    greatest = et.pin_items(_library([_xor(caps=(2e-15, 3e-15))]), rc(states), "")
+    assert all(i.passed for i in greatest if i.pin == "A")
+    least = et.pin_items(_library([_xor(caps=(1e-15, 1.5e-15))]), rc(states), "")
+    assert {(i.pin, i.entry) for i in least if not i.passed} == {("A", "rise_capacitance"), ("A", "fall_capacitance"),
+                                                                  ("B", "fall_capacitance")}
+
+
+def test_a_pin_whose_rc_run_failed_fails_its_capacitance_items_naming_why():
+    rc = _xor_rc()
+    rc.failed[(XOR, "A")] = "pin A (B): output went 0.6 V -> 0.6 V, not rail to rail"
+    items = et.pin_items(_library([_xor()]), rc, "")
+    failed = [i for i in items if not i.passed]
+    assert {(i.pin, i.entry) for i in failed} == {("A", "rise_capacitance"), ("A", "fall_capacitance")}
+    assert all("not rail to rail" in i.measured for i in failed)
+
+
+# ---------------------------------------------------------------- one RC run a middle condition
+
+def test_cells_with_the_same_middle_share_one_rc_run_and_others_get_their_own():
+    lib = _library([_indexed("a", [10e-12, 90e-12], [1e-15, 16e-15]),
+                    _indexed("big", [10e-12, 90e-12], [1e-15, 2.4e-12]),
+                    _indexed("b", [10e-12, 30e-12, 90e-12], [1e-15, 4e-15, 16e-15])])
+    groups = et.middle_groups(lib)
+    assert [cells for _, cells in groups] == [["a", "b"], ["big"]]
+    assert groups[0][0] == pytest.approx({"transition": 30e-12, "load": 4e-15}, rel=1e-12)
+    assert groups[1][0]["load"] == pytest.approx(math.sqrt(1e-15 * 2.4e-12), rel=1e-12)
+
+
+def test_a_cell_whose_tables_were_all_left_out_runs_at_the_librarys_middle():
+    bare = _indexed("bare", [10e-12, 90e-12], [1e-15, 16e-15])
+    bare.pins["Y"].timings = []
+    lib = _library([_indexed("a", [20e-12, 80e-12], [2e-15, 8e-15]), bare])
+    groups = et.middle_groups(lib)
+    assert [cells for _, cells in groups] == [["a", "bare"]]
+
+
 def test_a_cell_without_an_output_pin_fails_its_function_item(tmp_path):
     lib = _library([Cell("fill", 1.0, {})])
-    items = et.function_items(lib, et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    items, truths = et.function_items(lib, et.Corner(1.2), paths.stdcell_spice(), tmp_path)
     assert [(i.cell, i.entry, i.passed, i.measured) for i in items] == \
         [("fill", "function", False, "no output pin written")]
+    assert truths == {}
 
 
 def test_a_dc_run_with_fewer_vectors_than_the_function_fails(tmp_path, monkeypatch):
@@ -360,8 +607,21 @@ def test_a_dc_run_with_fewer_vectors_than_the_function_fails(tmp_path, monkeypat
     monkeypatch.setattr(et, "simulated_truth", lambda *args: {(False, False): True})
     cell = Cell(NAND2, 1.0, {"A": Pin("A", "input"), "B": Pin("B", "input"),
                              "Y": Pin("Y", "output", function="!(A*B)")})
-    item = et.function_item("l", cell, "Y", "!(A*B)", et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    item, why = et.function_item("l", cell, "Y", "!(A*B)", et.Corner(1.2), paths.stdcell_spice(), tmp_path)
     assert not item.passed and "1 vectors, the function 4" in item.measured
+    assert why == item.measured
+
+
+def test_a_dc_run_that_agrees_gives_its_truth_table_for_the_sense_items(tmp_path, monkeypatch):
+    """The DC run replaced, in this test, by the function's own table."""
+    truth = {vec: not (vec[0] and vec[1]) for vec in itertools.product((False, True), repeat=2)}
+    monkeypatch.setattr(et, "simulated_truth", lambda *args: dict(truth))
+    cell = Cell(NAND2, 1.0, {"A": Pin("A", "input"), "B": Pin("B", "input"),
+                             "Y": Pin("Y", "output", function="!(A*B)")})
+    item, found = et.function_item("l", cell, "Y", "!(A*B)", et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    assert item.passed and found == (["A", "B"], truth)
+    item, why = et.function_item("l", cell, "Y", None, et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    assert not item.passed and why == "no function written"
 
 
 @pytest.mark.parametrize("order", [0, 1], ids=["small_first", "large_first"])
@@ -439,7 +699,8 @@ def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply, cel
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
 def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, supply, cell):
-    """Deliberate test bug: the timing_sense of the B -> Y group written as positive_unate."""
+    """Deliberate test bug: the timing_sense of the B -> Y group written as positive_unate; the RC run
+    and the DC truth-table run of its state each catch it."""
     src = written_libraries[supply]
     text = src.read_text()
     start = text.index(f"cell ({cell})")
@@ -448,7 +709,8 @@ def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, sup
     assert at < text.index("cell_rise", group), "timing_sense of the B group not found before its tables"
     text = text[:at] + "timing_sense : positive_unate;" + text[at + len("timing_sense : negative_unate;"):]
     _only_these_fail(planted(src, tmp_path, text, f"{cell} B -> Y timing_sense written as positive_unate"),
-                     tmp_path, {key(src, cell, "B->Y", "timing_sense", e) for e in ("rise", "fall")})
+                     tmp_path, {key(src, cell, "B->Y", "timing_sense", e) for e in ("rise", "fall")}
+                     | {key(src, cell, "B->Y", "timing_sense (DC)", "-")})
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
@@ -515,6 +777,7 @@ def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path, c
     failing = failing_keys(verdict)
     expected = {key(src, cell, pin, f"{edge}_capacitance", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
     expected |= {key(src, cell, f"{pin}->Y", "timing_sense", edge) for pin in ("A", "B") for edge in ("rise", "fall")}
+    expected |= {key(src, cell, f"{pin}->Y", "timing_sense (DC)", "-") for pin in ("A", "B")}
     expected |= {key(src, cell, "Y", "function", "-")}
     assert failing == expected, verdict.failures
 

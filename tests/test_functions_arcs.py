@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from pisublib.characterize.arcs import Arc, ArcError, arcs_from_function
+from pisublib.characterize.arcs import Arc, ArcError, arc_states, arcs_from_function, pin_states
 from pisublib.kit.functions import FunctionError, evaluate, parse_function, pins_of, truth_table
 from pisublib.kit.netlist import read_subckt
 from planted import netlist_with_length_scaled
@@ -125,11 +125,54 @@ def test_pin_that_never_matters_raises(function):
         arcs_from_function("c", function, ["A", "B"], "Y")
 
 
-@pytest.mark.parametrize("function, pin", [("A^B", "A"), ("(A0*!S)+(A1*S)", "S")])
-def test_non_unate_raises(function, pin):
-    inputs = sorted(pins_of(parse_function(function)))
-    with pytest.raises(ArcError, match=f"pin {pin} is non_unate"):
+def test_xor2_pins_have_a_state_of_each_sense():
+    """A non-unate pin gives one state a side level, each with its own sense; arcs_from_function
+    takes the first (side inputs low first) and no longer raises."""
+    a = pin_states("sg13g2_xor2_1", "(A^B)", ["A", "B"], "X", "A")
+    assert [(s.side, s.sense, s.condition) for s in a] == [
+        ((("B", False),), "positive_unate", "!B"), ((("B", True),), "negative_unate", "B")]
+    assert arcs_from_function("sg13g2_xor2_1", "(A^B)", ["A", "B"], "X") == [
+        Arc("sg13g2_xor2_1", "A", "X", (("B", False),), "positive_unate"),
+        Arc("sg13g2_xor2_1", "B", "X", (("A", False),), "positive_unate")]
+    high = a[1]
+    assert high.output_edge("rise") == "fall" and high.input_edge("fall") == "rise"
+    assert a[0].output_edge("rise") == "rise" and a[0].input_edge("fall") == "fall"
+    assert high.label == "sg13g2_xor2_1/A->X (B)" and high.tag == "A_B" and a[0].tag == "A_nB"
+
+
+def test_mux2_select_has_two_senses_and_its_data_pins_one():
+    f, ins = "(A0*!S)+(A1*S)", ["A0", "A1", "S"]
+    s = pin_states("sg13g2_mux2_1", f, ins, "X", "S")
+    assert [(st.condition, st.sense) for st in s] == [("(!A0 * A1)", "positive_unate"),
+                                                      ("(A0 * !A1)", "negative_unate")]
+    for pin, select in (("A0", False), ("A1", True)):
+        data = pin_states("sg13g2_mux2_1", f, ins, "X", pin)
+        assert {st.sense for st in data} == {"positive_unate"} and len(data) == 2
+        assert all(dict(st.side)["S"] is select for st in data)
+    every = arc_states("sg13g2_mux2_1", f, ins, "X")
+    assert [st.pin for st in every] == ["A0", "A0", "A1", "A1", "S", "S"]
+    assert arcs_from_function("sg13g2_mux2_1", f, ins, "X") == [every[0], every[2], every[4]]
+
+
+def test_a21oi_b1_has_three_states_of_one_sense():
+    states = pin_states("a21oi", "!((A1*A2)+B1)", ["A1", "A2", "B1"], "Y", "B1")
+    assert [s.condition for s in states] == ["(!A1 * !A2)", "(!A1 * A2)", "(A1 * !A2)"]
+    assert {s.sense for s in states} == {"negative_unate"}
+
+
+def test_a_single_input_state_has_no_side_condition():
+    (inv,) = pin_states("sg13g2_inv_1", "!A", ["A"], "Y", "A")
+    assert inv.side == () and inv.condition == "1" and inv.label == "sg13g2_inv_1/A->Y" and inv.tag == "A"
+
+
+@pytest.mark.parametrize("function", ["A^B", "(A0*!S)+(A1*S)"])
+def test_a_pin_of_a_non_unate_function_that_never_controls_still_raises(function):
+    """The non-unate functions with a pin added that they ignore: that pin gives no state."""
+    inputs = sorted(pins_of(parse_function(function))) + ["Z"]
+    with pytest.raises(ArcError, match="Z never controls"):
         arcs_from_function("c", function, inputs, "X")
+    with pytest.raises(ArcError, match="Z never controls"):
+        pin_states("c", function, inputs, "X", "Z")
 
 
 def test_arc_function_naming_an_unknown_pin_raises():

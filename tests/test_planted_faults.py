@@ -1,12 +1,15 @@
-"""The specification's planted faults, a fixed list run every time.
+"""The specification's planted faults, a fixed list run every time on the whole written set.
 
-Each fault is made in a copy (tests/planted.py: a written library or the kit
-netlist, its first line saying it is a deliberate test bug), never by a
-switch in the product. Each must be caught by a value outside its tolerance
-on the faulted arc (the table value against the direct run of the input
-edge), while the arcs it does not touch still pass. The doubled-length fault
-runs through the main job's own path (flow.run_job: refinement, final sweep,
-leave-out check, split write), as `make` runs it.
+Each fault is made in a copy (tests/planted.py: a written library or the kit netlist, its first
+line saying it is a deliberate test bug), never by a switch in the product. Each must be caught by
+the unseen-points gate on the faulted arc (the table against the direct runs), while every arc it
+does not touch still passes. The library faults (rise and fall swapped, a wrong timing sense, a
+time unit off by 1000) are judged against one set of direct runs of the written 1.20 V library,
+made once (verify.unseen.measure_library) at the gate's positions: a faulted copy that keeps the
+index values is compared with the same runs, and the time unit's copy, whose index values move,
+is run afresh. The doubled-length fault runs the gate with the faulted netlist on the whole
+written library, and once more through the main job's own path (flow.run_job: refinement, final
+sweep, leave-out check, split write), as `make` runs it, for the faulted cell and sg13g2_inv_1.
 """
 from __future__ import annotations
 
@@ -18,22 +21,25 @@ import pytest
 
 from planted import liberty_copy, netlist_with_length_scaled
 from pisublib import flow
-from pisublib.kit import paths
+from pisublib.kit import header, paths
 from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.parse import parse_file
+from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import merge_split, write_text
 from pisublib.verify import unseen
+from pisublib.verify.run_checks import miss_key
 
-JOBS = max(1, min(4, os.cpu_count() or 1))
+JOBS = max(1, os.cpu_count() or 1)
 
 
-def _timing_group(lib_group, cell, related_pin):
+def _timing_group(lib_group, cell, related_pin, when=None):
     cell_group = lib_group.group("cell", cell)
     out = next(p for p in cell_group.groups("pin") if p.attribute("direction").value == "output")
     for timing in out.groups("timing"):
-        if timing.attribute("related_pin").value == related_pin:
+        attr = timing.attribute("when")
+        if timing.attribute("related_pin").value == related_pin and (attr.value if attr else None) == when:
             return timing
-    raise LookupError(f"{cell} has no timing group for {related_pin}")
+    raise LookupError(f"{cell} has no timing group for {related_pin} when {when}")
 
 
 def _value_misses(rows):
@@ -41,57 +47,91 @@ def _value_misses(rows):
     return [r for r in rows if r.gated and r.error > r.allowed]
 
 
-def _arcs(rows):
-    return {(r.cell, r.pin) for r in rows}
+def _groups(rows):
+    return {(r.cell, r.pin, r.when) for r in rows}
 
 
-def _check(path: Path, work: Path):
-    verdict, rows = unseen.check_library(path, work, JOBS)
-    assert rows, "the check produced no rows"
+@pytest.fixture(scope="module")
+def runs(written_libraries, tmp_path_factory):
+    """The written 1.20 V library and its direct runs at the gate's positions, made once."""
+    path = written_libraries["1p20V"]
+    lib = read_library(path)
+    measured = unseen.measure_library(lib, "mos_tt", paths.stdcell_spice(), header.thresholds(lib),
+                                      tmp_path_factory.mktemp("planted_runs"), JOBS)
+    rows = unseen.compare_library(lib, measured)
+    return path, measured, rows
+
+
+def _judge_copy(copy: Path, measured):
+    lib = read_library(copy)
+    rows = unseen.compare_library(lib, measured)
+    verdict = unseen.judge_unseen(rows, unseen.library_arcs(lib))
     return verdict, rows
 
 
-@pytest.mark.slow
-def test_cell_rise_and_cell_fall_swapped_is_caught_on_that_arc(written_libraries, tmp_path):
-    lib = parse_file(written_libraries["1p20V"])
-    timing = _timing_group(lib, "sg13g2_nand2_1", "A")
-    kinds = {g.kind: g for g in timing.groups()}
-    rise, fall = kinds["cell_rise"], kinds["cell_fall"]
-    rise.kind, fall.kind = "cell_fall", "cell_rise"
-    copy = liberty_copy(write_text(lib), "sg13g2_nand2_1 A: cell_rise and cell_fall swapped", tmp_path / "swapped.lib")
-    verdict, rows = _check(copy, tmp_path / "run")
+def test_the_written_set_passes_on_the_shared_runs(runs):
+    """The faults below are judged against these runs: unfaulted, every arc they hold passes."""
+    _, _, rows = runs
+    assert rows and not _value_misses(rows)
+    assert {"sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_a21oi_1", "sg13g2_buf_8"} <= {r.cell for r in rows}
+
+
+SWAPPED = ("sg13g2_a21oi_1", "B1", "(!A1 * !A2)")
+
+
+def test_cell_rise_and_cell_fall_swapped_is_caught_on_that_arc(runs, tmp_path):
+    path, measured, clean = runs
+    cell, pin, when = SWAPPED
+    mine = [r for r in clean if (r.cell, r.pin, r.when, r.gated, r.quantity) == (cell, pin, when, True, "delay")]
+    rise = {(r.slew, r.load): r.measured for r in mine if r.predicted_edge == "rise"}
+    fall = {(r.slew, r.load): r.measured for r in mine if r.predicted_edge == "fall"}
+    # an arc where rise and fall differ by more than the tolerance somewhere
+    assert any(abs(rise[k] - fall[k]) > max(0.05 * abs(rise[k]), 2e-12) for k in rise)
+    lib = parse_file(path)
+    kinds = {g.kind: g for g in _timing_group(lib, cell, pin, when).groups()}
+    kinds["cell_rise"].kind, kinds["cell_fall"].kind = "cell_fall", "cell_rise"
+    copy = liberty_copy(write_text(lib), f"{cell} {pin} when {when}: cell_rise and cell_fall swapped",
+                        tmp_path / "swapped.lib")
+    verdict, rows = _judge_copy(copy, measured)
     assert not verdict.passed
-    assert _arcs(_value_misses(rows)) == {("sg13g2_nand2_1", "A")}
+    assert _groups(_value_misses(rows)) == {(cell, pin, when)}
     assert {r.quantity for r in _value_misses(rows)} == {"delay"}
 
 
-@pytest.mark.slow
-def test_time_unit_off_by_1000_is_caught_on_every_arc(written_libraries, tmp_path):
-    text = written_libraries["1p20V"].read_text()
+def test_time_unit_off_by_1000_is_caught_on_every_arc(runs, tmp_path):
+    path, _, _ = runs
+    text = path.read_text()
     assert 'time_unit : "1ns";' in text
     copy = liberty_copy(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'),
                         "time_unit 1ps where the tables are in ns", tmp_path / "ps.lib")
-    verdict, rows = _check(copy, tmp_path / "run")
+    verdict, rows = unseen.check_library(copy, tmp_path / "run", JOBS)
     assert not verdict.passed
     gated = [r for r in rows if r.gated]
-    assert _arcs(_value_misses(rows)) == _arcs(gated)
+    assert _groups(_value_misses(rows)) == _groups(gated)
     assert min(r.relative_error for r in gated) > 0.9
 
 
-@pytest.mark.slow
-def test_wrong_timing_sense_is_caught_by_value_on_that_arc(written_libraries, tmp_path):
-    lib = parse_file(written_libraries["1p20V"])
-    timing = _timing_group(lib, "sg13g2_nand2_1", "B")
+@pytest.mark.parametrize("cell, pin, when, written", [
+    ("sg13g2_xor2_1", "A", None, "non_unate"),          # a non_unate group written as positive_unate
+    ("sg13g2_nand2_1", "B", None, "negative_unate"),    # a negative_unate group written as positive_unate
+])
+def test_wrong_timing_sense_is_caught_by_value_on_that_arc(runs, tmp_path, cell, pin, when, written):
+    path, measured, _ = runs
+    lib = parse_file(path)
+    timing = _timing_group(lib, cell, pin, when)
+    assert timing.attribute("timing_sense").value == written
     timing.attribute("timing_sense").value = "positive_unate"
-    copy = liberty_copy(write_text(lib), "sg13g2_nand2_1 B: timing_sense positive_unate", tmp_path / "sense.lib")
-    verdict, rows = _check(copy, tmp_path / "run")
+    copy = liberty_copy(write_text(lib), f"{cell} {pin}: timing_sense {written} written as positive_unate",
+                        tmp_path / "sense.lib")
+    verdict, rows = _judge_copy(copy, measured)
     assert not verdict.passed
-    assert _arcs(_value_misses(rows)) == {("sg13g2_nand2_1", "B")}
-    faulted = [r for r in rows if r.gated and (r.cell, r.pin) == ("sg13g2_nand2_1", "B")]
-    # the table of the other output edge is read for each input edge, and its values miss the run
-    for in_edge in ("rise", "fall"):
-        delays = [r for r in faulted if r.in_edge == in_edge and r.quantity == "delay"]
-        assert delays and all(r.error > r.allowed for r in delays), in_edge
+    failing = [r for r in rows if r.gated and not r.passed]
+    assert _groups(failing) == {(cell, pin, when or "")}
+    # caught by value: the faulted group's tables miss the runs of the edge the sense gives
+    assert _groups(_value_misses(rows)) == {(cell, pin, when or "")}
+
+
+FAULTED = ("sg13g2_xor2_1", "XN3")     # the series NMOS of X's pull-down through A and B
 
 
 def _merged(split_dir: Path, out: Path) -> Path:
@@ -99,32 +139,37 @@ def _merged(split_dir: Path, out: Path) -> Path:
     return out
 
 
-@pytest.mark.slow
-def test_doubled_transistor_length_is_caught_through_the_main_jobs_path(tmp_path):
-    """XN0 of sg13g2_nand2_1 (the series NMOS at the output) with l doubled, characterised by the
-    main job's path; its leave-out check runs the kit netlist. XN0 is in every arc of the cell: it
-    pulls the output down, and its weaker pull-down moves the switching point, so at slow inputs the
-    rising output's delay moves too (measured: 72 % on A and 16 % on B input fall at 1.93 ns and
-    1.24 fF, against 59 % and 11 % on input rise). Every arc of sg13g2_nand2_1 is left out on value;
-    every arc of sg13g2_inv_1 and sg13g2_nor2_1, which the fault does not touch, is written and passes
-    the gate."""
-    netlist = netlist_with_length_scaled(paths.stdcell_spice(), "sg13g2_nand2_1", "XN0", 2.0,
-                                         tmp_path / "faulted.spice")
-    assert [t.params["l"] for t in read_subckt(netlist, "sg13g2_nand2_1").transistors if t.name == "XN0"] \
-        == ["2.600000e-07"]
-    cfg = flow.JobConfig(cells=flow.DEFAULT_CELLS, supplies=(1.2,), build=tmp_path / "build",
+def test_doubled_transistor_length_is_caught_on_the_arcs_it_drives(written_libraries, tmp_path):
+    """XN3 of sg13g2_xor2_1 with l doubled: the gate, run on the whole written library with the
+    faulted netlist, misses on the output-fall arcs that XN3 drives (A with B at 1, B with A at 1,
+    and the non_unate groups over them); every other cell passes."""
+    cell, device = FAULTED
+    netlist = netlist_with_length_scaled(paths.stdcell_spice(), cell, device, 2.0, tmp_path / "faulted.spice")
+    assert [t.params["l"] for t in read_subckt(netlist, cell).transistors if t.name == device] == ["2.600000e-07"]
+    verdict, rows = unseen.check_library(written_libraries["1p20V"], tmp_path / "gate", JOBS, netlist=netlist)
+    assert not verdict.passed
+    missed = {(r.cell, r.pin, r.when, r.predicted_edge) for r in _value_misses(rows)}
+    assert {(cell, "A", "B", "fall"), (cell, "B", "A", "fall")} <= missed
+    assert {c for c, *_ in missed} == {cell}
+
+
+def test_doubled_transistor_length_is_left_out_through_the_main_jobs_path(tmp_path):
+    """The same fault characterised by the main job's path with sg13g2_inv_1 beside it; its
+    leave-out check runs the kit netlist, so the arcs XN3 drives miss there and are left out, and the
+    written library passes the gate."""
+    cell, device = FAULTED
+    netlist = netlist_with_length_scaled(paths.stdcell_spice(), cell, device, 2.0, tmp_path / "faulted.spice")
+    cfg = flow.JobConfig(cells=("sg13g2_inv_1", cell), supplies=(1.2,), build=tmp_path / "build",
                          jobs=JOBS, netlist=netlist)
     (split,) = flow.run_job(cfg)
     record = json.loads((cfg.build / "results" / f"{split.name}.json").read_text())
-    left_out = {(m["cell"], m["pin"], m["in_edge"]) for m in record["left_out"]}
-    assert left_out == {("sg13g2_nand2_1", pin, edge) for pin in "AB" for edge in ("rise", "fall")}
+    left_out = {miss_key(m) for m in record["left_out"]}
+    assert {(cell, "A", "B", "fall"), (cell, "B", "A", "fall")} <= left_out
+    assert {c for c, *_ in left_out} == {cell}
     assert all(m["relative_error"] > 0.05 and m["relative_error"] * abs(m["measured"]) > m["allowed"]
                for m in record["left_out"])
     lib = _merged(split, tmp_path / f"{split.name}.lib")
     verdict, rows = unseen.check_library(lib, tmp_path / "gate", JOBS, expected={tuple(a) for a in record["arcs"]},
                                          left_out=left_out)
     assert verdict.passed, verdict.summary()
-    kept = {(r.cell, r.pin, r.in_edge) for r in rows if r.gated}
-    untouched = {("sg13g2_inv_1", "A")} | {("sg13g2_nor2_1", pin) for pin in "AB"}
-    assert kept == {tuple(a) for a in record["arcs"]} - left_out == {
-        (cell, pin, edge) for cell, pin in untouched for edge in ("rise", "fall")}
+    assert {("sg13g2_inv_1", "A", "", e) for e in ("rise", "fall")} <= {r.key for r in rows if r.gated}

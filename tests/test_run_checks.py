@@ -28,7 +28,7 @@ def test_garbled_and_removed_library_fail_lint_and_unseen(written_libraries, tmp
     garbled.write_text(text[: len(text) // 2])
     # the job's records are present and valid, so the failure comes from the library alone
     (tmp_path / "results").mkdir()
-    arcs = [["sg13g2_inv_1", "A", "rise"], ["sg13g2_inv_1", "A", "fall"]]
+    arcs = [["sg13g2_inv_1", "A", "", "rise"], ["sg13g2_inv_1", "A", "", "fall"]]
     for name in ("garbled", "removed"):
         (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": []}))
     for gate, body in (("lint", lambda p: run_checks.lint_check("x", p)),
@@ -45,10 +45,14 @@ LIBS = run_checks.LIBRARIES
 def _build(tmp_path, records=None, checks=None):
     """A build folder with a record per library and a checks.json; None writes the default."""
     (tmp_path / "results").mkdir(exist_ok=True)
-    miss = dict(library=LIBS["1p20V"], cell="sg13g2_inv_1", pin="A", in_edge="rise", out_edge="fall",
-                quantity="delay", slew=1e-9, load=1.2e-14, predicted=1.0, measured=1.2, relative_error=1 / 6,
-                allowed=0.06)
-    records = records if records is not None else {LIBS["1p20V"]: {"left_out": [miss]}, LIBS["0p30V"]: {"left_out": []}}
+    miss = dict(library=LIBS["1p20V"], cell="sg13g2_inv_1", pin="A", when="", state="", in_edge="rise",
+                out_edge="fall", quantity="delay", slew=1e-9, load=1.2e-14, predicted=1.0, measured=1.2,
+                relative_error=1 / 6, allowed=0.06)
+    when_miss = dict(miss, cell="sg13g2_xor2_1", when="B", state="B", in_edge="fall", out_edge="rise",
+                     quantity="transition", relative_error=0.0723)
+    state_miss = dict(miss, cell="sg13g2_xor2_1", state="!B", in_edge="rise", out_edge="rise", relative_error=0.0645)
+    records = records if records is not None else {LIBS["1p20V"]: {"left_out": [miss, when_miss]},
+                                                   LIBS["0p30V"]: {"left_out": [state_miss]}}
     for name, record in records.items():
         (tmp_path / "results" / f"{name}.json").write_text(json.dumps(record))
     (tmp_path / "reports").mkdir(exist_ok=True)
@@ -71,21 +75,32 @@ def _build(tmp_path, records=None, checks=None):
 def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
     text = unmet.render(_build(tmp_path), tmp_path)
     assert "- a row" in text
-    assert "sg13g2_inv_1 pin A input rise (output fall) delay" in text and "16.7 %" in text
+    assert "sg13g2_inv_1 pin A output fall (input rise) delay" in text and "16.7 %" in text
+    assert "sg13g2_xor2_1 pin A when B output rise (input fall, state B) transition" in text and "7.2 %" in text
+    assert "sg13g2_xor2_1 pin A output rise (input rise, state !B) delay" in text and "6.5 %" in text
     assert "left out of the written library" in text
     assert "check kit median (1p20V) failed: median 26 %" in text
     assert "below the declared min_capacitance" in text
-    assert "sg13g2_nor2_1 pin A input fall (output rise) delay" in text and "5.1 %" in text
+    assert "sg13g2_nor2_1 pin A output rise (input fall) delay" in text and "5.1 %" in text
     assert "scale: left out of every scaled library (leave-out check at 0.25 V)" in text
     assert "scale: cell sg13g2_buf_8 left out at 0.25 V: a two-stage cell" in text
 
 
 @pytest.mark.parametrize("garble", ["no UNMET.md", "no record", "record without left_out", "record not JSON",
                                     "no checks.json", "empty checks.json", "no scale list", "scale list not JSON",
-                                    "scale list without misses"])
+                                    "scale list without misses", "a miss without its when", "a miss without its state",
+                                    "a scale miss without its when"])
 def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
     md = _build(tmp_path)
-    if garble == "no UNMET.md":
+    record = json.loads((tmp_path / "results" / f"{LIBS['0p30V']}.json").read_text())
+    scale_list = json.loads((tmp_path / "scale" / "left_out.json").read_text())
+    if garble.startswith("a miss without its "):
+        del record["left_out"][0][garble.rsplit(" ", 1)[1]]
+        (tmp_path / "results" / f"{LIBS['0p30V']}.json").write_text(json.dumps(record))
+    elif garble == "a scale miss without its when":
+        del scale_list["misses"][0]["when"]
+        (tmp_path / "scale" / "left_out.json").write_text(json.dumps(scale_list))
+    elif garble == "no UNMET.md":
         md.unlink()
     elif garble == "no record":
         (tmp_path / "results" / f"{LIBS['0p30V']}.json").unlink()
@@ -103,7 +118,9 @@ def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
         (tmp_path / "scale" / "left_out.json").write_text(json.dumps(dict(cells_left_out=[])))
     else:
         (tmp_path / "reports" / "checks.json").write_text("[]")
-    with pytest.raises(unmet.UnmetError):
+    # a miss record without a field the row prints raises KeyError, which `pisublib unmet` reports as
+    # "cannot make the unmet list" (test_the_unmet_command_exits_non_zero_when_it_cannot_make_the_list)
+    with pytest.raises((unmet.UnmetError, KeyError) if garble.startswith("a ") else unmet.UnmetError):
         unmet.render(md, tmp_path)
 
 
@@ -114,6 +131,13 @@ def test_the_unmet_command_exits_non_zero_when_it_cannot_make_the_list(tmp_path,
     assert "cannot make the unmet list" in capsys.readouterr().err
     md = _build(tmp_path)
     assert cli.main(["unmet", "--build", str(tmp_path), "--unmet", str(md)]) == 0
+    capsys.readouterr()
+    path = tmp_path / "results" / f"{LIBS['1p20V']}.json"
+    record = json.loads(path.read_text())
+    del record["left_out"][1]["when"]
+    path.write_text(json.dumps(record))
+    assert cli.main(["unmet", "--build", str(tmp_path), "--unmet", str(md)]) == 1
+    assert "cannot make the unmet list" in capsys.readouterr().err
 
 
 def _row(rel: float, measured: float = 1e-9):
@@ -145,25 +169,29 @@ def test_the_gate_without_the_jobs_record_fails(tmp_path, record):
 
 def test_one_arc_missing_at_one_supply_fails_that_supply_alone(tmp_path, monkeypatch):
     """The gate runs per written library: a single arc's single row just past the bound at 0.30 V
-    fails the 0.30 V verdict, while 1.20 V (every row inside) passes."""
+    (the `when B` group of xor2's pin A, output rise) fails the 0.30 V verdict, while 1.20 V (every
+    row inside) passes. Arcs are (cell, pin, when, output edge), read from the job's record."""
     from pisublib.verify import unseen
     from pisublib.verify.unseen import Comparison
 
-    arcs = [["c", "A", "rise"], ["c", "A", "fall"], ["c", "B", "rise"], ["c", "B", "fall"]]
+    other = {"rise": "fall", "fall": "rise"}
+    arcs = [["sg13g2_xor2_1", "A", w, e] for w in ("!B", "B", "") for e in ("rise", "fall")]
+    arcs += [["sg13g2_nand2_1", p, "", e] for p in "AB" for e in ("rise", "fall")]
     (tmp_path / "results").mkdir()
     libs = {}
     for label, name in LIBS.items():
         (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": []}))
         libs[label] = tmp_path / f"{name}.lib"
 
+    def row(lib, c, p, w, e, predicted=1.01e-9, **kw):
+        return Comparison(lib, c, p, other[e], "delay", 1e-10, 1e-14, predicted, 1e-9, e, e, when=w, **kw)
+
     def rows_for(lib_path):
-        rows = [Comparison(lib_path.stem, c, p, e, "delay", 1e-10, 1e-14, 1.01e-9, 1e-9, "fall", "fall")
-                for c, p, e in arcs]
+        rows = [row(lib_path.stem, *a) for a in arcs]
         if "0p30V" in lib_path.stem:
-            rows[2] = Comparison(lib_path.stem, "c", "B", "rise", "delay", 1e-10, 1e-14, 1.0501e-9, 1e-9,
-                                 "fall", "fall")
-        node = Comparison(lib_path.stem, "c", "A", "rise", "delay", 1e-10, 1e-15, 1e-9, 1e-9, "fall", "fall",
-                          gated=False, on_grid=True)
+            rows[arcs.index(["sg13g2_xor2_1", "A", "B", "rise"])] = row(lib_path.stem, "sg13g2_xor2_1", "A", "B",
+                                                                        "rise", predicted=1.0501e-9)
+        node = row(lib_path.stem, "sg13g2_nand2_1", "A", "", "fall", predicted=1e-9, gated=False, on_grid=True)
         return rows + [node]
 
     def fake_check(lib_path, work, jobs, expected=None, left_out=frozenset()):
@@ -171,21 +199,78 @@ def test_one_arc_missing_at_one_supply_fails_that_supply_alone(tmp_path, monkeyp
         return unseen.judge_unseen(rows, expected, left_out), rows
     monkeypatch.setattr(unseen, "check_library", fake_check)
     results = {label: run_checks.unseen_check(label, lib, tmp_path, tmp_path / "w", 1) for label, lib in libs.items()}
-    assert results["1p20V"].passed
+    assert results["1p20V"].passed, results["1p20V"].summary
     assert not results["0p30V"].passed
-    assert "c B input rise delay" in results["0p30V"].summary and "1 failing" in results["0p30V"].summary
+    assert "sg13g2_xor2_1 A when B output rise, input fall, delay" in results["0p30V"].summary
+    assert "1 failing" in results["0p30V"].summary
+    assert set(results["1p20V"].figures["per_cell"]) == {"sg13g2_xor2_1", "sg13g2_nand2_1"}
+
+
+def _left_out(cell, pin, when, out_edge):
+    return dict(library="L", cell=cell, pin=pin, when=when, state="", in_edge=out_edge, out_edge=out_edge,
+                quantity="delay", slew=1e-10, load=1e-14, predicted=1.2e-9, measured=1e-9, relative_error=0.2,
+                allowed=5e-11)
+
+
+@pytest.mark.parametrize("when, passes", [("!B", True), ("", False), ("B", False)])
+def test_a_left_out_arc_is_read_with_its_when(tmp_path, monkeypatch, when, passes):
+    """The record leaves out xor2's `when !B` group on output fall and the library lacks it: the
+    gate passes. The same miss recorded for another group of the pin fails: the arc is then neither
+    in the library nor left out, and the named group is both."""
+    from pisublib.verify import unseen
+    from pisublib.verify.unseen import Comparison
+
+    arcs = [["sg13g2_xor2_1", "A", w, e] for w in ("!B", "") for e in ("rise", "fall")]
+    (tmp_path / "results").mkdir()
+    lib = tmp_path / f"{LIBS['1p20V']}.lib"
+    (tmp_path / "results" / f"{lib.stem}.json").write_text(json.dumps(
+        {"arcs": arcs, "left_out": [_left_out("sg13g2_xor2_1", "A", when, "fall")]}))
+    assert run_checks.miss_key(_left_out("sg13g2_xor2_1", "A", when, "fall")) == ("sg13g2_xor2_1", "A", when, "fall")
+
+    def fake_check(lib_path, work, jobs, expected=None, left_out=frozenset()):
+        rows = [Comparison(lib_path.stem, c, p, e, "delay", 1e-10, 1e-14, 1e-9, 1e-9, e, e, when=w)
+                for c, p, w, e in arcs if (w, e) != ("!B", "fall")]
+        rows.append(Comparison(lib_path.stem, "sg13g2_xor2_1", "A", "rise", "delay", 1e-10, 1e-15, 1e-9, 1e-9,
+                               "rise", "rise", gated=False, on_grid=True))
+        return unseen.judge_unseen(rows, expected, left_out), rows
+    monkeypatch.setattr(unseen, "check_library", fake_check)
+    result = run_checks.unseen_check("1p20V", lib, tmp_path, tmp_path / "w", 1)
+    assert result.passed is passes, result.summary
+    if not passes:
+        assert "sg13g2_xor2_1 A when !B output fall: neither in the library nor on the left-out list" in result.summary
 
 
 def test_comparisons_a_table_least_and_greatest_in_both_orders():
     from pisublib.verify.unseen import Comparison
 
-    def rows(pin, n):
-        return [Comparison("L", "c", pin, "rise", "delay", 1e-10 * (k + 1), 1e-15, 1e-9, 1e-9, "fall", "fall")
-                for k in range(n)]
+    def rows(pin, n, when="", in_edge="rise", out_edge="fall"):
+        return [Comparison("L", "c", pin, in_edge, "delay", 1e-10 * (k + 1), 1e-15, 1e-9, 1e-9, out_edge, out_edge,
+                           when=when) for k in range(n)]
     few, many = rows("A", 16), rows("B", 19)
-    for ordered in (few + many, many + few):
+    # a when-group of pin A is its own table; a non_unate group's two input edges on one output edge are one
+    when_rows = rows("A", 17, when="B", out_edge="rise")
+    non_unate = rows("C", 9, in_edge="rise") + rows("C", 9, in_edge="fall")
+    for ordered in (few + many + when_rows + non_unate, non_unate + when_rows + many + few):
         counts = run_checks.per_table(ordered)
-        assert counts == {"c A input rise delay": 16, "c B input rise delay": 19}
+        assert counts == {"c A output fall delay": 16, "c B output fall delay": 19, "c A when B output rise delay": 17,
+                          "c C output fall delay": 18}
         assert run_checks.count_range(counts) == (16, 19)
     with pytest.raises(ValueError):
         run_checks.count_range({})
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["worse_last", "worse_first"])
+def test_per_cell_worst_is_each_cells_greatest_share_of_the_bound_in_both_orders(order):
+    """Cell a: rows at 0.2 and 0.8 of the bound; cell b: 0.5. Each cell's worst, in either order."""
+    from pisublib.verify.unseen import Comparison
+
+    def row(cell, share, pin="A"):
+        return Comparison("L", cell, pin, "rise", "delay", 1e-10, 1e-15, 1e-9 * (1 + 0.05 * share), 1e-9, "fall", "fall")
+    rows = [row("a", 0.2), row("b", 0.5), row("a", 0.8, pin="B")]
+    if order:
+        rows.reverse()
+    worst = run_checks.per_cell_worst(rows)
+    assert set(worst) == {"a", "b"}
+    assert worst["a"]["of_bound"] == pytest.approx(0.8) and " B " in worst["a"]["at"]
+    assert worst["a"]["relative"] == pytest.approx(0.04)
+    assert worst["b"]["of_bound"] == pytest.approx(0.5)

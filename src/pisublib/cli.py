@@ -193,7 +193,7 @@ def _scale(args) -> int:
     from pisublib.kit.paths import KitError
     from pisublib.liberty.model import LibertyError
     from pisublib.liberty.reader import read_library
-    from pisublib.models import scale
+    from pisublib.models import scale, scaled_library
     from pisublib.models.stack import ModelError
 
     try:
@@ -203,7 +203,7 @@ def _scale(args) -> int:
         refs = scale.read_references([Path(p) for p in args.references], params["corner"])
         left_out = scale_job.read_left_out(Path(args.left_out)) if args.left_out else set()
         th = header.thresholds(header.shipped_library())
-        results = [scale.scale_library(model, params, Path(args.params), nominal, refs, v, th, left_out)
+        results = [scaled_library.scale_library(model, params, Path(args.params), nominal, refs, v, th, left_out)
                    for v in args.supply]
         for r in results:
             out = scale_job.write_scaled(r, Path(args.out) / r.data.name, left_out, refs, Path(args.params))

@@ -19,7 +19,7 @@ from pisublib.characterize.domain import Domain, measure_domain, with_floors
 from pisublib.characterize.grid import Grid, SlewFactor, derive_slew_factor, scaled_grid
 from pisublib.characterize.library import CellPlan, characterise, plan_cell
 from pisublib.characterize.record import corner_record
-from pisublib.characterize.refine import Refinement, refine_grid
+from pisublib.characterize.refine import Refinement, refine_grids
 from pisublib.characterize.tasks import SweepResult
 from pisublib.kit import header, paths
 from pisublib.kit.lef import cell_area
@@ -30,7 +30,8 @@ from pisublib.liberty.write import write_file, write_split
 from pisublib.verify import positions, unseen
 from pisublib.liberty.data import without_arcs
 
-DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1")
+DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1",
+                 "sg13g2_xor2_1", "sg13g2_buf_8")
 NOMINAL_VDD = 1.20
 DEFAULT_SUPPLIES = (1.20, 0.30)
 
@@ -47,41 +48,85 @@ class JobConfig:
 
 
 @dataclass
+class Family:
+    """Cells that share the shipped load index, and so one template: its grids and refinement."""
+    name: str                          # '' for the shipped delay template's loads, else e.g. '2p4pF'
+    cells: list[str]
+    base: Grid
+    refinement: Refinement | None = None
+
+
+@dataclass
 class CornerRun:
     """Everything one supply's characterisation made, before the leave-out check."""
     corner: Corner
     netlist: Path
     data: LibraryData
     results: list[SweepResult]
-    base: Grid
+    families: list[Family]
     domain: Domain
-    refinement: Refinement
     factor: SlewFactor | None
+
+    def grid_of(self, cell: str) -> Grid:
+        return next(f.refinement.grid for f in self.families if cell in f.cells)
+
+
+def family_name(loads: tuple[float, ...], template_loads: tuple[float, ...]) -> str:
+    """'' for the shipped template's own loads; otherwise the largest load in pF, e.g. '2p4pF'."""
+    if len(loads) == len(template_loads) and all(abs(a - b) <= 1e-9 * b for a, b in zip(loads, template_loads)):
+        return ""
+    return f"{loads[-1] * 1e12:g}".replace(".", "p") + "pF"
+
+
+def base_families(cells: tuple[str, ...]) -> list[Family]:
+    """The shipped grids of the cells, by family: the delay template's input transitions, and each
+    cell's load index as its shipped tables give it (header.cell_loads)."""
+    lib = header.shipped_library()
+    tpl = header.delay_template(lib)
+    slews = tuple(float(x) for x in tpl.index_1)
+    template_loads = tuple(float(x) for x in tpl.index_2)
+    families: dict[tuple[float, ...], Family] = {}
+    for cell in cells:
+        loads = header.cell_loads(lib, cell)
+        fam = families.setdefault(loads, Family(family_name(loads, template_loads), [],
+                                                Grid(tpl.name, slews, loads)))
+        fam.cells.append(cell)
+    return list(families.values())
 
 
 def base_grid() -> Grid:
+    """The shipped delay template's grid (the family of the small cells at the nominal supply)."""
     tpl = header.delay_template(header.shipped_library())
     return Grid(tpl.name, tuple(float(x) for x in tpl.index_1), tuple(float(x) for x in tpl.index_2))
 
 
-def grid_for(corner: Corner, cfg: JobConfig, netlist: Path) -> tuple[Grid, SlewFactor | None]:
-    base = base_grid()
+def slew_factor_for(corner: Corner, cfg: JobConfig, netlist: Path) -> SlewFactor | None:
     if abs(corner.vdd - NOMINAL_VDD) < 1e-9:
-        return base, None
+        return None
     lib = header.shipped_library()
     inv = header.cell_view(lib, "sg13g2_inv_1")
     nominal = Corner(NOMINAL_VDD, cfg.mos, cfg.temperature)
-    factor = derive_slew_factor(corner, nominal, netlist, inv.function, base, header.thresholds(lib),
-                                cfg.build / "runs" / "slew_factor")
-    return scaled_grid(base, factor, f"TIMING_DELAY_7x7_{corner.label}"), factor
+    return derive_slew_factor(corner, nominal, netlist, inv.function, base_grid(), header.thresholds(lib),
+                              cfg.build / "runs" / "slew_factor")
 
 
-def library_comment(corner: Corner, factor: SlewFactor | None, base: Grid) -> str:
+def families_for(corner: Corner, cfg: JobConfig, factor: SlewFactor | None) -> list[Family]:
+    families = base_families(cfg.cells)
+    if factor is None:
+        return families
+    for f in families:
+        f.base = scaled_grid(f.base, factor, f"TIMING_DELAY_7x7_{corner.label}")
+    return families
+
+
+def library_comment(corner: Corner, factor: SlewFactor | None) -> str:
     text = (f"pisublib: characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
-            f"{corner.temperature:g} C, plain (not extracted) kit netlists; the index grid holds every "
-            f"value of the shipped {header.DELAY_TEMPLATE} grid{' (its input transitions scaled)' if factor else ''} "
-            "and values inserted where a measured interpolation error needed them; "
-            "min_capacitance on an output is the load below which its delays change sign (measured)")
+            f"{corner.temperature:g} C, plain (not extracted) kit netlists; each index grid holds every "
+            f"value of the shipped grid of its cells (the {header.DELAY_TEMPLATE} template's input transitions"
+            f"{' scaled' if factor else ''}, each cell's shipped load index) "
+            "and values inserted where a measured interpolation error needed them; a timing group without "
+            "when stands for every sensitising state of its pin, at each point the greatest value of its "
+            "states; min_capacitance on an output is the load below which its delays change sign (measured)")
     if factor is not None:
         text += "; " + factor.describe()
     return text
@@ -92,17 +137,23 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     corner = Corner(vdd, cfg.mos, cfg.temperature)
     lib = header.shipped_library()
     th = header.thresholds(lib)
-    base, factor = grid_for(corner, cfg, netlist)
+    factor = slew_factor_for(corner, cfg, netlist)
+    families = families_for(corner, cfg, factor)
     run_dir = cfg.build / "runs" / corner.label
     plans: list[CellPlan] = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c),
                                        corner, netlist, run_dir) for c in cfg.cells]
     arcs = [a for p in plans for a in p.arcs]
-    domain = measure_domain(arcs, corner, base, netlist, th, run_dir / "domain", cfg.jobs)
-    refinement = refine_grid(arcs, corner, with_floors(base, domain.floors), netlist, th, run_dir / "refine",
-                             cfg.jobs, domain.floors)
-    data, results = characterise(plans, corner, refinement.grid, netlist, th, run_dir / "final", cfg.jobs,
-                                 library_comment(corner, factor, base), domain.floors)
-    return CornerRun(corner, netlist, data, results, base, domain, refinement, factor)
+    base_of = {c: f.base for f in families for c in f.cells}
+    domain = measure_domain(arcs, corner, base_of, netlist, th, run_dir / "domain", cfg.jobs)
+    floored = {f.name: (with_floors(f.base, {c: v for c, v in domain.floors.items() if c in f.cells}),
+                        [a for a in arcs if a.cell in f.cells]) for f in families}
+    refined = refine_grids(floored, corner, netlist, th, run_dir / "refine", cfg.jobs, domain.floors)
+    for f in families:
+        f.refinement = refined[f.name]
+    grids = {c: f.refinement.grid for f in families for c in f.cells}
+    data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs,
+                                 library_comment(corner, factor), domain.floors)
+    return CornerRun(corner, netlist, data, results, families, domain, factor)
 
 
 def write_library(data: LibraryData, path: Path) -> Path:
@@ -112,7 +163,8 @@ def write_library(data: LibraryData, path: Path) -> Path:
 
 def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, list[dict]]:
     """Direct runs of the kit netlist at the leave-out list's positions on the candidate library;
-    each arc (cell, pin, input edge) with a miss is left out. Returns the kept data and the misses."""
+    each arc (cell, pin, when, output edge) with a miss is left out. Returns the kept data and the
+    misses."""
     candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib")
     lib = read_library(candidate)
     rows = unseen.unseen_comparisons(lib, cfg.mos, paths.stdcell_spice(),
@@ -120,13 +172,12 @@ def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, lis
                                      cfg.build / "runs" / "leave_out_check", cfg.jobs,
                                      plan=positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
-    left_out = {(cell, pin, r.predicted_edge) for (cell, pin, _), r in missed.items()}
-    return without_arcs(data, left_out), [miss_record(r) for r in missed.values()]
+    return without_arcs(data, set(missed)), [miss_record(r) for r in missed.values()]
 
 
 def miss_record(r: unseen.Comparison) -> dict:
-    return dict(library=r.library, cell=r.cell, pin=r.pin, in_edge=r.in_edge, out_edge=r.predicted_edge,
-                quantity=r.quantity, slew=r.slew, load=r.load, predicted=r.predicted,
+    return dict(library=r.library, cell=r.cell, pin=r.pin, when=r.when, state=r.state, in_edge=r.in_edge,
+                out_edge=r.predicted_edge, quantity=r.quantity, slew=r.slew, load=r.load, predicted=r.predicted,
                 measured=r.measured, relative_error=r.relative_error, allowed=r.allowed)
 
 

@@ -24,7 +24,8 @@ UNSEEN_FIGURES = ("points", "tables", "per_table_min", "per_table_max", "worst_r
                   "worst_at", "first_interval_points", "first_interval_worst_relative", "on_grid_nodes",
                   "on_grid_rows", "on_grid_worst_relative", "on_grid_worst_abs", "outside_rows", "outside_misses",
                   "outside_worst_relative")
-RECORD_KEYS = ("vdd", "base_grid", "grid", "slew_factor", "domain", "refinement", "costs", "left_out")
+RECORD_KEYS = ("vdd", "families", "slew_factor", "domain", "costs", "left_out", "groups")
+FAMILY_KEYS = ("name", "cells", "base_grid", "grid", "refinement", "costs")
 
 
 class ReportError(RuntimeError):
@@ -63,6 +64,8 @@ def library_facts(build: Path) -> list[dict]:
     for name in LIBRARIES.values():
         record = _json(build / "results" / f"{name}.json")
         _require(record, RECORD_KEYS, f"record of {name}")
+        for f in record["families"]:
+            _require(f, FAMILY_KEYS, f"record of {name}, family {f.get('name')!r}")
         if record["slew_factor"] is None and abs(record["vdd"] - NOMINAL_VDD) > 1e-9:
             raise ReportError(f"record of {name}: no slew factor at {record['vdd']} V")
         lib = read_library(build / "lib" / f"{name}.lib")
@@ -91,7 +94,7 @@ def _floor_reasons(record: dict) -> list[dict]:
             if p["cell"] != cell:
                 continue
             k = p["loads"].index(floor)
-            reasons.append(dict(cell=cell, pin=p["pin"], in_edge=p["in_edge"], slew=p["slew"],
+            reasons.append(dict(cell=cell, pin=p["pin"], state=p["state"], in_edge=p["in_edge"], slew=p["slew"],
                                 below=(p["loads"][k - 1], p["delays"][k - 1]) if k else None,
                                 at=(floor, p["delays"][k])))
     return reasons

@@ -2,7 +2,7 @@
 
 references  ngspice runs of the cell set at REFERENCE_SUPPLIES on one normalised grid: the
             REFERENCE_TOP library's refined grid (build/results) with one margin input transition
-            at each end (models.scale.MARGIN), its input transitions times the model's tau factor
+            at each end (models.scaled_library.MARGIN), its input transitions times the model's tau factor
             of each supply (models.scale.slew_factor); written as whole
             Liberty files under build/scale/references/.
 leave-out   scale at CHECK_SUPPLIES, direct runs at the leave-out lists' positions
@@ -23,12 +23,13 @@ from pathlib import Path
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.library import characterise, plan_cell
+from pisublib.flow import miss_record
 from pisublib.kit import header, paths
 from pisublib.kit.lef import cell_area
 from pisublib.liberty.build import build_library
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import replace_split, write_file
-from pisublib.models import scale
+from pisublib.models import scale, scaled_library
 from pisublib.verify import positions, unseen
 
 REFERENCE_SUPPLIES = (0.20, 0.30)
@@ -57,41 +58,50 @@ def reference_paths(build: Path) -> list[Path]:
     return found
 
 
-def top_grid(build: Path, mos: str, temperature: float) -> Grid:
+def top_grids(build: Path, mos: str, temperature: float) -> dict[str, Grid]:
+    """cell -> the refined grid of its family in the REFERENCE_TOP library's record."""
     name = Corner(REFERENCE_TOP, mos, temperature).liberty_name
     path = Path(build) / "results" / f"{name}.json"
     try:
-        g = json.loads(path.read_text())["grid"]
-    except (OSError, KeyError, json.JSONDecodeError) as exc:
-        raise scale.ScaleError(f"{path}: no refined grid of the {REFERENCE_TOP:g} V library ({exc})") from None
-    return Grid(g["template"], tuple(g["slews"]), tuple(g["loads"]))
+        families = json.loads(path.read_text())["families"]
+        return {cell: Grid(f["grid"]["template"], tuple(f["grid"]["slews"]), tuple(f["grid"]["loads"]))
+                for f in families for cell in f["cells"]}
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
+        raise scale.ScaleError(f"{path}: no refined grids of the {REFERENCE_TOP:g} V library ({exc})") from None
 
 
 def reference_comment(corner: Corner, factor: float) -> str:
     return (f"pisublib: scale reference, characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
             f"{corner.temperature:g} C, plain (not extracted) kit netlists; the {REFERENCE_TOP:g} V library's "
-            f"refined grid with one margin input transition {scale.MARGIN:g} times beyond each end, its input "
+            f"refined grids with one margin input transition {scaled_library.MARGIN:g} times beyond each end, its input "
             f"transitions times {factor:.6g} (the model's tau ratio of sg13g2_inv_1)")
+
+
+def reference_grid(base: Grid, corner: Corner, factor: float) -> Grid:
+    """A reference's grid: the base's loads, its input transitions with one margin value at each end,
+    times the factor; the template named by size, supply and the base template's family suffix."""
+    slews = (base.slews[0] / scaled_library.MARGIN,) + tuple(base.slews) + (base.slews[-1] * scaled_library.MARGIN,)
+    family = base.template.split(f"_{REFERENCE_TOP:.2f}".replace(".", "p") + "V", 1)[-1]
+    return Grid(f"TIMING_DELAY_{len(slews)}x{len(base.loads)}_{corner.label}{family}",
+                tuple(s * factor for s in slews), base.loads, factor)
 
 
 def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: float, jobs: int,
                    netlist: Path | None = None) -> list[Path]:
     netlist = netlist or paths.stdcell_spice()
     model, _ = scale.load_model(params_file(build, mos, temperature), netlist)
-    base = top_grid(build, mos, temperature)
+    bases = top_grids(build, mos, temperature)
     lib = header.shipped_library()
     th = header.thresholds(lib)
     written, costs = [], {}
     for vdd in REFERENCE_SUPPLIES:
         corner = Corner(vdd, mos, temperature)
         factor = scale.slew_factor(model, vdd, REFERENCE_TOP)
-        slews = (base.slews[0] / scale.MARGIN,) + tuple(base.slews) + (base.slews[-1] * scale.MARGIN,)
-        grid = Grid(f"TIMING_DELAY_{len(slews)}x{len(base.loads)}_{corner.label}",
-                    tuple(s * factor for s in slews), base.loads, factor)
+        grids = {c: reference_grid(bases[c], corner, factor) for c in cells}
         run_dir = scale_dir(build) / "runs" / "references" / corner.label
         plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner, netlist, run_dir)
                  for c in cells]
-        data, results = characterise(plans, corner, grid, netlist, th, run_dir / "final", jobs,
+        data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", jobs,
                                      reference_comment(corner, factor))
         costs[f"{vdd:g}"] = dict(points=sum(len(r.points) for r in results),
                                  transients=sum(r.cost.transients for r in results),
@@ -119,7 +129,7 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
     th = header.thresholds(header.shipped_library())
     misses, cells, checked = [], [], []
     for vdd in CHECK_SUPPLIES:
-        result = scale.scale_library(model, params, params_path, nominal, refs, vdd, th)
+        result = scaled_library.scale_library(model, params, params_path, nominal, refs, vdd, th)
         cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor_index is None]
         cand = write_file(build_library(result.data, header.shipped_library()),
                           scale_dir(build) / "candidates" / f"{result.data.name}.lib")
@@ -138,22 +148,16 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
     return out
 
 
-def miss_record(r: unseen.Comparison) -> dict:
-    return dict(library=r.library, cell=r.cell, pin=r.pin, in_edge=r.in_edge, out_edge=r.predicted_edge,
-                quantity=r.quantity, slew=r.slew, load=r.load, predicted=r.predicted,
-                measured=r.measured, relative_error=r.relative_error, allowed=r.allowed)
-
-
-def read_left_out(path: Path) -> set[tuple[str, str, str]]:
-    """(cell, related pin, output edge) of every arc the leave-out check left out."""
+def read_left_out(path: Path) -> set[tuple[str, str, str, str]]:
+    """(cell, related pin, when or '', output edge) of every arc the leave-out check left out."""
     try:
         data = json.loads(Path(path).read_text())
-        return {(m["cell"], m["pin"], m["out_edge"]) for m in data["misses"]}
+        return {(m["cell"], m["pin"], m["when"], m["out_edge"]) for m in data["misses"]}
     except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
         raise scale.ScaleError(f"{path}: cannot read the leave-out list ({exc})") from None
 
 
-def write_scaled(result: scale.ScaleResult, out_dir: Path, left_out: set, refs, params_path: Path) -> Path:
+def write_scaled(result: scaled_library.ScaleResult, out_dir: Path, left_out: set, refs, params_path: Path) -> Path:
     """Split Liberty under out_dir (through a staging folder) and the record beside it."""
     group = build_library(result.data, header.shipped_library())
     replace_split(group, out_dir)

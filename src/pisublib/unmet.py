@@ -68,8 +68,17 @@ def measured_misses(build: Path) -> list[str]:
     return left_out_rows(build) + scale_left_out_rows(build) + check_rows(build)
 
 
+ROW_KEYS = ("library", "cell", "pin", "when", "state", "in_edge", "out_edge", "quantity", "slew", "load",
+            "relative_error", "allowed", "measured")
+
+
 def _row(m: dict, why: str) -> str:
-    return (f"- {m['library']} {m['cell']} pin {m['pin']} input {m['in_edge']} (output {m['out_edge']}) "
+    missing = [k for k in ROW_KEYS if k not in m]
+    if missing:
+        raise UnmetError(f"a miss record without {', '.join(missing)}: {m}")
+    when = f" when {m['when']}" if m["when"] else ""
+    state = f", state {m['state']}" if m["state"] else ""
+    return (f"- {m['library']} {m['cell']} pin {m['pin']}{when} output {m['out_edge']} (input {m['in_edge']}{state}) "
             f"{m['quantity']} at ({m['slew'] * 1e9:.4g} ns, {m['load'] * 1e15:.4g} fF): "
             f"error {m['relative_error'] * 100:.1f} % (bound {m['allowed'] / abs(m['measured']) * 100:.1f} %), {why}")
 

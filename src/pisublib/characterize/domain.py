@@ -49,6 +49,7 @@ class SignProbe:
     slew: float
     loads: tuple[float, ...]
     delays: tuple[float, ...]
+    state: str = ""                  # the side-input state (arcs.Arc.condition) when it has side inputs
 
     def first_positive_run(self) -> int:
         """Index of the first probe load from which every delay is positive."""
@@ -84,25 +85,35 @@ def cell_floor(probes: list[SignProbe]) -> float:
     return loads[start]
 
 
-def measure_domain(arcs: list[Arc], corner: Corner, grid: Grid, netlist: Path, th: measure.Thresholds,
-                   run_dir: Path, jobs: int, run=run_tasks) -> Domain:
-    slew, loads = grid.slews[-1], probe_loads(grid.loads)
-    tasks = [SweepTask(a, e, corner, tuple((slew, c) for c in loads), netlist, th,
-                       run_dir / a.cell / f"{a.pin}_{e}") for a in arcs for e in EDGES]
+def _cell_grid(grids, cell: str) -> Grid:
+    return grids if isinstance(grids, Grid) else grids[cell]
+
+
+def measure_domain(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid], netlist: Path,
+                   th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks) -> Domain:
+    """grids: one grid for every cell, or each cell's own (cell -> grid)."""
+    tasks = []
+    for a in arcs:
+        grid = _cell_grid(grids, a.cell)
+        slew, loads = grid.slews[-1], probe_loads(grid.loads)
+        tasks += [SweepTask(a, e, corner, tuple((slew, c) for c in loads), netlist, th,
+                            run_dir / a.cell / f"{a.tag}_{e}") for e in EDGES]
     results: list[SweepResult] = run(tasks, jobs)
     probes, cost = [], Cost()
     for task, result in zip(tasks, results):
-        probes.append(SignProbe(task.arc.cell, task.arc.pin, task.in_edge, slew, loads,
-                                tuple(p.delay for p in result.points)))
+        probes.append(SignProbe(task.arc.cell, task.arc.pin, task.in_edge, task.points[0][0],
+                                tuple(c for _, c in task.points), tuple(p.delay for p in result.points),
+                                task.arc.condition if task.arc.side else ""))
         cost.add(result.cost)
     floors = {}
     for cell in dict.fromkeys(a.cell for a in arcs):
         floor = cell_floor([p for p in probes if p.cell == cell])
-        if floor > grid.loads[0]:
+        if floor > _cell_grid(grids, cell).loads[0]:
             floors[cell] = floor
     return Domain(floors, probes, cost)
 
 
 def with_floors(grid: Grid, floors: dict[str, float]) -> Grid:
+    """The grid with the given floors inserted into its load index (pass the floors of its own cells)."""
     loads = sorted(set(grid.loads) | set(floors.values()))
     return Grid(grid.template, grid.slews, tuple(loads), grid.slew_factor)

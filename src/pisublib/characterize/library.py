@@ -1,70 +1,108 @@
-"""Characterise a set of cells at one corner into pisublib.liberty.data.LibraryData."""
+"""Characterise a set of cells at one corner into pisublib.liberty.data.LibraryData.
+
+Each cell's input pins are measured state by state (characterize.arcs: one sweep a sensitising
+state and input edge, on the cell's own grid); the timing groups are written from the states they
+stand for, the greatest value of their states at each point.
+"""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from pisublib.characterize import measure
-from pisublib.characterize.arcs import Arc, arcs_from_function
+from pisublib.characterize.arcs import EDGES, Arc, TimingArc, arc_states, timing_arcs
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid
-from pisublib.characterize.tables import arc_tables, greatest, pin_capacitance
+from pisublib.characterize.tables import group_tables, greatest, state_matrices, state_pin_capacitance
 from pisublib.characterize.tasks import SweepResult, SweepTask, grid_points, run_tasks
 from pisublib.characterize.truth import check_function
+from pisublib.kit import switch_level
 from pisublib.kit.header import CellView
-from pisublib.kit.netlist import read_subckt
+from pisublib.kit.netlist import Subckt, read_subckt
 from pisublib.liberty.data import CellData, LibraryData, OperatingPoint, PinData
-
-EDGES = ("rise", "fall")
 
 
 @dataclass
 class CellPlan:
     view: CellView
     area: float
-    arcs: list[Arc]
+    arcs: list[Arc]                  # every sensitising state of every input pin: what is measured
+    groups: list[TimingArc]          # the timing groups written from them
+
+
+def state_network(sub: Subckt, arc: Arc) -> tuple[frozenset, frozenset]:
+    """A state's drive networks with its pin low and high (kit.switch_level)."""
+    side = dict(arc.side)
+    return tuple(switch_level.drive_network(sub, arc.output, {**side, arc.pin: level}) for level in (False, True))
 
 
 def plan_cell(view: CellView, area: float, corner: Corner, netlist: Path, run_dir: Path) -> CellPlan:
-    """Check the function against a DC run of the netlist, then derive the arcs from it."""
+    """Check the function against a DC run of the netlist, then derive the states and groups from it."""
     sub = read_subckt(netlist, view.name)
     check_function(sub, view.output, view.function, corner, netlist, run_dir / view.name / "truth")
-    arcs = arcs_from_function(view.name, view.function, list(view.inputs), view.output)
-    return CellPlan(view, area, arcs)
+    states = arc_states(view.name, view.function, list(view.inputs), view.output)
+    groups = timing_arcs(states, lambda a: state_network(sub, a))
+    return CellPlan(view, area, states, groups)
 
 
-def sweep_tasks(plans: list[CellPlan], corner: Corner, grid: Grid, netlist: Path,
+GridOf = Grid | dict[str, Grid]
+
+
+def cell_grid(grids: GridOf, cell: str) -> Grid:
+    """The grid of one cell: a single grid serves every cell, a mapping names each cell's."""
+    if isinstance(grids, Grid):
+        return grids
+    if cell not in grids:
+        raise KeyError(f"no index grid for cell {cell}; grids for {sorted(grids)}")
+    return grids[cell]
+
+
+def sweep_tasks(plans: list[CellPlan], corner: Corner, grids: GridOf, netlist: Path,
                 th: measure.Thresholds, run_dir: Path) -> list[SweepTask]:
-    return [SweepTask(arc, edge, corner, grid_points(grid), netlist, th,
-                      run_dir / plan.view.name / f"{arc.pin}_{edge}")
+    return [SweepTask(arc, edge, corner, grid_points(cell_grid(grids, plan.view.name)), netlist, th,
+                      run_dir / plan.view.name / f"{arc.tag}_{edge}")
             for plan in plans for arc in plan.arcs for edge in EDGES]
 
 
-def cell_data(plan: CellPlan, results: dict[tuple[str, str], SweepResult], corner: Corner,
-              grid: Grid, floor: float | None = None) -> CellData:
-    """floor: the output's load floor (characterize.domain), when it has one; otherwise the output's
-    min_capacitance is the grid's first load, as the shipped library writes it."""
-    pins, arcs = [], []
-    for arc in plan.arcs:
-        by_edge = {e: results[(arc.pin, e)].points for e in EDGES}
-        rise, fall = pin_capacitance(by_edge["rise"], by_edge["fall"], corner.vdd)
-        pins.append(PinData(arc.pin, "input", capacitance=greatest(rise, fall), rise_capacitance=rise,
+def input_pins(plan: CellPlan, results: dict[tuple[Arc, str], SweepResult], corner: Corner,
+               grid: Grid) -> list[PinData]:
+    """Every input pin with the greatest capacitance of its states, on each edge."""
+    pins = []
+    for name in plan.view.inputs:
+        states = [a for a in plan.arcs if a.pin == name]
+        rise, fall = state_pin_capacitance([(results[(a, "rise")].points, results[(a, "fall")].points)
+                                            for a in states], corner.vdd)
+        pins.append(PinData(name, "input", capacitance=greatest(rise, fall), rise_capacitance=rise,
                             fall_capacitance=fall, max_transition=grid.slews[-1]))
-        arcs.append(arc_tables(arc, by_edge, grid))
+    return pins
+
+
+def cell_data(plan: CellPlan, results: dict[tuple[Arc, str], SweepResult], corner: Corner,
+              grid: Grid, floor: float | None = None) -> CellData:
+    """results: (state, input edge) -> its sweep. floor: the output's load floor
+    (characterize.domain), when it has one; otherwise the output's min_capacitance is the grid's
+    first load, as the shipped library writes it."""
+    matrices: dict[Arc, dict[str, np.ndarray]] = {
+        a: state_matrices(a, {e: results[(a, e)].points for e in EDGES}, grid) for a in plan.arcs}
+    arcs = [group_tables(g, matrices, grid) for g in plan.groups]
+    pins = input_pins(plan, results, corner, grid)
     pins.append(PinData(plan.view.output, "output", function=plan.view.function,
                         max_capacitance=grid.loads[-1],
                         min_capacitance=grid.loads[0] if floor is None else floor, arcs=arcs))
     return CellData(plan.view.name, plan.area, pins)
 
 
-def characterise(plans: list[CellPlan], corner: Corner, grid: Grid, netlist: Path,
+def characterise(plans: list[CellPlan], corner: Corner, grids: GridOf, netlist: Path,
                  th: measure.Thresholds, run_dir: Path, jobs: int, comment: str | None = None,
                  floors: dict[str, float] | None = None) -> tuple[LibraryData, list[SweepResult]]:
-    tasks = sweep_tasks(plans, corner, grid, netlist, th, run_dir)
+    tasks = sweep_tasks(plans, corner, grids, netlist, th, run_dir)
     results = run_tasks(tasks, jobs)
     cells = []
     for plan in plans:
-        mine = {(r.task.arc.pin, r.task.in_edge): r for r in results if r.task.arc.cell == plan.view.name}
-        cells.append(cell_data(plan, mine, corner, grid, (floors or {}).get(plan.view.name)))
+        mine = {(r.task.arc, r.task.in_edge): r for r in results if r.task.arc.cell == plan.view.name}
+        cells.append(cell_data(plan, mine, corner, cell_grid(grids, plan.view.name),
+                               (floors or {}).get(plan.view.name)))
     point = OperatingPoint(corner.liberty_name, 1.0, corner.temperature, corner.vdd)
     return LibraryData(corner.liberty_name, point, cells, comment), results

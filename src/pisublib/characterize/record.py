@@ -1,10 +1,11 @@
 """The JSON record of one supply's characterisation (build/results/<library>.json).
 
-It holds what the report and the checks read back: the netlists, the cells
-and arcs characterised, the shipped (or scaled) grid and the refined one, the
-domain probe and its floors, each refinement round with its insertions and
-the miss that caused each, the ngspice cost of every phase, every measured
-point of the final sweep, and the arcs that the leave-out check left out.
+It holds what the report and the checks read back: the netlists, the cells,
+the timing groups and arcs characterised, per family of cells the shipped (or
+scaled) grid and the refined one with each refinement round, its insertions
+and the miss that caused each, the domain probe and its floors, the ngspice
+cost of every phase, every measured point of the final sweep (by state), and
+the arcs that the leave-out check left out.
 """
 from __future__ import annotations
 
@@ -16,7 +17,8 @@ from pisublib.characterize.refine import Insertion, Miss, Refinement
 from pisublib.characterize.sweep import Cost
 
 if TYPE_CHECKING:
-    from pisublib.flow import CornerRun
+    from pisublib.flow import CornerRun, Family
+    from pisublib.liberty.data import LibraryData
 
 
 def cost_record(cost: Cost, points: int) -> dict:
@@ -25,7 +27,7 @@ def cost_record(cost: Cost, points: int) -> dict:
 
 def miss_dict(m: Miss) -> dict:
     slew, load = m.point.slew_load
-    return dict(cell=m.cell, pin=m.pin, in_edge=m.in_edge, quantity=m.quantity, axis=m.point.axis,
+    return dict(cell=m.cell, pin=m.pin, state=m.state, in_edge=m.in_edge, quantity=m.quantity, axis=m.point.axis,
                 slew=slew, load=load, predicted=m.predicted, measured=m.measured,
                 relative_error=m.error / abs(m.measured), half_bound=m.allowed, label=m.label)
 
@@ -59,20 +61,38 @@ def _sum(costs: list[Cost]) -> Cost:
     return total
 
 
-def costs_record(run: "CornerRun") -> dict:
-    """ngspice cost of each phase. 'shipped_grid' is round 1's node sweep: the shipped (or scaled)
-    grid run alone, as a characterisation without refinement would run it."""
-    rounds = run.refinement.rounds
-    final = _sum([r.cost for r in run.results])
+def family_costs(f: "Family") -> dict:
+    """ngspice cost of one family's refinement. 'shipped_grid' is round 1's node sweep: the shipped (or
+    scaled) grid run alone, as a characterisation without refinement would run it."""
+    rounds = f.refinement.rounds
     refine = _sum([r.node_cost for r in rounds] + [r.training_cost for r in rounds])
     return dict(shipped_grid=cost_record(rounds[0].node_cost, rounds[0].node_runs) if rounds else None,
+                refinement=cost_record(refine, sum(r.node_runs + r.training_runs for r in rounds)))
+
+
+def costs_record(run: "CornerRun") -> dict:
+    """ngspice cost of each phase, over every family."""
+    fams = [family_costs(f) for f in run.families]
+    final = _sum([r.cost for r in run.results])
+
+    def total(phase: str) -> dict:
+        parts = [c[phase] for c in fams if c[phase] is not None]
+        return dict(points=sum(p["points"] for p in parts), transients=sum(p["transients"] for p in parts),
+                    cpu_seconds=sum(p["cpu_seconds"] for p in parts))
+
+    return dict(shipped_grid=total("shipped_grid"),
                 domain_probe=cost_record(run.domain.cost, sum(len(p.loads) for p in run.domain.probes)),
-                refinement=cost_record(refine, sum(r.node_runs + r.training_runs for r in rounds)),
+                refinement=total("refinement"),
                 final_sweep=cost_record(final, sum(len(r.points) for r in run.results)))
 
 
+def family_record(f: "Family") -> dict:
+    return dict(name=f.name, cells=list(f.cells), base_grid=asdict(f.base), grid=asdict(f.refinement.grid),
+                refinement=refinement_record(f.refinement), costs=family_costs(f))
+
+
 def domain_record(run: "CornerRun") -> dict:
-    probes = [dict(cell=p.cell, pin=p.pin, in_edge=p.in_edge, slew=p.slew, loads=list(p.loads),
+    probes = [dict(cell=p.cell, pin=p.pin, state=p.state, in_edge=p.in_edge, slew=p.slew, loads=list(p.loads),
                    delays=list(p.delays)) for p in run.domain.probes]
     return dict(floors=run.domain.floors, probes=probes)
 
@@ -83,15 +103,23 @@ def sweeps_record(run: "CornerRun") -> list[dict]:
             for r in run.results]
 
 
+def group_records(data: "LibraryData") -> list[dict]:
+    """Every timing group the candidate library holds: its pin, when, sense and output edges."""
+    return [dict(cell=c.name, pin=a.related_pin, when=a.when or "", sense=a.timing_sense,
+                 out_edges=[e for e in ("rise", "fall") if f"cell_{e}" in a.tables])
+            for c in data.cells for p in c.pins for a in p.arcs]
+
+
 def corner_record(run: "CornerRun", left_out: list[dict], reference_netlist: Path) -> dict:
+    """arcs: (cell, pin, when, output edge) of every timing group and output edge characterised."""
     factor = run.factor
     slew = None if factor is None else dict(
         factor=factor.factor, text=factor.describe(),
         transitions={f"{v:g}V {e}": t for (v, e), t in factor.transitions.items()})
-    arcs = [[r.task.arc.cell, r.task.arc.pin, r.task.in_edge] for r in run.results]
+    groups = group_records(run.data)
+    arcs = [[g["cell"], g["pin"], g["when"], e] for g in groups for e in g["out_edges"]]
     return dict(library=run.data.name, vdd=run.corner.vdd, netlist=str(Path(run.netlist).resolve()),
                 reference_netlist=str(Path(reference_netlist).resolve()),
-                cells=list(dict.fromkeys(c.name for c in run.data.cells)), arcs=arcs,
-                base_grid=asdict(run.base), grid=asdict(run.refinement.grid), slew_factor=slew,
-                domain=domain_record(run), refinement=refinement_record(run.refinement),
-                costs=costs_record(run), sweeps=sweeps_record(run), left_out=left_out)
+                cells=list(dict.fromkeys(c.name for c in run.data.cells)), arcs=arcs, groups=groups,
+                families=[family_record(f) for f in run.families], slew_factor=slew,
+                domain=domain_record(run), costs=costs_record(run), sweeps=sweeps_record(run), left_out=left_out)

@@ -1,15 +1,18 @@
-"""Refinement of a library's index grid by measurement, before its final sweep.
+"""Refinement of a library's index grids by measurement, before its final sweep.
 
-The shipped template's index values all stay; values are only inserted. Each
-round runs every arc and input edge of the library at training points: the
+A library's cells fall in families by the load index the shipped file gives
+them (sg13g2_buf_8's tables carry their own, up to 2.4 pF); each family has
+its own grid and template, refined alike, and a round runs every family's
+points in one pool. The shipped index values all stay; values are only
+inserted. Each round runs every arc and input edge of a family at training points: the
 geometric midpoint of every interval of one axis, on every index value of the
 other axis. A training point lies on a grid line, so it is never one of the
 unseen-point positions (those lie off every grid line). On that line the
 table's bilinear interpolation is linear between the two neighbouring nodes;
 where it misses the run by more than half the specification's bound (2.5 %
 or 1 ps, whichever is larger) for the delay or the transition, the interval's
-geometric midpoint is inserted into that axis. One template serves the whole
-library, so an interval is split when any arc misses in it.
+geometric midpoint is inserted into that axis. One template serves a whole
+family, so an interval is split when any of its arcs misses in it.
 
 ROUNDS rounds at most and MAX_INSERTED_PER_AXIS inserted values per axis at
 most (counts, not time); when more intervals miss than the cap leaves room
@@ -70,6 +73,7 @@ class Miss:
     point: TrainingPoint
     predicted: float
     measured: float
+    state: str = ""          # the side-input state (arcs.Arc.condition) when the pin has side inputs
 
     @property
     def error(self) -> float:
@@ -86,7 +90,8 @@ class Miss:
     @property
     def label(self) -> str:
         s, c = self.point.slew_load
-        return (f"{self.cell} {self.pin} input {self.in_edge} {self.quantity} at ({s:.4g} s, {c:.4g} F): "
+        state = f" ({self.state})" if self.state else ""
+        return (f"{self.cell} {self.pin}{state} input {self.in_edge} {self.quantity} at ({s:.4g} s, {c:.4g} F): "
                 f"interpolated {self.predicted:.4g}, run {self.measured:.4g}, error "
                 f"{self.error / abs(self.measured) * 100:.2f} % ({self.score:.2f} of half the bound)")
 
@@ -178,7 +183,8 @@ def arc_misses(arc: Arc, in_edge: str, results: dict[tuple[float, float], PointR
             v_hi = _value(results, _node(tp, tp.hi), quantity, where)
             measured = _value(results, tp.slew_load, quantity, where)
             predicted = v_lo + (tp.mid - tp.lo) / (tp.hi - tp.lo) * (v_hi - v_lo)
-            miss = Miss(arc.cell, arc.pin, in_edge, quantity, tp, predicted, measured)
+            miss = Miss(arc.cell, arc.pin, in_edge, quantity, tp, predicted, measured,
+                        arc.condition if arc.side else "")
             if miss.error > miss.allowed:
                 misses.append(miss)
     return misses
@@ -205,9 +211,11 @@ def with_insertions(grid: Grid, insertions: list[Insertion]) -> Grid:
     return Grid(grid.template, tuple(slews), tuple(loads), grid.slew_factor)
 
 
-def template_name(grid: Grid, corner: Corner) -> str:
-    """One template for a library, named by its size and supply."""
-    return f"TIMING_DELAY_{len(grid.slews)}x{len(grid.loads)}_{corner.label}"
+def template_name(grid: Grid, corner: Corner, family: str = "") -> str:
+    """One template for each family of cells of a library, named by its size, supply and family
+    (the family of the shipped delay template's loads has none)."""
+    suffix = f"_{family}" if family else ""
+    return f"TIMING_DELAY_{len(grid.slews)}x{len(grid.loads)}_{corner.label}{suffix}"
 
 
 @dataclass(frozen=True)
@@ -230,10 +238,6 @@ def _round_tasks(keys: list[ArcKey], needed: dict[ArcKey, list[tuple[float, floa
     return tasks
 
 
-def _runs(tasks: list[SweepTask]) -> int:
-    return sum(len(t.points) for t in tasks)
-
-
 def _store(results: list[SweepResult], tasks: list[SweepTask], keys: list[ArcKey], cache: dict) -> Cost:
     cost = Cost()
     by_arc = {(k.arc, k.in_edge): k for k in keys}
@@ -247,38 +251,90 @@ def _store(results: list[SweepResult], tasks: list[SweepTask], keys: list[ArcKey
     return cost
 
 
-def refine_grid(arcs: list[Arc], corner: Corner, base: Grid, netlist: Path, th: measure.Thresholds,
-                run_dir: Path, jobs: int, floors: dict[str, float] | None = None,
-                run: Runner = run_tasks) -> Refinement:
-    """The refined grid of one library (every arc of its cells, both input edges) and its record.
+@dataclass
+class _Family:
+    """One family's refinement in progress: its arcs, grid and record."""
+    keys: list[ArcKey]
+    grid: Grid
+    refinement: Refinement
+    done: bool = False
+
+
+def _family_round(fam: _Family, floors: dict[str, float]):
+    points = training_points(fam.grid)
+    mine = {k: [tp for tp in points if in_domain(tp, floors.get(k.arc.cell, 0.0))] for k in fam.keys}
+    nodes = {k: _grid_nodes(fam.grid) for k in fam.keys}
+    training = {k: sorted({tp.slew_load for tp in mine[k]}) for k in fam.keys}
+    return mine, nodes, training
+
+
+def refine_grids(families: dict[str, tuple[Grid, list[Arc]]], corner: Corner, netlist: Path,
+                 th: measure.Thresholds, run_dir: Path, jobs: int, floors: dict[str, float] | None = None,
+                 run: Runner = run_tasks) -> dict[str, Refinement]:
+    """The refined grid of each family of a library (name -> (base grid, its cells' arcs)), every
+    family's runs of a round in one pool; a family whose round inserts nothing stops there.
 
     floors: cell -> its declared load floor; training points below a cell's floor are not run
     for its arcs (the grid's nodes are, for the tables)."""
     floors = floors or {}
-    keys = [ArcKey(a, e, run_dir / a.cell / f"{a.pin}_{e}") for a in arcs for e in EDGES]
+    fams = {name: _Family([ArcKey(a, e, run_dir / a.cell / f"{a.tag}_{e}") for a in arcs for e in EDGES],
+                          base, Refinement(base, base)) for name, (base, arcs) in families.items()}
+    keys = [k for f in fams.values() for k in f.keys]
     cache: dict[ArcKey, dict[tuple[float, float], PointResult]] = {k: {} for k in keys}
-    refinement = Refinement(base, base)
-    grid = base
     for round_no in range(1, ROUNDS + 1):
-        points = training_points(grid)
-        mine = {k: [tp for tp in points if in_domain(tp, floors.get(k.arc.cell, 0.0))] for k in keys}
-        nodes = {k: _grid_nodes(grid) for k in keys}
-        node_tasks = _round_tasks(keys, nodes, cache, corner, netlist, th, f"round{round_no}_nodes")
-        node_cost = _store(run(node_tasks, jobs), node_tasks, keys, cache)
-        training = {k: sorted({tp.slew_load for tp in mine[k]}) for k in keys}
-        train_tasks = _round_tasks(keys, training, cache, corner, netlist, th, f"round{round_no}_training")
-        training_cost = _store(run(train_tasks, jobs), train_tasks, keys, cache)
-        misses = [m for k in keys for m in arc_misses(k.arc, k.in_edge, cache[k], mine[k])]
-        room = {axis: MAX_INSERTED_PER_AXIS - sum(i.axis == axis for i in refinement.inserted) for axis in AXES}
-        inserted = choose_insertions(misses, room, round_no)
-        refinement.rounds.append(RoundRecord(round_no, grid, max(len(v) for v in mine.values()),
-                                             _runs(node_tasks), _runs(train_tasks), node_cost, training_cost,
-                                             misses, inserted))
-        if not inserted:
+        active = [f for f in fams.values() if not f.done]
+        if not active:
             break
-        grid = with_insertions(grid, inserted)
-    refinement.grid = Grid(template_name(grid, corner), grid.slews, grid.loads, grid.slew_factor)
-    return refinement
+        plans = {id(f): _family_round(f, floors) for f in active}
+        mine = {k: v for f in active for k, v in plans[id(f)][0].items()}
+        live = [k for f in active for k in f.keys]
+        node_tasks = _round_tasks(live, {k: v for f in active for k, v in plans[id(f)][1].items()}, cache,
+                                  corner, netlist, th, f"round{round_no}_nodes")
+        train_tasks = _round_tasks(live, {k: v for f in active for k, v in plans[id(f)][2].items()}, cache,
+                                   corner, netlist, th, f"round{round_no}_training")
+        results = run(node_tasks + train_tasks, jobs)
+        node_results, train_results = results[:len(node_tasks)], results[len(node_tasks):]
+        _store(node_results, node_tasks, live, cache)
+        _store(train_results, train_tasks, live, cache)
+        for f in active:
+            _close_round(f, round_no, mine, cache, (node_tasks, node_results), (train_tasks, train_results))
+    for name, f in fams.items():
+        f.refinement.grid = Grid(template_name(f.grid, corner, name), f.grid.slews, f.grid.loads, f.grid.slew_factor)
+    return {name: f.refinement for name, f in fams.items()}
+
+
+def _own(f: _Family, tasks: list[SweepTask], results: list[SweepResult]) -> tuple[int, Cost]:
+    """The runs and cost of a family's own tasks among a round's."""
+    own = {(k.arc, k.in_edge) for k in f.keys}
+    cost, runs = Cost(), 0
+    for task, result in zip(tasks, results):
+        if (task.arc, task.in_edge) in own:
+            runs += len(task.points)
+            cost.add(result.cost)
+    return runs, cost
+
+
+def _close_round(f: _Family, round_no: int, mine: dict, cache: dict, nodes: tuple[list, list],
+                 training: tuple[list, list]) -> None:
+    """Misses and insertions of one family's round, with its own runs and cost."""
+    misses = [m for k in f.keys for m in arc_misses(k.arc, k.in_edge, cache[k], mine[k])]
+    room = {axis: MAX_INSERTED_PER_AXIS - sum(i.axis == axis for i in f.refinement.inserted) for axis in AXES}
+    inserted = choose_insertions(misses, room, round_no)
+    node_runs, node_cost = _own(f, *nodes)
+    training_runs, training_cost = _own(f, *training)
+    f.refinement.rounds.append(RoundRecord(round_no, f.grid, max(len(mine[k]) for k in f.keys), node_runs,
+                                           training_runs, node_cost, training_cost, misses, inserted))
+    if inserted:
+        f.grid = with_insertions(f.grid, inserted)
+    else:
+        f.done = True
+
+
+def refine_grid(arcs: list[Arc], corner: Corner, base: Grid, netlist: Path, th: measure.Thresholds,
+                run_dir: Path, jobs: int, floors: dict[str, float] | None = None,
+                run: Runner = run_tasks) -> Refinement:
+    """The refined grid of one family: every arc given, both input edges (refine_grids)."""
+    return refine_grids({"": (base, arcs)}, corner, netlist, th, run_dir, jobs, floors, run)[""]
 
 
 def _grid_nodes(grid: Grid) -> list[tuple[float, float]]:

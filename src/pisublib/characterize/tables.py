@@ -3,13 +3,14 @@ from __future__ import annotations
 
 import numpy as np
 
-from pisublib.characterize.arcs import Arc
+from pisublib.characterize.arcs import Arc, TimingArc
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.sweep import PointResult
 from pisublib.liberty.data import ArcData, TableData
 
 DELAY_KIND = {"rise": "cell_rise", "fall": "cell_fall"}
 TRANSITION_KIND = {"rise": "rise_transition", "fall": "fall_transition"}
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class TableError(ValueError):
@@ -30,17 +31,44 @@ def _matrix(points: tuple[PointResult, ...], grid: Grid, what: str) -> list[list
     return values.tolist()
 
 
-def arc_tables(arc: Arc, by_edge: dict[str, tuple[PointResult, ...]], grid: Grid) -> ArcData:
-    """by_edge: input edge -> its 49 points. Tables are named by the output edge."""
-    data = ArcData(related_pin=arc.pin, timing_sense=arc.sense)
+def state_matrices(arc: Arc, by_edge: dict[str, tuple[PointResult, ...]], grid: Grid) -> dict[str, np.ndarray]:
+    """One state's tables, by kind (cell_rise, rise_transition, ...): by_edge is input edge -> its
+    points on the grid; the tables are named by the output edge the state gives."""
+    out = {}
     for in_edge, points in sorted(by_edge.items()):
         out_edge = arc.output_edge(in_edge)
         if any(p.out_edge != out_edge for p in points):
             raise TableError(f"{arc.label}: input {in_edge} did not always give output {out_edge}")
         for kind, what in ((DELAY_KIND[out_edge], "delay"), (TRANSITION_KIND[out_edge], "transition")):
-            data.tables[kind] = TableData(grid.template, list(grid.slews), list(grid.loads),
-                                          _matrix(points, grid, what))
+            out[kind] = np.asarray(_matrix(points, grid, what))
+    return out
+
+
+def worst_of(tables: list[np.ndarray]) -> np.ndarray:
+    """The greatest value at each point of tables of one shape (a group's worst case)."""
+    if not tables:
+        raise TableError("the worst of no tables")
+    shapes = {t.shape for t in tables}
+    if len(shapes) != 1:
+        raise TableError(f"tables of different shapes {sorted(shapes)}")
+    return np.max(np.stack(tables), axis=0)
+
+
+def group_tables(group: TimingArc, states: dict[Arc, dict[str, np.ndarray]], grid: Grid) -> ArcData:
+    """A timing group's tables: at each point the greatest value of its states (one state: its own)."""
+    data = ArcData(related_pin=group.pin, timing_sense=group.sense, when=group.when)
+    for kind in TABLE_KINDS:
+        found = [states[a][kind] for a in group.states if kind in states[a]]
+        if len(found) != len(group.states):
+            raise TableError(f"{group.label}: {kind} is missing for {len(group.states) - len(found)} of its states")
+        data.tables[kind] = TableData(grid.template, list(grid.slews), list(grid.loads), worst_of(found).tolist())
     return data
+
+
+def arc_tables(arc: Arc, by_edge: dict[str, tuple[PointResult, ...]], grid: Grid) -> ArcData:
+    """One state as its own timing group (by_edge: input edge -> its points)."""
+    group = TimingArc(arc.cell, arc.pin, arc.output, arc.sense, None, (arc,))
+    return group_tables(group, {arc: state_matrices(arc, by_edge, grid)}, grid)
 
 
 def pin_capacitance(points_rise: tuple[PointResult, ...], points_fall: tuple[PointResult, ...],
@@ -59,6 +87,21 @@ def pin_capacitance(points_rise: tuple[PointResult, ...], points_fall: tuple[Poi
     if not (rise > 0 and fall > 0):
         raise TableError(f"input capacitance at {vdd:g} V is not positive (wrong sign of the input "
                          f"current?): rise {rise:g} F, fall {fall:g} F")
+    return rise, fall
+
+
+def state_pin_capacitance(states: list[tuple[tuple[PointResult, ...], tuple[PointResult, ...]]],
+                          vdd: float) -> tuple[float, float]:
+    """(rise_capacitance, fall_capacitance) of a pin with several sensitising states (each its
+    (rising-input points, falling-input points)): per edge the greatest of the states' means
+    (pin_capacitance), the load a driver sees at its worst."""
+    if not states:
+        raise TableError(f"input capacitance at {vdd:g} V: no state")
+    pairs = [pin_capacitance(rise, fall, vdd) for rise, fall in states]
+    rise = pairs[0][0]
+    fall = pairs[0][1]
+    for r, f in pairs[1:]:
+        rise, fall = greatest(rise, r), greatest(fall, f)
     return rise, fall
 
 

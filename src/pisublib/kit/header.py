@@ -80,3 +80,20 @@ def cell_view(lib: Library, name: str) -> CellView:
         raise HeaderError(f"{lib.source}: cell {name} has no single output with a function")
     inputs = tuple(p.name for p in cell.pins.values() if p.direction == "input")
     return CellView(name, outputs[0].name, inputs, outputs[0].function)
+
+
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def cell_loads(lib: Library, name: str) -> tuple[float, ...]:
+    """The load index (index_2, F) that a cell's shipped delay and transition tables give: the
+    template's for most cells, their own for a cell such as sg13g2_buf_8 (up to 2.4 pF). Tables
+    of one cell that disagree, or a cell with none, raise."""
+    cell = select_cell(lib, name)
+    found = {tuple(float(x) for x in table.index_2)
+             for pin in cell.pins.values() for t in pin.timings
+             for kind, table in t.tables.items() if kind in DELAY_KINDS}
+    if len(found) != 1:
+        raise HeaderError(f"{lib.source}: cell {name} has {len(found)} different load indices in its delay "
+                          "and transition tables; pisublib takes one")
+    return found.pop()

@@ -134,6 +134,8 @@ def _table_group(kind: str, table: TableData, header: Library, where: str) -> Gr
 def _timing_group(arc: ArcData, header: Library, where: str) -> Group:
     items = [_attr("related_pin", arc.related_pin, True), _attr("timing_sense", arc.timing_sense),
              _attr("timing_type", arc.timing_type)]
+    if arc.when is not None:
+        items.append(_attr("when", arc.when, True))
     items += [_table_group(k, t, header, where) for k, t in _tables_in_order(arc, where)]
     return Group("timing", [], items)
 

@@ -25,6 +25,7 @@ class ArcData:
     timing_sense: str            # positive_unate | negative_unate | non_unate
     timing_type: str = "combinational"
     tables: dict[str, TableData] = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition
+    when: str | None = None      # the side-input state the group stands for; None: every state of its pin
 
 
 @dataclass
@@ -67,19 +68,20 @@ class LibraryData:
 
 
 # Leaving arcs out of a library (the leave-out checks of characterise and scale): an arc here is one
-# timing group's output edge; its delay and transition tables go, a timing group left with no
-# table goes, a cell keeps its pins and function.
+# timing group's output edge, named (cell, related pin, when, output edge) with '' for an
+# unconditioned group; its delay and transition tables go, a timing group left with no table goes, a
+# cell keeps its pins and function.
 OUTPUT_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
-def without_arcs(data: LibraryData, misses: set[tuple[str, str, str]]) -> LibraryData:
-    """misses: (cell, related pin, output edge). Returns a copy; data is not changed."""
+def without_arcs(data: LibraryData, misses: set[tuple[str, str, str, str]]) -> LibraryData:
+    """misses: (cell, related pin, when or '', output edge). Returns a copy; data is not changed."""
     kept = copy.deepcopy(data)
     for cell in kept.cells:
         for pin in cell.pins:
             for arc in pin.arcs:
                 for edge, kinds in OUTPUT_TABLES.items():
-                    if (cell.name, arc.related_pin, edge) in misses:
+                    if (cell.name, arc.related_pin, arc.when or "", edge) in misses:
                         for kind in kinds:
                             arc.tables.pop(kind, None)
             pin.arcs = [a for a in pin.arcs if a.tables]

@@ -35,14 +35,11 @@ import numpy as np
 
 from pisublib.characterize.arcs import Arc, arcs_from_function
 from pisublib.characterize.corner import Corner
-from pisublib.characterize.grid import Grid
 from pisublib.characterize.measure import ramp_full_time
 from pisublib.extract.params_file import params_of, read_params
 from pisublib.kit.netlist import Subckt, read_subckt
-from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint, PinData, TableData
 from pisublib.liberty.library import Library, Pin, Table, Timing
 from pisublib.liberty.reader import read_library
-from pisublib.liberty.data import without_arcs
 
 from . import stack
 
@@ -178,22 +175,20 @@ def output_pins(cell) -> list[Pin]:
     return [p for p in cell.pins.values() if p.direction == "output"]
 
 
-def cell_arcs(cell) -> dict[str, Arc]:
-    out = output_pins(cell)
-    if len(out) != 1 or not out[0].function:
-        raise ScaleError(f"cell {cell.name}: scale needs one output with a function")
-    inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
-    return {a.pin: a for a in arcs_from_function(cell.name, out[0].function, inputs, out[0].name)}
+def group_key(when: str | None) -> str:
+    return when or ""
 
 
 def table_kind(quantity: str, out_edge: str) -> str:
     return f"cell_{out_edge}" if quantity == "delay" else f"{out_edge}_transition"
 
 
-def timing_for(pin: Pin, related: str, where: str) -> Timing:
-    found = [t for t in pin.timings if t.related_pin == related]
+def timing_for(pin: Pin, related: str, when: str | None, where: str) -> Timing:
+    """The one timing group of an output pin with this related pin and when ('' or None: unconditioned)."""
+    found = [t for t in pin.timings if t.related_pin == related and group_key(t.when) == group_key(when)]
     if len(found) != 1:
-        raise ScaleError(f"{where}: {len(found)} timing groups related to {related}")
+        cond = f" when {when}" if when else " without when"
+        raise ScaleError(f"{where}: {len(found)} timing groups related to {related}{cond}")
     return found[0]
 
 
@@ -203,14 +198,15 @@ class Reference:
     vdd: float
     lib: Library
 
-    def table(self, cell: str, related: str, kind: str) -> Table:
+    def table(self, cell: str, key: tuple[str, str], kind: str) -> Table:
+        """key: (related pin, when or '') of the timing group."""
         c = self.lib.cells.get(cell)
         if c is None:
             raise ScaleError(f"{self.lib.source}: no cell {cell}")
         pin = output_pins(c)[0]
-        table = timing_for(pin, related, f"{self.lib.source} {cell}").tables.get(kind)
+        table = timing_for(pin, key[0], key[1], f"{self.lib.source} {cell}").tables.get(kind)
         if table is None:
-            raise ScaleError(f"{self.lib.source}: {cell} {related}: no {kind} table")
+            raise ScaleError(f"{self.lib.source}: {cell} {key[0]} when {key[1] or '-'}: no {kind} table")
         return table
 
 
@@ -255,11 +251,17 @@ def scale_domain(model: Model, refs: list[Reference]) -> Domain:
     return Domain(lo, hi, reasons)
 
 
+def own_key(am: ArcModel) -> tuple[str, str]:
+    """The group of a state's own pin without when (its only group when the pin has one state)."""
+    return (am.arc.pin, "")
+
+
 def reference_value(model: Model, ref: Reference, am: ArcModel, out_edge: str, quantity: str,
-                    vdd: float, slew: float, load: float, th) -> float:
-    """One reference's prediction at (slew, load) and the target supply (the module's form)."""
+                    vdd: float, slew: float, load: float, th, key: tuple[str, str] | None = None) -> float:
+    """One reference's prediction at (slew, load) and the target supply (the module's form), from the
+    reference's timing group key (related pin, when or ''; default the state's pin without when)."""
     rho = model.tau(am, out_edge, vdd) / model.tau(am, out_edge, ref.vdd)
-    table = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge))
+    table = ref.table(am.arc.cell, key or own_key(am), table_kind(quantity, out_edge))
     in_edge = am.in_edge(out_edge)
     if quantity == "transition":
         span = model.dc_span(am.arc, vdd, th) / model.dc_span(am.arc, ref.vdd, th)
@@ -280,11 +282,11 @@ def interpolate_slews(table: Table, x: np.ndarray) -> np.ndarray:
 
 
 def reference_table(model: Model, ref: Reference, am: ArcModel, out_edge: str, quantity: str, vdd: float,
-                    slews: np.ndarray, th) -> np.ndarray:
+                    slews: np.ndarray, th, key: tuple[str, str] | None = None) -> np.ndarray:
     """reference_value at every (slew, load of the reference's index): the written grid's loads
     are the reference's, so only the input transition is interpolated."""
     rho = model.tau(am, out_edge, vdd) / model.tau(am, out_edge, ref.vdd)
-    table = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge))
+    table = ref.table(am.arc.cell, key or own_key(am), table_kind(quantity, out_edge))
     in_edge = am.in_edge(out_edge)
     if quantity == "transition":
         span = model.dc_span(am.arc, vdd, th) / model.dc_span(am.arc, ref.vdd, th)
@@ -303,9 +305,9 @@ def switching_correction(model: Model, ref: Reference, am: ArcModel, out_edge: s
 
 
 def written_value(model: Model, refs: list[Reference], am: ArcModel, out_edge: str, quantity: str,
-                  vdd: float, slew: float, load: float, th) -> float:
+                  vdd: float, slew: float, load: float, th, key: tuple[str, str] | None = None) -> float:
     weights = lagrange_weights([r.vdd for r in refs], vdd)
-    return sum(w * reference_value(model, r, am, out_edge, quantity, vdd, slew, load, th)
+    return sum(w * reference_value(model, r, am, out_edge, quantity, vdd, slew, load, th, key)
                for w, r in zip(weights, refs))
 
 
@@ -318,181 +320,3 @@ def slew_factor(model: Model, vdd: float, base_vdd: float) -> float:
     am = model.arc_model(arc)
     ratios = [model.tau(am, e, vdd) / model.tau(am, e, base_vdd) for e in EDGES]
     return math.sqrt(ratios[0] * ratios[1])
-
-
-@dataclass
-class CellScale:
-    """What scale decided for one cell: the floor's load index, or why the cell was left out."""
-    cell: str
-    floor_index: int | None
-    reason: str = ""
-
-
-def _positive_at(model, refs, ams, vdd, slew, load, th) -> bool:
-    """Every arc's written delay positive at (slew, load), and each reference's own prediction
-    larger than the switching-point correction it carries there."""
-    weights = lagrange_weights([r.vdd for r in refs], vdd)
-    for am in ams:
-        for out_edge in EDGES:
-            values = [reference_value(model, r, am, out_edge, "delay", vdd, slew, load, th) for r in refs]
-            moved = [switching_correction(model, r, am, out_edge, vdd, slew, th) for r in refs]
-            if any(v <= m for v, m in zip(values, moved)) or sum(w * v for w, v in zip(weights, values)) <= 0:
-                return False
-    return True
-
-
-def load_floor(model: Model, refs: list[Reference], ams: list[ArcModel], vdd: float, slews, loads,
-               th) -> int | None:
-    """Index of the least load from which, at the largest input transition, every arc's written
-    delay is positive and every reference's prediction of it exceeds the switching-point
-    correction it carries, at that load and all larger ones; None when not even the largest load
-    qualifies."""
-    k = None
-    for j in range(len(loads) - 1, -1, -1):
-        if not _positive_at(model, refs, ams, vdd, slews[-1], loads[j], th):
-            break
-        k = j
-    return k
-
-
-def _interpolated(values: list[float | None], weights: list[float]) -> float | None:
-    if any(v is None for v in values):
-        return None
-    return float(sum(w * v for w, v in zip(weights, values)))
-
-
-def _input_pin(refs: list[Reference], cell: str, pin: str, weights: list[float], max_transition: float) -> PinData:
-    pins = [r.lib.cells[cell].pins[pin] for r in refs]
-    return PinData(pin, "input",
-                   capacitance=_interpolated([p.capacitance for p in pins], weights),
-                   rise_capacitance=_interpolated([p.rise_capacitance for p in pins], weights),
-                   fall_capacitance=_interpolated([p.fall_capacitance for p in pins], weights),
-                   max_transition=max_transition)
-
-
-def _arc_data(model, refs, am: ArcModel, timing: Timing, vdd, grid: Grid, th) -> ArcData:
-    """Every table of the arc on the grid: the references' tables (their loads are the grid's)
-    weighted as written_value weights them."""
-    weights = lagrange_weights([r.vdd for r in refs], vdd)
-    slews = np.asarray(grid.slews, dtype=float)
-    tables = {}
-    for out_edge in EDGES:
-        for quantity in QUANTITIES:
-            values = sum(w * reference_table(model, r, am, out_edge, quantity, vdd, slews, th)
-                         for w, r in zip(weights, refs))
-            tables[table_kind(quantity, out_edge)] = TableData(grid.template, list(grid.slews),
-                                                               list(grid.loads), values.tolist())
-    return ArcData(timing.related_pin, timing.timing_sense, timing.timing_type, tables)
-
-
-def scaled_cell(model, refs, cell_name: str, vdd: float, grid: Grid, th) -> tuple[CellData | None, CellScale]:
-    top = refs[-1].lib.cells[cell_name]
-    try:
-        arcs = cell_arcs(top)
-        ams = [model.arc_model(a) for a in arcs.values()]
-        floor = load_floor(model, refs, ams, vdd, grid.slews, grid.loads, th)
-    except (stack.ModelError, ScaleError) as exc:
-        return None, CellScale(cell_name, None, str(exc))
-    if floor is None:
-        return None, CellScale(cell_name, None, "no load of the index at which every delay at the "
-                                                "largest input transition is positive")
-    out = output_pins(top)[0]
-    weights = lagrange_weights([r.vdd for r in refs], vdd)
-    pins = [_input_pin(refs, cell_name, a.pin, weights, grid.slews[-1]) for a in arcs.values()]
-    arc_data = [_arc_data(model, refs, am, timing_for(out, am.arc.pin, cell_name), vdd, grid, th) for am in ams]
-    pins.append(PinData(out.name, "output", function=out.function, max_capacitance=grid.loads[-1],
-                        min_capacitance=grid.loads[floor], arcs=arc_data))
-    return CellData(cell_name, top.area, pins), CellScale(cell_name, floor)
-
-
-MARGIN = 1.5          # a reference's first and last input transitions lie this far beyond the grid
-
-
-def _same_loads(refs: list[Reference], loads: tuple[float, ...]) -> None:
-    for r in refs:
-        if [float(c) for c in _single_template(r.lib).index_2] != list(loads):
-            raise ScaleError(f"{r.lib.source}: the references' load indices differ; scale reads every "
-                             "reference at the written grid's loads")
-
-
-def written_grid(model: Model, refs: list[Reference], vdd: float, label: str) -> tuple[Grid, float]:
-    """The top reference's grid without its two margin input transitions (one at each end, MARGIN
-    beyond, so that a reference is read inside its grid when the model moves the input
-    transition), the rest times the model's factor."""
-    top = refs[-1]
-    tpl = _single_template(top.lib)
-    index = [float(s) for s in tpl.index_1]
-    if len(index) < 4 or abs(index[1] / index[0] - MARGIN) > 1e-3 or abs(index[-1] / index[-2] - MARGIN) > 1e-3:
-        raise ScaleError(f"{top.lib.source}: the reference's input-transition index has no margin values "
-                         f"({MARGIN:g} times beyond each end)")
-    factor = slew_factor(model, vdd, top.vdd)
-    slews = tuple(s * factor for s in index[1:-1])
-    loads = tuple(float(c) for c in tpl.index_2)
-    _same_loads(refs, loads)
-    return Grid(f"TIMING_DELAY_{len(slews)}x{len(loads)}_{label}", slews, loads, factor), factor
-
-
-def _single_template(lib: Library):
-    if len(lib.templates) != 1:
-        raise ScaleError(f"{lib.source}: a reference holds one delay template, not {len(lib.templates)}")
-    return next(iter(lib.templates.values()))
-
-
-@dataclass
-class ScaleResult:
-    data: LibraryData
-    cells: list[CellScale]
-    factor: float
-    grid: Grid
-    domain: Domain
-
-    def record(self) -> dict:
-        return dict(library=self.data.name, vdd=self.data.corner.voltage, slew_factor=self.factor,
-                    grid=dict(template=self.grid.template, slews=list(self.grid.slews), loads=list(self.grid.loads)),
-                    domain=dict(lo=self.domain.lo, hi=self.domain.hi, reasons=list(self.domain.reasons)),
-                    cells=[dict(cell=c.cell, floor=None if c.floor_index is None else self.grid.loads[c.floor_index],
-                                left_out=c.floor_index is None, reason=c.reason) for c in self.cells])
-
-
-def check_inputs(nominal: Library, params: dict, refs: list[Reference]) -> str:
-    """The corner every input agrees on; a library the project did not write, another corner or
-    another temperature is refused."""
-    corner = project_corner(nominal, "nominal library")
-    if params["corner"] != corner:
-        raise ScaleError(f"the parameter file is of {params['corner']}, the nominal library of {corner}")
-    temps = {float(params["temperature_c"]), nominal.nom_temperature} | {r.lib.nom_temperature for r in refs}
-    if len(temps) != 1:
-        raise ScaleError(f"the inputs are of different temperatures: {sorted(temps)}")
-    if any(r.vdd >= _supply(nominal) for r in refs):
-        raise ScaleError("every reference must lie below the nominal library's supply")
-    return corner
-
-
-def scaled_comment(refs: list[Reference], params_path: Path, corner: str, vdd: float, factor: float) -> str:
-    supplies = ", ".join(f"{r.vdd:g}" for r in refs)
-    return (f"{PROJECT_PREFIX} scaled by pisublib scale to {vdd:g} V, cornerMOSlv {corner}, from this "
-            f"project's references at {supplies} V (plain kit netlists) and the sub-threshold parameters "
-            f"of {Path(params_path).name}: each reference carried by tau = C VDD / I of the arc's class, "
-            f"the switching point (delays) and the DC span (transitions), weights linear in VDD; input-transition index = the {refs[-1].vdd:g} V "
-            f"reference's times {factor:.6g} (the model's tau ratio of sg13g2_inv_1); min_capacitance on an "
-            "output is the least load from which every delay at the largest input transition is positive and "
-            "larger than the switching-point correction each reference carries")
-
-
-def scale_library(model: Model, params: dict, params_path: Path, nominal: Library, refs: list[Reference],
-                  vdd: float, th, left_out: set[tuple[str, str, str]] = frozenset()) -> ScaleResult:
-    """The written form at vdd; left_out: (cell, related pin, output edge) not written."""
-    corner = check_inputs(nominal, params, refs)
-    domain = scale_domain(model, refs)
-    domain.check(vdd)
-    point = Corner(vdd, corner, nominal.nom_temperature)
-    grid, factor = written_grid(model, refs, vdd, point.label)
-    cells, decisions = [], []
-    for name in refs[-1].lib.cells:
-        data, decision = scaled_cell(model, refs, name, vdd, grid, th)
-        decisions.append(decision)
-        if data is not None:
-            cells.append(data)
-    lib = LibraryData(point.liberty_name, OperatingPoint(point.liberty_name, 1.0, point.temperature, vdd), cells,
-                      scaled_comment(refs, params_path, corner, vdd, factor))
-    return ScaleResult(without_arcs(lib, set(left_out)), decisions, factor, grid, domain)

@@ -17,8 +17,7 @@ from scipy.optimize import minimize_scalar
 
 from pisublib.liberty.library import Library
 
-from .scale import (EDGES, QUANTITIES, ArcModel, Model, Reference, ScaleError, cell_arcs, output_pins,
-                    table_kind, timing_for)
+from .scale import EDGES, QUANTITIES, ArcModel, Model, Reference, ScaleError, output_pins, table_kind, timing_for
 
 SEARCH_SPAN = 6.0           # ln K searched within this distance of its start
 SEARCH_ITERATIONS = 200     # a count, not a time
@@ -34,38 +33,46 @@ class KFit:
     rms_log: float
 
 
-def nominal_table(nominal: Library, am: ArcModel, out_edge: str, quantity: str):
+Key = tuple[str, str]      # (related pin, when or '') of a timing group
+
+
+def nominal_table(nominal: Library, am: ArcModel, out_edge: str, quantity: str, key: Key):
     cell = nominal.cells.get(am.arc.cell)
     if cell is None:
         raise ScaleError(f"{nominal.source}: no cell {am.arc.cell}")
-    timing = timing_for(output_pins(cell)[0], am.arc.pin, f"{nominal.source} {am.arc.cell}")
+    timing = timing_for(output_pins(cell)[0], key[0], key[1], f"{nominal.source} {am.arc.cell}")
     table = timing.tables.get(table_kind(quantity, out_edge))
     if table is None:
-        raise ScaleError(f"{nominal.source}: {am.arc.cell} {am.arc.pin}: no {table_kind(quantity, out_edge)}")
+        raise ScaleError(f"{nominal.source}: {am.arc.cell} {key[0]}: no {table_kind(quantity, out_edge)}")
     return table
 
 
 def spec_value(model: Model, nominal: Library, am: ArcModel, out_edge: str, quantity: str, vdd: float,
-               slew: float, load: float, k: float) -> float:
+               slew: float, load: float, k: float, key: Key) -> float:
     rho = k * model.tau(am, out_edge, vdd) / model.tau(am, out_edge, nominal.nom_voltage)
-    return rho * nominal_table(nominal, am, out_edge, quantity).interpolate(slew / rho, load)
+    return rho * nominal_table(nominal, am, out_edge, quantity, key).interpolate(slew / rho, load)
 
 
-def class_members(model: Model, refs: list[Reference]) -> dict[tuple[str, str], list[tuple[ArcModel, str]]]:
-    """(class name, quantity) -> every (arc, output edge) of the references' cells in it."""
+def class_members(model: Model, refs: list[Reference], th) -> dict[tuple[str, str], list[tuple[ArcModel, str, Key]]]:
+    """(class name, quantity) -> every (state model, output edge, group key) of the references' cells
+    whose group a model carries (a group that is the worst of others is not a member of its own)."""
+    from .scaled_library import cell_groups
+
     members: dict = {}
     for cell in refs[-1].lib.cells.values():
-        for arc in cell_arcs(cell).values():
-            am = model.arc_model(arc)
+        for gs in cell_groups(model, cell, refs[-1].vdd, th):
+            if gs.model is None:
+                continue
             for out_edge in EDGES:
                 for quantity in QUANTITIES:
-                    members.setdefault((am.paths[out_edge].arc_class.name, quantity), []).append((am, out_edge))
+                    members.setdefault((gs.model.paths[out_edge].arc_class.name, quantity), []).append(
+                        (gs.model, out_edge, gs.key))
     return members
 
 
-def _fit_points(refs: list[Reference], am: ArcModel, out_edge: str, quantity: str):
+def _fit_points(refs: list[Reference], am: ArcModel, out_edge: str, quantity: str, key: Key):
     for ref in refs:
-        table = ref.table(am.arc.cell, am.arc.pin, table_kind(quantity, out_edge))
+        table = ref.table(am.arc.cell, key, table_kind(quantity, out_edge))
         floor = output_pins(ref.lib.cells[am.arc.cell])[0].min_capacitance or 0.0
         for i, s in enumerate(table.index_1):
             for j, c in enumerate(table.index_2):
@@ -74,19 +81,20 @@ def _fit_points(refs: list[Reference], am: ArcModel, out_edge: str, quantity: st
 
 
 def fit_k(model: Model, nominal: Library, refs: list[Reference], members, name: str, quantity: str) -> KFit:
-    points = [(am, e, v, s, c, y) for am, e in members for v, s, c, y in _fit_points(refs, am, e, quantity)]
+    points = [(am, e, key, v, s, c, y) for am, e, key in members
+              for v, s, c, y in _fit_points(refs, am, e, quantity, key)]
     if not points:
         raise ScaleError(f"{name} {quantity}: no reference point to fit K on")
 
     def residuals(ln_k: float) -> np.ndarray:
-        pred = np.array([spec_value(model, nominal, am, e, quantity, v, s, c, math.exp(ln_k))
-                         for am, e, v, s, c, _ in points])
+        pred = np.array([spec_value(model, nominal, am, e, quantity, v, s, c, math.exp(ln_k), key)
+                         for am, e, key, v, s, c, _ in points])
         meas = np.array([y for *_, y in points])
         return np.where(pred > 0, np.log(np.abs(pred) / meas), 10.0)
 
-    am, e, v, s, c, y = min(points, key=lambda p: (p[3], -p[4]))      # fastest input, largest load
-    start = math.log(y / spec_value(model, nominal, am, e, quantity, v, s, c, 1.0)) if \
-        spec_value(model, nominal, am, e, quantity, v, s, c, 1.0) > 0 else 0.0
+    am, e, key, v, s, c, y = min(points, key=lambda p: (p[4], -p[5]))      # fastest input, largest load
+    first = spec_value(model, nominal, am, e, quantity, v, s, c, 1.0, key)
+    start = math.log(y / first) if first > 0 else 0.0
     sol = minimize_scalar(lambda x: float(np.sum(residuals(x) ** 2)), bounds=(start - SEARCH_SPAN, start + SEARCH_SPAN),
                           method="bounded", options=dict(maxiter=SEARCH_ITERATIONS, xatol=1e-6))
     if not sol.success:
@@ -95,6 +103,6 @@ def fit_k(model: Model, nominal: Library, refs: list[Reference], members, name: 
     return KFit(name, quantity, float(math.exp(sol.x)), len(points), float(np.sqrt(np.mean(res ** 2))))
 
 
-def fit_all(model: Model, nominal: Library, refs: list[Reference]) -> dict[tuple[str, str], KFit]:
-    members = class_members(model, refs)
+def fit_all(model: Model, nominal: Library, refs: list[Reference], th) -> dict[tuple[str, str], KFit]:
+    members = class_members(model, refs, th)
     return {key: fit_k(model, nominal, refs, m, *key) for key, m in sorted(members.items())}

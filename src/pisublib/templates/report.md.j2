@@ -14,9 +14,11 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 {% endfor %}
 
 ## Index grids
-The specification asks that the index grids match the shipped header's. Each written template holds
-every index value of the shipped TIMING_DELAY_7x7ds1 template exactly (at a supply below the nominal
-one, its input transitions times the stated factor), and more: a refinement pass, run before the
+The specification asks that the index grids match the shipped header's. The cells fall in families by
+the load index their shipped tables give (sg13g2_buf_8's own reaches 2.4 pF), one template a family.
+Each written template holds every index value of its family's shipped grid exactly (the
+TIMING_DELAY_7x7ds1 input transitions, at a supply below the nominal one times the stated factor; the
+family's shipped loads), and more: a refinement pass, run before the
 final sweep, inserts the geometric midpoint of each interval where the interpolation of the nodes
 misses a training point on a grid line by more than half the specification's bound (2.5 % or 1 ps),
 over a fixed number of rounds with a fixed cap of inserted values per axis. Round 1 trains on the
@@ -31,28 +33,31 @@ alone gives at those points in this run.
 {% else %}
 - Input-transition index: the shipped one (the nominal supply).
 {% endif %}
-- Template {{ rec.grid.template }}, {{ rec.grid.slews | length }} x {{ rec.grid.loads | length }} (* inserted by this run):
-  - index_1 (ns): {% for v in rec.grid.slews %}{{ ns(v) }}{% if v not in rec.base_grid.slews %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}
+- Timing groups: {{ rec.groups | length }} ({% for kind in ["positive_unate", "negative_unate", "non_unate"] %}{{ rec.groups | selectattr("sense", "equalto", kind) | list | length }} {{ kind }}{% if not loop.last %}, {% endif %}{% endfor %}; {{ rec.groups | selectattr("when") | list | length }} of them when-conditioned).
+{% for fam in rec.families %}
+- Template {{ fam.grid.template }} ({{ fam.cells | join(", ") }}), {{ fam.grid.slews | length }} x {{ fam.grid.loads | length }} (* inserted by this run):
+  - index_1 (ns): {% for v in fam.grid.slews %}{{ ns(v) }}{% if v not in fam.base_grid.slews %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}
 
-  - index_2 (fF): {% for v in rec.grid.loads %}{{ ff(v) }}{% if v not in rec.base_grid.loads %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}
+  - index_2 (fF): {% for v in fam.grid.loads %}{{ ff(v) }}{% if v not in fam.base_grid.loads %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}
 
-{% for i in rec.refinement.inserted %}
-- Round {{ i.round }} inserted {{ ns(i.value) + " ns into index_1" if i.axis == "index_1" else ff(i.value) + " fF into index_2" }}
-  (interval {{ ns(i.lo) if i.axis == "index_1" else ff(i.lo) }} to {{ ns(i.hi) if i.axis == "index_1" else ff(i.hi) }}): {{ i.cause.label }}.
+{% for i in fam.refinement.inserted %}
+  - Round {{ i.round }} inserted {{ ns(i.value) + " ns into index_1" if i.axis == "index_1" else ff(i.value) + " fF into index_2" }}
+    (interval {{ ns(i.lo) if i.axis == "index_1" else ff(i.lo) }} to {{ ns(i.hi) if i.axis == "index_1" else ff(i.hi) }}): {{ i.cause.label }}.
 {% endfor %}
-{% for cell, value in rec.domain.floors.items() %}
-- Inserted {{ ff(value) }} fF into index_2 as the declared load floor of {{ cell }} (below).
+{% for cell, value in rec.domain.floors.items() if cell in fam.cells %}
+  - Inserted {{ ff(value) }} fF into index_2 as the declared load floor of {{ cell }} (below).
 {% endfor %}
-{% if rec.refinement.unresolved %}
-- After the last round, {{ rec.refinement.unresolved | length }} training-point misses remained (rounds or cap spent); the unseen-points gate judges the result.
+{% if fam.refinement.unresolved %}
+  - After the last round, {{ fam.refinement.unresolved | length }} training-point misses remained (rounds or cap spent); the unseen-points gate judges the result.
 {% else %}
-- After the last round no training point missed half the bound.
+  - After the last round no training point missed half the bound.
 {% endif %}
-{% set first = rec.refinement.rounds[0] %}
-- Round 1, on the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid{{ " with the declared floors" if rec.domain.floors else "" }}: {% if first.worst %}worst training-point error {{ pct(first.worst.relative_error) }}: {{ first.worst.label }}{% else %}no training point missed half the bound{% endif %}.
-- Rounds: {% for r in rec.refinement.rounds %}round {{ r.round }} on a {{ r.grid[0] }}x{{ r.grid[1] }} grid, {{ r.training_points }} training points an arc and edge, {{ r.misses }} misses{% if not loop.last %}; {% endif %}{% endfor %}.
-- ngspice cost of this run ({{ "points" }} = arc x edge x point; transients include both passes and retries):
-  the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid alone{{ ", with the declared floors," if rec.domain.floors else "" }} (round 1's node sweep) {{ rec.costs.shipped_grid.points }} points, {{ rec.costs.shipped_grid.transients }} transients, {{ "%.1f" % rec.costs.shipped_grid.cpu_seconds }} CPU s;
+{% set first = fam.refinement.rounds[0] %}
+  - Round 1, on the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid{{ " with the declared floors" if rec.domain.floors else "" }}: {% if first.worst %}worst training-point error {{ pct(first.worst.relative_error) }}: {{ first.worst.label }}{% else %}no training point missed half the bound{% endif %}.
+  - Rounds: {% for r in fam.refinement.rounds %}round {{ r.round }} on a {{ r.grid[0] }}x{{ r.grid[1] }} grid, {{ r.training_points }} training points an arc and edge, {{ r.misses }} misses{% if not loop.last %}; {% endif %}{% endfor %}.
+{% endfor %}
+- ngspice cost of this run, every family ({{ "points" }} = state x edge x point; transients include both passes and retries):
+  the shipped{{ " (scaled)" if rec.slew_factor else "" }} grids alone{{ ", with the declared floors," if rec.domain.floors else "" }} (round 1's node sweeps) {{ rec.costs.shipped_grid.points }} points, {{ rec.costs.shipped_grid.transients }} transients, {{ "%.1f" % rec.costs.shipped_grid.cpu_seconds }} CPU s;
   with refinement: domain probe {{ rec.costs.domain_probe.points }} points, {{ "%.1f" % rec.costs.domain_probe.cpu_seconds }} CPU s;
   refinement rounds {{ rec.costs.refinement.points }} points, {{ "%.1f" % rec.costs.refinement.cpu_seconds }} CPU s;
   final sweep {{ rec.costs.final_sweep.points }} points, {{ rec.costs.final_sweep.transients }} transients, {{ "%.1f" % rec.costs.final_sweep.cpu_seconds }} CPU s.
@@ -70,7 +75,7 @@ up; the points below it are run and each miss stands on the unmet list.
 - {{ lib.library }} {{ f.cell }}/{{ f.pin }}: min_capacitance {{ ff(f.value) }} fF.
 {% endfor %}
 {% for p in lib.probes %}
-  - {{ p.cell }} {{ p.pin }} input {{ p.in_edge }} at {{ ns(p.slew) }} ns: {% if p.below %}delay {{ ns(p.below[1]) }} ns at {{ ff(p.below[0]) }} fF, {% endif %}{{ ns(p.at[1]) }} ns at {{ ff(p.at[0]) }} fF.
+  - {{ p.cell }} {{ p.pin }}{{ " (" + p.state + ")" if p.state else "" }} input {{ p.in_edge }} at {{ ns(p.slew) }} ns: {% if p.below %}delay {{ ns(p.below[1]) }} ns at {{ ff(p.below[0]) }} fF, {% endif %}{{ ns(p.at[1]) }} ns at {{ ff(p.at[0]) }} fF.
 {% endfor %}
 {% endfor %}
 
@@ -80,6 +85,12 @@ up; the points below it are run and each miss stands on the unmet list.
 {% endfor %}
 {% if kit_median.table_medians %}
 - Each table's own median is judged against the same limit: {{ kit_median.table_medians | length }} tables, greatest {{ "%.1f" % ((kit_median.table_medians.values() | max) * 100) }} %.
+
+| table (cell, related pin -> output, when, type) | median error |
+|---|---|
+{% for label, value in kit_median.table_medians.items() %}
+| {{ label }} | {{ "%.1f" % (value * 100) }} % |
+{% endfor %}
 {% endif %}
 
 ## Unseen points
@@ -89,10 +100,11 @@ them, at fractions that neither the refinement pass nor the leave-out check ran.
 {% for r in unseen %}
 {% set f = r.figures %}
 - {{ r.subject }}: {{ f.points }} gated comparisons over {{ f.tables }} tables ({{ f.per_table_min }} to {{ f.per_table_max }} a table); worst error {{ pct(f.worst_relative) }} ({{ "%.2f" % f.worst_of_allowed }} of the bound, at {{ f.worst_at }}).
-  - Inside the shipped first load interval (1 fF to 23.4 fF): {% if f.first_interval_points %}{{ f.first_interval_points }} comparisons, worst {{ pct(f.first_interval_worst_relative) }}.{% else %}no gated point.{% endif %}
+  - Inside each cell's shipped first load interval (1 fF to 23.4 fF; sg13g2_buf_8 1 fF to 187.2 fF): {% if f.first_interval_points %}{{ f.first_interval_points }} comparisons, worst {{ pct(f.first_interval_worst_relative) }}.{% else %}no gated point.{% endif %}
 
   - Below the declared floors: {% if f.outside_rows %}{{ f.outside_rows }} comparisons, {{ f.outside_misses }} miss, worst {{ pct(f.outside_worst_relative) }} (each miss on the unmet list).{% else %}no point (no floor above the grid's first load).{% endif %}
 
+  - Worst a cell: {% for cell, w in f.per_cell.items() %}{{ cell }} {{ pct(w.relative) }} ({{ "%.2f" % w.of_bound }} of the bound){% if not loop.last %}; {% endif %}{% endfor %}.
   - At {{ f.on_grid_nodes }} grid nodes ({{ f.on_grid_rows }} comparisons) the same decks agree with the tables within {{ "%.3f" % (f.on_grid_worst_relative * 100) }} % ({{ "%.3g" % (f.on_grid_worst_abs * 1e12) }} ps at most).
 {% endfor %}
 

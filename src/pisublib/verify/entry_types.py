@@ -1,12 +1,13 @@
 """Entry types: each Liberty entry type of a written library against an independent ngspice run.
 
-- rise_capacitance, fall_capacitance: the library writes each as a charge-to-threshold
+- rise_capacitance, fall_capacitance: the library writes each as the greatest over the
+  pin's sensitising states of a charge-to-threshold
   capacitance (the charge into the pin until the input crosses input_threshold_pct_rise or
   _fall, over the voltage it covered from the rail: threshold x VDD rising, (1 - threshold) x
   VDD falling), the mean over its ramp-driven sweep grid, integrated in Python. A deck of its
   own (pin_cap_rc.sp.j2) measures the same quantity another way: it drives each input pin
-  from an ideal step through a series resistor R, side inputs at their non-controlling
-  values, and ngspice's .meas gives the time the pin node crosses the written library's
+  from an ideal step through a series resistor R, side inputs at the levels of one of its
+  sensitising states, and ngspice's .meas gives the time the pin node crosses the written library's
   input threshold and the charge through R ((v(step) - v(pin)) / R, integrated from 0 s) up
   to it; C = that charge over the voltage covered. That charge depends on how far the
   output has switched when the input crosses its threshold, so on the input's rate and the
@@ -15,13 +16,20 @@
   first-point output transition, into 1 fF). The run is therefore made at the grid's middle:
   R gives the plain capacitor below an edge of the geometric middle of the written
   input-transition index (by the written slew thresholds and derate), and each output
-  carries the geometric middle of the written load index. The plain capacitor, driven the
-  same way, checks the method itself (a linear capacitor gives its C on both edges).
+  carries the geometric middle of the written load index, each cell the middle of its own
+  tables' indices (one RC run for each distinct middle). Every sensitising state of a pin
+  runs, and the written value is held against the greatest of them. The plain capacitor,
+  driven the same way in each run, checks the method itself (a linear capacitor gives its C
+  on both edges).
 - capacitance: written as the greater of rise_capacitance and fall_capacitance; checked
   against the written pair (its two terms are each checked against the run above).
-- timing_sense: for each timing group and each input edge, the output edge seen in the
-  same RC run (side inputs from arcs_from_function on the written function) must be the
-  one the written timing_sense gives.
+- timing_sense: each timing group stands for the sensitising states of its pin that its
+  `when` admits (all of them without one; characterize.arcs.states_of_group). Each state
+  has a probe of its own in the RC run (side inputs at the state's levels), and the output
+  edge each input edge gave there is its sense; and the DC truth-table run below gives each
+  state's sense again (the output with the pin at 0 and at 1, side inputs at the state's
+  levels). A unate group passes when every state shows the written sense, a non_unate
+  group when its states show both. Each input pin needs a timing group.
 - function: each output pin's function against a DC truth-table run of the transistor
   netlist (pisublib.characterize.truth.simulated_truth) at the library's supply.
 
@@ -36,7 +44,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pisublib.characterize import measure
-from pisublib.characterize.arcs import Arc, ArcError, arcs_from_function
+from pisublib.characterize.arcs import Arc, ArcError, TimingArc, arc_states, states_of_group
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.truth import TruthError, simulated_truth
 from pisublib.decks.render import render, spice_number
@@ -163,20 +171,24 @@ def _fmt(value: float | None) -> str:
 
 # ---------------------------------------------------------------- the RC deck
 
-def probes_for(lib: Library, netlist: Path) -> tuple[list[Probe], dict[tuple[str, str], str]]:
-    """Input pins that can run, and (cell, pin) -> reason for those that cannot."""
+def probes_for(lib: Library, netlist: Path, cells: list[str] | None = None) -> tuple[list[Probe], dict[tuple[str, str], str]]:
+    """Every sensitising state of every input pin of the cells (all when None) that can run, and
+    (cell, pin) -> reason for those that cannot."""
     probes, failed = [], {}
     for cell in lib.cells.values():
+        if cells is not None and cell.name not in cells:
+            continue
         try:
-            arcs = cell_arcs(cell)
+            states = cell_states(cell)
             sub = read_subckt(netlist, cell.name)
         except (EntryError, ArcError, FunctionError, paths.KitError) as exc:
             for pin in input_pins(cell):
                 failed[(cell.name, pin)] = str(exc)
             continue
-        for arc in arcs:
+        for arc in states:
+            k = len(probes)
             try:
-                probes.append(Probe(len(probes), arc, probe_connections(sub.ports, arc, len(probes))))
+                probes.append(Probe(k, arc, probe_connections(sub.ports, arc, k)))
             except EntryError as exc:
                 failed[(cell.name, arc.pin)] = str(exc)
     return probes, failed
@@ -204,27 +216,35 @@ def input_pins(cell: Cell) -> list[str]:
     return [p.name for p in cell.pins.values() if p.direction == "input"]
 
 
-def cell_arcs(cell: Cell) -> list[Arc]:
+def output_pin(cell: Cell):
     outputs = [p for p in cell.pins.values() if p.direction == "output"]
     if len(outputs) != 1:
         raise EntryError(f"cell {cell.name} has {len(outputs)} output pins; the RC run takes one")
-    out = outputs[0]
-    if not out.function:
-        raise EntryError(f"cell {cell.name} pin {out.name} has no function to set side inputs")
-    return arcs_from_function(cell.name, out.function, input_pins(cell), out.name)
+    if not outputs[0].function:
+        raise EntryError(f"cell {cell.name} pin {outputs[0].name} has no function to set side inputs")
+    return outputs[0]
+
+
+def cell_states(cell: Cell) -> list[Arc]:
+    """Every sensitising state of every input pin, from the written function."""
+    out = output_pin(cell)
+    return arc_states(cell.name, out.function, input_pins(cell), out.name)
 
 
 INDEX_QUANTITIES = {"input_net_transition": "transition", "total_output_net_capacitance": "load"}
 
 
-def middle_condition(lib: Library) -> dict[str, float]:
+def middle_condition(lib: Library, cells: list[str] | None = None) -> dict[str, float]:
     """transition and load -> the geometric middle of the least and greatest value of that index
-    over every written timing table (input_net_transition, total_output_net_capacitance).
+    over every written timing table of the cells (all cells when None) (input_net_transition,
+    total_output_net_capacitance).
 
     A value that is not a finite positive number raises, naming its cell, pin and table.
     """
     found: dict[str, list[float]] = {q: [] for q in INDEX_QUANTITIES.values()}
     for cell in lib.cells.values():
+        if cells is not None and cell.name not in cells:
+            continue
         for pin in cell.pins.values():
             for timing in pin.timings:
                 for kind, table in timing.tables.items():
@@ -240,6 +260,20 @@ def middle_condition(lib: Library) -> dict[str, float]:
     if missing:
         raise EntryError(f"{lib.source}: no timing table indexed by {' or '.join(missing)} to set the RC run from")
     return {q: math.sqrt(min(values) * max(values)) for q, values in found.items()}
+
+
+def middle_groups(lib: Library) -> list[tuple[dict[str, float], list[str]]]:
+    """The cells by their own middle condition (a cell's own tables' indices): one RC run each."""
+    groups: dict[tuple[float, float], tuple[dict[str, float], list[str]]] = {}
+    for name, cell in lib.cells.items():
+        has_tables = any(t.tables for p in cell.pins.values() for t in p.timings)
+        # a cell whose every table was left out runs at the middle of the whole library's grids
+        middle = middle_condition(lib, [name] if has_tables else None)
+        key = (round(math.log(middle["transition"]), 9), round(math.log(middle["load"]), 9))
+        groups.setdefault(key, (middle, []))[1].append(name)
+    if not groups:
+        raise EntryError(f"{lib.source}: no cell to run")
+    return list(groups.values())
 
 
 def rc_resistance(transition: float, th: measure.Thresholds) -> float:
@@ -374,22 +408,41 @@ def output_edge(m: RcMeasure, vdd: float) -> str:
 # ---------------------------------------------------------------- items
 
 @dataclass(frozen=True)
-class RcResult:
-    """What the RC run gave: (cell, pin) -> edge -> (capacitance, output edge), or why not."""
+class RcRun:
+    """One RC deck: the cells that share a middle condition, its resistor and load, and what the
+    plain capacitor measured."""
+    cells: tuple[str, ...]
     resistance: float
-    values: dict[tuple[str, str], dict[str, tuple[float, str]]]
+    load: float
     reference: dict[str, float]
+
+
+@dataclass(frozen=True)
+class RcResult:
+    """What the RC runs gave: (cell, pin, state) -> edge -> (capacitance, output edge), or why not
+    ((cell, pin) -> reason)."""
+    runs: list[RcRun]
+    values: dict[tuple[str, str, str], dict[str, tuple[float, str]]]
     failed: dict[tuple[str, str], str]
 
+    def states_of(self, cell: str, pin: str) -> dict[str, dict[str, tuple[float, str]]]:
+        return {state: v for (c, p, state), v in self.values.items() if (c, p) == (cell, pin)}
 
-def measure_pins(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> RcResult:
+
+def state_key(arc: Arc) -> tuple[str, str, str]:
+    return (arc.cell, arc.pin, arc.condition)
+
+
+def measure_group(lib: Library, cells: list[str], middle: dict[str, float], corner: Corner, netlist: Path,
+                  run_dir: Path, result: RcResult) -> None:
+    """One RC run of every state of the cells' input pins, at their middle condition; adds to result."""
     thresholds = input_thresholds(lib)
-    middle = middle_condition(lib)
     try:
         resistance = rc_resistance(middle["transition"], header.thresholds(lib))
     except header.HeaderError as exc:
         raise EntryError(str(exc)) from None
-    probes, failed = probes_for(lib, netlist)
+    probes, failed = probes_for(lib, netlist, cells=cells)
+    result.failed.update(failed)
     window = WINDOW_TAUS * resistance * largest_written_cap(lib)
     td = step_time(resistance * CAP_FLOOR)
     found = run_rc(probes, corner, netlist, resistance, window, run_dir, thresholds, middle["load"])
@@ -397,103 +450,194 @@ def measure_pins(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> 
     def capacitance(e: str, node: str) -> float:
         return threshold_capacitance(found[(e, node)], corner.vdd, e, thresholds[e], td)
 
-    reference = {e: capacitance(e, "ref") for e in EDGES}
-    values: dict[tuple[str, str], dict[str, tuple[float, str]]] = {}
+    result.runs.append(RcRun(tuple(cells), resistance, middle["load"], {e: capacitance(e, "ref") for e in EDGES}))
     for p in probes:
-        key = (p.arc.cell, p.arc.pin)
         try:
-            values[key] = {e: (capacitance(e, p.node), output_edge(found[(e, p.node)], corner.vdd))
-                           for e in EDGES}
+            result.values[state_key(p.arc)] = {e: (capacitance(e, p.node), output_edge(found[(e, p.node)], corner.vdd))
+                                               for e in EDGES}
         except EntryError as exc:
-            failed[key] = f"pin {p.arc.pin}: {exc}"
-    return RcResult(resistance, values, reference, failed)
+            result.failed[(p.arc.cell, p.arc.pin)] = f"pin {p.arc.pin} ({p.arc.condition}): {exc}"
+
+
+def measure_pins(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> RcResult:
+    """One RC run a middle condition (middle_groups): each cell at the middle of its own grid."""
+    result = RcResult([], {}, {})
+    for k, (middle, cells) in enumerate(middle_groups(lib)):
+        measure_group(lib, cells, middle, corner, netlist, run_dir / f"run{k}", result)
+    return result
 
 
 def reference_items(lib: str, rc: RcResult) -> list[EntryItem]:
     items = []
-    for e in EDGES:
-        err = relative_error(REFERENCE_CAP, rc.reference[e])
-        items.append(EntryItem(lib, "reference", "C", "rc_method", e,
-                               not math.isnan(err) and err <= REFERENCE_LIMIT, err / REFERENCE_LIMIT,
-                               _fmt(REFERENCE_CAP), f"{_fmt(rc.reference[e])}, error {err:.2%}",
-                               "RC run"))
+    for k, run in enumerate(rc.runs):
+        for e in EDGES:
+            err = relative_error(REFERENCE_CAP, run.reference[e])
+            items.append(EntryItem(lib, f"reference (run {k})", "C", "rc_method", e,
+                                   not math.isnan(err) and err <= REFERENCE_LIMIT, err / REFERENCE_LIMIT,
+                                   _fmt(REFERENCE_CAP), f"{_fmt(run.reference[e])}, error {err:.2%}",
+                                   "RC run"))
     return items
 
 
+def greatest_state(states: dict[str, dict[str, tuple[float, str]]], edge: str) -> float | None:
+    """The greatest capacitance of a pin's states on one edge (None: no state ran)."""
+    best = None
+    for by_edge in states.values():
+        c = by_edge[edge][0]
+        best = c if best is None or c > best else best
+    return best
+
+
 def pin_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
-    """rise_capacitance, fall_capacitance and capacitance of every input pin."""
+    """rise_capacitance, fall_capacitance and capacitance of every input pin: each written edge value
+    against the greatest of its states' RC runs (the characterisation writes the greatest of its
+    states' sweep means), and capacitance against the written pair."""
     items = []
     for cell in lib.cells.values():
         for name in input_pins(cell):
             pin = cell.pins[name]
-            got = rc.values.get((cell.name, name)) if rc else None
-            note = why if rc is None else rc.failed.get((cell.name, name), "")
+            states = rc.states_of(cell.name, name) if rc else {}
+            note = why if rc is None else rc.failed.get((cell.name, name), "" if states else "no RC run of this pin")
             for entry, edge, written in (("rise_capacitance", "rise", pin.rise_capacitance),
                                          ("fall_capacitance", "fall", pin.fall_capacitance)):
-                measured = got[edge][0] if got else None
+                measured = greatest_state(states, edge) if states and (cell.name, name) not in rc.failed else None
                 items.append(capacitance_item(lib.name, cell.name, name, entry, edge, written, measured, note))
             items.append(greatest_item(lib.name, cell.name, name, pin.capacitance,
                                        pin.rise_capacitance, pin.fall_capacitance))
     return items
 
 
-def sense_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
-    """Each input pin of each output's function needs a timing group whose sense the run shows."""
+def written_group(cell: Cell, out, timing) -> TimingArc:
+    """A written timing group with the states it stands for (characterize.arcs.states_of_group)."""
+    return states_of_group(cell.name, out.function or "", input_pins(cell), out.name, timing.related_pin,
+                           timing.timing_sense or "", timing.when)
+
+
+def sense_verdict(written: str, measured: list[str]) -> bool:
+    """A unate group: every state shows its sense; a non_unate group: its states show both senses."""
+    if not measured:
+        return False
+    if written == "non_unate":
+        return set(measured) == {"positive_unate", "negative_unate"}
+    return all(m == written for m in measured)
+
+
+def _group_items(lib: str, cell: Cell, out, timing, measure, kind: str, edges: tuple[str, ...],
+                 note: str) -> list[EntryItem]:
+    """One item a group and edge: measure(state, edge) -> the state's sense or None (no run)."""
+    where = f"{timing.related_pin}->{out.name}" + (f" when {timing.when}" if timing.when else "")
+    try:
+        group = written_group(cell, out, timing)
+    except (ArcError, FunctionError) as exc:
+        return [EntryItem(lib, cell.name, where, kind, e, False, math.inf, timing.timing_sense or "", str(exc))
+                for e in edges]
     items = []
-    for cell in lib.cells.values():
-        inputs = input_pins(cell)
-        for out in (p for p in cell.pins.values() if p.direction == "output"):
-            groups: dict[str, list[str | None]] = {}
-            for t in out.timings:
-                groups.setdefault(t.related_pin, []).append(t.timing_sense)
-            for related in sorted(set(inputs) | set(groups)):
-                senses = groups.get(related, [])
-                written = " and ".join(x or "no timing_sense" for x in senses) if senses else None
-                got = rc.values.get((cell.name, related)) if rc else None
-                note = why if rc is None else rc.failed.get((cell.name, related), "no RC run of this pin")
-                for e in EDGES:
-                    measured = sense_from_edges(e, got[e][1]) if got else None
-                    # every timing group of this pin (one per `when`, if several) must give the run's sense
-                    passed = bool(senses) and measured is not None and all(x == measured for x in senses)
-                    items.append(EntryItem(lib.name, cell.name, f"{related}->{out.name}", "timing_sense", e,
-                                           passed, 0.0 if passed else math.inf, written or "",
-                                           measured or note))
+    for e in edges:
+        found = [measure(a, e) for a in group.states]
+        measured = [m for m in found if m is not None]
+        passed = len(measured) == len(found) and sense_verdict(timing.timing_sense or "", measured)
+        shown = ", ".join(f"{a.condition}: {m or note}" for a, m in zip(group.states, found))
+        items.append(EntryItem(lib, cell.name, where, kind, e, passed, 0.0 if passed else math.inf,
+                               timing.timing_sense or "no timing_sense", shown))
     return items
 
 
-def function_items(lib: Library, corner: Corner, netlist: Path, run_dir: Path) -> list[EntryItem]:
+def _pins_without_group(lib: str, cell: Cell, out, kind: str) -> list[EntryItem]:
+    covered = {t.related_pin for t in out.timings}
+    return [EntryItem(lib, cell.name, f"{pin}->{out.name}", kind, "-", False, math.inf, "",
+                      "no timing group for this input") for pin in input_pins(cell) if pin not in covered]
+
+
+def sense_items(lib: Library, rc: RcResult | None, why: str) -> list[EntryItem]:
+    """Each timing group's sense against the RC run of each of its states (the output edge each
+    input edge gave), and each input pin has a timing group."""
     items = []
+    for cell in lib.cells.values():
+        for out in (p for p in cell.pins.values() if p.direction == "output"):
+            note = why if rc is None else "no RC run of this state"
+
+            def measure(arc: Arc, e: str) -> str | None:
+                got = rc.values.get(state_key(arc)) if rc else None
+                return sense_from_edges(e, got[e][1]) if got else None
+
+            for timing in out.timings:
+                items += _group_items(lib.name, cell, out, timing, measure, "timing_sense", EDGES, note)
+            items += _pins_without_group(lib.name, cell, out, "timing_sense")
+    return items
+
+
+def dc_sense(truth: dict[tuple[bool, ...], bool], inputs: list[str], arc: Arc) -> str:
+    """The sense of a state from the DC truth table: the output with the pin at 1 and at 0, side
+    inputs at the state's levels."""
+    side = dict(arc.side)
+
+    def out(level: bool) -> bool:
+        return truth[tuple(level if p == arc.pin else side[p] for p in inputs)]
+
+    low, high = out(False), out(True)
+    if low == high:
+        raise EntryError(f"{arc.label}: the DC run gives the output {int(low)} with the pin at 0 and at 1")
+    return "positive_unate" if high else "negative_unate"
+
+
+def dc_sense_items(lib: Library, truths: dict[str, tuple[list[str], dict] | str]) -> list[EntryItem]:
+    """Each timing group's sense against the DC truth-table run of each of its states (truths: cell ->
+    (inputs in the run's order, truth table) or the reason there is none)."""
+    items = []
+    for cell in lib.cells.values():
+        found = truths.get(cell.name, "no DC run of this cell")
+        for out in (p for p in cell.pins.values() if p.direction == "output"):
+            def measure(arc: Arc, e: str) -> str | None:
+                if isinstance(found, str):
+                    return None
+                try:
+                    return dc_sense(found[1], found[0], arc)
+                except EntryError:
+                    return None
+
+            for timing in out.timings:
+                items += _group_items(lib.name, cell, out, timing, measure, "timing_sense (DC)", ("-",),
+                                      found if isinstance(found, str) else "")
+    return items
+
+
+def function_items(lib: Library, corner: Corner, netlist: Path, run_dir: Path
+                   ) -> tuple[list[EntryItem], dict[str, tuple[list[str], dict] | str]]:
+    """Each output's function against a DC truth-table run; and each cell's run (or why none)."""
+    items, truths = [], {}
     for cell in lib.cells.values():
         outputs = [p for p in cell.pins.values() if p.direction == "output"]
         if not outputs:
             items.append(EntryItem(lib.name, cell.name, "-", "function", "-", False, math.nan, "",
                                    "no output pin written"))
         for out in outputs:
-            items.append(function_item(lib.name, cell, out.name, out.function, corner, netlist,
-                                       run_dir / f"truth_{cell.name}_{out.name}"))
-    return items
+            item, truths[cell.name] = function_item(lib.name, cell, out.name, out.function, corner, netlist,
+                                                    run_dir / f"truth_{cell.name}_{out.name}")
+            items.append(item)
+    return items, truths
 
 
 def function_item(lib: str, cell: Cell, output: str, function: str | None, corner: Corner,
-                  netlist: Path, run_dir: Path) -> EntryItem:
+                  netlist: Path, run_dir: Path) -> tuple[EntryItem, tuple[list[str], dict] | str]:
     if not function:
-        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, "", "no function written")
+        why = "no function written"
+        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, "", why), why
     try:
         sub = read_subckt(netlist, cell.name)
         inputs = [p for p in sub.signal_ports if p != output]
         expected = truth_table(function, inputs)
         simulated = simulated_truth(sub, output, corner, netlist, run_dir)
     except (paths.KitError, FunctionError, TruthError, SimError) as exc:
-        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function, str(exc))
+        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function, str(exc)), str(exc)
     if set(simulated) != set(expected):
-        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function,
-                         f"DC run gave {len(simulated)} vectors, the function {len(expected)}")
+        why = f"DC run gave {len(simulated)} vectors, the function {len(expected)}"
+        return EntryItem(lib, cell.name, output, "function", "-", False, math.nan, function, why), why
     wrong = [vec for vec in simulated if expected[vec] != simulated[vec]]
     shown = ", ".join("".join("1" if b else "0" for b in vec) for vec in wrong)
     measured = f"DC run agrees on all {len(simulated)} vectors of {inputs}" if not wrong else \
         f"DC run differs at {inputs} = {shown}"
     return EntryItem(lib, cell.name, output, "function", "-", not wrong, 0.0 if not wrong else math.inf,
-                     function, measured)
+                     function, measured), (inputs, simulated)
 
 
 # ---------------------------------------------------------------- the gate
@@ -511,7 +655,8 @@ def entry_items(lib: Library, work_dir: Path, netlist: Path) -> list[EntryItem]:
     items = reference_items(lib.name, rc) if rc else \
         [EntryItem(lib.name, "reference", "C", "rc_method", e, False, math.nan, "", why) for e in EDGES]
     items += pin_items(lib, rc, why) + sense_items(lib, rc, why)
-    return items + function_items(lib, corner, netlist, run_dir)
+    functions, truths = function_items(lib, corner, netlist, run_dir)
+    return items + functions + dc_sense_items(lib, truths)
 
 
 def judge_items(items: list[EntryItem]) -> Verdict:

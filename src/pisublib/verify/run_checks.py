@@ -66,6 +66,11 @@ def greatest_error(rows: list[unseen.Comparison], relative: bool = True) -> floa
     return value
 
 
+def miss_key(m: dict) -> tuple[str, str, str, str]:
+    """The arc (cell, pin, when, output edge) of a left-out record."""
+    return (m["cell"], m["pin"], m["when"], m["out_edge"])
+
+
 def job_record(build: Path, lib: Path) -> dict:
     """The main job's record of the library (build/results/<library>.json)."""
     path = build / "results" / f"{lib.stem}.json"
@@ -78,18 +83,28 @@ def job_record(build: Path, lib: Path) -> dict:
     return record
 
 
-def _shipped_first_load_interval() -> tuple[float, float]:
-    from pisublib.kit.header import delay_template, shipped_library
+def shipped_first_interval(cell: str) -> tuple[float, float]:
+    """The first interval of the cell's shipped load index (header.cell_loads)."""
+    from pisublib.kit.header import cell_loads, shipped_library
 
-    loads = delay_template(shipped_library()).index_2
+    loads = cell_loads(shipped_library(), cell)
     return float(loads[0]), float(loads[1])
 
 
+def per_cell_worst(rows: list[unseen.Comparison]) -> dict[str, dict]:
+    """Each cell's worst gated row: its relative error, its share of the bound and where it lies."""
+    out = {}
+    for cell in dict.fromkeys(r.cell for r in rows):
+        item, share = worst([r for r in rows if r.cell == cell], lambda r: r.error / r.allowed)
+        out[cell] = dict(relative=item.relative_error, of_bound=share, at=item.label)
+    return out
+
+
 def per_table(rows: list[unseen.Comparison]) -> dict[str, int]:
-    """Comparisons a table (cell, pin, input edge, quantity)."""
+    """Comparisons a table (cell, pin, when, output edge, quantity)."""
     counts: dict[str, int] = {}
     for r in rows:
-        key = f"{r.cell} {r.pin} input {r.in_edge} {r.quantity}"
+        key = f"{r.cell} {r.pin}{' when ' + r.when if r.when else ''} output {r.predicted_edge} {r.quantity}"
         counts[key] = counts.get(key, 0) + 1
     return counts
 
@@ -107,17 +122,17 @@ def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> G
     is in it and passes, or is on the record's left-out list."""
     record = job_record(build, lib)
     expected = {tuple(a) for a in record["arcs"]}
-    left_out = {(m["cell"], m["pin"], m["in_edge"]) for m in record["left_out"]}
+    left_out = {miss_key(m) for m in record["left_out"]}
     verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs, expected=expected, left_out=left_out)
     gated = [r for r in rows if r.gated]
     nodes = unseen.on_grid_rows(rows)
     outside = unseen.outside_rows(rows)
-    lo, hi = _shipped_first_load_interval()
-    first = [r for r in gated if lo <= r.load <= hi]
+    intervals = {cell: shipped_first_interval(cell) for cell in {r.cell for r in gated}}
+    first = [r for r in gated if intervals[r.cell][0] <= r.load <= intervals[r.cell][1]]
     counts = per_table(gated)
     least, greatest = count_range(counts)
     figures = dict(points=len(gated), tables=len(counts), per_table_min=least, per_table_max=greatest,
-                   per_table=counts,
+                   per_table=counts, per_cell=per_cell_worst(gated),
                    worst_relative=greatest_error(gated), worst_of_allowed=verdict.worst_value,
                    worst_at=getattr(verdict.worst, "label", None),
                    first_interval_points=len(first),
@@ -329,7 +344,28 @@ def scale_results(build: Path, work: Path, jobs: int) -> list[GateResult]:
                            lambda: yosys_check(label.replace(" ", "_"), lib, work)))
     results.append(guarded("timed paths (scaled)", label,
                            lambda: scaled_timed_path_check(lib, label.split()[0], work)))
+    results.append(guarded("OpenSTA reads Liberty", "references and every scaled library",
+                           lambda: other_reads_check(build, work)))
     return results
+
+
+def other_libraries(build: Path) -> list[Path]:
+    """The libraries the job writes besides the two characterised ones: scale's references and every
+    scaled library (each must exist)."""
+    from pisublib import scale_job
+    from pisublib.verify import scale_checks
+
+    return scale_job.reference_paths(build) + list(scale_checks.scaled_paths(build).values())
+
+
+def other_reads_check(build: Path, work: Path) -> GateResult:
+    """OpenSTA reads each of other_libraries with no error or warning (sta.check_liberty_reads)."""
+    libs = other_libraries(build)
+    for lib in libs:
+        sta.check_liberty_reads([lib], work / "sta_read_liberty" / lib.stem)
+    return GateResult("OpenSTA reads Liberty", "references and every scaled library", True,
+                      f"{len(libs)} libraries read with no warning or error: {', '.join(p.name for p in libs)}",
+                      dict(libraries=[str(p) for p in libs]))
 
 
 def run_checks(build: Path, jobs: int) -> list[GateResult]:

@@ -19,7 +19,9 @@ from pathlib import Path
 from pisublib import scale_job
 from pisublib.characterize.corner import Corner
 from pisublib.liberty.reader import read_library
-from pisublib.models import scale, spec_form
+from pisublib.characterize.arcs import Arc, states_of_group
+from pisublib.kit import header
+from pisublib.models import scale, scaled_library, spec_form
 from pisublib.verify import unseen
 from pisublib.verify.gates import Verdict
 
@@ -42,28 +44,41 @@ def scaled_paths(build: Path) -> dict[float, Path]:
     return out
 
 
-def left_out_inputs(build: Path, lib_path: Path) -> set[tuple[str, str, str]]:
-    """(cell, pin, input edge) of the arcs the leave-out check left out, from the scaled library's
-    record."""
+def left_out_inputs(build: Path, lib_path: Path) -> set[tuple[str, str, str, str]]:
+    """(cell, pin, when or '', output edge) of the arcs the leave-out check left out, from the scaled
+    library's record; a cell the library does not hold is an error."""
     record_path = lib_path.parent / f"{lib_path.stem}.json"
     try:
         record = json.loads(record_path.read_text())
         keys = {tuple(k) for k in record["left_out"]}
-    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
+        if any(len(k) != 4 for k in keys):
+            raise ValueError("a left-out arc is not (cell, pin, when, output edge)")
+    except (OSError, KeyError, TypeError, ValueError) as exc:
         raise ScaleCheckError(f"{record_path}: no leave-out list ({exc})") from None
     lib = read_library(lib_path)
-    out = set()
-    for cell, pin, out_edge in keys:
-        arc = scale.cell_arcs(lib.cells[cell])[pin] if cell in lib.cells else None
-        if arc is None:
+    for cell, *_ in keys:
+        if cell not in lib.cells:
             raise ScaleCheckError(f"{record_path}: left-out arc of a cell {cell} the library does not hold")
-        out.add((cell, pin, scale.input_edge(arc.sense, out_edge)))
-    return out
+    return keys
 
 
-def expected_arcs(refs: list[scale.Reference]) -> set[tuple[str, str, str]]:
-    """Every arc of the references' cells: what scale writes unless it leaves it out."""
-    return {(c.name, pin, e) for c in refs[-1].lib.cells.values() for pin in scale.cell_arcs(c) for e in EDGES}
+def expected_arcs(model: scale.Model, refs: list[scale.Reference], th) -> set[tuple[str, str, str, str]]:
+    """Every timing group and output edge of the references' cells: what scale writes unless it leaves
+    it out."""
+    return scaled_library.expected_keys(model, refs, th)
+
+
+def row_state(lib, row) -> Arc:
+    """The state whose run gave a row's measured value (the group's only state when it has one)."""
+    cell = lib.cells[row.cell]
+    out = scale.output_pins(cell)[0]
+    inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
+    group = states_of_group(row.cell, out.function, inputs, out.name, row.pin, "non_unate", row.when or None)
+    found = [s for s in group.states if (s.condition if s.side else "") == row.state] if row.state else \
+        list(group.states[:1]) if len(group.states) == 1 else []
+    if len(found) != 1:
+        raise ScaleCheckError(f"{row.label}: no single state {row.state!r} in its group")
+    return found[0]
 
 
 @dataclass
@@ -87,8 +102,8 @@ def judge_supplies(gates: list[SupplyGate]) -> tuple[bool, list[str]]:
 
 
 def class_of(model: scale.Model, lib, row) -> str:
-    arc = scale.cell_arcs(lib.cells[row.cell])[row.pin]
-    return model.arc_model(arc).paths[row.predicted_edge].arc_class.name
+    """The arc class of the state that gave the row's measured value, on the row's output edge."""
+    return model.arc_model(row_state(lib, row)).paths[row.predicted_edge].arc_class.name
 
 
 def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) -> dict[str, dict]:
@@ -113,7 +128,8 @@ def leave_out_rows(build: Path) -> list[tuple[float, unseen.Comparison]]:
         records = json.loads(path.read_text())
         rows = [(float(m["vdd"]), unseen.Comparison(m["library"], m["cell"], m["pin"], m["in_edge"], m["quantity"],
                                                     m["slew"], m["load"], m["predicted"], m["measured"],
-                                                    m["out_edge"], m["out_edge"])) for m in records]
+                                                    m["out_edge"], m["out_edge"], when=m["when"], state=m["state"]))
+                for m in records]
     except (OSError, KeyError, TypeError, ValueError) as exc:
         raise ScaleCheckError(f"{path}: cannot read the leave-out check's rows ({exc})") from None
     if not rows:
@@ -121,18 +137,35 @@ def leave_out_rows(build: Path) -> list[tuple[float, unseen.Comparison]]:
     return rows
 
 
-def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Comparison]]) -> dict:
+def nominal_key(nominal, state: Arc) -> tuple[str, str]:
+    """The nominal library's group of one state: its own when group, else its pin's unconditioned one."""
+    out = scale.output_pins(nominal.cells[state.cell])[0]
+    for t in out.timings:
+        if t.related_pin == state.pin and t.when:
+            inputs = [p.name for p in nominal.cells[state.cell].pins.values() if p.direction == "input"]
+            group = states_of_group(state.cell, out.function, inputs, out.name, t.related_pin, "non_unate", t.when)
+            if group.states == (state,):
+                return (state.pin, t.when)
+    return (state.pin, "")
+
+
+def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Comparison]], th) -> dict:
     """The specification's form at direct runs of every arc (the leave-out check's, at supplies no
     reference used): per arc class and quantity its K, its worst relative error, where it lies, and
-    the written form's worst at the same rows."""
-    fits = spec_form.fit_all(model, nominal, refs)
-    arcs = {c.name: scale.cell_arcs(c) for c in refs[-1].lib.cells.values()}
+    the written form's worst at the same rows. Each row is predicted by the model of the state that
+    gave its measured value, on that state's nominal table."""
+    fits = spec_form.fit_all(model, nominal, refs, th)
+    lib = refs[-1].lib
     items, written = [], {}
     for vdd, r in rows:
-        am = model.arc_model(arcs[r.cell][r.pin])
+        state = row_state(lib, r)
+        am = model.arc_model(state)
         name = am.paths[r.predicted_edge].arc_class.name
-        fit = fits[(name, r.quantity)]
-        pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, vdd, r.slew, r.load, fit.k)
+        fit = fits.get((name, r.quantity))
+        if fit is None:
+            raise ScaleCheckError(f"{r.label}: no K fitted for class {name} ({r.quantity})")
+        pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, vdd, r.slew, r.load, fit.k,
+                                    nominal_key(nominal, state))
         key = f"{name} {r.quantity}"
         items.append((key, fit, pred, r, vdd))
         written[key] = max(written.get(key, 0.0), r.relative_error)
@@ -161,8 +194,9 @@ def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperat
     """The gate over every gate supply, with the written form's and the specification's form's
     figures per arc class."""
     model, params, params_path, nominal, refs = scale_job.load_inputs(build, mos, temperature)
+    th = header.thresholds(header.shipped_library())
     paths = scaled_paths(build)
-    expected = expected_arcs(refs)
+    expected = expected_arcs(model, refs, th)
     gates, libs = [], {}
     for vdd, path in paths.items():
         libs[vdd] = read_library(path)
@@ -173,7 +207,7 @@ def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperat
                                                 worst_at=getattr(g.verdict.worst, "label", None))
                              for g in gates},
                    written_by_class=written_by_class(model, libs, gates),
-                   spec_form=spec_form_figures(model, nominal, refs, leave_out_rows(build)),
+                   spec_form=spec_form_figures(model, nominal, refs, leave_out_rows(build), th),
                    listed_misses=[f"{r.label}: error {r.relative_error * 100:.1f} % (bound "
                                   f"{r.allowed / abs(r.measured) * 100:.1f} %), below the declared min_capacitance"
                                   for g in gates for r in unseen.outside_misses(g.rows)])
@@ -216,6 +250,7 @@ def section_text(figures: dict, refs, build: Path) -> str:
                      "which the stack-node section of this report shows well off the simulated node."
                      if key.startswith("two series PMOS") else "")]
     lines += ["", "Left out by the leave-out check (each on the unmet list with its error):"]
-    lines += [f"- {m['cell']} {m['pin']} input {m['in_edge']} {m['quantity']} at {m['vdd']:g} V: "
+    lines += [f"- {m['cell']} {m['pin']}{' when ' + m['when'] if m['when'] else ''} output {m['out_edge']} "
+              f"{m['quantity']} at {m['vdd']:g} V: "
               f"{m['relative_error'] * 100:.2f} %" for m in left["misses"]] or ["- none"]
     return "\n".join(lines)

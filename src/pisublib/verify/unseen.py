@@ -1,13 +1,19 @@
 """Unseen points: direct ngspice runs at off-grid points against a written library.
 
-For every timing group of every cell, and each input edge, a deck of its own
-(check_point.sp.j2, measured by ngspice's .meas, not by the characterisation's
-Python measurement) runs the transistor netlist at points between the grid
-lines, in the last interval of both axes among them. The library's prediction
-for that input edge (its timing_sense picks the output edge, hence cell_rise
-or cell_fall and rise_ or fall_transition) is its table interpolated at the
-point. The specification's bound: worst error at most 5 % or 2 ps, whichever
-is larger.
+Every timing group of every cell is read by Liberty's meaning
+(characterize.arcs.states_of_group): a `when` group stands for the sensitising
+states of its pin that its condition admits, an unconditioned group for all of
+them. Each output edge the group holds is driven, in each of its states, by
+the input edge its written timing_sense gives (a non_unate group: the edge
+each state's own sense gives). A deck of its own per state and input edge
+(check_point.sp.j2, side inputs at the state's levels, measured by ngspice's
+.meas, not by the characterisation's Python measurement) runs the transistor
+netlist at points between the grid lines, in the last interval of both axes
+among them; each state and edge runs once however many groups need it. The
+group's prediction (cell_rise or cell_fall, rise_ or fall_transition,
+interpolated at the point) is held against the greatest measured value of its
+states there, and every state must give the predicted output edge. The
+specification's bound: worst error at most 5 % or 2 ps, whichever is larger.
 
 The positions come from a fixed list (verify.positions): the gate's list on
 a written library, the leave-out check's list on a candidate. They cover the
@@ -25,19 +31,21 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from pisublib.characterize.arcs import Arc, arcs_from_function
+from pisublib.characterize.arcs import EDGES, Arc, ArcError, TimingArc, arc_states, states_of_group, timing_arcs
+from pisublib.characterize.library import state_network
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.measure import Thresholds, ramp_full_time
 from pisublib.characterize.sweep import connections
 from pisublib.characterize.window import first_tail_guess
 from pisublib.decks.render import render, spice_number
 from pisublib.kit import header, paths
+from pisublib.kit.functions import FunctionError
 from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Library, Timing
 from pisublib.liberty.reader import read_library
 from pisublib.sim.ngspice import SimError, run_deck
 from pisublib.verify import positions as pos
-from pisublib.verify.gates import Verdict, judge
+from pisublib.verify.gates import Verdict, judge, worst
 
 RELATIVE_LIMIT = 0.05      # the specification: 5 %
 ABSOLUTE_LIMIT = 2e-12     # or 2 ps, whichever is larger
@@ -46,8 +54,7 @@ ABSOLUTE_LIMIT = 2e-12     # or 2 ps, whichever is larger
 # characterisation at its own points.
 ON_GRID_NODES = ((0, 0), (3, 3), (-1, 0), (-1, -1))
 GATE_NAME = "unseen points (5 % or 2 ps)"
-EDGES = ("rise", "fall")
-ArcKey = tuple[str, str, str]          # (cell, related pin, input edge)
+ArcKey = tuple[str, str, str, str]     # (cell, related pin, when or '', output edge)
 RETRIES = 3
 WINDOW_GROWTH = 4.0
 TAIL_SCALE = 8.0
@@ -89,6 +96,12 @@ class Comparison:
     measured_edge: str
     gated: bool = True
     on_grid: bool = False
+    when: str = ""           # the timing group's when ('' unconditioned)
+    state: str = ""          # the side-input state whose run gave the measured value ('' none)
+
+    @property
+    def key(self) -> ArcKey:
+        return (self.cell, self.pin, self.when, self.predicted_edge)
 
     @property
     def error(self) -> float:
@@ -108,8 +121,10 @@ class Comparison:
 
     @property
     def label(self) -> str:
-        return (f"{self.library} {self.cell} {self.pin} input {self.in_edge} {self.quantity} "
-                f"at ({self.slew:.4g} s, {self.load:.4g} F)")
+        when = f" when {self.when}" if self.when else ""
+        state = f" (state {self.state})" if self.state else ""
+        return (f"{self.library} {self.cell} {self.pin}{when} output {self.predicted_edge}, input "
+                f"{self.in_edge}{state}, {self.quantity} at ({self.slew:.4g} s, {self.load:.4g} F)")
 
 
 def floor_index(index_2: list[float], floor: float | None, where: str) -> int:
@@ -240,17 +255,60 @@ def measure_points(arc: Arc, in_edge: str, points: list[CheckPoint], corner: Cor
 
 
 @dataclass(frozen=True)
-class ArcCheck:
-    """One timing group and input edge of a written library, with the library's predictions."""
+class GroupCheck:
+    """One timing group of a written library, read by Liberty's meaning (arcs.states_of_group: an
+    unconditioned group stands for every sensitising state of its pin), with its tables."""
     library: str
-    arc: Arc
-    in_edge: str
-    predicted_edge: str
+    group: TimingArc
     timing: Timing
     floor: float | None = None         # the output's min_capacitance, when declared
 
+    def key(self, out_edge: str) -> ArcKey:
+        return (self.group.cell, self.group.pin, self.group.when or "", out_edge)
+
+    def out_edges(self) -> list[str]:
+        """The output edges whose delay or transition table the group holds (an edge with neither
+        was left out; the gate's expected arcs decide whether that is allowed)."""
+        return [e for e in EDGES if {f"cell_{e}", f"{e}_transition"} & set(self.timing.tables)]
+
+
+@dataclass(frozen=True)
+class StateRun:
+    """One state and input edge of a cell, run at a list of points."""
+    arc: Arc
+    in_edge: str
+    points: tuple[CheckPoint, ...]
+
+
+def _outputs(cell) -> list:
+    return [p for p in cell.pins.values() if p.direction == "output"]
+
+
+def _inputs(cell) -> list[str]:
+    return [p.name for p in cell.pins.values() if p.direction == "input"]
+
+
+def group_checks(lib: Library) -> list[GroupCheck]:
+    """Every timing group of the library with the states it stands for."""
+    checks = []
+    for cell in lib.cells.values():
+        for out in _outputs(cell):
+            if not out.function:
+                raise CheckError(f"{lib.name} {cell.name}/{out.name}: no function to set side inputs")
+            for timing in out.timings:
+                if timing.related_pin not in _inputs(cell):
+                    raise CheckError(f"{lib.name} {cell.name}: related_pin {timing.related_pin!r} is not an input")
+                try:
+                    group = states_of_group(cell.name, out.function, _inputs(cell), out.name, timing.related_pin,
+                                            timing.timing_sense or "", timing.when)
+                except (ArcError, FunctionError) as exc:
+                    raise CheckError(f"{lib.name} {cell.name} {timing.related_pin}: {exc}") from exc
+                checks.append(GroupCheck(lib.name, group, timing, out.min_capacitance))
+    return checks
+
 
 def predicted_edge(timing: Timing, in_edge: str, where: str) -> str:
+    """The output edge a unate timing_sense gives an input edge (a non_unate one gives none)."""
     if timing.timing_sense == "positive_unate":
         return in_edge
     if timing.timing_sense == "negative_unate":
@@ -258,70 +316,68 @@ def predicted_edge(timing: Timing, in_edge: str, where: str) -> str:
     raise CheckError(f"{where}: timing_sense {timing.timing_sense!r} gives no output edge")
 
 
-def _function_arcs(lib: Library, cell, out) -> dict[str, Arc]:
-    if not out.function:
-        raise CheckError(f"{lib.name} {cell.name}/{out.name}: no function to set side inputs")
-    inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
-    return {a.pin: a for a in arcs_from_function(cell.name, out.function, inputs, out.name)}
-
-
-def _outputs(cell) -> list:
-    return [p for p in cell.pins.values() if p.direction == "output"]
-
-
-def arc_checks(lib: Library) -> list[ArcCheck]:
-    """Every timing group and input edge whose output-edge tables the library holds (an edge with
-    neither table was left out; the gate's expected arcs decide whether that is allowed)."""
-    checks = []
+def library_arcs(lib: Library, netlist: Path | None = None) -> set[ArcKey]:
+    """(cell, pin, when, output edge) of every timing group that the cells' functions and the
+    transistor netlist give (characterize.arcs grouping, the drive networks read from the netlist)."""
+    netlist = netlist or paths.stdcell_spice()
+    found = set()
     for cell in lib.cells.values():
         for out in _outputs(cell):
-            arcs = _function_arcs(lib, cell, out)
-            for timing in out.timings:
-                if timing.related_pin not in arcs:
-                    raise CheckError(f"{lib.name} {cell.name}: related_pin {timing.related_pin!r} has no arc")
-                where = f"{lib.name} {cell.name} {timing.related_pin}"
-                for edge in EDGES:
-                    out_edge = predicted_edge(timing, edge, where)
-                    if {f"cell_{out_edge}", f"{out_edge}_transition"} & set(timing.tables):
-                        checks.append(ArcCheck(lib.name, arcs[timing.related_pin], edge, out_edge, timing,
-                                               out.min_capacitance))
-    return checks
+            sub = read_subckt(netlist, cell.name)
+            states = arc_states(cell.name, out.function or "", _inputs(cell), out.name)
+            for g in timing_arcs(states, lambda a: state_network(sub, a)):
+                found |= {(cell.name, g.pin, g.when or "", e) for e in EDGES}
+    return found
 
 
-def library_arcs(lib: Library) -> set[ArcKey]:
-    """(cell, pin, input edge) of every arc that the library's functions give."""
-    return {(cell.name, pin, edge) for cell in lib.cells.values() for out in _outputs(cell)
-            for pin in _function_arcs(lib, cell, out) for edge in EDGES}
+def _check_points(check: GroupCheck, plan: pos.PositionList, extras: bool) -> tuple[CheckPoint, ...]:
+    where = f"{check.library} {check.group.label}"
+    tables = [t for kind, t in check.timing.tables.items() if kind.startswith("cell_")]
+    if not tables:
+        raise CheckError(f"{where}: no cell_rise or cell_fall table")
+    table = tables[0]
+    return tuple(check_points([float(x) for x in table.index_1], [float(x) for x in table.index_2], check.floor,
+                              plan, extras, where))
 
 
-def compare(check: ArcCheck, points: list[CheckPoint], measured: list[Measured]) -> list[Comparison]:
-    out_edge = check.predicted_edge
+def state_runs(checks: list[GroupCheck], plan: pos.PositionList, extras: bool) -> dict[tuple, StateRun]:
+    """Every (state, input edge, points) that the groups need, each once."""
+    runs: dict[tuple, StateRun] = {}
+    for check in checks:
+        points = _check_points(check, plan, extras)
+        for out_edge in check.out_edges():
+            for arc, in_edge in check.group.drivers(out_edge):
+                runs.setdefault((arc, in_edge, points), StateRun(arc, in_edge, points))
+    return runs
+
+
+def compare_group(check: GroupCheck, measured: dict[tuple, list[Measured]], plan: pos.PositionList,
+                  extras: bool) -> list[Comparison]:
+    """The group's tables against the greatest measured value of its states at each point."""
+    points = _check_points(check, plan, extras)
     rows = []
-    for quantity, kind in (("delay", f"cell_{out_edge}"), ("transition", f"{out_edge}_transition")):
-        table = check.timing.tables.get(kind)
-        if table is None:
-            raise CheckError(f"{check.library} {check.arc.cell} {check.arc.pin}: no {kind} table")
-        for p, m in zip(points, measured):
-            rows.append(Comparison(check.library, check.arc.cell, check.arc.pin, check.in_edge, quantity,
-                                   p.slew, p.load, table.interpolate(p.slew, p.load),
-                                   getattr(m, quantity), out_edge, m.out_edge, p.gated, p.on_grid))
+    for out_edge in check.out_edges():
+        drivers = check.group.drivers(out_edge)
+        runs = [(arc, in_edge, measured[(arc, in_edge, points)]) for arc, in_edge in drivers]
+        for quantity, kind in (("delay", f"cell_{out_edge}"), ("transition", f"{out_edge}_transition")):
+            table = check.timing.tables.get(kind)
+            if table is None:
+                raise CheckError(f"{check.library} {check.group.label}: no {kind} table")
+            for k, p in enumerate(points):
+                (arc, in_edge, m), _ = worst([(a, e, ms[k]) for a, e, ms in runs],
+                                             lambda item: getattr(item[2], quantity))
+                edges = {ms[k].out_edge for _, _, ms in runs}
+                seen = m.out_edge if edges == {m.out_edge} else "/".join(sorted(edges))
+                rows.append(Comparison(check.library, check.group.cell, check.group.pin, in_edge, quantity,
+                                       p.slew, p.load, table.interpolate(p.slew, p.load), getattr(m, quantity),
+                                       out_edge, seen, p.gated, p.on_grid, check.group.when or "",
+                                       arc.condition if arc.side else ""))
     return rows
 
 
-def _table_points(check: ArcCheck, plan: pos.PositionList, extras: bool) -> list[CheckPoint]:
-    where = f"{check.library} {check.arc.cell} {check.arc.pin}"
-    table = check.timing.tables.get(f"cell_{check.predicted_edge}")
-    if table is None:
-        raise CheckError(f"{where}: no cell_{check.predicted_edge} table")
-    return check_points([float(x) for x in table.index_1], [float(x) for x in table.index_2], check.floor,
-                        plan, extras, where)
-
-
-def run_check(args: tuple[ArcCheck, Corner, Path, Thresholds, Path, pos.PositionList, bool]) -> list[Comparison]:
-    check, corner, netlist, th, run_dir, plan, extras = args
-    points = _table_points(check, plan, extras)
-    measured = measure_points(check.arc, check.in_edge, points, corner, netlist, th, run_dir)
-    return compare(check, points, measured)
+def run_state(args: tuple[StateRun, Corner, Path, Thresholds, Path]) -> list[Measured]:
+    run, corner, netlist, th, run_dir = args
+    return measure_points(run.arc, run.in_edge, list(run.points), corner, netlist, th, run_dir)
 
 
 def library_corner(lib: Library, mos: str) -> Corner:
@@ -330,23 +386,49 @@ def library_corner(lib: Library, mos: str) -> Corner:
     return Corner(lib.nom_voltage, mos, lib.nom_temperature)
 
 
-def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path, jobs: int,
-                       plan: pos.PositionList = pos.GATE, extras: bool = True) -> list[Comparison]:
-    """Direct runs at the list's positions for every arc check of the library (with extras: also
-    below a declared floor and at grid nodes)."""
+Measurements = dict[tuple, list[Measured]]     # (state, input edge, points) -> one Measured a point
+
+
+def measure_library(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path, jobs: int,
+                    plan: pos.PositionList = pos.GATE, extras: bool = True) -> Measurements:
+    """Direct runs at the list's positions of every state and input edge the library's timing groups
+    need (with extras: also below a declared floor and at grid nodes), each run once."""
     corner = library_corner(lib, mos)
-    args = [(c, corner, netlist, th, work_dir / lib.name / f"{c.arc.cell}_{c.arc.pin}_{c.in_edge}", plan, extras)
-            for c in arc_checks(lib)]
+    runs = state_runs(group_checks(lib), plan, extras)
+    args = [(r, corner, netlist, th, work_dir / lib.name / f"{r.arc.cell}_{r.arc.tag}_{r.in_edge}_{k}")
+            for k, r in enumerate(runs.values())]
     if jobs <= 1:
-        chunks = [run_check(a) for a in args]
+        done = [run_state(a) for a in args]
     else:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            chunks = list(pool.map(run_check, args))
-    return [row for chunk in chunks for row in chunk]
+            done = list(pool.map(run_state, args))
+    return dict(zip(runs, done))
+
+
+def compare_library(lib: Library, measured: Measurements, plan: pos.PositionList = pos.GATE,
+                    extras: bool = True) -> list[Comparison]:
+    """Every timing group of the library against the direct runs; a run it needs that is missing is
+    an error."""
+    checks = group_checks(lib)
+    missing = [f"{r.arc.label} input {r.in_edge}" for key, r in state_runs(checks, plan, extras).items()
+               if key not in measured]
+    if missing:
+        raise CheckError(f"{lib.name}: no direct run of {', '.join(missing[:5])}"
+                         f"{f' and {len(missing) - 5} more' if len(missing) > 5 else ''}")
+    return [row for c in checks for row in compare_group(c, measured, plan, extras)]
+
+
+def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path, jobs: int,
+                       plan: pos.PositionList = pos.GATE, extras: bool = True) -> list[Comparison]:
+    """Direct runs at the list's positions for every timing group of the library (with extras: also
+    below a declared floor and at grid nodes), each state and input edge run once."""
+    measured = measure_library(lib, mos, netlist, th, work_dir, jobs, plan, extras)
+    return compare_library(lib, measured, plan, extras)
 
 
 def arc_label(arc: ArcKey) -> str:
-    return f"{arc[0]} {arc[1]} input {arc[2]}"
+    when = f" when {arc[2]}" if arc[2] else ""
+    return f"{arc[0]} {arc[1]}{when} output {arc[3]}"
 
 
 def arc_problems(present: set[ArcKey], expected: set[ArcKey], left_out: set[ArcKey]) -> list[str]:
@@ -369,7 +451,7 @@ def judge_unseen(rows: list[Comparison], expected: set[ArcKey], left_out: set[Ar
     arcs: expected holds every arc the job characterised, left_out those it left out."""
     gated = [r for r in rows if r.gated]
     verdict = judge(GATE_NAME, gated, lambda r: r.passed, lambda r: r.error / r.allowed, lambda r: r.label)
-    problems = arc_problems({(r.cell, r.pin, r.in_edge) for r in gated}, set(expected), set(left_out))
+    problems = arc_problems({r.key for r in gated}, set(expected), set(left_out))
     verdict.failures.extend(problems)
     verdict.passed = verdict.passed and not problems
     return verdict
@@ -389,12 +471,12 @@ def on_grid_rows(rows: list[Comparison]) -> list[Comparison]:
     return [r for r in rows if r.on_grid]
 
 
-def missing_arcs(rows: list[Comparison]) -> dict[tuple[str, str, str], Comparison]:
-    """(cell, pin, input edge) -> worst gated row, for each arc with a gated row that misses."""
-    worst: dict[tuple[str, str, str], Comparison] = {}
+def missing_arcs(rows: list[Comparison]) -> dict[ArcKey, Comparison]:
+    """(cell, pin, when, output edge) -> worst gated row, for each arc with a gated row that misses."""
+    worst: dict[ArcKey, Comparison] = {}
     for r in rows:
         if r.gated and not r.passed:
-            key = (r.cell, r.pin, r.in_edge)
+            key = r.key
             if key not in worst or _worse(r.error / r.allowed, worst[key].error / worst[key].allowed):
                 worst[key] = r
     return worst
@@ -411,8 +493,9 @@ def check_library(lib_path: Path, work_dir: Path, jobs: int, mos: str = "mos_tt"
                   expected: set[ArcKey] | None = None,
                   left_out: set[ArcKey] = frozenset()) -> tuple[Verdict, list[Comparison]]:
     """The gate on one written library file: direct runs of the kit netlist (or a given copy).
-    expected: the arcs the job characterised (default: every arc of the library's functions)."""
+    expected: the arcs the job characterised (default: every timing group and output edge that the
+    cells' functions and the netlist give, library_arcs)."""
     lib = read_library(lib_path)
-    rows = unseen_comparisons(lib, mos, netlist or paths.stdcell_spice(),
-                              header.thresholds(lib), work_dir, jobs)
-    return judge_unseen(rows, library_arcs(lib) if expected is None else expected, left_out), rows
+    net = netlist or paths.stdcell_spice()
+    rows = unseen_comparisons(lib, mos, net, header.thresholds(lib), work_dir, jobs)
+    return judge_unseen(rows, library_arcs(lib, net) if expected is None else expected, left_out), rows
