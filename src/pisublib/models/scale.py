@@ -117,7 +117,14 @@ class Model:
             self._subckts[cell] = read_subckt(self.netlist, cell)
         return self._subckts[cell]
 
+    @staticmethod
+    def state(arc: Arc) -> tuple:
+        """The caches' key of an arc state: cell, pin and the full side-input state (two states
+        of one pin are two keys)."""
+        return arc.cell, arc.pin, arc.side
+
     def arc_model(self, arc: Arc) -> ArcModel:
+        """The driving path of each output edge of the arc state (its side inputs at arc.side)."""
         sub, side = self.subckt(arc.cell), dict(arc.side)
         paths = {}
         for out_edge in EDGES:
@@ -126,14 +133,14 @@ class Model:
         return ArcModel(arc, paths)
 
     def tau(self, am: ArcModel, out_edge: str, vdd: float) -> float:
-        key = (am.arc.cell, am.arc.pin, out_edge, vdd)
+        key = (*self.state(am.arc), out_edge, vdd)
         if key not in self._tau:
             self._tau[key] = stack.tau(am.paths[out_edge], self.sets, vdd)
         return self._tau[key]
 
     def switching_fraction(self, arc: Arc, vdd: float) -> float:
         """Vm / VDD of the arc with its side inputs at their levels."""
-        key = (arc.cell, arc.pin, vdd)
+        key = (*self.state(arc), vdd)
         if key not in self._vm:
             vm = stack.switching_point(self.subckt(arc.cell), arc.output, arc.pin, dict(arc.side), self.sets, vdd)
             self._vm[key] = vm / vdd
@@ -142,7 +149,7 @@ class Model:
     def dc_span(self, arc: Arc, vdd: float, th) -> float:
         """|Vin at the output's upper slew threshold - Vin at its lower one| / VDD, from the DC
         transfer (the same for both edges: the thresholds are symmetric in the shipped header)."""
-        key = (arc.cell, arc.pin, vdd)
+        key = (*self.state(arc), vdd, th.slew_lower_rise, th.slew_upper_rise)
         if (th.slew_lower_rise, th.slew_upper_rise) != (th.slew_lower_fall, th.slew_upper_fall):
             raise ScaleError("the DC span needs the same slew thresholds for both edges; the header gives "
                              f"rise {th.slew_lower_rise:g}-{th.slew_upper_rise:g}, "
