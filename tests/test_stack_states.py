@@ -351,3 +351,23 @@ def test_two_stage_switching_point_lies_where_the_inner_stage_output_crosses_the
     assert float(n) == pytest.approx(float(p), rel=1e-6)
     inverter_vm = stack.switching_point(kit_cell("sg13g2_inv_1"), "Y", "A", {}, sets_for(kit_cell("sg13g2_inv_1")), VDD)
     assert inner == pytest.approx(inverter_vm, abs=1e-9)        # the same sets: net1 sits at the inverter's Vm
+
+
+# --- the DC transfer deck (rendered, not run here) ------------------------------------------------
+
+def test_dc_transfer_deck_wires_the_pin_to_the_sweep_and_each_side_input_to_its_level():
+    from pisublib.decks.render import render
+
+    conditions = [dict(key="s0", cell="sg13g2_xor2_1", connections=["out0", "in", "hi", "vdd", "vss"], out="out0",
+                       text="sg13g2_xor2_1 A B=1 negative_unate"),
+                  dict(key="s1", cell="sg13g2_xor2_1", connections=["out1", "in", "vss", "vdd", "vss"], out="out1",
+                       text="sg13g2_xor2_1 A B=0 positive_unate")]
+    deck = render("dc_transfer.sp.j2", conditions=conditions, vdd="2.5e-01", corner="mos_tt", temperature=25.0,
+                  corner_lib="/kit/cornerMOSlv.lib", netlist="/kit/cells.spice", step="6.25e-05", data="dc.dat")
+    lines = deck.splitlines()
+    assert "xs0 out0 in hi vdd vss sg13g2_xor2_1" in lines
+    assert "xs1 out1 in vss vdd vss sg13g2_xor2_1" in lines
+    assert "vhi hi 0 2.5e-01" in lines and "vin in 0 0" in lines
+    assert "dc vin 0 2.5e-01 6.25e-05" in lines
+    assert "wrdata dc.dat v(out0) v(out1)" in lines
+    assert ".lib /kit/cornerMOSlv.lib mos_tt" in lines
