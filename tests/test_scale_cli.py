@@ -3,7 +3,8 @@
 Inputs are the job's own (nominal library, parameter file, references, made by `make scaled`
 when missing); each case changes one of them: the kit's shipped library as NOMINAL, a parameter
 file of another corner, a supply just outside the domain on either side, a garbled parameter
-file, a missing reference.
+file, a missing reference, a leave-out list that is missing or garbled (an arc is one timing group's
+output edge: cell, related pin, when, output edge).
 """
 from __future__ import annotations
 
@@ -15,14 +16,16 @@ import pytest
 from pisublib import cli, scale_job
 from pisublib.characterize.corner import Corner
 from pisublib.kit import paths
+from pisublib.models import scale
 
 
 def _args(build: Path, out: Path, nominal: Path | None = None, params: Path | None = None,
-          supply: float = scale_job.SAMPLE_SUPPLY, refs: list[Path] | None = None) -> list[str]:
+          supply: float = scale_job.SAMPLE_SUPPLY, refs: list[Path] | None = None,
+          left_out: Path | None = None) -> list[str]:
     return ["scale", str(nominal or build / "lib" / f"{Corner(1.20).liberty_name}.lib"),
             "--params", str(params or scale_job.params_file(build, "mos_tt", 25.0)),
             "--references", *[str(p) for p in (refs or scale_job.reference_paths(build))],
-            "--supply", str(supply), "--out", str(out)]
+            "--supply", str(supply), "--out", str(out)] + (["--left-out", str(left_out)] if left_out else [])
 
 
 def _refused(argv: list[str], out: Path, capsys, words: str) -> None:
@@ -37,6 +40,10 @@ def test_the_unchanged_inputs_are_written(scaled_libraries, build_dir, tmp_path,
     assert cli.main(_args(build_dir, out)) == 0
     name = Corner(scale_job.SAMPLE_SUPPLY).liberty_name
     assert (out / name / "00_header.lib").is_file() and (out / f"{name}.json").is_file()
+    record = json.loads((out / f"{name}.json").read_text())
+    templates = [g["template"] for g in record["grids"]]
+    assert templates and len(set(templates)) == len(templates)
+    assert record["cells"] and all(c["template"] in templates for c in record["cells"])
 
 
 def test_the_shipped_library_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
@@ -66,3 +73,30 @@ def test_a_garbled_parameter_file_is_refused(scaled_libraries, build_dir, tmp_pa
 def test_one_reference_alone_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
     one = scale_job.reference_paths(build_dir)[:1]
     _refused(_args(build_dir, tmp_path / "out", refs=one), tmp_path / "out", capsys, "at least two references")
+
+
+def test_a_missing_leave_out_list_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    _refused(_args(build_dir, tmp_path / "out", left_out=tmp_path / "none.json"), tmp_path / "out", capsys,
+             "cannot read the leave-out list")
+
+
+@pytest.mark.parametrize("miss", [dict(cell="sg13g2_nor2_1", pin="A", out_edge="rise"),         # no when
+                                  dict(cell="sg13g2_nor2_1", when="", out_edge="rise")])         # no pin
+def test_a_garbled_leave_out_list_is_refused(scaled_libraries, build_dir, tmp_path, capsys, miss):
+    garbled = tmp_path / "left_out.json"
+    garbled.write_text(json.dumps(dict(misses=[dict(cell="sg13g2_inv_1", pin="A", when="", out_edge="fall"), miss])))
+    _refused(_args(build_dir, tmp_path / "out", left_out=garbled), tmp_path / "out", capsys,
+             "cannot read the leave-out list")
+
+
+def test_the_leave_out_list_names_each_arc_by_its_timing_group(tmp_path):
+    listed = tmp_path / "left_out.json"
+    listed.write_text(json.dumps(dict(misses=[
+        dict(cell="sg13g2_xor2_1", pin="A", when="B", state="B", out_edge="rise", vdd=0.25),
+        dict(cell="sg13g2_xor2_1", pin="A", when="", state="!B", out_edge="rise", vdd=0.25),
+        dict(cell="sg13g2_xor2_1", pin="A", when="B", state="B", out_edge="rise", vdd=0.27)])))
+    assert scale_job.read_left_out(listed) == {("sg13g2_xor2_1", "A", "B", "rise"), ("sg13g2_xor2_1", "A", "", "rise")}
+    for text in ("{", "[]", json.dumps(dict(misses=[dict(cell="c", pin="A", out_edge="rise")]))):
+        listed.write_text(text)
+        with pytest.raises(scale.ScaleError, match="cannot read the leave-out list"):
+            scale_job.read_left_out(listed)

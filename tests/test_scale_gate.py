@@ -4,23 +4,31 @@ Each supply's verdict is verify.unseen.judge_unseen over its rows (the specifica
 or 2 ps); scale_checks.judge_supplies passes only when every supply does. The cases put a single
 supply just past the bound, on each side (over- and under-prediction) and for each term (the
 relative 5 % and the 2 ps floor), while the others pass; and they take the per-class worst on
-unequal rows in both orders.
+unequal rows in both orders. An arc is one timing group's output edge, (cell, related pin, when or
+'', output edge); a row's state names the side-input state whose run gave its measured value.
 """
 from __future__ import annotations
 
+import json
+from pathlib import Path
+
 import pytest
 
+from pisublib.characterize.arcs import Arc
+from pisublib.kit import paths
+from pisublib.liberty.library import Cell, Library, Pin, Timing
+from pisublib.models import scale
 from pisublib.verify import scale_checks, unseen
 from pisublib.verify.scale_checks import SupplyGate
 
-ARC = ("sg13g2_inv_1", "A", "rise")
+ARC = ("sg13g2_inv_1", "A", "", "fall")          # cell, related pin, when, output edge (a rising input)
 EXPECTED = {ARC}
 
 
 def row(measured: float, predicted: float, quantity: str = "delay", slew: float = 1e-6, load: float = 5e-14,
         library: str = "lib") -> unseen.Comparison:
-    return unseen.Comparison(library, ARC[0], ARC[1], ARC[2], quantity, slew, load, predicted, measured,
-                             "fall", "fall")
+    return unseen.Comparison(library, ARC[0], ARC[1], "rise", quantity, slew, load, predicted, measured,
+                             ARC[3], ARC[3])
 
 
 def gate(vdd: float, rows: list) -> SupplyGate:
@@ -61,7 +69,7 @@ def test_no_supply_or_no_rows_fails():
 def test_a_missing_arc_fails_the_supply():
     other = unseen.Comparison("lib", "sg13g2_inv_1", "A", "fall", "delay", 1e-6, 5e-14, 1e-6, 1e-6, "rise", "rise")
     rows = [row(1e-6, 1e-6)]
-    g = SupplyGate(0.25, unseen.judge_unseen(rows, EXPECTED | {("sg13g2_inv_1", "A", "fall")}), rows)
+    g = SupplyGate(0.25, unseen.judge_unseen(rows, EXPECTED | {("sg13g2_inv_1", "A", "", "rise")}), rows)
     assert not scale_checks.judge_supplies([passing(0.22), g])[0]
     assert other.passed      # the row itself would pass: the verdict fails on the arc list alone
 
@@ -85,7 +93,8 @@ def test_written_by_class_keeps_quantities_apart(monkeypatch):
 def test_written_by_class_skips_rows_outside_the_gate(monkeypatch):
     monkeypatch.setattr(scale_checks, "class_of", lambda model, lib, r: "single NMOS")
     inside = row(1e-6, 1.01e-6)
-    outside = unseen.Comparison("lib", *ARC, "delay", 1e-6, 1e-15, 2e-6, 1e-6, "fall", "fall", gated=False)
+    outside = unseen.Comparison("lib", ARC[0], ARC[1], "rise", "delay", 1e-6, 1e-15, 2e-6, 1e-6, ARC[3], ARC[3],
+                                gated=False)
     figures = scale_checks.written_by_class(None, {0.25: None}, [SupplyGate(0.25, None, [outside, inside])])
     assert figures["single NMOS delay"]["relative"] == pytest.approx(0.01)
 
@@ -125,4 +134,146 @@ def test_a_missing_or_garbled_record_of_a_scaled_library_fails(tmp_path, text):
     if text is not None:
         lib.with_suffix(".json").write_text(text)
     with pytest.raises(scale_checks.ScaleCheckError, match="no leave-out list"):
+        scale_checks.left_out_inputs(tmp_path, lib)
+
+
+# --- arcs by timing group: the when names the arc ------------------------------------------------------
+
+XOR = "sg13g2_xor2_1"
+
+
+def xor_row(when: str, state: str, out_edge: str = "fall", predicted: float = 1e-6) -> unseen.Comparison:
+    return unseen.Comparison("lib", XOR, "A", "rise", "delay", 1e-6, 5e-14, predicted, 1e-6, out_edge, out_edge,
+                             when=when, state=state)
+
+
+def test_each_when_group_is_an_arc_of_its_own():
+    expected = {(XOR, "A", "B", "fall"), (XOR, "A", "!B", "fall"), (XOR, "A", "", "fall")}
+    rows = [xor_row("B", "B"), xor_row("!B", "!B"), xor_row("", "B")]
+    assert unseen.judge_unseen(rows, expected).passed
+    for k in range(3):                       # one group with no row fails, the others passing
+        verdict = unseen.judge_unseen(rows[:k] + rows[k + 1:], expected)
+        assert not verdict.passed
+        assert any("neither in the library nor on the left-out list" in f for f in verdict.failures)
+        assert unseen.judge_unseen(rows[:k] + rows[k + 1:], expected, {rows[k].key}).passed
+    # a row of a when group that no reference holds is not an arc scale wrote
+    assert not unseen.judge_unseen(rows + [xor_row("A", "B")], expected).passed
+
+
+def test_one_when_group_just_past_the_bound_fails_the_supply_the_others_passing():
+    expected = {(XOR, "A", "B", "fall"), (XOR, "A", "!B", "fall"), (XOR, "A", "", "fall")}
+    for k in range(3):
+        for predicted, passes in ((1e-6 * 1.0501, False), (1e-6 * 1.0499, True)):
+            rows = [xor_row("B", "B"), xor_row("!B", "!B"), xor_row("", "B")]
+            rows[k] = xor_row(rows[k].when, rows[k].state, predicted=predicted)
+            gates = [passing(0.22), SupplyGate(0.25, unseen.judge_unseen(rows, expected), rows), passing(0.28)]
+            assert scale_checks.judge_supplies(gates)[0] is passes, (k, predicted)
+
+
+# --- the state that gave a row's measured value and its class ------------------------------------------
+
+def xor_library() -> Library:
+    """An xor2 cell as a library holds it (its groups are not read: a row names its own)."""
+    pins = {"A": Pin("A", "input"), "B": Pin("B", "input"),
+            "X": Pin("X", "output", function="(A^B)",
+                     timings=[Timing("A", "positive_unate", "combinational", "!B"),
+                              Timing("A", "negative_unate", "combinational", "B"),
+                              Timing("A", "non_unate", "combinational", None)])}
+    return Library(name="sg13g2_pisublib_test", source="<xor2>", units=None, thresholds={},
+                   slew_derate_from_library=None, nom_process=1.0, nom_temperature=25.0, nom_voltage=1.2,
+                   operating_conditions={}, default_operating_conditions=None, templates={},
+                   cells={XOR: Cell(XOR, 1.0, pins)})
+
+
+def test_row_state_is_the_state_the_row_names_or_its_groups_only_one():
+    lib = xor_library()
+    b_high = Arc(XOR, "A", "X", (("B", True),), "negative_unate")
+    b_low = Arc(XOR, "A", "X", (("B", False),), "positive_unate")
+    assert scale_checks.row_state(lib, xor_row("", "B")) == b_high
+    assert scale_checks.row_state(lib, xor_row("", "!B")) == b_low
+    assert scale_checks.row_state(lib, xor_row("B", "B")) == b_high
+    assert scale_checks.row_state(lib, xor_row("!B", "")) == b_low          # the group's only state
+
+
+@pytest.mark.parametrize("when, state", [("", ""), ("", "C"), ("B", "!B"), ("", "(A * B)")])
+def test_row_state_refuses_a_row_whose_state_is_not_one_of_its_group(when, state):
+    with pytest.raises(scale_checks.ScaleCheckError, match="no single state"):
+        scale_checks.row_state(xor_library(), xor_row(when, state))
+
+
+def test_class_of_is_the_class_of_the_rows_own_state_on_its_output_edge():
+    model = scale.Model(sets=None, netlist=paths.stdcell_spice(), vt=0.0257, box_vgs=(0.05, 0.3))
+    lib = xor_library()
+    assert scale_checks.class_of(model, lib, xor_row("", "B", "fall")) == "two series NMOS"
+    assert scale_checks.class_of(model, lib, xor_row("", "!B", "fall")) == "single NMOS after one stage"
+    assert scale_checks.class_of(model, lib, xor_row("", "B", "rise")) == \
+        "two series PMOS, the switching one with a parallel partner"
+    assert scale_checks.class_of(model, lib, xor_row("!B", "", "rise")) == \
+        "two series PMOS, the other with a parallel partner off after one stage"
+
+
+def test_nominal_key_is_the_states_own_when_group_else_its_pins_unconditioned_one():
+    lib = xor_library()
+    b_high = Arc(XOR, "A", "X", (("B", True),), "negative_unate")
+    assert scale_checks.nominal_key(lib, b_high) == ("A", "B")
+    assert scale_checks.nominal_key(lib, Arc(XOR, "A", "X", (("B", False),), "positive_unate")) == ("A", "!B")
+    lib.cells[XOR].pins["X"].timings = [t for t in lib.cells[XOR].pins["X"].timings if t.when != "B"]
+    assert scale_checks.nominal_key(lib, b_high) == ("A", "")
+
+
+# --- the group fields of the gate's inputs: read, and refused when removed or garbled -------------
+
+LEAVE_OUT_ROW = dict(vdd=0.25, library="lib", cell=XOR, pin="A", when="B", state="B", in_edge="rise",
+                     out_edge="fall", quantity="delay", slew=1e-6, load=5e-14, predicted=1e-6, measured=1e-6)
+
+
+def test_leave_out_rows_carry_their_when_and_state(tmp_path):
+    (tmp_path / "scale").mkdir()
+    (tmp_path / "scale" / "leave_out_rows.json").write_text(json.dumps([LEAVE_OUT_ROW]))
+    ((vdd, r),) = scale_checks.leave_out_rows(tmp_path)
+    assert vdd == 0.25 and (r.when, r.state, r.key) == ("B", "B", (XOR, "A", "B", "fall"))
+
+
+@pytest.mark.parametrize("drop", ["when", "state"])
+def test_leave_out_rows_without_their_group_or_state_fail(tmp_path, drop):
+    (tmp_path / "scale").mkdir()
+    (tmp_path / "scale" / "leave_out_rows.json").write_text(
+        json.dumps([{k: v for k, v in LEAVE_OUT_ROW.items() if k != drop}]))
+    with pytest.raises(scale_checks.ScaleCheckError, match="cannot read the leave-out check's rows"):
+        scale_checks.leave_out_rows(tmp_path)
+
+
+def scaled_xor(tmp_path, left_out) -> Path:
+    from pisublib.kit import header
+    from pisublib.liberty.build import build_library
+    from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint, PinData, TableData
+    from pisublib.liberty.write import write_file
+
+    table = TableData("T", [1e-10, 2e-10], [1e-15, 2e-15], [[1e-11, 2e-11], [3e-11, 4e-11]])
+    tables = {k: table for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    pins = [PinData("A", "input", 1e-15, 1e-15, 1e-15, 2e-10), PinData("B", "input", 1e-15, 1e-15, 1e-15, 2e-10),
+            PinData("X", "output", function="(A^B)", max_capacitance=2e-15, min_capacitance=1e-15,
+                    arcs=[ArcData("A", "negative_unate", when="B", tables=tables)])]
+    data = LibraryData("sg13g2_pisublib_tt_0p25V_25C", OperatingPoint("oc", 1, 25, 0.25), [CellData(XOR, 1.0, pins)])
+    path = write_file(build_library(data, header.shipped_library()), tmp_path / "sg13g2_pisublib_tt_0p25V_25C.lib")
+    path.with_suffix(".json").write_text(json.dumps(dict(left_out=left_out)))
+    return path
+
+
+def test_the_left_out_arcs_of_a_scaled_library_are_its_records_four_field_keys(tmp_path):
+    lib = scaled_xor(tmp_path, [[XOR, "A", "", "rise"], [XOR, "A", "!B", "fall"]])
+    assert scale_checks.left_out_inputs(tmp_path, lib) == {(XOR, "A", "", "rise"), (XOR, "A", "!B", "fall")}
+
+
+@pytest.mark.parametrize("left_out", [[[XOR, "A", "rise"]],                           # no when: the old form
+                                      [[XOR, "A", "", "rise"], [XOR, "A", "rise"]],     # one of two garbled
+                                      [[XOR, "A", "", "rise", "x"]]])
+def test_a_left_out_arc_that_is_not_four_fields_fails(tmp_path, left_out):
+    with pytest.raises(scale_checks.ScaleCheckError, match="no leave-out list"):
+        scale_checks.left_out_inputs(tmp_path, scaled_xor(tmp_path, left_out))
+
+
+def test_a_left_out_arc_of_a_cell_the_library_lacks_fails(tmp_path):
+    lib = scaled_xor(tmp_path, [[XOR, "A", "", "rise"], ["sg13g2_mux2_1", "S", "", "rise"]])
+    with pytest.raises(scale_checks.ScaleCheckError, match="cell sg13g2_mux2_1 the library does not hold"):
         scale_checks.left_out_inputs(tmp_path, lib)

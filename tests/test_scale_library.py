@@ -1,30 +1,46 @@
-"""The libraries scale wrote, against the shipped typical header and their own record.
+"""The libraries scale wrote, against the shipped typical header, their references and their record.
 
 Thresholds, slew derate and units equal the shipped typical corner's; nom_voltage and the one
 operating_conditions group give the supply scale wrote, at the nominal library's process and
-temperature; the one delay template holds every index value of the shipped TIMING_DELAY_7x7ds1
-(input transitions times the product of the 0.30 V library's stated factor and the factor scale
-recorded), loads float for float; every table uses it; every output carries min_capacitance, a
-value of its load index, and every cell its function, related_pin, timing_sense and timing_type;
-lint finds nothing.
+temperature. Each family of cells (the cells that share a load index in the shipped file:
+sg13g2_buf_8 has its own, up to 2.4 pF) has one delay template, named with the family's suffix, that
+holds every value of the shipped delay template's input-transition index (times the product of the
+0.30 V library's stated factor and the factor scale recorded) and every value of the family's
+shipped load index, float for float; every table of a cell uses its family's template, the one its
+record names. Every output carries min_capacitance, a value of its own load index, and its
+function; every timing group is the top reference's group of the same related pin and when, with its
+timing_sense and timing_type, holding the output edges the leave-out list does not name; a group's
+timing_sense is its states' common sense, non_unate where they differ. Lint finds nothing.
 """
 from __future__ import annotations
 
 import json
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from pisublib import flow
+from pisublib.characterize.arcs import states_of_group
+from pisublib.characterize.corner import Corner
 from pisublib.kit import header
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
 from test_header_limits import SHIPPED_LOADS_PF, SHIPPED_SLEWS_NS, shipped  # noqa: F401 (a fixture)
 
+EDGES = ("rise", "fall")
+ROOT = Path(__file__).resolve().parent.parent
+
 
 @pytest.fixture(scope="module")
 def scaled(scaled_libraries):
     return {v: read_library(p) for v, p in scaled_libraries.items()}
+
+
+@pytest.fixture(scope="module")
+def records(scaled_libraries):
+    return {v: json.loads(p.with_suffix(".json").read_text()) for v, p in scaled_libraries.items()}
 
 
 def test_header_values_are_the_shipped_ones(scaled, shipped):
@@ -49,38 +65,116 @@ def _factor_of_0p30(written_libraries) -> float:
     return float(re.search(r"shipped index x ([0-9.]+)", comment).group(1))
 
 
-def test_the_template_holds_every_shipped_index_value(scaled, scaled_libraries, written_libraries):
-    base = _factor_of_0p30(written_libraries)
+def _cell_templates(cell) -> set[str]:
+    return {table.template for pin in cell.pins.values() for t in pin.timings for table in t.tables.values()}
+
+
+def _output(cell):
+    outs = [p for p in cell.pins.values() if p.direction == "output"]
+    assert len(outs) == 1 and outs[0].function, cell.name
+    return outs[0]
+
+
+def test_the_cells_written_are_the_records_cells_not_left_out(scaled, records):
     for vdd, lib in scaled.items():
-        record = json.loads(scaled_libraries[vdd].with_suffix(".json").read_text())
+        kept = [c["cell"] for c in records[vdd]["cells"] if not c["left_out"]]
+        assert sorted(lib.cells) == sorted(kept), vdd
+        assert all(c["reason"] for c in records[vdd]["cells"] if c["left_out"]), vdd
+
+
+def test_each_familys_template_holds_every_shipped_index_value(scaled, records, written_libraries, shipped):
+    base = _factor_of_0p30(written_libraries)
+    shipped_loads = tuple(float(x) for x in header.delay_template(shipped).index_2)
+    for vdd, lib in scaled.items():
+        record = records[vdd]
         factor = base * record["slew_factor"]
-        (tpl,) = [t for t in lib.templates.values() if t.variable_1 == "input_net_transition"]
-        slews, loads = np.asarray(tpl.index_1), np.asarray(tpl.index_2)
-        for s in SHIPPED_SLEWS_NS:
-            assert np.min(np.abs(slews / (s * 1e-9 * factor) - 1)) < 1e-6, (vdd, s)
-        for c in SHIPPED_LOADS_PF:
-            assert np.min(np.abs(loads / (c * 1e-12) - 1)) < 1e-9, (vdd, c)
+        grids = {g["template"]: g for g in record["grids"]}
+        assert set(grids) == {t.name for t in lib.templates.values() if t.variable_1 == "input_net_transition"}, vdd
+        named = {c["cell"]: c["template"] for c in record["cells"]}
         for cell in lib.cells.values():
+            used = _cell_templates(cell)
+            assert used == {named[cell.name]} or (not used and not _groups(cell)), (vdd, cell.name, used)
+            if not used:
+                continue                     # every edge of every group left out: no table to read
+            tpl = lib.templates[named[cell.name]]
+            slews, loads = np.asarray(tpl.index_1), np.asarray(tpl.index_2)
+            assert np.allclose(slews, grids[tpl.name]["slews"], rtol=1e-6, atol=0)
+            assert np.allclose(loads, grids[tpl.name]["loads"], rtol=1e-6, atol=0)
+            for s in SHIPPED_SLEWS_NS:
+                assert np.min(np.abs(slews / (s * 1e-9 * factor) - 1)) < 1e-6, (vdd, cell.name, s)
+            own_loads = header.cell_loads(shipped, cell.name)
+            for c in own_loads:
+                assert np.min(np.abs(loads / c - 1)) < 1e-9, (vdd, cell.name, c)
+            family = flow.family_name(own_loads, shipped_loads)
+            assert tpl.name.endswith(f"_{Corner(vdd).label}" + (f"_{family}" if family else "")), (tpl.name, family)
             for pin in cell.pins.values():
                 for t in pin.timings:
                     for table in t.tables.values():
-                        assert table.template == tpl.name
                         assert np.array_equal(table.index_1, slews) and np.array_equal(table.index_2, loads)
 
 
-def test_every_output_declares_its_floor_and_every_arc_its_meaning(scaled):
+def test_the_small_cells_family_holds_the_shipped_delay_templates_loads(scaled, records):
+    for vdd, lib in scaled.items():
+        small = [lib.templates[c["template"]] for c in records[vdd]["cells"]
+                 if not c["left_out"] and c["cell"] != "sg13g2_buf_8"]
+        assert small, vdd
+        for tpl in small:
+            for c in SHIPPED_LOADS_PF:
+                assert np.min(np.abs(np.asarray(tpl.index_2) / (c * 1e-12) - 1)) < 1e-9, (vdd, tpl.name, c)
+
+
+def test_every_output_declares_its_floor_on_its_own_load_index(scaled, records):
+    for vdd, lib in scaled.items():
+        named = {c["cell"]: c for c in records[vdd]["cells"]}
+        grids = {g["template"]: g for g in records[vdd]["grids"]}
+        for cell in lib.cells.values():
+            out = _output(cell)
+            loads = np.asarray(grids[named[cell.name]["template"]]["loads"])
+            assert out.min_capacitance is not None
+            assert np.min(np.abs(loads / out.min_capacitance - 1)) < 1e-6, (vdd, cell.name)
+            assert out.min_capacitance == pytest.approx(named[cell.name]["floor"], rel=1e-6)
+            assert out.max_capacitance == pytest.approx(float(loads[-1]), rel=1e-6)
+
+
+def test_every_group_reads_as_its_states_and_carries_their_sense(scaled):
     for vdd, lib in scaled.items():
         for cell in lib.cells.values():
-            outs = [p for p in cell.pins.values() if p.direction == "output"]
-            assert len(outs) == 1 and outs[0].function, cell.name
-            out = outs[0]
-            loads = next(iter(lib.templates.values())).index_2
-            assert out.min_capacitance is not None
-            assert np.min(np.abs(np.asarray(loads) - out.min_capacitance)) < 1e-21, (vdd, cell.name)
-            assert out.max_capacitance == pytest.approx(float(loads[-1]))
+            out = _output(cell)
+            inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
             for t in out.timings:
-                assert t.related_pin in cell.pins and t.timing_type == "combinational"
-                assert t.timing_sense in ("positive_unate", "negative_unate"), (cell.name, t.timing_sense)
+                assert t.related_pin in inputs and t.timing_type == "combinational", (cell.name, t.related_pin)
+                group = states_of_group(cell.name, out.function, inputs, out.name, t.related_pin,
+                                        t.timing_sense, t.when)
+                senses = {s.sense for s in group.states}
+                assert t.timing_sense == (senses.pop() if len(senses) == 1 else "non_unate"), \
+                    (vdd, cell.name, t.related_pin, t.when, t.timing_sense)
+
+
+def _groups(cell) -> dict[tuple[str, str], tuple]:
+    """(related pin, when or '') -> (timing_sense, timing_type, output edges with both tables)."""
+    out = {}
+    for t in _output(cell).timings:
+        key = (t.related_pin, t.when or "")
+        assert key not in out, (cell.name, key)
+        edges = tuple(e for e in EDGES if {f"cell_{e}", f"{e}_transition"} <= set(t.tables))
+        out[key] = (t.timing_sense, t.timing_type, edges)
+    return out
+
+
+def test_every_group_is_the_top_references_less_the_left_out_edges(scaled, records):
+    for vdd, lib in scaled.items():
+        record = records[vdd]
+        refs = [read_library(p if Path(p).is_absolute() else ROOT / p) for p in record["references"]]
+        top = max(refs, key=lambda r: r.nom_voltage)
+        left_out = {tuple(k) for k in record["left_out"]}
+        assert all(len(k) == 4 for k in left_out), vdd
+        for cell in lib.cells.values():
+            expected = {}
+            for key, (sense, kind, edges) in _groups(top.cells[cell.name]).items():
+                kept = tuple(e for e in edges if (cell.name, *key, e) not in left_out)
+                if kept:
+                    expected[key] = (sense, kind, kept)
+            assert _groups(cell) == expected, (vdd, cell.name)
 
 
 def test_lint_finds_nothing(scaled_libraries):

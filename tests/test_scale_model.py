@@ -1,8 +1,11 @@
-"""The CV/I model of scale (models.stack) on the kit's inv_1, nand2_1 and nor2_1, no ngspice.
+"""The CV/I model of scale (models.stack) on the kit's inv_1, nand2_1 and nor2_1, no ngspice
+(tests/test_stack_states.py covers every arc state of the seven cells).
 
 Closed forms from the reference paper on sub-threshold delay variability of NMOS and PMOS
 stacks, section 2.1 (Eqs. (2), (5), (11), (12)) and section 2.2 (Eq. (16)), are written out in
-each test with the numbers of one made-up parameter set per device type.
+each test with the numbers of one made-up parameter set per device type. The NMOS and PMOS sets
+swapped change the current of every class of the seven cells (the fault
+tests/patches/scale_swaps_nmos_pmos.patch plants in scale).
 """
 from __future__ import annotations
 
@@ -88,14 +91,53 @@ def test_tau_is_eq_5():
     assert stack.tau(fall, sets, VDD, load=3e-15) == pytest.approx(3e-15 * 0.25 / current, rel=1e-10)
 
 
-def test_swapping_the_nmos_and_pmos_sets_changes_every_class_current():
-    cases = [("sg13g2_inv_1", "A", {}, "fall"), ("sg13g2_inv_1", "A", {}, "rise"),
-             ("sg13g2_nand2_1", "A", {"B": True}, "fall"), ("sg13g2_nor2_1", "A", {"B": False}, "rise")]
-    for cell, pin, side, out_edge in cases:
-        path = edge_path(cell, pin, side, out_edge)
-        right = stack.drive_current(path, sets_for(kit_cell(cell), NMOS_SET, PMOS_SET), VDD)
-        swapped = stack.drive_current(path, sets_for(kit_cell(cell), PMOS_SET, NMOS_SET), VDD)
-        assert abs(swapped / right - 1.0) > 0.05, (cell, out_edge)
+def state_path(cell: str, output: str, pin: str, side: dict[str, bool], sense: str, out_edge: str) -> stack.DrivePath:
+    """The driving path of one state's output edge (the input ends high where the sense gives out_edge
+    from a rising input)."""
+    rising_input = (out_edge == "rise") == (sense == "positive_unate")
+    return stack.drive_path(kit_cell(cell), output, pin, rising_input, side, out_edge)
+
+
+# (cell, output, pin, side state, sense): a state of every class of the seven cells' output edges
+SWAP_STATES = [
+    ("sg13g2_inv_1", "Y", "A", {}, "negative_unate"),
+    ("sg13g2_nand2_1", "Y", "A", {"B": True}, "negative_unate"),
+    ("sg13g2_nor2_1", "Y", "A", {"B": False}, "negative_unate"),
+    ("sg13g2_a21oi_1", "Y", "A1", {"A2": True, "B1": False}, "negative_unate"),
+    ("sg13g2_a21oi_1", "Y", "B1", {"A1": False, "A2": False}, "negative_unate"),
+    ("sg13g2_a21oi_1", "Y", "B1", {"A1": True, "A2": False}, "negative_unate"),
+    ("sg13g2_mux2_1", "X", "A0", {"A1": False, "S": False}, "positive_unate"),
+    ("sg13g2_mux2_1", "X", "S", {"A0": True, "A1": False}, "negative_unate"),
+    ("sg13g2_xor2_1", "X", "A", {"B": False}, "positive_unate"),
+    ("sg13g2_xor2_1", "X", "A", {"B": True}, "negative_unate"),
+    ("sg13g2_buf_8", "X", "A", {}, "positive_unate"),
+]
+
+
+def state_id(state) -> str:
+    return "-".join([state[0], state[2]] + [f"{k}{int(v)}" for k, v in state[3].items()])
+
+
+@pytest.mark.parametrize("state", SWAP_STATES, ids=state_id)
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_swapping_the_nmos_and_pmos_sets_changes_every_class_current(state, out_edge):
+    cell, output, pin, side, sense = state
+    path = state_path(cell, output, pin, side, sense, out_edge)
+    right = stack.drive_current(path, sets_for(kit_cell(cell), NMOS_SET, PMOS_SET), VDD)
+    swapped = stack.drive_current(path, sets_for(kit_cell(cell), PMOS_SET, NMOS_SET), VDD)
+    assert abs(swapped / right - 1.0) > 0.05, (cell, pin, side, out_edge, path.arc_class.name)
+
+
+def test_the_swap_cases_hold_every_class_of_the_seven_cells():
+    names = {state_path(*s, e).arc_class.name for s in SWAP_STATES for e in ("rise", "fall")}
+    assert names == {"single NMOS", "single PMOS", "two series NMOS", "one of two parallel PMOS",
+                     "two series PMOS", "one of two parallel NMOS",
+                     "two series PMOS, the switching one with a parallel partner",
+                     "two series PMOS, the other with a parallel partner on",
+                     "two series PMOS, the other with a parallel partner off",
+                     "single PMOS after one stage", "single NMOS after one stage",
+                     "single PMOS after two stages", "single NMOS after two stages",
+                     "two series PMOS, the other with a parallel partner off after one stage"}
 
 
 # --- drive_path: the classes ----------------------------------------------------------------------

@@ -5,9 +5,9 @@ bug), applied with `patch -p1` to a copy of the package made in a temporary fold
 knows of it. The copy's scale command runs in a subprocess whose PYTHONPATH is the copy, on the
 job's own inputs (nominal library, parameter file, references, leave-out list), at the sample
 supply. Direct ngspice runs (the unseen-points gate's positions on the library the unpatched scale
-wrote, through the unpatched package) then judge both libraries at the same points: the patched
-one must miss the bound on value at points where the unpatched one meets it; a simulator error
-raises and fails the test.
+wrote, through the unpatched package) then judge both libraries at the same points, each row read
+from the same timing group (related pin and when) of both: the patched one must miss the bound on
+value at points where the unpatched one meets it; a simulator error raises and fails the test.
 """
 from __future__ import annotations
 
@@ -65,8 +65,10 @@ def scaled_pair(patched_src, scaled_libraries, build_dir, tmp_path_factory) -> t
 
 
 def _as_patched(row: unseen.Comparison, patched_lib) -> float:
+    """The patched library's value at the row's point, from the same timing group (related pin and
+    when)."""
     out = next(p for p in patched_lib.cells[row.cell].pins.values() if p.direction == "output")
-    timing = next(t for t in out.timings if t.related_pin == row.pin)
+    (timing,) = [t for t in out.timings if t.related_pin == row.pin and (t.when or "") == row.when]
     kind = f"cell_{row.predicted_edge}" if row.quantity == "delay" else f"{row.predicted_edge}_transition"
     return timing.tables[kind].interpolate(row.slew, row.load)
 

@@ -1,7 +1,9 @@
 """The main job: characterise the cell set at each supply and write split Liberty.
 
-kit views -> DC truth check -> arcs -> load floor (domain probe) -> index-grid
-refinement -> final sweep -> tables -> candidate Liberty -> leave-out check
+kit views -> DC truth check -> arcs (one a sensitising state) and timing groups
+-> load floor (domain probe) -> index-grid refinement -> final tables (the
+refinement's runs at the final grid's nodes, any node it did not run swept)
+-> candidate Liberty -> leave-out check
 (direct runs at the leave-out list's positions; arcs that miss are left out)
 -> Liberty split by cell (make merges) and a JSON record of the run under
 build/results/. The unseen-points gate runs later (pisublib check), at other
@@ -66,6 +68,7 @@ class CornerRun:
     families: list[Family]
     domain: Domain
     factor: SlewFactor | None
+    reused: int = 0                    # points of the final tables taken from the refinement's runs
 
     def grid_of(self, cell: str) -> Grid:
         return next(f.refinement.grid for f in self.families if cell in f.cells)
@@ -151,9 +154,11 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     for f in families:
         f.refinement = refined[f.name]
     grids = {c: f.refinement.grid for f in families for c in f.cells}
+    known = {k: v for f in families for k, v in f.refinement.runs.items()}
     data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs,
-                                 library_comment(corner, factor), domain.floors)
-    return CornerRun(corner, netlist, data, results, families, domain, factor)
+                                 library_comment(corner, factor), domain.floors, known)
+    reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
+    return CornerRun(corner, netlist, data, results, families, domain, factor, reused)
 
 
 def write_library(data: LibraryData, path: Path) -> Path:

@@ -81,7 +81,8 @@ def reference_grid(base: Grid, corner: Corner, factor: float) -> Grid:
     """A reference's grid: the base's loads, its input transitions with one margin value at each end,
     times the factor; the template named by size, supply and the base template's family suffix."""
     slews = (base.slews[0] / scaled_library.MARGIN,) + tuple(base.slews) + (base.slews[-1] * scaled_library.MARGIN,)
-    family = base.template.split(f"_{REFERENCE_TOP:.2f}".replace(".", "p") + "V", 1)[-1]
+    label = f"_{REFERENCE_TOP:.2f}".replace(".", "p") + "V"
+    family = base.template.split(label, 1)[1] if label in base.template else ""
     return Grid(f"TIMING_DELAY_{len(slews)}x{len(base.loads)}_{corner.label}{family}",
                 tuple(s * factor for s in slews), base.loads, factor)
 
@@ -158,9 +159,12 @@ def read_left_out(path: Path) -> set[tuple[str, str, str, str]]:
 
 
 def write_scaled(result: scaled_library.ScaleResult, out_dir: Path, left_out: set, refs, params_path: Path) -> Path:
-    """Split Liberty under out_dir (through a staging folder) and the record beside it."""
+    """Split Liberty under out_dir (through a staging folder) and the record beside it. The record's
+    left_out holds the leave-out check's arcs and every arc of a cell scale left out whole."""
     group = build_library(result.data, header.shipped_library())
     replace_split(group, out_dir)
+    whole = {c.cell for c in result.cells if c.floor_index is None}
+    left_out = set(left_out) | {k for k in scaled_library.expected_keys(refs) if k[0] in whole}
     record = dict(result.record(), left_out=[list(k) for k in sorted(left_out)],
                   references=[str(r.lib.source) for r in refs], params=str(params_path))
     out_dir.with_suffix(".json").write_text(json.dumps(record, indent=1))

@@ -6,7 +6,7 @@ stand for, the greatest value of their states at each point.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +16,7 @@ from pisublib.characterize.arcs import EDGES, Arc, TimingArc, arc_states, timing
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.tables import group_tables, greatest, state_matrices, state_pin_capacitance
+from pisublib.characterize.sweep import PointResult
 from pisublib.characterize.tasks import SweepResult, SweepTask, grid_points, run_tasks
 from pisublib.characterize.truth import check_function
 from pisublib.kit import switch_level
@@ -94,11 +95,30 @@ def cell_data(plan: CellPlan, results: dict[tuple[Arc, str], SweepResult], corne
     return CellData(plan.view.name, plan.area, pins)
 
 
+Known = dict[tuple[Arc, str], dict[tuple[float, float], PointResult]]
+
+
+def run_unknown(tasks: list[SweepTask], jobs: int, known: Known) -> list[SweepResult]:
+    """Each task's points: those known runs hold (the refinement's, at the same state, edge, input
+    transition and load) taken as they are, the rest run; the cost is that of the runs made."""
+    todo = [replace(t, points=tuple(p for p in t.points if p not in known.get((t.arc, t.in_edge), {})))
+            for t in tasks]
+    ran = iter(run_tasks([t for t in todo if t.points], jobs))
+    results = []
+    for task, rest in zip(tasks, todo):
+        new = next(ran) if rest.points else SweepResult(rest, ())
+        found = {**known.get((task.arc, task.in_edge), {}), **dict(zip(rest.points, new.points))}
+        results.append(SweepResult(task, tuple(found[p] for p in task.points), new.cost))
+    return results
+
+
 def characterise(plans: list[CellPlan], corner: Corner, grids: GridOf, netlist: Path,
                  th: measure.Thresholds, run_dir: Path, jobs: int, comment: str | None = None,
-                 floors: dict[str, float] | None = None) -> tuple[LibraryData, list[SweepResult]]:
+                 floors: dict[str, float] | None = None, known: Known | None = None
+                 ) -> tuple[LibraryData, list[SweepResult]]:
+    """known: points already run (the refinement's); only the grid's other points run."""
     tasks = sweep_tasks(plans, corner, grids, netlist, th, run_dir)
-    results = run_tasks(tasks, jobs)
+    results = run_unknown(tasks, jobs, known or {})
     cells = []
     for plan in plans:
         mine = {(r.task.arc, r.task.in_edge): r for r in results if r.task.arc.cell == plan.view.name}

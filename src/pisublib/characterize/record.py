@@ -83,7 +83,8 @@ def costs_record(run: "CornerRun") -> dict:
     return dict(shipped_grid=total("shipped_grid"),
                 domain_probe=cost_record(run.domain.cost, sum(len(p.loads) for p in run.domain.probes)),
                 refinement=total("refinement"),
-                final_sweep=cost_record(final, sum(len(r.points) for r in run.results)))
+                final_sweep=dict(cost_record(final, sum(len(r.points) for r in run.results) - run.reused),
+                                 taken_from_refinement=run.reused))
 
 
 def family_record(f: "Family") -> dict:

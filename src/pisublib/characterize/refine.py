@@ -124,6 +124,9 @@ class Refinement:
     grid: Grid
     base: Grid
     rounds: list[RoundRecord] = field(default_factory=list)
+    # every point each (arc, input edge) ran, the final grid's nodes among them: the final sweep
+    # takes its tables from these runs (in memory only, not in the record)
+    runs: dict = field(default_factory=dict, repr=False)
 
     @property
     def inserted(self) -> list[Insertion]:
@@ -300,6 +303,7 @@ def refine_grids(families: dict[str, tuple[Grid, list[Arc]]], corner: Corner, ne
             _close_round(f, round_no, mine, cache, (node_tasks, node_results), (train_tasks, train_results))
     for name, f in fams.items():
         f.refinement.grid = Grid(template_name(f.grid, corner, name), f.grid.slews, f.grid.loads, f.grid.slew_factor)
+        f.refinement.runs = {(k.arc, k.in_edge): cache[k] for k in f.keys}
     return {name: f.refinement for name, f in fams.items()}
 
 

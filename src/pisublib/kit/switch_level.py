@@ -53,14 +53,16 @@ def _reachable(start: str, devices: list[Transistor]) -> set[str]:
     return seen
 
 
-def stage_nodes(sub: Subckt, output: str) -> set[str]:
-    """The output and every internal node that drives a gate."""
-    inputs = set(sub.signal_ports) - {output}
-    return ({output} | {t.gate for t in sub.transistors}) - inputs - set(SUPPLY_PORTS)
+def stage_nodes(sub: Subckt, output: str | None) -> set[str]:
+    """The output (when given) and every internal node that drives a gate."""
+    outputs = {output} if output else set()
+    inputs = set(sub.signal_ports) - outputs
+    return (outputs | {t.gate for t in sub.transistors}) - inputs - set(SUPPLY_PORTS)
 
 
-def node_levels(sub: Subckt, output: str, inputs: dict[str, bool]) -> dict[str, bool]:
-    """The level of every node the rails reach through on devices, for the input vector."""
+def node_levels(sub: Subckt, output: str | None, inputs: dict[str, bool]) -> dict[str, bool]:
+    """The level of every node the rails reach through on devices, for the input vector; a stage
+    node (output None: a gate node) left floating, as in a loop of stages, raises."""
     levels = {**RAIL_LEVELS, **inputs}
     for _ in range(len(sub.transistors) + 1):
         on = [t for t in sub.transistors if is_on(t, levels)]
@@ -74,7 +76,8 @@ def node_levels(sub: Subckt, output: str, inputs: dict[str, bool]) -> dict[str, 
         levels = new
     floating = sorted(n for n in stage_nodes(sub, output) if n not in levels)
     if floating:
-        raise SwitchLevelError(f"{sub.name}: stage nodes {floating} float at inputs {inputs}")
+        raise SwitchLevelError(f"{sub.name}: stage nodes {floating} float at inputs {inputs} (no rail reaches "
+                               "them: a loop of stages, or a gate no stage drives)")
     return levels
 
 

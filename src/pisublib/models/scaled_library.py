@@ -7,9 +7,10 @@ and each is carried one of three ways (GroupScale):
 - a group whose states each have a `when` group of their own (xor2's and mux2 S's non_unate
   groups, a21oi B1's unconditioned one): at each point the greatest of those groups' carried
   tables, as characterisation writes it;
-- a group over states that share a drive network (mux2 A0 over A1): its own reference tables by
-  the model of its states, which must agree (the same class and devices on each output edge, the
-  same switching point and DC span); a disagreement is an error and the cell is left out.
+- a group over states that share a drive network, with no `when` groups of their own (mux2 A0
+  over A1): its own reference tables (the worst of its states at the references' supplies)
+  carried by each state's model, at each point the greatest of them (their switching points
+  differ a little: the off branch leaks below threshold).
 Each family of cells (one reference template each) keeps its own grid.
 """
 from __future__ import annotations
@@ -32,16 +33,15 @@ from .scale import (EDGES, PROJECT_PREFIX, QUANTITIES, ArcModel, Domain, Model, 
                     scale_domain, slew_factor, switching_correction, table_kind)
 
 MARGIN = 1.5          # a reference's first and last input transitions lie this far beyond the grid
-AGREEMENT = 1e-6      # relative: the states of a shared group give the same switching point and span
 
 
 @dataclass(frozen=True)
 class GroupScale:
-    """How one timing group of a reference cell is carried: by one state's model on its own
-    reference tables (model), or as the worst of other groups (parts: their (pin, when))."""
+    """How one timing group of a reference cell is carried: by its states' models on its own
+    reference tables (models), or as the worst of other groups (parts: their (pin, when))."""
     group: TimingArc
     timing: Timing
-    model: ArcModel | None
+    models: tuple[ArcModel, ...]
     parts: tuple[tuple[str, str], ...] = ()
 
     @property
@@ -49,47 +49,29 @@ class GroupScale:
         return (self.group.pin, self.group.when or "")
 
 
-def _states_agree(model: Model, ams: list[ArcModel], vdd: float, th) -> str:
-    """'' when the states' models agree (class and devices on each edge, Vm and span), else why not."""
-    first = ams[0]
-    for am in ams[1:]:
-        for e in EDGES:
-            a, b = first.paths[e], am.paths[e]
-            if a.arc_class != b.arc_class or [stack.device_of(t) for t in a.devices] != \
-                    [stack.device_of(t) for t in b.devices]:
-                return f"{am.arc.label}: its {e} drive path differs from {first.arc.label}'s"
-        for what, f in (("switching point", model.switching_fraction), ("DC span", model.dc_span)):
-            x, y = (f(first.arc, vdd) if f is model.switching_fraction else f(first.arc, vdd, th),
-                    f(am.arc, vdd) if f is model.switching_fraction else f(am.arc, vdd, th))
-            if abs(x - y) > AGREEMENT * abs(x):
-                return f"{am.arc.label}: its {what} {y:.6g} differs from {first.arc.label}'s {x:.6g}"
-    return ""
-
-
-def cell_groups(model: Model, cell, vdd: float, th) -> list[GroupScale]:
-    """Every timing group of a reference cell and how it is carried (the module's docstring)."""
+def read_groups(cell) -> list[tuple[TimingArc, Timing]]:
+    """Every timing group of a reference cell with the states it stands for."""
     out = output_pins(cell)[0]
     if not out.function:
         raise ScaleError(f"cell {cell.name}: scale needs an output with a function")
     inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
     try:
-        read = [(states_of_group(cell.name, out.function, inputs, out.name, t.related_pin, t.timing_sense or "",
+        return [(states_of_group(cell.name, out.function, inputs, out.name, t.related_pin, t.timing_sense or "",
                                  t.when), t) for t in out.timings]
     except (ArcError, FunctionError) as exc:
         raise ScaleError(f"cell {cell.name}: {exc}") from exc
+
+
+def cell_groups(model: Model, cell) -> list[GroupScale]:
+    """Every timing group of a reference cell and how it is carried (the module's docstring)."""
+    read = read_groups(cell)
     own = {g.states[0]: g for g, _ in read if len(g.states) == 1 and g.when is not None}
     found = []
     for g, t in read:
-        if len(g.states) == 1:
-            found.append(GroupScale(g, t, model.arc_model(g.states[0])))
-        elif all(s in own for s in g.states):
-            found.append(GroupScale(g, t, None, tuple((own[s].pin, own[s].when or "") for s in g.states)))
+        if len(g.states) > 1 and all(s in own for s in g.states):
+            found.append(GroupScale(g, t, (), tuple((own[s].pin, own[s].when or "") for s in g.states)))
         else:
-            ams = [model.arc_model(s) for s in g.states]
-            why = _states_agree(model, ams, vdd, th)
-            if why:
-                raise ScaleError(f"{g.label}: the states of one group must share their model: {why}")
-            found.append(GroupScale(g, t, ams[0]))
+            found.append(GroupScale(g, t, tuple(model.arc_model(s) for s in g.states)))
     return found
 
 
@@ -103,16 +85,17 @@ class CellScale:
 
 
 def _positive_at(model, refs, carried: list[GroupScale], vdd, slew, load, th) -> bool:
-    """Every carried group's written delay positive at (slew, load), and each reference's own
-    prediction larger than the switching-point correction it carries there."""
+    """Every carried group's written delay, by each of its states' models, positive at (slew, load),
+    and each reference's own prediction larger than the switching-point correction it carries there."""
     weights = lagrange_weights([r.vdd for r in refs], vdd)
     for gs in carried:
-        for out_edge in EDGES:
-            values = [reference_value(model, r, gs.model, out_edge, "delay", vdd, slew, load, th, gs.key)
-                      for r in refs]
-            moved = [switching_correction(model, r, gs.model, out_edge, vdd, slew, th) for r in refs]
-            if any(v <= m for v, m in zip(values, moved)) or sum(w * v for w, v in zip(weights, values)) <= 0:
-                return False
+        for am in gs.models:
+            for out_edge in EDGES:
+                values = [reference_value(model, r, am, out_edge, "delay", vdd, slew, load, th, gs.key)
+                          for r in refs]
+                moved = [switching_correction(model, r, am, out_edge, vdd, slew, th) for r in refs]
+                if any(v <= m for v, m in zip(values, moved)) or sum(w * v for w, v in zip(weights, values)) <= 0:
+                    return False
     return True
 
 
@@ -146,22 +129,25 @@ def _input_pin(refs: list[Reference], cell: str, pin: str, weights: list[float],
 
 
 def _carried_tables(model, refs, gs: GroupScale, vdd, grid: Grid, th) -> dict[str, np.ndarray]:
-    """Every table of a group carried by its model: the references' tables (their loads are the
-    grid's) weighted as written_value weights them."""
+    """Every table of a group carried by its states' models: the references' tables (their loads are
+    the grid's) weighted as written_value weights them, the greatest of the states' at each point."""
     weights = lagrange_weights([r.vdd for r in refs], vdd)
     slews = np.asarray(grid.slews, dtype=float)
-    return {table_kind(q, e): sum(w * reference_table(model, r, gs.model, e, q, vdd, slews, th, gs.key)
-                                  for w, r in zip(weights, refs))
+
+    def by(am: ArcModel, e: str, q: str) -> np.ndarray:
+        return sum(w * reference_table(model, r, am, e, q, vdd, slews, th, gs.key) for w, r in zip(weights, refs))
+
+    return {table_kind(q, e): np.max(np.stack([by(am, e, q) for am in gs.models]), axis=0)
             for e in EDGES for q in QUANTITIES}
 
 
 def group_arcs(model, refs, groups: list[GroupScale], vdd, grid: Grid, th) -> list[ArcData]:
     """Each group's ArcData, in the groups' order: carried ones first computed, then each worst
     of parts as the greatest of its parts at each point."""
-    carried = {gs.key: _carried_tables(model, refs, gs, vdd, grid, th) for gs in groups if gs.model is not None}
+    carried = {gs.key: _carried_tables(model, refs, gs, vdd, grid, th) for gs in groups if gs.models}
     out = []
     for gs in groups:
-        if gs.model is not None:
+        if gs.models:
             tables = carried[gs.key]
         else:
             missing = [p for p in gs.parts if p not in carried]
@@ -178,8 +164,8 @@ def group_arcs(model, refs, groups: list[GroupScale], vdd, grid: Grid, th) -> li
 def scaled_cell(model, refs, cell_name: str, vdd: float, grid: Grid, th) -> tuple[CellData | None, CellScale]:
     top = refs[-1].lib.cells[cell_name]
     try:
-        groups = cell_groups(model, top, refs[-1].vdd, th)
-        carried = [gs for gs in groups if gs.model is not None]
+        groups = cell_groups(model, top)
+        carried = [gs for gs in groups if gs.models]
         floor = load_floor(model, refs, carried, vdd, grid.slews, grid.loads, th)
     except (stack.ModelError, ScaleError) as exc:
         return None, CellScale(cell_name, None, str(exc), grid)
@@ -304,9 +290,7 @@ def scale_library(model: Model, params: dict, params_path: Path, nominal: Librar
     return ScaleResult(without_arcs(lib, set(left_out)), decisions, factor, grids, domain)
 
 
-def expected_keys(model: Model, refs: list[Reference], th) -> set[tuple[str, str, str, str]]:
+def expected_keys(refs: list[Reference]) -> set[tuple[str, str, str, str]]:
     """(cell, pin, when, output edge) of every timing group of the references' cells."""
-    top = refs[-1]
-    return {(c.name, gs.group.pin, gs.group.when or "", e) for c in top.lib.cells.values()
-            for gs in cell_groups(model, c, top.vdd, th) for e in EDGES}
-
+    return {(c.name, g.pin, g.when or "", e) for c in refs[-1].lib.cells.values()
+            for g, _ in read_groups(c) for e in EDGES}

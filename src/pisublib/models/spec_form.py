@@ -17,6 +17,7 @@ from scipy.optimize import minimize_scalar
 
 from pisublib.liberty.library import Library
 
+from .stack import ModelError
 from .scale import EDGES, QUANTITIES, ArcModel, Model, Reference, ScaleError, output_pins, table_kind, timing_for
 
 SEARCH_SPAN = 6.0           # ln K searched within this distance of its start
@@ -53,20 +54,23 @@ def spec_value(model: Model, nominal: Library, am: ArcModel, out_edge: str, quan
     return rho * nominal_table(nominal, am, out_edge, quantity, key).interpolate(slew / rho, load)
 
 
-def class_members(model: Model, refs: list[Reference], th) -> dict[tuple[str, str], list[tuple[ArcModel, str, Key]]]:
+def class_members(model: Model, refs: list[Reference]) -> dict[tuple[str, str], list[tuple[ArcModel, str, Key]]]:
     """(class name, quantity) -> every (state model, output edge, group key) of the references' cells
     whose group a model carries (a group that is the worst of others is not a member of its own)."""
     from .scaled_library import cell_groups
 
     members: dict = {}
     for cell in refs[-1].lib.cells.values():
-        for gs in cell_groups(model, cell, refs[-1].vdd, th):
-            if gs.model is None:
-                continue
-            for out_edge in EDGES:
-                for quantity in QUANTITIES:
-                    members.setdefault((gs.model.paths[out_edge].arc_class.name, quantity), []).append(
-                        (gs.model, out_edge, gs.key))
+        try:
+            groups = cell_groups(model, cell)
+        except ModelError:
+            continue                  # a cell the model cannot describe has no class (scale leaves it out)
+        for gs in groups:
+            for am in gs.models:
+                for out_edge in EDGES:
+                    for quantity in QUANTITIES:
+                        members.setdefault((am.paths[out_edge].arc_class.name, quantity), []).append(
+                            (am, out_edge, gs.key))
     return members
 
 
@@ -104,5 +108,5 @@ def fit_k(model: Model, nominal: Library, refs: list[Reference], members, name: 
 
 
 def fit_all(model: Model, nominal: Library, refs: list[Reference], th) -> dict[tuple[str, str], KFit]:
-    members = class_members(model, refs, th)
+    members = class_members(model, refs)
     return {key: fit_k(model, nominal, refs, m, *key) for key, m in sorted(members.items())}

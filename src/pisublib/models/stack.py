@@ -41,6 +41,7 @@ from scipy.optimize import brentq
 
 from pisublib.extract.devices import Device, spice_length
 from pisublib.extract.model import Params
+from pisublib.kit import switch_level
 from pisublib.kit.netlist import Subckt, Transistor
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -122,21 +123,14 @@ def driven_level(sub: Subckt, node: str, levels: dict[str, bool]) -> bool:
 
 
 def logic_levels(sub: Subckt, inputs: dict[str, bool]) -> dict[str, bool]:
-    """The inputs' levels and those of every internal node that is a gate, each stage evaluated
-    once the stages driving its gates are; the passes are counted (one a node at most)."""
-    levels = {**RAIL_LEVELS, **inputs}
-    pending = sorted({t.gate for t in sub.transistors} - set(levels))
-    for _ in range(len(pending)):
-        ready = [n for n in pending if all(t.gate in levels for t in _stage_of(sub, n))]
-        if not ready:
-            break
-        for n in ready:
-            levels[n] = driven_level(sub, n, levels)
-            pending.remove(n)
-    if pending:
-        raise ModelError(f"{sub.name}: gates {pending} get no logic level from inputs "
-                         f"{sorted(inputs)} (a loop, or a gate no stage drives)")
-    return levels
+    """The inputs' levels and those of every internal node that is a gate (kit.switch_level); a
+    gate no stage drives, or a loop of stages, is refused."""
+    try:
+        levels = switch_level.node_levels(sub, None, inputs)
+    except switch_level.SwitchLevelError as exc:
+        raise ModelError(str(exc)) from None
+    gates = {t.gate for t in sub.transistors}
+    return {n: v for n, v in levels.items() if n in gates or n in inputs or n in RAIL_LEVELS}
 
 
 # --- the driving network of an output edge ----------------------------------------------------------

@@ -60,7 +60,7 @@ alone gives at those points in this run.
   the shipped{{ " (scaled)" if rec.slew_factor else "" }} grids alone{{ ", with the declared floors," if rec.domain.floors else "" }} (round 1's node sweeps) {{ rec.costs.shipped_grid.points }} points, {{ rec.costs.shipped_grid.transients }} transients, {{ "%.1f" % rec.costs.shipped_grid.cpu_seconds }} CPU s;
   with refinement: domain probe {{ rec.costs.domain_probe.points }} points, {{ "%.1f" % rec.costs.domain_probe.cpu_seconds }} CPU s;
   refinement rounds {{ rec.costs.refinement.points }} points, {{ "%.1f" % rec.costs.refinement.cpu_seconds }} CPU s;
-  final sweep {{ rec.costs.final_sweep.points }} points, {{ rec.costs.final_sweep.transients }} transients, {{ "%.1f" % rec.costs.final_sweep.cpu_seconds }} CPU s.
+  final tables: {{ rec.costs.final_sweep.taken_from_refinement }} points taken from the refinement's runs at the final grid's nodes, {{ rec.costs.final_sweep.points }} points run afresh ({{ rec.costs.final_sweep.transients }} transients, {{ "%.1f" % rec.costs.final_sweep.cpu_seconds }} CPU s).
 
 {% endfor %}
 ## Declared load floors (min_capacitance)

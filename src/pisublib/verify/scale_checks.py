@@ -62,10 +62,10 @@ def left_out_inputs(build: Path, lib_path: Path) -> set[tuple[str, str, str, str
     return keys
 
 
-def expected_arcs(model: scale.Model, refs: list[scale.Reference], th) -> set[tuple[str, str, str, str]]:
+def expected_arcs(refs: list[scale.Reference]) -> set[tuple[str, str, str, str]]:
     """Every timing group and output edge of the references' cells: what scale writes unless it leaves
     it out."""
-    return scaled_library.expected_keys(model, refs, th)
+    return scaled_library.expected_keys(refs)
 
 
 def row_state(lib, row) -> Arc:
@@ -196,7 +196,7 @@ def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperat
     model, params, params_path, nominal, refs = scale_job.load_inputs(build, mos, temperature)
     th = header.thresholds(header.shipped_library())
     paths = scaled_paths(build)
-    expected = expected_arcs(model, refs, th)
+    expected = expected_arcs(refs)
     gates, libs = [], {}
     for vdd, path in paths.items():
         libs[vdd] = read_library(path)
