@@ -60,3 +60,34 @@ def test_a_runner_that_drops_a_point_fails(monkeypatch):
     monkeypatch.setattr(library, "run_tasks", lambda tasks, jobs: [SweepResult(t, ()) for t in tasks])
     with pytest.raises(KeyError):
         library.run_unknown([_task(ARC, [(1.0, 1.0)])], 1, {})
+
+
+# ---------------------------------------------------------------- the spread a merged group writes the worst of
+
+def _spread_run(first: list[float], second: list[float]):
+    from types import SimpleNamespace
+
+    from pisublib.characterize.arcs import TimingArc
+
+    a = Arc("c", "A0", "X", (("A1", False), ("S", False)), "positive_unate")
+    b = Arc("c", "A0", "X", (("A1", True), ("S", False)), "positive_unate")
+    group = TimingArc("c", "A0", "X", "positive_unate", None, (a, b))
+    results = []
+    for arc, values in ((a, first), (b, second)):
+        for edge in ("rise", "fall"):
+            task = _task(arc, [(1.0, float(k)) for k in range(len(values))])
+            task = SweepTask(arc, edge, task.corner, task.points, task.netlist, task.thresholds, task.run_dir)
+            results.append(SweepResult(task, tuple(PointResult(1.0, float(k), v, 2 * v, "rise", 1e-15)
+                                                   for k, v in enumerate(values))))
+    return SimpleNamespace(groups=[group], results=results)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_spread_of_a_merged_group_is_its_greatest_relative_difference_in_either_order(order):
+    from pisublib.characterize.record import state_spread
+
+    one, two = [1.0, 2.0, -1.0], [1.1, 1.5, 3.0]        # 10 % and 33 %; the third node changes sign
+    first, second = (one, two) if order == 0 else (two, one)
+    (row,) = state_spread(_spread_run(first, second))
+    assert row["delay"] == pytest.approx(1 / 3) and row["transition"] == pytest.approx(1 / 3)
+    assert row["states"] == ["(!A1 * !S)", "(A1 * !S)"]

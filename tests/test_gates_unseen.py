@@ -312,9 +312,11 @@ def test_a_floor_that_is_not_an_index_value_is_an_error():
         check_points(S, L, 3e-15)
 
 
-def test_check_points_on_a_grid_too_small_for_the_list_raise():
-    with pytest.raises(CheckError, match="fewer than 16"):
-        check_points([1.0, 2.0, 3.0], L[:4])
+def test_check_points_on_a_grid_with_no_interval_raise_and_a_small_one_has_every_cell():
+    with pytest.raises(CheckError, match="no cell"):
+        check_points([1.0, 2.0, 3.0], L[:1])
+    small = check_points([1.0, 2.0, 3.0], L[:4], extras=False)      # 2 x 3 cells, each at every pair
+    assert len(small) == 18 and len({(p.slew, p.load) for p in small}) == 18
 
 
 # ---------------------------------------------------------------- a timing group against its states

@@ -46,10 +46,11 @@ def _comment(lib) -> str:
     return attr.value
 
 
-def _only_template(lib):
-    delay = [t for t in lib.templates.values() if t.variable_1 == "input_net_transition"]
-    assert len(delay) == 1, list(lib.templates)
-    return delay[0]
+def _cell_template(lib, cell: str):
+    """The one delay template a cell's tables name (each family of cells has its own)."""
+    names = {t.template for p in lib.cells[cell].pins.values() for g in p.timings for t in g.tables.values()}
+    assert len(names) == 1, (cell, names)
+    return lib.templates[names.pop()]
 
 
 def _tables(lib):
@@ -62,10 +63,11 @@ def _tables(lib):
 
 @pytest.mark.parametrize("label", SUPPLIES)
 def test_each_written_library_holds_every_cell_of_the_job(written, label):
-    """The pin-limit and template tests below run over these cells: sg13g2_inv_1, sg13g2_nand2_1
-    and sg13g2_nor2_1, in the job's order."""
+    """The pin-limit and template tests below run over these cells: the specification's six and
+    sg13g2_inv_1, in the job's order."""
     assert list(written[label].cells) == list(flow.DEFAULT_CELLS)
-    assert "sg13g2_nor2_1" in flow.DEFAULT_CELLS
+    assert {"sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1",
+            "sg13g2_buf_8"} <= set(flow.DEFAULT_CELLS)
 
 
 # ---------------------------------------------------------------- header values
@@ -98,24 +100,35 @@ def test_the_numbers_written_here_are_the_shipped_headers(shipped):
     assert list(kit.index_2) == [v * 1e-12 for v in SHIPPED_LOADS_PF]
 
 
-def _one_template(lib, label):
-    ours = _only_template(lib)
-    assert ours.name == f"TIMING_DELAY_{len(ours.index_1)}x{len(ours.index_2)}_{label}"
-    for cell, pin, kind, table in _tables(lib):
-        assert table.template == ours.name, (cell, pin, kind)
-        np.testing.assert_array_equal(table.index_1, ours.index_1, err_msg=f"{cell} {pin} {kind}")
-        np.testing.assert_array_equal(table.index_2, ours.index_2, err_msg=f"{cell} {pin} {kind}")
-    assert list(ours.index_1) == sorted(set(ours.index_1)) and list(ours.index_2) == sorted(set(ours.index_2))
-    return ours
+def _family_templates(lib, label, shipped) -> dict[str, object]:
+    """cell -> its template: named by size, supply and family (the largest shipped load in pF for a
+    cell whose shipped tables carry their own load index), every table of the cell on it."""
+    out = {}
+    for cell in lib.cells:
+        ours = _cell_template(lib, cell)
+        loads = header.cell_loads(shipped, cell)
+        suffix = "" if loads == tuple(header.delay_template(shipped).index_2) else \
+            "_" + f"{loads[-1] * 1e12:g}".replace(".", "p") + "pF"
+        assert ours.name == f"TIMING_DELAY_{len(ours.index_1)}x{len(ours.index_2)}_{label}{suffix}", cell
+        for c, pin, kind, table in _tables(lib):
+            if c == cell:
+                assert table.template == ours.name, (cell, pin, kind)
+                np.testing.assert_array_equal(table.index_1, ours.index_1, err_msg=f"{cell} {pin} {kind}")
+                np.testing.assert_array_equal(table.index_2, ours.index_2, err_msg=f"{cell} {pin} {kind}")
+        assert list(ours.index_1) == sorted(set(ours.index_1)) and list(ours.index_2) == sorted(set(ours.index_2))
+        assert set(loads) <= set(ours.index_2), (cell, sorted(set(loads) - set(ours.index_2)))
+        assert (ours.index_2[0], ours.index_2[-1]) == (loads[0], loads[-1]), cell
+        out[cell] = ours
+    assert len({t.name for t in out.values()}) == 2, "one family of the template's loads and sg13g2_buf_8's"
+    return out
 
 
-def test_1p20V_template_holds_every_shipped_index_value_float_for_float(written, shipped):
-    ours, kit = _one_template(written["1p20V"], "1p20V"), header.delay_template(shipped)
-    assert (ours.variable_1, ours.variable_2) == (kit.variable_1, kit.variable_2)
-    assert set(kit.index_1) <= set(ours.index_1), sorted(set(kit.index_1) - set(ours.index_1))
-    assert set(kit.index_2) <= set(ours.index_2), sorted(set(kit.index_2) - set(ours.index_2))
-    assert (ours.index_1[0], ours.index_1[-1]) == (kit.index_1[0], kit.index_1[-1])
-    assert (ours.index_2[0], ours.index_2[-1]) == (kit.index_2[0], kit.index_2[-1])
+def test_1p20V_templates_hold_every_shipped_index_value_float_for_float(written, shipped):
+    kit = header.delay_template(shipped)
+    for cell, ours in _family_templates(written["1p20V"], "1p20V", shipped).items():
+        assert (ours.variable_1, ours.variable_2) == (kit.variable_1, kit.variable_2)
+        assert set(kit.index_1) <= set(ours.index_1), sorted(set(kit.index_1) - set(ours.index_1))
+        assert (ours.index_1[0], ours.index_1[-1]) == (kit.index_1[0], kit.index_1[-1])
 
 
 def _stated_factor(lib) -> float:
@@ -125,16 +138,16 @@ def _stated_factor(lib) -> float:
     return float(m.group(1))
 
 
-def test_0p30V_template_holds_the_shipped_grid_times_one_stated_factor(written, shipped):
+def test_0p30V_templates_hold_the_shipped_grid_times_one_stated_factor(written, shipped):
     lib = written["0p30V"]
-    ours, kit = _one_template(lib, "0p30V"), header.delay_template(shipped)
-    assert set(kit.index_2) <= set(ours.index_2)
+    kit = header.delay_template(shipped)
     factor = _stated_factor(lib)
     assert factor > 1
-    for value in kit.index_1:
-        assert any(math.isclose(v, value * factor, rel_tol=1e-9) for v in ours.index_1), value * factor
-    assert ours.index_1[0] == pytest.approx(kit.index_1[0] * factor, rel=1e-9)
-    assert ours.index_1[-1] == pytest.approx(kit.index_1[-1] * factor, rel=1e-9)
+    for cell, ours in _family_templates(lib, "0p30V", shipped).items():
+        for value in kit.index_1:
+            assert any(math.isclose(v, value * factor, rel_tol=1e-9) for v in ours.index_1), (cell, value * factor)
+        assert ours.index_1[0] == pytest.approx(kit.index_1[0] * factor, rel=1e-9)
+        assert ours.index_1[-1] == pytest.approx(kit.index_1[-1] * factor, rel=1e-9)
 
 
 def _round_up_two_digits(x: float) -> float:
@@ -172,20 +185,23 @@ def test_1p20V_pin_limits_equal_the_shipped_ones(written, shipped):
     lib = written["1p20V"]
     for cell, pin in _pins(lib, "output"):
         kit = shipped.cells[cell].pins[pin.name]
+        loads = header.cell_loads(shipped, cell)
         assert (pin.min_capacitance, pin.max_capacitance) == (kit.min_capacitance, kit.max_capacitance) \
-            == (SHIPPED_LOADS_PF[0] * 1e-12, SHIPPED_LOADS_PF[-1] * 1e-12), (cell, pin.name)
+            == (loads[0], loads[-1]), (cell, pin.name)
+    assert shipped.cells["sg13g2_buf_8"].pins["X"].max_capacitance == 2.4e-12
     for cell, pin in _pins(lib, "input"):
-        assert pin.max_transition == SHIPPED_SLEWS_NS[-1] * 1e-9, (cell, pin.name)
+        assert pin.max_transition == SHIPPED_SLEWS_NS[-1] * 1e-9 == shipped.cells[cell].pins[pin.name].max_transition, \
+            (cell, pin.name)
 
 
 def test_0p30V_pin_limits_are_the_grid_ends_and_a_declared_floor(written):
     lib = written["0p30V"]
-    tpl = _only_template(lib)
     for cell, pin in _pins(lib, "output"):
+        tpl = _cell_template(lib, cell)
         assert pin.max_capacitance == tpl.index_2[-1]
         assert pin.min_capacitance in set(tpl.index_2) and pin.min_capacitance < tpl.index_2[-1], (cell, pin.name)
     for cell, pin in _pins(lib, "input"):
-        assert pin.max_transition == tpl.index_1[-1], (cell, pin.name)
+        assert pin.max_transition == _cell_template(lib, cell).index_1[-1], (cell, pin.name)
 
 
 # ---------------------------------------------------------------- limits

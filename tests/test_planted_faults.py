@@ -69,6 +69,7 @@ def _judge_copy(copy: Path, measured):
     return verdict, rows
 
 
+@pytest.mark.slow
 def test_the_written_set_passes_on_the_shared_runs(runs):
     """The faults below are judged against these runs: unfaulted, every arc they hold passes."""
     _, _, rows = runs
@@ -79,6 +80,7 @@ def test_the_written_set_passes_on_the_shared_runs(runs):
 SWAPPED = ("sg13g2_a21oi_1", "B1", "(!A1 * !A2)")
 
 
+@pytest.mark.slow
 def test_cell_rise_and_cell_fall_swapped_is_caught_on_that_arc(runs, tmp_path):
     path, measured, clean = runs
     cell, pin, when = SWAPPED
@@ -98,6 +100,7 @@ def test_cell_rise_and_cell_fall_swapped_is_caught_on_that_arc(runs, tmp_path):
     assert {r.quantity for r in _value_misses(rows)} == {"delay"}
 
 
+@pytest.mark.slow
 def test_time_unit_off_by_1000_is_caught_on_every_arc(runs, tmp_path):
     path, _, _ = runs
     text = path.read_text()
@@ -111,6 +114,7 @@ def test_time_unit_off_by_1000_is_caught_on_every_arc(runs, tmp_path):
     assert min(r.relative_error for r in gated) > 0.9
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("cell, pin, when, written", [
     ("sg13g2_xor2_1", "A", None, "non_unate"),          # a non_unate group written as positive_unate
     ("sg13g2_nand2_1", "B", None, "negative_unate"),    # a negative_unate group written as positive_unate
@@ -139,6 +143,7 @@ def _merged(split_dir: Path, out: Path) -> Path:
     return out
 
 
+@pytest.mark.slow
 def test_doubled_transistor_length_is_caught_on_the_arcs_it_drives(written_libraries, tmp_path):
     """XN3 of sg13g2_xor2_1 with l doubled: the gate, run on the whole written library with the
     faulted netlist, misses on the output-fall arcs that XN3 drives (A with B at 1, B with A at 1,
@@ -153,6 +158,7 @@ def test_doubled_transistor_length_is_caught_on_the_arcs_it_drives(written_libra
     assert {c for c, *_ in missed} == {cell}
 
 
+@pytest.mark.slow
 def test_doubled_transistor_length_is_left_out_through_the_main_jobs_path(tmp_path):
     """The same fault characterised by the main job's path with sg13g2_inv_1 beside it; its
     leave-out check runs the kit netlist, so the arcs XN3 drives miss there and are left out, and the

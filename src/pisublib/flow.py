@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import json
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from pisublib.characterize.corner import Corner
@@ -69,6 +69,7 @@ class CornerRun:
     domain: Domain
     factor: SlewFactor | None
     reused: int = 0                    # points of the final tables taken from the refinement's runs
+    groups: list = field(default_factory=list)   # every timing group of the cells (characterize.arcs.TimingArc)
 
     def grid_of(self, cell: str) -> Grid:
         return next(f.refinement.grid for f in self.families if cell in f.cells)
@@ -158,7 +159,8 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs,
                                  library_comment(corner, factor), domain.floors, known)
     reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
-    return CornerRun(corner, netlist, data, results, families, domain, factor, reused)
+    return CornerRun(corner, netlist, data, results, families, domain, factor, reused,
+                     [g for p in plans for g in p.groups])
 
 
 def write_library(data: LibraryData, path: Path) -> Path:

@@ -24,7 +24,7 @@ UNSEEN_FIGURES = ("points", "tables", "per_table_min", "per_table_max", "worst_r
                   "worst_at", "first_interval_points", "first_interval_worst_relative", "on_grid_nodes",
                   "on_grid_rows", "on_grid_worst_relative", "on_grid_worst_abs", "outside_rows", "outside_misses",
                   "outside_worst_relative")
-RECORD_KEYS = ("vdd", "families", "slew_factor", "domain", "costs", "left_out", "groups")
+RECORD_KEYS = ("vdd", "families", "slew_factor", "domain", "costs", "left_out", "groups", "state_spread")
 FAMILY_KEYS = ("name", "cells", "base_grid", "grid", "refinement", "costs")
 
 

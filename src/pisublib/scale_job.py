@@ -124,22 +124,31 @@ def load_inputs(build: Path, mos: str, temperature: float, netlist: Path | None 
     return model, params, params_path, nominal, refs
 
 
+def check_plans(vdd: float) -> list[positions.PositionList]:
+    plans = [positions.LEAVE_OUT, positions.LEAVE_OUT_SECOND]
+    return plans + ([positions.LEAVE_OUT_EVERY_CELL] if vdd in EVERY_CELL_SUPPLIES else [])
+
+
 def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Path:
-    """Direct runs of scale's candidates at CHECK_SUPPLIES; the arcs that miss, with their worst."""
+    """Direct runs of scale's candidates at CHECK_SUPPLIES (every supply's runs in one pool); the arcs
+    that miss, with their worst."""
     model, params, params_path, nominal, refs = load_inputs(build, mos, temperature)
     th = header.thresholds(header.shipped_library())
-    misses, cells, checked = [], [], []
+    cells, candidates = [], {}
     for vdd in CHECK_SUPPLIES:
         result = scaled_library.scale_library(model, params, params_path, nominal, refs, vdd, th)
         cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor_index is None]
         cand = write_file(build_library(result.data, header.shipped_library()),
                           scale_dir(build) / "candidates" / f"{result.data.name}.lib")
-        plans = [positions.LEAVE_OUT, positions.LEAVE_OUT_SECOND]
-        plans += [positions.LEAVE_OUT_EVERY_CELL] if vdd in EVERY_CELL_SUPPLIES else []
-        rows = [r for plan in plans
-                for r in unseen.unseen_comparisons(read_library(cand), mos, paths.stdcell_spice(), th,
-                                                   scale_dir(build) / "runs" / "leave_out_check" / plan.name.replace(" ", "_").replace(",", ""),
-                                                   jobs, plan=plan, extras=False)]
+        candidates[vdd] = read_library(cand)
+    runs_dir = scale_dir(build) / "runs" / "leave_out_check"
+    batches = [unseen.Batch(candidates[vdd], plan, False, runs_dir / plan.name.replace(" ", "_").replace(",", ""))
+               for vdd in CHECK_SUPPLIES for plan in check_plans(vdd)]
+    measured = iter(unseen.measure_batches(batches, mos, paths.stdcell_spice(), th, jobs))
+    misses, checked = [], []
+    for vdd in CHECK_SUPPLIES:
+        rows = [r for plan in check_plans(vdd)
+                for r in unseen.compare_library(candidates[vdd], next(measured), plan, extras=False)]
         misses += [dict(miss_record(r), vdd=vdd) for r in unseen.missing_arcs(rows).values()]
         checked += [dict(miss_record(r), vdd=vdd) for r in rows]
     (scale_dir(build) / "leave_out_rows.json").write_text(json.dumps(checked))

@@ -111,6 +111,31 @@ def group_records(data: "LibraryData") -> list[dict]:
             for c in data.cells for p in c.pins for a in p.arcs]
 
 
+def state_spread(run: "CornerRun") -> list[dict]:
+    """For each unconditioned group over several states of one sense (no when groups beside it):
+    the greatest relative difference between its states' values at one node, per quantity (the
+    states it writes the worst of); nodes where a state's value is not positive (delays that change
+    sign below a load floor) are not counted."""
+    by_state = {(r.task.arc, r.task.in_edge): r.points for r in run.results}
+    out = []
+    for g in run.groups:
+        if g.when is not None or len(g.states) < 2 or g.sense == "non_unate" or \
+                any(o.pin == g.pin and o.when for o in run.groups if o.cell == g.cell):
+            continue
+        spread = {}
+        for q in ("delay", "transition"):
+            worst = 0.0
+            for e in ("rise", "fall"):
+                rows = [[getattr(p, q) for p in by_state[(a, e)]] for a in g.states]
+                for values in zip(*rows):
+                    lo, hi = min(values), max(values)
+                    if lo > 0:
+                        worst = max(worst, (hi - lo) / lo)
+            spread[q] = worst
+        out.append(dict(cell=g.cell, pin=g.pin, states=[a.condition for a in g.states], **spread))
+    return out
+
+
 def corner_record(run: "CornerRun", left_out: list[dict], reference_netlist: Path) -> dict:
     """arcs: (cell, pin, when, output edge) of every timing group and output edge characterised."""
     factor = run.factor
@@ -122,5 +147,6 @@ def corner_record(run: "CornerRun", left_out: list[dict], reference_netlist: Pat
     return dict(library=run.data.name, vdd=run.corner.vdd, netlist=str(Path(run.netlist).resolve()),
                 reference_netlist=str(Path(reference_netlist).resolve()),
                 cells=list(dict.fromkeys(c.name for c in run.data.cells)), arcs=arcs, groups=groups,
+                state_spread=state_spread(run),
                 families=[family_record(f) for f in run.families], slew_factor=slew,
                 domain=domain_record(run), costs=costs_record(run), sweeps=sweeps_record(run), left_out=left_out)

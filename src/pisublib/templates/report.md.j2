@@ -34,6 +34,9 @@ alone gives at those points in this run.
 - Input-transition index: the shipped one (the nominal supply).
 {% endif %}
 - Timing groups: {{ rec.groups | length }} ({% for kind in ["positive_unate", "negative_unate", "non_unate"] %}{{ rec.groups | selectattr("sense", "equalto", kind) | list | length }} {{ kind }}{% if not loop.last %}, {% endif %}{% endfor %}; {{ rec.groups | selectattr("when") | list | length }} of them when-conditioned).
+{% for g in rec.state_spread %}
+- {{ g.cell }} {{ g.pin }}: one unconditioned group over the states {{ g.states | join(", ") }} (one drive network), written as their worst; the states differ by up to {{ pct(g.delay) }} in delay and {{ pct(g.transition) }} in transition at one node of this run.
+{% endfor %}
 {% for fam in rec.families %}
 - Template {{ fam.grid.template }} ({{ fam.cells | join(", ") }}), {{ fam.grid.slews | length }} x {{ fam.grid.loads | length }} (* inserted by this run):
   - index_1 (ns): {% for v in fam.grid.slews %}{{ ns(v) }}{% if v not in fam.base_grid.slews %}*{% endif %}{% if not loop.last %}, {% endif %}{% endfor %}

@@ -8,7 +8,10 @@ grid's shape alone: the diagonal and the anti-diagonal walked over the
 longer axis (each interval of each axis holds at least one point), the four
 corner cells of the table, and a diagonal shifted by half the load axis
 when that leaves fewer than a list's minimum. Fractions are taken in turn
-from the list's own set.
+from the list's own set. A grid with no more cells than the minimum (a
+scaled library whose declared load floor leaves one or two load intervals)
+has every cell, each at more than one of the list's fraction pairs until the
+minimum is reached or the pairs run out.
 
 Two lists run at different points of the job and never share a point: the
 leave-out check (on the candidate library, before it is written; arcs that
@@ -51,9 +54,12 @@ OUTSIDE = PositionList("outside the declared domain", ((0.5, 0.5), (0.3, 0.7), (
 
 
 def grid_cells(n_slew: int, n_load: int, minimum: int) -> list[tuple[int, int]]:
-    """Cells (slew interval, load interval) of a grid with n_slew x n_load intervals."""
+    """Cells (slew interval, load interval) of a grid with n_slew x n_load intervals; every cell when
+    the grid has fewer than the minimum."""
     if n_slew < 1 or n_load < 1:
         raise PositionError(f"a grid of {n_slew} x {n_load} intervals has no cell")
+    if n_slew * n_load <= minimum:
+        return [(i, j) for i in range(n_slew) for j in range(n_load)]
     walk = max(n_slew, n_load)
     cells = [(k % n_slew, k % n_load) for k in range(walk)]
     cells += [(k % n_slew, (n_load - 1 - k) % n_load) for k in range(walk)]
@@ -69,12 +75,17 @@ def grid_cells(n_slew: int, n_load: int, minimum: int) -> list[tuple[int, int]]:
 
 
 def positions(plan: PositionList, n_slew: int, n_load: int) -> list[Position]:
+    """The list's positions on a grid: its cells, fractions taken in turn. A grid with fewer cells
+    than the list's minimum (a domain cut short by a high load floor) has every cell at every
+    fraction pair of the list, in turn, until the minimum is reached (at most each pair once a cell)."""
     out = []
     cells = ([(i, j) for i in range(n_slew) for j in range(n_load)] if plan.every_cell
              else grid_cells(n_slew, n_load, plan.minimum))
-    for k, (i, j) in enumerate(cells):
-        slew_fraction, load_fraction = plan.fractions[k % len(plan.fractions)]
-        out.append(Position(i, slew_fraction, j, load_fraction))
+    rounds = 1 if plan.every_cell else min(len(plan.fractions), -(-plan.minimum // len(cells)))
+    for r in range(rounds):
+        for k, (i, j) in enumerate(cells):
+            slew_fraction, load_fraction = plan.fractions[(k + r) % len(plan.fractions)]
+            out.append(Position(i, slew_fraction, j, load_fraction))
     return out
 
 

@@ -197,10 +197,14 @@ def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperat
     th = header.thresholds(header.shipped_library())
     paths = scaled_paths(build)
     expected = expected_arcs(refs)
-    gates, libs = [], {}
-    for vdd, path in paths.items():
-        libs[vdd] = read_library(path)
-        gates.append(gate_supply(vdd, path, expected, left_out_inputs(build, path), work / "scale_gate", jobs))
+    libs = {vdd: read_library(path) for vdd, path in paths.items()}
+    left_out = {vdd: left_out_inputs(build, path) for vdd, path in paths.items()}
+    batches = [unseen.Batch(lib, unseen.pos.GATE, True, work / "scale_gate" / f"{vdd:g}V") for vdd, lib in libs.items()]
+    gates = []
+    measured_all = unseen.measure_batches(batches, mos, scale_job.paths.stdcell_spice(), th, jobs)
+    for (vdd, lib), measured in zip(libs.items(), measured_all):
+        rows = unseen.compare_library(lib, measured)
+        gates.append(SupplyGate(vdd, unseen.judge_unseen(rows, expected, left_out[vdd]), rows))
     passed, failing = judge_supplies(gates)
     figures = dict(supplies={f"{g.vdd:g}": dict(points=sum(1 for r in g.rows if r.gated),
                                                 worst_of_bound=g.verdict.worst_value,

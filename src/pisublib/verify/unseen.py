@@ -389,20 +389,44 @@ def library_corner(lib: Library, mos: str) -> Corner:
 Measurements = dict[tuple, list[Measured]]     # (state, input edge, points) -> one Measured a point
 
 
+@dataclass(frozen=True)
+class Batch:
+    """One library's direct runs at one position list, in a work folder of its own."""
+    lib: Library
+    plan: pos.PositionList
+    extras: bool
+    work_dir: Path
+
+
+def measure_batches(batches: list[Batch], mos: str, netlist: Path, th: Thresholds, jobs: int) -> list[Measurements]:
+    """The direct runs of every batch in one process pool (the runs of more points first), each
+    state and input edge run once a batch; one Measurements a batch, in order."""
+    args, owner = [], []
+    for b, batch in enumerate(batches):
+        corner = library_corner(batch.lib, mos)
+        runs = state_runs(group_checks(batch.lib), batch.plan, batch.extras)
+        for k, (key, r) in enumerate(runs.items()):
+            where = batch.work_dir / batch.lib.name / f"{r.arc.cell}_{r.arc.tag}_{r.in_edge}_{k}"
+            args.append((r, corner, netlist, th, where))
+            owner.append((b, key))
+    order = sorted(range(len(args)), key=lambda i: -len(args[i][0].points))
+    if jobs <= 1:
+        done = [run_state(args[i]) for i in order]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            done = list(pool.map(run_state, [args[i] for i in order]))
+    out: list[Measurements] = [{} for _ in batches]
+    for i, measured in zip(order, done):
+        b, key = owner[i]
+        out[b][key] = measured
+    return out
+
+
 def measure_library(lib: Library, mos: str, netlist: Path, th: Thresholds, work_dir: Path, jobs: int,
                     plan: pos.PositionList = pos.GATE, extras: bool = True) -> Measurements:
     """Direct runs at the list's positions of every state and input edge the library's timing groups
     need (with extras: also below a declared floor and at grid nodes), each run once."""
-    corner = library_corner(lib, mos)
-    runs = state_runs(group_checks(lib), plan, extras)
-    args = [(r, corner, netlist, th, work_dir / lib.name / f"{r.arc.cell}_{r.arc.tag}_{r.in_edge}_{k}")
-            for k, r in enumerate(runs.values())]
-    if jobs <= 1:
-        done = [run_state(a) for a in args]
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            done = list(pool.map(run_state, args))
-    return dict(zip(runs, done))
+    return measure_batches([Batch(lib, plan, extras, work_dir)], mos, netlist, th, jobs)[0]
 
 
 def compare_library(lib: Library, measured: Measurements, plan: pos.PositionList = pos.GATE,

@@ -133,13 +133,35 @@ at least the library's min_capacitance; a path through a cell with an arc left o
 is listed. The 0.25 V library is committed in `samples/`.
 
 ## How a library is made
-kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> arcs from the
-function (side inputs non-controlling) -> load floor (domain probe) -> index-grid refinement ->
-final sweep (deck template `arc_sweep.sp.j2`, waveforms written with `wrdata` and measured in
-Python) -> tables -> candidate Liberty (tokenizer and recursive-descent reader, jinja2 writer) -> the leave-out check: direct
-runs at fixed off-grid positions (deck `check_point.sp.j2`, measured by ngspice `.meas`), arcs that
-miss are left out -> split files -> checks, among them the unseen-points gate at other fixed
-positions on the written library.
+kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> states and timing
+groups (below) -> load floor (domain probe) -> index-grid refinement -> final tables (the
+refinement's runs at the final grid's nodes; a node it did not run is swept: deck template
+`arc_sweep.sp.j2`, waveforms written with `wrdata` and measured in Python) -> candidate Liberty
+(tokenizer and recursive-descent reader, jinja2 writer) -> the leave-out check: direct runs at
+fixed off-grid positions (deck `check_point.sp.j2`, measured by ngspice `.meas`), arcs that miss
+are left out -> split files -> checks, among them the unseen-points gate at other fixed positions
+on the written library.
+
+### States and timing groups
+Each input pin is measured in every sensitising state of the other inputs (an assignment under
+which the pin controls the output; its sense is the output's value with the pin at 1): each state
+is its own arc, with its own stimulus (side inputs held at the state's levels). The Liberty timing
+groups are written as the kit's typical corner groups them (`tests/test_arc_groups.py` compares
+the two for all seven cells): a pin with one state, or with states that share a sense and a drive
+network, gets one unconditioned group; otherwise each class of states gets a `when` group, and
+the pin an unconditioned group over all its states, `non_unate` where the senses differ
+(sg13g2_xor2_1 A and B, sg13g2_mux2_1 S). A group over several states holds, at each point, the
+greatest value of its states (the worst case). The drive network of a state is read from the
+netlist at switch level (`kit/switch_level.py`): the on devices on a conducting path from a rail to
+a stage node. The issue asked for a `when` group wherever the side inputs change the sense or the
+measured delay; measured, sg13g2_mux2_1's A1 moves A0's delay and transition by several per cent
+(it connects a branch that its off devices leave floating to the internal node; the report gives
+each such group's spread in its run), where the kit's file has one unconditioned group, so the rule
+follows the drive network, and that group holds the worst of the two states. The checks read a written group by Liberty's meaning: a `when`
+group stands for the states its condition admits, an unconditioned one for every state of its pin;
+the unseen-points gate holds its tables against the greatest of its states' direct runs, each
+state driven by the input edge the written `timing_sense` gives (each state's own for
+`non_unate`).
 
 Each sweep task is one arc and one input edge at one supply; it runs its points in one ngspice
 process per pass (a probe at the slowest point, a first pass that sets each point's window and
@@ -155,14 +177,21 @@ Thresholds, slew derate, units and the delay template's grid are read from the s
 times one factor, derived from a measured run of sg13g2_inv_1 and written into the library's
 comment and the report.
 
-The specification asks that the grids match the shipped header's. The written grids hold every
+The cells fall in families by the load index their shipped tables give: sg13g2_buf_8's tables carry
+their own (1 fF to 2.4 pF), the other cells the `TIMING_DELAY_7x7ds1` template's (1 fF to 0.3 pF).
+Each family has its own grid and template (`TIMING_DELAY_9x10_1p20V`, `TIMING_DELAY_7x10_1p20V_2p4pF`),
+refined alike, and max_capacitance and max_transition are its grid's ends (at 1.20 V the shipped
+values). The specification asks that the grids match the shipped header's. The written grids hold every
 shipped index value, exactly, and more: on the shipped grid alone bilinear interpolation misses the
 specification's 5 % bound between the nodes (each supply's measured figure is in the report, round
 1 of the refinement). Before the final sweep a refinement pass runs every arc at training points on
 the grid lines (the geometric midpoint of each interval of one axis on every value of the other)
 and inserts an interval's geometric midpoint where the interpolation of the nodes misses by more
 than half the bound (2.5 % or 1 ps), for at most 4 rounds and 10 inserted values an axis. One
-template serves a library; its name gives its size and supply (`TIMING_DELAY_9x10_1p20V`).
+template serves a family; its name gives its size, supply and family. Every node of the final grid
+was run by the refinement (its last round inserts nothing, so its nodes are those it ran), and the
+final tables take those runs; a node it did not run (the round cap reached with values inserted)
+is swept.
 
 Below threshold a slow input and a light load give delays that change sign, and no table meets
 the relative bound near that line. Each output pin carries `min_capacitance`: the grid's first load

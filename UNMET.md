@@ -5,10 +5,6 @@ this file followed by the misses its own run measured (`pisublib unmet`). No rel
 it holds a row.
 
 ## Not built yet
-- Cells sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8: not characterised and not
-  scaled. Only sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 are. Non-unate arcs (mux2 select,
-  xor2), which the arc derivation rejects today, are not built; scale models single-stage cells
-  only (a two-stage cell's inner stage is refused).
 - Variability study (Vth, L, W Gaussian, 3 sigma = 10 %, seeded, 100 decks; model mean and
   sigma/mu against ngspice Monte Carlo as histograms; model sigma within 30 % of ngspice sigma per
   arc): not built.
@@ -26,8 +22,8 @@ it holds a row.
   stimulus of the same path, by tests/test_timed_paths.py.
 - Yosys maps with `abc -liberty` and ABC's default script only a library that holds a buffer cell
   and an inverter cell: without one that script ends on signal 11 (measured on Yosys 0.69), so
-  such a library is refused by name and not mapped; the three-cell libraries (no sg13g2_buf_8)
-  are among them.
+  such a library is refused by name and not mapped. Every library pisublib writes holds
+  sg13g2_buf_8 and sg13g2_inv_1; a library a user cuts to fewer cells may not.
 - Timed paths through a cell of which scale left an arc out are not run at scale's supply (each
   such path is listed below with the arcs it lacks); the chain of sg13g2_inv_1 and sg13g2_nand2_1
   is timed there.
