@@ -163,7 +163,7 @@ def test_one_rc_run_whose_reference_capacitor_misses_fails_alone(bad_run):
                                            for e in et.EDGES}) for k in range(3)]
     items = reference_items("l", RcResult(runs, {}, {}))
     assert len(items) == 6
-    assert [(i.cell, i.edge) for i in items if not i.passed] == [(f"reference (run {bad_run})", "fall")]
+    assert [(i.cell, i.pin, i.edge) for i in items if not i.passed] == [("reference", f"C_run{bad_run}", "fall")]
 
 
 def test_sense_from_edges():
@@ -754,6 +754,7 @@ def test_a_library_without_its_input_threshold_fails_every_rc_item(written_libra
     written = et.read_library(src)
     expected = {key(src, cell.name, pin, f"{edge}_capacitance", edge) for cell in written.cells.values()
                 for pin in et.input_pins(cell) for edge in ("rise", "fall")}
+    # the RC measurement failed as a whole: one failing reference item an edge, naming no run
     expected |= {f"{src.stem} reference/C rc_method {edge}" for edge in ("rise", "fall")}
     assert expected <= failing, verdict.failures
     assert {k.split()[2] for k in failing} == {"rise_capacitance", "fall_capacitance", "rc_method", "timing_sense"}

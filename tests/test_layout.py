@@ -459,11 +459,12 @@ def test_layout_gate_checks_the_cells_each_written_library_holds(layout_build, t
 def test_layout_gate_takes_its_cells_from_the_library(layout_build, tmp_path):
     libs, build = layout_build
     text = libs["1p20V"].read_text()
-    assert text.count("cell (sg13g2_nand2_1)") == 1 and "cell (sg13g2_a21oi_1)" not in text
-    libs["1p20V"].write_text("/* " + " ".join(bug_note("cell sg13g2_nand2_1 renamed sg13g2_a21oi_1")) + " */\n"
-                             + text.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_a21oi_1)"))
+    assert text.count("cell (sg13g2_nand2_1)") == 1 and "cell (sg13g2_and2_1)" not in text
+    before = _cells(libs["1p20V"])
+    libs["1p20V"].write_text("/* " + " ".join(bug_note("cell sg13g2_nand2_1 renamed sg13g2_and2_1")) + " */\n"
+                             + text.replace("cell (sg13g2_nand2_1)", "cell (sg13g2_and2_1)"))
     verdicts = layout.check_written_libraries(libs, build, tmp_path / "work")
-    assert [v.cell for v in verdicts["1p20V"]] == ["sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_nor2_1"]
+    assert [v.cell for v in verdicts["1p20V"]] == [c if c != "sg13g2_nand2_1" else "sg13g2_and2_1" for c in before]
     assert [v.cell for v in verdicts["0p30V"]] == _cells(libs["0p30V"])
     assert all(v.ok for found in verdicts.values() for v in found)
 

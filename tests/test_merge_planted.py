@@ -24,6 +24,7 @@ from pisublib.liberty.compare import diff_groups
 from pisublib.liberty.parse import parse_file
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import merge_split
+from pisublib.kit import header, paths
 from pisublib.verify import unseen
 
 from planted import patched_copy
@@ -31,7 +32,8 @@ from planted import patched_copy
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "patches" / "merge_keeps_first_voltage.patch"
 PATCHED_FILE = Path("pisublib") / "liberty" / "commands.py"
-JOBS = max(1, min(4, os.cpu_count() or 1))
+JOBS = max(1, os.cpu_count() or 1)
+
 ORDERS = [("1p20V", "0p30V"), ("0p30V", "1p20V")]
 OPERATING_POINT = ("nom_voltage", "default_operating_conditions")
 
@@ -66,30 +68,45 @@ def test_the_subprocess_imports_the_patched_copy(patched_src):
     assert Path(done.stdout.strip()) == patched_src / "pisublib" / "__init__.py", done.stdout
 
 
+# The merge runs on three cells of each written library (cut by `pisublib subset`): an inverter, a
+# two-input NAND and the xor2 with its when and non_unate groups. The direct runs of the 1.20 V
+# header over the 0.30 V tables run microsecond ramps at 1.20 V, which the whole set makes long.
+MERGED_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1")
+
+
+def _subset(lib: Path, out: Path) -> Path:
+    assert cli.main(["subset", str(lib), "--cells", *MERGED_CELLS, "--out", str(out)]) == 0
+    joined = out.with_suffix(".lib")
+    joined.write_text(merge_split(out))
+    return joined
+
+
 @pytest.fixture(scope="module", params=ORDERS, ids=lambda o: f"{o[0]}_then_{o[1]}")
 def planted_merge(request, patched_src, written_libraries, tmp_path_factory):
     """(first label, later label, merged Liberty file) made by the patched copy's CLI merge."""
     first, later = request.param
     work = tmp_path_factory.mktemp(f"merge_{first}_{later}")
+    small = {label: _subset(written_libraries[label], work / f"{label}_cells") for label in (first, later)}
     out = work / "merged"
-    done = subprocess.run([sys.executable, "-m", "pisublib.cli", "merge", str(written_libraries[first]),
-                           str(written_libraries[later]), "--out", str(out)],
+    done = subprocess.run([sys.executable, "-m", "pisublib.cli", "merge", str(small[first]),
+                           str(small[later]), "--out", str(out)],
                           env=_patched_env(patched_src), cwd=patched_src.parent, capture_output=True, text=True)
     assert done.returncode == 0, f"the patched merge failed (exit {done.returncode}):\n{done.stderr}"
     assert "taken from" in done.stderr, done.stderr
     merged = work / "merged.lib"
     merged.write_text(merge_split(out))
-    return first, later, merged
+    return first, later, merged, small
 
 
-def test_patched_merge_declares_the_first_voltage_and_holds_the_later_tables(planted_merge, written_libraries):
-    first, later, merged = planted_merge
-    tree, a, b = parse_file(merged), parse_file(written_libraries[first]), parse_file(written_libraries[later])
+def test_patched_merge_declares_the_first_voltage_and_holds_the_later_tables(planted_merge):
+    first, later, merged, small = planted_merge
+    tree, a, b = parse_file(merged), parse_file(small[first]), parse_file(small[later])
     for name in OPERATING_POINT:
         assert tree.attribute(name).value == a.attribute(name).value != b.attribute(name).value, name
     ops = list(tree.groups("operating_conditions"))
     assert len(ops) == 1 and diff_groups(ops[0], next(a.groups("operating_conditions"))) == []
-    assert read_library(merged).nom_voltage == read_library(written_libraries[first]).nom_voltage
+    assert read_library(merged).nom_voltage == read_library(small[first]).nom_voltage
+    assert [c.name for c in tree.groups("cell")] == list(MERGED_CELLS)
     assert [c.name for c in tree.groups("cell")] == [c.name for c in b.groups("cell")]
     for cell in b.groups("cell"):
         assert diff_groups(tree.group("cell", cell.name), cell) == [], cell.name
@@ -97,9 +114,9 @@ def test_patched_merge_declares_the_first_voltage_and_holds_the_later_tables(pla
 
 
 def _worst_and_least(rows) -> str:
-    by_arc: dict[tuple[str, str, str], list] = {}
+    by_arc: dict[tuple[str, str, str, str], list] = {}
     for r in rows:
-        by_arc.setdefault((r.cell, r.pin, r.in_edge), []).append(r)
+        by_arc.setdefault(r.key, []).append(r)
     return "; ".join(
         f"{unseen.arc_label(arc)}: {sum(r.error > r.allowed for r in rs)}/{len(rs)} miss, worst error "
         f"{max(r.error for r in rs):.4g} s, error/allowed "
@@ -110,14 +127,18 @@ def _worst_and_least(rows) -> str:
 
 @pytest.mark.slow
 def test_unseen_points_fail_on_value_on_every_arc(planted_merge, tmp_path):
-    first, later, merged = planted_merge
-    verdict, rows = unseen.check_library(merged, tmp_path / "run", JOBS)
-    gated = [r for r in rows if r.gated]
-    summary = _worst_and_least(gated)
+    """The gate's positions only (its extra points below a floor and at grid nodes judge nothing)."""
+    first, later, merged, _ = planted_merge
+    lib = read_library(merged)
+    measured = unseen.measure_library(lib, "mos_tt", paths.stdcell_spice(), header.thresholds(lib), tmp_path / "run", JOBS,
+                                      extras=False)
+    rows = unseen.compare_library(lib, measured, extras=False)
+    arcs = unseen.library_arcs(lib)
+    verdict = unseen.judge_unseen(rows, arcs)
+    summary = _worst_and_least(rows)
     assert not verdict.passed, f"the gate passed a {first} header over {later} tables: {summary}"
-    arcs = unseen.library_arcs(read_library(merged))
-    assert arcs and {(r.cell, r.pin, r.in_edge) for r in gated} == arcs, summary
-    missed = {(r.cell, r.pin, r.in_edge) for r in gated if r.error > r.allowed}
+    assert arcs and {r.key for r in rows} == arcs, summary
+    missed = {r.key for r in rows if r.error > r.allowed}
     assert missed == arcs, f"arcs with no value miss: {sorted(arcs - missed)}; {summary}"
 
 

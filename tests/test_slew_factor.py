@@ -56,6 +56,8 @@ def test_written_transitions_and_factor_match_direct_runs(written_libraries, tmp
     ratio = max(measured[(0.3, e)] / measured[(1.2, e)] for e in ("rise", "fall"))
     assert _round_up_two_digits(ratio) == pytest.approx(factor, rel=1e-12)
     lib = read_library(written_libraries["0p30V"])
-    (template,) = [t for t in lib.templates.values() if t.variable_1 == "input_net_transition"]
-    for value in tpl.index_1:
-        assert any(math.isclose(float(x), float(value) * factor, rel_tol=1e-9) for x in template.index_1)
+    templates = [t for t in lib.templates.values() if t.variable_1 == "input_net_transition"]
+    assert len(templates) == 2          # one a family: the small cells' and sg13g2_buf_8's
+    for template in templates:
+        for value in tpl.index_1:
+            assert any(math.isclose(float(x), float(value) * factor, rel_tol=1e-9) for x in template.index_1)

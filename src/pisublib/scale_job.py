@@ -20,7 +20,9 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+from pisublib.characterize.arcs import Arc
 from pisublib.characterize.corner import Corner
+from pisublib.characterize.sweep import PointResult
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.library import characterise, plan_cell
 from pisublib.flow import miss_record
@@ -87,8 +89,26 @@ def reference_grid(base: Grid, corner: Corner, factor: float) -> Grid:
                 tuple(s * factor for s in slews), base.loads, factor)
 
 
+def recorded_points(build: Path, corner: Corner) -> dict:
+    """(state, input edge) -> {(input transition, load): PointResult} of the library of this corner
+    that the main job characterised (its record's sweeps: every point of its final tables)."""
+    path = Path(build) / "results" / f"{corner.liberty_name}.json"
+    try:
+        sweeps = json.loads(path.read_text())["sweeps"]
+        known: dict = {}
+        for sw in sweeps:
+            arc = Arc(sw["cell"], sw["pin"], sw["output"], tuple(sw["side"].items()), sw["sense"])
+            known[(arc, sw["in_edge"])] = {(p["slew"], p["load"]): PointResult(**p) for p in sw["points"]}
+        return known
+    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
+        raise scale.ScaleError(f"{path}: no sweeps of the {corner.vdd:g} V library ({exc})") from None
+
+
 def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: float, jobs: int,
                    netlist: Path | None = None) -> list[Path]:
+    """The reference libraries. The REFERENCE_TOP one shares its grid with the library the main job
+    characterised at that supply (the model's factor there is 1): its points are taken from that
+    library's recorded runs, and only the margin input transitions run."""
     netlist = netlist or paths.stdcell_spice()
     model, _ = scale.load_model(params_file(build, mos, temperature), netlist)
     bases = top_grids(build, mos, temperature)
@@ -102,9 +122,11 @@ def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: f
         run_dir = scale_dir(build) / "runs" / "references" / corner.label
         plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner, netlist, run_dir)
                  for c in cells]
+        known = recorded_points(build, corner) if vdd == REFERENCE_TOP and factor == 1.0 else {}
         data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", jobs,
-                                     reference_comment(corner, factor))
-        costs[f"{vdd:g}"] = dict(points=sum(len(r.points) for r in results),
+                                     reference_comment(corner, factor), known=known)
+        reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
+        costs[f"{vdd:g}"] = dict(points=sum(len(r.points) for r in results), taken_from_the_library=reused,
                                  transients=sum(r.cost.transients for r in results),
                                  cpu_seconds=sum(r.cost.cpu_seconds for r in results))
         out = scale_dir(build) / "references" / f"{data.name}.lib"

@@ -108,6 +108,7 @@ class Model:
     _vm: dict = field(default_factory=dict)
     _subckts: dict = field(default_factory=dict)
     _span: dict = field(default_factory=dict)
+    _arcs: dict = field(default_factory=dict)
 
     def subckt(self, cell: str) -> Subckt:
         if cell not in self._subckts:
@@ -122,12 +123,14 @@ class Model:
 
     def arc_model(self, arc: Arc) -> ArcModel:
         """The driving path of each output edge of the arc state (its side inputs at arc.side)."""
-        sub, side = self.subckt(arc.cell), dict(arc.side)
-        paths = {}
-        for out_edge in EDGES:
-            rising_input = input_edge(arc.sense, out_edge) == "rise"
-            paths[out_edge] = stack.drive_path(sub, arc.output, arc.pin, rising_input, side, out_edge)
-        return ArcModel(arc, paths)
+        if arc not in self._arcs:
+            sub, side = self.subckt(arc.cell), dict(arc.side)
+            paths = {}
+            for out_edge in EDGES:
+                rising_input = input_edge(arc.sense, out_edge) == "rise"
+                paths[out_edge] = stack.drive_path(sub, arc.output, arc.pin, rising_input, side, out_edge)
+            self._arcs[arc] = ArcModel(arc, paths)
+        return self._arcs[arc]
 
     def tau(self, am: ArcModel, out_edge: str, vdd: float) -> float:
         key = (*self.state(am.arc), out_edge, vdd)

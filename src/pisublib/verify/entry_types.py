@@ -472,7 +472,7 @@ def reference_items(lib: str, rc: RcResult) -> list[EntryItem]:
     for k, run in enumerate(rc.runs):
         for e in EDGES:
             err = relative_error(REFERENCE_CAP, run.reference[e])
-            items.append(EntryItem(lib, f"reference (run {k})", "C", "rc_method", e,
+            items.append(EntryItem(lib, "reference", f"C_run{k}", "rc_method", e,
                                    not math.isnan(err) and err <= REFERENCE_LIMIT, err / REFERENCE_LIMIT,
                                    _fmt(REFERENCE_CAP), f"{_fmt(run.reference[e])}, error {err:.2%}",
                                    "RC run"))
@@ -525,7 +525,7 @@ def sense_verdict(written: str, measured: list[str]) -> bool:
 def _group_items(lib: str, cell: Cell, out, timing, measure, kind: str, edges: tuple[str, ...],
                  note: str) -> list[EntryItem]:
     """One item a group and edge: measure(state, edge) -> the state's sense or None (no run)."""
-    where = f"{timing.related_pin}->{out.name}" + (f" when {timing.when}" if timing.when else "")
+    where = f"{timing.related_pin}->{out.name}" + (f"[when:{timing.when.replace(' ', '')}]" if timing.when else "")
     try:
         group = written_group(cell, out, timing)
     except (ArcError, FunctionError) as exc:

@@ -109,11 +109,15 @@ def class_of(model: scale.Model, lib, row) -> str:
 def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) -> dict[str, dict]:
     """Worst error of the written form per arc class and quantity over every gated row."""
     out: dict[str, dict] = {}
+    classes: dict[tuple, str] = {}
     for g in gates:
         for r in g.rows:
             if not r.gated:
                 continue
-            key = f"{class_of(model, libs[g.vdd], r)} {r.quantity}"
+            where = (g.vdd, r.cell, r.pin, r.when, r.state, r.predicted_edge)
+            if where not in classes:
+                classes[where] = class_of(model, libs[g.vdd], r)
+            key = f"{classes[where]} {r.quantity}"
             cur = out.get(key)
             if cur is None or r.error / r.allowed > cur["of_bound"]:
                 out[key] = dict(of_bound=r.error / r.allowed, relative=r.relative_error, vdd=g.vdd,
@@ -156,16 +160,19 @@ def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Compa
     gave its measured value, on that state's nominal table."""
     fits = spec_form.fit_all(model, nominal, refs, th)
     lib = refs[-1].lib
-    items, written = [], {}
+    items, written, states, keys = [], {}, {}, {}
     for vdd, r in rows:
-        state = row_state(lib, r)
-        am = model.arc_model(state)
+        where = (r.cell, r.pin, r.when, r.state)
+        if where not in states:
+            states[where] = row_state(lib, r)
+            keys[where] = nominal_key(nominal, states[where])
+        am = model.arc_model(states[where])
         name = am.paths[r.predicted_edge].arc_class.name
         fit = fits.get((name, r.quantity))
         if fit is None:
             raise ScaleCheckError(f"{r.label}: no K fitted for class {name} ({r.quantity})")
         pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, vdd, r.slew, r.load, fit.k,
-                                    nominal_key(nominal, state))
+                                    keys[where])
         key = f"{name} {r.quantity}"
         items.append((key, fit, pred, r, vdd))
         written[key] = max(written.get(key, 0.0), r.relative_error)
