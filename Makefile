@@ -99,14 +99,15 @@ samples: report bench
 test: checks
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# the Liberty reading benchmark: the project's reader, liberty-parser and OpenSTA on the six shipped
-# corners, medians and ratios (a figure, not a pass/fail on speed); liberty-parser is an optional
-# benchmark dependency
+# the benchmarks: the characterise step's CPU share (from the record it writes); the Liberty reading
+# benchmark: the project's reader, liberty-parser and OpenSTA on the six shipped corners, medians and
+# ratios (a figure, not a pass/fail on speed); liberty-parser is an optional benchmark dependency
 .venv/.bench-installed: .venv/.installed pyproject.toml
 	.venv/bin/pip install -q -e '.[bench]'
 	touch $@
 
 bench: .venv/.bench-installed scaled
+	$(PYTHON) bench/characterise_usage.py --usage $(BUILD)/results/characterise_usage.json --out $(BUILD)/reports/bench_usage.json
 	$(PYTHON) bench/liberty_readers.py --out $(BUILD)/reports/bench.json --work $(BUILD)/bench/sta
 	$(PYTHON) bench/scale_speed.py --build $(BUILD) --out $(BUILD)/reports/bench_scale.json --work $(BUILD)/bench/scale --jobs $(JOBS)
 

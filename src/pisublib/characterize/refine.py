@@ -264,10 +264,14 @@ def refine_grid(arcs: list[Arc], corner: Corner, base: Grid, netlist: Path, th: 
         mine = {k: [tp for tp in points if in_domain(tp, floors.get(k.arc.cell, 0.0))] for k in keys}
         nodes = {k: _grid_nodes(grid) for k in keys}
         node_tasks = _round_tasks(keys, nodes, cache, corner, netlist, th, f"round{round_no}_nodes")
-        node_cost = _store(run(node_tasks, jobs), node_tasks, keys, cache)
-        training = {k: sorted({tp.slew_load for tp in mine[k]}) for k in keys}
+        training = {k: sorted({tp.slew_load for tp in mine[k]} - set(nodes[k])) for k in keys}
         train_tasks = _round_tasks(keys, training, cache, corner, netlist, th, f"round{round_no}_training")
-        training_cost = _store(run(train_tasks, jobs), train_tasks, keys, cache)
+        results = run(node_tasks + train_tasks, jobs)          # one pool for the round's two task lists
+        if len(results) != len(node_tasks) + len(train_tasks):
+            raise RefineError(f"round {round_no}: {len(results)} results for "
+                              f"{len(node_tasks) + len(train_tasks)} tasks")
+        node_cost = _store(results[:len(node_tasks)], node_tasks, keys, cache)
+        training_cost = _store(results[len(node_tasks):], train_tasks, keys, cache)
         misses = [m for k in keys for m in arc_misses(k.arc, k.in_edge, cache[k], mine[k])]
         room = {axis: MAX_INSERTED_PER_AXIS - sum(i.axis == axis for i in refinement.inserted) for axis in AXES}
         inserted = choose_insertions(misses, room, round_no)

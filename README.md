@@ -141,9 +141,10 @@ runs at fixed off-grid positions (deck `check_point.sp.j2`, measured by ngspice 
 miss are left out -> split files -> checks, among them the unseen-points gate at other fixed
 positions on the written library.
 
-Each sweep task is one arc and one input edge at one supply; it runs its points in one ngspice
-process per pass (a probe at the slowest point, a first pass that sets each point's window and
-step, and the kept second pass), and a process pool runs the tasks. Every ngspice run sets
+Each sweep task is one arc and one input edge at one supply: a probe at its slowest point, then a
+first pass that sets each point's window and step, and the kept second pass. The passes run in work
+units of a few points, each unit in ngspice processes and a run folder of its own, and one process
+pool runs every probe and unit of a step (`characterize/tasks.py`). Every ngspice run sets
 `PDK=ihp-sg13g2`, has the kit's `.spiceinit` beside its deck, loads `cornerMOSlv.lib` with the
 corner's section, runs one thread, and stops each transient after a fixed count of time points
 (`sim/ngspice.py`, STEP_LIMIT; a run that reaches it fails). The decks read that count from the
