@@ -295,7 +295,10 @@ def refine_grids(families: dict[str, tuple[Grid, list[Arc]]], corner: Corner, ne
                                   corner, netlist, th, f"round{round_no}_nodes")
         train_tasks = _round_tasks(live, {k: v for f in active for k, v in plans[id(f)][2].items()}, cache,
                                    corner, netlist, th, f"round{round_no}_training")
-        results = run(node_tasks + train_tasks, jobs)
+        results = run(node_tasks + train_tasks, jobs)          # one pool for the round's two task lists
+        if len(results) != len(node_tasks) + len(train_tasks):
+            raise RefineError(f"round {round_no}: {len(results)} results for "
+                              f"{len(node_tasks) + len(train_tasks)} tasks")
         node_results, train_results = results[:len(node_tasks)], results[len(node_tasks):]
         _store(node_results, node_tasks, live, cache)
         _store(train_results, train_tasks, live, cache)
