@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from pisublib import cli, flow
+from pisublib.characterize import usage as usage_mod
 from pisublib.characterize.corner import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,14 +41,14 @@ def _record(shares: list[float], total: float) -> dict:
     (dict(wall=0.0, main=0.0, children=0.0), dict(wall=50.0, main=10.0, children=0.0), 2, 10.0 / 100.0),
 ])
 def test_the_share_is_cpu_of_main_and_children_over_wall_times_cores(start, end, cores, share):
-    row = cli._usage("x", start, end, cores, 3.0)
+    row = usage_mod.usage("x", start, end, cores, 3.0)
     assert row["share"] == pytest.approx(share)
     assert row["cpu_seconds"] == pytest.approx(row["main_process_cpu_seconds"] + row["child_processes_cpu_seconds"])
     assert (row["wall_seconds"], row["cores"], row["sweep_ngspice_cpu_seconds"]) == (end["wall"] - start["wall"], cores, 3.0)
 
 
 def test_no_wall_time_gives_no_share():
-    row = cli._usage("x", dict(wall=1.0, main=0.0, children=0.0), dict(wall=1.0, main=0.0, children=0.0), 8, 0.0)
+    row = usage_mod.usage("x", dict(wall=1.0, main=0.0, children=0.0), dict(wall=1.0, main=0.0, children=0.0), 8, 0.0)
     assert math.isnan(row["share"]) and row["machine_busy_share"] is None
 
 
@@ -55,11 +56,11 @@ def test_no_wall_time_gives_no_share():
 def test_the_machines_busy_share_is_one_less_its_idle_share(idle, busy):
     start = dict(wall=0.0, main=0.0, children=0.0, machine_total=1000.0, machine_idle=500.0)
     end = dict(wall=10.0, main=1.0, children=1.0, machine_total=1400.0, machine_idle=500.0 + idle)
-    assert cli._usage("x", start, end, 4, 0.0)["machine_busy_share"] == pytest.approx(busy)
+    assert usage_mod.usage("x", start, end, 4, 0.0)["machine_busy_share"] == pytest.approx(busy)
 
 
 def test_the_clock_reads_the_machines_ticks_where_proc_stat_exists():
-    now = cli._cpu_now()
+    now = usage_mod.cpu_now()
     assert {"wall", "main", "children"} <= set(now)
     if Path("/proc/stat").is_file():
         assert 0 <= now["machine_idle"] <= now["machine_total"]

@@ -456,7 +456,7 @@ def test_each_state_is_probed_on_its_own_with_its_side_levels():
 def test_xor_groups_pass_on_the_rc_run_of_their_states():
     items = et.sense_items(_library([_xor()]), _xor_rc(), "")
     assert _sense_table(items) == {(f"{p}->X{w}", e): True for p, o in (("A", "B"), ("B", "A"))
-                                   for w in (f" when !{o}", f" when {o}", "") for e in et.EDGES}
+                                   for w in (f"[when:!{o}]", f"[when:{o}]", "") for e in et.EDGES}
     assert {i.written for i in items} == {"positive_unate", "negative_unate", "non_unate"}
 
 
@@ -474,7 +474,7 @@ def test_a_when_group_written_with_the_other_sense_fails_alone():
     groups = [("positive_unate", "!{}"), ("positive_unate", "{}"), ("non_unate", None)]
     items = et.sense_items(_library([_xor(groups)]), _xor_rc(), "")
     assert {k for k, ok in _sense_table(items).items() if not ok} == {
-        ("A->X when B", e) for e in et.EDGES} | {("B->X when A", e) for e in et.EDGES}
+        ("A->X[when:B]", e) for e in et.EDGES} | {("B->X[when:A]", e) for e in et.EDGES}
 
 
 def test_a_non_unate_group_whose_states_show_one_sense_fails():
@@ -482,7 +482,7 @@ def test_a_non_unate_group_whose_states_show_one_sense_fails():
     fail, the `when !B` group and pin B's groups pass."""
     items = et.sense_items(_library([_xor()]), _xor_rc(flip={("A", "B")}), "")
     assert {k for k, ok in _sense_table(items).items() if not ok} == {
-        ("A->X", e) for e in et.EDGES} | {("A->X when B", e) for e in et.EDGES}
+        ("A->X", e) for e in et.EDGES} | {("A->X[when:B]", e) for e in et.EDGES}
 
 
 def test_a_unate_pin_written_non_unate_fails():
@@ -494,7 +494,7 @@ def test_a_unate_pin_written_non_unate_fails():
 def test_a_state_without_its_rc_run_fails_the_groups_that_stand_for_it():
     items = et.sense_items(_library([_xor()]), _xor_rc(skip={("B", "A")}), "")
     assert {k for k, ok in _sense_table(items).items() if not ok} == {
-        ("B->X", e) for e in et.EDGES} | {("B->X when A", e) for e in et.EDGES}
+        ("B->X", e) for e in et.EDGES} | {("B->X[when:A]", e) for e in et.EDGES}
     assert "A: no RC run of this state" in [i.measured for i in items if i.pin == "B->X"][0]
 
 
@@ -504,7 +504,7 @@ def test_a_when_that_admits_no_state_or_names_no_side_input_fails(when):
     bad = cell.pins["X"].timings[0]                   # pin A, when !B
     bad.when = when
     items = et.sense_items(_library([cell]), _xor_rc(), "")
-    assert {k for k, ok in _sense_table(items).items() if not ok} == {(f"A->X when {when}", e) for e in et.EDGES}
+    assert {k for k, ok in _sense_table(items).items() if not ok} == {(f"A->X[when:{when.replace(' ', '')}]", e) for e in et.EDGES}
 
 
 def test_no_rc_run_fails_every_sense_item_naming_why():
@@ -650,12 +650,33 @@ def _only_these_fail(lib: Path, tmp_path: Path, expected: set[str]) -> None:
     assert failing_keys(verdict) == expected, verdict.failures
 
 
+# The faults below run on four cells of each written library (cut by `pisublib subset`): their RC
+# and DC runs are what the faulted items are judged by, and each test asks that the faulted cell fail
+# while the others pass; the whole written set passes above.
+FAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xor2_1")
+
+
+@pytest.fixture(scope="module")
+def fault_libraries(written_libraries, tmp_path_factory) -> dict[str, Path]:
+    from pisublib import cli
+    from pisublib.liberty.write import merge_split
+
+    out = {}
+    for label, lib in written_libraries.items():
+        folder = tmp_path_factory.mktemp(f"cells_{label}") / lib.stem
+        assert cli.main(["subset", str(lib), "--cells", *FAULT_CELLS, "--out", str(folder)]) == 0
+        joined = folder.with_suffix(".lib")
+        joined.write_text(merge_split(folder))
+        out[label] = joined
+    return out
+
+
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
 @pytest.mark.parametrize("factor", [0.5, 2.0])
-def test_rise_capacitance_scaled_fails_on_that_pin(written_libraries, tmp_path, supply, cell, factor):
+def test_rise_capacitance_scaled_fails_on_that_pin(fault_libraries, tmp_path, supply, cell, factor):
     """Deliberate test bug: pin B's rise_capacitance scaled by factor (capacitance rewritten as the greater)."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     lib = planted(src, tmp_path, with_rise_scaled(src.read_text(), cell, "B", factor),
                   f"{cell} pin B rise_capacitance times {factor}, capacitance rewritten as the greater")
     _only_these_fail(lib, tmp_path, {key(src, cell, "B", "rise_capacitance", "rise")})
@@ -663,9 +684,9 @@ def test_rise_capacitance_scaled_fails_on_that_pin(written_libraries, tmp_path, 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
-def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(written_libraries, tmp_path, supply, cell):
+def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(fault_libraries, tmp_path, supply, cell):
     """Deliberate test bug: rise_capacitance doubled, capacitance left as written, so it is no longer the greater."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     text = src.read_text()
     text = set_pin_attr(text, cell, "A", "rise_capacitance", 2 * pin_attr(text, cell, "A", "rise_capacitance"))
     _only_these_fail(planted(src, tmp_path, text, f"{cell} pin A rise_capacitance doubled, capacitance kept"),
@@ -675,9 +696,9 @@ def test_rise_capacitance_doubled_alone_fails_it_and_capacitance(written_librari
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
-def test_capacitance_written_as_min_fails(written_libraries, tmp_path, supply, cell):
+def test_capacitance_written_as_min_fails(fault_libraries, tmp_path, supply, cell):
     """Deliberate test bug: capacitance written as the lesser of rise_capacitance and fall_capacitance."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     text = src.read_text()
     rise, fall = (pin_attr(text, cell, "B", n) for n in ("rise_capacitance", "fall_capacitance"))
     assert abs(rise - fall) > CONSISTENCY * max(rise, fall), "the planted pin needs unequal rise and fall"
@@ -688,9 +709,9 @@ def test_capacitance_written_as_min_fails(written_libraries, tmp_path, supply, c
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
-def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply, cell):
+def test_missing_rise_capacitance_fails(fault_libraries, tmp_path, supply, cell):
     """Deliberate test bug: the rise_capacitance line of pin A removed."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     text = set_pin_attr(src.read_text(), cell, "A", "rise_capacitance", None)
     _only_these_fail(planted(src, tmp_path, text, f"{cell} pin A rise_capacitance removed"), tmp_path,
                      {key(src, cell, "A", "rise_capacitance", "rise"), key(src, cell, "A", "capacitance", "max")})
@@ -698,10 +719,10 @@ def test_missing_rise_capacitance_fails(written_libraries, tmp_path, supply, cel
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
-def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, supply, cell):
+def test_timing_sense_flipped_fails_on_that_arc(fault_libraries, tmp_path, supply, cell):
     """Deliberate test bug: the timing_sense of the B -> Y group written as positive_unate; the RC run
     and the DC truth-table run of its state each catch it."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     text = src.read_text()
     start = text.index(f"cell ({cell})")
     group = text.index('related_pin : "B";', start)
@@ -715,9 +736,9 @@ def test_timing_sense_flipped_fails_on_that_arc(written_libraries, tmp_path, sup
 
 @pytest.mark.parametrize("supply", SUPPLIES)
 @pytest.mark.parametrize("cell", TWO_INPUT)
-def test_function_changed_fails(written_libraries, tmp_path, supply, cell):
+def test_function_changed_fails(fault_libraries, tmp_path, supply, cell):
     """Deliberate test bug: the cell's function written without its output inversion ((A*B), (A+B))."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     text = src.read_text()
     written, wrong = (f'function : "{f}";' for f in TWO_INPUT[cell])
     at = text.index(written, text.index(f"cell ({cell})"))
@@ -734,18 +755,18 @@ def test_missing_library_fails(tmp_path):
 
 
 @pytest.mark.parametrize("supply", SUPPLIES)
-def test_truncated_library_fails(written_libraries, tmp_path, supply):
+def test_truncated_library_fails(fault_libraries, tmp_path, supply):
     """Deliberate test bug: the library copy cut at half its length."""
-    src = written_libraries[supply]
+    src = fault_libraries[supply]
     text = src.read_text()
     lib = planted(src, tmp_path, text[: len(text) // 2], "cut at half its length")
     verdict = check_entry_types(lib, tmp_path / "runs")
     assert not verdict.passed and verdict.failures
 
 
-def test_a_library_without_its_input_threshold_fails_every_rc_item(written_libraries, tmp_path):
+def test_a_library_without_its_input_threshold_fails_every_rc_item(fault_libraries, tmp_path):
     """Deliberate test bug: input_threshold_pct_rise removed; the RC run has no threshold to measure at."""
-    src = written_libraries["0p30V"]
+    src = fault_libraries["0p30V"]
     text, n = re.subn(r"\n\s*input_threshold_pct_rise : [^;]*;", "", src.read_text(), count=1)
     assert n == 1
     verdict = check_entry_types(planted(src, tmp_path, text, "input_threshold_pct_rise removed"), tmp_path / "runs")
@@ -760,15 +781,15 @@ def test_a_library_without_its_input_threshold_fails_every_rc_item(written_libra
     assert {k.split()[2] for k in failing} == {"rise_capacitance", "fall_capacitance", "rc_method", "timing_sense"}
 
 
-def test_missing_netlist_fails(written_libraries, tmp_path):
-    verdict = check_entry_types(written_libraries["1p20V"], tmp_path / "runs", tmp_path / "none.spice")
+def test_missing_netlist_fails(fault_libraries, tmp_path):
+    verdict = check_entry_types(fault_libraries["1p20V"], tmp_path / "runs", tmp_path / "none.spice")
     assert not verdict.passed
 
 
 @pytest.mark.parametrize("cell", TWO_INPUT)
-def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path, cell):
+def test_netlist_without_the_cell_fails_its_items(fault_libraries, tmp_path, cell):
     """Deliberate test bug: a kit netlist copy without the cell; its items fail, the other cells' pass."""
-    src = written_libraries["1p20V"]
+    src = fault_libraries["1p20V"]
     text = paths.stdcell_spice().read_text()
     a = text.index(f".subckt {cell} ")
     b = text.index(".ends", a) + len(".ends")
@@ -783,7 +804,7 @@ def test_netlist_without_the_cell_fails_its_items(written_libraries, tmp_path, c
     assert failing == expected, verdict.failures
 
 
-def test_garbled_netlist_fails(written_libraries, tmp_path):
+def test_garbled_netlist_fails(fault_libraries, tmp_path):
     """Deliberate test bug: a kit netlist copy whose sg13g2_inv_1 subcircuit has a line ngspice cannot read."""
     text = paths.stdcell_spice().read_text()
     a = text.index(".subckt sg13g2_inv_1 ")
@@ -792,7 +813,7 @@ def test_garbled_netlist_fails(written_libraries, tmp_path):
         tmp_path / "garbled.spice",
         text[:line_end + 1] + "XN9 Y A VSS VSS no_such_model w=1u l=130n\n" + text[line_end + 1:],
         "sg13g2_inv_1 holds an instance of a model no_such_model that the kit does not have")
-    src = written_libraries["1p20V"]
+    src = fault_libraries["1p20V"]
     verdict = check_entry_types(src, tmp_path / "runs", netlist)
     assert not verdict.passed
     failing = failing_keys(verdict)

@@ -8,66 +8,20 @@ from pathlib import Path
 from pisublib import flow
 
 
-def _cpu_now() -> dict[str, float]:
-    """Wall clock and CPU seconds (user + system) of this process and of its waited-for descendants
-    (the pool workers and every ngspice run, theirs included)."""
-    import resource
-    import time
-
-    me, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    now = dict(wall=time.perf_counter(), main=me.ru_utime + me.ru_stime,
-               children=children.ru_utime + children.ru_stime)
-    try:            # the whole machine's busy and total CPU time (Linux /proc/stat), to tell others' load
-        ticks = [int(x) for x in Path("/proc/stat").read_text().split("\n", 1)[0].split()[1:]]
-        now |= dict(machine_total=float(sum(ticks)), machine_idle=float(ticks[3] + ticks[4]))
-    except (OSError, ValueError, IndexError):
-        pass
-    return now
-
-
-def _usage(label: str, start: dict, end: dict, cores: int, sweep_ngspice: float) -> dict:
-    """share: CPU of this step over wall x cores; machine_busy_share: the whole machine's (this step
-    and every other process), None where /proc/stat could not be read."""
-    wall, main, children = (end[k] - start[k] for k in ("wall", "main", "children"))
-    total = end.get("machine_total", 0.0) - start.get("machine_total", 0.0)
-    busy = 1.0 - (end["machine_idle"] - start["machine_idle"]) / total if total > 0 else None
-    return dict(label=label, wall_seconds=wall, cpu_seconds=main + children, main_process_cpu_seconds=main,
-                child_processes_cpu_seconds=children, sweep_ngspice_cpu_seconds=sweep_ngspice,
-                cores=cores, share=(main + children) / (wall * cores) if wall > 0 else float("nan"),
-                machine_busy_share=busy)
-
-
 def _characterise(args) -> int:
     """Each supply's job in turn; build/results/characterise_usage.json gets the step's wall and CPU
-    seconds per supply and in total, and its share of the machine: CPU / (wall x os.cpu_count())."""
-    import dataclasses
-    import json
-    import os
-    import time
-
-    from pisublib.characterize.corner import Corner
+    seconds per supply and in total, and its share of the machine (characterize.usage)."""
+    from pisublib.characterize.usage import run_measured
 
     cfg = flow.JobConfig(cells=tuple(args.cells), supplies=tuple(args.supply), mos=args.corner,
                          temperature=args.temperature, build=Path(args.build), jobs=args.jobs,
                          netlist=Path(args.netlist) if args.netlist else None)
-    cores, load_start, first = os.cpu_count() or 1, os.getloadavg(), _cpu_now()
-    supplies, sweeps = [], 0.0
-    for vdd in cfg.supplies:
-        start = _cpu_now()
-        for path in flow.run_job(dataclasses.replace(cfg, supplies=(vdd,))):
-            print(f"wrote {path}")
-        name = Corner(vdd, cfg.mos, cfg.temperature).liberty_name
-        costs = json.loads((cfg.build / "results" / f"{name}.json").read_text())["costs"]
-        ngspice = sum(costs[k]["cpu_seconds"] for k in ("domain_probe", "refinement", "final_sweep"))
-        sweeps += ngspice
-        supplies.append(_usage(name, start, _cpu_now(), cores, ngspice) | dict(vdd=vdd))
-    record = dict(date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), cells=list(cfg.cells),
-                  jobs=cfg.jobs, load_average_start=list(load_start), load_average_end=list(os.getloadavg()),
-                  supplies=supplies, total=_usage("total", first, _cpu_now(), cores, sweeps))
-    out = cfg.build / "results" / "characterise_usage.json"
-    out.write_text(json.dumps(record, indent=1))
-    print(f"CPU share {record['total']['share'] * 100:.0f} % of {cores} cores "
-          f"({record['total']['cpu_seconds']:.0f} CPU s in {record['total']['wall_seconds']:.0f} s); wrote {out}")
+    written, out, record = run_measured(cfg)
+    for path in written:
+        print(f"wrote {path}")
+    total = record["total"]
+    print(f"CPU share {total['share'] * 100:.0f} % of {total['cores']} cores "
+          f"({total['cpu_seconds']:.0f} CPU s in {total['wall_seconds']:.0f} s); wrote {out}")
     return 0
 
 

@@ -137,11 +137,27 @@ def scale_bench_section(build: Path) -> dict:
     return _bench_file_section(build, "bench_scale.md", "scale's speed", "figure of scale's speed")
 
 
+def usage_section(build: Path) -> dict:
+    """The characterise step's CPU share (characterize.usage), per supply and in total."""
+    record = _json(build / "results" / "characterise_usage.json")
+    _require(record, ("supplies", "total", "cells", "jobs"), "characterise_usage.json")
+    rows = ["| supply | wall (s) | CPU (s) | share of the cores | the machine busy (every process) |",
+            "|---|---|---|---|---|"]
+    for u in record["supplies"] + [record["total"]]:
+        busy = "not read" if u["machine_busy_share"] is None else f"{u['machine_busy_share'] * 100:.0f} %"
+        rows.append(f"| {u['label']} | {u['wall_seconds']:.0f} | {u['cpu_seconds']:.0f} | "
+                    f"{u['share'] * 100:.0f} % of {u['cores']} | {busy} |")
+    text = (f"`pisublib characterise` on {len(record['cells'])} cells with {record['jobs']} jobs, "
+            f"{record['date']}: CPU seconds (the process, its pool workers and every ngspice run) over wall "
+            "seconds times cores (the issue's goal: at least 85 %).\n\n" + "\n".join(rows))
+    return dict(title="CPU share of the characterise step", text=text)
+
+
 def render_report(build: Path, command: str) -> str:
     results = _json(build / "reports" / "checks.json")
     extra = [dict(title=r["figures"]["section_title"], text=r["figures"]["section_text"])
              for r in results if "section_text" in r.get("figures", {})]
-    extra += [bench_section(build), scale_bench_section(build)]
+    extra += [usage_section(build), bench_section(build), scale_bench_section(build)]
     libraries = library_facts(build)
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
                               results=results, libraries=libraries, cells=cells_in_words(libraries),

@@ -30,6 +30,7 @@ least of 10 points a little below 4 or 6.
 from __future__ import annotations
 
 import math
+import sys
 from concurrent.futures import FIRST_COMPLETED, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -151,7 +152,8 @@ class Assembly:
             raise ValueError(f"a work unit needs at least one point and a spread of at least one "
                              f"(least {least}, spread {spread})")
         self.tasks, self.least, self.spread = tasks, least, spread
-        self.left = sum(len(t.points) for t in tasks)
+        self.left = self.total = sum(len(t.points) for t in tasks)
+        self.done, self.tenths = 0, 0
         self.probes: dict[int, Probe] = {}
         self.first: dict[int, list[Point]] = {}
         self.next: dict[int, int] = {}
@@ -177,6 +179,17 @@ class Assembly:
             raise CharacterisationError(f"{_where(unit.task, [(p.slew, p.load) for p in unit.points])}: "
                                         f"{len(done[0])} results for {len(unit.points)} points")
         self.units[index][unit.start] = done
+        self.done += len(unit.points)
+        self.progress()
+
+    def progress(self) -> None:
+        """A line on stderr each tenth of the call's points swept (a long step shows its progress)."""
+        tenths = self.done * 10 // max(self.total, 1)
+        if tenths > self.tenths:
+            self.tenths = tenths
+            corners = sorted({t.corner.label for t in self.tasks})
+            print(f"  sweeps at {', '.join(corners)}: {self.done} of {self.total} points "
+                  f"({len(self.tasks)} arc and edge tasks)", file=sys.stderr, flush=True)
 
     def result(self, index: int) -> SweepResult:
         task = self.tasks[index]
