@@ -144,7 +144,12 @@ positions on the written library.
 Each sweep task is one arc and one input edge at one supply: a probe at its slowest point, then a
 first pass that sets each point's window and step, and the kept second pass. The passes run in work
 units of a few points, each unit in ngspice processes and a run folder of its own, and one process
-pool runs every probe and unit of a step (`characterize/tasks.py`). Every ngspice run sets
+pool runs every probe and unit of a step (`characterize/tasks.py`). `pisublib characterise` writes
+its CPU share (CPU seconds of the step and its child processes over wall seconds times
+`os.cpu_count()`, per supply and in total, and the share other processes took meanwhile) to
+`build/results/characterise_usage.json`, and `make bench` prints it (goal at least 85 %): on 8
+vCPUs with the 3 cells and other processes below 1 %, 66 % before the work units and 91 % after
+(wall 180 s and 147 s). Every ngspice run sets
 `PDK=ihp-sg13g2`, has the kit's `.spiceinit` beside its deck, loads `cornerMOSlv.lib` with the
 corner's section, runs one thread, and stops each transient after a fixed count of time points
 (`sim/ngspice.py`, STEP_LIMIT; a run that reaches it fails). The decks read that count from the
