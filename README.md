@@ -8,10 +8,13 @@ timing senses and functions against DC runs. Not compared with an independent si
 max_transition, max_capacitance, min_capacitance (the grid's ends and the measured load floor) and
 area (the kit LEF's). What the specification asks for and is not built yet stands in `UNMET.md`.
 
-Built today: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1, cornerMOSlv mos_tt at 25 C, at the
-nominal 1.20 V and at 0.30 V (below threshold), with cell_rise, cell_fall, rise_transition,
-fall_transition, pin capacitances, function strings, timing_sense, min_capacitance and
-operating_conditions; and the same cells rebuilt by `scale` at 0.22, 0.25 and 0.28 V.
+Built today: the specification's cell set, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1,
+sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, with sg13g2_inv_1 beside them, cornerMOSlv mos_tt at
+25 C, at the nominal 1.20 V and at 0.30 V (below threshold), with cell_rise, cell_fall,
+rise_transition, fall_transition, pin capacitances, function strings, timing_sense (positive_unate,
+negative_unate and non_unate), `when`-conditioned timing groups as the kit's file groups them,
+min_capacitance and operating_conditions; and the same cells rebuilt by `scale` at 0.22, 0.25 and
+0.28 V, less the arcs its leave-out check leaves out (each on the unmet list with its error).
 
 ## The two commands
 
@@ -95,18 +98,29 @@ make build/scaled/sg13g2_pisublib_tt_0p25V_25C.lib
 ```
 
 rebuilds delay and transition tables at a supply below threshold from the CV/I model
-(`src/pisublib/models/`): each arc's class is the network that drives its output edge (single,
-one of two parallel, or two series NMOS or PMOS, read from the kit netlist), its current the
-extracted parameter set of the cell's own device size at Vgs = VDD, with the stack node of Eq. (11)
-for NMOS stacks and Eq. (16) for PMOS stacks (the reference paper on sub-threshold delay
-variability of NMOS and PMOS stacks, sections 2.1 and 2.2), tau = C VDD / I. It refuses a library
-this project did not write (the kit's shipped files among them), a parameter file of another
-corner, and a supply outside its domain (the references' span, the extractor's box, below every
-extracted Vth0); nothing is written then.
+(`src/pisublib/models/`). Each timing group of a reference cell is read by its states (as the
+checks read it): a group of one state is carried by that state's model; a group whose states each
+have a `when` group of their own (xor2's and mux2 S's non_unate groups, a21oi B1's unconditioned
+one) is at each point the greatest of those groups, as characterisation writes it; a group over
+states that share a drive network (mux2 A0 over A1) is its own reference tables carried by each
+state's model, the greatest taken. A state's class is the network that drives its output edge in
+the cell's output stage (read from the kit netlist, the inner stages' levels at switch level:
+single, one of two parallel, or two series NMOS or PMOS, with the series devices' parallel
+partners named, and for a two-stage cell the stages before it), its current the extracted
+parameter set of each device's own size at Vgs = VDD, with the stack node of Eq. (11) for NMOS
+stacks and Eq. (16) for PMOS stacks (the reference paper on sub-threshold delay variability of
+NMOS and PMOS stacks, sections 2.1 and 2.2; where both devices of a stack position conduct, as in
+a21oi B1 with A1 and A2 low, Eq. (10) solved numerically), tau = C VDD / I. The inner stage of a
+two-stage cell (buf_8, mux2, xor2 through its NOR) has no tau of its own: the model has no inner
+node capacitances. It refuses a library this project did not write (the kit's shipped files among
+them), a parameter file of another corner, and a supply outside its domain (the references' span,
+the extractor's box, below every extracted Vth0); nothing is written then.
 
 The written form departs from the specification's words: it carries this project's own
 reference libraries at 0.20 and 0.30 V (`make references`: ngspice runs on the 0.30 V library's
-refined grid, its input transitions times the model's tau factor), not the nominal tables, to the
+refined grids with one margin input transition at each end, its input transitions times the model's
+tau factor; at 0.30 V that factor is 1 and the points the 0.30 V library ran are taken from its
+record, so only the margins run), not the nominal tables, to the
 supply by tau and by two terms of the cell's DC transfer solved with the extracted model (the
 switching point for delays, the span between the output's slew thresholds for transitions),
 with weights linear in VDD; measured reason: the specification's form (the 1.20 V tables and
@@ -115,8 +129,8 @@ references) misses the bound on most points of every class (the report's scale s
 class's figure at the gate's supplies). The references lie 0.1 V apart so that the parameter sets,
 not the references alone, carry the supply dependence between them: the planted patch that swaps
 the NMOS and PMOS sets (`tests/patches/scale_swaps_nmos_pmos.patch`) fails the direct runs on
-value. The written template is the 0.30 V reference's grid, its input transitions times the
-model's tau ratio of sg13g2_inv_1; min_capacitance on each output is the least load from which
+value. Each family's written template is the 0.30 V reference's grid of it, its input transitions
+times the model's tau ratio of sg13g2_inv_1; min_capacitance on each output is the least load from which
 every delay at the largest input transition is positive in the written table and, in each
 reference's own prediction, larger than the switching-point correction that reference carries
 (where the correction outweighs the delay, the relative bound cannot be held).
@@ -126,11 +140,15 @@ to 0.28 V, direct runs at two position lists, and at 0.23, 0.25 and 0.27 V also 
 every cell of the grid; every arc that misses is left out and listed on the unmet list with its
 error) and writes the libraries at 0.22, 0.25 and 0.28 V under `build/scale/lib/`; `pisublib check`
 judges them with direct runs at the gate's positions (the gate "scale: unseen supplies"), reads the
-0.25 V one with OpenSTA, maps the adder with Yosys on it and times the paths at 0.25 V: every
-path whose cells the library holds whole (the chain and the adder carry path when no arc of their
-cells is left out, and a seven-cell chain of sg13g2_inv_1 and sg13g2_nand2_1), each stage loaded to
-at least the library's min_capacitance; a path through a cell with an arc left out is not run and
-is listed. The 0.25 V library is committed in `samples/`.
+0.25 V one with OpenSTA (and every scaled library and both references, read alone), maps the adder
+with Yosys on it and times the paths at 0.25 V: every path whose cells the library holds whole (the
+chain, the adder carry path and the when_chain when no arc of their cells is left out, and a
+seven-cell chain of sg13g2_inv_1 and sg13g2_nand2_1), each stage loaded to at least the library's
+min_capacitance; a path through a cell with an arc left out is not run and is listed. The scaled
+libraries' floors are high for the two-stage cells (the report gives each output's; the rule is the
+one above: below the floor the switching-point correction a reference carries outweighs the delay),
+so each library's domain may hold only a few load intervals; the position lists then take every
+cell of the domain at more than one fraction pair. The 0.25 V library is committed in `samples/`.
 
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> states and timing
@@ -216,6 +234,15 @@ mapped netlist is proved equal to the RTL twice, with the Liberty functions and 
 Verilog models (the kit's sg13g2_mux2_1 model uses the primitive ihp_mux2, which Yosys does not
 read; it is written as a module from its table). `src/pisublib/verify/yosys.py` lists what was
 run.
+
+Timed paths (`verify/timed_paths.py`, designs in `verify/designs/`): OpenSTA's arrival against an
+ngspice run of the same netlist, stimulus and loads, within the specification's 10 % over the whole
+path, at both supplies: `chain` (sg13g2_inv_1, both inputs of sg13g2_nand2_1 and sg13g2_nor2_1),
+`adder_carry` (cin to cout of the Yosys-mapped adder) and `when_chain` (every input and every `when`
+state of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_a21oi_1, ending in sg13g2_buf_8), side inputs held by
+set_case_analysis and by DC sources in the deck. Measured on OpenSTA 3.1.0 (the module's docstring):
+under case analysis it takes the `when` group whose condition holds, and the unconditioned group
+only where no `when` group of the pin holds.
 
 ## Packages
 Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates),
