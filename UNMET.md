@@ -31,6 +31,10 @@ it holds a row.
   liberty-parser as the specification names (lark is not a project dependency; liberty-parser is
   only the benchmark's). The move to a lark reader is issue 13's.
 - internal_power, leakage_power and the *_capacitance_range attributes: not characterised.
+- Timing groups: the `when` groups follow the drive network read from the netlist, not a measured
+  delay difference (the issue's words): sg13g2_mux2_1's data pins keep one unconditioned group,
+  as the kit's file has them, written as the worst of their two states; the report gives how far
+  the states differ in its run.
 - Later releases: per-arc sigma tables, the thick-oxide devices and temperature scaling.
 
 ## Checks not run in full, with their reason
@@ -45,6 +49,17 @@ it holds a row.
 - Eq. (16) (the PMOS-stack node) is the specification's closed form; the stack-node report shows it
   well off the simulated node. The arcs of that class that miss the bound at the leave-out check
   are left out of the scaled libraries and listed with their errors below.
+- scale's model of a two-stage cell (sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 through its NOR
+  stage) is its output stage's driving network alone: the inner stage has no tau, since the model
+  holds no inner node capacitances. Where the inner stage's edge is carried by the other device
+  type, its supply dependence differs from the output stage's; the arcs that miss the bound at the
+  leave-out check for that reason are left out of the scaled libraries and listed with their errors
+  below.
+- scale's declared load floors (min_capacitance of each scaled output) are high: above them every
+  delay at the largest input transition is positive and larger than the switching-point correction
+  each reference carries. For the two-stage cells the floor leaves one to four load intervals of the
+  grid (the report gives each floor); the unseen-points gate there takes every cell of the domain at
+  more than one fraction pair. The points below a floor are run and each miss is listed below.
 - Device extractor. The fit box, Vgs 0.05-0.30 V, Vds 0.01-0.30 V, Vsb 0-0.10 V (magnitudes, 5 mV
   steps), reaches the stack nodes' |Vds| (Eqs. (11) and (16), 0.012-0.035 V) and the switching-point
   biases of scale at supplies of 0.20 to 0.30 V, not supplies above 0.30 V nor stack drains below
@@ -60,14 +75,16 @@ it holds a row.
   cornerMOSlv.lib states for its model (L = 0.13-10 um); its parameters are fitted on the model card
   extrapolated.
 - Index grids. The specification asks that the written grids match the shipped header's. Each
-  written template holds every index value of the shipped TIMING_DELAY_7x7ds1 template exactly (at
-  0.30 V its input transitions times the stated factor) and inserted values besides: on the shipped
+  written template (one a family: the cells on the shipped TIMING_DELAY_7x7ds1 loads, and
+  sg13g2_buf_8 on its own shipped load index up to 2.4 pF) holds every index value of its family's
+  shipped grid exactly (at 0.30 V its input transitions times the stated factor) and inserted values
+  besides: on the shipped
   grid alone, bilinear interpolation misses the specification's 5 % bound between the nodes (the
   report gives round 1's measured worst for each supply), so the tables could not meet the
   unseen-points bound on that grid.
 - Below a declared load floor. At 0.30 V every cell's output carries min_capacitance at the smallest
-  load from which its delays at the largest input transition are all positive (2.199 fF in the
-  run of reports/spine.md); below it the delays change sign and no table meets the relative bound.
+  load from which its delays at the largest input transition are all positive (the run of
+  reports/spine.md gives each cell's); below it the delays change sign and no table meets the relative bound.
   The unseen-points gate covers loads from the floor up; the points below it are run, compared and
   reported, and each miss stands on the measured list that `pisublib unmet` prints after this file
   ("below the declared min_capacitance"). OpenSTA's `report_check_types -min_capacitance` flags a
