@@ -19,9 +19,10 @@ import pytest
 from pisublib.kit import paths
 from pisublib.liberty.library import Cell, Library, Pin, Table, Timing, Units
 from pisublib.verify import entry_types as et
-from pisublib.verify.entry_types import (CONSISTENCY, REFERENCE_CAP, REFERENCE_LIMIT, TOLERANCE,
-                                         EntryError, RcResult, RcRun, capacitance_item, check_entry_types,
-                                         greatest_item, parse_rc, reference_items, within_tolerance)
+from pisublib.verify import rc_capacitance as rc
+from pisublib.verify.entry_types import (CONSISTENCY, REFERENCE_LIMIT, TOLERANCE, capacitance_item,
+                                         check_entry_types, greatest_item, reference_items, within_tolerance)
+from pisublib.verify.rc_capacitance import REFERENCE_CAP, EntryError, RcResult, RcRun, parse_rc
 
 SUPPLIES = ["1p20V", "0p30V"]
 NAND2 = "sg13g2_nand2_1"
@@ -180,7 +181,7 @@ def _line(edge, node, *values):
 def test_parse_rc_reads_every_line():
     text = "\n".join(_line(e, n, 3e-9, 1.2e-15, 1.2, 0, 1.2) for e in et.EDGES for n in ("ref", "in0"))
     found = parse_rc(text, ["ref", "in0"])
-    assert found[("fall", "in0")] == et.RcMeasure(3e-9, 1.2e-15, 1.2, 0.0, 1.2)
+    assert found[("fall", "in0")] == rc.RcMeasure(3e-9, 1.2e-15, 1.2, 0.0, 1.2)
 
 
 @pytest.mark.parametrize("text", [
@@ -201,25 +202,25 @@ def test_the_charge_to_the_threshold_over_the_voltage_covered(edge, charge):
     """A 2 fF node, thresholds 30 % rising and 60 % falling: the charge C x (0.3 VDD) rising and
     C x (-0.4 VDD) falling gives 2 fF on each edge."""
     fraction = {"rise": 0.3, "fall": 0.6}[edge]
-    m = et.RcMeasure(3e-9, charge, 1.2, 0.0, 1.2)
-    assert et.threshold_capacitance(m, 1.2, edge, fraction, 1e-9) == pytest.approx(2e-15, rel=1e-12)
+    m = rc.RcMeasure(3e-9, charge, 1.2, 0.0, 1.2)
+    assert rc.threshold_capacitance(m, 1.2, edge, fraction, 1e-9) == pytest.approx(2e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("edge", et.EDGES)
 def test_charge_of_the_wrong_sign_fails(edge):
     charge = -1e-15 if edge == "rise" else 1e-15
     with pytest.raises(EntryError, match="not positive"):
-        et.threshold_capacitance(et.RcMeasure(3e-9, charge, 1.2, 0.0, 1.2), 1.2, edge, 0.5, 1e-9)
+        rc.threshold_capacitance(rc.RcMeasure(3e-9, charge, 1.2, 0.0, 1.2), 1.2, edge, 0.5, 1e-9)
 
 
 def test_a_crossing_before_the_step_fails():
     with pytest.raises(EntryError, match="not after the step"):
-        et.threshold_capacitance(et.RcMeasure(0.5e-9, 1e-15, 1.2, 0.0, 1.2), 1.2, "rise", 0.5, 1e-9)
+        rc.threshold_capacitance(rc.RcMeasure(0.5e-9, 1e-15, 1.2, 0.0, 1.2), 1.2, "rise", 0.5, 1e-9)
 
 
 def test_output_not_rail_to_rail_fails():
     with pytest.raises(EntryError):
-        et.output_edge(et.RcMeasure(3e-9, 1e-15, 1.2, 0.6, 0.6), 1.2)
+        rc.output_edge(rc.RcMeasure(3e-9, 1e-15, 1.2, 0.6, 0.6), 1.2)
 
 
 def _with_thresholds(**pct) -> Library:
@@ -231,8 +232,8 @@ def _with_thresholds(**pct) -> Library:
 def test_each_edge_of_the_rc_run_takes_the_written_input_threshold():
     """Written 30 % rising and 60 % falling: the deck measures at 0.36 V and 0.72 V of 1.2 V."""
     lib = _with_thresholds(input_threshold_pct_rise=30.0, input_threshold_pct_fall=60.0)
-    assert et.input_thresholds(lib) == {"rise": 0.3, "fall": 0.6}
-    deck = et.render_rc([], et.Corner(1.2), paths.stdcell_spice(), 1e6, 1e-8, et.input_thresholds(lib), 1e-15)
+    assert rc.input_thresholds(lib) == {"rise": 0.3, "fall": 0.6}
+    deck = rc.render_rc([], rc.Corner(1.2), paths.stdcell_spice(), 1e6, 1e-8, rc.input_thresholds(lib), 1e-15)
     assert "when v(ref)=3.600000000e-01 rise=1" in deck and "when v(ref)=7.200000000e-01 fall=1" in deck
 
 
@@ -242,7 +243,7 @@ def test_each_edge_of_the_rc_run_takes_the_written_input_threshold():
                                  {"input_threshold_pct_rise": math.nan, "input_threshold_pct_fall": 50.0}])
 def test_a_missing_or_garbled_input_threshold_fails(pct):
     with pytest.raises(EntryError, match="input_threshold_pct"):
-        et.input_thresholds(_with_thresholds(**pct))
+        rc.input_thresholds(_with_thresholds(**pct))
 
 
 # ---------------------------------------------------------------- items built from a library in memory
@@ -285,7 +286,7 @@ def test_the_rc_run_is_made_at_the_middle_of_the_least_and_greatest_index(order)
     cells = [_indexed("a", [20e-12, 80e-12], [2e-15, 8e-15]), _indexed("b", [10e-12, 30e-12, 90e-12], [1e-15, 16e-15])]
     if order:
         cells.reverse()
-    middle = et.middle_condition(_library(cells))
+    middle = rc.middle_condition(_library(cells))
     assert middle["transition"] == pytest.approx(30e-12, rel=1e-12)
     assert middle["load"] == pytest.approx(4e-15, rel=1e-12)
 
@@ -296,36 +297,36 @@ def test_the_index_variables_are_read_by_name():
     for timing in cell.pins["Y"].timings:
         for kind, t in list(timing.tables.items()):
             timing.tables[kind] = Table(kind, "t", t.variable_2, t.variable_1, t.index_2, t.index_1, t.values.T)
-    assert et.middle_condition(_library([cell])) == pytest.approx({"transition": 30e-12, "load": 4e-15}, rel=1e-12)
+    assert rc.middle_condition(_library([cell])) == pytest.approx({"transition": 30e-12, "load": 4e-15}, rel=1e-12)
 
 
 @pytest.mark.parametrize("bad", [math.nan, 0.0, -1e-12, math.inf])
 def test_a_garbled_index_value_fails_naming_it(bad):
     lib = _library([_indexed("a", [10e-12, 90e-12], [1e-15, 16e-15]), _indexed("b", [10e-12, bad], [1e-15, 16e-15])])
     with pytest.raises(EntryError, match=r"b/Y \(A\) \w+_transition input_net_transition"):
-        et.middle_condition(lib)
+        rc.middle_condition(lib)
 
 
 def test_a_library_without_timing_tables_fails():
     cell = _inverter("a", 1e-11, 1e-11)
     cell.pins["Y"].timings = []
     with pytest.raises(EntryError, match="no timing table"):
-        et.middle_condition(_library([cell]))
+        rc.middle_condition(_library([cell]))
 
 
 @pytest.mark.parametrize("lower, upper, derate, span", [(0.2, 0.8, 1.0, math.log(4.0)), (0.1, 0.9, 0.5, math.log(9.0))])
 def test_the_reference_capacitor_edge_has_the_transition_asked(lower, upper, derate, span):
-    th = et.measure.Thresholds(0.5, 0.5, 0.5, 0.5, lower, upper, lower, upper, derate)
-    r = et.rc_resistance(1e-9, th)
+    th = rc.measure.Thresholds(0.5, 0.5, 0.5, 0.5, lower, upper, lower, upper, derate)
+    r = rc.rc_resistance(1e-9, th)
     assert derate * r * REFERENCE_CAP * span == pytest.approx(1e-9, rel=1e-12)
 
 
 @pytest.mark.parametrize("lower, upper, derate", [(0.8, 0.2, 1.0), (0.2, 0.8, 0.0), (0.2, 1.0, 1.0),
                                                    (math.nan, 0.8, 1.0)])
 def test_garbled_slew_thresholds_fail(lower, upper, derate):
-    th = et.measure.Thresholds(0.5, 0.5, 0.5, 0.5, lower, upper, lower, upper, derate)
+    th = rc.measure.Thresholds(0.5, 0.5, 0.5, 0.5, lower, upper, lower, upper, derate)
     with pytest.raises(EntryError, match="give no RC edge"):
-        et.rc_resistance(1e-9, th)
+        rc.rc_resistance(1e-9, th)
 
 
 @pytest.mark.parametrize("order", [0, 1], ids=["greater_first", "greater_last"])
@@ -337,7 +338,7 @@ def test_the_rc_window_follows_the_largest_written_capacitance(order):
         pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = cap
     if order:
         cells.reverse()
-    assert et.largest_written_cap(_library(cells)) == 9e-15
+    assert rc.largest_written_cap(_library(cells)) == 9e-15
 
 
 def _rc_inverter(name: str) -> RcResult:
@@ -424,7 +425,7 @@ def _sense_table(items) -> dict[tuple[str, str], bool]:
 
 
 def test_cell_states_are_every_sensitising_state_of_every_pin():
-    states = et.cell_states(_xor())
+    states = rc.cell_states(_xor())
     assert [(a.pin, a.condition, a.sense) for a in states] == [
         (pin, cond, sense) for pin, found in XOR_STATES.items() for cond, sense in found]
 
@@ -433,19 +434,19 @@ def test_a_cell_with_no_function_or_two_outputs_has_no_states():
     cell = _xor()
     cell.pins["X"].function = None
     with pytest.raises(EntryError, match="no function"):
-        et.cell_states(cell)
+        rc.cell_states(cell)
     two = _xor()
     two.pins["Z"] = Pin("Z", "output", function="A")
     with pytest.raises(EntryError, match="2 output pins"):
-        et.cell_states(two)
+        rc.cell_states(two)
 
 
 def test_each_state_is_probed_on_its_own_with_its_side_levels():
-    probes, failed = et.probes_for(_library([_xor()]), paths.stdcell_spice())
+    probes, failed = rc.probes_for(_library([_xor()]), paths.stdcell_spice())
     assert not failed
     assert [(p.arc.pin, p.arc.condition) for p in probes] == [(pin, c) for pin, found in XOR_STATES.items()
                                                                for c, _ in found]
-    ports = et.read_subckt(paths.stdcell_spice(), XOR).ports
+    ports = rc.read_subckt(paths.stdcell_spice(), XOR).ports
     for p in probes:
         conn = dict(zip(ports, p.connections))
         side, level = p.arc.side[0]
@@ -516,7 +517,7 @@ def test_no_rc_run_fails_every_sense_item_naming_why():
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_dc_sense_of_each_state_in_the_runs_input_order(order):
     inputs, truth = _xor_truth(order)
-    for arc in et.cell_states(_xor()):
+    for arc in rc.cell_states(_xor()):
         assert et.dc_sense(truth, inputs, arc) == arc.sense
     items = et.dc_sense_items(_library([_xor()]), {XOR: (inputs, truth)})
     assert len(items) == 6 and all(i.passed for i in items) and {i.edge for i in items} == {"-"}
@@ -526,7 +527,7 @@ def test_dc_sense_of_a_pin_that_does_not_switch_the_output_raises():
     inputs, truth = _xor_truth()
     stuck = {vec: False for vec in truth}
     with pytest.raises(EntryError, match="output 0 with the pin at 0 and at 1"):
-        et.dc_sense(stuck, inputs, et.cell_states(_xor())[0])
+        et.dc_sense(stuck, inputs, rc.cell_states(_xor())[0])
 
 
 def test_dc_sense_items_fail_a_wrong_sense_and_a_missing_run():
@@ -580,7 +581,7 @@ def test_cells_with_the_same_middle_share_one_rc_run_and_others_get_their_own():
     lib = _library([_indexed("a", [10e-12, 90e-12], [1e-15, 16e-15]),
                     _indexed("big", [10e-12, 90e-12], [1e-15, 2.4e-12]),
                     _indexed("b", [10e-12, 30e-12, 90e-12], [1e-15, 4e-15, 16e-15])])
-    groups = et.middle_groups(lib)
+    groups = rc.middle_groups(lib)
     assert [cells for _, cells in groups] == [["a", "b"], ["big"]]
     assert groups[0][0] == pytest.approx({"transition": 30e-12, "load": 4e-15}, rel=1e-12)
     assert groups[1][0]["load"] == pytest.approx(math.sqrt(1e-15 * 2.4e-12), rel=1e-12)
@@ -590,13 +591,13 @@ def test_a_cell_whose_tables_were_all_left_out_runs_at_the_librarys_middle():
     bare = _indexed("bare", [10e-12, 90e-12], [1e-15, 16e-15])
     bare.pins["Y"].timings = []
     lib = _library([_indexed("a", [20e-12, 80e-12], [2e-15, 8e-15]), bare])
-    groups = et.middle_groups(lib)
+    groups = rc.middle_groups(lib)
     assert [cells for _, cells in groups] == [["a", "bare"]]
 
 
 def test_a_cell_without_an_output_pin_fails_its_function_item(tmp_path):
     lib = _library([Cell("fill", 1.0, {})])
-    items, truths = et.function_items(lib, et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    items, truths = et.function_items(lib, rc.Corner(1.2), paths.stdcell_spice(), tmp_path)
     assert [(i.cell, i.entry, i.passed, i.measured) for i in items] == \
         [("fill", "function", False, "no output pin written")]
     assert truths == {}
@@ -607,7 +608,7 @@ def test_a_dc_run_with_fewer_vectors_than_the_function_fails(tmp_path, monkeypat
     monkeypatch.setattr(et, "simulated_truth", lambda *args: {(False, False): True})
     cell = Cell(NAND2, 1.0, {"A": Pin("A", "input"), "B": Pin("B", "input"),
                              "Y": Pin("Y", "output", function="!(A*B)")})
-    item, why = et.function_item("l", cell, "Y", "!(A*B)", et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    item, why = et.function_item("l", cell, "Y", "!(A*B)", rc.Corner(1.2), paths.stdcell_spice(), tmp_path)
     assert not item.passed and "1 vectors, the function 4" in item.measured
     assert why == item.measured
 
@@ -618,9 +619,9 @@ def test_a_dc_run_that_agrees_gives_its_truth_table_for_the_sense_items(tmp_path
     monkeypatch.setattr(et, "simulated_truth", lambda *args: dict(truth))
     cell = Cell(NAND2, 1.0, {"A": Pin("A", "input"), "B": Pin("B", "input"),
                              "Y": Pin("Y", "output", function="!(A*B)")})
-    item, found = et.function_item("l", cell, "Y", "!(A*B)", et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    item, found = et.function_item("l", cell, "Y", "!(A*B)", rc.Corner(1.2), paths.stdcell_spice(), tmp_path)
     assert item.passed and found == (["A", "B"], truth)
-    item, why = et.function_item("l", cell, "Y", None, et.Corner(1.2), paths.stdcell_spice(), tmp_path)
+    item, why = et.function_item("l", cell, "Y", None, rc.Corner(1.2), paths.stdcell_spice(), tmp_path)
     assert not item.passed and why == "no function written"
 
 
@@ -774,7 +775,7 @@ def test_a_library_without_its_input_threshold_fails_every_rc_item(fault_librari
     failing = failing_keys(verdict)
     written = et.read_library(src)
     expected = {key(src, cell.name, pin, f"{edge}_capacitance", edge) for cell in written.cells.values()
-                for pin in et.input_pins(cell) for edge in ("rise", "fall")}
+                for pin in rc.input_pins(cell) for edge in ("rise", "fall")}
     # the RC measurement failed as a whole: one failing reference item an edge, naming no run
     expected |= {f"{src.stem} reference/C rc_method {edge}" for edge in ("rise", "fall")}
     assert expected <= failing, verdict.failures
