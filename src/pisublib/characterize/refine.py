@@ -26,7 +26,7 @@ would be inserted.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable
 
@@ -254,6 +254,40 @@ def _store(results: list[SweepResult], tasks: list[SweepTask], keys: list[ArcKey
     return cost
 
 
+def _checked(results: list[SweepResult], tasks: list[SweepTask], round_no: int) -> list[SweepResult]:
+    if len(results) != len(tasks):
+        raise RefineError(f"round {round_no}: {len(results)} results for {len(tasks)} tasks")
+    return results
+
+
+def _keyed(keys: list[ArcKey], tasks: list[SweepTask]) -> list[tuple[ArcKey, SweepTask]]:
+    by_arc = {(k.arc, k.in_edge): k for k in keys}
+    return [(by_arc[(t.arc, t.in_edge)], t) for t in tasks]
+
+
+def hint(tp: TrainingPoint, results: dict[tuple[float, float], PointResult], where: str) -> PointResult:
+    """A training point's expected delay and transition: the linear interpolation of its two nodes on
+    its grid line (what the check of arc_misses interpolates), which sets its one run's window."""
+    lo, hi = _node(tp, tp.lo), _node(tp, tp.hi)
+    for at in (lo, hi):
+        if at not in results:
+            raise RefineError(f"{where}: no run at the node ({at[0]:.6g} s, {at[1]:.6g} F) of a training point")
+    a, b = results[lo], results[hi]
+    if a.out_edge != b.out_edge:
+        raise RefineError(f"{where}: the nodes around a training point give output {a.out_edge} and {b.out_edge}")
+    f = (tp.mid - tp.lo) / (tp.hi - tp.lo)
+    s, c = tp.slew_load
+    return PointResult(s, c, a.delay + f * (b.delay - a.delay), a.transition + f * (b.transition - a.transition),
+                       a.out_edge, math.nan)
+
+
+def _hinted(task: SweepTask, results: dict, points: list[TrainingPoint]) -> SweepTask:
+    """The training task with a hint for each of its points (hint)."""
+    by_point = {tp.slew_load: tp for tp in points}
+    where = f"{task.arc.label} input {task.in_edge}"
+    return replace(task, hints=tuple(hint(by_point[p], results, where) for p in task.points))
+
+
 @dataclass
 class _Family:
     """One family's refinement in progress: its arcs, grid and record."""
@@ -293,14 +327,12 @@ def refine_grids(families: dict[str, tuple[Grid, list[Arc]]], corner: Corner, ne
         live = [k for f in active for k in f.keys]
         node_tasks = _round_tasks(live, {k: v for f in active for k, v in plans[id(f)][1].items()}, cache,
                                   corner, netlist, th, f"round{round_no}_nodes")
-        train_tasks = _round_tasks(live, {k: v for f in active for k, v in plans[id(f)][2].items()}, cache,
-                                   corner, netlist, th, f"round{round_no}_training")
-        results = run(node_tasks + train_tasks, jobs)          # one pool for the round's two task lists
-        if len(results) != len(node_tasks) + len(train_tasks):
-            raise RefineError(f"round {round_no}: {len(results)} results for "
-                              f"{len(node_tasks) + len(train_tasks)} tasks")
-        node_results, train_results = results[:len(node_tasks)], results[len(node_tasks):]
+        node_results = _checked(run(node_tasks, jobs), node_tasks, round_no)
         _store(node_results, node_tasks, live, cache)
+        train_tasks = [_hinted(t, cache[key], mine[key])
+                       for key, t in _keyed(live, _round_tasks(live, {k: v for f in active for k, v in plans[id(f)][2].items()},
+                                                                 cache, corner, netlist, th, f"round{round_no}_training"))]
+        train_results = _checked(run(train_tasks, jobs), train_tasks, round_no)
         _store(train_results, train_tasks, live, cache)
         for f in active:
             _close_round(f, round_no, mine, cache, (node_tasks, node_results), (train_tasks, train_results))

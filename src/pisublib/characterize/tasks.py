@@ -55,6 +55,10 @@ class SweepTask:
     netlist: Path
     thresholds: measure.Thresholds
     run_dir: Path
+    # each point's expected delay, transition and output edge (the refinement's training points,
+    # interpolated from the nodes around them): the point then runs once, with the window and step
+    # window.refined sets from its hint, and no probe or first pass
+    hints: tuple[PointResult, ...] | None = None
 
 
 @dataclass(frozen=True)
@@ -66,8 +70,9 @@ class SweepResult:
 
 @dataclass(frozen=True)
 class Probe:
-    """A task's probe at its slowest point, and the cell's subcircuit its units reuse."""
-    result: PointResult
+    """A task's probe at its slowest point (None for a hinted task), and the cell's subcircuit its
+    units reuse."""
+    result: PointResult | None
     cost: Cost
     subckt: Subckt
 
@@ -79,6 +84,7 @@ class Unit:
     subckt: Subckt
     start: int
     points: tuple[Point, ...]
+    single: bool = False              # the points hold their final windows: one pass, kept
 
     @property
     def run_dir(self) -> Path:
@@ -108,11 +114,14 @@ def _named(task: SweepTask, points: list[tuple[float, float]], run_dir: Path, ex
 
 
 def probe_task(task: SweepTask) -> Probe:
-    """The probe at the task's slowest point (largest input transition and load)."""
+    """The probe at the task's slowest point (largest input transition and load); a task with hints
+    needs none (no ngspice run)."""
     cost = Cost()
     run_dir = task.run_dir / "probe"
     try:
         sub = read_subckt(task.netlist, task.arc.cell)
+        if task.hints is not None:
+            return Probe(None, cost, sub)
         result = window.probe(sub, task.arc, task.in_edge, *slowest(task), task.corner, task.netlist,
                               task.thresholds, run_dir, cost)
     except Exception as exc:
@@ -121,9 +130,14 @@ def probe_task(task: SweepTask) -> Probe:
 
 
 def run_unit(unit: Unit) -> tuple[tuple[PointResult, ...], Cost]:
-    """The unit's first pass, then the kept second pass with each point's window from the first."""
+    """The unit's first pass, then the kept second pass with each point's window from the first (a
+    unit of a hinted task: its one kept pass)."""
     task, cost = unit.task, Cost()
     try:
+        if unit.single:
+            results = sweep_arc(unit.subckt, task.arc, task.in_edge, list(unit.points), task.corner,
+                                task.netlist, task.thresholds, unit.run_dir / "refine", cost)
+            return tuple(results), cost
         first = sweep_arc(unit.subckt, task.arc, task.in_edge, list(unit.points), task.corner, task.netlist,
                           task.thresholds, unit.run_dir / "sweep", cost)
         second = [window.refined(p, r, task.in_edge, task.thresholds) for p, r in zip(unit.points, first)]
@@ -135,7 +149,14 @@ def run_unit(unit: Unit) -> tuple[tuple[PointResult, ...], Cost]:
 
 
 def first_pass(task: SweepTask, probe: Probe) -> list[Point]:
-    """The task's points with their first-pass windows, from its probe and all its points."""
+    """The task's points with their first-pass windows, from its probe and all its points; a hinted
+    task's with their final windows (window.refined from each hint)."""
+    if task.hints is not None:
+        if len(task.hints) != len(task.points):
+            raise CharacterisationError(f"{task.arc.label} input {task.in_edge}: {len(task.hints)} hints for "
+                                        f"{len(task.points)} points")
+        return [window.refined(Point(s, c, 0.0), h, task.in_edge, task.thresholds)
+                for (s, c), h in zip(task.points, task.hints)]
     return window.first_pass_points(list(task.points), probe.result.delay + 2 * probe.result.transition)
 
 
@@ -172,7 +193,7 @@ class Assembly:
         size = min(max(self.least, math.ceil(self.left / self.spread)), len(self.first[index]) - start)
         self.next[index], self.left = start + size, self.left - size
         return index, Unit(self.tasks[index], self.probes[index].subckt, start,
-                           tuple(self.first[index][start:start + size]))
+                           tuple(self.first[index][start:start + size]), self.tasks[index].hints is not None)
 
     def swept(self, index: int, unit: Unit, done: tuple[tuple[PointResult, ...], Cost]) -> None:
         if len(done[0]) != len(unit.points):
