@@ -8,6 +8,13 @@ Every unit's first-pass windows come from its task's one probe, scaled by the lo
 task's largest (window.first_pass_points on all the task's points), so a point is run with the
 same deck lines whatever unit it falls in.
 
+A task with hints (the refinement's training points: each point's delay and transition interpolated
+from the two nodes around it on its grid line) needs no probe and no first pass: each point runs once,
+with the window and step window.refined sets from its hint, and that run is kept (a hint far off
+makes the measurement fail and sweep_arc's retries stretch the window). Measured on sg13g2_nand2_1 at
+1.20 and 0.30 V with hints 20 % off, the values agree with the two-pass run within 0.2 %
+(tests/test_hints.py).
+
 All probes and units of one call share one process pool, without a barrier between them: every
 probe is queued first; then, whenever fewer items than workers are in the pool, the next unit is
 cut from the first probed task with points left (Assembly.cut): the call's points left over the

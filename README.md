@@ -182,7 +182,8 @@ state driven by the input edge the written `timing_sense` gives (each state's ow
 `non_unate`).
 
 Each sweep task is one arc and one input edge at one supply: a probe at its slowest point, then a
-first pass that sets each point's window and step, and the kept second pass. The passes run in work
+first pass that sets each point's window and step, and the kept second pass (a training point of the
+refinement runs once, its window and step set from the two nodes around it). The passes run in work
 units of a few points, each unit in ngspice processes and a run folder of its own, and one process
 pool runs every probe and unit of a step (`characterize/tasks.py`). `pisublib characterise` writes
 its CPU share (CPU seconds of the step and its child processes over wall seconds times
