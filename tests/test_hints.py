@@ -77,3 +77,46 @@ def test_a_hinted_run_repeats_the_two_pass_run(tmp_path, vdd):
     assert one.cost.transients < two.cost.transients
     for a, b in zip(two.points, one.points):
         assert b.delay == pytest.approx(a.delay, rel=2e-3) and b.transition == pytest.approx(a.transition, rel=2e-3)
+
+
+# ---------------------------------------------------------------- a leave-out check's one-pass runs
+
+@pytest.mark.slow
+@pytest.mark.parametrize("vdd, off", [(1.2, 1.2), (0.3, 0.8), (0.3, 1.25)])
+def test_a_run_windowed_from_expected_values_repeats_the_two_pass_run(tmp_path, vdd, off):
+    """unseen.measure_points with expected values (here the two-pass values times off, in delay and
+    in transition) gives the two-pass run's values within 0.2 %."""
+    from pisublib.verify.unseen import CheckPoint, Measured, measure_points
+
+    scale = 1.0 if vdd == 1.2 else 25.0
+    points = [CheckPoint(0.15e-9 * scale, 7e-15), CheckPoint(0.9e-9 * scale, 9e-14)]
+    two = measure_points(NAND, "rise", points, Corner(vdd), paths.stdcell_spice(), TH, tmp_path / "two")
+    expected = [Measured(m.delay * off, m.transition * off, m.out_edge) for m in two]
+    one = measure_points(NAND, "rise", points, Corner(vdd), paths.stdcell_spice(), TH, tmp_path / "one", expected)
+    assert (tmp_path / "one" / "check_expected_try0.sp").is_file() and not (tmp_path / "one" / "check_try0.sp").exists()
+    for a, b in zip(two, one):
+        assert b.out_edge == a.out_edge
+        assert b.delay == pytest.approx(a.delay, rel=2e-3) and b.transition == pytest.approx(a.transition, rel=2e-3)
+
+
+def test_expected_values_come_from_the_first_group_the_run_drives(tmp_path):
+    from pisublib.characterize.arcs import states_of_group
+    from pisublib.liberty.library import Table, Timing
+    from pisublib.verify import unseen
+
+    import numpy as np
+
+    def table(kind, v):
+        return Table(kind, "T", "input_net_transition", "total_output_net_capacitance", np.array([1.0, 2.0]),
+                     np.array([1.0, 2.0]), np.array([[v, v], [v, v]]))
+
+    group = states_of_group("sg13g2_nand2_1", "!(A*B)", ["A", "B"], "Y", "A", "negative_unate", None)
+    timing = Timing("A", "negative_unate", "combinational",
+                    tables={"cell_fall": table("cell_fall", 3.0), "fall_transition": table("fall_transition", 4.0),
+                            "cell_rise": table("cell_rise", 5.0), "rise_transition": table("rise_transition", 6.0)})
+    check = unseen.GroupCheck("l", group, timing)
+    points = (unseen.CheckPoint(1.5, 1.5),)
+    (got,) = unseen.expected_values([check], (group.states[0], "rise", points))
+    assert (got.delay, got.transition, got.out_edge) == (3.0, 4.0, "fall")        # input rise -> output fall
+    with pytest.raises(unseen.CheckError, match="no group"):
+        unseen.expected_values([check], (group.states[0], "sideways", points))

@@ -184,10 +184,10 @@ def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, lis
     say(f"{data.name}: leave-out check")
     candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib")
     lib = read_library(candidate)
-    rows = unseen.unseen_comparisons(lib, cfg.mos, paths.stdcell_spice(),
-                                     header.thresholds(header.shipped_library()),
-                                     cfg.build / "runs" / "leave_out_check", cfg.jobs,
-                                     plan=positions.LEAVE_OUT, extras=False)
+    batch = unseen.Batch(lib, positions.LEAVE_OUT, False, cfg.build / "runs" / "leave_out_check", expected=True)
+    (measured,) = unseen.measure_batches([batch], cfg.mos, paths.stdcell_spice(),
+                                         header.thresholds(header.shipped_library()), cfg.jobs)
+    rows = unseen.compare_library(lib, measured, positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
     return without_arcs(data, set(missed)), [miss_record(r) for r in missed.values()]
 

@@ -164,7 +164,8 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
                           scale_dir(build) / "candidates" / f"{result.data.name}.lib")
         candidates[vdd] = read_library(cand)
     runs_dir = scale_dir(build) / "runs" / "leave_out_check"
-    batches = [unseen.Batch(candidates[vdd], plan, False, runs_dir / plan.name.replace(" ", "_").replace(",", ""))
+    batches = [unseen.Batch(candidates[vdd], plan, False, runs_dir / plan.name.replace(" ", "_").replace(",", ""),
+                            expected=True)
                for vdd in CHECK_SUPPLIES for plan in check_plans(vdd)]
     measured = iter(unseen.measure_batches(batches, mos, paths.stdcell_spice(), th, jobs))
     misses, checked = [], []

@@ -15,6 +15,11 @@ interpolated at the point) is held against the greatest measured value of its
 states there, and every state must give the predicted output edge. The
 specification's bound: worst error at most 5 % or 2 ps, whichever is larger.
 
+The gate's runs take nothing from the library under test: a first pass, its tail guessed from the
+supply, sets each point's window and step for the kept second. A leave-out check's runs (on a
+candidate the job itself wrote, to decide what it writes) run once, each point's window and step set
+from the candidate's own tables: a window too short for the run fails it and retries longer.
+
 The positions come from a fixed list (verify.positions): the gate's list on
 a written library, the leave-out check's list on a candidate. They cover the
 declared domain of each output: loads from its min_capacitance (when the
@@ -245,9 +250,14 @@ def _run_pass(arc: Arc, in_edge: str, points: list[CheckPoint], windows: list[Wi
 
 
 def measure_points(arc: Arc, in_edge: str, points: list[CheckPoint], corner: Corner, netlist: Path,
-                   th: Thresholds, run_dir: Path) -> list[Measured]:
+                   th: Thresholds, run_dir: Path, expected: list[Measured] | None = None) -> list[Measured]:
     """Two passes, neither taking anything from the library under test: the first, with a tail
-    guessed from the supply, sets each point's window and step for the second, which is kept."""
+    guessed from the supply, sets each point's window and step for the second, which is kept. With
+    expected (a leave-out check's runs: the candidate's own tables), one pass whose window and step
+    each point's expected value sets; a value far off makes the run fail and retry longer."""
+    if expected is not None:
+        windows = [second_window(p, m, in_edge, th) for p, m in zip(points, expected)]
+        return _run_pass(arc, in_edge, points, windows, corner, netlist, th, run_dir, "check_expected")
     first = _run_pass(arc, in_edge, points, first_windows(points, TAIL_SCALE * first_tail_guess(corner.vdd)),
                       corner, netlist, th, run_dir, "check")
     second = [second_window(p, m, in_edge, th) for p, m in zip(points, first)]
@@ -375,9 +385,22 @@ def compare_group(check: GroupCheck, measured: dict[tuple, list[Measured]], plan
     return rows
 
 
-def run_state(args: tuple[StateRun, Corner, Path, Thresholds, Path]) -> list[Measured]:
-    run, corner, netlist, th, run_dir = args
-    return measure_points(run.arc, run.in_edge, list(run.points), corner, netlist, th, run_dir)
+def run_state(args: tuple[StateRun, Corner, Path, Thresholds, Path, list[Measured] | None]) -> list[Measured]:
+    run, corner, netlist, th, run_dir, expected = args
+    return measure_points(run.arc, run.in_edge, list(run.points), corner, netlist, th, run_dir, expected)
+
+
+def expected_values(checks: list[GroupCheck], key: tuple) -> list[Measured]:
+    """A run's expected values: the tables of the first group it drives, at its points (windows only)."""
+    arc, in_edge, points = key
+    for check in checks:
+        for out_edge in check.out_edges():
+            if (arc, in_edge) in check.group.drivers(out_edge):
+                d, t = check.timing.tables.get(f"cell_{out_edge}"), check.timing.tables.get(f"{out_edge}_transition")
+                if d is not None and t is not None:
+                    return [Measured(d.interpolate(p.slew, p.load), t.interpolate(p.slew, p.load), out_edge)
+                            for p in points]
+    raise CheckError(f"{arc.label} input {in_edge}: no group with both tables to set its windows from")
 
 
 def library_corner(lib: Library, mos: str) -> Corner:
@@ -391,11 +414,13 @@ Measurements = dict[tuple, list[Measured]]     # (state, input edge, points) -> 
 
 @dataclass(frozen=True)
 class Batch:
-    """One library's direct runs at one position list, in a work folder of its own."""
+    """One library's direct runs at one position list, in a work folder of its own; expected: each run
+    takes its window from the library's own tables, in one pass (a leave-out check's candidate only)."""
     lib: Library
     plan: pos.PositionList
     extras: bool
     work_dir: Path
+    expected: bool = False
 
 
 def measure_batches(batches: list[Batch], mos: str, netlist: Path, th: Thresholds, jobs: int) -> list[Measurements]:
@@ -404,10 +429,11 @@ def measure_batches(batches: list[Batch], mos: str, netlist: Path, th: Threshold
     args, owner = [], []
     for b, batch in enumerate(batches):
         corner = library_corner(batch.lib, mos)
-        runs = state_runs(group_checks(batch.lib), batch.plan, batch.extras)
+        checks = group_checks(batch.lib)
+        runs = state_runs(checks, batch.plan, batch.extras)
         for k, (key, r) in enumerate(runs.items()):
             where = batch.work_dir / batch.lib.name / f"{r.arc.cell}_{r.arc.tag}_{r.in_edge}_{k}"
-            args.append((r, corner, netlist, th, where))
+            args.append((r, corner, netlist, th, where, expected_values(checks, key) if batch.expected else None))
             owner.append((b, key))
     order = sorted(range(len(args)), key=lambda i: -len(args[i][0].points))
     if jobs <= 1:
