@@ -223,7 +223,7 @@ def test_a_dead_unit_fails_naming_arc_edge_and_point_and_keeps_its_deck(tmp_path
     task = T.SweepTask(dead, "rise", Corner(1.2), ((1e-10, 1e-15), (1e-10, 2e-15), (2e-10, 1e-15)), net, TH,
                        tmp_path / "dead")
     with pytest.raises(CharacterisationError,
-                       match=r"sg13g2_nand2_1/A->Y input rise at 1p20V: point \(transition [12]e-10 s, load [12]e-15 F\) "
+                       match=r"sg13g2_nand2_1/A->Y \(!B\) input rise at 1p20V: point \(transition [12]e-10 s, load [12]e-15 F\) "
                              r"not measured.*deck kept in ") as failed:
         T.run_split([task], jobs, least=2, spread=FIXED, probe=stand_in_probe)
     folder = Path(str(failed.value).split("deck kept in ")[1])
@@ -238,6 +238,6 @@ def test_an_ngspice_error_in_a_unit_names_arc_edge_points_and_folder(tmp_path):
                        tmp_path / "no_such_netlist.spice", TH, tmp_path / "t")
     unit = T.Unit(task, sub, 0, (Point(1e-10, 1e-15, 1e-9), Point(2e-10, 3e-15, 1e-9)))
     with pytest.raises(CharacterisationError,
-                       match=r"sg13g2_nand2_1/A->Y input fall at 1p20V: points \(transition 1e-10 s, load 1e-15 F\), "
+                       match=r"sg13g2_nand2_1/A->Y \(B\) input fall at 1p20V: points \(transition 1e-10 s, load 1e-15 F\), "
                              r"\(transition 2e-10 s, load 3e-15 F\) failed: SimError: .*deck kept in .*points_000_001"):
         T.run_unit(unit)
