@@ -35,3 +35,41 @@ def test_the_title_names_every_written_cell_once_in_library_order(libraries, wor
 def test_no_written_cell_is_an_error():
     with pytest.raises(ReportError, match="no cell"):
         cells_in_words([{"cells": []}, {"cells": []}])
+
+
+def _usage(tmp_path, **changes):
+    import json
+
+    row = dict(label="total", wall_seconds=100.0, cpu_seconds=720.0, share=0.9, cores=8, machine_busy_share=0.92)
+    record = dict(date="2026-12-18 00:00 UTC", cells=["a", "b"], jobs=8,
+                  supplies=[dict(row, label="lib_1p20V")], total=row)
+    record.update(changes)
+    (tmp_path / "results").mkdir(exist_ok=True)
+    (tmp_path / "results" / "characterise_usage.json").write_text(json.dumps(record))
+
+
+def test_the_cpu_share_section_gives_each_supply_and_the_total(tmp_path):
+    from pisublib.report import usage_section
+
+    _usage(tmp_path)
+    section = usage_section(tmp_path)
+    assert section["title"] == "CPU share of the characterise step"
+    assert "| lib_1p20V | 100 | 720 | 90 % of 8 | 92 % |" in section["text"]
+    assert "| total | 100 | 720 | 90 % of 8 | 92 % |" in section["text"]
+
+
+def test_a_missing_or_garbled_usage_record_is_an_error(tmp_path):
+    import pytest
+
+    from pisublib.report import ReportError, usage_section
+
+    with pytest.raises(ReportError, match="missing"):
+        usage_section(tmp_path)
+    _usage(tmp_path)
+    import json
+    path = tmp_path / "results" / "characterise_usage.json"
+    record = json.loads(path.read_text())
+    del record["total"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ReportError, match="total"):
+        usage_section(tmp_path)

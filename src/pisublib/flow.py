@@ -72,9 +72,6 @@ class CornerRun:
     reused: int = 0                    # points of the final tables taken from the refinement's runs
     groups: list = field(default_factory=list)   # every timing group of the cells (characterize.arcs.TimingArc)
 
-    def grid_of(self, cell: str) -> Grid:
-        return next(f.refinement.grid for f in self.families if cell in f.cells)
-
 
 def family_name(loads: tuple[float, ...], template_loads: tuple[float, ...]) -> str:
     """'' for the shipped template's own loads; otherwise the largest load in pF, e.g. '2p4pF'."""

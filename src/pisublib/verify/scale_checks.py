@@ -88,11 +88,6 @@ class SupplyGate:
     rows: list
 
 
-def gate_supply(vdd: float, lib_path: Path, expected, left_out, work: Path, jobs: int) -> SupplyGate:
-    verdict, rows = unseen.check_library(lib_path, work / f"{vdd:g}V", jobs, expected=expected, left_out=left_out)
-    return SupplyGate(vdd, verdict, rows)
-
-
 def judge_supplies(gates: list[SupplyGate]) -> tuple[bool, list[str]]:
     """Every supply passes; the failing supplies named."""
     if not gates:

@@ -317,15 +317,6 @@ def group_checks(lib: Library) -> list[GroupCheck]:
     return checks
 
 
-def predicted_edge(timing: Timing, in_edge: str, where: str) -> str:
-    """The output edge a unate timing_sense gives an input edge (a non_unate one gives none)."""
-    if timing.timing_sense == "positive_unate":
-        return in_edge
-    if timing.timing_sense == "negative_unate":
-        return "fall" if in_edge == "rise" else "rise"
-    raise CheckError(f"{where}: timing_sense {timing.timing_sense!r} gives no output edge")
-
-
 def library_arcs(lib: Library, netlist: Path | None = None) -> set[ArcKey]:
     """(cell, pin, when, output edge) of every timing group that the cells' functions and the
     transistor netlist give (characterize.arcs grouping, the drive networks read from the netlist)."""
