@@ -50,7 +50,8 @@ def time_characterise(result, vdd: float, work: Path, jobs: int) -> dict:
     plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner,
                        paths.stdcell_spice(), work) for c in cells]
     w0 = time.perf_counter()
-    _, results = characterise(plans, corner, result.grid, paths.stdcell_spice(), header.thresholds(lib),
+    grids = {c.cell: c.grid for c in result.cells if c.cell in cells}
+    _, results = characterise(plans, corner, grids, paths.stdcell_spice(), header.thresholds(lib),
                               work / "final", jobs)
     return dict(cells=cells, points=sum(len(r.points) for r in results),
                 cpu_seconds=sum(r.cost.cpu_seconds for r in results), wall_seconds=time.perf_counter() - w0)
