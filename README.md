@@ -188,9 +188,9 @@ units of a few points, each unit in ngspice processes and a run folder of its ow
 pool runs every probe and unit of a step (`characterize/tasks.py`). `pisublib characterise` writes
 its CPU share (CPU seconds of the step and its child processes over wall seconds times
 `os.cpu_count()`, per supply and in total, and the share other processes took meanwhile) to
-`build/results/characterise_usage.json`, and `make bench` prints it (goal at least 85 %): on 8
-vCPUs with the 3 cells and other processes below 1 %, 66 % before the work units and 91 % after
-(wall 180 s and 147 s). Every ngspice run sets
+`build/results/characterise_usage.json`, `make bench` prints it and the report gives it (goal at
+least 85 %): in the run of `reports/spine.md`, the seven cells at both supplies took 451 s of wall
+and 92 % of 8 cores. Every ngspice run sets
 `PDK=ihp-sg13g2`, has the kit's `.spiceinit` beside its deck, loads `cornerMOSlv.lib` with the
 corner's section, runs one thread, and stops each transient after a fixed count of time points
 (`sim/ngspice.py`, STEP_LIMIT; a run that reaches it fails). The decks read that count from the
