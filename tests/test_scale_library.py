@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pisublib import flow
+from pisublib.characterize import families
 from pisublib.characterize.arcs import states_of_group
 from pisublib.characterize.corner import Corner
 from pisublib.kit import header
@@ -105,7 +105,7 @@ def test_each_familys_template_holds_every_shipped_index_value(scaled, records, 
             own_loads = header.cell_loads(shipped, cell.name)
             for c in own_loads:
                 assert np.min(np.abs(loads / c - 1)) < 1e-9, (vdd, cell.name, c)
-            family = flow.family_name(own_loads, shipped_loads)
+            family = families.family_name(own_loads, shipped_loads)
             assert tpl.name.endswith(f"_{Corner(vdd).label}" + (f"_{family}" if family else "")), (tpl.name, family)
             for pin in cell.pins.values():
                 for t in pin.timings:

@@ -14,24 +14,23 @@ from __future__ import annotations
 import json
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from pisublib.characterize.corner import Corner
-from pisublib.characterize.domain import Domain, measure_domain, with_floors
-from pisublib.characterize.grid import Grid, SlewFactor, derive_slew_factor, scaled_grid
+from pisublib.characterize.domain import measure_domain, with_floors
+from pisublib.characterize.families import base_grid, families_for
+from pisublib.characterize.grid import SlewFactor, derive_slew_factor
 from pisublib.characterize.library import CellPlan, characterise, plan_cell
-from pisublib.characterize.record import corner_record
-from pisublib.characterize.refine import Refinement, refine_grids
-from pisublib.characterize.tasks import SweepResult
+from pisublib.characterize.record import CornerRun, corner_record
+from pisublib.characterize.refine import refine_grids
 from pisublib.kit import header, paths
 from pisublib.kit.lef import cell_area
 from pisublib.liberty.build import build_library
-from pisublib.liberty.data import LibraryData
+from pisublib.liberty.data import LibraryData, without_arcs
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import write_file, write_split
 from pisublib.verify import positions, unseen
-from pisublib.liberty.data import without_arcs
 
 DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1",
                  "sg13g2_xor2_1", "sg13g2_buf_8")
@@ -50,58 +49,6 @@ class JobConfig:
     netlist: Path | None = None        # the netlist to characterise; default the kit's
 
 
-@dataclass
-class Family:
-    """Cells that share the shipped load index, and so one template: its grids and refinement."""
-    name: str                          # '' for the shipped delay template's loads, else e.g. '2p4pF'
-    cells: list[str]
-    base: Grid
-    refinement: Refinement | None = None
-
-
-@dataclass
-class CornerRun:
-    """Everything one supply's characterisation made, before the leave-out check."""
-    corner: Corner
-    netlist: Path
-    data: LibraryData
-    results: list[SweepResult]
-    families: list[Family]
-    domain: Domain
-    factor: SlewFactor | None
-    reused: int = 0                    # points of the final tables taken from the refinement's runs
-    groups: list = field(default_factory=list)   # every timing group of the cells (characterize.arcs.TimingArc)
-
-
-def family_name(loads: tuple[float, ...], template_loads: tuple[float, ...]) -> str:
-    """'' for the shipped template's own loads; otherwise the largest load in pF, e.g. '2p4pF'."""
-    if len(loads) == len(template_loads) and all(abs(a - b) <= 1e-9 * b for a, b in zip(loads, template_loads)):
-        return ""
-    return f"{loads[-1] * 1e12:g}".replace(".", "p") + "pF"
-
-
-def base_families(cells: tuple[str, ...]) -> list[Family]:
-    """The shipped grids of the cells, by family: the delay template's input transitions, and each
-    cell's load index as its shipped tables give it (header.cell_loads)."""
-    lib = header.shipped_library()
-    tpl = header.delay_template(lib)
-    slews = tuple(float(x) for x in tpl.index_1)
-    template_loads = tuple(float(x) for x in tpl.index_2)
-    families: dict[tuple[float, ...], Family] = {}
-    for cell in cells:
-        loads = header.cell_loads(lib, cell)
-        fam = families.setdefault(loads, Family(family_name(loads, template_loads), [],
-                                                Grid(tpl.name, slews, loads)))
-        fam.cells.append(cell)
-    return list(families.values())
-
-
-def base_grid() -> Grid:
-    """The shipped delay template's grid (the family of the small cells at the nominal supply)."""
-    tpl = header.delay_template(header.shipped_library())
-    return Grid(tpl.name, tuple(float(x) for x in tpl.index_1), tuple(float(x) for x in tpl.index_2))
-
-
 def slew_factor_for(corner: Corner, cfg: JobConfig, netlist: Path) -> SlewFactor | None:
     if abs(corner.vdd - NOMINAL_VDD) < 1e-9:
         return None
@@ -110,15 +57,6 @@ def slew_factor_for(corner: Corner, cfg: JobConfig, netlist: Path) -> SlewFactor
     nominal = Corner(NOMINAL_VDD, cfg.mos, cfg.temperature)
     return derive_slew_factor(corner, nominal, netlist, inv.function, base_grid(), header.thresholds(lib),
                               cfg.build / "runs" / "slew_factor")
-
-
-def families_for(corner: Corner, cfg: JobConfig, factor: SlewFactor | None) -> list[Family]:
-    families = base_families(cfg.cells)
-    if factor is None:
-        return families
-    for f in families:
-        f.base = scaled_grid(f.base, factor, f"TIMING_DELAY_7x7_{corner.label}")
-    return families
 
 
 def library_comment(corner: Corner, factor: SlewFactor | None) -> str:
@@ -140,7 +78,7 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     lib = header.shipped_library()
     th = header.thresholds(lib)
     factor = slew_factor_for(corner, cfg, netlist)
-    families = families_for(corner, cfg, factor)
+    families = families_for(corner, cfg.cells, factor)
     run_dir = cfg.build / "runs" / corner.label
     plans: list[CellPlan] = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c),
                                        corner, netlist, run_dir) for c in cfg.cells]

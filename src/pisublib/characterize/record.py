@@ -9,16 +9,31 @@ the arcs that the leave-out check left out.
 """
 from __future__ import annotations
 
-from dataclasses import asdict
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
-from typing import TYPE_CHECKING
 
+from pisublib.characterize.corner import Corner
+from pisublib.characterize.domain import Domain
+from pisublib.characterize.families import Family
+from pisublib.characterize.grid import SlewFactor
 from pisublib.characterize.refine import Insertion, Miss, Refinement
 from pisublib.characterize.sweep import Cost
+from pisublib.characterize.tasks import SweepResult
+from pisublib.liberty.data import LibraryData
 
-if TYPE_CHECKING:
-    from pisublib.flow import CornerRun, Family
-    from pisublib.liberty.data import LibraryData
+
+@dataclass
+class CornerRun:
+    """Everything one supply's characterisation made, before the leave-out check."""
+    corner: Corner
+    netlist: Path
+    data: LibraryData
+    results: list[SweepResult]
+    families: list[Family]
+    domain: Domain
+    factor: SlewFactor | None
+    reused: int = 0                    # points of the final tables taken from the refinement's runs
+    groups: list = field(default_factory=list)   # every timing group of the cells (characterize.arcs.TimingArc)
 
 
 def cost_record(cost: Cost, points: int) -> dict:
@@ -61,7 +76,7 @@ def _sum(costs: list[Cost]) -> Cost:
     return total
 
 
-def family_costs(f: "Family") -> dict:
+def family_costs(f: Family) -> dict:
     """ngspice cost of one family's refinement. 'shipped_grid' is round 1's node sweep: the shipped (or
     scaled) grid run alone, as a characterisation without refinement would run it."""
     rounds = f.refinement.rounds
@@ -70,7 +85,7 @@ def family_costs(f: "Family") -> dict:
                 refinement=cost_record(refine, sum(r.node_runs + r.training_runs for r in rounds)))
 
 
-def costs_record(run: "CornerRun") -> dict:
+def costs_record(run: CornerRun) -> dict:
     """ngspice cost of each phase, over every family."""
     fams = [family_costs(f) for f in run.families]
     final = _sum([r.cost for r in run.results])
@@ -87,31 +102,31 @@ def costs_record(run: "CornerRun") -> dict:
                                  taken_from_refinement=run.reused))
 
 
-def family_record(f: "Family") -> dict:
+def family_record(f: Family) -> dict:
     return dict(name=f.name, cells=list(f.cells), base_grid=asdict(f.base), grid=asdict(f.refinement.grid),
                 refinement=refinement_record(f.refinement), costs=family_costs(f))
 
 
-def domain_record(run: "CornerRun") -> dict:
+def domain_record(run: CornerRun) -> dict:
     probes = [dict(cell=p.cell, pin=p.pin, state=p.state, in_edge=p.in_edge, slew=p.slew, loads=list(p.loads),
                    delays=list(p.delays)) for p in run.domain.probes]
     return dict(floors=run.domain.floors, probes=probes)
 
 
-def sweeps_record(run: "CornerRun") -> list[dict]:
+def sweeps_record(run: CornerRun) -> list[dict]:
     return [dict(cell=r.task.arc.cell, pin=r.task.arc.pin, output=r.task.arc.output, sense=r.task.arc.sense,
                  side=dict(r.task.arc.side), in_edge=r.task.in_edge, points=[asdict(p) for p in r.points])
             for r in run.results]
 
 
-def group_records(data: "LibraryData") -> list[dict]:
+def group_records(data: LibraryData) -> list[dict]:
     """Every timing group the candidate library holds: its pin, when, sense and output edges."""
     return [dict(cell=c.name, pin=a.related_pin, when=a.when or "", sense=a.timing_sense,
                  out_edges=[e for e in ("rise", "fall") if f"cell_{e}" in a.tables])
             for c in data.cells for p in c.pins for a in p.arcs]
 
 
-def state_spread(run: "CornerRun") -> list[dict]:
+def state_spread(run: CornerRun) -> list[dict]:
     """For each unconditioned group over several states of one sense (no when groups beside it):
     the greatest relative difference between its states' values at one node, per quantity (the
     states it writes the worst of); nodes where a state's value is not positive (delays that change
@@ -136,7 +151,7 @@ def state_spread(run: "CornerRun") -> list[dict]:
     return out
 
 
-def corner_record(run: "CornerRun", left_out: list[dict], reference_netlist: Path) -> dict:
+def corner_record(run: CornerRun, left_out: list[dict], reference_netlist: Path) -> dict:
     """arcs: (cell, pin, when, output edge) of every timing group and output edge characterised."""
     factor = run.factor
     slew = None if factor is None else dict(
