@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 from pisublib import flow
+from pisublib.progress import set_quiet
+
+QUIET_HELP = "no progress bars or step lines on stderr (results and errors are still printed)"
 
 
 def _characterise(args) -> int:
@@ -253,6 +256,7 @@ def _add_scale_commands(sub) -> None:
     s.add_argument("--out", required=True, metavar="DIR")
     s.add_argument("--left-out", metavar="FILE", help="the leave-out check's list (pisublib scale-check)")
     s.add_argument("--netlist", help="a copy of the kit netlist to read the cells' transistors from")
+    s.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     s.set_defaults(func=_scale)
     r = sub.add_parser("references", help="characterise scale's reference libraries below threshold")
     r.add_argument("--build", default="build")
@@ -260,12 +264,14 @@ def _add_scale_commands(sub) -> None:
     r.add_argument("--corner", default="mos_tt")
     r.add_argument("--temperature", type=float, default=25.0)
     r.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    r.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     r.set_defaults(func=_references)
     k = sub.add_parser("scale-check", help="scale's leave-out check: direct runs at its check supplies")
     k.add_argument("--build", default="build")
     k.add_argument("--corner", default="mos_tt")
     k.add_argument("--temperature", type=float, default=25.0)
     k.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    k.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     k.set_defaults(func=_scale_check)
 
 
@@ -280,6 +286,7 @@ def _add_commands(sub) -> None:
     x.add_argument("--work", default="build/extract/runs", metavar="DIR", help="run folders of the sweeps")
     x.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
     x.add_argument("--netlist", help="a copy of the kit netlist to read the device sizes from")
+    x.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     x.set_defaults(func=_extract)
     raw = argparse.RawDescriptionHelpFormatter
     s = sub.add_parser("subset", help="keep the header and the named cells of a library",
@@ -315,10 +322,12 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--build", default="build")
     c.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
     c.add_argument("--netlist", help="a copy of the kit netlist to characterise instead of the kit's")
+    c.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     c.set_defaults(func=_characterise)
     k = sub.add_parser("check", help="run every gate on the written libraries")
     k.add_argument("--build", default="build")
     k.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    k.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     k.set_defaults(func=_check)
     r = sub.add_parser("report", help="write the short report of a checked build")
     r.add_argument("--build", default="build")
@@ -336,6 +345,7 @@ def parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
+    set_quiet(getattr(args, "quiet", False))
     return args.func(args)
 
 

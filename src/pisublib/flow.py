@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import json
 import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,6 +29,7 @@ from pisublib.liberty.build import build_library
 from pisublib.liberty.data import LibraryData, without_arcs
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import write_file, write_split
+from pisublib.progress import step
 from pisublib.verify import positions, unseen
 
 DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1",
@@ -84,27 +84,22 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
                                        corner, netlist, run_dir) for c in cfg.cells]
     arcs = [a for p in plans for a in p.arcs]
     base_of = {c: f.base for f in families for c in f.cells}
-    say(f"{corner.label}: {len(cfg.cells)} cells, {len(arcs)} states; domain probe")
+    step(f"{corner.label}: {len(cfg.cells)} cells, {len(arcs)} states; domain probe")
     domain = measure_domain(arcs, corner, base_of, netlist, th, run_dir / "domain", cfg.jobs)
     floored = {f.name: (with_floors(f.base, {c: v for c, v in domain.floors.items() if c in f.cells}),
                         [a for a in arcs if a.cell in f.cells]) for f in families}
-    say(f"{corner.label}: index-grid refinement")
+    step(f"{corner.label}: index-grid refinement")
     refined = refine_grids(floored, corner, netlist, th, run_dir / "refine", cfg.jobs, domain.floors)
     for f in families:
         f.refinement = refined[f.name]
     grids = {c: f.refinement.grid for f in families for c in f.cells}
     known = {k: v for f in families for k, v in f.refinement.runs.items()}
-    say(f"{corner.label}: final tables")
+    step(f"{corner.label}: final tables")
     data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs,
                                  library_comment(corner, factor), domain.floors, known)
     reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
     return CornerRun(corner, netlist, data, results, families, domain, factor, reused,
                      [g for p in plans for g in p.groups])
-
-
-def say(text: str) -> None:
-    """A long step's progress, on stderr."""
-    print(text, file=sys.stderr, flush=True)
 
 
 def write_library(data: LibraryData, path: Path) -> Path:
@@ -116,7 +111,7 @@ def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, lis
     """Direct runs of the kit netlist at the leave-out list's positions on the candidate library;
     each arc (cell, pin, when, output edge) with a miss is left out. Returns the kept data and the
     misses."""
-    say(f"{data.name}: leave-out check")
+    step(f"{data.name}: leave-out check")
     candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib")
     lib = read_library(candidate)
     batch = unseen.Batch(lib, positions.LEAVE_OUT, False, cfg.build / "runs" / "leave_out_check", expected=True)

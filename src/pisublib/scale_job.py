@@ -32,6 +32,7 @@ from pisublib.liberty.build import build_library
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import replace_split, write_file
 from pisublib.models import scale, scaled_library
+from pisublib.progress import step
 from pisublib.verify import positions, unseen
 
 REFERENCE_SUPPLIES = (0.20, 0.30)
@@ -120,6 +121,7 @@ def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: f
         factor = scale.slew_factor(model, vdd, REFERENCE_TOP)
         grids = {c: reference_grid(bases[c], corner, factor) for c in cells}
         run_dir = scale_dir(build) / "runs" / "references" / corner.label
+        step(f"references: {corner.label}, {len(cells)} cells")
         plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner, netlist, run_dir)
                  for c in cells]
         known = recorded_points(build, corner) if vdd == REFERENCE_TOP and factor == 1.0 else {}
@@ -157,6 +159,7 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
     model, params, params_path, nominal, refs = load_inputs(build, mos, temperature)
     th = header.thresholds(header.shipped_library())
     cells, candidates = [], {}
+    step(f"scale's leave-out check: candidates at {', '.join(f'{v:g}' for v in CHECK_SUPPLIES)} V")
     for vdd in CHECK_SUPPLIES:
         result = scaled_library.scale_library(model, params, params_path, nominal, refs, vdd, th)
         cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor_index is None]
@@ -164,6 +167,7 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
                           scale_dir(build) / "candidates" / f"{result.data.name}.lib")
         candidates[vdd] = read_library(cand)
     runs_dir = scale_dir(build) / "runs" / "leave_out_check"
+    step("scale's leave-out check: direct runs")
     batches = [unseen.Batch(candidates[vdd], plan, False, runs_dir / plan.name.replace(" ", "_").replace(",", ""),
                             expected=True)
                for vdd in CHECK_SUPPLIES for plan in check_plans(vdd)]

@@ -37,7 +37,6 @@ least of 10 points a little below 4 or 6.
 from __future__ import annotations
 
 import math
-import sys
 from concurrent.futures import FIRST_COMPLETED, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,6 +48,7 @@ from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid
 from pisublib.characterize.sweep import CharacterisationError, Cost, Point, PointResult, sweep_arc
 from pisublib.kit.netlist import Subckt, read_subckt
+from pisublib.progress import bar
 
 MIN_UNIT_POINTS = 10
 
@@ -181,7 +181,8 @@ class Assembly:
                              f"(least {least}, spread {spread})")
         self.tasks, self.least, self.spread = tasks, least, spread
         self.left = self.total = sum(len(t.points) for t in tasks)
-        self.done, self.tenths = 0, 0
+        self.done, self.units_done = 0, 0
+        self.meter = None                # the call's progress bar (progress.bar), while it runs
         self.probes: dict[int, Probe] = {}
         self.first: dict[int, list[Point]] = {}
         self.next: dict[int, int] = {}
@@ -190,6 +191,7 @@ class Assembly:
     def probed(self, index: int, probe: Probe) -> None:
         self.probes[index], self.first[index] = probe, first_pass(self.tasks[index], probe)
         self.next[index], self.units[index] = 0, {}
+        self.progress(0)
 
     def cut(self) -> tuple[int, Unit] | None:
         """The next unit and its task's index, or None while no probed task has points left."""
@@ -208,16 +210,16 @@ class Assembly:
                                         f"{len(done[0])} results for {len(unit.points)} points")
         self.units[index][unit.start] = done
         self.done += len(unit.points)
-        self.progress()
+        self.units_done += 1
+        self.progress(len(unit.points))
 
-    def progress(self) -> None:
-        """A line on stderr each tenth of the call's points swept (a long step shows its progress)."""
-        tenths = self.done * 10 // max(self.total, 1)
-        if tenths > self.tenths:
-            self.tenths = tenths
-            corners = sorted({t.corner.label for t in self.tasks})
-            print(f"  sweeps at {', '.join(corners)}: {self.done} of {self.total} points "
-                  f"({len(self.tasks)} arc and edge tasks)", file=sys.stderr, flush=True)
+    def progress(self, points: int) -> None:
+        """The bar: points swept of the call's total, with the probes and units (pool items, each one
+        or two ngspice processes) ended so far."""
+        if self.meter is not None:
+            self.meter.set_postfix_str(f"probes {len(self.probes)}/{len(self.tasks)}, units {self.units_done}",
+                                       refresh=False)
+            self.meter.update(points)
 
     def result(self, index: int) -> SweepResult:
         task = self.tasks[index]
@@ -280,7 +282,9 @@ def run_split(tasks: list[SweepTask], jobs: int, least: int = MIN_UNIT_POINTS, s
             raise ValueError(f"{task.arc.label} input {task.in_edge}: a sweep task with no points")
     book = Assembly(tasks, least, max(jobs, 1) if spread is None else spread)
     if tasks:
-        (_in_order if jobs <= 1 else _in_pool)(tasks, jobs, book, probe, sweep)
+        corners = ", ".join(sorted({t.corner.label for t in tasks}))
+        with bar(book.total, f"sweeps at {corners}", "point") as book.meter:
+            (_in_order if jobs <= 1 else _in_pool)(tasks, jobs, book, probe, sweep)
     return book.results()
 
 

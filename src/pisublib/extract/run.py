@@ -7,6 +7,7 @@ from pathlib import Path
 
 from pisublib.characterize.corner import MOS_CORNERS, Corner
 from pisublib.kit import paths
+from pisublib.progress import bar
 
 from .devices import extraction_devices
 from .extraction import CornerExtraction, extract_corner
@@ -28,6 +29,11 @@ def _extract_one(args: tuple[Corner, Path, Path]) -> CornerExtraction:
     return extract_corner(corner, extraction_devices(netlist), work / corner.mos)
 
 
+def _counted(extraction: CornerExtraction, meter) -> CornerExtraction:
+    meter.update(1)
+    return extraction
+
+
 def extract(corner_names: list[str], temperature: float, out_dir: Path, work_dir: Path, jobs: int,
             netlist: Path | None = None) -> list[tuple[CornerExtraction, Path]]:
     corners = corners_of(corner_names, temperature)
@@ -35,11 +41,12 @@ def extract(corner_names: list[str], temperature: float, out_dir: Path, work_dir
     extraction_devices(netlist)                     # a netlist it cannot read fails before any run
     args = [(c, netlist, Path(work_dir).resolve()) for c in corners]
     workers = max(1, min(jobs, len(args)))
-    if workers == 1:
-        results = [_extract_one(a) for a in args]
-    else:
-        with ProcessPoolExecutor(workers) as pool:
-            results = list(pool.map(_extract_one, args))
+    with bar(len(args), "extract: corners swept and fitted", "corner") as meter:
+        if workers == 1:
+            results = [_counted(_extract_one(a), meter) for a in args]
+        else:
+            with ProcessPoolExecutor(workers) as pool:
+                results = [_counted(r, meter) for r in pool.map(_extract_one, args)]
     return [(ex, write_params(ex, Path(out_dir))) for ex in results]
 
 

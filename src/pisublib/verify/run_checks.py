@@ -8,11 +8,13 @@ from __future__ import annotations
 import json
 import traceback
 from dataclasses import asdict, dataclass, field
+from functools import partial
 from pathlib import Path
 from typing import Callable
 
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
+from pisublib.progress import bar, step
 from pisublib.verify.gates import worst
 from pisublib.verify import entry_types, kit_median, layout, sta, timed_paths, unseen, yosys
 
@@ -368,25 +370,45 @@ def other_reads_check(build: Path, work: Path) -> GateResult:
                       dict(libraries=[str(p) for p in libs]))
 
 
-def run_checks(build: Path, jobs: int) -> list[GateResult]:
+Planned = tuple[str, Callable[[], list[GateResult]]]
+
+
+def _one(gate: str, subject: str, body: Callable[[], GateResult]) -> Planned:
+    return f"{gate} [{subject}]", lambda: [guarded(gate, subject, body)]
+
+
+def planned_checks(build: Path, jobs: int) -> list[Planned]:
+    """Every check in the order it runs: its name and a call that gives its results."""
     work = build / "runs" / "checks"
     libs = library_paths(build)
-    results = []
+    plan: list[Planned] = []
     for label, lib in libs.items():
-        results.append(guarded("lint", label, lambda: lint_check(label, lib)))
-        results.append(guarded("unseen points", label, lambda: unseen_check(label, lib, build, work, jobs)))
-        results.append(guarded("entry types", label, lambda: entry_types_check(label, lib, work)))
-        results.append(guarded("OpenSTA reads Liberty and SDF", label, lambda: sta_reads_check(label, lib, work)))
-        results.append(guarded("Yosys maps the adder, proved equal to the RTL", label,
-                               lambda: yosys_check(label, lib, work)))
-    results.append(guarded("timed paths", "both supplies", lambda: timed_paths_check(libs, work)))
-    results.append(guarded("kit median", "1p20V", lambda: kit_median_check(libs["1p20V"])))
-    results.append(guarded("layout vs netlist", "kit GDS", lambda: layout_check(libs, build, work)))
-    results.append(guarded("device playback", "five corners", lambda: device_playback_check(build)))
-    results.append(guarded("stack nodes (reported, not gated)", "mos_tt", lambda: stack_nodes_check(build, work)))
-    results += guarded_pair(("parameter checks", "corner order"), "five corners",
-                            lambda: parameter_checks(build, work))
-    results += scale_results(build, work, jobs)
+        plan += [_one("lint", label, partial(lint_check, label, lib)),
+                 _one("unseen points", label, partial(unseen_check, label, lib, build, work, jobs)),
+                 _one("entry types", label, partial(entry_types_check, label, lib, work)),
+                 _one("OpenSTA reads Liberty and SDF", label, partial(sta_reads_check, label, lib, work)),
+                 _one("Yosys maps the adder, proved equal to the RTL", label, partial(yosys_check, label, lib, work))]
+    plan += [_one("timed paths", "both supplies", partial(timed_paths_check, libs, work)),
+             _one("kit median", "1p20V", partial(kit_median_check, libs["1p20V"])),
+             _one("layout vs netlist", "kit GDS", partial(layout_check, libs, build, work)),
+             _one("device playback", "five corners", partial(device_playback_check, build)),
+             _one("stack nodes (reported, not gated)", "mos_tt", partial(stack_nodes_check, build, work)),
+             ("parameter checks and corner order [five corners]",
+              partial(guarded_pair, ("parameter checks", "corner order"), "five corners",
+                      partial(parameter_checks, build, work))),
+             ("scale's checks [0.22, 0.25, 0.28 V]", partial(scale_results, build, work, jobs))]
+    return plan
+
+
+def run_checks(build: Path, jobs: int) -> list[GateResult]:
+    """Every check, in turn, with a progress bar over them (each check's own runs have theirs)."""
+    plan = planned_checks(build, jobs)
+    results: list[GateResult] = []
+    with bar(len(plan), "checks", "check") as meter:
+        for name, call in plan:
+            step(f"check: {name}")
+            results += call()
+            meter.update(1)
     return results
 
 

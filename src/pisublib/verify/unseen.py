@@ -48,6 +48,7 @@ from pisublib.kit.functions import FunctionError
 from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Library, Timing
 from pisublib.liberty.reader import read_library
+from pisublib.progress import bar
 from pisublib.sim.ngspice import SimError, run_deck
 from pisublib.verify import positions as pos
 from pisublib.verify.gates import Verdict, judge, worst
@@ -414,6 +415,11 @@ class Batch:
     expected: bool = False
 
 
+def _counted(measured, meter):
+    meter.update(1)
+    return measured
+
+
 def measure_batches(batches: list[Batch], mos: str, netlist: Path, th: Thresholds, jobs: int) -> list[Measurements]:
     """The direct runs of every batch in one process pool (the runs of more points first), each
     state and input edge run once a batch; one Measurements a batch, in order."""
@@ -427,11 +433,13 @@ def measure_batches(batches: list[Batch], mos: str, netlist: Path, th: Threshold
             args.append((r, corner, netlist, th, where, expected_values(checks, key) if batch.expected else None))
             owner.append((b, key))
     order = sorted(range(len(args)), key=lambda i: -len(args[i][0].points))
-    if jobs <= 1:
-        done = [run_state(args[i]) for i in order]
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            done = list(pool.map(run_state, [args[i] for i in order]))
+    names = ", ".join(dict.fromkeys(b.lib.name for b in batches))
+    with bar(len(order), f"direct runs of {names}", "run") as meter:
+        if jobs <= 1:
+            done = [_counted(run_state(args[i]), meter) for i in order]
+        else:
+            with ProcessPoolExecutor(max_workers=jobs) as pool:
+                done = [_counted(m, meter) for m in pool.map(run_state, [args[i] for i in order])]
     out: list[Measurements] = [{} for _ in batches]
     for i, measured in zip(order, done):
         b, key = owner[i]

@@ -31,6 +31,12 @@ cell, a footer) and merges them with `cat` into `build/lib/<library>.lib`; the r
 `build/reports/spine.md`. `.ci/run` runs `make test` and prints the unmet list
 (`.venv/bin/python -m pisublib.cli unmet`).
 
+The long steps (characterise, extract, references, scale-check, scale, check) say on stderr what
+they start and draw a tqdm bar of each pool of runs: what is done of its total (swept points,
+direct runs, corners, checks), the time elapsed and tqdm's estimate of the time left. On a terminal
+the bar redraws once a second; in a log it writes a line every 30 s and nothing for a pool that ends
+sooner, so CI logs stay short. `--quiet` on any of these commands turns bars and step lines off.
+
 ## Liberty commands
 
 Three commands work on any Liberty file (or folder of split files): the kit's six stdcell
