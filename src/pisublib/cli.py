@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from pisublib import flow
-from pisublib.progress import set_quiet
+from pisublib.progress import bar, set_quiet
 
 QUIET_HELP = "no progress bars or step lines on stderr (results and errors are still printed)"
 
@@ -214,8 +214,12 @@ def _scale(args) -> int:
         refs = scale.read_references([Path(p) for p in args.references], params["corner"])
         left_out = scale_job.read_left_out(Path(args.left_out)) if args.left_out else set()
         th = header.thresholds(header.shipped_library())
-        results = [scaled_library.scale_library(model, params, Path(args.params), nominal, refs, v, th, left_out)
-                   for v in args.supply]
+        results = []
+        with bar(len(args.supply), "scale: supplies written", "supply") as meter:
+            for v in args.supply:
+                results.append(scaled_library.scale_library(model, params, Path(args.params), nominal, refs, v, th,
+                                                            left_out))
+                meter.update(1)
         for r in results:
             out = scale_job.write_scaled(r, Path(args.out) / r.data.name, left_out, refs, Path(args.params))
             print(f"wrote {out} ({len(r.data.cells)} cells); `make {out}.lib` joins it")
