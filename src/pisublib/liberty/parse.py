@@ -1,8 +1,9 @@
 """Liberty text -> neutral Group tree (syntax only; see reader.py for meaning).
 
-One master regular expression splits the text into tokens; a small
-recursive-descent parser builds the model nodes from them. The syntax is
-Liberty's as OpenSTA reads it:
+The reader is a lark LALR(1) parser: the grammar is liberty.lark beside this file, the
+terminals come from a custom lexer (one compiled master regular expression) and an inline
+transformer builds the model nodes as rules are reduced. The Lark object is built once a
+process. The syntax is Liberty's as OpenSTA reads it:
 
     group             : NAME ( [arg {, arg}] ) { item* } [;]
     simple attribute  : NAME : value [;]        (the line may end it)
@@ -10,197 +11,248 @@ Liberty's as OpenSTA reads it:
 
 An arg is a quoted string or a bare word; a bare word may hold a bus range
 such as ``A_ADDR[9:0]``. A simple attribute's value is a quoted string or the
-bare text up to ';' or the end of the line (``0.5 * VDD`` keeps its spaces).
-Comments (``/* */``, ``//``) and backslash-newline continuations are white
-space. Token text and quoting are kept as written, and so is a simple
-attribute's missing ';', so that the writer gives the file back as read.
+bare text up to ';' or the end of the line (``0.5 * VDD`` keeps its spaces); the
+lexer takes it right after ':'. Comments (``/* */``, ``//``) and backslash-newline
+continuations are white space. Token text and quoting are kept as written, and so
+is a simple attribute's missing ';', so that the writer gives the file back as read.
+Text it cannot read raises LibertyError naming the source, line and column.
 """
 from __future__ import annotations
 
 import re
+from functools import lru_cache
 from pathlib import Path
 
+from lark import Lark, Transformer
+from lark.exceptions import UnexpectedToken
+from lark.lexer import Lexer
+
 from .model import Attribute, ComplexAttribute, Define, Group, LibertyError
+
+GRAMMAR = Path(__file__).with_name("liberty.lark")
 
 _STRING = r'"[^"\\]*(?:\\[\s\S][^"\\]*)*"'
 _WORD = r"(?:[A-Za-z0-9_.+\-*!&|^'<>$%@~?=#]+|\[[^\]\s\"{}();,]*\]|[\[\]]|/(?![*/]))+"
 _VALUE = r"(?:[^;\"\s{}/\\]|/(?![*/]))(?:[^;\"\n{}/\\]+|/(?![*/]))*(?<![ \t])"
 _SKIP = r"(?:[ \t\f\r\n]+|/\*[\s\S]*?\*/|//[^\n]*|\\[ \t]*\r?\n)+"
 
+# Group names are the grammar's terminals; `colon` becomes VALUE (+ SEMI or EOL) or COLON,
+# `bad` a BAD terminal that no rule takes.
 _TOKENS = re.compile(rf"""
     (?:{_SKIP})?
-  (?: (?P<word>{_WORD})
-  | (?P<punct>[(){{}},;])
-  | (?P<string>{_STRING})
-  | (?P<colon>:(?:[ \t\f\r\n]|\\[ \t]*\r?\n)*(?:(?P<qvalue>{_STRING})|(?P<value>{_VALUE}))?)
+  (?: (?P<WORD>{_WORD})
+  | (?P<STRING>{_STRING})
+  | (?P<colon>:(?:[ \t\f\r\n]|\\[ \t]*\r?\n)*
+        (?:(?:(?P<qvalue>{_STRING})|(?P<value>{_VALUE}))(?P<semi>(?:{_SKIP})?;)?)?)
+  | (?P<LPAR>\() | (?P<RPAR>\)) | (?P<LBRACE>\{{) | (?P<RBRACE>\}}) | (?P<COMMA>,) | (?P<SEMI>;)
   | (?P<bad>[\s\S])
   | (?P<end>\Z) )
 """, re.VERBOSE)
+_SKIP_AT = re.compile(rf"(?:{_SKIP})?")
 
-_SHOW = {"word": "WORD", "string": "STRING", "colon": "':'", "punct": None, "bad": "character"}
+_SHOWN = {"LPAR": "(", "RPAR": ")", "LBRACE": "{", "RBRACE": "}", "COMMA": ",", "SEMI": ";"}
+_EXPECTED = {"WORD": "a word", "STRING": "a quoted string", "VALUE": "':' and a value",
+             "EOL": "the end of the line", "LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'",
+             "RBRACE": "'}'", "COMMA": "','", "SEMI": "';'", "$END": "the end of the text"}
 
 
 class _Token:
-    """One token: its kind, text (a string's without quotes), position; for ':' the value."""
-    __slots__ = ("kind", "text", "pos", "quoted", "end")
+    """One terminal for the parser: its type, text (a string's without quotes), offset, the line
+    of a WORD, and whether a VALUE was quoted. Lighter than lark's Token; the parser reads .type."""
+    __slots__ = ("type", "value", "start_pos", "line", "quoted")
+    column = end_line = end_column = end_pos = None
 
-    def __init__(self, kind: str, text: str | None, pos: int, quoted: bool = False, end: int = 0):
-        self.kind, self.text, self.pos, self.quoted, self.end = kind, text, pos, quoted, end
+    def __init__(self, type_: str, value: str | None, start_pos: int, line: int = 0, quoted: bool = False):
+        self.type, self.value, self.start_pos, self.line, self.quoted = type_, value, start_pos, line, quoted
 
 
-def _tokenize(text: str) -> list[_Token]:
-    """Every token of the text in order; white space and comments lead each match."""
-    tokens = []
-    append = tokens.append
+class _LibertyLexer(Lexer):
+    """The terminals of a Liberty text, in order, from one master regular expression."""
+    __future_interface__ = 1
+
+    def __init__(self, lexer_conf=None):
+        pass
+
+    def lex(self, lexer_state, parser_state):
+        return _tokens(getattr(lexer_state.text, "text", lexer_state.text))
+
+
+def _tokens(text: str):
+    """The lexer proper: every terminal of the text; a WORD carries its line."""
+    count, line, counted = text.count, 1, 0
     for m in _TOKENS.finditer(text):
         kind = m.lastgroup
-        if kind == "word":
-            append(_Token("word", m.group(kind), m.start(kind)))
-        elif kind == "punct":
-            append(_Token(m.group(kind), m.group(kind), m.start(kind)))
-        elif kind == "string":
-            append(_Token("string", m.group(kind)[1:-1], m.start(kind), True))
+        if kind == "WORD":
+            pos = m.start(kind)
+            line += count("\n", counted, pos)
+            counted = pos
+            yield _Token("WORD", m.group(kind), pos, line)
+        elif kind == "STRING":
+            yield _Token("STRING", m.group(kind)[1:-1], m.start(kind))
+        elif kind == "colon":
+            yield from _value_tokens(m, text)
         elif kind == "end":
-            break
+            return
         elif kind == "bad":
-            append(_Token("bad", m.group(kind), m.start(kind)))
+            yield _Token("BAD", m.group(kind), m.start(kind))
         else:
-            append(_colon_token(m))
-    return tokens
+            yield _Token(kind, None, m.start(kind))
 
 
-def _colon_token(m: re.Match) -> _Token:
-    quoted, bare, start = m.group("qvalue"), m.group("value"), m.start("colon")
+def _value_tokens(m: re.Match, text: str):
+    """':' and its value: VALUE, then SEMI, or EOL where a line ends before the next token;
+    neither where the next token is on the same line (the parser then names it). No value: COLON."""
+    start, quoted, bare = m.start("colon"), m.group("qvalue"), m.group("value")
     if quoted is not None:
-        return _Token("colon", quoted[1:-1], start, True, m.end())
-    if bare is not None:
-        return _Token("colon", bare, start, False, m.end())
-    return _Token("colon", None, start, False, m.end())
+        yield _Token("VALUE", quoted[1:-1], start, 0, True)
+    elif bare is not None:
+        yield _Token("VALUE", bare, start)
+    else:
+        yield _Token("COLON", ":", start)
+        return
+    if m.group("semi") is not None:
+        yield _Token("SEMI", None, m.end() - 1)
+    elif "\n" in _SKIP_AT.match(text, m.end()).group():
+        yield _Token("EOL", None, m.end())
 
 
-class _Parser:
-    """Recursive descent over the token list; line numbers counted as positions advance."""
+class _ToModel(Transformer):
+    """The grammar's rules -> model nodes, called by the LALR parser as it reduces each rule."""
 
-    def __init__(self, text: str, source: str):
-        self.text, self.source = text, source
-        self.tokens = _tokenize(text)
-        self.i = 0
-        self._line, self._line_pos = 1, 0
-        self.open_lines: list[int] = []
+    def start(self, children):
+        return children[0]
 
-    def line(self, pos: int) -> int:
-        if pos < self._line_pos:
-            return self.text.count("\n", 0, pos) + 1
-        self._line += self.text.count("\n", self._line_pos, pos)
-        self._line_pos = pos
-        return self._line
+    def group(self, children):
+        return children[0]
 
-    def error(self, token: _Token | None, expected: str) -> LibertyError:
-        if token is None:
-            last = self.text.count("\n") + 1
-            opened = (f" (group opened at line {self.open_lines[-1]} is not closed)"
-                      if self.open_lines else "")
-            return LibertyError(f"{self.source}:{last}: unexpected end of file{opened}; expected {expected}")
-        line = self.text.count("\n", 0, token.pos) + 1
-        if token.kind == "bad":
-            column = token.pos - (self.text.rfind("\n", 0, token.pos) + 1) + 1
-            return LibertyError(f"{self.source}:{line}: unexpected character {token.text!r} "
-                                f"at column {column}; expected {expected}")
-        shown = _SHOW.get(token.kind) or "token"
-        text = ":" if token.kind == "colon" else token.text
-        return LibertyError(f"{self.source}:{line}: unexpected {shown} {text!r}; expected {expected}")
+    def open(self, children):
+        name, values, quoted = children[0]
+        return Group(name.value, values, [], name.line, quoted)
 
-    def peek(self) -> _Token | None:
-        return self.tokens[self.i] if self.i < len(self.tokens) else None
+    def add(self, children):
+        body, item = children
+        body.items.append(item)
+        return body
 
-    def take(self, kind: str, expected: str) -> _Token:
-        token = self.peek()
-        if token is None or token.kind != kind:
-            raise self.error(token, expected)
-        self.i += 1
-        return token
+    def bare_head(self, children):
+        return children[0], [], []
 
-    def args(self) -> tuple[list[str], list[bool]]:
-        """After '(': args up to and including ')'."""
-        values, quoted = [], []
-        token = self.peek()
-        if token is not None and token.kind == ")":
-            self.i += 1
-            return values, quoted
-        while True:
-            token = self.peek()
-            if token is None or token.kind not in ("word", "string"):
-                raise self.error(token, "a word or a quoted string")
-            values.append(token.text)
-            quoted.append(token.quoted)
-            self.i += 1
-            token = self.peek()
-            if token is not None and token.kind == ",":
-                self.i += 1
-                continue
-            self.take(")", "',' or ')'")
-            return values, quoted
+    def head(self, children):
+        values, quoted = children[2]
+        return children[0], values, quoted
 
-    def item(self):
-        name = self.take("word", "an attribute or group name, or '}'")
-        line = self.line(name.pos)
-        token = self.peek()
-        if token is not None and token.kind == "colon":
-            return self.simple(name, line, token)
-        self.take("(", "':' or '('")
-        values, quoted = self.args()
-        token = self.peek()
-        if token is not None and token.kind == "{":
-            self.i += 1
-            return self.group_body(Group(name.text, values, [], line, quoted))
-        self.take(";", "';' or '{'")
-        if name.text == "define" and len(values) == 3:
-            return Define(values[0], values[1], values[2], quoted, line)
-        return ComplexAttribute(name.text, values, quoted, line)
+    def simple(self, children):
+        name, value, end = children
+        return Attribute(name.value, value.value, value.quoted, name.line, end.type == "SEMI")
 
-    def simple(self, name: _Token, line: int, colon: _Token) -> Attribute:
-        if colon.text is None:
-            self.i += 1
-            raise self.error(self.peek(), f"a value for {name.text}")
-        self.i += 1
-        token = self.peek()
-        ended = token is not None and token.kind == ";"
-        if ended:
-            self.i += 1
-        elif "\n" not in self.text[colon.end:token.pos if token else len(self.text)]:
-            raise self.error(token, "';' or the end of the line")
-        return Attribute(name.text, colon.text, colon.quoted, line, ended)
+    def complex(self, children):
+        name, values, quoted = children[0]
+        if name.value == "define" and len(values) == 3:
+            return Define(values[0], values[1], values[2], quoted, name.line)
+        return ComplexAttribute(name.value, values, quoted, name.line)
 
-    def group_body(self, group: Group) -> Group:
-        """After '{': items up to and including '}' and an optional ';'."""
-        self.open_lines.append(group.line)
-        items = group.items
-        while True:
-            token = self.peek()
-            if token is not None and token.kind == "}":
-                self.i += 1
-                break
-            items.append(self.item())
-        self.open_lines.pop()
-        token = self.peek()
-        if token is not None and token.kind == ";":
-            self.i += 1
-        return group
+    def first_value(self, children):
+        token = children[0]
+        return [token.value], [token.type == "STRING"]
 
-    def library(self) -> Group:
-        top = self.item()
-        if not isinstance(top, Group):
-            raise LibertyError(f"{self.source}:{top.line}: no top-level group "
-                               f"({top.name} is an attribute)")
-        token = self.peek()
-        if token is not None:
-            raise self.error(token, "the end of file after the top-level group")
-        return top
+    def next_value(self, children):
+        values, quoted = children[0]
+        token = children[2]
+        values.append(token.value)
+        quoted.append(token.type == "STRING")
+        return children[0]
 
+    def no_arguments(self, children):
+        return [], []
+
+    def bracketed_arguments(self, children):
+        return children[1]
+
+    def arguments(self, children):
+        return children[0]
+
+
+@lru_cache(maxsize=1)
+def _parser() -> Lark:
+    """The LALR parser of liberty.lark with the custom lexer and the inline transformer."""
+    return Lark(GRAMMAR.read_text(), parser="lalr", lexer=_LibertyLexer, transformer=_ToModel(),
+                start=["start", "arguments"])
+
+
+# ---------------------------------------------------------------- errors
+
+def _line_column(text: str, pos: int) -> tuple[int, int]:
+    return text.count("\n", 0, pos) + 1, pos - (text.rfind("\n", 0, pos) + 1) + 1
+
+
+def _shown(token) -> str:
+    if token.type == "WORD":
+        return f"WORD {token.value!r}"
+    if token.type == "STRING":
+        return f"STRING {token.value!r}"
+    if token.type == "VALUE":
+        return f"':' with the value {token.value!r}"
+    if token.type == "BAD":
+        return f"character {token.value!r}"
+    if token.type == "EOL":
+        return "end of the line"
+    return f"token {_SHOWN.get(token.type, token.value)!r}"
+
+
+def _expected(err: UnexpectedToken) -> str:
+    """The terminals the parser would have taken there, in words. LALR's merged states list some
+    terminals that a reduction would then refuse; the interactive parser tries each one."""
+    names = err.expected
+    interactive = getattr(err, "interactive_parser", None)
+    if interactive is not None:
+        names = interactive.accepts()
+    words = sorted(_EXPECTED.get(name, name) for name in names)
+    return " or ".join(words) if words else "nothing more"
+
+
+def _open_group(text: str) -> str:
+    """The innermost group left open at the end of the text, by the line of its head's name,
+    found by a scan of the terminals (only on the error path)."""
+    opened, head, previous = [], 0, None
+    for token in _tokens(text):
+        if token.type == "LPAR" and previous is not None and previous.type == "WORD":
+            head = previous.line
+        elif token.type == "LBRACE":
+            opened.append(head)
+        elif token.type == "RBRACE" and opened:
+            opened.pop()
+        previous = token
+    return f" (group opened at line {opened[-1]} is not closed)" if opened else ""
+
+
+def _error(err: UnexpectedToken, text: str, source: str) -> LibertyError:
+    """The parser's complaint as a LibertyError naming the source, line and column."""
+    token, expected = err.token, _expected(err)
+    if token.type == "$END":
+        line, column = _line_column(text, len(text))
+        return LibertyError(f"{source}:{line}:{column}: unexpected end of file{_open_group(text)}; "
+                            f"expected {expected}")
+    line, column = _line_column(text, token.start_pos)
+    if token.type == "COLON":
+        after = _TOKENS.match(text, token.start_pos + 1)
+        found = "end of file" if after.lastgroup == "end" else repr(after.group(after.lastgroup))
+        return LibertyError(f"{source}:{line}:{column}: ':' without a value (found {found}); "
+                            f"expected a value")
+    return LibertyError(f"{source}:{line}:{column}: unexpected {_shown(token)}; expected {expected}")
+
+
+def _parse(text: str, source: str, start: str):
+    try:
+        return _parser().parse(text, start=start)
+    except UnexpectedToken as err:
+        raise _error(err, text, source) from None
+
+
+# ---------------------------------------------------------------- entry points
 
 def parse_text(text: str, source: str = "<text>") -> Group:
-    """Parse Liberty text into its top-level Group; LibertyError names source and line."""
-    return _Parser(text, source).library()
+    """Parse Liberty text into its top-level Group; LibertyError names source, line and column."""
+    return _parse(text, source, "start")
 
 
 def parse_file(path: str | Path) -> Group:
@@ -217,16 +269,9 @@ def parse_file(path: str | Path) -> Group:
 def parse_arguments(text: str, source: str = "<arguments>") -> tuple[list[str], list[bool]]:
     """A complex attribute's argument list as written on a command line, with or without its
     parentheses: ``"0.1, 0.2", "0.3, 0.4"`` or ``(1, pf)``; returns the values and their quoting."""
-    parser = _Parser(text, source)
-    token = parser.peek()
-    if token is not None and token.kind == "(":
-        parser.i += 1
-    else:
-        parser.tokens.append(_Token(")", ")", len(text)))
-    values, quoted = parser.args()
+    if _TOKENS.match(text).lastgroup == "end":
+        raise LibertyError(f"{source}: no value in {text!r}")
+    values, quoted = _parse(text, source, "arguments")
     if not values:
         raise LibertyError(f"{source}: no value in {text!r}")
-    token = parser.peek()
-    if token is not None:
-        raise parser.error(token, "the end of the values")
     return values, quoted
