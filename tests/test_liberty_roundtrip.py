@@ -1,7 +1,15 @@
-"""Round trip on the six shipped corners: parse, write, re-parse, compare every item exactly;
-and the split-by-cell write, whose `cat out_dir/*.lib` is exactly write_text."""
+"""Round trip on the six shipped corners and every kit Liberty file: parse, write, re-parse,
+compare every item exactly; and the tree against the raw text, read by this file's own regular
+expressions (groups, simple attributes, complex attributes by name, every table number and every
+quoted string), so a reader that loses what the file holds fails even where parser and writer
+agree (two deliberate-test-bug patches show it); and the split-by-cell write, whose
+`cat out_dir/*.lib` is exactly write_text."""
+import os
 import re
 import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +18,8 @@ from pisublib.liberty.compare import diff_groups
 from pisublib.liberty.model import Group, LibertyError
 from pisublib.liberty.parse import parse_file, parse_text
 from pisublib.liberty.write import merge_split, write_split, write_text
+
+from planted import patched_copy
 
 
 def _count(group: Group, counts: dict) -> dict:
@@ -32,10 +42,12 @@ def test_shipped_corner_round_trip(corner):
     assert write_text(second) == text
     # the tree holds what the file holds, counted on the raw text independently of the parser
     counts = _count(first, {})
-    for name in ("values", "index_1", "cell", "pin", "timing", "cell_rise", "wire_load_from_area"):
+    for name in ("values", "index_1", "cell", "pin", "timing", "cell_rise", "wire_load_from_area",
+                 "fanout_length"):
         in_file = len(re.findall(rf"^\s*{name} \(", raw, re.M))
         assert counts.get(name, 0) == in_file, name
-    assert counts.get("values", 0) > 2000
+    assert counts.get("values", 0) > 2000 and counts.get("fanout_length") == 36
+    assert_tree_holds_the_raw_complex_attributes(first, raw)
 
 
 def test_round_trip_keeps_0_1k():
@@ -99,10 +111,23 @@ def _kit_files():
     return kit_liberty_files()
 
 
+_STRING = r'"(?:[^"\\]|\\[\s\S])*"'
+_COMMENT = r"/\*[\s\S]*?\*/|//[^\n]*"
+_COMPLEX = re.compile(rf"""(?P<string>{_STRING})
+    | (?<![\w.\[\]-])(?P<name>[A-Za-z_]\w*)\s*\((?P<args>(?:{_STRING}|[^"(){{}};:])*)\)\s*;""", re.X)
+_TABLE = re.compile(r"values|index_\d+")
+
+
+def _raw_without_comments(raw: str) -> str:
+    """The raw text with its comments and backslash-newline continuations (outside strings) blanked."""
+    return re.sub(rf"({_STRING})|{_COMMENT}|\\[ \t]*\r?\n",
+                  lambda m: m.group(1) if m.group(1) is not None else " ", raw)
+
+
 def _independent_counts(raw: str) -> tuple[int, int]:
     """Groups ('{' outside comments and strings) and simple attributes ('name :' at a line's
     start), counted on the raw text without the parser."""
-    stripped = re.sub(r'/\*[\s\S]*?\*/|//[^\n]*|"[^"\\]*(?:\\[\s\S][^"\\]*)*"', '""', raw)
+    stripped = re.sub(rf"{_COMMENT}|{_STRING}", '""', raw)
     return stripped.count("{"), len(re.findall(r"^\s*[A-Za-z_]\w*\s*:", stripped, re.M))
 
 
@@ -115,6 +140,112 @@ def _tree_counts(group: Group) -> tuple[int, int]:
         elif item.node == "attribute":
             simple += 1
     return groups, simple
+
+
+def _table_numbers(text: str) -> list[str]:
+    """The numbers of one values/index_N argument, as written (split at commas and white space)."""
+    return [word for word in re.split(r"[\s,\\]+", text) if word]
+
+
+def _raw_complex(raw: str) -> tuple[Counter, list[str]]:
+    """Every complex attribute ('name (args) ;' outside strings and comments) by name, and every
+    number of the values/index_N ones in file order, read from the raw text with regular
+    expressions of this test, not with the parser."""
+    names, numbers = Counter(), []
+    for m in _COMPLEX.finditer(_raw_without_comments(raw)):
+        if m.group("name") is None:
+            continue
+        names[m.group("name")] += 1
+        if _TABLE.fullmatch(m.group("name")):
+            for arg in re.findall(rf'{_STRING}|[^",\s]+', m.group("args")):
+                numbers += _table_numbers(arg.strip('"'))
+    return names, numbers
+
+
+def _tree_complex(group: Group, names: Counter, numbers: list[str]) -> tuple[Counter, list[str]]:
+    """The same figures read from the parsed tree, in file order."""
+    for item in group.items:
+        if isinstance(item, Group):
+            _tree_complex(item, names, numbers)
+        elif item.node in ("complex", "define"):
+            names[item.name] += 1
+            if _TABLE.fullmatch(item.name):
+                for value in item.values:
+                    numbers += _table_numbers(value)
+    return names, numbers
+
+
+def _raw_strings(raw: str) -> list[str]:
+    """Every quoted string outside comments, its text as written, in file order."""
+    return [s[1:-1] for s in re.findall(_STRING, re.sub(rf"({_STRING})|{_COMMENT}",
+                                                         lambda m: m.group(1) or " ", raw))]
+
+
+def _tree_strings(group: Group, out: list[str]) -> list[str]:
+    """Every quoted text of the tree (group arguments, simple and complex values), in file order."""
+    out += [a for a, q in zip(group.args, group.args_quoted) if q]
+    for item in group.items:
+        if isinstance(item, Group):
+            _tree_strings(item, out)
+        elif item.node == "attribute":
+            out += [item.value] if item.quoted else []
+        else:
+            out += [v for v, q in zip(item.values, item.quoted) if q]
+    return out
+
+
+def _first_difference(tree: list[str], raw: list[str], what: str) -> str:
+    at = next((i for i, (a, b) in enumerate(zip(tree, raw)) if a != b), min(len(tree), len(raw)))
+    return (f"{len(tree)} {what} in the tree, {len(raw)} in the file; first difference at "
+            f"number {at}: tree {tree[at:at + 1]}, file {raw[at:at + 1]}")
+
+
+def assert_tree_holds_the_raw_complex_attributes(tree: Group, raw: str) -> None:
+    """Complex attributes by name, table numbers and quoted strings, tree against raw text."""
+    raw_names, raw_numbers = _raw_complex(raw)
+    tree_names, tree_numbers = _tree_complex(tree, Counter(), [])
+    differ = {n: (tree_names[n], raw_names[n]) for n in raw_names | tree_names if tree_names[n] != raw_names[n]}
+    assert not differ, f"complex attributes (tree, file) that differ: {differ}"
+    assert tree_numbers == raw_numbers, _first_difference(tree_numbers, raw_numbers, "table numbers")
+    tree_strings, raw_strings = _tree_strings(tree, []), _raw_strings(raw)
+    assert tree_strings == raw_strings, _first_difference(tree_strings, raw_strings, "quoted strings")
+
+
+RAW = """/* a comment with values ("9, 9"); */
+library (x) {
+  capacitive_load_unit (1, pf);
+  name : "0.5 * VDD";
+  lu_table_template (t) {
+    index_1 ("0.1, 0.2");
+  }
+  cell (c) {
+    cell_rise (t) {
+      values ( \\
+        "0.25, 0.5", \\
+        "1.0e-3, 2" \\
+      );
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda t: t.group("cell", "c").items[0].items[0].values.__setitem__(1, "1.0e-3, 2.0"),
+     "first difference at number 5: tree ['2.0'], file ['2']"),
+    (lambda t: t.group("lu_table_template", "t").items.clear(), "{'index_1': (0, 1)}"),
+    (lambda t: t.items.pop(0), "{'capacitive_load_unit': (0, 1)}"),
+    (lambda t: setattr(t.attribute("name"), "value", ".5 * VDD"), "tree ['.5 * VDD'], file ['0.5 * VDD']"),
+    (lambda t: setattr(t.attribute("name"), "quoted", False), "3 quoted strings in the tree, 4 in the file"),
+])
+def test_the_raw_text_checks_catch_a_tree_that_lost_or_changed_an_item(change, words):
+    tree = parse_text(RAW)
+    assert_tree_holds_the_raw_complex_attributes(tree, RAW)
+    assert _raw_complex(RAW)[1] == ["0.1", "0.2", "0.25", "0.5", "1.0e-3", "2"]
+    change(tree)
+    with pytest.raises(AssertionError) as caught:
+        assert_tree_holds_the_raw_complex_attributes(tree, RAW)
+    assert words in str(caught.value)
 
 
 def test_kit_liberty_files_are_listed_now():
@@ -134,6 +265,7 @@ def test_every_kit_liberty_file_round_trips(path):
     assert diff_groups(first, second) == []
     assert write_text(second) == text
     assert _tree_counts(first) == _independent_counts(raw)
+    assert_tree_holds_the_raw_complex_attributes(first, raw)
 
 
 def test_bus_pin_name_and_attribute_ended_by_the_line_are_given_back_as_read():
@@ -153,3 +285,40 @@ def test_kit_io_dummy_keeps_its_area_without_semicolon():
     path = kit_dir() / "libs.ref" / "sg13g2_io" / "lib" / "sg13g2_io_dummy.lib"
     text = write_text(parse_file(path))
     assert "    area : 32400.0\n    is_decap_cell : false;\n" in text
+
+
+# ---------------------------------------------------------------- planted faults in the reader
+
+ROOT = Path(__file__).resolve().parent.parent
+PLANTED = {
+    # patch: (the failure the raw-text checks must report, the words of it)
+    "parse_drops_fanout_length.patch": "complex attributes (tree, file) that differ: {'fanout_length': (0, 36)}",
+    "parse_rewrites_quoted_0x.patch": "first difference at number 0: tree ['.",
+}
+CAUGHT_BY = ["test_shipped_corner_round_trip[typ_1p20V_25C]",
+             "test_every_kit_liberty_file_round_trips[sg13g2_stdcell_typ_1p20V_25C.lib]"]
+
+
+def _package_files(tree: Path) -> dict[Path, bytes]:
+    return {p.relative_to(tree): p.read_bytes() for p in sorted(tree.rglob("*"))
+            if p.is_file() and "__pycache__" not in p.parts}
+
+
+@pytest.mark.parametrize("patch", PLANTED)
+def test_a_reader_that_loses_what_the_file_holds_fails_the_round_trip(patch, tmp_path):
+    """Each deliberate-test-bug patch (tests/patches/, first lines say so) is applied to a copy of
+    src/; the copy's reader keeps parser and writer in agreement, and the round-trip tests of this
+    file, run with the copy on PYTHONPATH, must fail on the typical corner with the words above."""
+    src = patched_copy(ROOT / "tests" / "patches" / patch, ROOT / "src" / "pisublib", tmp_path)
+    ours, theirs = _package_files(ROOT / "src" / "pisublib"), _package_files(src / "pisublib")
+    assert [p for p in ours if ours[p] != theirs.get(p)] == [Path("liberty/parse.py")]
+    env = {**os.environ, "PYTHONPATH": str(src)}
+    where = subprocess.run([sys.executable, "-c", "import pisublib.liberty.parse as m; print(m.__file__)"],
+                           env=env, capture_output=True, text=True, check=True).stdout.strip()
+    assert Path(where) == src / "pisublib" / "liberty" / "parse.py"
+    tests = [f"{Path(__file__).name}::{name}" for name in CAUGHT_BY]
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *tests],
+                         cwd=ROOT / "tests", env=env, capture_output=True, text=True)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert f"{len(CAUGHT_BY)} failed" in run.stdout, run.stdout
+    assert PLANTED[patch] in run.stdout, run.stdout
