@@ -1,8 +1,10 @@
-"""Benchmark of Liberty reading (issue 6): the six shipped corners, read side by side in one run.
+"""Benchmark of Liberty reading (issues 6 and 13): the project's reader, lark, against liberty-parser
+and OpenSTA on the six shipped corners, read side by side in one run.
 
 Readers, each timed on every shipped corner REPEATS times (a fixed count):
-  parse_file      pisublib.liberty.parse.parse_file(path): file -> syntax tree that round-trips
-  read_library    pisublib.liberty.reader.read_library(path): parse_file plus meaning (units, tables)
+  lark            the project's reader, pisublib.liberty.parse.parse_file(path): a lark LALR parser
+                  (grammar liberty.lark, custom lexer, inline transformer): file -> syntax tree
+  read_library    pisublib.liberty.reader.read_library(path): the lark reader plus meaning (units, tables)
   liberty-parser  liberty.parser.parse_liberty(path.read_text()), the optional benchmark dependency
   OpenSTA         read_liberty in `sta`, one process per read; Tcl `clock microseconds` around
                   read_liberty alone (bench/sta_read_liberty.tcl.j2), so start-up is not timed
@@ -11,8 +13,8 @@ The Python readers are timed with time.perf_counter in this process, from the pa
 (the file read included), after an untimed gc.collect().  Reads are interleaved: for each
 corner, for each repeat, every reader.
 Per reader: the median of its REPEATS reads of each corner and the total, the sum of those medians.
-The goal (issue 6) is a figure, not an exit status: liberty-parser/parse_file at least SPEED_GOAL
-with parse_file's exact round trip kept (parse_file -> write_text -> parse_text gives no tree
+The goal (issue 13) is a figure, not an exit status: liberty-parser/lark at least SPEED_GOAL
+with the lark reader's exact round trip kept (parse_file -> write_text -> parse_text gives no tree
 difference and the second write equals the first) on every corner.
 
 Exit 0 when every reader read every corner; 1, with the failure printed, when one could not run
@@ -50,16 +52,16 @@ from pisublib.verify.sta import StaOutput, execute_sta
 from pisublib.verify.tool_scripts import WordError, tcl_word
 
 REPEATS = 3
-SPEED_GOAL = 2.0
+SPEED_GOAL = 1.5
 BENCH_DIR = Path(__file__).resolve().parent
 ROOT = BENCH_DIR.parent
 STA_TEMPLATE = "sta_read_liberty.tcl.j2"
 TIMING_LABEL = "PISUBLIB-BENCH-READ-US"
 LIBRARIES_LABEL = "PISUBLIB-BENCH-LIBRARIES"
 DONE_MARKER = "PISUBLIB-BENCH-DONE"
-PARSE_FILE, READ_LIBRARY, LIBERTY_PARSER, OPENSTA = "parse_file", "read_library", "liberty-parser", "OpenSTA"
-GOAL_RATIO = f"{LIBERTY_PARSER}/{PARSE_FILE}"
-RATIO_PAIRS = ((LIBERTY_PARSER, PARSE_FILE), (PARSE_FILE, OPENSTA),
+LARK, READ_LIBRARY, LIBERTY_PARSER, OPENSTA = "lark", "read_library", "liberty-parser", "OpenSTA"
+GOAL_RATIO = f"{LIBERTY_PARSER}/{LARK}"
+RATIO_PAIRS = ((LIBERTY_PARSER, LARK), (LARK, OPENSTA),
                (LIBERTY_PARSER, READ_LIBRARY), (READ_LIBRARY, OPENSTA))
 _ALERT = re.compile(r"warning|error", re.I)
 TimedRead = Callable[[str, Path, int], float]
@@ -234,9 +236,10 @@ def _whole_number(line: tuple[str, int, str], run: str) -> int:
 
 def reader_rows(work_dir: Path) -> list[ReaderRow]:
     """The four readers; one that cannot be set up carries its failure and is not timed."""
-    rows = [ReaderRow(PARSE_FILE, "pisublib.liberty.parse.parse_file(path): syntax tree",
+    rows = [ReaderRow(LARK, f"the project's reader, pisublib.liberty.parse.parse_file(path): lark "
+                      f"{package_version('lark')} LALR, custom lexer, inline transformer; syntax tree",
                       timed_python_read(parse_file)),
-            ReaderRow(READ_LIBRARY, "pisublib.liberty.reader.read_library(path): parse + meaning",
+            ReaderRow(READ_LIBRARY, "pisublib.liberty.reader.read_library(path): the lark reader + meaning",
                       timed_python_read(read_library))]
     lp = ReaderRow(LIBERTY_PARSER, f"liberty.parser.parse_liberty(text), liberty-parser "
                    f"{package_version('liberty-parser')}", None)
@@ -347,7 +350,7 @@ def ratios(rows: dict[str, ReaderRow]) -> dict[str, float | None]:
 
 
 def goal(ratio_values: dict[str, float | None], round_trips: dict[str, dict]) -> dict:
-    """Issue 6's goal: liberty-parser/parse_file >= SPEED_GOAL, with the round trip kept on every corner."""
+    """Issue 13's goal: liberty-parser/lark >= SPEED_GOAL, with the round trip kept on every corner."""
     ratio = ratio_values[GOAL_RATIO]
     kept = bool(round_trips) and all(r["kept"] for r in round_trips.values())
     speed = None if ratio is None else speed_goal_met(ratio)
@@ -407,17 +410,23 @@ def summary_lines(report: dict) -> list[str]:
     kept = sum(r["kept"] for r in report["round_trip"].values())
     met = {None: "not judged (a reader failed)", True: "MET", False: "NOT MET"}[verdict["met"]]
     lines = [f"ratio {name} (totals): {_figure(value)}" for name, value in report["ratios"].items()]
-    lines.append(f"round trip of parse_file (parse, write_text, parse_text, compare): kept on "
+    lines.append(f"round trip of the lark reader (parse_file, write_text, parse_text, compare): kept on "
                  f"{kept}/{len(report['round_trip'])} corners")
     lines.append(f"goal ({verdict['ratio_name']} >= {verdict['target']:g} with the round trip kept): {met} "
                  f"in this run ({verdict['ratio_name']} = {_figure(verdict['ratio'])})")
     return lines + [f"FAILED: {failure}" for failure in report["failures"]]
 
 
-def text_report(report: dict) -> str:
+def heading(report: dict) -> str:
+    """What was timed and the run that timed it: the first line of both renderings."""
     run = report["run"]
-    title = (f"Liberty reading, {len(report['files'])} shipped corners, median of {report['repeats']} reads "
-             f"a file, seconds; {run['date_utc']}, commit {run['commit']}")
+    return (f"Liberty reading benchmark: {LARK}, the project's reader, against {LIBERTY_PARSER} and "
+            f"{OPENSTA}; {run['date_utc']}, commit {run['commit']}")
+
+
+def text_report(report: dict) -> str:
+    title = (f"{heading(report)}\n{len(report['files'])} shipped corners, median of {report['repeats']} "
+             "reads a file, seconds")
     return "\n".join([title, ""] + table_lines(report) + [""] + summary_lines(report)) + "\n"
 
 
@@ -432,7 +441,7 @@ def markdown_report(report: dict) -> str:
     rows += ["| " + " | ".join(row) + " |" for row in body]
     readers = [f"- `{key}`: {figures['what']}" for key, figures in report["readers"].items()]
     return "\n".join(
-        [f"# Liberty reading benchmark, {run['date_utc']}, commit {run['commit']}", "",
+        [f"# {heading(report)}", "",
          f"Command: `{run['command_line']}`", "",
          f"Machine: {machine['cpu_count']} CPUs ({machine['cpu']}), Python {machine['python']}, load average "
          f"at start {_loads(machine['load_average_at_start'])}, at end {_loads(machine['load_average_at_end'])}.",

@@ -7,6 +7,7 @@ No test here times anything against a limit: speed belongs to the benchmark's ow
 from __future__ import annotations
 
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -131,51 +132,52 @@ def test_ratio_of_a_non_positive_time_raises(numerator, denominator):
         bench.time_ratio(numerator, denominator)
 
 
-def test_speed_goal_on_each_side_of_two():
-    assert bench.speed_goal_met(2.0)
-    assert bench.speed_goal_met(2.001)
-    assert not bench.speed_goal_met(1.999)
+def test_speed_goal_on_each_side_of_one_and_a_half():
+    assert bench.SPEED_GOAL == 1.5
+    assert bench.speed_goal_met(1.5)
+    assert bench.speed_goal_met(1.501)
+    assert not bench.speed_goal_met(1.499)
 
 
-def _rows(parse_file: list[float], liberty_parser: list[float]) -> dict:
+def _rows(lark: list[float], liberty_parser: list[float]) -> dict:
     """Two corners; read_library and OpenSTA fixed, so only the two varied readers move the goal ratio."""
-    return {bench.PARSE_FILE: row(bench.PARSE_FILE, {"c1": parse_file, "c2": [0.5, 0.5, 0.5]}),
+    return {bench.LARK: row(bench.LARK, {"c1": lark, "c2": [0.5, 0.5, 0.5]}),
             bench.READ_LIBRARY: row(bench.READ_LIBRARY, {"c1": [0.8] * 3, "c2": [0.8] * 3}),
             bench.LIBERTY_PARSER: row(bench.LIBERTY_PARSER, {"c1": liberty_parser, "c2": [1.5, 1.5, 1.5]}),
             bench.OPENSTA: row(bench.OPENSTA, {"c1": [0.1, 0.2, 0.1], "c2": [0.1, 0.1, 0.1]})}
 
 
 def test_ratios_on_totals_in_both_orders():
-    # parse_file medians 0.5 + 0.5 = 1.0; liberty-parser 2.5 + 1.5 = 4.0; OpenSTA 0.1 + 0.1; read_library 1.6
+    # lark medians 0.5 + 0.5 = 1.0; liberty-parser 2.5 + 1.5 = 4.0; OpenSTA 0.1 + 0.1; read_library 1.6
     slow_lp = bench.ratios(_rows([0.4, 0.5, 0.9], [2.5, 3.0, 1.0]))
-    assert slow_lp["liberty-parser/parse_file"] == pytest.approx(4.0)
-    assert slow_lp["parse_file/OpenSTA"] == pytest.approx(5.0)
+    assert slow_lp["liberty-parser/lark"] == pytest.approx(4.0)
+    assert slow_lp["lark/OpenSTA"] == pytest.approx(5.0)
     assert slow_lp["liberty-parser/read_library"] == pytest.approx(2.5)
     assert slow_lp["read_library/OpenSTA"] == pytest.approx(8.0)
-    # the two readers' c1 times swapped: parse_file 2.5 + 0.5 = 3.0, liberty-parser 0.5 + 1.5 = 2.0
+    # the two readers' c1 times swapped: lark 2.5 + 0.5 = 3.0, liberty-parser 0.5 + 1.5 = 2.0
     fast_lp = bench.ratios(_rows([2.5, 3.0, 1.0], [0.4, 0.5, 0.9]))
-    assert fast_lp["liberty-parser/parse_file"] == pytest.approx(2.0 / 3.0)
-    assert fast_lp["parse_file/OpenSTA"] == pytest.approx(15.0)
+    assert fast_lp["liberty-parser/lark"] == pytest.approx(2.0 / 3.0)
+    assert fast_lp["lark/OpenSTA"] == pytest.approx(15.0)
 
 
 def test_a_failed_reader_gives_no_ratio_and_no_verdict():
     rows = _rows([0.4, 0.5, 0.9], [2.5, 3.0, 1.0])
     rows[bench.LIBERTY_PARSER] = row(bench.LIBERTY_PARSER, {}, failure="liberty-parser is not installed")
     found = bench.ratios(rows)
-    assert found["liberty-parser/parse_file"] is None and found["liberty-parser/read_library"] is None
-    assert found["parse_file/OpenSTA"] == pytest.approx(5.0)
+    assert found["liberty-parser/lark"] is None and found["liberty-parser/read_library"] is None
+    assert found["lark/OpenSTA"] == pytest.approx(5.0)
     assert bench.goal(found, {"c1": {"kept": True}})["met"] is None
 
 
 @pytest.mark.parametrize("ratio, kept, met", [
-    (2.0, [True, True], True), (1.999, [True, True], False), (2.5, [True, False], False),
+    (1.5, [True, True], True), (1.499, [True, True], False), (2.5, [True, False], False),
     (2.5, [False, True], False), (1.5, [False, False], False), (2.5, [], False),
 ])
 def test_goal_needs_the_ratio_and_every_round_trip(ratio, kept, met):
     round_trips = {f"c{i}": {"kept": k, "detail": ""} for i, k in enumerate(kept)}
     verdict = bench.goal({bench.GOAL_RATIO: ratio}, round_trips)
     assert verdict["met"] is met
-    assert verdict["speed_met"] is (ratio >= 2.0)
+    assert verdict["speed_met"] is (ratio >= 1.5)
     assert verdict["round_trip_kept"] is (bool(kept) and all(kept))
 
 
@@ -204,7 +206,7 @@ def test_missing_liberty_parser_fails_its_row_by_name(monkeypatch, tmp_path):
     rows = {r.key: r for r in bench.reader_rows(tmp_path)}
     assert rows[bench.LIBERTY_PARSER].timed_read is None
     assert rows[bench.LIBERTY_PARSER].failure.startswith("liberty-parser is not installed")
-    assert all(rows[key].ran for key in (bench.PARSE_FILE, bench.READ_LIBRARY, bench.OPENSTA))
+    assert all(rows[key].ran for key in (bench.LARK, bench.READ_LIBRARY, bench.OPENSTA))
 
 
 def _report(tmp_path: Path, failed: bool) -> dict:
@@ -224,12 +226,29 @@ def _report(tmp_path: Path, failed: bool) -> dict:
 def test_report_of_a_complete_run(tmp_path):
     report = _report(tmp_path, failed=False)
     assert report["complete"] and report["failures"] == []
-    assert report["readers"][bench.PARSE_FILE]["median_seconds"] == {"c1": 0.5}
-    assert report["readers"][bench.PARSE_FILE]["raw_seconds"] == {"c1": [0.4, 0.5, 0.9]}
+    assert report["readers"][bench.LARK]["median_seconds"] == {"c1": 0.5}
+    assert report["readers"][bench.LARK]["raw_seconds"] == {"c1": [0.4, 0.5, 0.9]}
     assert report["ratios"][bench.GOAL_RATIO] == pytest.approx(5.0) and report["goal_met"] is True
     text = bench.text_report(report)
-    assert "goal (liberty-parser/parse_file >= 2 with the round trip kept): MET" in text
+    assert "goal (liberty-parser/lark >= 1.5 with the round trip kept): MET" in text
     assert "commit abc1234+dirty" in bench.markdown_report(report)
+
+
+def test_both_renderings_name_lark_as_the_reader_and_hold_the_three_readers_and_the_ratio(tmp_path):
+    report = _report(tmp_path, failed=False)
+    heading = ("Liberty reading benchmark: lark, the project's reader, against liberty-parser and OpenSTA; "
+               "2025-01-01T00:00:00Z, commit abc1234+dirty")
+    text, markdown = bench.text_report(report), bench.markdown_report(report)
+    assert text.splitlines()[0] == heading and markdown.splitlines()[0] == "# " + heading
+    for rendering in (text, markdown):
+        head = next(line for line in rendering.splitlines() if line.lstrip("| ").startswith("corner"))
+        assert [w for w in re.split(r"[\s|]+", head) if w] == ["corner", "MB", "lark", "read_library",
+                                                                 "liberty-parser", "OpenSTA"]
+        assert "ratio liberty-parser/lark (totals): 5.00" in rendering
+        assert "ratio lark/OpenSTA (totals): 5.00" in rendering
+    what = {r.key: r.what for r in bench.reader_rows(tmp_path)}[bench.LARK]
+    assert re.fullmatch(r"the project's reader, pisublib\.liberty\.parse\.parse_file\(path\): lark \d+\.\d+\S* "
+                        r"LALR, custom lexer, inline transformer; syntax tree", what), what
 
 
 def test_report_of_a_failed_reader_says_so(tmp_path):

@@ -19,6 +19,42 @@ def test_the_benchmark_page_is_given_with_its_run(tmp_path):
     assert section["text"].startswith("| corner | MB |") and "ratio 3.26" in section["text"]
 
 
+def _bench_module():
+    """bench/liberty_readers.py, loaded as test_bench_liberty.py loads it (once a session)."""
+    import importlib.util
+    import sys
+    from pathlib import Path
+
+    if "liberty_readers" not in sys.modules:
+        path = Path(__file__).resolve().parent.parent / "bench" / "liberty_readers.py"
+        spec = importlib.util.spec_from_file_location("liberty_readers", path)
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["liberty_readers"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["liberty_readers"]
+
+
+def test_the_section_of_a_benchmark_rendering_names_lark_the_run_the_three_readers_and_the_ratio(tmp_path):
+    bench = _bench_module()
+    lib = tmp_path / "c1.lib"
+    lib.write_text("library (x) {\n}\n")
+    seconds = {bench.LARK: 0.5, bench.READ_LIBRARY: 0.8, bench.LIBERTY_PARSER: 1.5, bench.OPENSTA: 0.1}
+    rows = [bench.ReaderRow(key, f"made-up {key}", None, raw_seconds={"c1": [t, t, t]}) for key, t in seconds.items()]
+    facts = {"date_utc": "2026-12-18T09:00:00Z", "commit": "abc1234", "command_line": "make bench",
+             "machine": {"cpu_count": 8, "cpu": "made-up", "python": "3.11", "platform": "linux",
+                         "load_average_at_start": [1.0, 1.0, 1.0], "load_average_at_end": [1.0, 1.0, 1.0]}}
+    report = bench.bench_report(facts, {"c1": lib}, rows, {"c1": {"kept": True, "detail": "no difference"}})
+    bench.write_reports(report, tmp_path / "reports" / "bench.json")
+    section = bench_section(tmp_path)
+    assert section["title"] == ("Liberty reading speed (Liberty reading benchmark: lark, the project's reader, "
+                                "against liberty-parser and OpenSTA; 2026-12-18T09:00:00Z, commit abc1234)")
+    assert "Command: `make bench`" in section["text"]
+    assert "| corner | MB | lark | read_library | liberty-parser | OpenSTA |" in section["text"]
+    assert "| c1 | 0.00 | 0.500 | 0.800 | 1.500 | 0.100 |" in section["text"]
+    assert "- ratio liberty-parser/lark (totals): 3.00" in section["text"]
+    assert "- goal (liberty-parser/lark >= 1.5 with the round trip kept): MET" in section["text"]
+
+
 @pytest.mark.parametrize("libraries, words", [
     ([{"cells": ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"]},
       {"cells": ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1"]}],

@@ -54,10 +54,17 @@ types of one name differ, naming the item, both files and both values; a cell in
 file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
 PATH`, `--rename-library NAME` and `--rename-cell OLD=NEW` in command-line order; PATH is the form
 the compare module prints (`cell(X)/pin(Y)/timing()#2/cell_rise/values`). Each is proved by round
-trip in `tests/test_liberty_commands.py`; the exact round trip of the reader and writer runs on
-every Liberty file under the kit's `libs.ref`, listed at test time (`tests/test_liberty_roundtrip.py`).
-`make bench` times the reader against liberty-parser 0.0.29 (an optional benchmark dependency,
-installed by that target) and OpenSTA on the six shipped corners, and `scale` for the whole library
+trip in `tests/test_liberty_commands.py`. The reader is lark, as the specification names it: a
+LALR parser of the package's grammar `liberty/liberty.lark`, built once a process, fed by a custom
+lexer (one compiled regular expression, a simple attribute's bare value taken right after ':') and
+reduced by an inline transformer into the neutral tree; text it cannot read is an error naming file,
+line and column. Its exact round trip with the writer runs on every Liberty file under the kit's
+`libs.ref`, listed at test time, and the tree is held against the raw text as the test's own regular
+expressions count it: groups, simple attributes, complex attributes by name, every table number and
+every quoted string (`tests/test_liberty_roundtrip.py`, with two planted reader faults it must catch).
+`make bench` times lark, the project's reader, against liberty-parser 0.0.29 (an optional benchmark
+dependency, installed by that target) and OpenSTA on the six shipped corners (goal: liberty-parser's
+time at least 1.5 times lark's with the round trip kept, a figure rather than a pass/fail), and `scale` for the whole library
 at 0.25 V against `characterise` at the same supply on the same grid (bench/scale_speed.py); `make samples` puts its
 figures, with the run that made them, in `reports/spine.md`.
 
@@ -155,7 +162,7 @@ kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) 
 groups (below) -> load floor (domain probe) -> index-grid refinement -> final tables (the
 refinement's runs at the final grid's nodes; a node it did not run is swept: deck template
 `arc_sweep.sp.j2`, waveforms written with `wrdata` and measured in Python) -> candidate Liberty
-(tokenizer and recursive-descent reader, jinja2 writer) -> the leave-out check: direct runs at
+(lark reader, jinja2 writer) -> the leave-out check: direct runs at
 fixed off-grid positions (deck `check_point.sp.j2`, measured by ngspice `.meas`), arcs that miss
 are left out -> split files -> checks, among them the unseen-points gate at other fixed positions
 on the written library.

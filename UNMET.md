@@ -27,9 +27,6 @@ it holds a row.
 - Timed paths through a cell of which scale left an arc out are not run at scale's supply (each
   such path is listed below with the arcs it lacks); the chain of sg13g2_inv_1 and sg13g2_nand2_1
   is timed there.
-- The Liberty reader: a hand-written tokenizer and recursive-descent parser, not lark or
-  liberty-parser as the specification names (lark is not a project dependency; liberty-parser is
-  only the benchmark's). The move to a lark reader is issue 13's.
 - internal_power, leakage_power and the *_capacitance_range attributes: not characterised.
 - Timing groups: the `when` groups follow the drive network read from the netlist, not a measured
   delay difference (the issue's words): sg13g2_mux2_1's data pins keep one unconditioned group,
