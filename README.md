@@ -64,8 +64,8 @@ expressions count it: groups, simple attributes, complex attributes by name, eve
 every quoted string (`tests/test_liberty_roundtrip.py`, with two planted reader faults it must catch).
 `make bench` times lark, the project's reader, against liberty-parser 0.0.29 (an optional benchmark
 dependency, installed by that target) and OpenSTA on the six shipped corners (goal: liberty-parser's
-time at least 1.5 times lark's with the round trip kept, a figure rather than a pass/fail), and `scale` for the whole library
-at 0.25 V against `characterise` at the same supply on the same grid (bench/scale_speed.py); `make samples` puts its
+time at least 1.5 times lark's with the round trip kept, a figure rather than a pass/fail), and
+`scale` for the whole library at 0.25 V against `characterise` at the same supply on the same grid (bench/scale_speed.py); `make samples` puts its
 figures, with the run that made them, in `reports/spine.md`.
 
 ## Device extractor
