@@ -220,10 +220,81 @@ def test_an_id_vd_point_on_a_fit_bias_is_never_played_back():
     assert not sets["gate"][-1] and not sets["check"][-1]
 
 
+def _biases(rows: np.ndarray) -> set:
+    return {tuple(np.round(r[:3], 6)) for r in rows}
+
+
+def test_no_bias_is_in_two_sets_and_a_repeated_bias_falls_with_its_twin():
+    """The box's Id-Vg and Id-Vd rows: 180 Id-Vd rows repeat a fit bias and 174 a gate bias (the
+    Id-Vd gate voltages lie on even Vgs steps, so none repeats a leave-out check bias); each lands
+    in the set of the bias it repeats, and the sets' biases are disjoint."""
+    grid, idvd = _grid_rows(KNOWN), _idvd_rows(KNOWN)
+    rows = np.vstack([grid, idvd])
+    sets = pb.point_sets(rows)
+    biases = {name: _biases(rows[mask]) for name, mask in sets.items()}
+    assert not (biases["fit"] & biases["check"]) and not (biases["fit"] & biases["gate"])
+    assert not (biases["check"] & biases["gate"])
+    twin = pb.point_sets(grid)
+    grid_set = {b: name for name, mask in twin.items() for b in _biases(grid[mask])}
+    repeats = {"fit": 0, "check": 0, "gate": 0}
+    for k in range(len(grid), len(rows)):
+        b = tuple(np.round(rows[k, :3], 6))
+        if b in grid_set:
+            assert sets[grid_set[b]][k], (b, grid_set[b])
+            repeats[grid_set[b]] += 1
+    assert repeats == {"fit": 180, "check": 0, "gate": 174}
+    assert pb.distinct_biases(rows[sets["fit"]]) == int(sets["fit"].sum()) - 180
+    assert pb.distinct_biases(rows[sets["gate"]]) == int(sets["gate"].sum()) - 174
+    assert pb.distinct_biases(rows[sets["check"]]) == int(sets["check"].sum())
+    back = pb.playback(KNOWN, rows[sets["gate"]])
+    assert (back.points, back.biases) == (int(sets["gate"].sum()), int(sets["gate"].sum()) - 174)
+
+
+def test_a_repeated_check_or_gate_bias_stays_in_its_set():
+    rows = _grid_rows(KNOWN)
+    sets = pb.point_sets(rows)
+    for name in ("check", "gate"):
+        twin = rows[sets[name]][7]
+        again = pb.point_sets(np.vstack([rows, twin]))
+        assert again[name][-1] and sum(bool(again[n][-1]) for n in again) == 1
+
+
 # ---------------------------------------------------------------- the verdict at its bound
 
 def _item(worst: float, corner="mos_tt", device="sg13_lv_nmos W0.74u L0.13u ng1", model="sg13_lv_nmos"):
-    return pb.Item(corner, device, model, pb.Playback(100, worst, worst / 4, (0.2, 0.2, 0.0)))
+    return pb.Item(corner, device, model, pb.Playback(100, worst, worst / 4, (0.2, 0.2, 0.0), 100))
+
+
+def _rows_off_by(errors) -> np.ndarray:
+    """Rows of KNOWN whose simulated current makes model / simulated - 1 equal each error."""
+    rows = _grid_rows(KNOWN)[:len(errors)].copy()
+    rows[:, 3] = KNOWN.current(rows[:, 0], rows[:, 1], rows[:, 2]) / (1.0 + np.asarray(errors))
+    return rows
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["model above", "model below"])
+def test_the_playback_error_counts_either_side_of_the_simulated_current(side):
+    """A model just past the bound above or below the simulated current fails; just inside passes."""
+    inside = pb.playback(KNOWN, _rows_off_by([0.01, side * 0.0499, -0.02]))
+    past = pb.playback(KNOWN, _rows_off_by([0.01, side * 0.0501, -0.02]))
+    assert inside.worst == pytest.approx(0.0499) and past.worst == pytest.approx(0.0501)
+    assert past.worst_at == tuple(round(float(v), 6) for v in _grid_rows(KNOWN)[1, :3])
+    item = lambda p: pb.Item("mos_tt", "n", "sg13_lv_nmos", p)
+    assert pb.judge([item(inside)]).passed and not pb.judge([item(past)]).passed
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["model above", "model below"])
+def test_a_single_set_just_past_on_either_side_fails_while_the_rest_pass(side):
+    """Two device sets at five corners, every one 4.99 % off on that side at one point; one set at
+    mos_fs 5.01 % off: one miss, naming it."""
+    items = []
+    for corner in MOS_CORNERS:
+        for device, model in (("n", "sg13_lv_nmos"), ("p", "sg13_lv_pmos")):
+            error = 0.0501 if (corner, device) == ("mos_fs", "p") else 0.0499
+            items.append(pb.Item(corner, device, model, pb.playback(KNOWN, _rows_off_by([0.01, side * error]))))
+    verdict = pb.judge(items)
+    assert not verdict.passed and len(verdict.misses) == 1
+    assert verdict.misses[0].startswith("p at mos_fs: worst 5.01%") and verdict.judged == 10
 
 
 def test_the_gate_passes_at_its_bound_and_fails_just_past_it():
@@ -232,6 +303,7 @@ def test_the_gate_passes_at_its_bound_and_fails_just_past_it():
 
 
 def test_a_single_device_or_corner_failing_while_the_rest_pass():
+    """Judged items of one worst each (the error's side is tested above)."""
     rest = [_item(0.03, corner=c) for c in MOS_CORNERS]
     one_corner = rest + [_item(0.051, corner="mos_sf", device="sg13_lv_pmos W1.12u L0.13u ng1",
                                model="sg13_lv_pmos")]

@@ -54,8 +54,8 @@ def _vsb_in(rows: np.ndarray, values: tuple[float, ...]) -> np.ndarray:
 
 def point_sets(rows: np.ndarray) -> dict[str, np.ndarray]:
     """Boolean masks over rows (Vgs, Vds, Vsb, Id): fit, check and gate; disjoint, inside the box.
-    A row whose bias equals a fit or check point's (an Id-Vd row on the Id-Vg grid) is in neither
-    other set."""
+    Each set is a function of the bias alone, so rows of one bias (an Id-Vd row on the Id-Vg grid
+    and the Id-Vg row it repeats) fall in one set, and no bias is in two sets."""
     inside = in_box(rows)
     i, on_i = _grid_index(rows[:, 0], BOX_VGS[0], VGS_STEP)
     j, on_j = _grid_index(rows[:, 1], BOX_VDS[0], VDS_STEP)
@@ -65,25 +65,32 @@ def point_sets(rows: np.ndarray) -> dict[str, np.ndarray]:
     fit = fitted & (i % 2 == 0) & (j % 2 == 0)
     check = ((fitted & (i % 2 == 1) & (j % 2 == 0)) | (inside & _vsb_in(rows, CHECK_VSB))
              | (inside & on_i & midway & ~on_j & _vsb_in(rows, FIT_VSB) & (k % 2 == 0)))
-    used = {tuple(np.round(r[:3], 6)) for r in rows[fit | check]}
-    seen = np.array([tuple(np.round(r[:3], 6)) in used for r in rows], dtype=bool)
-    gate = inside & ~fit & ~check & ~seen
+    gate = inside & ~fit & ~check
     return dict(fit=fit, check=check, gate=gate)
+
+
+def distinct_biases(rows: np.ndarray) -> int:
+    """How many distinct (Vgs, Vds, Vsb) the rows hold (an Id-Vd row on the Id-Vg grid repeats the
+    bias of an Id-Vg row)."""
+    return len({tuple(np.round(r[:3], 6)) for r in rows})
 
 
 @dataclass(frozen=True)
 class Playback:
-    """The relative error of the model's current at a set of points."""
+    """The magnitude of the model's relative error at a set of points (rows; biases distinct)."""
     points: int
     worst: float
     median: float
     worst_at: tuple[float, float, float]
+    biases: int
 
     def as_dict(self) -> dict:
-        return dict(points=self.points, worst=self.worst, median=self.median, worst_at=list(self.worst_at))
+        return dict(points=self.points, biases=self.biases, worst=self.worst, median=self.median,
+                    worst_at=list(self.worst_at))
 
 
 def relative_errors(params: Params, rows: np.ndarray) -> np.ndarray:
+    """|model / simulated - 1| at each row: a model above or below the simulated current counts alike."""
     return np.abs(params.current(rows[:, 0], rows[:, 1], rows[:, 2]) / rows[:, 3] - 1.0)
 
 
@@ -95,7 +102,7 @@ def playback(params: Params, rows: np.ndarray) -> Playback:
         raise PlaybackError("a played-back current is not finite")
     k = int(np.argmax(err))
     return Playback(int(len(rows)), float(err[k]), float(np.median(err)),
-                    tuple(round(float(v), 6) for v in rows[k, :3]))
+                    tuple(round(float(v), 6) for v in rows[k, :3]), distinct_biases(rows))
 
 
 @dataclass(frozen=True)
