@@ -2,11 +2,12 @@
 
 The fast tests compute currents from the model (pisublib.extract.model.Params) with unequal
 parameters, so a factor of 2, a sign error or eta and gamma taken from each other's sweeps give a
-wrong value; the threshold sweep is a piecewise-linear current whose maximum-transconductance
-tangent meets zero current at a known gate voltage. The slow tests run the check deck at the kit's
-corners; the fitted parameters they compare with come from fit_params (least squares, unbounded)
-on a sweep of this test's own (|Vgs| 0.10-0.30 V, |Vds| 0.06-0.30 V, |Vsb| 0-0.10 V, inside the
-extractor's box), rendered with the same template.
+wrong value; the threshold sweep is a current whose transconductance is a Gaussian bump, so the
+tangent at its greatest transconductance meets zero current at a gate voltage known in closed
+form. The slow tests run the check deck at the kit's corners; the fitted parameters they compare
+with come from fit_params (least squares, unbounded) on a sweep of this test's own (|Vgs|
+0.10-0.30 V, |Vds| 0.06-0.30 V, |Vsb| 0-0.10 V, inside the extractor's box), rendered with the
+same template.
 """
 from __future__ import annotations
 
@@ -16,9 +17,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import erf
 
 from pisublib.characterize.corner import MOS_CORNERS, Corner
+from pisublib.extract import model as model_module
 from pisublib.extract import param_checks as pc
+from pisublib.extract import sweeps as sw
 from pisublib.extract.devices import Device, cell_devices
 from pisublib.extract.model import Params, fit_params, thermal_voltage, vth_max_gm
 from pisublib.kit import paths
@@ -28,23 +32,25 @@ VT = thermal_voltage(25.0)
 # set by about the gaps the kit's devices show (eta about 2x, gamma about 20 %, Vth0 80 mV).
 NMOS_SET = Params(i0=1.13e-5, m=1.42, vth0=0.553, eta=0.086, gamma=0.149, vt=VT)
 PMOS_SET = Params(i0=2.70e-6, m=1.49, vth0=0.469, eta=0.046, gamma=0.182, vt=VT)
-KNEE = 0.437          # the piecewise-linear threshold current starts here (off the 5 mV grid)
 NMOS = Device("sg13_lv_nmos", 0.74e-6, 0.13e-6)
 PMOS = Device("sg13_lv_pmos", 1.12e-6, 0.13e-6)
+BUMP_GM = 60e-6           # the threshold current's greatest transconductance (A/V)
 
 
-def threshold_current(vgs: np.ndarray) -> np.ndarray:
-    """Zero (plus 1 fA) below KNEE, 40 uA/V up to KNEE + 0.2 V, 15 uA/V beyond: the greatest gm
-    lies on the first slope, whose tangent meets zero at KNEE."""
-    rise = np.clip(vgs - KNEE, 0.0, 0.2)
-    return 1e-15 + 40e-6 * rise + 15e-6 * np.clip(vgs - KNEE - 0.2, 0.0, None)
+def threshold_current(vgs, vth0: float, width: float = 0.15) -> np.ndarray:
+    """A current whose transconductance is BUMP_GM exp(-((Vgs - peak) / width)^2): the tangent at
+    the peak meets zero current at peak - width sqrt(pi) / 2 (plus 1 fA / BUMP_GM), so with
+    peak = vth0 + 0.025 + width sqrt(pi) / 2 the criterion's Vth0 (Vgs0 - Vds / 2 at |Vds| 0.05 V)
+    is vth0 within 2e-11 V."""
+    peak = vth0 + 0.025 + width * math.sqrt(math.pi) / 2
+    return 1e-15 + BUMP_GM * width * math.sqrt(math.pi) / 2 * (1 + erf((np.asarray(vgs) - peak) / width))
 
 
 def synthetic_sweeps(p: Params) -> dict:
     out = {}
     for s in pc.CHECK_SWEEPS:
         grid = s.grid
-        current = threshold_current(grid) if s.name == "threshold" else p.current(grid, s.vds, s.vsb)
+        current = threshold_current(grid, p.vth0) if s.name == "threshold" else p.current(grid, s.vds, s.vsb)
         out[s.name] = (grid, current)
     return out
 
@@ -61,8 +67,10 @@ def test_independent_values_recover_the_model(p):
     assert v.m == pytest.approx(p.m, rel=1e-6)
     assert v.eta == pytest.approx(p.eta, rel=1e-6)          # positive: Vgs falls as |Vds| rises
     assert v.gamma == pytest.approx(p.gamma, rel=1e-6)
-    assert v.vth0 == pytest.approx(KNEE - 0.05 / 2, abs=1e-9)
-    assert v.bias_current == pytest.approx(float(p.current(0.20, 0.20, 0.0)), rel=1e-9)
+    assert v.vth0 == pytest.approx(p.vth0, abs=1e-4)
+    b = pc.I0_BIAS
+    assert v.bias_current == pytest.approx(float(p.current(b["vgs"], b["vds"], b["vsb"])), rel=1e-9)
+    assert v.i0 == pytest.approx(p.i0, rel=5e-3)            # Vth0 within 0.1 mV: I0 within 0.3 %
 
 
 def test_swing_is_m_vt_ln10_a_decade():
@@ -92,12 +100,82 @@ def test_the_shifts_keep_their_sign():
     assert (v.eta, v.gamma) == (pytest.approx(-0.031, rel=1e-6), pytest.approx(-0.057, rel=1e-6))
 
 
-def test_threshold_uses_the_threshold_sweep_and_its_drain_voltage():
-    data = synthetic_sweeps(NMOS_SET)
-    grid, current = data["threshold"]
-    vth0 = pc.independent_values("dev", "mos_tt", data, VT).vth0
-    assert vth0 == vth_max_gm(grid, current, 0.05)
-    assert vth0 == pytest.approx(0.412, abs=1e-9)
+@pytest.mark.parametrize("vth0,width", [(0.412, 0.15), (0.5537, 0.22), (0.4691, 0.12)])
+def test_the_threshold_criterion_measures_the_fits_quantity(vth0, width):
+    """vth_inflection on the check's 5 mV sweep and model.vth_max_gm on the extractor's 10 mV sweep
+    both give the tangent's Vth0 of the closed form: the first within 0.1 mV, the second within
+    0.5 mV (it takes the tangent at a sweep point, not at the peak)."""
+    grid = pc.CHECK_SWEEPS[[s.name for s in pc.CHECK_SWEEPS].index("threshold")].grid
+    assert pc.vth_inflection(grid, threshold_current(grid, vth0, width), 0.05) == pytest.approx(vth0, abs=1e-4)
+    fit_grid = np.arange(sw.VTH_VGS[0], sw.VTH_VGS[1] + 1e-9, sw.VTH_VGS[2])
+    assert vth_max_gm(fit_grid, threshold_current(fit_grid, vth0, width), sw.VTH_VDS) == pytest.approx(vth0, abs=5e-4)
+    # the drain term: Vds / 2 taken off, at the sweep's own drain voltage
+    assert pc.vth_inflection(grid, threshold_current(grid, vth0, width), 0.0) == pytest.approx(vth0 + 0.025, abs=1e-4)
+
+
+def test_the_threshold_check_is_code_and_sweep_of_its_own(monkeypatch):
+    """The check's Vth0 never calls the fit's criterion, and its sweep shares no gate voltage with
+    the extractor's threshold sweep."""
+    def refuse(*args, **kwargs):
+        raise AssertionError("the check called model.vth_max_gm")
+    monkeypatch.setattr(model_module, "vth_max_gm", refuse)
+    assert values_of(NMOS_SET).vth0 == pytest.approx(NMOS_SET.vth0, abs=1e-4)
+    check = pc.CHECK_SWEEPS[[s.name for s in pc.CHECK_SWEEPS].index("threshold")]
+    fit_grid = np.arange(sw.VTH_VGS[0], sw.VTH_VGS[1] + 1e-9, sw.VTH_VGS[2])
+    assert check.vds == sw.VTH_VDS
+    assert np.min(np.abs(check.grid[:, None] - fit_grid[None, :])) > 2e-3
+
+
+def test_the_threshold_criterion_refuses_a_sweep_that_ends_at_its_peak():
+    grid = np.arange(0.0025, 0.60, 0.005)
+    with pytest.raises(pc.ParamCheckError, match="within 40 mV of the threshold sweep's end"):
+        pc.vth_inflection(grid, threshold_current(grid, 0.55), 0.05)
+    with pytest.raises(pc.ParamCheckError, match="at least 9"):
+        pc.vth_inflection(grid[:5], threshold_current(grid[:5], 0.0), 0.05)
+    with pytest.raises(pc.ParamCheckError, match="no greatest transconductance|not positive|within"):
+        pc.vth_inflection(grid, np.exp(grid / 0.03) * 1e-12, 0.05)
+
+
+def _extractor_biases() -> np.ndarray:
+    """Every bias of the extractor's sweeps (Id-Vg box grid, Id-Vd, threshold), magnitudes."""
+    rows = []
+    vgs = np.arange(sw.BOX_VGS[0], sw.BOX_VGS[1] + 1e-9, sw.VGS_STEP)
+    vds = np.arange(sw.BOX_VDS[0], sw.BOX_VDS[1] + 1e-9, sw.VDS_STEP)
+    for vsb in sw.SWEEP_VSB:
+        g, d = np.meshgrid(vgs, vds, indexing="ij")
+        rows.append(np.column_stack([g.ravel(), d.ravel(), np.full(g.size, vsb)]))
+    g, d = np.meshgrid(np.arange(sw.IDVD_VGS[0], sw.IDVD_VGS[1] + 1e-9, sw.IDVD_VGS[2]),
+                       np.arange(sw.IDVD_VDS[0], sw.IDVD_VDS[1] + 1e-9, sw.IDVD_VDS[2]), indexing="ij")
+    rows.append(np.column_stack([g.ravel(), d.ravel(), np.zeros(g.size)]))
+    t = np.arange(sw.VTH_VGS[0], sw.VTH_VGS[1] + 1e-9, sw.VTH_VGS[2])
+    rows.append(np.column_stack([t, np.full(t.size, sw.VTH_VDS), np.zeros(t.size)]))
+    return np.vstack(rows)
+
+
+def test_the_i0_bias_is_a_bias_no_other_set_holds():
+    b = np.array([pc.I0_BIAS["vgs"], pc.I0_BIAS["vds"], pc.I0_BIAS["vsb"]])
+    others = [_extractor_biases()]
+    for s in pc.CHECK_SWEEPS:
+        if s.name != "i0_bias":
+            others.append(np.column_stack([s.grid, np.full(len(s.grid), s.vds), np.full(len(s.grid), s.vsb)]))
+    assert np.min(np.max(np.abs(np.vstack(others) - b), axis=1)) > 1e-4
+    (i0_sweep,) = [s for s in pc.CHECK_SWEEPS if s.name == "i0_bias"]
+    assert list(i0_sweep.grid) == [pc.I0_BIAS["vgs"]]
+
+
+def test_the_check_i0_comes_from_its_own_m_eta_and_vth0():
+    """I0 from the current at the bias and the check's values, not the fitted ones: the formula
+    written out, and a set whose Vth0 and I0 move together (the same currents) fails Vth0 and I0."""
+    v = values_of(NMOS_SET)
+    b = pc.I0_BIAS
+    expect = v.bias_current / math.exp((b["vgs"] - v.vth0 + v.eta * b["vds"]) / (v.m * VT)) / (1 - math.exp(-b["vds"] / VT))
+    assert v.i0 == pytest.approx(expect, rel=1e-12)
+    # Vth0 100 mV low with I0 15 times lower: the same current at every bias
+    shifted = replace(NMOS_SET, vth0=NMOS_SET.vth0 - 0.1, i0=NMOS_SET.i0 * math.exp(-0.1 / (NMOS_SET.m * VT)))
+    assert shifted.current(0.2, 0.2, 0.05) == pytest.approx(NMOS_SET.current(0.2, 0.2, 0.05), rel=1e-12)
+    rows = pc.compare_params(v, shifted)
+    assert {r.parameter for r in rows if not r.passed} == {"vth0", "i0"}
+    assert row(rows, "i0").difference == pytest.approx(-0.1 / (NMOS_SET.m * VT), abs=0.01)
 
 
 def test_a_missing_sweep_names_device_and_corner():
@@ -138,10 +216,10 @@ def test_log_interpolation_off_the_grid_and_in_the_last_interval():
 # ---------------------------------------------------------------- the comparison
 
 def matching_params(v: pc.CheckValues, **change) -> Params:
-    """Params equal to the check values, changed as asked, with I0 set so that the I0 row agrees."""
-    base = Params(i0=1.0, m=v.m, vth0=v.vth0, eta=v.eta, gamma=v.gamma, vt=v.vt)
+    """Params equal to the check values, changed as asked (i0_factor multiplies I0)."""
+    base = Params(i0=v.i0, m=v.m, vth0=v.vth0, eta=v.eta, gamma=v.gamma, vt=v.vt)
     base = replace(base, **{k: val for k, val in change.items() if k != "i0_factor"})
-    return replace(base, i0=pc.i0_check(v, base) * change.get("i0_factor", 1.0))
+    return replace(base, i0=base.i0 * change.get("i0_factor", 1.0))
 
 
 def row(rows, name):
@@ -151,11 +229,10 @@ def row(rows, name):
 
 def test_the_model_itself_passes_every_parameter():
     for p in (NMOS_SET, PMOS_SET):
-        v = replace(values_of(p), vth0=p.vth0)       # the threshold sweep is synthetic
-        rows = pc.compare_params(v, p)
+        rows = pc.compare_params(values_of(p), p)
         assert [r.parameter for r in rows] == list(pc.PARAMETERS)
         assert all(r.passed for r in rows), [r.describe() for r in rows]
-        assert row(rows, "i0").check == pytest.approx(p.i0, rel=1e-9)
+        assert row(rows, "i0").check == pytest.approx(p.i0, rel=5e-3)
         assert pc.judge_param_checks(rows).passed
 
 
@@ -182,9 +259,30 @@ def test_each_parameter_just_inside_passes_and_just_past_fails(name, side):
     assert not verdict.passed and f"dev mos_tt {name}:" in verdict.summary()
 
 
+SETS = (("n1", NMOS_SET), ("p1", PMOS_SET), ("n2", NMOS_SET))
+
+
+@pytest.mark.parametrize("name", list(CHANGES))
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_a_single_set_just_past_fails_while_the_rest_lie_just_inside(name, side):
+    """Three devices at five corners, every row 0.98 of its tolerance off on one side; one device
+    at one corner 1.02 of it: exactly that row fails."""
+    make, tol = CHANGES[name]
+    rows = []
+    for device, p in SETS:
+        for corner in MOS_CORNERS:
+            v = values_of(p, device, corner)
+            step = 1.02 if (device, corner) == ("p1", "mos_sf") else 0.98
+            rows += pc.compare_params(v, matching_params(v, **make(v, side * tol * step)))
+    verdict = pc.judge_param_checks(rows)
+    assert not verdict.passed and len(verdict.failures) == 1, verdict.failures
+    assert verdict.failures[0].startswith(f"p1 mos_sf {name}: ")
+    assert verdict.rows == len(SETS) * len(MOS_CORNERS) * len(pc.PARAMETERS)
+
+
 def test_a_factor_of_2_in_m_fails():
     for p in (NMOS_SET, PMOS_SET):
-        v = replace(values_of(p), vth0=p.vth0)
+        v = values_of(p)
         for factor in (2.0, 0.5):
             rows = pc.compare_params(v, replace(p, m=p.m * factor))
             assert not row(rows, "m").passed
@@ -192,14 +290,14 @@ def test_a_factor_of_2_in_m_fails():
 
 def test_eta_with_the_wrong_sign_fails():
     for p in (NMOS_SET, PMOS_SET):
-        v = replace(values_of(p), vth0=p.vth0)
+        v = values_of(p)
         assert not row(pc.compare_params(v, replace(p, eta=-p.eta)), "eta").passed
         assert not row(pc.compare_params(v, replace(p, gamma=-p.gamma)), "gamma").passed
         assert not row(pc.compare_params(v, replace(p, vth0=-p.vth0)), "vth0").passed
 
 
 def test_factor_of_2_in_each_parameter_fails():
-    v = replace(values_of(PMOS_SET), vth0=PMOS_SET.vth0)
+    v = values_of(PMOS_SET)
     for name in ("eta", "gamma", "vth0", "i0"):
         for factor in (2.0, 0.5):
             changed = replace(PMOS_SET, **{name: getattr(PMOS_SET, name) * factor})
@@ -207,14 +305,14 @@ def test_factor_of_2_in_each_parameter_fails():
 
 
 def test_the_nmos_set_passed_as_the_pmos_one_fails():
-    v = replace(values_of(PMOS_SET, "pmos W1.12"), vth0=PMOS_SET.vth0)
+    v = values_of(PMOS_SET, "pmos W1.12")
     rows = pc.compare_params(v, NMOS_SET)
     failing = {r.parameter for r in rows if not r.passed}
-    assert {"m", "eta", "gamma", "vth0"} <= failing
+    assert {"m", "eta", "gamma", "vth0", "i0"} <= failing
     summary = pc.judge_param_checks(rows).summary()
     assert "pmos W1.12 mos_tt eta: fitted 0.086" in summary and "pmos W1.12 mos_tt gamma" in summary
-    w = replace(values_of(NMOS_SET, "nmos W0.74"), vth0=NMOS_SET.vth0)
-    assert {"eta", "gamma", "vth0"} <= {r.parameter for r in pc.compare_params(w, PMOS_SET) if not r.passed}
+    w = values_of(NMOS_SET, "nmos W0.74")
+    assert {"eta", "gamma", "vth0", "i0"} <= {r.parameter for r in pc.compare_params(w, PMOS_SET) if not r.passed}
 
 
 def test_another_thermal_voltage_is_refused():
@@ -223,24 +321,9 @@ def test_another_thermal_voltage_is_refused():
         pc.compare_params(v, replace(NMOS_SET, vt=thermal_voltage(125.0)))
 
 
-def test_one_failing_device_among_many_fails_the_verdict():
-    rows = []
-    for device, p in (("n1", NMOS_SET), ("p1", PMOS_SET), ("n2", NMOS_SET)):
-        for corner in MOS_CORNERS:
-            v = replace(values_of(p, device, corner), vth0=p.vth0)
-            fitted = p
-            if (device, corner) == ("n2", "mos_sf"):     # eta off, I0 made consistent with it
-                fitted = replace(p, eta=p.eta * 1.5)
-                fitted = replace(fitted, i0=pc.i0_check(v, fitted))
-            rows += pc.compare_params(v, fitted)
-    verdict = pc.judge_param_checks(rows)
-    assert not verdict.passed
-    assert len(verdict.failures) == 1 and verdict.failures[0].startswith("n2 mos_sf eta: fitted 0.129")
-
-
-def test_the_verdict_fails_without_rows_a_missing_parameter_or_a_nan():
+def test_the_verdict_fails_without_rows_a_missing_parameter_a_nan_or_a_set_not_accounted_for():
     assert not pc.judge_param_checks([]).passed
-    rows = pc.compare_params(replace(values_of(NMOS_SET), vth0=NMOS_SET.vth0), NMOS_SET)
+    rows = pc.compare_params(values_of(NMOS_SET), NMOS_SET)
     short = pc.judge_param_checks([r for r in rows if r.parameter != "gamma"])
     assert not short.passed and "expected each of" in short.summary()
     doubled = pc.judge_param_checks(rows + rows[:1])
@@ -249,6 +332,25 @@ def test_the_verdict_fails_without_rows_a_missing_parameter_or_a_nan():
     assert not pc.judge_param_checks(nan).passed
     v = replace(values_of(NMOS_SET), m=math.nan)
     assert not row(pc.compare_params(v, NMOS_SET), "m").passed
+    missing = pc.judge_param_checks(rows, ["mos_ss (f.json): sg13_lv_nmos W0.74u L0.13u ng1 is neither written "
+                                           "nor left out"])
+    assert not missing.passed and "neither written nor left out" in missing.summary()
+
+
+def _rows_with_shares(shares: list[tuple[str, str, float]]) -> list[pc.ParamCheckRow]:
+    """One eta row a (device, corner, difference / tolerance)."""
+    return [pc.ParamCheckRow(d, c, "eta", 0.1, 0.1, share * pc.ETA_TOLERANCE, pc.ETA_TOLERANCE, "relative",
+                             abs(share) <= 1) for d, c, share in shares]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_the_worst_share_of_tolerance_is_the_greatest_magnitude_in_both_orders(order):
+    shares = [("a", "mos_tt", 0.31), ("b", "mos_ss", -0.87), ("c", "mos_ff", 0.55), ("d", "mos_fs", 0.02)]
+    worst = pc.worst_share_of_tolerance(_rows_with_shares(shares[::order]))
+    assert worst["eta"] == dict(share=pytest.approx(0.87), device="b", corner="mos_ss")
+    assert worst["m"] is None
+    nan = _rows_with_shares(shares) + [pc.ParamCheckRow("e", "mos_sf", "eta", 0.1, 0.1, math.nan, 0.3, "relative", False)]
+    assert pc.worst_share_of_tolerance(nan[::order])["eta"]["device"] == "e"
 
 
 # ---------------------------------------------------------------- the sweep files
@@ -264,8 +366,8 @@ def write_sweep(path: Path, sweep: pc.Sweep, columns: dict[str, np.ndarray]) -> 
 def write_run(run_dir: Path) -> None:
     """A run's files as ngspice writes them: i(vd) negative for the NMOS, positive for the PMOS."""
     for s in pc.CHECK_SWEEPS:
-        n = threshold_current(s.grid) if s.name == "threshold" else NMOS_SET.current(s.grid, s.vds, s.vsb)
-        p = threshold_current(s.grid) if s.name == "threshold" else PMOS_SET.current(s.grid, s.vds, s.vsb)
+        n = threshold_current(s.grid, NMOS_SET.vth0) if s.name == "threshold" else NMOS_SET.current(s.grid, s.vds, s.vsb)
+        p = threshold_current(s.grid, PMOS_SET.vth0) if s.name == "threshold" else PMOS_SET.current(s.grid, s.vds, s.vsb)
         write_sweep(run_dir / s.data, s, {f"i(vd_{NMOS.key})": -n, f"i(vd_{PMOS.key})": p})
 
 
@@ -322,6 +424,17 @@ def test_the_deck_holds_every_device_and_sweep():
     assert "mos_fs" in deck and "alter vbn dc = -1.000000000e-01" in deck
     with pytest.raises(pc.ParamCheckError, match="distinct"):
         pc.render_checks([NMOS, NMOS], Corner(1.2))
+
+
+def test_every_dc_analysis_of_the_check_deck_has_its_count_limits():
+    """`stop after $pisublib_step_limit` right before each dc analysis, and the Newton iteration
+    counts written once before the first."""
+    lines = pc.render_checks([NMOS, PMOS], Corner(1.2, "mos_tt")).splitlines()
+    dc = [k for k, ln in enumerate(lines) if ln.startswith("dc ")]
+    assert len(dc) == len(pc.CHECK_SWEEPS)
+    assert all(lines[k - 1] == "stop after $pisublib_step_limit" for k in dc)
+    (option,) = [k for k, ln in enumerate(lines) if ln.startswith("option itl1=")]
+    assert lines[option] == "option itl1=100 itl2=50" and option < dc[0]
 
 
 # ---------------------------------------------------------------- the order of the corners
@@ -382,6 +495,23 @@ def test_the_letters_of_sf_or_fs_read_the_other_way_fail(corner):
     c[corner] = {m: tt[m] * tt[m] / c[corner][m] for m in c[corner]}
     problems = pc.corner_order_problems(c)
     assert len(problems) == 2 and all(p.startswith(corner) for p in problems)
+
+
+@pytest.mark.parametrize("corner", ["mos_ss", "mos_ff", "mos_sf", "mos_fs"])
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_a_single_current_just_past_typical_fails_and_just_short_of_it_passes(corner, model):
+    """One corner's current of one device a part in 10^6 on the wrong side of typical (the
+    limit), the rest in order: one problem naming it; a part in 10^6 on the right side: none."""
+    fast = pc.CORNER_SPEEDS[corner][model] == "fast"
+    typical = in_order()["mos_tt"][model]
+    for step, count in ((1e-6, 0), (-1e-6, 1)):
+        c = in_order()
+        c[corner][model] = typical * (1 + step if fast else 1 - step)
+        problems = pc.corner_order_problems(c)
+        assert len(problems) == count, problems
+        if count:
+            assert problems[0].startswith(f"{corner}: the {model} current")
+            assert ("above" if fast else "below") in problems[0]
 
 
 @pytest.mark.parametrize("corner", ["mos_ss", "mos_ff", "mos_sf", "mos_fs"])

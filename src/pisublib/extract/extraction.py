@@ -56,22 +56,33 @@ def fit_device(sweeps: DeviceSweeps, vt: float) -> DeviceFit:
 
 
 def extract_corner(corner: Corner, devices: list[Device], run_dir: Path) -> CornerExtraction:
-    sweeps = run_sweeps(devices, corner, run_dir)
+    return fit_corner(corner, devices, run_sweeps(devices, corner, run_dir), run_dir)
+
+
+def fit_corner(corner: Corner, devices: list[Device], sweeps: dict[str, DeviceSweeps],
+               run_dir: Path) -> CornerExtraction:
+    """Every device's fit on the corner's sweeps (by device key), run in run_dir."""
     vt = thermal_voltage(corner.temperature)
     return CornerExtraction(corner, run_dir, [fit_device(sweeps[d.key], vt) for d in devices])
 
 
 def i0_per_aspect(fits: list[DeviceFit], length: float = 0.13e-6) -> dict:
-    """I0 / (W/L) over the sizes at the drawn length, per model, against Eq. (4)'s proportionality:
-    each size's ratio to their mean, and the greatest deviation."""
+    """I0 / (W/L) over the written sizes at the drawn length, per device model, against Eq. (4)'s
+    proportionality: each size's ratio to their mean, the greatest deviation and the size that
+    holds it. Every model among the fits has an entry; sizes at the drawn length that were left
+    out are named, and a model with none written has no mean and no deviation (None)."""
     out = {}
     for model in sorted({f.device.model for f in fits}):
-        sized = [f for f in fits if f.device.model == model and abs(f.device.l - length) < 1e-12]
-        if not sized:
-            continue
-        ratios = np.array([f.params.i0 / f.device.aspect for f in sized])
-        mean = float(np.mean(ratios))
-        out[model] = dict(mean_i0_per_aspect=mean,
-                          sizes={f.device.label: float(r / mean) for f, r in zip(sized, ratios)},
-                          greatest_deviation=float(np.max(np.abs(ratios / mean - 1.0))))
+        drawn = [f for f in fits if f.device.model == model and abs(f.device.l - length) < 1e-12]
+        sized = [f for f in drawn if f.written]
+        entry = dict(mean_i0_per_aspect=None, sizes={}, greatest_deviation=None, greatest_at=None,
+                     left_out=[f.device.label for f in drawn if not f.written])
+        if sized:
+            ratios = np.array([f.params.i0 / f.device.aspect for f in sized])
+            mean = float(np.mean(ratios))
+            deviation = np.abs(ratios / mean - 1.0)
+            k = int(np.argmax(deviation))
+            entry.update(mean_i0_per_aspect=mean, sizes={f.device.label: float(r / mean) for f, r in zip(sized, ratios)},
+                         greatest_deviation=float(deviation[k]), greatest_at=sized[k].device.label)
+        out[model] = entry
     return out

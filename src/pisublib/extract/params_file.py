@@ -12,6 +12,7 @@ from pisublib.kit.paths import KIT_NAME
 
 from . import playback as pb
 from . import sweeps as sw
+from .devices import Device, DeviceError
 from .extraction import CornerExtraction, DeviceFit, i0_per_aspect
 from .model import Params
 
@@ -63,14 +64,17 @@ def content(ex: CornerExtraction) -> dict:
                          fit_vsb=list(pb.FIT_VSB), check_vsb=list(pb.CHECK_VSB), gate_vsb=list(pb.GATE_VSB),
                          idvd_vgs=list(sw.IDVD_VGS), idvd_vds=list(sw.IDVD_VDS)),
                 fit_target=pb.FIT_TARGET,
-                points=("fit: even Vgs and even Vds grid steps at fit_vsb; check (decides what is written): "
-                        "odd Vgs and even Vds steps at fit_vsb, every point at check_vsb, and the Id-Vd points "
-                        "midway between two grid drain voltages at even midway steps; playback (the gate's "
-                        "points): every other point of the box's Id-Vg and Id-Vd sweeps"),
+                points=("Id-Vg grid steps counted from the box's lower edges (vgs_step, vds_step). fit: even "
+                        "Vgs and even Vds steps at fit_vsb; check (decides what is written): odd Vgs with even "
+                        "Vds steps at fit_vsb, every grid point at check_vsb, and the Id-Vd points midway "
+                        "between two grid drain voltages at even midway steps; playback (the gate's points): "
+                        "even and odd Vgs with odd Vds steps at fit_vsb, every grid point at gate_vsb, and the "
+                        "Id-Vd points midway at odd midway steps. An Id-Vd point on the grid (Vsb 0) falls in "
+                        "the set of its grid bias; points counts rows, biases distinct biases"),
                 notes=list(NOTES), bound=pb.BOUND, run_dir=str(ex.run_dir),     # made relative to the file by write_params
                 devices=[_device_entry(f) for f in ex.fits if f.written],
                 left_out=[_left_out_entry(f) for f in ex.fits if not f.written],
-                i0_per_aspect=i0_per_aspect([f for f in ex.fits if f.written]))
+                i0_per_aspect=i0_per_aspect(ex.fits))
 
 
 def write_params(ex: CornerExtraction, out_dir: Path) -> Path:
@@ -118,3 +122,28 @@ def params_of(entry: dict, vt: float, where: str) -> Params:
     except (KeyError, TypeError, ValueError) as exc:
         raise ParamsFileError(f"{where}: device {entry.get('label', '?')}: {exc}") from None
     return Params(vt=float(vt), **values)
+
+
+def entry_device(entry: dict, where: str) -> Device:
+    """The device of a written or left-out entry."""
+    try:
+        return Device(entry["model"], float(entry["w"]), float(entry["l"]), int(entry["ng"]))
+    except (KeyError, TypeError, ValueError, DeviceError) as exc:
+        raise ParamsFileError(f"{where}: device {entry.get('label', '?')}: {exc}") from None
+
+
+def coverage_problems(data: dict, expected: list[str], where: str) -> list[str]:
+    """Each expected device set (label) written or left out by name, once, and no other set:
+    one line naming the set and where for each that is not. Empty when every set is accounted for."""
+    written = [str(e.get("label")) for e in data["devices"]]
+    left = [str(e.get("label")) for e in data["left_out"]]
+    problems = []
+    for label in expected:
+        count = written.count(label) + left.count(label)
+        if count == 0:
+            problems.append(f"{where}: {label} is neither written nor left out")
+        elif count > 1:
+            problems.append(f"{where}: {label} stands {count} times among the written and left-out sets")
+    problems += [f"{where}: {label} is not a device set the extractor characterises"
+                 for label in dict.fromkeys(written + left) if label not in expected]
+    return problems

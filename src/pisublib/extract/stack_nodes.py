@@ -29,6 +29,7 @@ import numpy as np
 from pisublib.characterize.corner import Corner
 from pisublib.decks.render import render, spice_number
 from pisublib.extract.model import Params, thermal_voltage
+from pisublib.extract.sweeps import DC_ITERATIONS
 from pisublib.kit import paths
 from pisublib.kit.netlist import SUPPLY_PORTS, Subckt, read_subckt
 from pisublib.sim.ngspice import run_deck
@@ -152,7 +153,7 @@ def render_stack_deck(corner: Corner, netlist: Path, supplies: tuple[float, ...]
     return render("stack_node.sp.j2", corner=corner.mos, corner_lib=corner.corner_lib(),
                   netlist=str(Path(netlist).resolve()), temperature=corner.temperature,
                   supplies=[dict(index=k, value=spice_number(v)) for k, v in enumerate(supplies)],
-                  conditions=[_condition_values(c, cells[c.cell]) for c in conditions])
+                  conditions=[_condition_values(c, cells[c.cell]) for c in conditions], iterations=DC_ITERATIONS)
 
 
 def parse_stack_nodes(stdout: str, supplies: tuple[float, ...] = SUPPLIES,

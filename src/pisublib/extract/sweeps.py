@@ -13,7 +13,7 @@ import numpy as np
 
 from pisublib.characterize.corner import Corner
 from pisublib.decks.render import render
-from pisublib.sim.ngspice import SimError, run_deck
+from pisublib.sim.ngspice import STEP_LIMIT_LINE, SimError, run_deck
 
 from .devices import Device
 
@@ -37,6 +37,14 @@ IDVD_VDS = (BOX_VDS[0], BOX_VDS[1], VDS_STEP / 2)
 VTH_VDS = 0.05
 VTH_VGS = (0.0, 1.2, 0.01)
 DONE = "PISUBLIB-SWEEPS-DONE"
+# Counts that bound every ngspice run of the extractor, its parameter checks and its stack-node
+# report (limits by count, never by seconds). Each dc analysis stops after
+# pisublib.sim.ngspice.STEP_LIMIT points (`stop after $pisublib_step_limit`, as each transient of
+# the characterisation does; run_deck fails a run that reaches it): the greatest dc analysis holds
+# 3009 points (an Id-Vg sweep, 51 x 59). Newton iterations at one point are at most itl1 (an
+# operating point) and itl2 (a point of a dc sweep): ngspice's own defaults, written in the decks so
+# that each run states its bound.
+DC_ITERATIONS = dict(itl1=100, itl2=50)
 SWEEP_FILES = tuple(f"idvg_{n}.txt" for n in range(len(SWEEP_VSB))) + ("idvd.txt", "vth.txt")
 # Below this current a sign is not judged (the sense reads noise-level values there).
 SIGN_FLOOR = 1e-15
@@ -73,7 +81,8 @@ def render_sweeps(devices: list[Device], corner: Corner) -> str:
                   temperature=corner.temperature,
                   idvg=dict(vsb=SWEEP_VSB, vgs=(BOX_VGS[0], BOX_VGS[1], VGS_STEP),
                             vds=(BOX_VDS[0], BOX_VDS[1], VDS_STEP)),
-                  idvd=dict(vgs=IDVD_VGS, vds=IDVD_VDS), vth=dict(vds=VTH_VDS, vgs=VTH_VGS))
+                  idvd=dict(vgs=IDVD_VGS, vds=IDVD_VDS), vth=dict(vds=VTH_VDS, vgs=VTH_VGS),
+                  iterations=DC_ITERATIONS, step_limit=STEP_LIMIT_LINE)
 
 
 def run_sweeps(devices: list[Device], corner: Corner, run_dir: Path) -> dict[str, DeviceSweeps]:

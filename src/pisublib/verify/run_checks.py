@@ -249,40 +249,25 @@ def stack_nodes_check(build: Path, work: Path) -> GateResult:
                                        for k, v in STACK_DEVICES.items()}))
 
 
-def _entry_device(entry: dict):
-    from pisublib.extract.devices import Device
-
-    return Device(entry["model"], float(entry["w"]), float(entry["l"]), int(entry["ng"]))
-
-
 def parameter_checks(build: Path, work: Path) -> tuple[GateResult, GateResult]:
     """Each written parameter against the check's own deck, at every corner; and the corners'
-    order of the main sizes' currents at one bias in those decks."""
-    from pisublib.characterize.corner import MOS_CORNERS, Corner
+    order of the main sizes' currents at one bias in those decks. Both fail when a parameter file
+    neither writes nor leaves out, by name, a device set the extractor characterises."""
     from pisublib.extract import param_checks as pc
     from pisublib.extract.devices import extraction_devices
-    from pisublib.extract.params_file import file_name, params_of, read_params
     from pisublib.kit.paths import stdcell_spice
 
-    main = [d for d in extraction_devices(stdcell_spice()) if d.label in STACK_DEVICES.values()]
-    rows, values = [], {}
-    for mos in MOS_CORNERS:
-        path = build / "extract" / file_name(mos, 25.0)
-        data = read_params(path)
-        written = [_entry_device(e) for e in data["devices"]]
-        devices = written + [d for d in main if d.key not in {w.key for w in written}]
-        values[mos] = pc.check_devices(devices, Corner(1.2, mos, 25.0), work / "param_checks" / mos)
-        for entry, device in zip(data["devices"], written):
-            rows += pc.compare_params(values[mos][device.key], params_of(entry, data["vt"], str(path)))
-    verdict = pc.judge_param_checks(rows)
-    worst = {name: max((abs(r.difference) / r.tolerance for r in rows if r.parameter == name), default=None)
-             for name in pc.PARAMETERS}
+    expected = extraction_devices(stdcell_spice())
+    main = [d for d in expected if d.label in STACK_DEVICES.values()]
+    rows, values, coverage = pc.run_parameter_checks(build / "extract", work / "param_checks", expected, main)
+    verdict = pc.judge_param_checks(rows, coverage)
     params = GateResult("parameter checks", "five corners", verdict.passed, verdict.summary(),
-                        dict(rows=[r.__dict__ for r in rows], worst_share_of_tolerance=worst,
+                        dict(rows=[r.__dict__ for r in rows],
+                             worst_share_of_tolerance=pc.worst_share_of_tolerance(rows),
                              tolerances={r.parameter: (r.tolerance, r.measure) for r in rows}))
     nmos, pmos = sorted(main, key=lambda d: d.polarity, reverse=True)
     currents = pc.corner_currents(values, nmos, pmos)
-    problems = pc.corner_order_problems(currents)
+    problems = pc.corner_order_problems(currents) + coverage
     order = GateResult("corner order", "five corners", not problems,
                        "; ".join(problems) or "ff above tt above ss for both devices; sf and fs slow and "
                        "fast on the right device", dict(currents=currents, bias=pc.I0_BIAS,

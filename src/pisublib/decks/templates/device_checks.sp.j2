@@ -20,10 +20,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* counts, not seconds: every dc analysis stops after $pisublib_step_limit points (pisublib.sim.ngspice.STEP_LIMIT;
+* a run that reaches it fails), and Newton iterations a point are at most itl1 and itl2
+option{% for k, v in iterations.items() %} {{ k }}={{ v }}{% endfor %}
+
 {% for s in sweeps %}
 * sweep {{ s.name }}: |Vds| {{ s.vds }} V, |Vsb| {{ s.vsb }} V, |Vgs| {{ s.start }} to {{ s.stop }} V by {{ s.step }} V
 alter vdn dc = {{ s.vds }}
 alter vbn dc = {{ s.vbn }}
+{{ step_limit }}
 dc vgn {{ s.start }} {{ s.stop }} {{ s.step }}
 wrdata {{ s.data }}{% for d in devices %} i(vd_{{ d.key }}){% endfor %}
 

@@ -19,20 +19,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* counts, not seconds: every dc analysis stops after $pisublib_step_limit points (pisublib.sim.ngspice.STEP_LIMIT;
+* a run that reaches it fails), and Newton iterations a point are at most itl1 and itl2
+option{% for k, v in iterations.items() %} {{ k }}={{ v }}{% endfor %}
+
 * Id-Vg over the fit box, at every source-body bias of the sweep
 {% for vsb in idvg.vsb %}
 alter vbn dc = {{ -vsb }}
+{{ step_limit }}
 dc vgn {{ idvg.vgs|join(" ") }} vdn {{ idvg.vds|join(" ") }}
 wrdata idvg_{{ loop.index0 }}.txt v(gn) v(dn) v(bn) {% for d in devices %}i(vs_{{ d.key }}) {% endfor %}
 
 {% endfor %}
 * Id-Vd at a few gate voltages, no body bias
 alter vbn dc = 0
+{{ step_limit }}
 dc vdn {{ idvd.vds|join(" ") }} vgn {{ idvd.vgs|join(" ") }}
 wrdata idvd.txt v(gn) v(dn) v(bn) {% for d in devices %}i(vs_{{ d.key }}) {% endfor %}
 
 * Id-Vg at low drain voltage up to strong inversion, for the threshold criterion
 alter vdn dc = {{ vth.vds }}
+{{ step_limit }}
 dc vgn {{ vth.vgs|join(" ") }}
 wrdata vth.txt v(gn) v(dn) v(bn) {% for d in devices %}i(vs_{{ d.key }}) {% endfor %}
 

@@ -15,6 +15,9 @@ x{{ c.key }} {{ c.connections|join(" ") }} {{ c.cell }}
 {% endfor %}
 .control
 set num_threads=1
+* counts, not seconds: one operating point a supply, Newton iterations at most itl1 (and itl2)
+option{% for k, v in iterations.items() %} {{ k }}={{ v }}{% endfor %}
+
 {% for s in supplies %}
 alter vdd dc = {{ s.value }}
 {% for c in conditions %}
