@@ -1,12 +1,18 @@
 """Stack-node closed forms (the reference paper on sub-threshold delay variability of NMOS and PMOS
 stacks, Eqs. (11) and (16)), the stack node read from the netlist, the deck, its parser, the report
 table, and one ngspice run at mos_tt. Reported, not gated: no test compares a closed form with the
-simulation."""
+simulation. The rows' closed forms are compared with the equations written out in this file for
+known parameter sets (the stand-in sets below, and the build's written mos_tt sets), so rows made
+with the NMOS and PMOS sets exchanged fail."""
 from __future__ import annotations
 
+import json
 import math
 
 import pytest
+
+from pisublib.extract import stack_nodes as sn
+from pisublib.extract.params_file import file_name
 
 from pisublib.characterize.corner import Corner
 from pisublib.extract.model import Params, thermal_voltage
@@ -75,6 +81,60 @@ def test_parameters_for_another_temperature_are_refused_before_any_run(tmp_path)
     with pytest.raises(StackNodeError, match=r"pmos parameters hold for Vt .* 25 C"):
         stack_node_rows(NMOS_TT, hot, tmp_path / "run")
     assert not (tmp_path / "run").exists()
+
+
+def eq11(eta: float, m: float, vt: float, vdd: float) -> float:
+    """The paper's Eq. (11), written out: Vx = Vt ln(exp(eta VDD / (m Vt)) + 1)."""
+    return vt * math.log(math.exp(eta * vdd / (m * vt)) + 1.0)
+
+
+def eq16(eta: float, gamma: float, vdd: float) -> float:
+    """The paper's Eq. (16), written out: Vx1 = (1 + eta + gamma) VDD / (1 + gamma + 2 eta)."""
+    return (1.0 + eta + gamma) * vdd / (1.0 + gamma + 2.0 * eta)
+
+
+def fake_nodes(monkeypatch) -> None:
+    """The simulation replaced by a node of 10 mV at every condition and supply (no ngspice)."""
+    def nodes(run_dir, mos="mos_tt", temperature=25.0, netlist=None, supplies=SUPPLIES, conditions=CONDITIONS):
+        return {(c.key, k): 0.010 for c in conditions for k in range(len(supplies))}
+    monkeypatch.setattr(sn, "simulate_stack_nodes", nodes)
+
+
+def assert_rows_follow_the_equations(rows, nmos: dict, pmos: dict, vt: float) -> None:
+    for r in rows:
+        if r.condition == "nand2_held":
+            assert r.closed_form == pytest.approx(eq11(nmos["eta"], nmos["m"], vt, r.supply), rel=1e-12), r
+        elif r.condition == "nor2_held":
+            assert r.closed_form == pytest.approx(eq16(pmos["eta"], pmos["gamma"], r.supply), rel=1e-12), r
+        else:
+            assert r.closed_form is None
+
+
+def test_the_rows_closed_forms_are_the_equations_of_their_own_parameter_set(monkeypatch, tmp_path):
+    fake_nodes(monkeypatch)
+    rows = stack_node_rows(NMOS_TT, PMOS_TT, tmp_path / "run")
+    assert len(rows) == len(SUPPLIES) * len(CONDITIONS)
+    assert_rows_follow_the_equations(rows, NMOS_TT.as_dict(), PMOS_TT.as_dict(), VT)
+    # at 0.30 V the two sets' Eq. (11) differ by more than the test's tolerance
+    assert abs(eq11(0.086, 1.42, VT, 0.3) - eq11(0.046, 1.49, VT, 0.3)) > 1e-3
+
+
+def test_the_report_rows_take_the_written_nmos_set_for_eq11_and_the_pmos_set_for_eq16(build_dir, tmp_path,
+                                                                                      monkeypatch):
+    """stack_nodes_check on the build's mos_tt parameter file: Eq. (11) with the written
+    sg13_lv_nmos W0.74u set, Eq. (16) with the written sg13_lv_pmos W1.12u set."""
+    from pisublib.verify.run_checks import STACK_DEVICES, stack_nodes_check
+
+    fake_nodes(monkeypatch)
+    data = json.loads((build_dir / "extract" / file_name("mos_tt", 25.0)).read_text())
+    by_label = {e["label"]: e for e in data["devices"]}
+    nmos, pmos = by_label[STACK_DEVICES["sg13_lv_nmos"]], by_label[STACK_DEVICES["sg13_lv_pmos"]]
+    result = stack_nodes_check(build_dir, tmp_path / "work")
+    rows = [StackNodeRow(**r) for r in result.figures["rows"]]
+    assert_rows_follow_the_equations(rows, nmos, pmos, data["vt"])
+    at_030 = next(r for r in rows if r.condition == "nand2_held" and r.supply == 0.30)
+    assert abs(eq11(nmos["eta"], nmos["m"], data["vt"], 0.3) - eq11(pmos["eta"], pmos["m"], data["vt"], 0.3)) > 2e-3
+    assert at_030.closed_form == pytest.approx(eq11(nmos["eta"], nmos["m"], data["vt"], 0.3), rel=1e-12)
 
 
 # --- the stack node from the netlist ---------------------------------------------------------------
@@ -219,9 +279,8 @@ def test_the_simulated_stack_nodes_at_mos_tt(tmp_path):
     assert 0.015 <= node[("nor2_held", 0.30)].simulated_below_vdd <= 0.040
     for r in rows:
         assert math.isfinite(r.simulated)
-        if r.condition == "nand2_off":
-            assert r.closed_form is None
-        else:
-            assert math.isfinite(r.closed_form) and math.isfinite(r.difference_mv)
+        if r.condition != "nand2_off":
+            assert math.isfinite(r.difference_mv)
+    assert_rows_follow_the_equations(rows, NMOS_TT.as_dict(), PMOS_TT.as_dict(), VT)
     text = stack_node_table(rows, "mos_tt", 25.0)
     assert len([ln for ln in text.splitlines() if ln.startswith("| 0.") or ln.startswith("| 1.")]) == len(rows)
