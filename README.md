@@ -85,8 +85,14 @@ check's points is left out and listed (in the run whose files are in `samples/ex
 65 sets: the NMOS at mos_ss, the PMOS at mos_ff and mos_sf and one NMOS length variant at mos_ff;
 44 are written, gate worst 4.84 %); the gate (`pisublib check`, "device playback") plays every
 written set back at other bias points the fit never saw. The checks also compare each parameter with
-a deck of their own, check the corners' order, and report the stack-node closed forms (Eqs. (11) and
-(16)) against the simulated nand2 and nor2 stack nodes (reported, not gated).
+a deck of their own (m from the swing, eta and gamma from gate-voltage shifts, Vth0 by the tangent at
+the greatest transconductance computed by code and on a sweep of their own, I0 from the current at a
+bias no other sweep holds with the check's own m, eta and Vth0), check the corners' order, and report
+the stack-node closed forms (Eqs. (11) and (16)) against the simulated nand2 and nor2 stack nodes
+(reported, not gated). The playback, the parameter checks and the corner order fail when a parameter
+file neither writes nor leaves out, by name, a device set the extractor characterises. Each dc
+analysis of the extractor and its checks stops after the runs' point count limit (a run that reaches
+it fails), and the decks state ngspice's Newton iteration counts a point.
 
 ## scale
 
