@@ -280,6 +280,17 @@ def test_a_single_set_just_past_fails_while_the_rest_lie_just_inside(name, side)
     assert verdict.rows == len(SETS) * len(MOS_CORNERS) * len(pc.PARAMETERS)
 
 
+def test_a_single_set_missing_one_parameter_row_fails_while_the_rest_are_whole():
+    rows = []
+    for device, p in SETS:
+        for corner in MOS_CORNERS:
+            got = pc.compare_params(values_of(p, device, corner), p)
+            rows += [r for r in got if (device, corner, r.parameter) != ("n2", "mos_ff", "gamma")]
+    verdict = pc.judge_param_checks(rows)
+    assert not verdict.passed and verdict.failures == [
+        "n2 mos_ff: parameters ['eta', 'i0', 'm', 'vth0'], expected each of ['m', 'eta', 'gamma', 'vth0', 'i0'] once"]
+
+
 def test_a_factor_of_2_in_m_fails():
     for p in (NMOS_SET, PMOS_SET):
         v = values_of(p)
