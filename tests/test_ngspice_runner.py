@@ -114,8 +114,8 @@ def test_sweep_deck_under_the_limit_runs(tmp_path):
 def test_sweep_deck_past_the_limit_fails_naming_the_deck(tmp_path):
     """The first point is an ordinary one; the second needs more than STEP_LIMIT time points."""
     deck = sweep_deck([1e-9, 1e-9], [1000, STEPS_PAST], ["point_000.dat", "point_001.dat"])
-    with pytest.raises(SimError, match=rf"ngspice stopped {tmp_path / 'sweep.sp'} at the step limit: a"
-                                       rf" transient analysis reached {STEP_LIMIT} time points"):
+    with pytest.raises(SimError, match=rf"ngspice stopped {tmp_path / 'sweep.sp'} at the step limit: an"
+                                       rf" analysis reached {STEP_LIMIT} points"):
         run_deck(deck, tmp_path, "sweep.sp")
     log = (tmp_path / "sweep.sp.out").read_text()
     assert f"condition met: stop  after {STEP_LIMIT}" in log

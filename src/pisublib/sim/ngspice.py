@@ -5,7 +5,8 @@ environment (the .spiceinit builds its OSDI paths from it), one thread.
 A non-zero exit, a missing ngspice or an error line in its output raises SimError;
 nothing is read from a run that failed.
 
-Every transient analysis is bounded by a count of time points, STEP_LIMIT.
+Every transient analysis is bounded by a count of time points, STEP_LIMIT, and
+every dc sweep of the extractor's decks by the same count of sweep points.
 ngspice's iteration options bound the Newton iterations at one point (itl4),
 not the number of points; its control language's breakpoint `stop after N`
 halts an analysis after N time points. Tried on ngspice 45: the analysis
@@ -120,8 +121,9 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "deck.sp",
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (run_dir / (name + ".out")).write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if _STEP_LIMIT_HIT.search(proc.stdout + "\n" + proc.stderr):
-        raise SimError(f"ngspice stopped {deck} at the step limit: a transient analysis reached"
-                       f" {STEP_LIMIT} time points (log {run_dir / (name + '.out')})")
+        raise SimError(f"ngspice stopped {deck} at the step limit: an analysis reached"
+                       f" {STEP_LIMIT} points (time points of a transient, sweep points of a dc analysis)"
+                       f" (log {run_dir / (name + '.out')})")
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck}: {first_error(proc.stdout + proc.stderr)}")
     found = error_pattern.search(proc.stdout + "\n" + proc.stderr)
