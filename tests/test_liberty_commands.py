@@ -16,7 +16,7 @@ from pisublib.liberty import commands
 from pisublib.liberty.commands import Edit, Source
 from pisublib.liberty.compare import diff_groups
 from pisublib.liberty.lint import lint
-from pisublib.liberty.model import Group, LibertyError
+from pisublib.liberty.model import Attribute, Group, LibertyError
 from pisublib.liberty.parse import parse_file, parse_text
 from pisublib.liberty.write import merge_split, replace_split, write_text
 from pisublib.verify.sta import check_liberty_reads
@@ -175,6 +175,132 @@ def test_a_template_or_bus_type_only_one_file_defines_is_added_after_the_header(
     names = [g.name for g in merged.groups("lu_table_template")]
     assert names[-1] == "TIMING_EXTRA" and names.count("TIMING_EXTRA") == 1
     assert _cells(merged) == ["sg13g2_inv_1", "sg13g2_inv_x"]
+
+
+def _inv(name: str = "sg13g2_inv_1") -> Group:
+    """A one-cell subset of the typical corner, its cell renamed so that merges hold no repeat."""
+    tree = commands.subset(commands.read_source(shipped_liberty()), ["sg13g2_inv_1"]).tree
+    if name != "sg13g2_inv_1":
+        tree = commands.edit(Source("x", tree), [Edit("rename-cell", f"sg13g2_inv_1={name}")]).tree
+    return tree
+
+
+def _with_template(tree: Group, name: str, index_1: str) -> Group:
+    """A copy holding one more lu_table_template, a copy of the first one renamed, with its index_1."""
+    out = copy.deepcopy(tree)
+    extra = copy.deepcopy(next(out.groups("lu_table_template")))
+    extra.args[0] = name
+    extra.complex("index_1").values = [index_1]
+    out.items.insert(out.items.index(next(out.groups("lu_table_template"))) + 1, extra)
+    return out
+
+
+def test_merge_of_three_files_compares_the_second_with_the_third():
+    """B and C define TIMING_EXTRA with different index_1, A none: every order of the three that
+    holds both B and C is refused, naming the template's index_1, both files and both values."""
+    a = _inv()
+    b = _with_template(_inv("sg13g2_inv_b"), "TIMING_EXTRA", "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07")
+    c = _with_template(_inv("sg13g2_inv_c"), "TIMING_EXTRA", "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08")
+    src = {"A.lib": a, "B.lib": b, "C.lib": c}
+    for order in (("A.lib", "B.lib", "C.lib"), ("A.lib", "C.lib", "B.lib"), ("B.lib", "A.lib", "C.lib")):
+        with pytest.raises(LibertyError) as err:
+            commands.merge([Source(n, src[n]) for n in order])
+        one, other = [n for n in order if n != "A.lib"]
+        values = {"B.lib": '"0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07"',
+                  "C.lib": '"0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08"'}
+        assert str(err.value).endswith(f"lu_table_template(TIMING_EXTRA)/index_1 differs: {one} has ({values[one]}), "
+                                       f"{other} has ({values[other]})"), str(err.value)
+    for pair in (("A.lib", "B.lib"), ("A.lib", "C.lib"), ("B.lib", "A.lib")):
+        merged = commands.merge([Source(n, src[n]) for n in pair]).tree
+        assert [g.name for g in merged.groups("lu_table_template")].count("TIMING_EXTRA") == 1
+
+
+def _refusal(pair: list[Source]) -> str:
+    with pytest.raises(LibertyError) as err:
+        commands.merge(pair)
+    return str(err.value)
+
+
+def _voltage_map(tree: Group, vdd: str | None) -> Group:
+    """A copy with voltage_map (VDD, vdd) and voltage_map (VSS, 0) after nom_voltage (no VDD one for None)."""
+    from pisublib.liberty.model import ComplexAttribute
+    out = copy.deepcopy(tree)
+    at = out.items.index(out.attribute("nom_voltage")) + 1
+    maps = [("VDD", vdd)] if vdd is not None else []
+    out.items[at:at] = [ComplexAttribute("voltage_map", [n, v], [False, False]) for n, v in maps + [("VSS", "0")]]
+    return out
+
+
+@pytest.mark.parametrize("changed_first", [False, True])
+def test_merge_refuses_another_voltage_map(changed_first):
+    a, b = _voltage_map(_inv(), "1.2"), _voltage_map(_inv("sg13g2_inv_b"), "1.08")
+    pair = [Source("B.lib", b), Source("A.lib", a)] if changed_first else [Source("A.lib", a), Source("B.lib", b)]
+    has = {"A.lib": "(VDD, 1.2)", "B.lib": "(VDD, 1.08)"}
+    message = _refusal(pair)
+    assert message.endswith(f"voltage_map(VDD) differs: {pair[0].name} has {has[pair[0].name]}, "
+                            f"{pair[1].name} has {has[pair[1].name]}"), message
+    assert commands.merge([Source("A.lib", a), Source("C.lib", _voltage_map(_inv("sg13g2_inv_c"), "1.2"))])
+
+
+@pytest.mark.parametrize("missing_first", [False, True])
+def test_merge_refuses_a_voltage_map_one_file_lacks(missing_first):
+    """The later file's only key (missing_first) is compared as the first file's is."""
+    a, b = _voltage_map(_inv(), "1.2"), _voltage_map(_inv("sg13g2_inv_b"), None)
+    pair = [Source("B.lib", b), Source("A.lib", a)] if missing_first else [Source("A.lib", a), Source("B.lib", b)]
+    has = {"A.lib": "(VDD, 1.2)", "B.lib": "nothing"}
+    message = _refusal(pair)
+    assert message.endswith(f"voltage_map(VDD) differs: {pair[0].name} has {has[pair[0].name]}, "
+                            f"{pair[1].name} has {has[pair[1].name]}"), message
+
+
+@pytest.mark.parametrize("missing_first", [False, True])
+def test_merge_refuses_operating_conditions_one_file_lacks(missing_first):
+    a = _inv()
+    b = commands.edit(Source("b", _inv("sg13g2_inv_b")), [Edit("delete", "operating_conditions")]).tree
+    assert next(b.groups("operating_conditions"), None) is None
+    pair = [Source("B.lib", b), Source("A.lib", a)] if missing_first else [Source("A.lib", a), Source("B.lib", b)]
+    message = _refusal(pair)
+    op = next(a.groups("operating_conditions")).label()
+    for name in ("process", "temperature", "voltage"):
+        value = next(a.groups("operating_conditions")).attribute(name).value
+        has = {"A.lib": value, "B.lib": "nothing"}
+        assert (f"{op}/{name} differs: {pair[0].name} has {has[pair[0].name]}, "
+                f"{pair[1].name} has {has[pair[1].name]}") in message, message
+
+
+@pytest.mark.parametrize("missing_first", [False, True])
+def test_merge_refuses_a_unit_only_the_later_file_holds(missing_first):
+    """A key present only in the later file (or only in the first) refuses as a differing value."""
+    a = _inv()
+    b = commands.edit(Source("b", _inv("sg13g2_inv_b")), [Edit("delete", "pulling_resistance_unit")]).tree
+    pair = [Source("B.lib", b), Source("A.lib", a)] if missing_first else [Source("A.lib", a), Source("B.lib", b)]
+    has = {"A.lib": '"1kohm"', "B.lib": "nothing"}
+    assert a.attribute("pulling_resistance_unit").value == "1kohm"
+    message = _refusal(pair)
+    assert message.endswith(f"pulling_resistance_unit differs: {pair[0].name} has {has[pair[0].name]}, "
+                            f"{pair[1].name} has {has[pair[1].name]}"), message
+
+
+def _default_conditions(tree: Group, name: str | None) -> Group:
+    """A copy whose default_operating_conditions (the shipped header holds one) is name, or gone for None."""
+    edit = Edit("set", f"default_operating_conditions={name}") if name else Edit("delete", "default_operating_conditions")
+    return commands.edit(Source("x", tree), [edit]).tree
+
+
+@pytest.mark.parametrize("b_name", ["other_corner", None], ids=["another", "dropped"])
+@pytest.mark.parametrize("changed_first", [False, True])
+def test_merge_refuses_another_or_a_dropped_default_operating_conditions(b_name, changed_first):
+    a = _inv()
+    op = a.attribute("default_operating_conditions").value
+    assert op == next(a.groups("operating_conditions")).name
+    b = _default_conditions(_inv("sg13g2_inv_b"), b_name)
+    pair = [Source("B.lib", b), Source("A.lib", a)] if changed_first else [Source("A.lib", a), Source("B.lib", b)]
+    has = {"A.lib": op, "B.lib": b_name or "nothing"}
+    message = _refusal(pair)
+    assert message.endswith(f"default_operating_conditions differs: {pair[0].name} has {has[pair[0].name]}, "
+                            f"{pair[1].name} has {has[pair[1].name]}"), message
+    same = commands.merge([Source("A.lib", a), Source("C.lib", _inv("sg13g2_inv_c"))])
+    assert same.tree.attribute("default_operating_conditions").value == op
 
 
 # ---------------------------------------------------------------- edit

@@ -183,13 +183,16 @@ def header_mismatches(first: Source, other: Source) -> list[str]:
 
 def merge(sources: list[Source]) -> Result:
     """The union of the cells of libraries of one operating point; the header is the first
-    file's, with the templates and bus types that only later files define added after it."""
+    file's, with the templates and bus types that only later files define added after it.
+    Every pair of inputs is compared (header_mismatches), so two later files that disagree on a
+    template the first lacks are refused too."""
     if len(sources) < 2:
         raise LibertyError("merge takes at least two libraries")
     for src in sources:
         check_source(src)
     first = sources[0]
-    problems = [p for other in sources[1:] for p in header_mismatches(first, other)]
+    problems = [p for n, one in enumerate(sources) for other in sources[n + 1:]
+                for p in header_mismatches(one, other)]
     if problems:
         raise LibertyError("merge refused, the libraries are not of one operating point: "
                            + "; ".join(problems))

@@ -48,10 +48,11 @@ L=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.
 ```
 
 subset keeps the header whole (every template stays, also those only dropped cells use) and the
-named cells in library order. merge refuses libraries whose operating conditions,
-nom_voltage/process/temperature, units, thresholds, slew derate, voltage_map, or templates and bus
-types of one name differ, naming the item, both files and both values; a cell in more than one
-file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
+named cells in library order. merge compares every pair of its input files and refuses libraries
+whose operating conditions, default_operating_conditions, nom_voltage/process/temperature, units,
+thresholds, slew derate, voltage_map, or templates and bus types of one name differ (or that one
+file holds and the other lacks, templates and bus types aside), naming the item, both files and
+both values; a cell in more than one file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
 PATH`, `--rename-library NAME` and `--rename-cell OLD=NEW` in command-line order; PATH is the form
 the compare module prints (`cell(X)/pin(Y)/timing()#2/cell_rise/values`). Each is proved by round
 trip in `tests/test_liberty_commands.py`; the exact round trip of the reader and writer runs on
