@@ -106,3 +106,46 @@ def test_changed_value_deep_in_shipped_file_is_found():
     assert len(diffs) == 2, diffs
     assert any(f"cell({cell.name})" in d and "cell_fall" in d and "values[" in d for d in diffs)
     assert any(f"cell({last_cell.name})/pin({pin.name})" in d and "max_transition" in d for d in diffs)
+
+
+# ---------------------------------------------------------------- each check of the compare on its own
+# Each case below differs from its source in one thing only, which one check of the compare sees:
+# a compare that ignored that check would return [] and fail the test.
+
+def test_a_semicolon_against_an_attribute_ended_by_the_line_is_reported():
+    diffs = diff_groups(parse_text(SMALL), parse_text(SMALL.replace("area : 2;", "area : 2")))
+    assert diffs == ["library(lib)/cell(b)/area: ends with ';' != at the line"]
+    diffs = diff_groups(parse_text(SMALL.replace("area : 2;", "area : 2")), parse_text(SMALL))
+    assert diffs == ["library(lib)/cell(b)/area: ends at the line != with ';'"]
+
+
+def test_a_dropped_last_table_row_is_reported():
+    dropped = SMALL.replace('related_pin : "B";\n        cell_rise (t) {\n          values ("1, 2", "3, 4");',
+                            'related_pin : "B";\n        cell_rise (t) {\n          values ("1, 2");')
+    assert dropped != SMALL
+    path = "library(lib)/cell(a)/pin(Y)/timing()#2/cell_rise(t)/values"
+    assert diff_groups(parse_text(SMALL), parse_text(dropped)) == [f"{path}: 2 values != 1 values"]
+    assert diff_groups(parse_text(dropped), parse_text(SMALL)) == [f"{path}: 1 values != 2 values"]
+
+
+UNITS = """library (lib) {
+  capacitive_load_unit (1, pf);
+  wire_load ("Zero") {
+    area : 0.01;
+  }
+}
+"""
+
+
+def test_the_quoting_of_a_complex_attributes_value_is_reported():
+    quoted = UNITS.replace("(1, pf)", '(1, "pf")')
+    assert diff_groups(parse_text(UNITS), parse_text(quoted)) == ['library(lib)/capacitive_load_unit[1]: pf != "pf"']
+    assert diff_groups(parse_text(quoted), parse_text(UNITS)) == ['library(lib)/capacitive_load_unit[1]: "pf" != pf']
+
+
+def test_the_quoting_of_a_groups_argument_is_reported():
+    bare = UNITS.replace('wire_load ("Zero")', "wire_load (Zero)")
+    assert diff_groups(parse_text(UNITS), parse_text(bare)) == [
+        "library(lib)/wire_load(Zero): argument quoting [True] != [False]"]
+    assert diff_groups(parse_text(bare), parse_text(UNITS)) == [
+        "library(lib)/wire_load(Zero): argument quoting [False] != [True]"]
