@@ -269,3 +269,45 @@ def test_a_rounds_reported_worst_miss_is_the_greatest_error_in_either_order():
         assert worst_miss(misses)["relative_error"] == pytest.approx(0.09)
         assert worst_miss(misses)["axis"] == "index_1"
     assert worst_miss([]) is None
+
+
+# ---------------------------------------------------------------- the probe's runs, counted
+
+def _sign_change(arc, edge, s, c):                  # cell_x: negative below 3 fF at the largest slew
+    return (c - 3e-15) * 1e5 if arc.cell == "cell_x" and edge == "fall" else 1e-9
+
+
+@pytest.mark.parametrize("dropped", [0, 1, 3])
+def test_a_probe_runner_that_drops_a_result_is_an_error_naming_it(tmp_path, dropped):
+    """Four probe tasks (two arcs, two input edges); the runner loses one result. A probe that
+    paired tasks and results by position without counting would set floors from the rest."""
+    full = fake_runner(_sign_change)
+    asked = []
+
+    def losing(tasks, jobs):
+        asked.extend(tasks)
+        results = full(tasks, jobs)
+        return results[:dropped] + results[dropped + 1:]
+    with pytest.raises(domain.DomainError) as err:
+        domain.measure_domain([INV, NAND_A], Corner(0.3), BASE, Path(tmp_path), TH, tmp_path, 1, run=losing)
+    lost = asked[dropped]
+    assert len(asked) == 4
+    assert f"3 results for 4 tasks; no result for: {lost.arc.label} input {lost.in_edge};" in str(err.value)
+
+
+def test_a_probe_result_short_of_a_load_is_an_error_naming_its_task(tmp_path):
+    full = fake_runner(_sign_change)
+
+    def short(tasks, jobs):
+        results = full(tasks, jobs)
+        last = results[-1]
+        return results[:-1] + [SweepResult(last.task, last.points[:-1], last.cost)]
+    with pytest.raises(domain.DomainError, match=r"cell_y/A->Y \(B\) input fall: 8 results for 9 probe loads"):
+        domain.measure_domain([INV, NAND_A], Corner(0.3), BASE, Path(tmp_path), TH, tmp_path, 1, run=short)
+
+
+def test_probe_results_out_of_task_order_are_an_error(tmp_path):
+    full = fake_runner(_sign_change)
+    with pytest.raises(domain.DomainError, match="4 results for 4 tasks; .* out of task order"):
+        domain.measure_domain([INV, NAND_A], Corner(0.3), BASE, Path(tmp_path), TH, tmp_path, 1,
+                              run=lambda tasks, jobs: full(tasks, jobs)[::-1])

@@ -89,6 +89,29 @@ def _cell_grid(grids, cell: str) -> Grid:
     return grids if isinstance(grids, Grid) else grids[cell]
 
 
+def _name(task: SweepTask) -> str:
+    return f"{task.arc.label} input {task.in_edge}"
+
+
+def paired(tasks: list[SweepTask], results: list[SweepResult]) -> list[tuple[SweepTask, SweepResult]]:
+    """Each probe task with its result: one result a task, in task order, one delay a probe load
+    (the refinement checks its runs alike); anything else raises DomainError naming the tasks with
+    no result, or the task short of delays."""
+    want = [(t.arc, t.in_edge) for t in tasks]
+    have = [(r.task.arc, r.task.in_edge) for r in results]
+    if have != want:
+        missing = [_name(t) for t, key in zip(tasks, want) if key not in have]
+        extra = [_name(r.task) for r, key in zip(results, have) if key not in want]
+        raise DomainError(f"load-floor probe: {len(results)} results for {len(tasks)} tasks; "
+                          f"no result for: {', '.join(missing) or 'none'}; not asked for: {', '.join(extra) or 'none'}"
+                          + ("" if missing or extra else "; results out of task order"))
+    for task, result in zip(tasks, results):
+        if len(result.points) != len(task.points):
+            raise DomainError(f"load-floor probe {_name(task)}: {len(result.points)} results for "
+                              f"{len(task.points)} probe loads")
+    return list(zip(tasks, results))
+
+
 def measure_domain(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid], netlist: Path,
                    th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks) -> Domain:
     """grids: one grid for every cell, or each cell's own (cell -> grid)."""
@@ -98,9 +121,8 @@ def measure_domain(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid
         slew, loads = grid.slews[-1], probe_loads(grid.loads)
         tasks += [SweepTask(a, e, corner, tuple((slew, c) for c in loads), netlist, th,
                             run_dir / a.cell / f"{a.tag}_{e}") for e in EDGES]
-    results: list[SweepResult] = run(tasks, jobs)
     probes, cost = [], Cost()
-    for task, result in zip(tasks, results):
+    for task, result in paired(tasks, run(tasks, jobs)):
         probes.append(SignProbe(task.arc.cell, task.arc.pin, task.in_edge, task.points[0][0],
                                 tuple(c for _, c in task.points), tuple(p.delay for p in result.points),
                                 task.arc.condition if task.arc.side else ""))
