@@ -1,7 +1,8 @@
 """Unseen-points verdict (worst error at most 5 % or 2 ps, whichever is larger) and its helpers.
 
 Every case here is built in the test: Comparison rows just past the bound on
-each side and for each term, a wrong output edge, one failing row among many,
+each side and for each term, a wrong output edge, one failing row among many
+(just past each side of each term, the rest just inside),
 empty and NaN input, the arcs the gate expects (each in the library or left
 out, never both nor neither; an arc is a timing group's output edge, named
 (cell, related pin, when or '', output edge)), the rows below a declared
@@ -88,10 +89,21 @@ def test_wrong_output_edge_fails_with_equal_values():
     assert not judge([r]).passed
 
 
-def test_single_failing_row_among_many_fails():
-    good = [row(1e-9 * (1 + k / 10), 1e-9 * (1 + k / 10) * 1.01, pin=f"P{k}") for k in range(12)]
+# the rest: rows just inside the bound on each side of each term, and rows well inside it
+JUST_INSIDE = [row(1e-9, 1.0499e-9, pin="RP"), row(1e-9, 0.9501e-9, pin="RN"),
+               row(10e-12, 11.99e-12, pin="AP"), row(10e-12, 8.01e-12, pin="AN")]
+
+
+@pytest.mark.parametrize("measured, predicted", [
+    (3e-10, 3e-10 * 1.0501), (3e-10, 3e-10 * 0.9499),     # relative term: 5.01 % above and below
+    (10e-12, 12.01e-12), (10e-12, 7.99e-12),              # absolute term: 2.01 ps above and below 10 ps
+], ids=["relative_over", "relative_under", "absolute_over", "absolute_under"])
+def test_single_failing_row_among_many_fails(measured, predicted):
+    good = [row(1e-9 * (1 + k / 10), 1e-9 * (1 + k / 10) * 1.01, pin=f"P{k}") for k in range(12)] + JUST_INSIDE
     assert judge(good).passed
-    bad = row(3e-10, 3e-10 * 1.0501, pin="BAD")
+    bad = row(measured, predicted, pin="BAD")
+    assert bad.allowed == pytest.approx(max(0.05 * measured, 2e-12))
+    assert bad.allowed < bad.error < 1.01 * bad.allowed         # just past the bound
     for rows in (good[:5] + [bad] + good[5:], [bad] + good, good + [bad]):
         verdict = judge(rows)
         assert not verdict.passed

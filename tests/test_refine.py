@@ -181,6 +181,61 @@ def test_the_cap_leaves_misses_unresolved_and_listed(tmp_path, monkeypatch):
     assert ref.unresolved and all(m.point.axis == "index_2" for m in ref.unresolved)
 
 
+def test_unresolved_misses_are_the_last_rounds_misses_outside_the_intervals_it_split(tmp_path, monkeypatch):
+    """One round, one insertion an axis: both load intervals miss, the worse one is split, and only
+    the other interval's misses are unresolved (not every miss of the round, nor none)."""
+    monkeypatch.setattr(refine, "ROUNDS", 1)
+    monkeypatch.setattr(refine, "MAX_INSERTED_PER_AXIS", 1)
+    ref = refine_grid([INV], Corner(1.2), BASE, Path(tmp_path), TH, tmp_path, 1, run=fake_runner(concave_in_load))
+    (last,) = ref.rounds
+    (split,) = last.inserted
+    intervals = {(m.point.axis, m.point.lo, m.point.hi) for m in last.misses}
+    assert intervals == {("index_2", 1e-15, 3e-14), ("index_2", 3e-14, 3e-13)}
+    in_split = [m for m in last.misses if (m.point.axis, m.point.lo, m.point.hi) == (split.axis, split.lo, split.hi)]
+    rest = [m for m in last.misses if m not in in_split]
+    assert in_split and rest
+    assert ref.unresolved == rest
+
+
+def _floored_family(tmp_path, arcs, floor):
+    """Round 1's training points of each cell (cell_x has the floor, cell_y none) and its record."""
+    log = []
+    ref = refine_grid(arcs, Corner(0.3), BASE, Path(tmp_path), TH, tmp_path, 1, floors={"cell_x": floor},
+                                run=fake_runner(concave_in_load, log=log))
+    run = {}
+    for task in log:
+        if task.run_dir.name == "round1_training":
+            run.setdefault(task.arc.cell, set()).update(task.points)
+    return run, ref.rounds[0]
+
+
+@pytest.mark.parametrize("arcs", [[INV, NAND_A], [NAND_A, INV]], ids=["floored_first", "floored_second"])
+def test_a_rounds_training_points_an_arc_and_edge_are_the_greatest_count(tmp_path, arcs):
+    """cell_x's floor leaves it fewer training points than cell_y: the round reports cell_y's count
+    whichever arc comes first."""
+    run, first = _floored_family(tmp_path, arcs, 3e-14)
+    every = len(training_points(BASE))
+    assert len(run["cell_y"]) == every and len(run["cell_x"]) < every
+    assert first.training_points == every
+
+
+def test_training_points_on_the_load_floor_are_run(tmp_path):
+    """The floor is the load 30 fF: points on it (the slew intervals' midpoints at 30 fF) and the
+    load interval that starts at it are run; the interval that ends at it, and points at 1 fF, are not."""
+    floor = 3e-14
+    run, _ = _floored_family(tmp_path, [INV], floor)
+    slew_mids = [geometric_midpoint(a, b) for a, b in zip(BASE.slews, BASE.slews[1:])]
+    expected = ({(m, c) for m in slew_mids for c in (floor, 3e-13)}
+                | {(s, geometric_midpoint(floor, 3e-13)) for s in BASE.slews})
+    assert run["cell_x"] == expected
+    assert any(c == floor for _, c in run["cell_x"])
+    on_floor = [tp for tp in training_points(BASE) if tp.axis == "index_1" and tp.fixed == floor]
+    from_floor = [tp for tp in training_points(BASE) if tp.axis == "index_2" and tp.lo == floor]
+    assert on_floor and from_floor and all(refine.in_domain(tp, floor) for tp in on_floor + from_floor)
+    below = [tp for tp in training_points(BASE) if not refine.in_domain(tp, floor)]
+    assert below and all((tp.hi if tp.axis == "index_2" else tp.fixed) <= floor for tp in below)
+
+
 def test_a_nan_training_value_is_an_error_naming_the_arc_and_point(tmp_path):
     mid = geometric_midpoint(3e-14, 3e-13)
 
