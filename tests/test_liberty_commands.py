@@ -1,7 +1,14 @@
 """subset, merge and edit, each proved by round trip: the command's split output is joined,
-parsed again and compared with its source exactly (every group, attribute and table value), on
-the six shipped corners, on the kit's SRAM and IO libraries and on the project's own libraries.
-OpenSTA reads every output without a word, and the project's lint passes on it."""
+parsed again and compared with its source exactly (every group, attribute and table value).
+Each of the three runs on each of the six shipped corners (subset to the specification's six
+cells, merge of two subsets, an edit and the edit followed by its inverse); subset and merge also
+run on two of the kit's SRAM libraries of one corner, subset on its IO dummy library, and all
+three on the project's own two libraries (slow tests). Each library that the command a test is
+about gives back without a refusal (not the inputs a test cuts with subset or edit, nor the
+libraries of the replace_split tests) is written and read by OpenSTA, alone in its own run, its
+exit code and output checked (verify.sta.check_liberty_reads); the project's lint runs on each of
+those cut from the standard-cell corners or the project's libraries and must find nothing. A
+refused command writes nothing."""
 from __future__ import annotations
 
 import copy
@@ -47,6 +54,12 @@ def _read_by_sta_and_lint(tree: Group, work: Path, lint_clean: bool = True) -> N
         assert lint(tree, str(path)) == []
 
 
+def _read_each(trees: list[Group], work: Path, lint_clean: bool = True) -> None:
+    """Each tree read by OpenSTA in a run of its own (and linted), under work/0, work/1, ..."""
+    for n, tree in enumerate(trees):
+        _read_by_sta_and_lint(tree, work / str(n), lint_clean)
+
+
 def _cells(tree: Group) -> list[str]:
     return [c.name for c in tree.groups("cell")]
 
@@ -86,8 +99,9 @@ def _halves(src: Source) -> tuple[commands.Result, commands.Result, list[str]]:
     return commands.subset(src, first), commands.subset(src, second), picked
 
 
-def test_merge_of_two_halves_is_the_subset_of_their_union(tmp_path):
-    src = commands.read_source(shipped_liberty("slow_1p08V_125C"))
+@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
+def test_merge_of_two_halves_is_the_subset_of_their_union(corner, tmp_path):
+    src = commands.read_source(shipped_liberty(corner))
     a, b, union = _halves(src)
     merged = commands.merge([Source("a", a.tree), Source("b", b.tree)])
     assert merged.notices == []
@@ -105,9 +119,10 @@ def test_merge_of_a_file_with_itself_is_the_file_with_a_notice(tmp_path, capsys)
     err = capsys.readouterr().err
     assert f"merge: cell sg13g2_inv_1 is in {path} and {path}; taken from {path}" in err
     assert err.count("merge: cell ") == len(_cells(out))
+    _read_by_sta_and_lint(out, tmp_path / "read")
 
 
-def test_merge_takes_a_repeated_cell_from_the_later_file_in_the_first_files_place():
+def test_merge_takes_a_repeated_cell_from_the_later_file_in_the_first_files_place(tmp_path):
     src = commands.read_source(shipped_liberty())
     a = commands.subset(src, ["sg13g2_and2_1", "sg13g2_inv_1"]).tree
     b = commands.subset(src, ["sg13g2_inv_1"]).tree
@@ -116,8 +131,10 @@ def test_merge_takes_a_repeated_cell_from_the_later_file_in_the_first_files_plac
         merged = commands.merge([Source("first", order[0]), Source("second", order[1])])
         assert merged.tree.group("cell", "sg13g2_inv_1").attribute("area").value == area
         assert merged.notices == ["merge: cell sg13g2_inv_1 is in first and second; taken from second"]
-    assert _cells(commands.merge([Source("a", a), Source("b", b)]).tree) == ["sg13g2_and2_1", "sg13g2_inv_1"]
-    assert _cells(commands.merge([Source("b", b), Source("a", a)]).tree) == ["sg13g2_inv_1", "sg13g2_and2_1"]
+        _read_by_sta_and_lint(merged.tree, tmp_path / area)
+    ab, ba = commands.merge([Source("a", a), Source("b", b)]).tree, commands.merge([Source("b", b), Source("a", a)]).tree
+    assert _cells(ab) == ["sg13g2_and2_1", "sg13g2_inv_1"] and _cells(ba) == ["sg13g2_inv_1", "sg13g2_and2_1"]
+    _read_each([ab, ba], tmp_path / "named")
 
 
 # header families whose differing value refuses a merge, each changed in a copy of a small subset
@@ -164,7 +181,7 @@ def test_merge_refuses_each_header_family_in_each_order(family, path, value, cha
     assert first_has != message.split(f"{pair[1].name} has ")[1].split(";")[0]
 
 
-def test_a_template_or_bus_type_only_one_file_defines_is_added_after_the_header():
+def test_a_template_or_bus_type_only_one_file_defines_is_added_after_the_header(tmp_path):
     src = commands.read_source(shipped_liberty())
     a = commands.subset(src, ["sg13g2_inv_1"]).tree
     b = commands.edit(Source("b", a), [Edit("rename-cell", "sg13g2_inv_1=sg13g2_inv_x")]).tree
@@ -175,6 +192,7 @@ def test_a_template_or_bus_type_only_one_file_defines_is_added_after_the_header(
     names = [g.name for g in merged.groups("lu_table_template")]
     assert names[-1] == "TIMING_EXTRA" and names.count("TIMING_EXTRA") == 1
     assert _cells(merged) == ["sg13g2_inv_1", "sg13g2_inv_x"]
+    _read_by_sta_and_lint(merged, tmp_path)
 
 
 def _inv(name: str = "sg13g2_inv_1") -> Group:
@@ -195,7 +213,7 @@ def _with_template(tree: Group, name: str, index_1: str) -> Group:
     return out
 
 
-def test_merge_of_three_files_compares_the_second_with_the_third():
+def test_merge_of_three_files_compares_the_second_with_the_third(tmp_path):
     """B and C define TIMING_EXTRA with different index_1, A none: every order of the three that
     holds both B and C is refused, naming the template's index_1, both files and both values."""
     a = _inv()
@@ -210,9 +228,11 @@ def test_merge_of_three_files_compares_the_second_with_the_third():
                   "C.lib": '"0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08"'}
         assert str(err.value).endswith(f"lu_table_template(TIMING_EXTRA)/index_1 differs: {one} has ({values[one]}), "
                                        f"{other} has ({values[other]})"), str(err.value)
-    for pair in (("A.lib", "B.lib"), ("A.lib", "C.lib"), ("B.lib", "A.lib")):
-        merged = commands.merge([Source(n, src[n]) for n in pair]).tree
+    merges = [commands.merge([Source(n, src[n]) for n in pair]).tree
+              for pair in (("A.lib", "B.lib"), ("A.lib", "C.lib"), ("B.lib", "A.lib"))]
+    for merged in merges:
         assert [g.name for g in merged.groups("lu_table_template")].count("TIMING_EXTRA") == 1
+    _read_each(merges, tmp_path)
 
 
 def _refusal(pair: list[Source]) -> str:
@@ -232,14 +252,16 @@ def _voltage_map(tree: Group, vdd: str | None) -> Group:
 
 
 @pytest.mark.parametrize("changed_first", [False, True])
-def test_merge_refuses_another_voltage_map(changed_first):
+def test_merge_refuses_another_voltage_map(changed_first, tmp_path):
     a, b = _voltage_map(_inv(), "1.2"), _voltage_map(_inv("sg13g2_inv_b"), "1.08")
     pair = [Source("B.lib", b), Source("A.lib", a)] if changed_first else [Source("A.lib", a), Source("B.lib", b)]
     has = {"A.lib": "(VDD, 1.2)", "B.lib": "(VDD, 1.08)"}
     message = _refusal(pair)
     assert message.endswith(f"voltage_map(VDD) differs: {pair[0].name} has {has[pair[0].name]}, "
                             f"{pair[1].name} has {has[pair[1].name]}"), message
-    assert commands.merge([Source("A.lib", a), Source("C.lib", _voltage_map(_inv("sg13g2_inv_c"), "1.2"))])
+    same = commands.merge([Source("A.lib", a), Source("C.lib", _voltage_map(_inv("sg13g2_inv_c"), "1.2"))])
+    assert [i.values for i in same.tree.items if getattr(i, "name", "") == "voltage_map"] == [["VDD", "1.2"], ["VSS", "0"]]
+    _read_by_sta_and_lint(same.tree, tmp_path)
 
 
 @pytest.mark.parametrize("missing_first", [False, True])
@@ -289,7 +311,7 @@ def _default_conditions(tree: Group, name: str | None) -> Group:
 
 @pytest.mark.parametrize("b_name", ["other_corner", None], ids=["another", "dropped"])
 @pytest.mark.parametrize("changed_first", [False, True])
-def test_merge_refuses_another_or_a_dropped_default_operating_conditions(b_name, changed_first):
+def test_merge_refuses_another_or_a_dropped_default_operating_conditions(b_name, changed_first, tmp_path):
     a = _inv()
     op = a.attribute("default_operating_conditions").value
     assert op == next(a.groups("operating_conditions")).name
@@ -301,6 +323,7 @@ def test_merge_refuses_another_or_a_dropped_default_operating_conditions(b_name,
                             f"{pair[1].name} has {has[pair[1].name]}"), message
     same = commands.merge([Source("A.lib", a), Source("C.lib", _inv("sg13g2_inv_c"))])
     assert same.tree.attribute("default_operating_conditions").value == op
+    _read_by_sta_and_lint(same.tree, tmp_path)
 
 
 # ---------------------------------------------------------------- edit
@@ -312,8 +335,9 @@ def _table_rows() -> list[str]:
     return [", ".join(f"{0.01 * (i + 1) + 0.001 * j:.4f}" for j in range(7)) for i in range(7)]
 
 
-def test_edit_changes_exactly_the_edited_paths(tmp_path):
-    src = commands.read_source(shipped_liberty())
+@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
+def test_edit_changes_exactly_the_edited_paths(corner, tmp_path):
+    src = commands.read_source(shipped_liberty(corner))
     small = Source("small", commands.subset(src, ["sg13g2_inv_1", "sg13g2_nand2_1"]).tree)
     inv = small.tree.group("cell", "sg13g2_inv_1")
     pin_a = inv.group("pin", "A")
@@ -326,7 +350,7 @@ def test_edit_changes_exactly_the_edited_paths(tmp_path):
     out = _written(commands.edit(small, edits), tmp_path / "ed")
     lib = small.tree.label()
     values = table.complex("values").values
-    expected = {f"{lib}/cell(sg13g2_inv_1)/area: value 5.4432 != 6.0",
+    expected = {f"{lib}/cell(sg13g2_inv_1)/area: value {inv.attribute('area').value} != 6.0",
                 f"{lib}/cell(sg13g2_inv_1)/pin(A): only in first: attribute max_transition "
                 f"(line {gone.line}) at item {pin_a.items.index(gone)}"}
     expected |= {f'{lib}/cell(sg13g2_inv_1)/pin(Y)/timing()/{table.label()}/values[{n}]: "{values[n]}" != "{rows[n]}"'
@@ -336,8 +360,9 @@ def test_edit_changes_exactly_the_edited_paths(tmp_path):
     _read_by_sta_and_lint(out, tmp_path)
 
 
-def test_edit_followed_by_its_inverse_gives_back_the_input_exactly(tmp_path):
-    src = commands.read_source(shipped_liberty())
+@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
+def test_edit_followed_by_its_inverse_gives_back_the_input_exactly(corner, tmp_path):
+    src = commands.read_source(shipped_liberty(corner))
     small = Source("small", commands.subset(src, ["sg13g2_inv_1", "sg13g2_nand2_1"]).tree)
     old_values = small.tree.group("cell", "sg13g2_inv_1")
     forward = [Edit("set", "cell(sg13g2_inv_1)/area=6.0"), Edit("rename-library", "renamed"),
@@ -349,10 +374,12 @@ def test_edit_followed_by_its_inverse_gives_back_the_input_exactly(tmp_path):
     assert function != "!(B&A)"
     inverse = [Edit("set", f"cell(sg13g2_nand2_x)/pin(Y)/function={function}"),
                Edit("rename-cell", "sg13g2_nand2_x=sg13g2_nand2_1"),
-               Edit("rename-library", small.tree.name), Edit("set", "cell(sg13g2_inv_1)/area=5.4432")]
+               Edit("rename-library", small.tree.name),
+               Edit("set", f"cell(sg13g2_inv_1)/area={old_values.attribute('area').value}")]
     back = _written(commands.edit(Source("edited", edited), inverse), tmp_path / "back")
     assert old_values is small.tree.group("cell", "sg13g2_inv_1")
     assert diff_groups(small.tree, back) == [] and write_text(back) == write_text(small.tree)
+    _read_each([edited, back], tmp_path / "read")
 
 
 @pytest.mark.parametrize("edit, words", [
@@ -391,6 +418,7 @@ def test_the_three_proofs_on_the_projects_own_libraries(label, written_libraries
     one = _written(commands.subset(src, cells[1:2]), tmp_path / "one")
     _assert_cells_equal_source(one, src.tree)
     assert _cells(one) == cells[1:2] and diff_groups(_header(one), _header(src.tree)) == []
+    _read_by_sta_and_lint(one, tmp_path / "subset")
     a, b = commands.subset(src, cells[:1]), commands.subset(src, cells[1:])
     both = _written(commands.merge([Source("a", a.tree), Source("b", b.tree)]), tmp_path / "both")
     assert diff_groups(both, src.tree) == []
@@ -409,6 +437,7 @@ def test_the_three_proofs_on_the_projects_own_libraries(label, written_libraries
         f"{pin.items.index(pin.attribute('max_transition'))}"]
     _read_by_sta_and_lint(edited, tmp_path / "edited")
     back = commands.edit(Source("e", edited), [Edit("set", f"cell({cells[0]})/area={old_area}")]).tree
+    _read_by_sta_and_lint(back, tmp_path / "back")
     assert diff_groups(src.tree, back) == [f"{lib}/cell({cells[0]})/pin({pin.name}): only in first: attribute "
                                            f"max_transition (line {pin.attribute('max_transition').line}) at item "
                                            f"{pin.items.index(pin.attribute('max_transition'))}"]
@@ -439,6 +468,7 @@ def test_subset_and_merge_on_sram_macros_of_one_corner(tmp_path):
     b = commands.read_source(_kit_lib("sg13g2_sram", "RM_IHPSG13_1P_2048x64_c2_bm_bist_typ_1p20V_25C.lib"))
     one = _written(commands.subset(a, _cells(a.tree)), tmp_path / "one")
     assert diff_groups(one, a.tree) == []
+    _read_by_sta_and_lint(one, tmp_path / "subset", lint_clean=False)
     merged = _written(commands.merge([a, b]), tmp_path / "ab")
     assert _cells(merged) == _cells(a.tree) + _cells(b.tree)
     _assert_cells_equal_source(commands.subset(Source("m", merged), _cells(a.tree)).tree, a.tree)
@@ -535,6 +565,8 @@ def test_make_merges_any_split_folder(tmp_path):
     done = subprocess.run(["make", "--no-print-directory", f"{out}.lib"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert Path(f"{out}.lib").read_text() == merge_split(out)
+    check_liberty_reads([Path(f"{out}.lib")], tmp_path / "sta")
+    assert lint(parse_file(Path(f"{out}.lib")), f"{out}.lib") == []
     (out / "99_footer.lib").unlink()
     failed = subprocess.run(["make", "--no-print-directory", f"{tmp_path}/pair2.lib"], cwd=ROOT,
                             capture_output=True, text=True)

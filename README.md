@@ -55,7 +55,9 @@ file holds and the other lacks, templates and bus types aside), naming the item,
 both values; a cell in more than one file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
 PATH`, `--rename-library NAME` and `--rename-cell OLD=NEW` in command-line order; PATH is the form
 the compare module prints (`cell(X)/pin(Y)/timing()#2/cell_rise/values`). Each is proved by round
-trip in `tests/test_liberty_commands.py`; the exact round trip of the reader and writer runs on
+trip on each of the six shipped corners in `tests/test_liberty_commands.py` (subset and merge also
+on SRAM libraries, subset on the IO library, all three on the project's own libraries), and
+OpenSTA reads each library a command gives back there; the exact round trip of the reader and writer runs on
 every Liberty file under the kit's `libs.ref`, listed at test time (`tests/test_liberty_roundtrip.py`).
 `make bench` times the reader against liberty-parser 0.0.29 (an optional benchmark dependency,
 installed by that target) and OpenSTA on the six shipped corners, and `scale` for the whole library
