@@ -23,7 +23,7 @@ from pisublib.liberty import commands
 from pisublib.liberty.commands import Edit, Source
 from pisublib.liberty.compare import diff_groups
 from pisublib.liberty.lint import lint
-from pisublib.liberty.model import Attribute, Group, LibertyError
+from pisublib.liberty.model import Attribute, ComplexAttribute, Group, LibertyError
 from pisublib.liberty.parse import parse_file, parse_text
 from pisublib.liberty.write import merge_split, replace_split, write_text
 from pisublib.verify.sta import check_liberty_reads
@@ -132,7 +132,8 @@ def test_merge_takes_a_repeated_cell_from_the_later_file_in_the_first_files_plac
         assert merged.tree.group("cell", "sg13g2_inv_1").attribute("area").value == area
         assert merged.notices == ["merge: cell sg13g2_inv_1 is in first and second; taken from second"]
         _read_by_sta_and_lint(merged.tree, tmp_path / area)
-    ab, ba = commands.merge([Source("a", a), Source("b", b)]).tree, commands.merge([Source("b", b), Source("a", a)]).tree
+    ab = commands.merge([Source("a", a), Source("b", b)]).tree
+    ba = commands.merge([Source("b", b), Source("a", a)]).tree
     assert _cells(ab) == ["sg13g2_and2_1", "sg13g2_inv_1"] and _cells(ba) == ["sg13g2_inv_1", "sg13g2_and2_1"]
     _read_each([ab, ba], tmp_path / "named")
 
@@ -243,7 +244,6 @@ def _refusal(pair: list[Source]) -> str:
 
 def _voltage_map(tree: Group, vdd: str | None) -> Group:
     """A copy with voltage_map (VDD, vdd) and voltage_map (VSS, 0) after nom_voltage (no VDD one for None)."""
-    from pisublib.liberty.model import ComplexAttribute
     out = copy.deepcopy(tree)
     at = out.items.index(out.attribute("nom_voltage")) + 1
     maps = [("VDD", vdd)] if vdd is not None else []
@@ -260,7 +260,8 @@ def test_merge_refuses_another_voltage_map(changed_first, tmp_path):
     assert message.endswith(f"voltage_map(VDD) differs: {pair[0].name} has {has[pair[0].name]}, "
                             f"{pair[1].name} has {has[pair[1].name]}"), message
     same = commands.merge([Source("A.lib", a), Source("C.lib", _voltage_map(_inv("sg13g2_inv_c"), "1.2"))])
-    assert [i.values for i in same.tree.items if getattr(i, "name", "") == "voltage_map"] == [["VDD", "1.2"], ["VSS", "0"]]
+    maps = [i.values for i in same.tree.items if getattr(i, "name", "") == "voltage_map"]
+    assert maps == [["VDD", "1.2"], ["VSS", "0"]]
     _read_by_sta_and_lint(same.tree, tmp_path)
 
 
@@ -305,8 +306,9 @@ def test_merge_refuses_a_unit_only_the_later_file_holds(missing_first):
 
 def _default_conditions(tree: Group, name: str | None) -> Group:
     """A copy whose default_operating_conditions (the shipped header holds one) is name, or gone for None."""
-    edit = Edit("set", f"default_operating_conditions={name}") if name else Edit("delete", "default_operating_conditions")
-    return commands.edit(Source("x", tree), [edit]).tree
+    path = "default_operating_conditions"
+    change = Edit("set", f"{path}={name}") if name else Edit("delete", path)
+    return commands.edit(Source("x", tree), [change]).tree
 
 
 @pytest.mark.parametrize("b_name", ["other_corner", None], ids=["another", "dropped"])

@@ -9,7 +9,9 @@ made once (verify.unseen.measure_library) at the gate's positions: a faulted cop
 index values is compared with the same runs, and the time unit's copy, whose index values move,
 is run afresh. The doubled-length fault runs the gate with the faulted netlist on the whole
 written library, and once more through the main job's own path (flow.run_job: refinement, final
-sweep, leave-out check, split write), as `make` runs it, for the faulted cell and sg13g2_inv_1.
+sweep, leave-out check, split write), as `make` runs it, for the faulted cell and sg13g2_inv_1,
+with the faulted netlist as the job's configured netlist (which its leave-out check runs too); the
+gate then runs the kit netlist on the library the job wrote.
 """
 from __future__ import annotations
 
@@ -159,23 +161,24 @@ def test_doubled_transistor_length_is_caught_on_the_arcs_it_drives(written_libra
 
 
 @pytest.mark.slow
-def test_doubled_transistor_length_is_left_out_through_the_main_jobs_path(tmp_path):
-    """The same fault characterised by the main job's path with sg13g2_inv_1 beside it; its
-    leave-out check runs the kit netlist, so the arcs XN3 drives miss there and are left out, and the
-    written library passes the gate."""
+def test_doubled_transistor_length_is_caught_through_the_main_jobs_path(tmp_path):
+    """The same fault characterised by the main job's path with sg13g2_inv_1 beside it. The job runs
+    the faulted netlist throughout (its leave-out check too) and records it as both the netlist and
+    the reference; the gate, run against the kit netlist on the library the job wrote, misses on the
+    output-fall arcs XN3 drives, and on no arc of another cell."""
     cell, device = FAULTED
     netlist = netlist_with_length_scaled(paths.stdcell_spice(), cell, device, 2.0, tmp_path / "faulted.spice")
     cfg = flow.JobConfig(cells=("sg13g2_inv_1", cell), supplies=(1.2,), build=tmp_path / "build",
                          jobs=JOBS, netlist=netlist)
     (split,) = flow.run_job(cfg)
     record = json.loads((cfg.build / "results" / f"{split.name}.json").read_text())
+    assert record["netlist"] == record["reference_netlist"] == str(netlist.resolve())
     left_out = {miss_key(m) for m in record["left_out"]}
-    assert {(cell, "A", "B", "fall"), (cell, "B", "A", "fall")} <= left_out
-    assert {c for c, *_ in left_out} == {cell}
-    assert all(m["relative_error"] > 0.05 and m["relative_error"] * abs(m["measured"]) > m["allowed"]
-               for m in record["left_out"])
     lib = _merged(split, tmp_path / f"{split.name}.lib")
     verdict, rows = unseen.check_library(lib, tmp_path / "gate", JOBS, expected={tuple(a) for a in record["arcs"]},
                                          left_out=left_out)
-    assert verdict.passed, verdict.summary()
+    assert not verdict.passed
+    missed = {(r.cell, r.pin, r.when, r.predicted_edge) for r in _value_misses(rows)}
+    assert {(cell, "A", "B", "fall"), (cell, "B", "A", "fall")} <= missed, (sorted(missed), sorted(left_out))
+    assert {c for c, *_ in missed} == {cell}
     assert {("sg13g2_inv_1", "A", "", e) for e in ("rise", "fall")} <= {r.key for r in rows if r.gated}

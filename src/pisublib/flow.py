@@ -174,15 +174,15 @@ def write_library(data: LibraryData, path: Path) -> Path:
     return write_file(build_library(data, header.shipped_library()), path)
 
 
-def check_candidate(cfg: JobConfig, data: LibraryData) -> tuple[LibraryData, list[dict]]:
-    """Direct runs of the kit netlist at the leave-out list's positions on the candidate library;
-    each arc (cell, pin, when, output edge) with a miss is left out. Returns the kept data and the
-    misses."""
+def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path) -> tuple[LibraryData, list[dict]]:
+    """Direct runs of netlist (the one the library was characterised from: CornerRun.netlist) at
+    the leave-out list's positions on the candidate library; each arc (cell, pin, when, output
+    edge) with a miss is left out. Returns the kept data and the misses."""
     say(f"{data.name}: leave-out check")
     candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib")
     lib = read_library(candidate)
     batch = unseen.Batch(lib, positions.LEAVE_OUT, False, cfg.build / "runs" / "leave_out_check", expected=True)
-    (measured,) = unseen.measure_batches([batch], cfg.mos, paths.stdcell_spice(),
+    (measured,) = unseen.measure_batches([batch], cfg.mos, netlist,
                                          header.thresholds(header.shipped_library()), cfg.jobs)
     rows = unseen.compare_library(lib, measured, positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
@@ -209,7 +209,7 @@ def run_job(cfg: JobConfig) -> list[Path]:
     written = []
     for vdd in cfg.supplies:
         run = run_corner(cfg, vdd)
-        kept, left_out = check_candidate(cfg, run.data)
-        written.append(write_outputs(cfg, kept, corner_record(run, left_out, paths.stdcell_spice())))
+        kept, left_out = check_candidate(cfg, run.data, run.netlist)
+        written.append(write_outputs(cfg, kept, corner_record(run, left_out, run.netlist)))
     return written
 
