@@ -54,13 +54,16 @@ L=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.
 ```
 
 subset keeps the header whole (every template stays, also those only dropped cells use) and the
-named cells in library order. merge refuses libraries whose operating conditions,
-nom_voltage/process/temperature, units, thresholds, slew derate, voltage_map, or templates and bus
-types of one name differ, naming the item, both files and both values; a cell in more than one
-file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
+named cells in library order. merge compares every pair of its input files and refuses libraries
+whose operating conditions, default_operating_conditions, nom_voltage/process/temperature, units,
+thresholds, slew derate, voltage_map, or templates and bus types of one name differ (or that one
+file holds and the other lacks, templates and bus types aside), naming the item, both files and
+both values; a cell in more than one file is taken from the later one (said on stderr). edit applies `--set PATH=VALUE`, `--delete
 PATH`, `--rename-library NAME` and `--rename-cell OLD=NEW` in command-line order; PATH is the form
 the compare module prints (`cell(X)/pin(Y)/timing()#2/cell_rise/values`). Each is proved by round
-trip in `tests/test_liberty_commands.py`. The reader is lark, as the specification names it: a
+trip on each of the six shipped corners in `tests/test_liberty_commands.py` (subset and merge also
+on SRAM libraries, subset on the IO library, all three on the project's own libraries), and
+OpenSTA reads each library a command gives back there. The reader is lark, as the specification names it: a
 LALR parser of the package's grammar `liberty/liberty.lark`, built once a process, fed by a custom
 lexer (one compiled regular expression, a simple attribute's bare value taken right after ':') and
 reduced by an inline transformer into the neutral tree; text it cannot read is an error naming file,
@@ -71,7 +74,8 @@ every quoted string (`tests/test_liberty_roundtrip.py`, with two planted reader 
 `make bench` times lark, the project's reader, against liberty-parser 0.0.29 (an optional benchmark
 dependency, installed by that target) and OpenSTA on the six shipped corners (goal: liberty-parser's
 time at least 1.5 times lark's with the round trip kept, a figure rather than a pass/fail), and
-`scale` for the whole library at 0.25 V against `characterise` at the same supply on the same grid (bench/scale_speed.py); `make samples` puts its
+`scale` for the whole library at 0.25 V against `characterise` at the same supply on the same grid
+(bench/scale_speed.py); `make samples` puts its
 figures, with the run that made them, in `reports/spine.md`.
 
 ## Device extractor
