@@ -59,7 +59,7 @@ def bar(total: int, what: str, unit: str, stream: TextIO | None = None) -> tqdm:
         return tqdm(total=total, desc=what, unit=unit, file=stream, mininterval=TERMINAL_INTERVAL,
                     delay=TERMINAL_INTERVAL, disable=quiet(), dynamic_ncols=True)
     return tqdm(total=total, desc=what, unit=unit, file=LogLines(stream), mininterval=LOG_INTERVAL,
-                maxinterval=LOG_INTERVAL, delay=LOG_INTERVAL, disable=quiet(), ascii=True, ncols=100)
+                maxinterval=LOG_INTERVAL, delay=LOG_INTERVAL, disable=quiet(), ascii=True)
 
 
 def step(text: str, stream: TextIO | None = None) -> None:

@@ -433,8 +433,9 @@ def measure_batches(batches: list[Batch], mos: str, netlist: Path, th: Threshold
             args.append((r, corner, netlist, th, where, expected_values(checks, key) if batch.expected else None))
             owner.append((b, key))
     order = sorted(range(len(args)), key=lambda i: -len(args[i][0].points))
-    names = ", ".join(dict.fromkeys(b.lib.name for b in batches))
-    with bar(len(order), f"direct runs of {names}", "run") as meter:
+    names = list(dict.fromkeys(b.lib.name for b in batches))
+    more = f" and {len(names) - 1} more" if len(names) > 1 else ""
+    with bar(len(order), f"direct runs of {names[0] if names else 'no library'}{more}", "run") as meter:
         if jobs <= 1:
             done = [_counted(run_state(args[i]), meter) for i in order]
         else:
