@@ -7,13 +7,14 @@ MERGED := $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib)
 # scale: the supplies it writes and the gate judges (src/pisublib/scale_job.py GATE_SUPPLIES; a test
 # holds the two equal), the sample among them, and its inputs
 SCALE_DIR      := $(BUILD)/scale
-SCALE_SUPPLIES := 0.22 0.25 0.28
+SCALE_SUPPLIES := 0.20 0.22 0.25 0.28
 SCALE_SAMPLE   := sg13g2_pisublib_tt_0p25V_25C
 SCALED := $(foreach v,$(SCALE_SUPPLIES),$(SCALE_DIR)/lib/sg13g2_pisublib_tt_$(subst .,p,$(v))V_25C.lib)
 NOMINAL := $(BUILD)/lib/sg13g2_pisublib_tt_1p20V_25C.lib
+REFERENCE := $(BUILD)/lib/sg13g2_pisublib_tt_0p30V_25C.lib
 PARAMS  := $(BUILD)/extract/subthreshold_mos_tt_25C.json
 
-.PHONY: all setup characterise extract libs references scaled checks report samples test bench clean
+.PHONY: all setup characterise extract libs scaled checks report samples test bench clean
 
 # The split files of folder $(1) (a header, one file a cell, a footer), joined in C-locale name
 # order into $(2), written beside it first so that a failed join leaves no half-written library.
@@ -58,21 +59,16 @@ $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
 
 libs: $(MERGED)
 
-# scale's references: ngspice runs of the cell set at two supplies below threshold on one normalised grid
-$(BUILD)/references.stamp: $(BUILD)/characterised.stamp $(BUILD)/extracted.stamp
-	$(PYTHON) -m pisublib.cli references --build $(BUILD) --jobs $(JOBS)
-	touch $@
-
-references: $(BUILD)/references.stamp
-
-# scale's leave-out check: candidates at its own supplies, direct runs; the arcs that miss are left out
-$(SCALE_DIR)/left_out.json: $(BUILD)/references.stamp $(MERGED)
+# scale's leave-out check: the node capacitances fitted on the 0.30 V library ($(SCALE_DIR)/node_fit.json),
+# candidates at the check's own supplies, direct runs; the arcs that miss are left out
+$(SCALE_DIR)/left_out.json: $(BUILD)/extracted.stamp $(MERGED)
 	$(PYTHON) -m pisublib.cli scale-check --build $(BUILD) --jobs $(JOBS)
 
 # scale at the gate's supplies, split by cell under $(SCALE_DIR)/lib/<library>/
 $(BUILD)/scaled.stamp: $(SCALE_DIR)/left_out.json
-	$(PYTHON) -m pisublib.cli scale $(NOMINAL) --params $(PARAMS) --references $(SCALE_DIR)/references/*.lib \
-	    --supply $(SCALE_SUPPLIES) --left-out $(SCALE_DIR)/left_out.json --out $(SCALE_DIR)/lib
+	$(PYTHON) -m pisublib.cli scale $(NOMINAL) --params $(PARAMS) --references $(REFERENCE) \
+	    --fit $(SCALE_DIR)/node_fit.json --supply $(SCALE_SUPPLIES) --left-out $(SCALE_DIR)/left_out.json \
+	    --out $(SCALE_DIR)/lib
 	touch $@
 
 $(SCALE_DIR)/lib/%.lib: $(BUILD)/scaled.stamp

@@ -2,12 +2,14 @@
 
 In one run, side by side:
   scale         models.scaled_library.scale_library on the job's inputs (nominal library, parameter file,
-                references), REPEATS times with a fresh model each time (no cached tau or DC
-                solve); this process's CPU seconds (time.process_time) and wall seconds, median.
+                the reference, the node capacitances' fit record of the main job), REPEATS times with a
+                fresh model each time (no cached tau or solve); this process's CPU seconds
+                (time.process_time) and wall seconds, median.
   characterise  characterize.library.characterise of the same cells at the same supply on the
                 scaled library's own grid (the final sweep alone: no refinement, no probe), one
                 ngspice thread a run on --jobs workers; the CPU seconds of the ngspice processes.
-  references    the one-off ngspice cost of scale's references, from the references step's record.
+  fit           the one-off fit of the node capacitances on the reference (models.node_fit), timed once
+                here: this process's CPU seconds.
 The goal is a figure, not an exit status: characterise's CPU seconds over scale's at least
 SPEED_GOAL. Exit 1 when a step could not run. The table goes to stdout; --out gets the figures
 and bench_scale.md beside it a short rendering.
@@ -37,10 +39,20 @@ def time_scale(build: Path, vdd: float) -> tuple[list[float], list[float], objec
         c0, w0 = time.process_time(), time.perf_counter()
         model, params, params_path, nominal, refs = scale_job.load_inputs(build, "mos_tt", 25.0)
         th = header.thresholds(header.shipped_library())
-        result = scale_job.scaled_library.scale_library(model, params, params_path, nominal, refs, vdd, th)
+        nodes = scale_job.read_nodes(model, scale_job.fit_path(build))
+        result = scale_job.scaled_library.scale_library(model, nodes, params, params_path, nominal, refs, vdd, th)
         cpu.append(time.process_time() - c0)
         wall.append(time.perf_counter() - w0)
     return cpu, wall, result
+
+
+def time_fit(build: Path) -> dict:
+    """The capacitance fit on the reference, once (written to a scratch record, not the job's)."""
+    model, _, _, _, refs = scale_job.load_inputs(build, "mos_tt", 25.0)
+    th = header.thresholds(header.shipped_library())
+    c0 = time.process_time()
+    scale_job.node_fit.fit_capacitances(model, model.netlist, refs[0].lib, th)
+    return dict(cpu_seconds=time.process_time() - c0, reference=str(refs[0].lib.source))
 
 
 def time_characterise(result, vdd: float, work: Path, jobs: int) -> dict:
@@ -65,8 +77,7 @@ def render(fig: dict) -> str:
         f"- characterise at the same supply on the same grid: {fig['characterise']['cpu_seconds']:.4g} ngspice CPU s "
         f"({fig['characterise']['points']} points; wall {fig['characterise']['wall_seconds']:.4g} s on {fig['jobs']} workers)",
         f"- characterise over scale: {fig['ratio']:.4g} (goal at least {SPEED_GOAL:g})",
-        "- the references, once: " + ", ".join(f"{v} V {c['cpu_seconds']:.4g} CPU s ({c['points']} points)"
-                                               for v, c in fig["references"].items()),
+        f"- the node capacitances' fit on {fig['fit']['reference']}, once: {fig['fit']['cpu_seconds']:.4g} CPU s",
     ]) + "\n"
 
 
@@ -82,13 +93,13 @@ def main(argv=None) -> int:
     try:
         cpu, wall, result = time_scale(build, args.supply)
         char = time_characterise(result, args.supply, Path(args.work), args.jobs)
-        refs = json.loads((scale_job.scale_dir(build) / "references" / "cost.json").read_text())
+        fit = time_fit(build)
     except Exception as exc:  # a step that cannot run is a failure, printed
         print(f"bench: scale speed could not run: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     fig = dict(date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), vdd=args.supply, jobs=args.jobs,
                scale_cpu=cpu, scale_wall=wall, scale_cpu_median=statistics.median(cpu),
-               scale_wall_median=statistics.median(wall), characterise=char, references=refs,
+               scale_wall_median=statistics.median(wall), characterise=char, fit=fit,
                ratio=char["cpu_seconds"] / statistics.median(cpu))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

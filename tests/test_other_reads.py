@@ -1,5 +1,5 @@
-"""OpenSTA reads every other library the job writes (run_checks.other_reads_check): scale's two
-references and every scaled library, each read alone; a missing or garbled one fails the check."""
+"""OpenSTA reads every other library the job writes (run_checks.other_reads_check): every scaled
+library, each read alone; a missing or garbled one fails the check."""
 from __future__ import annotations
 
 import shutil
@@ -16,12 +16,8 @@ SAMPLE = ROOT / "samples" / "sg13g2_pisublib_tt_0p25V_25C.lib"
 
 
 def _fake_build(tmp_path: Path) -> Path:
-    """A build whose references and scaled libraries are copies of the committed 0.25 V sample."""
+    """A build whose scaled libraries are copies of the committed 0.25 V sample."""
     build = tmp_path / "build"
-    refs = scale_job.scale_dir(build) / "references"
-    refs.mkdir(parents=True)
-    for v in scale_job.REFERENCE_SUPPLIES:
-        shutil.copy(SAMPLE, refs / f"{Corner(v).liberty_name}.lib")
     lib = scale_job.scale_dir(build) / "lib"
     lib.mkdir(parents=True)
     for v in scale_job.GATE_SUPPLIES:
@@ -34,11 +30,11 @@ def _run(build: Path, tmp_path: Path) -> run_checks.GateResult:
 
 
 @pytest.mark.slow
-def test_every_reference_and_scaled_library_is_read(tmp_path):
+def test_every_scaled_library_is_read(tmp_path):
     build = _fake_build(tmp_path)
     result = _run(build, tmp_path)
     assert result.passed, result.summary
-    assert len(result.figures["libraries"]) == len(scale_job.REFERENCE_SUPPLIES) + len(scale_job.GATE_SUPPLIES)
+    assert len(result.figures["libraries"]) == len(scale_job.GATE_SUPPLIES)
 
 
 def test_a_missing_scaled_library_fails(tmp_path):
@@ -48,14 +44,8 @@ def test_a_missing_scaled_library_fails(tmp_path):
     assert not result.passed and "could not run" in result.summary
 
 
-def test_a_missing_reference_fails(tmp_path):
-    build = _fake_build(tmp_path)
-    next((scale_job.scale_dir(build) / "references").glob("*.lib")).unlink()
-    assert not _run(build, tmp_path).passed
-
-
 @pytest.mark.slow
-def test_one_garbled_library_among_the_five_fails(tmp_path):
+def test_one_garbled_library_among_the_four_fails(tmp_path):
     build = _fake_build(tmp_path)
     path = scale_job.scale_dir(build) / "lib" / f"{Corner(0.22).liberty_name}.lib"
     path.write_text(path.read_text().replace("cell_rise", "cell_rize", 1))

@@ -1,10 +1,11 @@
 """`pisublib scale` refuses what it must refuse, naming why, and then writes nothing.
 
-Inputs are the job's own (nominal library, parameter file, references, made by `make scaled`
-when missing); each case changes one of them: the kit's shipped library as NOMINAL, a parameter
-file of another corner, a supply just outside the domain on either side, a garbled parameter
-file, a missing reference, a leave-out list that is missing or garbled (an arc is one timing group's
-output edge: cell, related pin, when, output edge).
+Inputs are the job's own (nominal library, parameter file, the one reference and the node
+capacitances' fit record, made by `make scaled` when missing); each case changes one of them: the
+kit's shipped library as NOMINAL, a parameter file of another corner, a supply just outside the
+domain on either side, a garbled parameter file, a missing reference, a fit record that is missing
+or garbled, a leave-out list that is missing or garbled (an arc is one timing group's output edge:
+cell, related pin, when, output edge).
 """
 from __future__ import annotations
 
@@ -21,10 +22,11 @@ from pisublib.models import scale
 
 def _args(build: Path, out: Path, nominal: Path | None = None, params: Path | None = None,
           supply: float = scale_job.SAMPLE_SUPPLY, refs: list[Path] | None = None,
-          left_out: Path | None = None) -> list[str]:
+          left_out: Path | None = None, fit: Path | None = None) -> list[str]:
     return ["scale", str(nominal or build / "lib" / f"{Corner(1.20).liberty_name}.lib"),
             "--params", str(params or scale_job.params_file(build, "mos_tt", 25.0)),
             "--references", *[str(p) for p in (refs or scale_job.reference_paths(build))],
+            "--fit", str(fit or scale_job.fit_path(build)),
             "--supply", str(supply), "--out", str(out)] + (["--left-out", str(left_out)] if left_out else [])
 
 
@@ -59,9 +61,30 @@ def test_a_parameter_file_of_another_corner_is_refused(scaled_libraries, build_d
     _refused(_args(build_dir, tmp_path / "out", params=other), tmp_path / "out", capsys, "mos_ff")
 
 
-@pytest.mark.parametrize("supply", [min(scale_job.REFERENCE_SUPPLIES) - 0.001, max(scale_job.REFERENCE_SUPPLIES) + 0.001])
-def test_a_supply_just_outside_the_domain_is_refused(scaled_libraries, build_dir, tmp_path, capsys, supply):
+def domain_ends(build: Path) -> tuple[float, float]:
+    """The domain's ends from the job's inputs, worked out here: the parameter file's box in |Vgs| and
+    1 mV below the least Vth0 of the sets the reference's cells use."""
+    from pisublib.kit.netlist import read_subckt
+    from pisublib.liberty.reader import read_library
+    from pisublib.models.stack import device_of
+
+    data = json.loads(scale_job.params_file(build, "mos_tt", 25.0).read_text())
+    vth = {e["key"]: e["vth0"] for e in data["devices"]}
+    cells = read_library(scale_job.reference_paths(build)[0]).cells
+    used = [vth[device_of(t).key] for c in cells for t in read_subckt(paths.stdcell_spice(), c).transistors]
+    return float(data["box"]["vgs"][0]), min(float(data["box"]["vgs"][1]), min(used) - 1e-3)
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_a_supply_just_outside_the_domain_is_refused(scaled_libraries, build_dir, tmp_path, capsys, end):
+    lo, hi = domain_ends(build_dir)
+    supply = lo - 0.001 if end == 0 else hi + 0.001
     _refused(_args(build_dir, tmp_path / "out", supply=supply), tmp_path / "out", capsys, "outside scale's domain")
+
+
+def test_the_domain_reaches_the_gates_lowest_supply(scaled_libraries, build_dir):
+    lo, hi = domain_ends(build_dir)
+    assert lo <= min(scale_job.GATE_SUPPLIES) and max(scale_job.GATE_SUPPLIES) <= hi
 
 
 def test_a_garbled_parameter_file_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
@@ -70,9 +93,20 @@ def test_a_garbled_parameter_file_is_refused(scaled_libraries, build_dir, tmp_pa
     _refused(_args(build_dir, tmp_path / "out", params=garbled), tmp_path / "out", capsys, "cannot read")
 
 
-def test_one_reference_alone_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
-    one = scale_job.reference_paths(build_dir)[:1]
-    _refused(_args(build_dir, tmp_path / "out", refs=one), tmp_path / "out", capsys, "at least two references")
+def test_a_missing_reference_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    _refused(_args(build_dir, tmp_path / "out", refs=[tmp_path / "none.lib"]), tmp_path / "out", capsys, "none.lib")
+
+
+def test_a_missing_fit_record_is_refused(scaled_libraries, build_dir, tmp_path, capsys):
+    _refused(_args(build_dir, tmp_path / "out", fit=tmp_path / "none.json"), tmp_path / "out", capsys,
+             "cannot read the node capacitances' fit record")
+
+
+@pytest.mark.parametrize("cut", [10, 200])
+def test_a_garbled_fit_record_is_refused(scaled_libraries, build_dir, tmp_path, capsys, cut):
+    garbled = tmp_path / "node_fit.json"
+    garbled.write_text(scale_job.fit_path(build_dir).read_text()[:-cut])
+    _refused(_args(build_dir, tmp_path / "out", fit=garbled), tmp_path / "out", capsys, "node_fit.json")
 
 
 def test_a_missing_leave_out_list_is_refused(scaled_libraries, build_dir, tmp_path, capsys):

@@ -44,8 +44,8 @@ def passing(vdd: float) -> SupplyGate:
     (1e-6 * 0.9499, False), (1e-6 * 0.9501, True),      # under-prediction, relative term
 ])
 def test_a_single_supply_just_past_the_relative_bound_fails_the_gate(predicted, passes):
-    for k in range(3):
-        gates = [passing(v) for v in (0.22, 0.25, 0.28)]
+    for k in range(4):
+        gates = [passing(v) for v in (0.20, 0.22, 0.25, 0.28)]
         gates[k] = gate(gates[k].vdd, [row(1e-6, predicted)])
         ok, failing = scale_checks.judge_supplies(gates)
         assert ok is passes
@@ -79,15 +79,20 @@ def test_written_by_class_takes_the_greatest_share_of_the_bound_in_either_order(
     small, large = row(1e-6, 1.01e-6), row(1e-6, 1.04e-6)
     for order in ([small, large], [large, small]):
         figures = scale_checks.written_by_class(None, {0.25: None}, [SupplyGate(0.25, None, order)])
-        assert figures["single NMOS delay"]["relative"] == pytest.approx(0.04)
+        assert figures["single NMOS delay"]["0.25"]["relative"] == pytest.approx(0.04)
 
 
-def test_written_by_class_keeps_quantities_apart(monkeypatch):
+def test_written_by_class_keeps_supplies_and_quantities_apart(monkeypatch):
     monkeypatch.setattr(scale_checks, "class_of", lambda model, lib, r: "single NMOS")
-    rows = [row(1e-6, 1.01e-6, "delay"), row(1e-6, 1.03e-6, "transition")]
-    figures = scale_checks.written_by_class(None, {0.25: None}, [SupplyGate(0.25, None, rows)])
-    assert figures["single NMOS delay"]["relative"] == pytest.approx(0.01)
-    assert figures["single NMOS transition"]["relative"] == pytest.approx(0.03)
+    at_22 = [row(1e-6, 1.01e-6, "delay"), row(1e-6, 1.03e-6, "transition")]
+    at_25 = [row(1e-6, 1.02e-6, "delay")]
+    for gates in ([SupplyGate(0.22, None, at_22), SupplyGate(0.25, None, at_25)],
+                  [SupplyGate(0.25, None, at_25), SupplyGate(0.22, None, at_22)]):
+        figures = scale_checks.written_by_class(None, {0.22: None, 0.25: None}, gates)
+        assert figures["single NMOS delay"]["0.22"]["relative"] == pytest.approx(0.01)
+        assert figures["single NMOS delay"]["0.25"]["relative"] == pytest.approx(0.02)
+        assert figures["single NMOS transition"]["0.22"]["relative"] == pytest.approx(0.03)
+        assert "0.25" not in figures["single NMOS transition"]
 
 
 def test_written_by_class_skips_rows_outside_the_gate(monkeypatch):
@@ -96,19 +101,57 @@ def test_written_by_class_skips_rows_outside_the_gate(monkeypatch):
     outside = unseen.Comparison("lib", ARC[0], ARC[1], "rise", "delay", 1e-6, 1e-15, 2e-6, 1e-6, ARC[3], ARC[3],
                                 gated=False)
     figures = scale_checks.written_by_class(None, {0.25: None}, [SupplyGate(0.25, None, [outside, inside])])
-    assert figures["single NMOS delay"]["relative"] == pytest.approx(0.01)
+    assert figures["single NMOS delay"]["0.25"]["relative"] == pytest.approx(0.01)
 
 
-def test_class_figures_take_the_greatest_error_in_either_order():
+def test_class_figures_take_the_greatest_error_per_supply_in_either_order():
     from pisublib.models.spec_form import KFit
 
     fit = KFit("single NMOS", "delay", 2.0, 10, 0.1)
-    small = ("single NMOS delay", fit, 1.02e-6, row(1e-6, 1.0e-6), 0.22)
+    small = ("single NMOS delay", fit, 1.02e-6, row(1e-6, 1.0e-6), 0.25)
     large = ("single NMOS delay", fit, 0.7e-6, row(1e-6, 1.0e-6), 0.25)
-    for order in ([small, large], [large, small]):
+    other = ("single NMOS delay", fit, 1.1e-6, row(1e-6, 1.0e-6), 0.22)
+    for order in ([small, large, other], [other, large, small]):
         f = scale_checks.class_figures(order)["single NMOS delay"]
-        assert f["worst"] == pytest.approx(0.3) and f["vdd"] == 0.25
-        assert f["rows"] == 2 and f["misses"] == 1 and f["k"] == 2.0
+        assert f["supplies"]["0.25"]["worst"] == pytest.approx(0.3)
+        assert f["supplies"]["0.22"]["worst"] == pytest.approx(0.1)
+        assert f["worst"] == pytest.approx(0.3)
+        assert f["rows"] == 3 and f["misses"] == 2 and f["k"] == 2.0
+        assert f["supplies"]["0.25"]["misses"] == 1 and f["supplies"]["0.25"]["rows"] == 2
+
+
+# --- the load floors beside the direct ones -------------------------------------------------------------
+
+def floor(vdd, cell, scaled, direct):
+    return dict(vdd=vdd, cell=cell, scaled_floor=scaled, direct_floor=direct, probe_loads=[1e-15, 8e-15])
+
+
+@pytest.mark.parametrize("scaled, over", [(3.0e-15, False), (3.01e-15, True), (1.0e-15, False)])
+def test_a_scaled_floor_past_one_and_a_half_times_the_direct_one_is_over_the_goal(scaled, over):
+    (f,) = scale_checks.floor_rows(dict(floors=[floor(0.2, "sg13g2_inv_1", scaled, 2e-15)]))
+    assert f["over_goal"] is over and f["ratio"] == pytest.approx(scaled / 2e-15)
+
+
+def test_a_cell_with_no_direct_floor_in_the_probes_span_is_over_the_goal():
+    (f,) = scale_checks.floor_rows(dict(floors=[floor(0.2, "sg13g2_inv_1", 2e-15, None)]))
+    assert f["over_goal"] and f["ratio"] is None
+    assert "above the probe's 8 fF" in "\n".join(scale_checks.floor_table([f]))
+
+
+def test_one_cell_over_the_goal_among_several_is_named_on_the_unmet_list(tmp_path):
+    from pisublib.unmet import floor_goal_rows
+
+    rows = [floor(0.2, "sg13g2_inv_1", 2e-15, 2e-15), floor(0.2, "sg13g2_nand2_1", 3.2e-15, 2e-15),
+            floor(0.25, "sg13g2_nand2_1", 2e-15, 2e-15)]
+    got = floor_goal_rows(dict(floors=rows), tmp_path / "left_out.json")
+    assert len(got) == 1 and "sg13g2_nand2_1 at 0.2 V" in got[0] and "1.60 times" in got[0]
+
+
+def test_a_leave_out_record_without_floors_fails_the_unmet_list(tmp_path):
+    from pisublib.unmet import UnmetError, floor_goal_rows
+
+    with pytest.raises(UnmetError, match="no floors list"):
+        floor_goal_rows(dict(misses=[]), tmp_path / "left_out.json")
 
 
 # --- removed or garbled inputs of the gate fail, never pass ---------------------------------------

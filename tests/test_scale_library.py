@@ -1,4 +1,4 @@
-"""The libraries scale wrote, against the shipped typical header, their references and their record.
+"""The libraries scale wrote, against the shipped typical header, their reference and their record.
 
 Thresholds, slew derate and units equal the shipped typical corner's; nom_voltage and the one
 operating_conditions group give the supply scale wrote, at the nominal library's process and
@@ -8,7 +8,7 @@ holds every value of the shipped delay template's input-transition index (times 
 0.30 V library's stated factor and the factor scale recorded) and every value of the family's
 shipped load index, float for float; every table of a cell uses its family's template, the one its
 record names. Every output carries min_capacitance, a value of its own load index, and its
-function; every timing group is the top reference's group of the same related pin and when, with its
+function; every timing group is the reference's group of the same related pin and when, with its
 timing_sense and timing_type, holding the output edges the leave-out list does not name; a group's
 timing_sense is its states' common sense, non_unate where they differ. Lint finds nothing.
 """

@@ -3,8 +3,8 @@
 The fault is tests/patches/scale_swaps_nmos_pmos.patch (its first lines say it is a deliberate test
 bug), applied with `patch -p1` to a copy of the package made in a temporary folder; nothing in src/
 knows of it. The copy's scale command runs in a subprocess whose PYTHONPATH is the copy, on the
-job's own inputs (nominal library, parameter file, references, leave-out list), at the sample
-supply. Direct ngspice runs (the unseen-points gate's positions on the library the unpatched scale
+job's own inputs (nominal library, parameter file, the reference, the node capacitances' fit
+record, leave-out list), at the sample supply. Direct ngspice runs (the unseen-points gate's positions on the library the unpatched scale
 wrote, through the unpatched package) then judge both libraries at the same points, each row read
 from the same timing group (related pin and when) of both: the patched one must miss the bound on
 value at points where the unpatched one meets it; a simulator error raises and fails the test.
@@ -53,7 +53,8 @@ def scaled_pair(patched_src, scaled_libraries, build_dir, tmp_path_factory) -> t
     done = subprocess.run([sys.executable, "-m", "pisublib.cli", "scale",
                            str(build_dir / "lib" / f"{Corner(1.20).liberty_name}.lib"),
                            "--params", str(scale_job.params_file(build_dir, "mos_tt", 25.0)),
-                           "--references", *refs, "--supply", str(SUPPLY),
+                           "--references", *refs, "--fit", str(scale_job.fit_path(build_dir)),
+                           "--supply", str(SUPPLY),
                            "--left-out", str(scale_job.scale_dir(build_dir) / "left_out.json"), "--out", str(out)],
                           env={**os.environ, "PYTHONPATH": str(patched_src)}, cwd=patched_src.parent,
                           capture_output=True, text=True)

@@ -178,33 +178,37 @@ example:
 
 
 SCALE_HELP = """\
-Rebuild delay and transition tables at a supply below threshold from the CV/I model of the cells'
-transistor stacks (the sub-threshold parameters of one corner, from `pisublib extract`) and this
-project's own libraries: NOMINAL, a library it wrote at the nominal supply (the specification's
-form scales its tables; that form is measured by `pisublib check`, not written), and the
-references, libraries it wrote below threshold (`pisublib references`), which the written form
-carries to the supply by tau = C VDD / I and the switching point, with weights linear in VDD.
-Each supply is written split by cell into OUT/<library>/ (a header, one file a cell, a footer)
-through a staging folder, with OUT/<library>.json beside it; `make OUT/<library>.lib` joins it.
-Refused, with nothing written: a library this project did not write (the kit's shipped files
-among them), a parameter file of another corner, a supply outside the domain (the references'
-span, the extractor's box, below every extracted Vth0).
+Rebuild delay and transition tables at a supply below threshold from the cells' own node equations:
+every transistor of the kit netlist with the sub-threshold current of its size (the parameters of
+one corner, from `pisublib extract`), solved in time with an input ramp, the node capacitances
+fitted on a reference, a library this project characterised below threshold (one is enough).
+NOMINAL is a library it wrote at the nominal supply (the specification's form scales its tables;
+that form is measured by `pisublib check`, not written). --fit reads the capacitances from a fit
+record an earlier run wrote (OUT/node_fit.json, or build/scale/node_fit.json of `make`) instead of
+fitting them again. Each supply is written split by cell into OUT/<library>/ (a header, one file a
+cell, a footer) through a staging folder, with OUT/<library>.json beside it; `make
+OUT/<library>.lib` joins it. Refused, with nothing written: a library this project did not write
+(the kit's shipped files among them), a parameter file of another corner, a supply outside the
+domain (the extractor's box, below the least Vth0 of the cells' parameter sets), a missing or
+garbled fit record.
 
 example:
   pisublib scale build/lib/sg13g2_pisublib_tt_1p20V_25C.lib \\
       --params build/extract/subthreshold_mos_tt_25C.json \\
-      --references build/scale/references/*.lib --supply 0.25 --out build/scaled
+      --references build/lib/sg13g2_pisublib_tt_0p30V_25C.lib --supply 0.25 --out build/scaled
 """
 
 
 def _scale(args) -> int:
+    import json
+
     from pisublib import scale_job
     from pisublib.extract.params_file import ParamsFileError
     from pisublib.kit import header
     from pisublib.kit.paths import KitError
     from pisublib.liberty.model import LibertyError
     from pisublib.liberty.reader import read_library
-    from pisublib.models import scale, scaled_library
+    from pisublib.models import node_fit, node_model, scale, scaled_library
     from pisublib.models.stack import ModelError
 
     try:
@@ -214,30 +218,32 @@ def _scale(args) -> int:
         refs = scale.read_references([Path(p) for p in args.references], params["corner"])
         left_out = scale_job.read_left_out(Path(args.left_out)) if args.left_out else set()
         th = header.thresholds(header.shipped_library())
+        fit = None
+        if args.fit:
+            nodes = scale_job.read_nodes(model, Path(args.fit))
+        else:
+            ref = scaled_library.fitted_reference(refs, scale_job.REFERENCE_SUPPLY)
+            fit = node_fit.fit_capacitances(model, model.netlist, ref.lib, th).record()
+            nodes = node_model.NodeModel.from_record(model, model.netlist, fit)
         results = []
         with bar(len(args.supply), "scale: supplies written", "supply") as meter:
             for v in args.supply:
-                results.append(scaled_library.scale_library(model, params, Path(args.params), nominal, refs, v, th,
-                                                            left_out))
+                results.append(scaled_library.scale_library(model, nodes, params, Path(args.params), nominal, refs,
+                                                            v, th, left_out))
                 meter.update(1)
+        if fit is not None:
+            Path(args.out).mkdir(parents=True, exist_ok=True)
+            (Path(args.out) / "node_fit.json").write_text(json.dumps(fit, indent=1))
         for r in results:
             out = scale_job.write_scaled(r, Path(args.out) / r.data.name, left_out, refs, Path(args.params))
             print(f"wrote {out} ({len(r.data.cells)} cells); `make {out}.lib` joins it")
             for c in r.cells:
-                if c.floor_index is None:
+                if c.floor is None:
                     print(f"left out {c.cell}: {c.reason}", file=sys.stderr)
-    except (scale.ScaleError, ModelError, ParamsFileError, LibertyError, KitError, OSError) as exc:
+    except (scale.ScaleError, ModelError, node_model.NodeModelError, ParamsFileError, LibertyError, KitError,
+            OSError) as exc:
         print(f"pisublib scale: error: {exc}", file=sys.stderr)
         return 1
-    return 0
-
-
-def _references(args) -> int:
-    from pisublib import scale_job
-
-    for path in scale_job.run_references(Path(args.build), tuple(args.cells), args.corner, args.temperature,
-                                         args.jobs):
-        print(f"wrote {path}")
     return 0
 
 
@@ -255,21 +261,15 @@ def _add_scale_commands(sub) -> None:
                        formatter_class=raw)
     s.add_argument("nominal", metavar="NOMINAL.lib")
     s.add_argument("--params", required=True, metavar="FILE", help="a parameter file of pisublib extract")
-    s.add_argument("--references", nargs="+", required=True, metavar="REF.lib")
+    s.add_argument("--references", nargs="+", required=True, metavar="REF.lib",
+                   help="one library or more this project wrote below threshold; the fit's is the one nearest 0.30 V")
     s.add_argument("--supply", nargs="+", type=float, required=True, metavar="V")
     s.add_argument("--out", required=True, metavar="DIR")
     s.add_argument("--left-out", metavar="FILE", help="the leave-out check's list (pisublib scale-check)")
+    s.add_argument("--fit", metavar="FILE", help="the node capacitances' fit record of an earlier run")
     s.add_argument("--netlist", help="a copy of the kit netlist to read the cells' transistors from")
     s.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     s.set_defaults(func=_scale)
-    r = sub.add_parser("references", help="characterise scale's reference libraries below threshold")
-    r.add_argument("--build", default="build")
-    r.add_argument("--cells", nargs="+", default=list(flow.DEFAULT_CELLS))
-    r.add_argument("--corner", default="mos_tt")
-    r.add_argument("--temperature", type=float, default=25.0)
-    r.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
-    r.add_argument("--quiet", action="store_true", help=QUIET_HELP)
-    r.set_defaults(func=_references)
     k = sub.add_parser("scale-check", help="scale's leave-out check: direct runs at its check supplies")
     k.add_argument("--build", default="build")
     k.add_argument("--corner", default="mos_tt")

@@ -1,47 +1,45 @@
-"""The scale part of the main job: references, the leave-out check, the written libraries.
+"""The scale part of the main job: the capacitance fit, the leave-out check, the written libraries.
 
-references  ngspice runs of the cell set at REFERENCE_SUPPLIES on one normalised grid: the
-            REFERENCE_TOP library's refined grid (build/results) with one margin input transition
-            at each end (models.scaled_library.MARGIN), its input transitions times the model's tau factor
-            of each supply (models.scale.slew_factor); written as whole
-            Liberty files under build/scale/references/.
+reference   the library the main job characterised at REFERENCE_SUPPLY (below threshold): the one
+            library scale reads besides the nominal one; the node model's capacitances are fitted on
+            its tables (models.node_fit), written to build/scale/node_fit.json.
 leave-out   scale at CHECK_SUPPLIES, direct runs at the leave-out lists' positions
             (verify.positions.LEAVE_OUT and LEAVE_OUT_SECOND, and at EVERY_CELL_SUPPLIES one point
-            in every cell of the grid, LEAVE_OUT_EVERY_CELL); every arc (cell, pin, output edge) with a miss is left
-            out at every supply; build/scale/left_out.json, and every row of the check (the
-            specification's form is measured on them) in build/scale/leave_out_rows.json.
+            in every cell of the grid, LEAVE_OUT_EVERY_CELL); every arc (cell, pin, when, output edge)
+            with a miss is left out at every supply; build/scale/left_out.json, and every row of the
+            check (the specification's form is measured on them) in build/scale/leave_out_rows.json.
+            At each gate supply the direct load floor is probed (characterize.domain, ngspice) to
+            stand beside the floor scale decides from the model.
 written     scale at GATE_SUPPLIES with those arcs left out, split by cell under
             build/scale/lib/<library>/ (make joins them), a record beside each.
 The unseen-points gate (pisublib check) judges the written libraries at the gate's positions,
-which neither leave-out list holds. No gate or check supply is a reference.
+which neither leave-out list holds. No gate or check supply is the reference's or the fit's.
 """
 from __future__ import annotations
 
 import json
 from pathlib import Path
 
-from pisublib.characterize.arcs import Arc
+from pisublib.characterize.arcs import arc_states
 from pisublib.characterize.corner import Corner
-from pisublib.characterize.sweep import PointResult
+from pisublib.characterize.domain import DomainError, SignProbe, cell_floor, probe_signs
 from pisublib.characterize.grid import Grid
-from pisublib.characterize.library import characterise, plan_cell
 from pisublib.flow import miss_record
 from pisublib.kit import header, paths
-from pisublib.kit.lef import cell_area
 from pisublib.liberty.build import build_library
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import replace_split, write_file
-from pisublib.models import scale, scaled_library
+from pisublib.models import node_fit, node_model, scale, scaled_library
 from pisublib.progress import step
 from pisublib.verify import positions, unseen
 
-REFERENCE_SUPPLIES = (0.20, 0.30)
-REFERENCE_TOP = 0.30               # whose refined grid the references share
+REFERENCE_SUPPLY = 0.30            # the main job's library below threshold: the reference and the fit's
 # the leave-out check's supplies: the gate's among them (at other positions) and some between
-CHECK_SUPPLIES = (0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28)
-EVERY_CELL_SUPPLIES = (0.23, 0.25, 0.27)      # where the check also runs every cell of the grid
-GATE_SUPPLIES = (0.22, 0.25, 0.28) # written and gated; the committed sample is SAMPLE_SUPPLY
+CHECK_SUPPLIES = (0.20, 0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28)
+EVERY_CELL_SUPPLIES = (0.20, 0.23, 0.25, 0.27)   # where the check also runs every cell of the grid
+GATE_SUPPLIES = (0.20, 0.22, 0.25, 0.28)          # written and gated; the committed sample is SAMPLE_SUPPLY
 SAMPLE_SUPPLY = 0.25
+FLOOR_PROBE_SPAN = 8.0             # the direct floor probe's loads: the grid's first load to this many times it
 
 
 def scale_dir(build: Path) -> Path:
@@ -53,89 +51,16 @@ def params_file(build: Path, mos: str, temperature: float) -> Path:
     return Path(build) / "extract" / file_name(mos, temperature)
 
 
-def reference_paths(build: Path) -> list[Path]:
-    found = sorted((scale_dir(build) / "references").glob("*.lib"))
-    if len(found) != len(REFERENCE_SUPPLIES):
-        raise scale.ScaleError(f"{scale_dir(build) / 'references'}: {len(found)} reference libraries, "
-                               f"expected {len(REFERENCE_SUPPLIES)} (run `pisublib references`)")
-    return found
+def reference_paths(build: Path, mos: str = "mos_tt", temperature: float = 25.0) -> list[Path]:
+    """The one reference: the library the main job wrote at REFERENCE_SUPPLY."""
+    path = Path(build) / "lib" / f"{Corner(REFERENCE_SUPPLY, mos, temperature).liberty_name}.lib"
+    if not path.is_file():
+        raise scale.ScaleError(f"{path}: the reference library is missing (run `make libs`)")
+    return [path]
 
 
-def top_grids(build: Path, mos: str, temperature: float) -> dict[str, Grid]:
-    """cell -> the refined grid of its family in the REFERENCE_TOP library's record."""
-    name = Corner(REFERENCE_TOP, mos, temperature).liberty_name
-    path = Path(build) / "results" / f"{name}.json"
-    try:
-        families = json.loads(path.read_text())["families"]
-        return {cell: Grid(f["grid"]["template"], tuple(f["grid"]["slews"]), tuple(f["grid"]["loads"]))
-                for f in families for cell in f["cells"]}
-    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
-        raise scale.ScaleError(f"{path}: no refined grids of the {REFERENCE_TOP:g} V library ({exc})") from None
-
-
-def reference_comment(corner: Corner, factor: float) -> str:
-    return (f"pisublib: scale reference, characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
-            f"{corner.temperature:g} C, plain (not extracted) kit netlists; the {REFERENCE_TOP:g} V library's "
-            f"refined grids with one margin input transition {scaled_library.MARGIN:g} times beyond each end, its input "
-            f"transitions times {factor:.6g} (the model's tau ratio of sg13g2_inv_1)")
-
-
-def reference_grid(base: Grid, corner: Corner, factor: float) -> Grid:
-    """A reference's grid: the base's loads, its input transitions with one margin value at each end,
-    times the factor; the template named by size, supply and the base template's family suffix."""
-    slews = (base.slews[0] / scaled_library.MARGIN,) + tuple(base.slews) + (base.slews[-1] * scaled_library.MARGIN,)
-    label = f"_{REFERENCE_TOP:.2f}".replace(".", "p") + "V"
-    family = base.template.split(label, 1)[1] if label in base.template else ""
-    return Grid(f"TIMING_DELAY_{len(slews)}x{len(base.loads)}_{corner.label}{family}",
-                tuple(s * factor for s in slews), base.loads, factor)
-
-
-def recorded_points(build: Path, corner: Corner) -> dict:
-    """(state, input edge) -> {(input transition, load): PointResult} of the library of this corner
-    that the main job characterised (its record's sweeps: every point of its final tables)."""
-    path = Path(build) / "results" / f"{corner.liberty_name}.json"
-    try:
-        sweeps = json.loads(path.read_text())["sweeps"]
-        known: dict = {}
-        for sw in sweeps:
-            arc = Arc(sw["cell"], sw["pin"], sw["output"], tuple(sw["side"].items()), sw["sense"])
-            known[(arc, sw["in_edge"])] = {(p["slew"], p["load"]): PointResult(**p) for p in sw["points"]}
-        return known
-    except (OSError, KeyError, TypeError, json.JSONDecodeError) as exc:
-        raise scale.ScaleError(f"{path}: no sweeps of the {corner.vdd:g} V library ({exc})") from None
-
-
-def run_references(build: Path, cells: tuple[str, ...], mos: str, temperature: float, jobs: int,
-                   netlist: Path | None = None) -> list[Path]:
-    """The reference libraries. The REFERENCE_TOP one shares its grid with the library the main job
-    characterised at that supply (the model's factor there is 1): its points are taken from that
-    library's recorded runs, and only the margin input transitions run."""
-    netlist = netlist or paths.stdcell_spice()
-    model, _ = scale.load_model(params_file(build, mos, temperature), netlist)
-    bases = top_grids(build, mos, temperature)
-    lib = header.shipped_library()
-    th = header.thresholds(lib)
-    written, costs = [], {}
-    for vdd in REFERENCE_SUPPLIES:
-        corner = Corner(vdd, mos, temperature)
-        factor = scale.slew_factor(model, vdd, REFERENCE_TOP)
-        grids = {c: reference_grid(bases[c], corner, factor) for c in cells}
-        run_dir = scale_dir(build) / "runs" / "references" / corner.label
-        step(f"references: {corner.label}, {len(cells)} cells")
-        plans = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c), corner, netlist, run_dir)
-                 for c in cells]
-        known = recorded_points(build, corner) if vdd == REFERENCE_TOP and factor == 1.0 else {}
-        data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", jobs,
-                                     reference_comment(corner, factor), known=known)
-        reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
-        costs[f"{vdd:g}"] = dict(points=sum(len(r.points) for r in results), taken_from_the_library=reused,
-                                 transients=sum(r.cost.transients for r in results),
-                                 cpu_seconds=sum(r.cost.cpu_seconds for r in results))
-        out = scale_dir(build) / "references" / f"{data.name}.lib"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        written.append(write_file(build_library(data, lib), out))
-    (scale_dir(build) / "references" / "cost.json").write_text(json.dumps(costs, indent=1))
-    return written
+def fit_path(build: Path) -> Path:
+    return scale_dir(build) / "node_fit.json"
 
 
 def load_inputs(build: Path, mos: str, temperature: float, netlist: Path | None = None):
@@ -144,7 +69,7 @@ def load_inputs(build: Path, mos: str, temperature: float, netlist: Path | None 
     params_path = params_file(build, mos, temperature)
     model, params = scale.load_model(params_path, netlist)
     nominal = read_library(Path(build) / "lib" / f"{Corner(1.20, mos, temperature).liberty_name}.lib")
-    refs = scale.read_references(reference_paths(build), params["corner"])
+    refs = scale.read_references(reference_paths(build, mos, temperature), params["corner"])
     return model, params, params_path, nominal, refs
 
 
@@ -153,16 +78,75 @@ def check_plans(vdd: float) -> list[positions.PositionList]:
     return plans + ([positions.LEAVE_OUT_EVERY_CELL] if vdd in EVERY_CELL_SUPPLIES else [])
 
 
+def fit_nodes(model: scale.Model, refs: list[scale.Reference], th, out: Path) -> node_model.NodeModel:
+    """The node capacitances fitted on the reference (the one nearest REFERENCE_SUPPLY), the record
+    written to out; the node model they make."""
+    ref = scaled_library.fitted_reference(refs, REFERENCE_SUPPLY)
+    fit = node_fit.fit_capacitances(model, model.netlist, ref.lib, th)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(fit.record(), indent=1))
+    return node_model.NodeModel.from_record(model, model.netlist, fit.record())
+
+
+def read_nodes(model: scale.Model, path: Path) -> node_model.NodeModel:
+    """The node model of a fit record scale or scale-check wrote; a missing or garbled one is refused."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise scale.ScaleError(f"{path}: cannot read the node capacitances' fit record ({exc})") from None
+    return node_model.NodeModel.from_record(model, model.netlist, record, str(path))
+
+
+def cell_states(model: scale.Model, lib, cell: str) -> list:
+    """Every arc state of the cell's timing groups (each once)."""
+    states = {}
+    for gs in scaled_library.cell_groups(model, lib.cells[cell]):
+        for am in gs.models:
+            states.setdefault(am.arc, None)
+    return list(states)
+
+
+def direct_floors(model: scale.Model, ref: scale.Reference, results: dict[float, scaled_library.ScaleResult],
+                  mos: str, temperature: float, th, work: Path, jobs: int) -> list[dict]:
+    """At each supply, every cell's load floor from ngspice (characterize.domain's probe at the grid's
+    largest input transition over loads from its first to FLOOR_PROBE_SPAN times that), beside the
+    floor scale decided from the model; None where the probe's span holds no floor."""
+    rows = []
+    for vdd, result in results.items():
+        cells = [c for c in result.cells if c.floor is not None]
+        arcs = [a for c in cells for a in cell_states(model, ref.lib, c.cell)]
+        grids = {c.cell: Grid(c.grid.template, c.grid.slews, (c.grid.loads[0], c.grid.loads[0] * FLOOR_PROBE_SPAN))
+                 for c in cells}
+        step(f"scale's leave-out check: direct load floors at {vdd:g} V")
+        probes, _ = probe_signs(arcs, Corner(vdd, mos, temperature), grids, paths.stdcell_spice(), th,
+                                work / "runs" / "floor_probe" / Corner(vdd).label, jobs)
+        for c in cells:
+            rows.append(dict(vdd=vdd, cell=c.cell, scaled_floor=c.floor,
+                             direct_floor=_probe_floor([p for p in probes if p.cell == c.cell]),
+                             probe_loads=[grids[c.cell].loads[0], grids[c.cell].loads[1]]))
+    return rows
+
+
+def _probe_floor(probes: list[SignProbe]) -> float | None:
+    try:
+        return cell_floor(probes)
+    except DomainError:
+        return None
+
+
 def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Path:
-    """Direct runs of scale's candidates at CHECK_SUPPLIES (every supply's runs in one pool); the arcs
-    that miss, with their worst."""
+    """The capacitance fit; direct runs of scale's candidates at CHECK_SUPPLIES (every supply's runs in
+    one pool); the arcs that miss, with their worst; the direct load floors at GATE_SUPPLIES."""
     model, params, params_path, nominal, refs = load_inputs(build, mos, temperature)
     th = header.thresholds(header.shipped_library())
-    cells, candidates = [], {}
+    step("scale: node capacitances fitted on the reference")
+    nodes = fit_nodes(model, refs, th, fit_path(build))
+    cells, candidates, results = [], {}, {}
     step(f"scale's leave-out check: candidates at {', '.join(f'{v:g}' for v in CHECK_SUPPLIES)} V")
     for vdd in CHECK_SUPPLIES:
-        result = scaled_library.scale_library(model, params, params_path, nominal, refs, vdd, th)
-        cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor_index is None]
+        result = scaled_library.scale_library(model, nodes, params, params_path, nominal, refs, vdd, th)
+        results[vdd] = result
+        cells += [dict(cell=c.cell, reason=c.reason, vdd=vdd) for c in result.cells if c.floor is None]
         cand = write_file(build_library(result.data, header.shipped_library()),
                           scale_dir(build) / "candidates" / f"{result.data.name}.lib")
         candidates[vdd] = read_library(cand)
@@ -178,10 +162,12 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
                 for r in unseen.compare_library(candidates[vdd], next(measured), plan, extras=False)]
         misses += [dict(miss_record(r), vdd=vdd) for r in unseen.missing_arcs(rows).values()]
         checked += [dict(miss_record(r), vdd=vdd) for r in rows]
+    floors = direct_floors(model, scaled_library.fitted_reference(refs, REFERENCE_SUPPLY),
+                           {v: results[v] for v in GATE_SUPPLIES}, mos, temperature, th, scale_dir(build), jobs)
     (scale_dir(build) / "leave_out_rows.json").write_text(json.dumps(checked))
     out = scale_dir(build) / "left_out.json"
-    out.write_text(json.dumps(dict(check_supplies=list(CHECK_SUPPLIES), misses=misses, cells_left_out=cells),
-                              indent=1))
+    out.write_text(json.dumps(dict(check_supplies=list(CHECK_SUPPLIES), misses=misses, cells_left_out=cells,
+                                   floors=floors), indent=1))
     return out
 
 
@@ -199,7 +185,7 @@ def write_scaled(result: scaled_library.ScaleResult, out_dir: Path, left_out: se
     left_out holds the leave-out check's arcs and every arc of a cell scale left out whole."""
     group = build_library(result.data, header.shipped_library())
     replace_split(group, out_dir)
-    whole = {c.cell for c in result.cells if c.floor_index is None}
+    whole = {c.cell for c in result.cells if c.floor is None}
     left_out = set(left_out) | {k for k in scaled_library.expected_keys(refs) if k[0] in whole}
     record = dict(result.record(), left_out=[list(k) for k in sorted(left_out)],
                   references=[str(r.lib.source) for r in refs], params=str(params_path))

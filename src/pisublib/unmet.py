@@ -61,6 +61,24 @@ def scale_left_out_rows(build: Path) -> list[str]:
     rows = [_row(m, f"scale: left out of every scaled library (leave-out check at {m['vdd']:g} V)")
             for m in record["misses"]]
     rows += [f"- scale: cell {c['cell']} left out at {c['vdd']:g} V: {c['reason']}" for c in record["cells_left_out"]]
+    return rows + floor_goal_rows(record, path)
+
+
+def floor_goal_rows(record: dict, path: Path) -> list[str]:
+    """Each scaled floor above the goal's multiple of the direct floor (or with no direct floor found)."""
+    from pisublib.verify.scale_checks import FLOOR_GOAL, floor_rows
+
+    if "floors" not in record:
+        raise UnmetError(f"{path}: no floors list (scale's leave-out check did not probe the direct floors)")
+    rows = []
+    for f in floor_rows(record):
+        if not f["over_goal"]:
+            continue
+        direct = (f"{f['direct_floor'] * 1e15:.3g} fF" if f.get("direct_floor") else
+                  f"above the direct probe's span (to {f['probe_loads'][1] * 1e15:.3g} fF)")
+        ratio = f", {f['ratio']:.2f} times" if f["ratio"] is not None else ""
+        rows.append(f"- scale: {f['cell']} at {f['vdd']:g} V: scaled load floor {f['scaled_floor'] * 1e15:.3g} fF "
+                    f"against the direct {direct}{ratio} (goal: at most {FLOOR_GOAL:g} times)")
     return rows
 
 

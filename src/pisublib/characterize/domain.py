@@ -112,9 +112,10 @@ def paired(tasks: list[SweepTask], results: list[SweepResult]) -> list[tuple[Swe
     return list(zip(tasks, results))
 
 
-def measure_domain(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid], netlist: Path,
-                   th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks) -> Domain:
-    """grids: one grid for every cell, or each cell's own (cell -> grid)."""
+def probe_signs(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid], netlist: Path,
+                th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks) -> tuple[list[SignProbe], Cost]:
+    """Every arc and input edge at its grid's largest input transition over the probe loads of its
+    grid's first load interval. grids: one grid for every cell, or each cell's own (cell -> grid)."""
     tasks = []
     for a in arcs:
         grid = _cell_grid(grids, a.cell)
@@ -127,6 +128,14 @@ def measure_domain(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid
                                 tuple(c for _, c in task.points), tuple(p.delay for p in result.points),
                                 task.arc.condition if task.arc.side else ""))
         cost.add(result.cost)
+    return probes, cost
+
+
+def measure_domain(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid], netlist: Path,
+                   th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks) -> Domain:
+    """The probe (probe_signs) and each cell's floor; a cell with no floor inside the first load
+    interval raises DomainError."""
+    probes, cost = probe_signs(arcs, corner, grids, netlist, th, run_dir, jobs, run)
     floors = {}
     for cell in dict.fromkeys(a.cell for a in arcs):
         floor = cell_floor([p for p in probes if p.cell == cell])

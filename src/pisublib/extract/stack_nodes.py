@@ -80,6 +80,7 @@ class StackNodeRow:
     simulated: float
     closed_form: float | None
     pmos_stack: bool
+    model: float | None = None         # the node model's (models.stack.solve_nodes), when it is given
 
     @property
     def difference_mv(self) -> float | None:

@@ -1,17 +1,16 @@
-"""scale's written library: every timing group of every reference cell carried to a supply.
+"""scale's written library: every timing group of the reference's cells, its tables solved at the
+supply by the node model (models.node_model).
 
 A reference cell's timing groups are read by Liberty's meaning (characterize.arcs.states_of_group)
-and each is carried one of three ways (GroupScale):
-- a group of one state (a `when` group, or the only state of its pin): its own reference tables by
-  that state's model (models.scale.reference_table);
+and each is written one of two ways (GroupScale):
+- a group over its own states (a `when` group, the only state of its pin, or states that share a
+  drive network with no `when` groups of their own, as mux2 A0 over A1): each state's tables solved
+  by the node model, at each point the greatest of its states, as characterisation writes it;
 - a group whose states each have a `when` group of their own (xor2's and mux2 S's non_unate
-  groups, a21oi B1's unconditioned one): at each point the greatest of those groups' carried
-  tables, as characterisation writes it;
-- a group over states that share a drive network, with no `when` groups of their own (mux2 A0
-  over A1): its own reference tables (the worst of its states at the references' supplies)
-  carried by each state's model, at each point the greatest of them (their switching points
-  differ a little: the off branch leaks below threshold).
-Each family of cells (one reference template each) keeps its own grid.
+  groups, a21oi B1's unconditioned one): at each point the greatest of those groups' tables.
+Each family of cells (one reference template each) keeps the reference's load index and its
+input transitions times the model's factor (models.scale.slew_factor); a cell's load floor
+(min_capacitance) is inserted into its family's load index.
 """
 from __future__ import annotations
 
@@ -28,17 +27,18 @@ from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint
 from pisublib.liberty.library import Library, Timing
 
 from . import stack
-from .scale import (EDGES, PROJECT_PREFIX, QUANTITIES, ArcModel, Domain, Model, Reference, ScaleError,
-                    _supply, lagrange_weights, output_pins, project_corner, reference_table, reference_value,
-                    scale_domain, slew_factor, switching_correction, table_kind)
+from .node_model import NodeModel, NodeModelError
+from .scale import (EDGES, PROJECT_PREFIX, QUANTITIES, ArcModel, Domain, Model, Reference, ScaleError, _supply,
+                    output_pins, project_corner, scale_domain, slew_factor, table_kind)
 
-MARGIN = 1.5          # a reference's first and last input transitions lie this far beyond the grid
+FLOOR_DEPTH = 4       # the floor's probe loads: each interval of the load index split 2**4 times, geometrically
 
 
 @dataclass(frozen=True)
 class GroupScale:
-    """How one timing group of a reference cell is carried: by its states' models on its own
-    reference tables (models), or as the worst of other groups (parts: their (pin, when))."""
+    """How one timing group of a reference cell is written: by its states, each solved by the node
+    model (models: their arc models, which also give each state's arc class), or as the worst of
+    other groups (parts: their (pin, when))."""
     group: TimingArc
     timing: Timing
     models: tuple[ArcModel, ...]
@@ -77,108 +77,109 @@ def cell_groups(model: Model, cell) -> list[GroupScale]:
 
 @dataclass
 class CellScale:
-    """What scale decided for one cell: the floor's load index, or why the cell was left out."""
+    """What scale decided for one cell: its load floor (F), or why the cell was left out."""
     cell: str
-    floor_index: int | None
+    floor: float | None
     reason: str = ""
     grid: Grid | None = None
 
 
-def _positive_at(model, refs, carried: list[GroupScale], vdd, slew, load, th) -> bool:
-    """Every carried group's written delay, by each of its states' models, positive at (slew, load),
-    and each reference's own prediction larger than the switching-point correction it carries there."""
-    weights = lagrange_weights([r.vdd for r in refs], vdd)
+def floor_probe_loads(loads: tuple[float, ...]) -> np.ndarray:
+    """Every load of the index and, in each interval, its geometric subdivision FLOOR_DEPTH levels deep."""
+    out = [loads[0]]
+    for lo, hi in zip(loads, loads[1:]):
+        steps = 2 ** FLOOR_DEPTH
+        out += [lo * (hi / lo) ** (k / steps) for k in range(1, steps)] + [hi]
+    return np.asarray(out, dtype=float)
+
+
+def positive_from(delays: np.ndarray) -> int:
+    """Index of the first entry from which every entry is positive (len(delays) when the last is not)."""
+    bad = np.flatnonzero(~(delays > 0))
+    return int(bad[-1]) + 1 if bad.size else 0
+
+
+def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: Grid, th) -> float | None:
+    """The least probe load from which, at the largest input transition, every state's delay of every
+    carried group, on both output edges, is positive at that load and all larger ones: where the
+    model's delays change sign, the rule of the directly characterised libraries
+    (characterize.domain), decided from the model with no run at the supply. None when not even the
+    largest load qualifies."""
+    loads = floor_probe_loads(tuple(grid.loads))
+    slew = np.asarray(grid.slews[-1:], dtype=float)
+    start = 0
     for gs in carried:
         for am in gs.models:
             for out_edge in EDGES:
-                values = [reference_value(model, r, am, out_edge, "delay", vdd, slew, load, th, gs.key)
-                          for r in refs]
-                moved = [switching_correction(model, r, am, out_edge, vdd, slew, th) for r in refs]
-                if any(v <= m for v, m in zip(values, moved)) or sum(w * v for w, v in zip(weights, values)) <= 0:
-                    return False
-    return True
+                delays = nodes.tables(am.arc, am.in_edge(out_edge), vdd, slew, loads, th)["delay"][0]
+                start = max(start, positive_from(delays))
+    return None if start >= len(loads) else float(loads[start])
 
 
-def load_floor(model: Model, refs: list[Reference], carried: list[GroupScale], vdd: float, slews, loads,
-               th) -> int | None:
-    """Index of the least load from which, at the largest input transition, every carried group's
-    written delay is positive and every reference's prediction of it exceeds the switching-point
-    correction it carries, at that load and all larger ones; None when not even the largest load
-    qualifies."""
-    k = None
-    for j in range(len(loads) - 1, -1, -1):
-        if not _positive_at(model, refs, carried, vdd, slews[-1], loads[j], th):
-            break
-        k = j
-    return k
+def _input_pin(ref: Reference, cell: str, pin: str, max_transition: float) -> PinData:
+    p = ref.lib.cells[cell].pins[pin]
+    return PinData(pin, "input", capacitance=p.capacitance, rise_capacitance=p.rise_capacitance,
+                   fall_capacitance=p.fall_capacitance, max_transition=max_transition)
 
 
-def _interpolated(values: list[float | None], weights: list[float]) -> float | None:
-    if any(v is None for v in values):
-        return None
-    return float(sum(w * v for w, v in zip(weights, values)))
-
-
-def _input_pin(refs: list[Reference], cell: str, pin: str, weights: list[float], max_transition: float) -> PinData:
-    pins = [r.lib.cells[cell].pins[pin] for r in refs]
-    return PinData(pin, "input",
-                   capacitance=_interpolated([p.capacitance for p in pins], weights),
-                   rise_capacitance=_interpolated([p.rise_capacitance for p in pins], weights),
-                   fall_capacitance=_interpolated([p.fall_capacitance for p in pins], weights),
-                   max_transition=max_transition)
-
-
-def _carried_tables(model, refs, gs: GroupScale, vdd, grid: Grid, th) -> dict[str, np.ndarray]:
-    """Every table of a group carried by its states' models: the references' tables (their loads are
-    the grid's) weighted as written_value weights them, the greatest of the states' at each point."""
-    weights = lagrange_weights([r.vdd for r in refs], vdd)
+def _state_tables(nodes: NodeModel, gs: GroupScale, vdd: float, grid: Grid, th) -> dict[str, np.ndarray]:
+    """Every table of a group over its own states: each state solved by the node model, the greatest
+    of the states at each point."""
     slews = np.asarray(grid.slews, dtype=float)
+    loads = np.asarray(grid.loads, dtype=float)
+    out = {}
+    for out_edge in EDGES:
+        solved = [nodes.tables(am.arc, am.in_edge(out_edge), vdd, slews, loads, th) for am in gs.models]
+        for q in QUANTITIES:
+            out[table_kind(q, out_edge)] = np.max(np.stack([t[q] for t in solved]), axis=0)
+    return out
 
-    def by(am: ArcModel, e: str, q: str) -> np.ndarray:
-        return sum(w * reference_table(model, r, am, e, q, vdd, slews, th, gs.key) for w, r in zip(weights, refs))
 
-    return {table_kind(q, e): np.max(np.stack([by(am, e, q) for am in gs.models]), axis=0)
-            for e in EDGES for q in QUANTITIES}
-
-
-def group_arcs(model, refs, groups: list[GroupScale], vdd, grid: Grid, th) -> list[ArcData]:
-    """Each group's ArcData, in the groups' order: carried ones first computed, then each worst
-    of parts as the greatest of its parts at each point."""
-    carried = {gs.key: _carried_tables(model, refs, gs, vdd, grid, th) for gs in groups if gs.models}
+def group_arcs(nodes: NodeModel, groups: list[GroupScale], vdd: float, grid: Grid, th) -> list[ArcData]:
+    """Each group's ArcData, in the groups' order: groups over their own states solved first, then each
+    worst of parts as the greatest of its parts at each point."""
+    solved = {gs.key: _state_tables(nodes, gs, vdd, grid, th) for gs in groups if gs.models}
     out = []
     for gs in groups:
         if gs.models:
-            tables = carried[gs.key]
+            tables = solved[gs.key]
         else:
-            missing = [p for p in gs.parts if p not in carried]
+            missing = [p for p in gs.parts if p not in solved]
             if missing:
                 raise ScaleError(f"{gs.group.label}: its when groups {missing} are not in the cell")
-            tables = {kind: np.max(np.stack([carried[p][kind] for p in gs.parts]), axis=0)
-                      for kind in carried[gs.parts[0]]}
+            tables = {kind: np.max(np.stack([solved[p][kind] for p in gs.parts]), axis=0)
+                      for kind in solved[gs.parts[0]]}
         out.append(ArcData(gs.timing.related_pin, gs.timing.timing_sense, gs.timing.timing_type,
                            {k: TableData(grid.template, list(grid.slews), list(grid.loads), v.tolist())
                             for k, v in tables.items()}, gs.group.when))
     return out
 
 
-def scaled_cell(model, refs, cell_name: str, vdd: float, grid: Grid, th) -> tuple[CellData | None, CellScale]:
-    top = refs[-1].lib.cells[cell_name]
+def cell_floor(model: Model, nodes: NodeModel, ref: Reference, cell_name: str, vdd: float, grid: Grid,
+               th) -> CellScale:
+    """The cell's groups and load floor on its family's grid, or why it is left out."""
     try:
-        groups = cell_groups(model, top)
-        carried = [gs for gs in groups if gs.models]
-        floor = load_floor(model, refs, carried, vdd, grid.slews, grid.loads, th)
-    except (stack.ModelError, ScaleError) as exc:
-        return None, CellScale(cell_name, None, str(exc), grid)
+        groups = cell_groups(model, ref.lib.cells[cell_name])
+        floor = model_floor(nodes, [gs for gs in groups if gs.models], vdd, grid, th)
+    except (stack.ModelError, NodeModelError, ScaleError) as exc:
+        return CellScale(cell_name, None, str(exc), grid)
     if floor is None:
-        return None, CellScale(cell_name, None, "no load of the index at which every delay at the "
-                                                "largest input transition is positive", grid)
+        return CellScale(cell_name, None, "no load of the index from which every delay at the largest input "
+                                          "transition is positive", grid)
+    return CellScale(cell_name, floor, "", grid)
+
+
+def scaled_cell(model: Model, nodes: NodeModel, ref: Reference, decision: CellScale, vdd: float, grid: Grid,
+                th) -> CellData:
+    """The cell's data on its family's final grid (the floors inserted)."""
+    top = ref.lib.cells[decision.cell]
+    groups = cell_groups(model, top)
     out = output_pins(top)[0]
-    weights = lagrange_weights([r.vdd for r in refs], vdd)
     inputs = [p.name for p in top.pins.values() if p.direction == "input"]
-    pins = [_input_pin(refs, cell_name, pin, weights, grid.slews[-1]) for pin in inputs]
+    pins = [_input_pin(ref, decision.cell, pin, grid.slews[-1]) for pin in inputs]
     pins.append(PinData(out.name, "output", function=out.function, max_capacitance=grid.loads[-1],
-                        min_capacitance=grid.loads[floor], arcs=group_arcs(model, refs, groups, vdd, grid, th)))
-    return CellData(cell_name, top.area, pins), CellScale(cell_name, floor, "", grid)
+                        min_capacitance=decision.floor, arcs=group_arcs(nodes, groups, vdd, grid, th)))
+    return CellData(decision.cell, top.area, pins)
 
 
 def cell_template(lib: Library, cell: str):
@@ -189,36 +190,29 @@ def cell_template(lib: Library, cell: str):
     return lib.templates[names.pop()]
 
 
-def _same_loads(refs: list[Reference], cell: str, loads: tuple[float, ...]) -> None:
-    for r in refs:
-        if tuple(float(c) for c in cell_template(r.lib, cell).index_2) != loads:
-            raise ScaleError(f"{r.lib.source}: the references' load indices of {cell} differ; scale reads every "
-                             "reference at the written grid's loads")
-
-
 def _family_suffix(template: str, ref_vdd: float) -> str:
     label = Corner(ref_vdd).label
     return template.split(f"_{label}", 1)[1] if f"_{label}" in template else ""
 
 
-def written_grid(model: Model, refs: list[Reference], vdd: float, label: str,
-                 cell: str | None = None) -> tuple[Grid, float]:
-    """A cell's written grid (the first cell when None): the top reference's grid of it without its two
-    margin input transitions (one at each end, MARGIN beyond, so that a reference is read inside its
-    grid when the model moves the input transition), the rest times the model's factor."""
-    top = refs[-1]
-    cell = cell or next(iter(top.lib.cells))
-    tpl = cell_template(top.lib, cell)
-    index = [float(s) for s in tpl.index_1]
-    if len(index) < 4 or abs(index[1] / index[0] - MARGIN) > 1e-3 or abs(index[-1] / index[-2] - MARGIN) > 1e-3:
-        raise ScaleError(f"{top.lib.source}: the reference's input-transition index has no margin values "
-                         f"({MARGIN:g} times beyond each end)")
-    factor = slew_factor(model, vdd, top.vdd)
-    slews = tuple(s * factor for s in index[1:-1])
+def base_grid(model: Model, ref: Reference, vdd: float, label: str, cell: str) -> Grid:
+    """A cell's family grid before its floors: the reference's load index, and its input transitions
+    times the model's factor from the reference's supply to vdd; named by size, supply and the
+    reference template's family suffix."""
+    tpl = cell_template(ref.lib, cell)
+    factor = slew_factor(model, vdd, ref.vdd)
+    slews = tuple(float(s) * factor for s in tpl.index_1)
     loads = tuple(float(c) for c in tpl.index_2)
-    _same_loads(refs, cell, loads)
-    name = f"TIMING_DELAY_{len(slews)}x{len(loads)}_{label}{_family_suffix(tpl.name, top.vdd)}"
-    return Grid(name, slews, loads, factor), factor
+    name = f"TIMING_DELAY_{len(slews)}x{{}}_{label}{_family_suffix(tpl.name, ref.vdd)}"
+    return Grid(name, slews, loads, factor)
+
+
+def with_floors(grid: Grid, floors: list[float]) -> Grid:
+    """The grid with every floor above its first load inserted into the load index; the template
+    named by the final index size."""
+    loads = sorted(set(grid.loads) | {f for f in floors if f > grid.loads[0] * (1 + 1e-9)
+                                       and all(abs(f - c) > 1e-9 * c for c in grid.loads)})
+    return Grid(grid.template.format(len(loads)), grid.slews, tuple(loads), grid.slew_factor)
 
 
 @dataclass
@@ -228,15 +222,16 @@ class ScaleResult:
     factor: float
     grids: dict[str, Grid]            # template name -> grid
     domain: Domain
+    reference: str                    # the library the node capacitances were fitted on
 
     def record(self) -> dict:
         return dict(library=self.data.name, vdd=self.data.corner.voltage, slew_factor=self.factor,
+                    reference=self.reference,
                     grids=[dict(template=g.template, slews=list(g.slews), loads=list(g.loads))
                            for g in self.grids.values()],
                     domain=dict(lo=self.domain.lo, hi=self.domain.hi, reasons=list(self.domain.reasons)),
-                    cells=[dict(cell=c.cell, template=c.grid.template if c.grid else None,
-                                floor=None if c.floor_index is None else c.grid.loads[c.floor_index],
-                                left_out=c.floor_index is None, reason=c.reason) for c in self.cells])
+                    cells=[dict(cell=c.cell, template=c.grid.template if c.grid else None, floor=c.floor,
+                                left_out=c.floor is None, reason=c.reason) for c in self.cells])
 
 
 def check_inputs(nominal: Library, params: dict, refs: list[Reference]) -> str:
@@ -253,41 +248,53 @@ def check_inputs(nominal: Library, params: dict, refs: list[Reference]) -> str:
     return corner
 
 
-def scaled_comment(refs: list[Reference], params_path: Path, corner: str, vdd: float, factor: float) -> str:
-    supplies = ", ".join(f"{r.vdd:g}" for r in refs)
-    return (f"{PROJECT_PREFIX} scaled by pisublib scale to {vdd:g} V, cornerMOSlv {corner}, from this "
-            f"project's references at {supplies} V (plain kit netlists) and the sub-threshold parameters "
-            f"of {Path(params_path).name}: each reference carried by tau = C VDD / I of the arc's class, "
-            f"the switching point (delays) and the DC span (transitions), weights linear in VDD; a group "
-            f"over states with when groups of their own is the greatest of those at each point; "
-            f"input-transition index = the {refs[-1].vdd:g} V "
-            f"reference's times {factor:.6g} (the model's tau ratio of sg13g2_inv_1); min_capacitance on an "
-            "output is the least load from which every delay at the largest input transition is positive and "
-            "larger than the switching-point correction each reference carries")
+def scaled_comment(ref: Reference, params_path: Path, corner: str, vdd: float, factor: float) -> str:
+    return (f"{PROJECT_PREFIX} scaled by pisublib scale to {vdd:g} V, cornerMOSlv {corner}: each arc state's "
+            f"node equations (every transistor of the plain kit netlist with the sub-threshold current of "
+            f"{Path(params_path).name}, the node capacitances fitted on this project's {ref.vdd:g} V library) "
+            f"solved in time with an input ramp; a group over several states is their greatest at each point; "
+            f"input-transition index = the {ref.vdd:g} V library's times {factor:.6g} (the model's tau ratio of "
+            "sg13g2_inv_1); min_capacitance on an output is the least load from which every delay the model "
+            "gives at the largest input transition is positive; input pin capacitances are the "
+            f"{ref.vdd:g} V library's")
 
 
-def scale_library(model: Model, params: dict, params_path: Path, nominal: Library, refs: list[Reference],
-                  vdd: float, th, left_out: set[tuple[str, str, str, str]] = frozenset()) -> ScaleResult:
+def fitted_reference(refs: list[Reference], vdd: float) -> Reference:
+    """The reference whose supply is nearest vdd (the one the capacitances were fitted on when there is one)."""
+    return min(refs, key=lambda r: (abs(r.vdd - vdd), r.vdd))
+
+
+def scale_library(model: Model, nodes: NodeModel, params: dict, params_path: Path, nominal: Library,
+                  refs: list[Reference], vdd: float, th,
+                  left_out: set[tuple[str, str, str, str]] = frozenset()) -> ScaleResult:
     """The written form at vdd; left_out: (cell, related pin, when or '', output edge) not written."""
     corner = check_inputs(nominal, params, refs)
-    domain = scale_domain(model, refs)
+    ref = fitted_reference(refs, vdd)
+    domain = scale_domain(model, ref.lib.cells)
     domain.check(vdd)
     point = Corner(vdd, corner, nominal.nom_temperature)
-    cells, decisions, grids, factors = [], [], {}, set()
-    for name in refs[-1].lib.cells:
-        grid, factor = written_grid(model, refs, vdd, point.label, name)
-        grids.setdefault(grid.template, grid)
-        factors.add(factor)
-        data, decision = scaled_cell(model, refs, name, vdd, grids[grid.template], th)
-        decisions.append(decision)
-        if data is not None:
-            cells.append(data)
+    bases = {name: base_grid(model, ref, vdd, point.label, name) for name in ref.lib.cells}
+    decisions = [cell_floor(model, nodes, ref, name, vdd, bases[name], th) for name in ref.lib.cells]
+    grids: dict[str, Grid] = {}
+    for d in decisions:
+        family = [e.floor for e in decisions if bases[e.cell].template == bases[d.cell].template and e.floor]
+        d.grid = with_floors(bases[d.cell], family)
+        grids.setdefault(d.grid.template, d.grid)
+    cells = []
+    for d in decisions:
+        if d.floor is None:
+            continue
+        try:
+            cells.append(scaled_cell(model, nodes, ref, d, vdd, d.grid, th))
+        except (stack.ModelError, NodeModelError) as exc:
+            d.floor, d.reason = None, str(exc)
+    factors = {g.slew_factor for g in grids.values()}
     if len(factors) != 1:
         raise ScaleError(f"the cells' grids carry different input-transition factors {sorted(factors)}")
     factor = factors.pop()
     lib = LibraryData(point.liberty_name, OperatingPoint(point.liberty_name, 1.0, point.temperature, vdd), cells,
-                      scaled_comment(refs, params_path, corner, vdd, factor))
-    return ScaleResult(without_arcs(lib, set(left_out)), decisions, factor, grids, domain)
+                      scaled_comment(ref, params_path, corner, vdd, factor))
+    return ScaleResult(without_arcs(lib, set(left_out)), decisions, factor, grids, domain, str(ref.lib.source))
 
 
 def expected_keys(refs: list[Reference]) -> set[tuple[str, str, str, str]]:

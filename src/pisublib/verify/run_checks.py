@@ -234,6 +234,33 @@ def written_params(build: Path, mos: str, label: str):
     return params_of(found[0], data["vt"], str(path))
 
 
+def model_stack_node(cond, sets, vdd: float) -> float:
+    """The node model's stack node in a condition: the cell's transistors with their extracted sets,
+    the condition's pins held, Kirchhoff's current law solved (models.stack.solve_nodes)."""
+    from pisublib.extract.stack_nodes import stack_node
+    from pisublib.kit.netlist import read_subckt
+    from pisublib.kit.paths import stdcell_spice
+    from pisublib.models.stack import solve_nodes
+
+    sub = read_subckt(stdcell_spice(), cond.cell)
+    fixed = {"VDD": vdd, "VSS": 0.0, **{p: vdd if level == "vdd" else 0.0 for p, level in cond.levels}}
+    return solve_nodes(sub, sets, fixed, vdd)[stack_node(sub, cond.stack_model)]
+
+
+def with_model_nodes(rows: list, build: Path) -> list:
+    """Each row with the node model's stack node beside the simulated one."""
+    from dataclasses import replace
+
+    from pisublib import scale_job
+    from pisublib.extract.stack_nodes import CONDITIONS
+    from pisublib.kit.paths import stdcell_spice
+    from pisublib.models import scale
+
+    model, _ = scale.load_model(scale_job.params_file(build, "mos_tt", 25.0), stdcell_spice())
+    conds = {c.key: c for c in CONDITIONS}
+    return [replace(r, model=model_stack_node(conds[r.condition], model.sets, r.supply)) for r in rows]
+
+
 def stack_nodes_check(build: Path, work: Path) -> GateResult:
     """Reported, not gated: it fails only when it cannot run."""
     from pisublib.extract import stack_nodes
@@ -241,6 +268,7 @@ def stack_nodes_check(build: Path, work: Path) -> GateResult:
     nmos = written_params(build, "mos_tt", STACK_DEVICES["sg13_lv_nmos"])
     pmos = written_params(build, "mos_tt", STACK_DEVICES["sg13_lv_pmos"])
     rows = stack_nodes.stack_node_rows(nmos, pmos, work / "stack_nodes", "mos_tt", 25.0)
+    rows = with_model_nodes(rows, build)
     table = stack_nodes.stack_node_table(rows, "mos_tt", 25.0)
     title, _, body = table.partition("\n")
     return GateResult("stack nodes (reported, not gated)", "mos_tt", True,
@@ -281,7 +309,7 @@ def scale_gate_check(build: Path, work: Path, jobs: int) -> GateResult:
     from pisublib.verify import scale_checks
 
     passed, summary, figures = scale_checks.scale_gate(build, work, jobs)
-    return GateResult("scale: unseen supplies", "0.22, 0.25, 0.28 V", passed, summary, figures)
+    return GateResult("scale: unseen supplies", gate_supplies(), passed, summary, figures)
 
 
 def scaled_timed_path_check(lib: Path, label: str, work: Path) -> GateResult:
@@ -312,11 +340,16 @@ def scaled_sta_design(lib: Path) -> str:
     return run[0].top if run else timed_paths.CHAIN.top
 
 
+def gate_supplies() -> str:
+    from pisublib import scale_job
+    return ", ".join(f"{v:g}" for v in scale_job.GATE_SUPPLIES) + " V"
+
+
 def scale_results(build: Path, work: Path, jobs: int) -> list[GateResult]:
     from pisublib import scale_job
     from pisublib.verify import scale_checks
 
-    results = [guarded("scale: unseen supplies", "0.22, 0.25, 0.28 V", lambda: scale_gate_check(build, work, jobs))]
+    results = [guarded("scale: unseen supplies", gate_supplies(), lambda: scale_gate_check(build, work, jobs))]
     label = f"{scale_job.SAMPLE_SUPPLY:.2f}".replace(".", "p") + "V scaled"
     try:
         lib = scale_checks.scaled_paths(build)[scale_job.SAMPLE_SUPPLY]
@@ -331,18 +364,17 @@ def scale_results(build: Path, work: Path, jobs: int) -> list[GateResult]:
                            lambda: yosys_check(label.replace(" ", "_"), lib, work)))
     results.append(guarded("timed paths (scaled)", label,
                            lambda: scaled_timed_path_check(lib, label.split()[0], work)))
-    results.append(guarded("OpenSTA reads Liberty", "references and every scaled library",
+    results.append(guarded("OpenSTA reads Liberty", "every scaled library",
                            lambda: other_reads_check(build, work)))
     return results
 
 
 def other_libraries(build: Path) -> list[Path]:
-    """The libraries the job writes besides the two characterised ones: scale's references and every
-    scaled library (each must exist)."""
-    from pisublib import scale_job
+    """The libraries the job writes besides the two characterised ones: every scaled library (each must
+    exist; scale's one reference is the characterised 0.30 V library, read by its own check)."""
     from pisublib.verify import scale_checks
 
-    return scale_job.reference_paths(build) + list(scale_checks.scaled_paths(build).values())
+    return list(scale_checks.scaled_paths(build).values())
 
 
 def other_reads_check(build: Path, work: Path) -> GateResult:
@@ -350,7 +382,7 @@ def other_reads_check(build: Path, work: Path) -> GateResult:
     libs = other_libraries(build)
     for lib in libs:
         sta.check_liberty_reads([lib], work / "sta_read_liberty" / lib.stem)
-    return GateResult("OpenSTA reads Liberty", "references and every scaled library", True,
+    return GateResult("OpenSTA reads Liberty", "every scaled library", True,
                       f"{len(libs)} libraries read with no warning or error: {', '.join(p.name for p in libs)}",
                       dict(libraries=[str(p) for p in libs]))
 
@@ -381,7 +413,7 @@ def planned_checks(build: Path, jobs: int) -> list[Planned]:
              ("parameter checks and corner order [five corners]",
               partial(guarded_pair, ("parameter checks", "corner order"), "five corners",
                       partial(parameter_checks, build, work))),
-             ("scale's checks [0.22, 0.25, 0.28 V]", partial(scale_results, build, work, jobs))]
+             (f"scale's checks [{gate_supplies()}]", partial(scale_results, build, work, jobs))]
     return plan
 
 

@@ -2,12 +2,13 @@
 
 The gate: direct ngspice runs (verify.unseen, the gate's positions: every interval of both axes
 and the four corner cells of every table, from each output's min_capacitance up) on every
-library scale wrote at scale_job.GATE_SUPPLIES, supplies that no reference, no fit and no
-leave-out check ran; the specification's bound, 5 % or 2 ps. Every arc of the references is in
-the written library and passes, or is on the leave-out list.
+library scale wrote at scale_job.GATE_SUPPLIES, supplies that neither the reference nor the
+capacitance fit used; the leave-out check ran them too, at its own positions. The
+specification's bound, 5 % or 2 ps. Every arc of the reference is in the written library and
+passes, or is on the leave-out list.
 
-The specification's form (models.spec_form) is evaluated at the same direct runs, per arc class
-and quantity, and reported: it is not written, so it gates nothing.
+The specification's form (models.spec_form) is evaluated at the leave-out check's direct runs, per
+arc class, quantity and supply, and reported: it is not written, so it gates nothing.
 """
 from __future__ import annotations
 
@@ -101,8 +102,13 @@ def class_of(model: scale.Model, lib, row) -> str:
     return model.arc_model(row_state(lib, row)).paths[row.predicted_edge].arc_class.name
 
 
+def _class_key(name: str, quantity: str) -> str:
+    return f"{name} {quantity}"
+
+
 def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) -> dict[str, dict]:
-    """Worst error of the written form per arc class and quantity over every gated row."""
+    """Worst error of the written form per arc class and quantity, then supply (str), over every
+    gated row: its share of the bound, relative error and where it lies."""
     out: dict[str, dict] = {}
     classes: dict[tuple, str] = {}
     for g in gates:
@@ -112,11 +118,11 @@ def written_by_class(model, libs: dict[float, object], gates: list[SupplyGate]) 
             where = (g.vdd, r.cell, r.pin, r.when, r.state, r.predicted_edge)
             if where not in classes:
                 classes[where] = class_of(model, libs[g.vdd], r)
-            key = f"{classes[where]} {r.quantity}"
-            cur = out.get(key)
+            per = out.setdefault(_class_key(classes[where], r.quantity), {})
+            cur = per.get(f"{g.vdd:g}")
             if cur is None or r.error / r.allowed > cur["of_bound"]:
-                out[key] = dict(of_bound=r.error / r.allowed, relative=r.relative_error, vdd=g.vdd,
-                                at=r.label, predicted=r.predicted, measured=r.measured)
+                per[f"{g.vdd:g}"] = dict(of_bound=r.error / r.allowed, relative=r.relative_error, vdd=g.vdd,
+                                         at=r.label, predicted=r.predicted, measured=r.measured)
     return out
 
 
@@ -149,10 +155,10 @@ def nominal_key(nominal, state: Arc) -> tuple[str, str]:
 
 
 def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Comparison]], th) -> dict:
-    """The specification's form at direct runs of every arc (the leave-out check's, at supplies no
-    reference used): per arc class and quantity its K, its worst relative error, where it lies, and
-    the written form's worst at the same rows. Each row is predicted by the model of the state that
-    gave its measured value, on that state's nominal table."""
+    """The specification's form at direct runs of every arc (the leave-out check's, at supplies neither
+    the reference nor the fit used): per arc class and quantity its K, and per supply its worst
+    relative error and where it lies, with the written form's worst at the same rows. Each row is
+    predicted by the model of the state that gave its measured value, on that state's nominal table."""
     fits = spec_form.fit_all(model, nominal, refs, th)
     lib = refs[-1].lib
     items, written, states, keys = [], {}, {}, {}
@@ -168,9 +174,10 @@ def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Compa
             raise ScaleCheckError(f"{r.label}: no K fitted for class {name} ({r.quantity})")
         pred = spec_form.spec_value(model, nominal, am, r.predicted_edge, r.quantity, vdd, r.slew, r.load, fit.k,
                                     keys[where])
-        key = f"{name} {r.quantity}"
+        key = _class_key(name, r.quantity)
         items.append((key, fit, pred, r, vdd))
-        written[key] = max(written.get(key, 0.0), r.relative_error)
+        per = written.setdefault(key, {})
+        per[f"{vdd:g}"] = max(per.get(f"{vdd:g}", 0.0), r.relative_error)
     figures = class_figures(items)
     for key, f in figures.items():
         f["written_worst"] = written[key]
@@ -179,16 +186,23 @@ def spec_form_figures(model, nominal, refs, rows: list[tuple[float, unseen.Compa
 
 def class_figures(items) -> dict[str, dict]:
     """items: (class and quantity, KFit, prediction, direct-run row, supply). Per key: K, the rows,
-    how many miss the bound, and the greatest relative error with where it lies."""
+    how many miss the bound, and per supply (str) the rows, misses and the greatest relative error
+    with where it lies."""
     figures: dict[str, dict] = {}
     for key, fit, pred, r, vdd in items:
         err = abs(pred - r.measured) / abs(r.measured) if r.measured else math.inf
         f = figures.setdefault(key, dict(k=fit.k, fit_points=fit.points, fit_rms_log=fit.rms_log, rows=0,
-                                         worst=-1.0, misses=0))
+                                         misses=0, supplies={}))
+        miss = int(abs(pred - r.measured) > r.allowed)
         f["rows"] += 1
-        f["misses"] += int(abs(pred - r.measured) > r.allowed)
-        if err > f["worst"]:
-            f.update(worst=err, at=r.label, vdd=vdd, predicted=pred, measured=r.measured)
+        f["misses"] += miss
+        at = f["supplies"].setdefault(f"{vdd:g}", dict(rows=0, misses=0, worst=-1.0))
+        at["rows"] += 1
+        at["misses"] += miss
+        if err > at["worst"]:
+            at.update(worst=err, at=r.label, predicted=pred, measured=r.measured)
+    for f in figures.values():
+        f["worst"] = max(at["worst"] for at in f["supplies"].values())
     return figures
 
 
@@ -224,37 +238,82 @@ def scale_gate(build: Path, work: Path, jobs: int, mos: str = "mos_tt", temperat
     return passed, summary, figures
 
 
-def section_text(figures: dict, refs, build: Path) -> str:
-    """The report's section: per arc class and quantity, both forms' figures at the gate's runs."""
-    left = json.loads((scale_job.scale_dir(build) / "left_out.json").read_text())
-    lines = [f"References: {', '.join(f'{r.vdd:g}' for r in refs)} V. Leave-out check at "
-             f"{', '.join(f'{v:g}' for v in left['check_supplies'])} V (its position lists, every arc); gate at "
-             f"{', '.join(figures['supplies'])} V (the gate's positions, the written arcs). Error = "
-             "|model - ngspice| / ngspice; bound 5 % or 2 ps.", "",
-             "| arc class | quantity | written form, gate: worst (of the bound) | written form, leave-out check: "
-             "worst | specification's form, leave-out check: K | worst | points past the bound |",
-             "|---|---|---|---|---|---|---|"]
+FLOOR_GOAL = 1.5       # the issue's goal: a scaled floor at most this many times the direct one
+
+
+def _pct(value: float | None) -> str:
+    return "-" if value is None else f"{value * 100:.2f} %"
+
+
+def written_table(figures: dict, supplies: list[str]) -> list[str]:
+    """Per arc class and quantity, at each gate supply: the written form's worst at the gate (its
+    share of the bound) and at the leave-out check."""
+    head = " | ".join(f"{v} V gate (of bound) | {v} V check" for v in supplies)
+    lines = [f"| arc class | quantity | {head} |", "|---|---|" + "---|" * (2 * len(supplies))]
     for key, spec in sorted(figures["spec_form"].items()):
         name, quantity = key.rsplit(" ", 1)
-        w = figures["written_by_class"].get(key)
-        written = f"{w['relative'] * 100:.2f} % ({w['of_bound']:.2f})" if w else "left out"
-        lines.append(f"| {name} | {quantity} | {written} | {spec['written_worst'] * 100:.2f} % | {spec['k']:.4g} | "
-                     f"{spec['worst'] * 100:.1f} % | {spec['misses']} of {spec['rows']} |")
+        gate = figures["written_by_class"].get(key, {})
+        cells = []
+        for v in supplies:
+            g = gate.get(v)
+            cells += [f"{g['relative'] * 100:.2f} % ({g['of_bound']:.2f})" if g else "left out",
+                      _pct(spec["written_worst"].get(v))]
+        lines.append(f"| {name} | {quantity} | {' | '.join(cells)} |")
+    return lines
+
+
+def spec_table(figures: dict, supplies: list[str]) -> list[str]:
+    """Per arc class and quantity: the specification's form's K and, at each supply, its worst at the
+    leave-out check's rows and how many of them miss the bound."""
+    lines = [f"| arc class | quantity | K | {' | '.join(f'{v} V worst (misses)' for v in supplies)} |",
+             "|---|---|---|" + "---|" * len(supplies)]
+    for key, spec in sorted(figures["spec_form"].items()):
+        name, quantity = key.rsplit(" ", 1)
+        cells = [f"{at['worst'] * 100:.1f} % ({at['misses']} of {at['rows']})" if (at := spec["supplies"].get(v))
+                 else "-" for v in supplies]
+        lines.append(f"| {name} | {quantity} | {spec['k']:.4g} | {' | '.join(cells)} |")
+    return lines
+
+
+def floor_rows(left: dict) -> list[dict]:
+    """Each gate supply's cells: the scaled floor, the direct one and their ratio (None where the
+    direct probe found no floor in its span)."""
+    rows = []
+    for f in left.get("floors", []):
+        ratio = f["scaled_floor"] / f["direct_floor"] if f.get("direct_floor") else None
+        rows.append(dict(f, ratio=ratio, over_goal=ratio is None or ratio > FLOOR_GOAL))
+    return rows
+
+
+def floor_table(rows: list[dict]) -> list[str]:
+    lines = ["| supply | cell | scaled floor (fF) | direct floor (fF) | scaled / direct |", "|---|---|---|---|---|"]
+    for f in rows:
+        direct = (f"{f['direct_floor'] * 1e15:.3g}" if f.get("direct_floor") else
+                  f"above the probe's {f['probe_loads'][1] * 1e15:.3g}")
+        ratio = f"{f['ratio']:.2f}" if f["ratio"] is not None else "-"
+        lines.append(f"| {f['vdd']:g} V | {f['cell']} | {f['scaled_floor'] * 1e15:.3g} | {direct} | {ratio} |")
+    return lines
+
+
+def section_text(figures: dict, refs, build: Path) -> str:
+    """The report's section: the fit, both forms' figures per arc class and supply, the floors."""
+    left = json.loads((scale_job.scale_dir(build) / "left_out.json").read_text())
+    supplies = list(figures["supplies"])
+    lines = [f"Written form: the cells' node equations, capacitances fitted on the {refs[0].vdd:g} V library "
+             f"({refs[0].lib.source}). Leave-out check at {', '.join(f'{v:g}' for v in left['check_supplies'])} V "
+             f"(its position lists, every arc); gate at {', '.join(supplies)} V (the gate's positions, the written "
+             "arcs). Error = |model - ngspice| / ngspice; bound 5 % or 2 ps.", ""]
+    lines += written_table(figures, supplies)
+    lines += ["", "The specification's form (not written), at the leave-out check's rows:", ""]
+    lines += spec_table(figures, supplies)
     worst_key = max(figures["spec_form"], key=lambda k: figures["spec_form"][k]["worst"])
-    worst = figures["spec_form"][worst_key]
-    lines += ["", "The specification's form is not written: it scales the 1.20 V tables, whose shape is not "
-              "the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the "
-              "input ramp and change sign at light loads), by one factor a class; its greatest error, "
-              f"{worst['worst'] * 100:.1f} % ({worst_key}), lies at {worst['at']}."]
-    left_classes = sorted(k for k in figures["spec_form"] if k not in figures["written_by_class"])
-    for key in left_classes:
-        lines += ["", f"{key}: the written form's worst at the leave-out check is "
-                  f"{figures['spec_form'][key]['written_worst'] * 100:.2f} %; the class's arcs are left out (an arc "
-                  "goes when any of its delay or transition points misses the bound)."
-                  + (" Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the "
-                     "reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), "
-                     "which the stack-node section of this report shows well off the simulated node."
-                     if key.startswith("two series PMOS") else "")]
+    lines += ["", "The specification's form scales the 1.20 V tables, whose shape is not the sub-threshold one "
+              "(the switching point moves from mid-supply, slow-input delays follow the input ramp and change "
+              "sign at light loads), by one factor a class; its greatest error is "
+              f"{figures['spec_form'][worst_key]['worst'] * 100:.1f} % ({worst_key})."]
+    lines += ["", f"Load floors (min_capacitance): scale's from the model's delays, the direct one from "
+              f"ngspice (the leave-out check's probe); goal: scaled at most {FLOOR_GOAL:g} times direct.", ""]
+    lines += floor_table(floor_rows(left))
     lines += ["", "Left out by the leave-out check (each on the unmet list with its error):"]
     lines += [f"- {m['cell']} {m['pin']}{' when ' + m['when'] if m['when'] else ''} output {m['out_edge']} "
               f"{m['quantity']} at {m['vdd']:g} V: "
