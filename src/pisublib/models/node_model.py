@@ -1,0 +1,597 @@
+"""The cell's own node equations, integrated in time: delay and transition tables of any cell.
+
+The circuit: every transistor of the kit netlist's subcircuit. The free nodes are the output and
+every other net that is neither a rail nor an input (stack nodes, a two-stage cell's inner stage
+output such as sg13g2_buf_8's net1, sg13g2_mux2_1's Sb and net6, sg13g2_xor2_1's net1). The arc's
+pin is an ideal linear ramp, 0 to VDD (or VDD to 0) over ramp_full_time(slew) as the
+characterisation drives it; the side inputs sit at the arc state's levels (Arc.side).
+
+Each node obeys Kirchhoff's current law with its charge: C dV/dt = I(V, u) + c_pin du/dt, where C
+is the nodes' capacitance matrix (each node's capacitance to ground and to the held nodes on its
+diagonal, the couplings between free nodes off it), I the currents the channels carry into the
+nodes, u the pin's voltage and c_pin each node's coupling to the pin. The capacitances come from
+a few coefficients per cell and pin (Coefficients, fitted by models.node_fit) and the netlist's
+geometry: diffusion area (ad, as) of the device terminals on a node, gate area W x L of the
+gates a node drives, and overlap W between a transistor's gate node and its drain and source
+nodes; the load adds to the output's own capacitance.
+
+A transistor's channel current comes from the parameter set of its own size (DeviceSets.of):
+the reference paper on sub-threshold delay variability of NMOS and PMOS stacks, section 2.1,
+Eqs. (2) and (7), I = I0 exp((Vgs - Vth0 - gamma Vsb + eta Vds)/(m Vt)) (1 - exp(-Vds/Vt)), with
+magnitudes for the PMOS; of a device's two channel terminals, the lower (NMOS; the upper for a
+PMOS) acts as its source, so a reverse Vds exchanges source and drain (the form is continuous with
+a continuous first derivative through Vds = 0). Biases outside the extractor's box met during a
+transition (a node pushed beyond a rail by coupling, so a negative Vsb or a gate beyond the rail;
+|Vsb| above 0.10 V in a stack; |Vds| above 0.30 V or below 0.01 V) are evaluated by the
+exponential form as it stands, without limit or correction. Only a guard against overflow
+clips the exponent's argument at EXPONENT_LIMIT (e^50, never reached by a bias within a volt of
+the rails; it exists for a diverging solve, which then fails its step count).
+
+The solve: every (input transition, load) point of a table, and several arcs of one cell, in one
+batch of numpy arrays. Each point starts from the DC state of its input's first level
+(models.stack.solve_nodes, then Newton steps on this module's own equations) and is integrated by
+the linearly implicit Rosenbrock method Rodas3 (four stages, order 3, L-stable: the small-C
+internal nodes beside a large load make the system stiff; one Jacobian and one batched inverse a
+step), the pin's voltage carried as
+one more state so the ramp's corners fall on step boundaries. Every point takes its own step,
+set by its own error estimate (the embedded second-order solution), and by a largest move of the
+output in one step; a threshold crossing is placed on the cubic through the two accepted points
+around it with their slopes (Hermite). A point ends once its output has crossed every threshold its delay and transition need.
+Limits are counts: a point not done after MAX_ATTEMPTS step attempts raises, naming the arc and
+the point. The crossings are measured as characterize.measure measures a sampled waveform:
+delay from the input's crossing of its threshold to the output's first crossing of its own,
+transition the time between the slew thresholds' first crossings (the second after the first)
+times slew_derate.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import sparse
+
+from pisublib.characterize.arcs import Arc
+from pisublib.characterize.measure import Thresholds, ramp_full_time
+from pisublib.extract.devices import spice_length
+from pisublib.kit.netlist import Subckt
+
+from . import stack
+
+EXPONENT_LIMIT = 50.0
+# Rodas3 (Sandu et al., 1997: four stages, order 3, an embedded order-2 solution for the error,
+# stiffly accurate, L-stable) in the form (M / (h GAMMA) - J) K_i = F(z + sum_j A_ij K_j)
+# + M sum_j C_ij K_j / h; z_new = z + sum_i WEIGHTS_i K_i; the error estimate is K_4.
+STAGES = 4
+GAMMA = 0.5
+A = ((), (0.0,), (2.0, 0.0), (2.0, 0.0, 1.0))
+C = ((), (4.0,), (1.0, -1.0), (1.0, -1.0, -8.0 / 3.0))
+WEIGHTS = (2.0, 0.0, 1.0, 1.0)
+NEW_F = (True, False, True, True)
+ORDER = 3                  # the error estimate's order in h
+MAX_ATTEMPTS = 20000       # step attempts a point may take (accepted and rejected)
+TOLERANCE = 1e-4           # of VDD: the local error each step may make on any node
+OUTPUT_MOVE = 1.0 / 10.0   # of VDD: the largest move of the output in one step
+STEP_SAFETY = 0.9          # the next step: this times the step the error estimate allows
+STEP_GROWTH = 4.0          # at most this many times the last
+FIRST_STEP = 1e-3          # of the input ramp's full time
+HERMITE_BISECTIONS = 40   # halvings of a step to place a crossing on its cubic
+NEWTON_STEPS = 3           # after the DC solve, on this module's own equations
+EDGES = ("rise", "fall")
+
+
+class NodeModelError(ValueError):
+    """A cell, arc, capacitance record or solve the node model cannot handle."""
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """The capacitance coefficients of one cell and pin: F/m^2 of diffusion area (ad, as), F/m
+    of overlap width (gate to drain and to source), F/m^2 of gate area W x L (a free node's
+    gates, to ground)."""
+    diffusion: float
+    overlap: float
+    gate: float
+
+    NAMES = ("diffusion", "overlap", "gate")
+
+    def values(self) -> np.ndarray:
+        return np.array([self.diffusion, self.overlap, self.gate])
+
+    @classmethod
+    def of(cls, values, where: str = "coefficients") -> "Coefficients":
+        values = [float(v) for v in values]
+        if len(values) != 3 or not all(np.isfinite(v) and v >= 0 for v in values):
+            raise NodeModelError(f"{where}: capacitance coefficients must be three finite non-negative "
+                                 f"numbers ({', '.join(cls.NAMES)}), not {values}")
+        return cls(*values)
+
+
+# --- the circuit: the netlist as arrays ------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Circuit:
+    """A cell's transistors as arrays. Voltage columns: the free nodes (output first), the inputs,
+    then VDD and VSS."""
+    cell: str
+    nodes: tuple[str, ...]
+    inputs: tuple[str, ...]
+    terminals: np.ndarray        # (T, 4) column of drain, gate, source, bulk
+    polarity: np.ndarray         # (T,) +1 NMOS, -1 PMOS
+    params: np.ndarray           # (T, 5) i0, m Vt, vth0, eta, gamma
+    vt: float
+    geometry: np.ndarray         # (T, 5) w, l, ad, as of the device (m, m, m^2, m^2), and 1
+    transistors: tuple = field(repr=False, default=())
+
+    @property
+    def columns(self) -> dict[str, int]:
+        names = self.nodes + self.inputs + ("VDD", "VSS")
+        return {n: i for i, n in enumerate(names)}
+
+    @property
+    def width(self) -> int:
+        return len(self.nodes) + len(self.inputs) + 2
+
+
+def build_circuit(sub: Subckt, output: str, sets: stack.DeviceSets) -> Circuit:
+    """The free nodes and the device arrays of a cell; a transistor of another model, or a cell
+    whose output is not one of its nets, is refused."""
+    inputs = tuple(p for p in sub.signal_ports if p != output)
+    nets = {n for t in sub.transistors for n in (t.drain, t.gate, t.source)}
+    if output not in nets:
+        raise NodeModelError(f"{sub.name}: output {output} is not a net of its transistors")
+    free = (output,) + tuple(sorted(nets - {output} - set(inputs) - set(stack.RAILS)))
+    col = {n: i for i, n in enumerate(free + inputs + stack.RAILS)}
+    rows, pol, par, geo = [], [], [], []
+    vt = None
+    for t in sub.transistors:
+        if t.model not in (stack.NMOS, stack.PMOS):
+            raise NodeModelError(f"{sub.name}: transistor {t.name} is a {t.model}, not {stack.NMOS} or {stack.PMOS}")
+        unknown = [n for n in (t.drain, t.gate, t.source, t.bulk) if n not in col]
+        if unknown:
+            raise NodeModelError(f"{sub.name}: transistor {t.name} connects to {unknown}, neither a node nor a port")
+        p = sets.of(t)
+        vt = p.vt
+        rows.append([col[t.drain], col[t.gate], col[t.source], col[t.bulk]])
+        pol.append(1.0 if t.model == stack.NMOS else -1.0)
+        par.append([p.i0, p.m * p.vt, p.vth0, p.eta, p.gamma])
+        geo.append(_geometry(sub.name, t))
+    return Circuit(sub.name, free, inputs, np.array(rows), np.array(pol), np.array(par), float(vt),
+                   np.array(geo), tuple(sub.transistors))
+
+
+def _geometry(cell: str, t) -> list[float]:
+    try:
+        return [spice_length(t.params["w"]), spice_length(t.params["l"]), float(t.params["ad"]),
+                float(t.params["as"]), 1.0]
+    except (KeyError, ValueError) as exc:
+        raise NodeModelError(f"{cell}: transistor {t.name} lacks a readable w, l, ad or as ({exc})") from None
+
+
+# --- the capacitances --------------------------------------------------------------------------------
+
+def capacitance_parts(c: Circuit) -> np.ndarray:
+    """(3, N, N) symmetric matrices, one a coefficient, of the capacitance between every two
+    voltage columns (the diagonal: to ground), before the load."""
+    n = c.width
+    parts = np.zeros((3, n, n))
+    vss = c.columns["VSS"]
+    for (d, g, s, b), (w, l, ad, as_, _) in zip(c.terminals, c.geometry):
+        parts[0, d, b] += ad
+        parts[0, s, b] += as_
+        for end in (d, s):
+            parts[1, g, end] += w
+        parts[2, g, vss] += w * l
+    parts = parts + np.swapaxes(parts, 1, 2)
+    parts[:, np.arange(n), np.arange(n)] = 0.0        # a device end on its own gate or bulk: no charge
+    return parts
+
+
+def node_matrices(c: Circuit, coeff: np.ndarray, pin: str) -> tuple[np.ndarray, np.ndarray]:
+    """The free nodes' Maxwell capacitance matrix (n, n) without the load and each free node's
+    coupling to the pin (n,), for coefficients (3,)."""
+    pair = np.einsum("k,kij->ij", coeff, capacitance_parts(c))
+    n = len(c.nodes)
+    maxwell = -pair[:n, :n] + np.diag(pair[:n].sum(axis=1))
+    return maxwell, pair[:n, c.columns[pin]]
+
+
+# --- the channel currents --------------------------------------------------------------------------
+
+def device_currents(c: Circuit, v: np.ndarray, gradients: bool = True):
+    """Drain-to-source currents (P, T) at column voltages v (P, N) and, when asked, their
+    derivatives (P, T, 4) by the drain, gate, source and bulk voltages (the form: the module's
+    docstring)."""
+    x = v[:, c.terminals] * c.polarity[None, :, None]         # (P, T, 4) magnitudes' frame
+    xd, xg, xs, xb = x[..., 0], x[..., 1], x[..., 2], x[..., 3]
+    i0, mvt, vth0, eta, gamma = c.params.T
+    hi, lo = np.maximum(xd, xs), np.minimum(xd, xs)
+    vds = hi - lo
+    arg = np.minimum((xg + gamma * xb - (1.0 + gamma) * lo + eta * vds - vth0) / mvt, EXPONENT_LIMIT)
+    base = i0 * np.exp(arg)
+    tail = np.exp(-vds / c.vt)
+    current = base * (1.0 - tail)
+    forward = xd >= xs
+    sign = np.where(forward, c.polarity, -c.polarity)
+    if not gradients:
+        return sign * current, None
+    d_hi = current * eta / mvt + base * tail / c.vt
+    d_lo = -current * (1.0 + gamma + eta) / mvt - base * tail / c.vt
+    d_g = current / mvt
+    grads = np.stack([np.where(forward, d_hi, -d_lo), d_g, np.where(forward, d_lo, -d_hi), d_g * gamma], axis=-1)
+    grads[..., 1:4:2] *= np.where(forward, 1.0, -1.0)[..., None]
+    return sign * current, grads
+
+
+@dataclass(frozen=True)
+class _Scatter:
+    """Sums device currents into the free nodes' currents, and their derivatives into the
+    Jacobian of the free nodes' currents by every column (a sparse sum)."""
+    into: np.ndarray       # (T, n): +1 at the source's node, -1 at the drain's
+    jac: sparse.csr_matrix   # (n * N, T * 4)
+
+    @classmethod
+    def of(cls, c: Circuit) -> "_Scatter":
+        t, n, width = len(c.terminals), len(c.nodes), c.width
+        into = np.zeros((t, width))
+        for k, (d, _, s, _) in enumerate(c.terminals):
+            into[k, s] += 1.0
+            into[k, d] -= 1.0
+        into = into[:, :n]
+        jac = np.zeros((n, width, t, 4))
+        for k, cols in enumerate(c.terminals):
+            for term, j in enumerate(cols):
+                jac[:, j, k, term] += into[k]
+        return cls(into, sparse.csr_matrix(jac.reshape(n * width, t * 4)))
+
+
+def node_currents(c: Circuit, scatter: _Scatter, v: np.ndarray, jacobian: bool = True):
+    """Currents into the free nodes (P, n) and, when asked, their Jacobian by every column (P, n, N)."""
+    i, g = device_currents(c, v, jacobian)
+    into = i @ scatter.into
+    if not jacobian:
+        return into, None
+    return into, (scatter.jac @ g.reshape(len(v), -1).T).T.reshape(len(v), len(c.nodes), c.width)
+
+
+# --- the batch: one row a point ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Request:
+    """One arc state and input edge over a grid, with its pin's capacitance coefficients (3,)."""
+    arc: Arc
+    in_edge: str
+    coefficients: np.ndarray
+
+
+@dataclass
+class Batch:
+    """Every point of a cell's requests as arrays (P rows)."""
+    circuit: Circuit
+    vdd: float
+    fixed: np.ndarray            # (P, N) the held columns' voltages (the free columns unused)
+    pin: np.ndarray              # (P,) column of the ramped input
+    u0: np.ndarray               # (P,) the pin's first level
+    u1: np.ndarray               # (P,) and its last
+    ramp: np.ndarray             # (P,) the ramp's full time
+    maxwell: np.ndarray          # (P, n, n) with the load
+    coupling: np.ndarray         # (P, n) to the pin
+    levels: np.ndarray           # (P, 3) output levels: the delay's, the first and second slew threshold
+    rising: np.ndarray           # (P,) the output rises
+    start: np.ndarray            # (P, n) the free nodes' DC state at the pin's first level
+    out_row: np.ndarray = None   # (P, n + 1) the output's row of the inverse mass matrix
+    labels: list = field(default_factory=list)    # (arc label, in edge) of each request
+    request: np.ndarray = None   # (P,) the request of each row
+    slews: np.ndarray = None     # (P,) the point's input transition
+    loads: np.ndarray = None     # (P,) and load
+
+
+def _levels(out_edge: str, vdd: float, th: Thresholds) -> list[float]:
+    if out_edge == "rise":
+        return [th.output_rise * vdd, th.slew_lower_rise * vdd, th.slew_upper_rise * vdd]
+    return [th.output_fall * vdd, th.slew_upper_fall * vdd, th.slew_lower_fall * vdd]
+
+
+def input_crossing(in_edge: str, ramp: np.ndarray, th: Thresholds) -> np.ndarray:
+    """Time from the ramp's start to the input's threshold crossing."""
+    frac = th.input_rise if in_edge == "rise" else th.input_fall
+    return (frac if in_edge == "rise" else 1.0 - frac) * ramp
+
+
+def held_levels(c: Circuit, arc: Arc, in_edge: str, vdd: float) -> dict[str, float]:
+    """The inputs' voltages at the start of the edge (the pin at its first level)."""
+    if arc.pin not in c.inputs:
+        raise NodeModelError(f"{arc.label}: pin {arc.pin} is not an input of {c.cell} ({', '.join(c.inputs)})")
+    side = dict(arc.side)
+    missing = [p for p in c.inputs if p != arc.pin and p not in side]
+    if missing or in_edge not in EDGES:
+        raise NodeModelError(f"{arc.label}: side inputs {missing} have no level, or input edge {in_edge!r} "
+                             f"is not one of {EDGES}")
+    levels = {p: (vdd if side[p] else 0.0) for p in c.inputs if p != arc.pin}
+    levels[arc.pin] = 0.0 if in_edge == "rise" else vdd
+    return levels
+
+
+def build_batch(c: Circuit, sub: Subckt, requests: list[Request], vdd: float, slews, loads,
+                th: Thresholds, sets: stack.DeviceSets) -> Batch:
+    """Rows request by request, then input transition, then load."""
+    slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+    grid_s, grid_c = (g.ravel() for g in np.meshgrid(slews, loads, indexing="ij"))
+    k = len(grid_s)
+    rows: dict[str, list] = {key: [] for key in ("fixed", "pin", "u0", "u1", "ramp", "maxwell", "coupling",
+                                                   "levels", "rising", "start")}
+    col = c.columns
+    for r in requests:
+        held = held_levels(c, r.arc, r.in_edge, vdd)
+        fixed = np.zeros(c.width)
+        for name, value in {**held, "VDD": vdd, "VSS": 0.0}.items():
+            fixed[col[name]] = value
+        maxwell, coupling = node_matrices(c, r.coefficients, r.arc.pin)
+        big = np.repeat(maxwell[None], k, axis=0)
+        big[:, 0, 0] += grid_c
+        out_edge = r.arc.output_edge(r.in_edge)
+        rows["fixed"].append(np.repeat(fixed[None], k, axis=0))
+        rows["pin"].append(np.full(k, col[r.arc.pin]))
+        rows["u0"].append(np.full(k, held[r.arc.pin]))
+        rows["u1"].append(np.full(k, vdd - held[r.arc.pin]))
+        rows["ramp"].append(np.array([ramp_full_time(s, r.in_edge, th) for s in grid_s]))
+        rows["maxwell"].append(big)
+        rows["coupling"].append(np.repeat(coupling[None], k, axis=0))
+        rows["levels"].append(np.repeat(np.array(_levels(out_edge, vdd, th))[None], k, axis=0))
+        rows["rising"].append(np.full(k, out_edge == "rise"))
+        rows["start"].append(np.repeat(dc_state(c, sub, sets, held, vdd)[None], k, axis=0))
+    arrays = {key: np.concatenate(v) for key, v in rows.items()}
+    arrays["out_row"] = output_row(arrays["maxwell"], arrays["coupling"])
+    return Batch(c, vdd, labels=[(r.arc.label, r.in_edge) for r in requests],
+                 request=np.repeat(np.arange(len(requests)), k), slews=np.tile(grid_s, len(requests)),
+                 loads=np.tile(grid_c, len(requests)), **arrays)
+
+
+def output_row(maxwell: np.ndarray, coupling: np.ndarray) -> np.ndarray:
+    """The output's row of the inverse of the mass matrix [[C, -c_pin], [0, 1]]: its slope is
+    this row times (node currents, the pin's slope)."""
+    p, n = coupling.shape
+    mass = np.zeros((p, n + 1, n + 1))
+    mass[:, :n, :n] = maxwell
+    mass[:, :n, n] = -coupling
+    mass[:, n, n] = 1.0
+    return np.linalg.inv(mass)[:, 0, :]
+
+
+def dc_state(c: Circuit, sub: Subckt, sets: stack.DeviceSets, held: dict[str, float], vdd: float) -> np.ndarray:
+    """The free nodes' voltages with the inputs held: models.stack.solve_nodes, then NEWTON_STEPS
+    Newton steps on this module's equations (the same current form, so the state is at rest)."""
+    v = stack.solve_nodes(sub, sets, {"VDD": vdd, "VSS": 0.0, **held}, vdd)
+    missing = [n for n in c.nodes if n not in v]
+    if missing:
+        raise NodeModelError(f"{c.cell}: the DC solve left nodes {missing} unset")
+    x = np.zeros((1, c.width))
+    for name, i in c.columns.items():
+        x[0, i] = v[name] if name in v else held.get(name, 0.0)
+    n = len(c.nodes)
+    scatter = _Scatter.of(c)
+    for _ in range(NEWTON_STEPS):
+        f, jac = node_currents(c, scatter, x)
+        try:
+            step = np.linalg.solve(jac[0, :, :n], -f[0])
+        except np.linalg.LinAlgError:
+            break
+        x[0, :n] += np.clip(step, -0.01 * vdd, 0.01 * vdd)
+    return x[0, :n]
+
+
+# --- the integration ---------------------------------------------------------------------------------
+
+@dataclass
+class _State:
+    """The active rows' integration state, and the last accepted point of each row (time, output,
+    and the output's slope on its left) for the crossings."""
+    rows: np.ndarray      # indices into the batch
+    t: np.ndarray
+    y: np.ndarray         # (A, n) free nodes
+    u: np.ndarray         # (A,) the pin
+    h: np.ndarray
+    slope: np.ndarray     # (A,) the pin's slope over the last accepted step
+    last: np.ndarray      # (A, 3) time, output and its left derivative at the step before; nan: none
+    fresh: np.ndarray     # (A,) the state is a newly accepted point
+
+    def keep(self, mask: np.ndarray) -> "_State":
+        return _State(*(getattr(self, k)[mask] for k in self.__dataclass_fields__))
+
+
+def _system(b: Batch, scatter: _Scatter, rows, y, u, jacobian: bool = True):
+    """Node currents (A, n) and, when asked, their Jacobian by the free nodes (A, n, n) and by the
+    pin (A, n)."""
+    n = len(b.circuit.nodes)
+    v = b.fixed[rows].copy()
+    v[:, :n] = y
+    v[np.arange(len(rows)), b.pin[rows]] = u
+    f, jac = node_currents(b.circuit, scatter, v, jacobian)
+    if not jacobian:
+        return f, None, None
+    return f, jac[:, :, :n], jac[np.arange(len(rows)), :, b.pin[rows]]
+
+
+def _rosenbrock(b: Batch, scatter: _Scatter, s: _State):
+    """One Rodas3 step of every active row: the new time, free nodes and pin, the step taken, and
+    the ratio of its error to what is allowed (at most 1: accepted)."""
+    rows, n, m = s.rows, len(b.circuit.nodes), len(s.rows)
+    ramping = s.t < b.ramp[rows]
+    h = np.where(ramping, np.minimum(s.h, b.ramp[rows] - s.t), s.h)
+    slope = np.where(ramping, (b.u1[rows] - b.u0[rows]) / b.ramp[rows], 0.0)
+    z = np.column_stack([s.y, s.u])
+    f, jyy, jyu = _system(b, scatter, rows, s.y, s.u)
+    first = f
+    mass = np.zeros((m, n + 1, n + 1))
+    mass[:, :n, :n] = b.maxwell[rows]
+    mass[:, :n, n] = -b.coupling[rows]
+    mass[:, n, n] = 1.0
+    lhs = mass / (GAMMA * h)[:, None, None]
+    lhs[:, :n, :n] -= jyy
+    lhs[:, :n, n] -= jyu
+    inv = np.linalg.inv(lhs)
+    ks: list[np.ndarray] = []
+    for i in range(STAGES):
+        if i and NEW_F[i]:
+            stage = z + sum(A[i][j] * ks[j] for j in range(i) if A[i][j])
+            f, _, _ = _system(b, scatter, rows, stage[:, :n], stage[:, n], jacobian=False)
+        rhs = np.column_stack([f, slope])
+        if i:
+            rhs = rhs + np.einsum("pij,pj->pi", mass, sum(C[i][j] * ks[j] for j in range(i))) / h[:, None]
+        ks.append(np.einsum("pij,pj->pi", inv, rhs))
+    new = z + sum(w * k for w, k in zip(WEIGHTS, ks) if w)
+    err = np.max(np.abs(ks[-1][:, :n]), axis=1) / (TOLERANCE * b.vdd)
+    move = np.abs(new[:, 0] - s.y[:, 0]) / (OUTPUT_MOVE * b.vdd)
+    ratio = np.maximum(err, move ** ORDER)
+    ratio[~np.all(np.isfinite(new), axis=1)] = np.inf
+    ends = ramping & (s.h >= b.ramp[rows] - s.t)      # the step ends on the ramp's last corner
+    return (np.where(ends, b.ramp[rows], s.t + h), new[:, :n], np.where(ends, b.u1[rows], new[:, n]), h, ratio,
+            first, slope)
+
+
+def _hermite_crossings(b: Batch, rows, ends: np.ndarray, found: np.ndarray) -> None:
+    """Records each level's first crossing, in the output's direction, between two accepted points
+    (ends (A, 6): time, output and its derivative at each), on the cubic through their values and
+    derivatives; the second slew level only once the first is found."""
+    t0, v0, d0, t1, v1, d1 = ends.T
+    h = t1 - t0
+    sign = np.where(b.rising[rows], 1.0, -1.0)
+    for j in range(3):
+        level = b.levels[rows, j]
+        hit = np.isnan(found[rows, j]) & (sign * (v0 - level) < 0) & (sign * (v1 - level) >= 0)
+        if j == 2:
+            hit &= ~np.isnan(found[rows, 1])
+        if hit.any():
+            found[rows[hit], j] = t0[hit] + h[hit] * _cubic_root(v0[hit], h[hit] * d0[hit], v1[hit],
+                                                                 h[hit] * d1[hit], level[hit], sign[hit])
+
+
+def _cubic_root(p0, m0, p1, m1, level, sign) -> np.ndarray:
+    """The fraction s in [0, 1] at which the Hermite cubic crosses level (it lies on the level's
+    one side at 0 and on the other at 1), by bisection, HERMITE_BISECTIONS halvings."""
+    lo, hi = np.zeros_like(p0), np.ones_like(p0)
+    for _ in range(HERMITE_BISECTIONS):
+        mid = 0.5 * (lo + hi)
+        s2, s3 = mid * mid, mid * mid * mid
+        value = ((2 * s3 - 3 * s2 + 1) * p0 + (s3 - 2 * s2 + mid) * m0 + (-2 * s3 + 3 * s2) * p1
+                 + (s3 - s2) * m1)
+        below = sign * (value - level) < 0
+        lo, hi = np.where(below, mid, lo), np.where(below, hi, mid)
+    return 0.5 * (lo + hi)
+
+
+def integrate(b: Batch) -> np.ndarray:
+    """(P, 3) times of the output's crossings of its three levels, from the ramp's start."""
+    scatter = _Scatter.of(b.circuit)
+    p, n = len(b.ramp), len(b.circuit.nodes)
+    found = np.full((p, 3), np.nan)
+    s = _State(np.arange(p), np.zeros(p), b.start.copy(), b.u0.copy(), FIRST_STEP * b.ramp, np.zeros(p),
+               np.full((p, 3), np.nan), np.ones(p, dtype=bool))
+    for _ in range(MAX_ATTEMPTS):
+        t, y, u, h, ratio, f, slope = _rosenbrock(b, scatter, s)
+        row = b.out_row[s.rows]
+        rate = np.einsum("pi,pi->p", row[:, :n], f)
+        _settle_crossings(b, s, rate + row[:, n] * s.slope, found)
+        s.last = np.where(s.fresh[:, None], np.column_stack([s.t, s.y[:, 0], rate + row[:, n] * slope]), s.last)
+        ok = ratio <= 1.0
+        s.t, s.u, s.slope = np.where(ok, t, s.t), np.where(ok, u, s.u), np.where(ok, slope, s.slope)
+        s.y = np.where(ok[:, None], y, s.y)
+        s.h = h * np.clip(STEP_SAFETY * np.maximum(ratio, 1e-12) ** (-1.0 / ORDER), 0.2, STEP_GROWTH)
+        s.fresh = ok
+        keep = np.isnan(found[s.rows, 2]) | np.isnan(found[s.rows, 0])
+        if not keep.all():
+            s = s.keep(keep)
+        if not len(s.rows):
+            return found
+    first = int(s.rows[0])
+    label, in_edge = b.labels[int(b.request[first])]
+    raise NodeModelError(f"{label} input {in_edge} at {b.vdd:g} V: point (transition {b.slews[first]:.4g} s, "
+                         f"load {b.loads[first]:.4g} F) did not reach its output thresholds in {MAX_ATTEMPTS} "
+                         f"step attempts ({len(s.rows)} points left)")
+
+
+def _settle_crossings(b: Batch, s: _State, left_rate: np.ndarray, found: np.ndarray) -> None:
+    """The crossings between each row's previous accepted point and its newly accepted one."""
+    new = s.fresh & ~np.isnan(s.last[:, 0])
+    if new.any():
+        ends = np.column_stack([s.last[new], s.t[new], s.y[new, 0], left_rate[new]])
+        _hermite_crossings(b, s.rows[new], ends, found)
+
+
+def measured_tables(b: Batch, found: np.ndarray, requests: list[Request], th: Thresholds,
+                    shape: tuple[int, int]) -> list[dict[str, np.ndarray]]:
+    """Delay and transition of every request, each (len(slews), len(loads))."""
+    out = []
+    for k, r in enumerate(requests):
+        rows = b.request == k
+        t_in = input_crossing(r.in_edge, b.ramp[rows], th)
+        cross = found[rows]
+        out.append(dict(delay=(cross[:, 0] - t_in).reshape(shape),
+                        transition=((cross[:, 2] - cross[:, 1]) * th.slew_derate).reshape(shape)))
+    return out
+
+
+def solve_requests(c: Circuit, sub: Subckt, sets: stack.DeviceSets, requests: list[Request], vdd: float,
+                   slews, loads, th: Thresholds) -> list[dict[str, np.ndarray]]:
+    """The tables of several arc states and edges of one cell, in one batch."""
+    if not requests:
+        return []
+    b = build_batch(c, sub, requests, vdd, slews, loads, th, sets)
+    return measured_tables(b, integrate(b), requests, th, (len(slews), len(loads)))
+
+
+class NodeModel:
+    """The node equations of a library's cells: parameter sets, netlist and the capacitance
+    coefficients of every (cell, pin) that it models."""
+
+    def __init__(self, model, netlist, capacitances: dict[tuple[str, str], Coefficients]):
+        self.sets = model if isinstance(model, stack.DeviceSets) else getattr(model, "sets", None)
+        if not isinstance(self.sets, stack.DeviceSets):
+            raise NodeModelError(f"NodeModel needs DeviceSets or a scale Model, not {type(model).__name__}")
+        self.netlist = netlist
+        self.capacitances = dict(capacitances)
+        self._cells: dict[str, tuple[Subckt, Circuit]] = {}
+
+    @classmethod
+    def from_record(cls, model, netlist, record: dict, where: str = "fit record") -> "NodeModel":
+        from .node_fit import coefficients_of_record
+        return cls(model, netlist, coefficients_of_record(record, where))
+
+    def cell(self, cell: str, output: str) -> tuple[Subckt, Circuit]:
+        if cell not in self._cells:
+            from pisublib.kit.netlist import read_subckt
+            sub = read_subckt(self.netlist, cell)
+            self._cells[cell] = (sub, build_circuit(sub, output, self.sets))
+        return self._cells[cell]
+
+    def coefficients(self, arc: Arc) -> np.ndarray:
+        key = (arc.cell, arc.pin)
+        if key not in self.capacitances:
+            raise NodeModelError(f"{arc.label}: no fitted capacitances for cell {arc.cell} pin {arc.pin} "
+                                 f"(the record holds {sorted(self.capacitances)})")
+        return self.capacitances[key].values()
+
+    def tables_many(self, requests: list[tuple[Arc, str]], vdd: float, slews, loads,
+                    th: Thresholds) -> list[dict[str, np.ndarray]]:
+        """tables of several (arc, input edge), each cell's in one batch, in the order given."""
+        out: list = [None] * len(requests)
+        by_cell: dict[str, list[int]] = {}
+        for i, (arc, _) in enumerate(requests):
+            by_cell.setdefault(arc.cell, []).append(i)
+        for cell, idx in by_cell.items():
+            sub, c = self.cell(cell, requests[idx[0]][0].output)
+            reqs = [Request(requests[i][0], requests[i][1], self.coefficients(requests[i][0])) for i in idx]
+            for i, t in zip(idx, solve_requests(c, sub, self.sets, reqs, vdd, slews, loads, th)):
+                out[i] = t
+        return out
+
+    def tables(self, arc: Arc, in_edge: str, vdd: float, slews, loads, th: Thresholds) -> dict[str, np.ndarray]:
+        """{'delay': (len(slews), len(loads)), 'transition': ...} in s, of the output edge that
+        the input edge gives."""
+        return self.tables_many([(arc, in_edge)], vdd, slews, loads, th)[0]
+
+    def node_voltages(self, arc: Arc, pin_high: bool, vdd: float) -> dict[str, float]:
+        """The settled free nodes of a DC state: the pin at its level, the side inputs at the
+        arc's levels."""
+        sub, c = self.cell(arc.cell, arc.output)
+        held = held_levels(c, arc, "fall" if pin_high else "rise", vdd)
+        return dict(zip(c.nodes, (float(v) for v in dc_state(c, sub, self.sets, held, vdd))))
