@@ -48,16 +48,13 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import sparse
 
 from pisublib.characterize.arcs import Arc
 from pisublib.characterize.measure import Thresholds, ramp_full_time
-from pisublib.extract.devices import spice_length
 from pisublib.kit.netlist import Subckt
 
 from . import stack
 
-EXPONENT_LIMIT = 50.0
 # Rodas3 (Sandu et al., 1997: four stages, order 3, an embedded order-2 solution for the error,
 # stiffly accurate, L-stable) in the form (M / (h GAMMA) - J) K_i = F(z + sum_j A_ij K_j)
 # + M sum_j C_ij K_j / h; z_new = z + sum_i WEIGHTS_i K_i; the error estimate is K_4.
@@ -75,182 +72,11 @@ STEP_SAFETY = 0.9          # the next step: this times the step the error estima
 STEP_GROWTH = 4.0          # at most this many times the last
 FIRST_STEP = 1e-3          # of the input ramp's full time
 HERMITE_BISECTIONS = 40   # halvings of a step to place a crossing on its cubic
-NEWTON_STEPS = 3           # after the DC solve, on this module's own equations
 EDGES = ("rise", "fall")
 
 
-class NodeModelError(ValueError):
-    """A cell, arc, capacitance record or solve the node model cannot handle."""
-
-
-@dataclass(frozen=True)
-class Coefficients:
-    """The capacitance coefficients of one cell and pin: F/m^2 of diffusion area (ad, as), F/m
-    of overlap width (gate to drain and to source), F/m^2 of gate area W x L (a free node's
-    gates, to ground)."""
-    diffusion: float
-    overlap: float
-    gate: float
-
-    NAMES = ("diffusion", "overlap", "gate")
-
-    def values(self) -> np.ndarray:
-        return np.array([self.diffusion, self.overlap, self.gate])
-
-    @classmethod
-    def of(cls, values, where: str = "coefficients") -> "Coefficients":
-        values = [float(v) for v in values]
-        if len(values) != 3 or not all(np.isfinite(v) and v >= 0 for v in values):
-            raise NodeModelError(f"{where}: capacitance coefficients must be three finite non-negative "
-                                 f"numbers ({', '.join(cls.NAMES)}), not {values}")
-        return cls(*values)
-
-
-# --- the circuit: the netlist as arrays ------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Circuit:
-    """A cell's transistors as arrays. Voltage columns: the free nodes (output first), the inputs,
-    then VDD and VSS."""
-    cell: str
-    nodes: tuple[str, ...]
-    inputs: tuple[str, ...]
-    terminals: np.ndarray        # (T, 4) column of drain, gate, source, bulk
-    polarity: np.ndarray         # (T,) +1 NMOS, -1 PMOS
-    params: np.ndarray           # (T, 5) i0, m Vt, vth0, eta, gamma
-    vt: float
-    geometry: np.ndarray         # (T, 5) w, l, ad, as of the device (m, m, m^2, m^2), and 1
-    transistors: tuple = field(repr=False, default=())
-
-    @property
-    def columns(self) -> dict[str, int]:
-        names = self.nodes + self.inputs + ("VDD", "VSS")
-        return {n: i for i, n in enumerate(names)}
-
-    @property
-    def width(self) -> int:
-        return len(self.nodes) + len(self.inputs) + 2
-
-
-def build_circuit(sub: Subckt, output: str, sets: stack.DeviceSets) -> Circuit:
-    """The free nodes and the device arrays of a cell; a transistor of another model, or a cell
-    whose output is not one of its nets, is refused."""
-    inputs = tuple(p for p in sub.signal_ports if p != output)
-    nets = {n for t in sub.transistors for n in (t.drain, t.gate, t.source)}
-    if output not in nets:
-        raise NodeModelError(f"{sub.name}: output {output} is not a net of its transistors")
-    free = (output,) + tuple(sorted(nets - {output} - set(inputs) - set(stack.RAILS)))
-    col = {n: i for i, n in enumerate(free + inputs + stack.RAILS)}
-    rows, pol, par, geo = [], [], [], []
-    vt = None
-    for t in sub.transistors:
-        if t.model not in (stack.NMOS, stack.PMOS):
-            raise NodeModelError(f"{sub.name}: transistor {t.name} is a {t.model}, not {stack.NMOS} or {stack.PMOS}")
-        unknown = [n for n in (t.drain, t.gate, t.source, t.bulk) if n not in col]
-        if unknown:
-            raise NodeModelError(f"{sub.name}: transistor {t.name} connects to {unknown}, neither a node nor a port")
-        p = sets.of(t)
-        vt = p.vt
-        rows.append([col[t.drain], col[t.gate], col[t.source], col[t.bulk]])
-        pol.append(1.0 if t.model == stack.NMOS else -1.0)
-        par.append([p.i0, p.m * p.vt, p.vth0, p.eta, p.gamma])
-        geo.append(_geometry(sub.name, t))
-    return Circuit(sub.name, free, inputs, np.array(rows), np.array(pol), np.array(par), float(vt),
-                   np.array(geo), tuple(sub.transistors))
-
-
-def _geometry(cell: str, t) -> list[float]:
-    try:
-        return [spice_length(t.params["w"]), spice_length(t.params["l"]), float(t.params["ad"]),
-                float(t.params["as"]), 1.0]
-    except (KeyError, ValueError) as exc:
-        raise NodeModelError(f"{cell}: transistor {t.name} lacks a readable w, l, ad or as ({exc})") from None
-
-
-# --- the capacitances --------------------------------------------------------------------------------
-
-def capacitance_parts(c: Circuit) -> np.ndarray:
-    """(3, N, N) symmetric matrices, one a coefficient, of the capacitance between every two
-    voltage columns (the diagonal: to ground), before the load."""
-    n = c.width
-    parts = np.zeros((3, n, n))
-    vss = c.columns["VSS"]
-    for (d, g, s, b), (w, l, ad, as_, _) in zip(c.terminals, c.geometry):
-        parts[0, d, b] += ad
-        parts[0, s, b] += as_
-        for end in (d, s):
-            parts[1, g, end] += w
-        parts[2, g, vss] += w * l
-    parts = parts + np.swapaxes(parts, 1, 2)
-    parts[:, np.arange(n), np.arange(n)] = 0.0        # a device end on its own gate or bulk: no charge
-    return parts
-
-
-def node_matrices(c: Circuit, coeff: np.ndarray, pin: str) -> tuple[np.ndarray, np.ndarray]:
-    """The free nodes' Maxwell capacitance matrix (n, n) without the load and each free node's
-    coupling to the pin (n,), for coefficients (3,)."""
-    pair = np.einsum("k,kij->ij", coeff, capacitance_parts(c))
-    n = len(c.nodes)
-    maxwell = -pair[:n, :n] + np.diag(pair[:n].sum(axis=1))
-    return maxwell, pair[:n, c.columns[pin]]
-
-
-# --- the channel currents --------------------------------------------------------------------------
-
-def device_currents(c: Circuit, v: np.ndarray, gradients: bool = True):
-    """Drain-to-source currents (P, T) at column voltages v (P, N) and, when asked, their
-    derivatives (P, T, 4) by the drain, gate, source and bulk voltages (the form: the module's
-    docstring)."""
-    x = v[:, c.terminals] * c.polarity[None, :, None]         # (P, T, 4) magnitudes' frame
-    xd, xg, xs, xb = x[..., 0], x[..., 1], x[..., 2], x[..., 3]
-    i0, mvt, vth0, eta, gamma = c.params.T
-    hi, lo = np.maximum(xd, xs), np.minimum(xd, xs)
-    vds = hi - lo
-    arg = np.minimum((xg + gamma * xb - (1.0 + gamma) * lo + eta * vds - vth0) / mvt, EXPONENT_LIMIT)
-    base = i0 * np.exp(arg)
-    tail = np.exp(-vds / c.vt)
-    current = base * (1.0 - tail)
-    forward = xd >= xs
-    sign = np.where(forward, c.polarity, -c.polarity)
-    if not gradients:
-        return sign * current, None
-    d_hi = current * eta / mvt + base * tail / c.vt
-    d_lo = -current * (1.0 + gamma + eta) / mvt - base * tail / c.vt
-    d_g = current / mvt
-    grads = np.stack([np.where(forward, d_hi, -d_lo), d_g, np.where(forward, d_lo, -d_hi), d_g * gamma], axis=-1)
-    grads[..., 1:4:2] *= np.where(forward, 1.0, -1.0)[..., None]
-    return sign * current, grads
-
-
-@dataclass(frozen=True)
-class _Scatter:
-    """Sums device currents into the free nodes' currents, and their derivatives into the
-    Jacobian of the free nodes' currents by every column (a sparse sum)."""
-    into: np.ndarray       # (T, n): +1 at the source's node, -1 at the drain's
-    jac: sparse.csr_matrix   # (n * N, T * 4)
-
-    @classmethod
-    def of(cls, c: Circuit) -> "_Scatter":
-        t, n, width = len(c.terminals), len(c.nodes), c.width
-        into = np.zeros((t, width))
-        for k, (d, _, s, _) in enumerate(c.terminals):
-            into[k, s] += 1.0
-            into[k, d] -= 1.0
-        into = into[:, :n]
-        jac = np.zeros((n, width, t, 4))
-        for k, cols in enumerate(c.terminals):
-            for term, j in enumerate(cols):
-                jac[:, j, k, term] += into[k]
-        return cls(into, sparse.csr_matrix(jac.reshape(n * width, t * 4)))
-
-
-def node_currents(c: Circuit, scatter: _Scatter, v: np.ndarray, jacobian: bool = True):
-    """Currents into the free nodes (P, n) and, when asked, their Jacobian by every column (P, n, N)."""
-    i, g = device_currents(c, v, jacobian)
-    into = i @ scatter.into
-    if not jacobian:
-        return into, None
-    return into, (scatter.jac @ g.reshape(len(v), -1).T).T.reshape(len(v), len(c.nodes), c.width)
+from .node_circuit import (Circuit, Coefficients, NodeModelError, Scatter, build_circuit, dc_state,
+                           node_currents, node_matrices, output_row)
 
 
 # --- the batch: one row a point ----------------------------------------------------------------------
@@ -346,39 +172,6 @@ def build_batch(c: Circuit, sub: Subckt, requests: list[Request], vdd: float, sl
                  loads=np.tile(grid_c, len(requests)), **arrays)
 
 
-def output_row(maxwell: np.ndarray, coupling: np.ndarray) -> np.ndarray:
-    """The output's row of the inverse of the mass matrix [[C, -c_pin], [0, 1]]: its slope is
-    this row times (node currents, the pin's slope)."""
-    p, n = coupling.shape
-    mass = np.zeros((p, n + 1, n + 1))
-    mass[:, :n, :n] = maxwell
-    mass[:, :n, n] = -coupling
-    mass[:, n, n] = 1.0
-    return np.linalg.inv(mass)[:, 0, :]
-
-
-def dc_state(c: Circuit, sub: Subckt, sets: stack.DeviceSets, held: dict[str, float], vdd: float) -> np.ndarray:
-    """The free nodes' voltages with the inputs held: models.stack.solve_nodes, then NEWTON_STEPS
-    Newton steps on this module's equations (the same current form, so the state is at rest)."""
-    v = stack.solve_nodes(sub, sets, {"VDD": vdd, "VSS": 0.0, **held}, vdd)
-    missing = [n for n in c.nodes if n not in v]
-    if missing:
-        raise NodeModelError(f"{c.cell}: the DC solve left nodes {missing} unset")
-    x = np.zeros((1, c.width))
-    for name, i in c.columns.items():
-        x[0, i] = v[name] if name in v else held.get(name, 0.0)
-    n = len(c.nodes)
-    scatter = _Scatter.of(c)
-    for _ in range(NEWTON_STEPS):
-        f, jac = node_currents(c, scatter, x)
-        try:
-            step = np.linalg.solve(jac[0, :, :n], -f[0])
-        except np.linalg.LinAlgError:
-            break
-        x[0, :n] += np.clip(step, -0.01 * vdd, 0.01 * vdd)
-    return x[0, :n]
-
-
 # --- the integration ---------------------------------------------------------------------------------
 
 @dataclass
@@ -398,7 +191,7 @@ class _State:
         return _State(*(getattr(self, k)[mask] for k in self.__dataclass_fields__))
 
 
-def _system(b: Batch, scatter: _Scatter, rows, y, u, jacobian: bool = True):
+def _system(b: Batch, scatter: Scatter, rows, y, u, jacobian: bool = True):
     """Node currents (A, n) and, when asked, their Jacobian by the free nodes (A, n, n) and by the
     pin (A, n)."""
     n = len(b.circuit.nodes)
@@ -411,7 +204,7 @@ def _system(b: Batch, scatter: _Scatter, rows, y, u, jacobian: bool = True):
     return f, jac[:, :, :n], jac[np.arange(len(rows)), :, b.pin[rows]]
 
 
-def _rosenbrock(b: Batch, scatter: _Scatter, s: _State):
+def _rosenbrock(b: Batch, scatter: Scatter, s: _State):
     """One Rodas3 step of every active row: the new time, free nodes and pin, the step taken, and
     the ratio of its error to what is allowed (at most 1: accepted)."""
     rows, n, m = s.rows, len(b.circuit.nodes), len(s.rows)
@@ -481,7 +274,7 @@ def _cubic_root(p0, m0, p1, m1, level, sign) -> np.ndarray:
 
 def integrate(b: Batch) -> np.ndarray:
     """(P, 3) times of the output's crossings of its three levels, from the ramp's start."""
-    scatter = _Scatter.of(b.circuit)
+    scatter = Scatter.of(b.circuit)
     p, n = len(b.ramp), len(b.circuit.nodes)
     found = np.full((p, 3), np.nan)
     s = _State(np.arange(p), np.zeros(p), b.start.copy(), b.u0.copy(), FIRST_STEP * b.ramp, np.zeros(p),
