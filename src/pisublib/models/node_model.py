@@ -241,7 +241,7 @@ def _rosenbrock(b: Batch, scatter: Scatter, s: _State):
             first, slope)
 
 
-def _hermite_crossings(b: Batch, rows, ends: np.ndarray, found: np.ndarray) -> None:
+def hermite_crossings(b: Batch, rows, ends: np.ndarray, found: np.ndarray) -> None:
     """Records each level's first crossing, in the output's direction, between two accepted points
     (ends (A, 6): time, output and its derivative at each), on the cubic through their values and
     derivatives; the second slew level only once the first is found."""
@@ -254,11 +254,11 @@ def _hermite_crossings(b: Batch, rows, ends: np.ndarray, found: np.ndarray) -> N
         if j == 2:
             hit &= ~np.isnan(found[rows, 1])
         if hit.any():
-            found[rows[hit], j] = t0[hit] + h[hit] * _cubic_root(v0[hit], h[hit] * d0[hit], v1[hit],
+            found[rows[hit], j] = t0[hit] + h[hit] * cubic_root(v0[hit], h[hit] * d0[hit], v1[hit],
                                                                  h[hit] * d1[hit], level[hit], sign[hit])
 
 
-def _cubic_root(p0, m0, p1, m1, level, sign) -> np.ndarray:
+def cubic_root(p0, m0, p1, m1, level, sign) -> np.ndarray:
     """The fraction s in [0, 1] at which the Hermite cubic crosses level (it lies on the level's
     one side at 0 and on the other at 1), by bisection, HERMITE_BISECTIONS halvings."""
     lo, hi = np.zeros_like(p0), np.ones_like(p0)
@@ -307,7 +307,7 @@ def _settle_crossings(b: Batch, s: _State, left_rate: np.ndarray, found: np.ndar
     new = s.fresh & ~np.isnan(s.last[:, 0])
     if new.any():
         ends = np.column_stack([s.last[new], s.t[new], s.y[new, 0], left_rate[new]])
-        _hermite_crossings(b, s.rows[new], ends, found)
+        hermite_crossings(b, s.rows[new], ends, found)
 
 
 def measured_tables(b: Batch, found: np.ndarray, requests: list[Request], th: Thresholds,

@@ -1,0 +1,297 @@
+"""The node model's capacitances, fitted on one directly characterised library.
+
+For each cell and input pin, three coefficients (node_circuit.Coefficients: diffusion, overlap,
+gate) give every capacitance of the cell's nodes from the netlist's geometry. They are fitted by
+least squares (scipy.optimize.least_squares) on the log of the library's delay and transition
+values (relative errors): every timing group of the pin, read by Liberty's meaning
+(characterize.arcs.states_of_group); a group over several states holds at each point the
+greatest of its states, and so does the model's prediction of it. When the pin has `when`
+groups, those are used and its unconditioned group (the greatest over them) is not.
+
+Points used: every transition point; a delay point when its load is at least the output's
+declared min_capacitance (where the library's delays change sign below) and its value is
+positive. A pin none of whose free nodes drives a gate has no use for the gate coefficient: it is
+not fitted and stands at 0. The record (FitRecord.record(), JSON-able) gives per cell and pin the
+coefficients, the worst and median relative error over its points, the point count, the groups
+and the points each table left out.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from pisublib.characterize.arcs import Arc, ArcError, TimingArc, states_of_group
+from pisublib.characterize.measure import Thresholds
+from pisublib.liberty.library import Library, Table
+from pisublib.liberty.model import LibertyError
+from pisublib.liberty.reader import read_library
+
+from .node_circuit import Coefficients, NodeModelError, capacitance_parts
+from .node_model import NodeModel, Request, solve_requests
+
+FORMAT = "pisublib-node-capacitances-1"
+START = (1.0e-3, 3.0e-10, 5.0e-3)      # F/m^2, F/m, F/m^2: the fit's first guess
+FIT_STEPS = 60                         # least_squares' function evaluations, at most
+DIFF_STEP = 1e-2                       # its difference step, in the log of a coefficient
+QUANTITIES = {"delay": "cell_{}", "transition": "{}_transition"}
+
+
+class FitError(ValueError):
+    """A library, cell or fit record the capacitance fit cannot use."""
+
+
+@dataclass(frozen=True)
+class TableData:
+    """One table of a timing group, with the (state, input edge) pairs whose greatest value it holds."""
+    group: str
+    kind: str                      # cell_rise, rise_transition, ...
+    quantity: str                  # delay | transition
+    drivers: tuple[tuple[Arc, str], ...]
+    table: Table
+    used: np.ndarray               # bool (slews, loads)
+
+
+@dataclass
+class PinFit:
+    cell: str
+    pin: str
+    coefficients: Coefficients
+    fitted: tuple[str, ...]
+    worst: float
+    median: float
+    points: int
+    tables: list[dict] = field(default_factory=list)
+
+    def as_dict(self) -> dict:
+        return dict(coefficients={k: getattr(self.coefficients, k) for k in Coefficients.NAMES},
+                    fitted=list(self.fitted), worst=self.worst, median=self.median, points=self.points,
+                    tables=self.tables)
+
+
+@dataclass
+class FitRecord:
+    library: str
+    supply: float
+    fits: list[PinFit]
+
+    @property
+    def capacitances(self) -> dict[tuple[str, str], Coefficients]:
+        return {(f.cell, f.pin): f.coefficients for f in self.fits}
+
+    @property
+    def worst(self) -> float:
+        return greatest([f.worst for f in self.fits])
+
+    def record(self) -> dict:
+        cells: dict[str, dict] = {}
+        for f in self.fits:
+            cells.setdefault(f.cell, {})[f.pin] = f.as_dict()
+        return dict(format=FORMAT, library=self.library, supply=self.supply, units=dict(
+            diffusion="F/m^2 of ad and as", overlap="F/m of W, gate to drain and to source",
+            gate="F/m^2 of W x L, a free node's gates to ground"), cells=cells)
+
+
+def greatest(values) -> float:
+    """The greatest of the values (an empty list is an error, not a zero)."""
+    values = [float(v) for v in values]
+    if not values:
+        raise FitError("no values to take the greatest of")
+    return max(values)
+
+
+def relative_errors(predicted: np.ndarray, measured: np.ndarray) -> np.ndarray:
+    return np.abs(predicted / measured - 1.0)
+
+
+# --- the library's data for one pin ----------------------------------------------------------------
+
+def _output(cell, where: str):
+    outs = [p for p in cell.pins.values() if p.direction == "output"]
+    if len(outs) != 1 or not outs[0].function:
+        raise FitError(f"{where}: cell {cell.name} needs one output pin with a function")
+    return outs[0]
+
+
+def pin_tables(lib: Library, cell_name: str, pin: str) -> list[TableData]:
+    """The tables the fit uses for one cell and pin (see the module's docstring)."""
+    where = f"{lib.source} {cell_name}/{pin}"
+    if cell_name not in lib.cells:
+        raise FitError(f"{lib.source}: no cell {cell_name}; it holds {sorted(lib.cells)}")
+    cell = lib.cells[cell_name]
+    out = _output(cell, where)
+    inputs = [p.name for p in cell.pins.values() if p.direction == "input"]
+    timings = [t for t in out.timings if t.related_pin == pin]
+    if any(t.when for t in timings):
+        timings = [t for t in timings if t.when]
+    if not timings:
+        raise FitError(f"{where}: no timing group related to {pin}")
+    found = []
+    for t in timings:
+        try:
+            group = states_of_group(cell_name, out.function, inputs, out.name, pin, t.timing_sense, t.when)
+        except ArcError as exc:
+            raise FitError(f"{where}: {exc}") from None
+        found += _group_tables(group, t, out.min_capacitance, where)
+    return found
+
+
+def _group_tables(group: TimingArc, timing, floor: float | None, where: str) -> list[TableData]:
+    out = []
+    name = f"{group.pin}" + (f" when {group.when}" if group.when else "")
+    for out_edge in ("rise", "fall"):
+        for quantity, pattern in QUANTITIES.items():
+            kind = pattern.format(out_edge)
+            table = timing.tables.get(kind)
+            if table is None:
+                continue
+            values = np.asarray(table.values, dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise FitError(f"{where}: {name} {kind} holds a value that is not a number")
+            used = np.ones(values.shape, dtype=bool)
+            if quantity == "delay":
+                used &= values > 0
+                if floor is not None:
+                    used &= (np.asarray(table.index_2) >= floor * (1 - 1e-9))[None, :]
+            elif np.any(values <= 0):
+                raise FitError(f"{where}: {name} {kind} holds a transition that is not positive")
+            out.append(TableData(name, kind, quantity, tuple(group.drivers(out_edge)), table, used))
+    return out
+
+
+# --- the fit ----------------------------------------------------------------------------------------
+
+def predict(model: NodeModel, tables: list[TableData], coeff: np.ndarray, vdd: float,
+            th: Thresholds) -> list[np.ndarray]:
+    """The model's value of each table (the greatest over its drivers), all of one cell."""
+    cell = tables[0].drivers[0][0].cell
+    sub, circuit = model.cell(cell, tables[0].drivers[0][0].output)
+    grids: dict[tuple, list] = {}
+    for td in tables:
+        key = (tuple(td.table.index_1), tuple(td.table.index_2))
+        for arc, edge in td.drivers:
+            if (arc, edge) not in grids.setdefault(key, []):
+                grids[key].append((arc, edge))
+    solved = {}
+    for (slews, loads), pairs in grids.items():
+        reqs = [Request(arc, edge, coeff) for arc, edge in pairs]
+        for pair, res in zip(pairs, solve_requests(circuit, sub, model.sets, reqs, vdd, slews, loads, th)):
+            solved[(slews, loads, pair)] = res
+    out = []
+    for td in tables:
+        key = (tuple(td.table.index_1), tuple(td.table.index_2))
+        out.append(np.max([solved[(*key, pair)][td.quantity] for pair in td.drivers], axis=0))
+    return out
+
+
+def log_residuals(predicted: list[np.ndarray], tables: list[TableData]) -> np.ndarray:
+    """ln(predicted / measured) at every used point; a prediction at or below zero counts as a
+    thousandth of the measured value."""
+    parts = []
+    for p, td in zip(predicted, tables):
+        m = np.asarray(td.table.values, dtype=float)[td.used]
+        parts.append(np.log(np.maximum(p[td.used], 1e-3 * m) / m))
+    return np.concatenate(parts)
+
+
+def gate_matters(model: NodeModel, cell: str, output: str) -> bool:
+    """Whether a free node of the cell drives a gate (the gate coefficient then acts)."""
+    _, circuit = model.cell(cell, output)
+    n = len(circuit.nodes)
+    return bool(np.any(capacitance_parts(circuit)[2][:n] > 0))
+
+
+def fit_tables(model: NodeModel, cell: str, pin: str, tables: list[TableData], vdd: float,
+               th: Thresholds) -> PinFit:
+    """The coefficients whose predictions of the tables have the least sum of squared log errors
+    at the used points (the gate coefficient only where a free node drives a gate)."""
+    output = tables[0].drivers[0][0].output
+    names = Coefficients.NAMES if gate_matters(model, cell, output) else Coefficients.NAMES[:2]
+
+    def coeff(x: np.ndarray) -> np.ndarray:
+        out = np.zeros(3)
+        out[:len(x)] = np.exp(x)
+        return out
+
+    def residuals(x: np.ndarray) -> np.ndarray:
+        return log_residuals(predict(model, tables, coeff(x), vdd, th), tables)
+
+    x0 = np.log(np.array(START[:len(names)]))
+    sol = least_squares(residuals, x0, diff_step=DIFF_STEP, max_nfev=FIT_STEPS)
+    best = coeff(sol.x)
+    errors = relative_errors(*_flat(predict(model, tables, best, vdd, th), tables))
+    return PinFit(cell, pin, Coefficients.of(best, f"{cell}/{pin}"), tuple(names), greatest(errors),
+                  float(np.median(errors)), int(errors.size), [_table_entry(td) for td in tables])
+
+
+def fit_pin(model: NodeModel, lib: Library, cell: str, pin: str, th: Thresholds) -> PinFit:
+    return fit_tables(model, cell, pin, pin_tables(lib, cell, pin), float(lib.nom_voltage), th)
+
+
+def _flat(predicted: list[np.ndarray], tables: list[TableData]) -> tuple[np.ndarray, np.ndarray]:
+    p = np.concatenate([x[td.used] for x, td in zip(predicted, tables)])
+    m = np.concatenate([np.asarray(td.table.values, dtype=float)[td.used] for td in tables])
+    return p, m
+
+
+def _table_entry(td: TableData) -> dict:
+    left = np.argwhere(~td.used)
+    return dict(group=td.group, table=td.kind, points=int(td.used.sum()), of=int(td.used.size),
+                left_out=[[int(i), int(j)] for i, j in left])
+
+
+def fit_capacitances(model, netlist, library, th: Thresholds, cells=None) -> FitRecord:
+    """Every (cell, pin) of the library (or of the cells named), fitted on its tables; model: a
+    scale Model, DeviceSets or NodeModel; library: a path or a Library."""
+    lib = library if isinstance(library, Library) else _read(Path(library))
+    if lib.nom_voltage is None:
+        raise FitError(f"{lib.source}: no nom_voltage")
+    nodes = model if isinstance(model, NodeModel) else NodeModel(model, netlist, {})
+    names = list(lib.cells) if cells is None else list(cells)
+    fits = []
+    for cell in names:
+        if cell not in lib.cells:
+            raise FitError(f"{lib.source}: no cell {cell}; it holds {sorted(lib.cells)}")
+        for pin in [p.name for p in lib.cells[cell].pins.values() if p.direction == "input"]:
+            fits.append(fit_pin(nodes, lib, cell, pin, th))
+    return FitRecord(str(lib.source), float(lib.nom_voltage), fits)
+
+
+def _read(path: Path) -> Library:
+    if not path.is_file():
+        raise FitError(f"library missing: {path}")
+    try:
+        return read_library(path)
+    except (LibertyError, ValueError) as exc:
+        raise FitError(f"{path}: cannot read the library: {exc}") from None
+
+
+# --- the record read back ---------------------------------------------------------------------------
+
+def coefficients_of_record(record, where: str = "fit record") -> dict[tuple[str, str], Coefficients]:
+    """The coefficients of every (cell, pin) in a record; a record of another format, or a
+    coefficient missing or not a non-negative number, is refused naming it."""
+    if not isinstance(record, dict) or record.get("format") != FORMAT:
+        raise FitError(f"{where}: not a {FORMAT} record")
+    cells = record.get("cells")
+    if not isinstance(cells, dict) or not cells:
+        raise FitError(f"{where}: no cells")
+    out = {}
+    for cell, pins in cells.items():
+        if not isinstance(pins, dict) or not pins:
+            raise FitError(f"{where}: cell {cell} has no pins")
+        for pin, entry in pins.items():
+            values = entry.get("coefficients") if isinstance(entry, dict) else None
+            if not isinstance(values, dict) or set(values) != set(Coefficients.NAMES):
+                raise FitError(f"{where}: {cell}/{pin}: coefficients must name {', '.join(Coefficients.NAMES)}")
+            try:
+                nums = [float(values[k]) for k in Coefficients.NAMES]
+            except (TypeError, ValueError):
+                raise FitError(f"{where}: {cell}/{pin}: a coefficient is not a number: {values}") from None
+            if not all(math.isfinite(v) and v >= 0 for v in nums):
+                raise FitError(f"{where}: {cell}/{pin}: coefficients must be finite and non-negative: {values}")
+            out[(cell, pin)] = Coefficients(*nums)
+    return out
