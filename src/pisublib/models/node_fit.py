@@ -295,3 +295,24 @@ def coefficients_of_record(record, where: str = "fit record") -> dict[tuple[str,
                 raise FitError(f"{where}: {cell}/{pin}: coefficients must be finite and non-negative: {values}")
             out[(cell, pin)] = Coefficients(*nums)
     return out
+
+
+def read_record(path: Path) -> dict:
+    """A fit record written as JSON; a missing or garbled file is refused naming it."""
+    import json
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FitError(f"fit record missing: {path}") from None
+    except (OSError, ValueError) as exc:
+        raise FitError(f"{path}: cannot read the fit record: {exc}") from None
+    coefficients_of_record(record, str(path))
+    return record
+
+
+def load_node_model(params_path: Path, netlist: Path, record_path: Path) -> NodeModel:
+    """The node model of a parameter file (models.scale.load_model: a missing or garbled file is
+    refused naming it) and a fit record file."""
+    from .scale import load_model
+    model, _ = load_model(Path(params_path), Path(netlist))
+    return NodeModel.from_record(model, netlist, read_record(Path(record_path)), str(record_path))
