@@ -67,6 +67,9 @@ class FakeNodes:
         return {q: np.asarray(self.by(arc, out_edge, q, np.asarray(slews), np.asarray(loads)), dtype=float)
                 for q in ("delay", "transition")}
 
+    def tables_many(self, requests, vdd, slews, loads, th):
+        return [self.tables(arc, in_edge, vdd, slews, loads, th) for arc, in_edge in requests]
+
 
 def table(kind: str, slews, loads, values) -> Table:
     return Table(kind, "T3x3", "input_net_transition", "total_output_net_capacitance",
@@ -643,8 +646,8 @@ def test_domain_ignores_sets_no_cell_uses_and_refuses_a_cell_without_its_set():
     sets.params["an_unused_length_variant"] = Params(1e-7, 1.4, 0.10, 0.05, 0.1, 0.0257)
     model = FixedModel({}, sets=sets, box_vgs=(0.05, 0.3), netlist=paths.stdcell_spice())
     assert scale.scale_domain(model, [CELL]).hi == pytest.approx(0.3, abs=1e-12)
-    with pytest.raises(scale.ScaleError, match="sg13g2_nand2_1: transistor .* has no parameter set"):
-        scale.scale_domain(model, [CELL, "sg13g2_nand2_1"])
+    with pytest.raises(scale.ScaleError, match="sg13g2_buf_8: transistor .* has no parameter set"):
+        scale.scale_domain(model, [CELL, "sg13g2_buf_8"])
     with pytest.raises(scale.ScaleError, match="no cell to scale"):
         scale.scale_domain(model, [])
 

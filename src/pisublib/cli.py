@@ -240,8 +240,8 @@ def _scale(args) -> int:
             for c in r.cells:
                 if c.floor is None:
                     print(f"left out {c.cell}: {c.reason}", file=sys.stderr)
-    except (scale.ScaleError, ModelError, node_model.NodeModelError, ParamsFileError, LibertyError, KitError,
-            OSError) as exc:
+    except (scale.ScaleError, ModelError, node_model.NodeModelError, node_fit.FitError, ParamsFileError,
+            LibertyError, KitError, OSError) as exc:
         print(f"pisublib scale: error: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -99,6 +99,17 @@ def positive_from(delays: np.ndarray) -> int:
     return int(bad[-1]) + 1 if bad.size else 0
 
 
+def solve_states(nodes: NodeModel, groups: list[GroupScale], vdd: float, slews, loads,
+                 th) -> dict[tuple, dict[str, np.ndarray]]:
+    """(state, output edge) -> its tables, for every state of the groups written from their own
+    states: one call of the node model for them all (it solves each cell's in one batch)."""
+    models = {am.arc: am for gs in groups for am in gs.models}
+    keys = [(arc, e) for arc in models for e in EDGES]
+    solved = nodes.tables_many([(arc, models[arc].in_edge(e)) for arc, e in keys], vdd,
+                               np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), th)
+    return dict(zip(keys, solved))
+
+
 def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: Grid, th) -> float | None:
     """The least probe load from which, at the largest input transition, every state's delay of every
     carried group, on both output edges, is positive at that load and all larger ones: where the
@@ -106,13 +117,8 @@ def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: G
     (characterize.domain), decided from the model with no run at the supply. None when not even the
     largest load qualifies."""
     loads = floor_probe_loads(tuple(grid.loads))
-    slew = np.asarray(grid.slews[-1:], dtype=float)
-    start = 0
-    for gs in carried:
-        for am in gs.models:
-            for out_edge in EDGES:
-                delays = nodes.tables(am.arc, am.in_edge(out_edge), vdd, slew, loads, th)["delay"][0]
-                start = max(start, positive_from(delays))
+    solved = solve_states(nodes, carried, vdd, grid.slews[-1:], loads, th)
+    start = max((positive_from(t["delay"][0]) for t in solved.values()), default=0)
     return None if start >= len(loads) else float(loads[start])
 
 
@@ -122,23 +128,18 @@ def _input_pin(ref: Reference, cell: str, pin: str, max_transition: float) -> Pi
                    fall_capacitance=p.fall_capacitance, max_transition=max_transition)
 
 
-def _state_tables(nodes: NodeModel, gs: GroupScale, vdd: float, grid: Grid, th) -> dict[str, np.ndarray]:
-    """Every table of a group over its own states: each state solved by the node model, the greatest
-    of the states at each point."""
-    slews = np.asarray(grid.slews, dtype=float)
-    loads = np.asarray(grid.loads, dtype=float)
-    out = {}
-    for out_edge in EDGES:
-        solved = [nodes.tables(am.arc, am.in_edge(out_edge), vdd, slews, loads, th) for am in gs.models]
-        for q in QUANTITIES:
-            out[table_kind(q, out_edge)] = np.max(np.stack([t[q] for t in solved]), axis=0)
-    return out
+def _state_tables(solved: dict, gs: GroupScale) -> dict[str, np.ndarray]:
+    """Every table of a group over its own states: the greatest of its states' at each point."""
+    return {table_kind(q, e): np.max(np.stack([solved[(am.arc, e)][q] for am in gs.models]), axis=0)
+            for e in EDGES for q in QUANTITIES}
 
 
 def group_arcs(nodes: NodeModel, groups: list[GroupScale], vdd: float, grid: Grid, th) -> list[ArcData]:
-    """Each group's ArcData, in the groups' order: groups over their own states solved first, then each
-    worst of parts as the greatest of its parts at each point."""
-    solved = {gs.key: _state_tables(nodes, gs, vdd, grid, th) for gs in groups if gs.models}
+    """Each group's ArcData, in the groups' order: groups over their own states solved first (all
+    their states in one call), then each worst of parts as the greatest of its parts at each point."""
+    own = [gs for gs in groups if gs.models]
+    solved_states = solve_states(nodes, own, vdd, grid.slews, grid.loads, th)
+    solved = {gs.key: _state_tables(solved_states, gs) for gs in own}
     out = []
     for gs in groups:
         if gs.models:
