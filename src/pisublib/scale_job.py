@@ -39,7 +39,10 @@ CHECK_SUPPLIES = (0.20, 0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28)
 EVERY_CELL_SUPPLIES = (0.20, 0.23, 0.25, 0.27)   # where the check also runs every cell of the grid
 GATE_SUPPLIES = (0.20, 0.22, 0.25, 0.28)          # written and gated; the committed sample is SAMPLE_SUPPLY
 SAMPLE_SUPPLY = 0.25
-FLOOR_PROBE_SPAN = 8.0             # the direct floor probe's loads: the grid's first load to this many times it
+# The direct floor probe's loads: from the grid's first load to FLOOR_PROBE_SPAN times it or twice
+# scale's floor, the greater, in 2**FLOOR_PROBE_DEPTH geometric steps.
+FLOOR_PROBE_SPAN = 64.0
+FLOOR_PROBE_DEPTH = 4
 
 
 def scale_dir(build: Path) -> Path:
@@ -109,22 +112,27 @@ def cell_states(model: scale.Model, lib, cell: str) -> list:
 def direct_floors(model: scale.Model, ref: scale.Reference, results: dict[float, scaled_library.ScaleResult],
                   mos: str, temperature: float, th, work: Path, jobs: int) -> list[dict]:
     """At each supply, every cell's load floor from ngspice (characterize.domain's probe at the grid's
-    largest input transition over loads from its first to FLOOR_PROBE_SPAN times that), beside the
+    largest input transition over the loads of probe_span), beside the
     floor scale decided from the model; None where the probe's span holds no floor."""
     rows = []
     for vdd, result in results.items():
         cells = [c for c in result.cells if c.floor is not None]
         arcs = [a for c in cells for a in cell_states(model, ref.lib, c.cell)]
-        grids = {c.cell: Grid(c.grid.template, c.grid.slews, (c.grid.loads[0], c.grid.loads[0] * FLOOR_PROBE_SPAN))
-                 for c in cells}
+        grids = {c.cell: Grid(c.grid.template, c.grid.slews, probe_span(c.grid.loads[0], c.floor)) for c in cells}
         step(f"scale's leave-out check: direct load floors at {vdd:g} V")
         probes, _ = probe_signs(arcs, Corner(vdd, mos, temperature), grids, paths.stdcell_spice(), th,
-                                work / "runs" / "floor_probe" / Corner(vdd).label, jobs)
+                                work / "runs" / "floor_probe" / Corner(vdd).label, jobs, depth=FLOOR_PROBE_DEPTH)
         for c in cells:
             rows.append(dict(vdd=vdd, cell=c.cell, scaled_floor=c.floor,
                              direct_floor=_probe_floor([p for p in probes if p.cell == c.cell]),
                              probe_loads=[grids[c.cell].loads[0], grids[c.cell].loads[1]]))
     return rows
+
+
+def probe_span(first: float, scaled_floor: float) -> tuple[float, float]:
+    """The direct probe's first and last load: the grid's first load, and FLOOR_PROBE_SPAN times it
+    or twice scale's floor, the greater."""
+    return first, max(first * FLOOR_PROBE_SPAN, 2 * scaled_floor)
 
 
 def _probe_floor(probes: list[SignProbe]) -> float | None:

@@ -64,10 +64,10 @@ class Domain:
     cost: Cost
 
 
-def probe_loads(loads: tuple[float, ...]) -> tuple[float, ...]:
-    """The first load interval and its geometric midpoints, PROBE_DEPTH levels deep."""
+def probe_loads(loads: tuple[float, ...], depth: int = PROBE_DEPTH) -> tuple[float, ...]:
+    """The first load interval and its geometric midpoints, depth levels deep."""
     points = [loads[0], loads[1]]
-    for _ in range(PROBE_DEPTH):
+    for _ in range(depth):
         points = sorted(set(points) | {geometric_midpoint(a, b) for a, b in zip(points, points[1:])})
     return tuple(points)
 
@@ -113,13 +113,15 @@ def paired(tasks: list[SweepTask], results: list[SweepResult]) -> list[tuple[Swe
 
 
 def probe_signs(arcs: list[Arc], corner: Corner, grids: Grid | dict[str, Grid], netlist: Path,
-                th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks) -> tuple[list[SignProbe], Cost]:
+                th: measure.Thresholds, run_dir: Path, jobs: int, run=run_tasks,
+                depth: int = PROBE_DEPTH) -> tuple[list[SignProbe], Cost]:
     """Every arc and input edge at its grid's largest input transition over the probe loads of its
-    grid's first load interval. grids: one grid for every cell, or each cell's own (cell -> grid)."""
+    grid's first load interval (depth levels of geometric midpoints). grids: one grid for every
+    cell, or each cell's own (cell -> grid)."""
     tasks = []
     for a in arcs:
         grid = _cell_grid(grids, a.cell)
-        slew, loads = grid.slews[-1], probe_loads(grid.loads)
+        slew, loads = grid.slews[-1], probe_loads(grid.loads, depth)
         tasks += [SweepTask(a, e, corner, tuple((slew, c) for c in loads), netlist, th,
                             run_dir / a.cell / f"{a.tag}_{e}") for e in EDGES]
     probes, cost = [], Cost()

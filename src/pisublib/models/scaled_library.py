@@ -22,6 +22,7 @@ import numpy as np
 from pisublib.characterize.arcs import ArcError, TimingArc, states_of_group
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid
+from pisublib.characterize.measure import ramp_full_time
 from pisublib.kit.functions import FunctionError
 from pisublib.liberty.data import ArcData, CellData, LibraryData, OperatingPoint, PinData, TableData, without_arcs
 from pisublib.liberty.library import Library, Timing
@@ -32,6 +33,12 @@ from .scale import (EDGES, PROJECT_PREFIX, QUANTITIES, ArcModel, Domain, Model, 
                     output_pins, project_corner, scale_domain, slew_factor, table_kind)
 
 FLOOR_DEPTH = 4       # the floor's probe loads: each interval of the load index split 2**4 times, geometrically
+# The floor's margin: a delay at the largest input transition at least this share of the input
+# ramp's full time. Measured (the leave-out check's 97,092 rows at 0.20-0.28 V, run of 2026-12-18 on
+# the branch of issue 16): every delay miss (5 % or 2 ps) lay where the simulated delay was below 0.1
+# of the ramp's full time; from 0.1 up the worst delay error was 4.4 %. The model's error there is a
+# share of the ramp (its switching point), which a delay near zero cannot hold within 5 %.
+FLOOR_MARGIN = 0.05
 
 
 @dataclass(frozen=True)
@@ -112,13 +119,17 @@ def solve_states(nodes: NodeModel, groups: list[GroupScale], vdd: float, slews, 
 
 def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: Grid, th) -> float | None:
     """The least probe load from which, at the largest input transition, every state's delay of every
-    carried group, on both output edges, is positive at that load and all larger ones: where the
-    model's delays change sign, the rule of the directly characterised libraries
-    (characterize.domain), decided from the model with no run at the supply. None when not even the
-    largest load qualifies."""
+    carried group, on both output edges, is at least FLOOR_MARGIN times the input ramp's full time,
+    at that load and all larger ones: where the model's delays change sign (the rule of the directly
+    characterised libraries, characterize.domain), with the margin the model's error there needs,
+    decided from the model with no run at the supply. None when not even the largest load qualifies."""
     loads = floor_probe_loads(tuple(grid.loads))
+    models = {am.arc: am for gs in carried for am in gs.models}
     solved = solve_states(nodes, carried, vdd, grid.slews[-1:], loads, th)
-    start = max((positive_from(t["delay"][0]) for t in solved.values()), default=0)
+    start = 0
+    for (arc, out_edge), t in solved.items():
+        ramp = ramp_full_time(grid.slews[-1], models[arc].in_edge(out_edge), th)
+        start = max(start, positive_from(t["delay"][0] - FLOOR_MARGIN * ramp))
     return None if start >= len(loads) else float(loads[start])
 
 

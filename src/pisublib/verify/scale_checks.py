@@ -295,6 +295,16 @@ def floor_table(rows: list[dict]) -> list[str]:
     return lines
 
 
+def fit_table(record: dict) -> list[str]:
+    """Per cell and input pin: the fitted coefficients' worst and median relative error over the
+    reference's table points the fit used, and their count."""
+    lines = ["| cell | pin | worst | median | points |", "|---|---|---|---|---|"]
+    for cell, pins in record["cells"].items():
+        for pin, e in pins.items():
+            lines.append(f"| {cell} | {pin} | {e['worst'] * 100:.2f} % | {e['median'] * 100:.2f} % | {e['points']} |")
+    return lines
+
+
 def section_text(figures: dict, refs, build: Path) -> str:
     """The report's section: the fit, both forms' figures per arc class and supply, the floors."""
     left = json.loads((scale_job.scale_dir(build) / "left_out.json").read_text())
@@ -303,6 +313,11 @@ def section_text(figures: dict, refs, build: Path) -> str:
              f"({refs[0].lib.source}). Leave-out check at {', '.join(f'{v:g}' for v in left['check_supplies'])} V "
              f"(its position lists, every arc); gate at {', '.join(supplies)} V (the gate's positions, the written "
              "arcs). Error = |model - ngspice| / ngspice; bound 5 % or 2 ps.", ""]
+    fit = json.loads(scale_job.fit_path(build).read_text())
+    lines += [f"The capacitance fit on the {fit['supply']:g} V library (delay and transition tables, from each "
+              "output's min_capacitance up), its error at the points it used:", ""]
+    lines += fit_table(fit)
+    lines += ["", "The written form at the gate's and the leave-out check's direct runs:", ""]
     lines += written_table(figures, supplies)
     lines += ["", "The specification's form (not written), at the leave-out check's rows:", ""]
     lines += spec_table(figures, supplies)

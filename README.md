@@ -31,7 +31,7 @@ cell, a footer) and merges them with `cat` into `build/lib/<library>.lib`; the r
 `build/reports/spine.md`. `.ci/run` runs `make test` and prints the unmet list
 (`.venv/bin/python -m pisublib.cli unmet`).
 
-The long steps (characterise, extract, references, scale-check, scale, check) say on stderr what
+The long steps (characterise, extract, scale-check, scale, check) say on stderr what
 they start and draw a tqdm bar of each pool of runs: what is done of its total (swept points,
 direct runs, corners, checks), the time elapsed and tqdm's estimate of the time left. On a terminal
 the bar redraws once a second; in a log it writes a line every 30 s and nothing for a pool that ends
@@ -116,62 +116,56 @@ it fails), and the decks state ngspice's Newton iteration counts a point.
 ```sh
 .venv/bin/pisublib scale build/lib/sg13g2_pisublib_tt_1p20V_25C.lib \
     --params build/extract/subthreshold_mos_tt_25C.json \
-    --references build/scale/references/*.lib --supply 0.25 --out build/scaled
+    --references build/lib/sg13g2_pisublib_tt_0p30V_25C.lib --supply 0.25 --out build/scaled
 make build/scaled/sg13g2_pisublib_tt_0p25V_25C.lib
 ```
 
-rebuilds delay and transition tables at a supply below threshold from the CV/I model
-(`src/pisublib/models/`). Each timing group of a reference cell is read by its states (as the
-checks read it): a group of one state is carried by that state's model; a group whose states each
-have a `when` group of their own (xor2's and mux2 S's non_unate groups, a21oi B1's unconditioned
-one) is at each point the greatest of those groups, as characterisation writes it; a group over
-states that share a drive network (mux2 A0 over A1) is its own reference tables carried by each
-state's model, the greatest taken. A state's class is the network that drives its output edge in
-the cell's output stage (read from the kit netlist, the inner stages' levels at switch level:
-single, one of two parallel, or two series NMOS or PMOS, with the series devices' parallel
-partners named, and for a two-stage cell the stages before it), its current the extracted
-parameter set of each device's own size at Vgs = VDD, with the stack node of Eq. (11) for NMOS
-stacks and Eq. (16) for PMOS stacks (the reference paper on sub-threshold delay variability of
-NMOS and PMOS stacks, sections 2.1 and 2.2; where both devices of a stack position conduct, as in
-a21oi B1 with A1 and A2 low, Eq. (10) solved numerically), tau = C VDD / I. The inner stage of a
-two-stage cell (buf_8, mux2, xor2 through its NOR) has no tau of its own: the model has no inner
-node capacitances. It refuses a library this project did not write (the kit's shipped files among
-them), a parameter file of another corner, and a supply outside its domain (the references' span,
-the extractor's box, below every extracted Vth0); nothing is written then.
+rebuilds delay and transition tables at a supply below threshold from the cells' own node
+equations (`src/pisublib/models/node_model.py`, `node_circuit.py`): every transistor of the kit
+netlist's cell with the sub-threshold current of the extracted parameter set of its size (a
+reverse Vds exchanges source and drain), the output, the stack nodes and a two-stage cell's inner
+nodes each with its charge, the arc's pin an ideal linear ramp as the characterisation drives it
+and the side inputs at the arc state's levels; the nodes' capacitances come from the netlist's
+geometry (diffusion area, gate area, gate overlap) times a few coefficients per cell and input pin,
+fitted by least squares on the log of the delay and transition tables of one library this project
+characterised below threshold, the reference (`models/node_fit.py`; `make` fits them on the 0.30 V
+library and writes `build/scale/node_fit.json`, which `--fit` reads back). The equations are
+integrated by a linearly implicit Rosenbrock method (Rodas3), every (input transition, load) point of
+a cell's arcs in one batch of numpy arrays, each point with its own steps, limits by count. Delay and
+transition are measured on the solved waveform as the characterisation measures ngspice's.
 
-The written form departs from the specification's words: it carries this project's own
-reference libraries at 0.20 and 0.30 V (`make references`: ngspice runs on the 0.30 V library's
-refined grids with one margin input transition at each end, its input transitions times the model's
-tau factor; at 0.30 V that factor is 1 and the points the 0.30 V library ran are taken from its
-record, so only the margins run), not the nominal tables, to the
-supply by tau and by two terms of the cell's DC transfer solved with the extracted model (the
-switching point for delays, the span between the output's slew thresholds for transitions),
-with weights linear in VDD; measured reason: the specification's form (the 1.20 V tables and
-their input-transition index times K tau(V) / tau(1.20 V), one K per arc class fitted on the
-references) misses the bound on most points of every class (the report's scale section gives each
-class's figure at the gate's supplies). The references lie 0.1 V apart so that the parameter sets,
-not the references alone, carry the supply dependence between them: the planted patch that swaps
-the NMOS and PMOS sets (`tests/patches/scale_swaps_nmos_pmos.patch`) fails the direct runs on
-value. Each family's written template is the 0.30 V reference's grid of it, its input transitions
-times the model's tau ratio of sg13g2_inv_1; min_capacitance on each output is the least load from which
-every delay at the largest input transition is positive in the written table and, in each
-reference's own prediction, larger than the switching-point correction that reference carries
-(where the correction outweighs the delay, the relative bound cannot be held).
+Each timing group of the reference's cells is read by its states (as the checks read it): a group
+over its own states (a `when` group, the only state of its pin, or mux2 A0 over A1) is at each
+point the greatest of its states' solved tables; a group whose states each have a `when` group of
+their own (xor2's and mux2 S's non_unate groups, a21oi B1's unconditioned one) is at each point the
+greatest of those groups, as characterisation writes it. Each family's template is the reference's
+grid of it, its input transitions times the model's tau ratio of sg13g2_inv_1 (the specification's
+tau = C VDD / I of the arc's class); min_capacitance on each output is where the model's delays
+change sign: the least load, on a fine geometric subdivision of the load index, from which every
+delay of the cell at the largest input transition is positive (the directly characterised
+libraries' rule, decided from the model with no run at the supply), inserted into its family's
+load index. Input pin capacitances are the reference's. scale refuses a library this project did not
+write (the kit's shipped files among them), a parameter file of another corner, a missing or garbled
+fit record, and a supply outside its domain (the extractor's box in |Vgs|, up to 1 mV below the
+least Vth0 of the sets the cells use); nothing is written then.
 
-`make` runs scale's leave-out check (`pisublib scale-check`: candidates at seven supplies from 0.22
-to 0.28 V, direct runs at two position lists, and at 0.23, 0.25 and 0.27 V also at one point in
-every cell of the grid; every arc that misses is left out and listed on the unmet list with its
-error) and writes the libraries at 0.22, 0.25 and 0.28 V under `build/scale/lib/`; `pisublib check`
-judges them with direct runs at the gate's positions (the gate "scale: unseen supplies"), reads the
-0.25 V one with OpenSTA (and every scaled library and both references, read alone), maps the adder
-with Yosys on it and times the paths at 0.25 V: every path whose cells the library holds whole (the
-chain, the adder carry path and the when_chain when no arc of their cells is left out, and a
-seven-cell chain of sg13g2_inv_1 and sg13g2_nand2_1), each stage loaded to at least the library's
-min_capacitance; a path through a cell with an arc left out is not run and is listed. The scaled
-libraries' floors are high for the two-stage cells (the report gives each output's; the rule is the
-one above: below the floor the switching-point correction a reference carries outweighs the delay),
-so each library's domain may hold only a few load intervals; the position lists then take every
-cell of the domain at more than one fraction pair. The 0.25 V library is committed in `samples/`.
+The specification's form (the 1.20 V tables and their input-transition index times K tau(V) /
+tau(1.20 V), tau = C VDD / I of the arc's class with the stack nodes of Eqs. (11) and (16), one K per
+arc class fitted on the reference) is measured at the leave-out check's direct runs and reported per
+arc class and supply, not written: it misses the bound on most points of every class (the report's
+scale section). The stack-node section of the report gives the node model's stack node beside
+Eqs. (11) and (16) and ngspice.
+
+`make` runs scale's leave-out check (`pisublib scale-check`: the capacitance fit, candidates at eight
+supplies from 0.20 to 0.28 V, direct runs at two position lists, and at 0.20, 0.23, 0.25 and 0.27 V
+also at one point in every cell of the grid; every arc that misses is left out and listed on the
+unmet list with its error; at each gate supply the direct load floor of every cell is probed with
+ngspice to stand beside scale's) and writes the libraries at 0.20, 0.22, 0.25 and 0.28 V under
+`build/scale/lib/`; no check or gate supply is the reference's. `pisublib check` judges them with
+direct runs at the gate's positions (the gate "scale: unseen supplies"), reads each with OpenSTA,
+maps the adder with Yosys on the 0.25 V one and times the paths at 0.25 V: every path whose cells the
+library holds whole, each stage loaded to at least the library's min_capacitance; a path through a
+cell with an arc left out is not run and is listed. The 0.25 V library is committed in `samples/`.
 
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> states and timing
@@ -277,8 +271,8 @@ numpy, scipy (the device fit, the DC solves and K of scale), and pytest for the 
 `characterize/` (arcs, sweeps, measurement, load floor, grid refinement, tables, the run's record),
 `liberty/` (parser, reader, builder, writer, lint, compare, the subset, merge and edit commands), `verify/` (check positions and gates:
 unseen points, kit median, layout, OpenSTA, Yosys, timed paths), `flow.py` (the main job),
-`models/` (the CV/I stack model, scale and the specification's form), `scale_job.py` (scale's references,
-leave-out check and written libraries), `cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
+`models/` (the CV/I stack model, the node model and its capacitance fit, scale and the specification's
+form), `scale_job.py` (scale's capacitance fit, leave-out check and written libraries), `cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
 elsewhere would go in `tests/fixtures/` (there are none yet); the planted faults' helpers, which
 write copies that say they are deliberate test bugs, in `tests/planted.py`. Small Liberty samples
 in `samples/`, the short report in `reports/`.

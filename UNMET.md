@@ -36,27 +36,18 @@ it holds a row.
 
 ## Checks not run in full, with their reason
 - scale's written form departs from the specification's words ("The tables it scales are our own
-  plain NLDM runs at the nominal supply"; "one fitted K per arc class"): it carries this project's
-  references at 0.20 and 0.30 V by tau and two DC-transfer terms, weights linear in VDD, because
-  the specification's form (the nominal tables times the tau ratio, one K per class) misses the bound
-  on most points of every class at the gate's supplies; its figure per arc class, with the
-  measured reason, is in the report's scale section (the run of reports/spine.md). Its K per class
-  is fitted and reported, not written.
-- scale's domain is 0.20-0.30 V (the references' span); no supply outside it is written.
-- Eq. (16) (the PMOS-stack node) is the specification's closed form; the stack-node report shows it
-  well off the simulated node. The arcs of that class that miss the bound at the leave-out check
-  are left out of the scaled libraries and listed with their errors below.
-- scale's model of a two-stage cell (sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 through its NOR
-  stage) is its output stage's driving network alone: the inner stage has no tau, since the model
-  holds no inner node capacitances. Where the inner stage's edge is carried by the other device
-  type, its supply dependence differs from the output stage's; the arcs that miss the bound at the
-  leave-out check for that reason are left out of the scaled libraries and listed with their errors
-  below.
-- scale's declared load floors (min_capacitance of each scaled output) are high: above them every
-  delay at the largest input transition is positive and larger than the switching-point correction
-  each reference carries. For the two-stage cells the floor leaves one to four load intervals of the
-  grid (the report gives each floor); the unseen-points gate there takes every cell of the domain at
-  more than one fraction pair. The points below a floor are run and each miss is listed below.
+  plain NLDM runs at the nominal supply"; "It then feeds the worst-case stack current into
+  tau = C*VDD/I, with one fitted K per arc class"): it solves each cell's own node equations in time,
+  every transistor with its extracted current, the node capacitances fitted on the 0.30 V library
+  this project characterised, because the specification's form (the nominal tables times the tau
+  ratio, one K per class) misses the bound on most points of every class at the check's supplies;
+  its figure per arc class and supply, with the measured reason, is in the report's scale section
+  (the run of reports/spine.md). Its K per class is fitted on the 0.30 V library and reported, not
+  written. The closed forms of Eqs. (11) and (16) are reported beside the node model's own stack node
+  and ngspice's (the stack-node section), not used by the written form.
+- scale's input pin capacitances are the 0.30 V reference's, not solved at the supply.
+- scale's speed: the goal of at least 1,000 times characterise's CPU seconds at one supply is a
+  figure of `make bench` (the report's "scale's speed" section gives the run's ratio).
 - Device extractor. The fit box, Vgs 0.05-0.30 V, Vds 0.01-0.30 V, Vsb 0-0.10 V (magnitudes, 5 mV
   steps), reaches the stack nodes' |Vds| (Eqs. (11) and (16), 0.012-0.035 V) and the switching-point
   biases of scale at supplies of 0.20 to 0.30 V, not supplies above 0.30 V nor stack drains below
