@@ -8,6 +8,11 @@ Also times the tables of every cell at each checked supply on its own grid.
 
     PYTHONPATH=src python bench/node_model_accuracy.py --fit LIB_0p30 --check LIB_0p20 [...]
         [--record FILE] [--write-record FILE] [--cells a,b] [--out FILE.json]
+        [--direct 0.25:3.4 0.20:11.6 --work DIR]
+
+--direct SUPPLY:FACTOR runs ngspice (characterize.sweep.sweep_arc) at a few points of the first
+state of sg13g2_inv_1 A, nand2_1 A, nor2_1 A, buf_8 A and mux2_1 S, both input edges, the input
+transitions of DIRECT_POINTS times FACTOR, and prints the model's error at each.
 """
 from __future__ import annotations
 
@@ -27,6 +32,11 @@ from pisublib.models.scale import load_model
 NETLIST = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 PARAMS = Path("/work/main/build/extract/subthreshold_mos_tt_25C.json")
 RELATIVE, ABSOLUTE = 0.05, 2e-12
+DIRECT_PINS = (("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_8", "A"),
+               ("sg13g2_mux2_1", "S"))
+DIRECT_POINTS = ((0.12e-6, 3e-15), (0.5e-6, 20e-15), (2e-6, 120e-15), (0.2e-6, 250e-15), (6e-6, 60e-15),
+                 (1.2e-6, 8e-15))
+DIRECT_BUF_POINTS = ((0.12e-6, 30e-15), (0.5e-6, 400e-15), (2e-6, 1.9e-12), (6e-6, 150e-15))
 
 
 def compare(nodes: NodeModel, lib, cells: list[str], th) -> list[dict]:
@@ -63,6 +73,34 @@ def timed_library(nodes: NodeModel, lib, cells: list[str], th) -> tuple[float, i
     return time.process_time() - started, points
 
 
+def direct(nodes: NodeModel, lib, vdd: float, factor: float, th, work: Path) -> list[dict]:
+    """The model against direct ngspice runs at DIRECT_POINTS (input transitions times factor)."""
+    from pisublib.characterize.arcs import pin_states
+    from pisublib.characterize.corner import Corner
+    from pisublib.characterize.sweep import Cost, Point, sweep_arc
+    from pisublib.kit.netlist import read_subckt
+    rows, cost = [], Cost()
+    for cell, pin in DIRECT_PINS:
+        out = [p for p in lib.cells[cell].pins.values() if p.direction == "output"][0]
+        inputs = [p.name for p in lib.cells[cell].pins.values() if p.direction == "input"]
+        arc = pin_states(cell, out.function, inputs, out.name, pin)[0]
+        grid = [(s * factor, c) for s, c in (DIRECT_BUF_POINTS if cell == "sg13g2_buf_8" else DIRECT_POINTS)]
+        for edge in ("rise", "fall"):
+            pred = [nodes.tables(arc, edge, vdd, [s], [c], th) for s, c in grid]
+            runs = [Point(s, c, 3.0 * (abs(p["delay"][0, 0]) + 3.0 * p["transition"][0, 0])) for (s, c), p in zip(grid, pred)]
+            meas = sweep_arc(read_subckt(NETLIST, cell), arc, edge, runs, Corner(vdd), NETLIST, th,
+                             work / f"{vdd:g}" / f"{arc.tag}_{edge}", cost)
+            for (s, c), p, m in zip(grid, pred, meas):
+                row = dict(arc=arc.label, in_edge=edge, slew=s, load=c, delay=m.delay, transition=m.transition,
+                           model_delay=float(p["delay"][0, 0]), model_transition=float(p["transition"][0, 0]))
+                rows.append(row)
+                print(f"  {arc.label:32s} in {edge:4s} ({s * 1e9:8.0f} ns, {c * 1e15:6.0f} fF) delay "
+                      f"{m.delay * 1e9:9.1f} ns {row['model_delay'] / m.delay - 1:+7.2%}  transition "
+                      f"{m.transition * 1e9:9.1f} ns {row['model_transition'] / m.transition - 1:+7.2%}", flush=True)
+    print(f"  ngspice: {cost.transients} transients, {cost.cpu_seconds:.1f} CPU s")
+    return rows
+
+
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--fit", type=Path, required=True)
@@ -71,6 +109,8 @@ def main() -> None:
     ap.add_argument("--write-record", type=Path)
     ap.add_argument("--cells")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--direct", nargs="*", default=[])
+    ap.add_argument("--work", type=Path, default=Path("build/node_model_direct"))
     args = ap.parse_args()
     model, _ = load_model(PARAMS, NETLIST)
     fit_lib = read_library(args.fit)
@@ -99,8 +139,13 @@ def main() -> None:
         for r in rows:
             print(f"  {r['cell']:16s} {r['pin']:22s} {r['table']:16s} median {r['median']:6.2%} worst "
                   f"{r['worst']:8.2%} within {r['within']:3d}/{r['points']}")
+    runs = {}
+    for item in args.direct:
+        vdd, factor = (float(x) for x in item.split(":"))
+        print(f"\ndirect ngspice runs at {vdd:g} V (input transitions x {factor:g})")
+        runs[item] = direct(nodes, fit_lib, vdd, factor, th, args.work)
     if args.out:
-        args.out.write_text(json.dumps(dict(record=record, checks=out), indent=1) + "\n")
+        args.out.write_text(json.dumps(dict(record=record, checks=out, direct=runs), indent=1) + "\n")
 
 
 if __name__ == "__main__":

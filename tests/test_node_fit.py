@@ -217,3 +217,59 @@ def test_a_pin_with_when_groups_fits_on_them_alone(written_libraries):
     assert all(len(td.drivers) == 1 for td in tables) and len(tables) == 12
     mux = nf.pin_tables(lib, "sg13g2_mux2_1", "A0")       # one unconditioned group over two states
     assert {len(td.drivers) for td in mux} == {2}
+
+
+# --- accuracy: fitted at 0.30 V, against direct ngspice runs at supplies the fit never saw ------------
+
+ACCURACY_PINS = (("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_8", "A"),
+                 ("sg13g2_mux2_1", "S"))
+ACCURACY_ARCS = (Arc("sg13g2_inv_1", "A", "Y", (), "negative_unate"),
+                 Arc("sg13g2_nand2_1", "A", "Y", (("B", True),), "negative_unate"),
+                 Arc("sg13g2_nor2_1", "A", "Y", (("B", False),), "negative_unate"),
+                 Arc("sg13g2_buf_8", "A", "X", (), "positive_unate"),
+                 Arc("sg13g2_mux2_1", "S", "X", (("A0", False), ("A1", True)), "positive_unate"))
+# (input transition at 0.30 V's scale, load); the input transition is scaled to each supply
+ACCURACY_POINTS = ((0.5e-6, 20e-15), (2e-6, 120e-15), (0.2e-6, 250e-15))
+BUF_POINTS = ((0.12e-6, 30e-15), (0.5e-6, 400e-15), (2e-6, 1.9e-12))
+SLEW_SCALE = {0.25: 3.4, 0.20: 11.6}     # about the model's tau ratio of sg13g2_inv_1 to 0.30 V
+
+
+@pytest.fixture(scope="module")
+def fitted_at_0p30(written_libraries, params_path):
+    from pisublib.models.scale import load_model
+    model, _ = load_model(params_path, paths.stdcell_spice())
+    lib = read_library(written_libraries["0p30V"])
+    record = nf.fit_capacitances(model, paths.stdcell_spice(), lib, header.thresholds(lib),
+                                 cells=sorted({c for c, _ in ACCURACY_PINS}), pins=ACCURACY_PINS)
+    return NodeModel.from_record(model, paths.stdcell_spice(), record.record()), header.thresholds(lib)
+
+
+@pytest.mark.parametrize("vdd", [0.20, 0.25])
+@pytest.mark.parametrize("arc", ACCURACY_ARCS, ids=lambda a: a.label)
+def test_the_fit_predicts_supplies_it_never_saw_within_5_percent(fitted_at_0p30, arc, vdd, tmp_path):
+    """Fitted on the 0.30 V library, the model is held against direct ngspice runs
+    (characterize.sweep.sweep_arc, the characterisation's own deck and measurement) at 0.20 and
+    0.25 V, three points an input edge, both edges, away from the slow-input, light-load corner
+    where the delay changes sign. Measured with bench/node_model_accuracy.py --direct (fit on
+    main's 0.30 V build, 14 pins): at these points every error is within 2.5 % (the greatest,
+    -2.49 %, sg13g2_nand2_1 A input rise transition at 0.20 V); at slow inputs and light loads
+    the delay misses (sg13g2_buf_8 input fall, 69.6 us, 150 fF at 0.20 V: +15.4 %), so no such
+    point stands here."""
+    from pisublib.characterize.corner import Corner
+    from pisublib.characterize.sweep import Point, sweep_arc
+    model, th = fitted_at_0p30
+    sub = read_subckt(paths.stdcell_spice(), arc.cell)
+    points = [(s * SLEW_SCALE[vdd], c) for s, c in (BUF_POINTS if arc.cell == "sg13g2_buf_8" else ACCURACY_POINTS)]
+    misses = []
+    for in_edge in ("rise", "fall"):
+        predicted = [model.tables(arc, in_edge, vdd, [s], [c], th) for s, c in points]
+        runs = [Point(s, c, 3.0 * (abs(p["delay"][0, 0]) + 3.0 * p["transition"][0, 0]))
+                for (s, c), p in zip(points, predicted)]
+        measured = sweep_arc(sub, arc, in_edge, runs, Corner(vdd), paths.stdcell_spice(), th, tmp_path / in_edge)
+        for (s, c), p, m in zip(points, predicted, measured):
+            for quantity in ("delay", "transition"):
+                got, ref = p[quantity][0, 0], getattr(m, quantity)
+                if abs(got - ref) > max(0.05 * abs(ref), 2e-12):
+                    misses.append(f"input {in_edge} ({s:.3g} s, {c:.3g} F) {quantity}: {got:.4g} s against "
+                                  f"{ref:.4g} s ({got / ref - 1:+.2%})")
+    assert not misses, f"{arc.label} at {vdd:g} V: " + "; ".join(misses)

@@ -243,9 +243,10 @@ def _table_entry(td: TableData) -> dict:
                 left_out=[[int(i), int(j)] for i, j in left])
 
 
-def fit_capacitances(model, netlist, library, th: Thresholds, cells=None) -> FitRecord:
-    """Every (cell, pin) of the library (or of the cells named), fitted on its tables; model: a
-    scale Model, DeviceSets or NodeModel; library: a path or a Library."""
+def fit_capacitances(model, netlist, library, th: Thresholds, cells=None, pins=None) -> FitRecord:
+    """Every (cell, pin) of the library (or of the cells named; pins: only these (cell, pin)
+    pairs), fitted on its tables; model: a scale Model, DeviceSets or NodeModel; library: a path
+    or a Library."""
     lib = library if isinstance(library, Library) else _read(Path(library))
     if lib.nom_voltage is None:
         raise FitError(f"{lib.source}: no nom_voltage")
@@ -256,7 +257,10 @@ def fit_capacitances(model, netlist, library, th: Thresholds, cells=None) -> Fit
         if cell not in lib.cells:
             raise FitError(f"{lib.source}: no cell {cell}; it holds {sorted(lib.cells)}")
         for pin in [p.name for p in lib.cells[cell].pins.values() if p.direction == "input"]:
-            fits.append(fit_pin(nodes, lib, cell, pin, th))
+            if pins is None or (cell, pin) in pins:
+                fits.append(fit_pin(nodes, lib, cell, pin, th))
+    if not fits:
+        raise FitError(f"{lib.source}: no pin to fit among cells {names} and pins {pins}")
     return FitRecord(str(lib.source), float(lib.nom_voltage), fits)
 
 
