@@ -109,10 +109,10 @@ def test_device_currents_are_eq_2_with_source_and_drain_exchanged_on_a_reverse_v
     base = dict(VDD=VDD, VSS=0.0, A=0.2, B=VDD)
     i, _ = nc.device_currents(c, _voltages(c, {**base, "Y": 0.15, "net1": 0.03}))
     k = {t.name: n for n, t in enumerate(c.transistors)}
-    assert i[0, k["XN0"]] == pytest.approx(NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12)
-    assert i[0, k["XP0"]] == pytest.approx(-PMOS_SET.current(VDD - 0.2, VDD - 0.15, 0.0), rel=1e-12)
+    assert i[k["XN0"], 0] == pytest.approx(NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12)
+    assert i[k["XP0"], 0] == pytest.approx(-PMOS_SET.current(VDD - 0.2, VDD - 0.15, 0.0), rel=1e-12)
     rev, _ = nc.device_currents(c, _voltages(c, {**base, "Y": 0.03, "net1": 0.15}))
-    assert rev[0, k["XN0"]] == pytest.approx(-NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12)
+    assert rev[k["XN0"], 0] == pytest.approx(-NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12)
 
 
 @pytest.mark.parametrize("y, net1", [(0.15, 0.03), (0.03, 0.15), (0.30, -0.02)])
@@ -124,9 +124,9 @@ def test_device_derivatives_match_differences(y, net1):
         for t, cols in enumerate(c.terminals):
             dv = np.zeros_like(v)
             dv[0, cols[term]] = 1e-7
-            numeric = (nc.device_currents(c, v + dv)[0] - nc.device_currents(c, v - dv)[0])[0] / 2e-7
+            numeric = (nc.device_currents(c, v + dv)[0] - nc.device_currents(c, v - dv)[0])[:, 0] / 2e-7
             # a terminal shared by two ends of one device (source = bulk) sums both derivatives
-            expected = sum(g[0, t, k] for k in range(4) if cols[k] == cols[term])
+            expected = sum(g[t, k, 0] for k in range(4) if cols[k] == cols[term])
             assert expected == pytest.approx(numeric[t], rel=1e-5, abs=1e-12)
 
 

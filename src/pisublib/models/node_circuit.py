@@ -67,6 +67,15 @@ class Circuit:
         return {n: i for i, n in enumerate(names)}
 
     @property
+    def constants(self) -> dict[str, np.ndarray]:
+        """Per-device factors of the exponent's argument, (T,) each: I = exp(a_g Vg + a_b Vb +
+        a_lo V_lower + a_ds Vds + a_0) (1 - exp(-Vds / Vt)) in the magnitudes' frame."""
+        i0, mvt, vth0, eta, gamma = (np.ascontiguousarray(col) for col in self.params.T)
+        out = dict(pol=self.polarity, a_g=1.0 / mvt, a_b=gamma / mvt, a_lo=-(1.0 + gamma) / mvt, a_ds=eta / mvt,
+                   a_0=np.log(i0) - vth0 / mvt, a_lo_all=-(1.0 + gamma + eta) / mvt, gamma=gamma)
+        return {name: value[:, None] for name, value in out.items()}
+
+    @property
     def width(self) -> int:
         return len(self.nodes) + len(self.inputs) + 2
 
@@ -137,28 +146,29 @@ def node_matrices(c: Circuit, coeff: np.ndarray, pin: str) -> tuple[np.ndarray, 
 # --- the channel currents --------------------------------------------------------------------------
 
 def device_currents(c: Circuit, v: np.ndarray, gradients: bool = True):
-    """Drain-to-source currents (P, T) at column voltages v (P, N) and, when asked, their
-    derivatives (P, T, 4) by the drain, gate, source and bulk voltages (the form: the module's
-    docstring)."""
-    x = v[:, c.terminals] * c.polarity[None, :, None]         # (P, T, 4) magnitudes' frame
-    xd, xg, xs, xb = x[..., 0], x[..., 1], x[..., 2], x[..., 3]
-    i0, mvt, vth0, eta, gamma = c.params.T
+    """Drain-to-source currents (T, P) at column voltages v (P, N) and, when asked, their
+    derivatives (T, 4, P) by the drain, gate, source and bulk voltages (the form: the module's
+    docstring). Device-major, so every array is contiguous."""
+    k = c.constants
+    vt = np.ascontiguousarray(v.T)
+    xd, xg, xs, xb = (vt[c.terminals[:, j]] * k["pol"] for j in range(4))    # magnitudes' frame
     hi, lo = np.maximum(xd, xs), np.minimum(xd, xs)
     vds = hi - lo
-    arg = np.minimum((xg + gamma * xb - (1.0 + gamma) * lo + eta * vds - vth0) / mvt, EXPONENT_LIMIT)
-    base = i0 * np.exp(arg)
-    tail = np.exp(-vds / c.vt)
-    current = base * (1.0 - tail)
-    forward = xd >= xs
-    sign = np.where(forward, c.polarity, -c.polarity)
+    arg = xg * k["a_g"] + xb * k["a_b"] + lo * k["a_lo"] + vds * k["a_ds"] + k["a_0"]
+    base = np.exp(np.minimum(arg, EXPONENT_LIMIT))         # I0 folded into a_0
+    tail = np.exp(vds * (-1.0 / c.vt))
+    current = base - base * tail
+    flip = (xd >= xs) * 2.0 - 1.0                          # +1: the drain is the upper end
     if not gradients:
-        return sign * current, None
-    d_hi = current * eta / mvt + base * tail / c.vt
-    d_lo = -current * (1.0 + gamma + eta) / mvt - base * tail / c.vt
-    d_g = current / mvt
-    grads = np.stack([np.where(forward, d_hi, -d_lo), d_g, np.where(forward, d_lo, -d_hi), d_g * gamma], axis=-1)
-    grads[..., 1:4:2] *= np.where(forward, 1.0, -1.0)[..., None]
-    return sign * current, grads
+        return current * flip * k["pol"], None
+    drain_term = base * tail * (1.0 / c.vt)
+    d_hi = current * k["a_ds"] + drain_term                # by the upper end
+    d_lo = current * k["a_lo_all"] - drain_term            # by the lower end
+    d_g = current * k["a_g"]
+    up = flip > 0
+    grads = np.stack([np.where(up, d_hi, -d_lo), flip * d_g, np.where(up, d_lo, -d_hi), flip * d_g * k["gamma"]],
+                     axis=1)
+    return current * flip * k["pol"], grads
 
 
 @dataclass(frozen=True)
@@ -183,13 +193,14 @@ class Scatter:
         return cls(into, sparse.csr_matrix(jac.reshape(n * width, t * 4)))
 
 
-def node_currents(c: Circuit, scatter: Scatter, v: np.ndarray, jacobian: bool = True):
+def node_currents(c: Circuit, scatter: "Scatter", v: np.ndarray, jacobian: bool = True):
     """Currents into the free nodes (P, n) and, when asked, their Jacobian by every column (P, n, N)."""
     i, g = device_currents(c, v, jacobian)
-    into = i @ scatter.into
+    into = (scatter.into.T @ i).T
     if not jacobian:
         return into, None
-    return into, (scatter.jac @ g.reshape(len(v), -1).T).T.reshape(len(v), len(c.nodes), c.width)
+    p = v.shape[0]
+    return into, (scatter.jac @ g.reshape(-1, p)).T.reshape(p, len(c.nodes), c.width)
 
 
 

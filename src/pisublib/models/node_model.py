@@ -66,11 +66,11 @@ WEIGHTS = (2.0, 0.0, 1.0, 1.0)
 NEW_F = (True, False, True, True)
 ORDER = 3                  # the error estimate's order in h
 MAX_ATTEMPTS = 20000       # step attempts a point may take (accepted and rejected)
-TOLERANCE = 1e-4           # of VDD: the local error each step may make on any node
+TOLERANCE = 2e-4           # of VDD: the local error each step may make on any node
 OUTPUT_MOVE = 1.0 / 10.0   # of VDD: the largest move of the output in one step
-STEP_SAFETY = 0.9          # the next step: this times the step the error estimate allows
-STEP_GROWTH = 4.0          # at most this many times the last
-FIRST_STEP = 1e-3          # of the input ramp's full time
+STEP_SAFETY = 0.85         # the next step: this times the step the error estimate allows
+STEP_GROWTH = 3.0          # at most this many times the last
+FIRST_STEP = 3e-2          # of the input ramp's full time
 HERMITE_BISECTIONS = 40   # halvings of a step to place a crossing on its cubic
 EDGES = ("rise", "fall")
 
