@@ -67,7 +67,7 @@ def test_the_fit_recovers_coefficients_it_did_not_start_from():
     fit = nf.fit_tables(buf_model(), "sg13g2_buf_8", "A", made_tables(TRUE), VDD, TH)
     assert fit.fitted == Coefficients.NAMES
     for name in Coefficients.NAMES:
-        assert getattr(fit.coefficients, name) == pytest.approx(getattr(TRUE, name), rel=0.02), name
+        assert getattr(fit.coefficients, name) == pytest.approx(getattr(TRUE, name), rel=0.02, abs=0.0), name
     assert fit.worst < 2e-3 and fit.points == 36
 
 

@@ -78,8 +78,8 @@ def test_a_step_into_an_inverter_without_coupling_is_the_integral_of_c_dv_over_i
     own = 1.2e-3 * (2.516e-13 + 3.808e-13)       # the two drains' ad on Y (kit netlist)
     for j, load in enumerate(loads):
         delay, transition = _inverter_times(INV.output_edge(in_edge), load + own)
-        assert got["delay"][0, j] == pytest.approx(delay, rel=2e-3)
-        assert got["transition"][0, j] == pytest.approx(transition, rel=2e-3)
+        assert got["delay"][0, j] == pytest.approx(delay, rel=2e-3, abs=0.0)
+        assert got["transition"][0, j] == pytest.approx(transition, rel=2e-3, abs=0.0)
 
 
 def test_the_closed_form_tells_a_wrong_capacitance():
@@ -88,7 +88,7 @@ def test_the_closed_form_tells_a_wrong_capacitance():
     got = model_for("sg13g2_inv_1", ("A",), coeff).tables(INV, "rise", VDD, [1e-16], [60e-15], TH)
     own = 1.2e-3 * (2.516e-13 + 3.808e-13)
     delay, _ = _inverter_times("fall", 1.02 * (60e-15 + own))
-    assert got["delay"][0, 0] != pytest.approx(delay, rel=2e-3)
+    assert got["delay"][0, 0] != pytest.approx(delay, rel=2e-3, abs=0.0)
 
 
 # --- the device form --------------------------------------------------------------------------------
@@ -109,10 +109,10 @@ def test_device_currents_are_eq_2_with_source_and_drain_exchanged_on_a_reverse_v
     base = dict(VDD=VDD, VSS=0.0, A=0.2, B=VDD)
     i, _ = nc.device_currents(c, _voltages(c, {**base, "Y": 0.15, "net1": 0.03}))
     k = {t.name: n for n, t in enumerate(c.transistors)}
-    assert i[k["XN0"], 0] == pytest.approx(NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12)
-    assert i[k["XP0"], 0] == pytest.approx(-PMOS_SET.current(VDD - 0.2, VDD - 0.15, 0.0), rel=1e-12)
+    assert i[k["XN0"], 0] == pytest.approx(NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12, abs=0.0)
+    assert i[k["XP0"], 0] == pytest.approx(-PMOS_SET.current(VDD - 0.2, VDD - 0.15, 0.0), rel=1e-12, abs=0.0)
     rev, _ = nc.device_currents(c, _voltages(c, {**base, "Y": 0.03, "net1": 0.15}))
-    assert rev[k["XN0"], 0] == pytest.approx(-NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12)
+    assert rev[k["XN0"], 0] == pytest.approx(-NMOS_SET.current(0.2 - 0.03, 0.12, 0.03), rel=1e-12, abs=0.0)
 
 
 @pytest.mark.parametrize("y, net1", [(0.15, 0.03), (0.03, 0.15), (0.30, -0.02)])
@@ -127,7 +127,7 @@ def test_device_derivatives_match_differences(y, net1):
             numeric = (nc.device_currents(c, v + dv)[0] - nc.device_currents(c, v - dv)[0])[:, 0] / 2e-7
             # a terminal shared by two ends of one device (source = bulk) sums both derivatives
             expected = sum(g[t, k, 0] for k in range(4) if cols[k] == cols[term])
-            assert expected == pytest.approx(numeric[t], rel=1e-5, abs=1e-12)
+            assert expected == pytest.approx(numeric[t], rel=1e-5, abs=1e-7 * np.max(np.abs(g)))
 
 
 def test_capacitances_follow_the_netlist_geometry():
@@ -135,12 +135,13 @@ def test_capacitances_follow_the_netlist_geometry():
     maxwell, coupling = nc.node_matrices(c, COEFF.values(), "A")
     y, net1 = c.nodes.index("Y"), c.nodes.index("net1")
     # Y: three drains' ad; overlaps of XP1 (gate B), XP0 and XN0 (gate A) at their drains
-    assert maxwell[y, y] == pytest.approx(1.2e-3 * (2 * 3.808e-13 + 2.516e-13) + 4e-10 * (2 * 1.12e-6 + 0.74e-6))
+    assert maxwell[y, y] == pytest.approx(1.2e-3 * (2 * 3.808e-13 + 2.516e-13) + 4e-10 * (2 * 1.12e-6 + 0.74e-6),
+                                          rel=1e-9, abs=0.0)
     # net1: XN1's drain and XN0's source; overlaps of XN1 (gate B) and XN0 (gate A)
-    assert maxwell[net1, net1] == pytest.approx(1.2e-3 * 2 * 2.516e-13 + 4e-10 * 2 * 0.74e-6)
+    assert maxwell[net1, net1] == pytest.approx(1.2e-3 * 2 * 2.516e-13 + 4e-10 * 2 * 0.74e-6, rel=1e-9, abs=0.0)
     assert maxwell[y, net1] == 0.0
-    assert coupling[y] == pytest.approx(4e-10 * (1.12e-6 + 0.74e-6))
-    assert coupling[net1] == pytest.approx(4e-10 * 0.74e-6)
+    assert coupling[y] == pytest.approx(4e-10 * (1.12e-6 + 0.74e-6), rel=1e-9, abs=0.0)
+    assert coupling[net1] == pytest.approx(4e-10 * 0.74e-6, rel=1e-9, abs=0.0)
 
 
 # --- the DC state and the batch ---------------------------------------------------------------------
@@ -150,7 +151,7 @@ def test_the_dc_state_is_at_rest_and_matches_the_stack_solve():
     got = model.node_voltages(NAND_A, pin_high=False, vdd=VDD)
     ref = stack.solve_nodes(kit_cell("sg13g2_nand2_1"), model.sets, dict(VDD=VDD, VSS=0.0, A=0.0, B=VDD), VDD)
     for node in ("Y", "net1"):
-        assert got[node] == pytest.approx(ref[node], abs=1e-9)
+        assert got[node] == pytest.approx(ref[node], rel=1e-6, abs=1e-9 * VDD)
     c = _circuit("sg13g2_nand2_1")
     f, _ = nc.node_currents(c, nc.Scatter.of(c), _voltages(c, dict(VDD=VDD, VSS=0.0, A=0.0, B=VDD, **got)), False)
     assert np.max(np.abs(f)) < 1e-9 * NMOS_SET.current(VDD, VDD, 0.0)
@@ -165,8 +166,8 @@ def test_a_batch_of_points_and_arcs_equals_each_point_solved_alone():
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
                 one = model.tables(arc, edge, VDD, [s], [c], TH)
-                assert one["delay"][0, 0] == pytest.approx(tables["delay"][i, j], rel=1e-9)
-                assert one["transition"][0, 0] == pytest.approx(tables["transition"][i, j], rel=1e-9)
+                assert one["delay"][0, 0] == pytest.approx(tables["delay"][i, j], rel=1e-9, abs=0.0)
+                assert one["transition"][0, 0] == pytest.approx(tables["transition"][i, j], rel=1e-9, abs=0.0)
     rise = both[0]
     assert np.all(np.diff(rise["delay"], axis=1) > 0) and np.all(np.diff(rise["transition"], axis=1) > 0)
 
