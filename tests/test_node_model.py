@@ -217,8 +217,12 @@ def test_a_level_keeps_its_first_crossing(rising):
 
 
 def test_a_crossing_sits_on_the_hermite_cubic():
-    """p(s) = s^3 on [0, 1] (values 0 and 1, slopes 0 and 3) crosses 0.125 at s = 0.5 (a line
-    through the ends would say 0.125)."""
-    s = nm.cubic_root(np.array([0.0]), np.array([0.0]), np.array([1.0]), np.array([3.0]),
-                      np.array([0.125]), np.array([1.0]))
-    assert s[0] == pytest.approx(0.5, abs=1e-9)
+    """p(s) = s^3 on [0, 1] (values 0 and 1, slopes 0 and 3) crosses 0.125 at s = 0.5 and 0.027
+    at s = 0.3 (a line through the ends would say 0.125 and 0.027); falling, 1 - s^3 the same."""
+    for level, at in ((0.125, 0.5), (0.027, 0.3)):
+        s = nm.cubic_root(np.array([0.0]), np.array([0.0]), np.array([1.0]), np.array([3.0]),
+                          np.array([level]), np.array([1.0]))
+        assert s[0] == pytest.approx(at, abs=1e-9)
+        s = nm.cubic_root(np.array([1.0]), np.array([0.0]), np.array([0.0]), np.array([-3.0]),
+                          np.array([1.0 - level]), np.array([-1.0]))
+        assert s[0] == pytest.approx(at, abs=1e-9)

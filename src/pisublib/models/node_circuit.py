@@ -5,6 +5,7 @@ state. The current form and the biases it meets: models.node_model's docstring.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import cached_property
 
 import numpy as np
 from scipy import sparse
@@ -66,14 +67,17 @@ class Circuit:
         names = self.nodes + self.inputs + ("VDD", "VSS")
         return {n: i for i, n in enumerate(names)}
 
-    @property
+    @cached_property
     def constants(self) -> dict[str, np.ndarray]:
         """Per-device factors of the exponent's argument, (T,) each: I = exp(a_g Vg + a_b Vb +
         a_lo V_lower + a_ds Vds + a_0) (1 - exp(-Vds / Vt)) in the magnitudes' frame."""
         i0, mvt, vth0, eta, gamma = (np.ascontiguousarray(col) for col in self.params.T)
         out = dict(pol=self.polarity, a_g=1.0 / mvt, a_b=gamma / mvt, a_lo=-(1.0 + gamma) / mvt, a_ds=eta / mvt,
                    a_0=np.log(i0) - vth0 / mvt, a_lo_all=-(1.0 + gamma + eta) / mvt, gamma=gamma)
-        return {name: value[:, None] for name, value in out.items()}
+        out = {name: value[:, None] for name, value in out.items()}
+        out["rows"] = self.terminals.T.ravel()                       # drain, gate, source, bulk columns
+        out["pol4"] = np.tile(self.polarity, 4)[:, None]
+        return out
 
     @property
     def width(self) -> int:
@@ -151,7 +155,7 @@ def device_currents(c: Circuit, v: np.ndarray, gradients: bool = True):
     docstring). Device-major, so every array is contiguous."""
     k = c.constants
     vt = np.ascontiguousarray(v.T)
-    xd, xg, xs, xb = (vt[c.terminals[:, j]] * k["pol"] for j in range(4))    # magnitudes' frame
+    xd, xg, xs, xb = np.split(vt[k["rows"]] * k["pol4"], 4)    # the magnitudes' frame
     hi, lo = np.maximum(xd, xs), np.minimum(xd, xs)
     vds = hi - lo
     arg = xg * k["a_g"] + xb * k["a_b"] + lo * k["a_lo"] + vds * k["a_ds"] + k["a_0"]

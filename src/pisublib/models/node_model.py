@@ -71,7 +71,8 @@ OUTPUT_MOVE = 1.0 / 10.0   # of VDD: the largest move of the output in one step
 STEP_SAFETY = 0.85         # the next step: this times the step the error estimate allows
 STEP_GROWTH = 3.0          # at most this many times the last
 FIRST_STEP = 3e-2          # of the input ramp's full time
-HERMITE_BISECTIONS = 40   # halvings of a step to place a crossing on its cubic
+HERMITE_BISECTIONS = 6     # halvings of a step to bracket a crossing on its cubic,
+HERMITE_NEWTON = 3         # then Newton steps inside the bracket
 EDGES = ("rise", "fall")
 
 
@@ -205,40 +206,43 @@ def _system(b: Batch, scatter: Scatter, rows, y, u, jacobian: bool = True):
 
 
 def _rosenbrock(b: Batch, scatter: Scatter, s: _State):
-    """One Rodas3 step of every active row: the new time, free nodes and pin, the step taken, and
-    the ratio of its error to what is allowed (at most 1: accepted)."""
-    rows, n, m = s.rows, len(b.circuit.nodes), len(s.rows)
+    """One Rodas3 step of every active row: the new time, free nodes and pin, the step taken, the
+    ratio of its error to what is allowed (at most 1: accepted), the node currents at the step's
+    start and the pin's slope. The pin's row of the system, K_u / (h GAMMA) = slope + sum_j C_ij
+    K_j,u / h, is solved in closed form; the nodes' rows by one inverse (n, n) a row."""
+    rows = s.rows
     ramping = s.t < b.ramp[rows]
     h = np.where(ramping, np.minimum(s.h, b.ramp[rows] - s.t), s.h)
     slope = np.where(ramping, (b.u1[rows] - b.u0[rows]) / b.ramp[rows], 0.0)
-    z = np.column_stack([s.y, s.u])
     f, jyy, jyu = _system(b, scatter, rows, s.y, s.u)
     first = f
-    mass = np.zeros((m, n + 1, n + 1))
-    mass[:, :n, :n] = b.maxwell[rows]
-    mass[:, :n, n] = -b.coupling[rows]
-    mass[:, n, n] = 1.0
-    lhs = mass / (GAMMA * h)[:, None, None]
-    lhs[:, :n, :n] -= jyy
-    lhs[:, :n, n] -= jyu
-    inv = np.linalg.inv(lhs)
-    ks: list[np.ndarray] = []
+    cap, pin = b.maxwell[rows], b.coupling[rows]
+    hg = (GAMMA * h)[:, None]
+    inv = np.linalg.inv(cap / hg[:, :, None] - jyy)
+    drive = pin / hg + jyu                          # the pin's column of the nodes' rows, moved right
+    ky: list[np.ndarray] = []
+    ku: list[np.ndarray] = []
     for i in range(STAGES):
         if i and NEW_F[i]:
-            stage = z + sum(A[i][j] * ks[j] for j in range(i) if A[i][j])
-            f, _, _ = _system(b, scatter, rows, stage[:, :n], stage[:, n], jacobian=False)
-        rhs = np.column_stack([f, slope])
+            y = s.y + sum(A[i][j] * ky[j] for j in range(i) if A[i][j])
+            u = s.u + sum(A[i][j] * ku[j] for j in range(i) if A[i][j])
+            f, _, _ = _system(b, scatter, rows, y, u, jacobian=False)
+        rhs, rhs_u = f, slope
         if i:
-            rhs = rhs + np.einsum("pij,pj->pi", mass, sum(C[i][j] * ks[j] for j in range(i))) / h[:, None]
-        ks.append(np.einsum("pij,pj->pi", inv, rhs))
-    new = z + sum(w * k for w, k in zip(WEIGHTS, ks) if w)
-    err = np.max(np.abs(ks[-1][:, :n]), axis=1) / (TOLERANCE * b.vdd)
-    move = np.abs(new[:, 0] - s.y[:, 0]) / (OUTPUT_MOVE * b.vdd)
+            cy = sum(C[i][j] * ky[j] for j in range(i))
+            cu = sum(C[i][j] * ku[j] for j in range(i))
+            rhs = f + (np.einsum("pij,pj->pi", cap, cy) - pin * cu[:, None]) / h[:, None]
+            rhs_u = slope + cu / h
+        ku.append(hg[:, 0] * rhs_u)
+        ky.append(np.einsum("pij,pj->pi", inv, rhs + drive * ku[-1][:, None]))
+    y = s.y + sum(w * k for w, k in zip(WEIGHTS, ky) if w)
+    u = s.u + sum(w * k for w, k in zip(WEIGHTS, ku) if w)
+    err = np.max(np.abs(ky[-1]), axis=1) / (TOLERANCE * b.vdd)
+    move = np.abs(y[:, 0] - s.y[:, 0]) / (OUTPUT_MOVE * b.vdd)
     ratio = np.maximum(err, move ** ORDER)
-    ratio[~np.all(np.isfinite(new), axis=1)] = np.inf
+    ratio[~np.all(np.isfinite(y), axis=1)] = np.inf
     ends = ramping & (s.h >= b.ramp[rows] - s.t)      # the step ends on the ramp's last corner
-    return (np.where(ends, b.ramp[rows], s.t + h), new[:, :n], np.where(ends, b.u1[rows], new[:, n]), h, ratio,
-            first, slope)
+    return np.where(ends, b.ramp[rows], s.t + h), y, np.where(ends, b.u1[rows], u), h, ratio, first, slope
 
 
 def hermite_crossings(b: Batch, rows, ends: np.ndarray, found: np.ndarray) -> None:
@@ -260,16 +264,25 @@ def hermite_crossings(b: Batch, rows, ends: np.ndarray, found: np.ndarray) -> No
 
 def cubic_root(p0, m0, p1, m1, level, sign) -> np.ndarray:
     """The fraction s in [0, 1] at which the Hermite cubic crosses level (it lies on the level's
-    one side at 0 and on the other at 1), by bisection, HERMITE_BISECTIONS halvings."""
+    one side at 0 and on the other at 1): HERMITE_BISECTIONS halvings of the bracket, then
+    HERMITE_NEWTON Newton steps kept inside it."""
+    def cubic(x):
+        x2, x3 = x * x, x * x * x
+        value = (2 * x3 - 3 * x2 + 1) * p0 + (x3 - 2 * x2 + x) * m0 + (-2 * x3 + 3 * x2) * p1 + (x3 - x2) * m1
+        slope = (6 * x2 - 6 * x) * (p0 - p1) + (3 * x2 - 4 * x + 1) * m0 + (3 * x2 - 2 * x) * m1
+        return value - level, slope
+
     lo, hi = np.zeros_like(p0), np.ones_like(p0)
     for _ in range(HERMITE_BISECTIONS):
         mid = 0.5 * (lo + hi)
-        s2, s3 = mid * mid, mid * mid * mid
-        value = ((2 * s3 - 3 * s2 + 1) * p0 + (s3 - 2 * s2 + mid) * m0 + (-2 * s3 + 3 * s2) * p1
-                 + (s3 - s2) * m1)
-        below = sign * (value - level) < 0
+        below = sign * cubic(mid)[0] < 0
         lo, hi = np.where(below, mid, lo), np.where(below, hi, mid)
-    return 0.5 * (lo + hi)
+    x = 0.5 * (lo + hi)
+    for _ in range(HERMITE_NEWTON):
+        value, slope = cubic(x)
+        step = np.divide(value, slope, out=np.zeros_like(value), where=slope != 0)
+        x = np.clip(x - step, lo, hi)
+    return x
 
 
 def integrate(b: Batch) -> np.ndarray:
