@@ -87,7 +87,8 @@ def direct(nodes: NodeModel, lib, vdd: float, factor: float, th, work: Path) -> 
         grid = [(s * factor, c) for s, c in (DIRECT_BUF_POINTS if cell == "sg13g2_buf_8" else DIRECT_POINTS)]
         for edge in ("rise", "fall"):
             pred = [nodes.tables(arc, edge, vdd, [s], [c], th) for s, c in grid]
-            runs = [Point(s, c, 3.0 * (abs(p["delay"][0, 0]) + 3.0 * p["transition"][0, 0])) for (s, c), p in zip(grid, pred)]
+            runs = [Point(s, c, 3.0 * (abs(p["delay"][0, 0]) + 3.0 * p["transition"][0, 0]))
+                    for (s, c), p in zip(grid, pred)]
             meas = sweep_arc(read_subckt(NETLIST, cell), arc, edge, runs, Corner(vdd), NETLIST, th,
                              work / f"{vdd:g}" / f"{arc.tag}_{edge}", cost)
             for (s, c), p, m in zip(grid, pred, meas):

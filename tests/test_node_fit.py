@@ -133,6 +133,10 @@ def _record() -> dict:
     return nf.FitRecord("lib.lib", 0.3, [_pin_fit("sg13g2_buf_8", 0.01)]).record()
 
 
+def _coeffs(record: dict) -> dict:
+    return record["cells"]["sg13g2_buf_8"]["A"]["coefficients"]
+
+
 def test_the_record_round_trips_through_json():
     back = nf.coefficients_of_record(json.loads(json.dumps(_record())))
     assert back == {("sg13g2_buf_8", "A"): TRUE}
@@ -141,10 +145,10 @@ def test_the_record_round_trips_through_json():
 @pytest.mark.parametrize("garble, words", [
     (lambda r: r.update(format="other"), "not a pisublib-node-capacitances-1 record"),
     (lambda r: r.update(cells={}), "no cells"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].pop("gate"), "sg13g2_buf_8/A: coefficients must name"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].update(overlap=-1e-10), "sg13g2_buf_8/A: coefficients must be"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].update(overlap="x"), "sg13g2_buf_8/A: a coefficient is not"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].update(diffusion=float("nan")), "finite"),
+    (lambda r: _coeffs(r).pop("gate"), "sg13g2_buf_8/A: coefficients must name"),
+    (lambda r: _coeffs(r).update(overlap=-1e-10), "sg13g2_buf_8/A: coefficients must be"),
+    (lambda r: _coeffs(r).update(overlap="x"), "sg13g2_buf_8/A: a coefficient is not"),
+    (lambda r: _coeffs(r).update(diffusion=float("nan")), "finite"),
 ])
 def test_a_garbled_record_is_refused_naming_it(garble, words):
     record = _record()

@@ -1,9 +1,11 @@
 """The circuit of the node model (models.node_model): a cell's transistors as arrays, their
 channel currents with derivatives, the node capacitances from the fitted coefficients, and the DC
-state. The current form and the biases it meets: models.node_model's docstring.
+state, and a fit record's coefficients read back (the record: models.node_fit). The current form
+and the biases it meets: models.node_model's docstring.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from functools import cached_property
 
@@ -21,6 +23,13 @@ NEWTON_STEPS = 3           # after the DC solve, on this module's own equations
 
 class NodeModelError(ValueError):
     """A cell, arc, capacitance record or solve the node model cannot handle."""
+
+
+class FitError(NodeModelError):
+    """A library, cell or fit record the capacitance fit (models.node_fit) cannot use."""
+
+
+FORMAT = "pisublib-node-capacitances-1"      # the fit record's format (models.node_fit)
 
 
 @dataclass(frozen=True)
@@ -239,3 +248,31 @@ def dc_state(c: Circuit, sub: Subckt, sets: stack.DeviceSets, held: dict[str, fl
             break
         x[0, :n] += np.clip(step, -0.01 * vdd, 0.01 * vdd)
     return x[0, :n]
+
+
+# --- a fit record's coefficients read back ----------------------------------------------------
+
+def coefficients_of_record(record, where: str = "fit record") -> dict[tuple[str, str], Coefficients]:
+    """The coefficients of every (cell, pin) in a record; a record of another format, or a
+    coefficient missing or not a non-negative number, is refused naming it."""
+    if not isinstance(record, dict) or record.get("format") != FORMAT:
+        raise FitError(f"{where}: not a {FORMAT} record")
+    cells = record.get("cells")
+    if not isinstance(cells, dict) or not cells:
+        raise FitError(f"{where}: no cells")
+    out = {}
+    for cell, pins in cells.items():
+        if not isinstance(pins, dict) or not pins:
+            raise FitError(f"{where}: cell {cell} has no pins")
+        for pin, entry in pins.items():
+            values = entry.get("coefficients") if isinstance(entry, dict) else None
+            if not isinstance(values, dict) or set(values) != set(Coefficients.NAMES):
+                raise FitError(f"{where}: {cell}/{pin}: coefficients must name {', '.join(Coefficients.NAMES)}")
+            try:
+                nums = [float(values[k]) for k in Coefficients.NAMES]
+            except (TypeError, ValueError):
+                raise FitError(f"{where}: {cell}/{pin}: a coefficient is not a number: {values}") from None
+            if not all(math.isfinite(v) and v >= 0 for v in nums):
+                raise FitError(f"{where}: {cell}/{pin}: coefficients must be finite and non-negative: {values}")
+            out[(cell, pin)] = Coefficients(*nums)
+    return out

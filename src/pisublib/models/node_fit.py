@@ -17,7 +17,6 @@ and the points each table left out.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,18 +29,13 @@ from pisublib.liberty.library import Library, Table
 from pisublib.liberty.model import LibertyError
 from pisublib.liberty.reader import read_library
 
-from .node_circuit import Coefficients, NodeModelError, capacitance_parts
+from .node_circuit import FORMAT, Coefficients, FitError, capacitance_parts, coefficients_of_record
 from .node_model import NodeModel, Request, solve_requests
 
-FORMAT = "pisublib-node-capacitances-1"
 START = (1.0e-3, 3.0e-10, 5.0e-3)      # F/m^2, F/m, F/m^2: the fit's first guess
 FIT_STEPS = 60                         # least_squares' function evaluations, at most
 DIFF_STEP = 1e-2                       # its difference step, in the log of a coefficient
 QUANTITIES = {"delay": "cell_{}", "transition": "{}_transition"}
-
-
-class FitError(ValueError):
-    """A library, cell or fit record the capacitance fit cannot use."""
 
 
 @dataclass(frozen=True)
@@ -273,33 +267,7 @@ def _read(path: Path) -> Library:
         raise FitError(f"{path}: cannot read the library: {exc}") from None
 
 
-# --- the record read back ---------------------------------------------------------------------------
-
-def coefficients_of_record(record, where: str = "fit record") -> dict[tuple[str, str], Coefficients]:
-    """The coefficients of every (cell, pin) in a record; a record of another format, or a
-    coefficient missing or not a non-negative number, is refused naming it."""
-    if not isinstance(record, dict) or record.get("format") != FORMAT:
-        raise FitError(f"{where}: not a {FORMAT} record")
-    cells = record.get("cells")
-    if not isinstance(cells, dict) or not cells:
-        raise FitError(f"{where}: no cells")
-    out = {}
-    for cell, pins in cells.items():
-        if not isinstance(pins, dict) or not pins:
-            raise FitError(f"{where}: cell {cell} has no pins")
-        for pin, entry in pins.items():
-            values = entry.get("coefficients") if isinstance(entry, dict) else None
-            if not isinstance(values, dict) or set(values) != set(Coefficients.NAMES):
-                raise FitError(f"{where}: {cell}/{pin}: coefficients must name {', '.join(Coefficients.NAMES)}")
-            try:
-                nums = [float(values[k]) for k in Coefficients.NAMES]
-            except (TypeError, ValueError):
-                raise FitError(f"{where}: {cell}/{pin}: a coefficient is not a number: {values}") from None
-            if not all(math.isfinite(v) and v >= 0 for v in nums):
-                raise FitError(f"{where}: {cell}/{pin}: coefficients must be finite and non-negative: {values}")
-            out[(cell, pin)] = Coefficients(*nums)
-    return out
-
+# --- the record's files ------------------------------------------------------------------------------
 
 def read_record(path: Path) -> dict:
     """A fit record written as JSON; a missing or garbled file is refused naming it."""

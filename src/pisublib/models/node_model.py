@@ -28,20 +28,21 @@ clips the exponent's argument at EXPONENT_LIMIT (e^50, never reached by a bias w
 the rails; it exists for a diverging solve, which then fails its step count).
 
 The solve: every (input transition, load) point of a table, and several arcs of one cell, in one
-batch of numpy arrays. Each point starts from the DC state of its input's first level
-(models.stack.solve_nodes, then Newton steps on this module's own equations) and is integrated by
-the linearly implicit Rosenbrock method Rodas3 (four stages, order 3, L-stable: the small-C
-internal nodes beside a large load make the system stiff; one Jacobian and one batched inverse a
-step), the pin's voltage carried as
-one more state so the ramp's corners fall on step boundaries. Every point takes its own step,
-set by its own error estimate (the embedded second-order solution), and by a largest move of the
-output in one step; a threshold crossing is placed on the cubic through the two accepted points
-around it with their slopes (Hermite). A point ends once its output has crossed every threshold its delay and transition need.
-Limits are counts: a point not done after MAX_ATTEMPTS step attempts raises, naming the arc and
-the point. The crossings are measured as characterize.measure measures a sampled waveform:
-delay from the input's crossing of its threshold to the output's first crossing of its own,
-transition the time between the slew thresholds' first crossings (the second after the first)
-times slew_derate.
+batch of numpy arrays (device-major: every device's terminals gathered for all points at once).
+Each point starts from the DC state of its input's first level (models.stack.solve_nodes, then
+Newton steps on this module's own equations) and is integrated by the linearly implicit
+Rosenbrock method Rodas3 (four stages, order 3, L-stable: the small-C internal nodes beside a
+large load make the system stiff; one Jacobian and one batched inverse a step). The pin's
+voltage is one more state whose row is solved in closed form, and the ramp's corners fall on
+step boundaries. Every point takes its own step, set by its own error estimate (the embedded
+second-order solution, at most TOLERANCE of VDD on any node) and by a largest move of the output
+in one step; a threshold crossing is placed on the cubic through the two accepted points around
+it with their slopes (Hermite). A point ends once its output has crossed every threshold its
+delay and transition need. Limits are counts: a point not done after MAX_ATTEMPTS step attempts
+raises, naming the arc and the point. The crossings are measured as characterize.measure
+measures a sampled waveform: delay from the input's crossing of its threshold to the output's
+first crossing of its own, transition the time between the slew thresholds' first crossings (the
+second after the first) times slew_derate.
 """
 from __future__ import annotations
 
@@ -54,6 +55,8 @@ from pisublib.characterize.measure import Thresholds, ramp_full_time
 from pisublib.kit.netlist import Subckt
 
 from . import stack
+from .node_circuit import (Circuit, Coefficients, NodeModelError, Scatter, build_circuit, coefficients_of_record,
+                           dc_state, node_currents, node_matrices, output_row)
 
 # Rodas3 (Sandu et al., 1997: four stages, order 3, an embedded order-2 solution for the error,
 # stiffly accurate, L-stable) in the form (M / (h GAMMA) - J) K_i = F(z + sum_j A_ij K_j)
@@ -75,9 +78,6 @@ HERMITE_BISECTIONS = 6     # halvings of a step to bracket a crossing on its cub
 HERMITE_NEWTON = 3         # then Newton steps inside the bracket
 EDGES = ("rise", "fall")
 
-
-from .node_circuit import (Circuit, Coefficients, NodeModelError, Scatter, build_circuit, dc_state,
-                           node_currents, node_matrices, output_row)
 
 
 # --- the batch: one row a point ----------------------------------------------------------------------
@@ -359,7 +359,6 @@ class NodeModel:
 
     @classmethod
     def from_record(cls, model, netlist, record: dict, where: str = "fit record") -> "NodeModel":
-        from .node_fit import coefficients_of_record
         return cls(model, netlist, coefficients_of_record(record, where))
 
     def cell(self, cell: str, output: str) -> tuple[Subckt, Circuit]:
