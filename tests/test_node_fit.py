@@ -107,7 +107,23 @@ def test_a_group_over_two_states_predicts_their_greater_value_in_both_orders(ord
     got = nf.predict(model, [td], coeff.values(), VDD, TH)[0]
     each = [model.tables(a, "fall", VDD, slews, loads, TH)["delay"] for a in MUX_A0]
     assert not np.allclose(each[0], each[1], rtol=1e-3)
-    assert np.allclose(got, np.maximum(each[0], each[1]), rtol=1e-9)
+    assert np.allclose(got, np.maximum(each[0], each[1]), rtol=1e-9, atol=0.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_timing_groups_tables_are_the_greatest_of_its_states_in_both_orders(order):
+    from pisublib.characterize.arcs import TimingArc
+    sub = read_subckt(paths.stdcell_spice(), "sg13g2_mux2_1")
+    sets = {stack.device_of(t).key: (NMOS_SET if t.model == stack.NMOS else PMOS_SET) for t in sub.transistors}
+    model = NodeModel(stack.DeviceSets(sets, "mos_tt"), paths.stdcell_spice(),
+                      {("sg13g2_mux2_1", "A0"): Coefficients(1.2e-3, 4e-10, 3e-3)})
+    group = TimingArc("sg13g2_mux2_1", "A0", "X", "positive_unate", None, tuple(MUX_A0[k] for k in order))
+    slews, loads = [1e-7, 4e-6], [2e-15, 100e-15]
+    got = model.group_tables(group, "rise", VDD, slews, loads, TH)
+    each = [model.tables(a, "rise", VDD, slews, loads, TH) for a in MUX_A0]
+    for q in ("delay", "transition"):
+        assert not np.allclose(each[0][q], each[1][q], rtol=1e-3)
+        assert np.allclose(got[q], np.maximum(each[0][q], each[1][q]), rtol=1e-9, atol=0.0)
 
 
 def test_greatest_in_both_orders_and_never_of_nothing():

@@ -32,6 +32,10 @@ from pisublib.liberty.reader import read_library
 from .node_circuit import FORMAT, Coefficients, FitError, capacitance_parts, coefficients_of_record
 from .node_model import NodeModel, Request, solve_requests
 
+METHOD = ("per cell and input pin: scipy.optimize.least_squares on ln(model / library) of every used point of "
+          "the pin's delay and transition tables, the coefficients in log; used: every transition, a delay at a load "
+          "of at least the output's min_capacitance and above zero; a group over several states: the greatest of "
+          "its states; worst and median: |model / library - 1| over the used points")
 START = (1.0e-3, 3.0e-10, 5.0e-3)      # F/m^2, F/m, F/m^2: the fit's first guess
 FIT_STEPS = 60                         # least_squares' function evaluations, at most
 DIFF_STEP = 1e-2                       # its difference step, in the log of a coefficient
@@ -84,7 +88,7 @@ class FitRecord:
         cells: dict[str, dict] = {}
         for f in self.fits:
             cells.setdefault(f.cell, {})[f.pin] = f.as_dict()
-        return dict(format=FORMAT, library=self.library, supply=self.supply, units=dict(
+        return dict(format=FORMAT, library=self.library, supply=self.supply, method=METHOD, units=dict(
             diffusion="F/m^2 of ad and as", overlap="F/m of W, gate to drain and to source",
             gate="F/m^2 of W x L, a free node's gates to ground"), cells=cells)
 

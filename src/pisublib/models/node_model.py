@@ -394,6 +394,14 @@ class NodeModel:
         the input edge gives."""
         return self.tables_many([(arc, in_edge)], vdd, slews, loads, th)[0]
 
+    def group_tables(self, group, out_edge: str, vdd: float, slews, loads, th: Thresholds) -> dict[str, np.ndarray]:
+        """The tables of one Liberty timing group (characterize.arcs.TimingArc) for an output edge:
+        at each point the greatest delay and the greatest transition over its states, each state
+        driven by the input edge the group's sense gives (TimingArc.drivers)."""
+        drivers = group.drivers(out_edge)
+        solved = self.tables_many(drivers, vdd, slews, loads, th)
+        return {q: np.max([t[q] for t in solved], axis=0) for q in ("delay", "transition")}
+
     def node_voltages(self, arc: Arc, pin_high: bool, vdd: float) -> dict[str, float]:
         """The settled free nodes of a DC state: the pin at its level, the side inputs at the
         arc's levels."""
