@@ -157,6 +157,17 @@ def test_the_dc_state_is_at_rest_and_matches_the_stack_solve():
     assert np.max(np.abs(f)) < 1e-9 * NMOS_SET.current(VDD, VDD, 0.0)
 
 
+def test_a_stack_node_with_the_output_held_is_where_the_two_devices_carry_one_current():
+    """nand2 A and B high, Y held at VDD: net1 settles where XN0 (Y to net1) and XN1 (net1 to VSS)
+    carry one current (Eq. (10) of the reference paper, the two positions' currents equated)."""
+    model = model_for("sg13g2_nand2_1", ("A", "B"))
+    x = model.node_voltages(NAND_A, pin_high=True, vdd=VDD, output=VDD)["net1"]
+    upper = NMOS_SET.current(VDD - x, VDD - x, x)
+    lower = NMOS_SET.current(VDD, x, 0.0)
+    assert 0.0 < x < 0.2 * VDD
+    assert upper == pytest.approx(lower, rel=1e-6, abs=0.0)
+
+
 def test_a_batch_of_points_and_arcs_equals_each_point_solved_alone():
     model = model_for("sg13g2_nand2_1", ("A", "B"))
     slews, loads = [2e-7, 3e-6], [1.5e-15, 20e-15, 300e-15]

@@ -402,9 +402,13 @@ class NodeModel:
         solved = self.tables_many(drivers, vdd, slews, loads, th)
         return {q: np.max([t[q] for t in solved], axis=0) for q in ("delay", "transition")}
 
-    def node_voltages(self, arc: Arc, pin_high: bool, vdd: float) -> dict[str, float]:
+    def node_voltages(self, arc: Arc, pin_high: bool, vdd: float, output: float | None = None) -> dict[str, float]:
         """The settled free nodes of a DC state: the pin at its level, the side inputs at the
-        arc's levels."""
+        arc's levels; with output, the output held there (a stack node at the start of an edge:
+        the output still at its first rail, the inputs already at their last levels)."""
         sub, c = self.cell(arc.cell, arc.output)
         held = held_levels(c, arc, "fall" if pin_high else "rise", vdd)
-        return dict(zip(c.nodes, (float(v) for v in dc_state(c, sub, self.sets, held, vdd))))
+        if output is None:
+            return dict(zip(c.nodes, (float(v) for v in dc_state(c, sub, self.sets, held, vdd))))
+        v = stack.solve_nodes(sub, self.sets, {"VDD": vdd, "VSS": 0.0, arc.output: output, **held}, vdd)
+        return {n: float(v[n]) for n in c.nodes}
