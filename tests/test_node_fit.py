@@ -87,6 +87,7 @@ def test_the_fit_reports_the_worst_and_median_of_its_own_predictions(planted):
     kind, i, j = max(planted, key=planted.get)          # the 8 % point is the worst
     assert kind == "cell_fall" and fit.worst > 0.05
     assert int(np.argmax(errors)) == 2 * 9 + 3 * i + j      # tables: cell_rise, rise_transition, cell_fall, ...
+    assert fit.worst_at == dict(group="A", table="cell_fall", slew=SLEWS[i], load=LOADS[j])
 
 
 MUX_A0 = [Arc("sg13g2_mux2_1", "A0", "X", (("A1", False), ("S", False)), "positive_unate"),

@@ -63,11 +63,12 @@ class PinFit:
     median: float
     points: int
     tables: list[dict] = field(default_factory=list)
+    worst_at: dict = field(default_factory=dict)
 
     def as_dict(self) -> dict:
         return dict(coefficients={k: getattr(self.coefficients, k) for k in Coefficients.NAMES},
-                    fitted=list(self.fitted), worst=self.worst, median=self.median, points=self.points,
-                    tables=self.tables)
+                    fitted=list(self.fitted), worst=self.worst, worst_at=self.worst_at, median=self.median,
+                    points=self.points, tables=self.tables)
 
 
 @dataclass
@@ -222,7 +223,20 @@ def fit_tables(model: NodeModel, cell: str, pin: str, tables: list[TableData], v
     best = coeff(sol.x)
     errors = relative_errors(*_flat(predict(model, tables, best, vdd, th), tables))
     return PinFit(cell, pin, Coefficients.of(best, f"{cell}/{pin}"), tuple(names), greatest(errors),
-                  float(np.median(errors)), int(errors.size), [_table_entry(td) for td in tables])
+                  float(np.median(errors)), int(errors.size), [_table_entry(td) for td in tables],
+                  worst_at(tables, int(np.argmax(errors))))
+
+
+def worst_at(tables: list[TableData], k: int) -> dict:
+    """The table and point of the k-th used point (the order of _flat)."""
+    for td in tables:
+        where = np.argwhere(td.used)
+        if k < len(where):
+            i, j = where[k]
+            return dict(group=td.group, table=td.kind, slew=float(td.table.index_1[i]),
+                        load=float(td.table.index_2[j]))
+        k -= len(where)
+    raise FitError(f"point {k} lies past the tables' used points")
 
 
 def fit_pin(model: NodeModel, lib: Library, cell: str, pin: str, th: Thresholds) -> PinFit:
