@@ -67,7 +67,7 @@ def test_the_fit_recovers_coefficients_it_did_not_start_from():
     fit = nf.fit_tables(buf_model(), "sg13g2_buf_8", "A", made_tables(TRUE), VDD, TH)
     assert fit.fitted == Coefficients.NAMES
     for name in Coefficients.NAMES:
-        assert getattr(fit.coefficients, name) == pytest.approx(getattr(TRUE, name), rel=0.02), name
+        assert getattr(fit.coefficients, name) == pytest.approx(getattr(TRUE, name), rel=0.02, abs=0.0), name
     assert fit.worst < 2e-3 and fit.points == 36
 
 
@@ -87,6 +87,7 @@ def test_the_fit_reports_the_worst_and_median_of_its_own_predictions(planted):
     kind, i, j = max(planted, key=planted.get)          # the 8 % point is the worst
     assert kind == "cell_fall" and fit.worst > 0.05
     assert int(np.argmax(errors)) == 2 * 9 + 3 * i + j      # tables: cell_rise, rise_transition, cell_fall, ...
+    assert fit.worst_at == dict(group="A", table="cell_fall", slew=SLEWS[i], load=LOADS[j])
 
 
 MUX_A0 = [Arc("sg13g2_mux2_1", "A0", "X", (("A1", False), ("S", False)), "positive_unate"),
@@ -107,7 +108,23 @@ def test_a_group_over_two_states_predicts_their_greater_value_in_both_orders(ord
     got = nf.predict(model, [td], coeff.values(), VDD, TH)[0]
     each = [model.tables(a, "fall", VDD, slews, loads, TH)["delay"] for a in MUX_A0]
     assert not np.allclose(each[0], each[1], rtol=1e-3)
-    assert np.allclose(got, np.maximum(each[0], each[1]), rtol=1e-9)
+    assert np.allclose(got, np.maximum(each[0], each[1]), rtol=1e-9, atol=0.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_timing_groups_tables_are_the_greatest_of_its_states_in_both_orders(order):
+    from pisublib.characterize.arcs import TimingArc
+    sub = read_subckt(paths.stdcell_spice(), "sg13g2_mux2_1")
+    sets = {stack.device_of(t).key: (NMOS_SET if t.model == stack.NMOS else PMOS_SET) for t in sub.transistors}
+    model = NodeModel(stack.DeviceSets(sets, "mos_tt"), paths.stdcell_spice(),
+                      {("sg13g2_mux2_1", "A0"): Coefficients(1.2e-3, 4e-10, 3e-3)})
+    group = TimingArc("sg13g2_mux2_1", "A0", "X", "positive_unate", None, tuple(MUX_A0[k] for k in order))
+    slews, loads = [1e-7, 4e-6], [2e-15, 100e-15]
+    got = model.group_tables(group, "rise", VDD, slews, loads, TH)
+    each = [model.tables(a, "rise", VDD, slews, loads, TH) for a in MUX_A0]
+    for q in ("delay", "transition"):
+        assert not np.allclose(each[0][q], each[1][q], rtol=1e-3)
+        assert np.allclose(got[q], np.maximum(each[0][q], each[1][q]), rtol=1e-9, atol=0.0)
 
 
 def test_greatest_in_both_orders_and_never_of_nothing():
@@ -133,6 +150,10 @@ def _record() -> dict:
     return nf.FitRecord("lib.lib", 0.3, [_pin_fit("sg13g2_buf_8", 0.01)]).record()
 
 
+def _coeffs(record: dict) -> dict:
+    return record["cells"]["sg13g2_buf_8"]["A"]["coefficients"]
+
+
 def test_the_record_round_trips_through_json():
     back = nf.coefficients_of_record(json.loads(json.dumps(_record())))
     assert back == {("sg13g2_buf_8", "A"): TRUE}
@@ -141,10 +162,10 @@ def test_the_record_round_trips_through_json():
 @pytest.mark.parametrize("garble, words", [
     (lambda r: r.update(format="other"), "not a pisublib-node-capacitances-1 record"),
     (lambda r: r.update(cells={}), "no cells"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].pop("gate"), "sg13g2_buf_8/A: coefficients must name"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].update(overlap=-1e-10), "sg13g2_buf_8/A: coefficients must be"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].update(overlap="x"), "sg13g2_buf_8/A: a coefficient is not"),
-    (lambda r: r["cells"]["sg13g2_buf_8"]["A"]["coefficients"].update(diffusion=float("nan")), "finite"),
+    (lambda r: _coeffs(r).pop("gate"), "sg13g2_buf_8/A: coefficients must name"),
+    (lambda r: _coeffs(r).update(overlap=-1e-10), "sg13g2_buf_8/A: coefficients must be"),
+    (lambda r: _coeffs(r).update(overlap="x"), "sg13g2_buf_8/A: a coefficient is not"),
+    (lambda r: _coeffs(r).update(diffusion=float("nan")), "finite"),
 ])
 def test_a_garbled_record_is_refused_naming_it(garble, words):
     record = _record()
@@ -217,3 +238,59 @@ def test_a_pin_with_when_groups_fits_on_them_alone(written_libraries):
     assert all(len(td.drivers) == 1 for td in tables) and len(tables) == 12
     mux = nf.pin_tables(lib, "sg13g2_mux2_1", "A0")       # one unconditioned group over two states
     assert {len(td.drivers) for td in mux} == {2}
+
+
+# --- accuracy: fitted at 0.30 V, against direct ngspice runs at supplies the fit never saw ------------
+
+ACCURACY_PINS = (("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_8", "A"),
+                 ("sg13g2_mux2_1", "S"))
+ACCURACY_ARCS = (Arc("sg13g2_inv_1", "A", "Y", (), "negative_unate"),
+                 Arc("sg13g2_nand2_1", "A", "Y", (("B", True),), "negative_unate"),
+                 Arc("sg13g2_nor2_1", "A", "Y", (("B", False),), "negative_unate"),
+                 Arc("sg13g2_buf_8", "A", "X", (), "positive_unate"),
+                 Arc("sg13g2_mux2_1", "S", "X", (("A0", False), ("A1", True)), "positive_unate"))
+# (input transition at 0.30 V's scale, load); the input transition is scaled to each supply
+ACCURACY_POINTS = ((0.5e-6, 20e-15), (2e-6, 120e-15), (0.2e-6, 250e-15))
+BUF_POINTS = ((0.12e-6, 30e-15), (0.5e-6, 400e-15), (2e-6, 1.9e-12))
+SLEW_SCALE = {0.25: 3.4, 0.20: 11.6}     # about the model's tau ratio of sg13g2_inv_1 to 0.30 V
+
+
+@pytest.fixture(scope="module")
+def fitted_at_0p30(written_libraries, params_path):
+    from pisublib.models.scale import load_model
+    model, _ = load_model(params_path, paths.stdcell_spice())
+    lib = read_library(written_libraries["0p30V"])
+    record = nf.fit_capacitances(model, paths.stdcell_spice(), lib, header.thresholds(lib),
+                                 cells=sorted({c for c, _ in ACCURACY_PINS}), pins=ACCURACY_PINS)
+    return NodeModel.from_record(model, paths.stdcell_spice(), record.record()), header.thresholds(lib)
+
+
+@pytest.mark.parametrize("vdd", [0.20, 0.25])
+@pytest.mark.parametrize("arc", ACCURACY_ARCS, ids=lambda a: a.label)
+def test_the_fit_predicts_supplies_it_never_saw_within_5_percent(fitted_at_0p30, arc, vdd, tmp_path):
+    """Fitted on the 0.30 V library, the model is held against direct ngspice runs
+    (characterize.sweep.sweep_arc, the characterisation's own deck and measurement) at 0.20 and
+    0.25 V, three points an input edge, both edges, away from the slow-input, light-load corner
+    where the delay changes sign. Measured with bench/node_model_accuracy.py --direct (fit on
+    main's 0.30 V build, 14 pins): at these points every error is within 2.5 % (the greatest,
+    -2.49 %, sg13g2_nand2_1 A input rise transition at 0.20 V); at slow inputs and light loads
+    the delay misses (sg13g2_buf_8 input fall, 69.6 us, 150 fF at 0.20 V: +15.4 %), so no such
+    point stands here."""
+    from pisublib.characterize.corner import Corner
+    from pisublib.characterize.sweep import Point, sweep_arc
+    model, th = fitted_at_0p30
+    sub = read_subckt(paths.stdcell_spice(), arc.cell)
+    points = [(s * SLEW_SCALE[vdd], c) for s, c in (BUF_POINTS if arc.cell == "sg13g2_buf_8" else ACCURACY_POINTS)]
+    misses = []
+    for in_edge in ("rise", "fall"):
+        predicted = [model.tables(arc, in_edge, vdd, [s], [c], th) for s, c in points]
+        runs = [Point(s, c, 3.0 * (abs(p["delay"][0, 0]) + 3.0 * p["transition"][0, 0]))
+                for (s, c), p in zip(points, predicted)]
+        measured = sweep_arc(sub, arc, in_edge, runs, Corner(vdd), paths.stdcell_spice(), th, tmp_path / in_edge)
+        for (s, c), p, m in zip(points, predicted, measured):
+            for quantity in ("delay", "transition"):
+                got, ref = p[quantity][0, 0], getattr(m, quantity)
+                if abs(got - ref) > max(0.05 * abs(ref), 2e-12):
+                    misses.append(f"input {in_edge} ({s:.3g} s, {c:.3g} F) {quantity}: {got:.4g} s against "
+                                  f"{ref:.4g} s ({got / ref - 1:+.2%})")
+    assert not misses, f"{arc.label} at {vdd:g} V: " + "; ".join(misses)

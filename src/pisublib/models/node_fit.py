@@ -17,7 +17,6 @@ and the points each table left out.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,18 +29,17 @@ from pisublib.liberty.library import Library, Table
 from pisublib.liberty.model import LibertyError
 from pisublib.liberty.reader import read_library
 
-from .node_circuit import Coefficients, NodeModelError, capacitance_parts
+from .node_circuit import FORMAT, Coefficients, FitError, capacitance_parts, coefficients_of_record
 from .node_model import NodeModel, Request, solve_requests
 
-FORMAT = "pisublib-node-capacitances-1"
+METHOD = ("per cell and input pin: scipy.optimize.least_squares on ln(model / library) of every used point of "
+          "the pin's delay and transition tables, the coefficients in log; used: every transition, a delay at a load "
+          "of at least the output's min_capacitance and above zero; a group over several states: the greatest of "
+          "its states; worst and median: |model / library - 1| over the used points")
 START = (1.0e-3, 3.0e-10, 5.0e-3)      # F/m^2, F/m, F/m^2: the fit's first guess
 FIT_STEPS = 60                         # least_squares' function evaluations, at most
 DIFF_STEP = 1e-2                       # its difference step, in the log of a coefficient
 QUANTITIES = {"delay": "cell_{}", "transition": "{}_transition"}
-
-
-class FitError(ValueError):
-    """A library, cell or fit record the capacitance fit cannot use."""
 
 
 @dataclass(frozen=True)
@@ -65,11 +63,12 @@ class PinFit:
     median: float
     points: int
     tables: list[dict] = field(default_factory=list)
+    worst_at: dict = field(default_factory=dict)
 
     def as_dict(self) -> dict:
         return dict(coefficients={k: getattr(self.coefficients, k) for k in Coefficients.NAMES},
-                    fitted=list(self.fitted), worst=self.worst, median=self.median, points=self.points,
-                    tables=self.tables)
+                    fitted=list(self.fitted), worst=self.worst, worst_at=self.worst_at, median=self.median,
+                    points=self.points, tables=self.tables)
 
 
 @dataclass
@@ -90,7 +89,7 @@ class FitRecord:
         cells: dict[str, dict] = {}
         for f in self.fits:
             cells.setdefault(f.cell, {})[f.pin] = f.as_dict()
-        return dict(format=FORMAT, library=self.library, supply=self.supply, units=dict(
+        return dict(format=FORMAT, library=self.library, supply=self.supply, method=METHOD, units=dict(
             diffusion="F/m^2 of ad and as", overlap="F/m of W, gate to drain and to source",
             gate="F/m^2 of W x L, a free node's gates to ground"), cells=cells)
 
@@ -224,7 +223,20 @@ def fit_tables(model: NodeModel, cell: str, pin: str, tables: list[TableData], v
     best = coeff(sol.x)
     errors = relative_errors(*_flat(predict(model, tables, best, vdd, th), tables))
     return PinFit(cell, pin, Coefficients.of(best, f"{cell}/{pin}"), tuple(names), greatest(errors),
-                  float(np.median(errors)), int(errors.size), [_table_entry(td) for td in tables])
+                  float(np.median(errors)), int(errors.size), [_table_entry(td) for td in tables],
+                  worst_at(tables, int(np.argmax(errors))))
+
+
+def worst_at(tables: list[TableData], k: int) -> dict:
+    """The table and point of the k-th used point (the order of _flat)."""
+    for td in tables:
+        where = np.argwhere(td.used)
+        if k < len(where):
+            i, j = where[k]
+            return dict(group=td.group, table=td.kind, slew=float(td.table.index_1[i]),
+                        load=float(td.table.index_2[j]))
+        k -= len(where)
+    raise FitError(f"point {k} lies past the tables' used points")
 
 
 def fit_pin(model: NodeModel, lib: Library, cell: str, pin: str, th: Thresholds) -> PinFit:
@@ -243,9 +255,10 @@ def _table_entry(td: TableData) -> dict:
                 left_out=[[int(i), int(j)] for i, j in left])
 
 
-def fit_capacitances(model, netlist, library, th: Thresholds, cells=None) -> FitRecord:
-    """Every (cell, pin) of the library (or of the cells named), fitted on its tables; model: a
-    scale Model, DeviceSets or NodeModel; library: a path or a Library."""
+def fit_capacitances(model, netlist, library, th: Thresholds, cells=None, pins=None) -> FitRecord:
+    """Every (cell, pin) of the library (or of the cells named; pins: only these (cell, pin)
+    pairs), fitted on its tables; model: a scale Model, DeviceSets or NodeModel; library: a path
+    or a Library."""
     lib = library if isinstance(library, Library) else _read(Path(library))
     if lib.nom_voltage is None:
         raise FitError(f"{lib.source}: no nom_voltage")
@@ -256,7 +269,10 @@ def fit_capacitances(model, netlist, library, th: Thresholds, cells=None) -> Fit
         if cell not in lib.cells:
             raise FitError(f"{lib.source}: no cell {cell}; it holds {sorted(lib.cells)}")
         for pin in [p.name for p in lib.cells[cell].pins.values() if p.direction == "input"]:
-            fits.append(fit_pin(nodes, lib, cell, pin, th))
+            if pins is None or (cell, pin) in pins:
+                fits.append(fit_pin(nodes, lib, cell, pin, th))
+    if not fits:
+        raise FitError(f"{lib.source}: no pin to fit among cells {names} and pins {pins}")
     return FitRecord(str(lib.source), float(lib.nom_voltage), fits)
 
 
@@ -269,33 +285,7 @@ def _read(path: Path) -> Library:
         raise FitError(f"{path}: cannot read the library: {exc}") from None
 
 
-# --- the record read back ---------------------------------------------------------------------------
-
-def coefficients_of_record(record, where: str = "fit record") -> dict[tuple[str, str], Coefficients]:
-    """The coefficients of every (cell, pin) in a record; a record of another format, or a
-    coefficient missing or not a non-negative number, is refused naming it."""
-    if not isinstance(record, dict) or record.get("format") != FORMAT:
-        raise FitError(f"{where}: not a {FORMAT} record")
-    cells = record.get("cells")
-    if not isinstance(cells, dict) or not cells:
-        raise FitError(f"{where}: no cells")
-    out = {}
-    for cell, pins in cells.items():
-        if not isinstance(pins, dict) or not pins:
-            raise FitError(f"{where}: cell {cell} has no pins")
-        for pin, entry in pins.items():
-            values = entry.get("coefficients") if isinstance(entry, dict) else None
-            if not isinstance(values, dict) or set(values) != set(Coefficients.NAMES):
-                raise FitError(f"{where}: {cell}/{pin}: coefficients must name {', '.join(Coefficients.NAMES)}")
-            try:
-                nums = [float(values[k]) for k in Coefficients.NAMES]
-            except (TypeError, ValueError):
-                raise FitError(f"{where}: {cell}/{pin}: a coefficient is not a number: {values}") from None
-            if not all(math.isfinite(v) and v >= 0 for v in nums):
-                raise FitError(f"{where}: {cell}/{pin}: coefficients must be finite and non-negative: {values}")
-            out[(cell, pin)] = Coefficients(*nums)
-    return out
-
+# --- the record's files ------------------------------------------------------------------------------
 
 def read_record(path: Path) -> dict:
     """A fit record written as JSON; a missing or garbled file is refused naming it."""
