@@ -695,3 +695,49 @@ def test_the_record_names_every_familys_grid_and_each_cells_template_and_floor()
         dict(cell=BUF, template=big.template, floor=BUF_LOADS[2], left_out=False, reason=""),
         dict(cell="sg13g2_nor2_1", template=small.template, floor=None, left_out=True, reason="no load qualifies")]
     assert record["reference"] == "ref.lib" and "grid" not in record
+
+
+def ramp_nodes(ratio: dict) -> FakeNodes:
+    """Delays at the largest input transition = ratio[(pin, output edge)](load) times the input ramp's
+    full time; 1 elsewhere."""
+    from pisublib.characterize.measure import ramp_full_time
+
+    def by(arc, out_edge, quantity, slews, loads):
+        in_edge = scale.input_edge(arc.sense, out_edge)
+        f = ratio.get((arc.pin, out_edge), lambda c: np.ones_like(c))
+        return np.asarray([f(loads) * ramp_full_time(s, in_edge, TH) for s in slews])
+    return FakeNodes(by)
+
+
+def linear_ratio(at_zero: float, at_margin: float):
+    """A delay over the ramp that is 0 at load at_zero and FLOOR_MARGIN at load at_margin, linear."""
+    m = scaled_library.FLOOR_MARGIN
+    return lambda c: m * (c - at_zero) / (at_margin - at_zero)
+
+
+def test_the_floor_is_where_every_delay_reaches_the_margin_of_the_ramp():
+    probes = scaled_library.floor_probe_loads(LOAD_INDEX)
+    nodes = ramp_nodes({("A", "fall"): linear_ratio(1.5e-15, 3e-15), ("B", "rise"): linear_ratio(2e-15, 5e-15)})
+    for groups in ([PIN_A, PIN_B], [PIN_B, PIN_A]):
+        floor = scaled_library.model_floor(nodes, groups, 0.25, FLOOR_GRID, TH)
+        assert floor == pytest.approx(min(c for c in probes if c >= 5e-15 * (1 - 1e-12)), rel=1e-9)
+
+
+@pytest.mark.parametrize("factor, reached", [(1.0 + 1e-6, False), (1.0 - 1e-6, True)])
+def test_the_margin_just_past_the_largest_load_or_just_inside(factor, reached):
+    """The delay reaches FLOOR_MARGIN at the largest load times factor: just past it the margin is
+    not reached and the floor is where the delay turns positive; just inside, the largest load."""
+    nodes = ramp_nodes({("A", "fall"): linear_ratio(2e-15, 8e-15 * factor)})
+    floor = scaled_library.model_floor(nodes, [PIN_A], 0.25, FLOOR_GRID, TH)
+    probes = scaled_library.floor_probe_loads(LOAD_INDEX)
+    expected = 8e-15 if reached else min(c for c in probes if c > 2e-15)
+    assert floor == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_state_that_never_reaches_the_margin_does_not_set_the_floor_in_either_order():
+    probes = scaled_library.floor_probe_loads(LOAD_INDEX)
+    never = lambda c: 0.2 * scaled_library.FLOOR_MARGIN * np.ones_like(c)       # positive, below the margin
+    nodes = ramp_nodes({("A", "fall"): never, ("B", "fall"): linear_ratio(1.5e-15, 3e-15)})
+    for groups in ([PIN_A, PIN_B], [PIN_B, PIN_A]):
+        floor = scaled_library.model_floor(nodes, groups, 0.25, FLOOR_GRID, TH)
+        assert floor == pytest.approx(min(c for c in probes if c >= 3e-15 * (1 - 1e-12)), rel=1e-9)

@@ -223,7 +223,7 @@ def _scale(args) -> int:
             nodes = scale_job.read_nodes(model, Path(args.fit))
         else:
             ref = scaled_library.fitted_reference(refs, scale_job.REFERENCE_SUPPLY)
-            fit = node_fit.fit_capacitances(model, model.netlist, ref.lib, th).record()
+            fit = node_fit.fit_capacitances(model, model.netlist, ref.lib, th, jobs=args.jobs).record()
             nodes = node_model.NodeModel.from_record(model, model.netlist, fit)
         results = []
         with bar(len(args.supply), "scale: supplies written", "supply") as meter:
@@ -267,6 +267,7 @@ def _add_scale_commands(sub) -> None:
     s.add_argument("--out", required=True, metavar="DIR")
     s.add_argument("--left-out", metavar="FILE", help="the leave-out check's list (pisublib scale-check)")
     s.add_argument("--fit", metavar="FILE", help="the node capacitances' fit record of an earlier run")
+    s.add_argument("--jobs", type=int, default=flow.JobConfig().jobs, help="worker processes of the fit")
     s.add_argument("--netlist", help="a copy of the kit netlist to read the cells' transistors from")
     s.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     s.set_defaults(func=_scale)

@@ -81,11 +81,11 @@ def check_plans(vdd: float) -> list[positions.PositionList]:
     return plans + ([positions.LEAVE_OUT_EVERY_CELL] if vdd in EVERY_CELL_SUPPLIES else [])
 
 
-def fit_nodes(model: scale.Model, refs: list[scale.Reference], th, out: Path) -> node_model.NodeModel:
+def fit_nodes(model: scale.Model, refs: list[scale.Reference], th, out: Path, jobs: int = 1) -> node_model.NodeModel:
     """The node capacitances fitted on the reference (the one nearest REFERENCE_SUPPLY), the record
     written to out; the node model they make."""
     ref = scaled_library.fitted_reference(refs, REFERENCE_SUPPLY)
-    fit = node_fit.fit_capacitances(model, model.netlist, ref.lib, th)
+    fit = node_fit.fit_capacitances(model, model.netlist, ref.lib, th, jobs=jobs)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(fit.record(), indent=1))
     return node_model.NodeModel.from_record(model, model.netlist, fit.record())
@@ -148,7 +148,7 @@ def leave_out_check(build: Path, mos: str, temperature: float, jobs: int) -> Pat
     model, params, params_path, nominal, refs = load_inputs(build, mos, temperature)
     th = header.thresholds(header.shipped_library())
     step("scale: node capacitances fitted on the reference")
-    nodes = fit_nodes(model, refs, th, fit_path(build))
+    nodes = fit_nodes(model, refs, th, fit_path(build), jobs)
     cells, candidates, results = [], {}, {}
     step(f"scale's leave-out check: candidates at {', '.join(f'{v:g}' for v in CHECK_SUPPLIES)} V")
     for vdd in CHECK_SUPPLIES:

@@ -17,6 +17,7 @@ and the points each table left out.
 """
 from __future__ import annotations
 
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +29,7 @@ from pisublib.characterize.measure import Thresholds
 from pisublib.liberty.library import Library, Table
 from pisublib.liberty.model import LibertyError
 from pisublib.liberty.reader import read_library
+from pisublib.progress import bar
 
 from .node_circuit import FORMAT, Coefficients, FitError, capacitance_parts, coefficients_of_record
 from .node_model import NodeModel, Request, solve_requests
@@ -255,25 +257,42 @@ def _table_entry(td: TableData) -> dict:
                 left_out=[[int(i), int(j)] for i, j in left])
 
 
-def fit_capacitances(model, netlist, library, th: Thresholds, cells=None, pins=None) -> FitRecord:
+def _fit_one(args) -> PinFit:
+    nodes, lib, cell, pin, th = args
+    return fit_pin(nodes, lib, cell, pin, th)
+
+
+def fit_capacitances(model, netlist, library, th: Thresholds, cells=None, pins=None, jobs: int = 1) -> FitRecord:
     """Every (cell, pin) of the library (or of the cells named; pins: only these (cell, pin)
-    pairs), fitted on its tables; model: a scale Model, DeviceSets or NodeModel; library: a path
-    or a Library."""
+    pairs), fitted on its tables, the pins shared among `jobs` worker processes (the fits are the
+    same whatever the count); model: a scale Model, DeviceSets or NodeModel; library: a path or a
+    Library."""
     lib = library if isinstance(library, Library) else _read(Path(library))
     if lib.nom_voltage is None:
         raise FitError(f"{lib.source}: no nom_voltage")
     nodes = model if isinstance(model, NodeModel) else NodeModel(model, netlist, {})
     names = list(lib.cells) if cells is None else list(cells)
-    fits = []
+    todo = []
     for cell in names:
         if cell not in lib.cells:
             raise FitError(f"{lib.source}: no cell {cell}; it holds {sorted(lib.cells)}")
         for pin in [p.name for p in lib.cells[cell].pins.values() if p.direction == "input"]:
             if pins is None or (cell, pin) in pins:
-                fits.append(fit_pin(nodes, lib, cell, pin, th))
-    if not fits:
+                todo.append((nodes, lib, cell, pin, th))
+    if not todo:
         raise FitError(f"{lib.source}: no pin to fit among cells {names} and pins {pins}")
+    with bar(len(todo), "capacitance fit", "pin") as meter:
+        if jobs <= 1 or len(todo) == 1:
+            fits = [_counted(_fit_one(t), meter) for t in todo]
+        else:
+            with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as pool:
+                fits = [_counted(f, meter) for f in pool.map(_fit_one, todo)]
     return FitRecord(str(lib.source), float(lib.nom_voltage), fits)
+
+
+def _counted(fit: PinFit, meter) -> PinFit:
+    meter.update(1)
+    return fit
 
 
 def _read(path: Path) -> Library:

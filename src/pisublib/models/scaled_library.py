@@ -34,10 +34,13 @@ from .scale import (EDGES, PROJECT_PREFIX, QUANTITIES, ArcModel, Domain, Model, 
 
 FLOOR_DEPTH = 4       # the floor's probe loads: each interval of the load index split 2**4 times, geometrically
 # The floor's margin: a delay at the largest input transition at least this share of the input
-# ramp's full time. Measured (the leave-out check's 97,092 rows at 0.20-0.28 V, run of 2026-12-18 on
-# the branch of issue 16): every delay miss (5 % or 2 ps) lay where the simulated delay was below 0.1
-# of the ramp's full time; from 0.1 up the worst delay error was 4.4 %. The model's error there is a
-# share of the ramp (its switching point), which a delay near zero cannot hold within 5 %.
+# ramp's full time. Measured on the leave-out check's 97,092 rows at 0.20-0.28 V with floors where the
+# model's delays turn positive (a run of 2026-12-18 on the branch of issue 16): every delay miss
+# (5 % or 2 ps) lay where the model's delay was below 0.089 of the ramp's full time, 108 of them
+# above 0.05 and none above 0.1; the model's error there is about 0.3 % of the ramp (its switching
+# point), which a delay near zero cannot hold within 5 %. 0.05 leaves the floors of the
+# single-stage cells 1.2 to 2.3 times the direct ones in that run (0.1: 2.6 to 4.7 times), and the
+# arcs that still miss to the leave-out check.
 FLOOR_MARGIN = 0.05
 
 
@@ -118,18 +121,24 @@ def solve_states(nodes: NodeModel, groups: list[GroupScale], vdd: float, slews, 
 
 
 def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: Grid, th) -> float | None:
-    """The least probe load from which, at the largest input transition, every state's delay of every
-    carried group, on both output edges, is at least FLOOR_MARGIN times the input ramp's full time,
-    at that load and all larger ones: where the model's delays change sign (the rule of the directly
-    characterised libraries, characterize.domain), with the margin the model's error there needs,
-    decided from the model with no run at the supply. None when not even the largest load qualifies."""
+    """Where the model's delays change sign (the rule of the directly characterised libraries,
+    characterize.domain), with the margin the model's error there needs, decided from the model with
+    no run at the supply: the least probe load from which, at the largest input transition, the
+    delay of every state of every carried group, on both output edges, is at least FLOOR_MARGIN
+    times the input ramp's full time, at that load and all larger ones. A state and edge whose delay
+    never reaches the margin inside the index does not set the floor (the leave-out check judges
+    it); when none reaches it, the floor is where every delay turns positive. None when not even
+    the largest load qualifies."""
     loads = floor_probe_loads(tuple(grid.loads))
     models = {am.arc: am for gs in carried for am in gs.models}
     solved = solve_states(nodes, carried, vdd, grid.slews[-1:], loads, th)
-    start = 0
+    margins, signs = [], []
     for (arc, out_edge), t in solved.items():
         ramp = ramp_full_time(grid.slews[-1], models[arc].in_edge(out_edge), th)
-        start = max(start, positive_from(t["delay"][0] - FLOOR_MARGIN * ramp))
+        margins.append(positive_from(t["delay"][0] - FLOOR_MARGIN * ramp))
+        signs.append(positive_from(t["delay"][0]))
+    reached = [k for k in margins if k < len(loads)]
+    start = max(reached) if reached else max(signs, default=0)
     return None if start >= len(loads) else float(loads[start])
 
 
