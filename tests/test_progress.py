@@ -91,3 +91,22 @@ def test_quiet_on_the_command_line_reaches_the_workers_environment(monkeypatch):
     monkeypatch.setattr(cli, "_extract", lambda args: called.setdefault("quiet", progress.quiet()) and 0)
     cli.main(["extract", "--quiet", "--corner", "mos_tt"])
     assert called["quiet"] is True and os.environ[progress.QUIET_VARIABLE] == "1"
+
+
+def test_a_bar_drawn_below_another_writes_plain_lines_to_a_log(loud, monkeypatch):
+    monkeypatch.setattr(progress, "LOG_INTERVAL", 0.0)
+    log = io.StringIO()
+    with progress.bar(2, "checks", "check", stream=log) as outer:
+        with progress.bar(3, "direct runs", "run", stream=log) as inner:
+            inner.update(3)
+        outer.update(2)
+    text = log.getvalue()
+    assert "\x1b" not in text and "\r" not in text
+    assert any(line.startswith("direct runs: 100%") for line in text.splitlines())
+    assert any(line.startswith("checks: 100%") for line in text.splitlines())
+
+
+def test_log_lines_drop_cursor_moves_and_split_redraws():
+    log = io.StringIO()
+    progress.LogLines(log).write("\n\x1b[Adirect runs:  50%|#####     | 1/2\r\x1b[A")
+    assert log.getvalue() == "direct runs:  50%|#####     | 1/2\n"

@@ -10,6 +10,7 @@ and step lines off; it is inherited by the pool's workers.
 from __future__ import annotations
 
 import os
+import re
 import sys
 from typing import TextIO
 
@@ -18,6 +19,7 @@ from tqdm import tqdm
 QUIET_VARIABLE = "PISUBLIB_QUIET"
 TERMINAL_INTERVAL = 1.0        # s between redraws on a terminal
 LOG_INTERVAL = 30.0            # s between lines in a log
+CURSOR_MOVES = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
 
 
 def quiet() -> bool:
@@ -31,15 +33,16 @@ def set_quiet(on: bool) -> None:
 
 
 class LogLines:
-    """A log's stream for tqdm: each redraw (tqdm writes '\\r' and the bar) becomes one line."""
+    """A log's stream for tqdm: each redraw (tqdm writes '\\r' and the bar, and for a bar drawn
+    below another one the cursor moves of a terminal) becomes one line, the cursor moves dropped."""
 
     def __init__(self, stream: TextIO):
         self.stream = stream
 
     def write(self, text: str) -> None:
-        line = text.replace("\r", "").rstrip()
-        if line:
-            self.stream.write(line + "\n")
+        for line in CURSOR_MOVES.sub("", text).replace("\r", "\n").split("\n"):
+            if line.strip():
+                self.stream.write(line.rstrip() + "\n")
 
     def flush(self) -> None:
         self.stream.flush()
