@@ -30,7 +30,7 @@ from pisublib.models.node_model import NodeModel
 from pisublib.models.scale import load_model
 
 NETLIST = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-PARAMS = Path("/work/main/build/extract/subthreshold_mos_tt_25C.json")
+PARAMS = Path("build/extract/subthreshold_mos_tt_25C.json")      # the job's parameter file (--params)
 RELATIVE, ABSOLUTE = 0.05, 2e-12
 DIRECT_PINS = (("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_8", "A"),
                ("sg13g2_mux2_1", "S"))
@@ -104,6 +104,7 @@ def direct(nodes: NodeModel, lib, vdd: float, factor: float, th, work: Path) -> 
 
 def main() -> None:
     ap = argparse.ArgumentParser()
+    ap.add_argument("--params", type=Path, default=PARAMS, help="the parameter file of pisublib extract")
     ap.add_argument("--fit", type=Path, required=True)
     ap.add_argument("--check", type=Path, nargs="+", required=True)
     ap.add_argument("--record", type=Path)
@@ -113,7 +114,7 @@ def main() -> None:
     ap.add_argument("--direct", nargs="*", default=[])
     ap.add_argument("--work", type=Path, default=Path("build/node_model_direct"))
     args = ap.parse_args()
-    model, _ = load_model(PARAMS, NETLIST)
+    model, _ = load_model(Path(args.params), NETLIST)
     fit_lib = read_library(args.fit)
     th = header.thresholds(fit_lib)
     cells = args.cells.split(",") if args.cells else list(fit_lib.cells)

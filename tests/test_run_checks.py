@@ -66,7 +66,9 @@ def _build(tmp_path, records=None, checks=None):
                        out_edge="rise", relative_error=0.0512, measured=1.0, allowed=0.05, vdd=0.25)
     (tmp_path / "scale" / "left_out.json").write_text(json.dumps(dict(
         check_supplies=[0.25], misses=[scaled_miss],
-        cells_left_out=[dict(cell="sg13g2_buf_8", reason="a two-stage cell", vdd=0.25)])))
+        cells_left_out=[dict(cell="sg13g2_buf_8", reason="a two-stage cell", vdd=0.25)],
+        floors=[dict(vdd=0.25, cell="sg13g2_inv_1", scaled_floor=20e-15, direct_floor=10e-15,
+                     probe_loads=[1e-15, 64e-15])])))
     md = tmp_path / "UNMET.md"
     md.write_text("# Unmet\n- a row\n")
     return md
@@ -84,11 +86,12 @@ def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
     assert "sg13g2_nor2_1 pin A output rise (input fall) delay" in text and "5.1 %" in text
     assert "scale: left out of every scaled library (leave-out check at 0.25 V)" in text
     assert "scale: cell sg13g2_buf_8 left out at 0.25 V: a two-stage cell" in text
+    assert "scale: sg13g2_inv_1 at 0.25 V: scaled load floor 20 fF against the direct 10 fF, 2.00 times" in text
 
 
 @pytest.mark.parametrize("garble", ["no UNMET.md", "no record", "record without left_out", "record not JSON",
                                     "no checks.json", "empty checks.json", "no scale list", "scale list not JSON",
-                                    "scale list without misses", "a miss without its when", "a miss without its state",
+                                    "scale list without misses", "scale list without floors", "a miss without its when", "a miss without its state",
                                     "a scale miss without its when"])
 def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
     md = _build(tmp_path)
@@ -116,6 +119,9 @@ def test_unmet_list_with_a_missing_or_garbled_input_fails(tmp_path, garble):
         (tmp_path / "scale" / "left_out.json").write_text("{")
     elif garble == "scale list without misses":
         (tmp_path / "scale" / "left_out.json").write_text(json.dumps(dict(cells_left_out=[])))
+    elif garble == "scale list without floors":
+        del scale_list["floors"]
+        (tmp_path / "scale" / "left_out.json").write_text(json.dumps(scale_list))
     else:
         (tmp_path / "reports" / "checks.json").write_text("[]")
     # a miss record without a field the row prints raises KeyError, which `pisublib unmet` reports as

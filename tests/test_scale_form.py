@@ -741,3 +741,39 @@ def test_a_state_that_never_reaches_the_margin_does_not_set_the_floor_in_either_
     for groups in ([PIN_A, PIN_B], [PIN_B, PIN_A]):
         floor = scaled_library.model_floor(nodes, groups, 0.25, FLOOR_GRID, TH)
         assert floor == pytest.approx(min(c for c in probes if c >= 3e-15 * (1 - 1e-12)), rel=1e-9)
+
+
+# --- scale_library end to end on a fake node model ------------------------------------------------------
+
+def test_scale_library_inserts_each_floor_into_its_family_and_declares_it(monkeypatch):
+    ref = scale.Reference(0.3, family_library(0.3, {CELL: template("TIMING_DELAY_3x3_0p30V", SLEWS, GRID_LOADS)}))
+    model = FixedModel(TAUS, sets=inv_sets(0.40, 0.41), box_vgs=(0.05, 0.4), netlist=paths.stdcell_spice())
+    nodes = ramp_nodes({("A", "rise"): linear_ratio(1.5e-15, 2.5e-15), ("A", "fall"): linear_ratio(1e-15, 2e-15)})
+    params = {"corner": "mos_tt", "temperature_c": 25.0}
+    result = scaled_library.scale_library(model, nodes, params, Path("p.json"), project_library(), [ref], 0.25, TH)
+    (decision,) = result.cells
+    probes = scaled_library.floor_probe_loads(GRID_LOADS)
+    floor = min(c for c in probes if c >= 2.5e-15 * (1 - 1e-12))
+    assert decision.floor == pytest.approx(floor, rel=1e-12)
+    (grid,) = result.grids.values()
+    assert grid.loads == (1e-15, decision.floor, 4e-15, 10e-15) and grid.template == "TIMING_DELAY_3x4_0p25V"
+    (cell,) = result.data.cells
+    out = next(p for p in cell.pins if p.direction == "output")
+    assert out.min_capacitance == decision.floor and out.max_capacitance == 10e-15
+    assert all(list(t.index_2) == list(grid.loads) for a in out.arcs for t in a.tables.values())
+    pin = next(p for p in cell.pins if p.direction == "input")
+    assert pin.capacitance == 2e-15 and pin.max_transition == pytest.approx(grid.slews[-1])
+    assert "node equations" in result.data.comment and result.reference == "<fake 0.3 V>"
+    # an arc on the leave-out list is not written, the rest is
+    kept = scaled_library.scale_library(model, nodes, params, Path("p.json"), project_library(), [ref], 0.25, TH,
+                                        {(CELL, "A", "", "rise")})
+    (arc,) = next(p for p in kept.data.cells[0].pins if p.direction == "output").arcs
+    assert set(arc.tables) == {"cell_fall", "fall_transition"}
+
+
+def test_scale_library_refuses_a_supply_outside_the_domain():
+    ref = scale.Reference(0.3, family_library(0.3, {CELL: template("TIMING_DELAY_3x3_0p30V", SLEWS, GRID_LOADS)}))
+    model = FixedModel(TAUS, sets=inv_sets(0.30, 0.41), box_vgs=(0.05, 0.4), netlist=paths.stdcell_spice())
+    with pytest.raises(scale.ScaleError, match="outside scale's domain 0.05-0.299 V"):
+        scaled_library.scale_library(model, ramp_nodes({}), {"corner": "mos_tt", "temperature_c": 25.0},
+                                     Path("p.json"), project_library(), [ref], 0.2995, TH)

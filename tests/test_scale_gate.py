@@ -135,7 +135,7 @@ def test_a_scaled_floor_past_one_and_a_half_times_the_direct_one_is_over_the_goa
 def test_a_cell_with_no_direct_floor_in_the_probes_span_is_over_the_goal():
     (f,) = scale_checks.floor_rows(dict(floors=[floor(0.2, "sg13g2_inv_1", 2e-15, None)]))
     assert f["over_goal"] and f["ratio"] is None
-    assert "above the probe's 8 fF" in "\n".join(scale_checks.floor_table([f]))
+    assert "above the probe's 8 |" in "\n".join(scale_checks.floor_table([f]))
 
 
 def test_one_cell_over_the_goal_among_several_is_named_on_the_unmet_list(tmp_path):

@@ -252,15 +252,15 @@ def test_an_empty_output_names_every_missing_line():
 # --- the report table ------------------------------------------------------------------------------
 
 def test_the_table_shows_node_closed_form_difference_and_the_pmos_drop():
-    rows = [StackNodeRow(0.3, "nand2_held", "nand text", 0.0303, 0.0285, False),
-            StackNodeRow(0.3, "nor2_held", "nor text", 0.2741, 0.2892, True),
+    rows = [StackNodeRow(0.3, "nand2_held", "nand text", 0.0303, 0.0285, False, 0.0298),
+            StackNodeRow(0.3, "nor2_held", "nor text", 0.2741, 0.2892, True, 0.2744),
             StackNodeRow(0.3, "nand2_off", "off text", 0.0287, None, False)]
     text = stack_node_table(rows, "mos_tt", 25.0)
     assert "reported, not gated" in text and "mos_tt, 25 C" in text
     lines = [ln for ln in text.splitlines() if ln.startswith("| 0.30")]
-    assert lines[0] == "| 0.30 | nand text | 30.3 | 28.5 | -1.8 | -5.9 % | - |"
-    assert lines[1] == "| 0.30 | nor text | 274.1 | 289.2 | +15.1 | +5.5 % | 25.9 / 10.8 |"
-    assert lines[2] == "| 0.30 | off text | 28.7 | none applies | - | - | - |"
+    assert lines[0] == "| 0.30 | nand text | 30.3 | 28.5 | -1.8 | -5.9 % | 29.8 | -0.5 | - |"
+    assert lines[1] == "| 0.30 | nor text | 274.1 | 289.2 | +15.1 | +5.5 % | 274.4 | +0.3 | 25.9 / 10.8 |"
+    assert lines[2] == "| 0.30 | off text | 28.7 | none applies | - | - | - | - | - |"
 
 
 # --- one ngspice run -------------------------------------------------------------------------------
