@@ -709,9 +709,9 @@ def ramp_nodes(ratio: dict) -> FakeNodes:
     return FakeNodes(by)
 
 
-def linear_ratio(at_zero: float, at_margin: float):
-    """A delay over the ramp that is 0 at load at_zero and FLOOR_MARGIN at load at_margin, linear."""
-    m = scaled_library.FLOOR_MARGIN
+def linear_ratio(at_zero: float, at_margin: float, vdd: float = 0.25):
+    """A delay over the ramp that is 0 at load at_zero and FLOOR_MARGIN / vdd at load at_margin, linear."""
+    m = scaled_library.FLOOR_MARGIN / vdd
     return lambda c: m * (c - at_zero) / (at_margin - at_zero)
 
 
@@ -736,7 +736,7 @@ def test_the_margin_just_past_the_largest_load_or_just_inside(factor, reached):
 
 def test_a_state_that_never_reaches_the_margin_does_not_set_the_floor_in_either_order():
     probes = scaled_library.floor_probe_loads(LOAD_INDEX)
-    never = lambda c: 0.2 * scaled_library.FLOOR_MARGIN * np.ones_like(c)       # positive, below the margin
+    never = lambda c: 0.2 * scaled_library.FLOOR_MARGIN / 0.25 * np.ones_like(c)   # positive, below the margin
     nodes = ramp_nodes({("A", "fall"): never, ("B", "fall"): linear_ratio(1.5e-15, 3e-15)})
     for groups in ([PIN_A, PIN_B], [PIN_B, PIN_A]):
         floor = scaled_library.model_floor(nodes, groups, 0.25, FLOOR_GRID, TH)

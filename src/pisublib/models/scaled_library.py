@@ -33,15 +33,15 @@ from .scale import (EDGES, PROJECT_PREFIX, QUANTITIES, ArcModel, Domain, Model, 
                     output_pins, project_corner, scale_domain, slew_factor, table_kind)
 
 FLOOR_DEPTH = 4       # the floor's probe loads: each interval of the load index split 2**4 times, geometrically
-# The floor's margin: a delay at the largest input transition at least this share of the input
-# ramp's full time. Measured on the leave-out check's 97,092 rows at 0.20-0.28 V with floors where the
-# model's delays turn positive (a run of 2026-12-18 on the branch of issue 16): every delay miss
-# (5 % or 2 ps) lay where the model's delay was below 0.089 of the ramp's full time, 108 of them
-# above 0.05 and none above 0.1; the model's error there is about 0.3 % of the ramp (its switching
-# point), which a delay near zero cannot hold within 5 %. 0.05 leaves the floors of the
-# single-stage cells 1.2 to 2.3 times the direct ones in that run (0.1: 2.6 to 4.7 times), and the
-# arcs that still miss to the leave-out check.
-FLOOR_MARGIN = 0.05
+# The floor's margin, in volts: a delay at the largest input transition at least FLOOR_MARGIN / VDD
+# of the input ramp's full time, the time the ramp takes to cross FLOOR_MARGIN. The model's error
+# at slow inputs is a shift of its switching point, about constant in volts (the extracted
+# currents' error); where the delay is near zero that shift is all of it. Measured on the leave-out
+# check's rows at 0.20-0.28 V (runs of 2026-12-18 on the branch of issue 16, floors where the
+# model's delays turn positive and then at 0.05 of the ramp): every delay miss (5 % or 2 ps) lay
+# where the model's delay was below 0.086 of the ramp at 0.20 V, 0.074 at 0.22 V and 0.068 at
+# 0.23 V, that is below 15.6 to 17.2 mV of the ramp; 20 mV keeps a margin over those.
+FLOOR_MARGIN = 0.020
 
 
 @dataclass(frozen=True)
@@ -125,7 +125,7 @@ def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: G
     characterize.domain), with the margin the model's error there needs, decided from the model with
     no run at the supply: the least probe load from which, at the largest input transition, the
     delay of every state of every carried group, on both output edges, is at least FLOOR_MARGIN
-    times the input ramp's full time, at that load and all larger ones. A state and edge whose delay
+    / VDD times the input ramp's full time, at that load and all larger ones. A state and edge whose delay
     never reaches the margin inside the index does not set the floor (the leave-out check judges
     it); when none reaches it, the floor is where every delay turns positive. None when not even
     the largest load qualifies."""
@@ -135,7 +135,7 @@ def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: G
     margins, signs = [], []
     for (arc, out_edge), t in solved.items():
         ramp = ramp_full_time(grid.slews[-1], models[arc].in_edge(out_edge), th)
-        margins.append(positive_from(t["delay"][0] - FLOOR_MARGIN * ramp))
+        margins.append(positive_from(t["delay"][0] - FLOOR_MARGIN / vdd * ramp))
         signs.append(positive_from(t["delay"][0]))
     reached = [k for k in margins if k < len(loads)]
     start = max(reached) if reached else max(signs, default=0)
@@ -276,7 +276,8 @@ def scaled_comment(ref: Reference, params_path: Path, corner: str, vdd: float, f
             f"solved in time with an input ramp; a group over several states is their greatest at each point; "
             f"input-transition index = the {ref.vdd:g} V library's times {factor:.6g} (the model's tau ratio of "
             "sg13g2_inv_1); min_capacitance on an output is the least load from which every delay the model "
-            "gives at the largest input transition is positive; input pin capacitances are the "
+            f"gives at the largest input transition is at least the time its input ramp takes to cross "
+            f"{FLOOR_MARGIN * 1e3:g} mV; input pin capacitances are the "
             f"{ref.vdd:g} V library's")
 
 
