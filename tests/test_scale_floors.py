@@ -6,6 +6,7 @@ import pytest
 
 from pisublib import scale_job
 from pisublib.characterize.domain import SignProbe
+from pisublib.characterize.sweep import CharacterisationError
 from pisublib.characterize.grid import Grid
 from pisublib.models import scaled_library
 
@@ -25,8 +26,7 @@ class FakeReference:
 
 
 class FakeResult:
-    def __init__(self, floors: dict):
-        grid = Grid("T", (1e-9, 2e-9), (1e-15, 2e-15, 4e-15))
+    def __init__(self, floors: dict, grid: Grid = Grid("T", (1e-9, 2e-9), (1e-15, 2e-15, 100e-15))):
         self.cells = [scaled_library.CellScale(c, f, "" if f else "left out", grid) for c, f in floors.items()]
 
 
@@ -36,14 +36,14 @@ def fake_probe(zero: dict):
 
     calls = []
 
-    def probe(arcs, corner, grids, netlist, th, run_dir, jobs, run=None, depth=3):
-        calls.append(dict(grids=grids, depth=depth, vdd=corner.vdd))
-        probes = []
-        for a in arcs:
-            loads = probe_loads(grids[a.cell].loads, depth)
-            for e in ("rise", "fall"):
-                probes.append(SignProbe(a.cell, a.pin, e, grids[a.cell].slews[-1], loads,
-                                        tuple(c - zero[a.cell] for c in loads)))
+    def probe(arcs, corner, grid, netlist, th, run_dir, jobs, run=None, depth=3):
+        (cell,) = {a.cell for a in arcs}                  # one cell a call
+        calls.append(dict(cell=cell, loads=grid.loads, depth=depth, vdd=corner.vdd))
+        if zero[cell] is None:
+            raise CharacterisationError(f"{cell}: a made-up run that could not be measured")
+        loads = probe_loads(grid.loads, depth)
+        probes = [SignProbe(a.cell, a.pin, e, grid.slews[-1], loads, tuple(c - zero[cell] for c in loads))
+                  for a in arcs for e in ("rise", "fall")]
         return probes, None
     return probe, calls
 
@@ -54,17 +54,18 @@ def test_each_cells_direct_floor_is_the_probes_first_positive_load(monkeypatch, 
     results = {0.25: FakeResult({"sg13g2_inv_1": 20e-15, "sg13g2_nand2_1": 3e-15})}
     rows = scale_job.direct_floors(kit_model(), FakeReference(), results, "mos_tt", 25.0, None, tmp_path, 2)
     by = {r["cell"]: r for r in rows}
+    seen = {c["cell"]: c for c in calls}
     for cell, zero in (("sg13g2_inv_1", 5e-15), ("sg13g2_nand2_1", 9e-15)):
-        loads = [c for c in calls[0]["grids"][cell].loads]
-        assert by[cell]["probe_loads"] == loads and loads[0] == 1e-15
+        assert by[cell]["probe_loads"] == list(seen[cell]["loads"])
         assert by[cell]["direct_floor"] > zero and by[cell]["direct_floor"] < zero * 1.4
-    assert calls[0]["depth"] == scale_job.FLOOR_PROBE_DEPTH and calls[0]["vdd"] == 0.25
-    # the span: 64 times the first load, or twice scale's floor when that is more
-    assert calls[0]["grids"]["sg13g2_nand2_1"].loads == (1e-15, 64e-15)
-    assert calls[0]["grids"]["sg13g2_inv_1"].loads == (1e-15, 64e-15)
-    wide = FakeResult({"sg13g2_inv_1": 50e-15, "sg13g2_nand2_1": 3e-15})
-    scale_job.direct_floors(kit_model(), FakeReference(), {0.25: wide}, "mos_tt", 25.0, None, tmp_path, 2)
-    assert calls[1]["grids"]["sg13g2_inv_1"].loads == (1e-15, 100e-15)
+        assert seen[cell]["depth"] == scale_job.FLOOR_PROBE_DEPTH and seen[cell]["vdd"] == 0.25
+    # the span: 64 times the first load, or twice scale's floor when that is more, at most the grid's last
+    big = Grid("T", (1e-9, 2e-9), (1e-15, 2e-15, 1e-12))
+    results = {0.25: FakeResult({"sg13g2_inv_1": 50e-15, "sg13g2_nand2_1": 3e-15}, big)}
+    calls.clear()
+    scale_job.direct_floors(kit_model(), FakeReference(), results, "mos_tt", 25.0, None, tmp_path, 2)
+    assert {c["cell"]: c["loads"] for c in calls} == {"sg13g2_inv_1": (1e-15, 100e-15),
+                                                      "sg13g2_nand2_1": (1e-15, 64e-15)}
 
 
 def test_a_cell_whose_probe_never_turns_positive_has_no_direct_floor_and_a_left_out_cell_none(monkeypatch, tmp_path):
@@ -78,7 +79,21 @@ def test_a_cell_whose_probe_never_turns_positive_has_no_direct_floor_and_a_left_
     assert rows[1]["direct_floor"] is None and rows[0]["direct_floor"] is not None
 
 
-@pytest.mark.parametrize("first, floor, last", [(1e-15, 10e-15, 64e-15), (1e-15, 40e-15, 80e-15),
-                                                 (2e-15, 64e-15, 128e-15)])
-def test_the_probe_span_is_the_greater_of_its_two_ends(first, floor, last):
-    assert scale_job.probe_span(first, floor) == (first, pytest.approx(last))
+@pytest.mark.parametrize("first, floor, grid_last, last", [(1e-15, 10e-15, 1e-12, 64e-15), (1e-15, 40e-15, 1e-12, 80e-15),
+                                                           (2e-15, 64e-15, 1e-12, 128e-15), (1e-15, 40e-15, 70e-15, 70e-15),
+                                                           (1e-15, 10e-15, 50e-15, 50e-15)])
+def test_the_probe_span_is_the_greater_of_its_two_ends_at_most_the_grids_last_load(first, floor, grid_last, last):
+    assert scale_job.probe_span(first, floor, grid_last) == (first, pytest.approx(last))
+
+
+def test_a_probe_that_cannot_be_measured_is_recorded_with_its_error_and_listed(monkeypatch, tmp_path):
+    from pisublib.unmet import floor_goal_rows
+
+    probe, _ = fake_probe({"sg13g2_inv_1": 5e-15, "sg13g2_nand2_1": None})
+    monkeypatch.setattr(scale_job, "probe_signs", probe)
+    rows = scale_job.direct_floors(kit_model(), FakeReference(), {0.2: FakeResult({c: 20e-15 for c in CELLS})},
+                                   "mos_tt", 25.0, None, tmp_path, 2)
+    bad = [r for r in rows if r["cell"] == "sg13g2_nand2_1"][0]
+    assert bad["direct_floor"] is None and "could not be measured" in bad["probe_error"]
+    listed = floor_goal_rows(dict(floors=rows), tmp_path / "left_out.json")
+    assert any("sg13g2_nand2_1" in r and "could not be measured" in r for r in listed)

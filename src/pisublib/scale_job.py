@@ -24,6 +24,7 @@ from pisublib.characterize.arcs import arc_states
 from pisublib.characterize.corner import Corner
 from pisublib.characterize.domain import DomainError, SignProbe, cell_floor, probe_signs
 from pisublib.characterize.grid import Grid
+from pisublib.characterize.sweep import CharacterisationError
 from pisublib.flow import miss_record
 from pisublib.kit import header, paths
 from pisublib.liberty.build import build_library
@@ -112,27 +113,31 @@ def cell_states(model: scale.Model, lib, cell: str) -> list:
 def direct_floors(model: scale.Model, ref: scale.Reference, results: dict[float, scaled_library.ScaleResult],
                   mos: str, temperature: float, th, work: Path, jobs: int) -> list[dict]:
     """At each supply, every cell's load floor from ngspice (characterize.domain's probe at the grid's
-    largest input transition over the loads of probe_span), beside the
-    floor scale decided from the model; None where the probe's span holds no floor."""
+    largest input transition over the loads of probe_span), beside the floor scale decided from the
+    model; None where the probe's span holds no floor, or where a probe run could not be measured
+    (its error recorded: the row is then over the goal and listed, never a pass)."""
     rows = []
     for vdd, result in results.items():
-        cells = [c for c in result.cells if c.floor is not None]
-        arcs = [a for c in cells for a in cell_states(model, ref.lib, c.cell)]
-        grids = {c.cell: Grid(c.grid.template, c.grid.slews, probe_span(c.grid.loads[0], c.floor)) for c in cells}
         step(f"scale's leave-out check: direct load floors at {vdd:g} V")
-        probes, _ = probe_signs(arcs, Corner(vdd, mos, temperature), grids, paths.stdcell_spice(), th,
-                                work / "runs" / "floor_probe" / Corner(vdd).label, jobs, depth=FLOOR_PROBE_DEPTH)
-        for c in cells:
-            rows.append(dict(vdd=vdd, cell=c.cell, scaled_floor=c.floor,
-                             direct_floor=_probe_floor([p for p in probes if p.cell == c.cell]),
-                             probe_loads=[grids[c.cell].loads[0], grids[c.cell].loads[1]]))
+        for c in (c for c in result.cells if c.floor is not None):
+            span = probe_span(c.grid.loads[0], c.floor, c.grid.loads[-1])
+            grid = Grid(c.grid.template, c.grid.slews, span)
+            row = dict(vdd=vdd, cell=c.cell, scaled_floor=c.floor, direct_floor=None, probe_loads=list(span))
+            try:
+                probes, _ = probe_signs(cell_states(model, ref.lib, c.cell), Corner(vdd, mos, temperature), grid,
+                                        paths.stdcell_spice(), th, work / "runs" / "floor_probe" / Corner(vdd).label,
+                                        jobs, depth=FLOOR_PROBE_DEPTH)
+                row["direct_floor"] = _probe_floor(probes)
+            except CharacterisationError as exc:
+                row["probe_error"] = str(exc)
+            rows.append(row)
     return rows
 
 
-def probe_span(first: float, scaled_floor: float) -> tuple[float, float]:
+def probe_span(first: float, scaled_floor: float, last: float) -> tuple[float, float]:
     """The direct probe's first and last load: the grid's first load, and FLOOR_PROBE_SPAN times it
-    or twice scale's floor, the greater."""
-    return first, max(first * FLOOR_PROBE_SPAN, 2 * scaled_floor)
+    or twice scale's floor, the greater, at most the grid's last load."""
+    return first, min(last, max(first * FLOOR_PROBE_SPAN, 2 * scaled_floor))
 
 
 def _probe_floor(probes: list[SignProbe]) -> float | None:

@@ -75,6 +75,7 @@ def floor_goal_rows(record: dict, path: Path) -> list[str]:
         if not f["over_goal"]:
             continue
         direct = (f"{f['direct_floor'] * 1e15:.3g} fF" if f.get("direct_floor") else
+                  f"(the direct probe could not be measured: {f['probe_error']})" if f.get("probe_error") else
                   f"above the direct probe's span (to {f['probe_loads'][1] * 1e15:.3g} fF)")
         ratio = f", {f['ratio']:.2f} times" if f["ratio"] is not None else ""
         rows.append(f"- scale: {f['cell']} at {f['vdd']:g} V: scaled load floor {f['scaled_floor'] * 1e15:.3g} fF "

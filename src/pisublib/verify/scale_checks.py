@@ -289,6 +289,7 @@ def floor_table(rows: list[dict]) -> list[str]:
     lines = ["| supply | cell | scaled floor (fF) | direct floor (fF) | scaled / direct |", "|---|---|---|---|---|"]
     for f in rows:
         direct = (f"{f['direct_floor'] * 1e15:.3g}" if f.get("direct_floor") else
+                  f"not measured: {f['probe_error'][:120]}" if f.get("probe_error") else
                   f"above the probe's {f['probe_loads'][1] * 1e15:.3g}")
         ratio = f"{f['ratio']:.2f}" if f["ratio"] is not None else "-"
         lines.append(f"| {f['vdd']:g} V | {f['cell']} | {f['scaled_floor'] * 1e15:.3g} | {direct} | {ratio} |")
