@@ -3,9 +3,9 @@
 The specification, paragraph 'The scale command': the nominal supply's own tables, their values
 and their input-transition index multiplied by rho = K tau(V) / tau(V_nominal), tau = C V / I of
 the arc's class (models.stack), with one K per arc class and quantity, taken from a few simulated
-supplies: here the references, by least squares on the log of their values (scipy, bounded
-scalar search on ln K), over every node from the output's min_capacitance up where the reference
-and the prediction are both positive.
+supplies: here the reference libraries (one in the main job, at 0.30 V), by least squares on the
+log of their values (scipy, bounded scalar search on ln K), over every node from the output's
+min_capacitance up where the reference and the prediction are both positive.
 """
 from __future__ import annotations
 
