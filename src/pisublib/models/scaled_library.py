@@ -120,26 +120,44 @@ def solve_states(nodes: NodeModel, groups: list[GroupScale], vdd: float, slews, 
     return dict(zip(keys, solved))
 
 
+def _floor_starts(nodes: NodeModel, carried: list[GroupScale], vdd: float, slew: float, loads: np.ndarray,
+                  th) -> tuple[list[int], list[int]]:
+    """For every state and output edge of the carried groups: the index of loads from which its delay
+    at the input transition slew is at least FLOOR_MARGIN / VDD of the ramp's full time, and the
+    index from which it is positive."""
+    models = {am.arc: am for gs in carried for am in gs.models}
+    solved = solve_states(nodes, carried, vdd, [slew], loads, th)
+    margins, signs = [], []
+    for (arc, out_edge), t in solved.items():
+        ramp = ramp_full_time(slew, models[arc].in_edge(out_edge), th)
+        margins.append(positive_from(t["delay"][0] - FLOOR_MARGIN / vdd * ramp))
+        signs.append(positive_from(t["delay"][0]))
+    return margins, signs
+
+
 def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: Grid, th) -> float | None:
     """Where the model's delays change sign (the rule of the directly characterised libraries,
     characterize.domain), with the margin the model's error there needs, decided from the model with
     no run at the supply: the least probe load from which, at the largest input transition, the
     delay of every state of every carried group, on both output edges, is at least FLOOR_MARGIN
-    / VDD times the input ramp's full time, at that load and all larger ones. A state and edge whose delay
-    never reaches the margin inside the index does not set the floor (the leave-out check judges
-    it); when none reaches it, the floor is where every delay turns positive. None when not even
-    the largest load qualifies."""
-    loads = floor_probe_loads(tuple(grid.loads))
-    models = {am.arc: am for gs in carried for am in gs.models}
-    solved = solve_states(nodes, carried, vdd, grid.slews[-1:], loads, th)
-    margins, signs = [], []
-    for (arc, out_edge), t in solved.items():
-        ramp = ramp_full_time(grid.slews[-1], models[arc].in_edge(out_edge), th)
-        margins.append(positive_from(t["delay"][0] - FLOOR_MARGIN / vdd * ramp))
-        signs.append(positive_from(t["delay"][0]))
-    reached = [k for k in margins if k < len(loads)]
-    start = max(reached) if reached else max(signs, default=0)
-    return None if start >= len(loads) else float(loads[start])
+    / VDD times the input ramp's full time, at that load and all larger ones. A state and edge whose
+    delay never reaches the margin inside the index does not set the floor (the leave-out check
+    judges it); when none reaches it, the floor is where every delay turns positive. The probe loads
+    are the index's, then the interval below the first that qualifies split 2**FLOOR_DEPTH times
+    (floor_probe_loads). None when not even the largest load qualifies."""
+    slew, index = grid.slews[-1], np.asarray(grid.loads, dtype=float)
+    margins, signs = _floor_starts(nodes, carried, vdd, slew, index, th)
+    setting = [i for i, k in enumerate(margins) if k < len(index)]     # the states that reach the margin
+    starts = [margins[i] for i in setting] if setting else signs
+    k = max(starts, default=0)
+    if k >= len(index):
+        return None
+    if k == 0:
+        return float(index[0])
+    fine = floor_probe_loads((float(index[k - 1]), float(index[k])))
+    margins, signs = _floor_starts(nodes, carried, vdd, slew, fine, th)
+    starts = [margins[i] for i in setting] if setting else signs
+    return float(fine[min(max(starts, default=0), len(fine) - 1)])
 
 
 def _input_pin(ref: Reference, cell: str, pin: str, max_transition: float) -> PinData:

@@ -46,6 +46,17 @@ it holds a row.
   written. The closed forms of Eqs. (11) and (16) are reported beside the node model's own stack node
   and ngspice's (the stack-node section), not used by the written form.
 - scale's input pin capacitances are the 0.30 V reference's, not solved at the supply.
+- scale's load floors miss the goal of at most 1.5 times the direct floor (the floor the leave-out
+  check's ngspice probe finds where the delays at the largest input transition turn positive). A
+  scaled floor is where the model's delay there reaches the time the input ramp takes to cross
+  20 mV: the model's error at slow inputs is a shift of its switching point, a few tenths of a
+  millivolt (the extracted currents' error), and near the zero-delay line that shift is all of the
+  delay, so the 5 % bound cannot hold below such a margin (every leave-out miss of the measuring runs
+  lay below it). In the run of the branch of issue 16 the single-stage cells' floors were 2.2 to 4.4
+  times the direct ones; sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, whose direct delays at 0.25 V
+  and above stay positive down to the first load or nearly, were up to hundreds of times theirs. Each
+  floor and its ratio is in the report's scale section, and each one over the goal stands in the
+  measured list below.
 - scale's speed: the goal of at least 1,000 times characterise's CPU seconds at one supply is a
   figure of `make bench` (the report's "scale's speed" section gives the run's ratio).
 - Device extractor. The fit box, Vgs 0.05-0.30 V, Vds 0.01-0.30 V, Vsb 0-0.10 V (magnitudes, 5 mV
