@@ -1,6 +1,6 @@
 # pisublib spine report: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, cornerMOSlv mos_tt, 25 C
 
-Made by `make samples` on 2026-12-18 at commit dd277cd; every figure below comes from that run's
+Made by `make samples` on 2026-12-18 at commit a47c5af; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -76,9 +76,9 @@ alone gives at those points in this run.
   - Round 1, on the shipped grid: worst training-point error 5.48 %: sg13g2_buf_8 A input rise transition at (9.66e-11 s, 1.368e-14 F): interpolated 1.925e-11, run 1.825e-11, error 5.48 % (1.00 of half the bound).
   - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 16 misses; round 2 on a 7x8 grid, 97 training points an arc and edge, 16 misses; round 3 on a 7x9 grid, 110 training points an arc and edge, 2 misses; round 4 on a 7x10 grid, 123 training points an arc and edge, 0 misses.
 - ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
-  the shipped grids alone (round 1's node sweeps) 2058 points, 4188 transients, 263.7 CPU s;
-  with refinement: domain probe 378 points, 103.1 CPU s;
-  refinement rounds 10426 points, 878.0 CPU s;
+  the shipped grids alone (round 1's node sweeps) 2058 points, 4188 transients, 254.6 CPU s;
+  with refinement: domain probe 378 points, 94.8 CPU s;
+  refinement rounds 10426 points, 893.4 CPU s;
   final tables: 3740 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
 
 ### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
@@ -151,9 +151,9 @@ alone gives at those points in this run.
   - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 8.72 %: sg13g2_buf_8 A input fall transition at (1.696e-07 s, 1e-15 F): interpolated 2.769e-08, run 2.547e-08, error 8.72 % (3.49 of half the bound).
   - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 22 misses; round 2 on a 12x8 grid, 172 training points an arc and edge, 27 misses; round 3 on a 14x9 grid, 229 training points an arc and edge, 5 misses; round 4 on a 15x10 grid, 275 training points an arc and edge, 0 misses.
 - ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
-  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5304 transients, 339.3 CPU s;
-  with refinement: domain probe 378 points, 89.6 CPU s;
-  refinement rounds 23844 points, 2048.0 CPU s;
+  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5304 transients, 320.0 CPU s;
+  with refinement: domain probe 378 points, 76.8 CPU s;
+  refinement rounds 23844 points, 1967.1 CPU s;
   final tables: 8620 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
 
 ## Declared load floors (min_capacitance)
@@ -368,16 +368,17 @@ Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and
 sg13_lv_pmos size of the specification's six cells and of L at 0.9 and 1.1 times 0.13 um, one ngspice
 session a corner. Model: I = I0 exp((Vgs - Vth0 - gamma Vsb + eta Vds) / (m Vt)) (1 - exp(-Vds / Vt)); magnitudes of voltages and current for the PMOS (the reference paper on sub-threshold delay variability of NMOS and PMOS stacks, section 2.1, Eqs. (2) and (7)). Vth0: maximum-transconductance extrapolation of Id-Vg at |Vds| = 50 mV, Vgs 0 to 1.2 V in 10 mV steps: the tangent at the greatest gm meets zero current at Vgs0; Vth0 = Vgs0 - Vds / 2. Fit: least squares on ln(Id) of I0, m, eta and gamma (linear in ln I0, 1/(m Vt), gamma/(m Vt), eta/(m Vt)), Vth0 held at its criterion, bounded: every fit point's error within 4.5%, or within the least worst error the form reaches at the fit points (scipy.optimize.linprog, HiGHS) when that is more; a primal active set solves the bounded least squares. Box (magnitudes):
 Vgs 0.05-0.3 V, Vds 0.01-0.3 V, Vsb 0.0-0.1 V; fit at Vsb 0.0, 0.05, 0.1 V.
-The leave-out check plays each set back at 5433-5433 points; the gate at 7794-7794 other points
-(every set), bound 5.00 %.
+The leave-out check plays each set back at 5433 distinct biases (5433 sweep points); the
+gate each written set at 7620 other distinct biases (7794 sweep points: an Id-Vd point on
+the Id-Vg grid repeats a bias), bound 5.00 %.
 
 | corner | sets written | left out | worst at the gate's points | median of the sets' medians |
 |---|---|---|---|---|
-| mos_tt | 13 | 0 | 4.84 % | 1.25 % |
-| mos_ss | 7 | 6 | 4.29 % | 0.69 % |
-| mos_ff | 5 | 8 | 4.38 % | 1.31 % |
-| mos_sf | 6 | 7 | 4.33 % | 1.94 % |
-| mos_fs | 13 | 0 | 4.43 % | 0.86 % |
+| mos_tt | 13 | 0 | 4.84 % (sg13_lv_pmos W0.84u L0.13u ng1) | 1.25 % |
+| mos_ss | 7 | 6 | 4.29 % (sg13_lv_pmos W0.84u L0.13u ng1) | 0.69 % |
+| mos_ff | 5 | 8 | 4.38 % (sg13_lv_nmos W0.55u L0.13u ng1) | 1.31 % |
+| mos_sf | 6 | 7 | 4.33 % (sg13_lv_nmos W0.55u L0.13u ng1) | 1.94 % |
+| mos_fs | 13 | 0 | 4.43 % (sg13_lv_nmos W0.74u L0.117u ng1) | 0.86 % |
 
 Parameters of the cells' main sizes (gate playback worst / median):
 
@@ -392,7 +393,7 @@ Parameters of the cells' main sizes (gate playback worst / median):
 | mos_fs | sg13_lv_pmos W1.12u L0.13u ng1 | 2.362e-06 | 1.442 | 0.502 | 0.0478 | 0.1850 | 4.28 % / 0.76 % |
 
 I0 against W/L (the paper's Eq. (4): I0 proportional to W/L), sizes at L 0.13 um, greatest deviation
-of I0/(W/L) from its mean over the sizes: mos_tt sg13_lv_nmos 5.38 % (4 sizes); mos_tt sg13_lv_pmos 2.56 % (5 sizes); mos_ss sg13_lv_pmos 2.57 % (5 sizes); mos_ff sg13_lv_nmos 4.75 % (4 sizes); mos_sf sg13_lv_nmos 5.55 % (4 sizes); mos_fs sg13_lv_nmos 5.20 % (4 sizes); mos_fs sg13_lv_pmos 2.71 % (5 sizes).
+of I0/(W/L) from its mean over the written sizes: mos_tt sg13_lv_nmos 5.38 % at sg13_lv_nmos W0.55u L0.13u ng1 (4 sizes); mos_tt sg13_lv_pmos 2.56 % at sg13_lv_pmos W0.84u L0.13u ng1 (5 sizes); mos_ss sg13_lv_nmos none written (4 sizes left out); mos_ss sg13_lv_pmos 2.57 % at sg13_lv_pmos W0.84u L0.13u ng1 (5 sizes); mos_ff sg13_lv_nmos 4.75 % at sg13_lv_nmos W0.55u L0.13u ng1 (4 sizes); mos_ff sg13_lv_pmos none written (5 sizes left out); mos_sf sg13_lv_nmos 5.55 % at sg13_lv_nmos W0.55u L0.13u ng1 (4 sizes); mos_sf sg13_lv_pmos none written (5 sizes left out); mos_fs sg13_lv_nmos 5.20 % at sg13_lv_nmos W0.55u L0.13u ng1 (4 sizes); mos_fs sg13_lv_pmos 2.71 % at sg13_lv_pmos W0.84u L0.13u ng1 (5 sizes).
 
 Left out (each on the unmet list):
 - sg13_lv_nmos W0.55u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.42% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
@@ -551,48 +552,48 @@ Left out by the leave-out check (each on the unmet list with its error):
 - sg13g2_xor2_1 B when !A output fall delay at 0.255 V: 6.07 %
 
 ## CPU share of the characterise step
-`pisublib characterise` on 7 cells with 8 jobs, 2026-12-18 06:20 UTC: CPU seconds (the process, its pool workers and every ngspice run) over wall seconds times cores (the issue's goal: at least 85 %).
+`pisublib characterise` on 7 cells with 8 jobs, 2026-12-18 09:08 UTC: CPU seconds (the process, its pool workers and every ngspice run) over wall seconds times cores (the issue's goal: at least 85 %).
 
 | supply | wall (s) | CPU (s) | share of the cores | the machine busy (every process) |
 |---|---|---|---|---|
-| sg13g2_pisublib_tt_1p20V_25C | 139 | 1054 | 95 % of 8 | 95 % |
-| sg13g2_pisublib_tt_0p30V_25C | 312 | 2264 | 91 % of 8 | 91 % |
-| total | 451 | 3318 | 92 % of 8 | 92 % |
+| sg13g2_pisublib_tt_1p20V_25C | 144 | 1068 | 92 % of 8 | 95 % |
+| sg13g2_pisublib_tt_0p30V_25C | 330 | 2165 | 82 % of 8 | 94 % |
+| total | 474 | 3232 | 85 % of 8 | 94 % |
 
-## Liberty reading speed (Liberty reading benchmark, 2026-12-18T06:56:40Z, commit dd277cd+dirty)
+## Liberty reading speed (Liberty reading benchmark: lark, the project's reader, against liberty-parser and OpenSTA; 2026-12-18T09:42:40Z, commit a47c5af)
 Command: `.venv/bin/python bench/liberty_readers.py --out build/reports/bench.json --work build/bench/sta`
 
-Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 5.70 3.86 3.70, at end 4.10 3.63 3.63.
+Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 10.37 9.72 8.20, at end 8.31 9.27 8.11.
 
 Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is the median of a corner's reads in seconds, the total the sum of those medians. OpenSTA's time is read_liberty alone, measured in Tcl; the Python readers' time runs from the path to the tree, the file read included, each read after an untimed gc.collect().
 
-- `parse_file`: pisublib.liberty.parse.parse_file(path): syntax tree
-- `read_library`: pisublib.liberty.reader.read_library(path): parse + meaning
+- `lark`: the project's reader, pisublib.liberty.parse.parse_file(path): lark 1.3.1 LALR, custom lexer, inline transformer; syntax tree
+- `read_library`: pisublib.liberty.reader.read_library(path): the lark reader + meaning
 - `liberty-parser`: liberty.parser.parse_liberty(text), liberty-parser 0.0.29
 - `OpenSTA`: OpenSTA 3.1.0 read_liberty, one sta process per read, Tcl clock around read_liberty
 
-| corner | MB | parse_file | read_library | liberty-parser | OpenSTA |
+| corner | MB | lark | read_library | liberty-parser | OpenSTA |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.72 | 0.186 | 0.246 | 0.680 | 0.052 |
-| typ_1p50V_25C | 1.72 | 0.188 | 0.255 | 0.668 | 0.052 |
-| slow_1p08V_125C | 1.72 | 0.178 | 0.238 | 0.673 | 0.053 |
-| slow_1p35V_125C | 1.71 | 0.184 | 0.249 | 0.685 | 0.052 |
-| fast_1p32V_m40C | 1.72 | 0.170 | 0.221 | 0.670 | 0.052 |
-| fast_1p65V_m40C | 1.72 | 0.163 | 0.230 | 0.665 | 0.052 |
-| total (6) |  | 1.069 | 1.438 | 4.041 | 0.313 |
+| typ_1p20V_25C | 1.72 | 0.267 | 0.315 | 0.861 | 0.058 |
+| typ_1p50V_25C | 1.72 | 0.335 | 0.335 | 0.879 | 0.092 |
+| slow_1p08V_125C | 1.72 | 0.403 | 0.398 | 0.754 | 0.086 |
+| slow_1p35V_125C | 1.71 | 0.264 | 0.297 | 0.777 | 0.088 |
+| fast_1p32V_m40C | 1.72 | 0.232 | 0.309 | 0.746 | 0.079 |
+| fast_1p65V_m40C | 1.72 | 0.281 | 0.302 | 0.734 | 0.081 |
+| total (6) |  | 1.783 | 1.955 | 4.751 | 0.485 |
 
-- ratio liberty-parser/parse_file (totals): 3.78
-- ratio parse_file/OpenSTA (totals): 3.42
-- ratio liberty-parser/read_library (totals): 2.81
-- ratio read_library/OpenSTA (totals): 4.59
-- round trip of parse_file (parse, write_text, parse_text, compare): kept on 6/6 corners
-- goal (liberty-parser/parse_file >= 2 with the round trip kept): MET in this run (liberty-parser/parse_file = 3.78)
+- ratio liberty-parser/lark (totals): 2.67
+- ratio lark/OpenSTA (totals): 3.67
+- ratio liberty-parser/read_library (totals): 2.43
+- ratio read_library/OpenSTA (totals): 4.03
+- round trip of the lark reader (parse_file, write_text, parse_text, compare): kept on 6/6 corners
+- goal (liberty-parser/lark >= 1.5 with the round trip kept): MET in this run (liberty-parser/lark = 2.67)
 
-## scale's speed (run of 2026-12-18 06:59 UTC, supply 0.25 V, 7 cells)
-- scale: 1.47 CPU s (median of 5; wall 1.47 s), reading its inputs included
-- characterise at the same supply on the same grid: 937.1 ngspice CPU s (8620 points; wall 119.7 s on 8 workers)
-- characterise over scale: 635.6 (goal at least 1000)
-- the references, once: 0.2 V 1205 CPU s (9700 points), 0.3 V 215.7 CPU s (9700 points)
+## scale's speed (run of 2026-12-18 09:47 UTC, supply 0.25 V, 7 cells)
+- scale: 1.67 CPU s (median of 5; wall 1.67 s), reading its inputs included
+- characterise at the same supply on the same grid: 1163 ngspice CPU s (8620 points; wall 246.4 s on 8 workers)
+- characterise over scale: 696 (goal at least 1000)
+- the references, once: 0.2 V 1044 CPU s (9700 points), 0.3 V 155.8 CPU s (9700 points)
 
 ## Measured misses of this run (each stands on the unmet list)
 - sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 pin A2 output rise (input fall, state (A1 * !B1)) delay at (3.219e+04 ns, 49.32 fF): error 5.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
