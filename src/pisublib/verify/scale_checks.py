@@ -313,7 +313,9 @@ def section_text(figures: dict, refs, build: Path) -> str:
     lines = [f"Written form: the cells' node equations, capacitances fitted on the {refs[0].vdd:g} V library "
              f"({refs[0].lib.source}). Leave-out check at {', '.join(f'{v:g}' for v in left['check_supplies'])} V "
              f"(its position lists, every arc); gate at {', '.join(supplies)} V (the gate's positions, the written "
-             "arcs). Error = |model - ngspice| / ngspice; bound 5 % or 2 ps.", ""]
+             "arcs). Error = |model - ngspice| / ngspice; bound 5 % or 2 ps. The former written form "
+             "(weights on two directly characterised references 0.1 V apart, a tau term and two DC terms) is "
+             "no longer built: it is neither written nor reported.", ""]
     fit = json.loads(scale_job.fit_path(build).read_text())
     lines += [f"The capacitance fit on the {fit['supply']:g} V library (delay and transition tables, from each "
               "output's min_capacitance up), its error at the points it used:", ""]
