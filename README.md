@@ -141,10 +141,13 @@ their own (xor2's and mux2 S's non_unate groups, a21oi B1's unconditioned one) i
 greatest of those groups, as characterisation writes it. Each family's template is the reference's
 grid of it, its input transitions times the model's tau ratio of sg13g2_inv_1 (the specification's
 tau = C VDD / I of the arc's class); min_capacitance on each output is where the model's delays
-change sign: the least load, on a fine geometric subdivision of the load index, from which every
-delay of the cell at the largest input transition is positive (the directly characterised
-libraries' rule, decided from the model with no run at the supply), inserted into its family's
-load index. Input pin capacitances are the reference's. scale refuses a library this project did not
+change sign, with the margin the model's error there needs (decided from the model with no run at
+the supply): the least load, on the load index and then on a geometric subdivision of the interval
+below the first load that qualifies, from which every delay of the cell at the largest input
+transition is at least the time its input ramp takes to cross 20 mV (`FLOOR_MARGIN`: the model's
+error at slow inputs is a shift of its switching point, and near the zero-delay line that shift is
+all of the delay), inserted into its family's load index. The report puts each scaled floor beside
+the direct floor an ngspice probe finds at the supply (the leave-out check's). Input pin capacitances are the reference's. scale refuses a library this project did not
 write (the kit's shipped files among them), a parameter file of another corner, a missing or garbled
 fit record, and a supply outside its domain (the extractor's box in |Vgs|, up to 1 mV below the
 least Vth0 of the sets the cells use); nothing is written then.
