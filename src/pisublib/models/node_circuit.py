@@ -19,6 +19,10 @@ from . import stack
 
 EXPONENT_LIMIT = 50.0      # a guard: the exponent's argument never exceeds it
 NEWTON_STEPS = 3           # after the DC solve, on this module's own equations
+# The DC states of points with their own parameter sets (settle_points): counts and limits
+SAMPLE_DC_STEPS = 60       # Newton steps at most
+SAMPLE_DC_LIMIT = 0.05     # of VDD: the largest move of a node in one step
+SAMPLE_DC_SETTLED = 1e-9   # of VDD: a point whose last step moved no node by more is settled
 
 
 class NodeModelError(ValueError):
@@ -78,12 +82,10 @@ class Circuit:
 
     @cached_property
     def constants(self) -> dict[str, np.ndarray]:
-        """Per-device factors of the exponent's argument, (T,) each: I = exp(a_g Vg + a_b Vb +
-        a_lo V_lower + a_ds Vds + a_0) (1 - exp(-Vds / Vt)) in the magnitudes' frame."""
-        i0, mvt, vth0, eta, gamma = (np.ascontiguousarray(col) for col in self.params.T)
-        out = dict(pol=self.polarity, a_g=1.0 / mvt, a_b=gamma / mvt, a_lo=-(1.0 + gamma) / mvt, a_ds=eta / mvt,
-                   a_0=np.log(i0) - vth0 / mvt, a_lo_all=-(1.0 + gamma + eta) / mvt, gamma=gamma)
-        out = {name: value[:, None] for name, value in out.items()}
+        """Per-device factors of the exponent's argument, (T, 1) each (exponent_constants), with
+        the polarity and the terminals' columns."""
+        out = exponent_constants(self.params[:, None, :])
+        out["pol"] = self.polarity[:, None]
         out["rows"] = self.terminals.T.ravel()                       # drain, gate, source, bulk columns
         out["pol4"] = np.tile(self.polarity, 4)[:, None]
         return out
@@ -91,6 +93,16 @@ class Circuit:
     @property
     def width(self) -> int:
         return len(self.nodes) + len(self.inputs) + 2
+
+
+def exponent_constants(params: np.ndarray) -> dict[str, np.ndarray]:
+    """The factors of the exponent's argument, (T, P) each, of parameter sets (T, P, 5) laid out as
+    Circuit.params (i0, m Vt, vth0, eta, gamma): I = exp(a_g Vg + a_b Vb + a_lo V_lower + a_ds Vds
+    + a_0) (1 - exp(-Vds / Vt)) in the magnitudes' frame. P is 1 for one set a device, or one column
+    a point of a batch whose points carry their own sets (the variability study's samples)."""
+    i0, mvt, vth0, eta, gamma = (np.ascontiguousarray(params[..., k]) for k in range(5))
+    return dict(a_g=1.0 / mvt, a_b=gamma / mvt, a_lo=-(1.0 + gamma) / mvt, a_ds=eta / mvt,
+                a_0=np.log(i0) - vth0 / mvt, a_lo_all=-(1.0 + gamma + eta) / mvt, gamma=gamma)
 
 
 def build_circuit(sub: Subckt, output: str, sets: stack.DeviceSets) -> Circuit:
@@ -158,11 +170,12 @@ def node_matrices(c: Circuit, coeff: np.ndarray, pin: str) -> tuple[np.ndarray, 
 
 # --- the channel currents --------------------------------------------------------------------------
 
-def device_currents(c: Circuit, v: np.ndarray, gradients: bool = True):
+def device_currents(c: Circuit, v: np.ndarray, gradients: bool = True, points: dict | None = None):
     """Drain-to-source currents (T, P) at column voltages v (P, N) and, when asked, their
     derivatives (T, 4, P) by the drain, gate, source and bulk voltages (the form: the module's
-    docstring). Device-major, so every array is contiguous."""
-    k = c.constants
+    docstring). Device-major, so every array is contiguous. points: exponent_constants (T, P) of
+    each point's own parameter sets, in place of the circuit's one set a device."""
+    k = c.constants if points is None else {**c.constants, **points}
     vt = np.ascontiguousarray(v.T)
     xd, xg, xs, xb = np.split(vt[k["rows"]] * k["pol4"], 4)    # the magnitudes' frame
     hi, lo = np.maximum(xd, xs), np.minimum(xd, xs)
@@ -206,9 +219,10 @@ class Scatter:
         return cls(into, sparse.csr_matrix(jac.reshape(n * width, t * 4)))
 
 
-def node_currents(c: Circuit, scatter: "Scatter", v: np.ndarray, jacobian: bool = True):
-    """Currents into the free nodes (P, n) and, when asked, their Jacobian by every column (P, n, N)."""
-    i, g = device_currents(c, v, jacobian)
+def node_currents(c: Circuit, scatter: "Scatter", v: np.ndarray, jacobian: bool = True, points: dict | None = None):
+    """Currents into the free nodes (P, n) and, when asked, their Jacobian by every column (P, n, N);
+    points: as device_currents takes them."""
+    i, g = device_currents(c, v, jacobian, points)
     into = (scatter.into.T @ i).T
     if not jacobian:
         return into, None
@@ -248,6 +262,32 @@ def dc_state(c: Circuit, sub: Subckt, sets: stack.DeviceSets, held: dict[str, fl
             break
         x[0, :n] += np.clip(step, -0.01 * vdd, 0.01 * vdd)
     return x[0, :n]
+
+
+def settle_points(c: Circuit, start: np.ndarray, points: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """The free nodes' DC states (P, n) of points that carry their own parameter sets (points:
+    exponent_constants (T, P)), by Newton steps on this module's equations from start (P, N: every
+    column, the held ones at their levels), all points at once: at most SAMPLE_DC_STEPS steps, each
+    node's move held to SAMPLE_DC_LIMIT of VDD. settled (P,): the point's last step moved no node by
+    more than SAMPLE_DC_SETTLED of VDD (a singular Jacobian leaves every point unsettled)."""
+    n = len(c.nodes)
+    x = np.array(start, dtype=float)
+    scatter = Scatter.of(c)
+    settled = np.zeros(len(x), dtype=bool)
+    limit = SAMPLE_DC_LIMIT * vdd
+    for _ in range(SAMPLE_DC_STEPS):
+        f, jac = node_currents(c, scatter, x, True, points)
+        try:
+            step = np.linalg.solve(jac[:, :, :n], -f[:, :, None])[:, :, 0]
+        except np.linalg.LinAlgError:
+            return x[:, :n], np.zeros(len(x), dtype=bool)
+        finite = np.all(np.isfinite(step), axis=1)
+        step[~finite] = 0.0
+        x[:, :n] += np.clip(step, -limit, limit)
+        settled = finite & (np.max(np.abs(step), axis=1) <= SAMPLE_DC_SETTLED * vdd)
+        if settled.all():
+            break
+    return x[:, :n], settled
 
 
 # --- a fit record's coefficients read back ----------------------------------------------------

@@ -55,8 +55,11 @@ from pisublib.characterize.measure import Thresholds, ramp_full_time
 from pisublib.kit.netlist import Subckt
 
 from . import stack
-from .node_circuit import (Circuit, Coefficients, NodeModelError, Scatter, build_circuit, coefficients_of_record,
-                           dc_state, node_currents, node_matrices, output_row)
+from pisublib.extract.model import Params
+
+from .node_circuit import (SAMPLE_DC_STEPS, Circuit, Coefficients, NodeModelError, Scatter, build_circuit,
+                           coefficients_of_record, dc_state, exponent_constants, node_currents, node_matrices,
+                           output_row, settle_points)
 
 # Rodas3 (Sandu et al., 1997: four stages, order 3, an embedded order-2 solution for the error,
 # stiffly accurate, L-stable) in the form (M / (h GAMMA) - J) K_i = F(z + sum_j A_ij K_j)
@@ -110,6 +113,14 @@ class Batch:
     request: np.ndarray = None   # (P,) the request of each row
     slews: np.ndarray = None     # (P,) the point's input transition
     loads: np.ndarray = None     # (P,) and load
+    points: dict = None          # exponent_constants (T, P) of each row's own parameter sets, or None
+    sample: np.ndarray = None    # (P,) the sample of each row, when the rows carry their own sets
+
+    def constants_at(self, rows: np.ndarray) -> dict | None:
+        """The active rows' own exponent constants (T, A), or None (one set a device)."""
+        if self.points is None:
+            return None
+        return {name: value[:, rows] for name, value in self.points.items()}
 
 
 def _levels(out_edge: str, vdd: float, th: Thresholds) -> list[float]:
@@ -138,39 +149,50 @@ def held_levels(c: Circuit, arc: Arc, in_edge: str, vdd: float) -> dict[str, flo
     return levels
 
 
+ROW_KEYS = ("fixed", "pin", "u0", "u1", "ramp", "maxwell", "coupling", "levels", "rising", "start")
+
+
+def _request_rows(c: Circuit, r: Request, held: dict[str, float], vdd: float, grid_s: np.ndarray,
+                  grid_c: np.ndarray, th: Thresholds, start: np.ndarray) -> dict[str, np.ndarray]:
+    """The rows of one request at the points (grid_s, grid_c), each starting from start (k, n)."""
+    k = len(grid_s)
+    col = c.columns
+    fixed = np.zeros(c.width)
+    for name, value in {**held, "VDD": vdd, "VSS": 0.0}.items():
+        fixed[col[name]] = value
+    maxwell, coupling = node_matrices(c, r.coefficients, r.arc.pin)
+    big = np.repeat(maxwell[None], k, axis=0)
+    big[:, 0, 0] += grid_c
+    out_edge = r.arc.output_edge(r.in_edge)
+    return dict(fixed=np.repeat(fixed[None], k, axis=0), pin=np.full(k, col[r.arc.pin]),
+                u0=np.full(k, held[r.arc.pin]), u1=np.full(k, vdd - held[r.arc.pin]),
+                ramp=np.array([ramp_full_time(s, r.in_edge, th) for s in grid_s]), maxwell=big,
+                coupling=np.repeat(coupling[None], k, axis=0),
+                levels=np.repeat(np.array(_levels(out_edge, vdd, th))[None], k, axis=0),
+                rising=np.full(k, out_edge == "rise"), start=start)
+
+
+def _joined(c: Circuit, vdd: float, requests: list[Request], rows: list[dict], grid_s, grid_c, **extra) -> Batch:
+    arrays = {key: np.concatenate([r[key] for r in rows]) for key in ROW_KEYS}
+    arrays["out_row"] = output_row(arrays["maxwell"], arrays["coupling"])
+    k = len(grid_s)
+    return Batch(c, vdd, labels=[(r.arc.label, r.in_edge) for r in requests],
+                 request=np.repeat(np.arange(len(requests)), k), slews=np.tile(grid_s, len(requests)),
+                 loads=np.tile(grid_c, len(requests)), **arrays, **extra)
+
+
 def build_batch(c: Circuit, sub: Subckt, requests: list[Request], vdd: float, slews, loads,
                 th: Thresholds, sets: stack.DeviceSets) -> Batch:
     """Rows request by request, then input transition, then load."""
     slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
     grid_s, grid_c = (g.ravel() for g in np.meshgrid(slews, loads, indexing="ij"))
     k = len(grid_s)
-    rows: dict[str, list] = {key: [] for key in ("fixed", "pin", "u0", "u1", "ramp", "maxwell", "coupling",
-                                                   "levels", "rising", "start")}
-    col = c.columns
+    rows = []
     for r in requests:
         held = held_levels(c, r.arc, r.in_edge, vdd)
-        fixed = np.zeros(c.width)
-        for name, value in {**held, "VDD": vdd, "VSS": 0.0}.items():
-            fixed[col[name]] = value
-        maxwell, coupling = node_matrices(c, r.coefficients, r.arc.pin)
-        big = np.repeat(maxwell[None], k, axis=0)
-        big[:, 0, 0] += grid_c
-        out_edge = r.arc.output_edge(r.in_edge)
-        rows["fixed"].append(np.repeat(fixed[None], k, axis=0))
-        rows["pin"].append(np.full(k, col[r.arc.pin]))
-        rows["u0"].append(np.full(k, held[r.arc.pin]))
-        rows["u1"].append(np.full(k, vdd - held[r.arc.pin]))
-        rows["ramp"].append(np.array([ramp_full_time(s, r.in_edge, th) for s in grid_s]))
-        rows["maxwell"].append(big)
-        rows["coupling"].append(np.repeat(coupling[None], k, axis=0))
-        rows["levels"].append(np.repeat(np.array(_levels(out_edge, vdd, th))[None], k, axis=0))
-        rows["rising"].append(np.full(k, out_edge == "rise"))
-        rows["start"].append(np.repeat(dc_state(c, sub, sets, held, vdd)[None], k, axis=0))
-    arrays = {key: np.concatenate(v) for key, v in rows.items()}
-    arrays["out_row"] = output_row(arrays["maxwell"], arrays["coupling"])
-    return Batch(c, vdd, labels=[(r.arc.label, r.in_edge) for r in requests],
-                 request=np.repeat(np.arange(len(requests)), k), slews=np.tile(grid_s, len(requests)),
-                 loads=np.tile(grid_c, len(requests)), **arrays)
+        start = np.repeat(dc_state(c, sub, sets, held, vdd)[None], k, axis=0)
+        rows.append(_request_rows(c, r, held, vdd, grid_s, grid_c, th, start))
+    return _joined(c, vdd, requests, rows, grid_s, grid_c)
 
 
 # --- the integration ---------------------------------------------------------------------------------
@@ -199,7 +221,7 @@ def _system(b: Batch, scatter: Scatter, rows, y, u, jacobian: bool = True):
     v = b.fixed[rows].copy()
     v[:, :n] = y
     v[np.arange(len(rows)), b.pin[rows]] = u
-    f, jac = node_currents(b.circuit, scatter, v, jacobian)
+    f, jac = node_currents(b.circuit, scatter, v, jacobian, b.constants_at(rows))
     if not jacobian:
         return f, None, None
     return f, jac[:, :, :n], jac[np.arange(len(rows)), :, b.pin[rows]]
@@ -310,6 +332,8 @@ def integrate(b: Batch) -> np.ndarray:
             return found
     first = int(s.rows[0])
     label, in_edge = b.labels[int(b.request[first])]
+    if b.sample is not None:
+        label = f"{label} sample {int(b.sample[first])}"
     raise NodeModelError(f"{label} input {in_edge} at {b.vdd:g} V: point (transition {b.slews[first]:.4g} s, "
                          f"load {b.loads[first]:.4g} F) did not reach its output thresholds in {MAX_ATTEMPTS} "
                          f"step attempts ({len(s.rows)} points left)")
@@ -343,6 +367,91 @@ def solve_requests(c: Circuit, sub: Subckt, sets: stack.DeviceSets, requests: li
         return []
     b = build_batch(c, sub, requests, vdd, slews, loads, th, sets)
     return measured_tables(b, integrate(b), requests, th, (len(slews), len(loads)))
+
+
+# --- points with their own parameter sets: the variability study's samples ---------------------------
+
+SET_FIELDS = ("i0", "m", "vth0", "eta", "gamma")      # the last axis of a samples' parameter array
+
+
+def sample_constants(c: Circuit, params: np.ndarray) -> dict[str, np.ndarray]:
+    """exponent_constants (T, S) of the samples' sets (S, T, 5; SET_FIELDS), m times the circuit's Vt
+    as build_circuit lays out one set."""
+    laid = np.array(params, dtype=float)
+    laid[..., 1] = laid[..., 1] * c.vt
+    return exponent_constants(np.swapaxes(laid, 0, 1))
+
+
+def checked_params(c: Circuit, params, where: str) -> np.ndarray:
+    """The samples' sets as an array (S, T, 5), one row a transistor in the subcircuit's order; a
+    wrong shape, a value that is not finite, or an I0 or m that is not positive is refused."""
+    arr = np.asarray(params, dtype=float)
+    t = len(c.terminals)
+    if arr.ndim != 3 or arr.shape[1:] != (t, len(SET_FIELDS)) or arr.shape[0] < 1:
+        raise NodeModelError(f"{where}: the samples' sets must be (samples, {t} transistors, "
+                             f"{len(SET_FIELDS)}: {', '.join(SET_FIELDS)}), not {arr.shape}")
+    bad = ~np.all(np.isfinite(arr), axis=2) | (arr[..., 0] <= 0) | (arr[..., 1] <= 0)
+    if bad.any():
+        s, k = np.argwhere(bad)[0]
+        raise NodeModelError(f"{where}: sample {s}, transistor {c.transistors[k].name}: a set must be finite "
+                             f"with I0 and m above zero, not {dict(zip(SET_FIELDS, arr[s, k]))}")
+    return arr
+
+
+def sample_starts(c: Circuit, sub: Subckt, held: dict[str, float], vdd: float, nominal: np.ndarray,
+                  params: np.ndarray, consts: dict, where: str) -> np.ndarray:
+    """Each sample's DC state (S, n) at the held levels: Newton steps from the nominal state, all
+    samples at once (node_circuit.settle_points); a sample left unsettled is solved alone by
+    models.stack.solve_nodes on its own sets and settled again, or refused."""
+    fixed = np.zeros(c.width)
+    for name, value in {**held, "VDD": vdd, "VSS": 0.0}.items():
+        fixed[c.columns[name]] = value
+    n = len(c.nodes)
+    x = np.repeat(fixed[None], len(params), axis=0)
+    x[:, :n] = nominal
+    states, settled = settle_points(c, x, consts, vdd)
+    for s in np.flatnonzero(~settled):
+        own = stack.TransistorSets({t.name: Params(*params[s, k], vt=c.vt) for k, t in enumerate(c.transistors)},
+                                   "sample")
+        v = stack.solve_nodes(sub, own, {"VDD": vdd, "VSS": 0.0, **held}, vdd)
+        one = fixed[None].copy()
+        one[0, :n] = [v[name] for name in c.nodes]
+        state, ok = settle_points(c, one, {k: a[:, [s]] for k, a in consts.items()}, vdd)
+        if not ok[0]:
+            raise NodeModelError(f"{where}: sample {s}: the DC state did not settle in {SAMPLE_DC_STEPS} Newton steps")
+        states[s] = state[0]
+    return states
+
+
+def build_sample_batch(c: Circuit, sub: Subckt, requests: list[Request], vdd: float, points, th: Thresholds,
+                       sets: stack.DeviceSets, params: np.ndarray) -> Batch:
+    """Rows request by request, then sample, then point; each row with its sample's sets."""
+    pts = np.asarray(points, dtype=float)
+    if pts.ndim != 2 or pts.shape[1] != 2 or not len(pts):
+        raise NodeModelError(f"{c.cell}: points must be (input transition, load) pairs, not shape {pts.shape}")
+    samples, k = len(params), len(pts)
+    grid_s, grid_c = np.tile(pts[:, 0], samples), np.tile(pts[:, 1], samples)
+    consts = sample_constants(c, params)
+    rows = []
+    for r in requests:
+        held = held_levels(c, r.arc, r.in_edge, vdd)
+        nominal = dc_state(c, sub, sets, held, vdd)
+        starts = sample_starts(c, sub, held, vdd, nominal, params, consts, f"{r.arc.label} input {r.in_edge}")
+        rows.append(_request_rows(c, r, held, vdd, grid_s, grid_c, th, np.repeat(starts, k, axis=0)))
+    per_row = {name: np.tile(np.repeat(a, k, axis=1), (1, len(requests))) for name, a in consts.items()}
+    sample = np.tile(np.repeat(np.arange(samples), k), len(requests))
+    return _joined(c, vdd, requests, rows, grid_s, grid_c, points=per_row, sample=sample)
+
+
+def solve_samples(c: Circuit, sub: Subckt, sets: stack.DeviceSets, requests: list[Request], vdd: float, points,
+                  params, th: Thresholds) -> list[dict[str, np.ndarray]]:
+    """Delay and transition (S, K) of several arc states and edges of one cell, every sample's sets
+    (S, T, 5) at every point (K pairs of input transition and load), in one batch."""
+    if not requests:
+        return []
+    params = checked_params(c, params, c.cell)
+    b = build_sample_batch(c, sub, requests, vdd, points, th, sets, params)
+    return measured_tables(b, integrate(b), requests, th, (len(params), len(np.asarray(points))))
 
 
 class NodeModel:
@@ -388,6 +497,21 @@ class NodeModel:
             for i, t in zip(idx, solve_requests(c, sub, self.sets, reqs, vdd, slews, loads, th)):
                 out[i] = t
         return out
+
+    def sample_tables(self, requests: list[tuple[Arc, str]], vdd: float, points, params,
+                      th: Thresholds) -> list[dict[str, np.ndarray]]:
+        """{'delay': (S, K), 'transition': (S, K)} in s of each (arc, input edge) of one cell, every
+        sample's own parameter sets params (S, T, 5: SET_FIELDS of each transistor, in the cell's
+        subcircuit order) at the points (K pairs of input transition and load), in one batch. The
+        capacitances stay the nominal fit's; each sample starts from its own DC state."""
+        cells = {arc.cell for arc, _ in requests}
+        if len(cells) > 1:
+            raise NodeModelError(f"sample_tables solves one cell's requests at a time, not {sorted(cells)}")
+        if not requests:
+            return []
+        sub, c = self.cell(requests[0][0].cell, requests[0][0].output)
+        reqs = [Request(arc, edge, self.coefficients(arc)) for arc, edge in requests]
+        return solve_samples(c, sub, self.sets, reqs, vdd, points, params, th)
 
     def tables(self, arc: Arc, in_edge: str, vdd: float, slews, loads, th: Thresholds) -> dict[str, np.ndarray]:
         """{'delay': (len(slews), len(loads)), 'transition': ...} in s, of the output edge that

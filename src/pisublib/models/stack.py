@@ -287,6 +287,20 @@ class DeviceSets:
         return self.params[key]
 
 
+@dataclass(frozen=True)
+class TransistorSets:
+    """One parameter set a transistor, by its name in the cell's subcircuit: a sample of the
+    variability study, each device with its own drawn set (models.variation)."""
+    params: dict[str, Params]
+    corner: str
+
+    def of(self, t: Transistor) -> Params:
+        if t.name not in self.params:
+            raise ModelError(f"transistor {t.name} has no parameter set in this sample (it holds "
+                             f"{', '.join(sorted(self.params))})")
+        return self.params[t.name]
+
+
 def _series_drop(rail: list[Params], outer: list[Params], vdd: float) -> float:
     """Eq. (10) solved as it stands: the rail-side position's |Vds| d at which it carries the
     output-side position's current, each position's conducting devices summed, Eqs. (6) and (7)
