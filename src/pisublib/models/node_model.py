@@ -29,6 +29,10 @@ the rails; it exists for a diverging solve, which then fails its step count).
 
 The solve: every (input transition, load) point of a table, and several arcs of one cell, in one
 batch of numpy arrays (device-major: every device's terminals gathered for all points at once).
+The variability study's samples (NodeModel.sample_tables) are points of one batch too, each row
+with its own parameter set a transistor (the exponent's constants (T, P) in place of (T, 1)),
+starting from its own DC state (Newton steps from the nominal state, node_circuit.settle_points);
+the capacitances stay the nominal fit's.
 Each point starts from the DC state of its input's first level (models.stack.solve_nodes, then
 Newton steps on this module's own equations) and is integrated by the linearly implicit
 Rosenbrock method Rodas3 (four stages, order 3, L-stable: the small-C internal nodes beside a
