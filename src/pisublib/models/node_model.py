@@ -119,12 +119,16 @@ class Batch:
     loads: np.ndarray = None     # (P,) and load
     points: dict = None          # exponent_constants (T, P) of each row's own parameter sets, or None
     sample: np.ndarray = None    # (P,) the sample of each row, when the rows carry their own sets
+    _taken: tuple = (None, None)  # the last rows array given to constants_at (held), and its constants
 
     def constants_at(self, rows: np.ndarray) -> dict | None:
-        """The active rows' own exponent constants (T, A), or None (one set a device)."""
+        """The active rows' own exponent constants (T, A), or None (one set a device). The integration
+        passes one rows array until a point finishes, so the last one's gather is kept."""
         if self.points is None:
             return None
-        return {name: value[:, rows] for name, value in self.points.items()}
+        if self._taken[0] is not rows:
+            self._taken = (rows, {name: value[:, rows] for name, value in self.points.items()})
+        return self._taken[1]
 
 
 def _levels(out_edge: str, vdd: float, th: Thresholds) -> list[float]:
