@@ -38,6 +38,18 @@ L0 to the other lengths (the two add, in those coordinates); that the single-fin
 carries to a device of several fingers through its finger width; the extrapolations named above;
 that a draw changes only the channel current (the capacitances are the nominal fit's).
 
+Checked against ngspice at sizes the curves were not given (tt, 25 C):
+- length: bench/variation_lengths.py sweeps and fits the length sets' widths at 0.95 and 1.05 x L0
+  with the extractor's own deck; the worst current error of the parabola's set over every fit-box
+  point of those sweeps was 6.9 % and 5.9 % (NMOS), 5.8 % and 5.2 % (PMOS), against 4.5 %, 4.5 %,
+  4.9 % and 4.8 % of the sets extracted there, and 9.9 %, 5.2 %, 6.9 % and 6.2 % of piecewise
+  linear interpolation in L (the run of this module's first version, on the tt file of the build
+  it was written on).
+- width: the PMOS set of 1.0 um left out of the file is predicted from 1.12 or 0.84 um through the
+  other two widths within 0.25 % over the box (tests/test_variation.py; the set's own worst error
+  at the leave-out check's points is 4.7 %). The NMOS has two widths only: from one of them
+  (I0 proportional to W) the other is missed by 8.8 %, so both are used.
+
 The specification's pure form (pure_form_ratios, pure_form_delays), the baseline: delay
 proportional to 1/I of the arc's drive (models.stack.drive_current on the arc edge's DrivePath,
 each position's device with its sample's set), with I0 proportional to W/L and Vth0 moved by the
@@ -195,8 +207,9 @@ def sample_set(nominal: Params, t: Transistor, delta_vth: float, w: float, l: fl
     """The set of one transistor drawn at delta-Vth (V), W and L (m): the module's docstring."""
     w0, l0, ng = netlist_size(t)
     d = scaling.shift(t.model, w0, l0, ng, w, l)
-    return Params(i0=float(nominal.i0 * np.exp(d[0])), m=nominal.m + d[1], vth0=nominal.vth0 + d[2] + delta_vth,
-                  eta=nominal.eta + d[3], gamma=nominal.gamma + d[4], vt=nominal.vt)
+    return Params(i0=float(nominal.i0 * np.exp(d[0])), m=float(nominal.m + d[1]),
+                  vth0=float(nominal.vth0 + d[2] + delta_vth), eta=float(nominal.eta + d[3]),
+                  gamma=float(nominal.gamma + d[4]), vt=nominal.vt)
 
 
 def checked_draws(sub: Subckt, draws: Mapping[str, np.ndarray]) -> tuple[dict[str, np.ndarray], int]:
