@@ -359,3 +359,16 @@ def test_the_pure_form_of_a_two_high_stack_is_its_rail_devices_eq_12():
     p = sets.of(next(t for t in sub.transistors if t.name == "XN1"))
     want = [1.0, (1.05 / 0.95) * np.exp(-0.01 / (p.m * p.vt)), 1.0]
     np.testing.assert_allclose(va.pure_form_ratios(sub, path, sets, draws, VDD), want, rtol=1e-12)
+
+
+def test_one_nmos_width_alone_misses_the_other_by_more_than_its_spread():
+    """Why both NMOS widths are used: from 0.74 um alone (I0 proportional to W, the other fields
+    held) the 0.55 um set is missed by more than that set's own worst error (measured: 8.8 %
+    against 4.3 %)."""
+    data, sets = _file_sets()
+    left = "sg13_lv_nmos W0.55u L0.13u ng1"
+    sc = va.size_scaling(dict(data, devices=[e for e in data["devices"] if e["label"] != left]))
+    got = va.sample_set(sets["sg13_lv_nmos W0.74u L0.13u ng1"], transistor("sg13_lv_nmos", "740n"), 0.0, 0.55e-6,
+                        L0, sc)
+    spread = next(e for e in data["devices"] if e["label"] == left)["check"]["worst"]
+    assert np.max(np.abs(_box_currents(got) / _box_currents(sets[left]) - 1)) > spread
