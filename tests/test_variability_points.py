@@ -56,11 +56,21 @@ def test_domain_nodes_middle_and_fast_heavy():
     assert P.domain_nodes(reversed_lengths)["fast_heavy"] == (1e-9, 32e-15)
 
 
-def test_a_node_below_the_declared_floor_is_refused():
+def test_the_middle_load_is_the_middle_of_the_loads_from_the_declared_floor_up():
     arc = P.input_arcs(RECORD, "rec")[0]
-    assert len(P.arc_points(arc, 0.3, GRID, "g", floor=8e-15)) == 2
-    with pytest.raises(P.PointsError, match="middle node's load 8e-15 F lies below the declared min_capacitance"):
-        P.arc_points(arc, 0.3, GRID, "g", floor=9e-15)
+    # loads 1, 2, 4, 8, 16, 32, 64 fF: from a floor of 3 fF up, 4 to 64 fF, the middle 16 fF
+    pts = P.arc_points(arc, 0.3, GRID, "g", floor=3e-15)
+    assert [(p.node, p.slew, p.load) for p in pts] == [("middle", 3e-9, 16e-15), ("fast_heavy", 1e-9, 64e-15)]
+    # a floor on a grid load keeps it: 8 to 64 fF, the lower middle 16 fF; no floor: 8 fF
+    assert P.arc_points(arc, 0.3, GRID, "g", floor=8e-15)[0].load == 16e-15
+    assert P.arc_points(arc, 0.3, GRID, "g", floor=None)[0].load == 8e-15
+    assert P.arc_points(arc, 0.3, GRID, "g", floor=64e-15)[0].load == 64e-15
+
+
+def test_a_floor_above_every_load_is_refused():
+    arc = P.input_arcs(RECORD, "rec")[0]
+    with pytest.raises(P.PointsError, match=r"sg13g2_inv_1 A rise at 0.3 V \(g\): grid t: no load at or above"):
+        P.arc_points(arc, 0.3, GRID, "g", floor=65e-15)
 
 
 def test_study_points_cover_every_arc_supply_and_node_in_order():
@@ -95,3 +105,39 @@ def test_the_direct_library_gives_every_cell_its_grid(written_libraries):
     assert grid.slews[0] == pytest.approx(74.4e-9) and grid.loads[-1] == pytest.approx(0.3e-12)
     supply = P.SupplyGrids(0.3, lib)
     assert supply.grid("sg13g2_nand2_1")[1] == str(lib.source)
+
+
+@pytest.fixture(scope="module")
+def params_path(build_dir):
+    """The main job's parameter file (made by `make extract` when missing), never skipped."""
+    import subprocess
+    from pathlib import Path
+
+    from pisublib import scale_job
+    path = scale_job.params_file(build_dir, "mos_tt", 25.0)
+    if not path.is_file():
+        subprocess.run(["make", "extract", f"BUILD={build_dir}"], cwd=Path(__file__).resolve().parent.parent,
+                       check=True)
+    if not path.is_file():
+        raise FileNotFoundError(f"the main job wrote no parameter file: {path}")
+    return path
+
+
+def test_without_a_scaled_library_the_scaled_supply_takes_the_direct_grid_times_scales_factor(
+        written_libraries, params_path):
+    from pisublib.kit import paths
+    from pisublib.liberty.reader import read_library
+    from pisublib.models import scale
+    direct = read_library(written_libraries["0p30V"])
+    model, _ = scale.load_model(params_path, paths.stdcell_spice())
+    supplies = P.default_supplies(direct, None, model)
+    assert [s.vdd for s in supplies] == [P.DIRECT_SUPPLY, P.SCALED_SUPPLY]
+    factor = scale.slew_factor(model, P.SCALED_SUPPLY, P.DIRECT_SUPPLY)
+    assert 1.5 < factor < 10
+    base = P.library_grid(direct, "sg13g2_a21oi_1")
+    grid, source, floor = supplies[1].grid("sg13g2_a21oi_1")
+    assert grid.slews == pytest.approx([s * factor for s in base.slews], rel=1e-12)
+    assert grid.loads == base.loads and floor is None
+    assert "times scale's factor" in source and "no floors inserted" in source
+    with pytest.raises(P.PointsError, match="not the 0.3 V library"):
+        P.default_supplies(read_library(written_libraries["1p20V"]), None, model)

@@ -10,10 +10,15 @@ cells of the characterised libraries. Each arc is run at
   grid is models.scaled_library.base_grid: the 0.30 V library's family grid with its input
   transitions times the factor scale uses (models.scale.slew_factor), no floors inserted; the
   point's grid_source says which.
-On each grid two nodes (DOMAIN_NODES): the middle one (the middle index of input transition and of
-load; (n - 1) // 2, the lower of the two middle entries of an even index) and the fast-input,
-heavy-load one (the first input transition, the last load), where the output's current-driven part
-of the delay dominates. A node below the cell's declared min_capacitance is refused.
+On each grid two nodes of the arc's declared domain (DOMAIN_NODES): the middle one (the middle index
+of input transition and of load; (n - 1) // 2, the lower of the two middle entries of an even index)
+and the fast-input, heavy-load one (the first input transition, the last load), where the output's
+current-driven part of the delay dominates. The declared domain's loads are the grid's loads from
+the cell's declared min_capacitance up (the library's load floor, below which its delays change
+sign or the model misses; scale's floors at 0.25 V lie above the middle of some cells' whole load
+index: 30 fF for sg13g2_inv_1 in the 0.25 V candidate library scale-check wrote in the build of
+issue 16 on 2026-12-18), so the middle load is the middle of those; a grid without a declared floor
+(the base grid) keeps all its loads.
 """
 from __future__ import annotations
 
@@ -122,10 +127,20 @@ def scaled_base_grid(model: scale.Model, reference: Library, vdd: float, cell: s
     return scaled_library.base_grid(model, ref, vdd, Corner(vdd).label, cell)
 
 
-def domain_nodes(grid: Grid) -> dict[str, tuple[float, float]]:
-    """node name -> (input transition, load): the middle node and the fast-input, heavy-load node."""
-    middle = (grid.slews[(len(grid.slews) - 1) // 2], grid.loads[(len(grid.loads) - 1) // 2])
-    return {"middle": middle, "fast_heavy": (grid.slews[0], grid.loads[-1])}
+def declared_loads(grid: Grid, floor: float | None) -> tuple[float, ...]:
+    """The grid's loads from the declared floor up (all of them without a floor)."""
+    loads = grid.loads if floor is None else tuple(c for c in grid.loads if c >= floor * (1 - 1e-9))
+    if not loads:
+        raise PointsError(f"grid {grid.template}: no load at or above the declared min_capacitance {floor:.4g} F")
+    return loads
+
+
+def domain_nodes(grid: Grid, floor: float | None = None) -> dict[str, tuple[float, float]]:
+    """node name -> (input transition, load): the middle node and the fast-input, heavy-load node of
+    the grid's part from the declared floor up."""
+    loads = declared_loads(grid, floor)
+    middle = (grid.slews[(len(grid.slews) - 1) // 2], loads[(len(loads) - 1) // 2])
+    return {"middle": middle, "fast_heavy": (grid.slews[0], loads[-1])}
 
 
 def declared_floor(lib: Library | None, cell: str) -> float | None:
@@ -138,13 +153,11 @@ def declared_floor(lib: Library | None, cell: str) -> float | None:
 
 
 def arc_points(arc: InputArc, vdd: float, grid: Grid, source: str, floor: float | None) -> list[StudyPoint]:
-    points = []
-    for node, (slew, load) in domain_nodes(grid).items():
-        if floor is not None and load < floor * (1 - 1e-9):
-            raise PointsError(f"{arc.label} at {vdd:g} V: the {node} node's load {load:.4g} F lies below "
-                              f"the declared min_capacitance {floor:.4g} F ({source})")
-        points.append(StudyPoint(arc, vdd, node, slew, load, source))
-    return points
+    try:
+        nodes = domain_nodes(grid, floor)
+    except PointsError as exc:
+        raise PointsError(f"{arc.label} at {vdd:g} V ({source}): {exc}") from None
+    return [StudyPoint(arc, vdd, node, slew, load, source) for node, (slew, load) in nodes.items()]
 
 
 @dataclass(frozen=True)

@@ -10,6 +10,13 @@ nominal kept pass's tail times SAMPLE_TAIL_FACTOR and its step the nominal's (th
 transition over window.STEPS_PER_EDGE); a sample whose output has not settled in that window is
 run again with the window WINDOW_GROWTH times longer, at most RETRIES times.
 
+How close one pass with the nominal's step comes: on 5 samples (seed 1812) at all 168 points of
+the study, against a run of each sample with its own kept window (window.refined from its own
+result, tail doubled) and half that step, delays differed by at most 0.82 % (sg13g2_inv_1 A fall, the
+fast-input heavy-load node at 0.30 V; 0.49 % at 0.25 V), transitions by at most 0.08 %; over the
+samples of one point the difference spread by at most 0.21 % (standard deviation), against a delay
+sigma/mu of 0.12 to 0.59 over the points. No sample point needed a retry in those runs.
+
 A point not measured after its retries, a deck ngspice fails on, or an output edge other than the
 arc's is an error naming the sample, cell, arc and point (VariabilityError); no value stands in
 for it. Each worker's ngspice CPU seconds are counted (characterize.sweep.Cost); a task's waveform
