@@ -241,3 +241,13 @@ def test_ngspice_series_source_check_passes(tmp_path):
     assert verdict.passed, verdict.problems[:3]
     assert {r.model for r in rows} == {"sg13_lv_nmos", "sg13_lv_pmos"}
     assert max(abs(r.error) for r in rows) < 1e-6
+
+
+def test_the_study_refuses_draws_of_other_devices_before_any_run(tmp_path, th, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("no deck may run")
+    monkeypatch.setattr(R, "run_deck", no_run)
+    devices = _devices()
+    draws = [d for d in D.draw(devices, 2, 1) if d.transistor != "XP1"]
+    with pytest.raises(R.VariabilityError, match="other devices than the cells"):
+        R.run_study(list(_points()), draws, devices, paths.stdcell_spice(), th, tmp_path, jobs=1)

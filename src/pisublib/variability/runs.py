@@ -46,7 +46,7 @@ from pisublib.progress import bar, step
 from pisublib.sim.ngspice import SimError, run_deck
 
 from .deck import deck_name, render_deck, run_folder
-from .draws import DeviceDraw, nominal_draws
+from .draws import DeviceDraw, DrawsError, NominalDevice, check_devices, nominal_draws
 from .points import StudyPoint
 
 RETRIES = 3
@@ -233,11 +233,16 @@ def _draws_of(draws: dict[int, dict[str, tuple[DeviceDraw, ...]]], sample: int, 
         raise VariabilityError(f"sample {sample}: no draws of {cell}") from None
 
 
-def run_study(points: list[StudyPoint], draws: list[DeviceDraw], nominal: list, netlist: Path,
+def run_study(points: list[StudyPoint], draws: list[DeviceDraw], nominal: list[NominalDevice], netlist: Path,
               th: measure.Thresholds, work: Path, jobs: int, mos: str = "mos_tt", temperature: float = 25.0,
               keep_waveforms: bool = False) -> StudyRuns:
-    """The nominal runs, then every sample of draws at every point. nominal: the cells' devices
-    (draws.NominalDevice) for the nominal runs. Run folders under work/<sample>/<cell>_<supply>."""
+    """The nominal runs, then every sample of draws at every point. nominal: the cells' devices at
+    nominal; the draws must be of exactly those devices (draws.check_devices). Run folders under
+    work/<sample>/<cell>_<supply>."""
+    try:
+        check_devices(draws, nominal, "the study's draws")
+    except DrawsError as exc:
+        raise VariabilityError(str(exc)) from None
     started_wall, started_cpu = time.monotonic(), _child_cpu_seconds()
     by_group = groups(points)
     nominal_rows = nominal_draws(nominal, NOMINAL)
