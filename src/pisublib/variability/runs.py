@@ -238,7 +238,8 @@ def run_study(points: list[StudyPoint], draws: list[DeviceDraw], nominal: list[N
               keep_waveforms: bool = False) -> StudyRuns:
     """The nominal runs, then every sample of draws at every point. nominal: the cells' devices at
     nominal; the draws must be of exactly those devices (draws.check_devices). Run folders under
-    work/<sample>/<cell>_<supply>."""
+    work/<sample>/<cell>_<supply>. A sample is run again by itself from the draws file's rows of
+    that sample (the nominal runs, which set its windows, are run again with it)."""
     try:
         check_devices(draws, nominal, "the study's draws")
     except DrawsError as exc:
