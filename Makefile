@@ -14,7 +14,7 @@ NOMINAL := $(BUILD)/lib/sg13g2_pisublib_tt_1p20V_25C.lib
 REFERENCE := $(BUILD)/lib/sg13g2_pisublib_tt_0p30V_25C.lib
 PARAMS  := $(BUILD)/extract/subthreshold_mos_tt_25C.json
 
-.PHONY: all setup characterise extract libs scaled checks report samples test bench clean
+.PHONY: all setup characterise extract libs scaled variability checks report samples test bench clean
 
 # The split files of folder $(1) (a header, one file a cell, a footer), joined in C-locale name
 # order into $(2), written beside it first so that a failed join leaves no half-written library.
@@ -76,7 +76,15 @@ $(SCALE_DIR)/lib/%.lib: $(BUILD)/scaled.stamp
 
 scaled: $(SCALED)
 
-checks: libs extract scaled
+# the variability study: 100 seeded samples of every device, ngspice and the node model at each input
+# arc's two points at 0.30 and 0.25 V (build/variability/; pisublib check judges it)
+VARIABILITY := $(BUILD)/variability/rows.json
+$(VARIABILITY): $(BUILD)/scaled.stamp
+	$(PYTHON) -m pisublib.cli variability --build $(BUILD) --jobs $(JOBS)
+
+variability: $(VARIABILITY)
+
+checks: libs extract scaled variability
 	$(PYTHON) -m pisublib.cli check --build $(BUILD) --jobs $(JOBS)
 
 report: checks
@@ -90,6 +98,8 @@ samples: report bench
 	mkdir -p samples/extract
 	cp $(BUILD)/extract/subthreshold_*.json samples/extract/
 	cp $(BUILD)/reports/spine.md reports/spine.md
+	cp $(BUILD)/variability/variability.csv reports/variability.csv
+	cp $(BUILD)/variability/contact_sheet_0p30V.png reports/variability_0p30V.png
 
 # the README's test command: the gates on the written libraries, then the test suite
 test: checks

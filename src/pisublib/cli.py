@@ -280,6 +280,53 @@ def _add_scale_commands(sub) -> None:
     k.set_defaults(func=_scale_check)
 
 
+VARIABILITY_HELP = """The variability study: Vth, L and W of every transistor of the 0.30 V library's cells
+drawn Gaussian (sigma = 10 % / 3 of nominal; Vth the extracted Vth0 of the device's set, L and W the
+kit netlist's) with a fixed seed; one ngspice deck a sample (every gate behind a series source of its
+delta-Vth, L and W as instance parameters) at every input arc's two points (the grid's middle node
+and its fast-input heavy-load node) at 0.30 V (the characterised library's grid) and 0.25 V (the
+scaled library's); the node model and the specification's pure form on the same draws; per arc,
+supply and point the means and sigma/mu of both, a CSV, a histogram an arc and a contact sheet.
+Reads BUILD's libraries, parameter file and node fit record (make runs it after `make scaled`)."""
+
+
+def _variability(args) -> int:
+    from pisublib import variability_job
+    from pisublib.extract.params_file import ParamsFileError
+    from pisublib.kit.paths import KitError
+    from pisublib.liberty.model import LibertyError
+    from pisublib.models import node_circuit, scale
+    from pisublib.variability import draws, model_runs, points, runs
+    from pisublib.verify.variability_checks import SigmaCheckError
+
+    try:
+        rows = variability_job.run(Path(args.build), Path(args.out or variability_job.study_dir(args.build)),
+                                   args.seed, args.samples, tuple(args.supply), args.jobs)
+    except (draws.DrawsError, points.PointsError, runs.VariabilityError, model_runs.ModelRunError,
+            SigmaCheckError, scale.ScaleError, node_circuit.NodeModelError, ParamsFileError, LibertyError,
+            KitError, OSError) as exc:
+        print(f"pisublib variability: error: {exc}", file=sys.stderr)
+        return 1
+    print(f"wrote {rows}")
+    return 0
+
+
+def _add_variability_command(sub) -> None:
+    from pisublib import variability_job
+
+    v = sub.add_parser("variability", help="Monte Carlo of Vth, L and W: the model against ngspice per arc",
+                       description=VARIABILITY_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    v.add_argument("--build", default="build")
+    v.add_argument("--seed", type=int, default=variability_job.SEED)
+    v.add_argument("--samples", type=int, default=variability_job.SAMPLES)
+    v.add_argument("--supply", nargs="+", type=float, default=list(variability_job.SUPPLIES), metavar="V",
+                   help="of 0.3 and 0.25 V (both by default)")
+    v.add_argument("--out", metavar="DIR", help="default BUILD/variability")
+    v.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    v.add_argument("--quiet", action="store_true", help=QUIET_HELP)
+    v.set_defaults(func=_variability)
+
+
 def _add_commands(sub) -> None:
     from pisublib.extract.run import DEFAULT_CORNERS
 
@@ -345,6 +392,7 @@ def parser() -> argparse.ArgumentParser:
     u.set_defaults(func=_unmet)
     _add_commands(sub)
     _add_scale_commands(sub)
+    _add_variability_command(sub)
     return p
 
 

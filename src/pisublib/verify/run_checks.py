@@ -312,6 +312,28 @@ def scale_gate_check(build: Path, work: Path, jobs: int) -> GateResult:
     return GateResult("scale: unseen supplies", gate_supplies(), passed, summary, figures)
 
 
+def variability_check(build: Path) -> GateResult:
+    from pisublib.verify import variability_checks
+
+    passed, summary, figures = variability_checks.study_gate(build)
+    return GateResult(variability_checks.GATE_NAME, "0.3 and 0.25 V", passed, summary, figures)
+
+
+def series_source_check(work: Path) -> GateResult:
+    from pisublib.kit import paths
+    from pisublib.variability import series_check
+
+    rows = series_check.run_series_check(paths.stdcell_spice(), work / "variability_series")
+    verdict = series_check.judge(rows)
+    worst = "; ".join(f"{m} worst {r.error:+.2e} at delta-Vth {r.dvth * 1e3:+.0f} mV, |Vgs| {r.vgs:.3f} V"
+                      for m, r in verdict.worst.items())
+    summary = f"{len(rows)} points, Id-Vg with the series source against the shifted Id-Vg (1 %): {worst}"
+    if verdict.problems:
+        summary += "; failing: " + "; ".join(verdict.problems[:10])
+    return GateResult("variability: series source", "sg13g2_inv_1 devices", verdict.passed, summary,
+                      dict(rows=len(rows)))
+
+
 def scaled_timed_path_check(lib: Path, label: str, work: Path) -> GateResult:
     """The timed-path gate at one of scale's supplies, over every path whose cells the library holds
     whole; each other path is listed with the arcs it lacks (left out by scale); none run fails."""
@@ -413,7 +435,9 @@ def planned_checks(build: Path, jobs: int) -> list[Planned]:
              ("parameter checks and corner order [five corners]",
               partial(guarded_pair, ("parameter checks", "corner order"), "five corners",
                       partial(parameter_checks, build, work))),
-             (f"scale's checks [{gate_supplies()}]", partial(scale_results, build, work, jobs))]
+             (f"scale's checks [{gate_supplies()}]", partial(scale_results, build, work, jobs)),
+             _one("variability: series source", "sg13g2_inv_1 devices", partial(series_source_check, work)),
+             _one("variability: model sigma", "0.3 and 0.25 V", partial(variability_check, build))]
     return plan
 
 
