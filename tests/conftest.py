@@ -7,6 +7,18 @@ from pathlib import Path
 
 import pytest
 
+try:
+    from _pytest.approx import ApproxScalar          # pytest 9
+except ImportError:
+    from _pytest.python_api import ApproxScalar      # earlier pytest
+
+# pytest.approx also accepts any value within an absolute 1e-12 of the expected one unless a test
+# gives abs=: more than a femtofarad and about a picosecond, so approx(9e-14) would equal 4e-14 and
+# a comparison of capacitances or short times could not fail. Here every approx is relative (1e-6
+# unless a test gives rel=); a test that means an absolute tolerance says abs=. Held by
+# tests/test_approx_is_relative.py.
+ApproxScalar.DEFAULT_ABSOLUTE_TOLERANCE = 0.0
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("PISUBLIB_BUILD", ROOT / "build"))
 LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}

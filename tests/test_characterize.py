@@ -81,6 +81,32 @@ def test_tables_named_by_the_output_edge_of_a_negative_unate_arc():
         arc_tables(NAND[0], {"rise": _points(2, 2, "fall")}, grid)
 
 
+@pytest.mark.parametrize("axis", ["slew", "load"])
+def test_a_point_off_its_grid_node_is_refused_at_seconds_and_farads(axis):
+    """Guards tables._matrix's node check: with numpy's default absolute tolerance (1e-8) any load
+    in farads and any slew in seconds would pass as on the grid; a point 1 % off its node is refused
+    on either axis, and one 1e-12 off (relative) is accepted."""
+    slews, loads = (1e-10, 3e-10), (1e-15, 4e-15, 2e-14)
+    grid = Grid("T", slews, loads)
+
+    def points(off: float, out_edge: str):
+        out = []
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                last = (i, j) == (1, 2)
+                s_at = s * (1 + off) if last and axis == "slew" else s
+                c_at = c * (1 + off) if last and axis == "load" else c
+                out.append(PointResult(s_at, c_at, 1e-9 * (i + j + 1), 2e-9, out_edge, 1e-15))
+        return tuple(out)
+
+    def by_edge(off: float):
+        return {"rise": points(off, "fall"), "fall": points(off, "rise")}
+
+    assert arc_tables(NAND[0], by_edge(1e-12), grid).tables["cell_fall"].values[1][2] == pytest.approx(4e-9)
+    with pytest.raises(TableError, match="not on the grid"):
+        arc_tables(NAND[0], by_edge(0.01), grid)
+
+
 def _cap_points(out_edge: str, *caps: float) -> tuple[PointResult, ...]:
     return tuple(PointResult(1, 1, 1, 1, out_edge, c) for c in caps)
 

@@ -107,7 +107,7 @@ def test_a_group_over_two_states_predicts_their_greater_value_in_both_orders(ord
     td = nf.TableData("A0", "cell_fall", "delay", drivers, table, np.ones((2, 2), dtype=bool))
     got = nf.predict(model, [td], coeff.values(), VDD, TH)[0]
     each = [model.tables(a, "fall", VDD, slews, loads, TH)["delay"] for a in MUX_A0]
-    assert not np.allclose(each[0], each[1], rtol=1e-3)
+    assert not np.allclose(each[0], each[1], rtol=1e-3, atol=0.0)
     assert np.allclose(got, np.maximum(each[0], each[1]), rtol=1e-9, atol=0.0)
 
 
@@ -123,7 +123,7 @@ def test_a_timing_groups_tables_are_the_greatest_of_its_states_in_both_orders(or
     got = model.group_tables(group, "rise", VDD, slews, loads, TH)
     each = [model.tables(a, "rise", VDD, slews, loads, TH) for a in MUX_A0]
     for q in ("delay", "transition"):
-        assert not np.allclose(each[0][q], each[1][q], rtol=1e-3)
+        assert not np.allclose(each[0][q], each[1][q], rtol=1e-3, atol=0.0)
         assert np.allclose(got[q], np.maximum(each[0][q], each[1][q]), rtol=1e-9, atol=0.0)
 
 

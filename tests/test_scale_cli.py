@@ -134,3 +134,14 @@ def test_the_leave_out_list_names_each_arc_by_its_timing_group(tmp_path):
         listed.write_text(text)
         with pytest.raises(scale.ScaleError, match="cannot read the leave-out list"):
             scale_job.read_left_out(listed)
+
+
+def test_a_refused_supply_among_several_writes_none_of_them(scaled_libraries, build_dir, tmp_path, capsys):
+    """Guards the order of scale's CLI (every supply solved before any is written): the sample supply
+    first, then one just past the domain's upper end; nothing is written for either."""
+    lo, hi = domain_ends(build_dir)
+    out = tmp_path / "out"
+    argv = _args(build_dir, out)
+    at = argv.index("--supply")
+    argv[at + 1:at + 2] = [str(scale_job.SAMPLE_SUPPLY), str(hi + 0.001)]
+    _refused(argv, out, capsys, "outside scale's domain")

@@ -1,6 +1,8 @@
 """Sweep results -> Liberty tables and pin capacitances (pisublib.liberty.data, SI)."""
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
 from pisublib.characterize.arcs import Arc, TimingArc
@@ -11,6 +13,10 @@ from pisublib.liberty.data import ArcData, TableData
 DELAY_KIND = {"rise": "cell_rise", "fall": "cell_fall"}
 TRANSITION_KIND = {"rise": "rise_transition", "fall": "fall_transition"}
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+GRID_TOLERANCE = 1e-9      # relative: a point's slew and load against its grid node (no absolute term,
+                           # which at seconds and farads would accept any point)
 
 
 class TableError(ValueError):
@@ -24,7 +30,8 @@ def _matrix(points: tuple[PointResult, ...], grid: Grid, what: str) -> list[list
     values = np.array([getattr(p, what) for p in points], dtype=float).reshape(n1, n2)
     for k, p in enumerate(points):
         i, j = divmod(k, n2)
-        if not (np.isclose(p.slew, grid.slews[i]) and np.isclose(p.load, grid.loads[j])):
+        if not (math.isclose(p.slew, grid.slews[i], rel_tol=GRID_TOLERANCE)
+                and math.isclose(p.load, grid.loads[j], rel_tol=GRID_TOLERANCE)):
             raise TableError(f"point {k} is at ({p.slew:g}, {p.load:g}), not on the grid")
     if not np.all(np.isfinite(values)):
         raise TableError(f"{what} has a value that is not finite")

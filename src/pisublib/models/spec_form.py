@@ -5,7 +5,8 @@ and their input-transition index multiplied by rho = K tau(V) / tau(V_nominal), 
 the arc's class (models.stack), with one K per arc class and quantity, taken from a few simulated
 supplies: here the reference libraries (one in the main job, at 0.30 V), by least squares on the
 log of their values (scipy, bounded scalar search on ln K), over every node from the output's
-min_capacitance up where the reference and the prediction are both positive.
+min_capacitance up where the reference's value is positive; a prediction that is not positive
+there counts as a residual of 10 in the log (it stays in the fit and in rms_log).
 """
 from __future__ import annotations
 

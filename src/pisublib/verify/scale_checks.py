@@ -306,6 +306,13 @@ def fit_table(record: dict) -> list[str]:
     return lines
 
 
+def greatest_spec_class(spec: dict) -> str:
+    """The arc class and quantity whose specification's-form worst error is the greatest."""
+    if not spec:
+        raise ScaleCheckError("no arc class of the specification's form to report")
+    return max(spec, key=lambda k: spec[k]["worst"])
+
+
 def section_text(figures: dict, refs, build: Path) -> str:
     """The report's section: the fit, both forms' figures per arc class and supply, the floors."""
     left = json.loads((scale_job.scale_dir(build) / "left_out.json").read_text())
@@ -324,7 +331,7 @@ def section_text(figures: dict, refs, build: Path) -> str:
     lines += written_table(figures, supplies)
     lines += ["", "The specification's form (not written), at the leave-out check's rows:", ""]
     lines += spec_table(figures, supplies)
-    worst_key = max(figures["spec_form"], key=lambda k: figures["spec_form"][k]["worst"])
+    worst_key = greatest_spec_class(figures["spec_form"])
     lines += ["", "The specification's form scales the 1.20 V tables, whose shape is not the sub-threshold one "
               "(the switching point moves from mid-supply, slow-input delays follow the input ramp and change "
               "sign at light loads), by one factor a class; its greatest error is "
