@@ -280,3 +280,20 @@ def test_per_cell_worst_is_each_cells_greatest_share_of_the_bound_in_both_orders
     assert worst["a"]["of_bound"] == pytest.approx(0.8) and " B " in worst["a"]["at"]
     assert worst["a"]["relative"] == pytest.approx(0.04)
     assert worst["b"]["of_bound"] == pytest.approx(0.5)
+
+
+def test_scale_results_with_no_scaled_library_fail_every_scaled_check(tmp_path, monkeypatch):
+    """Guards run_checks.scale_results' branch for a missing scaled library: the gate and every check
+    of the sample library fail, each naming the missing file; none passes or goes unreported."""
+    from pisublib.verify import run_checks as rc
+
+    monkeypatch.setattr(rc, "scale_gate_check", lambda build, work, jobs: (_ for _ in ()).throw(
+        FileNotFoundError("the scale gate's inputs")))
+    results = rc.scale_results(tmp_path / "build", tmp_path / "work", 1)
+    gates = {r.gate for r in results}
+    assert {"scale: unseen supplies", "lint", "OpenSTA reads Liberty and SDF",
+            "Yosys maps the adder, proved equal to the RTL", "timed paths (scaled)"} <= gates
+    assert results and not any(r.passed for r in results)
+    for r in results[1:]:
+        assert "scaled library missing" in r.summary and "scale/lib" in r.summary, r.summary
+        assert r.subject == "0p25V scaled"

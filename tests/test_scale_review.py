@@ -350,3 +350,33 @@ def test_timed_paths_take_the_greatest_floor_and_the_least_input_capacitance_in_
     facts = timed_paths.liberty_facts(_with_caps(scaled_libraries[0.25], floors, caps))
     assert facts.greatest_min_capacitance == pytest.approx(9e-14)
     assert facts.least_input_capacitance == pytest.approx(1.5e-15)
+
+
+# --- the DC solve of a PMOS stack with body bias --------------------------------------------------
+
+@pytest.mark.parametrize("gamma", [0.0, 0.35])
+def test_a_pmos_stack_node_carries_one_current_with_the_lower_devices_body_bias(gamma):
+    """sg13g2_nor2_1 with A = B = 0 and Y held at 0: the node between its two PMOS (net1) is where
+    the upper device (|Vgs| = VDD, |Vds| = VDD - Vx, no body bias) and the lower one (|Vgs| = |Vds|
+    = Vx, |Vsb| = VDD - Vx: its source sits below its n-well at VDD) carry one current. Guards the
+    solve's body bias of a PMOS (a Vsb taken as 0, or with the NMOS's sign, moves the node)."""
+    from pisublib.extract.model import Params
+    from pisublib.kit import paths
+    from pisublib.kit.netlist import read_subckt
+    from pisublib.models import stack
+
+    vdd = 0.3
+    nmos = Params(i0=2.0e-7, m=1.35, vth0=0.42, eta=0.07, gamma=0.12, vt=0.0257)
+    pmos = Params(i0=6.0e-8, m=1.52, vth0=0.37, eta=0.05, gamma=gamma, vt=0.0257)
+    sub = read_subckt(paths.stdcell_spice(), "sg13g2_nor2_1")
+    sets = stack.DeviceSets({stack.device_of(t).key: (nmos if t.model == stack.NMOS else pmos)
+                             for t in sub.transistors}, "mos_tt")
+    v = stack.solve_nodes(sub, sets, {"VDD": vdd, "VSS": 0.0, "Y": 0.0, "A": 0.0, "B": 0.0}, vdd)
+    vx = v["net1"]
+    upper = stack.device_current(pmos, vdd, vdd - vx, 0.0)
+    lower = stack.device_current(pmos, vx, vx, vdd - vx)
+    assert 0.0 < vx < vdd
+    assert lower == pytest.approx(upper, rel=1e-4)
+    if gamma:
+        no_body = stack.device_current(pmos, vx, vx, 0.0)
+        assert abs(no_body / upper - 1) > 0.05          # the body term is not negligible at this node
