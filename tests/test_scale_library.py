@@ -161,10 +161,12 @@ def _groups(cell) -> dict[tuple[str, str], tuple]:
     return out
 
 
-def test_every_group_is_the_top_references_less_the_left_out_edges(scaled, records):
+def test_every_group_is_the_top_references_less_the_left_out_edges(scaled, records, build_dir):
     for vdd, lib in scaled.items():
         record = records[vdd]
-        refs = [read_library(p if Path(p).is_absolute() else ROOT / p) for p in record["references"]]
+        # the record names each reference as make passed it (relative to the project: build/lib/...);
+        # read the one of this build's lib folder of that name
+        refs = [read_library(build_dir / "lib" / Path(p).name) for p in record["references"]]
         top = max(refs, key=lambda r: r.nom_voltage)
         left_out = {tuple(k) for k in record["left_out"]}
         assert all(len(k) == 4 for k in left_out), vdd
