@@ -141,14 +141,16 @@ def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: G
     no run at the supply: the least probe load from which, at the largest input transition, the
     delay of every state of every carried group, on both output edges, is at least FLOOR_MARGIN
     / VDD times the input ramp's full time, at that load and all larger ones. A state and edge whose
-    delay never reaches the margin inside the index does not set the floor (the leave-out check
-    judges it); when none reaches it, the floor is where every delay turns positive. The probe loads
-    are the index's, then the interval below the first that qualifies split 2**FLOOR_DEPTH times
-    (floor_probe_loads). None when not even the largest load qualifies."""
+    delay never reaches the margin inside the index does not set the margin's floor (the leave-out
+    check judges it); every delay of every state must still be positive from the floor up (the
+    directly characterised libraries' rule), so when none reaches the margin the floor is where every
+    delay turns positive. The probe loads are the index's, then the interval below the first that
+    qualifies split 2**FLOOR_DEPTH times (floor_probe_loads). None when not even the largest load
+    qualifies."""
     slew, index = grid.slews[-1], np.asarray(grid.loads, dtype=float)
     margins, signs = _floor_starts(nodes, carried, vdd, slew, index, th)
     setting = [i for i, k in enumerate(margins) if k < len(index)]     # the states that reach the margin
-    starts = [margins[i] for i in setting] if setting else signs
+    starts = [margins[i] for i in setting] + signs
     k = max(starts, default=0)
     if k >= len(index):
         return None
@@ -156,7 +158,7 @@ def model_floor(nodes: NodeModel, carried: list[GroupScale], vdd: float, grid: G
         return float(index[0])
     fine = floor_probe_loads((float(index[k - 1]), float(index[k])))
     margins, signs = _floor_starts(nodes, carried, vdd, slew, fine, th)
-    starts = [margins[i] for i in setting] if setting else signs
+    starts = [margins[i] for i in setting] + signs
     return float(fine[min(max(starts, default=0), len(fine) - 1)])
 
 
