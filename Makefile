@@ -112,10 +112,11 @@ test: checks
 	.venv/bin/pip install -q -e '.[bench]'
 	touch $@
 
-bench: .venv/.bench-installed scaled
+bench: .venv/.bench-installed scaled variability
 	$(PYTHON) bench/characterise_usage.py --usage $(BUILD)/results/characterise_usage.json --out $(BUILD)/reports/bench_usage.json
 	$(PYTHON) bench/liberty_readers.py --out $(BUILD)/reports/bench.json --work $(BUILD)/bench/sta
 	$(PYTHON) bench/scale_speed.py --build $(BUILD) --out $(BUILD)/reports/bench_scale.json --work $(BUILD)/bench/scale --jobs $(JOBS)
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) bench/variability_speed.py --build $(BUILD) --out $(BUILD)/reports/bench_variability.json
 
 clean:
 	rm -rf $(BUILD)

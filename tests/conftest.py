@@ -54,3 +54,17 @@ def scaled_libraries(written_libraries) -> dict[float, Path]:
         if not p.is_file() or p.stat().st_size == 0:
             raise FileNotFoundError(f"scale wrote no library at {v:g} V: {p}")
     return paths
+
+
+@pytest.fixture(scope="session")
+def variability_study(scaled_libraries) -> Path:
+    """The main job's variability study folder (made by `make variability` when missing), never skipped."""
+    from pisublib import variability_job
+
+    out = variability_job.study_dir(BUILD)
+    if not (out / "rows.json").is_file():
+        subprocess.run(["make", "variability", f"BUILD={BUILD}"], cwd=ROOT, check=True)
+    for name in ("draws.csv", "results.csv", "nominal.csv", "model.csv", "study.json", "runs.json", "rows.json"):
+        if not (out / name).is_file():
+            raise FileNotFoundError(f"the variability study wrote no {name}: {out}")
+    return out

@@ -300,8 +300,9 @@ def _variability(args) -> int:
     from pisublib.verify.variability_checks import SigmaCheckError
 
     try:
-        rows = variability_job.run(Path(args.build), Path(args.out or variability_job.study_dir(args.build)),
-                                   args.seed, args.samples, tuple(args.supply), args.jobs)
+        out = Path(args.out or variability_job.study_dir(args.build))
+        rows = (variability_job.model_side(Path(args.build), out) if args.model_only else
+                variability_job.run(Path(args.build), out, args.seed, args.samples, tuple(args.supply), args.jobs))
     except (draws.DrawsError, points.PointsError, runs.VariabilityError, model_runs.ModelRunError,
             SigmaCheckError, scale.ScaleError, node_circuit.NodeModelError, ParamsFileError, LibertyError,
             KitError, OSError) as exc:
@@ -323,6 +324,8 @@ def _add_variability_command(sub) -> None:
                    help="of 0.3 and 0.25 V (both by default)")
     v.add_argument("--out", metavar="DIR", help="default BUILD/variability")
     v.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    v.add_argument("--model-only", action="store_true",
+                   help="the model side alone, on the study already in --out (its draws and nominal runs)")
     v.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     v.set_defaults(func=_variability)
 

@@ -137,6 +137,12 @@ def scale_bench_section(build: Path) -> dict:
     return _bench_file_section(build, "bench_scale.md", "scale's speed", "figure of scale's speed")
 
 
+def variability_bench_section(build: Path) -> dict:
+    """The variability model's speed against ngspice (bench/variability_speed.py, bench_variability.md)."""
+    return _bench_file_section(build, "bench_variability.md", "The variability model's speed",
+                               "figure of the variability model's speed")
+
+
 def usage_section(build: Path) -> dict:
     """The characterise step's CPU share (characterize.usage), per supply and in total."""
     record = _json(build / "results" / "characterise_usage.json")
@@ -153,11 +159,28 @@ def usage_section(build: Path) -> dict:
     return dict(title="CPU share of the characterise step", text=text)
 
 
-def render_report(build: Path, command: str) -> str:
-    results = _json(build / "reports" / "checks.json")
+# the sections the checks must give (a check without its section fails the report, never a gap)
+REQUIRED_SECTIONS = ("scale: the written form and the specification's form at unseen supplies",
+                     "Variability: the model's sigma against ngspice Monte Carlo")
+
+
+def check_sections(results: list[dict]) -> list[dict]:
+    """Every check's report section; one of REQUIRED_SECTIONS missing (or twice) is an error."""
     extra = [dict(title=r["figures"]["section_title"], text=r["figures"]["section_text"])
              for r in results if "section_text" in r.get("figures", {})]
-    extra += [usage_section(build), bench_section(build), scale_bench_section(build)]
+    titles = [e["title"] for e in extra]
+    for title in REQUIRED_SECTIONS:
+        if titles.count(title) != 1:
+            raise ReportError(f"checks.json holds {titles.count(title)} sections titled {title!r}, not one "
+                              "(the check that writes it did not run or could not)")
+    return extra
+
+
+def render_report(build: Path, command: str) -> str:
+    results = _json(build / "reports" / "checks.json")
+    extra = check_sections(results)
+    extra += [usage_section(build), bench_section(build), scale_bench_section(build),
+              variability_bench_section(build)]
     libraries = library_facts(build)
     return _template().render(command=command, date=datetime.date.today().isoformat(), commit=commit(),
                               results=results, libraries=libraries, cells=cells_in_words(libraries),

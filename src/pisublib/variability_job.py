@@ -68,7 +68,7 @@ def study_points(build: Path, model, supplies=SUPPLIES) -> list[points.StudyPoin
 
 def run(build: Path, out: Path, seed: int = SEED, samples: int = SAMPLES, supplies=SUPPLIES, jobs: int = 1) -> Path:
     """The whole study; writes under out and returns the rows file."""
-    model, params, params_path, _, _ = scale_job.load_inputs(build, "mos_tt", 25.0)
+    model, _, _, _, _ = scale_job.load_inputs(build, "mos_tt", 25.0)
     nodes = scale_job.read_nodes(model, scale_job.fit_path(build))
     th = header.thresholds(header.shipped_library())
     netlist = paths.stdcell_spice()
@@ -79,19 +79,37 @@ def run(build: Path, out: Path, seed: int = SEED, samples: int = SAMPLES, suppli
     dr.write_draws(out / "draws.csv", draws)
     step(f"variability: {samples} samples (seed {seed}) of {len(devices)} devices, {len(pts)} points")
     study = runs.run_study(pts, draws, devices, netlist, th, out / "runs", jobs)
-    files = runs.write_study(out, study)
-    nominal = runs.read_results(files["nominal"])
+    runs.write_study(out, study)
+    (out / "study.json").write_text(json.dumps(dict(samples=samples, seed=seed,
+                                                    supplies=[float(v) for v in supplies]), indent=1) + "\n")
+    return model_side(build, out)
+
+
+def model_side(build: Path, out: Path) -> Path:
+    """The model on a study's draws and nominal runs (out/draws.csv, nominal.csv, study.json), then the
+    rows, the CSV and the plots: run by `run`, and alone by `pisublib variability --model-only`."""
+    out = Path(out)
+    try:
+        study = json.loads((out / "study.json").read_text())
+        samples, seed, supplies = int(study["samples"]), int(study["seed"]), tuple(study["supplies"])
+    except (OSError, KeyError, TypeError, ValueError) as exc:
+        raise runs.VariabilityError(f"{out / 'study.json'}: no study to model ({exc})") from None
+    model, params, params_path, _, _ = scale_job.load_inputs(build, "mos_tt", 25.0)
+    nodes = scale_job.read_nodes(model, scale_job.fit_path(build))
+    th = header.thresholds(header.shipped_library())
+    pts = study_points(build, model, supplies)
+    draws = dr.read_draws(out / "draws.csv", samples)
+    nominal = runs.read_results(out / "nominal.csv")
     rows, cpu = model_runs.model_rows(model, nodes, params, pts, draws, samples, nominal, th)
     model_runs.write_model_rows(out / "model.csv", rows)
     (out / "model.json").write_text(json.dumps(dict(cpu_seconds=cpu, samples=samples, seed=seed,
                                                     points=len(pts), params=str(params_path)), indent=1) + "\n")
-    sigma = vc.sigma_rows(runs.read_results(files["results"]), model_runs.read_model_rows(out / "model.csv"),
-                          samples)
+    ngspice = runs.read_results(out / "results.csv")
+    modelled = model_runs.read_model_rows(out / "model.csv")
+    sigma = vc.sigma_rows(ngspice, modelled, samples)
     (out / "rows.json").write_text(json.dumps(vc.rows_record(sigma), indent=1) + "\n")
     vc.write_csv(sigma, out / "variability.csv")
     from pisublib.variability import plots
-    plots.arc_histograms(runs.read_results(files["results"]), model_runs.read_model_rows(out / "model.csv"),
-                         out / "plots")
-    plots.contact_sheet(runs.read_results(files["results"]), model_runs.read_model_rows(out / "model.csv"),
-                        points.DIRECT_SUPPLY, out / "contact_sheet_0p30V.png")
+    plots.arc_histograms(ngspice, modelled, out / "plots")
+    plots.contact_sheet(ngspice, modelled, points.DIRECT_SUPPLY, out / "contact_sheet_0p30V.png")
     return out / "rows.json"

@@ -13,8 +13,10 @@ sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, with sg13g2_inv_1 beside them, co
 25 C, at the nominal 1.20 V and at 0.30 V (below threshold), with cell_rise, cell_fall,
 rise_transition, fall_transition, pin capacitances, function strings, timing_sense (positive_unate,
 negative_unate and non_unate), `when`-conditioned timing groups as the kit's file groups them,
-min_capacitance and operating_conditions; and the same cells rebuilt by `scale` at 0.22, 0.25 and
-0.28 V, less the arcs its leave-out check leaves out (each on the unmet list with its error).
+min_capacitance and operating_conditions; the same cells rebuilt by `scale` at 0.20, 0.22, 0.25 and
+0.28 V, less the arcs its leave-out check leaves out (each on the unmet list with its error); and the
+variability study: 100 seeded draws of Vth, L and W of every transistor, ngspice against the node
+model's mean and sigma/mu of every input arc at 0.30 and 0.25 V.
 
 ## The two commands
 
@@ -22,7 +24,7 @@ On a fresh machine with the kit and the EDA tools (ngspice, OpenSTA `sta`, Yosys
 on PATH and `PDK_ROOT` set:
 
 ```sh
-make          # set up, characterise the cells at both supplies, extract, scale, write the libraries, run the checks, print the report
+make          # set up, characterise the cells at both supplies, extract, scale, the variability study, write the libraries, run the checks, print the report
 make test     # set up, write the libraries if needed, run every gate, then the test suite
 ```
 
@@ -31,7 +33,7 @@ cell, a footer) and merges them with `cat` into `build/lib/<library>.lib`; the r
 `build/reports/spine.md`. `.ci/run` runs `make test` and prints the unmet list
 (`.venv/bin/python -m pisublib.cli unmet`).
 
-The long steps (characterise, extract, scale-check, scale, check) say on stderr what
+The long steps (characterise, extract, scale-check, scale, variability, check) say on stderr what
 they start and draw a tqdm bar of each pool of runs: what is done of its total (swept points,
 direct runs, corners, checks), the time elapsed and tqdm's estimate of the time left. On a terminal
 the bar redraws once a second; in a log it writes a line every 30 s and nothing for a pool that ends
@@ -170,6 +172,42 @@ maps the adder with Yosys on the 0.25 V one and times the paths at 0.25 V: every
 library holds whole, each stage loaded to at least the library's min_capacitance; a path through a
 cell with an arc left out is not run and is listed. The 0.25 V library is committed in `samples/`.
 
+## Variability study
+
+```sh
+.venv/bin/pisublib variability --build build --seed 1812 --samples 100 --jobs 8
+```
+
+follows the specification's paragraph 'The same release carries the variability study'. Every
+transistor of the 0.30 V library's seven cells gets Vth, L and W drawn Gaussian with sigma = 10 % / 3
+of nominal (numpy's PCG64 with the seed; Vth nominal: the extracted Vth0 of the device's parameter
+set; L and W: the kit netlist's); the draws go to `build/variability/draws.csv`, one row a sample and
+device, so any sample can be run again by itself. One deck a sample, cell and supply
+(`decks/templates/variability.sp.j2`): the cell written out with every transistor's gate behind a
+series voltage source of its delta-Vth (signed so that a positive delta-Vth weakens NMOS and PMOS
+alike) and W and L as instance parameters (ad, as, pd, ps stay the netlist's); each deck runs the
+cell's input arcs at their points. The points: every input arc (cell, related pin, `when` state,
+input edge) at 0.30 V on the characterised library's grid and at 0.25 V on the scaled library's,
+at the grid's middle node (the middle input transition and the middle load from the declared
+min_capacitance up) and its fast-input heavy-load node. A nominal run of each cell and supply sets
+the samples' windows. The check of the series source (`variability/series_check.py`, gate
+"variability: series source"): on sg13g2_inv_1's NMOS and PMOS, Id-Vg with the source at delta-Vth
+equals Id-Vg without it shifted by delta-Vth within 1 %, and a positive delta-Vth lowers the current.
+
+The model on the same draws (`models/variation.py`): the node model of scale with each transistor's
+parameter set moved by its draw: Vth0 by delta-Vth; W and L carried by what the extractor measured
+(I0, m, Vth0, eta and gamma against the finger width at L = 0.13 um, piecewise linear through the
+measured widths, and against ln L through the sets at 0.9, 1.0 and 1.1 times L, a parabola; what is
+assumed is in the module's docstring), the node capacitances the nominal fit's. Beside it the
+specification's pure form, delay x I_nominal / I_sample with I0 proportional to W/L. Per arc, supply
+and point the report gives ngspice's and the model's mean and sigma/mu, the sigma error, the pure
+form's and the correlation over the samples; `reports/variability.csv` holds the same rows, and
+`reports/variability_0p30V.png` the contact sheet of every arc at 0.30 V (a histogram of each arc is
+under `build/variability/plots/`). The gate "variability: model sigma" fails when any row's
+|sigma_model / sigma_ngspice - 1| passes 30 % (the specification's), when a sample lacks a result or
+the draws file is not whole; `pisublib variability --model-only` evaluates the model again on a
+study already run. `make bench` times the model against the study's ngspice CPU seconds.
+
 ## How a library is made
 kit views (netlist, shipped header, LEF) -> DC truth-table run (function check) -> states and timing
 groups (below) -> load floor (domain probe) -> index-grid refinement -> final tables (the
@@ -266,8 +304,9 @@ under case analysis it takes the `when` group whose condition holds, and the unc
 only where no `when` group of the pin holds.
 
 ## Packages
-Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates),
-numpy, scipy (the device fit, the DC solves and K of scale), and pytest for the tests; `make setup` installs them into `.venv` from PyPI.
+Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates), lark (the Liberty reader),
+numpy, scipy (the device fit, the DC solves and K of scale), tqdm (progress), matplotlib (the
+variability study's histograms, PNG) and pytest for the tests; `make setup` installs them into `.venv` from PyPI.
 
 ## Layout
 `src/pisublib/`: `kit/` (the kit's views), `decks/` (deck templates), `sim/` (ngspice runner),
@@ -275,7 +314,9 @@ numpy, scipy (the device fit, the DC solves and K of scale), and pytest for the 
 `liberty/` (parser, reader, builder, writer, lint, compare, the subset, merge and edit commands), `verify/` (check positions and gates:
 unseen points, kit median, layout, OpenSTA, Yosys, timed paths), `flow.py` (the main job),
 `models/` (the CV/I stack model, the node model and its capacitance fit, scale and the specification's
-form), `scale_job.py` (scale's capacitance fit, leave-out check and written libraries), `cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
+form, the variability model), `variability/` (the study's draws, decks, points, ngspice runs, model runs and
+plots), `scale_job.py` (scale's capacitance fit, leave-out check and written libraries),
+`variability_job.py` (the study), `cli.py`. Tests in `tests/`; test inputs the project writes in `tests/cases/`; files taken from
 elsewhere would go in `tests/fixtures/` (there are none yet); the planted faults' helpers, which
 write copies that say they are deliberate test bugs, in `tests/planted.py`. Small Liberty samples
 in `samples/`, the short report in `reports/`.

@@ -5,9 +5,6 @@ this file followed by the misses its own run measured (`pisublib unmet`). No rel
 it holds a row.
 
 ## Not built yet
-- Variability study (Vth, L, W Gaussian, 3 sigma = 10 %, seeded, 100 decks; model mean and
-  sigma/mu against ngspice Monte Carlo as histograms; model sigma within 30 % of ngspice sigma per
-  arc): not built.
 - Kit median for extracted netlists (10 %): not built; only plain netlists are characterised
   (their gate, 25 %, runs).
 - Corners other than cornerMOSlv mos_tt at 25 C: not characterised, and not scaled (scale refuses a
@@ -57,6 +54,12 @@ it holds a row.
   and above stay positive down to the first load or nearly, were up to hundreds of times theirs. Each
   floor and its ratio is in the report's scale section, and each one over the goal stands in the
   measured list below.
+- The variability study's model: its speed goal of at least 1,000 times ngspice's CPU seconds on the
+  same samples is a figure of `make bench` (the report's section on the variability model's speed
+  gives the run's ratio). What it assumes rather than measures: the length dependence measured at
+  one width a device type carries to the other widths, the two dependences add, and a draw changes
+  only the channel current (the node capacitances stay the nominal fit's; the decks keep ad, as,
+  pd and ps at the netlist's values too).
 - scale's speed: the goal of at least 1,000 times characterise's CPU seconds at one supply is a
   figure of `make bench` (the report's "scale's speed" section gives the run's ratio).
 - Device extractor. The fit box, Vgs 0.05-0.30 V, Vds 0.01-0.30 V, Vsb 0-0.10 V (magnitudes, 5 mV
