@@ -206,7 +206,9 @@ def cell_floor(model: Model, nodes: NodeModel, ref: Reference, cell_name: str, v
         return CellScale(cell_name, None, str(exc), grid)
     if floor is None:
         return CellScale(cell_name, None, "no load of the index from which every delay at the largest input "
-                                          "transition is positive", grid)
+                                          "transition is positive and every state's delay that reaches the "
+                                          f"margin ({FLOOR_MARGIN * 1e3:g} mV of its input ramp) stays past it",
+                         grid)
     return CellScale(cell_name, floor, "", grid)
 
 
