@@ -103,7 +103,7 @@ samples: report bench
 
 # the README's test command: the gates on the written libraries, then the test suite
 test: checks
-	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=30
 
 # the benchmarks: the characterise step's CPU share (from the record it writes); the Liberty reading
 # benchmark: the project's reader, liberty-parser and OpenSTA on the six shipped corners, medians and
