@@ -14,7 +14,7 @@ ngspice   the nominal runs, then every sample at every study point (variability.
 model     the node model on each sample's parameter sets and the specification's pure form on the
           same draws (variability.model_runs): model.csv, and model.json with its CPU seconds
 rows      per arc, supply and point, ngspice's and the model's mean and sigma/mu
-          (verify.variability_checks): rows.json and variability.csv; a histogram an input arc
+          (variability.sigma): rows.json and variability.csv; a histogram an input arc
           under plots/, and the contact sheet of every arc at 0.30 V
 `pisublib check` judges rows made again from results.csv and model.csv (the gate "variability:
 model sigma").
@@ -31,7 +31,7 @@ from pisublib.liberty.reader import read_library
 from pisublib.progress import step
 from pisublib.variability import draws as dr
 from pisublib.variability import model_runs, points, runs
-from pisublib.verify import variability_checks as vc
+from pisublib.variability import sigma
 
 SEED = 1812
 SAMPLES = 100          # the specification's
@@ -106,9 +106,9 @@ def model_side(build: Path, out: Path) -> Path:
                                                     points=len(pts), params=str(params_path)), indent=1) + "\n")
     ngspice = runs.read_results(out / "results.csv")
     modelled = model_runs.read_model_rows(out / "model.csv")
-    sigma = vc.sigma_rows(ngspice, modelled, samples)
-    (out / "rows.json").write_text(json.dumps(vc.rows_record(sigma), indent=1) + "\n")
-    vc.write_csv(sigma, out / "variability.csv")
+    by_point = sigma.sigma_rows(ngspice, modelled, samples)
+    (out / "rows.json").write_text(json.dumps(sigma.rows_record(by_point), indent=1) + "\n")
+    sigma.write_csv(by_point, out / "variability.csv")
     from pisublib.variability import plots
     plots.arc_histograms(ngspice, modelled, out / "plots")
     plots.contact_sheet(ngspice, modelled, points.DIRECT_SUPPLY, out / "contact_sheet_0p30V.png")
