@@ -49,7 +49,7 @@ it holds a row.
   20 mV: the model's error at slow inputs is a shift of its switching point, a few tenths of a
   millivolt (the extracted currents' error), and near the zero-delay line that shift is all of the
   delay, so the 5 % bound cannot hold below such a margin (every leave-out miss of the measuring runs
-  lay below it). In the run of the branch of issue 16 the single-stage cells' floors were 2.2 to 4.4
+  lay below it). In the run of reports/spine.md the single-stage cells' floors were about 2.4 to 4.4
   times the direct ones; sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, whose direct delays at 0.25 V
   and above stay positive down to the first load or nearly, were up to hundreds of times theirs. Each
   floor and its ratio is in the report's scale section, and each one over the goal stands in the
