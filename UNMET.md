@@ -24,6 +24,17 @@ it holds a row.
 - Timed paths through a cell of which scale left an arc out are not run at scale's supply (each
   such path is listed below with the arcs it lacks); the chain of sg13g2_inv_1 and sg13g2_nand2_1
   is timed there.
+- Timed paths at scale's other supplies are not run by any gate (the gate times the paths at the
+  0.25 V sample only). A measuring run on the build of the branch of issue 16 (`timed_paths.run_timed_paths`
+  on the scaled libraries at 0.20, 0.22 and 0.28 V, the paths whose cells they hold whole) found
+  the 10 % bound missed at each: worst +72.4 % at 0.20 V, +56.2 % at 0.22 V and -10.4 % at 0.28 V
+  (0.25 V: +9.7 %). The cause is not located yet.
+- Timed paths within 5 % (issue 19's goal; the gate is the specification's 10 %): the report's
+  timed-path rows give each path's error; at 1.20 V they lie near -9 % (adder_carry rise -9.81 %
+  in the branch of issue 16's run). A branch that measures each path stage by stage and moves the
+  input pin capacitance to the charge drawn until the driven cell's output crosses its threshold
+  brought every path within 5 % in its own run, its definition chosen by that outcome; it has not
+  landed.
 - internal_power, leakage_power and the *_capacitance_range attributes: not characterised.
 - Timing groups: the `when` groups follow the drive network read from the netlist, not a measured
   delay difference (the issue's words): sg13g2_mux2_1's data pins keep one unconditioned group,
