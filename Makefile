@@ -101,9 +101,9 @@ samples: report bench
 	cp $(BUILD)/variability/variability.csv reports/variability.csv
 	cp $(BUILD)/variability/contact_sheet_0p30V.png reports/variability_0p30V.png
 
-# the README's test command: the gates on the written libraries, then the test suite
+# the README's test command: the gates on the written libraries, then the test suite on JOBS workers (pytest-xdist)
 test: checks
-	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=30
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS) --durations=30
 
 # the benchmarks: the characterise step's CPU share (from the record it writes); the Liberty reading
 # benchmark: the project's reader, liberty-parser and OpenSTA on the six shipped corners, medians and

@@ -206,13 +206,13 @@ def assert_tree_holds_the_raw_complex_attributes(tree: Group, raw: str) -> None:
     tree_names, tree_numbers = _tree_complex(tree, Counter(), [])
     differ = {n: (tree_names[n], raw_names[n]) for n in raw_names | tree_names if tree_names[n] != raw_names[n]}
     assert not differ, f"complex attributes (tree, file) that differ: {differ}"
-    # pytest.fail rather than `assert a == b, msg`: on a failure pytest would also diff the two
+    # raised rather than `assert a == b, msg`: on a failure pytest would also diff the two
     # lists (tens of thousands of items), which took minutes; the message names the first difference
     if tree_numbers != raw_numbers:
-        pytest.fail(_first_difference(tree_numbers, raw_numbers, "table numbers"))
+        raise AssertionError(_first_difference(tree_numbers, raw_numbers, "table numbers"))
     tree_strings, raw_strings = _tree_strings(tree, []), _raw_strings(raw)
     if tree_strings != raw_strings:
-        pytest.fail(_first_difference(tree_strings, raw_strings, "quoted strings"))
+        raise AssertionError(_first_difference(tree_strings, raw_strings, "quoted strings"))
 
 
 RAW = """/* a comment with values ("9, 9"); */
