@@ -307,7 +307,7 @@ only where no `when` group of the pin holds.
 Python 3.11 with jinja2 (deck, Tcl, Yosys and Liberty templates), lark (the Liberty reader),
 numpy, scipy (the device fit, the DC solves and K of scale), tqdm (progress), matplotlib (the
 variability study's histograms, PNG) and pytest with pytest-xdist for the tests (`make test` runs them on
-$(JOBS) workers, every core by default); `make setup` installs them into `.venv` from PyPI.
+`JOBS` workers, every core by default); `make setup` installs them into `.venv` from PyPI.
 
 ## Layout
 `src/pisublib/`: `kit/` (the kit's views), `decks/` (deck templates), `sim/` (ngspice runner),
