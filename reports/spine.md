@@ -1,6 +1,6 @@
 # pisublib spine report: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, cornerMOSlv mos_tt, 25 C
 
-Made by `make samples` on 2026-12-18 at commit a47c5af; every figure below comes from that run's
+Made by `make samples` on 2026-12-18 at commit 6e7ee39; every figure below comes from that run's
 ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
 
 ## Gates
@@ -23,12 +23,14 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 | stack nodes (reported, not gated) | mos_tt | PASS | 18 rows: simulated stack nodes and the closed forms of Eqs. (11) and (16) |
 | parameter checks | five corners | PASS | parameter checks: PASS, 220 rows |
 | corner order | five corners | PASS | ff above tt above ss for both devices; sf and fs slow and fast on the right device |
-| scale: unseen supplies | 0.22, 0.25, 0.28 V | PASS | 0.22 V worst 0.933 of the bound; 0.25 V worst 0.957 of the bound; 0.28 V worst 0.649 of the bound |
+| scale: unseen supplies | 0.2, 0.22, 0.25, 0.28 V | PASS | 0.2 V worst 0.798 of the bound; 0.22 V worst 0.626 of the bound; 0.25 V worst 0.630 of the bound; 0.28 V worst 0.678 of the bound |
 | lint | 0p25V scaled | PASS | no problems |
-| OpenSTA reads Liberty and SDF | 0p25V_scaled | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain_inv_nand2.sdf written and annotating the path, read back on 2 edges) |
+| OpenSTA reads Liberty and SDF | 0p25V_scaled | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
 | Yosys maps the adder, proved equal to the RTL | 0p25V_scaled | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
-| timed paths (scaled) | 0p25V | PASS | worst 9.13 % at ('chain_inv_nand2', '0p25V', 'fall') over chain_inv_nand2 |
-| OpenSTA reads Liberty | references and every scaled library | PASS | 5 libraries read with no warning or error: sg13g2_pisublib_tt_0p20V_25C.lib, sg13g2_pisublib_tt_0p30V_25C.lib, sg13g2_pisublib_tt_0p22V_25C.lib, sg13g2_pisublib_tt_0p25V_25C.lib, sg13g2_pisublib_tt_0p28V_25C.lib |
+| timed paths (scaled) | 0p25V | PASS | worst 9.66 % at ('chain_inv_nand2', '0p25V', 'fall') over chain, chain_inv_nand2 |
+| OpenSTA reads Liberty | every scaled library | PASS | 4 libraries read with no warning or error: sg13g2_pisublib_tt_0p20V_25C.lib, sg13g2_pisublib_tt_0p22V_25C.lib, sg13g2_pisublib_tt_0p25V_25C.lib, sg13g2_pisublib_tt_0p28V_25C.lib |
+| variability: series source | sg13g2_inv_1 devices | PASS | 2008 points, Id-Vg with the series source against the shifted Id-Vg (1 %): sg13_lv_nmos worst -9.07e-10 at delta-Vth +50 mV, /Vgs/ 0.059 V; sg13_lv_pmos worst -1.20e-10 at delta-Vth +50 mV, /Vgs/ 0.073 V |
+| variability: model sigma | 0.3 and 0.25 V | PASS | 168 rows, 100 samples; worst sigma error 3.6 % at sg13g2_a21oi_1 A1 when (A2 * !B1) input rise at 0.3 V, middle (9.576e-07 s, 1.296e-14 F); 168 within 10% |
 
 ## Index grids
 The specification asks that the index grids match the shipped header's. The cells fall in families by
@@ -76,9 +78,9 @@ alone gives at those points in this run.
   - Round 1, on the shipped grid: worst training-point error 5.48 %: sg13g2_buf_8 A input rise transition at (9.66e-11 s, 1.368e-14 F): interpolated 1.925e-11, run 1.825e-11, error 5.48 % (1.00 of half the bound).
   - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 16 misses; round 2 on a 7x8 grid, 97 training points an arc and edge, 16 misses; round 3 on a 7x9 grid, 110 training points an arc and edge, 2 misses; round 4 on a 7x10 grid, 123 training points an arc and edge, 0 misses.
 - ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
-  the shipped grids alone (round 1's node sweeps) 2058 points, 4188 transients, 254.6 CPU s;
-  with refinement: domain probe 378 points, 94.8 CPU s;
-  refinement rounds 10426 points, 893.4 CPU s;
+  the shipped grids alone (round 1's node sweeps) 2058 points, 4188 transients, 321.1 CPU s;
+  with refinement: domain probe 378 points, 128.5 CPU s;
+  refinement rounds 10426 points, 1114.8 CPU s;
   final tables: 3740 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
 
 ### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
@@ -151,9 +153,9 @@ alone gives at those points in this run.
   - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 8.72 %: sg13g2_buf_8 A input fall transition at (1.696e-07 s, 1e-15 F): interpolated 2.769e-08, run 2.547e-08, error 8.72 % (3.49 of half the bound).
   - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 22 misses; round 2 on a 12x8 grid, 172 training points an arc and edge, 27 misses; round 3 on a 14x9 grid, 229 training points an arc and edge, 5 misses; round 4 on a 15x10 grid, 275 training points an arc and edge, 0 misses.
 - ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
-  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5304 transients, 320.0 CPU s;
-  with refinement: domain probe 378 points, 76.8 CPU s;
-  refinement rounds 23844 points, 1967.1 CPU s;
+  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5304 transients, 320.6 CPU s;
+  with refinement: domain probe 378 points, 95.1 CPU s;
+  refinement rounds 23844 points, 1991.7 CPU s;
   final tables: 8620 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
 
 ## Declared load floors (min_capacitance)
@@ -425,145 +427,348 @@ cornerMOSlv mos_tt, 25 C, read at the net between the stack's two series transis
 Closed forms from the reference paper on sub-threshold delay variability of NMOS and PMOS stacks:
 section 2.1, Eq. (11), for the NMOS stack (node from ground); section 2.2, Eq. (16), for the PMOS
 stack (node from ground, and its distance below VDD). Relative: closed form minus simulation over
-the simulated node voltage.
+the simulated node voltage. Model: the node of scale's written form, every transistor of the cell
+with the extracted set of its size and no current into the node (the direct-current state of the
+node equations it solves in time).
 
-| VDD (V) | condition | simulated (mV) | closed form (mV) | closed - simulated (mV) | relative | below VDD, simulated / closed form (mV) |
-|---|---|---|---|---|---|---|
-| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 25.8 | 24.5 | -1.3 | -5.0 % | - |
-| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 28.0 | 26.4 | -1.6 | -5.7 % | - |
-| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 30.3 | 28.4 | -1.9 | -6.3 % | - |
-| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 32.7 | 30.4 | -2.3 | -7.1 % | - |
-| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 35.7 | 32.5 | -3.1 | -8.8 % | - |
-| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 191.9 | 73.6 | -118.4 | -61.7 % | - |
-| 0.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 176.3 | 191.6 | +15.3 | +8.7 % | 23.7 / 8.4 |
-| 0.25 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 225.3 | 239.5 | +14.2 | +6.3 % | 24.7 / 10.5 |
-| 0.30 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 274.1 | 287.4 | +13.3 | +4.9 % | 25.9 / 12.6 |
-| 0.35 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 322.3 | 335.3 | +13.0 | +4.0 % | 27.7 / 14.7 |
-| 0.40 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 368.9 | 383.2 | +14.3 | +3.9 % | 31.1 / 16.8 |
-| 1.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 972.0 | 1149.6 | +177.6 | +18.3 % | 228.0 / 50.4 |
-| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 25.2 | none applies | - | - | - |
-| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 27.0 | none applies | - | - | - |
-| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 28.7 | none applies | - | - | - |
-| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 30.3 | none applies | - | - | - |
-| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 31.9 | none applies | - | - | - |
-| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 49.0 | none applies | - | - | - |
+| VDD (V) | condition | simulated (mV) | closed form (mV) | closed - simulated (mV) | relative | model (mV) | model - simulated (mV) | below VDD, simulated / closed form (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 25.8 | 24.5 | -1.3 | -5.0 % | 25.6 | -0.2 | - |
+| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 28.0 | 26.4 | -1.6 | -5.7 % | 27.7 | -0.3 | - |
+| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 30.3 | 28.4 | -1.9 | -6.3 % | 29.8 | -0.5 | - |
+| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 32.7 | 30.4 | -2.3 | -7.1 % | 32.0 | -0.7 | - |
+| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 35.7 | 32.5 | -3.1 | -8.8 % | 34.3 | -1.4 | - |
+| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = VDD, Y held at VDD | 191.9 | 73.6 | -118.4 | -61.7 % | 78.9 | -113.0 | - |
+| 0.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 176.3 | 191.6 | +15.3 | +8.7 % | 176.5 | +0.2 | 23.7 / 8.4 |
+| 0.25 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 225.3 | 239.5 | +14.2 | +6.3 % | 225.2 | -0.0 | 24.7 / 10.5 |
+| 0.30 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 274.1 | 287.4 | +13.3 | +4.9 % | 274.0 | -0.1 | 25.9 / 12.6 |
+| 0.35 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 322.3 | 335.3 | +13.0 | +4.0 % | 322.7 | +0.4 | 27.7 / 14.7 |
+| 0.40 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 368.9 | 383.2 | +14.3 | +3.9 % | 371.4 | +2.5 | 31.1 / 16.8 |
+| 1.20 | sg13g2_nor2_1 PMOS stack node, A = B = 0, Y held at 0 | 972.0 | 1149.6 | +177.6 | +18.3 % | 1145.7 | +173.8 | 228.0 / 50.4 |
+| 0.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 25.2 | none applies | - | - | 25.6 | +0.4 | - |
+| 0.25 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 27.0 | none applies | - | - | 27.7 | +0.7 | - |
+| 0.30 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 28.7 | none applies | - | - | 29.8 | +1.1 | - |
+| 0.35 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 30.3 | none applies | - | - | 32.0 | +1.7 | - |
+| 0.40 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 31.9 | none applies | - | - | 34.3 | +2.4 | - |
+| 1.20 | sg13g2_nand2_1 NMOS stack node, A = B = 0, Y free | 49.0 | none applies | - | - | 78.9 | +29.9 | - |
 
 ## scale: the written form and the specification's form at unseen supplies
-References: 0.2, 0.3 V. Leave-out check at 0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28 V (its position lists, every arc); gate at 0.22, 0.25, 0.28 V (the gate's positions, the written arcs). Error = |model - ngspice| / ngspice; bound 5 % or 2 ps.
+Written form: the cells' node equations, capacitances fitted on the 0.3 V library (build/lib/sg13g2_pisublib_tt_0p30V_25C.lib). Leave-out check at 0.2, 0.22, 0.23, 0.245, 0.25, 0.255, 0.27, 0.28 V (its position lists, every arc); gate at 0.2, 0.22, 0.25, 0.28 V (the gate's positions, the written arcs). Error = |model - ngspice| / ngspice; bound 5 % or 2 ps. The former written form (weights on two directly characterised references 0.1 V apart, a tau term and two DC terms) is no longer built: it is neither written nor reported.
 
-| arc class | quantity | written form, gate: worst (of the bound) | written form, leave-out check: worst | specification's form, leave-out check: K | worst | points past the bound |
+The capacitance fit on the 0.3 V library (delay and transition tables, from each output's min_capacitance up), its error at the points it used:
+
+| cell | pin | worst | median | points |
+|---|---|---|---|---|
+| sg13g2_inv_1 | A | 3.15 % | 0.47 % | 768 |
+| sg13g2_nand2_1 | A | 6.09 % | 0.67 % | 768 |
+| sg13g2_nand2_1 | B | 2.08 % | 0.62 % | 768 |
+| sg13g2_nor2_1 | A | 5.58 % | 0.58 % | 800 |
+| sg13g2_nor2_1 | B | 2.07 % | 0.46 % | 800 |
+| sg13g2_a21oi_1 | A1 | 9.58 % | 0.75 % | 800 |
+| sg13g2_a21oi_1 | A2 | 5.80 % | 0.76 % | 800 |
+| sg13g2_a21oi_1 | B1 | 6.54 % | 0.52 % | 2400 |
+| sg13g2_mux2_1 | A0 | 3.66 % | 0.72 % | 832 |
+| sg13g2_mux2_1 | A1 | 3.66 % | 0.73 % | 832 |
+| sg13g2_mux2_1 | S | 3.05 % | 0.62 % | 1664 |
+| sg13g2_xor2_1 | A | 7.61 % | 0.80 % | 1664 |
+| sg13g2_xor2_1 | B | 15.72 % | 0.73 % | 1664 |
+| sg13g2_buf_8 | A | 1.69 % | 0.32 % | 600 |
+
+The written form at the gate's and the leave-out check's direct runs:
+
+| arc class | quantity | 0.2 V gate (of bound) | 0.2 V check | 0.22 V gate (of bound) | 0.22 V check | 0.25 V gate (of bound) | 0.25 V check | 0.28 V gate (of bound) | 0.28 V check |
+|---|---|---|---|---|---|---|---|---|---|
+| one of two parallel NMOS | delay | 1.17 % (0.23) | 1.39 % | 1.11 % (0.22) | 1.15 % | 1.24 % (0.25) | 1.44 % | 1.22 % (0.24) | 1.20 % |
+| one of two parallel NMOS | transition | 1.52 % (0.30) | 1.64 % | 1.52 % (0.30) | 1.59 % | 1.35 % (0.27) | 1.39 % | 1.42 % (0.28) | 1.37 % |
+| one of two parallel PMOS | delay | 3.11 % (0.62) | 3.55 % | 2.40 % (0.48) | 2.62 % | 1.55 % (0.31) | 1.77 % | 1.76 % (0.35) | 1.66 % |
+| one of two parallel PMOS | transition | 2.43 % (0.49) | 2.55 % | 2.45 % (0.49) | 2.19 % | 3.15 % (0.63) | 3.40 % | 3.35 % (0.67) | 4.03 % |
+| single NMOS after one stage | delay | 1.11 % (0.22) | 1.10 % | 0.95 % (0.19) | 0.95 % | 1.00 % (0.20) | 1.01 % | 1.55 % (0.31) | 1.73 % |
+| single NMOS after one stage | transition | 2.31 % (0.46) | 2.42 % | 2.41 % (0.48) | 2.46 % | 2.16 % (0.43) | 2.24 % | 1.94 % (0.39) | 1.95 % |
+| single NMOS after two stages | delay | 1.20 % (0.24) | 1.20 % | 1.25 % (0.25) | 1.54 % | 0.81 % (0.16) | 0.81 % | 1.44 % (0.29) | 1.60 % |
+| single NMOS after two stages | transition | 2.50 % (0.50) | 2.62 % | 2.68 % (0.54) | 2.74 % | 1.76 % (0.35) | 1.78 % | 1.85 % (0.37) | 1.92 % |
+| single NMOS | delay | 1.08 % (0.22) | 1.38 % | 1.46 % (0.29) | 1.43 % | 1.52 % (0.30) | 1.45 % | 1.43 % (0.29) | 1.36 % |
+| single NMOS | transition | 1.60 % (0.32) | 1.63 % | 1.64 % (0.33) | 1.65 % | 1.50 % (0.30) | 1.50 % | 1.31 % (0.26) | 1.43 % |
+| single PMOS after one stage | delay | 0.93 % (0.19) | 0.93 % | 0.79 % (0.16) | 0.76 % | 1.11 % (0.22) | 1.12 % | 1.44 % (0.29) | 1.45 % |
+| single PMOS after one stage | transition | 1.36 % (0.27) | 1.35 % | 1.39 % (0.28) | 1.39 % | 1.27 % (0.25) | 1.47 % | 1.50 % (0.30) | 1.47 % |
+| single PMOS after two stages | delay | 0.98 % (0.20) | 15.79 % | 0.90 % (0.18) | 9.68 % | 0.66 % (0.13) | 1.30 % | 0.74 % (0.15) | 1.00 % |
+| single PMOS after two stages | transition | 0.73 % (0.15) | 0.73 % | 0.97 % (0.19) | 0.99 % | 1.02 % (0.20) | 1.02 % | 1.09 % (0.22) | 1.06 % |
+| single PMOS | delay | 2.14 % (0.43) | 2.39 % | 1.83 % (0.37) | 2.02 % | 1.96 % (0.39) | 1.86 % | 1.98 % (0.40) | 1.76 % |
+| single PMOS | transition | 2.54 % (0.51) | 2.77 % | 2.26 % (0.45) | 2.41 % | 2.77 % (0.55) | 3.53 % | 3.39 % (0.68) | 4.08 % |
+| two series NMOS | delay | 1.90 % (0.38) | 1.90 % | 2.05 % (0.41) | 2.05 % | 2.25 % (0.45) | 2.26 % | 2.54 % (0.51) | 2.55 % |
+| two series NMOS | transition | 2.41 % (0.48) | 2.41 % | 2.31 % (0.46) | 2.31 % | 2.17 % (0.43) | 2.17 % | 1.99 % (0.40) | 1.98 % |
+| two series PMOS | delay | 2.42 % (0.48) | 2.60 % | 2.44 % (0.49) | 2.62 % | 1.91 % (0.38) | 2.04 % | 1.99 % (0.40) | 1.87 % |
+| two series PMOS | transition | 1.54 % (0.31) | 1.73 % | 1.31 % (0.26) | 1.45 % | 1.66 % (0.33) | 2.00 % | 2.25 % (0.45) | 2.06 % |
+| two series PMOS, the other with a parallel partner off after one stage | delay | 0.93 % (0.19) | 0.92 % | 0.98 % (0.20) | 0.98 % | 0.98 % (0.20) | 0.98 % | 1.05 % (0.21) | 1.07 % |
+| two series PMOS, the other with a parallel partner off after one stage | transition | 0.73 % (0.15) | 0.77 % | 0.54 % (0.11) | 0.59 % | 0.37 % (0.07) | 0.39 % | 0.55 % (0.11) | 0.55 % |
+| two series PMOS, the other with a parallel partner off | delay | 1.60 % (0.32) | 1.76 % | 1.80 % (0.36) | 1.75 % | 1.99 % (0.40) | 2.10 % | 2.40 % (0.48) | 2.28 % |
+| two series PMOS, the other with a parallel partner off | transition | 0.88 % (0.18) | 1.23 % | 1.00 % (0.20) | 0.94 % | 1.39 % (0.28) | 2.04 % | 2.27 % (0.45) | 1.89 % |
+| two series PMOS, the other with a parallel partner on | delay | 2.11 % (0.42) | 2.30 % | 1.66 % (0.33) | 1.63 % | 1.82 % (0.36) | 1.97 % | 2.29 % (0.46) | 2.16 % |
+| two series PMOS, the other with a parallel partner on | transition | 0.82 % (0.16) | 1.49 % | 1.10 % (0.22) | 1.08 % | 1.79 % (0.36) | 2.48 % | 2.85 % (0.57) | 2.34 % |
+| two series PMOS, the switching one with a parallel partner | delay | 3.99 % (0.80) | 4.27 % | 3.13 % (0.63) | 3.38 % | 2.72 % (0.54) | 2.91 % | 2.17 % (0.43) | 2.33 % |
+| two series PMOS, the switching one with a parallel partner | transition | 1.56 % (0.31) | 2.03 % | 1.90 % (0.38) | 1.83 % | 1.46 % (0.29) | 1.52 % | 1.56 % (0.31) | 1.46 % |
+
+The specification's form (not written), at the leave-out check's rows:
+
+| arc class | quantity | K | 0.2 V worst (misses) | 0.22 V worst (misses) | 0.25 V worst (misses) | 0.28 V worst (misses) |
 |---|---|---|---|---|---|---|
-| one of two parallel NMOS | delay | 2.55 % (0.51) | 2.71 % | 5.857e-08 | 58.0 % | 1121 of 1256 |
-| one of two parallel NMOS | transition | 4.71 % (0.94) | 4.75 % | 4.272e-08 | 19.0 % | 1148 of 1256 |
-| one of two parallel PMOS | delay | 4.62 % (0.92) | 4.69 % | 1.138e-07 | 73.4 % | 988 of 1256 |
-| one of two parallel PMOS | transition | 4.71 % (0.94) | 4.78 % | 1.046e-07 | 34.2 % | 1169 of 1256 |
-| single NMOS after one stage | delay | left out | 12.46 % | 2.244e-08 | 250.1 % | 2352 of 2440 |
-| single NMOS after one stage | transition | left out | 1.36 % | 3.53e-08 | 32.7 % | 2440 of 2440 |
-| single NMOS after two stages | delay | 1.91 % (0.38) | 5.14 % | 2.897e-08 | 44.8 % | 1350 of 1395 |
-| single NMOS after two stages | transition | 1.27 % (0.25) | 1.30 % | 3.478e-08 | 20.0 % | 1395 of 1395 |
-| single NMOS | delay | 2.51 % (0.50) | 2.71 % | 6.071e-08 | 63.5 % | 2807 of 3140 |
-| single NMOS | transition | 4.76 % (0.95) | 4.80 % | 4.286e-08 | 18.9 % | 2986 of 3140 |
-| single PMOS after one stage | delay | 3.03 % (0.61) | 3.09 % | 2.75e-07 | 166.4 % | 1380 of 1440 |
-| single PMOS after one stage | transition | 2.65 % (0.53) | 2.70 % | 1.429e-07 | 66.9 % | 1429 of 1440 |
-| single PMOS after two stages | delay | 2.30 % (0.46) | 9.39 % | 2.122e-07 | 367.5 % | 1335 of 1395 |
-| single PMOS after two stages | transition | 3.02 % (0.60) | 3.21 % | 1.504e-07 | 72.6 % | 1395 of 1395 |
-| single PMOS | delay | 4.23 % (0.85) | 4.47 % | 1.172e-07 | 51.7 % | 491 of 628 |
-| single PMOS | transition | 4.47 % (0.89) | 4.60 % | 1.051e-07 | 34.5 % | 586 of 628 |
-| two series NMOS | delay | 1.93 % (0.39) | 1.96 % | 3.393e-07 | 28.7 % | 3949 of 4512 |
-| two series NMOS | transition | 4.24 % (0.85) | 4.38 % | 2.861e-07 | 15.9 % | 3335 of 4512 |
-| two series PMOS | delay | left out | 5.17 % | 1.479e-07 | 65.4 % | 886 of 1256 |
-| two series PMOS | transition | left out | 4.99 % | 1.427e-07 | 34.5 % | 1197 of 1256 |
-| two series PMOS, the other with a parallel partner off after one stage | delay | 1.37 % (0.27) | 1.89 % | 2.917e-07 | 127.7 % | 1629 of 1695 |
-| two series PMOS, the other with a parallel partner off after one stage | transition | 1.00 % (0.20) | 1.26 % | 1.553e-07 | 36.4 % | 1295 of 1298 |
-| two series PMOS, the other with a parallel partner off | delay | left out | 5.18 % | 1.339e-07 | 61.4 % | 1291 of 1884 |
-| two series PMOS, the other with a parallel partner off | transition | left out | 5.02 % | 1.399e-07 | 25.3 % | 1795 of 1884 |
-| two series PMOS, the other with a parallel partner on | delay | 4.10 % (0.82) | 4.29 % | 2.234e-07 | 55.6 % | 446 of 628 |
-| two series PMOS, the other with a parallel partner on | transition | 4.24 % (0.85) | 4.30 % | 2.173e-07 | 27.5 % | 595 of 628 |
-| two series PMOS, the switching one with a parallel partner | delay | 4.79 % (0.96) | 5.44 % | 1.538e-07 | 51.3 % | 2030 of 2561 |
-| two series PMOS, the switching one with a parallel partner | transition | 4.55 % (0.91) | 5.04 % | 1.434e-07 | 36.8 % | 2809 of 2958 |
+| one of two parallel NMOS | delay | 6.283e-08 | 70.9 % (320 of 368) | 69.4 % (95 of 120) | 67.1 % (385 of 428) | 64.7 % (120 of 128) |
+| one of two parallel NMOS | transition | 4.211e-08 | 16.2 % (316 of 368) | 19.5 % (106 of 120) | 24.1 % (402 of 428) | 30.3 % (68 of 128) |
+| one of two parallel PMOS | delay | 1.674e-07 | 94.3 % (258 of 258) | 83.3 % (128 of 128) | 79.0 % (232 of 322) | 75.3 % (126 of 128) |
+| one of two parallel PMOS | transition | 9.224e-08 | 34.3 % (243 of 258) | 33.1 % (114 of 128) | 37.5 % (292 of 322) | 40.8 % (124 of 128) |
+| single NMOS after one stage | delay | 3.199e-08 | 70.5 % (225 of 400) | 74.8 % (154 of 276) | 55.8 % (271 of 432) | 34.6 % (162 of 268) |
+| single NMOS after one stage | transition | 3.51e-08 | 21.6 % (400 of 400) | 22.8 % (276 of 276) | 24.3 % (432 of 432) | 31.9 % (268 of 268) |
+| single NMOS after two stages | delay | 3.713e-08 | 94.5 % (238 of 270) | 93.3 % (130 of 150) | 26.0 % (185 of 225) | 41.2 % (110 of 150) |
+| single NMOS after two stages | transition | 3.419e-08 | 23.3 % (270 of 270) | 24.1 % (150 of 150) | 17.6 % (225 of 225) | 22.4 % (150 of 150) |
+| single NMOS | delay | 6.432e-08 | 74.6 % (714 of 798) | 73.1 % (266 of 312) | 70.8 % (855 of 964) | 68.4 % (280 of 304) |
+| single NMOS | transition | 4.217e-08 | 15.9 % (713 of 798) | 18.5 % (270 of 312) | 24.0 % (896 of 964) | 30.5 % (142 of 304) |
+| single PMOS after one stage | delay | 2.848e-07 | 176.8 % (237 of 250) | 175.8 % (151 of 156) | 173.7 % (227 of 242) | 170.9 % (152 of 160) |
+| single PMOS after one stage | transition | 1.299e-07 | 51.2 % (241 of 250) | 51.8 % (151 of 156) | 51.2 % (236 of 242) | 49.3 % (158 of 160) |
+| single PMOS after two stages | delay | 2.542e-07 | 1007.1 % (264 of 270) | 581.5 % (144 of 150) | 180.8 % (211 of 225) | 118.3 % (138 of 150) |
+| single PMOS after two stages | transition | 1.307e-07 | 45.5 % (266 of 270) | 48.7 % (148 of 150) | 50.2 % (225 of 225) | 48.9 % (146 of 150) |
+| single PMOS | delay | 1.659e-07 | 81.3 % (154 of 154) | 79.0 % (50 of 56) | 76.2 % (142 of 184) | 73.0 % (62 of 64) |
+| single PMOS | transition | 9.412e-08 | 30.0 % (143 of 154) | 31.1 % (53 of 56) | 37.9 % (177 of 184) | 40.9 % (62 of 64) |
+| two series NMOS | delay | 3.426e-07 | 25.8 % (803 of 880) | 27.4 % (446 of 496) | 29.7 % (962 of 1092) | 38.2 % (408 of 464) |
+| two series NMOS | transition | 2.662e-07 | 15.9 % (799 of 880) | 17.6 % (22 of 496) | 21.8 % (63 of 1092) | 25.9 % (109 of 464) |
+| two series PMOS | delay | 2.265e-07 | 115.0 % (368 of 368) | 95.1 % (120 of 120) | 69.0 % (369 of 428) | 56.0 % (118 of 128) |
+| two series PMOS | transition | 1.482e-07 | 39.3 % (348 of 368) | 33.9 % (114 of 120) | 38.4 % (404 of 428) | 43.0 % (122 of 128) |
+| two series PMOS, the other with a parallel partner off after one stage | delay | 3.41e-07 | 184.6 % (295 of 295) | 166.0 % (207 of 207) | 144.5 % (313 of 318) | 126.2 % (177 of 188) |
+| two series PMOS, the other with a parallel partner off after one stage | transition | 1.614e-07 | 49.7 % (195 of 195) | 41.7 % (156 of 156) | 31.2 % (248 of 248) | 22.1 % (134 of 140) |
+| two series PMOS, the other with a parallel partner off | delay | 2.047e-07 | 107.8 % (483 of 483) | 77.6 % (192 of 192) | 53.2 % (476 of 585) | 41.4 % (163 of 180) |
+| two series PMOS, the other with a parallel partner off | transition | 1.468e-07 | 38.6 % (459 of 483) | 31.2 % (180 of 192) | 29.8 % (558 of 585) | 37.6 % (174 of 180) |
+| two series PMOS, the other with a parallel partner on | delay | 3.055e-07 | 93.2 % (161 of 161) | 65.1 % (64 of 64) | 53.0 % (146 of 195) | 51.4 % (58 of 60) |
+| two series PMOS, the other with a parallel partner on | transition | 2e-07 | 34.8 % (148 of 161) | 27.3 % (60 of 64) | 34.4 % (185 of 195) | 40.0 % (58 of 60) |
+| two series PMOS, the switching one with a parallel partner | delay | 2.402e-07 | 115.2 % (477 of 477) | 98.5 % (281 of 281) | 80.1 % (480 of 642) | 65.9 % (235 of 256) |
+| two series PMOS, the switching one with a parallel partner | transition | 1.452e-07 | 37.1 % (551 of 577) | 36.0 % (318 of 332) | 38.9 % (672 of 712) | 42.2 % (294 of 304) |
 
-The specification's form is not written: it scales the 1.20 V tables, whose shape is not the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the input ramp and change sign at light loads), by one factor a class; its greatest error, 367.5 % (single PMOS after two stages delay), lies at sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (A0 * !A1) output rise, input fall (state (A0 * !A1)), delay at (7.051e-05 s, 1.98e-13 F).
+The specification's form scales the 1.20 V tables, whose shape is not the sub-threshold one (the switching point moves from mid-supply, slow-input delays follow the input ramp and change sign at light loads), by one factor a class; its greatest error is 1007.1 % (single PMOS after two stages delay).
 
-single NMOS after one stage delay: the written form's worst at the leave-out check is 12.46 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound).
+Load floors (min_capacitance): scale's from the model's delays, the direct one from ngspice (the leave-out check's probe); goal: scaled at most 1.5 times direct.
 
-single NMOS after one stage transition: the written form's worst at the leave-out check is 1.36 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound).
-
-two series PMOS delay: the written form's worst at the leave-out check is 5.17 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound). Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), which the stack-node section of this report shows well off the simulated node.
-
-two series PMOS transition: the written form's worst at the leave-out check is 4.99 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound). Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), which the stack-node section of this report shows well off the simulated node.
-
-two series PMOS, the other with a parallel partner off delay: the written form's worst at the leave-out check is 5.18 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound). Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), which the stack-node section of this report shows well off the simulated node.
-
-two series PMOS, the other with a parallel partner off transition: the written form's worst at the leave-out check is 5.02 %; the class's arcs are left out (an arc goes when any of its delay or transition points misses the bound). Its current takes the upper device's |Vds| from Eq. (16), the PMOS-stack node of the reference paper on sub-threshold delay variability of NMOS and PMOS stacks (section 2.2), which the stack-node section of this report shows well off the simulated node.
+| supply | cell | scaled floor (fF) | direct floor (fF) | scaled / direct |
+|---|---|---|---|---|
+| 0.2 V | sg13g2_inv_1 | 83.7 | 33.8 | 2.48 |
+| 0.2 V | sg13g2_nand2_1 | 95.1 | 36.9 | 2.58 |
+| 0.2 V | sg13g2_nor2_1 | 73.6 | 30.9 | 2.38 |
+| 0.2 V | sg13g2_a21oi_1 | 78.5 | 32.3 | 2.43 |
+| 0.2 V | sg13g2_mux2_1 | 186 | 147 | 1.26 |
+| 0.2 V | sg13g2_xor2_1 | 225 | 72.1 | 3.12 |
+| 0.2 V | sg13g2_buf_8 | 1.53e+03 | 343 | 4.48 |
+| 0.22 V | sg13g2_inv_1 | 55.3 | 18.9 | 2.92 |
+| 0.22 V | sg13g2_nand2_1 | 60.8 | 27.1 | 2.24 |
+| 0.22 V | sg13g2_nor2_1 | 48.7 | 17.5 | 2.78 |
+| 0.22 V | sg13g2_a21oi_1 | 51.9 | 18.2 | 2.85 |
+| 0.22 V | sg13g2_mux2_1 | 135 | 46.9 | 2.88 |
+| 0.22 V | sg13g2_xor2_1 | 186 | 50.5 | 3.68 |
+| 0.22 V | sg13g2_buf_8 | 1.19e+03 | 129 | 9.22 |
+| 0.25 V | sg13g2_inv_1 | 30.2 | 10.4 | 2.91 |
+| 0.25 V | sg13g2_nand2_1 | 31.2 | 10.4 | 3.00 |
+| 0.25 V | sg13g2_nor2_1 | 27.5 | 8 | 3.43 |
+| 0.25 V | sg13g2_a21oi_1 | 28.3 | 8 | 3.54 |
+| 0.25 V | sg13g2_mux2_1 | 281 | 1 | 281.44 |
+| 0.25 V | sg13g2_xor2_1 | 123 | 7.88 | 15.58 |
+| 0.25 V | sg13g2_buf_8 | 648 | 1 | 648.22 |
+| 0.28 V | sg13g2_inv_1 | 16.2 | 4.76 | 3.40 |
+| 0.28 V | sg13g2_nand2_1 | 16.2 | 3.67 | 4.41 |
+| 0.28 V | sg13g2_nor2_1 | 14.5 | 3.67 | 3.95 |
+| 0.28 V | sg13g2_a21oi_1 | 15 | 3.67 | 4.10 |
+| 0.28 V | sg13g2_mux2_1 | 73.6 | 1 | 73.63 |
+| 0.28 V | sg13g2_xor2_1 | 53.6 | 1.79 | 29.86 |
+| 0.28 V | sg13g2_buf_8 | 146 | 1 | 146.49 |
 
 Left out by the leave-out check (each on the unmet list with its error):
-- sg13g2_a21oi_1 A2 output rise delay at 0.22 V: 5.01 %
-- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.22 V: 9.39 %
-- sg13g2_xor2_1 A when !B output fall delay at 0.22 V: 9.39 %
-- sg13g2_xor2_1 B when !A output fall delay at 0.22 V: 12.46 %
-- sg13g2_buf_8 A output fall delay at 0.22 V: 9.07 %
-- sg13g2_nor2_1 A output rise delay at 0.23 V: 5.05 %
-- sg13g2_nor2_1 B output rise delay at 0.23 V: 5.09 %
-- sg13g2_a21oi_1 A1 output rise delay at 0.23 V: 5.24 %
-- sg13g2_a21oi_1 A2 output rise delay at 0.23 V: 5.44 %
-- sg13g2_a21oi_1 B1 when (!A1 * A2) output rise delay at 0.23 V: 5.10 %
-- sg13g2_a21oi_1 B1 when (A1 * !A2) output rise delay at 0.23 V: 5.07 %
-- sg13g2_a21oi_1 B1 output rise delay at 0.23 V: 5.07 %
-- sg13g2_mux2_1 A0 output fall delay at 0.23 V: 6.17 %
-- sg13g2_mux2_1 A1 output fall delay at 0.23 V: 6.20 %
-- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.23 V: 9.09 %
-- sg13g2_xor2_1 A when !B output fall delay at 0.23 V: 5.86 %
-- sg13g2_xor2_1 A when B output rise delay at 0.23 V: 5.01 %
-- sg13g2_xor2_1 B when !A output fall delay at 0.23 V: 6.33 %
-- sg13g2_buf_8 A output fall delay at 0.23 V: 9.20 %
-- sg13g2_nor2_1 A output rise delay at 0.245 V: 5.12 %
-- sg13g2_nor2_1 B output rise delay at 0.245 V: 5.17 %
-- sg13g2_a21oi_1 A1 output rise delay at 0.245 V: 5.22 %
-- sg13g2_a21oi_1 A2 output rise delay at 0.245 V: 5.42 %
-- sg13g2_a21oi_1 B1 when (!A1 * A2) output rise delay at 0.245 V: 5.18 %
-- sg13g2_a21oi_1 B1 when (A1 * !A2) output rise delay at 0.245 V: 5.15 %
-- sg13g2_a21oi_1 B1 output rise delay at 0.245 V: 5.15 %
-- sg13g2_mux2_1 A0 output fall delay at 0.245 V: 6.96 %
-- sg13g2_mux2_1 A1 output fall delay at 0.245 V: 6.99 %
-- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.245 V: 7.50 %
-- sg13g2_xor2_1 A when !B output fall delay at 0.245 V: 6.00 %
-- sg13g2_xor2_1 A when B output rise delay at 0.245 V: 5.06 %
-- sg13g2_xor2_1 B when !A output fall delay at 0.245 V: 6.54 %
-- sg13g2_buf_8 A output fall delay at 0.245 V: 5.37 %
-- sg13g2_mux2_1 S when (!A0 * A1) output fall delay at 0.245 V: 5.14 %
-- sg13g2_nor2_1 A output rise delay at 0.25 V: 5.06 %
-- sg13g2_nor2_1 B output rise delay at 0.25 V: 5.06 %
-- sg13g2_a21oi_1 A1 output rise delay at 0.25 V: 5.09 %
-- sg13g2_a21oi_1 A2 output rise delay at 0.25 V: 5.27 %
-- sg13g2_a21oi_1 B1 when (!A1 * A2) output rise delay at 0.25 V: 5.07 %
-- sg13g2_a21oi_1 B1 when (A1 * !A2) output rise delay at 0.25 V: 5.05 %
-- sg13g2_a21oi_1 B1 output rise delay at 0.25 V: 5.05 %
-- sg13g2_mux2_1 A0 output fall delay at 0.25 V: 6.75 %
-- sg13g2_mux2_1 A1 output fall delay at 0.25 V: 6.79 %
-- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.25 V: 6.85 %
-- sg13g2_xor2_1 A when !B output fall delay at 0.25 V: 5.96 %
-- sg13g2_xor2_1 B when !A output fall delay at 0.25 V: 6.52 %
-- sg13g2_buf_8 A output fall delay at 0.25 V: 5.31 %
-- sg13g2_a21oi_1 A2 output rise delay at 0.255 V: 5.08 %
-- sg13g2_mux2_1 A0 output fall delay at 0.255 V: 6.29 %
-- sg13g2_mux2_1 A1 output fall delay at 0.255 V: 6.33 %
-- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.255 V: 6.18 %
-- sg13g2_xor2_1 A when !B output fall delay at 0.255 V: 5.54 %
-- sg13g2_xor2_1 B when !A output fall delay at 0.255 V: 6.07 %
+- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.2 V: 15.79 %
+- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.22 V: 9.68 %
+- sg13g2_mux2_1 S when (A0 * !A1) output rise delay at 0.23 V: 6.50 %
+
+## Variability: the model's sigma against ngspice Monte Carlo
+`pisublib variability`: 100 samples (seed 1812), Vth, L and W of every transistor Gaussian with sigma = 10 % / 3 of nominal, one ngspice deck a sample, cell and supply; the node model on each sample's parameter sets (Vth0 moved by the draw, W and L carried by the extractor's width and length sets) and the specification's pure form (delay x I_nominal / I_sample, I0 proportional to W/L) on the same draws. sigma: standard deviation of the samples' delays (n - 1). Gate: |sigma_model / sigma_ngspice - 1| at most 30% on every row; goal 10%.
+
+Rows within 30%: 168 of 168; within 10%: 168 of 168; greatest sigma error 3.6 % (sg13g2_a21oi_1 A1 when (A2 * !B1) input rise at 0.3 V, middle (9.576e-07 s, 1.296e-14 F)); the pure form's greatest 315 %, least 0 %. The samples took ngspice 1076 CPU s and the model 4.7 CPU s (229 times; goal 1,000).
+
+| cell | pin | when | input edge | supply (V) | point | ngspice mean (ns) | ngspice sigma/mu | model mean (ns) | model sigma/mu | sigma error | pure form's sigma error | correlation |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | - | rise | 0.3 | middle | 831.3 | 0.130 | 829.3 | 0.129 | -0.9 % | 241 % | 1.000 |
+| sg13g2_inv_1 | A | - | rise | 0.3 | fast_heavy | 2721 | 0.422 | 2709 | 0.418 | -1.3 % | 3 % | 1.000 |
+| sg13g2_inv_1 | A | - | fall | 0.3 | middle | 650 | 0.109 | 648.1 | 0.109 | +0.2 % | 265 % | 1.000 |
+| sg13g2_inv_1 | A | - | fall | 0.3 | fast_heavy | 1235 | 0.348 | 1227 | 0.347 | -0.7 % | 6 % | 1.000 |
+| sg13g2_nand2_1 | A | B | rise | 0.3 | middle | 1103 | 0.195 | 1093 | 0.192 | -2.7 % | 173 % | 1.000 |
+| sg13g2_nand2_1 | A | B | rise | 0.3 | fast_heavy | 6814 | 0.377 | 6697 | 0.371 | -3.1 % | 34 % | 1.000 |
+| sg13g2_nand2_1 | A | B | fall | 0.3 | middle | 646.1 | 0.149 | 644.6 | 0.149 | +0.2 % | 280 % | 1.000 |
+| sg13g2_nand2_1 | A | B | fall | 0.3 | fast_heavy | 1237 | 0.489 | 1229 | 0.488 | -0.8 % | 5 % | 1.000 |
+| sg13g2_nand2_1 | B | A | rise | 0.3 | middle | 1184 | 0.211 | 1175 | 0.207 | -2.6 % | 154 % | 1.000 |
+| sg13g2_nand2_1 | B | A | rise | 0.3 | fast_heavy | 6836 | 0.377 | 6720 | 0.371 | -3.1 % | 34 % | 1.000 |
+| sg13g2_nand2_1 | B | A | fall | 0.3 | middle | 654.5 | 0.130 | 653.9 | 0.130 | -0.0 % | 250 % | 1.000 |
+| sg13g2_nand2_1 | B | A | fall | 0.3 | fast_heavy | 1220 | 0.406 | 1213 | 0.405 | -0.8 % | 4 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | rise | 0.3 | middle | 735.5 | 0.146 | 730.9 | 0.145 | -1.5 % | 258 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | rise | 0.3 | fast_heavy | 2663 | 0.529 | 2646 | 0.522 | -1.9 % | 9 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | fall | 0.3 | middle | 660 | 0.122 | 661 | 0.121 | -0.1 % | 246 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | fall | 0.3 | fast_heavy | 2705 | 0.256 | 2687 | 0.257 | -0.1 % | 51 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | rise | 0.3 | middle | 736.9 | 0.154 | 735.7 | 0.153 | -0.8 % | 282 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | rise | 0.3 | fast_heavy | 2926 | 0.530 | 2914 | 0.525 | -1.4 % | 5 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | fall | 0.3 | middle | 592.2 | 0.139 | 588.6 | 0.140 | +0.1 % | 209 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | fall | 0.3 | fast_heavy | 2688 | 0.257 | 2674 | 0.258 | -0.0 % | 51 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | rise | 0.3 | middle | 936.5 | 0.217 | 922.8 | 0.212 | -3.6 % | 200 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | rise | 0.3 | fast_heavy | 7332 | 0.453 | 7186 | 0.449 | -2.9 % | 28 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | fall | 0.3 | middle | 649.1 | 0.116 | 650.5 | 0.116 | -0.2 % | 218 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | fall | 0.3 | fast_heavy | 2563 | 0.265 | 2543 | 0.265 | -0.8 % | 31 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | rise | 0.3 | middle | 1032 | 0.224 | 1018 | 0.220 | -2.9 % | 188 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | rise | 0.3 | fast_heavy | 7356 | 0.453 | 7215 | 0.449 | -2.8 % | 28 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | fall | 0.3 | middle | 681.1 | 0.141 | 683.1 | 0.140 | -0.3 % | 303 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | fall | 0.3 | fast_heavy | 2759 | 0.360 | 2742 | 0.363 | +0.2 % | 42 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | rise | 0.3 | middle | 733 | 0.165 | 731.3 | 0.164 | -0.7 % | 310 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | rise | 0.3 | fast_heavy | 2905 | 0.584 | 2892 | 0.579 | -1.4 % | 1 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | fall | 0.3 | middle | 567.7 | 0.143 | 564.5 | 0.144 | +0.1 % | 137 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | fall | 0.3 | fast_heavy | 1876 | 0.315 | 1853 | 0.314 | -1.5 % | 1 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | rise | 0.3 | middle | 732.7 | 0.165 | 731.1 | 0.164 | -0.6 % | 310 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | rise | 0.3 | fast_heavy | 2904 | 0.584 | 2891 | 0.578 | -1.4 % | 1 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | fall | 0.3 | middle | 587.6 | 0.137 | 583.7 | 0.138 | +0.1 % | 169 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | fall | 0.3 | fast_heavy | 2546 | 0.267 | 2528 | 0.267 | -0.7 % | 30 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | rise | 0.3 | middle | 733.7 | 0.165 | 732 | 0.164 | -0.7 % | 310 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | rise | 0.3 | fast_heavy | 2910 | 0.585 | 2897 | 0.579 | -1.4 % | 1 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | fall | 0.3 | middle | 608.9 | 0.145 | 603.6 | 0.146 | -0.0 % | 298 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | fall | 0.3 | fast_heavy | 2741 | 0.361 | 2725 | 0.363 | +0.2 % | 42 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | rise | 0.3 | middle | 872.8 | 0.164 | 872.3 | 0.163 | -0.6 % | 186 % | 0.999 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | rise | 0.3 | fast_heavy | 1500 | 0.368 | 1488 | 0.367 | -1.2 % | 25 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | fall | 0.3 | middle | 748.4 | 0.152 | 750.1 | 0.150 | -1.0 % | 294 % | 0.999 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | fall | 0.3 | fast_heavy | 2895 | 0.524 | 2883 | 0.518 | -1.5 % | 7 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | rise | 0.3 | middle | 872.2 | 0.164 | 867.4 | 0.162 | -1.6 % | 187 % | 0.999 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | rise | 0.3 | fast_heavy | 1498 | 0.367 | 1479 | 0.367 | -1.3 % | 25 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | fall | 0.3 | middle | 729.8 | 0.156 | 727.1 | 0.154 | -1.1 % | 284 % | 0.999 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | fall | 0.3 | fast_heavy | 2890 | 0.525 | 2874 | 0.520 | -1.5 % | 6 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | rise | 0.3 | middle | 864.5 | 0.134 | 864.2 | 0.133 | -0.6 % | 252 % | 0.999 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | rise | 0.3 | fast_heavy | 1485 | 0.363 | 1474 | 0.361 | -1.1 % | 27 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | fall | 0.3 | middle | 741.4 | 0.160 | 743.1 | 0.158 | -1.1 % | 279 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | fall | 0.3 | fast_heavy | 2887 | 0.529 | 2875 | 0.523 | -1.5 % | 6 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | rise | 0.3 | middle | 864.2 | 0.134 | 860 | 0.133 | -1.6 % | 254 % | 0.999 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | rise | 0.3 | fast_heavy | 1486 | 0.361 | 1467 | 0.361 | -1.2 % | 28 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | fall | 0.3 | middle | 723.1 | 0.164 | 720.2 | 0.163 | -1.3 % | 268 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | fall | 0.3 | fast_heavy | 2884 | 0.530 | 2868 | 0.524 | -1.5 % | 6 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | rise | 0.3 | middle | 930.1 | 0.161 | 925.5 | 0.161 | -0.6 % | 193 % | 0.999 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | rise | 0.3 | fast_heavy | 1502 | 0.359 | 1491 | 0.358 | -1.1 % | 29 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | fall | 0.3 | middle | 770.3 | 0.147 | 774.1 | 0.147 | -0.1 % | 310 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | fall | 0.3 | fast_heavy | 2900 | 0.523 | 2886 | 0.518 | -1.5 % | 7 % | 1.000 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | rise | 0.3 | middle | 963.1 | 0.146 | 960.1 | 0.145 | -0.8 % | 315 % | 0.999 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | rise | 0.3 | fast_heavy | 3020 | 0.505 | 2999 | 0.500 | -1.6 % | 11 % | 1.000 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | fall | 0.3 | middle | 860.3 | 0.188 | 853.6 | 0.189 | -0.1 % | 144 % | 0.999 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | fall | 0.3 | fast_heavy | 1564 | 0.353 | 1551 | 0.352 | -1.1 % | 30 % | 1.000 |
+| sg13g2_xor2_1 | A | !B | rise | 0.3 | middle | 879.9 | 0.142 | 872.8 | 0.142 | -1.2 % | 246 % | 0.999 |
+| sg13g2_xor2_1 | A | !B | rise | 0.3 | fast_heavy | 2845 | 0.322 | 2822 | 0.325 | -0.2 % | 41 % | 1.000 |
+| sg13g2_xor2_1 | A | !B | fall | 0.3 | middle | 703.3 | 0.172 | 703.3 | 0.171 | -0.7 % | 238 % | 0.999 |
+| sg13g2_xor2_1 | A | !B | fall | 0.3 | fast_heavy | 2923 | 0.522 | 2907 | 0.518 | -1.4 % | 1 % | 1.000 |
+| sg13g2_xor2_1 | A | B | rise | 0.3 | middle | 1028 | 0.196 | 1020 | 0.193 | -2.5 % | 191 % | 1.000 |
+| sg13g2_xor2_1 | A | B | rise | 0.3 | fast_heavy | 7410 | 0.387 | 7283 | 0.382 | -3.0 % | 32 % | 1.000 |
+| sg13g2_xor2_1 | A | B | fall | 0.3 | middle | 660.1 | 0.119 | 664.8 | 0.118 | -0.1 % | 204 % | 1.000 |
+| sg13g2_xor2_1 | A | B | fall | 0.3 | fast_heavy | 2576 | 0.287 | 2556 | 0.287 | -0.8 % | 19 % | 1.000 |
+| sg13g2_xor2_1 | B | !A | rise | 0.3 | middle | 841.6 | 0.153 | 838.9 | 0.152 | -1.0 % | 131 % | 0.999 |
+| sg13g2_xor2_1 | B | !A | rise | 0.3 | fast_heavy | 2684 | 0.277 | 2662 | 0.278 | -0.6 % | 22 % | 1.000 |
+| sg13g2_xor2_1 | B | !A | fall | 0.3 | middle | 655.6 | 0.181 | 653.3 | 0.181 | -0.7 % | 213 % | 0.999 |
+| sg13g2_xor2_1 | B | !A | fall | 0.3 | fast_heavy | 2906 | 0.525 | 2891 | 0.520 | -1.4 % | 1 % | 1.000 |
+| sg13g2_xor2_1 | B | A | rise | 0.3 | middle | 944.1 | 0.184 | 935.1 | 0.180 | -2.7 % | 210 % | 1.000 |
+| sg13g2_xor2_1 | B | A | rise | 0.3 | fast_heavy | 7387 | 0.387 | 7257 | 0.382 | -3.0 % | 32 % | 1.000 |
+| sg13g2_xor2_1 | B | A | fall | 0.3 | middle | 661.2 | 0.150 | 665.2 | 0.149 | -0.1 % | 235 % | 1.000 |
+| sg13g2_xor2_1 | B | A | fall | 0.3 | fast_heavy | 2706 | 0.340 | 2688 | 0.342 | -0.2 % | 34 % | 1.000 |
+| sg13g2_buf_8 | A | - | rise | 0.3 | middle | 660.8 | 0.136 | 658.5 | 0.136 | -0.2 % | 165 % | 0.999 |
+| sg13g2_buf_8 | A | - | rise | 0.3 | fast_heavy | 1315 | 0.296 | 1306 | 0.296 | -0.8 % | 17 % | 1.000 |
+| sg13g2_buf_8 | A | - | fall | 0.3 | middle | 692.4 | 0.244 | 690.9 | 0.244 | -0.2 % | 199 % | 1.000 |
+| sg13g2_buf_8 | A | - | fall | 0.3 | fast_heavy | 3214 | 0.576 | 3206 | 0.574 | -0.7 % | 9 % | 1.000 |
+| sg13g2_inv_1 | A | - | rise | 0.25 | middle | 5473 | 0.273 | 5435 | 0.271 | -1.6 % | 56 % | 1.000 |
+| sg13g2_inv_1 | A | - | rise | 0.25 | fast_heavy | 9703 | 0.422 | 9618 | 0.418 | -1.7 % | 3 % | 1.000 |
+| sg13g2_inv_1 | A | - | fall | 0.25 | middle | 3325 | 0.154 | 3325 | 0.154 | +0.1 % | 151 % | 1.000 |
+| sg13g2_inv_1 | A | - | fall | 0.25 | fast_heavy | 3955 | 0.350 | 3967 | 0.348 | -0.0 % | 5 % | 1.000 |
+| sg13g2_nand2_1 | A | B | rise | 0.25 | middle | 1.011e+04 | 0.314 | 9939 | 0.309 | -3.1 % | 64 % | 1.000 |
+| sg13g2_nand2_1 | A | B | rise | 0.25 | fast_heavy | 2.339e+04 | 0.375 | 2.293e+04 | 0.370 | -3.2 % | 34 % | 1.000 |
+| sg13g2_nand2_1 | A | B | fall | 0.25 | middle | 3319 | 0.215 | 3321 | 0.216 | +0.2 % | 152 % | 1.000 |
+| sg13g2_nand2_1 | A | B | fall | 0.25 | fast_heavy | 3940 | 0.490 | 3954 | 0.488 | -0.0 % | 5 % | 1.000 |
+| sg13g2_nand2_1 | B | A | rise | 0.25 | middle | 1.037e+04 | 0.317 | 1.021e+04 | 0.312 | -3.1 % | 63 % | 1.000 |
+| sg13g2_nand2_1 | B | A | rise | 0.25 | fast_heavy | 2.347e+04 | 0.375 | 2.302e+04 | 0.370 | -3.2 % | 34 % | 1.000 |
+| sg13g2_nand2_1 | B | A | fall | 0.25 | middle | 3311 | 0.178 | 3314 | 0.178 | +0.1 % | 148 % | 1.000 |
+| sg13g2_nand2_1 | B | A | fall | 0.25 | fast_heavy | 3890 | 0.407 | 3906 | 0.405 | -0.1 % | 4 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | rise | 0.25 | middle | 4114 | 0.279 | 4082 | 0.274 | -2.3 % | 80 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | rise | 0.25 | fast_heavy | 9473 | 0.527 | 9377 | 0.521 | -2.2 % | 8 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | fall | 0.25 | middle | 3568 | 0.148 | 3571 | 0.148 | -0.0 % | 177 % | 1.000 |
+| sg13g2_nor2_1 | A | !B | fall | 0.25 | fast_heavy | 8454 | 0.257 | 8446 | 0.256 | -0.3 % | 51 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | rise | 0.25 | middle | 4292 | 0.289 | 4270 | 0.286 | -1.6 % | 89 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | rise | 0.25 | fast_heavy | 1.044e+04 | 0.529 | 1.035e+04 | 0.524 | -1.7 % | 4 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | fall | 0.25 | middle | 3394 | 0.150 | 3384 | 0.150 | -0.4 % | 176 % | 1.000 |
+| sg13g2_nor2_1 | B | !A | fall | 0.25 | fast_heavy | 8399 | 0.258 | 8398 | 0.257 | -0.3 % | 50 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | rise | 0.25 | middle | 7279 | 0.354 | 7145 | 0.350 | -3.1 % | 72 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | rise | 0.25 | fast_heavy | 2.499e+04 | 0.450 | 2.446e+04 | 0.447 | -2.9 % | 30 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | fall | 0.25 | middle | 3445 | 0.146 | 3449 | 0.146 | -0.2 % | 147 % | 1.000 |
+| sg13g2_a21oi_1 | A1 | (A2 * !B1) | fall | 0.25 | fast_heavy | 7982 | 0.269 | 7973 | 0.268 | -0.6 % | 29 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | rise | 0.25 | middle | 7600 | 0.352 | 7468 | 0.349 | -2.8 % | 73 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | rise | 0.25 | fast_heavy | 2.508e+04 | 0.450 | 2.456e+04 | 0.446 | -2.8 % | 30 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | fall | 0.25 | middle | 3629 | 0.207 | 3635 | 0.206 | +0.1 % | 164 % | 1.000 |
+| sg13g2_a21oi_1 | A2 | (A1 * !B1) | fall | 0.25 | fast_heavy | 8579 | 0.361 | 8575 | 0.361 | +0.0 % | 42 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | rise | 0.25 | middle | 4280 | 0.319 | 4256 | 0.315 | -1.6 % | 97 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | rise | 0.25 | fast_heavy | 1.037e+04 | 0.584 | 1.029e+04 | 0.579 | -1.7 % | 1 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | fall | 0.25 | middle | 3016 | 0.160 | 3006 | 0.160 | -0.3 % | 111 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * !A2) | fall | 0.25 | fast_heavy | 5906 | 0.321 | 5885 | 0.320 | -0.7 % | 1 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | rise | 0.25 | middle | 4274 | 0.318 | 4251 | 0.315 | -1.6 % | 97 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | rise | 0.25 | fast_heavy | 1.036e+04 | 0.583 | 1.028e+04 | 0.578 | -1.7 % | 0 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | fall | 0.25 | middle | 3322 | 0.158 | 3309 | 0.158 | -0.5 % | 127 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (!A1 * A2) | fall | 0.25 | fast_heavy | 7954 | 0.271 | 7948 | 0.270 | -0.5 % | 28 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | rise | 0.25 | middle | 4289 | 0.320 | 4266 | 0.317 | -1.6 % | 96 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | rise | 0.25 | fast_heavy | 1.039e+04 | 0.583 | 1.03e+04 | 0.578 | -1.7 % | 0 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | fall | 0.25 | middle | 3458 | 0.201 | 3444 | 0.202 | -0.3 % | 174 % | 1.000 |
+| sg13g2_a21oi_1 | B1 | (A1 * !A2) | fall | 0.25 | fast_heavy | 8551 | 0.362 | 8545 | 0.362 | +0.0 % | 42 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | rise | 0.25 | middle | 6142 | 0.282 | 6134 | 0.281 | -0.5 % | 65 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | rise | 0.25 | fast_heavy | 4909 | 0.367 | 4908 | 0.365 | -0.6 % | 24 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | fall | 0.25 | middle | 1.082e+04 | 0.473 | 1.074e+04 | 0.468 | -1.8 % | 19 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (!A1 * !S) | fall | 0.25 | fast_heavy | 1.028e+04 | 0.529 | 1.02e+04 | 0.524 | -1.8 % | 6 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | rise | 0.25 | middle | 6109 | 0.281 | 6076 | 0.281 | -0.6 % | 66 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | rise | 0.25 | fast_heavy | 4865 | 0.367 | 4840 | 0.366 | -0.7 % | 25 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | fall | 0.25 | middle | 1.08e+04 | 0.475 | 1.07e+04 | 0.471 | -1.8 % | 19 % | 1.000 |
+| sg13g2_mux2_1 | A0 | (A1 * !S) | fall | 0.25 | fast_heavy | 1.028e+04 | 0.530 | 1.018e+04 | 0.525 | -1.8 % | 5 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | rise | 0.25 | middle | 6102 | 0.269 | 6095 | 0.268 | -0.5 % | 74 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | rise | 0.25 | fast_heavy | 4856 | 0.360 | 4855 | 0.358 | -0.5 % | 28 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | fall | 0.25 | middle | 1.079e+04 | 0.479 | 1.072e+04 | 0.473 | -1.8 % | 18 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (!A0 * S) | fall | 0.25 | fast_heavy | 1.026e+04 | 0.533 | 1.017e+04 | 0.528 | -1.8 % | 5 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | rise | 0.25 | middle | 6075 | 0.267 | 6044 | 0.267 | -0.6 % | 75 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | rise | 0.25 | fast_heavy | 4820 | 0.359 | 4796 | 0.359 | -0.6 % | 29 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | fall | 0.25 | middle | 1.077e+04 | 0.480 | 1.067e+04 | 0.476 | -1.8 % | 18 % | 1.000 |
+| sg13g2_mux2_1 | A1 | (A0 * S) | fall | 0.25 | fast_heavy | 1.026e+04 | 0.534 | 1.017e+04 | 0.529 | -1.8 % | 5 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | rise | 0.25 | middle | 6254 | 0.272 | 6239 | 0.271 | -0.4 % | 73 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | rise | 0.25 | fast_heavy | 4909 | 0.357 | 4909 | 0.355 | -0.5 % | 29 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | fall | 0.25 | middle | 1.09e+04 | 0.467 | 1.082e+04 | 0.462 | -1.8 % | 21 % | 1.000 |
+| sg13g2_mux2_1 | S | (!A0 * A1) | fall | 0.25 | fast_heavy | 1.031e+04 | 0.528 | 1.022e+04 | 0.523 | -1.8 % | 6 % | 1.000 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | rise | 0.25 | middle | 1.173e+04 | 0.437 | 1.162e+04 | 0.433 | -1.8 % | 30 % | 1.000 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | rise | 0.25 | fast_heavy | 1.071e+04 | 0.510 | 1.06e+04 | 0.506 | -1.8 % | 10 % | 1.000 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | fall | 0.25 | middle | 5799 | 0.299 | 5779 | 0.299 | -0.3 % | 54 % | 1.000 |
+| sg13g2_mux2_1 | S | (A0 * !A1) | fall | 0.25 | fast_heavy | 5109 | 0.353 | 5106 | 0.352 | -0.5 % | 29 % | 1.000 |
+| sg13g2_xor2_1 | A | !B | rise | 0.25 | middle | 7387 | 0.243 | 7354 | 0.244 | -0.4 % | 93 % | 1.000 |
+| sg13g2_xor2_1 | A | !B | rise | 0.25 | fast_heavy | 8970 | 0.324 | 8944 | 0.324 | -0.4 % | 40 % | 1.000 |
+| sg13g2_xor2_1 | A | !B | fall | 0.25 | middle | 7487 | 0.440 | 7430 | 0.436 | -1.7 % | 21 % | 1.000 |
+| sg13g2_xor2_1 | A | !B | fall | 0.25 | fast_heavy | 1.039e+04 | 0.525 | 1.03e+04 | 0.520 | -1.8 % | 1 % | 1.000 |
+| sg13g2_xor2_1 | A | B | rise | 0.25 | middle | 1.709e+04 | 0.352 | 1.68e+04 | 0.347 | -3.1 % | 48 % | 1.000 |
+| sg13g2_xor2_1 | A | B | rise | 0.25 | fast_heavy | 2.535e+04 | 0.388 | 2.487e+04 | 0.383 | -3.1 % | 31 % | 1.000 |
+| sg13g2_xor2_1 | A | B | fall | 0.25 | middle | 6455 | 0.221 | 6460 | 0.220 | -0.4 % | 57 % | 1.000 |
+| sg13g2_xor2_1 | A | B | fall | 0.25 | fast_heavy | 8048 | 0.293 | 8042 | 0.292 | -0.6 % | 16 % | 1.000 |
+| sg13g2_xor2_1 | B | !A | rise | 0.25 | middle | 6989 | 0.219 | 6968 | 0.218 | -0.5 % | 57 % | 1.000 |
+| sg13g2_xor2_1 | B | !A | rise | 0.25 | fast_heavy | 8454 | 0.281 | 8434 | 0.281 | -0.5 % | 20 % | 1.000 |
+| sg13g2_xor2_1 | B | !A | fall | 0.25 | middle | 7352 | 0.451 | 7294 | 0.447 | -1.7 % | 17 % | 1.000 |
+| sg13g2_xor2_1 | B | !A | fall | 0.25 | fast_heavy | 1.034e+04 | 0.527 | 1.025e+04 | 0.523 | -1.8 % | 1 % | 1.000 |
+| sg13g2_xor2_1 | B | A | rise | 0.25 | middle | 1.68e+04 | 0.352 | 1.65e+04 | 0.348 | -3.1 % | 48 % | 1.000 |
+| sg13g2_xor2_1 | B | A | rise | 0.25 | fast_heavy | 2.527e+04 | 0.388 | 2.478e+04 | 0.383 | -3.2 % | 31 % | 1.000 |
+| sg13g2_xor2_1 | B | A | fall | 0.25 | middle | 6699 | 0.267 | 6704 | 0.266 | -0.1 % | 76 % | 1.000 |
+| sg13g2_xor2_1 | B | A | fall | 0.25 | fast_heavy | 8453 | 0.345 | 8451 | 0.344 | -0.3 % | 33 % | 1.000 |
+| sg13g2_buf_8 | A | - | rise | 0.25 | middle | 3166 | 0.176 | 3160 | 0.176 | -0.1 % | 103 % | 1.000 |
+| sg13g2_buf_8 | A | - | rise | 0.25 | fast_heavy | 4255 | 0.296 | 4259 | 0.296 | -0.2 % | 17 % | 1.000 |
+| sg13g2_buf_8 | A | - | fall | 0.25 | middle | 5298 | 0.463 | 5272 | 0.461 | -0.8 % | 43 % | 1.000 |
+| sg13g2_buf_8 | A | - | fall | 0.25 | fast_heavy | 1.15e+04 | 0.581 | 1.144e+04 | 0.579 | -0.9 % | 8 % | 1.000 |
 
 ## CPU share of the characterise step
-`pisublib characterise` on 7 cells with 8 jobs, 2026-12-18 09:08 UTC: CPU seconds (the process, its pool workers and every ngspice run) over wall seconds times cores (the issue's goal: at least 85 %).
+`pisublib characterise` on 7 cells with 8 jobs, 2026-12-18 13:49 UTC: CPU seconds (the process, its pool workers and every ngspice run) over wall seconds times cores (the issue's goal: at least 85 %).
 
 | supply | wall (s) | CPU (s) | share of the cores | the machine busy (every process) |
 |---|---|---|---|---|
-| sg13g2_pisublib_tt_1p20V_25C | 144 | 1068 | 92 % of 8 | 95 % |
-| sg13g2_pisublib_tt_0p30V_25C | 330 | 2165 | 82 % of 8 | 94 % |
-| total | 474 | 3232 | 85 % of 8 | 94 % |
+| sg13g2_pisublib_tt_1p20V_25C | 178 | 1320 | 93 % of 8 | 96 % |
+| sg13g2_pisublib_tt_0p30V_25C | 308 | 2235 | 91 % of 8 | 91 % |
+| total | 486 | 3556 | 91 % of 8 | 93 % |
 
-## Liberty reading speed (Liberty reading benchmark: lark, the project's reader, against liberty-parser and OpenSTA; 2026-12-18T09:42:40Z, commit a47c5af)
+## Liberty reading speed (Liberty reading benchmark: lark, the project's reader, against liberty-parser and OpenSTA; 2026-12-18T14:43:32Z, commit 6e7ee39)
 Command: `.venv/bin/python bench/liberty_readers.py --out build/reports/bench.json --work build/bench/sta`
 
-Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 10.37 9.72 8.20, at end 8.31 9.27 8.11.
+Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 10.04 18.93 20.31, at end 8.15 17.48 19.77.
 
 Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is the median of a corner's reads in seconds, the total the sum of those medians. OpenSTA's time is read_liberty alone, measured in Tcl; the Python readers' time runs from the path to the tree, the file read included, each read after an untimed gc.collect().
 
@@ -574,81 +779,61 @@ Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is t
 
 | corner | MB | lark | read_library | liberty-parser | OpenSTA |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.72 | 0.267 | 0.315 | 0.861 | 0.058 |
-| typ_1p50V_25C | 1.72 | 0.335 | 0.335 | 0.879 | 0.092 |
-| slow_1p08V_125C | 1.72 | 0.403 | 0.398 | 0.754 | 0.086 |
-| slow_1p35V_125C | 1.71 | 0.264 | 0.297 | 0.777 | 0.088 |
-| fast_1p32V_m40C | 1.72 | 0.232 | 0.309 | 0.746 | 0.079 |
-| fast_1p65V_m40C | 1.72 | 0.281 | 0.302 | 0.734 | 0.081 |
-| total (6) |  | 1.783 | 1.955 | 4.751 | 0.485 |
+| typ_1p20V_25C | 1.72 | 0.216 | 0.278 | 0.718 | 0.053 |
+| typ_1p50V_25C | 1.72 | 0.215 | 0.303 | 0.810 | 0.053 |
+| slow_1p08V_125C | 1.72 | 0.222 | 0.272 | 0.711 | 0.053 |
+| slow_1p35V_125C | 1.71 | 0.220 | 0.284 | 0.738 | 0.055 |
+| fast_1p32V_m40C | 1.72 | 0.217 | 0.287 | 0.747 | 0.069 |
+| fast_1p65V_m40C | 1.72 | 0.225 | 0.286 | 0.733 | 0.054 |
+| total (6) |  | 1.316 | 1.711 | 4.457 | 0.336 |
 
-- ratio liberty-parser/lark (totals): 2.67
-- ratio lark/OpenSTA (totals): 3.67
-- ratio liberty-parser/read_library (totals): 2.43
-- ratio read_library/OpenSTA (totals): 4.03
+- ratio liberty-parser/lark (totals): 3.39
+- ratio lark/OpenSTA (totals): 3.92
+- ratio liberty-parser/read_library (totals): 2.60
+- ratio read_library/OpenSTA (totals): 5.09
 - round trip of the lark reader (parse_file, write_text, parse_text, compare): kept on 6/6 corners
-- goal (liberty-parser/lark >= 1.5 with the round trip kept): MET in this run (liberty-parser/lark = 2.67)
+- goal (liberty-parser/lark >= 1.5 with the round trip kept): MET in this run (liberty-parser/lark = 3.39)
 
-## scale's speed (run of 2026-12-18 09:47 UTC, supply 0.25 V, 7 cells)
-- scale: 1.67 CPU s (median of 5; wall 1.67 s), reading its inputs included
-- characterise at the same supply on the same grid: 1163 ngspice CPU s (8620 points; wall 246.4 s on 8 workers)
-- characterise over scale: 696 (goal at least 1000)
-- the references, once: 0.2 V 1044 CPU s (9700 points), 0.3 V 155.8 CPU s (9700 points)
+## scale's speed (run of 2026-12-18 14:49 UTC, supply 0.25 V, 7 cells)
+- scale: 3.41 CPU s (median of 5; wall 3.41 s), reading its inputs included
+- characterise at the same supply on the same grid: 1409 ngspice CPU s (12490 points; wall 252.7 s on 8 workers)
+- characterise over scale: 413.7 (goal at least 1000)
+- the node capacitances' fit on build/lib/sg13g2_pisublib_tt_0p30V_25C.lib, once: 81.74 CPU s
+
+## The variability model's speed (bench/variability_speed.py on build)
+100 samples at 168 points (every input arc at 0.30 and 0.25 V, two points each): ngspice 1076 CPU s (the study's sample runs), the model 5.34 CPU s (median of 3), 202 times; goal 1000 times (not met).
 
 ## Measured misses of this run (each stands on the unmet list)
-- sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 pin A2 output rise (input fall, state (A1 * !B1)) delay at (3.219e+04 ns, 49.32 fF): error 5.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
-- sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (7.051e+04 ns, 198 fF): error 9.4 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
-- sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 pin A when !B output fall (input fall, state !B) delay at (7.051e+04 ns, 71.28 fF): error 9.4 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
-- sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 pin B when !A output fall (input fall, state !A) delay at (7.051e+04 ns, 71.28 fF): error 12.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
-- sg13g2_pisublib_tt_0p22V_25C sg13g2_buf_8 pin A output fall (input fall) delay at (6.908e+04 ns, 343 fF): error 9.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_nor2_1 pin A output rise (input fall, state !B) delay at (2.571e+04 ns, 79.92 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_nor2_1 pin B output rise (input fall, state !A) delay at (2.53e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_a21oi_1 pin A1 output rise (input fall, state (A2 * !B1)) delay at (2.53e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_a21oi_1 pin A2 output rise (input fall, state (A1 * !B1)) delay at (2.53e+04 ns, 49.32 fF): error 5.4 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_a21oi_1 pin B1 when (!A1 * A2) output rise (input fall, state (!A1 * A2)) delay at (2.53e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_a21oi_1 pin B1 when (A1 * !A2) output rise (input fall, state (A1 * !A2)) delay at (2.53e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_a21oi_1 pin B1 output rise (input fall, state (A1 * !A2)) delay at (2.53e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_mux2_1 pin A0 output fall (input fall, state (A1 * !S)) delay at (5.541e+04 ns, 198 fF): error 6.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_mux2_1 pin A1 output fall (input fall, state (A0 * S)) delay at (5.541e+04 ns, 198 fF): error 6.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (5.541e+04 ns, 198 fF): error 9.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_xor2_1 pin A when !B output fall (input fall, state !B) delay at (5.362e+04 ns, 133.2 fF): error 5.9 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_xor2_1 pin A when B output rise (input fall, state B) delay at (5.317e+04 ns, 136.8 fF): error 5.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_xor2_1 pin B when !A output fall (input fall, state !A) delay at (5.362e+04 ns, 133.2 fF): error 6.3 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p23V_25C sg13g2_buf_8 pin A output fall (input fall) delay at (5.428e+04 ns, 343 fF): error 9.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_nor2_1 pin A output rise (input fall, state !B) delay at (1.756e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_nor2_1 pin B output rise (input fall, state !A) delay at (1.756e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_a21oi_1 pin A1 output rise (input fall, state (A2 * !B1)) delay at (1.756e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_a21oi_1 pin A2 output rise (input fall, state (A1 * !B1)) delay at (1.756e+04 ns, 49.32 fF): error 5.4 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_a21oi_1 pin B1 when (!A1 * A2) output rise (input fall, state (!A1 * A2)) delay at (1.756e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_a21oi_1 pin B1 when (A1 * !A2) output rise (input fall, state (A1 * !A2)) delay at (1.756e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_a21oi_1 pin B1 output rise (input fall, state (A1 * !A2)) delay at (1.756e+04 ns, 49.32 fF): error 5.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_mux2_1 pin A0 output fall (input fall, state (A1 * !S)) delay at (3.846e+04 ns, 198 fF): error 7.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_mux2_1 pin A1 output fall (input fall, state (A0 * S)) delay at (3.846e+04 ns, 198 fF): error 7.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (3.846e+04 ns, 198 fF): error 7.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_xor2_1 pin A when !B output fall (input fall, state !B) delay at (3.69e+04 ns, 136.8 fF): error 6.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_xor2_1 pin A when B output rise (input fall, state B) delay at (3.69e+04 ns, 136.8 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_xor2_1 pin B when !A output fall (input fall, state !A) delay at (3.24e+04 ns, 118.8 fF): error 6.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_buf_8 pin A output fall (input fall) delay at (3.767e+04 ns, 950.4 fF): error 5.4 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p245V_25C sg13g2_mux2_1 pin S when (!A0 * A1) output fall (input fall, state (!A0 * A1)) delay at (3.846e+04 ns, 198 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.245 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 pin A output rise (input fall, state !B) delay at (1.578e+04 ns, 79.92 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 pin B output rise (input fall, state !A) delay at (1.553e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 pin A1 output rise (input fall, state (A2 * !B1)) delay at (2.222e+04 ns, 79.92 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 pin A2 output rise (input fall, state (A1 * !B1)) delay at (1.553e+04 ns, 49.32 fF): error 5.3 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 pin B1 when (!A1 * A2) output rise (input fall, state (!A1 * A2)) delay at (1.553e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 pin B1 when (A1 * !A2) output rise (input fall, state (A1 * !A2)) delay at (1.553e+04 ns, 49.32 fF): error 5.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 pin B1 output rise (input fall, state (A1 * !A2)) delay at (1.553e+04 ns, 49.32 fF): error 5.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 pin A0 output fall (input fall, state (!A1 * !S)) delay at (3.402e+04 ns, 198 fF): error 6.8 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 pin A1 output fall (input fall, state (!A0 * S)) delay at (3.402e+04 ns, 198 fF): error 6.8 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (3.402e+04 ns, 198 fF): error 6.9 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 pin A when !B output fall (input fall, state !B) delay at (3.292e+04 ns, 133.2 fF): error 6.0 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 pin B when !A output fall (input fall, state !A) delay at (3.292e+04 ns, 133.2 fF): error 6.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p25V_25C sg13g2_buf_8 pin A output fall (input fall) delay at (3.13e+04 ns, 639.4 fF): error 5.3 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.25 V)
-- sg13g2_pisublib_tt_0p255V_25C sg13g2_a21oi_1 pin A2 output rise (input fall, state (A1 * !B1)) delay at (1.373e+04 ns, 49.32 fF): error 5.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.255 V)
-- sg13g2_pisublib_tt_0p255V_25C sg13g2_mux2_1 pin A0 output fall (input fall, state (!A1 * !S)) delay at (3.008e+04 ns, 198 fF): error 6.3 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.255 V)
-- sg13g2_pisublib_tt_0p255V_25C sg13g2_mux2_1 pin A1 output fall (input fall, state (!A0 * S)) delay at (3.008e+04 ns, 198 fF): error 6.3 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.255 V)
-- sg13g2_pisublib_tt_0p255V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (3.008e+04 ns, 198 fF): error 6.2 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.255 V)
-- sg13g2_pisublib_tt_0p255V_25C sg13g2_xor2_1 pin A when !B output fall (input fall, state !B) delay at (2.887e+04 ns, 136.8 fF): error 5.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.255 V)
-- sg13g2_pisublib_tt_0p255V_25C sg13g2_xor2_1 pin B when !A output fall (input fall, state !A) delay at (2.887e+04 ns, 136.8 fF): error 6.1 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.255 V)
+- sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (1.098e+05 ns, 199.6 fF): error 15.8 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.2 V)
+- sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (7.051e+04 ns, 141.8 fF): error 9.7 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
+- sg13g2_pisublib_tt_0p23V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (5.541e+04 ns, 119.3 fF): error 6.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
+- scale: sg13g2_inv_1 at 0.2 V: scaled load floor 83.7 fF against the direct 33.8 fF, 2.48 times (goal: at most 1.5 times)
+- scale: sg13g2_nand2_1 at 0.2 V: scaled load floor 95.1 fF against the direct 36.9 fF, 2.58 times (goal: at most 1.5 times)
+- scale: sg13g2_nor2_1 at 0.2 V: scaled load floor 73.6 fF against the direct 30.9 fF, 2.38 times (goal: at most 1.5 times)
+- scale: sg13g2_a21oi_1 at 0.2 V: scaled load floor 78.5 fF against the direct 32.3 fF, 2.43 times (goal: at most 1.5 times)
+- scale: sg13g2_xor2_1 at 0.2 V: scaled load floor 225 fF against the direct 72.1 fF, 3.12 times (goal: at most 1.5 times)
+- scale: sg13g2_buf_8 at 0.2 V: scaled load floor 1.53e+03 fF against the direct 343 fF, 4.48 times (goal: at most 1.5 times)
+- scale: sg13g2_inv_1 at 0.22 V: scaled load floor 55.3 fF against the direct 18.9 fF, 2.92 times (goal: at most 1.5 times)
+- scale: sg13g2_nand2_1 at 0.22 V: scaled load floor 60.8 fF against the direct 27.1 fF, 2.24 times (goal: at most 1.5 times)
+- scale: sg13g2_nor2_1 at 0.22 V: scaled load floor 48.7 fF against the direct 17.5 fF, 2.78 times (goal: at most 1.5 times)
+- scale: sg13g2_a21oi_1 at 0.22 V: scaled load floor 51.9 fF against the direct 18.2 fF, 2.85 times (goal: at most 1.5 times)
+- scale: sg13g2_mux2_1 at 0.22 V: scaled load floor 135 fF against the direct 46.9 fF, 2.88 times (goal: at most 1.5 times)
+- scale: sg13g2_xor2_1 at 0.22 V: scaled load floor 186 fF against the direct 50.5 fF, 3.68 times (goal: at most 1.5 times)
+- scale: sg13g2_buf_8 at 0.22 V: scaled load floor 1.19e+03 fF against the direct 129 fF, 9.22 times (goal: at most 1.5 times)
+- scale: sg13g2_inv_1 at 0.25 V: scaled load floor 30.2 fF against the direct 10.4 fF, 2.91 times (goal: at most 1.5 times)
+- scale: sg13g2_nand2_1 at 0.25 V: scaled load floor 31.2 fF against the direct 10.4 fF, 3.00 times (goal: at most 1.5 times)
+- scale: sg13g2_nor2_1 at 0.25 V: scaled load floor 27.5 fF against the direct 8 fF, 3.43 times (goal: at most 1.5 times)
+- scale: sg13g2_a21oi_1 at 0.25 V: scaled load floor 28.3 fF against the direct 8 fF, 3.54 times (goal: at most 1.5 times)
+- scale: sg13g2_mux2_1 at 0.25 V: scaled load floor 281 fF against the direct 1 fF, 281.44 times (goal: at most 1.5 times)
+- scale: sg13g2_xor2_1 at 0.25 V: scaled load floor 123 fF against the direct 7.88 fF, 15.58 times (goal: at most 1.5 times)
+- scale: sg13g2_buf_8 at 0.25 V: scaled load floor 648 fF against the direct 1 fF, 648.22 times (goal: at most 1.5 times)
+- scale: sg13g2_inv_1 at 0.28 V: scaled load floor 16.2 fF against the direct 4.76 fF, 3.40 times (goal: at most 1.5 times)
+- scale: sg13g2_nand2_1 at 0.28 V: scaled load floor 16.2 fF against the direct 3.67 fF, 4.41 times (goal: at most 1.5 times)
+- scale: sg13g2_nor2_1 at 0.28 V: scaled load floor 14.5 fF against the direct 3.67 fF, 3.95 times (goal: at most 1.5 times)
+- scale: sg13g2_a21oi_1 at 0.28 V: scaled load floor 15 fF against the direct 3.67 fF, 4.10 times (goal: at most 1.5 times)
+- scale: sg13g2_mux2_1 at 0.28 V: scaled load floor 73.6 fF against the direct 1 fF, 73.63 times (goal: at most 1.5 times)
+- scale: sg13g2_xor2_1 at 0.28 V: scaled load floor 53.6 fF against the direct 1.79 fF, 29.86 times (goal: at most 1.5 times)
+- scale: sg13g2_buf_8 at 0.28 V: scaled load floor 146 fF against the direct 1 fF, 146.49 times (goal: at most 1.5 times)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A output rise, input fall, delay at (8.05e-06 s, 1.145e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A output rise, input fall, delay at (9.555e-06 s, 1.698e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (9.555e-06 s, 1.145e-15 F): error 7.2 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
@@ -673,149 +858,283 @@ Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is t
 - device playback (five corners): sg13_lv_pmos W8.96u L0.13u ng8 at mos_sf, 25 C: left out of the parameter file, worst error 5.85% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
 - device playback (five corners): sg13_lv_pmos W1.12u L0.117u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.89% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.01, 0.1) V over 5433 leave-out check points
 - device playback (five corners): sg13_lv_pmos W1.12u L0.143u ng1 at mos_sf, 25 C: left out of the parameter file, worst error 5.79% (bound 5%) at Vgs/Vds/Vsb (0.055, 0.3, 0.1) V over 5433 leave-out check points
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (8.71e-06 s, 1.145e-15 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.061e-05 s, 1.338e-15 F): error 11.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.585e-05 s, 1.841e-15 F): error 19.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.368e-05 s, 2.426e-15 F): error 7.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.905e-05 s, 3.667e-15 F): error 7.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (3.324e-05 s, 4.932e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (4.084e-05 s, 6.213e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (5.605e-05 s, 1.007e-14 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.585e-05 s, 1.841e-15 F): error 10.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (6.653e-05 s, 1.818e-14 F): error 15.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.585e-05 s, 1.841e-15 F): error 9.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.368e-05 s, 2.426e-15 F): error 13.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.905e-05 s, 3.667e-15 F): error 12.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (3.324e-05 s, 4.932e-15 F): error 11.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (4.084e-05 s, 6.213e-15 F): error 8.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (5.605e-05 s, 1.007e-14 F): error 10.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (3.449e-06 s, 4.932e-15 F): error 7.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (4.118e-06 s, 1.122e-14 F): error 7.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (6.33e-06 s, 4.932e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (5.954e-06 s, 1.818e-14 F): error 8.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (8.71e-06 s, 2.808e-14 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (5.413e-05 s, 2.728e-15 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (6.653e-05 s, 1.241e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (6.425e-05 s, 3.667e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (3.449e-06 s, 4.932e-15 F): error 7.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (4.118e-06 s, 1.122e-14 F): error 7.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (6.33e-06 s, 4.932e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (5.954e-06 s, 1.818e-14 F): error 8.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (8.71e-06 s, 2.808e-14 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (5.413e-05 s, 2.728e-15 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (6.653e-05 s, 1.241e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (6.425e-05 s, 3.667e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output fall, input fall (state (!A0 * A1)), transition at (4.679e-05 s, 1.698e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output fall, input fall (state (!A0 * A1)), transition at (5.413e-05 s, 2.728e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output fall, input fall (state (!A0 * A1)), transition at (6.653e-05 s, 1.241e-15 F): error 9.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S output fall, input fall (state (!A0 * A1)), transition at (6.425e-05 s, 3.667e-15 F): error 8.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.136e-05 s, 1.241e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.689e-05 s, 1.145e-15 F): error 57.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (2.069e-05 s, 1.984e-15 F): error 114.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (3.115e-05 s, 2.577e-15 F): error 14.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (4.679e-05 s, 3.26e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (5.413e-05 s, 6.213e-15 F): error 7.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (6.425e-05 s, 1.122e-14 F): error 14.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B output rise, input fall (state A), transition at (1.408e-06 s, 2.728e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_buf_8 A output rise, input rise, transition at (3.479e-06 s, 7.34e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_buf_8 A output rise, input rise, transition at (1.218e-05 s, 9.876e-15 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (7.645e-06 s, 1.841e-15 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.142e-05 s, 2.426e-15 F): error 17.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.402e-05 s, 3.667e-15 F): error 13.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.604e-05 s, 4.932e-15 F): error 7.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.114e-05 s, 3.463e-15 F): error 27.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.97e-05 s, 6.213e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.797e-05 s, 2.426e-15 F): error 8.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.704e-05 s, 1.007e-14 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (3.1e-05 s, 1.338e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (3.32e-05 s, 1.698e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.142e-05 s, 2.426e-15 F): error 10.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.402e-05 s, 3.667e-15 F): error 9.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.604e-05 s, 4.932e-15 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.114e-05 s, 3.463e-15 F): error 21.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.97e-05 s, 6.213e-15 F): error 7.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.797e-05 s, 2.426e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.704e-05 s, 1.007e-14 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.114e-05 s, 3.463e-15 F): error 68.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.797e-05 s, 2.426e-15 F): error 8.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (3.1e-05 s, 1.338e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (3.32e-05 s, 1.698e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.142e-05 s, 2.426e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.402e-05 s, 3.667e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.114e-05 s, 3.463e-15 F): error 575.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.797e-05 s, 2.426e-15 F): error 10.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (3.1e-05 s, 1.338e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (3.32e-05 s, 1.698e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output fall, input rise (state (A1 * !A2)), transition at (7.141e-06 s, 2.027e-14 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 output fall, input rise (state (A1 * !A2)), transition at (7.141e-06 s, 2.027e-14 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A0 output rise, input rise (state (A1 * !S)), transition at (5.481e-06 s, 2.577e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A1 output rise, input rise (state (A0 * S)), transition at (5.481e-06 s, 2.577e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (1.116e-06 s, 3.463e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (1.664e-06 s, 4.932e-15 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (1.987e-06 s, 1.122e-14 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (3.054e-06 s, 4.932e-15 F): error 12.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (2.872e-06 s, 1.818e-14 F): error 8.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (3.702e-06 s, 3.667e-15 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (4.202e-06 s, 2.808e-14 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (5.12e-06 s, 5.706e-14 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input fall (state (A0 * !A1)), transition at (1.116e-06 s, 3.463e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (1.664e-06 s, 4.932e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (1.987e-06 s, 1.122e-14 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (3.054e-06 s, 4.932e-15 F): error 12.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (2.872e-06 s, 1.818e-14 F): error 8.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (3.702e-06 s, 3.667e-15 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (4.202e-06 s, 2.808e-14 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (5.12e-06 s, 5.706e-14 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output fall, input fall (state (!A0 * A1)), transition at (3.21e-05 s, 1.241e-15 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S output fall, input fall (state (!A0 * A1)), transition at (3.1e-05 s, 3.667e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when !B output rise, input rise (state !B), transition at (4.202e-06 s, 2.426e-15 F): error 6.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when !B output rise, input rise (state !B), transition at (5.12e-06 s, 1.984e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when !B output rise, input rise (state !B), transition at (7.645e-06 s, 1.241e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when !A output rise, input rise (state !A), transition at (4.202e-06 s, 2.426e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when !A output rise, input rise (state !A), transition at (5.12e-06 s, 1.984e-15 F): error 6.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when !A output rise, input rise (state !A), transition at (7.645e-06 s, 1.241e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (7.645e-06 s, 1.241e-15 F): error 9.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.142e-05 s, 1.145e-15 F): error 23.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.402e-05 s, 1.984e-15 F): error 22.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (2.114e-05 s, 2.577e-15 F): error 297.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (2.797e-05 s, 3.26e-15 F): error 43.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (3.1e-05 s, 1.338e-15 F): error 11.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (3.32e-05 s, 4.932e-15 F): error 51.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (3.21e-05 s, 1.007e-14 F): error 9.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), transition at (2.872e-06 s, 3.463e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), transition at (4.202e-06 s, 2.426e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), transition at (5.12e-06 s, 1.984e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), transition at (7.645e-06 s, 1.241e-15 F): error 5.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B output rise, input fall (state A), transition at (2.872e-06 s, 3.463e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B output rise, input fall (state A), transition at (4.202e-06 s, 2.426e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B output rise, input fall (state A), transition at (5.12e-06 s, 1.984e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B output rise, input fall (state A), transition at (7.645e-06 s, 1.241e-15 F): error 5.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_buf_8 A output rise, input rise, transition at (2.11e-06 s, 7.34e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_buf_8 A output rise, input rise, transition at (3.054e-06 s, 2.476e-14 F): error 6.9 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_buf_8 A output rise, input rise, transition at (6.741e-06 s, 7.397e-14 F): error 6.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_buf_8 A output rise, input rise, transition at (1.142e-05 s, 2.476e-14 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.005e-05 s, 3.463e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.33e-05 s, 2.426e-15 F): error 46.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.474e-05 s, 1.338e-15 F): error 7.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.579e-05 s, 1.698e-15 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.33e-05 s, 2.426e-15 F): error 262.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.474e-05 s, 1.338e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.579e-05 s, 1.698e-15 F): error 9.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.33e-05 s, 2.426e-15 F): error 15.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.474e-05 s, 1.338e-15 F): error 20.4 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.579e-05 s, 1.698e-15 F): error 19.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.33e-05 s, 2.426e-15 F): error 26.2 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.474e-05 s, 1.338e-15 F): error 13.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.579e-05 s, 1.698e-15 F): error 14.3 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (1.452e-06 s, 4.932e-15 F): error 6.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_mux2_1 S when (!A0 * A1) output rise, input rise (state (!A0 * A1)), transition at (1.761e-06 s, 3.667e-15 F): error 7.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (1.452e-06 s, 4.932e-15 F): error 6.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_mux2_1 S output rise, input rise (state (!A0 * A1)), transition at (1.761e-06 s, 3.667e-15 F): error 7.8 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (5.433e-06 s, 1.145e-15 F): error 5.6 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.005e-05 s, 2.577e-15 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.33e-05 s, 3.26e-15 F): error 9.5 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.474e-05 s, 1.338e-15 F): error 169.7 % (bound 5.0 %), below the declared min_capacitance
-- scale: unseen supplies (0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.579e-05 s, 4.932e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
-- timed paths (scaled) (0p25V): timed path chain at 0.25 V not run: sg13g2_nor2_1 lacks A cell_rise, A rise_transition, B cell_rise, B rise_transition
-- timed paths (scaled) (0p25V): timed path adder_carry at 0.25 V not run: sg13g2_a21oi_1 lacks A1 cell_rise, A1 rise_transition, A2 cell_rise, A2 rise_transition, B1 when (!A1 * A2) cell_rise, B1 when (!A1 * A2) rise_transition, B1 when (A1 * !A2) cell_rise, B1 when (A1 * !A2) rise_transition, B1 cell_rise, B1 rise_transition; sg13g2_buf_8 lacks A cell_fall, A fall_transition; sg13g2_mux2_1 lacks A0 cell_fall, A0 fall_transition, A1 cell_fall, A1 fall_transition, S when (!A0 * A1) cell_fall, S when (!A0 * A1) fall_transition, S when (A0 * !A1) cell_rise, S when (A0 * !A1) rise_transition; sg13g2_nor2_1 lacks A cell_rise, A rise_transition, B cell_rise, B rise_transition; sg13g2_xor2_1 lacks A when !B cell_fall, A when !B fall_transition, A when B cell_rise, A when B rise_transition, B when !A cell_fall, B when !A fall_transition
-- timed paths (scaled) (0p25V): timed path when_chain at 0.25 V not run: sg13g2_a21oi_1 lacks A1 cell_rise, A1 rise_transition, A2 cell_rise, A2 rise_transition, B1 when (!A1 * A2) cell_rise, B1 when (!A1 * A2) rise_transition, B1 when (A1 * !A2) cell_rise, B1 when (A1 * !A2) rise_transition, B1 cell_rise, B1 rise_transition; sg13g2_buf_8 lacks A cell_fall, A fall_transition; sg13g2_mux2_1 lacks A0 cell_fall, A0 fall_transition, A1 cell_fall, A1 fall_transition, S when (!A0 * A1) cell_fall, S when (!A0 * A1) fall_transition, S when (A0 * !A1) cell_rise, S when (A0 * !A1) rise_transition; sg13g2_xor2_1 lacks A when !B cell_fall, A when !B fall_transition, A when B cell_rise, A when B rise_transition, B when !A cell_fall, B when !A fall_transition
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.708e-05 s, 3.667e-15 F): error 13.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.551e-05 s, 2.577e-15 F): error 11.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_inv_1 A output rise, input fall, delay at (3.811e-05 s, 1.698e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.829e-05 s, 5.572e-15 F): error 10.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.719e-05 s, 3.26e-15 F): error 14.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (3.331e-05 s, 2.728e-15 F): error 9.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (5.013e-05 s, 1.841e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (0.0001107 s, 8.003e-14 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.829e-05 s, 5.572e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.719e-05 s, 3.26e-15 F): error 21.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (3.331e-05 s, 2.728e-15 F): error 11.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (5.013e-05 s, 1.841e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (0.0001107 s, 8.003e-14 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (2.551e-05 s, 1.241e-15 F): error 33.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (3.811e-05 s, 1.145e-15 F): error 6.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (4.677e-05 s, 1.984e-15 F): error 6.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (9.021e-05 s, 1.818e-14 F): error 14.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (0.0001071 s, 1.007e-14 F): error 7.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (1.402e-05 s, 2.426e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (1.708e-05 s, 1.984e-15 F): error 12.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (2.551e-05 s, 1.241e-15 F): error 10.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (3.811e-05 s, 1.145e-15 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (4.677e-05 s, 1.984e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (9.021e-05 s, 1.818e-14 F): error 34.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (0.0001071 s, 1.007e-14 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (1.829e-05 s, 2.577e-15 F): error 12.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (2.719e-05 s, 1.698e-15 F): error 18.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (3.331e-05 s, 1.338e-15 F): error 9.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (5.013e-05 s, 1.241e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (7.532e-05 s, 1.698e-15 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (8.713e-05 s, 2.728e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (0.0001034 s, 3.667e-15 F): error 5.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (0.0001107 s, 2.808e-14 F): error 68.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (1.829e-05 s, 2.577e-15 F): error 9.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (2.719e-05 s, 1.698e-15 F): error 38.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (3.331e-05 s, 1.338e-15 F): error 13.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (5.013e-05 s, 1.241e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (7.532e-05 s, 1.698e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (8.713e-05 s, 2.728e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (0.0001034 s, 3.667e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (0.0001107 s, 2.808e-14 F): error 50.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.829e-05 s, 2.577e-15 F): error 14.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.719e-05 s, 1.698e-15 F): error 11.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (3.331e-05 s, 1.338e-15 F): error 6.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (0.0001107 s, 2.808e-14 F): error 14.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (1.829e-05 s, 2.577e-15 F): error 9.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (2.719e-05 s, 1.698e-15 F): error 12.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (3.331e-05 s, 1.338e-15 F): error 6.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (0.0001107 s, 2.808e-14 F): error 7.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (2.719e-05 s, 1.698e-15 F): error 35.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (3.331e-05 s, 1.338e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (0.0001107 s, 2.808e-14 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (2.719e-05 s, 1.698e-15 F): error 35.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (3.331e-05 s, 1.338e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (0.0001107 s, 2.808e-14 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (4.677e-05 s, 6.213e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (7.053e-05 s, 3.463e-15 F): error 201.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (9.33e-05 s, 2.426e-15 F): error 15.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (0.0001034 s, 1.338e-15 F): error 10.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (0.0001107 s, 1.698e-15 F): error 9.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (7.053e-05 s, 3.463e-15 F): error 165.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (9.33e-05 s, 2.426e-15 F): error 15.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (0.0001034 s, 1.338e-15 F): error 10.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (0.0001107 s, 1.698e-15 F): error 9.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (3.811e-05 s, 8.909e-15 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (4.677e-05 s, 6.213e-15 F): error 10.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (7.053e-05 s, 3.463e-15 F): error 123.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (9.33e-05 s, 2.426e-15 F): error 18.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (0.0001034 s, 1.338e-15 F): error 13.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (0.0001107 s, 1.698e-15 F): error 12.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (7.053e-05 s, 5.572e-15 F): error 15.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (9.33e-05 s, 3.26e-15 F): error 7.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (0.0001034 s, 1.338e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (0.0001107 s, 2.426e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (4.677e-05 s, 1.122e-14 F): error 16.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (7.053e-05 s, 5.572e-15 F): error 8.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (9.33e-05 s, 3.26e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (0.0001034 s, 1.338e-15 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (0.0001107 s, 2.426e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (4.677e-05 s, 1.122e-14 F): error 10.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (7.053e-05 s, 5.572e-15 F): error 9.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (9.33e-05 s, 3.26e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (0.0001034 s, 1.338e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (0.0001107 s, 2.426e-15 F): error 5.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (4.677e-05 s, 1.122e-14 F): error 21.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (7.053e-05 s, 5.572e-15 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (9.33e-05 s, 3.26e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (0.0001107 s, 2.426e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_buf_8 A output fall, input fall, delay at (5.013e-05 s, 7.397e-14 F): error 8.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_buf_8 A output fall, input fall, delay at (7.532e-05 s, 1.243e-13 F): error 25.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_buf_8 A output fall, input fall, delay at (9.262e-05 s, 9.876e-15 F): error 10.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p20V_25C sg13g2_buf_8 A output fall, input fall, delay at (0.0001061 s, 2.246e-13 F): error 2350.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.136e-05 s, 2.577e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.689e-05 s, 1.698e-15 F): error 16.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.069e-05 s, 1.338e-15 F): error 7.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.061e-05 s, 3.667e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.585e-05 s, 2.577e-15 F): error 107.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.368e-05 s, 1.698e-15 F): error 9.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.905e-05 s, 1.338e-15 F): error 6.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (4.382e-05 s, 1.241e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.585e-05 s, 2.577e-15 F): error 24.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.368e-05 s, 1.698e-15 F): error 13.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.905e-05 s, 1.338e-15 F): error 8.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (4.382e-05 s, 1.241e-15 F): error 5.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (5.797e-05 s, 1.698e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (6.881e-05 s, 2.426e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (1.689e-05 s, 1.145e-15 F): error 9.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (2.069e-05 s, 1.984e-15 F): error 11.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (3.115e-05 s, 2.577e-15 F): error 24.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (4.679e-05 s, 3.26e-15 F): error 8.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (5.413e-05 s, 6.213e-15 F): error 17.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (6.653e-05 s, 3.463e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (6.425e-05 s, 1.122e-14 F): error 63.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (1.136e-05 s, 1.241e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (1.689e-05 s, 1.145e-15 F): error 72.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (2.069e-05 s, 1.984e-15 F): error 55.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (3.115e-05 s, 2.577e-15 F): error 8.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (4.679e-05 s, 3.26e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (5.413e-05 s, 6.213e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (6.425e-05 s, 1.122e-14 F): error 20.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (1.585e-05 s, 1.241e-15 F): error 22.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (2.368e-05 s, 1.145e-15 F): error 17.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (2.905e-05 s, 1.984e-15 F): error 15.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (4.382e-05 s, 2.577e-15 F): error 8.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (5.797e-05 s, 3.26e-15 F): error 7.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (5.605e-05 s, 1.818e-14 F): error 8.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (6.425e-05 s, 1.338e-15 F): error 5.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (6.881e-05 s, 4.932e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (6.653e-05 s, 1.007e-14 F): error 16.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (1.585e-05 s, 1.241e-15 F): error 12.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (2.368e-05 s, 1.145e-15 F): error 42.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (2.905e-05 s, 1.984e-15 F): error 26.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (4.382e-05 s, 2.577e-15 F): error 10.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (5.797e-05 s, 3.26e-15 F): error 8.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (5.605e-05 s, 1.818e-14 F): error 7.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (6.425e-05 s, 1.338e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (6.881e-05 s, 4.932e-15 F): error 8.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (6.653e-05 s, 1.007e-14 F): error 20.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.585e-05 s, 1.241e-15 F): error 2255.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.368e-05 s, 1.145e-15 F): error 8.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.905e-05 s, 1.984e-15 F): error 8.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (4.382e-05 s, 2.577e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (6.653e-05 s, 1.007e-14 F): error 8.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (1.585e-05 s, 1.241e-15 F): error 57.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (2.368e-05 s, 1.145e-15 F): error 8.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (2.905e-05 s, 1.984e-15 F): error 8.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (4.382e-05 s, 2.577e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (6.653e-05 s, 1.007e-14 F): error 9.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (2.368e-05 s, 1.145e-15 F): error 12.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (2.905e-05 s, 1.984e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (6.653e-05 s, 1.007e-14 F): error 10.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (2.368e-05 s, 1.145e-15 F): error 12.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (2.905e-05 s, 1.984e-15 F): error 9.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (6.653e-05 s, 1.007e-14 F): error 10.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (4.679e-05 s, 2.426e-15 F): error 9.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (5.413e-05 s, 1.984e-15 F): error 26.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (6.653e-05 s, 1.241e-15 F): error 37.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (4.679e-05 s, 2.426e-15 F): error 9.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (5.413e-05 s, 1.984e-15 F): error 25.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (6.653e-05 s, 1.241e-15 F): error 38.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (3.115e-05 s, 3.463e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (4.679e-05 s, 2.426e-15 F): error 20.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (5.413e-05 s, 1.984e-15 F): error 58.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (6.653e-05 s, 1.241e-15 F): error 45.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (4.382e-05 s, 5.572e-15 F): error 14.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (5.797e-05 s, 3.26e-15 F): error 18.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (6.425e-05 s, 1.338e-15 F): error 10.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (6.881e-05 s, 2.426e-15 F): error 9.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (4.382e-05 s, 5.572e-15 F): error 27.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (5.797e-05 s, 3.26e-15 F): error 8.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (6.425e-05 s, 1.338e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (6.881e-05 s, 2.426e-15 F): error 6.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (4.382e-05 s, 5.572e-15 F): error 1147.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (5.797e-05 s, 3.26e-15 F): error 10.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (6.425e-05 s, 1.338e-15 F): error 7.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (6.881e-05 s, 2.426e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (4.382e-05 s, 5.572e-15 F): error 18.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (5.797e-05 s, 3.26e-15 F): error 7.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (6.425e-05 s, 1.338e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (6.881e-05 s, 2.426e-15 F): error 6.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_buf_8 A output fall, input fall, delay at (6.593e-05 s, 4.804e-15 F): error 16.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p22V_25C sg13g2_buf_8 A output fall, input fall, delay at (6.174e-05 s, 7.397e-14 F): error 41.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.142e-05 s, 1.145e-15 F): error 18.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.402e-05 s, 1.984e-15 F): error 24.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.114e-05 s, 2.577e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_inv_1 A output rise, input fall, delay at (2.797e-05 s, 3.26e-15 F): error 5.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (8.149e-06 s, 1.698e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (9.984e-06 s, 1.338e-15 F): error 15.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.503e-05 s, 1.241e-15 F): error 13.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.258e-05 s, 1.698e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (2.612e-05 s, 2.728e-15 F): error 7.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (3.1e-05 s, 3.667e-15 F): error 7.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (9.984e-06 s, 1.338e-15 F): error 7.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.503e-05 s, 1.241e-15 F): error 45.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.258e-05 s, 1.698e-15 F): error 8.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (2.612e-05 s, 2.728e-15 F): error 10.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (3.21e-05 s, 1.241e-15 F): error 5.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (3.1e-05 s, 3.667e-15 F): error 8.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (2.114e-05 s, 3.463e-15 F): error 8.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (2.797e-05 s, 2.426e-15 F): error 18.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (3.1e-05 s, 1.338e-15 F): error 7.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (3.32e-05 s, 1.698e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (2.114e-05 s, 3.463e-15 F): error 30.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (2.797e-05 s, 2.426e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (1.503e-05 s, 2.577e-15 F): error 8.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (2.258e-05 s, 3.26e-15 F): error 63.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (2.612e-05 s, 6.213e-15 F): error 12.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (3.32e-05 s, 1.145e-15 F): error 7.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (3.21e-05 s, 3.463e-15 F): error 17.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (3.1e-05 s, 1.122e-14 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (1.503e-05 s, 2.577e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (2.258e-05 s, 3.26e-15 F): error 20.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (2.612e-05 s, 6.213e-15 F): error 9.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (3.32e-05 s, 1.145e-15 F): error 9.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (3.21e-05 s, 3.463e-15 F): error 29.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (3.1e-05 s, 1.122e-14 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.503e-05 s, 2.577e-15 F): error 7.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.258e-05 s, 3.26e-15 F): error 19.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (2.612e-05 s, 6.213e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (3.21e-05 s, 3.463e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (1.503e-05 s, 2.577e-15 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (2.258e-05 s, 3.26e-15 F): error 28.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (3.21e-05 s, 3.463e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (2.797e-05 s, 3.26e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (3.1e-05 s, 1.338e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A0 output fall, input fall (state (A1 * !S)), delay at (3.32e-05 s, 2.426e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (2.797e-05 s, 3.26e-15 F): error 5.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (3.1e-05 s, 1.338e-15 F): error 5.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 A1 output fall, input fall (state (A0 * S)), delay at (3.32e-05 s, 2.426e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (2.797e-05 s, 3.26e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (3.1e-05 s, 1.338e-15 F): error 10.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_mux2_1 S when (!A0 * A1) output fall, input fall (state (!A0 * A1)), delay at (3.32e-05 s, 2.426e-15 F): error 10.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (2.612e-05 s, 1.984e-15 F): error 7.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when !B output fall, input fall (state !B), delay at (3.21e-05 s, 1.241e-15 F): error 24.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (1.503e-05 s, 3.463e-15 F): error 5.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (2.258e-05 s, 2.426e-15 F): error 64.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (2.612e-05 s, 1.984e-15 F): error 30.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (3.21e-05 s, 1.241e-15 F): error 10.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (2.258e-05 s, 2.426e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (2.612e-05 s, 1.984e-15 F): error 15.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when !A output fall, input fall (state !A), delay at (3.21e-05 s, 1.241e-15 F): error 46.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.503e-05 s, 3.463e-15 F): error 7.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (2.258e-05 s, 2.426e-15 F): error 63.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (2.612e-05 s, 1.984e-15 F): error 16.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (3.21e-05 s, 1.241e-15 F): error 8.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p25V_25C sg13g2_buf_8 A output fall, input fall, delay at (2.979e-05 s, 7.34e-15 F): error 7.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_inv_1 A output rise, input fall, delay at (1.526e-05 s, 3.463e-15 F): error 1305.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.579e-05 s, 1.145e-15 F): error 5.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 A output rise, input fall (state B), delay at (1.526e-05 s, 3.463e-15 F): error 28.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.579e-05 s, 1.145e-15 F): error 8.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nand2_1 B output rise, input fall (state A), delay at (1.526e-05 s, 3.463e-15 F): error 6.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (1.286e-05 s, 1.241e-15 F): error 11.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nor2_1 A output rise, input fall (state !B), delay at (1.579e-05 s, 1.145e-15 F): error 66.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_nor2_1 B output rise, input fall (state !A), delay at (1.286e-05 s, 1.241e-15 F): error 11.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (1.33e-05 s, 2.426e-15 F): error 10.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (1.474e-05 s, 1.338e-15 F): error 137.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 A1 output rise, input fall (state (A2 * !B1)), delay at (1.579e-05 s, 1.698e-15 F): error 122.8 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (1.33e-05 s, 2.426e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (1.474e-05 s, 1.338e-15 F): error 17.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 A2 output rise, input fall (state (A1 * !B1)), delay at (1.579e-05 s, 1.698e-15 F): error 18.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.33e-05 s, 2.426e-15 F): error 7.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.474e-05 s, 1.338e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (1.579e-05 s, 1.698e-15 F): error 6.3 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (1.33e-05 s, 2.426e-15 F): error 5.1 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (1.474e-05 s, 1.338e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output rise, input fall (state (!A1 * A2)), delay at (1.579e-05 s, 1.698e-15 F): error 6.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (1.474e-05 s, 1.338e-15 F): error 13.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 when (A1 * !A2) output rise, input fall (state (A1 * !A2)), delay at (1.579e-05 s, 1.698e-15 F): error 12.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (1.474e-05 s, 1.338e-15 F): error 13.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_a21oi_1 B1 output rise, input fall (state (A1 * !A2)), delay at (1.579e-05 s, 1.698e-15 F): error 12.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (1.005e-05 s, 1.241e-15 F): error 5.2 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (1.33e-05 s, 1.698e-15 F): error 9.6 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (1.474e-05 s, 1.338e-15 F): error 18.4 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 A when B output rise, input fall (state B), delay at (1.579e-05 s, 2.426e-15 F): error 11.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.005e-05 s, 1.241e-15 F): error 8.5 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.33e-05 s, 1.698e-15 F): error 19.0 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.474e-05 s, 1.338e-15 F): error 147.9 % (bound 5.0 %), below the declared min_capacitance
+- scale: unseen supplies (0.2, 0.22, 0.25, 0.28 V): sg13g2_pisublib_tt_0p28V_25C sg13g2_xor2_1 B when A output rise, input fall (state A), delay at (1.579e-05 s, 2.426e-15 F): error 24.3 % (bound 5.0 %), below the declared min_capacitance
+- timed paths (scaled) (0p25V): timed path adder_carry at 0.25 V not run: sg13g2_mux2_1 lacks S when (A0 * !A1) cell_rise, S when (A0 * !A1) rise_transition
+- timed paths (scaled) (0p25V): timed path when_chain at 0.25 V not run: sg13g2_mux2_1 lacks S when (A0 * !A1) cell_rise, S when (A0 * !A1) rise_transition
