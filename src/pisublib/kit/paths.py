@@ -86,6 +86,15 @@ def corner_mos_lv(kit: str = KIT_NAME) -> Path:
     return _existing(models_dir(kit) / "cornerMOSlv.lib", "cornerMOSlv.lib")
 
 
+def rc_sets(kit: str = KIT_NAME) -> list[Path]:
+    """The interconnect RC sets the kit ships (libs.tech/parasitics/itf/*.itf), in name order."""
+    folder = _existing(kit_dir(kit) / "libs.tech" / "parasitics" / "itf", "parasitics (itf) folder")
+    found = sorted(folder.glob("*.itf"))
+    if not found:
+        raise KitError(f"no RC set (.itf) in {folder}")
+    return found
+
+
 def magicrc(kit: str = KIT_NAME) -> Path:
     return _existing(kit_dir(kit) / "libs.tech" / "magic" / f"{KIT_NAME}.magicrc", "Magic rc file")
 

@@ -73,7 +73,8 @@ def _header_items(data: LibraryData, header: Library) -> list:
     items.append(Group("operating_conditions", args, [
         _num("process", corner.process), _num("temperature", corner.temperature),
         _num("voltage", corner.voltage, units.voltage)], args_quoted=quoted))
-    items.append(_attr("default_operating_conditions", corner.name, quoted[0]))
+    if corner.write_default:
+        items.append(_attr("default_operating_conditions", corner.name, quoted[0]))
     return items
 
 

@@ -52,11 +52,13 @@ class CellData:
 
 @dataclass
 class OperatingPoint:
-    """The corner a library describes."""
+    """The corner a library describes: its operating_conditions group, named by default_operating_conditions
+    unless write_default is False."""
     name: str
     process: float
     temperature: float
     voltage: float
+    write_default: bool = True
 
 
 @dataclass
