@@ -10,6 +10,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from pisublib import flow
+from pisublib.characterize.corner import Corner
 from pisublib.kit import paths
 
 
@@ -22,7 +23,7 @@ def test_the_leave_out_check_and_the_record_take_the_configured_netlist(monkeypa
     data = SimpleNamespace(name="lib_x")
 
     def run_corner(cfg_, vdd):
-        return SimpleNamespace(netlist=cfg_.netlist or paths.stdcell_spice(), data=data)
+        return SimpleNamespace(netlist=cfg_.netlist or paths.stdcell_spice(), data=data, corner=Corner(vdd))
 
     def measure_batches(batches, mos, net, th, jobs):
         seen["leave-out check"] = net
@@ -32,12 +33,12 @@ def test_the_leave_out_check_and_the_record_take_the_configured_netlist(monkeypa
         seen["record's reference"] = reference
         return {}
     monkeypatch.setattr(flow, "run_corner", run_corner)
-    monkeypatch.setattr(flow, "write_library", lambda d, path: path)
+    monkeypatch.setattr(flow, "write_library", lambda d, path, head: path)
     monkeypatch.setattr(flow, "read_library", lambda path: SimpleNamespace(name="lib_x"))
     monkeypatch.setattr(flow.unseen, "measure_batches", measure_batches)
     monkeypatch.setattr(flow.unseen, "compare_library", lambda lib, measured, plan, extras: [])
     monkeypatch.setattr(flow, "without_arcs", lambda d, missed: d)
     monkeypatch.setattr(flow, "corner_record", corner_record)
-    monkeypatch.setattr(flow, "write_outputs", lambda cfg_, kept, record: cfg_.build / "lib" / kept.name)
+    monkeypatch.setattr(flow, "write_outputs", lambda cfg_, kept, record, head: cfg_.build / "lib" / kept.name)
     assert flow.run_job(cfg) == [cfg.build / "lib" / "lib_x"]
     assert seen == {"leave-out check": netlist, "record's reference": netlist}

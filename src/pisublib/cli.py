@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from pisublib import flow
+from pisublib.characterize.corner import NETLIST_KINDS
 from pisublib.progress import bar, set_quiet
 
 QUIET_HELP = "no progress bars or step lines on stderr (results and errors are still printed)"
@@ -18,7 +19,7 @@ def _characterise(args) -> int:
 
     cfg = flow.JobConfig(cells=tuple(args.cells), supplies=tuple(args.supply), mos=args.corner,
                          temperature=args.temperature, build=Path(args.build), jobs=args.jobs,
-                         netlist=Path(args.netlist) if args.netlist else None)
+                         netlist=Path(args.netlist) if args.netlist else None, netlist_kind=args.netlist_kind)
     written, out, record = run_measured(cfg)
     for path in written:
         print(f"wrote {path}")
@@ -376,7 +377,11 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--temperature", type=float, default=25.0)
     c.add_argument("--build", default="build")
     c.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
-    c.add_argument("--netlist", help="a copy of the kit netlist to characterise instead of the kit's")
+    c.add_argument("--netlist", help="the netlist to characterise instead of the kit's: a copy of the kit's, or "
+                   "the Magic-extracted one (with --netlist-kind extracted)")
+    c.add_argument("--netlist-kind", choices=NETLIST_KINDS, default="plain",
+                   help="which netlist --netlist is: plain (the kit's, no parasitics; the default) or extracted "
+                   "(Magic's, with parasitics: the library's name and file name carry 'extracted')")
     c.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     c.set_defaults(func=_characterise)
     k = sub.add_parser("check", help="run every gate on the written libraries")

@@ -1,6 +1,8 @@
 """The main job: characterise the cell set at each supply and write split Liberty.
 
-kit views -> DC truth check -> arcs (one a sensitising state) and timing groups
+kit views (the header of the shipped file of the library's point, or the
+typical 1.20 V file's off the shipped points: kit.header.header_key) -> DC
+truth check -> arcs (one a sensitising state) and timing groups
 -> load floor (domain probe) -> index-grid refinement -> final tables (the
 refinement's runs at the final grid's nodes, any node it did not run swept)
 -> candidate Liberty -> leave-out check
@@ -8,6 +10,12 @@ refinement's runs at the final grid's nodes, any node it did not run swept)
 -> Liberty split by cell (make merges) and a JSON record of the run under
 build/results/. The unseen-points gate runs later (pisublib check), at other
 positions, on the written library.
+
+Which netlist made a library is told (JobConfig.netlist_kind, `--netlist-kind`),
+never guessed from its path: "plain" for the kit's netlist (or a copy of it),
+"extracted" for the netlist Magic extracted from the kit's layout with its
+parasitics. An extracted library's name and file name carry "extracted"; each
+library's comment names its netlist and, when extracted, the RC set it pairs with.
 """
 from __future__ import annotations
 
@@ -16,7 +24,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from pisublib.characterize.corner import Corner
+from pisublib.characterize.corner import NETLIST_KINDS, Corner
 from pisublib.characterize.domain import measure_domain, with_floors
 from pisublib.characterize.families import base_grid, families_for
 from pisublib.characterize.grid import SlewFactor, derive_slew_factor
@@ -26,7 +34,8 @@ from pisublib.characterize.refine import refine_grids
 from pisublib.kit import header, paths
 from pisublib.kit.lef import cell_area
 from pisublib.liberty.build import build_library
-from pisublib.liberty.data import LibraryData, without_arcs
+from pisublib.liberty.data import LibraryData, OperatingPoint, without_arcs
+from pisublib.liberty.library import Library
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import write_file, write_split
 from pisublib.progress import step
@@ -47,21 +56,61 @@ class JobConfig:
     build: Path = Path("build")
     jobs: int = max(1, os.cpu_count() or 1)
     netlist: Path | None = None        # the netlist to characterise; default the kit's
+    netlist_kind: str = "plain"        # plain: the kit's netlist (or a copy); extracted: Magic's, with parasitics
+
+    def __post_init__(self):
+        if self.netlist_kind not in NETLIST_KINDS:
+            raise ValueError(f"unknown netlist kind {self.netlist_kind!r}; valid: {', '.join(NETLIST_KINDS)}")
+        if self.netlist_kind != "plain" and self.netlist is None:
+            raise ValueError(f"a {self.netlist_kind} library needs its netlist (--netlist): the kit's own "
+                             "netlist is the plain one")
+
+
+def header_for(corner: Corner) -> Library:
+    """The shipped file whose header a library at corner takes: its own point's, else the typical
+    1.20 V file's (header.header_key)."""
+    return header.point_library(corner.header_key)
 
 
 def slew_factor_for(corner: Corner, cfg: JobConfig, netlist: Path) -> SlewFactor | None:
-    if abs(corner.vdd - NOMINAL_VDD) < 1e-9:
+    """None at a shipped point (its own file's grid) and at the nominal supply; elsewhere the
+    measured factor against the nominal supply at the same section and temperature."""
+    if corner.shipped_point is not None or abs(corner.vdd - NOMINAL_VDD) < 1e-9:
         return None
-    lib = header.shipped_library()
+    lib = header_for(corner)
     inv = header.cell_view(lib, "sg13g2_inv_1")
     nominal = Corner(NOMINAL_VDD, cfg.mos, cfg.temperature)
-    return derive_slew_factor(corner, nominal, netlist, inv.function, base_grid(), header.thresholds(lib),
-                              cfg.build / "runs" / "slew_factor")
+    return derive_slew_factor(corner, nominal, netlist, inv.function, base_grid(lib), header.thresholds(lib),
+                              cfg.build / "runs" / corner.library_name(cfg.netlist_kind) / "slew_factor")
 
 
-def library_comment(corner: Corner, factor: SlewFactor | None) -> str:
+def shown_path(path: Path) -> str:
+    """A path as a comment gives it: the kit's files from the kit folder on, others relative to the
+    working folder when under it, else absolute."""
+    full = Path(path).resolve()
+    for base, prefix in ((paths.pdk_root().resolve(), ""), (Path.cwd().resolve(), "")):
+        if full.is_relative_to(base):
+            return prefix + str(full.relative_to(base))
+    return str(full)
+
+
+def netlist_text(kind: str, netlist: Path, corner: Corner) -> str:
+    """Which netlist made the library, as its comment says it."""
+    if kind == "extracted":
+        return (f"the netlist Magic extracted from the kit's layout with its parasitics ({shown_path(netlist)}; "
+                f"RC set {corner.rc_set.name}, the kit's only one, paired with every corner)")
+    if Path(netlist).resolve() == Path(paths.stdcell_spice()).resolve():
+        return f"the kit's plain netlist, no parasitics ({shown_path(netlist)})"
+    return f"a plain netlist, no parasitics ({shown_path(netlist)})"
+
+
+def library_comment(corner: Corner, factor: SlewFactor | None, netlist: str = "plain (not extracted) kit netlists"
+                    ) -> str:
+    """netlist: netlist_text's account of the netlist that made the library."""
     text = (f"pisublib: characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
-            f"{corner.temperature:g} C, plain (not extracted) kit netlists; each index grid holds every "
+            f"{corner.temperature:g} C, {netlist}; header (thresholds, slew derate, units, operating conditions"
+            f"{'' if corner.shipped_point else ' but its own'}) from the kit's sg13g2_stdcell_{corner.header_key}.lib; "
+            f"each index grid holds every "
             f"value of the shipped grid of its cells (the {header.DELAY_TEMPLATE} template's input transitions"
             f"{' scaled' if factor else ''}, each cell's shipped load index) "
             "and values inserted where a measured interpolation error needed them; a timing group without "
@@ -72,14 +121,25 @@ def library_comment(corner: Corner, factor: SlewFactor | None) -> str:
     return text
 
 
+def operating_point(corner: Corner, name: str, lib: Library) -> OperatingPoint:
+    """At a shipped point, the shipped file's operating_conditions (its name and values) and its
+    default_operating_conditions when it has one; elsewhere one named by the library, at the header's
+    nom_process and the corner's temperature and supply."""
+    if corner.shipped_point is not None:
+        return header.shipped_operating_point(lib)
+    if lib.nom_process is None:
+        raise header.HeaderError(f"{lib.source}: no nom_process")
+    return OperatingPoint(name, lib.nom_process, corner.temperature, corner.vdd)
+
+
 def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     netlist = cfg.netlist or paths.stdcell_spice()
     corner = Corner(vdd, cfg.mos, cfg.temperature)
-    lib = header.shipped_library()
+    lib = header_for(corner)
     th = header.thresholds(lib)
     factor = slew_factor_for(corner, cfg, netlist)
-    families = families_for(corner, cfg.cells, factor)
-    run_dir = cfg.build / "runs" / corner.label
+    families = families_for(corner, cfg.cells, factor, lib)
+    run_dir = cfg.build / "runs" / corner.library_name(cfg.netlist_kind)
     plans: list[CellPlan] = [plan_cell(header.cell_view(lib, c), cell_area(paths.stdcell_lef(), c),
                                        corner, netlist, run_dir) for c in cfg.cells]
     arcs = [a for p in plans for a in p.arcs]
@@ -95,28 +155,32 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     grids = {c: f.refinement.grid for f in families for c in f.cells}
     known = {k: v for f in families for k, v in f.refinement.runs.items()}
     step(f"{corner.label}: final tables")
-    data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs,
-                                 library_comment(corner, factor), domain.floors, known)
+    name = corner.library_name(cfg.netlist_kind)
+    comment = library_comment(corner, factor, netlist_text(cfg.netlist_kind, netlist, corner))
+    data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs, comment,
+                                 domain.floors, known, name, operating_point(corner, name, lib))
     reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
     return CornerRun(corner, netlist, data, results, families, domain, factor, reused,
                      [g for p in plans for g in p.groups])
 
 
-def write_library(data: LibraryData, path: Path) -> Path:
+def write_library(data: LibraryData, path: Path, head: Library) -> Path:
+    """head: the shipped file whose header the library takes (header_for)."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    return write_file(build_library(data, header.shipped_library()), path)
+    return write_file(build_library(data, head), path)
 
 
-def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path) -> tuple[LibraryData, list[dict]]:
+def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path, head: Library
+                    ) -> tuple[LibraryData, list[dict]]:
     """Direct runs of netlist (the one the library was characterised from: CornerRun.netlist) at
-    the leave-out list's positions on the candidate library; each arc (cell, pin, when, output
-    edge) with a miss is left out. Returns the kept data and the misses."""
+    the leave-out list's positions on the candidate library, with the thresholds of its header
+    (head); each arc (cell, pin, when, output edge) with a miss is left out. Returns the kept data
+    and the misses."""
     step(f"{data.name}: leave-out check")
-    candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib")
+    candidate = write_library(data, cfg.build / "candidates" / f"{data.name}.lib", head)
     lib = read_library(candidate)
     batch = unseen.Batch(lib, positions.LEAVE_OUT, False, cfg.build / "runs" / "leave_out_check", expected=True)
-    (measured,) = unseen.measure_batches([batch], cfg.mos, netlist,
-                                         header.thresholds(header.shipped_library()), cfg.jobs)
+    (measured,) = unseen.measure_batches([batch], cfg.mos, netlist, header.thresholds(head), cfg.jobs)
     rows = unseen.compare_library(lib, measured, positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
     return without_arcs(data, set(missed)), [miss_record(r) for r in missed.values()]
@@ -128,8 +192,17 @@ def miss_record(r: unseen.Comparison) -> dict:
                 measured=r.measured, relative_error=r.relative_error, allowed=r.allowed)
 
 
-def write_outputs(cfg: JobConfig, data: LibraryData, record: dict) -> Path:
-    group = build_library(data, header.shipped_library())
+def job_record(cfg: JobConfig, run: CornerRun, left_out: list[dict]) -> dict:
+    """The record of corner_record with the point and the netlist's kind: mos, temperature,
+    netlist_kind and header (the shipped file the header came from)."""
+    record = corner_record(run, left_out, run.netlist)
+    record.update(mos=run.corner.mos, temperature=run.corner.temperature, netlist_kind=cfg.netlist_kind,
+                  header=f"sg13g2_stdcell_{run.corner.header_key}.lib")
+    return record
+
+
+def write_outputs(cfg: JobConfig, data: LibraryData, record: dict, head: Library) -> Path:
+    group = build_library(data, head)
     split_dir = cfg.build / "lib" / data.name
     write_split(group, split_dir)
     results_dir = cfg.build / "results"
@@ -141,8 +214,8 @@ def write_outputs(cfg: JobConfig, data: LibraryData, record: dict) -> Path:
 def run_job(cfg: JobConfig) -> list[Path]:
     written = []
     for vdd in cfg.supplies:
+        head = header_for(Corner(vdd, cfg.mos, cfg.temperature))
         run = run_corner(cfg, vdd)
-        kept, left_out = check_candidate(cfg, run.data, run.netlist)
-        written.append(write_outputs(cfg, kept, corner_record(run, left_out, run.netlist)))
+        kept, left_out = check_candidate(cfg, run.data, run.netlist, head)
+        written.append(write_outputs(cfg, kept, job_record(cfg, run, left_out), head))
     return written
-

@@ -1,10 +1,18 @@
-"""The process/voltage/temperature point a run stands for."""
+"""The process/voltage/temperature point a run stands for, and the names of the libraries made there.
+
+A library's name and file name say the point and which netlist made it: the kit's plain netlist
+(NETLIST_KINDS "plain": sg13g2_pisublib_tt_1p20V_25C, the names every file used before) or the
+netlist Magic extracted from the kit's layout with its parasitics ("extracted":
+sg13g2_pisublib_extracted_tt_1p20V_25C). The kind is told, never guessed from a path.
+"""
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
-from pisublib.kit import paths
+from pisublib.kit import header, paths
 
+NETLIST_KINDS = ("plain", "extracted")
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 
 
@@ -29,8 +37,36 @@ class Corner:
 
     @property
     def liberty_name(self) -> str:
+        """The name of the library made here from the kit's plain netlist."""
+        return self.library_name("plain")
+
+    def library_name(self, kind: str = "plain") -> str:
+        """sg13g2_pisublib_tt_1p20V_25C (plain), sg13g2_pisublib_extracted_tt_1p20V_25C (extracted)."""
+        if kind not in NETLIST_KINDS:
+            raise ValueError(f"unknown netlist kind {kind!r}; valid: {', '.join(NETLIST_KINDS)}")
         temp = f"{self.temperature:g}".replace("-", "m")
-        return f"sg13g2_pisublib_{self.mos.removeprefix('mos_')}_{self.label}_{temp}C"
+        made = "" if kind == "plain" else f"{kind}_"
+        return f"sg13g2_pisublib_{made}{self.mos.removeprefix('mos_')}_{self.label}_{temp}C"
+
+    @property
+    def shipped_point(self) -> header.ShippedPoint | None:
+        """The kit's shipped point this corner is, or None."""
+        return header.shipped_point(self.mos, self.vdd, self.temperature)
+
+    @property
+    def header_key(self) -> str:
+        """The shipped file whose header a library made here takes (header.header_key)."""
+        return header.header_key(self.mos, self.vdd, self.temperature)
+
+    @property
+    def rc_set(self) -> Path:
+        """The kit's RC set this corner pairs with. The kit ships one (typical) set, so every corner
+        pairs with it; a kit with more than one raises here, for the pairing to be chosen."""
+        sets = paths.rc_sets()
+        if len(sets) != 1:
+            raise paths.KitError(f"the kit ships {len(sets)} RC sets ({', '.join(p.name for p in sets)}); "
+                                 f"which one {self.mos} at {self.temperature:g} C pairs with is not chosen")
+        return sets[0]
 
     def corner_lib(self) -> str:
         return str(paths.corner_mos_lv())

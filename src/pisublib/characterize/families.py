@@ -9,6 +9,7 @@ from pisublib.characterize.corner import Corner
 from pisublib.characterize.grid import Grid, SlewFactor, scaled_grid
 from pisublib.characterize.refine import Refinement
 from pisublib.kit import header
+from pisublib.liberty.library import Library
 
 
 @dataclass
@@ -27,10 +28,11 @@ def family_name(loads: tuple[float, ...], template_loads: tuple[float, ...]) -> 
     return f"{loads[-1] * 1e12:g}".replace(".", "p") + "pF"
 
 
-def base_families(cells: tuple[str, ...]) -> list[Family]:
+def base_families(cells: tuple[str, ...], lib: Library | None = None) -> list[Family]:
     """The shipped grids of the cells, by family: the delay template's input transitions, and each
-    cell's load index as its shipped tables give it (header.cell_loads)."""
-    lib = header.shipped_library()
+    cell's load index as its shipped tables give it (header.cell_loads), read from lib (the shipped
+    file whose header the library takes: header.header_library; default the typical 1.20 V file)."""
+    lib = lib or header.shipped_library()
     tpl = header.delay_template(lib)
     slews = tuple(float(x) for x in tpl.index_1)
     template_loads = tuple(float(x) for x in tpl.index_2)
@@ -43,14 +45,18 @@ def base_families(cells: tuple[str, ...]) -> list[Family]:
     return list(families.values())
 
 
-def base_grid() -> Grid:
-    """The shipped delay template's grid (the family of the small cells at the nominal supply)."""
-    tpl = header.delay_template(header.shipped_library())
+def base_grid(lib: Library | None = None) -> Grid:
+    """The shipped delay template's grid (the family of the small cells at the nominal supply) of lib
+    (default the typical 1.20 V file)."""
+    tpl = header.delay_template(lib or header.shipped_library())
     return Grid(tpl.name, tuple(float(x) for x in tpl.index_1), tuple(float(x) for x in tpl.index_2))
 
 
-def families_for(corner: Corner, cells: tuple[str, ...], factor: SlewFactor | None) -> list[Family]:
-    families = base_families(cells)
+def families_for(corner: Corner, cells: tuple[str, ...], factor: SlewFactor | None,
+                 lib: Library | None = None) -> list[Family]:
+    """The cells' families on lib's grids (default: the header the corner takes), the input
+    transitions scaled by factor when one is given."""
+    families = base_families(cells, lib or header.point_library(corner.header_key))
     if factor is None:
         return families
     for f in families:

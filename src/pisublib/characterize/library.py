@@ -114,9 +114,12 @@ def run_unknown(tasks: list[SweepTask], jobs: int, known: Known) -> list[SweepRe
 
 def characterise(plans: list[CellPlan], corner: Corner, grids: GridOf, netlist: Path,
                  th: measure.Thresholds, run_dir: Path, jobs: int, comment: str | None = None,
-                 floors: dict[str, float] | None = None, known: Known | None = None
+                 floors: dict[str, float] | None = None, known: Known | None = None,
+                 name: str | None = None, point: OperatingPoint | None = None
                  ) -> tuple[LibraryData, list[SweepResult]]:
-    """known: points already run (the refinement's); only the grid's other points run."""
+    """known: points already run (the refinement's); only the grid's other points run. name: the
+    library's (default the corner's plain name); point: its operating_conditions (default one named
+    by the library, process 1, at the corner's temperature and supply)."""
     tasks = sweep_tasks(plans, corner, grids, netlist, th, run_dir)
     results = run_unknown(tasks, jobs, known or {})
     cells = []
@@ -124,5 +127,6 @@ def characterise(plans: list[CellPlan], corner: Corner, grids: GridOf, netlist: 
         mine = {(r.task.arc, r.task.in_edge): r for r in results if r.task.arc.cell == plan.view.name}
         cells.append(cell_data(plan, mine, corner, cell_grid(grids, plan.view.name),
                                (floors or {}).get(plan.view.name)))
-    point = OperatingPoint(corner.liberty_name, 1.0, corner.temperature, corner.vdd)
-    return LibraryData(corner.liberty_name, point, cells, comment), results
+    name = name or corner.liberty_name
+    point = point or OperatingPoint(name, 1.0, corner.temperature, corner.vdd)
+    return LibraryData(name, point, cells, comment), results

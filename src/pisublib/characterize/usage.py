@@ -47,7 +47,7 @@ def run_measured(cfg: flow.JobConfig) -> tuple[list[Path], Path, dict]:
     for vdd in cfg.supplies:
         start = cpu_now()
         written += flow.run_job(dataclasses.replace(cfg, supplies=(vdd,)))
-        name = Corner(vdd, cfg.mos, cfg.temperature).liberty_name
+        name = Corner(vdd, cfg.mos, cfg.temperature).library_name(cfg.netlist_kind)
         costs = json.loads((cfg.build / "results" / f"{name}.json").read_text())["costs"]
         ngspice = sum(costs[k]["cpu_seconds"] for k in ("domain_probe", "refinement", "final_sweep"))
         sweeps += ngspice
