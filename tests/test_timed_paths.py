@@ -531,7 +531,7 @@ def _facts(lower=(0.2, 0.1), upper=(0.8, 0.9)) -> tp.LibertyFacts:
         nom_voltage=1.2, nom_temperature=25.0, time_unit=1e-9, time_unit_name="1ns", cap_unit=1e-12,
         cap_unit_name="1pF", input_threshold=half, output_threshold=half,
         slew_lower=dict(zip(tp.EDGES, lower)), slew_upper=dict(zip(tp.EDGES, upper)), slew_derate=1.0,
-        transition_index=(0.01e-9, 0.1e-9, 1e-9))
+        transition_index=(0.01e-9, 0.1e-9, 1e-9), mos="mos_tt")
 
 
 def _chain_netlist() -> netlist_spice.Netlist:

@@ -22,7 +22,7 @@ def facts(floor: float, least_input: float, vdd: float = 0.25) -> tp.LibertyFact
     return tp.LibertyFacts(nom_voltage=vdd, nom_temperature=25.0, time_unit=1e-9, time_unit_name="1ns",
                            cap_unit=1e-12, cap_unit_name="1pF", input_threshold=half, output_threshold=half,
                            slew_lower={"rise": 0.2, "fall": 0.2}, slew_upper={"rise": 0.8, "fall": 0.8},
-                           slew_derate=1.0, transition_index=(1e-7, 1e-6, 1e-5),
+                           slew_derate=1.0, transition_index=(1e-7, 1e-6, 1e-5), mos="mos_tt",
                            greatest_min_capacitance=floor, least_input_capacitance=least_input)
 
 

@@ -51,6 +51,7 @@ from pisublib.kit.netlist import read_subckt
 from pisublib.liberty.library import Cell, Library
 from pisublib.liberty.reader import read_library
 from pisublib.sim.ngspice import SimError
+from pisublib.verify import library_point
 from pisublib.verify.gates import Verdict, judge
 from pisublib.verify.rc_capacitance import (EDGES, REFERENCE_CAP, EntryError, RcResult, input_pins, measure_pins,
                                             state_key)
@@ -58,7 +59,6 @@ from pisublib.verify.rc_capacitance import (EDGES, REFERENCE_CAP, EntryError, Rc
 GATE = "entry types"
 TOLERANCE = 0.30            # relative to the measured value: catches a factor of 2 both ways (+100 %, -50 %)
 CONSISTENCY = 1e-6          # capacitance against max(rise, fall) as written (the text carries 10 digits)
-MOS_CORNER = "mos_tt"
 REFERENCE_LIMIT = 0.01      # the plain capacitor must measure within 1 %
 
 
@@ -308,9 +308,10 @@ def function_item(lib: str, cell: Cell, output: str, function: str | None, corne
 # ---------------------------------------------------------------- the gate
 
 def entry_items(lib: Library, work_dir: Path, netlist: Path) -> list[EntryItem]:
-    if lib.nom_voltage is None or lib.nom_temperature is None:
-        raise EntryError(f"{lib.source}: nom_voltage and nom_temperature are needed for the runs")
-    corner = Corner(lib.nom_voltage, MOS_CORNER, lib.nom_temperature)
+    try:
+        corner = library_point.library_corner(lib)     # its comment's cornerMOSlv section, nom_voltage, nom_temperature
+    except library_point.PointError as exc:
+        raise EntryError(str(exc)) from exc
     run_dir = Path(work_dir) / lib.name
     rc, why = None, ""
     try:

@@ -10,8 +10,9 @@ every path and both input edges:
 * the SDC (templates/sta_constraints.tcl.j2) sets the input transition, the output load and the
   case values, in the library's units;
 * OpenSTA reports the arrival and edge at the output for a rising and a falling input;
-* ngspice runs the same netlist of kit subcircuits (corner from cornerMOSlv, supply at the
-  library's nom_voltage, .temp at its nom_temperature) with a linear input ramp whose
+* ngspice runs the same netlist of kit subcircuits (the kit's netlist, or the one given: the
+  netlist that made the library; corner from cornerMOSlv, the section the library's comment
+  names, supply at the library's nom_voltage, .temp at its nom_temperature) with a linear input ramp whose
   slew_lower..slew_upper time equals the SDC's transition times slew_derate_from_library, the same
   load capacitor and DC sources at the case values, and measures input-threshold to
   output-threshold delay for both input edges in one process.
@@ -59,14 +60,13 @@ from pisublib.liberty.library import Cell, Library, Timing
 from pisublib.liberty.model import LibertyError
 from pisublib.liberty.reader import TIME_VARIABLES, read_library
 from pisublib.sim.ngspice import run_deck
-from pisublib.verify import netlist_spice, sta, yosys
+from pisublib.verify import library_point, netlist_spice, sta, yosys
 from pisublib.verify.gates import Verdict, worst
 from pisublib.verify.tool_scripts import render as render_script
 
 TIMED_PATH_LIMIT = 0.10          # the specification's limit over whole timed paths
 SUPPLIES = ("1p20V", "0p30V")
 EDGES = ("rise", "fall")
-CORNER = "mos_tt"
 OUTPUT_LOAD = 10e-15             # farads, both supplies
 NOMINAL_TRANSITION = 0.1e-9      # seconds, at 1.20 V
 # The ngspice window: each input edge is held for the larger of HOLD_PER_RAMP
@@ -138,6 +138,7 @@ class LibertyFacts:
     slew_upper: dict[str, float]
     slew_derate: float
     transition_index: tuple[float, ...]      # index_1 of the delay template, seconds
+    mos: str                                 # the cornerMOSlv section the library's comment names
     greatest_min_capacitance: float = 0.0    # of the outputs, F (0 when none is declared)
     least_input_capacitance: float = 0.0     # of the input pins, F
 
@@ -219,11 +220,18 @@ def liberty_facts(library: Library) -> LibertyFacts:
         input_threshold=fraction["input_threshold_pct"], output_threshold=fraction["output_threshold_pct"],
         slew_lower=fraction["slew_lower_threshold_pct"], slew_upper=fraction["slew_upper_threshold_pct"],
         slew_derate=_required(library, "slew_derate_from_library", library.slew_derate_from_library),
-        transition_index=delay_transition_index(library),
+        transition_index=delay_transition_index(library), mos=_section(library),
         greatest_min_capacitance=max((p.min_capacitance for c in library.cells.values() for p in c.pins.values()
                                       if p.direction == "output" and p.min_capacitance is not None), default=0.0),
         least_input_capacitance=min((p.capacitance for c in library.cells.values() for p in c.pins.values()
                                      if p.direction == "input" and p.capacitance is not None), default=0.0))
+
+
+def _section(library: Library) -> str:
+    try:
+        return library_point.library_section(library)
+    except library_point.PointError as exc:
+        raise TimedPathError(str(exc)) from exc
 
 
 def delay_transition_index(library: Library) -> tuple[float, ...]:
@@ -309,8 +317,10 @@ def net_nodes(netlist: netlist_spice.Netlist) -> list[str]:
 
 
 def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str, stimulus: Stimulus,
-               facts: LibertyFacts, sta_reports: dict[str, sta.PathReport]) -> str:
-    """The ngspice deck of one path at one supply; the window scales with the ramp and STA's arrival."""
+               facts: LibertyFacts, sta_reports: dict[str, sta.PathReport], cells: Path | None = None) -> str:
+    """The ngspice deck of one path at one supply; the window scales with the ramp and STA's arrival.
+    cells: the SPICE netlist of the cells' subcircuits (default the kit's)."""
+    cells = Path(cells) if cells is not None else paths.stdcell_spice()
     inputs = set(netlist.inputs())
     cased = {port for port, _ in spec.case_values}
     undriven = inputs - cased - {spec.input_port}
@@ -332,7 +342,7 @@ def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str
     step = min(shortest / STEPS_PER_RAMP, max(slowest / STEPS_PER_ARRIVAL, shortest / MAX_STEPS_PER_RAMP))
     dc = [{"name": f"case_{netlist_spice.spice_node(p)}", "node": netlist.node(p), "level": spice_number(v * vdd)}
           for p, v in spec.case_values]
-    instances = netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(paths.stdcell_spice()))
+    instances = netlist_spice.instance_lines(netlist, netlist_spice.subckt_ports(cells))
     in_node, out_node = netlist.node(spec.input_port), netlist.node(spec.output_port)
     return render_deck(
         "timed_path.sp.j2", path_name=spec.name, supply_label=supply_label, input_port=spec.input_port,
@@ -340,8 +350,8 @@ def spice_deck(spec: PathSpec, netlist: netlist_spice.Netlist, supply_label: str
         slew_low_pct=round(facts.slew_lower["rise"] * 100, 6), slew_high_pct=round(facts.slew_upper["rise"] * 100, 6),
         threshold_time=spice_number(stimulus.input_transition * facts.slew_derate),
         load=spice_number(stimulus.load), net_load=spice_number(stimulus.net_load),
-        net_nodes=net_nodes(netlist) if stimulus.net_load > 0 else [], corner_lib=paths.corner_mos_lv(), corner=CORNER,
-        stdcell_spice=paths.stdcell_spice(), temperature=facts.nom_temperature, vdd=spice_number(vdd),
+        net_nodes=net_nodes(netlist) if stimulus.net_load > 0 else [], corner_lib=paths.corner_mos_lv(), corner=facts.mos,
+        stdcell_spice=cells, temperature=facts.nom_temperature, vdd=spice_number(vdd),
         dc_sources=dc, in_node=in_node, out_node=out_node,
         instances=instances, t_step=spice_number(step), t_stop=spice_number(times["t_stop"]),
         t_max_step=spice_number(step),
@@ -407,7 +417,7 @@ def _netlists(lib_path: Path, work: Path, tops: set[str]) -> dict[str, tuple[Pat
 
 
 def run_path(spec: PathSpec, lib_path: Path, supply_label: str, facts: LibertyFacts,
-             netlist_v: Path, netlist_json: Path, run_dir: Path) -> list[TimedPathRow]:
+             netlist_v: Path, netlist_json: Path, run_dir: Path, cells: Path | None = None) -> list[TimedPathRow]:
     """STA arrivals and ngspice delays of one path at one supply, both input edges."""
     stimulus = stimulus_for(supply_label, facts)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -415,7 +425,7 @@ def run_path(spec: PathSpec, lib_path: Path, supply_label: str, facts: LibertyFa
     reports = sta.sta_path_arrivals(lib_path, netlist_v, spec.top, sdc, spec.input_port, spec.output_port,
                                     run_dir / "sta")
     netlist = netlist_spice.read_yosys_json(netlist_json, spec.top)
-    deck = spice_deck(spec, netlist, supply_label, stimulus, facts, reports)
+    deck = spice_deck(spec, netlist, supply_label, stimulus, facts, reports, cells)
     result = run_deck(deck, run_dir / "spice", f"{spec.name}.sp")
     names = [f"d_{e}" for e in EDGES] + ["v_start", "v_after_rise", "v_after_fall"]
     values = parse_measures(result.stdout, names, result.deck)
@@ -426,8 +436,9 @@ def run_path(spec: PathSpec, lib_path: Path, supply_label: str, facts: LibertyFa
 
 
 def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path,
-                    paths_: tuple[PathSpec, ...] = PATHS) -> list[TimedPathRow]:
-    """Rows for every path and input edge of one library (one supply); run folders under work_dir."""
+                    paths_: tuple[PathSpec, ...] = PATHS, cells: Path | None = None) -> list[TimedPathRow]:
+    """Rows for every path and input edge of one library (one supply); run folders under work_dir.
+    cells: the SPICE netlist of the cells that made the library (default the kit's plain one)."""
     lib_path, work = Path(lib_path).resolve(), Path(work_dir).resolve()
     if not lib_path.is_file():
         raise TimedPathError(f"Liberty file missing: {lib_path}")
@@ -436,7 +447,7 @@ def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path,
     rows = []
     for spec in paths_:
         netlist_v, netlist_json = netlists[spec.top]
-        rows += run_path(spec, lib_path, supply_label, facts, netlist_v, netlist_json, work / spec.name)
+        rows += run_path(spec, lib_path, supply_label, facts, netlist_v, netlist_json, work / spec.name, cells)
     return rows
 
 

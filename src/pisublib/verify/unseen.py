@@ -50,6 +50,7 @@ from pisublib.liberty.library import Library, Timing
 from pisublib.liberty.reader import read_library
 from pisublib.progress import bar
 from pisublib.sim.ngspice import SimError, run_deck
+from pisublib.verify import library_point
 from pisublib.verify import positions as pos
 from pisublib.verify.gates import Verdict, judge, worst
 
@@ -539,13 +540,18 @@ def _worse(new: float, old: float) -> bool:
     return math.isnan(new) or new > old
 
 
-def check_library(lib_path: Path, work_dir: Path, jobs: int, mos: str = "mos_tt", netlist: Path | None = None,
+def check_library(lib_path: Path, work_dir: Path, jobs: int, mos: str | None = None, netlist: Path | None = None,
                   expected: set[ArcKey] | None = None,
                   left_out: set[ArcKey] = frozenset()) -> tuple[Verdict, list[Comparison]]:
-    """The gate on one written library file: direct runs of the kit netlist (or a given copy).
-    expected: the arcs the job characterised (default: every timing group and output edge that the
-    cells' functions and the netlist give, library_arcs)."""
+    """The gate on one written library file: direct runs of the kit netlist (or the one given: the
+    netlist that made the library), at the cornerMOSlv section its comment names (or mos, which must
+    agree with it), its nom_voltage and nom_temperature. expected: the arcs the job characterised
+    (default: every timing group and output edge that the cells' functions and the netlist give,
+    library_arcs)."""
     lib = read_library(lib_path)
+    section = library_point.library_corner(lib).mos
+    if mos is not None and mos != section:
+        raise CheckError(f"{lib.source}: asked to run {mos}, but the library stands for {section}")
     net = netlist or paths.stdcell_spice()
-    rows = unseen_comparisons(lib, mos, net, header.thresholds(lib), work_dir, jobs)
+    rows = unseen_comparisons(lib, section, net, header.thresholds(lib), work_dir, jobs)
     return judge_unseen(rows, library_arcs(lib, net) if expected is None else expected, left_out), rows
