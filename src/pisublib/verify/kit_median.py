@@ -1,4 +1,15 @@
-"""Kit median: the written nominal-supply library against the kit's shipped typical corner.
+"""Kit median: a written library against the kit's shipped file of its own point.
+
+Each library is judged against the shipped file of the point it was made at
+(kit.header.SHIPPED_POINTS: typical 1.20 V and 1.50 V at 25 C, slow 1.08 V and
+1.35 V at 125 C, fast 1.32 V and 1.65 V at -40 C), with the limit of the
+netlist that made it: the specification's CI paragraph, "median error at most
+10% (extracted netlists) or 25% (plain) against the kit's shipped timing
+tables" (LIMITS). judge_at_point is the entry point: it reads the library,
+finds its point (verify.library_point: its comment's cornerMOSlv section, its
+nom_voltage and nom_temperature) and its netlist kind (its name), and judges
+it; a library or shipped file that is missing, garbled or at no shipped point
+fails, naming why.
 
 For every cell of the written library, every timing group (keyed by output
 pin, related_pin, timing_type and when) and each of cell_rise, cell_fall,
@@ -10,9 +21,9 @@ shipped one (every shipped value kept, with values inserted between them);
 the written rows and columns whose index values equal the shipped ones
 (relative 1e-9, in SI) are taken exactly, with no interpolation.
 
-Each table's own median over its shipped nodes must be at most the
-specification's median limit for plain (not extracted) netlists, 25 %, so one
-table off by a factor of 2 fails even when the others pass. The median over
+Each table's own median over its shipped nodes must be at most the limit of
+the library's netlist kind (25 % plain, 10 % extracted), so one table off by a
+factor of 2 fails even when the others pass. The median over
 every node of every table of one type (pooled over all cells and arcs) is
 reported per type and held to the same limit.
 
@@ -28,18 +39,33 @@ from that related_pin on that output.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
+from pisublib.kit import header, paths
 from pisublib.kit.functions import FunctionError, truth_table
 from pisublib.liberty.library import Cell, Library, Table, Timing
+from pisublib.liberty.reader import read_library
+from pisublib.verify import library_point
 from pisublib.verify.gates import Verdict, judge, median, worst
 
 KIT_MEDIAN_LIMIT = 0.25      # the specification: median error at most 25 % for plain netlists
+EXTRACTED_LIMIT = 0.10       # the specification: median error at most 10 % for extracted netlists
+LIMITS = {"plain": KIT_MEDIAN_LIMIT, "extracted": EXTRACTED_LIMIT}
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GRID_RTOL = 1e-9
-GATE = "kit median (plain netlists, 25 %)"
+
+
+def gate_name(kind: str = "plain") -> str:
+    """e.g. 'kit median (plain netlists, 25 %)'."""
+    if kind not in LIMITS:
+        raise ValueError(f"unknown netlist kind {kind!r}; valid: {', '.join(LIMITS)}")
+    return f"kit median ({kind} netlists, {LIMITS[kind] * 100:g} %)"
+
+
+GATE = gate_name("plain")
 
 
 @dataclass(frozen=True)
@@ -231,15 +257,15 @@ def kind_medians(rows: list[Row]) -> list[KindMedian]:
     return out
 
 
-def judge_kit_median(rows: list[Row], limit: float = KIT_MEDIAN_LIMIT) -> Verdict:
+def judge_kit_median(rows: list[Row], limit: float = KIT_MEDIAN_LIMIT, gate: str = GATE) -> Verdict:
     """One verdict over every table's own median and each table type's pooled median; every type
     must be present, every table and type within the limit, and no row may carry a problem."""
     kinds = kind_medians(rows)
-    verdict = judge(GATE, kinds, lambda k: k.median <= limit, lambda k: k.median,
+    verdict = judge(gate, kinds, lambda k: k.median <= limit, lambda k: k.median,
                     lambda k: k.label, expected=TABLE_KINDS)
     tables = [r for r in rows if not r.problem]
     if tables:
-        by_table = judge(GATE, tables, lambda r: r.median <= limit, lambda r: r.median, lambda r: r.label)
+        by_table = judge(gate, tables, lambda r: r.median <= limit, lambda r: r.median, lambda r: r.label)
         verdict.failures.extend(by_table.failures)
     verdict.worst, verdict.worst_value = worst([*tables, *kinds], lambda item: item.median)
     problems = [f"{r.label}: {r.problem}" for r in rows if r.problem]
@@ -258,3 +284,60 @@ def describe(rows: list[Row], verdict: Verdict) -> str:
     for k in kind_medians(rows):
         lines.append(f"  {k.kind:16s} {k.median:8.2%} over {k.tables} tables, {k.points} points")
     return "\n".join(lines)
+
+
+
+# ---------------------------------------------------------------- one library at its own point
+
+@dataclass
+class PointJudgement:
+    """One library judged against the shipped file of its own point, at the limit of its netlist kind."""
+    library: str                       # the library's path
+    verdict: Verdict
+    kind: str | None = None            # plain | extracted (None when the library could not be read)
+    shipped: str | None = None         # the shipped file's path
+    limit: float = math.nan
+    rows: list[Row] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return self.verdict.passed
+
+
+class PointMismatch(ValueError):
+    """A shipped file that is not the one of the library's point."""
+
+
+def shipped_for(ours: Library, shipped: Path | None = None) -> Library:
+    """The shipped file of the library's own point (or the one given, which must stand for that
+    point: its nom_voltage and nom_temperature equal the point's)."""
+    key = library_point.shipped_key(ours)
+    if shipped is None:
+        return header.point_library(key)
+    kit = read_library(Path(shipped))
+    (point,) = [p for p in header.SHIPPED_POINTS if p.key == key]
+    if kit.nom_voltage is None or kit.nom_temperature is None or abs(kit.nom_voltage - point.vdd) > 1e-9 \
+            or abs(kit.nom_temperature - point.temperature) > 1e-9:
+        raise PointMismatch(f"{kit.source}: nom_voltage {kit.nom_voltage}, nom_temperature {kit.nom_temperature}: "
+                            f"not the point {key} ({point.vdd:g} V, {point.temperature:g} C) of {ours.source}")
+    return kit
+
+
+def judge_at_point(lib_path: Path, shipped: Path | None = None, kind: str | None = None) -> PointJudgement:
+    """The entry point of the gate: the written library at lib_path against the shipped file of its
+    own point (or shipped, which must stand for that point), at the limit of its netlist kind (read
+    from its name; kind, when given, must agree). A library or shipped file that is missing, cannot
+    be read, or is at no shipped point fails, naming why; nothing raises."""
+    try:
+        ours = read_library(Path(lib_path))
+        found = library_point.netlist_kind(ours)
+        if kind is not None and kind != found:
+            raise library_point.PointError(f"{ours.source}: asked to judge it as {kind}, but its name says {found}")
+        kit = shipped_for(ours, shipped)
+    except (OSError, ValueError, paths.KitError, header.HeaderError) as exc:   # LibertyError is a ValueError
+        gate = gate_name(kind) if kind in LIMITS else "kit median"
+        return PointJudgement(str(lib_path), Verdict(gate, False, [f"{lib_path}: {type(exc).__name__}: {exc}"]),
+                              kind)
+    rows = kit_median_rows(ours, kit)
+    verdict = judge_kit_median(rows, LIMITS[found], gate_name(found))
+    return PointJudgement(str(lib_path), verdict, found, kit.source, LIMITS[found], rows)
