@@ -88,9 +88,9 @@ def shown_path(path: Path) -> str:
     """A path as a comment gives it: the kit's files from the kit folder on, others relative to the
     working folder when under it, else absolute."""
     full = Path(path).resolve()
-    for base, prefix in ((paths.pdk_root().resolve(), ""), (Path.cwd().resolve(), "")):
+    for base in (paths.pdk_root().resolve(), Path.cwd().resolve()):
         if full.is_relative_to(base):
-            return prefix + str(full.relative_to(base))
+            return str(full.relative_to(base))
     return str(full)
 
 
@@ -104,13 +104,18 @@ def netlist_text(kind: str, netlist: Path, corner: Corner) -> str:
     return f"a plain netlist, no parasitics ({shown_path(netlist)})"
 
 
-def library_comment(corner: Corner, factor: SlewFactor | None, netlist: str = "plain (not extracted) kit netlists"
-                    ) -> str:
+def header_text(corner: Corner) -> str:
+    """Where the library's header came from, as its comment says it."""
+    source = f"the kit's sg13g2_stdcell_{corner.header_key}.lib"
+    if corner.shipped_point is not None:
+        return f"header (thresholds, slew derate, units, operating conditions) from {source}, the file of this point"
+    return f"header (thresholds, slew derate, units) from {source}, operating conditions its own"
+
+
+def library_comment(corner: Corner, factor: SlewFactor | None, netlist: str) -> str:
     """netlist: netlist_text's account of the netlist that made the library."""
     text = (f"pisublib: characterised with ngspice, cornerMOSlv {corner.mos}, {corner.vdd:g} V, "
-            f"{corner.temperature:g} C, {netlist}; header (thresholds, slew derate, units, operating conditions"
-            f"{'' if corner.shipped_point else ' but its own'}) from the kit's sg13g2_stdcell_{corner.header_key}.lib; "
-            f"each index grid holds every "
+            f"{corner.temperature:g} C, {netlist}; {header_text(corner)}; each index grid holds every "
             f"value of the shipped grid of its cells (the {header.DELAY_TEMPLATE} template's input transitions"
             f"{' scaled' if factor else ''}, each cell's shipped load index) "
             "and values inserted where a measured interpolation error needed them; a timing group without "
@@ -144,18 +149,18 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
                                        corner, netlist, run_dir) for c in cfg.cells]
     arcs = [a for p in plans for a in p.arcs]
     base_of = {c: f.base for f in families for c in f.cells}
-    step(f"{corner.label}: {len(cfg.cells)} cells, {len(arcs)} states; domain probe")
+    name = corner.library_name(cfg.netlist_kind)
+    step(f"{name}: {len(cfg.cells)} cells, {len(arcs)} states; domain probe")
     domain = measure_domain(arcs, corner, base_of, netlist, th, run_dir / "domain", cfg.jobs)
     floored = {f.name: (with_floors(f.base, {c: v for c, v in domain.floors.items() if c in f.cells}),
                         [a for a in arcs if a.cell in f.cells]) for f in families}
-    step(f"{corner.label}: index-grid refinement")
+    step(f"{name}: index-grid refinement")
     refined = refine_grids(floored, corner, netlist, th, run_dir / "refine", cfg.jobs, domain.floors)
     for f in families:
         f.refinement = refined[f.name]
     grids = {c: f.refinement.grid for f in families for c in f.cells}
     known = {k: v for f in families for k, v in f.refinement.runs.items()}
-    step(f"{corner.label}: final tables")
-    name = corner.library_name(cfg.netlist_kind)
+    step(f"{name}: final tables")
     comment = library_comment(corner, factor, netlist_text(cfg.netlist_kind, netlist, corner))
     data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs, comment,
                                  domain.floors, known, name, operating_point(corner, name, lib))

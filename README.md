@@ -255,10 +255,37 @@ corner's section, runs one thread, and stops each transient after a fixed count 
 environment variable `pisublib_step_limit`, so a deck kept in a run folder runs again with
 `pisublib_step_limit=100000 PDK=ihp-sg13g2 ngspice -b deck.sp`.
 
-Thresholds, slew derate, units and the delay template's grid are read from the shipped
-`sg13g2_stdcell_typ_1p20V_25C` header. At 0.30 V the input-transition index is the shipped one
-times one factor, derived from a measured run of sg13g2_inv_1 and written into the library's
-comment and the report.
+### Corners and netlists
+The kit ships its standard-cell Liberty at six points: typical 1.20 V and 1.50 V at 25 C, slow 1.08
+V and 1.35 V at 125 C, fast 1.32 V and 1.65 V at -40 C (`kit/header.py` SHIPPED_POINTS, the file
+names read as typ = cornerMOSlv mos_tt, slow = mos_ss, fast = mos_ff). A library made at one of
+these points (`pisublib characterise --corner mos_ss --temperature 125 --supply 1.08`, say) takes
+its header from that point's file: operating_conditions (the shipped name and values),
+default_operating_conditions, nom_process, nom_voltage, nom_temperature, thresholds, slew derate,
+units, and its index grids (every shipped index value of the point's file kept, values inserted by
+the refinement). The thresholds its measurements use are that header's. Any other point (0.30 V at
+mos_tt and 25 C) takes the typical 1.20 V file's header with operating conditions of its own, named
+by the library. Every ngspice deck that makes or judges a characterised library loads
+`cornerMOSlv.lib` with the library's section and sets `.temp` and the supply to its point: the job
+from its corner, the unseen-points gate, the entry types and the timed paths from the library they
+judge (the section its comment names, its nom_voltage and nom_temperature;
+`verify/library_point.py`). `tests/test_corners.py` compares the written header at typical 1.20 V
+and 1.50 V, slow 1.08 V and fast 1.32 V with the shipped header of the point, and reads back every
+deck. The kit holds one interconnect RC set (`libs.tech/parasitics/itf/sg13g2_typ.itf`), so every
+corner pairs with the typical RC.
+
+Which netlist made a library is told, never guessed from a path: `--netlist-kind plain` (the
+default: the kit's netlist, or a copy of it given by `--netlist`) or `--netlist-kind extracted
+--netlist FILE` (the netlist Magic extracted from the kit's layout with its parasitics). An
+extracted library's name and file name carry `extracted` (`sg13g2_pisublib_extracted_tt_1p20V_25C`;
+a plain library keeps `sg13g2_pisublib_tt_1p20V_25C`), and every library's comment names its netlist
+and its path. The kit median judges a library against the shipped file of its own point, at the
+specification's limit for its netlist: 10 % extracted, 25 % plain (`verify/kit_median.py`
+judge_at_point); `verify/kit_median_compare.py` sets plain and extracted libraries side by side,
+table by table, with the extracted-over-plain ratio of their tables.
+
+At 0.30 V the input-transition index is the shipped one times one factor, derived from a measured
+run of sg13g2_inv_1 and written into the library's comment and the report.
 
 The cells fall in families by the load index their shipped tables give: sg13g2_buf_8's tables carry
 their own (1 fF to 2.4 pF), the other cells the `TIMING_DELAY_7x7ds1` template's (1 fF to 0.3 pF).
