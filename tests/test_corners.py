@@ -39,7 +39,7 @@ from pisublib.characterize.grid import Grid
 from pisublib.kit import header, paths
 from pisublib.liberty.data import ArcData, CellData, LibraryData, PinData, TableData
 from pisublib.liberty.reader import read_library
-from pisublib.verify import entry_types, library_point, sta, unseen
+from pisublib.verify import entry_types, kit_median, library_point, sta, unseen
 from pisublib.verify import timed_paths as tp
 
 # Written here from the kit's file names and the list, not read from the code under test.
@@ -338,6 +338,9 @@ def test_a_characterised_librarys_header_is_the_shipped_header_of_its_point(char
     key, lib, _, _, _ = characterised
     assert read_library(lib).name == NAMES[key]
     assert_header_is_the_shipped_one(lib, key)
+    median = kit_median.judge_at_point(lib)      # reported here; the gate is the integrator's to run
+    assert median.shipped == str(paths.shipped_liberty(key)) and all(r.problem is None for r in median.rows)
+    print(f"\n{key}: {median.verdict.summary()}")
 
 
 @pytest.mark.slow
