@@ -12,13 +12,12 @@ from functools import partial
 from pathlib import Path
 from typing import Callable
 
+from pisublib.libraries import LIBRARIES, by_label
 from pisublib.liberty.lint import lint
 from pisublib.liberty.reader import read_library
 from pisublib.progress import bar, step
 from pisublib.verify.gates import worst
 from pisublib.verify import entry_types, kit_median, layout, sta, timed_paths, unseen, yosys
-
-LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
 
 
 @dataclass
@@ -73,6 +72,11 @@ def miss_key(m: dict) -> tuple[str, str, str, str]:
     return (m["cell"], m["pin"], m["when"], m["out_edge"])
 
 
+def record_netlist(build: Path, lib: Path) -> Path:
+    """The netlist the main job characterised lib from (its record's "netlist")."""
+    return Path(job_record(build, lib)["netlist"])
+
+
 def job_record(build: Path, lib: Path) -> dict:
     """The main job's record of the library (build/results/<library>.json)."""
     path = build / "results" / f"{lib.stem}.json"
@@ -125,7 +129,8 @@ def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> G
     record = job_record(build, lib)
     expected = {tuple(a) for a in record["arcs"]}
     left_out = {miss_key(m) for m in record["left_out"]}
-    verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs, expected=expected, left_out=left_out)
+    verdict, rows = unseen.check_library(lib, work / "unseen" / label, jobs, netlist=Path(record["netlist"]),
+                                         expected=expected, left_out=left_out)
     gated = [r for r in rows if r.gated]
     nodes = unseen.on_grid_rows(rows)
     outside = unseen.outside_rows(rows)
@@ -149,19 +154,19 @@ def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> G
     return GateResult("unseen points", label, verdict.passed, verdict.summary(), figures)
 
 
-def kit_median_check(lib: Path) -> GateResult:
-    from pisublib.kit.header import shipped_library
+def kit_median_check(label: str, lib: Path) -> GateResult:
+    """The written library against the kit's shipped file of its own point, at its netlist kind's
+    limit (10 % extracted, 25 % plain): kit_median.judge_at_point."""
+    judged = kit_median.judge_at_point(lib)
+    medians = {k.kind: k.median for k in kit_median.kind_medians(judged.rows)}
+    tables = {r.label: r.median for r in judged.rows if not r.problem}
+    return GateResult("kit median", label, judged.passed, judged.verdict.summary(),
+                      dict(medians=medians, table_medians=tables, tables_judged=len(tables), limit=judged.limit,
+                           kind=judged.kind, shipped=judged.shipped))
 
-    rows = kit_median.kit_median_rows(read_library(lib), shipped_library())
-    verdict = kit_median.judge_kit_median(rows)
-    medians = {k.kind: k.median for k in kit_median.kind_medians(rows)}
-    tables = {r.label: r.median for r in rows if not r.problem}
-    return GateResult("kit median", "1p20V", verdict.passed, verdict.summary(),
-                      dict(medians=medians, table_medians=tables, tables_judged=len(tables)))
 
-
-def entry_types_check(label: str, lib: Path, work: Path) -> GateResult:
-    verdict = entry_types.check_entry_types(lib, work / "entry_types" / label)
+def entry_types_check(label: str, lib: Path, build: Path, work: Path) -> GateResult:
+    verdict = entry_types.check_entry_types(lib, work / "entry_types" / label, record_netlist(build, lib))
     return GateResult("entry types", label, verdict.passed, verdict.summary(), {})
 
 
@@ -179,21 +184,23 @@ def yosys_check(label: str, lib: Path, work: Path) -> GateResult:
                       f"{cells}; {mapping.equivalence.summary()}", dict(cells=mapping.cells))
 
 
-def timed_paths_check(libs: dict[str, Path], work: Path) -> GateResult:
-    rows = [row for label, lib in libs.items()
-            for row in timed_paths.run_timed_paths(lib, label, work / "timed_paths" / label)]
-    verdict = timed_paths.judge_timed_paths(rows)
+def timed_paths_check(libs: dict[str, Path], build: Path, work: Path, jobs: int) -> GateResult:
+    """Every timed path through every written library (each in the netlist that made it), the
+    libraries run side by side on up to jobs workers."""
+    rows = timed_paths.run_libraries({label: (lib, record_netlist(build, lib)) for label, lib in libs.items()},
+                                     work / "timed_paths", jobs)
+    verdict = timed_paths.judge_timed_paths(rows, expected=timed_paths.expected_keys(tuple(libs)))
     table = "\n".join(f"| {r.path} | {r.supply} | {r.input_edge} | {r.sta_output_edge} | {r.sta_arrival:.5g} | "
                       f"{r.spice_arrival:.5g} | {(r.sta_arrival - r.spice_arrival) / r.spice_arrival * 100:+.2f} % |"
                       for r in rows if r.sta_arrival is not None and r.spice_arrival is not None)
     text = ("Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; "
-            f"limit {verdict.limit * 100:g} %; error = (OpenSTA - ngspice) / ngspice.\n\n| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
+            f"limit {verdict.limit * 100:g} %; error = (OpenSTA - ngspice) / ngspice.\n\n| path | library | input edge | output edge | OpenSTA (s) | ngspice (s) | error |\n"
             "|---|---|---|---|---|---|---|\n" + table)
     summary = (f"worst {verdict.worst_error * 100:.2f} % at {verdict.worst_key}"
                if verdict.worst_error is not None else "no error computed")
     if verdict.failures:
         summary += "; failing: " + "; ".join(verdict.failures)
-    return GateResult("timed paths", "both supplies", verdict.passed, summary,
+    return GateResult("timed paths", "every library", verdict.passed, summary,
                       dict(section_title="Timed paths", section_text=text))
 
 
@@ -424,11 +431,12 @@ def planned_checks(build: Path, jobs: int) -> list[Planned]:
     for label, lib in libs.items():
         plan += [_one("lint", label, partial(lint_check, label, lib)),
                  _one("unseen points", label, partial(unseen_check, label, lib, build, work, jobs)),
-                 _one("entry types", label, partial(entry_types_check, label, lib, work)),
+                 _one("entry types", label, partial(entry_types_check, label, lib, build, work)),
                  _one("OpenSTA reads Liberty and SDF", label, partial(sta_reads_check, label, lib, work)),
                  _one("Yosys maps the adder, proved equal to the RTL", label, partial(yosys_check, label, lib, work))]
-    plan += [_one("timed paths", "both supplies", partial(timed_paths_check, libs, work)),
-             _one("kit median", "1p20V", partial(kit_median_check, libs["1p20V"])),
+        if by_label(label).at_shipped_point:
+            plan.append(_one("kit median", label, partial(kit_median_check, label, lib)))
+    plan += [_one("timed paths", "every library", partial(timed_paths_check, libs, build, work, jobs)),
              _one("layout vs netlist", "kit GDS", partial(layout_check, libs, build, work)),
              _one("device playback", "five corners", partial(device_playback_check, build)),
              _one("stack nodes (reported, not gated)", "mos_tt", partial(stack_nodes_check, build, work)),

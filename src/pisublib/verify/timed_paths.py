@@ -54,7 +54,7 @@ from pathlib import Path
 from pisublib import units
 from pisublib.decks.render import render as render_deck
 from pisublib.decks.render import spice_number
-from pisublib.kit import paths
+from pisublib.kit import header, paths
 from pisublib.kit.functions import FunctionError, evaluate, parse_function
 from pisublib.liberty.library import Cell, Library, Timing
 from pisublib.liberty.model import LibertyError
@@ -249,21 +249,23 @@ def delay_transition_index(library: Library) -> tuple[float, ...]:
 
 
 def supply_volts(label: str) -> float:
-    found = re.fullmatch(r"(\d+)p(\d+)V", label)
+    """The supply a library label names: 1p20V, or a label holding it (ss_1p08V_125C_extracted)."""
+    found = re.search(r"(?<![\dp])(\d+)p(\d+)V", label)
     if found is None:
-        raise TimedPathError(f"supply label {label!r} is not of the form 1p20V")
+        raise TimedPathError(f"supply label {label!r} holds no supply of the form 1p20V")
     return float(f"{found.group(1)}.{found.group(2)}")
 
 
 def stimulus_for(supply_label: str, facts: LibertyFacts) -> Stimulus:
-    """1.20 V: 0.1 ns and 10 fF. Below it: the middle value of the delay template's index_1 and
-    10 fF, and where the library declares a load floor (min_capacitance) above its least input
-    pin capacitance (scale's libraries), that floor on every net and at least it on the output,
-    so that no stage runs below the library's declared domain."""
+    """At one of the kit's shipped points (1.20 V typical, and the slow, fast and 1.50 V points):
+    0.1 ns and 10 fF. Below them: the middle value of the delay template's index_1 and 10 fF, and
+    where the library declares a load floor (min_capacitance) above its least input pin capacitance
+    (scale's libraries), that floor on every net and at least it on the output, so that no stage runs
+    below the library's declared domain."""
     if abs(supply_volts(supply_label) - facts.nom_voltage) > 1e-9:
         raise TimedPathError(f"supply {supply_label} does not match the library's nom_voltage "
                              f"{facts.nom_voltage}")
-    if supply_label == "1p20V":
+    if header.shipped_point(facts.mos, facts.nom_voltage, facts.nom_temperature) is not None:
         return Stimulus(input_transition=NOMINAL_TRANSITION, load=OUTPUT_LOAD)
     index = facts.transition_index
     floor = facts.greatest_min_capacitance
@@ -449,6 +451,22 @@ def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path,
         netlist_v, netlist_json = netlists[spec.top]
         rows += run_path(spec, lib_path, supply_label, facts, netlist_v, netlist_json, work / spec.name, cells)
     return rows
+
+
+def _run_library(label: str, lib_path: Path, cells: Path | None, work_dir: Path) -> list[TimedPathRow]:
+    return run_timed_paths(lib_path, label, work_dir / label, cells=cells)
+
+
+def run_libraries(libs: dict[str, tuple[Path, Path | None]], work_dir: Path, jobs: int) -> list[TimedPathRow]:
+    """run_timed_paths on each library (label -> (Liberty file, the netlist that made it)), side by
+    side on up to jobs worker processes (each path's ngspice run one thread); rows in label order."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    labels = list(libs)
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(labels)))) as pool:
+        found = list(pool.map(_run_library, labels, [libs[k][0] for k in labels], [libs[k][1] for k in labels],
+                              [Path(work_dir)] * len(labels)))
+    return [row for rows in found for row in rows]
 
 
 # ---------------------------------------------------------------- which paths a library can time
