@@ -19,6 +19,7 @@ from pathlib import Path
 import pytest
 
 from pisublib.kit import paths
+from pisublib.layout import magic, tools
 from pisublib.liberty.reader import read_library
 from pisublib.verify import layout, run_checks
 from pisublib.verify.layout import (LayoutError, check_cell_layout, check_layouts,
@@ -352,21 +353,21 @@ def test_layout_netlist_without_lengths_fails(tmp_path):
     netlist.write_text(spice_bug_header("a layout netlist device without l")
                        + ".subckt c Y A VSS VDD\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u\n.ends\n")
     with pytest.raises(LayoutError, match="without w and l"):
-        layout.check_layout_netlist(netlist, "c")
+        magic.check_layout_netlist(netlist, "c")
     netlist.write_text(spice_bug_header("a layout netlist with no device") + ".subckt c Y A VSS VDD\n.ends\n")
     with pytest.raises(LayoutError, match="holds no transistor"):
-        layout.check_layout_netlist(netlist, "c")
+        magic.check_layout_netlist(netlist, "c")
 
 
 # ---------------------------------------------------------------- the outer time guard
 
 def test_a_run_that_reaches_the_time_guard_fails_naming_the_tool(tmp_path, monkeypatch):
     """The guard against a hung tool: reaching it raises, naming the tool and the run folder."""
-    monkeypatch.setattr(layout, "TOOL_TIMEOUT_S", 0.5)
+    monkeypatch.setattr(tools, "TOOL_TIMEOUT_S", 0.5)
     argv = [sys.executable, "-c", "import time; time.sleep(60)"]
     with pytest.raises(LayoutError, match=rf"{re.escape(Path(sys.executable).name)} did not finish within"
                                           rf" 0.5 s in {re.escape(str(tmp_path))}"):
-        layout.run_tool(argv, tmp_path, "hung.log", "DONE", "ERROR:")
+        tools.run_tool(argv, tmp_path, "hung.log", "DONE", "ERROR:")
 
 
 # ---------------------------------------------------------------- the gate on the written libraries

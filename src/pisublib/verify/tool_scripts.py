@@ -1,55 +1,17 @@
-"""Renders the Tcl (OpenSTA, Magic, netgen) and Yosys script templates of verify/templates.
+"""Renders the Tcl (OpenSTA) and Yosys script templates of verify/templates.
 
-jinja2 with StrictUndefined.  Two filters pass a value as one word: `tcl`, a
-braced Tcl word, and `ys`, a Yosys word (no white space, no quote).  A value a
-filter cannot carry raises WordError; render() raises it as the caller's own
-error class, naming the template.  SPICE decks are rendered by
-pisublib.decks.render, not here.
+The environment and its filters (`tcl`, a braced Tcl word; `ys`, a Yosys word)
+are pisublib.script_templates'; this module binds them to verify's templates.
+A value a filter cannot carry raises WordError; render() raises it as the
+caller's own error class, naming the template.
 """
 from __future__ import annotations
 
-import re
-from functools import lru_cache
+from pisublib.script_templates import WordError, render_template, tcl_word, ys_word
 
-import jinja2
-
-
-class WordError(ValueError):
-    """A value that cannot be passed to Tcl or Yosys as one word."""
-
-
-def tcl_word(value: object) -> str:
-    """A braced Tcl word; empty text and text holding a brace, backslash or newline are refused."""
-    text = str(value)
-    if not text or any(ch in text for ch in "{}\\\n\r"):
-        raise WordError(f"cannot pass {text!r} to Tcl as one word: it is empty or holds a brace, "
-                        "backslash or newline")
-    return "{" + text + "}"
-
-
-def ys_word(value: object) -> str:
-    """A Yosys script word; empty text and text holding white space or a quote are refused."""
-    text = str(value)
-    if not text or re.search(r'[\s"]', text):
-        raise WordError(f"cannot pass {text!r} to Yosys as one word: it is empty or holds white space "
-                        "or a quote")
-    return text
-
-
-@lru_cache(maxsize=1)
-def _env() -> jinja2.Environment:
-    env = jinja2.Environment(
-        loader=jinja2.PackageLoader("pisublib.verify", "templates"),
-        undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-        trim_blocks=True, lstrip_blocks=True)
-    env.filters["tcl"] = tcl_word
-    env.filters["ys"] = ys_word
-    return env
+__all__ = ["WordError", "render", "tcl_word", "ys_word"]
 
 
 def render(name: str, error: type[Exception], /, **values) -> str:
-    """Renders template `name`; a value no filter can carry raises `error` naming the template."""
-    try:
-        return _env().get_template(name).render(**values)
-    except WordError as exc:
-        raise error(f"template {name}: {exc}") from exc
+    """Renders template `name` of verify/templates; a value no filter can carry raises `error`."""
+    return render_template("pisublib.verify", name, error, **values)

@@ -1,4 +1,4 @@
-# Magic batch script written by pisublib.verify.layout: reads the kit's
+# Magic batch script written by pisublib.layout.magic: reads the kit's
 # standard-cell GDS, extracts one cell and writes its netlist with ext2spice
 # in LVS style (devices as the kit's sg13_lv_nmos/sg13_lv_pmos with w and l).
 # Any Tcl error exits 2; the last line printed on success is the done marker.

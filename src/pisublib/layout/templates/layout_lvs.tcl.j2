@@ -1,4 +1,4 @@
-# netgen batch script written by pisublib.verify.layout: compares the extracted
+# netgen batch script written by pisublib.layout.netgen: compares the extracted
 # layout netlist of one cell with its schematic netlist under the kit's netgen
 # set-up (which compares w and l of sg13_lv_nmos/sg13_lv_pmos within its
 # tolerance). Any Tcl error exits 2; the last line printed on success is the
