@@ -14,7 +14,7 @@ NOMINAL := $(BUILD)/lib/sg13g2_pisublib_tt_1p20V_25C.lib
 REFERENCE := $(BUILD)/lib/sg13g2_pisublib_tt_0p30V_25C.lib
 PARAMS  := $(BUILD)/extract/subthreshold_mos_tt_25C.json
 
-.PHONY: all setup characterise extract libs scaled variability checks report samples test bench clean
+.PHONY: all setup characterise extract extracted-netlists libs scaled variability checks report samples test bench clean
 
 # The split files of folder $(1) (a header, one file a cell, a footer), joined in C-locale name
 # order into $(2), written beside it first so that a failed join leaves no half-written library.
@@ -47,6 +47,18 @@ $(BUILD)/extracted.stamp: .venv/.installed $(shell find src -name '*.py' -o -nam
 	touch $@
 
 extract: $(BUILD)/extracted.stamp
+
+# the extracted netlists: Magic extracts each characterised cell from the kit's GDS with its parasitic
+# capacitances; the cells that pass the layout check against the kit netlist are written, with the
+# kit's names and port order, into one netlist, beside the record extracted.json (not yet an input
+# of the other targets). A cell that fails makes the command exit 1: the netlist is then removed, so
+# that make does not take a netlist without that cell as up to date.
+EXTRACTED_NETLIST := $(BUILD)/extracted/sg13g2_stdcell_extracted.spice
+$(EXTRACTED_NETLIST): .venv/.installed $(shell find src -name '*.py' -o -name '*.j2')
+	$(PYTHON) -m pisublib.cli extract-netlists --out $(BUILD)/extracted --work $(BUILD)/extracted/runs \
+	    --jobs $(JOBS) || { rm -f $@; exit 1; }
+
+extracted-netlists: $(EXTRACTED_NETLIST)
 
 # make merges the split files: header, cells in library order, closing brace
 $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp

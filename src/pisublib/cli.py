@@ -165,6 +165,42 @@ def _extract(args) -> int:
     return 0
 
 
+EXTRACT_NETLISTS_HELP = """\
+Extract each cell from the kit's standard-cell GDS with Magic (the kit's magicrc and extraction
+style: devices and parasitic capacitances to substrate and between nets; no resistance), check it
+against the kit netlist's subcircuit of the same name (ports, the device lists with model,
+connections, w and l, and netgen under the kit's set-up), and write the cells that pass into
+OUT/sg13g2_stdcell_extracted.spice, each with the kit's name and port order (the characterise
+command's --netlist takes it), and OUT/extracted.json: per cell the verdict, the extracted
+capacitance on each port net (F), the element counts and Magic's settings. Each cell runs in a
+folder of its own under WORK. A cell that fails is left out of the netlist and named; the
+command then exits 1.
+"""
+
+
+def _extract_netlists(args) -> int:
+    from pisublib.kit.paths import KitError
+    from pisublib.layout.extracted import extract_netlists
+    from pisublib.layout.tools import LayoutError
+
+    try:
+        outcome = extract_netlists(args.cells, Path(args.out), Path(args.work), args.jobs)
+    except (LayoutError, KitError, OSError) as exc:
+        print(f"pisublib extract-netlists: error: {exc}", file=sys.stderr)
+        return 1
+    for r in outcome.results:
+        caps = r.record.get("capacitance", {})
+        figures = ", ".join(f"{net} {c['total_F'] * 1e15:.3f} fF" for net, c in caps.items() if c["role"] != "supply")
+        print(f"{'PASS' if r.ok else 'FAIL'}  {r.cell}: {figures or '(no capacitance read)'}; {r.reason[:400]}")
+    print(f"wrote {outcome.netlist} ({len(outcome.results) - len(outcome.failed)} cells) and {outcome.record}"
+          f" in {outcome.wall_seconds:.1f} s")
+    if outcome.failed:
+        print(f"pisublib extract-netlists: left out of the netlist, failing the layout check: "
+              f"{', '.join(r.cell for r in outcome.failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 EXTRACT_HELP = """\
 Run ngspice Id-Vg and Id-Vd sweeps of sg13_lv_nmos and sg13_lv_pmos (every size the specification's
 six cells use, and L at 0.9 and 1.1 times 0.13 um at one width a type) in one ngspice session a
@@ -343,6 +379,14 @@ def _add_commands(sub) -> None:
     x.add_argument("--netlist", help="a copy of the kit netlist to read the device sizes from")
     x.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     x.set_defaults(func=_extract)
+    n = sub.add_parser("extract-netlists", help="cells extracted from the kit's GDS with parasitic capacitances",
+                       description=EXTRACT_NETLISTS_HELP, formatter_class=argparse.RawDescriptionHelpFormatter)
+    n.add_argument("--cells", nargs="+", default=list(flow.DEFAULT_CELLS))
+    n.add_argument("--out", default="build/extracted", metavar="DIR")
+    n.add_argument("--work", default="build/extracted/runs", metavar="DIR", help="one run folder a cell")
+    n.add_argument("--jobs", type=int, default=flow.JobConfig().jobs)
+    n.add_argument("--quiet", action="store_true", help=QUIET_HELP)
+    n.set_defaults(func=_extract_netlists)
     raw = argparse.RawDescriptionHelpFormatter
     s = sub.add_parser("subset", help="keep the header and the named cells of a library",
                        description=SUBSET_HELP, formatter_class=raw)
