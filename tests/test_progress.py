@@ -76,7 +76,7 @@ def test_the_pool_reports_points_swept_of_the_total(loud, monkeypatch, tmp_path,
     assert f"{total}/{total}" in last and "probes 2/2" in last, last
 
 
-@pytest.mark.parametrize("command", [["characterise"], ["check"], ["extract"], ["scale-check"],
+@pytest.mark.parametrize("command", [["characterise"], ["check"], ["extract"], ["extract-netlists"], ["scale-check"],
                                      ["scale", "n.lib", "--params", "p", "--references", "r", "--supply", "0.2",
                                       "--out", "o"]])
 def test_every_long_step_takes_quiet(command):
