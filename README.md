@@ -33,7 +33,7 @@ cell, a footer) and merges them with `cat` into `build/lib/<library>.lib`; the r
 `build/reports/spine.md`. `.ci/run` runs `make test` and prints the unmet list
 (`.venv/bin/python -m pisublib.cli unmet`).
 
-The long steps (characterise, extract, scale-check, scale, variability, check) say on stderr what
+The long steps (characterise, extract, extract-netlists, scale-check, scale, variability, check) say on stderr what
 they start and draw a tqdm bar of each pool of runs: what is done of its total (swept points,
 direct runs, corners, checks), the time elapsed and tqdm's estimate of the time left. On a terminal
 the bar redraws once a second; in a log it writes a line every 30 s and nothing for a pool that ends
@@ -112,6 +112,32 @@ the stack-node closed forms (Eqs. (11) and (16)) against the simulated nand2 and
 file neither writes nor leaves out, by name, a device set the extractor characterises. Each dc
 analysis of the extractor and its checks stops after the runs' point count limit (a run that reaches
 it fails), and the decks state ngspice's Newton iteration counts a point.
+
+## Extracted netlists
+
+```sh
+make extracted-netlists     # or: .venv/bin/pisublib extract-netlists --out build/extracted --jobs 2
+```
+
+Magic (the kit's magicrc, extraction style `ngspice()`: the nominal capacitances of the kit's tech
+file) extracts each characterised cell from the kit's standard-cell GDS: its transistors as the kit's
+sg13_lv_nmos and sg13_lv_pmos with w, l and Magic's diffusion areas and perimeters, one device a
+finger, and its parasitic capacitances, to substrate and between nets, lumped on each net
+(`ext2spice cthresh 0`, flat; the settings are in `layout/magic.py` and in the record). Resistance
+is not extracted: Magic 8.3's `extresist` runs on these cells, but ext2spice's `extresist on` output
+keeps each net's lumped capacitance and adds its resistor nodes' capacitances on top, so its
+capacitances would be counted twice. Each cell then passes the layout check against the kit
+netlist's subcircuit of the same name or is left out: the same ports, the same devices (fingers
+merged; model, gate, bulk, the source/drain pair by port name, w and l within one part in a million)
+and netgen's match under the kit's set-up. The cells that pass go into
+`build/extracted/sg13g2_stdcell_extracted.spice`, each with the kit's name and port order, so that
+`pisublib characterise --netlist` can take it in place of the kit's netlist; nothing under `build/`
+is committed. `build/extracted/extracted.json` holds, per cell, the verdict, the capacitance on each
+port net (every capacitor on it summed, F, and split by the net at its other end), the element counts
+and Magic's version and settings. A cell that fails makes the command exit 1, naming it. The test
+suite checks the record's totals against an ngspice run of the capacitors alone (each net stepped by
+1 V, every other net held, the charge it draws) within one part in a million. The extracted netlists
+are not yet an input of `make` or of the other targets.
 
 ## scale
 
@@ -313,6 +339,7 @@ variability study's histograms, PNG) and pytest for the tests; `make setup` inst
 `characterize/` (arcs, sweeps, measurement, load floor, grid refinement, tables, the run's record),
 `liberty/` (parser, reader, builder, writer, lint, compare, the subset, merge and edit commands), `verify/` (check positions and gates:
 unseen points, kit median, layout, OpenSTA, Yosys, timed paths), `flow.py` (the main job),
+`layout/` (Magic and netgen runs, the layout check's device lists, the extracted netlists),
 `models/` (the CV/I stack model, the node model and its capacitance fit, scale and the specification's
 form, the variability model), `variability/` (the study's draws, decks, points, ngspice runs, model runs and
 plots), `scale_job.py` (scale's capacitance fit, leave-out check and written libraries),
