@@ -6,7 +6,11 @@ it holds a row.
 
 ## Not built yet
 - Kit median for extracted netlists (10 %): not built; only plain netlists are characterised
-  (their gate, 25 %, runs).
+  (their gate, 25 %, runs). The extracted netlists themselves are written (`make
+  extracted-netlists`: devices and parasitic capacitances, no resistance, each cell checked against
+  the kit netlist) but not yet characterised.
+- Resistance in the extracted netlists: not extracted (Magic 8.3's extresist output counts the
+  capacitances twice; README, "Extracted netlists").
 - Corners other than cornerMOSlv mos_tt at 25 C: not characterised, and not scaled (scale refuses a
   parameter file of another corner than its nominal library's).
 - SPEF: pisublib writes none yet, so OpenSTA reads none; with no parasitic corners there are no
