@@ -2,8 +2,17 @@
 PYTHON ?= .venv/bin/python
 BUILD  ?= build
 JOBS   ?= $(shell nproc)
+# the libraries the main job writes (src/pisublib/libraries.py WRITTEN; a test holds the two equal):
+# from the kit's plain netlist at 1.20 and 0.30 V; from the Magic-extracted netlist at the same two
+# supplies and at three more of the kit's shipped points (typical 1.50 V, slow 1.08 V 125 C, fast
+# 1.32 V -40 C)
 LIBS   := sg13g2_pisublib_tt_1p20V_25C sg13g2_pisublib_tt_0p30V_25C
-MERGED := $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib)
+XLIBS  := sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_pisublib_extracted_tt_0p30V_25C
+CORNER_LIBS := sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_pisublib_extracted_ss_1p08V_125C \
+               sg13g2_pisublib_extracted_ff_1p32V_m40C
+MERGED := $(foreach l,$(LIBS) $(XLIBS) $(CORNER_LIBS),$(BUILD)/lib/$(l).lib)
+# the committed samples: the plain libraries, the extracted 1.20 V one and one other corner
+SAMPLE_LIBS := $(foreach l,$(LIBS) sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_pisublib_extracted_ss_1p08V_125C,$(BUILD)/lib/$(l).lib)
 # scale: the supplies it writes and the gate judges (src/pisublib/scale_job.py GATE_SUPPLIES; a test
 # holds the two equal), the sample among them, and its inputs
 SCALE_DIR      := $(BUILD)/scale
@@ -50,8 +59,8 @@ extract: $(BUILD)/extracted.stamp
 
 # the extracted netlists: Magic extracts each characterised cell from the kit's GDS with its parasitic
 # capacitances; the cells that pass the layout check against the kit netlist are written, with the
-# kit's names and port order, into one netlist, beside the record extracted.json (not yet an input
-# of the other targets). A cell that fails makes the command exit 1: the netlist is then removed, so
+# kit's names and port order, into one netlist, beside the record extracted.json; the extracted
+# libraries are characterised from it. A cell that fails makes the command exit 1: the netlist is then removed, so
 # that make does not take a netlist without that cell as up to date.
 EXTRACTED_NETLIST := $(BUILD)/extracted/sg13g2_stdcell_extracted.spice
 $(EXTRACTED_NETLIST): .venv/.installed $(shell find src -name '*.py' -o -name '*.j2')
@@ -60,8 +69,30 @@ $(EXTRACTED_NETLIST): .venv/.installed $(shell find src -name '*.py' -o -name '*
 
 extracted-netlists: $(EXTRACTED_NETLIST)
 
+# the extracted netlist at 1.20 and 0.30 V (typical), beside the plain libraries
+$(BUILD)/characterised_extracted.stamp: $(EXTRACTED_NETLIST)
+	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
+	    --netlist-kind extracted --supply 1.20 0.30
+	touch $@
+
+# the extracted netlist at the kit's other shipped points: each its own corner, temperature and header
+$(BUILD)/characterised_corners.stamp: $(EXTRACTED_NETLIST)
+	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
+	    --netlist-kind extracted --corner mos_tt --temperature 25 --supply 1.50
+	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
+	    --netlist-kind extracted --corner mos_ss --temperature 125 --supply 1.08
+	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
+	    --netlist-kind extracted --corner mos_ff --temperature -40 --supply 1.32
+	touch $@
+
 # make merges the split files: header, cells in library order, closing brace
-$(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
+$(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib): $(BUILD)/lib/%.lib: $(BUILD)/characterised.stamp
+	$(call join_split,$(BUILD)/lib/$*,$@)
+
+$(foreach l,$(XLIBS),$(BUILD)/lib/$(l).lib): $(BUILD)/lib/%.lib: $(BUILD)/characterised_extracted.stamp
+	$(call join_split,$(BUILD)/lib/$*,$@)
+
+$(foreach l,$(CORNER_LIBS),$(BUILD)/lib/$(l).lib): $(BUILD)/lib/%.lib: $(BUILD)/characterised_corners.stamp
 	$(call join_split,$(BUILD)/lib/$*,$@)
 
 # `make DIR.lib` merges any split folder DIR, such as the output of subset, merge or edit
@@ -73,7 +104,7 @@ libs: $(MERGED)
 
 # scale's leave-out check: the node capacitances fitted on the 0.30 V library ($(SCALE_DIR)/node_fit.json),
 # candidates at the check's own supplies, direct runs; the arcs that miss are left out
-$(SCALE_DIR)/left_out.json: $(BUILD)/extracted.stamp $(MERGED)
+$(SCALE_DIR)/left_out.json: $(BUILD)/extracted.stamp $(NOMINAL) $(REFERENCE)
 	$(PYTHON) -m pisublib.cli scale-check --build $(BUILD) --jobs $(JOBS)
 
 # scale at the gate's supplies, split by cell under $(SCALE_DIR)/lib/<library>/
@@ -105,7 +136,7 @@ report: checks
 # the committed outputs: small Liberty samples and the short report of the last `make`
 samples: report bench
 	$(PYTHON) -m pisublib.cli report --build $(BUILD) --out $(BUILD)/reports/spine.md --command-line "make samples"
-	cp $(MERGED) samples/
+	cp $(SAMPLE_LIBS) samples/
 	cp $(SCALE_DIR)/lib/$(SCALE_SAMPLE).lib samples/
 	mkdir -p samples/extract
 	cp $(BUILD)/extract/subthreshold_*.json samples/extract/

@@ -21,7 +21,7 @@ ApproxScalar.DEFAULT_ABSOLUTE_TOLERANCE = 0.0
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("PISUBLIB_BUILD", ROOT / "build"))
-LIBRARIES = {"1p20V": "sg13g2_pisublib_tt_1p20V_25C", "0p30V": "sg13g2_pisublib_tt_0p30V_25C"}
+from pisublib.libraries import LIBRARIES  # noqa: E402  label -> name of every library the main job writes
 
 
 @pytest.fixture(scope="session")
@@ -31,7 +31,8 @@ def build_dir() -> Path:
 
 @pytest.fixture(scope="session")
 def written_libraries() -> dict[str, Path]:
-    """supply label -> merged Liberty written by the main job; a missing file is made, never skipped."""
+    """library label -> merged Liberty written by the main job (plain and extracted, every point of
+    pisublib.libraries.WRITTEN); a missing file is made, never skipped."""
     paths = {label: BUILD / "lib" / f"{name}.lib" for label, name in LIBRARIES.items()}
     if not all(p.is_file() for p in paths.values()):
         subprocess.run(["make", "libs", f"BUILD={BUILD}"], cwd=ROOT, check=True)

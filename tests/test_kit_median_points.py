@@ -12,6 +12,7 @@ libraries whose values all differ.
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -268,3 +269,86 @@ def test_comparison_section_names_the_run_and_both_libraries(tmp_path):
     rows = [line for line in text.splitlines() if line.startswith(f"| {CELL}")]
     assert len(rows) == 2 * 4
     assert all("| 5.0 % | 8.0 % |" in line for line in rows), rows
+
+
+# ---------------------------------------------------------------- the leave-out by kit median
+
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+@pytest.mark.parametrize("side", [0.001, -0.001], ids=["past", "within"])
+def test_the_leave_out_takes_the_arc_of_a_table_just_past_the_limit(kind, side, tmp_path):
+    """flow.check_candidate's decision (km.arcs_past_limit): the arc (cell, pin, when, output edge)
+    of a table just past its kind's limit is left out, one just within is kept; the others stay."""
+    limit = km.LIMITS[kind]
+    key = "slow_1p08V_125C"
+    lib = km.read_library(write(library_at(key, kind, limit + side, only=("A", "cell_fall"), rest=0.05), key,
+                                tmp_path))
+    past = km.arcs_past_limit(km.kit_median_rows(lib, header.point_library(key)), limit)
+    if side > 0:
+        assert list(past) == [(CELL, "A", "", "fall")]
+        assert past[(CELL, "A", "", "fall")].median == pytest.approx(limit + side, rel=1e-6)
+    else:
+        assert past == {}
+
+
+@pytest.mark.parametrize("order", [("cell_fall", "fall_transition"), ("fall_transition", "cell_fall")])
+def test_the_leave_out_names_the_greatest_table_of_an_arc_in_either_order(order, tmp_path):
+    """Two tables of one arc past the limit, by 0.2 and 0.3: the record names the greater, whichever
+    comes first."""
+    key = "typ_1p20V_25C"
+    lib = km.read_library(write(library_at(key, "extracted", 0.0), key, tmp_path))
+    rows = km.kit_median_rows(lib, header.point_library(key))
+    picked = [r for r in rows if r.related_pin == "A" and r.kind in order]
+    rest = [r for r in rows if r not in picked]
+    first, second = sorted(picked, key=lambda r: order.index(r.kind))
+    faked = [dataclasses.replace(first, errors=(0.2,)), dataclasses.replace(second, errors=(0.3,))]
+    past = km.arcs_past_limit(rest + faked, 0.10)
+    assert past[(CELL, "A", "", "fall")].kind == second.kind
+    assert past[(CELL, "A", "", "fall")].median == 0.3
+
+
+def test_a_left_out_arc_is_not_judged_and_one_written_although_left_out_fails(tmp_path):
+    """The gate on the written library takes the record's left-out arcs: with the failing arc's
+    tables removed (liberty.data.without_arcs, as the job writes it) and the arc on the list, it
+    passes; with the list empty it fails on the absent tables; with the arc on the list but its
+    tables written, it fails naming it."""
+    from pisublib.liberty.data import without_arcs
+
+    key = "typ_1p20V_25C"
+    data = library_at(key, "extracted", 0.101, only=("B", "cell_rise"), rest=0.05)
+    arc = (CELL, "B", "", "rise")
+    written = write(without_arcs(data, {arc}), key, tmp_path)
+    assert km.judge_at_point(written, left_out={arc}).passed
+    missing = km.judge_at_point(written)
+    assert not missing.passed and any("no cell_rise table in the written library" in f or "B->Y" in f
+                                      for f in missing.verdict.failures), missing.verdict.failures
+    kept = write(data, key, tmp_path / "kept")
+    both = km.judge_at_point(kept, left_out={arc})
+    assert not both.passed
+    assert any("left out by the job's record, yet written" in f for f in both.verdict.failures), both.verdict.failures
+
+
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+def test_the_main_job_leaves_out_by_its_netlist_kinds_limit_and_records_it(kind, tmp_path):
+    """flow.kit_median_misses at a shipped point, 12 % on one table: extracted (10 %) leaves that arc
+    out, plain (25 %) keeps it; the record names the table, its median and the limit; off the points
+    (0.30 V) nothing is decided."""
+    from pisublib import flow
+
+    key = "fast_1p32V_m40C"
+    point = POINTS[key]
+    cfg = flow.JobConfig(mos=point.mos, temperature=point.temperature, build=tmp_path,
+                         netlist=tmp_path / "x.spice", netlist_kind=kind)
+    lib = km.read_library(write(library_at(key, kind, 0.12, only=("A", "rise_transition"), rest=0.05), key, tmp_path))
+    missed = flow.kit_median_misses(cfg, lib, header.point_library(key))
+    if kind == "extracted":
+        assert list(missed) == [(CELL, "A", "", "rise")]
+        record = flow.kit_miss_record(lib.name, (CELL, "A", "", "rise"), missed[(CELL, "A", "", "rise")], 0.10)
+        assert (record["relative_error"], record["allowed"], record["check"]) == (pytest.approx(0.12, rel=1e-6), 0.10,
+                                                                                 "kit median")
+        assert record["table"] == f"{CELL} A->Y rise_transition"
+    else:
+        assert missed == {}
+    low = dataclasses.replace(lib, nom_voltage=0.30) if dataclasses.is_dataclass(lib) else None
+    if low is not None:
+        assert flow.kit_median_misses(dataclasses.replace(cfg, mos="mos_tt", temperature=25.0), low,
+                                      header.point_library("typ_1p20V_25C")) == {}

@@ -431,11 +431,12 @@ def test_layout_gate_on_an_unreadable_library_fails_naming_it(tmp_path):
 
 @pytest.fixture
 def layout_build(tmp_path, written_libraries) -> tuple[dict[str, Path], Path]:
-    """A build folder: copies of the written libraries and records naming the kit's netlist."""
+    """A build folder: copies of the two plain written libraries and records naming the kit's netlist
+    (`pisublib check` runs the gate on every written library, each against the netlist that made it)."""
     build = tmp_path / "build"
     (build / "lib").mkdir(parents=True)
     libs = {}
-    for label, lib in written_libraries.items():
+    for label, lib in ((k, written_libraries[k]) for k in LIBRARIES):
         libs[label] = Path(shutil.copy(lib, build / "lib" / lib.name))
         write_record(build, read_library(lib).name, netlist=str(paths.stdcell_spice()))
     return libs, build

@@ -51,8 +51,14 @@ def _build(tmp_path, records=None, checks=None):
     when_miss = dict(miss, cell="sg13g2_xor2_1", when="B", state="B", in_edge="fall", out_edge="rise",
                      quantity="transition", relative_error=0.0723)
     state_miss = dict(miss, cell="sg13g2_xor2_1", state="!B", in_edge="rise", out_edge="rise", relative_error=0.0645)
-    records = records if records is not None else {LIBS["1p20V"]: {"left_out": [miss, when_miss]},
-                                                   LIBS["0p30V"]: {"left_out": [state_miss]}}
+    kit_miss = dict(library=LIBS["1p20V_extracted"], cell="sg13g2_mux2_1", pin="S", when="", state=None,
+                    in_edge=None, out_edge="fall", quantity="kit median of cell_fall", slew=None, load=None,
+                    predicted=None, measured=None, relative_error=0.166, allowed=0.10, check="kit median",
+                    table="sg13g2_mux2_1 S->X cell_fall")
+    if records is None:
+        records = {name: {"left_out": []} for name in LIBS.values()}
+        records.update({LIBS["1p20V"]: {"left_out": [miss, when_miss]}, LIBS["0p30V"]: {"left_out": [state_miss]},
+                        LIBS["1p20V_extracted"]: {"left_out": [kit_miss]}})
     for name, record in records.items():
         (tmp_path / "results" / f"{name}.json").write_text(json.dumps(record))
     (tmp_path / "reports").mkdir(exist_ok=True)
@@ -81,6 +87,8 @@ def test_unmet_list_prints_each_measured_miss_and_each_failed_check(tmp_path):
     assert "sg13g2_xor2_1 pin A when B output rise (input fall, state B) transition" in text and "7.2 %" in text
     assert "sg13g2_xor2_1 pin A output rise (input rise, state !B) delay" in text and "6.5 %" in text
     assert "left out of the written library" in text
+    assert (f"{LIBS['1p20V_extracted']} sg13g2_mux2_1 pin S output fall: kit median of cell_fall 16.6 % against "
+            "the kit's shipped table of the library's point (limit 10 %), left out of the written library") in text
     assert "check kit median (1p20V) failed: median 26 %" in text
     assert "below the declared min_capacitance" in text
     assert "sg13g2_nor2_1 pin A output rise (input fall) delay" in text and "5.1 %" in text

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from pisublib.libraries import WRITTEN
+
 from pisublib.characterize.arcs import arcs_from_function
 from pisublib.kit import paths
 from pisublib.kit.functions import evaluate, parse_function
@@ -198,8 +200,9 @@ def _crossing(points, level, rising):
 
 @pytest.fixture(scope="module")
 def adder_netlists(written_libraries, tmp_path_factory):
+    """The netlists of the plain libraries (tp.SUPPLIES; the checks time every written library)."""
     out = {}
-    for label, lib in written_libraries.items():
+    for label, lib in ((k, written_libraries[k]) for k in tp.SUPPLIES):
         work = tmp_path_factory.mktemp(f"adder_{label}")
         mapping = yosys.map_adder(lib, work)
         chain_json = yosys.structural_json(lib, sta.design_path("chain.v"), "chain", work / "chain")
@@ -495,14 +498,16 @@ def test_missing_or_garbled_levels_fail(levels, vdd, tmp_path):
 
 @pytest.mark.slow
 def test_timed_paths_gate(written_libraries, build_dir):
+    """The gate on the two plain libraries, run here again (`pisublib check` runs it on every written
+    library, extracted ones in the netlist that made them)."""
     rows = []
-    for supply, lib in written_libraries.items():
-        rows += tp.run_timed_paths(lib, supply, build_dir / "tests" / "timed_paths" / supply)
-    verdict = tp.judge_timed_paths(rows, expected=tp.expected_keys(tuple(written_libraries)))
+    for supply in tp.SUPPLIES:
+        rows += tp.run_timed_paths(written_libraries[supply], supply, build_dir / "tests" / "timed_paths" / supply)
+    verdict = tp.judge_timed_paths(rows, expected=tp.expected_keys(tp.SUPPLIES))
     report = "\n".join(f"{r.path} {r.supply} {r.input_edge}: sta {r.sta_arrival:.4e} s spice "
                        f"{r.spice_arrival:.4e} s error {verdict.errors.get(r.key, math.nan):.2%}" for r in rows)
     assert verdict.passed, "\n".join(verdict.failures) + "\n" + report
-    assert set(written_libraries) == set(tp.SUPPLIES)
+    assert set(tp.SUPPLIES) == {w.label for w in WRITTEN if w.kind == "plain"}
 
 
 @pytest.mark.slow

@@ -39,7 +39,7 @@ from pisublib.liberty.library import Library
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import write_file, write_split
 from pisublib.progress import step
-from pisublib.verify import positions, unseen
+from pisublib.verify import kit_median, positions, unseen
 
 DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1",
                  "sg13g2_xor2_1", "sg13g2_buf_8")
@@ -188,7 +188,29 @@ def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path, head: Libr
     (measured,) = unseen.measure_batches([batch], cfg.mos, netlist, header.thresholds(head), cfg.jobs)
     rows = unseen.compare_library(lib, measured, positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
-    return without_arcs(data, set(missed)), [miss_record(r) for r in missed.values()]
+    records = [miss_record(r) for r in missed.values()]
+    kit_missed = kit_median_misses(cfg, lib, head)
+    records += [kit_miss_record(data.name, key, row, kit_median.LIMITS[cfg.netlist_kind])
+                for key, row in kit_missed.items()]
+    return without_arcs(data, set(missed) | set(kit_missed)), records
+
+
+def kit_median_misses(cfg: JobConfig, lib: Library, head: Library) -> dict:
+    """At one of the kit's shipped points (head is then that point's shipped file): each arc with a
+    table whose median error against the shipped table exceeds the specification's limit for the
+    job's netlist (10 % extracted, 25 % plain) is left out. Elsewhere nothing (no shipped table)."""
+    if header.shipped_point(cfg.mos, lib.nom_voltage, lib.nom_temperature) is None:
+        return {}
+    step(f"{lib.name}: leave-out by kit median")
+    rows = kit_median.kit_median_rows(lib, head)
+    return kit_median.arcs_past_limit(rows, kit_median.LIMITS[cfg.netlist_kind])
+
+
+def kit_miss_record(library: str, key: tuple[str, str, str, str], row, limit: float) -> dict:
+    cell, pin, when, out_edge = key
+    return dict(library=library, cell=cell, pin=pin, when=when, state=None, in_edge=None, out_edge=out_edge,
+                quantity=f"kit median of {row.kind}", slew=None, load=None, predicted=None, measured=None,
+                relative_error=row.median, allowed=limit, check="kit median", table=row.label)
 
 
 def miss_record(r: unseen.Comparison) -> dict:

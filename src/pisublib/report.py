@@ -16,6 +16,7 @@ import jinja2
 
 from pisublib.flow import NOMINAL_VDD
 from pisublib.kit import header
+from pisublib.libraries import WRITTEN
 from pisublib.liberty.reader import read_library
 from pisublib.unmet import measured_misses
 from pisublib.verify.run_checks import LIBRARIES
@@ -66,14 +67,16 @@ def library_facts(build: Path) -> list[dict]:
         _require(record, RECORD_KEYS, f"record of {name}")
         for f in record["families"]:
             _require(f, FAMILY_KEYS, f"record of {name}, family {f.get('name')!r}")
-        if record["slew_factor"] is None and abs(record["vdd"] - NOMINAL_VDD) > 1e-9:
+        written = next(w for w in WRITTEN if w.name == name)
+        if record["slew_factor"] is None and abs(record["vdd"] - NOMINAL_VDD) > 1e-9 and not written.at_shipped_point:
             raise ReportError(f"record of {name}: no slew factor at {record['vdd']} V")
         lib = read_library(build / "lib" / f"{name}.lib")
         pins = [dict(cell=c.name, pin=p.name, rise=p.rise_capacitance, fall=p.fall_capacitance)
                 for c in lib.cells.values() for p in c.pins.values() if p.direction == "input"]
         floors = [dict(cell=c.name, pin=p.name, value=p.min_capacitance)
                   for c in lib.cells.values() for p in c.pins.values() if p.direction == "output"]
-        facts.append(dict(library=name, record=record, pins=pins, floors=floors, cells=list(lib.cells),
+        facts.append(dict(library=name, label=written.label, kind=written.kind, mos=written.mos,
+                          temperature=written.temperature, record=record, pins=pins, floors=floors, cells=list(lib.cells),
                           probes=_floor_reasons(record), shipped_loads=shipped_loads))
     return facts
 
@@ -109,12 +112,52 @@ def unseen_results(results: list[dict]) -> list[dict]:
     return found
 
 
-def kit_median_figures(results: list[dict]) -> dict:
-    found = [r for r in results if r["gate"] == "kit median"]
-    if len(found) != 1:
-        raise ReportError(f"{len(found)} kit-median results, expected 1")
-    _require(found[0]["figures"], ("medians",), f"kit median: {found[0]['summary']}")
-    return found[0]["figures"]
+def kit_median_figures(results: list[dict]) -> list[dict]:
+    """One kit-median result for every written library at one of the kit's shipped points."""
+    found = {r["subject"]: r for r in results if r["gate"] == "kit median"}
+    expected = [w.label for w in WRITTEN if w.at_shipped_point]
+    if sorted(found) != sorted(expected):
+        raise ReportError(f"kit-median results for {sorted(found)}, expected {expected}")
+    out = []
+    for label in expected:
+        r = found[label]
+        _require(r["figures"], ("medians", "limit", "kind", "shipped"), f"kit median ({label}): {r['summary']}")
+        out.append(dict(label=label, passed=r["passed"], summary=r["summary"], **r["figures"]))
+    return out
+
+
+def kit_comparison_section(build: Path, command: str) -> dict:
+    """Plain and extracted netlists at the typical 1.20 V point, table by table against the shipped
+    typical file, and what the parasitics add to the delays (kit_median_compare)."""
+    from pisublib.kit import paths
+    from pisublib.verify import kit_median_compare
+
+    plain, extracted = (build / "lib" / f"{w.name}.lib" for w in WRITTEN
+                        if w.mos == "mos_tt" and abs(w.vdd - NOMINAL_VDD) < 1e-9)
+    return kit_median_compare.comparison_section(plain, extracted, paths.shipped_liberty(header.TYPICAL),
+                                                 run=f"`{command}` of this report")
+
+
+def extracted_netlist_section(build: Path) -> dict:
+    """Each extracted cell's total capacitance on its output net and on each input net (Magic's
+    extraction, build/extracted/extracted.json), with the layout check's verdict."""
+    record = _json(build / "extracted" / "extracted.json")
+    _require(record, ("cells", "resistance", "netlist"), "extracted.json")
+    rows = ["| cell | layout check | output net (fF) | input nets (fF) | C elements |", "|---|---|---|---|---|"]
+    for cell, c in record["cells"].items():
+        _require(c, ("verdict", "written", "capacitance", "elements"), f"extracted.json, {cell}")
+        caps = c["capacitance"]
+        out = [f"{n} {v['total_F'] * 1e15:.3f}" for n, v in caps.items() if v["role"] == "output"]
+        ins = [f"{n} {v['total_F'] * 1e15:.3f}" for n, v in caps.items() if v["role"] == "input"]
+        rows.append(f"| {cell} | {'match' if c['verdict']['ok'] else 'FAIL: ' + c['verdict']['reason']} | "
+                    f"{', '.join(out)} | {', '.join(ins)} | {c['elements']['C']} |")
+    resistance = record["resistance"]
+    text = ("Magic extracted each characterised cell from the kit's GDS with its parasitic capacitances "
+            "(to substrate and between nets; the total on a net sums every capacitor that touches it); "
+            f"resistance: {resistance if isinstance(resistance, str) else ('extracted' if resistance else 'not extracted')}. "
+            f"Netlist {record['netlist']}; each cell passed the layout check (devices, w and l, connections, "
+            "netgen) against the kit netlist before it was characterised.\n\n" + "\n".join(rows))
+    return dict(title="Extracted netlists (Magic, parasitic capacitances)", text=text)
 
 
 def _bench_file_section(build: Path, name: str, title: str, what: str) -> dict:
@@ -179,6 +222,7 @@ def check_sections(results: list[dict]) -> list[dict]:
 def render_report(build: Path, command: str) -> str:
     results = _json(build / "reports" / "checks.json")
     extra = check_sections(results)
+    extra = [extracted_netlist_section(build), kit_comparison_section(build, command)] + extra
     extra += [usage_section(build), bench_section(build), scale_bench_section(build),
               variability_bench_section(build)]
     libraries = library_facts(build)

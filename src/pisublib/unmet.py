@@ -97,6 +97,10 @@ def _row(m: dict, why: str) -> str:
         raise UnmetError(f"a miss record without {', '.join(missing)}: {m}")
     when = f" when {m['when']}" if m["when"] else ""
     state = f", state {m['state']}" if m["state"] else ""
+    if m.get("check") == "kit median":
+        return (f"- {m['library']} {m['cell']} pin {m['pin']}{when} output {m['out_edge']}: {m['quantity']} "
+                f"{m['relative_error'] * 100:.1f} % against the kit's shipped table of the library's point "
+                f"(limit {m['allowed'] * 100:g} %), {why}")
     return (f"- {m['library']} {m['cell']} pin {m['pin']}{when} output {m['out_edge']} (input {m['in_edge']}{state}) "
             f"{m['quantity']} at ({m['slew'] * 1e9:.4g} ns, {m['load'] * 1e15:.4g} fF): "
             f"error {m['relative_error'] * 100:.1f} % (bound {m['allowed'] / abs(m['measured']) * 100:.1f} %), {why}")

@@ -1,10 +1,10 @@
 {% macro ns(x) %}{{ "%.6g" % (x * 1e9) }}{% endmacro %}
 {% macro ff(x) %}{{ "%.6g" % (x * 1e15) }}{% endmacro %}
 {% macro pct(x) %}{{ "%.2f" % (x * 100) }} %{% endmacro %}
-# pisublib spine report: {{ cells }}, cornerMOSlv mos_tt, 25 C
+# pisublib spine report: {{ cells }}
 
 Made by `{{ command }}` on {{ date }} at commit {{ commit }}; every figure below comes from that run's
-ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
+ngspice, OpenSTA, Yosys, Magic and netgen runs. The libraries: {% for lib in libraries %}{{ lib.library }} ({{ "Magic-extracted netlist" if lib.kind == "extracted" else "the kit's plain netlist" }}, cornerMOSlv {{ lib.mos }}, {{ lib.record.vdd }} V, {{ "%g" % lib.temperature }} C){% if not loop.last %}; {% endif %}{% endfor %}.
 
 ## Gates
 | gate | subject | verdict | summary |
@@ -27,11 +27,11 @@ alone gives at those points in this run.
 
 {% for lib in libraries %}
 {% set rec = lib.record %}
-### {{ lib.library }} ({{ rec.vdd }} V)
+### {{ lib.library }} ({{ rec.vdd }} V, cornerMOSlv {{ lib.mos }}, {{ "%g" % lib.temperature }} C)
 {% if rec.slew_factor %}
 - Input-transition index: {{ rec.slew_factor.text }}.
 {% else %}
-- Input-transition index: the shipped one (the nominal supply).
+- Input-transition index: the shipped one (of the shipped file of its point).
 {% endif %}
 - Timing groups: {{ rec.groups | length }} ({% for kind in ["positive_unate", "negative_unate", "non_unate"] %}{{ rec.groups | selectattr("sense", "equalto", kind) | list | length }} {{ kind }}{% if not loop.last %}, {% endif %}{% endfor %}; {{ rec.groups | selectattr("when") | list | length }} of them when-conditioned).
 {% for g in rec.state_spread %}
@@ -82,19 +82,24 @@ up; the points below it are run and each miss stands on the unmet list.
 {% endfor %}
 {% endfor %}
 
-## Kit median (1.20 V against the shipped typical corner at the 49 shipped nodes of every table)
-{% for kind, value in kit_median.medians.items() %}
-- {{ kind }}: median error {{ "%.1f" % (value * 100) }} % over every table of the type (limit 25 %)
+## Kit median (each library at one of the kit's shipped points against the shipped file of that point, at the 49 shipped nodes of every table)
+Limit: 10 % for the extracted netlist, 25 % for the plain one (the specification's); each table's own median is judged.
+{% for km in kit_median %}
+
+### {{ km.label }}: {{ "PASS" if km.passed else "FAIL" }} ({{ km.kind }}, limit {{ "%g" % (km.limit * 100) }} %, against {{ km.shipped }})
+{% for kind, value in km.medians.items() %}
+- {{ kind }}: median error {{ "%.1f" % (value * 100) }} % over every table of the type
 {% endfor %}
-{% if kit_median.table_medians %}
-- Each table's own median is judged against the same limit: {{ kit_median.table_medians | length }} tables, greatest {{ "%.1f" % ((kit_median.table_medians.values() | max) * 100) }} %.
+{% if km.table_medians %}
+- {{ km.table_medians | length }} tables, greatest table median {{ "%.1f" % ((km.table_medians.values() | max) * 100) }} %.
 
 | table (cell, related pin -> output, when, type) | median error |
 |---|---|
-{% for label, value in kit_median.table_medians.items() %}
+{% for label, value in km.table_medians.items() %}
 | {{ label }} | {{ "%.1f" % (value * 100) }} % |
 {% endfor %}
 {% endif %}
+{% endfor %}
 
 ## Unseen points
 Direct runs (an ngspice deck of the check's own, measured by `.meas`) at the gate's fixed positions:

@@ -39,7 +39,7 @@ from that related_pin on that output.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -323,11 +323,53 @@ def shipped_for(ours: Library, shipped: Path | None = None) -> Library:
     return kit
 
 
-def judge_at_point(lib_path: Path, shipped: Path | None = None, kind: str | None = None) -> PointJudgement:
+# ---------------------------------------------------------------- the leave-out by kit median
+
+EDGE_OF_KIND = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+ArcKey = tuple[str, str, str, str]       # (cell, related pin, when or '', output edge), as verify.unseen's
+ABSENT_TABLE = "no {kind} table in the written library"
+ABSENT_ARC = "arc in the kit, not in the written library"
+
+
+def arc_of(row: Row) -> ArcKey:
+    return (row.cell, row.related_pin, row.when or "", EDGE_OF_KIND[row.kind])
+
+
+def arcs_past_limit(rows: list[Row], limit: float) -> dict[ArcKey, Row]:
+    """The leave-out decision of the main job (flow.check_candidate) on a candidate library: each arc
+    (cell, related pin, when, output edge) with a table whose own median is above limit, with the
+    greatest such table. A problem row decides nothing here: the gate fails on it."""
+    out: dict[ArcKey, Row] = {}
+    for r in rows:
+        if r.problem or r.kind not in EDGE_OF_KIND or not r.errors:
+            continue
+        if r.median > limit:
+            key = arc_of(r)
+            if key not in out or r.median > out[key].median:
+                out[key] = r
+    return out
+
+
+def with_left_out(rows: list[Row], left_out: set[ArcKey]) -> list[Row]:
+    """The gate's rows given the job's record of left-out arcs: a table absent because its arc was left
+    out is not judged; a table of a left-out arc that is written is a problem (it should be absent)."""
+    out = []
+    for r in rows:
+        if r.kind not in EDGE_OF_KIND or arc_of(r) not in left_out:
+            out.append(r)
+        elif r.problem not in (ABSENT_TABLE.format(kind=r.kind), ABSENT_ARC):
+            out.append(replace(r, errors=(), problem=f"left out by the job's record, yet written"
+                                                      f"{'' if r.problem is None else ' (' + r.problem + ')'}"))
+    return out
+
+
+def judge_at_point(lib_path: Path, shipped: Path | None = None, kind: str | None = None,
+                   left_out: set[ArcKey] = frozenset()) -> PointJudgement:
     """The entry point of the gate: the written library at lib_path against the shipped file of its
     own point (or shipped, which must stand for that point), at the limit of its netlist kind (read
     from its name; kind, when given, must agree). A library or shipped file that is missing, cannot
-    be read, or is at no shipped point fails, naming why; nothing raises."""
+    be read, or is at no shipped point fails, naming why; nothing raises. left_out: the arcs the job's
+    record left out (with_left_out)."""
     try:
         ours = read_library(Path(lib_path))
         found = library_point.netlist_kind(ours)
@@ -338,6 +380,6 @@ def judge_at_point(lib_path: Path, shipped: Path | None = None, kind: str | None
         gate = gate_name(kind) if kind in LIMITS else "kit median"
         return PointJudgement(str(lib_path), Verdict(gate, False, [f"{lib_path}: {type(exc).__name__}: {exc}"]),
                               kind)
-    rows = kit_median_rows(ours, kit)
+    rows = with_left_out(kit_median_rows(ours, kit), set(left_out))
     verdict = judge_kit_median(rows, LIMITS[found], gate_name(found))
     return PointJudgement(str(lib_path), verdict, found, kit.source, LIMITS[found], rows)

@@ -69,7 +69,7 @@ def greatest_error(rows: list[unseen.Comparison], relative: bool = True) -> floa
 
 def miss_key(m: dict) -> tuple[str, str, str, str]:
     """The arc (cell, pin, when, output edge) of a left-out record."""
-    return (m["cell"], m["pin"], m["when"], m["out_edge"])
+    return (m["cell"], m["pin"], m["when"] or "", m["out_edge"])
 
 
 def record_netlist(build: Path, lib: Path) -> Path:
@@ -154,10 +154,10 @@ def unseen_check(label: str, lib: Path, build: Path, work: Path, jobs: int) -> G
     return GateResult("unseen points", label, verdict.passed, verdict.summary(), figures)
 
 
-def kit_median_check(label: str, lib: Path) -> GateResult:
+def kit_median_check(label: str, lib: Path, build: Path) -> GateResult:
     """The written library against the kit's shipped file of its own point, at its netlist kind's
     limit (10 % extracted, 25 % plain): kit_median.judge_at_point."""
-    judged = kit_median.judge_at_point(lib)
+    judged = kit_median.judge_at_point(lib, left_out={miss_key(m) for m in job_record(build, lib)["left_out"]})
     medians = {k.kind: k.median for k in kit_median.kind_medians(judged.rows)}
     tables = {r.label: r.median for r in judged.rows if not r.problem}
     return GateResult("kit median", label, judged.passed, judged.verdict.summary(),
@@ -435,7 +435,7 @@ def planned_checks(build: Path, jobs: int) -> list[Planned]:
                  _one("OpenSTA reads Liberty and SDF", label, partial(sta_reads_check, label, lib, work)),
                  _one("Yosys maps the adder, proved equal to the RTL", label, partial(yosys_check, label, lib, work))]
         if by_label(label).at_shipped_point:
-            plan.append(_one("kit median", label, partial(kit_median_check, label, lib)))
+            plan.append(_one("kit median", label, partial(kit_median_check, label, lib, build)))
     plan += [_one("timed paths", "every library", partial(timed_paths_check, libs, build, work, jobs)),
              _one("layout vs netlist", "kit GDS", partial(layout_check, libs, build, work)),
              _one("device playback", "five corners", partial(device_playback_check, build)),

@@ -2,15 +2,18 @@
 
 A Python toolkit for a timing-models course on IHP's open SG13G2 kit (ihp-sg13g2 under
 `$PDK_ROOT`). It characterises standard cells with ngspice, writes Liberty that OpenSTA and Yosys
-read, and checks its delay and transition tables against direct transistor-level runs and (at
-1.20 V) against the kit's shipped tables, its pin capacitances against runs of their own, and its
+read, and checks its delay and transition tables against direct transistor-level runs and (at each
+of the kit's shipped points it is made at) against the kit's shipped tables of that point, its pin capacitances against runs of their own, and its
 timing senses and functions against DC runs. Not compared with an independent simulation:
 max_transition, max_capacitance, min_capacitance (the grid's ends and the measured load floor) and
 area (the kit LEF's). What the specification asks for and is not built yet stands in `UNMET.md`.
 
 Built today: the specification's cell set, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1,
-sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, with sg13g2_inv_1 beside them, cornerMOSlv mos_tt at
-25 C, at the nominal 1.20 V and at 0.30 V (below threshold), with cell_rise, cell_fall,
+sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, with sg13g2_inv_1 beside them, from the kit's plain
+netlist at cornerMOSlv mos_tt and 25 C, at the nominal 1.20 V and at 0.30 V (below threshold), and
+from the netlist Magic extracts from the kit's layout with its parasitic capacitances at the same two
+supplies and at three more of the kit's shipped points (typical 1.50 V at 25 C, slow mos_ss 1.08 V at
+125 C, fast mos_ff 1.32 V at -40 C), with cell_rise, cell_fall,
 rise_transition, fall_transition, pin capacitances, function strings, timing_sense (positive_unate,
 negative_unate and non_unate), `when`-conditioned timing groups as the kit's file groups them,
 min_capacitance and operating_conditions; the same cells rebuilt by `scale` at 0.20, 0.22, 0.25 and
@@ -24,7 +27,7 @@ On a fresh machine with the kit and the EDA tools (ngspice, OpenSTA `sta`, Yosys
 on PATH and `PDK_ROOT` set:
 
 ```sh
-make          # set up, characterise the cells at both supplies, extract, scale, the variability study, write the libraries, run the checks, print the report
+make          # set up, extract the cells' netlists from the layout, characterise them (plain: 1.20 and 0.30 V; extracted: the same and three more corners), extract the devices, scale, the variability study, write the libraries, run the checks, print the report
 make test     # set up, write the libraries if needed, run every gate, then the test suite
 ```
 
@@ -136,8 +139,10 @@ is committed. `build/extracted/extracted.json` holds, per cell, the verdict, the
 port net (every capacitor on it summed, F, and split by the net at its other end), the element counts
 and Magic's version and settings. A cell that fails makes the command exit 1, naming it. The test
 suite checks the record's totals against an ngspice run of the capacitors alone (each net stepped by
-1 V, every other net held, the charge it draws) within one part in a million. The extracted netlists
-are not yet an input of `make` or of the other targets.
+1 V, every other net held, the charge it draws) within one part in a million. `make` characterises
+the extracted libraries from this netlist (`pisublib characterise --netlist-kind extracted --netlist
+build/extracted/sg13g2_stdcell_extracted.spice`), and every check of a written library runs on them,
+each in the netlist that made it.
 
 ## scale
 
