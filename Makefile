@@ -69,20 +69,23 @@ $(EXTRACTED_NETLIST): .venv/.installed $(shell find src -name '*.py' -o -name '*
 
 extracted-netlists: $(EXTRACTED_NETLIST)
 
-# the extracted netlist at 1.20 and 0.30 V (typical), beside the plain libraries
-$(BUILD)/characterised_extracted.stamp: $(EXTRACTED_NETLIST)
-	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
-	    --netlist-kind extracted --supply 1.20 0.30
+# the extracted netlist beside the plain libraries: at 0.30 V refined on its own grid; at 1.20 V and
+# at the kit's other shipped points (each its own corner, temperature and header) on the plain 1.20 V
+# library's refined grid (--grids-from: the shipped index values are the same at every point, each
+# library's own load floors are inserted, and the unseen-points gate judges each), which keeps CI
+# inside its hour
+PLAIN_NOMINAL_RECORD := $(BUILD)/results/sg13g2_pisublib_tt_1p20V_25C.json
+XCHAR := $(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
+         --netlist-kind extracted
+$(BUILD)/characterised_extracted.stamp: $(EXTRACTED_NETLIST) $(BUILD)/characterised.stamp
+	$(XCHAR) --supply 0.30
+	$(XCHAR) --supply 1.20 --grids-from $(PLAIN_NOMINAL_RECORD)
 	touch $@
 
-# the extracted netlist at the kit's other shipped points: each its own corner, temperature and header
-$(BUILD)/characterised_corners.stamp: $(EXTRACTED_NETLIST)
-	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
-	    --netlist-kind extracted --corner mos_tt --temperature 25 --supply 1.50
-	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
-	    --netlist-kind extracted --corner mos_ss --temperature 125 --supply 1.08
-	$(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
-	    --netlist-kind extracted --corner mos_ff --temperature -40 --supply 1.32
+$(BUILD)/characterised_corners.stamp: $(EXTRACTED_NETLIST) $(BUILD)/characterised.stamp
+	$(XCHAR) --corner mos_tt --temperature 25 --supply 1.50 --grids-from $(PLAIN_NOMINAL_RECORD)
+	$(XCHAR) --corner mos_ss --temperature 125 --supply 1.08 --grids-from $(PLAIN_NOMINAL_RECORD)
+	$(XCHAR) --corner mos_ff --temperature -40 --supply 1.32 --grids-from $(PLAIN_NOMINAL_RECORD)
 	touch $@
 
 # make merges the split files: header, cells in library order, closing brace

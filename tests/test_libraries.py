@@ -64,3 +64,41 @@ def test_every_written_library_gets_the_per_library_checks_and_the_shipped_ones_
 def test_an_unknown_label_is_refused_naming_the_valid_ones():
     with pytest.raises(KeyError, match="1p20V_extracted"):
         libraries.by_label("nokit_1p20V")
+
+
+def test_each_written_library_at_a_shipped_point_carries_that_points_header(written_libraries):
+    """The libraries `make` wrote (plain and extracted) at the kit's shipped points: operating
+    conditions, process, voltage, temperature, thresholds, slew derate, units and every shipped index
+    value, against the shipped file of the point (tests/test_corners.py's comparison)."""
+    from test_corners import BUILT, assert_header_is_the_shipped_one
+
+    judged = []
+    for w in libraries.WRITTEN:
+        point = w.corner.shipped_point
+        if point is None:
+            continue
+        assert BUILT[point.key][1:] == (w.vdd, w.temperature)
+        assert_header_is_the_shipped_one(written_libraries[w.label], point.key)
+        judged.append(w.label)
+    assert judged == ["1p20V", "1p20V_extracted", "1p50V_extracted", "ss_1p08V_125C_extracted",
+                      "ff_1p32V_m40C_extracted"]
+
+
+def test_each_written_librarys_comment_names_its_netlist_and_corner(written_libraries, build_dir):
+    """The comment names the cornerMOSlv section and the netlist (plain kit netlist or the extracted
+    one, with its path); the job's record names the same netlist, kind and point."""
+    import json
+
+    from pisublib.liberty.reader import read_library
+
+    for w in libraries.WRITTEN:
+        lib = read_library(written_libraries[w.label])
+        comment = lib.group.attribute("comment").value
+        record = json.loads((build_dir / "results" / f"{w.name}.json").read_text())
+        assert f"cornerMOSlv {w.mos}" in comment
+        assert (record["netlist_kind"], record["mos"], record["temperature"], record["vdd"]) == \
+            (w.kind, w.mos, w.temperature, w.vdd)
+        if w.kind == "extracted":
+            assert record["netlist"].endswith("sg13g2_stdcell_extracted.spice") and "extracted" in comment
+        else:
+            assert record["netlist"].endswith("sg13g2_stdcell.spice")

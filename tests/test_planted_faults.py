@@ -3,11 +3,11 @@
 Each fault is made in a copy (tests/planted.py: a written library or the kit netlist, its first
 line saying it is a deliberate test bug), never by a switch in the product. Each must be caught by
 the unseen-points gate on the faulted arc (the table against the direct runs), while every arc it
-does not touch still passes. The library faults (rise and fall swapped, a wrong timing sense, a
-time unit off by 1000) are judged against one set of direct runs of the written 1.20 V library,
-made once (verify.unseen.measure_library) at the gate's positions: a faulted copy that keeps the
-index values is compared with the same runs, and the time unit's copy, whose index values move,
-is run afresh. The doubled-length fault runs the gate with the faulted netlist on the whole
+does not touch still passes. The library faults that keep the index values (rise and fall
+swapped, a wrong timing sense) run on every written library, plain and extracted, at every point:
+each faulted copy is judged against the direct runs that `pisublib check`'s unseen-points gate made
+of that library at the gate's positions (kept as verify.unseen.MEASURED_FILE). The time unit's copy,
+whose index values move, is run afresh, on the plain 1.20 V library alone. The doubled-length fault runs the gate with the faulted netlist on the whole
 written library, and once more through the main job's own path (flow.run_job: refinement, final
 sweep, leave-out check, split write), as `make` runs it, for the faulted cell and sg13g2_inv_1,
 with the faulted netlist as the job's configured netlist (which its leave-out check runs too); the
@@ -29,7 +29,7 @@ from pisublib.liberty.parse import parse_file
 from pisublib.liberty.reader import read_library
 from pisublib.liberty.write import merge_split, write_text
 from pisublib.verify import unseen
-from pisublib.verify.run_checks import miss_key
+from pisublib.verify.run_checks import LIBRARIES, miss_key
 
 JOBS = max(1, os.cpu_count() or 1)
 
@@ -53,13 +53,15 @@ def _groups(rows):
     return {(r.cell, r.pin, r.when) for r in rows}
 
 
-@pytest.fixture(scope="module")
-def runs(written_libraries, tmp_path_factory):
-    """The written 1.20 V library and its direct runs at the gate's positions, made once."""
-    path = written_libraries["1p20V"]
+@pytest.fixture(scope="module", params=list(LIBRARIES))
+def runs(request, written_libraries, build_dir):
+    """Each written library (plain and extracted, every point) and the direct runs the unseen-points
+    gate of `pisublib check` made of it at the gate's positions (kept beside its run folders,
+    verify.unseen.MEASURED_FILE), judged here with the faulted copies."""
+    label = request.param
+    path = written_libraries[label]
     lib = read_library(path)
-    measured = unseen.measure_library(lib, "mos_tt", paths.stdcell_spice(), header.thresholds(lib),
-                                      tmp_path_factory.mktemp("planted_runs"), JOBS)
+    measured = unseen.load_measured(build_dir / "runs" / "checks" / "unseen" / label / unseen.MEASURED_FILE)
     rows = unseen.compare_library(lib, measured)
     return path, measured, rows
 
@@ -103,8 +105,9 @@ def test_cell_rise_and_cell_fall_swapped_is_caught_on_that_arc(runs, tmp_path):
 
 
 @pytest.mark.slow
-def test_time_unit_off_by_1000_is_caught_on_every_arc(runs, tmp_path):
-    path, _, _ = runs
+def test_time_unit_off_by_1000_is_caught_on_every_arc(written_libraries, tmp_path):
+    """Run on the plain 1.20 V library alone: the copy's index values move, so it needs runs of its own."""
+    path = written_libraries["1p20V"]
     text = path.read_text()
     assert 'time_unit : "1ns";' in text
     copy = liberty_copy(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'),

@@ -19,7 +19,8 @@ def _characterise(args) -> int:
 
     cfg = flow.JobConfig(cells=tuple(args.cells), supplies=tuple(args.supply), mos=args.corner,
                          temperature=args.temperature, build=Path(args.build), jobs=args.jobs,
-                         netlist=Path(args.netlist) if args.netlist else None, netlist_kind=args.netlist_kind)
+                         netlist=Path(args.netlist) if args.netlist else None, netlist_kind=args.netlist_kind,
+                         grids_from=Path(args.grids_from) if args.grids_from else None)
     written, out, record = run_measured(cfg)
     for path in written:
         print(f"wrote {path}")
@@ -426,6 +427,10 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--netlist-kind", choices=NETLIST_KINDS, default="plain",
                    help="which netlist --netlist is: plain (the kit's, no parasitics; the default) or extracted "
                    "(Magic's, with parasitics: the library's name and file name carry 'extracted')")
+    c.add_argument("--grids-from", metavar="RECORD.json",
+                   help="take the refined index grids of an earlier job's record (build/results/<library>.json) "
+                   "instead of refining: every shipped index value of this point must be in them; this "
+                   "job's own load floors are inserted; the unseen-points gate judges the result")
     c.add_argument("--quiet", action="store_true", help=QUIET_HELP)
     c.set_defaults(func=_characterise)
     k = sub.add_parser("check", help="run every gate on the written libraries")

@@ -57,6 +57,7 @@ class JobConfig:
     jobs: int = max(1, os.cpu_count() or 1)
     netlist: Path | None = None        # the netlist to characterise; default the kit's
     netlist_kind: str = "plain"        # plain: the kit's netlist (or a copy); extracted: Magic's, with parasitics
+    grids_from: Path | None = None     # a job record whose refined grids this job takes (no refinement of its own)
 
     def __post_init__(self):
         if self.netlist_kind not in NETLIST_KINDS:
@@ -154,8 +155,12 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     domain = measure_domain(arcs, corner, base_of, netlist, th, run_dir / "domain", cfg.jobs)
     floored = {f.name: (with_floors(f.base, {c: v for c, v in domain.floors.items() if c in f.cells}),
                         [a for a in arcs if a.cell in f.cells]) for f in families}
-    step(f"{name}: index-grid refinement")
-    refined = refine_grids(floored, corner, netlist, th, run_dir / "refine", cfg.jobs, domain.floors)
+    if cfg.grids_from is None:
+        step(f"{name}: index-grid refinement")
+        refined = refine_grids(floored, corner, netlist, th, run_dir / "refine", cfg.jobs, domain.floors)
+    else:
+        step(f"{name}: the refined grids of {cfg.grids_from.name} (no refinement of its own)")
+        refined = shared_grids(cfg.grids_from, families, corner, domain.floors)
     for f in families:
         f.refinement = refined[f.name]
     grids = {c: f.refinement.grid for f in families for c in f.cells}
@@ -167,6 +172,39 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
     return CornerRun(corner, netlist, data, results, families, domain, factor, reused,
                      [g for p in plans for g in p.groups])
+
+
+class SharedGridError(ValueError):
+    """A job record whose grids cannot serve this job."""
+
+
+def shared_grids(record_path: Path, families: list, corner: Corner, floors: dict[str, float]) -> dict:
+    """family name -> a Refinement without rounds whose grid is the record's refined grid of that
+    family, named for this corner, with this job's own load floors inserted. Every shipped index value
+    of this job's point (the family's base grid) must be in it, and the slew factor must agree, or
+    the record is refused; a record without a family of this job is refused."""
+    from pisublib.characterize.grid import Grid
+    from pisublib.characterize.refine import Refinement, template_name
+
+    if not Path(record_path).is_file():
+        raise SharedGridError(f"{record_path}: no such job record (the grids to share)")
+    record = json.loads(Path(record_path).read_text())
+    by_name = {f["name"]: f for f in record.get("families", [])}
+    out = {}
+    for f in families:
+        if f.name not in by_name:
+            raise SharedGridError(f"{record_path}: no family {f.name!r} (cells {', '.join(f.cells)})")
+        g = by_name[f.name]["grid"]
+        grid = Grid(g["template"], tuple(g["slews"]), tuple(g["loads"]), g["slew_factor"])
+        lacking = [v for v in f.base.slews if v not in grid.slews] + [v for v in f.base.loads if v not in grid.loads]
+        if lacking or abs(grid.slew_factor - f.base.slew_factor) > 1e-12:
+            raise SharedGridError(f"{record_path}: family {f.name!r}'s grid lacks the shipped index values "
+                                  f"{lacking} of this point or has another slew factor ({grid.slew_factor} "
+                                  f"against {f.base.slew_factor})")
+        floored = with_floors(grid, {c: v for c, v in floors.items() if c in f.cells})
+        out[f.name] = Refinement(Grid(template_name(floored, corner, f.name), floored.slews, floored.loads,
+                                      floored.slew_factor), f.base)
+    return out
 
 
 def write_library(data: LibraryData, path: Path, head: Library) -> Path:
@@ -224,7 +262,8 @@ def job_record(cfg: JobConfig, run: CornerRun, left_out: list[dict]) -> dict:
     netlist_kind and header (the shipped file the header came from)."""
     record = corner_record(run, left_out, run.netlist)
     record.update(mos=run.corner.mos, temperature=run.corner.temperature, netlist_kind=cfg.netlist_kind,
-                  header=f"sg13g2_stdcell_{run.corner.header_key}.lib")
+                  header=f"sg13g2_stdcell_{run.corner.header_key}.lib",
+                  grids_from=None if cfg.grids_from is None else Path(cfg.grids_from).stem)
     return record
 
 

@@ -55,6 +55,15 @@ def run_measured(cfg: flow.JobConfig) -> tuple[list[Path], Path, dict]:
     record = dict(date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), cells=list(cfg.cells),
                   jobs=cfg.jobs, load_average_start=list(load_start), load_average_end=list(os.getloadavg()),
                   supplies=supplies, total=usage("total", first, cpu_now(), cores, sweeps))
-    out = cfg.build / "results" / "characterise_usage.json"
+    out = usage_path(cfg, [s["label"] for s in supplies])
     out.write_text(json.dumps(record, indent=1))
     return written, out, record
+
+
+def usage_path(cfg: flow.JobConfig, names: list[str]) -> Path:
+    """build/results/characterise_usage.json for the plain libraries at mos_tt and 25 C (`make`'s
+    first characterise step, which the report and `make bench` read); for any other call a file of
+    its own named by its first library, so that one call does not overwrite another's figures."""
+    if cfg.netlist_kind == "plain" and cfg.mos == "mos_tt" and cfg.temperature == 25.0:
+        return cfg.build / "results" / "characterise_usage.json"
+    return cfg.build / "results" / f"characterise_usage_{names[0]}.json"

@@ -50,6 +50,9 @@ alone gives at those points in this run.
 {% for cell, value in rec.domain.floors.items() if cell in fam.cells %}
   - Inserted {{ ff(value) }} fF into index_2 as the declared load floor of {{ cell }} (below).
 {% endfor %}
+{% if not fam.refinement.rounds %}
+  - No refinement of its own: the refined grid of {{ rec.grids_from }} (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+{% else %}
 {% if fam.refinement.unresolved %}
   - After the last round, {{ fam.refinement.unresolved | length }} training-point misses remained (rounds or cap spent); the unseen-points gate judges the result.
 {% else %}
@@ -58,9 +61,12 @@ alone gives at those points in this run.
 {% set first = fam.refinement.rounds[0] %}
   - Round 1, on the shipped{{ " (scaled)" if rec.slew_factor else "" }} grid{{ " with the declared floors" if rec.domain.floors else "" }}: {% if first.worst %}worst training-point error {{ pct(first.worst.relative_error) }}: {{ first.worst.label }}{% else %}no training point missed half the bound{% endif %}.
   - Rounds: {% for r in fam.refinement.rounds %}round {{ r.round }} on a {{ r.grid[0] }}x{{ r.grid[1] }} grid, {{ r.training_points }} training points an arc and edge, {{ r.misses }} misses{% if not loop.last %}; {% endif %}{% endfor %}.
+{% endif %}
 {% endfor %}
 - ngspice cost of this run, every family ({{ "points" }} = state x edge x point; transients include both passes and retries):
+{% if rec.costs.refinement.points %}
   the shipped{{ " (scaled)" if rec.slew_factor else "" }} grids alone{{ ", with the declared floors," if rec.domain.floors else "" }} (round 1's node sweeps) {{ rec.costs.shipped_grid.points }} points, {{ rec.costs.shipped_grid.transients }} transients, {{ "%.1f" % rec.costs.shipped_grid.cpu_seconds }} CPU s;
+{% endif %}
   with refinement: domain probe {{ rec.costs.domain_probe.points }} points, {{ "%.1f" % rec.costs.domain_probe.cpu_seconds }} CPU s;
   refinement rounds {{ rec.costs.refinement.points }} points, {{ "%.1f" % rec.costs.refinement.cpu_seconds }} CPU s;
   final tables: {{ rec.costs.final_sweep.taken_from_refinement }} points taken from the refinement's runs at the final grid's nodes, {{ rec.costs.final_sweep.points }} points run afresh ({{ rec.costs.final_sweep.transients }} transients, {{ "%.1f" % rec.costs.final_sweep.cpu_seconds }} CPU s).

@@ -187,9 +187,10 @@ def yosys_check(label: str, lib: Path, work: Path) -> GateResult:
 def timed_paths_check(libs: dict[str, Path], build: Path, work: Path, jobs: int) -> GateResult:
     """Every timed path through every written library (each in the netlist that made it), the
     libraries run side by side on up to jobs workers."""
-    rows = timed_paths.run_libraries({label: (lib, record_netlist(build, lib)) for label, lib in libs.items()},
-                                     work / "timed_paths", jobs)
-    verdict = timed_paths.judge_timed_paths(rows, expected=timed_paths.expected_keys(tuple(libs)))
+    rows, expected, skipped = timed_paths.run_libraries(
+        {label: (lib, record_netlist(build, lib)) for label, lib in libs.items()}, work / "timed_paths", jobs)
+    unrun = {label for label in libs} - {k[1] for k in expected}
+    verdict = timed_paths.judge_timed_paths(rows, expected=expected)
     table = "\n".join(f"| {r.path} | {r.supply} | {r.input_edge} | {r.sta_output_edge} | {r.sta_arrival:.5g} | "
                       f"{r.spice_arrival:.5g} | {(r.sta_arrival - r.spice_arrival) / r.spice_arrival * 100:+.2f} % |"
                       for r in rows if r.sta_arrival is not None and r.spice_arrival is not None)
@@ -200,8 +201,14 @@ def timed_paths_check(libs: dict[str, Path], build: Path, work: Path, jobs: int)
                if verdict.worst_error is not None else "no error computed")
     if verdict.failures:
         summary += "; failing: " + "; ".join(verdict.failures)
-    return GateResult("timed paths", "every library", verdict.passed, summary,
-                      dict(section_title="Timed paths", section_text=text))
+    if unrun:
+        summary += "; no path can be timed on " + ", ".join(sorted(unrun))
+    if skipped:
+        summary += f"; {len(skipped)} paths not run (listed)"
+        text += "\n\nNot run (their library lacks arcs the path needs; each on the unmet list):\n" + \
+            "\n".join(f"- {line}" for line in skipped)
+    return GateResult("timed paths", "every library", verdict.passed and not unrun, summary,
+                      dict(section_title="Timed paths", section_text=text, listed_misses=skipped))
 
 
 def layout_check(libs: dict[str, Path], build: Path, work: Path) -> GateResult:

@@ -453,20 +453,29 @@ def run_timed_paths(lib_path: Path, supply_label: str, work_dir: Path,
     return rows
 
 
-def _run_library(label: str, lib_path: Path, cells: Path | None, work_dir: Path) -> list[TimedPathRow]:
-    return run_timed_paths(lib_path, label, work_dir / label, cells=cells)
+def _run_library(label: str, lib_path: Path, cells: Path | None, work_dir: Path
+                 ) -> tuple[list[TimedPathRow], list[PathSpec], list[str]]:
+    run, skipped = timeable_paths(read_library(lib_path), PATHS)
+    rows = run_timed_paths(lib_path, label, work_dir / label, tuple(run), cells=cells) if run else []
+    return rows, run, [f"{label}: {line}" for line in skipped]
 
 
-def run_libraries(libs: dict[str, tuple[Path, Path | None]], work_dir: Path, jobs: int) -> list[TimedPathRow]:
-    """run_timed_paths on each library (label -> (Liberty file, the netlist that made it)), side by
-    side on up to jobs worker processes (each path's ngspice run one thread); rows in label order."""
+def run_libraries(libs: dict[str, tuple[Path, Path | None]], work_dir: Path, jobs: int
+                  ) -> tuple[list[TimedPathRow], set[tuple[str, str, str]], list[str]]:
+    """Every path whose cells a library holds whole (timeable_paths), on each library (label ->
+    (Liberty file, the netlist that made it)), the libraries side by side on up to jobs worker
+    processes (each path's ngspice run one thread). Returns the rows in label order, the keys
+    expected of them, and a line for each path not run (with the arcs its library lacks)."""
     from concurrent.futures import ProcessPoolExecutor
 
     labels = list(libs)
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(labels)))) as pool:
         found = list(pool.map(_run_library, labels, [libs[k][0] for k in labels], [libs[k][1] for k in labels],
                               [Path(work_dir)] * len(labels)))
-    return [row for rows in found for row in rows]
+    rows = [row for r, _, _ in found for row in r]
+    expected = {(p.name, label, e) for label, (_, run, _) in zip(labels, found) for p in run for e in EDGES}
+    skipped = [line for _, _, lines in found for line in lines]
+    return rows, expected, skipped
 
 
 # ---------------------------------------------------------------- which paths a library can time

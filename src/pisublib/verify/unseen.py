@@ -474,7 +474,29 @@ def unseen_comparisons(lib: Library, mos: str, netlist: Path, th: Thresholds, wo
     """Direct runs at the list's positions for every timing group of the library (with extras: also
     below a declared floor and at grid nodes), each state and input edge run once."""
     measured = measure_library(lib, mos, netlist, th, work_dir, jobs, plan, extras)
+    save_measured(measured, Path(work_dir) / MEASURED_FILE)
     return compare_library(lib, measured, plan, extras)
+
+
+MEASURED_FILE = "measured.pickle"   # the gate's direct runs, kept beside its run folders
+
+
+def save_measured(measured: Measurements, path: Path) -> Path:
+    """The direct runs of a gate, kept so that the planted faults of the test suite judge faulted
+    copies of the same library against them (tests/test_planted_faults.py)."""
+    import pickle
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(pickle.dumps(measured))
+    return path
+
+
+def load_measured(path: Path) -> Measurements:
+    import pickle
+
+    if not Path(path).is_file():
+        raise CheckError(f"{path} is missing: the unseen-points gate's runs are kept there by `pisublib check`")
+    return pickle.loads(Path(path).read_bytes())
 
 
 def arc_label(arc: ArcKey) -> str:

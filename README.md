@@ -313,7 +313,14 @@ a plain library keeps `sg13g2_pisublib_tt_1p20V_25C`), and every library's comme
 and its path. The kit median judges a library against the shipped file of its own point, at the
 specification's limit for its netlist: 10 % extracted, 25 % plain (`verify/kit_median.py`
 judge_at_point); `verify/kit_median_compare.py` sets plain and extracted libraries side by side,
-table by table, with the extracted-over-plain ratio of their tables.
+table by table, with the extracted-over-plain ratio of their tables. At a shipped point the main
+job's leave-out check also compares each candidate table with the shipped one at the shipped nodes:
+an arc (cell, related pin, when, output edge) with a table whose median error exceeds its netlist's
+limit is left out of the written library and stands on the unmet list with that median (the gate
+then judges the written library with the record's left-out list: a left-out arc must be absent).
+Both compare the same shipped nodes, since the kit's tables exist only there: the gate on the
+written library does not judge the kept tables at other points than the leave-out did, which the
+unseen-points gate does for the direct runs.
 
 At 0.30 V the input-transition index is the shipped one times one factor, derived from a measured
 run of sg13g2_inv_1 and written into the library's comment and the report.
