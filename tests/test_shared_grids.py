@@ -50,3 +50,15 @@ def test_another_slew_factor_a_missing_family_or_record_is_refused(tmp_path):
         flow.shared_grids(_record(tmp_path), [Family("2p4pF", ["sg13g2_buf_8"], BASE)], Corner(1.2), {})
     with pytest.raises(flow.SharedGridError, match="no such job record"):
         flow.shared_grids(tmp_path / "none.json", [Family("", ["sg13g2_inv_1"], BASE)], Corner(1.2), {})
+
+
+def test_below_threshold_the_records_slew_factor_is_taken_and_a_record_of_another_supply_refused(tmp_path):
+    path = tmp_path / "sg13g2_pisublib_tt_0p30V_25C.json"
+    path.write_text(json.dumps(dict(vdd=0.30, slew_factor=dict(
+        factor=21.0, vdd=0.30, nominal_vdd=1.20, load=0.1e-12, input_transition=1e-10,
+        transitions={"0.3V rise": 2e-9, "1.2V rise": 1e-10}))))
+    factor = flow.shared_slew_factor(path, Corner(0.30))
+    assert (factor.factor, factor.vdd, factor.nominal_vdd) == (21.0, 0.30, 1.20)
+    assert factor.transitions == {(0.3, "rise"): 2e-9, (1.2, "rise"): 1e-10}
+    with pytest.raises(flow.SharedGridError, match="not a record at 0.25 V"):
+        flow.shared_slew_factor(path, Corner(0.25))

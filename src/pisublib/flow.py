@@ -78,6 +78,8 @@ def slew_factor_for(corner: Corner, cfg: JobConfig, netlist: Path) -> SlewFactor
     measured factor against the nominal supply at the same section and temperature."""
     if corner.shipped_point is not None or abs(corner.vdd - NOMINAL_VDD) < 1e-9:
         return None
+    if cfg.grids_from is not None:
+        return shared_slew_factor(cfg.grids_from, corner)
     lib = header_for(corner)
     inv = header.cell_view(lib, "sg13g2_inv_1")
     nominal = Corner(NOMINAL_VDD, cfg.mos, cfg.temperature)
@@ -167,6 +169,9 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
     known = {k: v for f in families for k, v in f.refinement.runs.items()}
     step(f"{name}: final tables")
     comment = library_comment(corner, factor, netlist_text(cfg.netlist_kind, netlist, corner))
+    if cfg.grids_from is not None:
+        comment += (f"; its index grids{' and input-transition factor' if factor else ''} are those of "
+                    f"{Path(cfg.grids_from).stem} (refined there, not here)")
     data, results = characterise(plans, corner, grids, netlist, th, run_dir / "final", cfg.jobs, comment,
                                  domain.floors, known, name, operating_point(corner, name, lib))
     reused = sum(1 for r in results for p in r.task.points if p in known.get((r.task.arc, r.task.in_edge), {}))
@@ -176,6 +181,23 @@ def run_corner(cfg: JobConfig, vdd: float) -> CornerRun:
 
 class SharedGridError(ValueError):
     """A job record whose grids cannot serve this job."""
+
+
+def shared_slew_factor(record_path: Path, corner: Corner) -> SlewFactor:
+    """The input-transition factor of the job record whose grids this job takes (its index_1 is that
+    job's scaled shipped index): the record must be at this job's supply and state its factor."""
+    if not Path(record_path).is_file():
+        raise SharedGridError(f"{record_path}: no such job record (the grids to share)")
+    record = json.loads(Path(record_path).read_text())
+    slew = record.get("slew_factor")
+    keys = ("factor", "vdd", "nominal_vdd", "load", "input_transition", "transitions")
+    if abs(record.get("vdd", float("nan")) - corner.vdd) > 1e-9 or not isinstance(slew, dict) or \
+            any(k not in slew for k in keys):
+        raise SharedGridError(f"{record_path}: not a record at {corner.vdd:g} V with its input-transition factor "
+                              f"({', '.join(keys)})")
+    transitions = {(float(k.split("V ")[0]), k.split("V ")[1]): t for k, t in slew["transitions"].items()}
+    return SlewFactor(slew["factor"], slew["vdd"], slew["nominal_vdd"], slew["load"], slew["input_transition"],
+                      transitions)
 
 
 def shared_grids(record_path: Path, families: list, corner: Corner, floors: dict[str, float]) -> dict:

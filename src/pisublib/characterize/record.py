@@ -155,7 +155,8 @@ def corner_record(run: CornerRun, left_out: list[dict], reference_netlist: Path)
     """arcs: (cell, pin, when, output edge) of every timing group and output edge characterised."""
     factor = run.factor
     slew = None if factor is None else dict(
-        factor=factor.factor, text=factor.describe(),
+        factor=factor.factor, text=factor.describe(), vdd=factor.vdd, nominal_vdd=factor.nominal_vdd,
+        load=factor.load, input_transition=factor.input_transition,
         transitions={f"{v:g}V {e}": t for (v, e), t in factor.transitions.items()})
     groups = group_records(run.data)
     arcs = [[g["cell"], g["pin"], g["when"], e] for g in groups for e in g["out_edges"]]

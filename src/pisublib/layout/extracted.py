@@ -116,6 +116,16 @@ def devices_only(sub: Subckt, path: Path) -> Path:
     return path
 
 
+def devices_only_netlist(netlist: Path, out: Path) -> Path:
+    """A copy of a netlist (every subcircuit) with its capacitors and resistors left out, for netgen as
+    the schematic (the kit's netgen set-up has no C or R class); a netlist without any is returned as it is."""
+    subs = list(read_subckts(netlist).values())
+    if not any(s.passives for s in subs):
+        return Path(netlist)
+    return _write(out, render("extracted_netlist.spice.j2", **netlist_values(
+        [replace(s, passives=()) for s in subs], f"devices of {netlist}, for netgen (capacitors left out)")))
+
+
 def check_against_kit(layout: Subckt, kit: Subckt, kit_netlist: Path, run_dir: Path) -> tuple[bool, str]:
     """The layout check: device lists (layout.devices) and netgen; (ok, reason)."""
     problems = compare_devices(layout, kit)

@@ -37,6 +37,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pisublib.kit import paths
+from pisublib.layout.extracted import devices_only_netlist
 from pisublib.layout.magic import extract_layout, schematic_subckt
 from pisublib.layout.netgen import compare_netlists, judge_netgen_report
 from pisublib.layout.tools import LayoutError, check_cell_name, prepare_run_dir, tool_binary
@@ -130,5 +131,7 @@ def check_written_libraries(libs: dict[str, Path], build: Path | str,
     for label, lib in libs.items():
         library, cells = written_cells(Path(lib))
         netlist = characterised_netlist(Path(build) / "results" / f"{library}.json", library)
-        verdicts[label] = check_layouts(cells, Path(work_dir) / label, netlist)
+        # an extracted netlist's parasitic capacitors are left out of netgen's schematic (devices_only_netlist)
+        schematic = devices_only_netlist(netlist, Path(work_dir) / label / "schematic_devices.spice")
+        verdicts[label] = check_layouts(cells, Path(work_dir) / label, schematic)
     return verdicts

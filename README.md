@@ -305,6 +305,17 @@ and 1.50 V, slow 1.08 V and fast 1.32 V with the shipped header of the point, an
 deck. The kit holds one interconnect RC set (`libs.tech/parasitics/itf/sg13g2_typ.itf`), so every
 corner pairs with the typical RC.
 
+`make` characterises the extracted netlist at the plain libraries' two supplies and at the typical
+1.50 V, slow 1.08 V and fast 1.32 V points without refining grids of its own: `--grids-from
+RECORD.json` takes the refined grids of the plain library at the same supply (at the shipped points
+the plain 1.20 V one, whose grids hold every shipped index value of each point, the same at all of
+them; at 0.30 V the plain 0.30 V one, its input-transition factor included). The job still probes its
+own load floors, runs its final tables at every node of those grids and its own leave-out check, and
+the unseen-points gate judges it at its own positions; a record whose grids lack a shipped index
+value of the point, of another supply or without a family of the job is refused. This is issue 18's
+way of keeping CI inside its hour (characterising five more libraries); the library's comment and
+the report say whose grids it took.
+
 Which netlist made a library is told, never guessed from a path: `--netlist-kind plain` (the
 default: the kit's netlist, or a copy of it given by `--netlist`) or `--netlist-kind extracted
 --netlist FILE` (the netlist Magic extracted from the kit's layout with its parasitics). An
