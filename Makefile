@@ -4,15 +4,14 @@ BUILD  ?= build
 JOBS   ?= $(shell nproc)
 # the libraries the main job writes (src/pisublib/libraries.py WRITTEN; a test holds the two equal):
 # from the kit's plain netlist at 1.20 and 0.30 V; from the Magic-extracted netlist at the same two
-# supplies and at three more of the kit's shipped points (typical 1.50 V, slow 1.08 V 125 C, fast
-# 1.32 V -40 C)
+# supplies and at two more of the kit's shipped points (typical 1.50 V, fast 1.32 V -40 C; the slow
+# 1.08 V 125 C library is left out: its timed paths miss, UNMET.md)
 LIBS   := sg13g2_pisublib_tt_1p20V_25C sg13g2_pisublib_tt_0p30V_25C
 XLIBS  := sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_pisublib_extracted_tt_0p30V_25C
-CORNER_LIBS := sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_pisublib_extracted_ss_1p08V_125C \
-               sg13g2_pisublib_extracted_ff_1p32V_m40C
+CORNER_LIBS := sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_pisublib_extracted_ff_1p32V_m40C
 MERGED := $(foreach l,$(LIBS) $(XLIBS) $(CORNER_LIBS),$(BUILD)/lib/$(l).lib)
 # the committed samples: the plain libraries, the extracted 1.20 V one and one other corner
-SAMPLE_LIBS := $(foreach l,$(LIBS) sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_pisublib_extracted_ss_1p08V_125C,$(BUILD)/lib/$(l).lib)
+SAMPLE_LIBS := $(foreach l,$(LIBS) sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_pisublib_extracted_ff_1p32V_m40C,$(BUILD)/lib/$(l).lib)
 # scale: the supplies it writes and the gate judges (src/pisublib/scale_job.py GATE_SUPPLIES; a test
 # holds the two equal), the sample among them, and its inputs
 SCALE_DIR      := $(BUILD)/scale
@@ -86,7 +85,6 @@ $(BUILD)/characterised_extracted.stamp: $(EXTRACTED_NETLIST) $(BUILD)/characteri
 
 $(BUILD)/characterised_corners.stamp: $(EXTRACTED_NETLIST) $(BUILD)/characterised.stamp
 	$(XCHAR) --corner mos_tt --temperature 25 --supply 1.50 --grids-from $(PLAIN_NOMINAL_RECORD)
-	$(XCHAR) --corner mos_ss --temperature 125 --supply 1.08 --grids-from $(PLAIN_NOMINAL_RECORD)
 	$(XCHAR) --corner mos_ff --temperature -40 --supply 1.32 --grids-from $(PLAIN_NOMINAL_RECORD)
 	touch $@
 

@@ -301,13 +301,15 @@ def test_the_command_and_its_options_are_registered():
     assert (args.cells, args.out, args.work, args.jobs) == (["sg13g2_inv_1"], "o", "w", 2)
 
 
-def test_make_has_the_target_and_no_other_target_runs_it(tmp_path):
+def test_make_has_the_target_and_the_main_job_runs_it_before_the_extracted_libraries(tmp_path):
     def dry(*targets: str) -> str:
         return subprocess.run(["make", "-n", *targets, f"BUILD={tmp_path / 'build'}", "JOBS=2"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout
     assert "pisublib.cli extract-netlists --out " + str(tmp_path / "build" / "extracted") in dry("extracted-netlists")
     assert dry("extracted-netlists") == dry(str(tmp_path / "build" / "extracted" / extracted.NETLIST_NAME))
-    assert "extract-netlists" not in dry("all", "test", "samples", "bench")
+    made = dry("all")
+    assert made.index("extract-netlists") < made.index("--netlist-kind extracted")
+    assert "extract-netlists" in dry("test")
 
 
 # ---------------------------------------------------------------- Magic and netgen on every cell (slow)
@@ -475,3 +477,21 @@ def test_a_record_without_the_coupling_capacitors_fails_the_charge_run(tmp_path)
         assert len(output) == 1
         total = record[cell]["capacitance"][output[0]]["total_F"]
         assert abs(charges[output[0]] / total - 1) > CHARGE_REL_BOUND, (cell, charges[output[0]], total)
+
+
+def test_netgens_schematic_of_an_extracted_netlist_holds_its_transistors_and_no_capacitor(tmp_path):
+    """verify/layout's gate gives netgen the characterised netlist with its capacitors left out
+    (the kit's netgen set-up has no C class): the same transistors, no C line; a plain netlist as it is."""
+    from pisublib.kit import paths as kit_paths
+    from pisublib.kit.netlist import read_subckts
+    from pisublib.layout.extracted import devices_only_netlist
+
+    extracted = tmp_path / "x.spice"
+    extracted.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n"
+                         "X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nX1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+                         "C0 A Y 7.2e-17\nC1 Y VSS 2.1e-16\n.ends\n")
+    out = devices_only_netlist(extracted, tmp_path / "devices.spice")
+    before, after = read_subckts(extracted)["sg13g2_inv_1"], read_subckts(out)["sg13g2_inv_1"]
+    assert after.transistors == before.transistors and len(before.passives) == 2 and after.passives == ()
+    assert not any(line.startswith("C") for line in out.read_text().splitlines())
+    assert devices_only_netlist(kit_paths.stdcell_spice(), tmp_path / "p.spice") == kit_paths.stdcell_spice()

@@ -7,9 +7,11 @@ temperature point. The Makefile's library lists hold the same names (a test hold
 the two equal).
 
 The extracted netlist is characterised at the typical 1.20 V and 0.30 V points
-(beside the plain ones) and at three more of the kit's shipped points: typical
-1.50 V at 25 C, slow 1.08 V at 125 C (cornerMOSlv mos_ss) and fast 1.32 V at
--40 C (mos_ff). The kit ships one RC set (typical), so each corner pairs with it.
+(beside the plain ones) and at two more of the kit's shipped points: typical
+1.50 V at 25 C and fast 1.32 V at -40 C (mos_ff). The kit ships one RC set
+(typical), so each corner pairs with it. The slow point (mos_ss, 1.08 V, 125 C)
+is left out of the set: characterised so, its timed paths missed the 10 % bound
+(UNMET.md gives the run and the errors).
 """
 from __future__ import annotations
 
@@ -45,7 +47,6 @@ WRITTEN = (
     Written("1p20V_extracted", "extracted", "mos_tt", 1.20, 25.0),
     Written("0p30V_extracted", "extracted", "mos_tt", 0.30, 25.0),
     Written("1p50V_extracted", "extracted", "mos_tt", 1.50, 25.0),
-    Written("ss_1p08V_125C_extracted", "extracted", "mos_ss", 1.08, 125.0),
     Written("ff_1p32V_m40C_extracted", "extracted", "mos_ff", 1.32, -40.0),
 )
 

@@ -6,14 +6,22 @@ it holds a row.
 
 ## Not built yet
 - The kit median of the extracted netlists (10 %) is met on the written extracted libraries only
-  because sg13g2_mux2_1's S arcs are left out of each of them (typical 1.20 and 1.50 V, slow 1.08 V,
-  fast 1.32 V): their delay tables lie 10.4 to 18 % above the kit's shipped tables (the plain netlist's
+  because sg13g2_mux2_1's S arcs are left out of each of them (typical 1.20 and 1.50 V, fast 1.32 V;
+  at slow 1.08 V too): their delay tables lie 10.4 to 18 % above the kit's shipped tables (the plain netlist's
   lie within 4.2 %), each listed with its median in the measured list below. The cause is not
   located: the kit's tables sit nearer the plain netlist than the Magic extraction here.
 - Resistance in the extracted netlists: not extracted (Magic 8.3's extresist output counts the
   capacitances twice; README, "Extracted netlists").
-- Corners: the extracted netlist is characterised at the kit's typical 1.50 V, slow 1.08 V (mos_ss,
-  125 C) and fast 1.32 V (mos_ff, -40 C) points; not built: the shipped slow 1.35 V and fast 1.65 V
+- The slow corner (cornerMOSlv mos_ss, 1.08 V, 125 C, extracted netlist) is left out of the written
+  libraries: characterised so (`pisublib characterise --corner mos_ss --temperature 125 --supply 1.08
+  --netlist-kind extracted`, on the plain 1.20 V library's grid; branch of issue 18 at commit 9d420b5,
+  the local build of its integration), its leave-out check, unseen-points gate (worst 0.63 of the
+  bound), entry types, OpenSTA, Yosys and kit median (worst table 7.7 %, sg13g2_mux2_1's S arcs left
+  out) passed, but the timed paths missed the 10 % bound: chain rise -10.21 % and fall -10.55 %,
+  adder_carry rise -11.30 % (OpenSTA below ngspice, as at 1.20 V where the plain library's paths lie
+  near -9 to -10 %; issue 19's first part). It stays out until the timed paths pass there.
+- Corners: the extracted netlist is characterised at the kit's typical 1.50 V and fast 1.32 V
+  (mos_ff, -40 C) points; not built: the slow 1.08 V point (above), the shipped slow 1.35 V and fast 1.65 V
   points, the plain netlist at any corner but mos_tt 25 C, the sf and fs sections, and scale and the
   variability study at any corner but mos_tt 25 C (scale refuses a parameter file of another corner
   than its nominal library's). Every extracted library takes the refined grid of the plain library
