@@ -68,19 +68,18 @@ $(EXTRACTED_NETLIST): .venv/.installed $(shell find src -name '*.py' -o -name '*
 
 extracted-netlists: $(EXTRACTED_NETLIST)
 
-# the extracted netlist beside the plain libraries, at 1.20 and 0.30 V and at the kit's other shipped
-# points (each its own corner, temperature and header), each on the refined grid of the plain library
-# at its supply (at the shipped points the plain 1.20 V one: the shipped index values are the same at
-# every point; at 0.30 V the plain one's, its input-transition factor included): --grids-from, which
-# keeps CI inside its hour. Each library's own load floors are inserted, its own leave-out check runs,
-# and the unseen-points gate judges each.
+# the extracted netlist beside the plain libraries, at 1.20 and 0.30 V, and at the kit's other shipped
+# points (each its own corner, temperature and header). At 0.30 V it refines its own grid; at the
+# shipped points it takes the plain 1.20 V library's refined grid (--grids-from: the shipped index
+# values are the same at every point), which keeps CI inside its hour (there the final sweep costs
+# about half of a refinement; at 0.30 V nearly as much, so it refines). Each library's own load
+# floors are inserted, its own leave-out check runs, and the unseen-points gate judges each.
 PLAIN_NOMINAL_RECORD := $(BUILD)/results/sg13g2_pisublib_tt_1p20V_25C.json
-PLAIN_LOW_RECORD     := $(BUILD)/results/sg13g2_pisublib_tt_0p30V_25C.json
 XCHAR := $(PYTHON) -m pisublib.cli characterise --build $(BUILD) --jobs $(JOBS) --netlist $(EXTRACTED_NETLIST) \
          --netlist-kind extracted
 $(BUILD)/characterised_extracted.stamp: $(EXTRACTED_NETLIST) $(BUILD)/characterised.stamp
 	$(XCHAR) --supply 1.20 --grids-from $(PLAIN_NOMINAL_RECORD)
-	$(XCHAR) --supply 0.30 --grids-from $(PLAIN_LOW_RECORD)
+	$(XCHAR) --supply 0.30
 	touch $@
 
 $(BUILD)/characterised_corners.stamp: $(EXTRACTED_NETLIST) $(BUILD)/characterised.stamp

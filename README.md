@@ -306,10 +306,10 @@ deck. The kit holds one interconnect RC set (`libs.tech/parasitics/itf/sg13g2_ty
 corner pairs with the typical RC.
 
 `make` characterises the extracted netlist at the plain libraries' two supplies and at the typical
-1.50 V, slow 1.08 V and fast 1.32 V points without refining grids of its own: `--grids-from
-RECORD.json` takes the refined grids of the plain library at the same supply (at the shipped points
-the plain 1.20 V one, whose grids hold every shipped index value of each point, the same at all of
-them; at 0.30 V the plain 0.30 V one, its input-transition factor included). The job still probes its
+1.50 V and fast 1.32 V points; at 0.30 V it refines its own grid, at the shipped points it does not:
+`--grids-from RECORD.json` takes the refined grids of the plain 1.20 V library, whose grids hold
+every shipped index value of each point, the same at all of them (below threshold the option takes
+the record's input-transition factor too, and the record must be at the same supply). The job still probes its
 own load floors, runs its final tables at every node of those grids and its own leave-out check, and
 the unseen-points gate judges it at its own positions; a record whose grids lack a shipped index
 value of the point, of another supply or without a family of the job is refused. This is issue 18's

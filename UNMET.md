@@ -24,10 +24,9 @@ it holds a row.
   (mos_ff, -40 C) points; not built: the slow 1.08 V point (above), the shipped slow 1.35 V and fast 1.65 V
   points, the plain netlist at any corner but mos_tt 25 C, the sf and fs sections, and scale and the
   variability study at any corner but mos_tt 25 C (scale refuses a parameter file of another corner
-  than its nominal library's). Every extracted library takes the refined grid of the plain library
-  at its supply (the plain 1.20 V one at the shipped points, the plain 0.30 V one with its
-  input-transition factor at 0.30 V) rather than refining its own (`--grids-from`; to keep CI
-  inside its hour); the unseen-points gate judges each.
+  than its nominal library's). The extracted libraries at the shipped points take the plain 1.20 V
+  library's refined grid rather than refining their own (`--grids-from`; to keep CI inside its
+  hour); the unseen-points gate judges each. The extracted 0.30 V library refines its own.
 - SPEF: pisublib writes none yet, so OpenSTA reads none; with no parasitic corners there are no
   corner-RC pairs to compare with the specification's values yet. No derate is set anywhere
   (no set_timing_derate, no ocv tables), so none is compared. What is compared with the shipped
