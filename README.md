@@ -12,8 +12,8 @@ Built today: the specification's cell set, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2
 sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, with sg13g2_inv_1 beside them, from the kit's plain
 netlist at cornerMOSlv mos_tt and 25 C, at the nominal 1.20 V and at 0.30 V (below threshold), and
 from the netlist Magic extracts from the kit's layout with its parasitic capacitances at the same two
-supplies and at three more of the kit's shipped points (typical 1.50 V at 25 C, slow mos_ss 1.08 V at
-125 C, fast mos_ff 1.32 V at -40 C), with cell_rise, cell_fall,
+supplies and at two more of the kit's shipped points (typical 1.50 V at 25 C, fast mos_ff 1.32 V at
+-40 C; the slow 1.08 V library is left out, `UNMET.md`), with cell_rise, cell_fall,
 rise_transition, fall_transition, pin capacitances, function strings, timing_sense (positive_unate,
 negative_unate and non_unate), `when`-conditioned timing groups as the kit's file groups them,
 min_capacitance and operating_conditions; the same cells rebuilt by `scale` at 0.20, 0.22, 0.25 and
@@ -27,7 +27,7 @@ On a fresh machine with the kit and the EDA tools (ngspice, OpenSTA `sta`, Yosys
 on PATH and `PDK_ROOT` set:
 
 ```sh
-make          # set up, extract the cells' netlists from the layout, characterise them (plain: 1.20 and 0.30 V; extracted: the same and three more corners), extract the devices, scale, the variability study, write the libraries, run the checks, print the report
+make          # set up, extract the cells' netlists from the layout, characterise them (plain: 1.20 and 0.30 V; extracted: the same and two more corners), extract the devices, scale, the variability study, write the libraries, run the checks, print the report
 make test     # set up, write the libraries if needed, run every gate, then the test suite
 ```
 
