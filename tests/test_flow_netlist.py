@@ -38,6 +38,7 @@ def test_the_leave_out_check_and_the_record_take_the_configured_netlist(monkeypa
     monkeypatch.setattr(flow.unseen, "measure_batches", measure_batches)
     monkeypatch.setattr(flow.unseen, "compare_library", lambda lib, measured, plan, extras: [])
     monkeypatch.setattr(flow, "without_arcs", lambda d, missed: d)
+    monkeypatch.setattr(flow, "kit_median_misses", lambda cfg_, lib, head, corner: {})
     monkeypatch.setattr(flow, "corner_record", corner_record)
     monkeypatch.setattr(flow, "write_outputs", lambda cfg_, kept, record, head: cfg_.build / "lib" / kept.name)
     assert flow.run_job(cfg) == [cfg.build / "lib" / "lib_x"]

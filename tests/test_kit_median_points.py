@@ -339,7 +339,7 @@ def test_the_main_job_leaves_out_by_its_netlist_kinds_limit_and_records_it(kind,
     cfg = flow.JobConfig(mos=point.mos, temperature=point.temperature, build=tmp_path,
                          netlist=tmp_path / "x.spice", netlist_kind=kind)
     lib = km.read_library(write(library_at(key, kind, 0.12, only=("A", "rise_transition"), rest=0.05), key, tmp_path))
-    missed = flow.kit_median_misses(cfg, lib, header.point_library(key))
+    missed = flow.kit_median_misses(cfg, lib, header.point_library(key), point)
     if kind == "extracted":
         assert list(missed) == [(CELL, "A", "", "rise")]
         record = flow.kit_miss_record(lib.name, (CELL, "A", "", "rise"), missed[(CELL, "A", "", "rise")], 0.10)
@@ -348,7 +348,4 @@ def test_the_main_job_leaves_out_by_its_netlist_kinds_limit_and_records_it(kind,
         assert record["table"] == f"{CELL} A->Y rise_transition"
     else:
         assert missed == {}
-    low = dataclasses.replace(lib, nom_voltage=0.30) if dataclasses.is_dataclass(lib) else None
-    if low is not None:
-        assert flow.kit_median_misses(dataclasses.replace(cfg, mos="mos_tt", temperature=25.0), low,
-                                      header.point_library("typ_1p20V_25C")) == {}
+    assert flow.kit_median_misses(cfg, lib, header.point_library("typ_1p20V_25C"), Corner(0.30)) == {}

@@ -5,6 +5,8 @@ import json
 
 import pytest
 
+from pisublib.kit.paths import stdcell_spice
+
 from pisublib import unmet
 from pisublib.verify import run_checks
 
@@ -30,7 +32,7 @@ def test_garbled_and_removed_library_fail_lint_and_unseen(written_libraries, tmp
     (tmp_path / "results").mkdir()
     arcs = [["sg13g2_inv_1", "A", "", "rise"], ["sg13g2_inv_1", "A", "", "fall"]]
     for name in ("garbled", "removed"):
-        (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": []}))
+        (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": [], "netlist": str(KIT_NETLIST)}))
     for gate, body in (("lint", lambda p: run_checks.lint_check("x", p)),
                        ("unseen", lambda p: run_checks.unseen_check("x", p, tmp_path, tmp_path / "w", 1)),
                        ("entry", lambda p: run_checks.entry_types_check("x", p, tmp_path / "e"))):
@@ -40,6 +42,7 @@ def test_garbled_and_removed_library_fail_lint_and_unseen(written_libraries, tmp
 
 
 LIBS = run_checks.LIBRARIES
+KIT_NETLIST = stdcell_spice()
 
 
 def _build(tmp_path, records=None, checks=None):
@@ -194,7 +197,7 @@ def test_one_arc_missing_at_one_supply_fails_that_supply_alone(tmp_path, monkeyp
     (tmp_path / "results").mkdir()
     libs = {}
     for label, name in LIBS.items():
-        (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": []}))
+        (tmp_path / "results" / f"{name}.json").write_text(json.dumps({"arcs": arcs, "left_out": [], "netlist": str(KIT_NETLIST)}))
         libs[label] = tmp_path / f"{name}.lib"
 
     def row(lib, c, p, w, e, predicted=1.01e-9, **kw):
@@ -208,7 +211,7 @@ def test_one_arc_missing_at_one_supply_fails_that_supply_alone(tmp_path, monkeyp
         node = row(lib_path.stem, "sg13g2_nand2_1", "A", "", "fall", predicted=1e-9, gated=False, on_grid=True)
         return rows + [node]
 
-    def fake_check(lib_path, work, jobs, expected=None, left_out=frozenset()):
+    def fake_check(lib_path, work, jobs, netlist=None, expected=None, left_out=frozenset()):
         rows = rows_for(lib_path)
         return unseen.judge_unseen(rows, expected, left_out), rows
     monkeypatch.setattr(unseen, "check_library", fake_check)
@@ -238,10 +241,10 @@ def test_a_left_out_arc_is_read_with_its_when(tmp_path, monkeypatch, when, passe
     (tmp_path / "results").mkdir()
     lib = tmp_path / f"{LIBS['1p20V']}.lib"
     (tmp_path / "results" / f"{lib.stem}.json").write_text(json.dumps(
-        {"arcs": arcs, "left_out": [_left_out("sg13g2_xor2_1", "A", when, "fall")]}))
+        {"arcs": arcs, "left_out": [_left_out("sg13g2_xor2_1", "A", when, "fall")], "netlist": str(KIT_NETLIST)}))
     assert run_checks.miss_key(_left_out("sg13g2_xor2_1", "A", when, "fall")) == ("sg13g2_xor2_1", "A", when, "fall")
 
-    def fake_check(lib_path, work, jobs, expected=None, left_out=frozenset()):
+    def fake_check(lib_path, work, jobs, netlist=None, expected=None, left_out=frozenset()):
         rows = [Comparison(lib_path.stem, c, p, e, "delay", 1e-10, 1e-14, 1e-9, 1e-9, e, e, when=w)
                 for c, p, w, e in arcs if (w, e) != ("!B", "fall")]
         rows.append(Comparison(lib_path.stem, "sg13g2_xor2_1", "A", "rise", "delay", 1e-10, 1e-15, 1e-9, 1e-9,

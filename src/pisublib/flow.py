@@ -235,7 +235,7 @@ def write_library(data: LibraryData, path: Path, head: Library) -> Path:
     return write_file(build_library(data, head), path)
 
 
-def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path, head: Library
+def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path, head: Library, corner: Corner
                     ) -> tuple[LibraryData, list[dict]]:
     """Direct runs of netlist (the one the library was characterised from: CornerRun.netlist) at
     the leave-out list's positions on the candidate library, with the thresholds of its header
@@ -249,17 +249,17 @@ def check_candidate(cfg: JobConfig, data: LibraryData, netlist: Path, head: Libr
     rows = unseen.compare_library(lib, measured, positions.LEAVE_OUT, extras=False)
     missed = unseen.missing_arcs(rows)
     records = [miss_record(r) for r in missed.values()]
-    kit_missed = kit_median_misses(cfg, lib, head)
+    kit_missed = kit_median_misses(cfg, lib, head, corner)
     records += [kit_miss_record(data.name, key, row, kit_median.LIMITS[cfg.netlist_kind])
                 for key, row in kit_missed.items()]
     return without_arcs(data, set(missed) | set(kit_missed)), records
 
 
-def kit_median_misses(cfg: JobConfig, lib: Library, head: Library) -> dict:
-    """At one of the kit's shipped points (head is then that point's shipped file): each arc with a
-    table whose median error against the shipped table exceeds the specification's limit for the
-    job's netlist (10 % extracted, 25 % plain) is left out. Elsewhere nothing (no shipped table)."""
-    if header.shipped_point(cfg.mos, lib.nom_voltage, lib.nom_temperature) is None:
+def kit_median_misses(cfg: JobConfig, lib: Library, head: Library, corner: Corner) -> dict:
+    """At one of the kit's shipped points (the corner's; head is then that point's shipped file): each
+    arc with a table whose median error against the shipped table exceeds the specification's limit
+    for the job's netlist (10 % extracted, 25 % plain) is left out. Elsewhere nothing (no shipped table)."""
+    if corner.shipped_point is None:
         return {}
     step(f"{lib.name}: leave-out by kit median")
     rows = kit_median.kit_median_rows(lib, head)
@@ -304,6 +304,6 @@ def run_job(cfg: JobConfig) -> list[Path]:
     for vdd in cfg.supplies:
         head = header_for(Corner(vdd, cfg.mos, cfg.temperature))
         run = run_corner(cfg, vdd)
-        kept, left_out = check_candidate(cfg, run.data, run.netlist, head)
+        kept, left_out = check_candidate(cfg, run.data, run.netlist, head, run.corner)
         written.append(write_outputs(cfg, kept, job_record(cfg, run, left_out), head))
     return written
