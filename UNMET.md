@@ -7,7 +7,7 @@ it holds a row.
 ## Not built yet
 - The kit median of the extracted netlists (10 %) is met on the written extracted libraries only
   because sg13g2_mux2_1's S arcs are left out of each of them (typical 1.20 and 1.50 V, fast 1.32 V;
-  at slow 1.08 V too): their delay tables lie 10.4 to 18 % above the kit's shipped tables (the plain netlist's
+  at slow 1.08 V too): their delay tables lie 10.8 to 17.5 % above the kit's shipped tables in the run of reports/spine.md (10.4 to 18 % at slow 1.08 V in the local build named below) (the plain netlist's
   lie within 4.2 %), each listed with its median in the measured list below. The cause is not
   located: the kit's tables sit nearer the plain netlist than the Magic extraction here.
 - Resistance in the extracted netlists: not extracted (Magic 8.3's extresist output counts the

@@ -1,7 +1,7 @@
-# pisublib spine report: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, cornerMOSlv mos_tt, 25 C
+# pisublib spine report: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8
 
-Made by `make samples` on 2026-12-18 at commit 6e7ee39; every figure below comes from that run's
-ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlists.
+Made by `make samples` on 2026-12-18 at commit 6a4e0c3; every figure below comes from that run's
+ngspice, OpenSTA, Yosys, Magic and netgen runs. The libraries: sg13g2_pisublib_tt_1p20V_25C (the kit's plain netlist, cornerMOSlv mos_tt, 1.2 V, 25 C); sg13g2_pisublib_tt_0p30V_25C (the kit's plain netlist, cornerMOSlv mos_tt, 0.3 V, 25 C); sg13g2_pisublib_extracted_tt_1p20V_25C (Magic-extracted netlist, cornerMOSlv mos_tt, 1.2 V, 25 C); sg13g2_pisublib_extracted_tt_0p30V_25C (Magic-extracted netlist, cornerMOSlv mos_tt, 0.3 V, 25 C); sg13g2_pisublib_extracted_tt_1p50V_25C (Magic-extracted netlist, cornerMOSlv mos_tt, 1.5 V, 25 C); sg13g2_pisublib_extracted_ff_1p32V_m40C (Magic-extracted netlist, cornerMOSlv mos_ff, 1.32 V, -40 C).
 
 ## Gates
 | gate | subject | verdict | summary |
@@ -11,14 +11,37 @@ ngspice, OpenSTA, Yosys, Magic and netgen runs. Plain (not extracted) kit netlis
 | entry types | 1p20V | PASS | entry types (30% on capacitances): PASS, worst 0.1672 at sg13g2_pisublib_tt_1p20V_25C sg13g2_nor2_1/A fall_capacitance fall (written 2.8045e-15, measured 2.6705e-15, error 5.0%) |
 | OpenSTA reads Liberty and SDF | 1p20V | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
 | Yosys maps the adder, proved equal to the RTL | 1p20V | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.07858 at sg13g2_buf_8 A->X cell_fall |
 | lint | 0p30V | PASS | no problems |
 | unseen points | 0p30V | PASS | unseen points (5 % or 2 ps): PASS, worst 0.8801 at sg13g2_pisublib_tt_0p30V_25C sg13g2_xor2_1 B output rise, input fall (state A), transition at (3.212e-07 s, 3.463e-15 F) |
 | entry types | 0p30V | PASS | entry types (30% on capacitances): PASS, worst 0.3663 at sg13g2_pisublib_tt_0p30V_25C sg13g2_nor2_1/A fall_capacitance fall (written 2.3846e-15, measured 2.1485e-15, error 11.0%) |
 | OpenSTA reads Liberty and SDF | 0p30V | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
 | Yosys maps the adder, proved equal to the RTL | 0p30V | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
-| timed paths | both supplies | PASS | worst 9.81 % at ('adder_carry', '1p20V', 'rise') |
-| kit median | 1p20V | PASS | kit median (plain netlists, 25 %): PASS, worst 0.07858 at sg13g2_buf_8 A->X cell_fall |
-| layout vs netlist | kit GDS | PASS | 14 cells of 2 written libraries match the netlist characterised |
+| lint | 1p20V_extracted | PASS | no problems |
+| unseen points | 1p20V_extracted | PASS | unseen points (5 % or 2 ps): PASS, worst 0.6596 at sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_inv_1 A output rise, input fall, delay at (4.851e-10 s, 1.702e-14 F) |
+| entry types | 1p20V_extracted | PASS | entry types (30% on capacitances): PASS, worst 0.1334 at sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_a21oi_1/A2 fall_capacitance fall (written 3.2352e-15, measured 3.1107e-15, error 4.0%) |
+| OpenSTA reads Liberty and SDF | 1p20V_extracted | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
+| Yosys maps the adder, proved equal to the RTL | 1p20V_extracted | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| kit median | 1p20V_extracted | PASS | kit median (extracted netlists, 10 %): PASS, worst 0.08121 at sg13g2_mux2_1 A1->X cell_fall |
+| lint | 0p30V_extracted | PASS | no problems |
+| unseen points | 0p30V_extracted | PASS | unseen points (5 % or 2 ps): PASS, worst 0.8818 at sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_xor2_1 B output rise, input rise (state !A), transition at (3.212e-07 s, 3.463e-15 F) |
+| entry types | 0p30V_extracted | PASS | entry types (30% on capacitances): PASS, worst 0.2836 at sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nor2_1/A fall_capacitance fall (written 2.7962e-15, measured 2.577e-15, error 8.5%) |
+| OpenSTA reads Liberty and SDF | 0p30V_extracted | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
+| Yosys maps the adder, proved equal to the RTL | 0p30V_extracted | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| lint | 1p50V_extracted | PASS | no problems |
+| unseen points | 1p50V_extracted | PASS | unseen points (5 % or 2 ps): PASS, worst 0.8839 at sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output fall, input rise (state (!A1 * A2)), delay at (2.134e-09 s, 2.99e-15 F) |
+| entry types | 1p50V_extracted | PASS | entry types (30% on capacitances): PASS, worst 0.1242 at sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1/S rise_capacitance rise (written 5.7763e-15, measured 5.9999e-15, error 3.7%) |
+| OpenSTA reads Liberty and SDF | 1p50V_extracted | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
+| Yosys maps the adder, proved equal to the RTL | 1p50V_extracted | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| kit median | 1p50V_extracted | PASS | kit median (extracted netlists, 10 %): PASS, worst 0.08737 at sg13g2_mux2_1 A1->X cell_fall |
+| lint | ff_1p32V_m40C_extracted | PASS | no problems |
+| unseen points | ff_1p32V_m40C_extracted | PASS | unseen points (5 % or 2 ps): PASS, worst 0.6315 at sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nand2_1 A output rise, input fall (state B), delay at (4.851e-10 s, 1.702e-14 F) |
+| entry types | ff_1p32V_m40C_extracted | PASS | entry types (30% on capacitances): PASS, worst 0.1366 at sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1/S rise_capacitance rise (written 5.8345e-15, measured 6.0838e-15, error 4.1%) |
+| OpenSTA reads Liberty and SDF | ff_1p32V_m40C_extracted | PASS | PASS: all 12 items (exit code, warning/error lines, end marker, 5 sections, time unit, chain.sdf written and annotating the path, read back on 2 edges) |
+| Yosys maps the adder, proved equal to the RTL | ff_1p32V_m40C_extracted | PASS | 12 sg13g2_nand2_1, 8 sg13g2_xor2_1; liberty: proved (no counterexample); kit Verilog: proved (no counterexample) |
+| kit median | ff_1p32V_m40C_extracted | PASS | kit median (extracted netlists, 10 %): PASS, worst 0.08401 at sg13g2_xor2_1 B->X when !A cell_fall |
+| timed paths | every library | PASS | worst 9.91 % at ('adder_carry', '1p20V_extracted', 'rise'); 3 paths not run (listed) |
+| layout vs netlist | kit GDS | PASS | 42 cells of 6 written libraries match the netlist characterised |
 | device playback | five corners | PASS | 44 device sets; worst 4.84% (sg13_lv_pmos W0.84u L0.13u ng1 at mos_tt, at Vgs/Vds/Vsb (0.11, 0.3, 0.075)) |
 | stack nodes (reported, not gated) | mos_tt | PASS | 18 rows: simulated stack nodes and the closed forms of Eqs. (11) and (16) |
 | parameter checks | five corners | PASS | parameter checks: PASS, 220 rows |
@@ -44,8 +67,8 @@ over a fixed number of rounds with a fixed cap of inserted values per axis. Roun
 shipped (or scaled) grid itself; its worst miss, below, is what bilinear interpolation on that grid
 alone gives at those points in this run.
 
-### sg13g2_pisublib_tt_1p20V_25C (1.2 V)
-- Input-transition index: the shipped one (the nominal supply).
+### sg13g2_pisublib_tt_1p20V_25C (1.2 V, cornerMOSlv mos_tt, 25 C)
+- Input-transition index: the shipped one (of the shipped file of its point).
 - Timing groups: 23 (6 positive_unate, 14 negative_unate, 3 non_unate; 9 of them when-conditioned).
 - sg13g2_mux2_1 A0: one unconditioned group over the states (!A1 * !S), (A1 * !S) (one drive network), written as their worst; the states differ by up to 8.21 % in delay and 39.78 % in transition at one node of this run.
 - sg13g2_mux2_1 A1: one unconditioned group over the states (!A0 * S), (A0 * S) (one drive network), written as their worst; the states differ by up to 8.20 % in delay and 39.77 % in transition at one node of this run.
@@ -78,12 +101,12 @@ alone gives at those points in this run.
   - Round 1, on the shipped grid: worst training-point error 5.48 %: sg13g2_buf_8 A input rise transition at (9.66e-11 s, 1.368e-14 F): interpolated 1.925e-11, run 1.825e-11, error 5.48 % (1.00 of half the bound).
   - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 16 misses; round 2 on a 7x8 grid, 97 training points an arc and edge, 16 misses; round 3 on a 7x9 grid, 110 training points an arc and edge, 2 misses; round 4 on a 7x10 grid, 123 training points an arc and edge, 0 misses.
 - ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
-  the shipped grids alone (round 1's node sweeps) 2058 points, 4188 transients, 321.1 CPU s;
-  with refinement: domain probe 378 points, 128.5 CPU s;
-  refinement rounds 10426 points, 1114.8 CPU s;
+  the shipped grids alone (round 1's node sweeps) 2058 points, 4188 transients, 399.0 CPU s;
+  with refinement: domain probe 378 points, 146.7 CPU s;
+  refinement rounds 10426 points, 1421.0 CPU s;
   final tables: 3740 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
 
-### sg13g2_pisublib_tt_0p30V_25C (0.3 V)
+### sg13g2_pisublib_tt_0p30V_25C (0.3 V, cornerMOSlv mos_tt, 25 C)
 - Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3539.66 ns at 0.3 V, rise 1435.39 ns at 0.3 V, fall 0.895306 ns at 1.2 V, rise 1.20559 ns at 1.2 V), rounded up to two significant digits.
 - Timing groups: 23 (6 positive_unate, 14 negative_unate, 3 non_unate; 9 of them when-conditioned).
 - sg13g2_mux2_1 A0: one unconditioned group over the states (!A1 * !S), (A1 * !S) (one drive network), written as their worst; the states differ by up to 8.45 % in delay and 36.16 % in transition at one node of this run.
@@ -153,10 +176,133 @@ alone gives at those points in this run.
   - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 8.72 %: sg13g2_buf_8 A input fall transition at (1.696e-07 s, 1e-15 F): interpolated 2.769e-08, run 2.547e-08, error 8.72 % (3.49 of half the bound).
   - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 22 misses; round 2 on a 12x8 grid, 172 training points an arc and edge, 27 misses; round 3 on a 14x9 grid, 229 training points an arc and edge, 5 misses; round 4 on a 15x10 grid, 275 training points an arc and edge, 0 misses.
 - ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
-  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5304 transients, 320.6 CPU s;
-  with refinement: domain probe 378 points, 95.1 CPU s;
-  refinement rounds 23844 points, 1991.7 CPU s;
+  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5304 transients, 365.8 CPU s;
+  with refinement: domain probe 378 points, 94.1 CPU s;
+  refinement rounds 23844 points, 2507.7 CPU s;
   final tables: 8620 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
+
+### sg13g2_pisublib_extracted_tt_1p20V_25C (1.2 V, cornerMOSlv mos_tt, 25 C)
+- Input-transition index: the shipped one (of the shipped file of its point).
+- Timing groups: 23 (6 positive_unate, 14 negative_unate, 3 non_unate; 9 of them when-conditioned).
+- sg13g2_mux2_1 A0: one unconditioned group over the states (!A1 * !S), (A1 * !S) (one drive network), written as their worst; the states differ by up to 5.96 % in delay and 29.74 % in transition at one node of this run.
+- sg13g2_mux2_1 A1: one unconditioned group over the states (!A0 * S), (A0 * S) (one drive network), written as their worst; the states differ by up to 6.01 % in delay and 30.55 % in transition at one node of this run.
+- Template TIMING_DELAY_9x10_1p20V (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1), 9 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.04239*, 0.06399*, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 2.199*, 4.837*, 10.64*, 23.4, 39, 64.8, 108, 180, 300
+  - No refinement of its own: the refined grid of sg13g2_pisublib_tt_1p20V_25C (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+- Template TIMING_DELAY_7x10_1p20V_2p4pF (sg13g2_buf_8), 7 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 13.68*, 50.61*, 97.34*, 187.2, 312, 518.4, 864, 1440, 2400
+  - No refinement of its own: the refined grid of sg13g2_pisublib_tt_1p20V_25C (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+- ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
+  with refinement: domain probe 378 points, 165.6 CPU s;
+  refinement rounds 0 points, 0.0 CPU s;
+  final tables: 0 points taken from the refinement's runs at the final grid's nodes, 3740 points run afresh (7552 transients, 743.6 CPU s).
+
+### sg13g2_pisublib_extracted_tt_0p30V_25C (0.3 V, cornerMOSlv mos_tt, 25 C)
+- Input-transition index: input-transition index = shipped index x 4000: the greater ratio of sg13g2_inv_1 output transitions at 0.3 V and 1.2 V driving 0.3 pF from a 0.0186 ns input (fall 3545.12 ns at 0.3 V, rise 1437.6 ns at 0.3 V, fall 0.896678 ns at 1.2 V, rise 1.20745 ns at 1.2 V), rounded up to two significant digits.
+- Timing groups: 23 (6 positive_unate, 14 negative_unate, 3 non_unate; 9 of them when-conditioned).
+- sg13g2_mux2_1 A0: one unconditioned group over the states (!A1 * !S), (A1 * !S) (one drive network), written as their worst; the states differ by up to 5.95 % in delay and 24.65 % in transition at one node of this run.
+- sg13g2_mux2_1 A1: one unconditioned group over the states (!A0 * S), (A0 * S) (one drive network), written as their worst; the states differ by up to 5.57 % in delay and 31.05 % in transition at one node of this run.
+- Template TIMING_DELAY_17x13_0p30V (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1), 17 x 13 (* inserted by this run):
+  - index_1 (ns): 74.4, 112.3*, 169.6*, 256*, 386.4, 518.6*, 696, 957.6*, 1123*, 1317.6, 1838*, 2563.2, 3599*, 5052, 7118*, 8449*, 10029.6
+  - index_2 (fF): 1, 1.483*, 2.199*, 2.955*, 3.972*, 7.173*, 12.96*, 23.4, 39, 64.8, 108, 180, 300
+  - Round 1 inserted 169.6 ns into index_1
+    (interval 74.4 to 386.4): sg13g2_a21oi_1 B1 ((!A1 * A2)) input rise transition at (1.696e-07 s, 1e-15 F): interpolated 6.153e-08, run 4.986e-08, error 23.39 % (9.36 of half the bound).
+  - Round 1 inserted 957.6 ns into index_1
+    (interval 696 to 1317.6): sg13g2_mux2_1 A1 ((!A0 * S)) input rise transition at (9.576e-07 s, 1e-15 F): interpolated 8.693e-08, run 8.063e-08, error 7.81 % (3.12 of half the bound).
+  - Round 1 inserted 7118 ns into index_1
+    (interval 5052 to 10029.6): sg13g2_a21oi_1 B1 ((!A1 * !A2)) input fall delay at (7.118e-06 s, 1e-15 F): interpolated 2.141e-07, run 2.322e-07, error 7.79 % (3.11 of half the bound).
+  - Round 1 inserted 518.6 ns into index_1
+    (interval 386.4 to 696): sg13g2_mux2_1 A1 ((!A0 * S)) input fall transition at (5.186e-07 s, 1e-15 F): interpolated 6.948e-08, run 6.687e-08, error 3.91 % (1.56 of half the bound).
+  - Round 1 inserted 3599 ns into index_1
+    (interval 2563.2 to 5052): sg13g2_nand2_1 A (B) input fall delay at (3.599e-06 s, 1.483e-15 F): interpolated 4.172e-07, run 4.337e-07, error 3.81 % (1.53 of half the bound).
+  - Round 1 inserted 1838 ns into index_1
+    (interval 1317.6 to 2563.2): sg13g2_nand2_1 A (B) input fall transition at (1.838e-06 s, 1.08e-13 F): interpolated 6.739e-07, run 6.526e-07, error 3.27 % (1.31 of half the bound).
+  - Round 1 inserted 7.173 fF into index_2
+    (interval 2.199 to 23.4): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.961e-07, run 8.208e-07, error 27.38 % (10.95 of half the bound).
+  - Round 2 inserted 256 ns into index_1
+    (interval 169.6 to 386.4): sg13g2_xor2_1 B (A) input fall transition at (2.56e-07 s, 1e-15 F): interpolated 5.771e-08, run 5.313e-08, error 8.63 % (3.45 of half the bound).
+  - Round 2 inserted 112.3 ns into index_1
+    (interval 74.4 to 169.6): sg13g2_nand2_1 A (B) input fall transition at (1.123e-07 s, 1.483e-15 F): interpolated 2.937e-08, run 2.705e-08, error 8.60 % (3.44 of half the bound).
+  - Round 2 inserted 8449 ns into index_1
+    (interval 7118 to 10029.6): sg13g2_a21oi_1 B1 ((!A1 * !A2)) input fall delay at (8.449e-06 s, 1e-15 F): interpolated 1.432e-07, run 1.48e-07, error 3.23 % (1.29 of half the bound).
+  - Round 2 inserted 1123 ns into index_1
+    (interval 957.6 to 1317.6): sg13g2_mux2_1 S ((!A0 * A1)) input rise transition at (1.123e-06 s, 1e-15 F): interpolated 8.209e-08, run 8e-08, error 2.61 % (1.05 of half the bound).
+  - Round 2 inserted 3.972 fF into index_2
+    (interval 2.199 to 7.173): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 3.972e-15 F): interpolated 3.648e-07, run 3.985e-07, error 8.45 % (3.38 of half the bound).
+  - Round 2 inserted 12.96 fF into index_2
+    (interval 7.173 to 23.4): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 1.296e-14 F): interpolated 1.303e-06, run 1.409e-06, error 7.47 % (2.99 of half the bound).
+  - Round 3 inserted 2.955 fF into index_2
+    (interval 2.199 to 3.972): sg13g2_inv_1 A input fall delay at (1.003e-05 s, 2.955e-15 F): interpolated 2.343e-07, run 2.404e-07, error 2.51 % (1.01 of half the bound).
+  - Inserted 2.199 fF into index_2 as the declared load floor of sg13g2_inv_1 (below).
+  - Inserted 1.483 fF into index_2 as the declared load floor of sg13g2_nand2_1 (below).
+  - After the last round no training point missed half the bound.
+  - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 27.38 %: sg13g2_inv_1 A input fall delay at (1.003e-05 s, 7.173e-15 F): interpolated 5.961e-07, run 8.208e-07, error 27.38 % (10.95 of half the bound).
+  - Rounds: round 1 on a 7x9 grid, 110 training points an arc and edge, 705 misses; round 2 on a 13x10 grid, 237 training points an arc and edge, 431 misses; round 3 on a 17x12 grid, 379 training points an arc and edge, 1 misses; round 4 on a 17x13 grid, 412 training points an arc and edge, 0 misses.
+- Template TIMING_DELAY_12x10_0p30V_2p4pF (sg13g2_buf_8), 12 x 10 (* inserted by this run):
+  - index_1 (ns): 74.4, 386.4, 518.6*, 696, 816.4*, 957.6*, 1317.6, 2563.2, 3599*, 5052, 7118*, 10029.6
+  - index_2 (fF): 1, 13.68*, 50.61*, 97.34*, 187.2, 312, 518.4, 864, 1440, 2400
+  - Round 1 inserted 518.6 ns into index_1
+    (interval 386.4 to 696): sg13g2_buf_8 A input rise transition at (5.186e-07 s, 1e-15 F): interpolated 5.528e-08, run 5.364e-08, error 3.04 % (1.22 of half the bound).
+  - Round 1 inserted 7118 ns into index_1
+    (interval 5052 to 10029.6): sg13g2_buf_8 A input fall delay at (7.118e-06 s, 1e-15 F): interpolated 1.379e-06, run 1.42e-06, error 2.91 % (1.17 of half the bound).
+  - Round 1 inserted 957.6 ns into index_1
+    (interval 696 to 1317.6): sg13g2_buf_8 A input rise transition at (9.576e-07 s, 1.872e-13 F): interpolated 1.63e-07, run 1.587e-07, error 2.67 % (1.07 of half the bound).
+  - Round 1 inserted 3599 ns into index_1
+    (interval 2563.2 to 5052): sg13g2_buf_8 A input fall delay at (3.599e-06 s, 1e-15 F): interpolated 1.137e-06, run 1.167e-06, error 2.62 % (1.05 of half the bound).
+  - Round 1 inserted 13.68 fF into index_2
+    (interval 1 to 187.2): sg13g2_buf_8 A input fall transition at (6.96e-07 s, 1.368e-14 F): interpolated 7.447e-08, run 6.992e-08, error 6.51 % (2.60 of half the bound).
+  - Round 2 inserted 816.4 ns into index_1
+    (interval 696 to 957.6): sg13g2_buf_8 A input rise transition at (8.164e-07 s, 1.368e-14 F): interpolated 7.238e-08, run 7.054e-08, error 2.61 % (1.04 of half the bound).
+  - Round 2 inserted 50.61 fF into index_2
+    (interval 13.68 to 187.2): sg13g2_buf_8 A input rise transition at (9.576e-07 s, 5.061e-14 F): interpolated 9.796e-08, run 9.238e-08, error 6.04 % (2.42 of half the bound).
+  - Round 3 inserted 97.34 fF into index_2
+    (interval 50.61 to 187.2): sg13g2_buf_8 A input rise transition at (1.318e-06 s, 9.734e-14 F): interpolated 1.377e-07, run 1.34e-07, error 2.71 % (1.09 of half the bound).
+  - After the last round no training point missed half the bound.
+  - Round 1, on the shipped (scaled) grid with the declared floors: worst training-point error 6.51 %: sg13g2_buf_8 A input fall transition at (6.96e-07 s, 1.368e-14 F): interpolated 7.447e-08, run 6.992e-08, error 6.51 % (2.60 of half the bound).
+  - Rounds: round 1 on a 7x7 grid, 84 training points an arc and edge, 12 misses; round 2 on a 11x8 grid, 157 training points an arc and edge, 19 misses; round 3 on a 12x9 grid, 195 training points an arc and edge, 1 misses; round 4 on a 12x10 grid, 218 training points an arc and edge, 0 misses.
+- ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
+  the shipped (scaled) grids alone, with the declared floors, (round 1's node sweeps) 2618 points, 5305 transients, 418.8 CPU s;
+  with refinement: domain probe 378 points, 104.4 CPU s;
+  refinement rounds 25732 points, 2802.1 CPU s;
+  final tables: 9080 points taken from the refinement's runs at the final grid's nodes, 0 points run afresh (0 transients, 0.0 CPU s).
+
+### sg13g2_pisublib_extracted_tt_1p50V_25C (1.5 V, cornerMOSlv mos_tt, 25 C)
+- Input-transition index: the shipped one (of the shipped file of its point).
+- Timing groups: 23 (6 positive_unate, 14 negative_unate, 3 non_unate; 9 of them when-conditioned).
+- sg13g2_mux2_1 A0: one unconditioned group over the states (!A1 * !S), (A1 * !S) (one drive network), written as their worst; the states differ by up to 5.71 % in delay and 21.33 % in transition at one node of this run.
+- sg13g2_mux2_1 A1: one unconditioned group over the states (!A0 * S), (A0 * S) (one drive network), written as their worst; the states differ by up to 7.21 % in delay and 21.58 % in transition at one node of this run.
+- Template TIMING_DELAY_9x10_1p50V (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1), 9 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.04239*, 0.06399*, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 2.199*, 4.837*, 10.64*, 23.4, 39, 64.8, 108, 180, 300
+  - No refinement of its own: the refined grid of sg13g2_pisublib_tt_1p20V_25C (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+- Template TIMING_DELAY_7x10_1p50V_2p4pF (sg13g2_buf_8), 7 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 13.68*, 50.61*, 97.34*, 187.2, 312, 518.4, 864, 1440, 2400
+  - No refinement of its own: the refined grid of sg13g2_pisublib_tt_1p20V_25C (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+- ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
+  with refinement: domain probe 378 points, 194.8 CPU s;
+  refinement rounds 0 points, 0.0 CPU s;
+  final tables: 0 points taken from the refinement's runs at the final grid's nodes, 3740 points run afresh (7536 transients, 791.8 CPU s).
+
+### sg13g2_pisublib_extracted_ff_1p32V_m40C (1.32 V, cornerMOSlv mos_ff, -40 C)
+- Input-transition index: the shipped one (of the shipped file of its point).
+- Timing groups: 23 (6 positive_unate, 14 negative_unate, 3 non_unate; 9 of them when-conditioned).
+- sg13g2_mux2_1 A0: one unconditioned group over the states (!A1 * !S), (A1 * !S) (one drive network), written as their worst; the states differ by up to 5.97 % in delay and 23.93 % in transition at one node of this run.
+- sg13g2_mux2_1 A1: one unconditioned group over the states (!A0 * S), (A0 * S) (one drive network), written as their worst; the states differ by up to 6.05 % in delay and 24.72 % in transition at one node of this run.
+- Template TIMING_DELAY_9x10_1p32V (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1), 9 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.04239*, 0.06399*, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 2.199*, 4.837*, 10.64*, 23.4, 39, 64.8, 108, 180, 300
+  - No refinement of its own: the refined grid of sg13g2_pisublib_tt_1p20V_25C (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+- Template TIMING_DELAY_7x10_1p32V_2p4pF (sg13g2_buf_8), 7 x 10 (* inserted by this run):
+  - index_1 (ns): 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+  - index_2 (fF): 1, 13.68*, 50.61*, 97.34*, 187.2, 312, 518.4, 864, 1440, 2400
+  - No refinement of its own: the refined grid of sg13g2_pisublib_tt_1p20V_25C (every shipped index value of this point is in it; values marked * are that run's insertions and this run's floors); the unseen-points gate judges this library on it.
+- ngspice cost of this run, every family (points = state x edge x point; transients include both passes and retries):
+  with refinement: domain probe 378 points, 164.4 CPU s;
+  refinement rounds 0 points, 0.0 CPU s;
+  final tables: 0 points taken from the refinement's runs at the final grid's nodes, 3740 points run afresh (7539 transients, 712.2 CPU s).
 
 ## Declared load floors (min_capacitance)
 At a supply below threshold, a slow input and a light load give delays that change sign (the output
@@ -199,13 +345,50 @@ up; the points below it are run and each miss stands on the unmet list.
   - sg13g2_a21oi_1 B1 ((!A1 * A2)) input fall at 10029.6 ns: delay -28.0396 ns at 1 fF, 65.4373 ns at 1.483 fF.
   - sg13g2_a21oi_1 B1 ((A1 * !A2)) input rise at 10029.6 ns: delay 2193.41 ns at 1 fF, 2277.56 ns at 1.483 fF.
   - sg13g2_a21oi_1 B1 ((A1 * !A2)) input fall at 10029.6 ns: delay 199.068 ns at 1 fF, 281.941 ns at 1.483 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_inv_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_nand2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_nor2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_a21oi_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_xor2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_buf_8/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_inv_1/Y: min_capacitance 2.199 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nand2_1/Y: min_capacitance 1.483 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nor2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_a21oi_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_mux2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_xor2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_buf_8/X: min_capacitance 1 fF.
+  - sg13g2_inv_1 A input rise at 10029.6 ns: delay 2193.45 ns at 1.483 fF, 2316.98 ns at 2.199 fF.
+  - sg13g2_inv_1 A input fall at 10029.6 ns: delay -19.3885 ns at 1.483 fF, 112.313 ns at 2.199 fF.
+  - sg13g2_nand2_1 A (B) input rise at 10029.6 ns: delay 2379.66 ns at 1 fF, 2462.73 ns at 1.483 fF.
+  - sg13g2_nand2_1 A (B) input fall at 10029.6 ns: delay -1.03802 ns at 1 fF, 85.737 ns at 1.483 fF.
+  - sg13g2_nand2_1 B (A) input rise at 10029.6 ns: delay 2769.26 ns at 1 fF, 2859.31 ns at 1.483 fF.
+  - sg13g2_nand2_1 B (A) input fall at 10029.6 ns: delay 126.881 ns at 1 fF, 209.299 ns at 1.483 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_inv_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_nand2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_nor2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_a21oi_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_xor2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_buf_8/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_inv_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nand2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nor2_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_a21oi_1/Y: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_xor2_1/X: min_capacitance 1 fF.
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_buf_8/X: min_capacitance 1 fF.
 
-## Kit median (1.20 V against the shipped typical corner at the 49 shipped nodes of every table)
-- cell_rise: median error 2.2 % over every table of the type (limit 25 %)
-- cell_fall: median error 3.0 % over every table of the type (limit 25 %)
-- rise_transition: median error 1.4 % over every table of the type (limit 25 %)
-- fall_transition: median error 2.7 % over every table of the type (limit 25 %)
-- Each table's own median is judged against the same limit: 92 tables, greatest 7.9 %.
+## Kit median (each library at one of the kit's shipped points against the shipped file of that point, at the 49 shipped nodes of every table)
+Limit: 10 % for the extracted netlist, 25 % for the plain one (the specification's); each table's own median is judged.
+
+### 1p20V: PASS (plain, limit 25 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
+- cell_rise: median error 2.2 % over every table of the type
+- cell_fall: median error 3.0 % over every table of the type
+- rise_transition: median error 1.4 % over every table of the type
+- fall_transition: median error 2.7 % over every table of the type
+- 92 tables, greatest table median 7.9 %.
 
 | table (cell, related pin -> output, when, type) | median error |
 |---|---|
@@ -302,6 +485,288 @@ up; the points below it are run and each miss stands on the unmet list.
 | sg13g2_buf_8 A->X rise_transition | 2.1 % |
 | sg13g2_buf_8 A->X fall_transition | 4.0 % |
 
+### 1p20V_extracted: PASS (extracted, limit 10 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
+- cell_rise: median error 3.1 % over every table of the type
+- cell_fall: median error 4.9 % over every table of the type
+- rise_transition: median error 1.3 % over every table of the type
+- fall_transition: median error 2.4 % over every table of the type
+- 84 tables, greatest table median 8.1 %.
+
+| table (cell, related pin -> output, when, type) | median error |
+|---|---|
+| sg13g2_inv_1 A->Y cell_rise | 4.3 % |
+| sg13g2_inv_1 A->Y cell_fall | 5.9 % |
+| sg13g2_inv_1 A->Y rise_transition | 4.3 % |
+| sg13g2_inv_1 A->Y fall_transition | 6.7 % |
+| sg13g2_nand2_1 A->Y cell_rise | 4.3 % |
+| sg13g2_nand2_1 A->Y cell_fall | 4.8 % |
+| sg13g2_nand2_1 A->Y rise_transition | 5.0 % |
+| sg13g2_nand2_1 A->Y fall_transition | 4.3 % |
+| sg13g2_nand2_1 B->Y cell_rise | 4.2 % |
+| sg13g2_nand2_1 B->Y cell_fall | 3.3 % |
+| sg13g2_nand2_1 B->Y rise_transition | 4.7 % |
+| sg13g2_nand2_1 B->Y fall_transition | 3.4 % |
+| sg13g2_nor2_1 A->Y cell_rise | 1.7 % |
+| sg13g2_nor2_1 A->Y cell_fall | 5.6 % |
+| sg13g2_nor2_1 A->Y rise_transition | 2.1 % |
+| sg13g2_nor2_1 A->Y fall_transition | 5.6 % |
+| sg13g2_nor2_1 B->Y cell_rise | 2.9 % |
+| sg13g2_nor2_1 B->Y cell_fall | 6.3 % |
+| sg13g2_nor2_1 B->Y rise_transition | 2.4 % |
+| sg13g2_nor2_1 B->Y fall_transition | 6.1 % |
+| sg13g2_a21oi_1 A1->Y cell_rise | 1.6 % |
+| sg13g2_a21oi_1 A1->Y cell_fall | 4.1 % |
+| sg13g2_a21oi_1 A1->Y rise_transition | 1.5 % |
+| sg13g2_a21oi_1 A1->Y fall_transition | 3.8 % |
+| sg13g2_a21oi_1 A2->Y cell_rise | 1.9 % |
+| sg13g2_a21oi_1 A2->Y cell_fall | 3.0 % |
+| sg13g2_a21oi_1 A2->Y rise_transition | 1.2 % |
+| sg13g2_a21oi_1 A2->Y fall_transition | 2.9 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_rise | 4.0 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_fall | 6.3 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) rise_transition | 3.4 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) fall_transition | 6.5 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_rise | 3.3 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_fall | 6.1 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) rise_transition | 2.3 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) fall_transition | 6.5 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_rise | 3.3 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_fall | 6.1 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) rise_transition | 2.4 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) fall_transition | 6.1 % |
+| sg13g2_a21oi_1 B1->Y cell_rise | 3.3 % |
+| sg13g2_a21oi_1 B1->Y cell_fall | 6.1 % |
+| sg13g2_a21oi_1 B1->Y rise_transition | 2.4 % |
+| sg13g2_a21oi_1 B1->Y fall_transition | 6.1 % |
+| sg13g2_mux2_1 A0->X cell_rise | 6.0 % |
+| sg13g2_mux2_1 A0->X cell_fall | 7.0 % |
+| sg13g2_mux2_1 A0->X rise_transition | 0.5 % |
+| sg13g2_mux2_1 A0->X fall_transition | 1.0 % |
+| sg13g2_mux2_1 A1->X cell_rise | 6.7 % |
+| sg13g2_mux2_1 A1->X cell_fall | 8.1 % |
+| sg13g2_mux2_1 A1->X rise_transition | 0.4 % |
+| sg13g2_mux2_1 A1->X fall_transition | 1.0 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_rise | 3.7 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_fall | 5.1 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) rise_transition | 0.5 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) fall_transition | 1.1 % |
+| sg13g2_xor2_1 A->X when !B cell_rise | 2.8 % |
+| sg13g2_xor2_1 A->X when !B cell_fall | 6.3 % |
+| sg13g2_xor2_1 A->X when !B rise_transition | 0.4 % |
+| sg13g2_xor2_1 A->X when !B fall_transition | 1.0 % |
+| sg13g2_xor2_1 A->X when B cell_rise | 2.1 % |
+| sg13g2_xor2_1 A->X when B cell_fall | 3.0 % |
+| sg13g2_xor2_1 A->X when B rise_transition | 1.7 % |
+| sg13g2_xor2_1 A->X when B fall_transition | 2.8 % |
+| sg13g2_xor2_1 A->X cell_rise | 3.4 % |
+| sg13g2_xor2_1 A->X cell_fall | 3.6 % |
+| sg13g2_xor2_1 A->X rise_transition | 1.7 % |
+| sg13g2_xor2_1 A->X fall_transition | 2.8 % |
+| sg13g2_xor2_1 B->X when !A cell_rise | 3.7 % |
+| sg13g2_xor2_1 B->X when !A cell_fall | 7.6 % |
+| sg13g2_xor2_1 B->X when !A rise_transition | 0.6 % |
+| sg13g2_xor2_1 B->X when !A fall_transition | 1.1 % |
+| sg13g2_xor2_1 B->X when A cell_rise | 2.1 % |
+| sg13g2_xor2_1 B->X when A cell_fall | 4.1 % |
+| sg13g2_xor2_1 B->X when A rise_transition | 1.9 % |
+| sg13g2_xor2_1 B->X when A fall_transition | 3.5 % |
+| sg13g2_xor2_1 B->X cell_rise | 3.4 % |
+| sg13g2_xor2_1 B->X cell_fall | 4.8 % |
+| sg13g2_xor2_1 B->X rise_transition | 2.4 % |
+| sg13g2_xor2_1 B->X fall_transition | 3.5 % |
+| sg13g2_buf_8 A->X cell_rise | 2.0 % |
+| sg13g2_buf_8 A->X cell_fall | 1.8 % |
+| sg13g2_buf_8 A->X rise_transition | 1.0 % |
+| sg13g2_buf_8 A->X fall_transition | 1.9 % |
+
+### 1p50V_extracted: PASS (extracted, limit 10 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p50V_25C.lib)
+- cell_rise: median error 3.1 % over every table of the type
+- cell_fall: median error 4.3 % over every table of the type
+- rise_transition: median error 1.6 % over every table of the type
+- fall_transition: median error 2.7 % over every table of the type
+- 84 tables, greatest table median 8.7 %.
+
+| table (cell, related pin -> output, when, type) | median error |
+|---|---|
+| sg13g2_inv_1 A->Y cell_rise | 3.5 % |
+| sg13g2_inv_1 A->Y cell_fall | 4.4 % |
+| sg13g2_inv_1 A->Y rise_transition | 4.2 % |
+| sg13g2_inv_1 A->Y fall_transition | 6.7 % |
+| sg13g2_nand2_1 A->Y cell_rise | 3.6 % |
+| sg13g2_nand2_1 A->Y cell_fall | 3.8 % |
+| sg13g2_nand2_1 A->Y rise_transition | 4.1 % |
+| sg13g2_nand2_1 A->Y fall_transition | 4.4 % |
+| sg13g2_nand2_1 B->Y cell_rise | 3.6 % |
+| sg13g2_nand2_1 B->Y cell_fall | 2.9 % |
+| sg13g2_nand2_1 B->Y rise_transition | 4.4 % |
+| sg13g2_nand2_1 B->Y fall_transition | 3.0 % |
+| sg13g2_nor2_1 A->Y cell_rise | 1.6 % |
+| sg13g2_nor2_1 A->Y cell_fall | 4.4 % |
+| sg13g2_nor2_1 A->Y rise_transition | 1.7 % |
+| sg13g2_nor2_1 A->Y fall_transition | 5.3 % |
+| sg13g2_nor2_1 B->Y cell_rise | 2.8 % |
+| sg13g2_nor2_1 B->Y cell_fall | 4.1 % |
+| sg13g2_nor2_1 B->Y rise_transition | 2.9 % |
+| sg13g2_nor2_1 B->Y fall_transition | 6.1 % |
+| sg13g2_a21oi_1 A1->Y cell_rise | 1.5 % |
+| sg13g2_a21oi_1 A1->Y cell_fall | 3.8 % |
+| sg13g2_a21oi_1 A1->Y rise_transition | 1.9 % |
+| sg13g2_a21oi_1 A1->Y fall_transition | 4.0 % |
+| sg13g2_a21oi_1 A2->Y cell_rise | 1.8 % |
+| sg13g2_a21oi_1 A2->Y cell_fall | 2.7 % |
+| sg13g2_a21oi_1 A2->Y rise_transition | 2.1 % |
+| sg13g2_a21oi_1 A2->Y fall_transition | 2.9 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_rise | 3.7 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_fall | 4.1 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) rise_transition | 3.5 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) fall_transition | 6.3 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_rise | 3.0 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_fall | 3.7 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) rise_transition | 3.2 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) fall_transition | 6.5 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_rise | 3.3 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_fall | 4.0 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) rise_transition | 3.4 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) fall_transition | 5.6 % |
+| sg13g2_a21oi_1 B1->Y cell_rise | 3.3 % |
+| sg13g2_a21oi_1 B1->Y cell_fall | 4.6 % |
+| sg13g2_a21oi_1 B1->Y rise_transition | 3.4 % |
+| sg13g2_a21oi_1 B1->Y fall_transition | 5.6 % |
+| sg13g2_mux2_1 A0->X cell_rise | 8.6 % |
+| sg13g2_mux2_1 A0->X cell_fall | 7.7 % |
+| sg13g2_mux2_1 A0->X rise_transition | 0.7 % |
+| sg13g2_mux2_1 A0->X fall_transition | 1.3 % |
+| sg13g2_mux2_1 A1->X cell_rise | 8.3 % |
+| sg13g2_mux2_1 A1->X cell_fall | 8.7 % |
+| sg13g2_mux2_1 A1->X rise_transition | 0.8 % |
+| sg13g2_mux2_1 A1->X fall_transition | 1.3 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_rise | 4.7 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_fall | 5.2 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) rise_transition | 0.4 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) fall_transition | 1.3 % |
+| sg13g2_xor2_1 A->X when !B cell_rise | 3.7 % |
+| sg13g2_xor2_1 A->X when !B cell_fall | 7.0 % |
+| sg13g2_xor2_1 A->X when !B rise_transition | 0.5 % |
+| sg13g2_xor2_1 A->X when !B fall_transition | 1.3 % |
+| sg13g2_xor2_1 A->X when B cell_rise | 2.1 % |
+| sg13g2_xor2_1 A->X when B cell_fall | 2.9 % |
+| sg13g2_xor2_1 A->X when B rise_transition | 1.9 % |
+| sg13g2_xor2_1 A->X when B fall_transition | 2.7 % |
+| sg13g2_xor2_1 A->X cell_rise | 2.9 % |
+| sg13g2_xor2_1 A->X cell_fall | 3.0 % |
+| sg13g2_xor2_1 A->X rise_transition | 1.9 % |
+| sg13g2_xor2_1 A->X fall_transition | 2.7 % |
+| sg13g2_xor2_1 B->X when !A cell_rise | 4.1 % |
+| sg13g2_xor2_1 B->X when !A cell_fall | 8.6 % |
+| sg13g2_xor2_1 B->X when !A rise_transition | 0.9 % |
+| sg13g2_xor2_1 B->X when !A fall_transition | 1.3 % |
+| sg13g2_xor2_1 B->X when A cell_rise | 1.7 % |
+| sg13g2_xor2_1 B->X when A cell_fall | 3.8 % |
+| sg13g2_xor2_1 B->X when A rise_transition | 1.7 % |
+| sg13g2_xor2_1 B->X when A fall_transition | 3.9 % |
+| sg13g2_xor2_1 B->X cell_rise | 3.1 % |
+| sg13g2_xor2_1 B->X cell_fall | 4.3 % |
+| sg13g2_xor2_1 B->X rise_transition | 2.8 % |
+| sg13g2_xor2_1 B->X fall_transition | 3.9 % |
+| sg13g2_buf_8 A->X cell_rise | 2.0 % |
+| sg13g2_buf_8 A->X cell_fall | 2.2 % |
+| sg13g2_buf_8 A->X rise_transition | 1.2 % |
+| sg13g2_buf_8 A->X fall_transition | 2.3 % |
+
+### ff_1p32V_m40C_extracted: PASS (extracted, limit 10 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib)
+- cell_rise: median error 3.3 % over every table of the type
+- cell_fall: median error 4.7 % over every table of the type
+- rise_transition: median error 1.9 % over every table of the type
+- fall_transition: median error 2.9 % over every table of the type
+- 84 tables, greatest table median 8.4 %.
+
+| table (cell, related pin -> output, when, type) | median error |
+|---|---|
+| sg13g2_inv_1 A->Y cell_rise | 4.0 % |
+| sg13g2_inv_1 A->Y cell_fall | 5.1 % |
+| sg13g2_inv_1 A->Y rise_transition | 5.4 % |
+| sg13g2_inv_1 A->Y fall_transition | 6.2 % |
+| sg13g2_nand2_1 A->Y cell_rise | 3.9 % |
+| sg13g2_nand2_1 A->Y cell_fall | 4.8 % |
+| sg13g2_nand2_1 A->Y rise_transition | 5.3 % |
+| sg13g2_nand2_1 A->Y fall_transition | 5.1 % |
+| sg13g2_nand2_1 B->Y cell_rise | 3.5 % |
+| sg13g2_nand2_1 B->Y cell_fall | 3.3 % |
+| sg13g2_nand2_1 B->Y rise_transition | 4.5 % |
+| sg13g2_nand2_1 B->Y fall_transition | 4.1 % |
+| sg13g2_nor2_1 A->Y cell_rise | 2.0 % |
+| sg13g2_nor2_1 A->Y cell_fall | 4.8 % |
+| sg13g2_nor2_1 A->Y rise_transition | 2.1 % |
+| sg13g2_nor2_1 A->Y fall_transition | 5.9 % |
+| sg13g2_nor2_1 B->Y cell_rise | 3.2 % |
+| sg13g2_nor2_1 B->Y cell_fall | 4.3 % |
+| sg13g2_nor2_1 B->Y rise_transition | 3.2 % |
+| sg13g2_nor2_1 B->Y fall_transition | 7.0 % |
+| sg13g2_a21oi_1 A1->Y cell_rise | 2.1 % |
+| sg13g2_a21oi_1 A1->Y cell_fall | 4.4 % |
+| sg13g2_a21oi_1 A1->Y rise_transition | 2.4 % |
+| sg13g2_a21oi_1 A1->Y fall_transition | 4.1 % |
+| sg13g2_a21oi_1 A2->Y cell_rise | 2.3 % |
+| sg13g2_a21oi_1 A2->Y cell_fall | 3.3 % |
+| sg13g2_a21oi_1 A2->Y rise_transition | 2.2 % |
+| sg13g2_a21oi_1 A2->Y fall_transition | 3.1 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_rise | 4.1 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_fall | 4.7 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) rise_transition | 4.0 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) fall_transition | 6.5 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_rise | 3.4 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_fall | 4.7 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) rise_transition | 3.7 % |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) fall_transition | 6.4 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_rise | 3.6 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_fall | 4.7 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) rise_transition | 3.9 % |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) fall_transition | 6.0 % |
+| sg13g2_a21oi_1 B1->Y cell_rise | 3.6 % |
+| sg13g2_a21oi_1 B1->Y cell_fall | 4.7 % |
+| sg13g2_a21oi_1 B1->Y rise_transition | 3.9 % |
+| sg13g2_a21oi_1 B1->Y fall_transition | 6.0 % |
+| sg13g2_mux2_1 A0->X cell_rise | 7.7 % |
+| sg13g2_mux2_1 A0->X cell_fall | 7.7 % |
+| sg13g2_mux2_1 A0->X rise_transition | 0.5 % |
+| sg13g2_mux2_1 A0->X fall_transition | 1.6 % |
+| sg13g2_mux2_1 A1->X cell_rise | 7.6 % |
+| sg13g2_mux2_1 A1->X cell_fall | 8.2 % |
+| sg13g2_mux2_1 A1->X rise_transition | 0.6 % |
+| sg13g2_mux2_1 A1->X fall_transition | 1.5 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_rise | 4.3 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_fall | 5.1 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) rise_transition | 0.5 % |
+| sg13g2_mux2_1 S->X when (!A0 * A1) fall_transition | 1.6 % |
+| sg13g2_xor2_1 A->X when !B cell_rise | 3.3 % |
+| sg13g2_xor2_1 A->X when !B cell_fall | 6.8 % |
+| sg13g2_xor2_1 A->X when !B rise_transition | 0.7 % |
+| sg13g2_xor2_1 A->X when !B fall_transition | 1.4 % |
+| sg13g2_xor2_1 A->X when B cell_rise | 2.4 % |
+| sg13g2_xor2_1 A->X when B cell_fall | 3.2 % |
+| sg13g2_xor2_1 A->X when B rise_transition | 2.4 % |
+| sg13g2_xor2_1 A->X when B fall_transition | 4.0 % |
+| sg13g2_xor2_1 A->X cell_rise | 2.9 % |
+| sg13g2_xor2_1 A->X cell_fall | 3.7 % |
+| sg13g2_xor2_1 A->X rise_transition | 2.4 % |
+| sg13g2_xor2_1 A->X fall_transition | 4.0 % |
+| sg13g2_xor2_1 B->X when !A cell_rise | 4.0 % |
+| sg13g2_xor2_1 B->X when !A cell_fall | 8.4 % |
+| sg13g2_xor2_1 B->X when !A rise_transition | 1.0 % |
+| sg13g2_xor2_1 B->X when !A fall_transition | 1.5 % |
+| sg13g2_xor2_1 B->X when A cell_rise | 2.2 % |
+| sg13g2_xor2_1 B->X when A cell_fall | 4.6 % |
+| sg13g2_xor2_1 B->X when A rise_transition | 2.2 % |
+| sg13g2_xor2_1 B->X when A fall_transition | 4.2 % |
+| sg13g2_xor2_1 B->X cell_rise | 3.2 % |
+| sg13g2_xor2_1 B->X cell_fall | 4.8 % |
+| sg13g2_xor2_1 B->X rise_transition | 3.0 % |
+| sg13g2_xor2_1 B->X fall_transition | 4.2 % |
+| sg13g2_buf_8 A->X cell_rise | 1.8 % |
+| sg13g2_buf_8 A->X cell_fall | 2.2 % |
+| sg13g2_buf_8 A->X rise_transition | 1.4 % |
+| sg13g2_buf_8 A->X fall_transition | 2.8 % |
+
 ## Unseen points
 Direct runs (an ngspice deck of the check's own, measured by `.meas`) at the gate's fixed positions:
 at least one point in every interval of each axis of the refined grid, the four corner cells among
@@ -316,6 +781,26 @@ them, at fractions that neither the refinement pass nor the leave-out check ran.
   - Below the declared floors: 840 comparisons, 3 miss, worst 7.15 % (each miss on the unmet list).
   - Worst a cell: sg13g2_inv_1 2.57 % (0.51 of the bound); sg13g2_nand2_1 2.50 % (0.50 of the bound); sg13g2_nor2_1 2.27 % (0.45 of the bound); sg13g2_a21oi_1 2.30 % (0.46 of the bound); sg13g2_mux2_1 1.82 % (0.36 of the bound); sg13g2_xor2_1 4.40 % (0.88 of the bound); sg13g2_buf_8 2.21 % (0.44 of the bound).
   - At 4 grid nodes (368 comparisons) the same decks agree with the tables within 0.082 % (202 ps at most).
+- 1p20V_extracted: 1428 gated comparisons over 84 tables (17 to 17 a table); worst error 5.02 % (0.66 of the bound, at sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_inv_1 A output rise, input fall, delay at (4.851e-10 s, 1.702e-14 F)).
+  - Inside each cell's shipped first load interval (1 fF to 23.4 fF; sg13g2_buf_8 1 fF to 187.2 fF): 672 comparisons, worst 5.02 %.
+  - Below the declared floors: no point (no floor above the grid's first load).
+  - Worst a cell: sg13g2_inv_1 3.30 % (0.66 of the bound); sg13g2_nand2_1 3.18 % (0.64 of the bound); sg13g2_nor2_1 3.09 % (0.62 of the bound); sg13g2_a21oi_1 3.10 % (0.62 of the bound); sg13g2_mux2_1 1.49 % (0.30 of the bound); sg13g2_xor2_1 2.51 % (0.50 of the bound); sg13g2_buf_8 1.55 % (0.31 of the bound).
+  - At 4 grid nodes (336 comparisons) the same decks agree with the tables within 0.010 % (0.0946 ps at most).
+- 0p30V_extracted: 3076 gated comparisons over 92 tables (23 to 34 a table); worst error 4.41 % (0.88 of the bound, at sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_xor2_1 B output rise, input rise (state !A), transition at (3.212e-07 s, 3.463e-15 F)).
+  - Inside each cell's shipped first load interval (1 fF to 23.4 fF; sg13g2_buf_8 1 fF to 187.2 fF): 1692 comparisons, worst 4.41 %.
+  - Below the declared floors: 256 comparisons, 1 miss, worst 33.52 % (each miss on the unmet list).
+  - Worst a cell: sg13g2_inv_1 2.39 % (0.48 of the bound); sg13g2_nand2_1 2.08 % (0.42 of the bound); sg13g2_nor2_1 2.27 % (0.45 of the bound); sg13g2_a21oi_1 2.27 % (0.45 of the bound); sg13g2_mux2_1 0.92 % (0.18 of the bound); sg13g2_xor2_1 4.41 % (0.88 of the bound); sg13g2_buf_8 2.06 % (0.41 of the bound).
+  - At 4 grid nodes (368 comparisons) the same decks agree with the tables within 0.035 % (160 ps at most).
+- 1p50V_extracted: 1428 gated comparisons over 84 tables (17 to 17 a table); worst error 6.71 % (0.88 of the bound, at sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_a21oi_1 B1 when (!A1 * A2) output fall, input rise (state (!A1 * A2)), delay at (2.134e-09 s, 2.99e-15 F)).
+  - Inside each cell's shipped first load interval (1 fF to 23.4 fF; sg13g2_buf_8 1 fF to 187.2 fF): 672 comparisons, worst 6.71 %.
+  - Below the declared floors: no point (no floor above the grid's first load).
+  - Worst a cell: sg13g2_inv_1 2.98 % (0.60 of the bound); sg13g2_nand2_1 2.89 % (0.58 of the bound); sg13g2_nor2_1 4.37 % (0.87 of the bound); sg13g2_a21oi_1 4.42 % (0.88 of the bound); sg13g2_mux2_1 1.70 % (0.34 of the bound); sg13g2_xor2_1 2.67 % (0.53 of the bound); sg13g2_buf_8 2.37 % (0.47 of the bound).
+  - At 4 grid nodes (336 comparisons) the same decks agree with the tables within 0.066 % (0.0723 ps at most).
+- ff_1p32V_m40C_extracted: 1428 gated comparisons over 84 tables (17 to 17 a table); worst error 7.00 % (0.63 of the bound, at sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nand2_1 A output rise, input fall (state B), delay at (4.851e-10 s, 1.702e-14 F)).
+  - Inside each cell's shipped first load interval (1 fF to 23.4 fF; sg13g2_buf_8 1 fF to 187.2 fF): 672 comparisons, worst 7.00 %.
+  - Below the declared floors: no point (no floor above the grid's first load).
+  - Worst a cell: sg13g2_inv_1 3.16 % (0.63 of the bound); sg13g2_nand2_1 3.16 % (0.63 of the bound); sg13g2_nor2_1 3.09 % (0.62 of the bound); sg13g2_a21oi_1 3.09 % (0.62 of the bound); sg13g2_mux2_1 1.48 % (0.30 of the bound); sg13g2_xor2_1 2.37 % (0.47 of the bound); sg13g2_buf_8 7.00 % (0.47 of the bound).
+  - At 4 grid nodes (336 comparisons) the same decks agree with the tables within 0.021 % (0.0464 ps at most).
 
 ## Pin capacitance (written, from the transient sweeps' input charge)
 - sg13g2_pisublib_tt_1p20V_25C sg13g2_inv_1/A: rise 2.807 fF, fall 2.708 fF
@@ -346,11 +831,178 @@ them, at fractions that neither the refinement pass nor the leave-out check ran.
 - sg13g2_pisublib_tt_0p30V_25C sg13g2_xor2_1/A: rise 4.087 fF, fall 4.195 fF
 - sg13g2_pisublib_tt_0p30V_25C sg13g2_xor2_1/B: rise 3.964 fF, fall 4.034 fF
 - sg13g2_pisublib_tt_0p30V_25C sg13g2_buf_8/A: rise 5.591 fF, fall 5.9 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_inv_1/A: rise 3.165 fF, fall 3.067 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_nand2_1/A: rise 3.237 fF, fall 3.159 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_nand2_1/B: rise 3.333 fF, fall 3.138 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_nor2_1/A: rise 3.192 fF, fall 3.204 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_nor2_1/B: rise 3.166 fF, fall 3.025 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_a21oi_1/A1: rise 3.192 fF, fall 3.211 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_a21oi_1/A2: rise 3.326 fF, fall 3.235 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_a21oi_1/B1: rise 3.203 fF, fall 3.081 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1/A0: rise 3.102 fF, fall 3.038 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1/A1: rise 3.672 fF, fall 3.617 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1/S: rise 5.407 fF, fall 5.306 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_xor2_1/A: rise 6.038 fF, fall 5.857 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_xor2_1/B: rise 5.855 fF, fall 5.438 fF
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_buf_8/A: rise 9.361 fF, fall 9.074 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_inv_1/A: rise 2.566 fF, fall 2.664 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nand2_1/A: rise 2.662 fF, fall 2.766 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nand2_1/B: rise 2.706 fF, fall 2.723 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nor2_1/A: rise 2.605 fF, fall 2.796 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_nor2_1/B: rise 2.592 fF, fall 2.678 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_a21oi_1/A1: rise 2.627 fF, fall 2.78 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_a21oi_1/A2: rise 2.708 fF, fall 2.792 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_a21oi_1/B1: rise 2.619 fF, fall 2.711 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_mux2_1/A0: rise 2.61 fF, fall 2.727 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_mux2_1/A1: rise 3.194 fF, fall 3.354 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_mux2_1/S: rise 4.392 fF, fall 4.659 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_xor2_1/A: rise 4.876 fF, fall 4.994 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_xor2_1/B: rise 4.739 fF, fall 4.787 fF
+- sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_buf_8/A: rise 7.459 fF, fall 7.875 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_inv_1/A: rise 3.293 fF, fall 3.191 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_nand2_1/A: rise 3.329 fF, fall 3.311 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_nand2_1/B: rise 3.533 fF, fall 3.261 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_nor2_1/A: rise 3.312 fF, fall 3.416 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_nor2_1/B: rise 3.334 fF, fall 3.1 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_a21oi_1/A1: rise 3.277 fF, fall 3.419 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_a21oi_1/A2: rise 3.519 fF, fall 3.438 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_a21oi_1/B1: rise 3.364 fF, fall 3.178 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1/A0: rise 3.28 fF, fall 3.142 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1/A1: rise 3.901 fF, fall 3.746 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1/S: rise 5.776 fF, fall 5.631 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_xor2_1/A: rise 6.308 fF, fall 6.188 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_xor2_1/B: rise 6.192 fF, fall 5.654 fF
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_buf_8/A: rise 9.937 fF, fall 9.548 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_inv_1/A: rise 3.357 fF, fall 3.282 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nand2_1/A: rise 3.409 fF, fall 3.393 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nand2_1/B: rise 3.583 fF, fall 3.348 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nor2_1/A: rise 3.382 fF, fall 3.486 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_nor2_1/B: rise 3.38 fF, fall 3.206 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_a21oi_1/A1: rise 3.362 fF, fall 3.487 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_a21oi_1/A2: rise 3.574 fF, fall 3.508 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_a21oi_1/B1: rise 3.41 fF, fall 3.278 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1/A0: rise 3.311 fF, fall 3.24 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1/A1: rise 3.909 fF, fall 3.843 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1/S: rise 5.834 fF, fall 5.768 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_xor2_1/A: rise 6.45 fF, fall 6.325 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_xor2_1/B: rise 6.287 fF, fall 5.789 fF
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_buf_8/A: rise 10.03 fF, fall 9.83 fF
+
+## Extracted netlists (Magic, parasitic capacitances)
+Magic extracted each characterised cell from the kit's GDS with its parasitic capacitances (to substrate and between nets; the total on a net sums every capacitor that touches it); resistance: extracted. Netlist /tmp/ci18/build/extracted/sg13g2_stdcell_extracted.spice; each cell passed the layout check (devices, w and l, connections, netgen) against the kit netlist before it was characterised.
+
+| cell | layout check | output net (fF) | input nets (fF) | C elements |
+|---|---|---|---|---|
+| sg13g2_inv_1 | match | Y 0.465 | A 0.361 | 6 |
+| sg13g2_nand2_1 | match | Y 0.796 | A 0.465, B 0.442 | 13 |
+| sg13g2_nor2_1 | match | Y 0.670 | A 0.400, B 0.390 | 13 |
+| sg13g2_a21oi_1 | match | Y 0.639 | A1 0.429, A2 0.443, B1 0.416 | 24 |
+| sg13g2_mux2_1 | match | X 0.563 | A0 0.540, A1 1.141, S 0.619 | 41 |
+| sg13g2_xor2_1 | match | X 0.640 | A 0.797, B 0.807 | 28 |
+| sg13g2_buf_8 | match | X 2.830 | A 0.814 | 10 |
+
+## Kit median, plain and extracted netlists, against sg13g2_stdcell_typ_1p20V_25C
+sg13g2_pisublib_tt_1p20V_25C (plain netlist) and sg13g2_pisublib_extracted_tt_1p20V_25C (extracted netlist) against sg13g2_stdcell_typ_1p20V_25C, made by `make samples` of this report: each table's own median error over the shipped nodes, and the extracted-over-plain ratio of the two written tables at the nodes both hold (what the parasitics add).
+
+| table (cell, related pin -> output, when, type) | plain | extracted | extracted / plain: median | least | greatest | nodes |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 A->Y cell_rise | 3.2 % | 4.3 % | 1.011 | 1.001 | 1.150 | 90 |
+| sg13g2_inv_1 A->Y cell_fall | 4.6 % | 5.9 % | 1.010 | 1.001 | 1.104 | 90 |
+| sg13g2_inv_1 A->Y rise_transition | 4.1 % | 4.3 % | 1.011 | 1.001 | 1.151 | 90 |
+| sg13g2_inv_1 A->Y fall_transition | 6.3 % | 6.7 % | 1.010 | 1.001 | 1.140 | 90 |
+| sg13g2_nand2_1 A->Y cell_rise | 4.3 % | 4.3 % | 1.013 | 1.001 | 1.139 | 90 |
+| sg13g2_nand2_1 A->Y cell_fall | 4.3 % | 4.8 % | 1.014 | 1.001 | 1.104 | 90 |
+| sg13g2_nand2_1 A->Y rise_transition | 3.8 % | 5.0 % | 1.010 | 1.001 | 1.133 | 90 |
+| sg13g2_nand2_1 A->Y fall_transition | 3.4 % | 4.3 % | 1.011 | 1.001 | 1.127 | 90 |
+| sg13g2_nand2_1 B->Y cell_rise | 4.3 % | 4.2 % | 1.007 | 1.001 | 1.054 | 90 |
+| sg13g2_nand2_1 B->Y cell_fall | 3.3 % | 3.3 % | 1.007 | 1.001 | 1.055 | 90 |
+| sg13g2_nand2_1 B->Y rise_transition | 3.7 % | 4.7 % | 1.007 | 1.001 | 1.077 | 90 |
+| sg13g2_nand2_1 B->Y fall_transition | 3.8 % | 3.4 % | 1.011 | 1.001 | 1.126 | 90 |
+| sg13g2_nor2_1 A->Y cell_rise | 1.8 % | 1.7 % | 1.002 | 1.000 | 1.058 | 90 |
+| sg13g2_nor2_1 A->Y cell_fall | 5.8 % | 5.6 % | 1.002 | 1.000 | 1.041 | 90 |
+| sg13g2_nor2_1 A->Y rise_transition | 1.9 % | 2.1 % | 1.010 | 1.001 | 1.110 | 90 |
+| sg13g2_nor2_1 A->Y fall_transition | 5.9 % | 5.6 % | 1.004 | 1.000 | 1.043 | 90 |
+| sg13g2_nor2_1 B->Y cell_rise | 3.3 % | 2.9 % | 1.013 | 1.001 | 1.110 | 90 |
+| sg13g2_nor2_1 B->Y cell_fall | 5.8 % | 6.3 % | 1.011 | 1.001 | 1.104 | 90 |
+| sg13g2_nor2_1 B->Y rise_transition | 2.0 % | 2.4 % | 1.009 | 1.001 | 1.112 | 90 |
+| sg13g2_nor2_1 B->Y fall_transition | 6.8 % | 6.1 % | 1.009 | 1.001 | 1.132 | 90 |
+| sg13g2_a21oi_1 A1->Y cell_rise | 2.2 % | 1.6 % | 1.010 | 1.001 | 1.054 | 90 |
+| sg13g2_a21oi_1 A1->Y cell_fall | 4.2 % | 4.1 % | 1.009 | 1.001 | 1.061 | 90 |
+| sg13g2_a21oi_1 A1->Y rise_transition | 2.0 % | 1.5 % | 1.008 | 1.001 | 1.086 | 90 |
+| sg13g2_a21oi_1 A1->Y fall_transition | 4.2 % | 3.8 % | 1.007 | 1.001 | 1.054 | 90 |
+| sg13g2_a21oi_1 A2->Y cell_rise | 2.0 % | 1.9 % | 1.003 | 1.000 | 1.019 | 90 |
+| sg13g2_a21oi_1 A2->Y cell_fall | 3.1 % | 3.0 % | 1.003 | 1.000 | 1.026 | 90 |
+| sg13g2_a21oi_1 A2->Y rise_transition | 1.9 % | 1.2 % | 1.004 | 1.000 | 1.045 | 90 |
+| sg13g2_a21oi_1 A2->Y fall_transition | 3.4 % | 2.9 % | 1.007 | 1.001 | 1.055 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_rise | 3.8 % | 4.0 % | 1.011 | 1.001 | 1.089 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) cell_fall | 5.9 % | 6.3 % | 1.011 | 1.001 | 1.086 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) rise_transition | 3.4 % | 3.4 % | 1.008 | 1.001 | 1.100 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) fall_transition | 6.7 % | 6.5 % | 1.008 | 1.000 | 1.119 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_rise | 3.3 % | 3.3 % | 1.012 | 1.001 | 1.096 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) cell_fall | 5.9 % | 6.1 % | 1.011 | 1.001 | 1.093 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) rise_transition | 2.3 % | 2.3 % | 1.008 | 1.001 | 1.087 | 90 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) fall_transition | 6.7 % | 6.5 % | 1.008 | 1.000 | 1.120 | 90 |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_rise | 3.2 % | 3.3 % | 1.007 | 1.001 | 1.054 | 90 |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) cell_fall | 6.0 % | 6.1 % | 1.011 | 1.001 | 1.080 | 90 |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) rise_transition | 2.1 % | 2.4 % | 1.005 | 1.000 | 1.048 | 90 |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) fall_transition | 6.5 % | 6.1 % | 1.001 | 0.987 | 1.105 | 90 |
+| sg13g2_a21oi_1 B1->Y cell_rise | 3.2 % | 3.3 % | 1.007 | 1.001 | 1.054 | 90 |
+| sg13g2_a21oi_1 B1->Y cell_fall | 6.0 % | 6.1 % | 1.011 | 1.001 | 1.086 | 90 |
+| sg13g2_a21oi_1 B1->Y rise_transition | 2.1 % | 2.4 % | 1.005 | 1.000 | 1.048 | 90 |
+| sg13g2_a21oi_1 B1->Y fall_transition | 6.5 % | 6.1 % | 1.001 | 0.987 | 1.105 | 90 |
+| sg13g2_mux2_1 A0->X cell_rise | 1.6 % | 6.0 % | 1.087 | 1.017 | 1.197 | 90 |
+| sg13g2_mux2_1 A0->X cell_fall | 1.0 % | 7.0 % | 1.095 | 1.028 | 1.183 | 90 |
+| sg13g2_mux2_1 A0->X rise_transition | 1.0 % | 0.5 % | 1.026 | 1.003 | 1.210 | 90 |
+| sg13g2_mux2_1 A0->X fall_transition | 1.9 % | 1.0 % | 1.042 | 1.004 | 1.226 | 90 |
+| sg13g2_mux2_1 A1->X cell_rise | 1.2 % | 6.7 % | 1.097 | 1.019 | 1.232 | 90 |
+| sg13g2_mux2_1 A1->X cell_fall | 1.0 % | 8.1 % | 1.108 | 1.032 | 1.252 | 90 |
+| sg13g2_mux2_1 A1->X rise_transition | 1.2 % | 0.4 % | 1.042 | 1.003 | 1.253 | 90 |
+| sg13g2_mux2_1 A1->X fall_transition | 2.0 % | 1.0 % | 1.045 | 1.004 | 1.231 | 90 |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_rise | 1.2 % | 3.7 % | 1.053 | 1.011 | 1.128 | 90 |
+| sg13g2_mux2_1 S->X when (!A0 * A1) cell_fall | 1.0 % | 5.1 % | 1.059 | 1.019 | 1.119 | 90 |
+| sg13g2_mux2_1 S->X when (!A0 * A1) rise_transition | 1.1 % | 0.5 % | 1.038 | 1.003 | 1.270 | 90 |
+| sg13g2_mux2_1 S->X when (!A0 * A1) fall_transition | 1.9 % | 1.1 % | 1.060 | 1.004 | 1.259 | 90 |
+| sg13g2_mux2_1 S->X when (A0 * !A1) cell_rise | 1.0 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X when (A0 * !A1) cell_fall | 1.2 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X when (A0 * !A1) rise_transition | 1.0 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X when (A0 * !A1) fall_transition | 1.8 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X cell_rise | 3.9 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X cell_fall | 4.2 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X rise_transition | 1.1 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_mux2_1 S->X fall_transition | 1.8 % | - | - | - | - | 0 (no such table in the extracted library) |
+| sg13g2_xor2_1 A->X when !B cell_rise | 1.0 % | 2.8 % | 1.051 | 1.007 | 1.151 | 90 |
+| sg13g2_xor2_1 A->X when !B cell_fall | 1.0 % | 6.3 % | 1.092 | 1.022 | 1.163 | 90 |
+| sg13g2_xor2_1 A->X when !B rise_transition | 0.5 % | 0.4 % | 1.015 | 1.001 | 1.122 | 90 |
+| sg13g2_xor2_1 A->X when !B fall_transition | 1.4 % | 1.0 % | 1.032 | 1.003 | 1.196 | 90 |
+| sg13g2_xor2_1 A->X when B cell_rise | 2.2 % | 2.1 % | 1.007 | 1.001 | 1.036 | 90 |
+| sg13g2_xor2_1 A->X when B cell_fall | 3.2 % | 3.0 % | 1.005 | 1.001 | 1.040 | 90 |
+| sg13g2_xor2_1 A->X when B rise_transition | 2.0 % | 1.7 % | 1.006 | 1.001 | 1.063 | 90 |
+| sg13g2_xor2_1 A->X when B fall_transition | 3.2 % | 2.8 % | 1.011 | 1.002 | 1.092 | 90 |
+| sg13g2_xor2_1 A->X cell_rise | 2.6 % | 3.4 % | 1.038 | 1.001 | 1.151 | 90 |
+| sg13g2_xor2_1 A->X cell_fall | 3.9 % | 3.6 % | 1.005 | 1.001 | 1.163 | 90 |
+| sg13g2_xor2_1 A->X rise_transition | 2.0 % | 1.7 % | 1.006 | 1.001 | 1.063 | 90 |
+| sg13g2_xor2_1 A->X fall_transition | 3.2 % | 2.8 % | 1.011 | 1.002 | 1.092 | 90 |
+| sg13g2_xor2_1 B->X when !A cell_rise | 0.9 % | 3.7 % | 1.065 | 1.007 | 1.163 | 90 |
+| sg13g2_xor2_1 B->X when !A cell_fall | 1.3 % | 7.6 % | 1.128 | 1.028 | 1.236 | 90 |
+| sg13g2_xor2_1 B->X when !A rise_transition | 0.8 % | 0.6 % | 1.010 | 1.001 | 1.103 | 90 |
+| sg13g2_xor2_1 B->X when !A fall_transition | 1.4 % | 1.1 % | 1.045 | 1.003 | 1.194 | 90 |
+| sg13g2_xor2_1 B->X when A cell_rise | 2.0 % | 2.1 % | 1.012 | 1.001 | 1.076 | 90 |
+| sg13g2_xor2_1 B->X when A cell_fall | 4.1 % | 4.1 % | 1.011 | 1.001 | 1.060 | 90 |
+| sg13g2_xor2_1 B->X when A rise_transition | 2.0 % | 1.9 % | 1.011 | 1.001 | 1.118 | 90 |
+| sg13g2_xor2_1 B->X when A fall_transition | 4.2 % | 3.5 % | 1.011 | 1.001 | 1.090 | 90 |
+| sg13g2_xor2_1 B->X cell_rise | 2.8 % | 3.4 % | 1.043 | 1.001 | 1.163 | 90 |
+| sg13g2_xor2_1 B->X cell_fall | 5.4 % | 4.8 % | 1.011 | 1.001 | 1.236 | 90 |
+| sg13g2_xor2_1 B->X rise_transition | 2.6 % | 2.4 % | 1.006 | 1.001 | 1.065 | 90 |
+| sg13g2_xor2_1 B->X fall_transition | 4.2 % | 3.5 % | 1.011 | 1.001 | 1.090 | 90 |
+| sg13g2_buf_8 A->X cell_rise | 5.9 % | 2.0 % | 1.118 | 1.017 | 1.299 | 70 |
+| sg13g2_buf_8 A->X cell_fall | 7.9 % | 1.8 % | 1.136 | 1.026 | 1.302 | 70 |
+| sg13g2_buf_8 A->X rise_transition | 2.1 % | 1.0 % | 1.037 | 1.003 | 1.419 | 70 |
+| sg13g2_buf_8 A->X fall_transition | 4.0 % | 1.9 % | 1.064 | 1.004 | 1.431 | 70 |
 
 ## Timed paths
 Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and load; limit 10 %; error = (OpenSTA - ngspice) / ngspice.
 
-| path | supply | input edge | output edge | OpenSTA (s) | ngspice (s) | error |
+| path | library | input edge | output edge | OpenSTA (s) | ngspice (s) | error |
 |---|---|---|---|---|---|---|
 | chain | 1p20V | rise | fall | 3.9069e-10 | 4.3033e-10 | -9.21 % |
 | chain | 1p20V | fall | rise | 3.8213e-10 | 4.2168e-10 | -9.38 % |
@@ -364,6 +1016,29 @@ Arrival at the output, OpenSTA against ngspice on the same netlist, stimulus and
 | adder_carry | 0p30V | fall | fall | 2.1636e-06 | 2.2787e-06 | -5.05 % |
 | when_chain | 0p30V | rise | rise | 3.7795e-06 | 3.7545e-06 | +0.67 % |
 | when_chain | 0p30V | fall | fall | 3.4857e-06 | 3.6258e-06 | -3.86 % |
+| chain | 1p20V_extracted | rise | fall | 4.3849e-10 | 4.833e-10 | -9.27 % |
+| chain | 1p20V_extracted | fall | rise | 4.3044e-10 | 4.7649e-10 | -9.66 % |
+| adder_carry | 1p20V_extracted | rise | rise | 4.7849e-10 | 5.3111e-10 | -9.91 % |
+| adder_carry | 1p20V_extracted | fall | fall | 5.2362e-10 | 5.6098e-10 | -6.66 % |
+| chain | 0p30V_extracted | rise | fall | 1.5483e-06 | 1.6984e-06 | -8.84 % |
+| chain | 0p30V_extracted | fall | rise | 1.6703e-06 | 1.825e-06 | -8.47 % |
+| adder_carry | 0p30V_extracted | rise | rise | 1.9079e-06 | 2.062e-06 | -7.47 % |
+| adder_carry | 0p30V_extracted | fall | fall | 2.3639e-06 | 2.5024e-06 | -5.54 % |
+| when_chain | 0p30V_extracted | rise | rise | 4.3737e-06 | 4.359e-06 | +0.34 % |
+| when_chain | 0p30V_extracted | fall | fall | 4.0978e-06 | 4.2886e-06 | -4.45 % |
+| chain | 1p50V_extracted | rise | fall | 3.0232e-10 | 3.2637e-10 | -7.37 % |
+| chain | 1p50V_extracted | fall | rise | 2.9631e-10 | 3.2163e-10 | -7.87 % |
+| adder_carry | 1p50V_extracted | rise | rise | 3.3514e-10 | 3.5965e-10 | -6.81 % |
+| adder_carry | 1p50V_extracted | fall | fall | 3.5647e-10 | 3.7192e-10 | -4.15 % |
+| chain | ff_1p32V_m40C_extracted | rise | fall | 2.9317e-10 | 3.2276e-10 | -9.17 % |
+| chain | ff_1p32V_m40C_extracted | fall | rise | 2.9359e-10 | 3.2267e-10 | -9.01 % |
+| adder_carry | ff_1p32V_m40C_extracted | rise | rise | 3.3206e-10 | 3.6342e-10 | -8.63 % |
+| adder_carry | ff_1p32V_m40C_extracted | fall | fall | 3.6525e-10 | 3.8366e-10 | -4.80 % |
+
+Not run (their library lacks arcs the path needs; each on the unmet list):
+- 1p20V_extracted: timed path when_chain at 1.2 V not run: u1 sg13g2_mux2_1 S has no timing group for A0=1 A1=0
+- 1p50V_extracted: timed path when_chain at 1.5 V not run: u1 sg13g2_mux2_1 S has no timing group for A0=1 A1=0
+- ff_1p32V_m40C_extracted: timed path when_chain at 1.32 V not run: u1 sg13g2_mux2_1 S has no timing group for A0=1 A1=0
 
 ## Device extractor (sub-threshold parameters, five corners)
 `pisublib extract` at mos_tt, mos_ss, mos_ff, mos_sf, mos_fs, 25 C: ngspice sweeps of every sg13_lv_nmos and
@@ -583,7 +1258,7 @@ Left out by the leave-out check (each on the unmet list with its error):
 ## Variability: the model's sigma against ngspice Monte Carlo
 `pisublib variability`: 100 samples (seed 1812), Vth, L and W of every transistor Gaussian with sigma = 10 % / 3 of nominal, one ngspice deck a sample, cell and supply; the node model on each sample's parameter sets (Vth0 moved by the draw, W and L carried by the extractor's width and length sets) and the specification's pure form (delay x I_nominal / I_sample, I0 proportional to W/L) on the same draws. sigma: standard deviation of the samples' delays (n - 1). Gate: |sigma_model / sigma_ngspice - 1| at most 30% on every row; goal 10%.
 
-Rows within 30%: 168 of 168; within 10%: 168 of 168; greatest sigma error 3.6 % (sg13g2_a21oi_1 A1 when (A2 * !B1) input rise at 0.3 V, middle (9.576e-07 s, 1.296e-14 F)); the pure form's greatest 315 %, least 0 %. The samples took ngspice 1076 CPU s and the model 4.7 CPU s (229 times; goal 1,000).
+Rows within 30%: 168 of 168; within 10%: 168 of 168; greatest sigma error 3.6 % (sg13g2_a21oi_1 A1 when (A2 * !B1) input rise at 0.3 V, middle (9.576e-07 s, 1.296e-14 F)); the pure form's greatest 315 %, least 0 %. The samples took ngspice 1630 CPU s and the model 9.2 CPU s (178 times; goal 1,000).
 
 | cell | pin | when | input edge | supply (V) | point | ngspice mean (ns) | ngspice sigma/mu | model mean (ns) | model sigma/mu | sigma error | pure form's sigma error | correlation |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -757,18 +1432,18 @@ Rows within 30%: 168 of 168; within 10%: 168 of 168; greatest sigma error 3.6 % 
 | sg13g2_buf_8 | A | - | fall | 0.25 | fast_heavy | 1.15e+04 | 0.581 | 1.144e+04 | 0.579 | -0.9 % | 8 % | 1.000 |
 
 ## CPU share of the characterise step
-`pisublib characterise` on 7 cells with 8 jobs, 2026-12-18 13:49 UTC: CPU seconds (the process, its pool workers and every ngspice run) over wall seconds times cores (the issue's goal: at least 85 %).
+`pisublib characterise` on 7 cells with 8 jobs, 2026-12-18 17:16 UTC: CPU seconds (the process, its pool workers and every ngspice run) over wall seconds times cores (the issue's goal: at least 85 %).
 
 | supply | wall (s) | CPU (s) | share of the cores | the machine busy (every process) |
 |---|---|---|---|---|
-| sg13g2_pisublib_tt_1p20V_25C | 178 | 1320 | 93 % of 8 | 96 % |
-| sg13g2_pisublib_tt_0p30V_25C | 308 | 2235 | 91 % of 8 | 91 % |
-| total | 486 | 3556 | 91 % of 8 | 93 % |
+| sg13g2_pisublib_tt_1p20V_25C | 220 | 1662 | 94 % of 8 | 95 % |
+| sg13g2_pisublib_tt_0p30V_25C | 407 | 2805 | 86 % of 8 | 88 % |
+| total | 627 | 4466 | 89 % of 8 | 90 % |
 
-## Liberty reading speed (Liberty reading benchmark: lark, the project's reader, against liberty-parser and OpenSTA; 2026-12-18T14:43:32Z, commit 6e7ee39)
+## Liberty reading speed (Liberty reading benchmark: lark, the project's reader, against liberty-parser and OpenSTA; 2026-12-18T18:04:28Z, commit 6a4e0c3)
 Command: `.venv/bin/python bench/liberty_readers.py --out build/reports/bench.json --work build/bench/sta`
 
-Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 10.04 18.93 20.31, at end 8.15 17.48 19.77.
+Machine: 8 CPUs (AMD EPYC), Python 3.11.7, load average at start 0.64 5.91 7.35, at end 0.81 5.29 7.08.
 
 Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is the median of a corner's reads in seconds, the total the sum of those medians. OpenSTA's time is read_liberty alone, measured in Tcl; the Python readers' time runs from the path to the tree, the file read included, each read after an untimed gc.collect().
 
@@ -779,31 +1454,43 @@ Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is t
 
 | corner | MB | lark | read_library | liberty-parser | OpenSTA |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.72 | 0.216 | 0.278 | 0.718 | 0.053 |
-| typ_1p50V_25C | 1.72 | 0.215 | 0.303 | 0.810 | 0.053 |
-| slow_1p08V_125C | 1.72 | 0.222 | 0.272 | 0.711 | 0.053 |
-| slow_1p35V_125C | 1.71 | 0.220 | 0.284 | 0.738 | 0.055 |
-| fast_1p32V_m40C | 1.72 | 0.217 | 0.287 | 0.747 | 0.069 |
-| fast_1p65V_m40C | 1.72 | 0.225 | 0.286 | 0.733 | 0.054 |
-| total (6) |  | 1.316 | 1.711 | 4.457 | 0.336 |
+| typ_1p20V_25C | 1.72 | 0.475 | 0.495 | 1.038 | 0.094 |
+| typ_1p50V_25C | 1.72 | 0.265 | 0.326 | 0.860 | 0.100 |
+| slow_1p08V_125C | 1.72 | 0.399 | 0.451 | 0.842 | 0.059 |
+| slow_1p35V_125C | 1.71 | 0.408 | 0.495 | 1.138 | 0.093 |
+| fast_1p32V_m40C | 1.72 | 0.319 | 0.319 | 0.770 | 0.098 |
+| fast_1p65V_m40C | 1.72 | 0.366 | 0.345 | 0.779 | 0.090 |
+| total (6) |  | 2.233 | 2.431 | 5.427 | 0.533 |
 
-- ratio liberty-parser/lark (totals): 3.39
-- ratio lark/OpenSTA (totals): 3.92
-- ratio liberty-parser/read_library (totals): 2.60
-- ratio read_library/OpenSTA (totals): 5.09
+- ratio liberty-parser/lark (totals): 2.43
+- ratio lark/OpenSTA (totals): 4.19
+- ratio liberty-parser/read_library (totals): 2.23
+- ratio read_library/OpenSTA (totals): 4.56
 - round trip of the lark reader (parse_file, write_text, parse_text, compare): kept on 6/6 corners
-- goal (liberty-parser/lark >= 1.5 with the round trip kept): MET in this run (liberty-parser/lark = 3.39)
+- goal (liberty-parser/lark >= 1.5 with the round trip kept): MET in this run (liberty-parser/lark = 2.43)
 
-## scale's speed (run of 2026-12-18 14:49 UTC, supply 0.25 V, 7 cells)
-- scale: 3.41 CPU s (median of 5; wall 3.41 s), reading its inputs included
-- characterise at the same supply on the same grid: 1409 ngspice CPU s (12490 points; wall 252.7 s on 8 workers)
-- characterise over scale: 413.7 (goal at least 1000)
-- the node capacitances' fit on build/lib/sg13g2_pisublib_tt_0p30V_25C.lib, once: 81.74 CPU s
+## scale's speed (run of 2026-12-18 18:11 UTC, supply 0.25 V, 7 cells)
+- scale: 5.24 CPU s (median of 5; wall 5.24 s), reading its inputs included
+- characterise at the same supply on the same grid: 2091 ngspice CPU s (12490 points; wall 266.5 s on 8 workers)
+- characterise over scale: 398.7 (goal at least 1000)
+- the node capacitances' fit on build/lib/sg13g2_pisublib_tt_0p30V_25C.lib, once: 93.5 CPU s
 
 ## The variability model's speed (bench/variability_speed.py on build)
-100 samples at 168 points (every input arc at 0.30 and 0.25 V, two points each): ngspice 1076 CPU s (the study's sample runs), the model 5.34 CPU s (median of 3), 202 times; goal 1000 times (not met).
+100 samples at 168 points (every input arc at 0.30 and 0.25 V, two points each): ngspice 1630 CPU s (the study's sample runs), the model 7.90 CPU s (median of 3), 206 times; goal 1000 times (not met).
 
 ## Measured misses of this run (each stands on the unmet list)
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise: kit median of cell_rise 11.1 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output fall: kit median of cell_fall 12.3 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1 pin S output rise: kit median of cell_rise 14.4 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p20V_25C sg13g2_mux2_1 pin S output fall: kit median of cell_fall 16.6 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise: kit median of cell_rise 10.8 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output fall: kit median of cell_fall 12.9 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1 pin S output rise: kit median of cell_rise 10.8 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_tt_1p50V_25C sg13g2_mux2_1 pin S output fall: kit median of cell_fall 12.6 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1 pin S when (A0 * !A1) output rise: kit median of cell_rise 11.4 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1 pin S when (A0 * !A1) output fall: kit median of cell_fall 12.1 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1 pin S output rise: kit median of cell_rise 13.3 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
+- sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_mux2_1 pin S output fall: kit median of cell_fall 17.5 % against the kit's shipped table of the library's point (limit 10 %), left out of the written library
 - sg13g2_pisublib_tt_0p20V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (1.098e+05 ns, 199.6 fF): error 15.8 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.2 V)
 - sg13g2_pisublib_tt_0p22V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (7.051e+04 ns, 141.8 fF): error 9.7 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.22 V)
 - sg13g2_pisublib_tt_0p23V_25C sg13g2_mux2_1 pin S when (A0 * !A1) output rise (input fall, state (A0 * !A1)) delay at (5.541e+04 ns, 119.3 fF): error 6.5 % (bound 5.0 %), scale: left out of every scaled library (leave-out check at 0.23 V)
@@ -837,6 +1524,10 @@ Each reader read each of the 6 shipped corners 3 times, interleaved; a cell is t
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A output rise, input fall, delay at (8.05e-06 s, 1.145e-15 F): error 6.0 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_inv_1 A output rise, input fall, delay at (9.555e-06 s, 1.698e-15 F): error 6.7 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
 - unseen points (0p30V): sg13g2_pisublib_tt_0p30V_25C sg13g2_a21oi_1 B1 when (!A1 * !A2) output rise, input fall (state (!A1 * !A2)), delay at (9.555e-06 s, 1.145e-15 F): error 7.2 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
+- unseen points (0p30V_extracted): sg13g2_pisublib_extracted_tt_0p30V_25C sg13g2_inv_1 A output rise, input fall, delay at (9.239e-06 s, 1.241e-15 F): error 33.5 % (bound 5.0 %), below the declared min_capacitance (outside the declared domain)
+- timed paths (every library): 1p20V_extracted: timed path when_chain at 1.2 V not run: u1 sg13g2_mux2_1 S has no timing group for A0=1 A1=0
+- timed paths (every library): 1p50V_extracted: timed path when_chain at 1.5 V not run: u1 sg13g2_mux2_1 S has no timing group for A0=1 A1=0
+- timed paths (every library): ff_1p32V_m40C_extracted: timed path when_chain at 1.32 V not run: u1 sg13g2_mux2_1 S has no timing group for A0=1 A1=0
 - device playback (five corners): sg13_lv_nmos W0.55u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.42% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
 - device playback (five corners): sg13_lv_nmos W0.74u L0.13u ng1 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
 - device playback (five corners): sg13_lv_nmos W2.22u L0.13u ng3 at mos_ss, 25 C: left out of the parameter file, worst error 5.46% (bound 5%) at Vgs/Vds/Vsb (0.05, 0.0125, 0.0) V over 5433 leave-out check points
