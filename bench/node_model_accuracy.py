@@ -23,13 +23,13 @@ from pathlib import Path
 
 import numpy as np
 
-from pisublib.kit import header
+from pisublib.kit import header, paths
 from pisublib.liberty.reader import read_library
 from pisublib.models import node_fit as nf
 from pisublib.models.node_model import NodeModel
 from pisublib.models.scale import load_model
 
-NETLIST = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+NETLIST = paths.stdcell_spice()          # the kit's netlist, under $PDK_ROOT
 PARAMS = Path("build/extract/subthreshold_mos_tt_25C.json")      # the job's parameter file (--params)
 RELATIVE, ABSOLUTE = 0.05, 2e-12
 DIRECT_PINS = (("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_8", "A"),

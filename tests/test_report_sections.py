@@ -19,8 +19,11 @@ def _result(label, median=0.05, passed=True):
 
 
 def test_every_library_at_a_shipped_point_has_its_kit_median():
-    found = report.kit_median_figures([_result(label) for label in SHIPPED])
+    found = report.kit_median_figures([dict(_result(label), figures=dict(_result(label)["figures"],
+                                                                          shipped="/some/kit/x.lib"))
+                                       for label in SHIPPED])
     assert [f["label"] for f in found] == SHIPPED
+    assert {f["shipped"] for f in found} == {"x.lib"}          # the file's name, not a machine's path
     with pytest.raises(report.ReportError, match="kit-median results"):
         report.kit_median_figures([_result(label) for label in SHIPPED[1:]])
     with pytest.raises(report.ReportError, match="kit-median results"):

@@ -122,7 +122,8 @@ def kit_median_figures(results: list[dict]) -> list[dict]:
     for label in expected:
         r = found[label]
         _require(r["figures"], ("medians", "limit", "kind", "shipped"), f"kit median ({label}): {r['summary']}")
-        out.append(dict(label=label, passed=r["passed"], summary=r["summary"], **r["figures"]))
+        figures = dict(r["figures"], shipped=Path(r["figures"]["shipped"]).name)   # the file, not this machine's path
+        out.append(dict(label=label, passed=r["passed"], summary=r["summary"], **figures))
     return out
 
 
@@ -155,7 +156,7 @@ def extracted_netlist_section(build: Path) -> dict:
     text = ("Magic extracted each characterised cell from the kit's GDS with its parasitic capacitances "
             "(to substrate and between nets; the total on a net sums every capacitor that touches it); "
             f"resistance: {resistance if isinstance(resistance, str) else ('extracted' if resistance else 'not extracted')}. "
-            f"Netlist {record['netlist']}; each cell passed the layout check (devices, w and l, connections, "
+            f"Netlist extracted/{Path(record['netlist']).name} of the build; each cell passed the layout check (devices, w and l, connections, "
             "netgen) against the kit netlist before it was characterised.\n\n" + "\n".join(rows))
     return dict(title="Extracted netlists (Magic, parasitic capacitances)", text=text)
 

@@ -383,7 +383,7 @@ up; the points below it are run and each miss stands on the unmet list.
 ## Kit median (each library at one of the kit's shipped points against the shipped file of that point, at the 49 shipped nodes of every table)
 Limit: 10 % for the extracted netlist, 25 % for the plain one (the specification's); each table's own median is judged.
 
-### 1p20V: PASS (plain, limit 25 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
+### 1p20V: PASS (plain, limit 25 %, against sg13g2_stdcell_typ_1p20V_25C.lib)
 - cell_rise: median error 2.2 % over every table of the type
 - cell_fall: median error 3.0 % over every table of the type
 - rise_transition: median error 1.4 % over every table of the type
@@ -485,7 +485,7 @@ Limit: 10 % for the extracted netlist, 25 % for the plain one (the specification
 | sg13g2_buf_8 A->X rise_transition | 2.1 % |
 | sg13g2_buf_8 A->X fall_transition | 4.0 % |
 
-### 1p20V_extracted: PASS (extracted, limit 10 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
+### 1p20V_extracted: PASS (extracted, limit 10 %, against sg13g2_stdcell_typ_1p20V_25C.lib)
 - cell_rise: median error 3.1 % over every table of the type
 - cell_fall: median error 4.9 % over every table of the type
 - rise_transition: median error 1.3 % over every table of the type
@@ -579,7 +579,7 @@ Limit: 10 % for the extracted netlist, 25 % for the plain one (the specification
 | sg13g2_buf_8 A->X rise_transition | 1.0 % |
 | sg13g2_buf_8 A->X fall_transition | 1.9 % |
 
-### 1p50V_extracted: PASS (extracted, limit 10 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p50V_25C.lib)
+### 1p50V_extracted: PASS (extracted, limit 10 %, against sg13g2_stdcell_typ_1p50V_25C.lib)
 - cell_rise: median error 3.1 % over every table of the type
 - cell_fall: median error 4.3 % over every table of the type
 - rise_transition: median error 1.6 % over every table of the type
@@ -673,7 +673,7 @@ Limit: 10 % for the extracted netlist, 25 % for the plain one (the specification
 | sg13g2_buf_8 A->X rise_transition | 1.2 % |
 | sg13g2_buf_8 A->X fall_transition | 2.3 % |
 
-### ff_1p32V_m40C_extracted: PASS (extracted, limit 10 %, against /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib)
+### ff_1p32V_m40C_extracted: PASS (extracted, limit 10 %, against sg13g2_stdcell_fast_1p32V_m40C.lib)
 - cell_rise: median error 3.3 % over every table of the type
 - cell_fall: median error 4.7 % over every table of the type
 - rise_transition: median error 1.9 % over every table of the type
@@ -889,7 +889,7 @@ them, at fractions that neither the refinement pass nor the leave-out check ran.
 - sg13g2_pisublib_extracted_ff_1p32V_m40C sg13g2_buf_8/A: rise 10.03 fF, fall 9.83 fF
 
 ## Extracted netlists (Magic, parasitic capacitances)
-Magic extracted each characterised cell from the kit's GDS with its parasitic capacitances (to substrate and between nets; the total on a net sums every capacitor that touches it); resistance: extracted. Netlist /tmp/ci18/build/extracted/sg13g2_stdcell_extracted.spice; each cell passed the layout check (devices, w and l, connections, netgen) against the kit netlist before it was characterised.
+Magic extracted each characterised cell from the kit's GDS with its parasitic capacitances (to substrate and between nets; the total on a net sums every capacitor that touches it); resistance: extracted. Netlist extracted/sg13g2_stdcell_extracted.spice of the build; each cell passed the layout check (devices, w and l, connections, netgen) against the kit netlist before it was characterised.
 
 | cell | layout check | output net (fF) | input nets (fF) | C elements |
 |---|---|---|---|---|
