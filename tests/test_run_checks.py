@@ -308,3 +308,23 @@ def test_scale_results_with_no_scaled_library_fail_every_scaled_check(tmp_path, 
     for r in results[1:]:
         assert "scaled library missing" in r.summary and "scale/lib" in r.summary, r.summary
         assert r.subject == "0p25V scaled"
+
+
+def test_a_library_with_no_timeable_path_fails_the_timed_path_gate(tmp_path, monkeypatch):
+    """Every path of one library lacks an arc (all listed, none run): the gate fails naming it, even
+    though no row misses; the paths not run are listed as misses."""
+    from pisublib.verify import timed_paths
+
+    libs = {"1p20V": tmp_path / "a.lib", "1p20V_extracted": tmp_path / "b.lib"}
+    row = timed_paths.TimedPathRow(path="chain", supply="1p20V", input_edge="rise", sta_arrival=1.0e-9,
+                                   spice_arrival=1.0e-9, sta_output_edge="rise", spice_output_edge="rise")
+    fall = timed_paths.TimedPathRow(path="chain", supply="1p20V", input_edge="fall", sta_arrival=1.0e-9,
+                                    spice_arrival=1.0e-9, sta_output_edge="fall", spice_output_edge="fall")
+    monkeypatch.setattr(run_checks, "record_netlist", lambda build, lib: KIT_NETLIST)
+    monkeypatch.setattr(timed_paths, "run_libraries", lambda l, w, j: (
+        [row, fall], {("chain", "1p20V", "rise"), ("chain", "1p20V", "fall")},
+        ["1p20V_extracted: timed path chain not run: lacks A cell_rise"]))
+    result = run_checks.timed_paths_check(libs, tmp_path, tmp_path, 1)
+    assert not result.passed
+    assert "no path can be timed on 1p20V_extracted" in result.summary
+    assert result.figures["listed_misses"] == ["1p20V_extracted: timed path chain not run: lacks A cell_rise"]
